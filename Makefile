@@ -1,0 +1,53 @@
+CORNER ?= tt
+PYTHON ?= python3
+export CORNER
+
+.PHONY: all cosim dco divider saff phasegen loop loop-settle logic-test pytest test signoff pending plots clean
+
+all: cosim
+
+# LOGIC
+cosim:
+	bash benches/cosim_build.sh
+
+logic-test:
+	$(PYTHON) tests/logic/run.py
+
+# BLOCK BENCHES
+dco:
+	$(PYTHON) benches/dco.py
+
+divider:
+	$(PYTHON) benches/divider.py
+
+saff:
+	$(PYTHON) benches/saff.py
+
+phasegen:
+	$(PYTHON) benches/phasegen.py
+
+# LOOP
+loop: cosim
+	$(PYTHON) benches/loop.py --whole
+
+loop-settle: cosim
+	$(PYTHON) benches/loop.py
+
+plots:
+	$(PYTHON) benches/plot_tuning.py
+
+# CHECKS
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/nenfold.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: cosim logic-test pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from nenfold import dcobench, measure, spice  # noqa: E402
+
+TARGET = 5e9
+WEIGHT_FULL = dcobench.COARSE_MAX + dcobench.FINE_MAX / 32
+SEEDS = range(1, 9)
+SPACING_FINE = (0, 31, 32, 63)
+SPACING_SLOT = 1.0e-9
+SPACING_SETTLE = 0.3e-9
+POWER_SETTLE = 0.6e-9
+LATCH_RESET = 0.8e-9  # reset rises here, so the latched ring is seen alone before it
+TAPS = tuple(f"t{j}" for j in range(8))
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def slot_for(band):
+    return 3e-9 if band < 4 else 2e-9
+
+
+# RANGE
+
+def tuning_range(folder, vdd):
+    codes = [(band, coarse, fine) for band in range(dcobench.BANDS) for coarse, fine in ((0, 0), (15, 63))]
+    wave, starts, stop, seconds, points = dcobench.simulate(codes, [slot_for(code[0]) for code in codes], folder, "range")
+    found = {code: dcobench.frequency_of(wave, window, vdd) for code, window in zip(codes, dcobench.windows(starts, stop))}
+    bands = [(found[(band, 0, 0)], found[(band, 15, 63)]) for band in range(dcobench.BANDS)]
+    return bands, seconds, points
+
+
+def target_band(bands):
+    """The band that holds 5 GHz nearest its log centre, else the band whose end is nearest 5 GHz."""
+    def distance(band):
+        low, high = bands[band]
+        centre = numpy.sqrt(low * high)
+        inside = low <= TARGET <= high
+        return (not inside, abs(numpy.log(TARGET / centre)))
+    return min(range(len(bands)), key=distance)
+
+
+def coarse_near_target(low, high):
+    """Coarse code just below 5 GHz, assuming log frequency linear in the weight."""
+    weight = WEIGHT_FULL * numpy.log(TARGET / low) / numpy.log(high / low)
+    return int(numpy.clip(numpy.floor(weight), 0, dcobench.COARSE_MAX - 1))
+
+
+# STEPS AND LAGS NEAR 5 GHZ
+
+def near_target(folder, vdd, band, coarse):
+    codes = [(band, 0, 0), (band, 15, 63), (band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 0)]
+    wave, starts, stop, seconds, points = dcobench.simulate(codes, [1.5e-9] * len(codes), folder, "target", vectors=TAPS)
+    spans = dcobench.windows(starts, stop)
+    found = {code: dcobench.frequency_of(wave, window, vdd) for code, window in zip(codes, spans)}
+    lags = {code: dcobench.lags_of(wave, window, vdd) for code, window in zip(codes[:2], spans[:2])}
+
+    # Power over whole periods of the code just below 5 GHz.
+    start, end = dcobench.windows(starts, stop, POWER_SETTLE)[2]
+    edges = measure.crossings(wave["time"], wave["t0"], vdd / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= end)]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} edges in the power window")
+    inside = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
+    current = -numpy.trapezoid(wave["i(vdco)"][inside], wave["time"][inside]) / (edges[-1] - edges[0])
+    return found, lags, vdd * current, seconds, points
+
+
+# START FROM A LATCHED RING
+
+def latch_start(folder, vdd, band, expected):
+    wave, starts, stop, seconds, points = dcobench.simulate([(band, 0, 0)], [2e-9], folder, "latch",
+                                                            latched=True, reset_at=LATCH_RESET)
+    before = measure.crossings(wave["time"], wave["t0"], vdd / 2, "rise")
+    held = int(numpy.count_nonzero((before > 0.2e-9) & (before < LATCH_RESET)) == 0)
+    try:
+        found = dcobench.frequency_of(wave, dcobench.windows(starts, stop)[0], vdd)
+    except ValueError:
+        return held, 0, seconds, points
+    return held, int(abs(found / expected - 1) < 0.05), seconds, points
+
+
+# SPACING UNDER MISMATCH
+
+def spacing(folder, vdd, band):
+    codes = [(band, coarse, fine) for coarse in range(dcobench.COARSE_MAX + 1) for fine in SPACING_FINE]
+    worst, monotonic, seconds, points = [], True, 0.0, 0
+    for seed in SEEDS:
+        wave, starts, stop, spent, counted = dcobench.simulate(codes, [SPACING_SLOT] * len(codes), folder, f"spacing{seed}",
+                                                               mismatch=1, seed=seed, vectors=TAPS)
+        seconds += spent
+        points += counted
+        spans = dcobench.windows(starts, stop, SPACING_SETTLE)
+        errors = [measure.spacing_error_deg(dcobench.lags_of(wave, window, vdd)) for window in spans]
+        table = numpy.reshape([dcobench.frequency_of(wave, window, vdd) for window in spans], (-1, len(SPACING_FINE)))
+        monotonic &= bool(numpy.all(numpy.diff(table, axis=0) > 0) and numpy.all(numpy.diff(table, axis=1) > 0))
+        worst.append(max(errors))
+        report(f"spacing_seed{seed}_deg", worst[-1], 3)
+    return worst, monotonic, seconds, points
+
+
+def offsets_differ(folder):
+    """Two tap buffers tied input to output must settle apart when mismatch is on."""
+    deck = "\n".join(["* mismatch draws", spice.header().rstrip(), ".param mismatch=1", ".option seed=1",
+                      spice.include("tapbuf.sp").rstrip(), "Vdd vdd 0 {vdd}",
+                      "Xa a a vdd 0 tapbuf", "Xb b b vdd 0 tapbuf",
+                      ".control", "op", "print v(a) v(b)", ".endc", ".end"])
+    log = spice.run(deck, folder, "draws")
+    found = dict(re.findall(r"v\((a|b)\)\s*=\s*(\S+)", log))
+    if set(found) != {"a", "b"}:
+        raise spice.SimulationError(f"no operating point of the two tap buffers in {folder}/draws.log")
+    return abs(float(found["a"]) - float(found["b"])) > 1e-4
+
+
+def transistor_count():
+    """Devices in one oscillator instance, from the parent and its leaf files."""
+    spice_folder = Path(__file__).resolve().parent.parent / "spice"
+    parent = (spice_folder / "dco.sp").read_text()
+    total = 0
+    for cell in re.findall(r"(?im)^X\S+\s.*\s(\w+)\s*$", parent):
+        total += len(re.findall(r"(?im)^N\S+\s", (spice_folder / f"{cell}.sp").read_text()))
+    return total
+
+
+def main():
+    folder = spice.run_folder("dco")
+    print(f"run folder: {folder}")
+    vdd = spice.parameters()["vdd"]
+    began = time.time()
+
+    bands, seconds, points = tuning_range(folder, vdd)
+    report("f_low_ghz", min(low for low, _ in bands) / 1e9)
+    report("f_high_ghz", max(high for _, high in bands) / 1e9)
+    report("band_overlap_pct", measure.band_overlap_pct(bands), 3)
+    for band, (low, high) in enumerate(bands):
+        report(f"f_band{band}_low_ghz", low / 1e9)
+        report(f"f_band{band}_high_ghz", high / 1e9)
+
+    band = target_band(bands)
+    coarse = coarse_near_target(*bands[band])
+    found, lags, power, spent, counted = near_target(folder, vdd, band, coarse)
+    seconds += spent
+    points += counted
+    report("target_band", band)
+    report("target_coarse", coarse)
+    for j in range(8):
+        report(f"lag_w0_p{j}_deg", lags[(band, 0, 0)][j], 5)
+    for j in range(8):
+        report(f"lag_fs_p{j}_deg", lags[(band, 15, 63)][j], 5)
+    report("lag_error_deg", max(measure.lag_error_deg(lags[code]) for code in lags), 3)
+    base = found[(band, coarse, 0)]
+    report("fine_lsb_pct", 100 * (found[(band, coarse, 63)] - base) / 63 / base, 3)
+    report("coarse_step_pct", 100 * (found[(band, coarse + 1, 0)] - base) / base, 3)
+    report("power_f_ghz", base / 1e9)
+    report("dco_power_mw", power * 1e3, 3)
+
+    held, started, spent, counted = latch_start(folder, vdd, band, found[(band, 0, 0)])
+    seconds += spent
+    points += counted
+    report("latch_held_before_reset", held)
+    report("latch_start_ok", started)
+
+    report("mismatch_draws_differ", int(offsets_differ(folder)))
+    worst, monotonic, spent, counted = spacing(folder, vdd, band)
+    report("spacing_error_deg", measure.worst_of_seeds(worst, "max"), 3)
+    report("weight_monotonic", int(monotonic))
+    report("spacing_run_time_s", spent, 4)
+    report("spacing_time_points", counted, 7)
+
+    report("dco_transistors", transistor_count(), 5)
+    report("run_time_s", time.time() - began, 4)
+    report("simulation_time_s", seconds + spent, 4)
+    report("time_points", points + counted, 7)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,155 @@
+"""Oscillator bench decks, and the frequency of a list of codes at the current corner."""
+
+import re
+import time
+from pathlib import Path
+
+import numpy
+
+from nenfold import measure, spice
+
+LEAVES = ("dconode.sp", "dcoband.sp", "dcohead.sp", "dcorst.sp", "tapbuf.sp", "dummy.sp", "codebuf.sp", "bias.sp")
+PARENTS = ("dco.sp",)
+
+EDGE = 20e-12
+RESET = 1.5e-9  # reset held before the first code slot
+START = 1.5e-9  # added to the first slot while vbp returns from reset and the ring starts
+STEP = 1.5e-12  # the largest step that runs through reset; 2 ps stops at the band lines
+SLOT = 2.5e-9
+SETTLE = 0.4e-9
+BANDS, COARSE_MAX, FINE_MAX = 8, 15, 63
+
+DCO_PORTS = ("rst b1 b2 b3 b4 b5 b6 b7 c0 c1 c2 c3 c0b c1b c2b c3b f0 f1 f2 f3 f4 f5 f0b f1b f2b f3b f4b f5b "
+             "vbp t0 t1 t2 t3 t4 t5 t6 t7 vdco vss")
+
+
+# CODES
+
+def check_code(code):
+    band, coarse, fine = code
+    for name, value, top in (("band", band, BANDS - 1), ("coarse", coarse, COARSE_MAX), ("fine", fine, FINE_MAX)):
+        if isinstance(value, bool) or not isinstance(value, (int, numpy.integer)) or not 0 <= value <= top:
+            raise ValueError(f"{name} code {value!r} is outside 0 to {top}")
+    return int(band), int(coarse), int(fine)
+
+
+def logic_levels(code):
+    """Logic outputs for one code: band thermometer bits, coarse and fine bits, by source name."""
+    band, coarse, fine = check_code(code)
+    levels = {f"sb{k}": int(band > k) for k in range(BANDS - 1)}
+    levels.update({f"sc{k}": (coarse >> k) & 1 for k in range(4)})
+    levels.update({f"sf{k}": (fine >> k) & 1 for k in range(6)})
+    return levels
+
+
+# DECK
+
+def pwl(times, values, vdd):
+    """Ideal source that holds each level from its time on, with EDGE transitions."""
+    points = [f"0 {values[0] * vdd:g}"]
+    for start, before, after in zip(times[1:], values[:-1], values[1:]):
+        if after != before:
+            points.append(f"{start:.6g} {before * vdd:g}")
+            points.append(f"{start + EDGE:.6g} {after * vdd:g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def schedule(codes, slots):
+    """Start time of each code slot, after the reset and start-up; returns starts and the end of the run."""
+    if len(slots) != len(codes) or len(codes) == 0:
+        raise ValueError(f"{len(codes)} codes and {len(slots)} slots")
+    starts = RESET + START + numpy.concatenate(([0.0], numpy.cumsum(slots)[:-1]))
+    return starts, RESET + START + float(numpy.sum(slots))
+
+
+def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vectors=("t0",), step=STEP, title="dco bench"):
+    """A transient that holds each code for its slot. Reset is high from reset_at (default 20 ps) to RESET."""
+    codes = [check_code(code) for code in codes]
+    vdd = spice.parameters()["vdd"]
+    starts, stop = schedule(codes, slots)
+    times = list(starts)
+    times[0] = 0.0
+
+    lines = [f"* {title}", spice.header().rstrip(), f".param mismatch={mismatch}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [spice.include(*LEAVES).rstrip(), spice.parents(*PARENTS).rstrip(), ""]
+
+    lines += ["* SUPPLIES", "Vdco vdco 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", ""]
+
+    lines.append("* LOGIC OUTPUTS")
+    per_code = [logic_levels(code) for code in codes]
+    for name in per_code[0]:
+        lines.append(f"V{name} {name} 0 {pwl(times, [levels[name] for levels in per_code], vdd)}")
+    rise = 20e-12 if reset_at is None else reset_at
+    lines.append(f"Vsrst srst 0 pwl(0 0 {rise:.6g} 0 {rise + EDGE:.6g} {vdd:g} {RESET:.6g} {vdd:g} {RESET + EDGE:.6g} 0)")
+    lines.append("")
+
+    lines.append("* CODE BUFFERS")
+    for k in range(BANDS - 1):
+        lines.append(f"Xbufb{k + 1} sb{k} bt{k} b{k + 1} vdd vss codebuf")
+    for k in range(4):
+        lines.append(f"Xbufc{k} sc{k} c{k} c{k}b vdd vss codebuf")
+    for k in range(6):
+        lines.append(f"Xbuff{k} sf{k} f{k} f{k}b vdd vss codebuf")
+    lines.append("Xbufr srst rst rstx vdd vss codebuf")
+    lines.append("")
+
+    lines += ["* OSCILLATOR AND LOADS", "Xbias vss vbp vdd vss bias", f"Xdco {DCO_PORTS} dco"]
+    lines += [f"Xload{j} t{j} vdd vss dummy" for j in range(8)]
+    lines.append("")
+
+    # The operating point is solved with reset low, near the state that reset forces.
+    high = 0.9 * vdd
+    if latched:
+        state = " ".join(f"v(xdco.p{j})={0 if j % 2 == 0 else high:g}" for j in range(8))
+        lines.append(f".ic {state}")
+    else:
+        state = " ".join(f"v(xdco.p{j})={0 if j < 4 else high:g}" for j in range(8))
+        lines.append(f".nodeset {state}")
+    lines.append(".option method=trap")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              f"tran {step:g} {stop:.6g} 0 {step:g}",
+              "wrdata wave.txt " + " ".join(vectors) + " i(vdco)",
+              "rusage tranpoints tranit trantime", ".endc", ".end"]
+    return "\n".join(lines) + "\n", starts, stop
+
+
+# RUN
+
+def simulate(codes, slots, folder, name="dco", **options):
+    """Run one deck; returns the waveform, slot starts, run end, wall time and time points."""
+    text, starts, stop = deck(codes, slots, **options)
+    began = time.time()
+    log = spice.run(text, folder, name)
+    seconds = time.time() - began
+    wave = spice.read_wrdata(Path(folder) / "wave.txt")
+    (Path(folder) / "wave.txt").rename(Path(folder) / f"{name}.wave.txt")
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
+    if points is None:
+        raise spice.SimulationError(f"no time-point count in {Path(folder) / name}.log")
+    return wave, starts, stop, seconds, int(points[1])
+
+
+def windows(starts, stop, settle=SETTLE):
+    """Measurement window of each slot: from the settle time to just before the next code."""
+    ends = numpy.append(starts[1:], stop)
+    return [(start + settle, end - 2 * EDGE) for start, end in zip(starts, ends)]
+
+
+def frequency_of(wave, window, vdd):
+    return measure.frequency(wave["time"], wave["t0"], vdd / 2, *window)
+
+
+def lags_of(wave, window, vdd):
+    return [measure.phase_lag_deg(wave["time"], wave["t0"], wave[f"t{j}"], vdd / 2, *window) for j in range(8)]
+
+
+def frequencies(codes, folder, slot=SLOT):
+    """Frequency in GHz of each (band, coarse, fine) code, from one transient at the current corner."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes")
+    vdd = spice.parameters()["vdd"]
+    wave, starts, stop, _, _ = simulate(codes, [slot] * len(codes), folder, "frequencies")
+    return [frequency_of(wave, window, vdd) / 1e9 for window in windows(starts, stop)]

@@ -1,0 +1,256 @@
+import math
+
+import numpy
+
+EDGES = ("rise", "fall")
+SENSES = ("max", "min")
+
+
+# INPUT CHECKS
+
+def _series(name, values, minimum=1):
+    try:
+        array = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name} has {array.size} values, needs at least {minimum}")
+    if not numpy.all(numpy.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinite values")
+    return array
+
+
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _ascending(name, array, strict=False):
+    steps = numpy.diff(array)
+    if numpy.any(steps <= 0) if strict else numpy.any(steps < 0):
+        raise ValueError(f"{name} is not in ascending order")
+
+
+def _waveform(t, v):
+    t = _series("time", t, 2)
+    v = _series("voltage", v, 2)
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} samples but voltage has {v.size}")
+    _ascending("time", t)
+    return t, v
+
+
+def _window(times, start, stop):
+    low = -math.inf if start is None else _number("start", start)
+    high = math.inf if stop is None else _number("stop", stop)
+    if low >= high:
+        raise ValueError(f"empty window from {start} to {stop}")
+    return times[(times >= low) & (times <= high)]
+
+
+def _wrap(degrees):
+    """Wrap to (-180, 180]."""
+    return 180.0 - numpy.mod(180.0 - numpy.asarray(degrees, dtype=float), 360.0)
+
+
+def _phases(lags_deg):
+    lags = _series("lags", lags_deg)
+    if lags.size != 8:
+        raise ValueError(f"expected 8 phase lags, got {lags.size}")
+    return lags
+
+
+# EDGES AND PERIODS
+
+def crossings(t, v, level, edge="rise"):
+    """Linearly interpolated times at which v crosses level in the given direction."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    t, v = _waveform(t, v)
+    level = _number("level", level)
+
+    # A sample exactly at level belongs to neither side, so a touch without a crossing is not an edge
+    # and an edge through such a sample is counted once.
+    side = numpy.sign(v - level)
+    index = numpy.flatnonzero(side)
+    if index.size < 2:
+        return numpy.empty(0)
+    before, after = index[:-1], index[1:]
+    wanted = (side[before] < 0) & (side[after] > 0) if edge == "rise" else (side[before] > 0) & (side[after] < 0)
+    first = before[wanted]
+    second = first + 1
+
+    # Interpolate on the first interval; it ends on the level sample if there is one.
+    fraction = (level - v[first]) / (v[second] - v[first])
+    return t[first] + fraction * (t[second] - t[first])
+
+
+def periods(t, v, level, start=None, stop=None):
+    """Intervals between successive rising crossings inside the window."""
+    edges = _window(crossings(t, v, level, "rise"), start, stop)
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rising crossings of {level} in the window, need at least 2")
+    return numpy.diff(edges)
+
+
+def frequency(t, v, level, start=None, stop=None):
+    """Reciprocal of the mean period of rising crossings inside the window."""
+    edges = _window(crossings(t, v, level, "rise"), start, stop)
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising crossings of {level} in the window, need at least 3")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# PHASE
+
+def phase_lag_deg(t, reference, signal, level, start=None, stop=None):
+    """Mean delay of signal's rising edges after reference's, in degrees of the local reference period, in [0, 360)."""
+    t, reference = _waveform(t, reference)
+    _, signal = _waveform(t, signal)
+    marks = _window(crossings(t, reference, level, "rise"), start, stop)
+    if marks.size < 2:
+        raise ValueError(f"{marks.size} reference edges in the window, need at least 2")
+    edges = crossings(t, signal, level, "rise")
+    edges = edges[(edges >= marks[0]) & (edges < marks[-1])]
+    if edges.size == 0:
+        raise ValueError("no signal edge between the reference edges of the window")
+
+    cycle = numpy.searchsorted(marks, edges, side="right") - 1
+    lags = 360.0 * (edges - marks[cycle]) / (marks[cycle + 1] - marks[cycle])
+
+    # Average around the first lag so that lags on both sides of 0 degrees do not average to 180.
+    spread = _wrap(lags - lags[0])
+    lag = float(numpy.mod(lags[0] + spread.mean(), 360.0))
+    return 0.0 if lag >= 360.0 else lag
+
+
+def spacing_error_deg(lags_deg):
+    """Largest deviation from 45 degrees of the eight adjacent intervals, P7 to P0 included."""
+    lags = _phases(lags_deg)
+    intervals = numpy.mod(numpy.diff(numpy.append(lags, lags[0] + 360.0)), 360.0)
+    return float(numpy.max(numpy.abs(intervals - 45.0)))
+
+
+def lag_error_deg(lags_deg):
+    """Largest deviation of each phase from its ideal lag of 45 j degrees."""
+    lags = _phases(lags_deg)
+    return float(numpy.max(numpy.abs(_wrap(lags - 45.0 * numpy.arange(8)))))
+
+
+# TUNING RANGE AND SEEDS
+
+def band_overlap_pct(bands):
+    """Least overlap of adjacent bands, in percent of the narrower one; negative for a gap."""
+    try:
+        table = numpy.asarray(bands, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"bands are not numeric pairs: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise ValueError(f"bands must be (f_low, f_high) pairs, got shape {table.shape}")
+    if table.shape[0] < 2:
+        raise ValueError(f"{table.shape[0]} bands, need at least 2")
+    if not numpy.all(numpy.isfinite(table)):
+        raise ValueError("bands contain NaN or infinite values")
+    low, high = table[:, 0], table[:, 1]
+    if numpy.any(low >= high):
+        raise ValueError(f"band {int(numpy.argmax(low >= high))} has f_low >= f_high")
+
+    overlap = numpy.minimum(high[:-1], high[1:]) - numpy.maximum(low[:-1], low[1:])
+    narrower = numpy.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
+    return float(numpy.min(100.0 * overlap / narrower))
+
+
+def worst_of_seeds(values, sense="max"):
+    """Worst seed or mean plus three sample sigma, whichever is worse."""
+    if sense not in SENSES:
+        raise ValueError(f"sense must be 'max' or 'min', got {sense!r}")
+    samples = _series("seed values", values, 2)
+    sigma = samples.std(ddof=1)
+    if sense == "max":
+        return float(max(samples.max(), samples.mean() + 3.0 * sigma))
+    return float(min(samples.min(), samples.mean() - 3.0 * sigma))
+
+
+# JITTER
+
+def tie_pp(edge_times, period=None):
+    """Peak-to-peak time interval error against a fitted ideal clock, or one of the given period."""
+    edges = _series("edge times", edge_times, 3)
+    _ascending("edge times", edges, strict=True)
+    index = numpy.arange(edges.size, dtype=float)
+    if period is None:
+        slope, offset = numpy.polyfit(index, edges, 1)
+        error = edges - (slope * index + offset)
+    else:
+        period = _number("period", period)
+        if period <= 0:
+            raise ValueError(f"period must be positive, got {period}")
+        error = edges - period * index
+        error -= error.mean()
+    return float(numpy.ptp(error))
+
+
+# DIVIDER COUNTS
+
+def count_per_period(edge_times, marker_times):
+    """Number of edges in each interval [marker(k), marker(k+1))."""
+    edges = _series("edge times", edge_times)
+    markers = _series("marker times", marker_times, 2)
+    _ascending("edge times", edges)
+    _ascending("marker times", markers, strict=True)
+    positions = numpy.searchsorted(edges, markers, side="left")
+    return [int(count) for count in numpy.diff(positions)]
+
+
+def count_errors(edge_times, marker_times, expected):
+    """Number of marker intervals whose edge count differs from expected."""
+    if isinstance(expected, bool) or not isinstance(expected, (int, numpy.integer)) or expected < 0:
+        raise ValueError(f"expected must be a non-negative integer, got {expected!r}")
+    return sum(count != expected for count in count_per_period(edge_times, marker_times))
+
+
+# LOOP BEHAVIOUR
+
+def wrong_corrections(decisions, periods_before, periods_after):
+    """Number of decisions followed by a period change of the wrong sign (+1 must shorten the period)."""
+    decisions = _series("decisions", decisions)
+    before = _series("periods before", periods_before)
+    after = _series("periods after", periods_after)
+    if not decisions.size == before.size == after.size:
+        raise ValueError(f"lengths differ: {decisions.size} decisions, {before.size} and {after.size} periods")
+    if not numpy.all(numpy.abs(decisions) == 1):
+        raise ValueError("decisions must be +1 or -1")
+    change = numpy.sign(after - before)
+    return int(numpy.count_nonzero(change == decisions))
+
+
+def lock_held(flag_times, flag_values, reference_edges, hold_cycles=32, level=0.35):  # level splits 0/1 and 0-0.7 V flags
+    """(1, first high cycle) when the flag rose and stayed high for hold_cycles reference edges to the end, else (0, None)."""
+    times, values = _waveform(flag_times, flag_values)
+    edges = _series("reference edges", reference_edges, 2)
+    _ascending("reference edges", edges, strict=True)
+    if isinstance(hold_cycles, bool) or not isinstance(hold_cycles, (int, numpy.integer)) or hold_cycles < 1:
+        raise ValueError(f"hold_cycles must be a positive integer, got {hold_cycles!r}")
+    if edges.size <= hold_cycles:
+        raise ValueError(f"{edges.size} reference edges cannot show a hold of {hold_cycles} cycles")
+    if edges[0] < times[0] or edges[-1] > times[-1]:
+        raise ValueError("reference edges reach outside the flag record")
+    level = _number("level", level)
+
+    high = numpy.interp(edges, times, values) >= level
+    low_cycles = numpy.flatnonzero(~high)
+
+    # A flag that is high from the first edge never rose, which points at a reset fault rather than a lock.
+    if not high[-1] or low_cycles.size == 0:
+        return 0, None
+    first = int(low_cycles[-1] + 1)
+    if edges.size - first < hold_cycles:
+        return 0, None
+    return 1, first

@@ -1,0 +1,148 @@
+import numpy
+
+from nenfold.measure import crossings
+
+
+# INPUT CHECKS
+
+def _series(name, values, minimum=1):
+    try:
+        array = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values in one dimension, got shape {array.shape}")
+    if not numpy.all(numpy.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinite values")
+    return array
+
+
+def _same_length(**arrays):
+    sizes = {name: array.size for name, array in arrays.items()}
+    if len(set(sizes.values())) != 1:
+        raise ValueError(f"lengths differ: {sizes}")
+
+
+def _decisions(values):
+    decisions = _series("decisions", values)
+    if not numpy.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("decisions must be 0 or 1")
+    return decisions.astype(int)
+
+
+# EDGES AND LEVELS
+
+def offsets(reference_edges, clock_edges):
+    """Each clock edge less the nearest reference edge, with that reference edge's index."""
+    reference = _series("reference edges", reference_edges, 2)
+    clock = _series("clock edges", clock_edges)
+    if numpy.any(numpy.diff(reference) <= 0):
+        raise ValueError("reference edges are not in ascending order")
+    after = numpy.clip(numpy.searchsorted(reference, clock), 1, reference.size - 1)
+    before = after - 1
+    nearest = numpy.where(numpy.abs(clock - reference[before]) <= numpy.abs(clock - reference[after]), before, after)
+    return clock - reference[nearest], nearest
+
+
+def levels(t, v, times, level):
+    """1 where v is above level at each of the times, else 0."""
+    t = _series("time", t, 2)
+    v = _series("voltage", v, 2)
+    _same_length(time=t, voltage=v)
+    times = _series("sample times", times)
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("a sample time lies outside the waveform")
+    return (numpy.interp(times, t, v) > level).astype(int)
+
+
+def transition_times(t, v, low, high, edge="rise"):
+    """Time from each crossing of the starting level to the next crossing of the ending level, for every whole edge."""
+    start, end = (low, high) if edge == "rise" else (high, low)
+    begins = crossings(t, v, start, edge)
+    ends = crossings(t, v, end, edge)
+    if begins.size == 0 or ends.size == 0:
+        raise ValueError(f"no whole {edge} edge between {low} and {high}")
+    following = numpy.searchsorted(ends, begins)
+    whole = following < ends.size
+    begins, finish = begins[whole], ends[following[whole]]
+    if begins.size == 0:
+        raise ValueError(f"no whole {edge} edge between {low} and {high}")
+
+    # An edge that turns back before the far level would pair with the next edge's end, so it is dropped.
+    whole = numpy.append(begins[1:] > finish[:-1], True)
+    return finish[whole] - begins[whole]
+
+
+def resolve_times(t, first, second, clock_edges, level, limit):
+    """Delay from each clock edge to the first fall of either latch node through level, inf if none within limit."""
+    clock = _series("clock edges", clock_edges)
+    if not limit > 0:
+        raise ValueError(f"limit must be positive, got {limit}")
+    falls = numpy.sort(numpy.concatenate([crossings(t, first, level, "fall"), crossings(t, second, level, "fall")]))
+    if clock.max() + limit > t[-1]:
+        raise ValueError("the waveform ends before the last clock edge's decision")
+    delays = numpy.full(clock.size, numpy.inf)
+    for index, edge in enumerate(clock):
+        found = falls[(falls > edge) & (falls <= edge + limit)]
+        if found.size:
+            delays[index] = found[0] - edge
+    return delays
+
+
+# DECISION CURVE
+
+def _flip(dt, decisions):
+    dt = _series("offsets", dt, 2)
+    decisions = _decisions(decisions)
+    _same_length(offsets=dt, decisions=decisions)
+    order = numpy.argsort(dt, kind="stable")
+    dt, decisions = dt[order], decisions[order]
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise ValueError("the decision does not go from early at the lowest offset to late at the highest")
+    if numpy.count_nonzero(numpy.diff(decisions)) != 1:
+        raise ValueError("the decision flips more than once over the offsets")
+    last_early = numpy.flatnonzero(decisions == 0)[-1]
+    return dt[last_early], dt[last_early + 1]
+
+
+def flip_offset(dt, decisions):
+    """Offset at which the decision turns from early (0) to late (1), halfway between the nearest points either side."""
+    early, late = _flip(dt, decisions)
+    return 0.5 * (early + late)
+
+
+def flip_bracket(dt, decisions):
+    """Gap between the nearest early and late points, the uncertainty of the flip offset."""
+    early, late = _flip(dt, decisions)
+    return late - early
+
+
+def late_span(dt, resolve, flip, margin):
+    """Interval of offsets around the flip over which the latch resolves more than margin after its fastest decision."""
+    dt = _series("offsets", dt, 2)
+    resolve = numpy.asarray(resolve, dtype=float)
+    if resolve.shape != dt.shape or numpy.isnan(resolve).any() or (resolve <= 0).any():
+        raise ValueError("resolve times must be positive, one for each offset, inf where undecided")
+    if not numpy.isfinite(resolve).any():
+        raise ValueError("no cycle resolved")
+    order = numpy.argsort(dt, kind="stable")
+    dt, resolve = dt[order], resolve[order]
+    late = resolve > resolve.min() + margin
+
+    # Each bound lies halfway between the outermost late point and its prompt neighbour.
+    low = high = flip
+    if late.any():
+        first, last = numpy.flatnonzero(late)[[0, -1]]
+        if first == 0 or last == dt.size - 1:
+            raise ValueError("the latch is late at an end of the offsets, so the span is not bounded")
+        low = min(flip, 0.5 * (dt[first - 1] + dt[first]))
+        high = max(flip, 0.5 * (dt[last] + dt[last + 1]))
+    return low, high
+
+
+def window(flip, low, high):
+    """Width of the offsets over which the decision is wrong (its sign differs from that of dt) or late."""
+    bounds = _series("flip and span", [low, flip, high], 3)
+    if not bounds[0] <= bounds[1] <= bounds[2]:
+        raise ValueError("the flip lies outside the late span")
+    return max(high, 0.0) - min(low, 0.0)

@@ -1,0 +1,149 @@
+"""Deck assembly and ngspice runs for the project's benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "nenfold.toml"
+LIMITS = ROOT / "signoff" / "nenfold.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
+                    r"^Undefined parameter|is not a valid .* line|Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    """The corners of the locked limits file, by name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt"
+
+
+def parameters(name=None):
+    """vdd, temp and the corner's own parameters, as signoff sets them for a command bench."""
+    entry = corners()[name or corner_name()]
+    values = {"vdd": float(os.environ.get("SIGNOFF_VDD", entry["vdd"])), "temp": float(os.environ.get("SIGNOFF_TEMP", entry["temp"]))}
+    for key, value in entry.get("params", {}).items():
+        values[key] = float(os.environ.get(f"SIGNOFF_{key.upper()}", value))
+    return values
+
+
+def header(name=None):
+    """Model and corner lines. Under signoff its own header is read, so the figures follow its corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+    entry = corners()[name or corner_name()]
+    values = parameters(name)
+    lines = [f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm", f".temp {values.pop('temp')}"]
+    lines += [f".param {key}={value}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def bench_cells(bench):
+    """The schematic files of a bench's leaf cells, from the configuration."""
+    table = tomllib.loads(CONFIG.read_text())
+    schematics = {entry["name"]: entry["schematic"] for entry in table.get("cell", [])}
+    for entry in table.get("bench", []):
+        if entry["name"] == bench:
+            names = entry["cell"] if isinstance(entry["cell"], list) else [entry["cell"]]
+            return [ROOT / schematics[name] for name in names]
+    raise KeyError(f"no bench {bench} in {CONFIG}")
+
+
+def cells(bench):
+    """The leaf cells: signoff's netlist when it runs the bench, else the project's own files."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    return "".join(f'.include "{path}"\n' for path in dict.fromkeys(bench_cells(bench)))
+
+
+def include(*names):
+    """Leaf cells by file name under spice/, for a bench that signoff does not run. Under signoff its netlist is used."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    return "".join(f'.include "{ROOT / "spice" / name}"\n' for name in names)
+
+
+def parents(*names):
+    """Levels above the leaf cells, which every bench includes from spice/."""
+    return "".join(f'.include "{ROOT / "spice" / name}"\n' for name in names)
+
+
+def run_folder(name):
+    """Each run has a folder of its own: signoff's, or build/NAME/CORNER."""
+    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "runs" / corner_name()
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def spiceinit(folder):
+    """Start-up file for a run outside signoff: one thread and the BSIM-CMG model."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi", f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return str(folder)
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in batch mode. Returns the log text; any ngspice error raises SimulationError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    # Under -b a control block that ends without quit lets ngspice run the analysis once more.
+    control = re.search(r"(?ims)^\.control\b(.*?)^\.endc\b", deck)
+    if control and re.search(r"(?im)^\s*(run|tran|op)\b", control[1]) and not re.search(r"(?im)^\s*quit\b", deck):
+        deck = re.sub(r"(?im)^\.endc\b", "quit\n.endc", deck, count=1)
+    path.write_text(deck if deck.rstrip().lower().endswith(".end") else deck + "\n.end\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = done.stdout
+    (folder / f"{name}.log").write_text(log)
+    found = [line for line in log.split("\n") if ERRORS.search(line) and "measure" not in line.lower()]
+    if done.returncode != 0 or found:
+        raise SimulationError(f"ngspice failed in {folder / name}.log: {(found or ['exit code %d' % done.returncode])[0].strip()}")
+    if "Transient op finished" in log and os.environ.get("NENFOLD_STRICT_OP"):
+        raise SimulationError(f"operating point found only by the transient fallback in {folder / name}.log")
+    return log
+
+
+def values(log):
+    """Lines 'name = number' of a log, the last of each name. A failed measure is absent."""
+    found = {}
+    for match in re.finditer(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(.*)$", log):
+        if match[3].strip() != "bytes." and (not match[3] or match[3][0].isspace()):
+            found[match[1].lower()] = float(match[2])
+    for match in re.finditer(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", log):
+        found.pop((match[1] or match[2]).lower(), None)
+    return found
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    import numpy
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0].lower() != "time":
+        raise ValueError(f"{path}: first line is not a header that starts with time")
+    data = numpy.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise ValueError(f"{path}: {data.shape[1]} columns under {len(names)} names, {data.shape[0]} rows")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
