@@ -2,9 +2,13 @@ CORNER ?= tt
 PYTHON ?= python3
 export CORNER
 
-.PHONY: all cosim dco divider saff phasegen loop loop-settle logic-test pytest test signoff pending plots clean
+.PHONY: all setup loop-ci cosim dco divider saff phasegen loop  logic-test pytest test signoff pending plots clean
 
 all: cosim
+
+setup:
+	$(PYTHON) -m pip install -q numpy matplotlib pytest
+	bash benches/cosim_build.sh
 
 # LOGIC
 cosim:
@@ -30,11 +34,12 @@ phasegen:
 loop: cosim
 	$(PYTHON) benches/loop.py --whole
 
-loop-settle: cosim
+loop-ci: cosim
 	$(PYTHON) benches/loop.py
 
 plots:
 	$(PYTHON) benches/plot_tuning.py
+	$(PYTHON) benches/plot_loop.py
 
 # CHECKS
 pytest:

@@ -9,8 +9,6 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nenfold import dcobench, measure, spice  # noqa: E402
 
-TARGET = 5e9
-WEIGHT_FULL = dcobench.COARSE_MAX + dcobench.FINE_MAX / 32
 SEEDS = range(1, 9)
 SPACING_FINE = (0, 31, 32, 63)
 SPACING_SLOT = 1.0e-9
@@ -38,26 +36,11 @@ def tuning_range(folder, vdd):
     return bands, seconds, points
 
 
-def target_band(bands):
-    """The band that holds 5 GHz nearest its log centre, else the band whose end is nearest 5 GHz."""
-    def distance(band):
-        low, high = bands[band]
-        centre = numpy.sqrt(low * high)
-        inside = low <= TARGET <= high
-        return (not inside, abs(numpy.log(TARGET / centre)))
-    return min(range(len(bands)), key=distance)
-
-
-def coarse_near_target(low, high):
-    """Coarse code just below 5 GHz, assuming log frequency linear in the weight."""
-    weight = WEIGHT_FULL * numpy.log(TARGET / low) / numpy.log(high / low)
-    return int(numpy.clip(numpy.floor(weight), 0, dcobench.COARSE_MAX - 1))
-
-
 # STEPS AND LAGS NEAR 5 GHZ
 
 def near_target(folder, vdd, band, coarse):
-    codes = [(band, 0, 0), (band, 15, 63), (band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 0)]
+    codes = [(band, 0, 0), (band, 15, 63), (band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 0),
+             (band, coarse, 31), (band, coarse, 32)]
     wave, starts, stop, seconds, points = dcobench.simulate(codes, [1.5e-9] * len(codes), folder, "target", vectors=TAPS)
     spans = dcobench.windows(starts, stop)
     found = {code: dcobench.frequency_of(wave, window, vdd) for code, window in zip(codes, spans)}
@@ -92,7 +75,7 @@ def latch_start(folder, vdd, band, expected):
 
 def spacing(folder, vdd, band):
     codes = [(band, coarse, fine) for coarse in range(dcobench.COARSE_MAX + 1) for fine in SPACING_FINE]
-    worst, monotonic, seconds, points = [], True, 0.0, 0
+    worst, carries, monotonic, seconds, points = [], [], True, 0.0, 0
     for seed in SEEDS:
         wave, starts, stop, spent, counted = dcobench.simulate(codes, [SPACING_SLOT] * len(codes), folder, f"spacing{seed}",
                                                                mismatch=1, seed=seed, vectors=TAPS)
@@ -100,11 +83,12 @@ def spacing(folder, vdd, band):
         points += counted
         spans = dcobench.windows(starts, stop, SPACING_SETTLE)
         errors = [measure.spacing_error_deg(dcobench.lags_of(wave, window, vdd)) for window in spans]
-        table = numpy.reshape([dcobench.frequency_of(wave, window, vdd) for window in spans], (-1, len(SPACING_FINE)))
+        table = numpy.reshape([dcobench.short_frequency_of(wave, window, vdd) for window in spans], (-1, len(SPACING_FINE)))
         monotonic &= bool(numpy.all(numpy.diff(table, axis=0) > 0) and numpy.all(numpy.diff(table, axis=1) > 0))
+        carries.append(numpy.min((table[:, 2] - table[:, 1]) / ((table[:, 3] - table[:, 0]) / dcobench.FINE_MAX)))
         worst.append(max(errors))
         report(f"spacing_seed{seed}_deg", worst[-1], 3)
-    return worst, monotonic, seconds, points
+    return worst, min(carries), monotonic, seconds, points
 
 
 def offsets_differ(folder):
@@ -144,8 +128,8 @@ def main():
         report(f"f_band{band}_low_ghz", low / 1e9)
         report(f"f_band{band}_high_ghz", high / 1e9)
 
-    band = target_band(bands)
-    coarse = coarse_near_target(*bands[band])
+    band = dcobench.target_band(bands)
+    coarse = dcobench.coarse_near_target(*bands[band])
     found, lags, power, spent, counted = near_target(folder, vdd, band, coarse)
     seconds += spent
     points += counted
@@ -159,6 +143,8 @@ def main():
     base = found[(band, coarse, 0)]
     report("fine_lsb_pct", 100 * (found[(band, coarse, 63)] - base) / 63 / base, 3)
     report("coarse_step_pct", 100 * (found[(band, coarse + 1, 0)] - base) / base, 3)
+    lsb = (found[(band, coarse, 63)] - base) / dcobench.FINE_MAX
+    report("fine_carry_step_lsb", (found[(band, coarse, 32)] - found[(band, coarse, 31)]) / lsb, 3)
     report("power_f_ghz", base / 1e9)
     report("dco_power_mw", power * 1e3, 3)
 
@@ -169,8 +155,9 @@ def main():
     report("latch_start_ok", started)
 
     report("mismatch_draws_differ", int(offsets_differ(folder)))
-    worst, monotonic, spent, counted = spacing(folder, vdd, band)
+    worst, carry, monotonic, spent, counted = spacing(folder, vdd, band)
     report("spacing_error_deg", measure.worst_of_seeds(worst, "max"), 3)
+    report("fine_carry_min_lsb", carry, 3)
     report("weight_monotonic", int(monotonic))
     report("spacing_run_time_s", spent, 4)
     report("spacing_time_points", counted, 7)

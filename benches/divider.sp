@@ -8,8 +8,8 @@
 
 * SOURCE INVERTER
 .subckt sourceinv in out vdd vss
-Nn out in vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ oscillator first-stage size
-Np out in vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
+Nn out in vss vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ tapbuf size
+Np out in vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ same
 .ends sourceinv
 
 * SUPPLIES
@@ -40,9 +40,9 @@ Xfbbuf fb fbclock vbuffers 0 fbbuf
 Xcntbuf cnt count vbuffers 0 cntbuf
 
 * LOADS
-* The StrongARM clock is 8 fins of gate (tail and precharge), held here as channel capacitance.
-Ntail 0 fbclock 0 0 nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ SAFF tail
-Nprecharge vbench fbclock vbench vbench pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ SAFF precharge, four 1-fin devices
+* The SAFF clock pin is 10 fins of gate, held here as channel capacitance.
+Ntail 0 fbclock 0 0 nmos_lvt l=20n nfin=5 delvtrand={mismatch*agauss(0, 0.025/sqrt(5), 1)} $ SAFF tail and delay nFETs
+Nprecharge vbench fbclock vbench vbench pmos_lvt l=20n nfin=5 delvtrand={mismatch*agauss(0, 0.025/sqrt(5), 1)} $ SAFF precharge and delay pFETs
 Ccount count 0 {1f*cscale}
 
 .tran {step} {stop} 0 {step}
@@ -50,6 +50,7 @@ Ccount count 0 {1f*cscale}
 set wr_singlescale
 set wr_vecnames
 run
+rusage tranpoints
 wrdata {wave} v(t1) v(ck) v(fb) v(cnt) v(fbclock) v(count) i(vcore) i(vbuffers)
 .endc
 .end

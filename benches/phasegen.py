@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
 import time
@@ -26,7 +25,7 @@ STEP = "2p"
 SEEDS = range(1, 9)
 
 UNTRIMMED = (1.0e-9, 3.0e-9)
-SETTLE_CYCLES = 2  # logic-clock cycles from a code change to the decision that uses it
+SETTLE_CYCLES = 2  # logic-clock cycles from a code change of 8 steps or more to the decision that uses it
 READ_DELAY = 0.25e-9
 TRIMMED_WAIT = 1.0e-9
 TRIMMED_LENGTH = 2.0e-9
@@ -42,15 +41,14 @@ PLANTED = (("ck90", PLANTED_DEG, 0.0, 0), ("ck90", -PLANTED_DEG, 0.0, 0), ("ck27
 # KIT CELLS
 
 def kit_cells(folder):
-    """Kit cells with M cards renamed to N, because ngspice binds OSDI models to N cards only."""
-    signoff_netlist = os.environ.get("SIGNOFF_NETLIST")
-    present = Path(signoff_netlist).read_text().lower() if signoff_netlist else ""
+    """Kit cells with M cards renamed to N, because ngspice binds OSDI models to N cards only.
+    Under signoff its netlist comes first, and ngspice ignores a second definition of a cell."""
     text = KIT.read_text()
     blocks = {match[1]: match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends[^\n]*\n", text)}
     wanted = []
 
     def add(name):
-        if name in wanted or f".subckt {name.lower()} " in present:
+        if name in wanted:
             return
         if name not in blocks:
             raise KeyError(f"no subcircuit {name} in {KIT}")
@@ -111,7 +109,7 @@ def code_lines(name, code):
 
 def circuit(folder, mismatch, seed, stop, phase_sources, control_sources):
     lines = ["* phase generator and phase-error detector", spice.header().rstrip()]
-    lines += [f".param mismatch={mismatch}", f".option seed={seed}", ".option method=trap"]
+    lines += [f".param mismatch={mismatch}", f".option seed={seed}", ".option method=trap klu"]
     lines.append(spice.include(*LEAVES).rstrip())
     lines.append(spice.parents(*PARENTS).rstrip())
     lines.append(kit_cells(folder).rstrip())
@@ -138,8 +136,9 @@ def circuit(folder, mismatch, seed, stop, phase_sources, control_sources):
     lines.append(f"Xpg {' '.join(TAPS)} {' '.join(PHASES)} {trims} vddpg 0 phasegen")
     lines.append(f"Xdet {' '.join(PHASES)} s0 s1 chop clk dec vdddet 0 phdet")
     lines += [f"Xload{phase} {phase} vddload 0 serload" for phase in PHASES]
+    # The kit flops have no operating point that ngspice can find at ff, so every run starts from uic.
     lines += ["", f".save {' '.join(f'v({phase})' for phase in PHASES)} v(dec) v(clk) i(vpg) i(vdet)",
-              f".tran {STEP} {stop:.6g}"]
+              f".tran {STEP} {stop:.6g} uic"]
     return "\n".join(lines) + "\n"
 
 
@@ -166,7 +165,7 @@ def pin_capacitance(folder, vdd):
              "Vload vddload 0 {vdd}", f"Vdriveb driveb 0 pwl({clock_points(cycles * PERIOD, 0.1e-9, invert=True)})",
              "Xdrive 0 vddload driveb drive INVx2_ASAP7_75t_R", "Vpins drive pins 0"]
     lines += [f"Xflop{index} 0 vddload pins qn{index} qn{index} DFFHQNx1_ASAP7_75t_R" for index in range(6)]
-    lines += [f".tran 0.5p {cycles * PERIOD:.6g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran 0.5p {cycles * PERIOD:.6g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {wave_file(folder, 'pins')} i(vpins) v(pins)", ".endc"]
     spice.run("\n".join(lines) + "\n", folder, "pins")
     wave = spice.read_wrdata(wave_file(folder, "pins"))
@@ -228,7 +227,14 @@ def planted_run(folder, vdd):
             sample = float(numpy.interp(read - 0.05e-9, wave["time"], wave["v(dec)"]))
             late.append((sample > vdd / 2) != bool(chop))
         decisions.append((phase, skew, duty, late))
-    return lsb, decisions
+
+    clock = measure.crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
+    changes = numpy.sort(numpy.concatenate([measure.crossings(wave["time"], wave["v(dec)"], vdd / 2, edge) for edge in ("rise", "fall")]))
+    changes = changes[changes > starts[0]]
+    if changes.size == 0:
+        raise RuntimeError(f"dec never changed in {folder}")
+    delay = max(change - clock[clock < change][-1] for change in changes)
+    return lsb, decisions, delay
 
 
 def pwl_levels(points, vdd):
@@ -253,11 +259,20 @@ def lags(wave, window, vdd):
 
 # MISMATCH SEED WITH THE TRIM SEARCH
 
+def search_steps():
+    """(select, code lines, chop, bit) of every decision, in the order the logic takes them."""
+    return [(select, name, chop, bit) for select, name in TRIMS for chop in (0, 1) for bit in range(5, -1, -1)]
+
+
+def wait_cycles(bit):
+    """A trial bit of 4 or less moves the averages so little that one cycle of settling is enough."""
+    return SETTLE_CYCLES if bit >= 3 else 1
+
+
 def search_control(folder, vdd, stops):
     """Control script of the logic's trim search: each trim is searched once in each chop state, and the two codes are averaged."""
     threshold = f"{vdd / 2:.6g}"
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let code = 0", "let trial = 0", "let plain = 0",
-             "let final = 0", "let d = 0"]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let code = 0", "let trial = 0", "let plain = 0", "let d = 0"]
 
     def apply(name, variable):
         for bit in range(6):
@@ -267,7 +282,7 @@ def search_control(folder, vdd, stops):
     def set_control(name, bit):
         lines.append(f"alter v{name}b dc = {level(bool(bit), vdd):.6g}")
 
-    steps = [(select, name, chop, bit) for select, name in TRIMS for chop in (0, 1) for bit in range(5, -1, -1)]
+    steps = search_steps()
     for index, (select, name, chop, bit) in enumerate(steps):
         lines += ["delete all", f"stop when time > {stops[index]:.6g}", "run" if index == 0 else "resume"]
         if index > 0:
@@ -285,11 +300,19 @@ def search_control(folder, vdd, stops):
         lines.append(f"let trial = code + {2 ** bit}")
         apply(name, "trial")
 
-    lines += ["delete all", f"stop when time > {stops[-1]:.6g}", "resume", "let n = length(time)", "let d = v(dec)[n-1]"]
+    lines += ["delete all", f"stop when time > {stops[-2]:.6g}", "resume", "let n = length(time)", "let d = v(dec)[n-1]"]
     last = steps[-1]
     lines.append(f"echo sar {last[0]} {last[2]} $&trial $&d")
     lines += [f"if d {'<' if last[2] == 0 else '>'} {threshold}", "let code = trial", "end"]
     finish(lines, last, apply)
+
+    # One-pass correction, applied after the searched codes have been measured
+    lines += ["delete all", f"stop when time > {stops[-1]:.6g}", "resume", "let moves = codea + codec - 64",
+              "let half = floor((moves + 1)/2)", "let codea = codea + half", "let codeb = codeb + moves", "let codec = codec + half"]
+    for name in "abc":
+        lines += [f"if code{name} > 63", f"let code{name} = 63", "end", f"if code{name} < 0", f"let code{name} = 0", "end"]
+        apply(name, f"code{name}")
+    lines.append("echo corrected $&codea $&codeb $&codec")
     lines += ["delete all", "resume", *write_waves(folder, "seed"), ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -300,16 +323,19 @@ def finish(lines, step, apply):
     if chop == 0:
         lines.append("let plain = code")
         return
-    lines.append("let final = floor((plain + code + 1)/2)")
-    lines.append(f"echo trim {select} $&final")
-    apply(name, "final")
+    lines.append(f"let code{name} = floor((plain + code + 1)/2)")
+    lines.append(f"echo trim {select} $&code{name}")
+    apply(name, f"code{name}")
 
 
 def seed_run(folder, vdd, seed):
-    first = logic_edge(UNTRIMMED[1])
-    decisions = len(TRIMS) * 2 * 6
-    stops = [first + READ_DELAY + index * SETTLE_CYCLES * LOGIC_PERIOD for index in range(decisions + 1)]
-    trimmed = (stops[-1] + TRIMMED_WAIT, stops[-1] + TRIMMED_WAIT + TRIMMED_LENGTH)
+    folder.mkdir(parents=True, exist_ok=True)
+    stops = [logic_edge(UNTRIMMED[1]) + READ_DELAY]
+    for _, _, _, bit in search_steps():
+        stops.append(stops[-1] + wait_cycles(bit) * LOGIC_PERIOD)
+    searched = (stops[-1] + TRIMMED_WAIT, stops[-1] + TRIMMED_WAIT + TRIMMED_LENGTH)
+    stops.append(searched[1])
+    trimmed = (searched[1] + TRIMMED_WAIT, searched[1] + TRIMMED_WAIT + TRIMMED_LENGTH)
     stop = trimmed[1] + 0.05e-9
 
     controls = {line: f"dc {level(bit, vdd):.6g}" for name in "abc" for line, bit in code_lines(name, MID_CODE)}
@@ -320,7 +346,7 @@ def seed_run(folder, vdd, seed):
 
     found = check_search(log, vdd)
     result = {"codes": found}
-    for label, window in (("untrimmed", UNTRIMMED), ("trimmed", trimmed)):
+    for label, window in (("untrimmed", UNTRIMMED), ("searched", searched), ("trimmed", trimmed)):
         rising = [measure.crossings(wave["time"], wave[f"v({phase})"], vdd / 2, "rise") for phase in PHASES]
         spacings = phasegen_measure.spacings_deg(rising, *window)
         duties = [phasegen_measure.duty_pct(wave["time"], wave[f"v({phase})"], vdd / 2, *window) for phase in PHASES]
@@ -348,6 +374,12 @@ def check_search(log, vdd):
         found[name] = (codes[0], codes[1], phasegen_measure.chopped_code(*codes))
         if reported.get(select) != found[name][2]:
             raise RuntimeError(f"trim {name}: the run set code {reported.get(select)}, the decisions give {found[name][2]}")
+
+    corrected = phasegen_measure.corrected_codes(found["a"][2], found["b"][2], found["c"][2])
+    applied = re.findall(r"(?m)^corrected\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log)
+    if len(applied) != 1 or tuple(int(float(code)) for code in applied[0]) != corrected:
+        raise RuntimeError(f"the run applied corrected codes {applied}, the searches give {corrected}")
+    found["corrected"] = corrected
     return found
 
 
@@ -362,8 +394,9 @@ def main():
     pins = pin_capacitance(folder, vdd)
     print(f"six_clock_pins_ff = {pins:.4f}")
 
-    lsb, planted = planted_run(folder, vdd)
+    lsb, planted, delay = planted_run(folder, vdd)
     print(f"trim_lsb_deg = {lsb:.4f}")
+    print(f"phdet_clk_to_dec_ps = {delay * 1e12:.1f}")
     wrong = 0
     for phase, skew, duty, late in planted:
         expected = skew > 0
@@ -379,11 +412,13 @@ def main():
     for seed in SEEDS:
         result = seed_run(folder / f"seed{seed}", vdd, seed)
         rows.append(result)
-        codes = ", ".join(f"{name} {plain}/{chopped} -> {code}" for name, (plain, chopped, code) in result["codes"].items())
-        print(f"seed {seed}: untrimmed {result['untrimmed'][0]:.2f} deg, trimmed {result['trimmed'][0]:.2f} deg, "
-              f"duty {min(result['untrimmed'][2]):.2f} to {max(result['untrimmed'][2]):.2f} %, codes {codes}")
+        searches = ", ".join(f"{name} {result['codes'][name][0]}/{result['codes'][name][1]} -> {result['codes'][name][2]}" for name in "bac")
+        print(f"seed {seed}: untrimmed {result['untrimmed'][0]:.2f} deg, searched {result['searched'][0]:.2f} deg, "
+              f"trimmed {result['trimmed'][0]:.2f} deg, duty {min(result['untrimmed'][2]):.2f} to {max(result['untrimmed'][2]):.2f} %, "
+              f"searches (chop 0/chop 1 -> mean) {searches}, corrected a b c {result['codes']['corrected']}")
 
     print(f"quad_error_untrimmed_deg = {measure.worst_of_seeds([row['untrimmed'][0] for row in rows]):.3f}")
+    print(f"quad_error_searched_deg = {measure.worst_of_seeds([row['searched'][0] for row in rows]):.3f}")
     print(f"quad_error_trimmed_deg = {measure.worst_of_seeds([row['trimmed'][0] for row in rows]):.3f}")
     print(f"duty_min_pct = {measure.worst_of_seeds([min(row['untrimmed'][2]) for row in rows], 'min'):.3f}")
     print(f"duty_max_pct = {measure.worst_of_seeds([max(row['untrimmed'][2]) for row in rows]):.3f}")

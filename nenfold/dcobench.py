@@ -14,10 +14,12 @@ PARENTS = ("dco.sp",)
 EDGE = 20e-12
 RESET = 1.5e-9  # reset held before the first code slot
 START = 1.5e-9  # added to the first slot while vbp returns from reset and the ring starts
-STEP = 1.5e-12  # the largest step that runs through reset; 2 ps stops at the band lines
+STEPS = (1.5e-12, 1.0e-12, 0.7e-12)  # largest step first; see simulate()
 SLOT = 2.5e-9
 SETTLE = 0.4e-9
 BANDS, COARSE_MAX, FINE_MAX = 8, 15, 63
+WEIGHT_FULL = COARSE_MAX + FINE_MAX / 32  # in coarse steps
+TARGET = 5e9
 
 DCO_PORTS = ("rst b1 b2 b3 b4 b5 b6 b7 c0 c1 c2 c3 c0b c1b c2b c3b f0 f1 f2 f3 f4 f5 f0b f1b f2b f3b f4b f5b "
              "vbp t0 t1 t2 t3 t4 t5 t6 t7 vdco vss")
@@ -42,6 +44,28 @@ def logic_levels(code):
     return levels
 
 
+def target_band(bands):
+    """The band that holds 5 GHz nearest its log centre, else the band with an end nearest 5 GHz."""
+    bands = [(float(low), float(high)) for low, high in bands]
+    if not bands or any(not 0 < low < high for low, high in bands):
+        raise ValueError(f"bands must be (f_low, f_high) pairs with 0 < f_low < f_high: {bands}")
+
+    def distance(band):
+        low, high = bands[band]
+        if low <= TARGET <= high:
+            return (0, abs(numpy.log(TARGET / numpy.sqrt(low * high))))
+        return (1, min(abs(numpy.log(TARGET / low)), abs(numpy.log(TARGET / high))))
+    return min(range(len(bands)), key=distance)
+
+
+def coarse_near_target(low, high):
+    """Coarse code just below 5 GHz in a band from low to high, taking log frequency as linear in the weight."""
+    if not 0 < low < high:
+        raise ValueError(f"band from {low} to {high}")
+    weight = WEIGHT_FULL * numpy.log(TARGET / low) / numpy.log(high / low)
+    return int(numpy.clip(numpy.floor(weight), 0, COARSE_MAX - 1))
+
+
 # DECK
 
 def pwl(times, values, vdd):
@@ -62,7 +86,7 @@ def schedule(codes, slots):
     return starts, RESET + START + float(numpy.sum(slots))
 
 
-def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vectors=("t0",), step=STEP, title="dco bench"):
+def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vectors=("t0",), step=STEPS[0], title="dco bench"):
     """A transient that holds each code for its slot. Reset is high from reset_at (default 20 ps) to RESET."""
     codes = [check_code(code) for code in codes]
     vdd = spice.parameters()["vdd"]
@@ -107,7 +131,7 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
     else:
         state = " ".join(f"v(xdco.p{j})={0 if j < 4 else high:g}" for j in range(8))
         lines.append(f".nodeset {state}")
-    lines.append(".option method=trap")
+    lines.append(".option method=trap itl4=40")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
               f"tran {step:g} {stop:.6g} 0 {step:g}",
               "wrdata wave.txt " + " ".join(vectors) + " i(vdco)",
@@ -119,9 +143,19 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
 
 def simulate(codes, slots, folder, name="dco", **options):
     """Run one deck; returns the waveform, slot starts, run end, wall time and time points."""
-    text, starts, stop = deck(codes, slots, **options)
     began = time.time()
-    log = spice.run(text, folder, name)
+
+    # Newton sometimes fails at the band-line nodes at a step-dependent time point, and a smaller step passes
+    # there. Only that failure is retried, and the log of the step that ran is kept.
+    for step in STEPS:
+        text, starts, stop = deck(codes, slots, step=step, **options)
+        try:
+            log = spice.run(text, folder, name)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == STEPS[-1]:
+                raise
+            (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.step{step * 1e12:g}ps.log")
     seconds = time.time() - began
     wave = spice.read_wrdata(Path(folder) / "wave.txt")
     (Path(folder) / "wave.txt").rename(Path(folder) / f"{name}.wave.txt")
@@ -139,6 +173,11 @@ def windows(starts, stop, settle=SETTLE):
 
 def frequency_of(wave, window, vdd):
     return measure.frequency(wave["time"], wave["t0"], vdd / 2, *window)
+
+
+def short_frequency_of(wave, window, vdd):
+    """Frequency from as few as two rising edges, for short slots."""
+    return 1 / float(numpy.mean(measure.periods(wave["time"], wave["t0"], vdd / 2, *window)))
 
 
 def lags_of(wave, window, vdd):

@@ -7,6 +7,7 @@ from nenfold import measure
 
 PHASES = 4
 TRIM_BITS = 6
+MID_CODE = 32
 DECISION = re.compile(r"^sar\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -142,3 +143,12 @@ def search_code(trials, late):
 def chopped_code(plain, chopped):
     """Mean of the codes found in the two chop states, rounded up."""
     return (_code("plain code", plain) + _code("chopped code", chopped) + 1) // 2
+
+
+def corrected_codes(ck90, ck180, ck270, middle=MID_CODE):
+    """Codes after the one-pass correction. Searching ck180, then ck90, then ck270 leaves ck90 and ck270 late by
+    q and ck180 by 2q, where q is minus half the sum of the ck90 and ck270 moves, so those are taken off."""
+    moves = _code("ck90 code", ck90) - middle + _code("ck270 code", ck270) - middle
+    _code("ck180 code", ck180)
+    half = (moves + 1) // 2
+    return tuple(min(max(code, 0), (1 << TRIM_BITS) - 1) for code in (ck90 + half, ck180 + moves, ck270 + half))

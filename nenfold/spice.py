@@ -147,3 +147,35 @@ def read_wrdata(path):
     if data.shape[1] != len(names) or data.shape[0] < 2:
         raise ValueError(f"{path}: {data.shape[1]} columns under {len(names)} names, {data.shape[0]} rows")
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+KIT_NETLIST = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+
+
+def kit_cells(folder, names):
+    """Kit subcircuits with their parasitic children, written to the run folder for .include.
+
+    The kit's SPICE view uses M cards with W, and ngspice binds the BSIM-CMG model only to N cards, so each card is
+    renamed and its W dropped (the fin count sets the width).
+    """
+    text = KIT_NETLIST.read_text()
+    blocks = {match[1]: match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends[^\n]*\n", text)}
+    wanted = []
+
+    def add(name):
+        if name in wanted:
+            return
+        if name not in blocks:
+            raise KeyError(f"no subcircuit {name} in {KIT_NETLIST}")
+        wanted.append(name)
+        for line in re.sub(r"\n\+", " ", blocks[name]).split("\n"):
+            if line[:1].lower() == "x":
+                add([word for word in line.split() if "=" not in word][-1])
+
+    for name in names:
+        add(name)
+    cards = re.sub(r"(?m)^M(\S+)(.*?) W=\S+", r"N\1\2", "".join(blocks[name] for name in wanted))
+    path = Path(folder) / "kit_cells.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cards)
+    return path

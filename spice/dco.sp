@@ -51,6 +51,7 @@ Ct4 t4 vss {1.5f*wirescale}
 Ct5 t5 vss {1.5f*wirescale}
 Ct6 t6 vss {1.5f*wirescale}
 Ct7 t7 vss {1.5f*wirescale}
+Crst rst vss {0.15f*wirescale}
 Cvr vr vss {0.15f*wirescale}
 Crstb rstb vss {0.15f*wirescale}
 Cvbp vbp vss {0.15f*wirescale}

@@ -1,10 +1,10 @@
 .subckt dconode out main lead cross rstn rstp c0 c1 c2 c3 c0b c1b c2b c3b f0 f1 f2 f3 f4 f5 f0b f1b f2b f3b f4b f5b vr vdd vss
 
 * FIXED MAIN LEG
-Nmn1 out main nm vss nmos_lvt l=20n nfin=280 delvtrand={mismatch*agauss(0, 0.025/sqrt(280), 1)} $ sets the band width to about 27 percent against 136 fins of weight
-Nmn2 nm main vss vss nmos_lvt l=20n nfin=280 delvtrand={mismatch*agauss(0, 0.025/sqrt(280), 1)} $ stacked for flicker
-Nmp1 out main pm vdd pmos_lvt l=20n nfin=280 delvtrand={mismatch*agauss(0, 0.025/sqrt(280), 1)} $ same as the nFET pair
-Nmp2 pm main vr vdd pmos_lvt l=20n nfin=280 delvtrand={mismatch*agauss(0, 0.025/sqrt(280), 1)} $ stacked for flicker
+Nmn1 out main nm vss nmos_lvt l=20n nfin=240 delvtrand={mismatch*agauss(0, 0.025/sqrt(240), 1)} $ sets the band width to about 30 percent against 136 fins of weight
+Nmn2 nm main vss vss nmos_lvt l=20n nfin=240 delvtrand={mismatch*agauss(0, 0.025/sqrt(240), 1)} $ stacked for flicker
+Nmp1 out main pm vdd pmos_lvt l=20n nfin=240 delvtrand={mismatch*agauss(0, 0.025/sqrt(240), 1)} $ same as the nFET pair
+Nmp2 pm main vr vdd pmos_lvt l=20n nfin=240 delvtrand={mismatch*agauss(0, 0.025/sqrt(240), 1)} $ stacked for flicker
 
 * CROSS-COUPLED PAIR
 Nxn1 out cross nx vss nmos_lvt l=20n nfin=80 delvtrand={mismatch*agauss(0, 0.025/sqrt(80), 1)} $ holds the pair complementary, a fifth of the node drive
@@ -52,7 +52,8 @@ Nc3lp2 pc3l lead vr vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.0
 
 * FINE LEGS
 * A fine unit is a quarter fin, so f0 and f1 are single-fin stacks of 8 and 4. Both copies of a leg share the
-* series tail, because only one copy conducts at a time.
+* series tail, because only one copy conducts at a time. f5 is a 4-stack of 15 fins rather than 8 fins in two, which
+* adds area against mismatch and puts about 1.5 LSB of margin on the step from code 31 to 32.
 * f0
 Nf0mn1 out f0b nf0m vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, eight in series make one fine unit
 Nf0mn2 nf0m main ntf0 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, eight in series make one fine unit
@@ -62,18 +63,18 @@ Nf0ln1 out f0 nf0l vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025
 Nf0ln2 nf0l lead ntf0 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, eight in series make one fine unit
 Nf0lp1 out f0b pf0l vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, eight in series make one fine unit
 Nf0lp2 pf0l lead ptf0 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, eight in series make one fine unit
-Nf0tn1 ntf0 vdd ntf0x1 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tn2 ntf0x1 vdd ntf0x2 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tn3 ntf0x2 vdd ntf0x3 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tn4 ntf0x3 vdd ntf0x4 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tn5 ntf0x4 vdd ntf0x5 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tn6 ntf0x5 vdd vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tp1 ptf0 vss ptf0x1 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tp2 ptf0x1 vss ptf0x2 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tp3 ptf0x2 vss ptf0x3 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tp4 ptf0x3 vss ptf0x4 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tp5 ptf0x4 vss ptf0x5 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
-Nf0tp6 ptf0x5 vss vr vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 fins in series in all
+Nf0tn1 ntf0 vdd ntf0x1 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tn2 ntf0x1 vdd ntf0x2 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tn3 ntf0x2 vdd ntf0x3 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tn4 ntf0x3 vdd ntf0x4 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tn5 ntf0x4 vdd ntf0x5 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tn6 ntf0x5 vdd vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tp1 ptf0 vss ptf0x1 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tp2 ptf0x1 vss ptf0x2 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tp3 ptf0x2 vss ptf0x3 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tp4 ptf0x3 vss ptf0x4 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tp5 ptf0x4 vss ptf0x5 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
+Nf0tp6 ptf0x5 vss vr vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 8 devices in series in all
 * f1
 Nf1mn1 out f1b nf1m vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, four in series make two fine units
 Nf1mn2 nf1m main ntf1 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, four in series make two fine units
@@ -83,10 +84,10 @@ Nf1ln1 out f1 nf1l vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025
 Nf1ln2 nf1l lead ntf1 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, four in series make two fine units
 Nf1lp1 out f1b pf1l vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, four in series make two fine units
 Nf1lp2 pf1l lead ptf1 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, four in series make two fine units
-Nf1tn1 ntf1 vdd ntf1x1 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 4 fins in series in all
-Nf1tn2 ntf1x1 vdd vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 4 fins in series in all
-Nf1tp1 ptf1 vss ptf1x1 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 4 fins in series in all
-Nf1tp2 ptf1x1 vss vr vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 4 fins in series in all
+Nf1tn1 ntf1 vdd ntf1x1 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 4 devices in series in all
+Nf1tn2 ntf1x1 vdd vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 4 devices in series in all
+Nf1tp1 ptf1 vss ptf1x1 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 4 devices in series in all
+Nf1tp2 ptf1x1 vss vr vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 4 devices in series in all
 * f2
 Nf2mn1 out f2b nf2m vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 4 fine units
 Nf2mn2 nf2m main vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 4 fine units
@@ -115,14 +116,18 @@ Nf4ln2 nf4l lead vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.0
 Nf4lp1 out f4b pf4l vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 16 fine units
 Nf4lp2 pf4l lead vr vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 16 fine units
 * f5
-Nf5mn1 out f5b nf5m vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 32 fine units, one coarse unit
-Nf5mn2 nf5m main vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 32 fine units, one coarse unit
-Nf5mp1 out f5 pf5m vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 32 fine units, one coarse unit
-Nf5mp2 pf5m main vr vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 32 fine units, one coarse unit
-Nf5ln1 out f5 nf5l vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 32 fine units, one coarse unit
-Nf5ln2 nf5l lead vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 32 fine units, one coarse unit
-Nf5lp1 out f5b pf5l vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 32 fine units, one coarse unit
-Nf5lp2 pf5l lead vr vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 32 fine units, one coarse unit
+Nf5mn1 out f5b nf5m vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
+Nf5mn2 nf5m main ntf5 vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
+Nf5mp1 out f5 pf5m vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
+Nf5mp2 pf5m main ptf5 vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
+Nf5ln1 out f5 nf5l vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
+Nf5ln2 nf5l lead ntf5 vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
+Nf5lp1 out f5b pf5l vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
+Nf5lp2 pf5l lead ptf5 vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
+Nf5tn1 ntf5 vdd ntf5x1 vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ shared tail, 4 devices in series in all
+Nf5tn2 ntf5x1 vdd vss vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ shared tail, 4 devices in series in all
+Nf5tp1 ptf5 vss ptf5x1 vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ shared tail, 4 devices in series in all
+Nf5tp2 ptf5x1 vss vr vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ shared tail, 4 devices in series in all
 
 * RESET PAIR
 * Every node carries both devices so the loading matches. Nodes P0 to P3 use the nFET and P4 to P7 the pFET.

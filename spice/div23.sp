@@ -1,4 +1,5 @@
 .subckt div23 ck modinb p out modout modoutb vdd vss
+* Every device is rvt. With lvt the dynamic nodes of the slow cells leaked away at ss and 125 C with 1 GHz in.
 
 * SWALLOW FLOP
 * a+ = not(a or m and p), so a stays low for one extra clock when m and p are high
@@ -10,7 +11,7 @@ Nxa5 xa a vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt
 Nxa6 xa m xa3 vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
 Nxa7 xa3 p vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
 Nya1 ya ck vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ precharge has the whole low half period
-Nya2 ya xa ya1 vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ ya must fall before stage 3 pulls a low
+Nya2 ya xa ya1 vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ clock to a is the critical path
 Nya3 ya1 ck vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
 Na1 a ya vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ a drives two gates
 Na2 a ck a1 vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ kept weaker than stage 2
@@ -19,11 +20,12 @@ Na3 a1 ya vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt
 * OUTPUT
 Nab1 ab a vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ isolates the dynamic node a
 Nab2 ab a vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
-Nout1 out ab vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ clocks the next cell, 14 fins
+Nout1 out ab vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ clocks the next cell, 12 fins of gate
 Nout2 out ab vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
 
 * END-OF-CYCLE FLOP
-* m+ = a and modin, taken as a nor of the complements so that m never holds a one, which the third stage would glitch
+* m+ = a and modin, built as a nor of the complements. A third stage that holds a one glitches low on the
+* next clock, and m is high for one clock only.
 Nxm1 xm1 ab vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ three-high pull-up stack
 Nxm2 xm2 modinb xm1 vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
 Nxm3 xm ck xm2 vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same

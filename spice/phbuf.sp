@@ -9,7 +9,7 @@ Nn2 tap mid vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sq
 Np2 tap mid vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
 
 * CLOCK DRIVER
-Nn3 out tap vss vss nmos_lvt l=20n nfin=10 delvtrand={mismatch*agauss(0, 0.025/sqrt(10), 1)} $ about 15 ps edges into the serializer load and the detector
+Nn3 out tap vss vss nmos_lvt l=20n nfin=10 delvtrand={mismatch*agauss(0, 0.025/sqrt(10), 1)} $ about 10 ps edges (20 to 80 percent) into the serializer load and the detector
 Np3 out tap vdd vdd pmos_lvt l=20n nfin=10 delvtrand={mismatch*agauss(0, 0.025/sqrt(10), 1)} $ same
 
 * WIRE

@@ -30,4 +30,6 @@ Cnand nand vss {0.15f*wirescale}
 Cstack stack vss {0.15f*wirescale}
 Cpulse pulse vss {0.15f*wirescale}
 Cpulseb pulseb vss {0.15f*wirescale}
+Cfilter1 filter1 vss {0.15f*wirescale}
+Cfilter2 filter2 vss {0.15f*wirescale}
 .ends

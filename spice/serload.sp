@@ -6,7 +6,7 @@ Xflop1 vss vdd ck qn1 qn1 DFFHQNx1_ASAP7_75t_R
 Xflop2 vss vdd ck qn2 qn2 DFFHQNx1_ASAP7_75t_R
 
 * SIX MORE CLOCK PINS
-Cpins ck vss 2.81f $ placeholder, measured by the phasegen bench
+Cpins ck vss 2.82f $ six clock pins, 2.820 fF from the phasegen bench at tt (six_clock_pins_ff)
 
 * WIRE
 Cck ck vss {1.5f*wirescale}

@@ -159,3 +159,23 @@ def test_garbled_decision_lines_fail():
         pm.read_decisions("sar 1 0 32\n")
     with pytest.raises(ValueError):
         pm.read_decisions("sar 1 0 99 0.7\n")
+
+
+def test_correction_removes_the_one_pass_residual():
+    # Untrimmed positions of ck90, ck180 and ck270 in trim steps, and the searches in order ck180, ck90, ck270.
+    untrimmed = numpy.array([-5.6, -2.6, -4.9])
+    ck180 = (untrimmed[0] + untrimmed[2]) / 2
+    ck90, ck270 = ck180 / 2, ck180 / 2
+    codes = [int(round(32 + found - start)) for found, start in zip((ck90, ck180, ck270), untrimmed)]
+    corrected = pm.corrected_codes(*codes)
+    final = untrimmed + numpy.array(corrected) - 32
+    assert numpy.max(numpy.abs(final)) < 0.75
+    assert corrected == (38, 34, 37)
+
+
+def test_correction_sign_and_limits():
+    assert pm.corrected_codes(32, 32, 32) == (32, 32, 32)
+    assert pm.corrected_codes(28, 30, 30) == (25, 24, 27)
+    assert pm.corrected_codes(60, 62, 63) == (63, 63, 63)
+    with pytest.raises(ValueError):
+        pm.corrected_codes(32, 64, 32)

@@ -1,4 +1,4 @@
-* Behavioural loop with co-simulated logic
+* Settling run: behavioural oscillator and divider, transistor detector path, co-simulated logic
 {header}
 {cells}
 .include "{kit}"
@@ -18,7 +18,7 @@ Vref ref_source 0 PULSE({{vdd}} 0 {ref_delay} 20p 20p {ref_low} {ref_period})
 Bband band 0 V = ({band_sum}) / {{vdd}}
 Bcoarse coarse 0 V = ({coarse_sum}) / {{vdd}}
 Bfine fine 0 V = ({fine_sum}) / {{vdd}}
-Bfreq freq 0 V = {f_centre_ghz} * pow(1.13, v(band) - 4) * (1 + 0.015 * (v(coarse) - 8) + 0.00047 * (v(fine) - 32))
+Bfreq freq 0 V = {frequency}
 Vrun run 0 PWL(0 0 {t_start} 0 {t_start_end} 1)
 Bdrift 0 drift I = v(run) * (v(freq) * 1e9 - {f_target})
 Cdrift drift 0 1 IC=0
@@ -29,7 +29,20 @@ Bfb fb_source 0 V = {{vdd}} / 2 * (1 - tanh({sharp_fb} * sin(2 * pi * ({f_target
 Bcnt cnt 0 V = {{vdd}} / 2 * (1 + tanh({sharp_cnt} * sin(2 * pi * ({f_target} * (time - {t_phase}) + v(drift)) * {cnt_ratio} / {n})))
 
 * FRONT END
-{front_end}
+Xrefdrive 0 vdd ref_source ref_in INVx1_ASAP7_75t_R
+Cref_in ref_in 0 {{0.15f*wirescale}}
+Xrefbuf ref_in ref refb vdd 0 refbuf
+Cclock ref 0 {{1f*wirescale}}
+
+Xfbdrive 0 vdd fb_source fb_in INVx1_ASAP7_75t_R
+Cfb_in fb_in 0 {{0.15f*wirescale}}
+Xfbbuf fb_in fb vdd 0 fbbuf
+Cfb fb 0 {{1.5f*wirescale}}
+
+Xsaff fb ref refb saff_q saff_qb vdd 0 saff
+Xretime ref saff_q up vdd 0 retime
+Cup up 0 {{1f*wirescale}}
+adecision [up] [up_d] bridge_in
 
 * LOGIC
 Vhigh high 0 {{vdd}}

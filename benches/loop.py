@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from nenfold import dcobench, measure, spice  # noqa: E402
+import divider  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+LIBRARY = spice.ROOT / "build" / "cosim" / "loop_core.so"
+KIT_CELLS = ("INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
+
+# OPERATING POINT
+N = 16
+F_REF = 312.5e6
+PERIOD = 1 / F_REF
+F_TARGET = N * F_REF
+HOLD_CYCLES = 32
+
+# SETTLING RUN
+SETTLE_CYCLES = 120
+START_OFFSET_LSB = 2                            # presets two fine LSBs below the lock code
+START_PHASE_ERROR = 30e-12                      # fb late at the start
+
+# TRANSISTOR RUN
+ALIGN_EDGE = 3                                  # fb edge after the oscillator's release that ref is placed on
+STEP_CYCLE = 4                                  # reference phase step after this many cycles
+STEP_SIZE = 16e-12
+TRANSISTOR_CYCLES = 28                          # after the aligned edge
+TAIL_CYCLES = 12                                # DJ and power are taken over these last cycles
+WHOLE_CYCLES = 120
+RAMP = 100e-12
+DCO_RELEASE = 400e-12
+EDGE = 20e-12
+TMAX = 0.9e-12                                  # a 1 ps step stops at a reference breakpoint once the logic runs
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def time_points(log, where):
+    found = re.search(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", log)
+    if not found:
+        raise spice.SimulationError(f"no step count in {where}")
+    return int(found[1])
+
+
+def bus(name, width):
+    return [f"{name}{bit}" for bit in reversed(range(width))]
+
+
+def preset_nodes(band, coarse, fine):
+    """Supply or ground for each preset bit, most significant first as din packs them."""
+    bits = f"{N - 13:02b}{fine:06b}{coarse:04b}{band:03b}"
+    return ["high" if bit == "1" else "0" for bit in bits]
+
+
+def logic_ports():
+    """Preset bits, code bits and code nodes of the co-simulated core, most significant first."""
+    code_nodes = ["locked"] + bus("fine", 6) + bus("coarse", 4) + bus("band", 7)
+    preset_bits = bus("n", 2) + bus("fine_preset", 6) + bus("coarse_preset", 4) + bus("band_preset", 3)
+    return code_nodes, preset_bits
+
+
+# OSCILLATOR FIT
+
+def fit_oscillator(folder, vdd):
+    """The lock code for 5 GHz at this corner and the oscillator's gain around it, from the transistor DCO."""
+    middle = [(band, 8, 32) for band in range(8)]
+    by_band = dcobench.frequencies(middle, folder / "bands")
+    band = min(range(8), key=lambda index: abs(math.log(by_band[index] * 1e9 / F_TARGET)))
+
+    ends = dcobench.frequencies([(band, 0, 32), (band, 15, 32)], folder / "coarse")
+    slope = (ends[1] - ends[0]) / 15
+    coarse = int(round((F_TARGET / 1e9 - ends[0]) / slope))
+    coarse = min(max(coarse, 1), 14)
+
+    # The coarse curve bends, so the first guess may leave 5 GHz outside the fine range: move by one and retry.
+    for attempt in range(3):
+        near = dcobench.frequencies([(band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 32), (band, coarse, 32)],
+                                    folder / f"fine{attempt}")
+        lsb = (near[1] - near[0]) / 63
+        coarse_step = near[2] - near[3]
+        fine = int(round((F_TARGET / 1e9 - near[0]) / lsb))
+        if 4 <= fine <= 59:
+            break
+        moved = min(max(coarse + (1 if fine > 59 else -1), 1), 14)
+        if moved == coarse:
+            break
+        coarse = moved
+    if not 4 <= fine <= 59:
+        raise ValueError(f"5 GHz lies at fine code {fine} of band {band} coarse {coarse}, too near an end")
+    # CENTRE IN THE LOOP
+    # The lock code is set from the oscillator as the loop deck loads it, measured on fb with the logic in reset.
+    for attempt in range(3):
+        check = loop_frequency(folder / f"centre{attempt}", (band, coarse, fine), vdd) / 1e9
+        moved = min(max(fine + int(round((F_TARGET / 1e9 - check) / lsb)), 4), 59)
+        if moved == fine:
+            break
+        fine = moved
+    return {"band": band, "coarse": coarse, "fine": fine, "f_lock_ghz": check, "lsb_ghz": lsb,
+            "coarse_step_ghz": coarse_step, "band_ghz": by_band}
+
+
+# SETTLING RUN
+
+def settling_deck(folder, fit):
+    code_nodes, preset_bits = logic_ports()
+    fine, coarse, band = bus("fine", 6), bus("coarse", 4), bus("band", 7)
+    first_edge = 200e-12 + EDGE / 2
+    start = first_edge + 100e-12
+    release = first_edge + 1.5 * PERIOD
+
+    def weighted(nodes):
+        return " + ".join(f"{2 ** (len(nodes) - 1 - index)} * v({node})" for index, node in enumerate(nodes))
+
+    def sharpness(frequency):
+        return f"{2.197 / (2 * math.pi * frequency * EDGE):.4g}"
+
+    frequency = (f"{fit['f_lock_ghz']:.6g} + {fit['lsb_ghz']:.6g} * (v(fine) - {fit['fine']}) "
+                 f"+ {fit['coarse_step_ghz']:.6g} * (v(coarse) - {fit['coarse']})")
+    values = {
+        "header": spice.header(), "cells": spice.include("refbuf.sp", "fbbuf.sp", "saff.sp", "retime.sp"),
+        "kit": spice.kit_cells(folder, KIT_CELLS),
+        "ref_delay": f"{200e-12:.6g}", "ref_low": f"{PERIOD / 2 - EDGE:.6g}", "ref_period": f"{PERIOD:.6g}",
+        "band_sum": " + ".join(f"v({node})" for node in band), "coarse_sum": weighted(coarse), "fine_sum": weighted(fine),
+        "frequency": frequency, "f_target": f"{F_TARGET:.10g}", "n": N, "cnt_ratio": N // 4,
+        "t_start": f"{start:.6g}", "t_start_end": f"{start + 1e-12:.6g}",
+        "t_phase": f"{first_edge + START_PHASE_ERROR:.10g}",
+        "sharp_osc": sharpness(F_TARGET), "sharp_fb": sharpness(F_REF), "sharp_cnt": sharpness(F_TARGET * (N // 4) / N),
+        "t_release": f"{release:.6g}", "t_release_end": f"{release + EDGE:.6g}",
+        "preset_nodes": " ".join(preset_nodes(fit["band"], fit["coarse"], fit["fine"] - START_OFFSET_LSB)),
+        "preset_bits": " ".join(preset_bits),
+        "code_bits": " ".join(f"{node}_d" for node in code_nodes), "code_nodes": " ".join(code_nodes),
+        "library": LIBRARY, "waveform": folder / "settle.txt",
+        "tstep": "1p", "tstop": f"{first_edge + (SETTLE_CYCLES + 0.5) * PERIOD:.6g}", "tmax": f"{TMAX:.3g}",
+    }
+    text = (HERE / "loop_settle.sp").read_text()
+    return fill(text, values)
+
+
+def fill(text, values):
+    """Put values into {name} fields; {{...}} stays as ngspice's own braces."""
+    def replace(match):
+        if match[0].startswith("{{"):
+            return match[0][1:-1]
+        key = match[1]
+        if key not in values:
+            raise KeyError(f"no value for {{{key}}}")
+        return str(values[key])
+    return re.sub(r"\{\{[^{}]*\}\}|\{(\w+)\}", replace, text)
+
+
+def per_cycle(time_axis, reference_edges, fb_edges, codes):
+    """Phase error of the fb edge nearest each reference edge, with the codes half a cycle later."""
+    if fb_edges.size < 2:
+        raise ValueError(f"{fb_edges.size} fb edges")
+    rows = []
+    for cycle, edge in enumerate(reference_edges):
+        nearest = fb_edges[numpy.argmin(numpy.abs(fb_edges - edge))]
+        middle = edge + PERIOD / 2
+        sample = {name: float(numpy.interp(middle, time_axis, trace)) for name, trace in codes.items()}
+        rows.append({"time": edge, "cycle": cycle, "phase_error_ps": (nearest - edge) * 1e12, **sample})
+    return rows
+
+
+def code_values(wave, vdd):
+    """Fine, coarse and lock flag as numbers, from the logic's output bits."""
+    def word(name, width):
+        return sum((wave[f"v({name}{bit})"] > vdd / 2).astype(float) * 2 ** bit for bit in range(width))
+    return {"fine": word("fine", 6), "coarse": word("coarse", 4), "locked": wave["v(locked)"]}
+
+
+def settle(folder, fit, vdd):
+    began = cpu_seconds()
+    log = spice.run(settling_deck(folder, fit), folder, "settle")
+    seconds = cpu_seconds() - began
+    wave = spice.read_wrdata(folder / "settle.txt")
+    edges = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+    locked, first_cycle = measure.lock_held(wave["time"], wave["v(locked)"], edges, HOLD_CYCLES, vdd / 2)
+    rows = per_cycle(wave["time"], edges, fb, {"fine": wave["v(fine)"], "coarse": wave["v(coarse)"],
+                                                 "locked": wave["v(locked)"]})
+    write_cycles(folder / "settle_cycles.txt", rows)
+    return {"locked": locked, "lock_cycle": first_cycle, "cpu_s": seconds, "steps": time_points(log, folder),
+            "fine": int(round(rows[-1]["fine"])), "coarse": int(round(rows[-1]["coarse"])),
+            "phase_error_ps": rows[-1]["phase_error_ps"], "rows": rows}
+
+
+def write_cycles(path, rows):
+    with open(path, "w") as table:
+        table.write("time cycle phase_error_ps fine coarse locked\n")
+        for row in rows:
+            table.write(f"{row['time']:.12e} {row['cycle']} {row['phase_error_ps']:.4f} {row['fine']:.0f} "
+                        f"{row['coarse']:.0f} {int(row['locked'] > 0.35)}\n")
+
+
+# TRANSISTOR RUN
+
+def reference_pwl(first_edge, cycles, step_cycle=None, step=0.0):
+    """Inverted reference with EDGE transitions; rising edges of ref at first_edge + k PERIOD, later by step from
+    step_cycle on. Edges before first_edge keep the same spacing, so the logic is clocked from the start."""
+    before = int(first_edge // PERIOD)
+    points = [(0.0, "{vdd}")]
+    for k in range(-before, cycles + 1):
+        rise = first_edge + k * PERIOD + (step if step_cycle is not None and k >= step_cycle else 0.0)
+        fall = rise + PERIOD / 2
+        for edge, (high, low) in ((rise, ("{vdd}", "0")), (fall, ("0", "{vdd}"))):
+            start = edge - EDGE / 2
+            if start > points[-1][0]:
+                points += [(start, high), (start + EDGE, low)]
+    return " ".join(f"{moment:.6g} {level}" for moment, level in points)
+
+
+def codebuf_lines():
+    lines = []
+    # A band element is switched in while its line is high, so the complement of the thermometer bit drives it.
+    for k in range(1, 8):
+        lines.append(f"Xcodeband{k} band{k - 1} b{k}t b{k} vdd 0 codebuf")
+        lines.append(f"Cbandt{k} b{k}t 0 {{0.15f*wirescale}}")
+    lines.append("Xcodereset dco_reset dco_rst dco_rstb vdd 0 codebuf")
+    lines.append("Cresetb dco_rstb 0 {0.15f*wirescale}")
+    for k in range(4):
+        lines.append(f"Xcodecoarse{k} coarse{k} c{k} c{k}b vdd 0 codebuf")
+    for k in range(6):
+        lines.append(f"Xcodefine{k} fine{k} f{k} f{k}b vdd 0 codebuf")
+    return "\n".join(lines)
+
+
+def transistor_deck(folder, name, presets, first_edge, cycles, logic_release, step_cycle=None, step=0.0, stop=None):
+    code_nodes, preset_bits = logic_ports()
+    band, coarse, fine = presets
+    stop = stop or first_edge + (cycles + 0.5) * PERIOD
+    values = {
+        "header": spice.header(), "cells": spice.cells("loop"),
+        "parents": spice.parents("dco.sp", "divider.sp", "phasegen.sp", "phdet.sp"),
+        "kit": spice.kit_cells(folder, KIT_CELLS), "ramp": f"{RAMP:.4g}",
+        "ref_pwl": reference_pwl(first_edge, cycles, step_cycle, step),
+        "dco_release": f"{DCO_RELEASE:.6g}", "dco_release_end": f"{DCO_RELEASE + EDGE:.6g}",
+        "codebufs": codebuf_lines(),
+        "logic_release": f"{logic_release:.6g}", "logic_release_end": f"{logic_release + EDGE:.6g}",
+        "preset_nodes": " ".join(preset_nodes(band, coarse, fine)), "preset_bits": " ".join(preset_bits),
+        "code_bits": " ".join(f"{node}_d" for node in code_nodes), "code_nodes": " ".join(code_nodes),
+        "code_vectors": " ".join(f"v({node})" for node in code_nodes if node != "locked"),
+        "library": LIBRARY, "waveform": folder / f"{name}.txt",
+        "tstep": "1p", "tstop": f"{stop:.6g}", "tmax": f"{TMAX:.3g}",
+    }
+    return fill((HERE / "loop_transistor.sp").read_text(), values), stop
+
+
+def align(folder, presets, vdd):
+    """First fb edges after the oscillator's release, with the logic held in reset at the presets."""
+    text, _ = transistor_deck(folder, "align", presets, first_edge=PERIOD, cycles=ALIGN_EDGE + 2, logic_release=1.0,
+                              stop=DCO_RELEASE + (ALIGN_EDGE + 2.5) * N * 1.1 / F_TARGET)
+    spice.run(text, folder, "align")
+    wave = spice.read_wrdata(folder / "align.txt")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > DCO_RELEASE + RAMP]
+    if fb.size <= ALIGN_EDGE + 1:
+        raise spice.SimulationError(f"only {fb.size} fb edges in {folder / 'align.log'}")
+    return fb
+
+
+def loop_frequency(folder, presets, vdd):
+    """Oscillator frequency in the loop deck at the given code, from the fb period with the logic in reset."""
+    fb = align(folder, presets, vdd)
+    return N / numpy.diff(fb[ALIGN_EDGE - 1:]).mean()
+
+
+def transistor_run(folder, name, presets, phase_error, cycles, vdd, step_cycle=None, step=0.0):
+    fb = align(folder, presets, vdd)
+    first_edge = fb[ALIGN_EDGE] - phase_error
+    release = first_edge - PERIOD / 2
+    text, stop = transistor_deck(folder, name, presets, first_edge, cycles, release, step_cycle, step)
+    began = cpu_seconds()
+    log = spice.run(text, folder, name)
+    seconds = cpu_seconds() - began
+    wave = spice.read_wrdata(folder / f"{name}.txt")
+    return wave, first_edge, stop, seconds, time_points(log, folder / name)
+
+
+def judge_transistor_run(folder, name, wave, first_edge, vdd):
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    edges = edges[edges >= first_edge - PERIOD / 4]
+    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb >= first_edge - PERIOD / 2]
+    dco = measure.crossings(t, wave["v(t1)"], vdd / 2, "rise")
+    codes = code_values(wave, vdd)
+    rows = per_cycle(t, edges, fb, codes)
+    write_cycles(folder / f"{name}_cycles.txt", rows)
+
+    # EDGE COUNT
+    count_errors = measure.count_errors(dco, fb, N)
+
+    # CORRECTIONS
+    # The decision taken at reference edge k is read by the logic at edge k + 1, which sets the code for the
+    # cycle that follows. Only decisions that moved the code are judged.
+    up = numpy.interp(edges, t, wave["v(up)"]) > vdd / 2
+    periods = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = dco[(dco >= start) & (dco < end)]
+        periods.append(numpy.diff(inside).mean())
+    weight = codes["coarse"] * 32 + codes["fine"]
+    code_at = numpy.interp(edges + PERIOD / 2, t, weight)
+    decisions, before, after = [], [], []
+    for k in range(1, len(periods) - 1):
+        if code_at[k + 1] != code_at[k]:
+            decisions.append(1 if up[k] else -1)
+            before.append(periods[k])
+            after.append(periods[k + 1])
+    wrong = measure.wrong_corrections(decisions, before, after) if decisions else 0
+
+    # JITTER AND POWER OVER THE TAIL
+    tail_start = edges[-TAIL_CYCLES - 1]
+    tail_end = edges[-1]
+    clock = measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise")
+    clock = clock[(clock >= tail_start) & (clock < tail_end)]
+    dj = measure.tie_pp(clock) * 1e12
+    window = (t >= tail_start) & (t <= tail_end)
+    current = -numpy.trapezoid(wave["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
+    return {"count_errors": count_errors, "wrong_corrections": wrong, "decisions_judged": len(decisions),
+            "dj_pp_ps": dj, "power_mw": current * vdd * 1e3, "rows": rows}
+
+
+# DIVIDER AT EVERY RATIO
+
+def divider_misses(folder, vdd):
+    """Input edges per fb period on the transistor divider with its buffers, N = 13 to 16 at their output frequency."""
+    misses = {}
+    for ratio in (13, 14, 15, 16):
+        wave, start = divider.simulate(folder, f"n{ratio}", ratio, ratio * F_REF)
+        misses[ratio] = divider.ratio_errors(wave, start, ratio, vdd)
+    return misses
+
+
+# REPORT
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--whole", action="store_true", help="the whole loop on transistors until lock has held")
+    whole = parser.parse_args().whole
+    if not LIBRARY.exists():
+        raise SystemExit(f"no co-simulation library {LIBRARY}: run benches/cosim_build.sh first")
+    vdd = spice.parameters()["vdd"]
+    corner = spice.corner_name()
+    base = spice.run_folder("loop_whole" if whole else "loop")
+    print(f"run folder {base}")
+    began = time.time()
+
+    fit = fit_oscillator(base / "fit", vdd)
+    print(f"lock code band {fit['band']} coarse {fit['coarse']} fine {fit['fine']}: {fit['f_lock_ghz']:.4f} GHz, "
+          f"fine LSB {fit['lsb_ghz'] * 1e3:.3f} MHz, coarse step {fit['coarse_step_ghz'] * 1e3:.1f} MHz")
+    print(f"fit_f_lock_ghz = {fit['f_lock_ghz']:.5g}")
+    print(f"fit_lsb_mhz = {fit['lsb_ghz'] * 1e3:.4g}")
+
+    if whole:
+        folder = base / "whole"
+        presets = (fit["band"], fit["coarse"], fit["fine"] - START_OFFSET_LSB)
+        wave, first_edge, stop, seconds, steps = transistor_run(folder, "whole", presets, -START_PHASE_ERROR,
+                                                               WHOLE_CYCLES, vdd)
+        edges = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+        edges = edges[edges >= first_edge - PERIOD / 4]
+        locked, first_cycle = measure.lock_held(wave["time"], wave["v(locked)"], edges, HOLD_CYCLES, vdd / 2)
+        figures = judge_transistor_run(folder, "whole", wave, first_edge, vdd)
+        print(f"# every figure below: whole loop on transistors at {corner}, run {folder}")
+        print(f"locked = {locked}")
+        print(f"lock_cycle = {first_cycle if first_cycle is not None else -1}")
+        for key in ("count_errors", "wrong_corrections", "dj_pp_ps", "power_mw"):
+            print(f"{key} = {figures[key]:.4g}")
+        print(f"whole_cpu_s = {seconds:.1f}")
+        print(f"whole_steps = {steps}")
+        return 0
+
+    # SETTLING RUN
+    settled = settle(base / "settle", fit, vdd)
+    print(f"# locked: settling run (behavioural oscillator and divider fitted at {corner}, transistor "
+          f"refbuf, fbbuf, SAFF and retime flop, co-simulated logic), run {base / 'settle'}")
+    print(f"locked = {settled['locked']}")
+    print(f"lock_cycle = {settled['lock_cycle'] if settled['lock_cycle'] is not None else -1}")
+    print(f"settle_cpu_s = {settled['cpu_s']:.1f}")
+    print(f"settle_steps = {settled['steps']}")
+
+    # TRANSISTOR RUN
+    folder = base / "transistor"
+    presets = (fit["band"], settled["coarse"], settled["fine"])
+    wave, first_edge, stop, seconds, steps = transistor_run(folder, "transistor", presets, settled["phase_error_ps"] * 1e-12,
+                                                           TRANSISTOR_CYCLES, vdd, STEP_CYCLE, STEP_SIZE)
+    figures = judge_transistor_run(folder, "transistor", wave, first_edge, vdd)
+    misses = divider_misses(base / "divider", vdd)
+    print(f"# count_errors: transistor run ({folder}) plus the divider at N = 13 to 16 ({base / 'divider'})")
+    print(f"transistor_count_errors = {figures['count_errors']}")
+    for ratio, missed in misses.items():
+        print(f"divider_misses_n{ratio} = {missed}")
+    print(f"count_errors = {figures['count_errors'] + sum(misses.values())}")
+    print(f"# wrong_corrections, dj_pp_ps, power_mw: transistor run, every block on transistors, run {folder}")
+    print(f"wrong_corrections = {figures['wrong_corrections']}")
+    print(f"decisions_judged = {figures['decisions_judged']}")
+    print(f"dj_pp_ps = {figures['dj_pp_ps']:.4g}")
+    print(f"power_mw = {figures['power_mw']:.4g}")
+    print(f"transistor_cpu_s = {seconds:.1f}")
+    print(f"transistor_steps = {steps}")
+    print(f"loop_bench_s = {time.time() - began:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

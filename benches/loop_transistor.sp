@@ -1,0 +1,76 @@
+* Loop on transistors with co-simulated logic
+{header}
+{cells}
+{parents}
+.include "{kit}"
+.param mismatch=0
+.option seed=1
+.option method=trap
+
+* SUPPLIES
+* The IP's supply ramps from zero because the divider's dynamic nodes and the kit flops have no operating point.
+* The bench drivers sit on a supply of their own, so vdd carries only the IP's current.
+Vdd vdd 0 PWL(0 0 {ramp} {{vdd}})
+Vbench vbench 0 PWL(0 0 {ramp} {{vdd}})
+
+* REFERENCE
+* The ideal source is inverted, since it reaches refbuf through a kit inverter (the on-chip clock buffer).
+Vref ref_source 0 PWL({ref_pwl})
+Xrefdrive 0 vbench ref_source ref_in INVx1_ASAP7_75t_R
+Cref_in ref_in 0 {{0.15f*wirescale}}
+Xrefbuf ref_in ref refb vdd 0 refbuf
+
+* BIAS AND OSCILLATOR
+Xbias 0 vbp vdd 0 bias
+Vdcoreset dco_reset 0 PWL(0 {{vdd}} {dco_release} {{vdd}} {dco_release_end} 0)
+Xdco dco_rst b1 b2 b3 b4 b5 b6 b7 c0 c1 c2 c3 c0b c1b c2b c3b f0 f1 f2 f3 f4 f5 f0b f1b f2b f3b f4b f5b vbp
++ t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 dco
+Xdummy3 t3 vdd 0 dummy
+Xdummy5 t5 vdd 0 dummy
+Xdummy7 t7 vdd 0 dummy
+
+* CODE BUFFERS
+{codebufs}
+
+* DIVIDER, N = 16
+Xdivbuf t1 divck vdd 0 divbuf
+Xdivider divck 0 0 0 vdd fb_raw cnt_raw vdd 0 divider
+Xfbbuf fb_raw fb vdd 0 fbbuf
+Xcntbuf cnt_raw cnt vdd 0 cntbuf
+Ccnt cnt 0 {{1f*wirescale}}
+
+* DETECTOR AND RETIME FLOP
+Xsaff fb ref refb saff_q saff_qb vdd 0 saff
+Xretime ref saff_q up vdd 0 retime
+Cup up 0 {{1f*wirescale}}
+Cclock ref 0 {{1f*wirescale}}
+
+* PHASE GENERATOR AND SERIALIZER LOAD
+* Trims at mid-scale, the code at which ck0's fixed bank sits.
+Xphasegen t0 t2 t4 t6 ck0 ck90 ck180 ck270 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd 0 phasegen
+Xload0 ck0 vdd 0 serload
+Xload90 ck90 vdd 0 serload
+Xload180 ck180 vdd 0 serload
+Xload270 ck270 vdd 0 serload
+Xphdet ck0 ck90 ck180 ck270 0 0 0 ref phdet_dec vdd 0 phdet
+
+* LOGIC
+Vhigh high 0 {{vdd}}
+Vrst rst 0 PWL(0 {{vdd}} {logic_release} {{vdd}} {logic_release_end} 0)
+aclocks [ref cnt up rst] [clk_d cnt_d up_d rst_d] bridge_in
+apresets [{preset_nodes}] [{preset_bits}] bridge_in
+acore [{preset_bits} cnt_d up_d rst_d clk_d] [{code_bits}] core
+acodes [{code_bits}] [{code_nodes}] bridge_out
+
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=20p t_fall=20p
+.model core d_cosim simulation="{library}" delay=30p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran {tstep} {tstop} 0 {tmax} uic
+wrdata {waveform} v(ref) v(fb) v(t1) v(ck0) v(up) v(locked) {code_vectors} i(vdd)
+rusage time totiter traniter tranpoints tranaccept tranrejected
+.endc
+.end

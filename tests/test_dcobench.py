@@ -1,0 +1,118 @@
+import numpy
+import pytest
+
+from nenfold import dcobench
+
+VDD = 0.7
+
+
+def eight_phases(frequency, stop=3e-9, step=0.5e-12, lags=None):
+    """Rail-to-rail square-ish taps with 1 ps edges; tap j lags t0 by lags[j] degrees."""
+    lags = [45.0 * j for j in range(8)] if lags is None else lags
+    time = numpy.arange(0, stop, step)
+    wave = {"time": time}
+    for j, lag in enumerate(lags):
+        phase = 2 * numpy.pi * (frequency * time - lag / 360)
+        wave[f"t{j}"] = VDD / 2 * (1 + numpy.clip(8 * numpy.sin(phase), -1, 1))
+    return wave
+
+
+# CODES
+
+def test_band_thermometer_rises_with_band():
+    assert [dcobench.logic_levels((band, 0, 0))[f"sb{k}"] for band in (0, 3, 7) for k in (0, 2, 3, 6)] == [
+        0, 0, 0, 0,
+        1, 1, 0, 0,
+        1, 1, 1, 1]
+
+
+def test_weight_bits_are_binary():
+    levels = dcobench.logic_levels((0, 0b1010, 0b100101))
+    assert [levels[f"sc{k}"] for k in range(4)] == [0, 1, 0, 1]
+    assert [levels[f"sf{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("code", [(8, 0, 0), (0, 16, 0), (0, 0, 64), (-1, 0, 0), (0, 1.5, 0), (True, 0, 0)])
+def test_codes_outside_the_range_fail(code):
+    with pytest.raises(ValueError):
+        dcobench.logic_levels(code)
+
+
+# STIMULUS AND WINDOWS
+
+def test_pwl_edges_only_where_the_level_changes():
+    assert dcobench.pwl([0, 1e-9, 2e-9], [0, 0, 1], VDD) == "pwl(0 0 2e-09 0 2.02e-09 0.7)"
+
+
+def test_slots_follow_reset_and_start():
+    starts, stop = dcobench.schedule([(0, 0, 0), (1, 0, 0)], [1e-9, 2e-9])
+    offset = dcobench.RESET + dcobench.START
+    assert starts == pytest.approx([offset, offset + 1e-9])
+    assert stop == pytest.approx(offset + 3e-9)
+    first, second = dcobench.windows(starts, stop, 0.3e-9)
+    assert first == pytest.approx((offset + 0.3e-9, offset + 1e-9 - 2 * dcobench.EDGE))
+    assert second[0] == pytest.approx(offset + 1.3e-9)
+
+
+def test_slot_count_must_match_codes():
+    with pytest.raises(ValueError):
+        dcobench.schedule([(0, 0, 0)], [1e-9, 1e-9])
+    with pytest.raises(ValueError):
+        dcobench.schedule([], [])
+
+
+# FREQUENCY AND LAGS
+
+def test_frequency_of_known_signal():
+    wave = eight_phases(5e9)
+    assert dcobench.frequency_of(wave, (0.2e-9, 2.9e-9), VDD) == pytest.approx(5e9, rel=1e-3)
+    assert dcobench.short_frequency_of(wave, (0.2e-9, 0.65e-9), VDD) == pytest.approx(5e9, rel=1e-3)
+
+
+def test_lags_of_known_phases():
+    lags = [0, 44, 91, 135, 180, 225, 268, 315]
+    found = dcobench.lags_of(eight_phases(4e9, lags=lags), (0.1e-9, 2.9e-9), VDD)
+    assert found == pytest.approx(lags, abs=0.05)
+
+
+def test_short_window_fails():
+    with pytest.raises(ValueError):
+        dcobench.short_frequency_of(eight_phases(5e9), (0.2e-9, 0.3e-9), VDD)
+
+
+def test_missing_tap_fails():
+    wave = eight_phases(5e9)
+    del wave["t5"]
+    with pytest.raises(KeyError):
+        dcobench.lags_of(wave, (0.1e-9, 2.9e-9), VDD)
+
+
+# BAND AND COARSE CHOICE
+
+def test_band_that_holds_five_gigahertz_in_either_order():
+    bands = [(3.0e9, 4.0e9), (4.2e9, 5.2e9), (4.5e9, 5.8e9)]
+    assert dcobench.target_band(bands) == 2
+    assert dcobench.target_band(bands[::-1]) == 0
+
+
+def test_band_nearest_when_none_holds_five_gigahertz():
+    assert dcobench.target_band([(3.0e9, 4.0e9), (4.1e9, 4.9e9)]) == 1
+    assert dcobench.target_band([(5.2e9, 6.0e9), (3.0e9, 4.5e9)]) == 0
+
+
+def test_garbled_bands_fail():
+    with pytest.raises(ValueError):
+        dcobench.target_band([(5e9, 4e9)])
+    with pytest.raises(ValueError):
+        dcobench.target_band([])
+
+
+def test_coarse_near_target():
+    # 5 GHz sits at weight 8.5 of 17 when the band is symmetric about it in log frequency.
+    low = 5e9 / 1.15
+    high = 5e9 * 1.15 ** ((dcobench.WEIGHT_FULL - 8.5) / 8.5)
+    assert dcobench.coarse_near_target(low, high) == 8
+    assert dcobench.coarse_near_target(5.5e9, 6e9) == 0
+    assert dcobench.coarse_near_target(3e9, 4e9) == dcobench.COARSE_MAX - 1
+    with pytest.raises(ValueError):
+        dcobench.coarse_near_target(5e9, 4e9)

@@ -1,0 +1,90 @@
+# Phase generator and phase-error detector
+
+The phase generator takes the first-stage outputs t0, t2, t4 and t6 of the ring (P0, P2, P4 and P6 after tapbuf) and delivers ck0, ck90, ck180 and ck270 to the serializer. Each phase has its own buffer and a 6-bit switched-capacitor trim. The phase-error detector compares the rising-edge spacings of the delivered clocks and gives the logic one decision per logic-clock cycle, from which the logic sets the three trims.
+
+Leaves and parents:
+
+| file | subcircuit | kind | transistors |
+|---|---|---|---|
+| phbuf.sp | phbuf | leaf | 6 |
+| trimcap.sp | trimcap | leaf | 6 |
+| serload.sp | serload | leaf (two kit flops) | 48 in the kit flops |
+| phdet_tg.sp | phdet_tg | leaf | 2 |
+| phdet_pulse.sp | phdet_pulse | leaf | 10 |
+| phdet_dec.sp | phdet_dec | leaf | 76 |
+| phdet_comp.sp | phdet_comp | leaf | 27 |
+| phasegen.sp | phasegen | parent | 48 |
+| phdet.sp | phdet | parent | 207 |
+
+## Ports
+
+| subcircuit | ports |
+|---|---|
+| phasegen | t0 t2 t4 t6 ck0 ck90 ck180 ck270 a0..a5 b0..b5 c0..c5 vdd vss |
+| phdet | ck0 ck90 ck180 ck270 s0 s1 chop clk dec vdd vss |
+| serload | ck vdd vss |
+| phbuf | in out tap vdd vss |
+| trimcap | node d0 d1 d2 d3 d4 d5 vss |
+
+a, b and c are the true trim codes of ck90, ck180 and ck270 (bit 0 is the LSB). A higher code adds load and delays the phase. clk is the 312.5 MHz logic clock.
+
+## Phase generator
+
+Each phbuf is three inverters of 2, 4 and 10 fins. The first is the same 2-fin inverter that loads every other ring phase, so the ring sees equal loads. The trim bank hangs on the node between the second and third inverters. tapbuf and phbuf invert four times in all, so ck follows its ring phase.
+
+- trimcap is a binary bank of ideal capacitors, each switched to vss by an nFET whose fin count follows the bit weight (1 to 32).
+- The capacitors (0.155 to 2.866 fF, times cscale) are sized so that the switched step C·C/(C+Cp) is binary. Cp is the 0.15 fF wire on the bottom plate plus 0.011 fF of off-state drain capacitance per fin. In the lower bits Cp is close to C.
+- ck0 carries the same bank with its code tied to 32, so each trimmed phase can move 32 steps earlier and 31 later than ck0.
+
+The serializer load on each phase is two kit DFFHQNx1 flops, which toggle on their own output, a 2.82 fF capacitor for six more clock pins, and 1.5 fF of wire. The bench measures the six pins as charge over swing through a kit INVx2 driver. An ideal source directly on the pins made ngspice take steps below 1 fs for the first 100 ps.
+
+## Phase-error detector
+
+The detector has four pulse channels, one for each interval I_k from the rising edge of ck_k to that of ck_k+1 (ck0, ck90, ck180, ck270 are k = 0 to 3). Each channel forms early AND NOT late, so only rising edges set the pulse and duty errors do not enter. It then averages the inverted pulse in a three-section RC filter (10k/30f, 20k/15f, 40k/10f, scaled by rscale and cscale).
+
+The select k = 2·s1 + s0 puts channel k+1 on the comparator's inp and channel k on inn, so dec compares I_k with I_k+1 and tells whether ck_k+1 is late:
+
+| s1 s0 | compares | trims |
+|---|---|---|
+| 00 | I0 with I1 | ck90 (a) |
+| 01 | I1 with I2 | ck180 (b) |
+| 10 | I2 with I3 | ck270 (c) |
+| 11 | I3 with I0 | ck0, no trim |
+
+With chop high the two selected channels swap intervals at their inputs, through transmission gates. The comparator then sees its inputs swapped, and the offsets of the two channels, their filters and the comparator all change sign. The mean of the codes found in the two chop states is free of them. Every phase drives exactly one early and one late channel input through an open gate in every select and chop state, so the detector loads the four phases alike. In the bench the spacings stay within 0.01 degrees while the state changes.
+
+The comparator is a StrongARM latch with a 16-fin input pair, whose outputs drive one inverter each and then a NOR SR latch. dec is high when the middle phase of the selected pair is late and chop is low. With chop high its meaning is inverted. dec changes about 50 ps after the rising clk edge and holds until the same time after the next one, so the logic samples it at the next rising edge.
+
+## Trim procedure
+
+The logic sets the trims in this order: ck180 (select 01), ck90 (select 00), ck270 (select 10). The other two trims hold their codes during a search, and all three start at 32.
+
+1. For each trim, run a binary search with chop low and again with chop high. A search starts from code 0 and tries each bit from 5 down to 0. The trial bit is kept unless the phase is late, where late is dec XOR chop.
+2. Set the trim to the mean of the two codes, rounded up: (c0 + c1 + 1) >> 1.
+3. After all three, take moves = (a − 32) + (c − 32), add (moves + 1) >> 1 to a and to c, add moves to b, and limit each code to 0 to 63.
+
+Step 3 is needed because one pass of searches does not converge. The detector only balances adjacent intervals. After ck180, ck90 and ck270 are each centred on their neighbours in turn, ck90 and ck270 are left late by q and ck180 by 2q, where q is minus half the sum of the ck90 and ck270 moves. Step 3 takes this off from the codes alone, without further decisions. It relies on the three trims having the same step.
+
+Timing for the logic:
+
+- A decision must not use a comparison made within two logic-clock cycles of a change of select or chop, or of a trial of bits 5 to 3.
+- After a trial of bits 2 to 0, one cycle is enough. The filter's slow pole is about 2 ns, and one cycle leaves 8 percent of the step, which is at most 0.3 trim steps there.
+
+## Testbench
+
+`CORNER=tt python3 benches/phasegen.py` runs from the project root.
+
+- The four ring phases are ideal 5 GHz PWL sources with 20 ps edges, each into tapbuf and 1.5 fF of wire. The logic clock is an ideal pulse into a kit INVx2. Trim, select and chop lines come from kit INVx1 inverters, and dec drives 1 fF and a kit INVx1.
+- Each phase is loaded by serload. The detector is always connected.
+- The kit cells are copied from the kit's netlist into the run folder with M cards renamed to N, because ngspice binds the OSDI BSIM-CMG model to N cards only.
+- Every device draws delvtrand from 25 mV/sqrt(nfin), with seeds 1 to 8. Figures over seeds are the larger of the worst seed and the mean plus three sigma (for duty_min_pct, the smaller of the worst and the mean minus three sigma).
+
+A nominal run (no mismatch) first sets codes 0 and 63 to measure the trim step. It then plants ±1 degree of skew on ck90 and on ck270, and ±4 percent of duty error on ck90 against a skew of the other sign, and reads dec in both chop states.
+
+Each seed then runs one transient in which the untrimmed spacings are measured with all codes at 32, and the trim procedure runs on the transistor detector. ngspice stops after each decision and its control script sets the next trial, as the logic would. The bench redoes every search from the logged decisions and stops if a code set in the run differs. The spacings are measured again after step 2 (searched) and after step 3 (trimmed).
+
+## Results
+
+Schematic with estimated wire loads, ngspice trap with a 2 ps maximum step, tt.
+
+RESULTS
