@@ -12,7 +12,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from nenfold import dcobench, measure, spice  # noqa: E402
+from nenfold import dcobench, loop_measure, measure, spice  # noqa: E402
 import divider  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -164,14 +164,11 @@ def fill(text, values):
 
 def per_cycle(time_axis, reference_edges, fb_edges, codes):
     """Phase error of the fb edge nearest each reference edge, with the codes half a cycle later."""
-    if fb_edges.size < 2:
-        raise ValueError(f"{fb_edges.size} fb edges")
+    errors = loop_measure.phase_errors(reference_edges, fb_edges)
     rows = []
-    for cycle, edge in enumerate(reference_edges):
-        nearest = fb_edges[numpy.argmin(numpy.abs(fb_edges - edge))]
-        middle = edge + PERIOD / 2
-        sample = {name: float(numpy.interp(middle, time_axis, trace)) for name, trace in codes.items()}
-        rows.append({"time": edge, "cycle": cycle, "phase_error_ps": (nearest - edge) * 1e12, **sample})
+    for cycle, (edge, error) in enumerate(zip(reference_edges, errors)):
+        sample = {name: float(numpy.interp(edge + PERIOD / 2, time_axis, trace)) for name, trace in codes.items()}
+        rows.append({"time": edge, "cycle": cycle, "phase_error_ps": error * 1e12, **sample})
     return rows
 
 
@@ -260,7 +257,8 @@ def transistor_deck(folder, name, presets, first_edge, cycles, logic_release, st
 
 
 def align(folder, presets, vdd):
-    """First fb edges after the oscillator's release, with the logic held in reset at the presets."""
+    """First fb edges after the oscillator's release, with the logic held in reset at the presets, and the delay
+    from the ideal reference source to ref at the SAFF."""
     text, _ = transistor_deck(folder, "align", presets, first_edge=PERIOD, cycles=ALIGN_EDGE + 2, logic_release=1.0,
                               stop=DCO_RELEASE + (ALIGN_EDGE + 2.5) * N * 1.1 / F_TARGET)
     spice.run(text, folder, "align")
@@ -269,18 +267,21 @@ def align(folder, presets, vdd):
     fb = fb[fb > DCO_RELEASE + RAMP]
     if fb.size <= ALIGN_EDGE + 1:
         raise spice.SimulationError(f"only {fb.size} fb edges in {folder / 'align.log'}")
-    return fb
+    ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+    sources = PERIOD * numpy.arange(1, ALIGN_EDGE + 3)
+    delay = loop_measure.phase_errors(sources, ref)
+    return fb, float(numpy.median(delay))
 
 
 def loop_frequency(folder, presets, vdd):
     """Oscillator frequency in the loop deck at the given code, from the fb period with the logic in reset."""
-    fb = align(folder, presets, vdd)
+    fb, _ = align(folder, presets, vdd)
     return N / numpy.diff(fb[ALIGN_EDGE - 1:]).mean()
 
 
 def transistor_run(folder, name, presets, phase_error, cycles, vdd, step_cycle=None, step=0.0):
-    fb = align(folder, presets, vdd)
-    first_edge = fb[ALIGN_EDGE] - phase_error
+    fb, delay = align(folder, presets, vdd)
+    first_edge = fb[ALIGN_EDGE] - phase_error - delay
     release = first_edge - PERIOD / 2
     text, stop = transistor_deck(folder, name, presets, first_edge, cycles, release, step_cycle, step)
     began = cpu_seconds()
@@ -305,21 +306,12 @@ def judge_transistor_run(folder, name, wave, first_edge, vdd):
     count_errors = measure.count_errors(dco, fb, N)
 
     # CORRECTIONS
-    # The decision taken at reference edge k is read by the logic at edge k + 1, which sets the code for the
-    # cycle that follows. Only decisions that moved the code are judged.
-    up = numpy.interp(edges, t, wave["v(up)"]) > vdd / 2
-    periods = []
-    for start, end in zip(edges[:-1], edges[1:]):
-        inside = dco[(dco >= start) & (dco < end)]
-        periods.append(numpy.diff(inside).mean())
+    # The decision read by the logic at reference edge k + 1 sets the code of cycle k + 1.
+    periods = loop_measure.cycle_periods(dco, edges)
     weight = codes["coarse"] * 32 + codes["fine"]
-    code_at = numpy.interp(edges + PERIOD / 2, t, weight)
-    decisions, before, after = [], [], []
-    for k in range(1, len(periods) - 1):
-        if code_at[k + 1] != code_at[k]:
-            decisions.append(1 if up[k] else -1)
-            before.append(periods[k])
-            after.append(periods[k + 1])
+    code_of_cycle = numpy.round(numpy.interp(edges[:-1] + PERIOD / 2, t, weight))
+    read = numpy.interp(edges[1:] - 20e-12, t, wave["v(up)"]) > vdd / 2
+    decisions, before, after = loop_measure.judged_corrections(read, code_of_cycle, periods)
     wrong = measure.wrong_corrections(decisions, before, after) if decisions else 0
 
     # JITTER AND POWER OVER THE TAIL
@@ -328,10 +320,9 @@ def judge_transistor_run(folder, name, wave, first_edge, vdd):
     clock = measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise")
     clock = clock[(clock >= tail_start) & (clock < tail_end)]
     dj = measure.tie_pp(clock) * 1e12
-    window = (t >= tail_start) & (t <= tail_end)
-    current = -numpy.trapezoid(wave["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
+    power = loop_measure.average_power(t, wave["i(vdd)"], vdd, tail_start, tail_end)
     return {"count_errors": count_errors, "wrong_corrections": wrong, "decisions_judged": len(decisions),
-            "dj_pp_ps": dj, "power_mw": current * vdd * 1e3, "rows": rows}
+            "dj_pp_ps": dj, "power_mw": power * 1e3, "rows": rows}
 
 
 # DIVIDER AT EVERY RATIO
@@ -340,7 +331,7 @@ def divider_misses(folder, vdd):
     """Input edges per fb period on the transistor divider with its buffers, N = 13 to 16 at their output frequency."""
     misses = {}
     for ratio in (13, 14, 15, 16):
-        wave, start = divider.simulate(folder, f"n{ratio}", ratio, ratio * F_REF)
+        wave, start, *_ = divider.simulate(folder, f"n{ratio}", ratio, ratio * F_REF)
         misses[ratio] = divider.ratio_errors(wave, start, ratio, vdd)
     return misses
 

@@ -1,19 +1,25 @@
 .subckt phdet_comp clk inp inn dec vdd vss
 
+* INPUT CAPACITORS
+* The kickback of the 32-fin pair goes into these, because through the select gates alone it left an offset of
+* about 12 mV that changed with the select.
+Cinp inp vss {10f*cscale}
+Cinn inn vss {10f*cscale}
+
 * STRONGARM LATCH
-Ntail tail clk vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ half the pair, a decision within 100 ps
-Nin1 drainp inp tail vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ offset sigma near 9 mV, 5 trim steps, so both chopped searches stay inside the code range
-Nin2 drainn inn tail vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ same
-Nlatch1 outn outp drainp vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ regeneration, its offset is divided by the pair gain
-Nlatch2 outp outn drainn vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
-Nlatch3 outn outp vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
-Nlatch4 outp outn vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
+Ntail tail clk vss vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ half the pair, a decision within 100 ps
+Nin1 drainp inp tail vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0, 0.025/sqrt(32), 1)} $ offset sigma near 6 mV, so both chopped searches stay inside the code range at ff
+Nin2 drainn inn tail vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0, 0.025/sqrt(32), 1)} $ same
+Nlatch1 outn outp drainp vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ regeneration, its offset is divided by the pair gain
+Nlatch2 outp outn drainn vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ same
+Nlatch3 outn outp vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ same
+Nlatch4 outp outn vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ same
 
 * PRECHARGE
-Npre1 outn clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 1.6 ns to precharge the larger pair drains
-Npre2 outp clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
-Npre3 drainp clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ clears the last decision from the pair drains
-Npre4 drainn clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
+Npre1 outn clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 1.6 ns to precharge the larger pair drains
+Npre2 outp clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
+Npre3 drainp clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ clears the last decision from the pair drains
+Npre4 drainn clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
 
 * OUTPUT BUFFERS
 * The latch outputs are buffered because an SR latch on them loads the two sides unequally, by its own

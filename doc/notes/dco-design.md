@@ -1,0 +1,68 @@
+# DCO
+
+The oscillator is a four-stage pseudo-differential ring with interpolative phase tuning. Its nodes are P0 to P7, and P(j) lags P0 by j times 45 degrees. Every node sums a main group of tristate legs driven by P(j+3), a lead group driven by P(j+2), a cross-coupled inverter from P(j+4) and a fixed main leg (indices modulo 8). The weight code moves legs from the main group to the lead group, which shortens the stage delay, so the frequency rises with the coarse and fine codes. Each weight leg is drawn in both groups and exactly one copy is enabled, so the node load and the total drive do not change with the code.
+
+A band bank of switched capacitors on every node sets the band, a lightly starving pFET header feeds the ring supply (vr), and a tap buffer on every node drives the phase outputs t0 to t7.
+
+## Node sizing
+
+Every leg is a two-device stack (enable at the output, input at the rail), which also serves as the stacked pair for flicker noise. The coarse unit is 8 fins, so the fine unit is a quarter fin.
+
+| element | size | reason |
+|---|---|---|
+| fixed main leg | stacked pair, 240 fins | sets the band width to about 31 percent against 136 fins of weight |
+| cross-coupled pair | stacked pair, 80 fins | about a fifth of the node drive, keeps P(j) and P(j+4) complementary |
+| c0 to c3 | 8, 16, 32, 64 fins | binary coarse weight |
+| f0 | stack of 8 single fins | one fine unit, six rail-side devices shared by both copies |
+| f1 | stack of 4 single fins | two fine units, two rail-side devices shared |
+| f2 to f4 | 1, 2, 4 fins | 4, 8 and 16 fine units |
+| f5 | stack of 4 at 15 fins | about 33.5 fine units, margin at the carry from 31 to 32 |
+| reset pair | 16 fins each | works once reset has turned the header off |
+| tap buffer | inverter, 16 fins each | mismatch of the taps sets the spacing error |
+
+## Band bank
+
+Every node carries a fixed 104 fF capacitor and seven elements of 49.6 to 129.9 fF, each 17.4 percent larger than the next, switched to ground by an nFET of about one fin a femtofarad. Element k is in while bk is high. The logic's thermometer bit k-1 drives bk through the complement output of a code buffer, so the frequency rises with the band code, as the loop model assumes. An element that is switched out still loads the node a little (see dco-band-bottom-plate.md).
+
+## Supply, bias and reset
+
+The header is a single 3000-fin pFET whose gate is vbp. The bias cell is a stacked pFET diode with 1.5 kOhm to ground, which puts vbp near 0.17 V at tt and draws about 0.11 mA. The header then drops about 45 mV at tt and 70 mV at ss. The reference branch has a single operating point, so the cell has no start-up circuit. A high pd pulls vbp to vdd and cuts the branch.
+
+Reset (rst high) turns the header off, discharges vr and pulls P0 to P3 low and P4 to P7 up through a matched device pair on every node. P6 and P7 reach about 0.35 V with the supply gone, and P4 and P5 stay lower because their own legs pull down. The bench holds it for 0.7 ns from a latched start, and the ring runs within about 1.5 ns after release. This is what brings the ring out of the latch that the main legs alone can hold at weight 0 (see dco-latch-reset.md).
+
+## Cells
+
+| file | kind | ports |
+|---|---|---|
+| dco.sp | parent | rst b1..b7 c0..c3 c0b..c3b f0..f5 f0b..f5b vbp t0..t7 vdd vss |
+| dconode.sp | leaf | out main lead cross rstn rstp c0..c3 c0b..c3b f0..f5 f0b..f5b vr vdd vss |
+| dcoband.sp | leaf | node b1..b7 vdd vss |
+| dcohead.sp | leaf | vbp rst rstb vr vdd vss |
+| dcorst.sp | leaf | rst rstb vdd vss |
+| tapbuf.sp | leaf | in out vdd vss |
+| dummy.sp | leaf | in vdd vss |
+| codebuf.sp | leaf | in out outb vdd vss |
+| bias.sp | leaf | pd vbp vdd vss |
+
+The tap outputs are inverted, so t(j) follows the complement of P(j) and still lags t0 by j times 45 degrees. One oscillator holds 957 transistors, of which the ring, header and band banks are 939.
+
+## Bench
+
+`CORNER=tt python3 benches/dco.py` drives every code line from an ideal PWL source with 20 ps edges through a code buffer, takes vbp from the bias cell and loads every tap with a dummy. It runs five kinds of transient:
+
+- both ends of every band, for the range and the overlap;
+- the band that holds 5 GHz nearest its centre, for the lags at weight 0 and full scale (no mismatch), the coarse step, the fine LSB, the carry step and the power just below 5 GHz;
+- a ring latched by initial conditions at weight 0, then reset;
+- for each of seeds 1 to 8, the 16 coarse codes at fine 0, 31, 32 and 63 in one transient with mismatch on;
+- an operating point of two tap buffers tied input to output, which must settle apart to show that two instances draw different offsets.
+
+Each deck runs with a 1.5 ps step limit and is rerun at 1.0 ps and 0.7 ps only after a "Timestep too small" abort. `nenfold.dcobench.frequencies(codes, folder)` gives the frequency of any list of (band, coarse, fine) codes from one transient at the current corner. `benches/plot_tuning.py` writes doc/dco_tuning_tt.png.
+
+## Results
+
+RESULTS_TABLE
+
+## Open items
+
+- The ring, header and band banks hold 939 transistors against the planned 700. The bench at one corner takes about 25 minutes, 22 of them in the spacing sweep.
+- The top band at ff runs past 12 GHz, which the divider's first cell must count during a band search.
