@@ -1,5 +1,3 @@
-"""Oscillator bench decks, and the frequency of a list of codes at the current corner."""
-
 import re
 import time
 from pathlib import Path
@@ -124,6 +122,9 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
     lines.append("")
 
     # The operating point is solved with reset low, near the state that reset forces.
+    # A nodeset alone lets the solver find the balanced point of the ring, which starts by itself, and an
+    # operating point under the latched initial condition does not converge at ff. The latched start therefore
+    # skips the operating point and begins from the initial condition.
     high = 0.9 * vdd
     if latched:
         state = " ".join(f"v(xdco.p{j})={0 if j % 2 == 0 else high:g}" for j in range(8))
@@ -133,7 +134,7 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
         lines.append(f".nodeset {state}")
     lines.append(".option method=trap itl4=40")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-              f"tran {step:g} {stop:.6g} 0 {step:g}",
+              f"tran {step:g} {stop:.6g} 0 {step:g}" + (" uic" if latched else ""),
               "wrdata wave.txt " + " ".join(vectors) + " i(vdco)",
               "rusage tranpoints tranit trantime", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts, stop

@@ -11,17 +11,17 @@ Xnode6 p6 p1 p0 p2 vss rstb c0 c1 c2 c3 c0b c1b c2b c3b f0 f1 f2 f3 f4 f5 f0b f1
 Xnode7 p7 p2 p1 p3 vss rstb c0 c1 c2 c3 c0b c1b c2b c3b f0 f1 f2 f3 f4 f5 f0b f1b f2b f3b f4b f5b vr vdd vss dconode
 
 * BAND BANKS
-Xband0 p0 b1 b2 b3 b4 b5 b6 b7 vss dcoband
-Xband1 p1 b1 b2 b3 b4 b5 b6 b7 vss dcoband
-Xband2 p2 b1 b2 b3 b4 b5 b6 b7 vss dcoband
-Xband3 p3 b1 b2 b3 b4 b5 b6 b7 vss dcoband
-Xband4 p4 b1 b2 b3 b4 b5 b6 b7 vss dcoband
-Xband5 p5 b1 b2 b3 b4 b5 b6 b7 vss dcoband
-Xband6 p6 b1 b2 b3 b4 b5 b6 b7 vss dcoband
-Xband7 p7 b1 b2 b3 b4 b5 b6 b7 vss dcoband
+Xband0 p0 b1 b2 b3 b4 b5 b6 b7 vdd vss dcoband
+Xband1 p1 b1 b2 b3 b4 b5 b6 b7 vdd vss dcoband
+Xband2 p2 b1 b2 b3 b4 b5 b6 b7 vdd vss dcoband
+Xband3 p3 b1 b2 b3 b4 b5 b6 b7 vdd vss dcoband
+Xband4 p4 b1 b2 b3 b4 b5 b6 b7 vdd vss dcoband
+Xband5 p5 b1 b2 b3 b4 b5 b6 b7 vdd vss dcoband
+Xband6 p6 b1 b2 b3 b4 b5 b6 b7 vdd vss dcoband
+Xband7 p7 b1 b2 b3 b4 b5 b6 b7 vdd vss dcoband
 
 * SUPPLY AND RESET
-Xhead vbp rst rstb vr vdd vss dcohead
+Xhead vbp rst vr vdd vss dcohead
 Xrst rst rstb vdd vss dcorst
 
 * PHASE TAPS

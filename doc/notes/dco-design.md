@@ -17,7 +17,7 @@ Every leg is a two-device stack (enable at the output, input at the rail), which
 | f1 | stack of 4 single fins | two fine units, two rail-side devices shared |
 | f2 to f4 | 1, 2, 4 fins | 4, 8 and 16 fine units |
 | f5 | stack of 4 at 15 fins | about 33.5 fine units, margin at the carry from 31 to 32 |
-| reset pair | 16 fins each | works once reset has turned the header off |
+| reset pair | 16 fins each | needs no strength once reset has opened the supply switch |
 | tap buffer | inverter, 16 fins each | mismatch of the taps sets the spacing error |
 
 ## Band bank
@@ -26,9 +26,9 @@ Every node carries a fixed 104 fF capacitor and seven elements of 49.6 to 129.9 
 
 ## Supply, bias and reset
 
-The header is a single 3000-fin pFET whose gate is vbp. The bias cell is a stacked pFET diode with 1.5 kOhm to ground, which puts vbp near 0.17 V at tt and draws about 0.11 mA. The header then drops about 45 mV at tt and 70 mV at ss. The reference branch has a single operating point, so the cell has no start-up circuit. A high pd pulls vbp to vdd and cuts the branch.
+The ring supply comes through a 4000-fin pFET switch and a 3000-fin header whose gate is vbp. The two drop about 71 mV at tt (13 mA, 27 mV of it in the switch) and 77 mV at ss (9 mA). The bias cell is a stacked pFET diode with 1.5 kOhm to ground, which puts vbp near 0.17 V at tt and draws about 0.11 mA. The reference branch has a single operating point, so the cell has no start-up circuit. A high pd pulls vbp to vdd and cuts the branch.
 
-Reset (rst high) turns the header off, discharges vr and pulls P0 to P3 low and P4 to P7 up through a matched device pair on every node. P6 and P7 reach about 0.35 V with the supply gone, and P4 and P5 stay lower because their own legs pull down. The bench holds it for 0.7 ns from a latched start, and the ring runs within about 1.5 ns after release. This is what brings the ring out of the latch that the main legs alone can hold at weight 0 (see dco-latch-reset.md).
+Reset (rst high) opens the switch, empties the ring supply and pulls P0 to P3 low and P4 to P7 up through a matched device pair on every node. The bench holds it for 0.7 ns from a latched start, and the ring runs within about 0.3 ns of release at every corner. This is what brings the ring out of the latch that the main legs alone can hold at weight 0 (see dco-latch-reset.md).
 
 ## Cells
 
@@ -37,7 +37,7 @@ Reset (rst high) turns the header off, discharges vr and pulls P0 to P3 low and 
 | dco.sp | parent | rst b1..b7 c0..c3 c0b..c3b f0..f5 f0b..f5b vbp t0..t7 vdd vss |
 | dconode.sp | leaf | out main lead cross rstn rstp c0..c3 c0b..c3b f0..f5 f0b..f5b vr vdd vss |
 | dcoband.sp | leaf | node b1..b7 vdd vss |
-| dcohead.sp | leaf | vbp rst rstb vr vdd vss |
+| dcohead.sp | leaf | vbp rst vr vdd vss |
 | dcorst.sp | leaf | rst rstb vdd vss |
 | tapbuf.sp | leaf | in out vdd vss |
 | dummy.sp | leaf | in vdd vss |

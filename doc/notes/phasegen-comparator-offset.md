@@ -1,9 +1,11 @@
-# Phase detector: comparator offset against the search range
+# Phase detector: offset against the search range
 
 ## Cause
 
-One trim step moves the difference of the two averages by about 1.8 mV. The first comparator had a 2-fin input pair, whose offset sigma of about 25 mV is 14 steps. Chopping cancels the offset in the mean of the two searches, but each search on its own lands offset by that amount. With an untrimmed error of up to 12 steps, a search would often run into code 0 or 63, and the mean of a clipped pair is wrong.
+One trim step moves the difference of the two averages by about 1.9 mV at tt and about 1.1 mV at ff, where the step is only 0.24 degrees. The first comparator had a 2-fin input pair, whose offset sigma of about 25 mV is more than ten steps. Chopping cancels the offset in the mean of the two searches, but each search on its own lands away from the balance by that offset. A search that runs into code 0 or 63 is clipped, and the mean of a clipped pair is wrong.
+
+The pulse channels add their own offset, which differs from one select to the next. On seed 1 at ff, with a 16-fin pair and 2-fin channels, the two ck90 searches ended at 54 and 20 around a balance near 37.
 
 ## Fix
 
-The input pair is now 16 fins (offset sigma near 9 mV), with 4-fin latch devices and an 8-fin tail. On the eight mismatch seeds at tt the two chopped codes of one trim differed by at most the amount listed in phasegen-design.md, and no search ended at a code limit. The offsets of the pulse channels also shift each search, and they differ from one select to the next, so the spread of the chopped codes is larger than the comparator alone would give.
+The input pair is now 32 fins, with 8-fin latch devices, a 16-fin tail and 4-fin precharge devices. The channel gates and the routing transmission gates are 4 fins, and the filter drivers 8. On seed 1 the channel offsets at tt fell from 7.5, 3.9 and 5.0 mV to 4.3, 3.5 and 4.3 mV (selects 0 to 2), and the ck90 searches at ff ended at 51 and 27. The spread of the chopped codes over the eight seeds is listed in phasegen-design.md.

@@ -40,7 +40,7 @@ The serializer load on each phase is two kit DFFHQNx1 flops, which toggle on the
 
 ## Phase-error detector
 
-The detector has four pulse channels, one for each interval I_k from the rising edge of ck_k to that of ck_k+1 (ck0, ck90, ck180, ck270 are k = 0 to 3). Each channel forms early AND NOT late, so only rising edges set the pulse and duty errors do not enter. It then averages the inverted pulse in a three-section RC filter (10k/30f, 20k/15f, 40k/10f, scaled by rscale and cscale).
+The detector has four pulse channels, one for each interval I_k from the rising edge of ck_k to that of ck_k+1 (ck0, ck90, ck180, ck270 are k = 0 to 3). Each channel forms early AND NOT late with 4-fin gates, so only rising edges set the pulse and duty errors do not enter. It then averages the inverted pulse, near 0.53 V, in a three-section RC filter (10k/30f, 20k/15f and 35k, scaled by rscale and cscale). The last section ends in a 10 fF capacitor at the comparator input, behind the select gate.
 
 The select k = 2·s1 + s0 puts channel k+1 on the comparator's inp and channel k on inn, so dec compares I_k with I_k+1 and tells whether ck_k+1 is late:
 
@@ -53,7 +53,7 @@ The select k = 2·s1 + s0 puts channel k+1 on the comparator's inp and channel k
 
 With chop high the two selected channels swap intervals at their inputs, through transmission gates. The comparator then sees its inputs swapped, and the offsets of the two channels, their filters and the comparator all change sign. The mean of the codes found in the two chop states is free of them. Every phase drives exactly one early and one late channel input through an open gate in every select and chop state, so the detector loads the four phases alike. In the bench the spacings stay within 0.01 degrees while the state changes.
 
-The comparator is a StrongARM latch with a 16-fin input pair, whose outputs drive one inverter each and then a NOR SR latch. dec is high when the middle phase of the selected pair is late and chop is low. With chop high its meaning is inverted. dec changes about 50 ps after the rising clk edge and holds until the same time after the next one, so the logic samples it at the next rising edge.
+The comparator is a StrongARM latch with a 32-fin input pair, whose outputs drive one inverter each and then a NOR SR latch. dec is high when the middle phase of the selected pair is late and chop is low. With chop high its meaning is inverted. dec changes about 50 ps after the rising clk edge and holds until the same time after the next one, so the logic samples it at the next rising edge.
 
 ## Trim procedure
 
