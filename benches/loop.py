@@ -217,7 +217,7 @@ def reference_pwl(first_edge, cycles, step_cycle=None, step=0.0):
             start = edge - EDGE / 2
             if start > points[-1][0]:
                 points += [(start, high), (start + EDGE, low)]
-    return " ".join(f"{moment:.6g} {level}" for moment, level in points)
+    return " ".join(f"{moment:.10g} {level}" for moment, level in points)
 
 
 def codebuf_lines():
@@ -246,12 +246,12 @@ def transistor_deck(folder, name, presets, first_edge, cycles, logic_release, st
         "ref_pwl": reference_pwl(first_edge, cycles, step_cycle, step),
         "dco_release": f"{DCO_RELEASE:.6g}", "dco_release_end": f"{DCO_RELEASE + EDGE:.6g}",
         "codebufs": codebuf_lines(),
-        "logic_release": f"{logic_release:.6g}", "logic_release_end": f"{logic_release + EDGE:.6g}",
+        "logic_release": f"{logic_release:.10g}", "logic_release_end": f"{logic_release + EDGE:.10g}",
         "preset_nodes": " ".join(preset_nodes(band, coarse, fine)), "preset_bits": " ".join(preset_bits),
         "code_bits": " ".join(f"{node}_d" for node in code_nodes), "code_nodes": " ".join(code_nodes),
         "code_vectors": " ".join(f"v({node})" for node in code_nodes if node != "locked"),
         "library": LIBRARY, "waveform": folder / f"{name}.txt",
-        "tstep": "1p", "tstop": f"{stop:.6g}", "tmax": f"{TMAX:.3g}",
+        "tstep": "1p", "tstop": f"{stop:.10g}", "tmax": f"{TMAX:.3g}",
     }
     return fill((HERE / "loop_transistor.sp").read_text(), values), stop
 
@@ -259,7 +259,7 @@ def transistor_deck(folder, name, presets, first_edge, cycles, logic_release, st
 def align(folder, presets, vdd):
     """First fb edges after the oscillator's release, with the logic held in reset at the presets, and the delay
     from the ideal reference source to ref at the SAFF."""
-    text, _ = transistor_deck(folder, "align", presets, first_edge=PERIOD, cycles=ALIGN_EDGE + 2, logic_release=1.0,
+    text, _ = transistor_deck(folder, "align", presets, first_edge=PERIOD, cycles=ALIGN_EDGE + 2, logic_release=1e-6,
                               stop=DCO_RELEASE + (ALIGN_EDGE + 2.5) * N * 1.1 / F_TARGET)
     spice.run(text, folder, "align")
     wave = spice.read_wrdata(folder / "align.txt")

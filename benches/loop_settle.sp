@@ -61,6 +61,7 @@ acodes [{code_bits}] [{code_nodes}] bridge_out
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(fb) v(locked) v(fine) v(coarse)
 tran {tstep} {tstop} 0 {tmax}
 wrdata {waveform} v(ref) v(fb) v(locked) v(fine) v(coarse)
 rusage time totiter traniter tranpoints tranaccept tranrejected

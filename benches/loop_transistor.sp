@@ -69,6 +69,8 @@ acodes [{code_bits}] [{code_nodes}] bridge_out
 .control
 set wr_singlescale
 set wr_vecnames
+* Only the traces that are measured are kept, because a whole run of every node needs more memory than the machine.
+save v(ref) v(fb) v(t1) v(ck0) v(up) v(locked) {code_vectors} i(vdd)
 tran {tstep} {tstop} 0 {tmax} uic
 wrdata {waveform} v(ref) v(fb) v(t1) v(ck0) v(up) v(locked) {code_vectors} i(vdd)
 rusage time totiter traniter tranpoints tranaccept tranrejected

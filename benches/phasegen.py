@@ -422,6 +422,8 @@ def main():
     print(f"quad_error_trimmed_deg = {measure.worst_of_seeds([row['trimmed'][0] for row in rows]):.3f}")
     print(f"duty_min_pct = {measure.worst_of_seeds([min(row['untrimmed'][2]) for row in rows], 'min'):.3f}")
     print(f"duty_max_pct = {measure.worst_of_seeds([max(row['untrimmed'][2]) for row in rows]):.3f}")
+    ends = sum(code in (0, 63) for row in rows for name in "abc" for code in row["codes"][name][:2])
+    print(f"trim_searches_at_limit = {ends}")
     print(f"phasegen_power_mw = {numpy.mean([row['power_mw'] for row in rows]):.4f}")
     print(f"phdet_power_mw = {numpy.mean([row['detector_mw'] for row in rows]):.4f}")
     print(f"bench_time_s = {time.time() - began:.0f}")

@@ -51,7 +51,7 @@ The select k = 2·s1 + s0 puts channel k+1 on the comparator's inp and channel k
 | 10 | I2 with I3 | ck270 (c) |
 | 11 | I3 with I0 | ck0, no trim |
 
-With chop high the two selected channels swap intervals at their inputs, through transmission gates. The comparator then sees its inputs swapped, and the offsets of the two channels, their filters and the comparator all change sign. The mean of the codes found in the two chop states is free of them. Every phase drives exactly one early and one late channel input through an open gate in every select and chop state, so the detector loads the four phases alike. In the bench the spacings stay within 0.01 degrees while the state changes.
+With chop high the two selected channels swap intervals at their inputs, through transmission gates. The comparator then sees its inputs swapped, and the offsets of the two channels, their filters and the comparator all change sign. The mean of the codes found in the two chop states is free of them. Every phase drives exactly one early and one late channel input through an open gate in every select and chop state, so the detector loads the four phases alike. In the bench the spacings stay within 0.03 degrees when the select changes.
 
 The comparator is a StrongARM latch with a 32-fin input pair, whose outputs drive one inverter each and then a NOR SR latch. dec is high when the middle phase of the selected pair is late and chop is low. With chop high its meaning is inverted. dec changes about 50 ps after the rising clk edge and holds until the same time after the next one, so the logic samples it at the next rising edge.
 
@@ -85,6 +85,42 @@ Each seed then runs one transient in which the untrimmed spacings are measured w
 
 ## Results
 
-Schematic with estimated wire loads, ngspice trap with a 2 ps maximum step, tt.
+Schematic with estimated wire loads, ngspice trap with a 2 ps maximum step, run with `CORNER=tt python3 benches/phasegen.py` (run folder build/runs/tt/phasegen).
 
-RESULTS
+| figure | tt | limit |
+|---|---|---|
+| quad_error_untrimmed_deg | 5.17 | 4 (stretch) |
+| quad_error_searched_deg (after step 2) | 1.98 | |
+| quad_error_trimmed_deg (after step 3) | 1.11 | 3 |
+| duty_min_pct | 48.70 | 46 |
+| duty_max_pct | 52.28 | 54 |
+| trim_lsb_deg | 0.428 | |
+| phasegen_power_mw | 0.140 | |
+| phdet_power_mw | 0.077 | |
+| phdet_clk_to_dec_ps | 47.8 | |
+| six_clock_pins_ff | 2.82 | |
+| planted_wrong_decisions | 0 of 12 | |
+| bench_time_s | 2620 | |
+
+Per seed at tt:
+
+| seed | untrimmed | searched | trimmed | ck180 chop 0/1 | ck90 chop 0/1 | ck270 chop 0/1 | corrected a b c |
+|---|---|---|---|---|---|---|---|
+| 1 | 2.45 | 1.18 | 0.74 | 34/25 | 45/27 | 39/31 | 40 37 39 |
+| 2 | 3.85 | 0.62 | 0.44 | 18/34 | 28/41 | 19/37 | 35 25 28 |
+| 3 | 3.97 | 0.67 | 0.76 | 16/31 | 24/39 | 29/41 | 34 27 37 |
+| 4 | 2.32 | 1.36 | 0.51 | 28/33 | 28/31 | 26/34 | 28 27 28 |
+| 5 | 2.45 | 1.11 | 0.67 | 36/25 | 33/29 | 39/33 | 33 34 38 |
+| 6 | 2.54 | 0.23 | 0.89 | 28/38 | 26/32 | 35/43 | 31 37 41 |
+| 7 | 2.64 | 0.61 | 0.61 | 41/34 | 36/30 | 35/27 | 33 38 31 |
+| 8 | 1.51 | 1.02 | 0.48 | 38/26 | 32/29 | 31/30 | 30 30 30 |
+
+The untrimmed error misses the stretch row on the mean plus three sigma (5.17 degrees), although no seed exceeds 4 degrees. The trimmed error meets its row with a margin of almost 2 degrees. The two chopped codes of one trim differ by at most 18, so no search came near a code limit at tt. Step 3 made seeds 3 and 6 worse than step 2 alone and left seed 7 unchanged. It passes the uncancelled detector errors of the ck90 and ck270 searches on to all three codes, but it removes the larger one-pass residual on the other five seeds.
+
+The phase generator draws 0.14 mW from its supply at 5 GHz, which includes charging the serializer clock pins. The kit flops' own supply is not counted.
+
+## Not done
+
+- The full bench has been run at tt and ff only. ss, the crossings of the specification's ranges and the doubled wire load have not been run.
+- The trim procedure has been run only in the bench's control script. The logic does not implement it yet.
+- Random jitter of the phase generator (budget 0.5 ps) has not been estimated.
