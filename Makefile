@@ -11,7 +11,9 @@ setup:
 	bash benches/cosim_build.sh
 
 # LOGIC
-cosim:
+cosim: build/cosim/loop_core.so
+
+build/cosim/loop_core.so: $(wildcard rtl/*.sv) benches/cosim_build.sh
 	bash benches/cosim_build.sh
 
 logic-test:

@@ -39,7 +39,8 @@ TRANSISTOR_CYCLES = 28                          # after the aligned edge
 TAIL_CYCLES = 12                                # DJ and power are taken over these last cycles
 WHOLE_CYCLES = 120
 RAMP = 100e-12
-DCO_RELEASE = 400e-12
+DCO_RELEASE = 600e-12
+PRESET_EDGE = 200e-12                           # an extra reference edge that loads the presets before the release
 EDGE = 20e-12
 TMAX = 0.9e-12                                  # a 1 ps step stops at a reference breakpoint once the logic runs
 
@@ -207,15 +208,20 @@ def write_cycles(path, rows):
 
 def reference_pwl(first_edge, cycles, step_cycle=None, step=0.0):
     """Inverted reference with EDGE transitions; rising edges of ref at first_edge + k PERIOD, later by step from
-    step_cycle on. Edges before first_edge keep the same spacing, so the logic is clocked from the start."""
+    step_cycle on. Edges before first_edge keep the same spacing, so the logic is clocked from the start.
+
+    The logic's reset is synchronous, so one extra clock edge is given before the oscillator leaves reset. Without
+    it the codes until the first regular edge are the registers' initial values, and the ring's start, and with it
+    every fb edge, would depend on where the reference happens to be placed."""
+    points = [(0.0, "{vdd}"), (PRESET_EDGE - EDGE / 2, "{vdd}"), (PRESET_EDGE + EDGE / 2, "0"),
+              (PRESET_EDGE + PERIOD / 8 - EDGE / 2, "0"), (PRESET_EDGE + PERIOD / 8 + EDGE / 2, "{vdd}")]
     before = int(first_edge // PERIOD)
-    points = [(0.0, "{vdd}")]
     for k in range(-before, cycles + 1):
         rise = first_edge + k * PERIOD + (step if step_cycle is not None and k >= step_cycle else 0.0)
         fall = rise + PERIOD / 2
         for edge, (high, low) in ((rise, ("{vdd}", "0")), (fall, ("0", "{vdd}"))):
             start = edge - EDGE / 2
-            if start > points[-1][0]:
+            if start > points[-1][0] + PERIOD / 8 and points[-1][1] == high:
                 points += [(start, high), (start + EDGE, low)]
     return " ".join(f"{moment:.10g} {level}" for moment, level in points)
 
