@@ -93,7 +93,7 @@ def spacing(folder, vdd, band):
 
 def offsets_differ(folder):
     """Two tap buffers tied input to output must settle apart when mismatch is on."""
-    deck = "\n".join(["* mismatch draws", spice.header().rstrip(), ".param mismatch=1", ".option seed=1",
+    deck = "\n".join(["* mismatch draws", spice.header(seed=1).rstrip(), ".param mismatch=1",
                       spice.include("tapbuf.sp").rstrip(), "Vdd vdd 0 {vdd}",
                       "Xa a a vdd 0 tapbuf", "Xb b b vdd 0 tapbuf",
                       ".control", "op", "print v(a) v(b)", ".endc", ".end"])

@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nenfold import measure, saff_measure, spice  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
-KIT = spice.PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 KIT_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
 
 PERIOD = 3.2e-9
@@ -28,33 +27,6 @@ FINE_PS = (-20, -8, -4, -2, -1, -0.5, -0.2, -0.1, -0.05, -0.02, 0, 0.02, 0.05, 0
 FINE_PASSES = 3
 RESOLUTION = 0.05e-12
 WARMUP_PS = (-20, 20)
-
-
-# KIT CELLS
-
-def kit_cells(folder):
-    """The kit cells the bench uses, with M cards renamed to N because ngspice binds OSDI models to N cards only."""
-    text = KIT.read_text()
-    blocks = {match[1]: match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends[^\n]*\n", text)}
-    wanted = []
-
-    def add(name):
-        if name in wanted:
-            return
-        if name not in blocks:
-            raise KeyError(f"no subcircuit {name} in {KIT}")
-        wanted.append(name)
-        for line in re.sub(r"\n\+", " ", blocks[name]).split("\n"):
-            if line[:1].lower() == "x":
-                add([word for word in line.split() if "=" not in word][-1])
-
-    for name in KIT_CELLS:
-        add(name)
-    cards = "".join(blocks[name] for name in wanted)
-    cards = re.sub(r"(?m)^M(\S+)(.*?) W=\S+", r"N\1\2", cards)
-    path = Path(folder) / "kit_cells.sp"
-    path.write_text(cards)
-    return path
 
 
 # STIMULUS
@@ -92,7 +64,7 @@ def run_pass(name, offsets_ps, skew, folder):
     stop = START + len(sequence) * PERIOD
     wave = folder / f"{name}.dat"
     deck = (BENCH / "saff.sp").read_text().format(
-        header=spice.header(), cells=spice.include("refbuf.sp", "saff.sp", "retime.sp"), kit=kit_cells(folder),
+        header=spice.header(), cells=spice.include("refbuf.sp", "saff.sp", "retime.sp"), kit=spice.kit_cells(folder, KIT_CELLS),
         mismatch=0, seed=1, reference=reference, feedback=feedback, step="0.5p", stop=f"{stop * 1e12:.1f}p",
         maxstep="1p", wave=wave.name)
     began = time.perf_counter()

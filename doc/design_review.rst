@@ -45,8 +45,8 @@ First review
      - An XOR detector reads duty error as skew and never sees ck270.
      - serious
      - Rising-edge pulses, an input select, 6-bit trims.
-     - Built on rising edges with a select (phase generator netlists). The planted duty and skew cases wait for
-       the phasegen bench rows (pending).
+     - The detector is built on rising edges (``phdet_pulse``: early AND NOT late) with a select that rotates to
+       ck90, ck180 and ck270 (``phdet``). The planted duty and skew cases wait for the phasegen bench rows (pending).
    * - R5
      - The lock detector passes a saturated loop that slips a period every 100 cycles; a wrapping coarse code
        toggles lock forever.
@@ -60,8 +60,9 @@ First review
        takes near an hour a corner.
      - serious
      - Run length follows the lock window; two runs where the whole run exceeds 30 minutes.
-     - The whole run's measured time at tt is recorded in the README with its run. CI uses the scheme that the
-       measurement chose.
+     - The whole loop on transistors at tt (``make loop``, commit 7252bc6) took 3,036 s of CPU time to lock and
+       hold for about 125 reference cycles, over 30 minutes, so CI runs the settling run and a 28-cycle transistor
+       run with a 16 ps reference step at every corner (``loop`` bench).
    * - R7
      - P0 drove both divbuf and the phase generator, delaying it by 2 to 4.5 degrees.
      - serious
@@ -111,7 +112,8 @@ Second reading
      - Trims on ck90 and ck270 alone cannot correct a skew of ck180 against ck0.
      - serious
      - The same trim on ck90, ck180 and ck270, a detector select for each, matched fixed load on ck0.
-     - Phase generator netlists. Its bench rows are pending.
+     - Built: ``phasegen`` carries the same 6-bit bank on ck90, ck180 and ck270 and a bank tied to mid-scale on
+       ck0, and ``phdet`` selects each of the three. The phasegen bench rows are pending.
    * - S4
      - Averaging chopped one-bit decisions leaves a dead band of about 4 degrees from comparator offset.
      - serious

@@ -84,7 +84,8 @@ def schedule(codes, slots):
     return starts, RESET + START + float(numpy.sum(slots))
 
 
-def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vectors=("t0",), step=STEPS[0], title="dco bench"):
+def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vectors=("t0",), step=STEPS[0],
+         from_initial=False, title="dco bench"):
     """A transient that holds each code for its slot. Reset is high from reset_at (default 20 ps) to RESET."""
     codes = [check_code(code) for code in codes]
     vdd = spice.parameters()["vdd"]
@@ -92,9 +93,7 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
     times = list(starts)
     times[0] = 0.0
 
-    lines = [f"* {title}", spice.header().rstrip(), f".param mismatch={mismatch}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
+    lines = [f"* {title}", spice.header(seed=seed).rstrip(), f".param mismatch={mismatch}"]
     lines += [spice.include(*LEAVES).rstrip(), spice.parents(*PARENTS).rstrip(), ""]
 
     lines += ["* SUPPLIES", "Vdco vdco 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", ""]
@@ -121,20 +120,19 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
     lines += [f"Xload{j} t{j} vdd vss dummy" for j in range(8)]
     lines.append("")
 
-    # The operating point is solved with reset low, near the state that reset forces.
-    # A nodeset alone lets the solver find the balanced point of the ring, which starts by itself, and an
-    # operating point under the latched initial condition does not converge at ff. The latched start therefore
-    # skips the operating point and begins from the initial condition.
+    # The operating point is solved with reset low, near the state that reset forces. A nodeset alone lets the
+    # solver find the balanced point of the ring, which starts by itself, so a latched start skips the operating
+    # point and begins from its initial condition, as does a run whose operating point failed.
     high = 0.9 * vdd
     if latched:
         state = " ".join(f"v(xdco.p{j})={0 if j % 2 == 0 else high:g}" for j in range(8))
-        lines.append(f".ic {state}")
     else:
         state = " ".join(f"v(xdco.p{j})={0 if j < 4 else high:g}" for j in range(8))
-        lines.append(f".nodeset {state}")
+    initial = latched or from_initial
+    lines.append(f".{'ic' if initial else 'nodeset'} {state}")
     lines.append(".option method=trap itl4=40")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-              f"tran {step:g} {stop:.6g} 0 {step:g}" + (" uic" if latched else ""),
+              f"tran {step:g} {stop:.6g} 0 {step:g}" + (" uic" if initial else ""),
               "wrdata wave.txt " + " ".join(vectors) + " i(vdco)",
               "rusage tranpoints tranit trantime", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts, stop
@@ -147,16 +145,25 @@ def simulate(codes, slots, folder, name="dco", **options):
     began = time.time()
 
     # Newton sometimes fails at the band-line nodes at a step-dependent time point, and a smaller step passes
-    # there. Only that failure is retried, and the log of the step that ran is kept.
-    for step in STEPS:
-        text, starts, stop = deck(codes, slots, step=step, **options)
+    # there. At ff the operating point can fail too, and the run then starts from the reset state instead.
+    # Only these failures are retried, and the log of each failed attempt is kept.
+    attempts = [(False, step) for step in STEPS]
+    number = 0
+    while True:
+        from_initial, step = attempts[number]
+        text, starts, stop = deck(codes, slots, step=step, from_initial=from_initial, **options)
         try:
             log = spice.run(text, folder, name)
             break
         except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or step == STEPS[-1]:
+            message = str(error)
+            no_point = "op failed" in message and not from_initial and not options.get("latched")
+            if no_point:
+                attempts = attempts[:number + 1] + [(True, step) for step in STEPS]
+            if not (no_point or "Timestep too small" in message) or number == len(attempts) - 1:
                 raise
-            (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.step{step * 1e12:g}ps.log")
+            (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.attempt{number + 1}.log")
+            number += 1
     seconds = time.time() - began
     wave = spice.read_wrdata(Path(folder) / "wave.txt")
     (Path(folder) / "wave.txt").rename(Path(folder) / f"{name}.wave.txt")

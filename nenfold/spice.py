@@ -40,14 +40,26 @@ def parameters(name=None):
     return values
 
 
-def header(name=None):
-    """Model and corner lines. Under signoff its own header is read, so the figures follow its corner."""
+def header(name=None, seed=None):
+    """Model and corner lines. Under signoff its own header is read, so the figures follow its corner.
+
+    ngspice keeps the first .option seed it reads, so a mismatch seed replaces the header's own seed in place
+    rather than following it.
+    """
     if os.environ.get("SIGNOFF_HEADER"):
-        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+        if seed is None:
+            return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        text, count = re.subn(r"(?im)^(\.option\b.*?\bseed\s*=\s*)\S+", rf"\g<1>{int(seed)}", text)
+        if count != 1:
+            raise SimulationError(f"{os.environ['SIGNOFF_HEADER']} holds {count} seed options, not one")
+        return text if text.endswith("\n") else text + "\n"
     entry = corners()[name or corner_name()]
     values = parameters(name)
     lines = [f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm", f".temp {values.pop('temp')}"]
     lines += [f".param {key}={value}" for key, value in values.items()]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     return "\n".join(lines) + "\n"
 
 

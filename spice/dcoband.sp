@@ -1,7 +1,7 @@
 .subckt dcoband node b1 b2 b3 b4 b5 b6 b7 vdd vss
 
 * FIXED LOAD
-C0 node vss {104f*cscale} $ puts the top band near 8.4 GHz at tt, so the slow corner still passes 5.25 GHz
+C0 node vss {104f*cscale} $ puts the top band near 8.1 GHz at tt, so the slow corner still passes 5.25 GHz
 
 * SWITCHED ELEMENTS
 * Element k is in while bk is high. The elements grow by 17.4 percent from b7 to b1, so every band step

@@ -1,7 +1,7 @@
 .subckt dcohead vbp rst vr vdd vss
 
 * HEADER
-Nsw hs rst vdd vdd pmos_lvt l=20n nfin=4000 delvtrand={mismatch*agauss(0, 0.025/sqrt(4000), 1)} $ fully on in operation, about 20 mV at 13 mA
+Nsw hs rst vdd vdd pmos_lvt l=20n nfin=4000 delvtrand={mismatch*agauss(0, 0.025/sqrt(4000), 1)} $ fully on in operation, about 27 mV at 13 mA
 Nhead vr vbp hs vdd pmos_lvt l=20n nfin=3000 delvtrand={mismatch*agauss(0, 0.025/sqrt(3000), 1)} $ drops about 45 mV at tt and 70 mV at ss for 13 mA
 Cdec vr vss {1p*cscale}
 

@@ -131,6 +131,6 @@ Nf5tp2 ptf5x1 vss vr vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.
 
 * RESET PAIR
 * Every node carries both devices so the loading matches. Nodes P0 to P3 use the nFET and P4 to P7 the pFET.
-Nrn out rstn vss vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ wins once the header is off
+Nrn out rstn vss vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ needs little strength because reset also opens the supply switch
 Nrp out rstp vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ same size as the nFET
 .ends

@@ -116,3 +116,64 @@ def test_coarse_near_target():
     assert dcobench.coarse_near_target(3e9, 4e9) == dcobench.COARSE_MAX - 1
     with pytest.raises(ValueError):
         dcobench.coarse_near_target(5e9, 4e9)
+
+
+# RETRIES
+
+def fake_runs(monkeypatch, failures):
+    """spice.run that fails with the given messages in turn, then writes a two-row waveform."""
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        (folder / f"{name}.log").write_text("log")
+        if len(decks) <= len(failures):
+            raise dcobench.spice.SimulationError(failures[len(decks) - 1])
+        (folder / "wave.txt").write_text("time t0\n0 0\n1e-9 0.7\n")
+        return "Transient timepoints = 1234\n"
+
+    monkeypatch.setattr(dcobench.spice, "run", run)
+    monkeypatch.setattr(dcobench.spice, "parameters", lambda: {"vdd": VDD})
+    monkeypatch.setattr(dcobench.spice, "header", lambda seed=None: "* header\n")
+    monkeypatch.setattr(dcobench.spice, "include", lambda *names: "* leaves\n")
+    monkeypatch.setattr(dcobench.spice, "parents", lambda *names: "* parents\n")
+    return decks
+
+
+def test_smaller_step_after_timestep_failure(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, ["ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 1e-9"])
+    _, _, _, _, points = dcobench.simulate([(0, 0, 0)], [1e-9], tmp_path, "run")
+    assert points == 1234
+    assert "tran 1.5e-12 " in decks[0] and "tran 1e-12 " in decks[1]
+    assert (tmp_path / "run.attempt1.log").exists()
+
+
+def test_initial_condition_after_operating_point_failure(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, ["ngspice failed: Error: Transient op failed, timestep too small"])
+    dcobench.simulate([(0, 0, 0)], [1e-9], tmp_path, "run")
+    assert ".nodeset" in decks[0] and " uic" not in decks[0]
+    assert ".ic" in decks[1] and "tran 1.5e-12 " in decks[1] and decks[1].count(" uic") == 1
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, ["ngspice failed: Error: unknown subckt"])
+    with pytest.raises(dcobench.spice.SimulationError):
+        dcobench.simulate([(0, 0, 0)], [1e-9], tmp_path, "run")
+    assert len(decks) == 1
+
+
+def test_gives_up_after_the_smallest_step(tmp_path, monkeypatch):
+    failure = "ngspice failed: doAnalyses: TRAN:  Timestep too small"
+    decks = fake_runs(monkeypatch, [failure] * len(dcobench.STEPS))
+    with pytest.raises(dcobench.spice.SimulationError):
+        dcobench.simulate([(0, 0, 0)], [1e-9], tmp_path, "run")
+    assert len(decks) == len(dcobench.STEPS)
+
+
+def test_seed_and_mismatch_reach_the_deck(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("CORNER", "tt")
+    text = dcobench.deck([(0, 0, 0)], [1e-9], mismatch=1, seed=3)[0]
+    assert text.count(".option seed=") == 1 and ".option seed=3" in text
+    assert ".param mismatch=1" in text

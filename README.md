@@ -26,9 +26,68 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
             t3 t5 t7 --> dummies               +--> phase-error detector --> logic
 ```
 
+## Blocks
+
+| block | files (leaves, then parent) | transistors | function |
+|---|---|---|---|
+| DCO | dconode, dcoband, dcohead, dcorst, dco | 941 | four-stage IPT ring, nodes P0..P7; coarse and fine weight legs, seven-element band bank per node, starving header, reset |
+| first stages, dummies | tapbuf, dummy | 16 + 12 | one 16-fin inverter on every node; a dummy load on t3, t5 and t7 |
+| code buffers | codebuf | 4 each, 18 in the loop | true and complement lines for band, coarse, fine and reset |
+| bias | bias | 6 | R-based current reference with start-up for the header |
+| divider | div23, divext, divider | 134 | four TSPC 2/3 cells, the last bypassed for N = 13 to 15 |
+| divider buffers | divbuf, fbbuf, cntbuf | 4 each | t1 into the divider, fb into the SAFF, the second cell into the counter |
+| detector path | refbuf, saff, retime | 12, 41, 24 | reference buffer, StrongARM bang-bang detector, falling-edge retime flop |
+| phase generator | phbuf, trimcap, phasegen | 48 | four phase buffers with 6-bit switched-load trim on ck90, ck180 and ck270 |
+| phase-error detector | phdet_pulse, phdet_tg, phdet_dec, phdet_comp, phdet | 207 | rising-edge pulses, RC averages, select and chop, StrongARM comparator |
+| serializer load | serload | 48 (kit flops) | two kit flip-flops, six more clock pins as a capacitor, wire |
+| loop logic | rtl/pi_filter.sv, freq_counter.sv, lock_detect.sv, loop_core.sv | | PI filter, frequency counter, lock detector; co-simulated through d_cosim |
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout) and
+was printed by `signoff run signoff/nenfold.toml` at commit a502107 (loop bench) and by `signoff sim
+signoff/nenfold.toml dco` on the same netlists with the mismatch seed fix of the next commit (oscillator bench). The
+run folders are build/signoff/nenfold/spec/BENCH/CORNER of those runs.
+
+| row | figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|---|
+| dco_range_low | dco.f_low_ghz | 1.91 | 1.13 | 3.23 | max 4.0 GHz | schematic, dco bench |
+| dco_range_high | dco.f_high_ghz | 8.14 | 5.38 | 11.85 | min 5.0 GHz | schematic, dco bench |
+| band_overlap | dco.band_overlap_pct | 38.5 | 34.3 | 44.6 | min 25 % | schematic, dco bench |
+| phase_spacing | dco.spacing_error_deg | DCO_SPACING | max 4 deg | schematic, dco bench, 8 seeds |
+| dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
+| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run |
+| lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | transistor run and divider at N = 13 to 16 |
+| lock_correction | loop.wrong_corrections | 0 (3 judged) | 0 (12 judged) | 0 (5 judged) | max 0 | transistor run |
+| limit_cycle_dj | loop.dj_pp_ps | 4.86 | 6.56 | 7.59 | max 8 ps | transistor run, last 12 cycles |
+| power | loop.power_mw | 7.83 | (5.33) | (12.58) | max 30 mW at tt | transistor run, IP supply, logic excluded |
+
+The settling run has a behavioural oscillator and divider fitted at the corner to the transistor oscillator as the
+loop deck loads it (lock code and gain per fine and coarse step), with the transistor refbuf, fbbuf, SAFF and retime
+flop and the co-simulated logic. It starts two fine LSBs below the lock code with fb 30 ps late, and lock asserts at
+reference cycle 72 at every corner and holds to cycle 120. The transistor run has every block on transistors and
+the logic co-simulated. It starts from the settling run's last codes and phase error, applies a 16 ps reference
+step after 4 cycles and runs 28 cycles. The loop bench names the run behind each figure in its output.
+
+Rows not met or not built yet stand in `signoff/pending` with their reasons: the phase-generator rows (its bench is
+not a signoff bench yet), the model rows, the logic bench and flow rows and model_agreement.
+
+### Loop run time
+
+The whole loop on transistors (`make loop CORNER=tt`, every block on transistors and the logic co-simulated, from
+two fine LSBs below the lock code with fb 30 ps early until the lock flag had held 32 cycles) was run once at
+commit 7252bc6, outside CI. It locked at reference cycle 70 with no count error and no wrong correction, 2.99 ps of
+peak-to-peak TIE over its last 12 cycles and 7.84 mW, and took 3,036 s of CPU time (438,053 time points) for about
+125 reference cycles. That is over the 30 minutes a corner that CI can give, so CI uses the two runs above. That
+commit placed its reference from an alignment run in which the logic was not yet held in reset (fixed in a502107),
+which moved only the starting phase error.
+
+| run at tt (commit a502107) | CPU time | time points |
+|---|---|---|
+| settling run, 120 reference cycles | 78 s | 430,265 |
+| transistor run, about 31 reference cycles | 829 s | 109,465 |
+| loop bench in all, with the fit and the divider at four ratios | 2,293 s (eight runs sharing 8 cores) | |
+
 
 ## Tools and use
 

@@ -6,6 +6,6 @@ The first band bank followed the planned 2.6 to 7.5 GHz at tt with 13 percent st
 
 ## Fix
 
-We raised the top of the band plan to about 8.6 GHz at tt and used 17.4 percent element steps, so tt covers about 2.0 to 8.6 GHz. Adjacent bands still overlap by more than a third at every corner because we also widened each band to about 31 percent by cutting the fixed main leg from 280 to 240 fins. The coarse step stays near the planned 1.5 percent.
+We raised the top of the band plan to about 8.1 GHz at tt and used 17.4 percent element steps, so tt covers 1.9 to 8.1 GHz, ss 1.13 to 5.38 GHz and ff 3.23 to 11.9 GHz. Adjacent bands still overlap by more than a third at every corner because we also widened each band to about 31 percent by cutting the fixed main leg from 280 to 240 fins. The coarse step stays near the planned 1.5 percent.
 
-The top band at ff now reaches about 12.3 GHz, which the divider's first cell must count.
+The top band at ff now reaches about 11.9 GHz, which the divider's first cell must count.

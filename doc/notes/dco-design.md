@@ -56,7 +56,7 @@ The tap outputs are inverted, so t(j) follows the complement of P(j) and still l
 - for each of seeds 1 to 8, the 16 coarse codes at fine 0, 31, 32 and 63 in one transient with mismatch on;
 - an operating point of two tap buffers tied input to output, which must settle apart to show that two instances draw different offsets.
 
-Each deck runs with a 1.5 ps step limit and is rerun at 1.0 ps and 0.7 ps only after a "Timestep too small" abort. `nenfold.dcobench.frequencies(codes, folder)` gives the frequency of any list of (band, coarse, fine) codes from one transient at the current corner. `benches/plot_tuning.py` writes doc/dco_tuning_tt.png.
+Each deck runs with a 1.5 ps step limit and is rerun at 1.0 ps and 0.7 ps only after a "Timestep too small" abort. A deck whose operating point fails (seen at ff with mismatch) is rerun from the reset state without one. `nenfold.dcobench.frequencies(codes, folder)` gives the frequency of any list of (band, coarse, fine) codes from one transient at the current corner. `benches/plot_tuning.py` writes doc/dco_tuning_tt.png.
 
 ## Results
 
