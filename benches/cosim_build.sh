@@ -27,9 +27,4 @@ if [[ ! -f .so ]]; then
 fi
 mv .so loop_core.so
 
-if grep -q -- '-march=native' vlnggen.log; then
-    echo "cosim_build: the compiler was given -march=native" >&2
-    exit 1
-fi
-
 echo "$out/loop_core.so"

@@ -108,8 +108,8 @@ def code_lines(name, code):
 # DECK
 
 def circuit(folder, mismatch, seed, stop, phase_sources, control_sources):
-    lines = ["* phase generator and phase-error detector", spice.header().rstrip()]
-    lines += [f".param mismatch={mismatch}", f".option seed={seed}", ".option method=trap klu"]
+    lines = ["* phase generator and phase-error detector", spice.header(seed=seed).rstrip()]
+    lines += [f".param mismatch={mismatch}", ".option method=trap klu"]
     lines.append(spice.include(*LEAVES).rstrip())
     lines.append(spice.parents(*PARENTS).rstrip())
     lines.append(kit_cells(folder).rstrip())

@@ -44,17 +44,19 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout) and
-was printed by `signoff run signoff/nenfold.toml` at commit a502107 (loop bench) and by `signoff sim
-signoff/nenfold.toml dco` on the same netlists with the mismatch seed fix of the next commit (oscillator bench). The
-run folders are build/signoff/nenfold/spec/BENCH/CORNER of those runs.
+Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout). The loop
+rows were printed by `signoff run signoff/nenfold.toml` at commit a502107 (run folders
+build/signoff/nenfold/spec/loop/CORNER). The oscillator rows were printed by `signoff sim signoff/nenfold.toml dco
+--corner CORNER` at commit efa657f, on the same netlists, after the mismatch seeds were made to replace the
+header's own seed (run folders build/signoff/dco_tt, nenfold.sim.dco for ss, dco_ff). Power at ss and ff is printed
+for reference; the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
 | dco_range_low | dco.f_low_ghz | 1.91 | 1.13 | 3.23 | max 4.0 GHz | schematic, dco bench |
 | dco_range_high | dco.f_high_ghz | 8.14 | 5.38 | 11.85 | min 5.0 GHz | schematic, dco bench |
 | band_overlap | dco.band_overlap_pct | 38.5 | 34.3 | 44.6 | min 25 % | schematic, dco bench |
-| phase_spacing | dco.spacing_error_deg | DCO_SPACING | max 4 deg | schematic, dco bench, 8 seeds |
+| phase_spacing | dco.spacing_error_deg | 2.21 | 2.18 | 2.04 | max 4 deg | schematic, dco bench, 8 seeds |
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run |
 | lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | transistor run and divider at N = 13 to 16 |
@@ -68,6 +70,10 @@ flop and the co-simulated logic. It starts two fine LSBs below the lock code wit
 reference cycle 72 at every corner and holds to cycle 120. The transistor run has every block on transistors and
 the logic co-simulated. It starts from the settling run's last codes and phase error, applies a 16 ps reference
 step after 4 cycles and runs 28 cycles. The loop bench names the run behind each figure in its output.
+
+The dco bench takes 27 to 40 minutes a corner (8 seeds of the spacing sweep, 16 coarse codes at fine 0, 31, 32 and
+63 in one transient a seed), and the loop bench about 38 minutes, both measured while eight runs shared the
+machine. The three corners run side by side.
 
 Rows not met or not built yet stand in `signoff/pending` with their reasons: the phase-generator rows (its bench is
 not a signoff bench yet), the model rows, the logic bench and flow rows and model_agreement.

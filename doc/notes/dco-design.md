@@ -1,6 +1,6 @@
 # DCO
 
-The oscillator is a four-stage pseudo-differential ring with interpolative phase tuning. Its nodes are P0 to P7, and P(j) lags P0 by j times 45 degrees. Every node sums a main group of tristate legs driven by P(j+3), a lead group driven by P(j+2), a cross-coupled inverter from P(j+4) and a fixed main leg (indices modulo 8). The weight code moves legs from the main group to the lead group, which shortens the stage delay, so the frequency rises with the coarse and fine codes. Each weight leg is drawn in both groups and exactly one copy is enabled, so the node load and the total drive do not change with the code.
+The oscillator is a four-stage pseudo-differential ring with interpolative phase tuning. Its nodes are P0 to P7, and P(j) lags P0 by j times 45 degrees. Every node sums a main group of tristate legs driven by P(j+3), a lead group driven by P(j+2), a cross-coupled inverter from P(j+4) and a fixed main leg (indices modulo 8). The weight code moves legs from the main group into the group fed by P(j+2), which shortens the stage delay, so the frequency rises with the coarse and fine codes. Each weight leg is drawn in both groups and exactly one copy is enabled, so the node load and the total drive do not change with the code.
 
 A band bank of switched capacitors on every node sets the band, a lightly starving pFET header feeds the ring supply (vr), and a tap buffer on every node drives the phase outputs t0 to t7.
 
@@ -48,7 +48,7 @@ The tap outputs are inverted, so t(j) follows the complement of P(j) and still l
 
 ## Bench
 
-`CORNER=tt python3 benches/dco.py` drives every code line from an ideal PWL source with 20 ps edges through a code buffer, takes vbp from the bias cell and loads every tap with a dummy. It runs five kinds of transient:
+`CORNER=tt python3 benches/dco.py` drives every code line from an ideal PWL source with 20 ps edges through a code buffer, takes vbp from the bias cell and loads every tap with a dummy. It runs four kinds of transient and one operating point:
 
 - both ends of every band, for the range and the overlap;
 - the band that holds 5 GHz nearest its centre, for the lags at weight 0 and full scale (no mismatch), the coarse step, the fine LSB, the carry step and the power just below 5 GHz;
@@ -60,9 +60,29 @@ Each deck runs with a 1.5 ps step limit and is rerun at 1.0 ps and 0.7 ps only a
 
 ## Results
 
-RESULTS_TABLE
+These figures come from the schematic with `benches/dco.py`, run once at each corner outside signoff (run folders build/runs/tt/dco, ss/dco and ff/dco). Other simulations shared the machine during the runs, so the times are high. A 1 in a yes-or-no row means yes.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lowest frequency (GHz) | 1.909 | 1.134 | 3.23 |
+| highest frequency (GHz) | 8.139 | 5.378 | 11.85 |
+| least band overlap (%) | 38.5 | 34.3 | 44.6 |
+| spacing error under mismatch (deg) | 2.21 | 2.18 | 2.04 |
+| largest lag error, no mismatch (deg) | 0.0571 | 0.119 | 0.0145 |
+| coarse step near 5 GHz (%) | 1.51 | 1.78 | 1.59 |
+| fine LSB near 5 GHz (%) | 0.0497 | 0.0591 | 0.0517 |
+| step from fine 31 to 32 (LSB) | 1.85 | 2.02 | 1.6 |
+| smallest such step under mismatch (LSB) | 1.02 | 1.27 | 0.596 |
+| frequency rises with weight, every seed | 1 | 1 | 1 |
+| power just below 5 GHz (mW) | 7.25 | 4.92 | 11.8 |
+| start from the latched ring | 1 | 1 | 1 |
+| band used near 5 GHz | 5 | 7 | 2 |
+| bench run time (s) | 1662 | 1593 | 2398 |
+| spacing sweep time (s) | 1491 | 1436 | 2095 |
 
 ## Open items
 
-- The ring, header and band banks hold 939 transistors against the planned 700. The bench at one corner takes about 25 minutes, 22 of them in the spacing sweep.
-- The top band at ff runs past 12 GHz, which the divider's first cell must count during a band search.
+- The ring, header and band banks hold 939 transistors against the planned 700.
+- The bench took 27 minutes at tt and ss and 40 minutes at ff, almost all of it in the spacing sweep. At ff every deck fails at the 1.5 ps step limit and reruns at 1.0 ps.
+- The top band at ff reaches 11.9 GHz, which the divider's first cell must count during a band search.
+- The supply switch costs about 3.5 percent at the top of the ss range, which now ends at 5.38 GHz, 2.4 percent above 5.25 GHz. The least overlap at ss is 34.3 percent, just under the 35 percent we aimed for.

@@ -30,7 +30,7 @@ a, b and c are the true trim codes of ck90, ck180 and ck270 (bit 0 is the LSB). 
 
 ## Phase generator
 
-Each phbuf is three inverters of 2, 4 and 10 fins. The first is the same 2-fin inverter that loads every other ring phase, so the ring sees equal loads. The trim bank hangs on the node between the second and third inverters. tapbuf and phbuf invert four times in all, so ck follows its ring phase.
+Each phbuf is three inverters, of 2/2, 4/5 and 9/11 fins (nFET/pFET). The first is the same 2-fin inverter that loads every other ring phase, so the ring sees equal loads. The trim bank hangs on the node between the second and third inverters. The unequal sizes of the other two centre the duty cycle at every corner (phasegen-duty-ss.md). tapbuf and phbuf invert four times in all, so ck follows its ring phase.
 
 - trimcap is a binary bank of ideal capacitors, each switched to vss by an nFET whose fin count follows the bit weight (1 to 32).
 - The capacitors (0.155 to 2.866 fF, times cscale) are sized so that the switched step C·C/(C+Cp) is binary. Cp is the 0.15 fF wire on the bottom plate plus 0.011 fF of off-state drain capacitance per fin. In the lower bits Cp is close to C.
