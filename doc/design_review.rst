@@ -98,7 +98,8 @@ Second reading
      - The main legs alone form an even loop of eight inverters. At the lowest weight the ring can hold a static
        state with even nodes low, and nothing forces it out.
      - serious
-     - A reset input forces P0 to P3 low and P4 to P7 high through equal devices on every node.
+     - A reset input drives equal devices on every node and opens a supply switch that empties the ring supply.
+       P0 to P3 go low, while P4 to P7 reach only about 0.35 V (open item ``dco_reset_state``).
      - dco bench: ``latch_start_ok`` at every corner, a ring started in the latched state that must oscillate
        after reset (project row ``dco_latch_start``).
    * - S2
