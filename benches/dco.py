@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
+import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -11,11 +13,12 @@ from nenfold import dcobench, measure, spice  # noqa: E402
 
 SEEDS = range(1, 9)
 SPACING_FINE = (0, 31, 32, 63)
-SPACING_SLOT = 1.0e-9
-SPACING_SETTLE = 0.3e-9
+SPACING_SLOT = 0.55e-9  # the merged tap edges need just over one period, 0.31 ns down to 3.7 GHz
+SPACING_SETTLE = 0.2e-9  # within 0.02 degrees of a 0.3 ns settle on every code of an ss seed
 POWER_SETTLE = 0.6e-9
 LATCH_RESET = 0.8e-9  # reset rises here, so the latched ring is seen alone before it
 TAPS = tuple(f"t{j}" for j in range(8))
+WORKERS = 4  # ngspice runs at once, each one thread in a folder of its own
 
 
 def report(name, value, digits=4):
@@ -28,11 +31,22 @@ def slot_for(band):
 
 # RANGE
 
-def tuning_range(folder, vdd):
-    codes = [(band, coarse, fine) for band in range(dcobench.BANDS) for coarse, fine in ((0, 0), (15, 63))]
+def band_ends(folder, vdd, bands):
+    codes = [(band, coarse, fine) for band in bands for coarse, fine in ((0, 0), (15, 63))]
     wave, starts, stop, seconds, points = dcobench.simulate(codes, [slot_for(code[0]) for code in codes], folder, "range")
     found = {code: dcobench.frequency_of(wave, window, vdd) for code, window in zip(codes, dcobench.windows(starts, stop))}
-    bands = [(found[(band, 0, 0)], found[(band, 15, 63)]) for band in range(dcobench.BANDS)]
+    return [(found[(band, 0, 0)], found[(band, 15, 63)]) for band in bands], seconds, points
+
+
+def tuning_range(pool, folder, vdd):
+    """Lowest and highest frequency of every band, from two transients of four bands each."""
+    halves = [pool.submit(band_ends, folder / f"range{half}", vdd, range(4 * half, 4 * half + 4)) for half in (0, 1)]
+    bands, seconds, points = [], 0.0, 0
+    for half in halves:
+        ends, spent, counted = half.result()
+        bands += ends
+        seconds += spent
+        points += counted
     return bands, seconds, points
 
 
@@ -73,21 +87,31 @@ def latch_start(folder, vdd, band, expected):
 
 # SPACING UNDER MISMATCH
 
-def spacing(folder, vdd, band):
+def spacing_seed(folder, vdd, band, seed):
     codes = [(band, coarse, fine) for coarse in range(dcobench.COARSE_MAX + 1) for fine in SPACING_FINE]
+    wave, starts, stop, seconds, points = dcobench.simulate(codes, [SPACING_SLOT] * len(codes), Path(folder) / f"seed{seed}",
+                                                            "spacing", mismatch=1, seed=seed, vectors=TAPS)
+    spans = dcobench.windows(starts, stop, SPACING_SETTLE)
+    taps = [wave[tap] for tap in TAPS]
+    measured = [measure.tap_intervals_deg(wave["time"], taps, vdd / 2, *window) for window in spans]
+    errors = [measure.spacing_error_of_intervals(intervals) for intervals, _ in measured]
+    table = numpy.reshape([1 / period for _, period in measured], (-1, len(SPACING_FINE)))
+    monotonic = bool(numpy.all(numpy.diff(table, axis=0) > 0) and numpy.all(numpy.diff(table, axis=1) > 0))
+    carry = numpy.min((table[:, 2] - table[:, 1]) / ((table[:, 3] - table[:, 0]) / dcobench.FINE_MAX))
+    return max(errors), carry, monotonic, seconds, points
+
+
+def spacing(results):
+    """Worst spacing error of each seed, the least fine carry step, monotonic weight, run time and time points."""
     worst, carries, monotonic, seconds, points = [], [], True, 0.0, 0
-    for seed in SEEDS:
-        wave, starts, stop, spent, counted = dcobench.simulate(codes, [SPACING_SLOT] * len(codes), folder, f"spacing{seed}",
-                                                               mismatch=1, seed=seed, vectors=TAPS)
+    for seed, result in zip(SEEDS, results):
+        error, carry, rising, spent, counted = result.result()
+        worst.append(error)
+        carries.append(carry)
+        monotonic &= rising
         seconds += spent
         points += counted
-        spans = dcobench.windows(starts, stop, SPACING_SETTLE)
-        errors = [measure.spacing_error_deg(dcobench.lags_of(wave, window, vdd)) for window in spans]
-        table = numpy.reshape([dcobench.short_frequency_of(wave, window, vdd) for window in spans], (-1, len(SPACING_FINE)))
-        monotonic &= bool(numpy.all(numpy.diff(table, axis=0) > 0) and numpy.all(numpy.diff(table, axis=1) > 0))
-        carries.append(numpy.min((table[:, 2] - table[:, 1]) / ((table[:, 3] - table[:, 0]) / dcobench.FINE_MAX)))
-        worst.append(max(errors))
-        report(f"spacing_seed{seed}_deg", worst[-1], 3)
+        report(f"spacing_seed{seed}_deg", error, 3)
     return worst, min(carries), monotonic, seconds, points
 
 
@@ -115,12 +139,15 @@ def transistor_count():
 
 
 def main():
+    # The seeds yield the cores to the loop bench, whose runs follow one another and take longer in all.
+    os.nice(5)
     folder = spice.run_folder("dco")
     print(f"run folder: {folder}")
     vdd = spice.parameters()["vdd"]
     began = time.time()
 
-    bands, seconds, points = tuning_range(folder, vdd)
+    pool = ThreadPoolExecutor(WORKERS)
+    bands, seconds, points = tuning_range(pool, folder, vdd)
     report("f_low_ghz", min(low for low, _ in bands) / 1e9)
     report("f_high_ghz", max(high for _, high in bands) / 1e9)
     report("band_overlap_pct", measure.band_overlap_pct(bands), 3)
@@ -130,9 +157,18 @@ def main():
 
     band = dcobench.target_band(bands)
     coarse = dcobench.coarse_near_target(*bands[band])
-    found, lags, power, spent, counted = near_target(folder, vdd, band, coarse)
-    seconds += spent
-    points += counted
+    target = pool.submit(near_target, folder / "target", vdd, band, coarse)
+    draws = pool.submit(offsets_differ, folder / "draws")
+    seeds = [pool.submit(spacing_seed, folder, vdd, band, seed) for seed in SEEDS]
+    found, lags, power, spent, counted = target.result()
+    latch = pool.submit(latch_start, folder / "latch", vdd, band, found[(band, 0, 0)])
+    held, started, latch_spent, latch_counted = latch.result()
+    differ = draws.result()
+    spaced = spacing(seeds)
+    pool.shutdown()
+    seconds += spent + latch_spent
+    points += counted + latch_counted
+
     report("target_band", band)
     report("target_coarse", coarse)
     for j in range(8):
@@ -148,14 +184,11 @@ def main():
     report("power_f_ghz", base / 1e9)
     report("dco_power_mw", power * 1e3, 3)
 
-    held, started, spent, counted = latch_start(folder, vdd, band, found[(band, 0, 0)])
-    seconds += spent
-    points += counted
     report("latch_held_before_reset", held)
     report("latch_start_ok", started)
 
-    report("mismatch_draws_differ", int(offsets_differ(folder)))
-    worst, carry, monotonic, spent, counted = spacing(folder, vdd, band)
+    report("mismatch_draws_differ", int(differ))
+    worst, carry, monotonic, spent, counted = spaced
     report("spacing_error_deg", measure.worst_of_seeds(worst, "max"), 3)
     report("fine_carry_min_lsb", carry, 3)
     report("weight_monotonic", int(monotonic))

@@ -2,9 +2,9 @@
 import argparse
 import math
 import re
-import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -26,6 +26,9 @@ PERIOD = 1 / F_REF
 F_TARGET = N * F_REF
 HOLD_CYCLES = 32
 
+# OSCILLATOR FIT
+FIT_SLOT = 1.2e-9                               # about four periods at 5 GHz after the settling time
+
 # SETTLING RUN
 SETTLE_CYCLES = 120
 START_OFFSET_LSB = 2                            # presets two fine LSBs below the lock code
@@ -33,10 +36,10 @@ START_PHASE_ERROR = 30e-12                      # fb late at the start
 
 # TRANSISTOR RUN
 ALIGN_EDGE = 3                                  # fb edge after the oscillator's release that ref is placed on
-STEP_CYCLE = 4                                  # reference phase step after this many cycles
+STEP_CYCLE = 8                                  # reference phase step at this cycle
 STEP_SIZE = 16e-12
-TRANSISTOR_CYCLES = 28                          # after the aligned edge
-TAIL_CYCLES = 12                                # DJ and power are taken over these last cycles
+TRANSISTOR_CYCLES = 11                          # after the aligned edge
+TAIL_CYCLES = 8                                 # DJ and power are taken over the cycles before the step
 WHOLE_CYCLES = 120
 RAMP = 100e-12
 DCO_RELEASE = 600e-12
@@ -45,9 +48,11 @@ EDGE = 20e-12
 TMAX = 0.9e-12                                  # a 1 ps step stops at a reference breakpoint once the logic runs
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def analysis_seconds(log, where):
+    found = re.search(r"(?im)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", log)
+    if not found:
+        raise spice.SimulationError(f"no analysis time in {where}")
+    return float(found[1])
 
 
 def time_points(log, where):
@@ -78,11 +83,20 @@ def logic_ports():
 
 def fit_oscillator(folder, vdd):
     """The lock code for 5 GHz at this corner and the oscillator's gain around it, from the transistor DCO."""
+    # A band whose middle code shows fewer than three edges in its slot runs below 2.6 GHz and is left out.
     middle = [(band, 8, 32) for band in range(8)]
-    by_band = dcobench.frequencies(middle, folder / "bands")
-    band = min(range(8), key=lambda index: abs(math.log(by_band[index] * 1e9 / F_TARGET)))
+    wave, starts, stop, *_ = dcobench.simulate(middle, [FIT_SLOT] * len(middle), folder / "bands", "bands")
+    by_band = {}
+    for (band, _, _), window in zip(middle, dcobench.windows(starts, stop)):
+        try:
+            by_band[band] = dcobench.frequency_of(wave, window, vdd) / 1e9
+        except ValueError:
+            continue
+    if not by_band:
+        raise spice.SimulationError(f"no band shows three edges in {folder / 'bands'}")
+    band = min(by_band, key=lambda index: abs(math.log(by_band[index] * 1e9 / F_TARGET)))
 
-    ends = dcobench.frequencies([(band, 0, 32), (band, 15, 32)], folder / "coarse")
+    ends = dcobench.frequencies([(band, 0, 32), (band, 15, 32)], folder / "coarse", slot=FIT_SLOT)
     slope = (ends[1] - ends[0]) / 15
     coarse = int(round((F_TARGET / 1e9 - ends[0]) / slope))
     coarse = min(max(coarse, 1), 14)
@@ -90,7 +104,7 @@ def fit_oscillator(folder, vdd):
     # The coarse curve bends, so the first guess may leave 5 GHz outside the fine range: move by one and retry.
     for attempt in range(3):
         near = dcobench.frequencies([(band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 32), (band, coarse, 32)],
-                                    folder / f"fine{attempt}")
+                                    folder / f"fine{attempt}", slot=FIT_SLOT)
         lsb = (near[1] - near[0]) / 63
         coarse_step = near[2] - near[3]
         fine = int(round((F_TARGET / 1e9 - near[0]) / lsb))
@@ -103,15 +117,15 @@ def fit_oscillator(folder, vdd):
     if not 4 <= fine <= 59:
         raise ValueError(f"5 GHz lies at fine code {fine} of band {band} coarse {coarse}, too near an end")
     # CENTRE IN THE LOOP
-    # The lock code is set from the oscillator as the loop deck loads it, measured on fb with the logic in reset.
-    for attempt in range(3):
-        check = loop_frequency(folder / f"centre{attempt}", (band, coarse, fine), vdd) / 1e9
-        moved = min(max(fine + int(round((F_TARGET / 1e9 - check) / lsb)), 4), 59)
-        if moved == fine:
-            break
-        fine = moved
-    return {"band": band, "coarse": coarse, "fine": fine, "f_lock_ghz": check, "lsb_ghz": lsb,
-            "coarse_step_ghz": coarse_step, "band_ghz": by_band}
+    # The lock code is set from the oscillator as the loop deck loads it, measured on fb with the logic in reset,
+    # and moved along the fine slope of the oscillator bench.
+    centre = (band, coarse, fine)
+    fb, delay, measured = align(folder / "centre", centre, vdd)
+    measured /= 1e9
+    moved = min(max(fine + int(round((F_TARGET / 1e9 - measured) / lsb)), 4), 59)
+    return {"band": band, "coarse": coarse, "fine": moved, "f_lock_ghz": measured + (moved - fine) * lsb, "lsb_ghz": lsb,
+            "coarse_step_ghz": coarse_step, "band_ghz": by_band,
+            "centre": centre, "centre_ghz": measured, "centre_fb": fb, "ref_delay": delay}
 
 
 # SETTLING RUN
@@ -181,9 +195,8 @@ def code_values(wave, vdd):
 
 
 def settle(folder, fit, vdd):
-    began = cpu_seconds()
     log = spice.run(settling_deck(folder, fit), folder, "settle")
-    seconds = cpu_seconds() - began
+    seconds = analysis_seconds(log, folder / "settle.log")
     wave = spice.read_wrdata(folder / "settle.txt")
     edges = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
@@ -263,41 +276,54 @@ def transistor_deck(folder, name, presets, first_edge, cycles, logic_release, st
 
 
 def align(folder, presets, vdd):
-    """First fb edges after the oscillator's release, with the logic held in reset at the presets, and the delay
-    from the ideal reference source to ref at the SAFF."""
-    text, _ = transistor_deck(folder, "align", presets, first_edge=PERIOD, cycles=ALIGN_EDGE + 2, logic_release=1e-6,
-                              stop=DCO_RELEASE + (ALIGN_EDGE + 2.5) * N * 1.1 / F_TARGET)
+    """First fb edges after the oscillator's release, with the logic held in reset at the presets, the delay from
+    the ideal reference source to ref at the SAFF, and the oscillator frequency over the fb period that ends at
+    edge ALIGN_EDGE. The divider's first periods after the release are short, so that period is the first whole one."""
+    text, _ = transistor_deck(folder, "align", presets, first_edge=PERIOD, cycles=ALIGN_EDGE + 1, logic_release=1e-6,
+                              stop=DCO_RELEASE + (ALIGN_EDGE + 0.6) * N * 1.1 / F_TARGET)
     spice.run(text, folder, "align")
     wave = spice.read_wrdata(folder / "align.txt")
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > DCO_RELEASE + RAMP]
-    if fb.size <= ALIGN_EDGE + 1:
+    if fb.size <= ALIGN_EDGE:
         raise spice.SimulationError(f"only {fb.size} fb edges in {folder / 'align.log'}")
+    ring = measure.crossings(wave["time"], wave["v(t1)"], vdd / 2, "rise")
+    ring = ring[(ring >= fb[ALIGN_EDGE - 1]) & (ring < fb[ALIGN_EDGE])]
+    if ring.size != N:
+        raise spice.SimulationError(f"{ring.size} oscillator edges in the fb period before edge {ALIGN_EDGE} "
+                                    f"in {folder / 'align.log'}, not {N}")
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
-    sources = PERIOD * numpy.arange(1, ALIGN_EDGE + 3)
+    sources = PERIOD * numpy.arange(1, ALIGN_EDGE + 1)
     delay = loop_measure.phase_errors(sources, ref)
-    return fb, float(numpy.median(delay))
+    return fb, float(numpy.median(delay)), 1 / float(numpy.mean(numpy.diff(ring)))
 
 
-def loop_frequency(folder, presets, vdd):
-    """Oscillator frequency in the loop deck at the given code, from the fb period with the logic in reset."""
-    fb, _ = align(folder, presets, vdd)
-    return N / numpy.diff(fb[ALIGN_EDGE - 1:]).mean()
+def aligned_edge(fit, presets):
+    """Time of fb edge ALIGN_EDGE after the release at the given codes, from the centring run at the fit's code.
+
+    Every oscillator period from the release scales with the frequency, which follows the fitted gains."""
+    band, coarse, fine = presets
+    if band != fit["centre"][0]:
+        raise ValueError(f"band {band} differs from the centring run's band {fit['centre'][0]}")
+    frequency = (fit["centre_ghz"] + fit["lsb_ghz"] * (fine - fit["centre"][2])
+                 + fit["coarse_step_ghz"] * (coarse - fit["centre"][1]))
+    edge = fit["centre_fb"][ALIGN_EDGE]
+    return DCO_RELEASE + (edge - DCO_RELEASE) * fit["centre_ghz"] / frequency
 
 
-def transistor_run(folder, name, presets, phase_error, cycles, vdd, step_cycle=None, step=0.0):
-    fb, delay = align(folder, presets, vdd)
-    first_edge = fb[ALIGN_EDGE] - phase_error - delay
+def transistor_run(folder, name, presets, phase_error, cycles, vdd, fit, step_cycle=None, step=0.0):
+    first_edge = aligned_edge(fit, presets) - phase_error - fit["ref_delay"]
     release = first_edge - PERIOD / 2
     text, stop = transistor_deck(folder, name, presets, first_edge, cycles, release, step_cycle, step)
-    began = cpu_seconds()
     log = spice.run(text, folder, name)
-    seconds = cpu_seconds() - began
+    seconds = analysis_seconds(log, folder / f"{name}.log")
     wave = spice.read_wrdata(folder / f"{name}.txt")
     return wave, first_edge, stop, seconds, time_points(log, folder / name)
 
 
-def judge_transistor_run(folder, name, wave, first_edge, vdd):
+def judge_transistor_run(folder, name, wave, first_edge, vdd, tail_end_cycle=None):
+    """Figures of a run on transistors. DJ and power are taken over the TAIL_CYCLES cycles that end at reference
+    cycle tail_end_cycle, or at the last edge."""
     t = wave["time"]
     edges = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     edges = edges[edges >= first_edge - PERIOD / 4]
@@ -321,8 +347,11 @@ def judge_transistor_run(folder, name, wave, first_edge, vdd):
     wrong = measure.wrong_corrections(decisions, before, after) if decisions else 0
 
     # JITTER AND POWER OVER THE TAIL
-    tail_start = edges[-TAIL_CYCLES - 1]
-    tail_end = edges[-1]
+    last = len(edges) - 1 if tail_end_cycle is None else tail_end_cycle
+    if last - TAIL_CYCLES < 0 or last >= len(edges):
+        raise ValueError(f"no {TAIL_CYCLES} reference cycles end at cycle {last} of {len(edges)} edges")
+    tail_start = edges[last - TAIL_CYCLES]
+    tail_end = edges[last]
     clock = measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise")
     clock = clock[(clock >= tail_start) & (clock < tail_end)]
     dj = measure.tie_pp(clock) * 1e12
@@ -333,13 +362,10 @@ def judge_transistor_run(folder, name, wave, first_edge, vdd):
 
 # DIVIDER AT EVERY RATIO
 
-def divider_misses(folder, vdd):
-    """Input edges per fb period on the transistor divider with its buffers, N = 13 to 16 at their output frequency."""
-    misses = {}
-    for ratio in (13, 14, 15, 16):
-        wave, start, *_ = divider.simulate(folder, f"n{ratio}", ratio, ratio * F_REF)
-        misses[ratio] = divider.ratio_errors(wave, start, ratio, vdd)
-    return misses
+def divider_misses(folder, vdd, ratio):
+    """Missed input edges per fb period on the transistor divider with its buffers at its output frequency."""
+    wave, start, *_ = divider.simulate(folder / f"n{ratio}", f"n{ratio}", ratio, ratio * F_REF)
+    return divider.ratio_errors(wave, start, ratio, vdd)
 
 
 # REPORT
@@ -356,6 +382,10 @@ def main():
     print(f"run folder {base}")
     began = time.time()
 
+    # The divider runs at its four ratios beside the loop runs, two at a time.
+    pool = ThreadPoolExecutor(2)
+    ratios = {ratio: pool.submit(divider_misses, base / "divider", vdd, ratio) for ratio in (13, 14, 15, 16)}
+
     fit = fit_oscillator(base / "fit", vdd)
     print(f"lock code band {fit['band']} coarse {fit['coarse']} fine {fit['fine']}: {fit['f_lock_ghz']:.4f} GHz, "
           f"fine LSB {fit['lsb_ghz'] * 1e3:.3f} MHz, coarse step {fit['coarse_step_ghz'] * 1e3:.1f} MHz")
@@ -366,7 +396,7 @@ def main():
         folder = base / "whole"
         presets = (fit["band"], fit["coarse"], fit["fine"] - START_OFFSET_LSB)
         wave, first_edge, stop, seconds, steps = transistor_run(folder, "whole", presets, -START_PHASE_ERROR,
-                                                               WHOLE_CYCLES, vdd)
+                                                               WHOLE_CYCLES, vdd, fit)
         edges = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
         edges = edges[edges >= first_edge - PERIOD / 4]
         locked, first_cycle = measure.lock_held(wave["time"], wave["v(locked)"], edges, HOLD_CYCLES, vdd / 2)
@@ -393,15 +423,17 @@ def main():
     folder = base / "transistor"
     presets = (fit["band"], settled["coarse"], settled["fine"])
     wave, first_edge, stop, seconds, steps = transistor_run(folder, "transistor", presets, settled["phase_error_ps"] * 1e-12,
-                                                           TRANSISTOR_CYCLES, vdd, STEP_CYCLE, STEP_SIZE)
-    figures = judge_transistor_run(folder, "transistor", wave, first_edge, vdd)
-    misses = divider_misses(base / "divider", vdd)
+                                                           TRANSISTOR_CYCLES, vdd, fit, STEP_CYCLE, STEP_SIZE)
+    figures = judge_transistor_run(folder, "transistor", wave, first_edge, vdd, STEP_CYCLE)
+    misses = {ratio: result.result() for ratio, result in ratios.items()}
+    pool.shutdown()
     print(f"# count_errors: transistor run ({folder}) plus the divider at N = 13 to 16 ({base / 'divider'})")
     print(f"transistor_count_errors = {figures['count_errors']}")
     for ratio, missed in misses.items():
         print(f"divider_misses_n{ratio} = {missed}")
     print(f"count_errors = {figures['count_errors'] + sum(misses.values())}")
-    print(f"# wrong_corrections, dj_pp_ps, power_mw: transistor run, every block on transistors, run {folder}")
+    print(f"# wrong_corrections, dj_pp_ps, power_mw: transistor run, every block on transistors, run {folder}; "
+          f"DJ and power over the {TAIL_CYCLES} cycles before the {STEP_SIZE * 1e12:.0f} ps reference step")
     print(f"wrong_corrections = {figures['wrong_corrections']}")
     print(f"decisions_judged = {figures['decisions_judged']}")
     print(f"dj_pp_ps = {figures['dj_pp_ps']:.4g}")

@@ -9,7 +9,6 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nenfold import measure, phasegen_measure, spice  # noqa: E402
 
-KIT = spice.PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 KIT_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R")
 LEAVES = ("tapbuf.sp", "phbuf.sp", "trimcap.sp", "serload.sp", "phdet_tg.sp", "phdet_pulse.sp", "phdet_dec.sp",
           "phdet_comp.sp")
@@ -36,34 +35,6 @@ PLANTED_DEG = 1.0
 PLANTED_DUTY = 0.04
 PLANTED = (("ck90", PLANTED_DEG, 0.0, 0), ("ck90", -PLANTED_DEG, 0.0, 0), ("ck270", PLANTED_DEG, 0.0, 2),
            ("ck270", -PLANTED_DEG, 0.0, 2), ("ck90", -PLANTED_DEG, PLANTED_DUTY, 0), ("ck90", PLANTED_DEG, -PLANTED_DUTY, 0))
-
-
-# KIT CELLS
-
-def kit_cells(folder):
-    """Kit cells with M cards renamed to N, because ngspice binds OSDI models to N cards only.
-    Under signoff its netlist comes first, and ngspice ignores a second definition of a cell."""
-    text = KIT.read_text()
-    blocks = {match[1]: match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends[^\n]*\n", text)}
-    wanted = []
-
-    def add(name):
-        if name in wanted:
-            return
-        if name not in blocks:
-            raise KeyError(f"no subcircuit {name} in {KIT}")
-        wanted.append(name)
-        for line in re.sub(r"\n\+", " ", blocks[name]).split("\n"):
-            if line[:1].lower() == "x":
-                add([word for word in line.split() if "=" not in word][-1])
-
-    for name in KIT_CELLS:
-        add(name)
-    cards = "".join(blocks[name] for name in wanted)
-    cards = re.sub(r"(?m)^M(\S+)(.*?) W=\S+", r"N\1\2", cards)
-    path = Path(folder) / "kit_cells.sp"
-    path.write_text(cards)
-    return f'.include "{path}"\n'
 
 
 # STIMULUS
@@ -112,7 +83,7 @@ def circuit(folder, mismatch, seed, stop, phase_sources, control_sources):
     lines += [f".param mismatch={mismatch}", ".option method=trap klu"]
     lines.append(spice.include(*LEAVES).rstrip())
     lines.append(spice.parents(*PARENTS).rstrip())
-    lines.append(kit_cells(folder).rstrip())
+    lines.append(f'.include "{spice.kit_cells(folder, KIT_CELLS)}"')
     lines += ["", "* SUPPLIES", "Vpg vddpg 0 {vdd}", "Vdet vdddet 0 {vdd}", "Vload vddload 0 {vdd}", "Vdrv vdddrv 0 {vdd}"]
 
     lines += ["", "* FIRST STAGES OF THE RING"]
@@ -161,7 +132,8 @@ def write_waves(folder, name):
 
 def pin_capacitance(folder, vdd):
     cycles = 6
-    lines = ["* clock pins of six serializer flops", spice.header().rstrip(), ".option method=trap", kit_cells(folder).rstrip(),
+    lines = ["* clock pins of six serializer flops", spice.header().rstrip(), ".option method=trap",
+             f'.include "{spice.kit_cells(folder, KIT_CELLS)}"',
              "Vload vddload 0 {vdd}", f"Vdriveb driveb 0 pwl({clock_points(cycles * PERIOD, 0.1e-9, invert=True)})",
              "Xdrive 0 vddload driveb drive INVx2_ASAP7_75t_R", "Vpins drive pins 0"]
     lines += [f"Xflop{index} 0 vddload pins qn{index} qn{index} DFFHQNx1_ASAP7_75t_R" for index in range(6)]

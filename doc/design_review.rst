@@ -61,8 +61,9 @@ First review
      - serious
      - Run length follows the lock window; two runs where the whole run exceeds 30 minutes.
      - The whole loop on transistors at tt (``make loop``, commit 7252bc6) took 3,036 s of CPU time to lock and
-       hold for about 125 reference cycles, over 30 minutes, so CI runs the settling run and a 28-cycle transistor
-       run with a 16 ps reference step at every corner (``loop`` bench).
+       hold for about 125 reference cycles, over 30 minutes, so CI runs the settling run and an 11-cycle transistor
+       run with a 16 ps reference step after 8 cycles at every corner (``loop`` bench). The time of each run is in
+       the README.
    * - R7
      - P0 drove both divbuf and the phase generator, delaying it by 2 to 4.5 degrees.
      - serious

@@ -183,20 +183,17 @@ def frequency_of(wave, window, vdd):
     return measure.frequency(wave["time"], wave["t0"], vdd / 2, *window)
 
 
-def short_frequency_of(wave, window, vdd):
-    """Frequency from as few as two rising edges, for short slots."""
-    return 1 / float(numpy.mean(measure.periods(wave["time"], wave["t0"], vdd / 2, *window)))
-
-
 def lags_of(wave, window, vdd):
     return [measure.phase_lag_deg(wave["time"], wave["t0"], wave[f"t{j}"], vdd / 2, *window) for j in range(8)]
 
 
 def frequencies(codes, folder, slot=SLOT):
-    """Frequency in GHz of each (band, coarse, fine) code, from one transient at the current corner."""
+    """Frequency in GHz of each (band, coarse, fine) code, from one transient at the current corner. slot is one
+    length for every code or a list with one for each."""
     codes = list(codes)
     if not codes:
         raise ValueError("no codes")
+    slots = list(slot) if numpy.iterable(slot) else [slot] * len(codes)
     vdd = spice.parameters()["vdd"]
-    wave, starts, stop, _, _ = simulate(codes, [slot] * len(codes), folder, "frequencies")
+    wave, starts, stop, _, _ = simulate(codes, slots, folder, "frequencies")
     return [frequency_of(wave, window, vdd) / 1e9 for window in windows(starts, stop)]

@@ -138,6 +138,42 @@ def spacing_error_deg(lags_deg):
     return float(numpy.max(numpy.abs(intervals - 45.0)))
 
 
+def tap_intervals_deg(t, taps, level, start=None, stop=None):
+    """Mean interval from each tap's rising edge to the next tap's, in degrees of the mean period, with that period.
+
+    taps are the eight ring phases in order. The rising edges of all eight, merged, must follow the tap order, and
+    a window just over one period (nine edges) is enough, where a lag from one reference tap needs two periods.
+    """
+    taps = list(taps)
+    if len(taps) != 8:
+        raise ValueError(f"expected 8 taps, got {len(taps)}")
+    marks = []
+    for index, signal in enumerate(taps):
+        _, signal = _waveform(t, signal)
+        edges = _window(crossings(t, signal, level, "rise"), start, stop)
+        marks += [(edge, index) for edge in edges]
+    marks.sort()
+    if len(marks) < 9:
+        raise ValueError(f"{len(marks)} tap edges in the window, need at least 9")
+    times = numpy.array([edge for edge, _ in marks])
+    order = numpy.array([index for _, index in marks])
+    if numpy.any(numpy.mod(numpy.diff(order), 8) != 1):
+        raise ValueError("tap edges do not follow the tap order")
+
+    period = float(numpy.mean(times[8:] - times[:-8]))
+    intervals = 360.0 * numpy.diff(times) / period
+    means = [float(numpy.mean(intervals[order[:-1] == index])) for index in range(8)]
+    return means, period
+
+
+def spacing_error_of_intervals(intervals_deg):
+    """Largest deviation from 45 degrees of eight adjacent intervals."""
+    intervals = _series("intervals", intervals_deg)
+    if intervals.size != 8:
+        raise ValueError(f"expected 8 intervals, got {intervals.size}")
+    return float(numpy.max(numpy.abs(intervals - 45.0)))
+
+
 def lag_error_deg(lags_deg):
     """Largest deviation of each phase from its ideal lag of 45 j degrees."""
     lags = _phases(lags_deg)

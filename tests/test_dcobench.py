@@ -66,7 +66,6 @@ def test_slot_count_must_match_codes():
 def test_frequency_of_known_signal():
     wave = eight_phases(5e9)
     assert dcobench.frequency_of(wave, (0.2e-9, 2.9e-9), VDD) == pytest.approx(5e9, rel=1e-3)
-    assert dcobench.short_frequency_of(wave, (0.2e-9, 0.65e-9), VDD) == pytest.approx(5e9, rel=1e-3)
 
 
 def test_lags_of_known_phases():
@@ -77,7 +76,7 @@ def test_lags_of_known_phases():
 
 def test_short_window_fails():
     with pytest.raises(ValueError):
-        dcobench.short_frequency_of(eight_phases(5e9), (0.2e-9, 0.3e-9), VDD)
+        dcobench.frequency_of(eight_phases(5e9), (0.2e-9, 0.45e-9), VDD)
 
 
 def test_missing_tap_fails():

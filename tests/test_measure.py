@@ -551,3 +551,57 @@ def test_nan_in_a_waveform_file_fails_the_measurement(tmp_path):
     wave = spice.read_wrdata(path)
     with pytest.raises(ValueError):
         measure.frequency(wave["time"], wave["v(ref)"], LEVEL)
+
+
+# TAP INTERVALS FROM MERGED EDGES
+
+def taps_with_lags(lags, frequency=5e9, stop=1.2e-9, step=0.5e-12):
+    waves = [clock(frequency, stop, delay=50e-12 + lag / 360.0 / frequency, step=step) for lag in lags]
+    return waves[0][0], [v for _, v in waves]
+
+
+def test_intervals_of_ideal_taps_in_just_over_a_period():
+    t, taps = taps_with_lags(ideal_lags())
+    intervals, period = measure.tap_intervals_deg(t, taps, LEVEL, start=0.3e-9, stop=0.53e-9)
+    assert period == pytest.approx(200e-12, rel=1e-6)
+    assert intervals == pytest.approx([45.0] * 8, abs=1e-3)
+    assert measure.spacing_error_of_intervals(intervals) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_intervals_follow_a_late_tap_at_a_quarter_of_the_frequency():
+    lags = ideal_lags()
+    lags[3] += 4.0
+    t, taps = taps_with_lags(lags, frequency=1.25e9, stop=4e-9, step=1e-12)
+    intervals, period = measure.tap_intervals_deg(t, taps, LEVEL, start=0.2e-9, stop=3.9e-9)
+    assert period == pytest.approx(800e-12, rel=1e-6)
+    assert intervals[2] == pytest.approx(49.0, abs=1e-2)
+    assert intervals[3] == pytest.approx(41.0, abs=1e-2)
+    assert measure.spacing_error_of_intervals(intervals) == pytest.approx(4.0, abs=1e-2)
+
+
+@pytest.mark.parametrize("first, last", [(1.0, -3.0), (-3.0, 1.0)])
+def test_worst_tap_interval_in_either_order(first, last):
+    lags = ideal_lags()
+    lags[2] += first
+    lags[6] += last
+    t, taps = taps_with_lags(lags)
+    intervals, _ = measure.tap_intervals_deg(t, taps, LEVEL, start=0.1e-9, stop=1.1e-9)
+    assert measure.spacing_error_of_intervals(intervals) == pytest.approx(3.0, abs=1e-2)
+
+
+def test_intervals_refuse_swapped_taps_short_windows_and_bad_input():
+    t, taps = taps_with_lags(ideal_lags())
+    swapped = list(taps)
+    swapped[2], swapped[5] = swapped[5], swapped[2]
+    with pytest.raises(ValueError):
+        measure.tap_intervals_deg(t, swapped, LEVEL, start=0.1e-9, stop=1.1e-9)
+    with pytest.raises(ValueError):
+        measure.tap_intervals_deg(t, taps, LEVEL, start=0.3e-9, stop=0.45e-9)
+    with pytest.raises(ValueError):
+        measure.tap_intervals_deg(t, taps[:7], LEVEL)
+    broken = taps[4].copy()
+    broken[10] = numpy.nan
+    with pytest.raises(ValueError):
+        measure.tap_intervals_deg(t, taps[:4] + [broken] + taps[5:], LEVEL)
+    with pytest.raises(ValueError):
+        measure.spacing_error_of_intervals([45.0] * 7)

@@ -4,6 +4,6 @@
 
 In phbuf the 4-fin inverter drives the trim node, which carries the trim bank and the 20-fin clock driver, so its edges are slow. With equal nFET and pFET fins the node fell faster than it rose, and ck, which rises when the node falls, stayed high too long. Without mismatch the duty was 50.55 percent at tt, 50.26 at ff and 51.62 at ss. On the first three mismatch seeds at ss the untrimmed duty reached 53.27 percent, with a mean near 52.4, so the mean plus three sigma would have landed near the 54 percent limit.
 
-## Fix, not yet in the netlist
+## Fix
 
-The fix below was measured on the phasegen bench but is not in spice/phbuf.sp yet, because phbuf sits in the loop bench and the loop has not been rerun with it at every corner. The trim-node driver gets a 5-fin pFET over its 4-fin nFET. That alone moved the duty down by about 2 percent at every corner, so the clock driver goes from 10/10 to 9/11 fins (nFET/pFET), which moves it back up evenly. Without mismatch the duty was then 49.67 percent at tt, 50.02 at ss and 49.78 at ff. The clock driver keeps its 20 fins, so the load on the trim node and the trim step are nearly unchanged.
+The trim-node driver gets a 5-fin pFET over its 4-fin nFET. That alone moved the duty down by about 2 percent at every corner, so the clock driver goes from 10/10 to 9/11 fins (nFET/pFET), which moves it back up evenly. Without mismatch the duty was then 49.67 percent at tt, 50.02 at ss and 49.78 at ff (standalone phasegen bench). With the fix the whole ss bench of eight seeds gave 47.20 and 52.50 percent for duty_min_pct and duty_max_pct. The clock driver keeps its 20 fins, so the load on the trim node and the trim step are nearly unchanged. phbuf also sits in the loop bench, whose runs at every corner carry the fix (see the README's results).
