@@ -204,9 +204,15 @@ def settle(folder, fit, vdd):
     rows = per_cycle(wave["time"], edges, fb, {"fine": wave["v(fine)"], "coarse": wave["v(coarse)"],
                                                  "locked": wave["v(locked)"]})
     write_cycles(folder / "settle_cycles.txt", rows)
+
+    # The codes of one cycle carry that cycle's proportional step, so the transistor run starts from the mean fine
+    # code of the held lock, which is the lock code to within the oscillator fit.
+    held = rows[-HOLD_CYCLES:]
+    coarse = {int(round(row["coarse"])) for row in held}
+    if len(coarse) != 1:
+        raise ValueError(f"coarse code moved while lock was held in {folder / 'settle_cycles.txt'}")
     return {"locked": locked, "lock_cycle": first_cycle, "cpu_s": seconds, "steps": time_points(log, folder),
-            "fine": int(round(rows[-1]["fine"])), "coarse": int(round(rows[-1]["coarse"])),
-            "phase_error_ps": rows[-1]["phase_error_ps"], "rows": rows}
+            "fine": int(round(numpy.mean([row["fine"] for row in held]))), "coarse": coarse.pop(), "rows": rows}
 
 
 def write_cycles(path, rows):
@@ -422,7 +428,7 @@ def main():
     # TRANSISTOR RUN
     folder = base / "transistor"
     presets = (fit["band"], settled["coarse"], settled["fine"])
-    wave, first_edge, stop, seconds, steps = transistor_run(folder, "transistor", presets, settled["phase_error_ps"] * 1e-12,
+    wave, first_edge, stop, seconds, steps = transistor_run(folder, "transistor", presets, 0.0,
                                                            TRANSISTOR_CYCLES, vdd, fit, STEP_CYCLE, STEP_SIZE)
     figures = judge_transistor_run(folder, "transistor", wave, first_edge, vdd, STEP_CYCLE)
     misses = {ratio: result.result() for ratio, result in ratios.items()}
