@@ -15,4 +15,10 @@ The Newton failures at b1 were looked at again. They happen in the first 0.1 ns,
 - The spacing sweep measures the eight intervals from the merged rising edges of all taps (`measure.tap_intervals_deg`). That needs just over one period, where a lag from t0 needs two. The slots are 0.55 ns with 0.2 ns of settling. On every code of an ss seed the new figure is within 0.012 degrees of the old lag-based one with 1 ns slots, and 0.2 ns of settling is within 0.02 degrees of 0.3 ns.
 - The dco bench runs its decks four at a time, each ngspice run in a folder of its own, at a lower priority than the loop bench.
 - The loop bench fits the oscillator with 1.2 ns slots and leaves out bands too slow to show three edges in a slot. One centring run measures the oscillator over the first whole fb period after the release, and the transistor run's reference is placed from that run's fb edge, scaled to the settled codes by the fitted gains. The transistor run has 11 cycles, DJ and power are taken over the 8 cycles before the reference step, and the divider runs at its four ratios beside the loop runs.
-- Each bench may take 120 minutes (minutes in signoff/nenfold.toml) because the ff runs share the machine with every other run. The measured times are in the README.
+- Each bench may take 120 minutes (minutes in signoff/nenfold.toml) because the ff runs share the machine with every other run.
+
+## The second CI failure, and its fix
+
+The next CI run, on the configuration with 90 minutes a bench, ended SIGNOFF FAIL on the spec group after 5,419 s. That matches the 90-minute time-out with the set-up before it: the benches had not finished, and a bench that times out fails every row it holds. The printed tail does not name the rows, so this reading comes from the run time alone.
+
+On a clean clone of commit 200938d with an empty HOME, `.ci/run` on this 8-core machine took 87 minutes in all and ended SIGNOFF OPEN. The loop bench took 4,013 s at ss, 4,292 s at tt and 4,642 s at ff; its transistor run alone took 2,356 to 2,483 s of CPU time. That is 64 percent of the 120 minutes at ff, with all six bench runs side by side. A machine with fewer cores would stretch every run by the same factor, so the configuration now sets `patience = 3`, which triples every tool time-out in `signoff`. No bench, deck or limit changed with it.
