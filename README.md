@@ -44,12 +44,10 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout). The loop
-rows were printed by `signoff run signoff/nenfold.toml` at commit a502107 (run folders
-build/signoff/nenfold/spec/loop/CORNER). The oscillator rows were printed by `signoff sim signoff/nenfold.toml dco
---corner CORNER` at commit efa657f, on the same netlists, after the mismatch seeds were made to replace the
-header's own seed (run folders build/signoff/dco_tt, nenfold.sim.dco for ss, dco_ff). Power at ss and ff is printed
-for reference; the row holds at tt.
+Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout) and was
+printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean clone of commit 53c6449 with an empty HOME
+(run folders build/signoff/nenfold/spec/dco/CORNER and build/signoff/nenfold/spec/loop/CORNER). Power at ss and ff is
+printed for reference; the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
@@ -60,20 +58,20 @@ for reference; the row holds at tt.
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run |
 | lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | transistor run and divider at N = 13 to 16 |
-| lock_correction | loop.wrong_corrections | 0 (3 judged) | 0 (12 judged) | 0 (5 judged) | max 0 | transistor run |
-| limit_cycle_dj | loop.dj_pp_ps | 4.86 | 6.56 | 7.59 | max 8 ps | transistor run, last 12 cycles |
+| lock_correction | loop.wrong_corrections | 0 (1 judged) | 0 (3 judged) | 0 (5 judged) | max 0 | transistor run |
+| limit_cycle_dj | loop.dj_pp_ps | 3.14 | 5.93 | 6.28 | max 8 ps | transistor run, 8 cycles before the step |
 | power | loop.power_mw | 7.83 | (5.33) | (12.58) | max 30 mW at tt | transistor run, IP supply, logic excluded |
 
 The settling run has a behavioural oscillator and divider fitted at the corner to the transistor oscillator as the
 loop deck loads it (lock code and gain per fine and coarse step), with the transistor refbuf, fbbuf, SAFF and retime
 flop and the co-simulated logic. It starts two fine LSBs below the lock code with fb 30 ps late, and lock asserts at
 reference cycle 72 at every corner and holds to cycle 120. The transistor run has every block on transistors and
-the logic co-simulated. It starts from the settling run's last codes and phase error, applies a 16 ps reference
-step after 4 cycles and runs 28 cycles. The loop bench names the run behind each figure in its output.
+the logic co-simulated. It starts with no phase error from the mean fine code over the last 32 cycles of the
+settling run, runs 11 reference cycles and moves the reference 16 ps later at cycle 8. DJ and power are taken
+over the 8 cycles before the step, and the corrections are judged over the whole run. The loop bench names the run behind each figure in its output.
 
-The dco bench takes 27 to 40 minutes a corner (8 seeds of the spacing sweep, 16 coarse codes at fine 0, 31, 32 and
-63 in one transient a seed), and the loop bench about 38 minutes, both measured while eight runs shared the
-machine. The three corners run side by side.
+In that run the whole of `.ci/run` took 130 minutes on this 8-core machine; the six bench runs (dco and loop at three
+corners) start side by side. The loop bench took 6,031, 6,493 and 6,930 s at ss, tt and ff (within the 360 minutes that patience 3 gives), and the dco bench ended between 106 and 130 minutes after the start.
 
 Rows not met or not built yet stand in `signoff/pending` with their reasons: the phase-generator rows (its bench is
 not a signoff bench yet), the model rows, the logic bench and flow rows and model_agreement.
@@ -84,7 +82,7 @@ The whole loop on transistors (`make loop CORNER=tt`, every block on transistors
 two fine LSBs below the lock code with fb 30 ps early until the lock flag had held 32 cycles) was run once at
 commit 7252bc6, outside CI. It locked at reference cycle 70 with no count error and no wrong correction, 2.99 ps of
 peak-to-peak TIE over its last 12 cycles and 7.84 mW, and took 3,036 s of CPU time (438,053 time points) for about
-125 reference cycles. That is over the 30 minutes a corner that CI can give, so CI uses the two runs above. That
+125 reference cycles. That was over the 30 minutes a corner that the bench time-out gave then, so CI uses the two runs above. That
 commit placed its reference from an alignment run in which the logic was not yet held in reset (fixed in a502107),
 which moved only the starting phase error.
 
@@ -93,6 +91,14 @@ which moved only the starting phase error.
 | settling run, 120 reference cycles | 78 s | 430,265 |
 | transistor run, about 31 reference cycles | 829 s | 109,465 |
 | loop bench in all, with the fit and the divider at four ratios | 2,293 s (eight runs sharing 8 cores) | |
+
+| run at tt (commit 200938d, in CI on a clean clone) | CPU time | time points |
+|---|---|---|
+| transistor run, 11 reference cycles | 2,484 s (3,636 s in the CI run of 53c6449) | 48,810 |
+| loop bench in all, wall clock | 4,292 s (six bench runs sharing 8 cores) | |
+
+The transistor run of commit 200938d took about seven times the CPU time a time point of the a502107 run; the
+cause has not been looked into.
 
 
 ## Tools and use
