@@ -70,11 +70,15 @@ the logic co-simulated. It starts with no phase error from the mean fine code ov
 settling run, runs 11 reference cycles and moves the reference 16 ps later at cycle 8. DJ and power are taken
 over the 8 cycles before the step, and the corrections are judged over the whole run. The loop bench names the run behind each figure in its output.
 
-In that run the whole of `.ci/run` took 130 minutes on this 8-core machine; the six bench runs (dco and loop at three
-corners) start side by side. The loop bench took 6,031, 6,493 and 6,930 s at ss, tt and ff (within the 360 minutes that patience 3 gives), and the dco bench ended between 106 and 130 minutes after the start.
+In that run the whole of `.ci/run` took 130 minutes on this 8-core machine; the six bench runs (dco and loop at
+three corners) start side by side. The loop bench printed 6,031, 6,493 and 6,930 s at ss, tt and ff. The dco bench
+prints no run time; its logs were last written 105, 109 and 129 minutes after the loop benches started (ss, tt, ff,
+read from the file times), so the ff run went past the 120 minutes a bench is given and finished inside the 360
+minutes that `patience = 3` allows.
 
 Rows not met or not built yet stand in `signoff/pending` with their reasons: the phase-generator rows (its bench is
-not a signoff bench yet), the model rows, the logic bench and flow rows and model_agreement.
+not a signoff bench yet), the model rows, the logic bench and flow rows, model_agreement, and the cells and faults
+not built yet.
 
 ### Loop run time
 
@@ -82,7 +86,8 @@ The whole loop on transistors (`make loop CORNER=tt`, every block on transistors
 two fine LSBs below the lock code with fb 30 ps early until the lock flag had held 32 cycles) was run once at
 commit 7252bc6, outside CI. It locked at reference cycle 70 with no count error and no wrong correction, 2.99 ps of
 peak-to-peak TIE over its last 12 cycles and 7.84 mW, and took 3,036 s of CPU time (438,053 time points) for about
-125 reference cycles. That was over the 30 minutes a corner that the bench time-out gave then, so CI uses the two runs above. That
+125 reference cycles. That was over the 30 minutes a corner that the bench time-out gave then, so CI uses the two runs above.
+That
 commit placed its reference from an alignment run in which the logic was not yet held in reset (fixed in a502107),
 which moved only the starting phase error.
 
@@ -92,13 +97,13 @@ which moved only the starting phase error.
 | transistor run, about 31 reference cycles | 829 s | 109,465 |
 | loop bench in all, with the fit and the divider at four ratios | 2,293 s (eight runs sharing 8 cores) | |
 
-| run at tt (commit 200938d, in CI on a clean clone) | CPU time | time points |
+| run at tt (commit 200938d, `.ci/run` on a clean clone, outside the project's CI) | CPU time | time points |
 |---|---|---|
 | transistor run, 11 reference cycles | 2,484 s (3,636 s in the CI run of 53c6449) | 48,810 |
 | loop bench in all, wall clock | 4,292 s (six bench runs sharing 8 cores) | |
 
-The transistor run of commit 200938d took about seven times the CPU time a time point of the a502107 run; the
-cause has not been looked into.
+A time point of the 200938d transistor run cost about seven times the CPU time of one in the a502107 run; the cause
+has not been looked into.
 
 
 ## Tools and use

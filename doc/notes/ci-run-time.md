@@ -22,3 +22,5 @@ The Newton failures at b1 were looked at again. They happen in the first 0.1 ns,
 The next CI run, on the configuration with 90 minutes a bench, ended SIGNOFF FAIL on the spec group after 5,419 s. That matches the 90-minute time-out with the set-up before it: the benches had not finished, and a bench that times out fails every row it holds. The printed tail does not name the rows, so this reading comes from the run time alone.
 
 On a clean clone of commit 200938d with an empty HOME, `.ci/run` on this 8-core machine took 87 minutes in all and ended SIGNOFF OPEN. The loop bench took 4,013 s at ss, 4,292 s at tt and 4,642 s at ff; its transistor run alone took 2,356 to 2,483 s of CPU time. That is 64 percent of the 120 minutes at ff, with all six bench runs side by side. A machine with fewer cores would stretch every run by the same factor, so the configuration now sets `patience = 3`, which triples every tool time-out in `signoff`. No bench, deck or limit changed with it.
+
+The CI run of commit 53c6449 (`.ci/run` on a clean clone with an empty HOME, this machine) ended SIGNOFF OPEN after 130 minutes with the same figures as 200938d. It was slower: the loop bench printed 6,031, 6,493 and 6,930 s at ss, tt and ff, and the dco log at ff was last written 129 minutes after the benches started, past the 120 minutes a bench is given. Without `patience = 3` that run would have failed on the dco rows at ff. The cause of the slower run was not looked into.
