@@ -13,8 +13,8 @@ from nenfold import dcobench, measure, spice  # noqa: E402
 
 SEEDS = range(1, 9)
 SPACING_FINE = (0, 31, 32, 63)
-SPACING_SLOT = 0.55e-9  # the merged tap edges need just over one period, 0.31 ns down to 3.7 GHz
-SPACING_SETTLE = 0.2e-9  # within 0.02 degrees of a 0.3 ns settle on every code of an ss seed
+SPACING_SLOT = 0.45e-9  # the merged tap edges need just over one period, 0.31 ns down to 3.7 GHz
+SPACING_SETTLE = 0.1e-9  # within the 0.1 degree scatter between cycles of a 0.2 ns settle, 16 codes of a tt seed
 POWER_SETTLE = 0.6e-9
 LATCH_RESET = 0.8e-9  # reset rises here, so the latched ring is seen alone before it
 TAPS = tuple(f"t{j}" for j in range(8))

@@ -3,7 +3,7 @@
 {cells}
 {parents}
 .param mismatch=0
-.option method=trap
+.option method=trap klu
 .option seed=1
 
 * SOURCE INVERTER

@@ -45,7 +45,7 @@ RAMP = 100e-12
 DCO_RELEASE = 600e-12
 PRESET_EDGE = 200e-12                           # an extra reference edge that loads the presets before the release
 EDGE = 20e-12
-TMAX = 0.9e-12                                  # a 1 ps step stops at a reference breakpoint once the logic runs
+TMAX = 1.5e-12                                  # runs through since the dummies carry their output wire load
 
 
 def analysis_seconds(log, where):
@@ -285,12 +285,17 @@ def align(folder, presets, vdd):
     """First fb edges after the oscillator's release, with the logic held in reset at the presets, the delay from
     the ideal reference source to ref at the SAFF, and the oscillator frequency over the fb period that ends at
     edge ALIGN_EDGE. The divider's first periods after the release are short, so that period is the first whole one."""
-    text, _ = transistor_deck(folder, "align", presets, first_edge=PERIOD, cycles=ALIGN_EDGE + 1, logic_release=1e-6,
-                              stop=DCO_RELEASE + (ALIGN_EDGE + 0.6) * N * 1.1 / F_TARGET)
-    spice.run(text, folder, "align")
-    wave = spice.read_wrdata(folder / "align.txt")
-    fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > DCO_RELEASE + RAMP]
+    # The divider's first periods after the release are short, so the run first stops a whole period early and runs
+    # again to the full length only if edge ALIGN_EDGE has not come.
+    for periods in (ALIGN_EDGE - 0.4, ALIGN_EDGE + 0.6):
+        text, _ = transistor_deck(folder, "align", presets, first_edge=PERIOD, cycles=ALIGN_EDGE + 1,
+                                  logic_release=1e-6, stop=DCO_RELEASE + periods * N * 1.1 / F_TARGET)
+        spice.run(text, folder, "align")
+        wave = spice.read_wrdata(folder / "align.txt")
+        fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+        fb = fb[fb > DCO_RELEASE + RAMP]
+        if fb.size > ALIGN_EDGE:
+            break
     if fb.size <= ALIGN_EDGE:
         raise spice.SimulationError(f"only {fb.size} fb edges in {folder / 'align.log'}")
     ring = measure.crossings(wave["time"], wave["v(t1)"], vdd / 2, "rise")
@@ -299,7 +304,7 @@ def align(folder, presets, vdd):
         raise spice.SimulationError(f"{ring.size} oscillator edges in the fb period before edge {ALIGN_EDGE} "
                                     f"in {folder / 'align.log'}, not {N}")
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
-    sources = PERIOD * numpy.arange(1, ALIGN_EDGE + 1)
+    sources = PERIOD * numpy.arange(1, ALIGN_EDGE)  # the last reference edge may fall after the short run
     delay = loop_measure.phase_errors(sources, ref)
     return fb, float(numpy.median(delay)), 1 / float(numpy.mean(numpy.diff(ring)))
 
@@ -397,6 +402,7 @@ def main():
           f"fine LSB {fit['lsb_ghz'] * 1e3:.3f} MHz, coarse step {fit['coarse_step_ghz'] * 1e3:.1f} MHz")
     print(f"fit_f_lock_ghz = {fit['f_lock_ghz']:.5g}")
     print(f"fit_lsb_mhz = {fit['lsb_ghz'] * 1e3:.4g}")
+    print(f"fit_s = {time.time() - began:.0f}")
 
     if whole:
         folder = base / "whole"
@@ -424,6 +430,7 @@ def main():
     print(f"lock_cycle = {settled['lock_cycle'] if settled['lock_cycle'] is not None else -1}")
     print(f"settle_cpu_s = {settled['cpu_s']:.1f}")
     print(f"settle_steps = {settled['steps']}")
+    print(f"settle_s = {time.time() - began:.0f}")
 
     # TRANSISTOR RUN
     folder = base / "transistor"

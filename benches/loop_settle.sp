@@ -4,7 +4,7 @@
 .include "{kit}"
 .param mismatch=0
 .option seed=1
-.option method=trap
+.option method=trap klu
 
 Vdd vdd 0 {{vdd}}
 

@@ -5,7 +5,7 @@
 .include "{kit}"
 .param mismatch=0
 .option seed=1
-.option method=trap
+.option method=trap klu
 
 * SUPPLIES
 * The IP's supply ramps from zero because the divider's dynamic nodes and the kit flops have no operating point.

@@ -10,8 +10,9 @@ LEAVES = ("dconode.sp", "dcoband.sp", "dcohead.sp", "dcorst.sp", "tapbuf.sp", "d
 PARENTS = ("dco.sp",)
 
 EDGE = 20e-12
-RESET = 1.5e-9  # reset held before the first code slot
-START = 1.5e-9  # added to the first slot while vbp returns from reset and the ring starts
+RESET = 0.3e-9  # after a 1.5 ns reset the period took 2 ns to come within 0.05 percent at tt
+START = 1.0e-9  # added to the first slot while the ring starts
+LATCH_HOLD = 0.7e-9  # reset width after a start from the latched state
 STEPS = (1.5e-12, 1.0e-12, 0.7e-12)  # largest step first; see simulate()
 SLOT = 2.5e-9
 SETTLE = 0.4e-9
@@ -76,20 +77,23 @@ def pwl(times, values, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def schedule(codes, slots):
+def schedule(codes, slots, reset_end=RESET):
     """Start time of each code slot, after the reset and start-up; returns starts and the end of the run."""
     if len(slots) != len(codes) or len(codes) == 0:
         raise ValueError(f"{len(codes)} codes and {len(slots)} slots")
-    starts = RESET + START + numpy.concatenate(([0.0], numpy.cumsum(slots)[:-1]))
-    return starts, RESET + START + float(numpy.sum(slots))
+    starts = reset_end + START + numpy.concatenate(([0.0], numpy.cumsum(slots)[:-1]))
+    return starts, reset_end + START + float(numpy.sum(slots))
 
 
 def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vectors=("t0",), step=STEPS[0],
          from_initial=False, title="dco bench"):
-    """A transient that holds each code for its slot. Reset is high from reset_at (default 20 ps) to RESET."""
+    """A transient that holds each code for its slot. Reset is high from 20 ps to RESET, or for LATCH_HOLD from
+    reset_at."""
     codes = [check_code(code) for code in codes]
     vdd = spice.parameters()["vdd"]
-    starts, stop = schedule(codes, slots)
+    rise = 20e-12 if reset_at is None else reset_at
+    reset_end = RESET if reset_at is None else reset_at + LATCH_HOLD
+    starts, stop = schedule(codes, slots, reset_end)
     times = list(starts)
     times[0] = 0.0
 
@@ -102,8 +106,8 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
     per_code = [logic_levels(code) for code in codes]
     for name in per_code[0]:
         lines.append(f"V{name} {name} 0 {pwl(times, [levels[name] for levels in per_code], vdd)}")
-    rise = 20e-12 if reset_at is None else reset_at
-    lines.append(f"Vsrst srst 0 pwl(0 0 {rise:.6g} 0 {rise + EDGE:.6g} {vdd:g} {RESET:.6g} {vdd:g} {RESET + EDGE:.6g} 0)")
+    lines.append(f"Vsrst srst 0 pwl(0 0 {rise:.6g} 0 {rise + EDGE:.6g} {vdd:g} {reset_end:.6g} {vdd:g} "
+                 f"{reset_end + EDGE:.6g} 0)")
     lines.append("")
 
     lines.append("* CODE BUFFERS")
@@ -130,10 +134,11 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
         state = " ".join(f"v(xdco.p{j})={0 if j < 4 else high:g}" for j in range(8))
     initial = latched or from_initial
     lines.append(f".{'ic' if initial else 'nodeset'} {state}")
-    lines.append(".option method=trap itl4=40")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+    lines.append(".option method=trap itl4=40 klu")
+    traces = " ".join(vectors) + " i(vdco)"
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", f"save {traces}",
               f"tran {step:g} {stop:.6g} 0 {step:g}" + (" uic" if initial else ""),
-              "wrdata wave.txt " + " ".join(vectors) + " i(vdco)",
+              f"wrdata wave.txt {traces}",
               "rusage tranpoints tranit trantime", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts, stop
 

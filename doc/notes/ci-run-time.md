@@ -6,7 +6,7 @@ The first CI run of the whole configuration ended SIGNOFF FAIL on the spec group
 
 - A time point of the oscillator deck costs 20 to 26 ms on this machine (measured on a 2,686-point deck at tt, and over the 45,022-point spacing seeds at ss, about 1,040 s each). About half of it is the BSIM-CMG evaluation, and the machine gives no cycle counters to say more.
 - The spacing sweep ran eight seeds one after another, each 64 slots of 1 ns at a 1.5 ps step. The dco bench took 2,676 s at ss even with the seeds spread over four ngspice runs.
-- At ff every oscillator deck fails at the 1.5 ps step and reruns at 1.0 ps (Newton at the band lines, see dco-band-bottom-plate.md). The loop bench at ff spent 17 minutes on its oscillator fit and then ran up to four 16 ns centring and alignment runs of the whole loop deck before a 28-cycle transistor run.
+- At ff every oscillator deck fails at the 1.5 ps step and reruns at 1.0 ps (Newton at the band lines, design note: DCO band elements that are switched out). The loop bench at ff spent 17 minutes on its oscillator fit and then ran up to four 16 ns centring and alignment runs of the whole loop deck before a 28-cycle transistor run.
 
 The Newton failures at b1 were looked at again. They happen in the first 0.1 ns, while reset rises and the ring starts from its balanced point, at a 3 ps step with trap, gear, a larger gmin or rshunt alike. A weak pull-up on each band element's plate did not remove them, and an operating point solved with reset high fails at b1 too. They stay as they are.
 
@@ -24,3 +24,29 @@ The next CI run, on the configuration with 90 minutes a bench, ended SIGNOFF FAI
 On a clean clone of commit 200938d with an empty HOME, `.ci/run` on this 8-core machine took 87 minutes in all and ended SIGNOFF OPEN. The loop bench took 4,013 s at ss, 4,292 s at tt and 4,642 s at ff; its transistor run alone took 2,356 to 2,483 s of CPU time. That is 64 percent of the 120 minutes at ff, with all six bench runs side by side. A machine with fewer cores would stretch every run by the same factor, so the configuration now sets `patience = 3`, which triples every tool time-out in `signoff`. No bench, deck or limit changed with it.
 
 The CI run of commit 53c6449 (`.ci/run` on a clean clone with an empty HOME, this machine) ended SIGNOFF OPEN after 130 minutes with the same figures as 200938d. It was slower: the loop bench printed 6,031, 6,493 and 6,930 s at ss, tt and ff, and the dco log at ff was last written 129 minutes after the benches started, past the 120 minutes a bench is given. Without `patience = 3` that run would have failed on the dco rows at ff. The cause of the slower run was not looked into.
+
+## The third CI failure, and its fix
+
+The project's CI stopped the run of 53c6449 at its limit of 7,200 s, inside `signoff run` (make exit 143). That
+configuration had taken 130 minutes here. The 2,686-point oscillator deck that cost 20 to 26 ms a time point when
+this note was begun cost 51 to 54 ms a point when run again before the changes below, so this machine ran about half
+as fast as then. The CI machine's speed is not known here, and a run time near the limit leaves no margin.
+
+We changed how the benches simulate, and no circuit figure's definition, code list, seed or limit:
+
+- Every tap dummy carries the wire load on its output that it lacked (design note: Dummy load without a wire load on
+  its output). At ff, where every oscillator deck had stopped at 1.5 ps and run again at 1.0 ps, two mismatch seeds
+  of 16 code changes ran through at 1.5 ps.
+- Every deck uses the KLU solver. A 4,990-point seed deck took 189 s in place of 212 s, with the same time points.
+- An oscillator deck holds reset for 0.3 ns, not 1.5 ns, and starts its first slot 1.0 ns after the release, not
+  1.5 ns. After the long reset the period took 2 ns to come within 0.05 percent at tt, and it was still 0.19 percent
+  long at ss when the first slot was measured. After the short one it was within 0.07 percent from 0.5 ns on at tt,
+  and 0.3 percent short at ss when the first slot is measured. Each deck is 1.7 ns shorter.
+- The spacing slots are 0.45 ns with 0.1 ns of settling, so the measured window is still 0.31 ns. On 16 codes of a tt
+  seed the spacing error moved by less than the 0.1 degree scatter between cycles when the settling time went from
+  0.2 ns to 0.1 ns.
+- The loop decks run with a 1.5 ps step limit, where they had 0.9 ps (design note: Transient stops at a reference
+  edge once the logic runs). The first run at tt with the dummies' wire load ran its alignment, settling and
+  transistor runs through at 1.5 ps.
+- The alignment run stops at the edge it needs and runs to the old length only if that edge has not come. The
+  divider's first periods after the release are short, so edge 3 came at 6.98 ns of a 13.3 ns run.

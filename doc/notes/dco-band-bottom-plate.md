@@ -6,7 +6,7 @@ An element that is switched out leaves its bottom plate floating, and the plate 
 
 ## Simulation
 
-Newton fails now and then at the band-line nodes (b1 most often) with a step limit of 1.5 ps or more, at a time point that depends on the step. A smaller step passes the same point. The bench therefore runs each deck at 1.5 ps and reruns it at 1.0 ps and then 0.7 ps only after a "Timestep too small" abort, keeping the log of the failed attempt.
+Newton fails now and then at the band-line nodes (b1 most often) with a step limit of 1.5 ps or more, at a time point that depends on the step. A smaller step passes the same point. The bench therefore runs each deck at 1.5 ps and reruns it at 1.0 ps and then 0.7 ps only after a "Timestep too small" abort, keeping the log of the failed attempt. One cause was the unloaded output of the tap dummies (design note: Dummy load without a wire load on its output); with its wire load in place the stops are rarer but still occur at code changes above 1.5 ps.
 
 ## Not done
 

@@ -20,3 +20,7 @@ We tried, each on a 9.6 ns run from the same start:
 The circuit converges at any step up to that point, so we take the stop to come from the step control at a
 breakpoint that an XSPICE element and the source share, not from the devices. The loop decks now run with a 0.9 ps
 maximum step. The cause inside ngspice was not traced further.
+
+After the tap dummies received the wire load on their outputs (design note: Dummy load without a wire load on its
+output), the loop decks at tt ran through at a 1.5 ps maximum step, the alignment, settling and transistor runs
+alike, and they now run at 1.5 ps.
