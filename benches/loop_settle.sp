@@ -4,7 +4,8 @@
 .include "{kit}"
 .param mismatch=0
 .option seed=1
-.option method=trap klu
+* No KLU here, because with it the operating point of this deck fails at ff.
+.option method=trap
 
 Vdd vdd 0 {{vdd}}
 

@@ -37,7 +37,9 @@ We changed how the benches simulate, and no circuit figure's definition, code li
 - Every tap dummy carries the wire load on its output that it lacked (design note: Dummy load without a wire load on
   its output). At ff, where every oscillator deck had stopped at 1.5 ps and run again at 1.0 ps, two mismatch seeds
   of 16 code changes ran through at 1.5 ps.
-- Every deck uses the KLU solver. A 4,990-point seed deck took 189 s in place of 212 s, with the same time points.
+- Every deck but the settling deck uses the KLU solver. A 4,990-point seed deck took 189 s in place of 212 s, with
+  the same time points. With KLU the operating point of the settling deck failed at ff in the first CI-length run
+  of these changes, and it passed without, so that deck keeps the default solver.
 - An oscillator deck holds reset for 0.3 ns, not 1.5 ns, and starts its first slot 1.0 ns after the release, not
   1.5 ns. After the long reset the period took 2 ns to come within 0.05 percent at tt, and it was still 0.19 percent
   long at ss when the first slot was measured. After the short one it was within 0.07 percent from 0.5 ns on at tt,
