@@ -18,7 +18,7 @@ SPACING_SETTLE = 0.1e-9  # within the 0.1 degree scatter between cycles of a 0.2
 POWER_SETTLE = 0.6e-9
 LATCH_RESET = 0.8e-9  # reset rises here, so the latched ring is seen alone before it
 TAPS = tuple(f"t{j}" for j in range(8))
-WORKERS = 4  # ngspice runs at once, each one thread in a folder of its own
+WORKERS = 12  # every run of the bench at once, each one thread in a folder of its own
 
 
 def report(name, value, digits=4):
@@ -139,8 +139,9 @@ def transistor_count():
 
 
 def main():
-    # The seeds yield the cores to the loop bench, whose runs follow one another and take longer in all.
-    os.nice(5)
+    # The seeds yield the cores to the loop bench, whose runs follow one another and take longer in all, and take
+    # every core the loop bench leaves.
+    os.nice(10)
     folder = spice.run_folder("dco")
     print(f"run folder: {folder}")
     vdd = spice.parameters()["vdd"]

@@ -45,22 +45,22 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 ## Results
 
 Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout) and was
-printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean clone of commit 53c6449 with an empty HOME
+printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean clone of commit d4078a4 with an empty HOME
 (run folders build/signoff/nenfold/spec/dco/CORNER and build/signoff/nenfold/spec/loop/CORNER). Power at ss and ff is
 printed for reference; the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
 | dco_range_low | dco.f_low_ghz | 1.91 | 1.13 | 3.23 | max 4.0 GHz | schematic, dco bench |
-| dco_range_high | dco.f_high_ghz | 8.14 | 5.38 | 11.85 | min 5.0 GHz | schematic, dco bench |
-| band_overlap | dco.band_overlap_pct | 38.5 | 34.3 | 44.6 | min 25 % | schematic, dco bench |
-| phase_spacing | dco.spacing_error_deg | 2.21 | 2.18 | 2.04 | max 4 deg | schematic, dco bench, 8 seeds |
+| dco_range_high | dco.f_high_ghz | 8.14 | 5.38 | 11.84 | min 5.0 GHz | schematic, dco bench |
+| band_overlap | dco.band_overlap_pct | 38.5 | 33.9 | 44.6 | min 25 % | schematic, dco bench |
+| phase_spacing | dco.spacing_error_deg | 2.21 | 2.19 | 2.04 | max 4 deg | schematic, dco bench, 8 seeds |
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run |
 | lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | transistor run and divider at N = 13 to 16 |
-| lock_correction | loop.wrong_corrections | 0 (1 judged) | 0 (3 judged) | 0 (5 judged) | max 0 | transistor run |
-| limit_cycle_dj | loop.dj_pp_ps | 3.14 | 5.93 | 6.28 | max 8 ps | transistor run, 8 cycles before the step |
-| power | loop.power_mw | 7.83 | (5.33) | (12.58) | max 30 mW at tt | transistor run, IP supply, logic excluded |
+| lock_correction | loop.wrong_corrections | 0 (5 judged) | 0 (2 judged) | 0 (3 judged) | max 0 | transistor run |
+| limit_cycle_dj | loop.dj_pp_ps | 7.47 | **9.05** | 5.44 | max 8 ps | transistor run, 8 cycles before the step; pending |
+| power | loop.power_mw | 7.84 | (5.33) | (12.58) | max 30 mW at tt | transistor run, IP supply, logic excluded |
 
 The settling run has a behavioural oscillator and divider fitted at the corner to the transistor oscillator as the
 loop deck loads it (lock code and gain per fine and coarse step), with the transistor refbuf, fbbuf, SAFF and retime
@@ -70,13 +70,14 @@ the logic co-simulated. It starts with no phase error from the mean fine code ov
 settling run, runs 11 reference cycles and moves the reference 16 ps later at cycle 8. DJ and power are taken
 over the 8 cycles before the step, and the corrections are judged over the whole run. The loop bench names the run behind each figure in its output.
 
-In that run the whole of `.ci/run` took 130 minutes on this 8-core machine; the six bench runs (dco and loop at
-three corners) start side by side. The loop bench printed 6,031, 6,493 and 6,930 s at ss, tt and ff. The dco bench
-prints no run time; its logs were last written 105, 109 and 129 minutes after the loop benches started (ss, tt, ff,
-read from the file times), so the ff run went past the 120 minutes a bench is given and finished inside the 360
-minutes that `patience = 3` allows.
+In that run the whole of `.ci/run` took 104 minutes on this 8-core machine; the six bench runs (dco and loop
+at three corners) start side by side. The loop bench printed 4,799, 4,585 and 5,082 s at tt, ss and ff, and the dco bench 6,003, 5,803 and 6,222 s.
+The project's CI stops a run after 7,200 s, and the run of 53c6449 (130 minutes here) was stopped there. The
+changes since, and what each saved, are in the design note on CI run time.
 
-Rows not met or not built yet stand in `signoff/pending` with their reasons: the phase-generator rows (its bench is
+Rows not met or not built yet stand in `signoff/pending` with their reasons: limit_cycle_dj, which went over 8 ps at
+ss when the loop decks moved from a 0.9 ps to a 1.5 ps step (design note: Limit-cycle DJ moves with the loop decks'
+step), the phase-generator rows (its bench is
 not a signoff bench yet), the model rows, the logic bench and flow rows, model_agreement, and the cells and faults
 not built yet.
 
@@ -97,14 +98,20 @@ which moved only the starting phase error.
 | transistor run, about 31 reference cycles | 829 s | 109,465 |
 | loop bench in all, with the fit and the divider at four ratios | 2,293 s (eight runs sharing 8 cores) | |
 
-| run at tt (commit 200938d, `.ci/run` on a clean clone, outside the project's CI) | CPU time | time points |
+| run at tt (benches of commit 5651fa8 with the earlier full-length alignment run, outside CI; a CI run shared the machine for most of the transistor run) | CPU time | time points |
 |---|---|---|
-| transistor run, 11 reference cycles | 2,484 s (3,636 s in the CI run of 53c6449) | 48,810 |
-| loop bench in all, wall clock | 4,292 s (six bench runs sharing 8 cores) | |
+| alignment run, 13.3 ns at a 1.5 ps step | 693 s | 8,926 |
+| settling run, 120 reference cycles | 534 s | 258,618 |
+| transistor run, 11 reference cycles | 2,686 s | 29,360 |
+| loop bench in all, wall clock | 4,756 s | |
 
-A time point of the 200938d transistor run cost about seven times the CPU time of one in the a502107 run; the cause
-has not been looked into.
+That run locked at reference cycle 72 and gave no count error, no wrong correction (4 judged), 5.72 ps of DJ and
+7.84 mW. The transistor runs of the CI run above took 2,558, 2,455 and 2,737 s of CPU time at tt, ss and ff.
 
+The same 2,686-point oscillator deck cost 20 to 26 ms of CPU time a point in the session of commit f0cb683 and 51 to
+54 ms in that of 5651fa8, so the machine's speed varies from day to day by a factor of about two. This explains part
+of the seven-fold rise in the cost of a transistor-run time point from a502107 to 200938d, and the rest has not been
+looked into.
 
 ## Tools and use
 

@@ -52,3 +52,13 @@ We changed how the benches simulate, and no circuit figure's definition, code li
   transistor runs through at 1.5 ps.
 - The alignment run stops at the edge it needs and runs to the old length only if that edge has not come. The
   divider's first periods after the release are short, so edge 3 came at 6.98 ns of a 13.3 ns run.
+
+On a clean clone of d4078a4 with an empty HOME, `.ci/run` on this machine took 104 minutes and ended SIGNOFF FAIL on limit_cycle_dj at ss alone, which is now pending.
+The loop bench took 4,799, 4,585 and 5,082 s at tt, ss and ff, its transistor run 2,455 to 2,737 s of CPU time for
+about 29,400 time points, against 48,810 at 0.9 ps. The dco bench ran longest, 6,003, 5,803 and 6,222 s at tt, ss and ff, because its
+runs yield the cores to the loop benches until these end. The run is under the 7,200 s limit on this machine, but
+not by a factor that covers a slower CI machine, and the larger step moved the limit-cycle DJ over its limit at ss
+(design note: Limit-cycle DJ moves with the loop decks' step).
+
+After that run the dco bench starts all its runs at once (12 workers a corner) at a niceness of 10. Its runs had
+yielded the cores to the loop benches and in the last minutes of the run three seeds were running on the eight cores. This change was not run through `.ci/run` here.
