@@ -47,7 +47,9 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout) and was
 printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean clone of commit d4078a4 with an empty HOME
 (run folders build/signoff/nenfold/spec/dco/CORNER and build/signoff/nenfold/spec/loop/CORNER). Power at ss and ff is
-printed for reference; the row holds at tt.
+printed for reference; the row holds at tt. That run ended SIGNOFF FAIL on limit_cycle_dj at ss alone, every
+other failing row being pending; the row has stood in `signoff/pending` since. The dco bench's scheduling changed
+after that run (all runs at once, niceness 10), which changes no deck or figure and has not been through `.ci/run`.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
