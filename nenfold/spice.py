@@ -1,9 +1,14 @@
 """Deck assembly and ngspice runs for the project's benches."""
 
+import fcntl
 import os
 import re
+import resource
 import subprocess
+import tempfile
+import time
 import tomllib
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,14 +16,58 @@ CONFIG = ROOT / "signoff" / "nenfold.toml"
 LIMITS = ROOT / "signoff" / "nenfold.limits.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
                     r"^Undefined parameter|is not a valid .* line|Too (few|many) parameters for subcircuit", re.M)
 
 
+# SLOT POOL
+# Every ngspice run of every bench holds one slot, a lock file in a folder that all benches on the machine share,
+# so no more runs go at once than there are cores. More runs than cores raise the cost of a time point about
+# threefold.
+SLOTS = int(os.environ.get("NENFOLD_SLOTS") or os.cpu_count() or 1)
+SLOT_FOLDER = Path(os.environ.get("NENFOLD_SLOT_FOLDER") or Path(tempfile.gettempdir()) / "nenfold-slots")
+SLOT_POLL = 0.25
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+@contextmanager
+def slot():
+    """Hold one slot of the pool for the duration of the block. The lock dies with its process."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(SLOTS):
+            handle = open(SLOT_FOLDER / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, ngspice runs included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def time_points(log, where):
+    """Accepted time points of a transient, from ngspice's rusage lines."""
+    found = re.search(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", log)
+    if not found:
+        raise SimulationError(f"no time-point count in {where}")
+    return int(found[1])
 
 
 def corners():
@@ -122,8 +171,9 @@ def run(deck, folder, name="run"):
         deck = re.sub(r"(?im)^\.endc\b", "quit\n.endc", deck, count=1)
     path.write_text(deck if deck.rstrip().lower().endswith(".end") else deck + "\n.end\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with slot():
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = done.stdout
     (folder / f"{name}.log").write_text(log)
     found = [line for line in log.split("\n") if ERRORS.search(line) and "measure" not in line.lower()]
@@ -132,17 +182,6 @@ def run(deck, folder, name="run"):
     if "Transient op finished" in log and os.environ.get("NENFOLD_STRICT_OP"):
         raise SimulationError(f"operating point found only by the transient fallback in {folder / name}.log")
     return log
-
-
-def values(log):
-    """Lines 'name = number' of a log, the last of each name. A failed measure is absent."""
-    found = {}
-    for match in re.finditer(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(.*)$", log):
-        if match[3].strip() != "bytes." and (not match[3] or match[3][0].isspace()):
-            found[match[1].lower()] = float(match[2])
-    for match in re.finditer(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", log):
-        found.pop((match[1] or match[2]).lower(), None)
-    return found
 
 
 def read_wrdata(path):

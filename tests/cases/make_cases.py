@@ -1,4 +1,4 @@
-"""Generates pulse_wave.txt and pulse_run.log, the ngspice cases of the measurement tests."""
+"""Generates pulse_wave.txt, the ngspice case of the measurement tests."""
 
 import shutil
 import sys
@@ -20,15 +20,10 @@ Vsig sig 0 pulse(0 0.7 183.333p 200p 200p 300p 1n)
 Rref ref 0 1k
 Rsig sig 0 1k
 .tran 50p 3.2n
-.meas tran ref_rise when v(ref)=0.35 rise=2
-.meas tran sig_fall when v(sig)=0.35 fall=1
-.meas tran never_high when v(ref)=0.9 rise=1
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran delay trig v(ref) val=0.35 rise=1 targ v(sig) val=0.35 rise=1
-meas tran late_edge when v(sig)=0.35 rise=9
 linearize v(ref) v(sig)
 wrdata pulse_wave.txt v(ref) v(sig)
 quit
@@ -36,7 +31,6 @@ quit
 """
 
 folder = Path(tempfile.mkdtemp(prefix="nenfold_cases_"))
-spice.run(DECK, folder, "pulse_run")
+spice.run(DECK, folder, "pulse")
 shutil.copy(folder / "pulse_wave.txt", HERE / "pulse_wave.txt")
-shutil.copy(folder / "pulse_run.log", HERE / "pulse_run.log")
 shutil.rmtree(folder)
