@@ -54,7 +54,15 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: cosim logic-test pytest signoff pending
+# Every step runs whatever failed before it, so a failing test never hides signoff's verdict or the pending list.
+test:
+	@status=0; \
+	$(MAKE) cosim || status=1; \
+	$(MAKE) logic-test || status=1; \
+	$(MAKE) pytest || status=1; \
+	signoff run signoff/nenfold.toml || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 clean:
 	rm -rf build

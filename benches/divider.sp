@@ -43,7 +43,8 @@ Xcntbuf cnt count vbuffers 0 cntbuf
 * The SAFF clock pin is 10 fins of gate, held here as channel capacitance.
 Ntail 0 fbclock 0 0 nmos_lvt l=20n nfin=5 delvtrand={mismatch*agauss(0, 0.025/sqrt(5), 1)} $ SAFF tail and delay nFETs
 Nprecharge vbench fbclock vbench vbench pmos_lvt l=20n nfin=5 delvtrand={mismatch*agauss(0, 0.025/sqrt(5), 1)} $ SAFF precharge and delay pFETs
-Ccount count 0 {1f*cscale}
+Cfbclock fbclock 0 {1.5f*wirescale}
+Ccount count 0 {1f*wirescale}
 
 .tran {step} {stop} 0 {step}
 .control

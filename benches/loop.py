@@ -146,7 +146,7 @@ def settling_deck(folder, fit):
     frequency = (f"{fit['f_lock_ghz']:.6g} + {fit['lsb_ghz']:.6g} * (v(fine) - {fit['fine']}) "
                  f"+ {fit['coarse_step_ghz']:.6g} * (v(coarse) - {fit['coarse']})")
     values = {
-        "header": spice.header(), "cells": spice.include("refbuf.sp", "fbbuf.sp", "saff.sp", "retime.sp"),
+        "header": spice.header(), "cells": spice.include("refbuf.sp", "fbbuf.sp", "saff.sp", "retime.sp", "cmpbuf.sp", "phdet_comp.sp"),
         "kit": spice.kit_cells(folder, KIT_CELLS),
         "ref_delay": f"{200e-12:.6g}", "ref_low": f"{PERIOD / 2 - EDGE:.6g}", "ref_period": f"{PERIOD:.6g}",
         "band_sum": " + ".join(f"v({node})" for node in band), "coarse_sum": weighted(coarse), "fine_sum": weighted(fine),

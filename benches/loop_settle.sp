@@ -34,6 +34,8 @@ Xrefdrive 0 vdd ref_source ref_in INVx1_ASAP7_75t_R
 Cref_in ref_in 0 {{0.15f*wirescale}}
 Xrefbuf ref_in ref refb vdd 0 refbuf
 Cclock ref 0 {{1f*wirescale}}
+Xcompbuf ref compclk vdd 0 cmpbuf
+Xcomp compclk vdd 0 compdec vdd 0 phdet_comp
 
 Xfbdrive 0 vdd fb_source fb_in INVx1_ASAP7_75t_R
 Cfb_in fb_in 0 {{0.15f*wirescale}}

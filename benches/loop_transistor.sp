@@ -36,6 +36,7 @@ Xdummy7 t7 vdd 0 dummy
 Xdivbuf t1 divck vdd 0 divbuf
 Xdivider divck 0 0 0 vdd fb_raw cnt_raw vdd 0 divider
 Xfbbuf fb_raw fb vdd 0 fbbuf
+Cfb fb 0 {{1.5f*wirescale}}
 Xcntbuf cnt_raw cnt vdd 0 cntbuf
 Ccnt cnt 0 {{1f*wirescale}}
 

@@ -11,7 +11,7 @@ from nenfold import measure, phasegen_measure, spice  # noqa: E402
 
 KIT_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R")
 LEAVES = ("tapbuf.sp", "phbuf.sp", "trimcap.sp", "serload.sp", "phdet_tg.sp", "phdet_pulse.sp", "phdet_dec.sp",
-          "phdet_comp.sp")
+          "phdet_comp.sp", "cmpbuf.sp")
 PARENTS = ("phasegen.sp", "phdet.sp")
 
 PHASES = ("ck0", "ck90", "ck180", "ck270")

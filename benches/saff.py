@@ -10,14 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nenfold import measure, saff_measure, spice  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
-KIT_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
+KIT_CELLS = ("INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
 
 PERIOD = 3.2e-9
 EDGE = 20e-12
 START = 0.6e-9
-FB_HIGH = 400e-12  # two DCO periods, the shortest divider output pulse
+FB_HIGH = 200e-12  # one DCO period at 5 GHz, the divider's output pulse
 SKEW = -6.0e-12  # fb path delay less the ref path delay at tt, taken out of the first pass
-SAMPLE = 300e-12
+SAMPLE = FB_HIGH  # precharge starts when fb falls, so a later decision is cut off
 SETUP = 20e-12
 SETTLE = 250e-12
 LATE_MARGIN = 10e-12
@@ -41,8 +41,8 @@ def alternate(offsets_ps):
 
 
 def sources(offsets, skew):
-    """PWL points of the inverted reference and of the feedback clock, one fb edge a reference cycle."""
-    reference, feedback = ["0 {vdd}"], ["0 0"]
+    """PWL points of the inverted reference and the inverted feedback clock, one fb edge a reference cycle."""
+    reference, feedback = ["0 {vdd}"], ["0 {vdd}"]
     for cycle, offset in enumerate(offsets):
         rise = START + cycle * PERIOD
         fall = rise + PERIOD / 2
@@ -50,8 +50,8 @@ def sources(offsets, skew):
                       f"{(fall - EDGE / 2) * 1e12:.4f}p 0", f"{(fall + EDGE / 2) * 1e12:.4f}p {{vdd}}"]
         edge = rise + offset - skew
         drop = edge + FB_HIGH
-        feedback += [f"{(edge - EDGE / 2) * 1e12:.4f}p 0", f"{(edge + EDGE / 2) * 1e12:.4f}p {{vdd}}",
-                     f"{(drop - EDGE / 2) * 1e12:.4f}p {{vdd}}", f"{(drop + EDGE / 2) * 1e12:.4f}p 0"]
+        feedback += [f"{(edge - EDGE / 2) * 1e12:.4f}p {{vdd}}", f"{(edge + EDGE / 2) * 1e12:.4f}p 0",
+                     f"{(drop - EDGE / 2) * 1e12:.4f}p 0", f"{(drop + EDGE / 2) * 1e12:.4f}p {{vdd}}"]
     return " ".join(reference), " ".join(feedback)
 
 
@@ -64,7 +64,7 @@ def run_pass(name, offsets_ps, skew, folder):
     stop = START + len(sequence) * PERIOD
     wave = folder / f"{name}.dat"
     deck = (BENCH / "saff.sp").read_text().format(
-        header=spice.header(), cells=spice.include("refbuf.sp", "saff.sp", "retime.sp"), kit=spice.kit_cells(folder, KIT_CELLS),
+        header=spice.header(), cells=spice.include("refbuf.sp", "saff.sp", "retime.sp", "fbbuf.sp", "cmpbuf.sp", "phdet_comp.sp"), kit=spice.kit_cells(folder, KIT_CELLS),
         mismatch=0, seed=1, reference=reference, feedback=feedback, step="0.5p", stop=f"{stop * 1e12:.1f}p",
         maxstep="1p", wave=wave.name)
     began = time.perf_counter()
@@ -193,6 +193,7 @@ def main():
     print(f"transients = {len(runs)}")
     print(f"time_points = {sum(run['points'] for run in runs)}")
     print(f"run_seconds = {sum(run['seconds'] for run in runs):.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -18,11 +18,17 @@ Xrefdrive 0 vdd_bench refsource refin INVx1_ASAP7_75t_R
 Crefin refin 0 {{0.15f*wirescale}}
 Xrefbuf refin ref refb vdd_refbuf 0 refbuf
 
+* COMPARATOR CLOCK
+* The phase detector's comparator is clocked from ref through its own buffer, as in the loop.
+Xcompbuf ref compclk vdd_bench 0 cmpbuf
+Xcomp compclk vdd_bench 0 compdec vdd_bench 0 phdet_comp
+
 * FEEDBACK CLOCK
+* The divider's output pulse, one DCO period long, reaches the SAFF through fbbuf as in the loop.
 Vfbsource fbsource 0 PWL({feedback})
-Xfbdrive1 0 vdd_bench fbsource fbmid INVx1_ASAP7_75t_R
-Cfbmid fbmid 0 {{0.15f*wirescale}}
-Xfbdrive2 0 vdd_bench fbmid fb INVx2_ASAP7_75t_R
+Xfbdrive 0 vdd_bench fbsource fbraw INVx1_ASAP7_75t_R
+Cfbraw fbraw 0 {{0.15f*wirescale}}
+Xfbbuf fbraw fb vdd_bench 0 fbbuf
 Cfb fb 0 {{1.5f*wirescale}}
 
 * DETECTOR AND RETIME

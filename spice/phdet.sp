@@ -50,7 +50,10 @@ Xinp3 avg0 inp sel3 selb3 vdd vss phdet_tg
 Xinn3 avg3 inn sel3 selb3 vdd vss phdet_tg
 
 * COMPARATOR
-Xcomp clk inp inn dec vdd vss phdet_comp
+* The comparator's clock has a buffer of its own, so its 24 gate fins and its kickback stay off the SAFF's
+* reference net.
+Xclkbuf clk compclk vdd vss cmpbuf
+Xcomp compclk inp inn dec vdd vss phdet_comp
 
 * WIRE
 Cearly0 early0 vss {0.15f*wirescale}

@@ -87,3 +87,92 @@ def test_average_power_refuses_nan():
     current[3] = numpy.nan
     with pytest.raises(ValueError):
         loop_measure.average_power(time, current, 0.7, 0.0, 10e-9)
+
+
+# REVERSALS
+
+def test_reversals_judged_and_right():
+    decisions = [1, 1, -1, -1, 1, 1, -1, -1, 1]
+    periods = [200.0, 199.9, 199.8, 199.9, 200.0, 199.9, 199.8, 199.9, 200.0]
+    judged, wrong, both = loop_measure.reversal_corrections(decisions, periods)
+    assert (judged, wrong, both) == (3, 0, True)
+
+
+def test_reversal_with_the_period_moving_the_wrong_way():
+    decisions = [1, 1, -1, -1, 1, 1]
+    periods = [200.0, 199.9, 199.8, 199.9, 200.0, 200.1]
+    # At k = 2 the slow-down reversal lengthens the period (right); at k = 4 the speed-up one lengthens it (wrong).
+    assert loop_measure.reversal_corrections(decisions, periods) == (2, 1, True)
+    swapped = [-value for value in decisions]
+    assert loop_measure.reversal_corrections(swapped, periods) == (2, 1, True)
+
+
+def test_reversal_with_no_period_move_is_wrong():
+    assert loop_measure.reversal_corrections([1, -1, -1], [200.0, 200.0, 200.0]) == (1, 1, False)
+
+
+def test_repeated_decisions_are_not_judged():
+    assert loop_measure.reversal_corrections([1, 1, 1, 1], [200.0, 199.0, 201.0, 198.0]) == (0, 0, False)
+
+
+@pytest.mark.parametrize("decisions, periods", [([], []), ([1, 0, -1], [1.0, 1.0, 1.0]), ([1, -1], [1.0]),
+                                                ([1, -1, 1], [1.0, numpy.nan, 1.0])])
+def test_reversals_refuse_bad_input(decisions, periods):
+    with pytest.raises(ValueError):
+        loop_measure.reversal_corrections(decisions, periods)
+
+
+# LIMIT-CYCLE DJ
+
+def test_limit_cycle_dj_of_a_known_pattern():
+    period = 200e-12
+    offsets = numpy.array([0.0, 1.0, 2.0, 3.0, 2.0, 1.0, 0.0, -1.0] * 4) * 1e-12
+    edges = 1e-9 + period * numpy.arange(offsets.size) + offsets
+    errors = [0.0, 2e-12, 3e-12, 2e-12, 0.0, -2e-12, -3e-12, -2e-12] * 2 + [0.0]
+    dj, drift, both = loop_measure.limit_cycle_dj(edges, period, errors, [1, 1, -1, -1] * 4, 8)
+    assert dj == pytest.approx(4e-12, abs=1e-15)
+    assert drift == pytest.approx(0.0, abs=1e-18) and both
+
+
+def test_limit_cycle_dj_is_taken_against_the_fixed_period():
+    period = 200e-12
+    edges = period * 1.001 * numpy.arange(41)
+    dj, _, _ = loop_measure.limit_cycle_dj(edges, period, [0.0, 1e-12], [1, -1], 1)
+    assert dj == pytest.approx(40 * 0.001 * period, rel=1e-6)
+
+
+def test_limit_cycle_drift_and_one_sign():
+    errors = numpy.arange(9) * 0.5e-12 + numpy.array([0.0, 1.0, 0.0, -1.0] * 2 + [0.0]) * 1e-12
+    _, drift, both = loop_measure.limit_cycle_dj(numpy.arange(5) * 1e-10, 1e-10, errors, [1] * 9, 4)
+    assert drift == pytest.approx(0.5e-12) and not both
+    _, drift, _ = loop_measure.limit_cycle_dj(numpy.arange(5) * 1e-10, 1e-10, errors[::-1], [1] * 9, 4)
+    assert drift == pytest.approx(-0.5e-12)
+
+
+def test_limit_cycle_window_shorter_than_a_pattern_fails():
+    with pytest.raises(ValueError):
+        loop_measure.limit_cycle_dj(numpy.arange(5) * 1e-10, 1e-10, [0.0] * 8, [1, -1] * 4, 8)
+
+
+def test_limit_cycle_dj_refuses_a_missing_edge():
+    edges = numpy.delete(numpy.arange(10) * 200e-12, 4)
+    with pytest.raises(ValueError):
+        loop_measure.limit_cycle_dj(edges, 200e-12, [0.0, 0.0], [1, -1], 1)
+
+
+# SETTLED LOCK
+
+def test_settled_lock_needs_flag_bound_and_both_signs():
+    flag = [0] * 10 + [1] * 32
+    errors = [50e-12] * 10 + [2e-12, -2e-12] * 16
+    decisions = [1] * 10 + [1, -1] * 16
+    assert loop_measure.settled_lock(flag, errors, decisions, 8e-12) == 1
+    assert loop_measure.settled_lock(flag[:-1] + [0], errors, decisions, 8e-12) == 0
+    assert loop_measure.settled_lock(flag, errors[:-1] + [7e-12], decisions, 8e-12) == 0
+    assert loop_measure.settled_lock(flag, errors, [1] * 42, 8e-12) == 0
+    assert loop_measure.settled_lock(flag, errors, [-1] * 42, 8e-12) == 0
+
+
+def test_settled_lock_refuses_a_short_record():
+    with pytest.raises(ValueError):
+        loop_measure.settled_lock([1] * 10, [0.0] * 10, [1, -1] * 5, 8e-12)
