@@ -35,7 +35,8 @@ An inverter (2 fins) and a pass gate (1 fin) split the input into two phases, an
 `CORNER=tt python3 benches/saff.py` runs the bench from the project root.
 
 - The reference is an ideal PWL with 20 ps edges into a kit INVx1 (the on-chip clock buffer), then refbuf.
-- fb is an ideal PWL through a kit INVx1 and INVx2 with 1.5 fF of wire. It is high for 400 ps, about two DCO periods, as a short divider pulse would be.
+- fb is an ideal PWL through a kit INVx1 (the divider's first cell) and fbbuf, with 1.5 fF of wire on the SAFF clock. It is high for 200 ps, one DCO period at 5 GHz, as the divider's output pulse is. A decision must come while fb is high, because precharge starts when fb falls.
+- ref also drives the phase-error detector's comparator clock buffer (cmpbuf), loaded by the comparator itself, as in the loop.
 - The retimed decision carries 1 fF and a kit INVx1, whose output feeds a kit DFFHQNx1 clocked by ref as the logic's sampler.
 - Each reference cycle carries one fb edge at its own offset dt = t_fb - t_ref_rise, both taken at half supply on the SAFF's own pins. Offsets alternate between early and late so that q toggles and its delay can be read.
 - A coarse transient covers the fixed offsets -20, -5, -2, -1, -0.5, -0.2, 0, 0.2, 0.5, 1, 2, 5 and 20 ps. Up to three fine transients follow, each centred on the flip found so far, until the nearest early and late points are within 0.05 ps.
@@ -53,34 +54,33 @@ The path skew between the two sources is measured in the first transient and rem
 | retime_ok | 1 when every decision outside the window is held by the retime flop 20 ps before the next rising ref edge and read by the kit sampler after it |
 | saff_power_uw, retime_power_uw, refbuf_power_uw | supply power of each block at 312.5 MHz, over whole reference cycles |
 
-The curve of every cycle is printed with its decision, latch delay and retimed value. An undecided cycle (no latch node below 10% within 300 ps) is counted and kept out of the flip.
+The curve of every cycle is printed with its decision, latch delay and retimed value. An undecided cycle (no latch node below 10% while fb is high, 200 ps) is counted and kept out of the flip.
 
 ## Results
 
-Schematic with estimated wire loads, no mismatch (mismatch = 0), ngspice trap with a 1 ps maximum step.
+Schematic with estimated wire loads, no mismatch (mismatch = 0), ngspice trap with a 1 ps maximum step. Run: `CORNER=c python3 benches/saff.py` at commit deec281.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| saff_offset_ps | -0.17 | -0.60 | 0.34 |
-| saff_offset_resolution_ps | 0.02 | 0.02 | 0.05 |
-| saff_window_ps | 1.7 | 4.1 | 0.37 |
-| saff_late_span_ps | 1.7 | 4.1 | 0.35 |
-| saff_resolve_ps | 14.1 | 20.1 | 11.2 |
-| saff_clk_q_ps | 37.1 | 48.6 | 30.6 |
-| retime_clk_q_ps | 49.3 | 69.4 | 35.7 |
+| saff_offset_ps | -0.44 | -0.97 | 0.08 |
+| saff_offset_resolution_ps | 0.05 | 0.05 | 0.05 |
+| saff_window_ps | 2.1 | 4.0 | 0.54 |
+| saff_late_span_ps | 2.0 | 3.7 | 0.54 |
+| saff_resolve_ps | 14.3 | 20.3 | 11.2 |
+| saff_clk_q_ps | 37.2 | 48.6 | 30.4 |
+| retime_clk_q_ps | 49.5 | 69.6 | 35.8 |
 | retime_ok | 1 | 1 | 1 |
-| saff_power_uw | 0.86 | 0.82 | 0.98 |
-| retime_power_uw | 0.43 | 0.38 | 0.43 |
-| refbuf_power_uw | 0.67 | 0.61 | 0.80 |
-| ref edge, 10 to 90% (ps) | 15.4 | 22.7 | 11.3 |
-| fb edge at the SAFF, 10 to 90% (ps) | 13.6 | 20.2 | 9.7 |
-| transients, time points | 2, 130206 | 4, 286281 | 2, 130182 |
-| run time (s) | 36 | 77 | 35 |
+| saff_power_uw | 0.84 | 0.80 | 0.99 |
+| retime_power_uw | 0.38 | 0.33 | 0.44 |
+| refbuf_power_uw | 0.69 | 0.62 | 0.83 |
+| ref edge, 10 to 90% (ps) | 16.2 | 23.8 | 11.8 |
+| fb edge at the SAFF, 10 to 90% (ps) | 15.9 | 23.1 | 11.6 |
+| transients, time points | 3, 208273 | 2, 130302 | 4, 286233 |
+| CPU time (s) | 353 | 215 | 490 |
 
-At tt the latch delay peaks at 37 ps next to the flip and falls back to 25 ps within 1 ps either side. The slowest decision therefore still reaches the retime flop more than 1.5 ns before it captures. A run with a 0.5 ps maximum step moved the tt offset by 0.01 ps.
+With the 400 ps fb pulse through kit inverters (commit 505c6bd) the window was 1.7, 4.1 and 0.37 ps. Every decision still comes well inside the 200 ps pulse, and no cycle was undecided.
 
 ## Not yet run
 
 - Mismatch seeds. The offset under mismatch is not measured.
 - The crossings (ss cold, ff hot at low supply) and doubled wire loads.
-- The real fbbuf in place of the kit inverters on fb.
