@@ -5,6 +5,8 @@ module freq_counter #(
     input  logic                    clk,
     input  logic                    rst,
     input  logic                    cnt,        // second 2/3 cell output
+    input  logic                    hold,       // DCO in reset, clears the cnt-domain counter
+    input  logic                    start,      // opens a window on the next edge
     input  logic [1:0]              nsel,       // N - 13
     output logic [WIDTH-1:0]        count,
     output logic                    count_valid,
@@ -13,21 +15,26 @@ module freq_counter #(
 );
 
     // CNT DOMAIN
-    logic [1:0]       cnt_reset_sync;
+    // hold clears the counter at once, because cnt stops while the DCO is in
+    // reset. Its release passes two cnt flops.
+    logic [1:0]       release_sync;
     logic [WIDTH-1:0] cnt_binary;
     logic [WIDTH-1:0] cnt_binary_next;
     logic [WIDTH-1:0] cnt_gray;
 
     assign cnt_binary_next = cnt_binary + WIDTH'(1);
 
-    always_ff @(posedge cnt) begin
-        cnt_reset_sync <= {cnt_reset_sync[0], rst};
-        if (cnt_reset_sync[1]) begin
-            cnt_binary <= '0;
-            cnt_gray   <= '0;
+    always_ff @(posedge cnt or posedge hold) begin
+        if (hold) begin
+            release_sync <= '0;
+            cnt_binary   <= '0;
+            cnt_gray     <= '0;
         end else begin
-            cnt_binary <= cnt_binary_next;
-            cnt_gray   <= cnt_binary_next ^ (cnt_binary_next >> 1);
+            release_sync <= {release_sync[0], 1'b1};
+            if (release_sync[1]) begin
+                cnt_binary <= cnt_binary_next;
+                cnt_gray   <= cnt_binary_next ^ (cnt_binary_next >> 1);
+            end
         end
     end
 
@@ -48,28 +55,24 @@ module freq_counter #(
             sampled[i] = ^(gray_sync >> i);
 
     // WINDOW
-    // The first window opens four cycles after reset, once the cnt-domain
-    // counter has left its own reset and the synchroniser holds real values.
-    logic [1:0]       settle;
-    logic             armed;
-    logic [5:0]       cycle;
+    // A sample taken on edge k holds the cnt edges before edge k-2, so a
+    // window started on edge s counts the cnt edges from s-2 to s+62.
+    logic       running;
+    logic [5:0] cycle;
     logic [WIDTH-1:0] baseline;
 
     always_ff @(posedge clk) begin
         count_valid <= 1'b0;
         if (rst) begin
-            settle   <= '0;
-            armed    <= 1'b0;
+            running  <= 1'b0;
             cycle    <= '0;
             baseline <= '0;
             count    <= '0;
-        end else if (!armed) begin
-            settle <= settle + 2'd1;
-            if (settle == 2'd3) begin
-                armed    <= 1'b1;
-                baseline <= sampled;
-            end
-        end else begin
+        end else if (start) begin
+            running  <= 1'b1;
+            cycle    <= '0;
+            baseline <= sampled;
+        end else if (running) begin
             cycle <= cycle + 6'd1;
             if (cycle == 6'd63) begin
                 count       <= sampled - baseline;

@@ -1,104 +1,145 @@
-// Bang-bang proportional-integral filter that steers the fine and coarse codes.
-module pi_filter #(
-    parameter int FRAC = 8                      // fractional bits of the integral path
-) (
-    input  logic       clk,
-    input  logic       rst,
-    input  logic       up,                      // retimed decision, high when fb was late
-    input  logic [3:0] kp,                      // proportional gain in fine LSBs
-    input  logic [3:0] ki_shift,                // integral step of 2^-ki_shift fine LSB
-    input  logic [2:0] band_preset,
-    input  logic [3:0] coarse_preset,
-    input  logic [5:0] fine_preset,
-    output logic [2:0] band,
-    output logic [3:0] coarse,
-    output logic [5:0] fine,
-    output logic [9:0] integral,                // coarse * 32 + integral fine
-    output logic       at_limit
+// Bang-bang proportional-integral filter with a first-order delta-sigma modulator on the count clock.
+module pi_filter (
+    input  logic        clk,                    // reference
+    input  logic        cnt,                    // count clock
+    input  logic        hold,                   // DCO in reset: loads the count-clock codes asynchronously
+    input  logic        run,                    // apply decisions; when low, load the load_ values
+    input  logic        up,                     // retimed decision, high when fb was late
+    input  logic [3:0]  kp,                     // proportional gain in half fine LSBs
+    input  logic [3:0]  ki_shift,               // integral step of 2^-ki_shift fine LSB
+    input  logic [2:0]  load_band,
+    input  logic [3:0]  load_coarse,
+    input  logic [13:0] load_integral,          // 6 integer and 8 fractional bits
+    input  logic [2:0]  preset_band,            // count-clock codes while hold is high
+    input  logic [3:0]  preset_coarse,
+    input  logic [5:0]  preset_fine,
+    input  logic [7:0]  preset_accumulator,
+    output logic [2:0]  band,                   // count clock
+    output logic [3:0]  coarse,
+    output logic [5:0]  fine,
+    output logic [13:0] integral,               // reference clock
+    output logic [2:0]  band_reference,
+    output logic [3:0]  integral_coarse,
+    output logic [9:0]  integral_code,          // integral_coarse * 32 + floor(integral)
+    output logic        at_limit
 );
 
-    localparam int WIDTH = FRAC + 8;
-    localparam logic signed [WIDTH-1:0] ONE = WIDTH'(1) <<< FRAC;
-    localparam logic signed [WIDTH-1:0] HALF_RANGE = WIDTH'(32) <<< FRAC;
-    localparam logic signed [WIDTH-1:0] FULL_RANGE = WIDTH'(64) <<< FRAC;
-
-    // GEAR REGISTERS
-    logic [3:0] kp_q;
-    logic [3:0] ki_shift_q;
-
-    // Loaded in reset as well, so the first update already uses the gear.
-    always_ff @(posedge clk) begin
-        kp_q       <= kp;
-        ki_shift_q <= (ki_shift > 4'(FRAC)) ? 4'(FRAC) : ki_shift;
-    end
+    localparam logic signed [15:0] ONE         = 16'sd256;
+    localparam logic signed [15:0] HALF_RANGE  = 16'sd8192;     // 32 fine LSBs
+    localparam logic signed [15:0] CARRY_UP    = 16'sd15872;    // 62.0
+    localparam logic signed [15:0] TOP_HOLD    = 16'sd15871;    // 61 + 255/256
 
     // INTEGRAL PATH
-    logic signed [WIDTH-1:0] accumulator;       // integral fine code, FRAC fractional bits
-    logic signed [WIDTH-1:0] step;
-    logic signed [WIDTH-1:0] sum;
-    logic signed [WIDTH-1:0] carry_low;
-    logic signed [WIDTH-1:0] carry_high;
-    logic signed [WIDTH-1:0] accumulator_next;
-    logic [3:0]              coarse_next;
+    logic [3:0]         shift;
+    logic signed [15:0] step;
+    logic signed [15:0] sum;
+    logic signed [15:0] carried;
+    logic [3:0]         coarse_next;
 
-    // Carry kp LSBs inside either end of the fine range, so the proportional
-    // kick is never clipped while the coarse code can still move.
-    assign step       = ONE >>> ki_shift_q;
-    assign sum        = up ? accumulator + step : accumulator - step;
-    assign carry_low  = WIDTH'(kp_q) <<< FRAC;
-    assign carry_high = FULL_RANGE - carry_low;
+    assign shift = (ki_shift > 4'd8) ? 4'd8 : ki_shift;
+    assign step  = ONE >>> shift;
+    assign sum   = $signed({2'b00, integral}) + (up ? step : -step);
 
     always_comb begin
-        accumulator_next = sum;
-        coarse_next      = coarse;
-        if (sum >= carry_high) begin
-            if (coarse != 4'd15) begin
-                accumulator_next = sum - HALF_RANGE;
-                coarse_next      = coarse + 4'd1;
+        carried     = sum;
+        coarse_next = integral_coarse;
+        if (sum >= CARRY_UP) begin
+            if (integral_coarse != 4'd15) begin
+                carried     = sum - HALF_RANGE;
+                coarse_next = integral_coarse + 4'd1;
             end else begin
-                accumulator_next = carry_high - WIDTH'(1);
+                carried     = TOP_HOLD;
             end
-        end else if (sum < carry_low) begin
-            if (coarse != 4'd0) begin
-                accumulator_next = sum + HALF_RANGE;
-                coarse_next      = coarse - 4'd1;
+        end else if (sum < ONE) begin
+            if (integral_coarse != 4'd0) begin
+                carried     = sum + HALF_RANGE;
+                coarse_next = integral_coarse - 4'd1;
             end else begin
-                accumulator_next = carry_low;
+                carried     = ONE;
             end
         end
     end
 
     // PROPORTIONAL PATH
-    // The decision is used on the first rising edge after the retime flop,
-    // so the fine code moves one reference cycle after the detector fires.
-    logic [5:0] integral_fine;
-    logic [7:0] fine_next;
+    logic signed [15:0] proportional;
+    logic signed [15:0] x_next;
 
-    assign integral_fine = accumulator_next[FRAC+5:FRAC];
-    assign fine_next     = up ? {2'b00, integral_fine} + {4'd0, kp_q}
-                              : {2'b00, integral_fine} - {4'd0, kp_q};
+    assign proportional = $signed({5'd0, kp, 7'd0});
+    assign x_next = run ? carried + (up ? proportional : -proportional)
+                        : $signed({2'b00, load_integral});
 
-    // CODE REGISTERS
-    always_ff @(posedge clk) begin
-        if (rst) begin
-            band        <= band_preset;
-            coarse      <= coarse_preset;
-            accumulator <= WIDTH'(fine_preset) <<< FRAC;
-            fine        <= fine_preset;
-        end else begin
-            coarse      <= coarse_next;
-            accumulator <= accumulator_next;
-            if (fine_next[7])
-                fine <= 6'd0;
-            else if (fine_next[6])
-                fine <= 6'd63;
-            else
-                fine <= fine_next[5:0];
-        end
+    // FINE CODE PAIR
+    // Both candidates of clamp(xi + bit) are formed here on the reference
+    // clock, so the count-clock path is only the accumulator add and a mux.
+    logic signed [7:0] x_integer;
+    logic signed [8:0] x_integer_up;
+    logic [5:0]        fine_low_next;
+    logic [5:0]        fine_high_next;
+
+    assign x_integer    = x_next[15:8];
+    assign x_integer_up = 9'(x_integer) + 9'sd1;
+
+    always_comb begin
+        if (x_integer < 0)
+            fine_low_next = 6'd0;
+        else if (x_integer > 8'sd63)
+            fine_low_next = 6'd63;
+        else
+            fine_low_next = x_integer[5:0];
+
+        if (x_integer_up < 0)
+            fine_high_next = 6'd0;
+        else if (x_integer_up > 9'sd63)
+            fine_high_next = 6'd63;
+        else
+            fine_high_next = x_integer_up[5:0];
     end
 
-    // STATUS
-    assign integral = {1'b0, coarse, 5'd0} + {4'd0, accumulator[FRAC+5:FRAC]};
-    assign at_limit = (coarse == 4'd0) || (coarse == 4'd15);
+    // REFERENCE-CLOCK REGISTERS
+    logic [2:0] band_ref;
+    logic [5:0] fine_low;
+    logic [5:0] fine_high;
+    logic [7:0] fraction;
+
+    always_ff @(posedge clk) begin
+        if (run) begin
+            integral        <= carried[13:0];
+            integral_coarse <= coarse_next;
+        end else begin
+            integral        <= load_integral;
+            integral_coarse <= load_coarse;
+            band_ref        <= load_band;
+        end
+        fine_low  <= fine_low_next;
+        fine_high <= fine_high_next;
+        fraction  <= x_next[7:0];
+    end
+
+    assign band_reference = band_ref;
+    assign integral_code  = {1'b0, integral_coarse, 5'd0} + {4'd0, integral[13:8]};
+    assign at_limit       = (integral_coarse == 4'd0) || (integral_coarse == 4'd15);
+
+    // MODULATOR
+    // Every rising cnt edge reads the values of the latest rising reference
+    // edge before it. In lock the nearest cnt edge falls at least one DCO
+    // period from the reference edge, which the timing constraints must cover.
+    logic [7:0] accumulator;
+    logic [8:0] accumulated;
+
+    assign accumulated = {1'b0, accumulator} + {1'b0, fraction};
+
+    always_ff @(posedge cnt or posedge hold) begin
+        if (hold) begin
+            accumulator <= preset_accumulator;
+            band        <= preset_band;
+            coarse      <= preset_coarse;
+            fine        <= preset_fine;
+        end else begin
+            accumulator <= accumulated[7:0];
+            band        <= band_ref;
+            coarse      <= integral_coarse;
+            fine        <= accumulated[8] ? fine_high : fine_low;
+        end
+    end
 
 endmodule
