@@ -1,0 +1,200 @@
+# Loop logic
+
+The loop logic runs on the 312.5 MHz reference clock, with a frequency counter and the fine-code modulator on the divider's count clock (cnt, the second 2/3 cell's output, floor(N/4) rising edges a reference cycle). A sequencer takes the loop from reset through a bias settle, a binary search of the band and then of the coarse code, an acquisition gear and a tracking gear to lock, and then calibrates the quadrature trims. A bang-bang PI filter steers the codes in both gears, a lock detector watches the integral path, the decisions, the code limits and the frequency count, and a register port sets every gain, window and preset. Each module is one file in rtl/, under the top module `nenfold_logic`.
+
+| module | file | function |
+|---|---|---|
+| nenfold_logic | nenfold_logic.sv | top, packs every port into vectors for d_cosim |
+| regs | regs.sv | register port, register fields and status |
+| sequencer | sequencer.sv | start-up sequence and operating modes, DCO reset and bias power-down |
+| freq_search | freq_search.sv | binary search of band, then coarse |
+| freq_counter | freq_counter.sv | cnt edges over 64 reference cycles, Gray crossing |
+| pi_filter | pi_filter.sv | gears, integral and proportional paths, carry and saturation, delta-sigma modulator |
+| lock_detect | lock_detect.sv | lock and loss of lock |
+| quad_cal | quad_cal.sv | chopped binary searches of the ck90, ck180 and ck270 trims |
+| loop_core | loop_core.sv | wrapper of the first closed loop, kept for the loop decks until they move to `nenfold_logic` |
+
+Every flop on the reference clock has a synchronous active-high reset, which must be held for at least two rising reference edges, because the filter loads its presets from registers that are themselves reset on the first edge. The cnt-domain flops are loaded asynchronously while the DCO is held in reset, because cnt stops then.
+
+## Ports
+
+ngspice's d_cosim takes one node list for the inputs and one for the outputs, first node most significant. vlnggen's shim reads ports of at most 32 bits (it masks with an `int` shift), and Verilator declares ports grouped by size class, in declared order within a class. The top therefore has one 26-bit input vector and three output vectors of 17 to 32 bits, which d_cosim lists in the order dout, dtrim, dstat. The bit positions below are also kept as Python data in nenfold/logic_ports.py, whose test checks them against the RTL and against Verilator's port order.
+
+| din bits | signal | function |
+|---|---|---|
+| 0 | clk | reference clock |
+| 1 | rst | synchronous reset |
+| 2 | up | retimed decision, high when fb was late |
+| 3 | cnt | count clock |
+| 4 | dec | phase-error detector decision |
+| 5 | we | register write enable |
+| 9:6 | addr | register address |
+| 25:10 | wdata | register write data |
+
+| dout bits | signal | function |
+|---|---|---|
+| 6:0 | band thermometer | element k on when band > k |
+| 10:7 | coarse | |
+| 16:11 | fine | |
+| 17 | dco_reset | high holds the DCO in reset |
+| 18 | bias_pd | high powers the bias down |
+| 22:19 | p0, p1, p2, ext | divider program, {ext, p2, p1, p0} = N - 8 |
+| 24:23 | select | detector select: 00 ck90, 01 ck180, 10 ck270 |
+| 25 | chop | detector chop |
+
+| dtrim bits | signal |
+|---|---|
+| 6:0 | ck90 trim |
+| 13:7 | ck180 trim |
+| 20:14 | ck270 trim |
+
+| dstat bits | signal | function |
+|---|---|---|
+| 0 | locked | |
+| 1 | out_of_range | a search ended pinned at a code limit |
+| 2 | cal_done | calibration finished, with or without failure |
+| 3 | cal_fail | calibration failed |
+| 19:4 | rdata | register read data |
+
+Band, coarse and fine leave from cnt-domain flops. Every other output leaves from a reference-clock flop.
+
+## Registers
+
+A write is taken on the rising reference edge that sees `we` high, and rdata shows the register at `addr` after the next rising edge. Writes are ignored while rst is high. Unused bits read as 0.
+
+| addr | name | bits | field | reset |
+|---|---|---|---|---|
+| 0 | CONTROL | 1:0 | mode: 0 cold start, 1 tracking from presets, 2 forced codes, 3 power down | 0 |
+| | | 2 | cal_enable | 1 |
+| 1 | DIVIDE | 4:0 | N, 13 to 16 | 16 |
+| 2 | GEARS | 3:0 | acquisition kp, in half fine LSBs | 2 |
+| | | 7:4 | acquisition ki_shift | 2 |
+| | | 11:8 | tracking kp, in half fine LSBs | 1 |
+| | | 15:12 | tracking ki_shift | 4 |
+| 3 | ACQUIRE | 11:0 | acquisition gear length, reference cycles | 200 |
+| 4 | LOCK | 1:0 | lock window, 16 × 2^value cycles | 2 (64 cycles) |
+| | | 4:2 | integral span, fine LSBs either side of the window mean | 2 |
+| 5 | PRESET | 2:0 | band | 4 |
+| | | 6:3 | coarse | 8 |
+| | | 12:7 | integer part of the integral (fine) | 32 |
+| 6 | FRACTION | 7:0 | fraction of the integral, 1/256 LSB | 0 |
+| | | 15:8 | modulator accumulator | 0 |
+| 7 | TRIM90 | 6:0 | ck90 trim (reads the live code) | 64 |
+| 8 | TRIM180 | 6:0 | ck180 trim | 64 |
+| 9 | TRIM270 | 6:0 | ck270 trim | 64 |
+| 10 | CALIBRATE | 3:0 | decision wait, reference cycles (0 reads as 1) | 4 |
+| | | 7:4 | round limit (0 reads as 1) | 10 |
+| 11 | STATUS | 0 | locked | read only |
+| | | 1 | out_of_range | |
+| | | 2 | N refused | |
+| | | 3 | cal_done | |
+| | | 4 | calibration failed on a trim range end | |
+| | | 5 | calibration failed on the round limit | |
+| | | 6 | lock lost since the last control write | |
+| | | 11:8 | sequencer state | |
+| | | 15:12 | calibration rounds run | |
+| 12 | CODES | 2:0 | band of the filter | read only |
+| | | 6:3 | coarse of the filter | |
+| | | 12:7 | integer part of the integral | |
+| 13 | INTEGRAL | 13:0 | integral, 6 integer and 8 fractional bits | read only |
+| 14 | COUNT | 9:0 | last frequency count | read only |
+
+A write of N outside 13 to 16 (or with bits above 4 set) is refused, so DIVIDE keeps its value and STATUS bit 2 is set until the next legal write. Every write to CONTROL restarts the sequencer in the mode written, even when the mode is unchanged. The trims can be written while no calibration runs.
+
+| state | code | dco_reset | bias_pd | filter |
+|---|---|---|---|---|
+| OFF | 0 | 1 | 1 | loads presets |
+| SETTLE | 1 | 1 | 0 | loads presets |
+| BAND | 2 | 0 | 0 | loads search codes |
+| COARSE | 3 | 0 | 0 | loads search codes |
+| ACQUIRE | 4 | 0 | 0 | acquisition gear |
+| TRACK | 5 | 0 | 0 | tracking gear |
+| CALIBRATE | 6 | 0 | 0 | tracking gear |
+| LOCKED | 7 | 0 | 0 | tracking gear |
+| FORCE | 8 | 0 | 0 | loads presets |
+
+## Cold start
+
+Reset leaves the sequencer in SETTLE with the bias on and the DCO in reset. After 32 reference cycles the DCO reset is released and the band search starts at coarse 8 and fine 32.0. The band search takes three steps and the coarse search four, 68 reference cycles each. The acquisition gear then runs for the ACQUIRE length from the searched codes with the integral at 32.0, and the tracking gear follows. When lock asserts, the quadrature calibration runs if cal_enable is set and it has not finished since the last control write, and the sequencer ends in LOCKED.
+
+A loss of lock in CALIBRATE or LOCKED sets STATUS bit 6, aborts a calibration in progress (the trim under search returns to its code before the search) and starts the band search again with the DCO running. In the tracking mode a loss returns to TRACK.
+
+The budget of a cold start at the reset defaults is 32 + 7 × 68 + 200 cycles to the tracking gear (2.2 µs), then at least 64 cycles of lock window.
+
+## Tracking start from presets
+
+The loop decks start in the tracking gear with the DCO held in reset. After rst, the registers are written with a burst of fast reference edges while the sequencer is in SETTLE (which holds the DCO in reset for 32 edges), and CONTROL is written last with mode 1. Let W be the rising edge that takes the CONTROL write.
+
+| edge | event |
+|---|---|
+| before W | DCO in reset. The cnt-domain band, coarse and fine show the PRESET fields and the accumulator holds the FRACTION accumulator field. The filter loads the presets on every edge |
+| W | dco_reset falls. The filter loads the presets once more |
+| first cnt edge after W | the modulator starts from the preset accumulator on x = preset integral (no proportional term) |
+| W+1 | the filter loads the presets again, because the decision captured before W+1 predates the DCO |
+| W+2 | first decision applied, the one the retime flop captured on the falling edge between W+1 and W+2 |
+| W+3 | first count window opens, its count is taken on W+67 |
+| W+2 to W+65 | first lock window; lock can assert on W+68, the edge after the first count |
+
+In the forced-code mode (mode 2) dco_reset falls on W as well, and the filter loads band, coarse and the integral from the registers on every edge, so the DCO runs open loop at the preset codes, and the modulator dithers the fine code when the preset fraction is not zero. The count window opens on W+3, and a calibration starts on W+31 if cal_enable is set. Mode 3 powers the bias down and holds the DCO in reset.
+
+## Filter arithmetic
+
+The integral I is unsigned fixed point in fine LSBs, with 6 integer and 8 fractional bits. On each rising reference edge on which the filter runs, in this order:
+
+| step | rule |
+|---|---|
+| decision | d = +1 when `up` is high (fb was late), -1 when low. `up` is the output of the retime flop, which captures on the falling reference edge, so the decision of the SAFF at fb edge n is applied on reference edge n + 1 |
+| integral step | I1 = I + d × 2^-ki_shift (a ki_shift above 8 reads as 8) |
+| carry up | if floor(I1) > 61 and coarse < 15: I1 = I1 - 32, coarse = coarse + 1 |
+| carry down | if floor(I1) < 1 and coarse > 0: I1 = I1 + 32, coarse = coarse - 1 |
+| saturation | at coarse 15: I1 = min(I1, 61 + 255/256); at coarse 0: I1 = max(I1, 1) |
+| proportional term | x = I1 + d × kp / 2 |
+| registers | I = I1, coarse and x are all registered on this edge; xi = floor(x) (may be below 0 or above 63) and xf = the 8-bit fraction of x |
+
+On each rising cnt edge:
+
+| step | rule |
+|---|---|
+| accumulator | {bit, acc} = acc + xf, 8 bits with carry out |
+| fine | fine = clamp(xi + bit, 0, 63) |
+| band, coarse | band and coarse of the same reference edge as x |
+
+The proportional term goes through the modulator, so the fine code averages x over the cnt slots of a reference cycle. With I1 in 1 to 61 + 255/256 and kp = 1 the sum never passes 63, and with a larger acquisition kp the clamp holds the fine code at 0 or 63, so it never wraps the 6-bit word. at_limit is high when coarse is 0 or 15.
+
+When the filter does not run, it loads band, coarse and I (the search codes with I = 32.0 during the searches, the PRESET and FRACTION fields otherwise), and x = I with no proportional term. While the DCO is in reset the cnt-domain band, coarse and fine are held at the PRESET fields and the accumulator at its FRACTION field. Band is never moved by the filter.
+
+## Count-clock crossing
+
+Every rising cnt edge reads band, coarse, x and the fine candidates registered on the latest rising reference edge before it, so the first cnt edge after reference edge n is the first to use x(n). Both candidates of clamp(xi + bit) are formed on the reference clock, so the cnt-domain path is the 8-bit accumulator add and a 2-to-1 mux.
+
+In lock the reference edge sits on the fb edge, and the cnt edges are whole DCO periods from fb plus the longer path of the second cell and cntbuf. The divider bench deck at tt (run once at N × 312.5 MHz, the cntbuf output against fbbuf's, no mismatch) placed the first cnt edge after fb at 2.17, 3.18 and 4.19 DCO periods for N = 13, 14 and 15 (N - 11 periods plus the path) and at 1.21 periods for N = 16, and the last one before the next fb 2.8 periods ahead. The nearest cnt edge is therefore 242 ps after the reference edge at N = 16. The path from the reference-clock registers to the cnt-domain flops must be constrained below one DCO period (200 ps at 5 GHz) less the clock skew between the two trees.
+
+Outside lock, in the acquisition gear and in tracking before lock, a cnt edge can fall on the reference edge. The cnt-domain flops may then take a mix of old and new bits for one cnt slot, which gives one wrong code for at most one slot and leaves the modulator with another fraction. The loop corrects both, and no state outside the accumulator carries them on. During the searches and in the forced mode the crossed values are static except on the step edge, which the count window leaves out.
+
+## Frequency search
+
+The counter counts cnt edges in a window of 64 reference cycles against the target 64 × floor(N/4), 192 for N = 13 to 15 and 256 for N = 16. Only a Gray-coded copy of the cnt-domain counter crosses, through two reference flops. A sample taken on edge k holds the cnt edges before edge k - 2, so a window opened on edge s counts the cnt edges from s - 2 to s + 62, and the count is registered on s + 64.
+
+Each search step sets a trial code on edge t, opens the window on t + 3 and decides on t + 68, which is also the next step's t. The trial starts from the middle code (band 4, coarse 8) and tests each bit from the top down. A trial whose count is at or below target is kept as the lower bound, one above is the upper bound. After the last bit the two neighbours are the lower bound and the code above it, and the one whose count error is smaller in magnitude is chosen (the lower one on a tie), which leaves at least three coarse steps either side of the lock code. When every trial fell on one side, the search ends pinned at 0 or at the top code, one neighbour was never measured, and out_of_range is set until the next search. A band chosen at 0 or 7 because it is the closer neighbour does not set it.
+
+## Lock detection
+
+The lock detector runs while the filter runs in the tracking gear. It samples, on every edge, the integral code (coarse × 32 + floor(I)), the decision and at_limit, and tests each window of W = 16 × 2^LOCK[1:0] cycles (64 at reset) at its last cycle:
+
+- max <= mean + span and min >= mean - span over the window, evaluated exactly as W × max <= sum + W × span and sum <= W × min + W × span, with span = LOCK[4:2] (2 at reset),
+- both decision signs appear in every 16-cycle part of the window,
+- at_limit is never high in the window.
+
+The result holds until the next window ends. Lock asserts on the edge after the last window passed and the last count was within ±1 of target, with at_limit low. Once asserted, lock is lost when at_limit stays high for W consecutive cycles, or when the count errors summed since lock leave ±2 (one slipped reference period adds floor(N/4)). A loss restarts the window and clears the count, so lock needs a whole fresh window and a fresh count.
+
+## Quadrature calibration
+
+The calibration sets the ck90, ck180 and ck270 trims (7 bits, binary-weighted switched load, 64 at mid-scale, a higher code delays the phase) in the order ck180, ck90, ck270, with the detector's select at 01, 00 and 10. Each trim is searched with chop low and again with chop high, and set to the rounded mean (c0 + c1 + 1) / 2 of the two codes. Chop swaps the comparator inputs, so the logic inverts dec when chop is high, and the phase is late when dec XOR chop is high. Averaging the chopped one-bit decisions would not cancel the comparator's offset, but the mean of the two codes does.
+
+A search starts from 0 and tries each bit from 6 down to 0. The trial bit stays unless the phase is late. A trial code, select and chop change on one edge, and the decision taken on the edge CALIBRATE[3:0] cycles later (the comparator fires on the reference edge and its output holds for one cycle) is read on the edge after that, so a trial takes the wait plus one cycle. The slow pole of the detector's RC filter is about 1.65 ns at ss, and the reset wait of 4 cycles is 7.8 of those.
+
+A round searches the three trims once. The calibration ends when a round moves no code, and fails on the round limit when the codes still move. Each round halves the error left by the last, because the detector only balances adjacent intervals, so about log2 of the untrimmed error in LSBs plus two rounds are needed (about 8 for the 9 degrees at ff with 0.24 degrees a step). It fails at once, keeping the mean it has just formed, when a search ends at 0 or 127, which means the sign never changed over the trim range. At the reset wait one round takes 3 × 2 × 7 × 5 = 210 cycles.
+
+## Tests
+
+`python3 tests/logic/run.py` (or `make logic-test`) compiles each testbench in tests/logic/ with Icarus (`iverilog -g2012`) and counts the PASS and FAIL lines. `python3 benches/logic_reset.py` resets the top module in Icarus and prints `reset_unknown_outputs = K`, the number of output bits that are X or Z on any of the 64 edges after reset. `benches/cosim_build.sh` builds build/cosim/nenfold_logic.so and build/cosim/loop_core.so with vlnggen.
