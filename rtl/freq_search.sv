@@ -31,6 +31,7 @@ module freq_search (
     logic signed [10:0] upper_error, upper_error_next;
     logic [1:0]         settle, settle_next;
     logic               waiting, waiting_next;
+    logic               bottom, bottom_next;        // extra step at code 0
     logic [2:0]         band;
     logic [3:0]         coarse;
     logic               band_pinned_next;
@@ -39,7 +40,9 @@ module freq_search (
     // DECISION
     // A trial at or below target raises the lower bound. At the last bit the
     // two neighbours are the lower bound and the code above it, and the one
-    // whose count is closer to target is kept (the lower one on a tie).
+    // whose count is closer to target is kept (the lower one on a tie). Code 0
+    // is never a trial, so when every trial was above target one more step
+    // measures it.
     logic               keep;
     logic [3:0]         lower_after;
     logic               lower_known_after;
@@ -72,6 +75,7 @@ module freq_search (
         upper_error_next   = upper_error;
         settle_next        = settle;
         waiting_next       = waiting;
+        bottom_next        = bottom;
         band_next          = band;
         coarse_next        = coarse;
         band_pinned_next   = band_pinned;
@@ -92,6 +96,7 @@ module freq_search (
             upper_known_next   = 1'b0;
             settle_next        = '0;
             waiting_next       = 1'b0;
+            bottom_next        = 1'b0;
             band_next          = BAND_MIDDLE;
             coarse_next        = COARSE_MIDDLE;
             band_pinned_next   = 1'b0;
@@ -114,7 +119,17 @@ module freq_search (
                     band_next = trial_next[2:0];
                 else
                     coarse_next = trial_next;
+            end else if (!lower_known_after && !bottom) begin
+                bottom_next      = 1'b1;
+                trial_next       = '0;
+                upper_known_next = upper_known_after;
+                upper_error_next = upper_error_after;
+                if (stage == BAND)
+                    band_next = '0;
+                else
+                    coarse_next = '0;
             end else if (stage == BAND) begin
+                bottom_next        = 1'b0;
                 band_next          = chosen[2:0];
                 band_pinned_next   = pinned;
                 stage_next         = COARSE;
@@ -125,6 +140,7 @@ module freq_search (
                 lower_known_next   = 1'b0;
                 upper_known_next   = 1'b0;
             end else begin
+                bottom_next        = 1'b0;
                 coarse_next        = chosen;
                 coarse_pinned_next = pinned;
                 stage_next         = IDLE;
@@ -145,6 +161,7 @@ module freq_search (
             upper_error   <= '0;
             settle        <= '0;
             waiting       <= 1'b0;
+            bottom        <= 1'b0;
             band          <= BAND_MIDDLE;
             coarse        <= COARSE_MIDDLE;
             band_pinned   <= 1'b0;
@@ -160,6 +177,7 @@ module freq_search (
             upper_error   <= upper_error_next;
             settle        <= settle_next;
             waiting       <= waiting_next;
+            bottom        <= bottom_next;
             band          <= band_next;
             coarse        <= coarse_next;
             band_pinned   <= band_pinned_next;

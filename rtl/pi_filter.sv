@@ -2,7 +2,7 @@
 module pi_filter (
     input  logic        clk,                    // reference
     input  logic        cnt,                    // count clock
-    input  logic        hold,                   // DCO in reset: loads the count-clock codes asynchronously
+    input  logic        hold,                   // DCO in reset, count-clock codes show the presets
     input  logic        run,                    // apply decisions; when low, load the load_ values
     input  logic        up,                     // retimed decision, high when fb was late
     input  logic [3:0]  kp,                     // proportional gain in half fine LSBs
@@ -10,7 +10,7 @@ module pi_filter (
     input  logic [2:0]  load_band,
     input  logic [3:0]  load_coarse,
     input  logic [13:0] load_integral,          // 6 integer and 8 fractional bits
-    input  logic [2:0]  preset_band,            // count-clock codes while hold is high
+    input  logic [2:0]  preset_band,            // codes until the first cnt edge after hold
     input  logic [3:0]  preset_coarse,
     input  logic [5:0]  preset_fine,
     input  logic [7:0]  preset_accumulator,
@@ -123,23 +123,37 @@ module pi_filter (
     // Every rising cnt edge reads the values of the latest rising reference
     // edge before it. In lock the nearest cnt edge falls at least one DCO
     // period from the reference edge, which the timing constraints must cover.
+    // While the DCO is held in reset the codes show the presets, and the first
+    // cnt edge after it starts from the preset accumulator. A mux is used
+    // rather than an asynchronous load, because the presets can be written
+    // while hold is high.
+    logic       first;                          // no cnt edge since hold
     logic [7:0] accumulator;
     logic [8:0] accumulated;
+    logic [2:0] band_count;
+    logic [3:0] coarse_count;
+    logic [5:0] fine_count;
 
-    assign accumulated = {1'b0, accumulator} + {1'b0, fraction};
+    assign accumulated = {1'b0, first ? preset_accumulator : accumulator} + {1'b0, fraction};
 
     always_ff @(posedge cnt or posedge hold) begin
         if (hold) begin
-            accumulator <= preset_accumulator;
-            band        <= preset_band;
-            coarse      <= preset_coarse;
-            fine        <= preset_fine;
+            first        <= 1'b1;
+            accumulator  <= '0;
+            band_count   <= '0;
+            coarse_count <= '0;
+            fine_count   <= '0;
         end else begin
-            accumulator <= accumulated[7:0];
-            band        <= band_ref;
-            coarse      <= integral_coarse;
-            fine        <= accumulated[8] ? fine_high : fine_low;
+            first        <= 1'b0;
+            accumulator  <= accumulated[7:0];
+            band_count   <= band_ref;
+            coarse_count <= integral_coarse;
+            fine_count   <= accumulated[8] ? fine_high : fine_low;
         end
     end
+
+    assign band   = first ? preset_band : band_count;
+    assign coarse = first ? preset_coarse : coarse_count;
+    assign fine   = first ? preset_fine : fine_count;
 
 endmodule

@@ -9,10 +9,15 @@ HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "logic"
 
 # BENCHES AND THEIR SOURCES
+TOP = ["regs", "sequencer", "freq_counter", "freq_search", "pi_filter", "lock_detect", "quad_cal", "nenfold_logic"]
 BENCHES = {
     "tb_pi_filter": ["pi_filter"],
     "tb_freq_counter": ["freq_counter"],
+    "tb_freq_search": ["freq_search"],
     "tb_lock_detect": ["lock_detect"],
+    "tb_quad_cal": ["quad_cal"],
+    "tb_regs": ["regs"],
+    "tb_nenfold_logic": TOP,
     "tb_loop_core": ["pi_filter", "freq_counter", "lock_detect", "loop_core"],
 }
 

@@ -4,20 +4,29 @@ module tb_pi_filter;
 
     localparam realtime PERIOD = 3200.0;
 
-    logic       clk = 1'b0;
-    logic       rst = 1'b1;
-    logic       up = 1'b0;
-    logic [3:0] kp = 4'd1;
-    logic [3:0] ki_shift = 4'd8;
-    logic [2:0] band_preset = 3'd4;
-    logic [3:0] coarse_preset = 4'd8;
-    logic [5:0] fine_preset = 6'd32;
-    logic [2:0] band;
-    logic [3:0] coarse;
-    logic [5:0] fine;
-    logic [9:0] integral;
-    logic       at_limit;
-    logic       reset_seen = 1'b0;
+    logic        clk = 1'b0;
+    logic        cnt = 1'b0;
+    logic        hold = 1'b0;
+    logic        run = 1'b0;
+    logic        up = 1'b0;
+    logic [3:0]  kp = 4'd1;
+    logic [3:0]  ki_shift = 4'd4;
+    logic [2:0]  load_band = 3'd4;
+    logic [3:0]  load_coarse = 4'd8;
+    logic [13:0] load_integral = 14'd8192;
+    logic [2:0]  preset_band = 3'd4;
+    logic [3:0]  preset_coarse = 4'd8;
+    logic [5:0]  preset_fine = 6'd32;
+    logic [7:0]  preset_accumulator = 8'd0;
+    logic [2:0]  band;
+    logic [3:0]  coarse;
+    logic [5:0]  fine;
+    logic [13:0] integral;
+    logic [2:0]  band_reference;
+    logic [3:0]  integral_coarse;
+    logic [9:0]  integral_code;
+    logic        at_limit;
+    logic        reset_seen = 1'b0;
 
     `include "check.svh"
 
@@ -25,141 +34,399 @@ module tb_pi_filter;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // UNKNOWN WATCH
-    always @(posedge clk) begin
-        if (rst) reset_seen <= 1'b1;
-        #1;
-        if (reset_seen && unknown({band, coarse, fine, integral, at_limit}))
-            unknown_errors++;
-    end
-
-    // Inputs change on the falling edge, as they do behind the retime flop.
-    task automatic restart(input [2:0] b, input [3:0] c, input [5:0] f, input [3:0] gain, input [3:0] shift);
-        @(negedge clk);
-        rst = 1'b1;
-        band_preset = b;
-        coarse_preset = c;
-        fine_preset = f;
-        kp = gain;
-        ki_shift = shift;
-        repeat (2) @(negedge clk);
-        rst = 1'b0;
-    endtask
-
-    task automatic decide(input logic decision);
-        up = decision;
-    endtask
-
-    // REFERENCE MODEL
-    int model_acc;                              // integral fine code in 1/256 LSB
-
-    function automatic int model_fine(input logic decision, input int gain);
-        return model_acc / 256 + (decision ? gain : -gain);
-    endfunction
-
-    int seed = 7;
-    int fine_before;
-    logic decision;
-    int previous_integral;
+    // COUNT CLOCK
+    // N = 16 spacing: four edges a cycle, the first 242 ps after the
+    // reference edge. With n13 set: three edges at 534, 1519 and 2750 ps.
+    logic n13 = 1'b0;
 
     initial begin
-        // PRESETS IN RESET
-        begin_case("presets load while reset is high");
-        band_preset = 3'd5;
-        coarse_preset = 4'd11;
-        fine_preset = 6'd17;
-        up = 1'b1;
-        repeat (3) begin
-            @(posedge clk) #1;
-            expect_true(band == 3'd5 && coarse == 4'd11 && fine == 6'd17,
-                        $sformatf("band %0d coarse %0d fine %0d in reset", band, coarse, fine));
+        forever begin
+            @(posedge clk);
+            if (n13) begin
+                #534  cnt = 1'b1; #400 cnt = 1'b0;
+                #585  cnt = 1'b1; #400 cnt = 1'b0;
+                #831  cnt = 1'b1; #400 cnt = 1'b0;
+            end else begin
+                #242  cnt = 1'b1; #400 cnt = 1'b0;
+                #400  cnt = 1'b1; #400 cnt = 1'b0;
+                #400  cnt = 1'b1; #400 cnt = 1'b0;
+                #400  cnt = 1'b1; #400 cnt = 1'b0;
+            end
         end
+    end
+
+    // REFERENCE MODEL
+    // Integral in 1/256 LSB; x kept as an integer of 1/256 LSB.
+    int model_integral;
+    int model_coarse;
+    int model_band;
+    int model_x;
+    int model_accumulator;
+    int model_fine;
+    int model_cnt_coarse;
+    int model_cnt_band;
+    logic model_first = 1'b1;
+
+    function automatic int clamp(input int value, input int low, input int high);
+        return value < low ? low : value > high ? high : value;
+    endfunction
+
+    function automatic int floor_div(input int value, input int divisor);
+        return (value >= 0) ? value / divisor : -((-value + divisor - 1) / divisor);
+    endfunction
+
+    always @(posedge clk) begin
+        int d, i1, shift;
+        if (run) begin
+            d = up ? 1 : -1;
+            shift = (ki_shift > 8) ? 8 : ki_shift;
+            i1 = model_integral + d * (256 >> shift);
+            if (i1 / 256 > 61 && i1 >= 0 && model_coarse < 15) begin
+                i1 -= 32 * 256;
+                model_coarse++;
+            end else if (i1 < 256 && model_coarse > 0) begin
+                i1 += 32 * 256;
+                model_coarse--;
+            end
+            if (model_coarse == 15 && i1 > 61 * 256 + 255) i1 = 61 * 256 + 255;
+            if (model_coarse == 0 && i1 < 256) i1 = 256;
+            model_integral = i1;
+            model_x = i1 + d * kp * 128;
+        end else begin
+            model_integral = load_integral;
+            model_coarse = load_coarse;
+            model_band = load_band;
+            model_x = load_integral;
+        end
+    end
+
+    always @(posedge cnt) begin
+        if (!hold) begin
+            int fraction, bit_out;
+            fraction = model_x - 256 * floor_div(model_x, 256);
+            if (model_first) model_accumulator = preset_accumulator;
+            model_first = 1'b0;
+            model_accumulator += fraction;
+            bit_out = model_accumulator >= 256;
+            model_accumulator %= 256;
+            model_fine = clamp(floor_div(model_x, 256) + bit_out, 0, 63);
+            model_cnt_coarse = model_coarse;
+            model_cnt_band = model_band;
+        end
+    end
+
+    always @(posedge hold)
+        model_first = 1'b1;
+
+    function automatic logic codes_match();
+        if (model_first)
+            return fine === preset_fine && coarse === preset_coarse && band === preset_band;
+        return fine === 6'(model_fine) && coarse === 4'(model_cnt_coarse) && band === 3'(model_cnt_band);
+    endfunction
+
+    // CHECKS
+    int ref_errors = 0;
+    int cnt_errors = 0;
+    logic checking = 1'b0;
+
+    always @(posedge clk) begin
+        #1;
+        if (checking && (integral !== 14'(model_integral) || integral_coarse !== 4'(model_coarse))) begin
+            ref_errors++;
+            if (ref_errors <= 3)
+                $display("  integral %0d.%0d coarse %0d, model %0d.%0d coarse %0d",
+                         integral >> 8, integral & 255, integral_coarse,
+                         model_integral / 256, model_integral % 256, model_coarse);
+        end
+        if (checking && integral_code !== 10'(model_coarse * 32 + model_integral / 256))
+            ref_errors++;
+        if (checking && at_limit !== (model_coarse == 0 || model_coarse == 15))
+            ref_errors++;
+    end
+
+    always @(posedge cnt) begin
+        #1;
+        if (checking && !codes_match()) begin
+            cnt_errors++;
+            if (cnt_errors <= 3)
+                $display("  fine %0d coarse %0d band %0d, model %0d %0d %0d at %0.1f ns",
+                         fine, coarse, band, model_fine, model_cnt_coarse, model_cnt_band, $realtime / 1000.0);
+        end
+    end
+
+    // UNKNOWN WATCH
+    always @(posedge clk) begin
+        if (hold) reset_seen <= 1'b1;
+        #1;
+        if (reset_seen && unknown({band, coarse, fine, integral, integral_code, at_limit})) begin
+            unknown_errors++;
+            $display("  unknown: band %b coarse %b fine %b integral %b at_limit %b", band, coarse, fine, integral, at_limit);
+        end
+    end
+
+    // STIMULUS
+    // Inputs change on the falling edge, as they do behind the retime flop.
+    int seed = 11;
+
+    task automatic start(input [3:0] c, input int value, input [3:0] gain, input [3:0] shift,
+                         input [7:0] accumulator);
+        @(negedge clk);
+        checking = 1'b0;
+        hold = 1'b1;
+        run = 1'b0;
+        load_coarse = c;
+        load_integral = 14'(value);
+        preset_coarse = c;
+        preset_fine = 6'(value / 256);
+        preset_accumulator = accumulator;
+        kp = gain;
+        ki_shift = shift;
+        @(negedge clk);
+        @(negedge clk);
+        hold = 1'b0;
+        run = 1'b1;
+        checking = 1'b1;
+    endtask
+
+    task automatic random_run(input int cycles, input int bias_percent);
+        repeat (cycles) begin
+            up = ($urandom(seed) % 100) < bias_percent;
+            seed++;
+            @(negedge clk);
+        end
+    endtask
+
+    // fine codes seen on the cnt edges of one reference cycle
+    int slot_sum;
+    int slot_count;
+    int lowest_fine;
+    int highest_fine;
+
+    always @(posedge cnt) begin
+        int value;
+        #2;
+        value = fine;
+        slot_sum += value;
+        slot_count++;
+        if (value < lowest_fine) lowest_fine = value;
+        if (value > highest_fine) highest_fine = value;
+    end
+
+    task automatic clear_slots();
+        slot_sum = 0;
+        slot_count = 0;
+        lowest_fine = 99;
+        highest_fine = -1;
+    endtask
+
+    int previous_fine;
+    int previous_code;
+    int total_up;
+    int total_down;
+    logic previous_decision;
+
+    initial begin
+        // HOLD AND PRESETS
+        begin_case("codes follow the presets during hold, without cnt edges");
+        force cnt = 1'b0;
+        hold = 1'b1;
+        #100;
+        preset_band = 3'd6;
+        preset_coarse = 4'd3;
+        preset_fine = 6'd41;
+        #100;
+        expect_true(band == 3'd6 && coarse == 4'd3 && fine == 6'd41,
+                    $sformatf("band %0d coarse %0d fine %0d", band, coarse, fine));
+        preset_fine = 6'd9;
+        #100;
+        expect_true(fine == 6'd9, $sformatf("fine %0d after a preset change during hold", fine));
+        release cnt;
         end_case();
 
-        // ONE CYCLE OF PROPORTIONAL LATENCY
-        begin_case("fine code moves one reference cycle after its decision");
-        restart(3'd4, 4'd8, 6'd32, 4'd1, 4'd6);
-        model_acc = 32 * 256;
-        for (int i = 0; i < 200; i++) begin
-            decision = ($random(seed) & 1) == 1;
-            fine_before = fine;
-            decide(decision);
-            #1;
-            expect_true(fine == fine_before, "fine moved before the rising edge");
-            @(posedge clk) #1;
-            model_acc += decision ? 4 : -4;
-            expect_true(fine == model_fine(decision, 1),
-                        $sformatf("decision %0d: fine %0d, expected %0d", decision, fine, model_fine(decision, 1)));
+        begin_case("loads band, coarse and integral while run is low");
+        load_band = 3'd5;
+        load_coarse = 4'd11;
+        load_integral = 14'd4660;
+        repeat (2) @(posedge clk);
+        #1;
+        expect_true(band_reference == 3'd5 && integral_coarse == 4'd11 && integral == 14'd4660,
+                    $sformatf("band %0d coarse %0d integral %0d", band_reference, integral_coarse, integral));
+        end_case();
+
+        begin_case("first cnt edge after hold runs the modulator from the preset accumulator");
+        // integral 18.2 (0x12.33), accumulator preset 0xe0: 0xe0 + 0x33 carries
+        @(negedge clk);
+        hold = 1'b1;
+        load_integral = 14'h1233;
+        preset_fine = 6'd18;
+        preset_accumulator = 8'he0;
+        @(negedge clk);
+        @(negedge clk);
+        hold = 1'b0;
+        @(posedge cnt) #1;
+        preset_accumulator = 8'he0;
+        expect_true(fine == 6'd19 && dut.accumulator == 8'h13,
+                    $sformatf("fine %0d accumulator %0h, expected 19 and 13", fine, dut.accumulator));
+        @(posedge cnt) #1;
+        expect_true(fine == 6'd18 && dut.accumulator == 8'h46,
+                    $sformatf("fine %0d accumulator %0h, expected 18 and 46", fine, dut.accumulator));
+        end_case();
+
+        // ARITHMETIC AGAINST THE MODEL
+        begin_case("tracking gear against the model, random decisions");
+        start(4'd8, 30 * 256 + 77, 4'd1, 4'd4, 8'd31);
+        ref_errors = 0;
+        cnt_errors = 0;
+        random_run(600, 50);
+        expect_true(ref_errors == 0 && cnt_errors == 0,
+                    $sformatf("%0d reference and %0d cnt mismatches", ref_errors, cnt_errors));
+        end_case();
+
+        begin_case("acquisition gear against the model, drifting decisions across carries");
+        start(4'd8, 50 * 256, 4'd2, 4'd2, 8'd0);
+        ref_errors = 0;
+        cnt_errors = 0;
+        random_run(400, 80);
+        random_run(800, 20);
+        expect_true(ref_errors == 0 && cnt_errors == 0,
+                    $sformatf("%0d reference and %0d cnt mismatches", ref_errors, cnt_errors));
+        end_case();
+
+        begin_case("large kp and every ki_shift against the model at N = 13 spacing");
+        n13 = 1'b1;
+        for (int shift = 0; shift <= 9; shift++) begin
+            start(4'd7, 33 * 256 + 5, 4'd13, 4'(shift), 8'd128);
+            random_run(80, 60);
+        end
+        expect_true(ref_errors == 0 && cnt_errors == 0,
+                    $sformatf("%0d reference and %0d cnt mismatches", ref_errors, cnt_errors));
+        n13 = 1'b0;
+        end_case();
+
+        // PROPORTIONAL LATENCY
+        // kp = 2 is one LSB and ki_shift = 8 a step of 1/256, so the fine code
+        // moves by two LSB on a reversal, at the first cnt edge after the
+        // reference edge that uses the decision.
+        begin_case("proportional term reaches the fine code one reference cycle after the decision");
+        start(4'd8, 32 * 256 + 128, 4'd2, 4'd8, 8'd0);
+        previous_decision = up;
+        for (int i = 0; i < 40; i++) begin
+            logic decision;
+            decision = (i % 5) < 2;
+            up = decision;
+            @(posedge clk);
+            previous_fine = fine;
+            expect_true(i == 0 || previous_fine == (previous_decision ? 33 : 31) || previous_fine == (previous_decision ? 34 : 32),
+                        $sformatf("fine %0d at the reference edge after decision %0d", previous_fine, previous_decision));
+            #200;
+            expect_true(fine == previous_fine, "fine moved before the first cnt edge after the reference edge");
+            @(posedge cnt) #1;
+            expect_true(fine == (decision ? 33 : 31) || fine == (decision ? 34 : 32),
+                        $sformatf("decision %0d gave fine %0d on the first cnt edge", decision, fine));
+            previous_decision = decision;
             @(negedge clk);
         end
         end_case();
 
-        begin_case("up raises the fine code by kp");
-        restart(3'd4, 4'd8, 6'd32, 4'd3, 4'd8);
-        decide(1'b1);
+        begin_case("half-LSB proportional term moves the mean fine code by one LSB between decisions");
+        // Alternating decisions hold the integral at 31.0; the fine codes of the
+        // slots after an up decision sum to 4 more than after a down decision.
+        start(4'd8, 31 * 256, 4'd1, 4'd8, 8'd0);
+        total_up = 0;
+        total_down = 0;
+        up = 1'b1;
         @(posedge clk) #1;
-        expect_true(fine == 6'd35, $sformatf("fine %0d after up, expected 35", fine));
+        clear_slots();
+        previous_decision = 1'b1;
+        for (int i = 0; i < 64; i++) begin
+            @(negedge clk);
+            up = !up;
+            @(posedge clk) #1;
+            if (previous_decision)
+                total_up += slot_sum;
+            else
+                total_down += slot_sum;
+            expect_true(slot_count == 4, $sformatf("%0d cnt slots in a cycle", slot_count));
+            clear_slots();
+            previous_decision = up;
+        end
+        expect_true(total_up - total_down >= 126 && total_up - total_down <= 130,
+                    $sformatf("slot sums differ by %0d over 32 pairs, expected 128", total_up - total_down));
+        end_case();
+
+        // ENDS OF THE FINE RANGE
+        begin_case("lock code of 62.3 at coarse 15 never wraps fine, tracking gear");
+        start(4'd15, 61 * 256 + 200, 4'd1, 4'd4, 8'd0);
+        clear_slots();
+        random_run(300, 70);
+        expect_true(lowest_fine >= 58 && highest_fine <= 63,
+                    $sformatf("fine ranged %0d to %0d", lowest_fine, highest_fine));
+        expect_true(integral_coarse == 4'd15 && integral <= 14'(61 * 256 + 255),
+                    $sformatf("coarse %0d integral %0d", integral_coarse, integral));
+        expect_true(ref_errors == 0 && cnt_errors == 0, "model mismatch");
+        end_case();
+
+        begin_case("fine saturates at 63 with kp = 15 at coarse 15");
+        start(4'd15, 61 * 256, 4'd15, 4'd0, 8'd0);
+        clear_slots();
+        random_run(200, 90);
+        expect_true(lowest_fine >= 45 && highest_fine == 63,
+                    $sformatf("fine ranged %0d to %0d", lowest_fine, highest_fine));
+        end_case();
+
+        begin_case("fine saturates at 0 with kp = 15 at coarse 0, never wraps to 63");
+        start(4'd0, 2 * 256, 4'd15, 4'd0, 8'd0);
+        clear_slots();
+        random_run(200, 10);
+        expect_true(lowest_fine == 0 && highest_fine <= 16,
+                    $sformatf("fine ranged %0d to %0d", lowest_fine, highest_fine));
+        expect_true(integral_coarse == 4'd0 && integral >= 14'd256,
+                    $sformatf("coarse %0d integral %0d", integral_coarse, integral));
+        end_case();
+
+        begin_case("lock code near 62.3 below coarse 15 carries up, integral code continuous");
+        start(4'd6, 61 * 256 + 240, 4'd1, 4'd4, 8'd0);
+        previous_code = integral_code;
+        up = 1'b1;
         @(negedge clk);
-        decide(1'b0);
-        @(posedge clk) #1;
-        expect_true(fine == 6'd29, $sformatf("fine %0d after down, expected 29", fine));
+        expect_true(integral_coarse == 4'd7 && integral == 14'(30 * 256),
+                    $sformatf("coarse %0d integral %0d after the carry", integral_coarse, integral));
+        expect_true(integral_code == 10'(previous_code + 1), $sformatf("integral code %0d after %0d", integral_code, previous_code));
+        clear_slots();
+        @(posedge clk);
+        @(posedge clk);
+        expect_true(lowest_fine >= 29 && highest_fine <= 31, $sformatf("fine %0d to %0d after the carry", lowest_fine, highest_fine));
         end_case();
 
-        // CARRY INTO COARSE
-        begin_case("fine overflow carries into coarse");
-        restart(3'd4, 4'd8, 6'd60, 4'd1, 4'd0);
-        decide(1'b1);
-        previous_integral = 8 * 32 + 60;
-        for (int i = 0; i < 6; i++) begin
-            @(posedge clk) #1;
-            expect_true(integral == previous_integral + 1,
-                        $sformatf("integral %0d after %0d, carry broke continuity", integral, previous_integral));
-            previous_integral = integral;
-        end
-        expect_true(coarse == 4'd9, $sformatf("coarse %0d, expected 9", coarse));
-        expect_true(fine == 6'd35, $sformatf("fine %0d, expected 35 after the carry", fine));
-        end_case();
-
-        begin_case("fine underflow borrows from coarse");
-        restart(3'd4, 4'd8, 6'd3, 4'd1, 4'd0);
-        decide(1'b0);
-        previous_integral = 8 * 32 + 3;
-        for (int i = 0; i < 6; i++) begin
-            @(posedge clk) #1;
-            expect_true(integral == previous_integral - 1,
-                        $sformatf("integral %0d after %0d, borrow broke continuity", integral, previous_integral));
-            previous_integral = integral;
-        end
-        expect_true(coarse == 4'd7, $sformatf("coarse %0d, expected 7", coarse));
-        expect_true(fine == 6'd28, $sformatf("fine %0d, expected 28 after the borrow", fine));
-        end_case();
-
-        // COARSE SATURATION
-        begin_case("coarse saturates at 15 and never wraps");
-        restart(3'd4, 4'd14, 6'd50, 4'd1, 4'd0);
-        decide(1'b1);
-        for (int i = 0; i < 80; i++) begin
-            @(posedge clk) #1;
-            expect_true(coarse >= 4'd14, $sformatf("coarse wrapped to %0d", coarse));
-        end
-        expect_true(coarse == 4'd15 && fine == 6'd63 && at_limit,
-                    $sformatf("coarse %0d fine %0d at_limit %0d", coarse, fine, at_limit));
+        begin_case("carry down below 1 borrows from coarse");
+        start(4'd6, 256 + 8, 4'd1, 4'd4, 8'd0);
+        up = 1'b0;
         @(negedge clk);
-        decide(1'b0);
-        @(posedge clk) #1;
-        expect_true(coarse == 4'd15 && fine == 6'd60,
-                    $sformatf("first step down from the limit gave coarse %0d fine %0d", coarse, fine));
+        expect_true(integral_coarse == 4'd5 && integral == 14'(32 * 256 + 248),
+                    $sformatf("coarse %0d integral %0d after the borrow", integral_coarse, integral));
         end_case();
 
-        begin_case("coarse saturates at 0 and never wraps");
-        restart(3'd4, 4'd1, 6'd10, 4'd1, 4'd0);
-        decide(1'b0);
-        for (int i = 0; i < 80; i++) begin
-            @(posedge clk) #1;
-            expect_true(coarse <= 4'd1, $sformatf("coarse wrapped to %0d", coarse));
-        end
-        expect_true(coarse == 4'd0 && fine == 6'd0 && at_limit,
-                    $sformatf("coarse %0d fine %0d at_limit %0d", coarse, fine, at_limit));
+        begin_case("coarse saturates at 15 and at 0 and never wraps");
+        start(4'd13, 40 * 256, 4'd2, 4'd0, 8'd0);
+        up = 1'b1;
+        repeat (120) @(negedge clk);
+        expect_true(integral_coarse == 4'd15 && at_limit && integral == 14'(61 * 256 + 255),
+                    $sformatf("coarse %0d integral %0d", integral_coarse, integral));
+        start(4'd2, 20 * 256, 4'd2, 4'd0, 8'd0);
+        up = 1'b0;
+        repeat (120) @(negedge clk);
+        expect_true(integral_coarse == 4'd0 && at_limit && integral == 14'd256,
+                    $sformatf("coarse %0d integral %0d", integral_coarse, integral));
+        expect_true(ref_errors == 0 && cnt_errors == 0, "model mismatch");
+        end_case();
+
+        begin_case("coarse reaches the count-clock output with its fine code");
+        start(4'd6, 61 * 256 + 240, 4'd1, 4'd4, 8'd0);
+        up = 1'b1;
+        @(posedge clk);
+        expect_true(coarse == 4'd6, "coarse output moved on the reference edge");
+        @(posedge cnt) #1;
+        expect_true(coarse == 4'd7 && fine < 6'd40, $sformatf("coarse %0d fine %0d on the first cnt edge", coarse, fine));
         end_case();
 
         end_unknown_case();
@@ -169,8 +436,8 @@ module tb_pi_filter;
 
     // WATCHDOG
     initial begin
-        repeat (2000) @(posedge clk);
-        $display("FAIL watchdog: testbench ran past 2000 cycles");
+        repeat (6000) @(posedge clk);
+        $display("FAIL watchdog: testbench ran past 6000 cycles");
         $finish;
     end
 
