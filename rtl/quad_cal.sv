@@ -35,6 +35,7 @@ module quad_cal (
     logic [6:0] first_code;                     // result with chop low
     logic [6:0] previous;                       // code before this round's search
     logic       moved;
+    logic       clamped;                        // a search of this round ended at 0 or 127
     logic [3:0] timer;
 
     logic [3:0] wait_length;
@@ -53,6 +54,7 @@ module quad_cal (
     logic [6:0] mean;
     logic       at_end;
     logic       moved_now;
+    logic       clamped_now;
     logic [1:0] index_next;
 
     assign late       = dec ^ chop_state;
@@ -61,7 +63,8 @@ module quad_cal (
     assign code_sum   = {1'b0, first_code} + {1'b0, kept} + 8'd1;
     assign mean       = code_sum[7:1];
     assign at_end     = first_code == 7'd0 || first_code == 7'd127 || kept == 7'd0 || kept == 7'd127;
-    assign moved_now  = moved || mean != previous;
+    assign moved_now   = moved || mean != previous;
+    assign clamped_now = clamped || at_end;
     assign index_next = (index == FIRST) ? 2'd0 : LAST;
 
     always_ff @(posedge clk) begin
@@ -76,6 +79,7 @@ module quad_cal (
             first_code  <= '0;
             previous    <= '0;
             moved       <= 1'b0;
+            clamped     <= 1'b0;
             timer       <= '0;
             busy        <= 1'b0;
             done        <= 1'b0;
@@ -95,6 +99,7 @@ module quad_cal (
             previous    <= code[FIRST];
             code[FIRST] <= MIDDLE;
             moved       <= 1'b0;
+            clamped     <= 1'b0;
             timer       <= '0;
         end else if (busy && abort) begin
             code[index] <= previous;
@@ -121,25 +126,25 @@ module quad_cal (
                     code[index] <= MIDDLE;
 
                 // TRIM FINISHED
+                // A search can end at 0 or 127 in an early round only because
+                // its neighbours are still untrimmed, so the range failure is
+                // judged on the round that moves no code.
                 end else begin
                     code[index] <= mean;
                     chop_state  <= 1'b0;
                     bit_index   <= 3'd6;
                     result      <= '0;
-                    if (at_end) begin
-                        fail_range <= 1'b1;
-                        done       <= 1'b1;
-                        busy       <= 1'b0;
-                        index      <= '0;
-                    end else if (index != LAST) begin
+                    if (index != LAST) begin
                         index            <= index_next;
                         previous         <= code[index_next];
                         code[index_next] <= MIDDLE;
                         moved            <= moved_now;
+                        clamped          <= clamped_now;
                     end else if (!moved_now) begin
-                        done  <= 1'b1;
-                        busy  <= 1'b0;
-                        index <= '0;
+                        fail_range <= clamped_now;
+                        done       <= 1'b1;
+                        busy       <= 1'b0;
+                        index      <= '0;
                     end else if (rounds >= round_limit) begin
                         fail_rounds <= 1'b1;
                         done        <= 1'b1;
@@ -151,6 +156,7 @@ module quad_cal (
                         previous    <= code[FIRST];
                         code[FIRST] <= MIDDLE;
                         moved       <= 1'b0;
+                        clamped     <= 1'b0;
                     end
                 end
             end
