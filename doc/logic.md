@@ -133,7 +133,7 @@ The loop decks start in the tracking gear with the DCO held in reset. After rst,
 | W+1 | the filter loads the presets again, because the decision captured before W+1 predates the DCO |
 | W+2 | first decision applied, the one the retime flop captured on the falling edge between W+1 and W+2 |
 | W+3 | first count window opens, its count is taken on W+67 |
-| W+2 to W+65 | first lock window; lock can assert on W+68, the edge after the first count |
+| W+2 to W+65 | first lock window; lock asserts on W+69 at the earliest, the edge after the first count is seen |
 
 In the forced-code mode (mode 2) dco_reset falls on W as well, and the filter loads band, coarse and the integral from the registers on every edge, so the DCO runs open loop at the preset codes, and the modulator dithers the fine code when the preset fraction is not zero. The count window opens on W+3, and a calibration starts on W+31 if cal_enable is set. Mode 3 powers the bias down and holds the DCO in reset.
 
