@@ -22,14 +22,15 @@ BENCHES = {
 }
 
 
-def run_bench(name, modules):
+def run_bench(name, modules, rtl=ROOT / "rtl", build=BUILD, quiet=False):
     """PASS and FAIL lines of one testbench. A bench that does not compile or finish is one failure."""
-    image = BUILD / f"{name}.vvp"
-    sources = [str(ROOT / "rtl" / f"{module}.sv") for module in modules] + [str(HERE / f"{name}.sv")]
+    image = Path(build) / f"{name}.vvp"
+    sources = [str(Path(rtl) / f"{module}.sv") for module in modules] + [str(HERE / f"{name}.sv")]
     compiled = subprocess.run(["iverilog", "-g2012", "-I", str(HERE), "-o", str(image), *sources],
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if compiled.returncode != 0:
-        print(compiled.stdout)
+        if not quiet:
+            print(compiled.stdout)
         return 0, [f"{name}: does not compile"]
 
     done = subprocess.run(["vvp", "-n", str(image)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -40,10 +41,11 @@ def run_bench(name, modules):
             passed.append(line[5:])
         elif line.startswith("FAIL "):
             failed.append(f"{name}: {line[5:]}")
-        if line.startswith(("PASS ", "FAIL ", "  mismatch")):
+        if line.startswith(("PASS ", "FAIL ", "  mismatch")) and not quiet:
             print(f"{name}  {line.strip()}")
     if done.returncode != 0 or not re.search(r"(?m)^DONE$", done.stdout):
-        print(done.stdout[-2000:])
+        if not quiet:
+            print(done.stdout[-2000:])
         failed.append(f"{name}: did not finish")
     return len(passed), failed
 

@@ -1,0 +1,113 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+SPEC = importlib.util.spec_from_file_location("logic_run", HERE / "run.py")
+logic_run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic_run)
+
+# PLANTED BUGS
+# Each is a patch applied to a copy of rtl/ (file, replacements), and the
+# testbench that must report at least one failure on it.
+BUGS = [
+    ("Deliberate test bug: decision-sign parts halved to 8 cycles.", "lock_detect.sv",
+     [("parameter int PART = 16,", "parameter int PART = 8,")], "tb_lock_detect"),
+    ("Deliberate test bug: decision-sign parts doubled to 32 cycles.", "lock_detect.sv",
+     [("parameter int PART = 16,", "parameter int PART = 32,")], "tb_lock_detect"),
+    ("Deliberate test bug: lock window halved.", "lock_detect.sv",
+     [("assign last_cycle    = window_cycles - 8'd1;", "assign last_cycle    = (window_cycles >> 1) - 8'd1;")],
+     "tb_lock_detect"),
+    ("Deliberate test bug: lock window doubled.", "lock_detect.sv",
+     [("assign last_cycle    = window_cycles - 8'd1;", "assign last_cycle    = (window_cycles << 1) - 8'd1;")],
+     "tb_lock_detect"),
+    ("Deliberate test bug: integral span halved.", "lock_detect.sv",
+     [("assign scaled_span    = 18'(integral_span) << shift;",
+       "assign scaled_span    = 18'(integral_span) << (shift - 3'd1);")], "tb_lock_detect"),
+    ("Deliberate test bug: integral span doubled.", "lock_detect.sv",
+     [("assign scaled_span    = 18'(integral_span) << shift;",
+       "assign scaled_span    = 18'(integral_span) << (shift + 3'd1);")], "tb_lock_detect"),
+    ("Deliberate test bug: count span halved to 0.", "lock_detect.sv",
+     [("parameter int COUNT_SPAN = 1,", "parameter int COUNT_SPAN = 0,")], "tb_lock_detect"),
+    ("Deliberate test bug: count span doubled.", "lock_detect.sv",
+     [("parameter int COUNT_SPAN = 1,", "parameter int COUNT_SPAN = 2,")], "tb_lock_detect"),
+    ("Deliberate test bug: slip span halved.", "lock_detect.sv",
+     [("parameter int SLIP_SPAN = 2 ", "parameter int SLIP_SPAN = 1 ")], "tb_lock_detect"),
+    ("Deliberate test bug: slip span doubled.", "lock_detect.sv",
+     [("parameter int SLIP_SPAN = 2 ", "parameter int SLIP_SPAN = 4 ")], "tb_lock_detect"),
+    ("Deliberate test bug: limit hold halved.", "lock_detect.sv",
+     [("assign limit_held = at_limit && limit_cycles == last_cycle;",
+       "assign limit_held = at_limit && limit_cycles == (last_cycle >> 1);")], "tb_lock_detect"),
+    ("Deliberate test bug: limit hold doubled.", "lock_detect.sv",
+     [("assign limit_held = at_limit && limit_cycles == last_cycle;",
+       "assign limit_held = at_limit && limit_cycles == {last_cycle[6:0], 1'b1};")], "tb_lock_detect"),
+    ("Deliberate test bug: carry up at 63 in place of 62.", "pi_filter.sv",
+     [("CARRY_UP    = 16'sd15872;", "CARRY_UP    = 16'sd16128;")], "tb_pi_filter"),
+    ("Deliberate test bug: proportional term doubled.", "pi_filter.sv",
+     [("assign proportional = $signed({5'd0, kp, 7'd0});", "assign proportional = $signed({4'd0, kp, 8'd0});")],
+     "tb_pi_filter"),
+    ("Deliberate test bug: proportional term halved.", "pi_filter.sv",
+     [("assign proportional = $signed({5'd0, kp, 7'd0});", "assign proportional = $signed({6'd0, kp, 6'd0});")],
+     "tb_pi_filter"),
+    ("Deliberate test bug: integral steps against the decision.", "pi_filter.sv",
+     [("(up ? step : -step)", "(up ? -step : step)")], "tb_pi_filter"),
+    ("Deliberate test bug: decision used one reference cycle late.", "pi_filter.sv",
+     [("    // INTEGRAL PATH\n", "    // INTEGRAL PATH\n    logic up_late;\n    always_ff @(posedge clk) up_late <= up;\n"),
+      ("assign sum   = $signed({2'b00, integral}) + (up ? step : -step);",
+       "assign sum   = $signed({2'b00, integral}) + (up_late ? step : -step);"),
+      ("carried + (up ? proportional : -proportional)", "carried + (up_late ? proportional : -proportional)")],
+     "tb_pi_filter"),
+    ("Deliberate test bug: modulator bit dropped.", "pi_filter.sv",
+     [("fine_count   <= accumulated[8] ? fine_high : fine_low;", "fine_count   <= fine_low;")], "tb_pi_filter"),
+    ("Deliberate test bug: fine candidate wraps past 63.", "pi_filter.sv",
+     [("        else if (x_integer_up > 9'sd63)\n            fine_high_next = 6'd63;",
+       "        else if (x_integer_up > 9'sd63)\n            fine_high_next = x_integer_up[5:0];")], "tb_pi_filter"),
+    ("Deliberate test bug: count window of 63 cycles.", "freq_counter.sv",
+     [("if (cycle == 6'd63) begin", "if (cycle == 6'd62) begin")], "tb_freq_counter"),
+    ("Deliberate test bug: target 128 for N = 13 to 15.", "freq_counter.sv",
+     [("WIDTH'(192)", "WIDTH'(128)")], "tb_freq_counter"),
+    ("Deliberate test bug: farther neighbour kept.", "freq_search.sv",
+     [("upper_error_after < -lower_error_after", "upper_error_after > -lower_error_after")], "tb_freq_search"),
+    ("Deliberate test bug: code 0 never measured.", "freq_search.sv",
+     [("end else if (!lower_known_after && !bottom) begin", "end else if (1'b0) begin")], "tb_freq_search"),
+    ("Deliberate test bug: window opened two edges after the code change.", "freq_search.sv",
+     [("waiting_next = settle == 2'd2;", "waiting_next = settle == 2'd1;"),
+      ("!waiting && settle == 2'd2;", "!waiting && settle == 2'd1;")], "tb_freq_search"),
+    ("Deliberate test bug: chop not undone on the decision.", "quad_cal.sv",
+     [("assign late       = dec ^ chop_state;", "assign late       = dec;")], "tb_quad_cal"),
+    ("Deliberate test bug: chop-low code kept in place of the mean.", "quad_cal.sv",
+     [("                    code[index] <= mean;\n", "                    code[index] <= first_code;\n")],
+     "tb_quad_cal"),
+    ("Deliberate test bug: decision wait fixed at one cycle.", "quad_cal.sv",
+     [("if (timer == wait_length) begin", "if (timer == 4'd1) begin")], "tb_quad_cal"),
+    ("Deliberate test bug: illegal N taken.", "regs.sv",
+     [("if (ratio_legal)\n", "if (1'b1)\n")], "tb_regs"),
+    ("Deliberate test bug: bias settle of 16 cycles.", "sequencer.sv",
+     [("SETTLE_LAST = 12'd31;", "SETTLE_LAST = 12'd15;")], "tb_nenfold_logic"),
+    ("Deliberate test bug: no hold edge after the DCO starts in the tracking mode.", "sequencer.sv",
+     [("                    grace_next = 1'b1;\n", "                    grace_next = 1'b0;\n")], "tb_nenfold_logic"),
+]
+
+
+@pytest.mark.parametrize("description, name, replacements, bench", BUGS, ids=[bug[0][21:] for bug in BUGS])
+def test_planted_bug_fails_its_bench(tmp_path, description, name, replacements, bench):
+    assert description.startswith("Deliberate test bug")
+    copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", copy)
+    text = (copy / name).read_text()
+    for old, new in replacements:
+        assert text.count(old) == 1, f"the planted bug no longer applies to {name}: {old!r}"
+        text = text.replace(old, new)
+    (copy / name).write_text(text)
+    passed, failed = logic_run.run_bench(bench, logic_run.BENCHES[bench], rtl=copy, build=tmp_path, quiet=True)
+    assert not any(failure.endswith("does not compile") for failure in failed), "the planted bug does not compile"
+    assert failed, f"{bench} passed {passed} cases with the bug planted"
+
+
+def test_clean_rtl_passes_every_bench(tmp_path):
+    for bench, modules in logic_run.BENCHES.items():
+        passed, failed = logic_run.run_bench(bench, modules, build=tmp_path, quiet=True)
+        assert passed > 0 and not failed, (bench, failed)
