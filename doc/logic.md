@@ -14,7 +14,7 @@ The loop logic runs on the 312.5 MHz reference clock, with a frequency counter a
 | quad_cal | quad_cal.sv | chopped binary searches of the ck90, ck180 and ck270 trims |
 | loop_core | loop_core.sv | wrapper of the first closed loop, kept for the loop decks until they move to `nenfold_logic` |
 
-Every flop on the reference clock has a synchronous active-high reset, which must be held for at least two rising reference edges, because the filter loads its presets from registers that are themselves reset on the first edge. The cnt-domain flops are loaded asynchronously while the DCO is held in reset, because cnt stops then.
+Every flop on the reference clock has a synchronous active-high reset, which must be held for at least two rising reference edges, because the filter loads its presets from registers that are themselves reset on the first edge. The cnt-domain flops are reset asynchronously while the DCO is held in reset, because cnt stops then.
 
 ## Ports
 
@@ -56,7 +56,7 @@ ngspice's d_cosim takes one node list for the inputs and one for the outputs, fi
 | 3 | cal_fail | calibration failed |
 | 19:4 | rdata | register read data |
 
-Band, coarse and fine leave from cnt-domain flops. Every other output leaves from a reference-clock flop.
+Band, coarse and fine leave from cnt-domain flops, except that they show the PRESET fields while the DCO is held in reset and until its first cnt edge. Every other output leaves from a reference-clock flop.
 
 ## Registers
 
@@ -115,11 +115,11 @@ A write of N outside 13 to 16 (or with bits above 4 set) is refused, so DIVIDE k
 
 ## Cold start
 
-Reset leaves the sequencer in SETTLE with the bias on and the DCO in reset. After 32 reference cycles the DCO reset is released and the band search starts at coarse 8 and fine 32.0. The band search takes three steps and the coarse search four, 68 reference cycles each. The acquisition gear then runs for the ACQUIRE length from the searched codes with the integral at 32.0, and the tracking gear follows. When lock asserts, the quadrature calibration runs if cal_enable is set and it has not finished since the last control write, and the sequencer ends in LOCKED.
+Reset leaves the sequencer in SETTLE with the bias on and the DCO in reset. After 32 reference cycles the DCO reset is released and the band search starts at coarse 8 and fine 32.0. The band search takes three steps and the coarse search four, 68 reference cycles each, and each takes one step more when it ends at code 0. The acquisition gear then runs for the ACQUIRE length from the searched codes with the integral at 32.0, and the tracking gear follows. When lock asserts, the quadrature calibration runs if cal_enable is set and it has not finished since the last control write, and the sequencer ends in LOCKED.
 
 A loss of lock in CALIBRATE or LOCKED sets STATUS bit 6, aborts a calibration in progress (the trim under search returns to its code before the search) and starts the band search again with the DCO running. In the tracking mode a loss returns to TRACK.
 
-The budget of a cold start at the reset defaults is 32 + 7 × 68 + 200 cycles to the tracking gear (2.2 µs), then at least 64 cycles of lock window.
+A cold start takes 32 + 7 × 68 + 200 = 708 cycles (2.27 µs) to the tracking gear at the reset defaults, then at least 64 cycles of lock window. The reset-default acquisition gear is a placeholder for the loop model's choice. In the behavioural loop of `tb_nenfold_logic` it could not pull in a random starting phase (design note on the acquisition gear), and with an acquisition kp of 6 LSBs both cold starts locked 773 cycles (2.47 µs) after reset.
 
 ## Tracking start from presets
 
@@ -127,9 +127,9 @@ The loop decks start in the tracking gear with the DCO held in reset. After rst,
 
 | edge | event |
 |---|---|
-| before W | DCO in reset. The cnt-domain band, coarse and fine show the PRESET fields and the accumulator holds the FRACTION accumulator field. The filter loads the presets on every edge |
+| before W | DCO in reset. Band, coarse and fine show the PRESET fields. The filter loads the presets on every edge |
 | W | dco_reset falls. The filter loads the presets once more |
-| first cnt edge after W | the modulator starts from the preset accumulator on x = preset integral (no proportional term) |
+| first cnt edge after W | {bit, acc} = preset accumulator + xf of the preset integral, so the modulator starts from the FRACTION accumulator field |
 | W+1 | the filter loads the presets again, because the decision captured before W+1 predates the DCO |
 | W+2 | first decision applied, the one the retime flop captured on the falling edge between W+1 and W+2 |
 | W+3 | first count window opens, its count is taken on W+67 |
@@ -161,7 +161,7 @@ On each rising cnt edge:
 
 The proportional term goes through the modulator, so the fine code averages x over the cnt slots of a reference cycle. With I1 in 1 to 61 + 255/256 and kp = 1 the sum never passes 63, and with a larger acquisition kp the clamp holds the fine code at 0 or 63, so it never wraps the 6-bit word. at_limit is high when coarse is 0 or 15.
 
-When the filter does not run, it loads band, coarse and I (the search codes with I = 32.0 during the searches, the PRESET and FRACTION fields otherwise), and x = I with no proportional term. While the DCO is in reset the cnt-domain band, coarse and fine are held at the PRESET fields and the accumulator at its FRACTION field. Band is never moved by the filter.
+When the filter does not run, it loads band, coarse and I (the search codes with I = 32.0 during the searches, the PRESET and FRACTION fields otherwise), and x = I with no proportional term. While the DCO is in reset, and until the first cnt edge after it, band, coarse and fine show the PRESET fields, and that first edge adds xf to the FRACTION accumulator field in place of acc. Band is never moved by the filter.
 
 ## Count-clock crossing
 
@@ -175,7 +175,7 @@ Outside lock, in the acquisition gear and in tracking before lock, a cnt edge ca
 
 The counter counts cnt edges in a window of 64 reference cycles against the target 64 × floor(N/4), 192 for N = 13 to 15 and 256 for N = 16. Only a Gray-coded copy of the cnt-domain counter crosses, through two reference flops. A sample taken on edge k holds the cnt edges before edge k - 2, so a window opened on edge s counts the cnt edges from s - 2 to s + 62, and the count is registered on s + 64.
 
-Each search step sets a trial code on edge t, opens the window on t + 3 and decides on t + 68, which is also the next step's t. The trial starts from the middle code (band 4, coarse 8) and tests each bit from the top down. A trial whose count is at or below target is kept as the lower bound, one above is the upper bound. After the last bit the two neighbours are the lower bound and the code above it, and the one whose count error is smaller in magnitude is chosen (the lower one on a tie), which leaves at least three coarse steps either side of the lock code. When every trial fell on one side, the search ends pinned at 0 or at the top code, one neighbour was never measured, and out_of_range is set until the next search. A band chosen at 0 or 7 because it is the closer neighbour does not set it.
+Each search step sets a trial code on edge t, opens the window on t + 3 and decides on t + 68, which is also the next step's t. The trial starts from the middle code (band 4, coarse 8) and tests each bit from the top down. A trial whose count is at or below target is kept as the lower bound, one above is the upper bound. After the last bit the two neighbours are the lower bound and the code above it, and the one whose count error is smaller in magnitude is chosen (the lower one on a tie), which leaves at least three coarse steps either side of the lock code. Code 0 is never a trial, so when every trial was above target one more step measures it. A search whose every count, code 0 included, fell on one side of the target ends pinned at 0 or at the top code and sets out_of_range until the next search. A band chosen at 0 or 7 because it is the closer neighbour does not set it.
 
 ## Lock detection
 
@@ -193,8 +193,18 @@ The calibration sets the ck90, ck180 and ck270 trims (7 bits, binary-weighted sw
 
 A search starts from 0 and tries each bit from 6 down to 0. The trial bit stays unless the phase is late. A trial code, select and chop change on one edge, and the decision taken on the edge CALIBRATE[3:0] cycles later (the comparator fires on the reference edge and its output holds for one cycle) is read on the edge after that, so a trial takes the wait plus one cycle. The slow pole of the detector's RC filter is about 1.65 ns at ss, and the reset wait of 4 cycles is 7.8 of those.
 
-A round searches the three trims once. The calibration ends when a round moves no code, and fails on the round limit when the codes still move. Each round halves the error left by the last, because the detector only balances adjacent intervals, so about log2 of the untrimmed error in LSBs plus two rounds are needed (about 8 for the 9 degrees at ff with 0.24 degrees a step). It fails at once, keeping the mean it has just formed, when a search ends at 0 or 127, which means the sign never changed over the trim range. At the reset wait one round takes 3 × 2 × 7 × 5 = 210 cycles.
+A round searches the three trims once. The calibration ends when a round moves no code, and fails on the round limit when the codes still move. Each round halves the error left by the last, because the detector only balances adjacent intervals, so about log2 of the untrimmed error in steps plus two rounds are needed. A search that ends at 0 or 127 keeps its clamped mean, because in an early round it may only be balancing against untrimmed neighbours. The calibration fails on the range when a search of the round that moves no code still ends at 0 or 127, which means the sign never changed over the trim range. At the reset wait one round takes 3 × 2 × 7 × 5 = 210 cycles.
 
-## Tests
+When no code moves, the quantisation of the three searches adds up along the chain, and ck180 can be left up to about 4 steps from its ideal phase (design note on the calibration range). `tb_quad_cal` holds every case within 4 steps.
 
-`python3 tests/logic/run.py` (or `make logic-test`) compiles each testbench in tests/logic/ with Icarus (`iverilog -g2012`) and counts the PASS and FAIL lines. `python3 benches/logic_reset.py` resets the top module in Icarus and prints `reset_unknown_outputs = K`, the number of output bits that are X or Z on any of the 64 edges after reset. `benches/cosim_build.sh` builds build/cosim/nenfold_logic.so and build/cosim/loop_core.so with vlnggen.
+## Build and tests
+
+| command | what it runs | result on this branch |
+|---|---|---|
+| `python3 tests/logic/run.py` (`make logic-test`) | the Icarus testbenches in tests/logic/ (`iverilog -g2012`), one a module and one of the top around a behavioural loop, counting PASS and FAIL lines | 90 passed, 0 failed |
+| `python3 -m pytest tests/logic` | the same testbenches on copies of rtl/ with 30 planted bugs (halved and doubled lock spans, carry, kp scale, latency, modulator, count window, search, chop, wait, N check, settle, tracking start), each of which must fail its testbench, and the synthesis check | 32 passed |
+| `python3 benches/logic_reset.py` | resets the top in Icarus for two edges and counts the output bits that are X or Z after either edge of the next 64 cycles, cnt running once the DCO is released | reset_unknown_outputs = 0 |
+| `python3 -m pytest tests/test_logic_ports.py tests/test_logic_reset.py` | nenfold/logic_ports.py against the RTL in Icarus and against Verilator's port order, and the reset count on planted X and Z bits | 19 passed |
+| `bash benches/cosim_build.sh` | vlnggen builds of build/cosim/nenfold_logic.so and build/cosim/loop_core.so, with a check of their port order | both built |
+
+Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 2,823 generic cells, 425 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py). The Verilator lint of vlnggen passes with no warning. A digital deck run once in ngspice with the new library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. No loop deck has run with `nenfold_logic` yet.
