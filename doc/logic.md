@@ -38,7 +38,7 @@ ngspice's d_cosim takes one node list for the inputs and one for the outputs, fi
 | 16:11 | fine | |
 | 17 | dco_reset | high holds the DCO in reset |
 | 18 | bias_pd | high powers the bias down |
-| 22:19 | p0, p1, p2, ext | divider program, {ext, p2, p1, p0} = N - 8 |
+| 22:19 | ext, p2, p1, p0 | divider program, {ext, p2, p1, p0} = N - 8 |
 | 24:23 | select | detector select: 00 ck90, 01 ck180, 10 ck270 |
 | 25 | chop | detector chop |
 
@@ -56,7 +56,7 @@ ngspice's d_cosim takes one node list for the inputs and one for the outputs, fi
 | 3 | cal_fail | calibration failed |
 | 19:4 | rdata | register read data |
 
-Band, coarse and fine leave from cnt-domain flops, except that they show the PRESET fields while the DCO is held in reset and until its first cnt edge. Every other output leaves from a reference-clock flop.
+Band, coarse and fine leave from cnt-domain flops, except that they show the PRESET fields while the DCO is held in reset and until its first cnt edge. Every other output comes from reference-clock flops, some of them through a gate.
 
 ## Registers
 
@@ -133,7 +133,7 @@ The loop decks start in the tracking gear with the DCO held in reset. After rst,
 | W+1 | the filter loads the presets again, because the decision captured before W+1 predates the DCO |
 | W+2 | first decision applied, the one the retime flop captured on the falling edge between W+1 and W+2 |
 | W+3 | first count window opens, its count is taken on W+67 |
-| W+2 to W+65 | first lock window; lock asserts on W+69 at the earliest, the edge after the first count is seen |
+| W+2 to W+65 | first lock window. Lock asserts on W+69 at the earliest, the edge after the first count is seen |
 
 In the forced-code mode (mode 2) dco_reset falls on W as well, and the filter loads band, coarse and the integral from the registers on every edge, so the DCO runs open loop at the preset codes, and the modulator dithers the fine code when the preset fraction is not zero. The count window opens on W+3, and a calibration starts on W+31 if cal_enable is set. Mode 3 powers the bias down and holds the DCO in reset.
 
@@ -147,9 +147,11 @@ The integral I is unsigned fixed point in fine LSBs, with 6 integer and 8 fracti
 | integral step | I1 = I + d × 2^-ki_shift (a ki_shift above 8 reads as 8) |
 | carry up | if floor(I1) > 61 and coarse < 15: I1 = I1 - 32, coarse = coarse + 1 |
 | carry down | if floor(I1) < 1 and coarse > 0: I1 = I1 + 32, coarse = coarse - 1 |
-| saturation | at coarse 15: I1 = min(I1, 61 + 255/256); at coarse 0: I1 = max(I1, 1) |
+| saturation at the top | at coarse 15, I1 = min(I1, 61 + 255/256) |
+| saturation at the bottom | at coarse 0, I1 = max(I1, 1) |
 | proportional term | x = I1 + d × kp / 2 |
-| registers | I = I1, coarse and x are all registered on this edge; xi = floor(x) (may be below 0 or above 63) and xf = the 8-bit fraction of x |
+| registers | I = I1, coarse and x are all registered on this edge |
+| split | xi = floor(x), which may be below 0 or above 63, and xf = the 8-bit fraction of x |
 
 On each rising cnt edge:
 
@@ -189,7 +191,7 @@ The result holds until the next window ends. Lock asserts on the edge after the 
 
 ## Quadrature calibration
 
-The calibration sets the ck90, ck180 and ck270 trims (7 bits, binary-weighted switched load, 64 at mid-scale, a higher code delays the phase) in the order ck180, ck90, ck270, with the detector's select at 01, 00 and 10. Each trim is searched with chop low and again with chop high, and set to the rounded mean (c0 + c1 + 1) / 2 of the two codes. Chop swaps the comparator inputs, so the logic inverts dec when chop is high, and the phase is late when dec XOR chop is high. Averaging the chopped one-bit decisions would not cancel the comparator's offset, but the mean of the two codes does.
+The calibration sets the ck90, ck180 and ck270 trims (7 bits, binary-weighted switched load, 64 at mid-scale, a higher code delays the phase) in the order ck180, ck90, ck270, with the detector's select at 01, 00 and 10. Each trim is searched with chop low and again with chop high, and set to the mean of the two codes rounded up, (c0 + c1 + 1) >> 1. Chop swaps the comparator inputs, so the logic inverts dec when chop is high, and the phase is late when dec XOR chop is high. Averaging the chopped one-bit decisions would not cancel the comparator's offset, but the mean of the two codes does.
 
 A search starts from 0 and tries each bit from 6 down to 0. The trial bit stays unless the phase is late. A trial code, select and chop change on one edge, and the decision taken on the edge CALIBRATE[3:0] cycles later (the comparator fires on the reference edge and its output holds for one cycle) is read on the edge after that, so a trial takes the wait plus one cycle. The slow pole of the detector's RC filter is about 1.65 ns at ss, and the reset wait of 4 cycles is 7.8 of those.
 
