@@ -8,7 +8,7 @@ out="$root/build/cosim"
 # nenfold_logic is the whole loop logic. loop_core is the first loop's wrapper,
 # which the loop decks load until they move to nenfold_logic.
 top_sources=(regs sequencer freq_counter freq_search pi_filter lock_detect quad_cal nenfold_logic)
-core_sources=(pi_filter freq_counter lock_detect loop_core)
+core_sources=(first_pi_filter freq_counter first_lock_detect loop_core)
 
 # FRESH BUILD FOLDER
 # vlnggen stops if it finds a stale inputs.h beside it.

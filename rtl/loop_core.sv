@@ -4,10 +4,11 @@ module loop_core (
     output logic [17:0] dout                    // {locked, fine, coarse, band thermometer}
 );
 
-    localparam logic [3:0] TRACK_KP       = 4'd1;    // half a fine LSB
+    // The filter and lock detector are the first loop's own, so the loop decks
+    // that load this wrapper keep their behaviour until they move to
+    // nenfold_logic.
+    localparam logic [3:0] TRACK_KP       = 4'd1;
     localparam logic [3:0] TRACK_KI_SHIFT = 4'd4;
-    localparam logic [1:0] LOCK_WINDOW    = 2'd2;    // 64 cycles
-    localparam logic [2:0] LOCK_SPAN      = 3'd2;
 
     // INPUTS
     logic       clk;
@@ -29,37 +30,42 @@ module loop_core (
     assign nsel          = din[18:17];
 
     // FILTER
-    // Presets load on every edge while rst is high, and the first decision
-    // is taken on the first edge with rst low.
-    logic [2:0]  band;
-    logic [3:0]  coarse;
-    logic [5:0]  fine;
-    logic [9:0]  integral_code;
-    logic        at_limit;
+    logic [2:0] band;
+    logic [3:0] coarse;
+    logic [5:0] fine;
+    logic [9:0] integral;
+    logic       at_limit;
 
-    pi_filter filter (
-        .clk, .cnt, .hold(rst), .run(!rst), .up,
-        .kp(TRACK_KP), .ki_shift(TRACK_KI_SHIFT),
-        .load_band(band_preset), .load_coarse(coarse_preset), .load_integral({fine_preset, 8'd0}),
-        .preset_band(band_preset), .preset_coarse(coarse_preset), .preset_fine(fine_preset),
-        .preset_accumulator(8'd0),
-        .band, .coarse, .fine, .integral(), .band_reference(), .integral_coarse(), .integral_code, .at_limit
+    first_pi_filter filter (
+        .clk, .rst, .up,
+        .kp(TRACK_KP),
+        .ki_shift(TRACK_KI_SHIFT),
+        .band_preset, .coarse_preset, .fine_preset,
+        .band, .coarse, .fine, .integral, .at_limit
     );
 
     // FREQUENCY COUNT
-    // The first window opens on the fourth edge after reset.
+    // The first window opens on the fourth edge after reset, as it did in the
+    // first loop's counter.
     logic [1:0]         settle;
+    logic               started;
     logic               count_start;
     logic               count_valid;
     logic signed [10:0] count_error;
 
-    always_ff @(posedge clk)
-        if (rst)
-            settle <= '0;
-        else if (settle != 2'd3)
-            settle <= settle + 2'd1;
+    assign count_start = !rst && settle == 2'd3 && !started;
 
-    assign count_start = !rst && settle == 2'd2;
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            settle  <= '0;
+            started <= 1'b0;
+        end else begin
+            if (settle != 2'd3)
+                settle <= settle + 2'd1;
+            if (count_start)
+                started <= 1'b1;
+        end
+    end
 
     freq_counter counter (
         .clk, .rst, .cnt, .hold(rst), .start(count_start), .nsel,
@@ -69,10 +75,9 @@ module loop_core (
     // LOCK
     logic locked;
 
-    lock_detect detector (
-        .clk, .rst, .enable(!rst), .window(LOCK_WINDOW), .integral_span(LOCK_SPAN),
-        .integral(integral_code), .up, .at_limit, .count_valid, .count_error,
-        .locked, .lost()
+    first_lock_detect detector (
+        .clk, .rst, .integral, .at_limit, .count_valid, .count_error,
+        .locked
     );
 
     // OUTPUTS

@@ -12,7 +12,7 @@ The loop logic runs on the 312.5 MHz reference clock, with a frequency counter a
 | pi_filter | pi_filter.sv | gears, integral and proportional paths, carry and saturation, delta-sigma modulator |
 | lock_detect | lock_detect.sv | lock and loss of lock |
 | quad_cal | quad_cal.sv | chopped binary searches of the ck90, ck180 and ck270 trims |
-| loop_core | loop_core.sv | wrapper of the first closed loop, kept for the loop decks until they move to `nenfold_logic` |
+| loop_core | loop_core.sv, first_pi_filter.sv, first_lock_detect.sv | wrapper of the first closed loop with its own filter and lock detector, kept unchanged for the loop decks until they move to `nenfold_logic` |
 
 Every flop on the reference clock has a synchronous active-high reset, which must be held for at least two rising reference edges, because the filter loads its presets from registers that are themselves reset on the first edge. The cnt-domain flops are reset asynchronously while the DCO is held in reset, because cnt stops then.
 

@@ -29,5 +29,3 @@ The slow start comes from the integral path. The proportional kick of one LSB ca
 ## Limit cycle
 
 The architecture's jitter budget expects a 3-step limit cycle (4.8 ps, period 6) from one cycle of proportional latency, and every run above shows it. Earlier runs of the same bench, made while the SAFF and reference buffer were still changing, settled instead into a 4-step cycle of 6.0 ps with a period of 8, and a 400-cycle run at tt held it to the end. One of those runs at ss showed 7.4 ps over its last 32 cycles, and we have not traced that one. Which one appears depends on where the detector threshold falls between the phase points that the loop visits. With the 1.5 ps allowance for code-update glitches the 4-step cycle gives 7.5 ps against the 8 ps limit, so the model should sweep the detector offset before the margin is counted as 3 steps.
-
-These runs used the first filter of `loop_core`, with a whole-LSB proportional term on the truncated integral. `loop_core` has since moved to the filter of the loop logic (note on the loop logic for the first closed loop), and the runs have not been repeated with it.

@@ -1,17 +1,8 @@
 # Loop logic for the first closed loop
 
-`loop_core` is the wrapper that the loop decks co-simulate until they move to `nenfold_logic`. It was first built with its own filter and lock detector, and it is now built on the `pi_filter`, `freq_counter` and `lock_detect` of the loop logic (design note of the loop logic) with fixed settings. It runs the tracking gear only and has no sequencer, search, registers or calibration.
+`loop_core` is the wrapper that the loop decks co-simulate until they move to `nenfold_logic`. It keeps the first loop's PI filter and lock detector, renamed `first_pi_filter` and `first_lock_detect` so that `pi_filter` and `lock_detect` could change for `nenfold_logic`, and it uses the new `freq_counter` with its first window opened on the fourth edge after reset, as before. A scratch testbench that ran it beside the wrapper of commit d5bb443 over 9,000 cycles, six resets, three count rates and a wrong N saw no output differ on any edge.
 
-| setting | value |
-|---|---|
-| kp | 1 (half a fine LSB, through the count-clock modulator) |
-| ki_shift | 4 (1/16 LSB) |
-| lock window | 64 cycles, integral within ±2 LSB of the window mean |
-| count window | opens on the third edge after rst falls |
-
-While rst is high the filter loads band, coarse and the integer part of the integral from the preset inputs, with the fraction and the modulator accumulator at 0, and the codes show the presets until the first cnt edge. The first decision is taken on the first edge with rst low.
-
-The filter of the runs in the note on the first closed loop was the earlier one, with kp of one whole LSB added to the truncated integral and carries kp LSBs inside either end of the fine range.
+The filter adds a proportional term of one whole fine LSB to the truncated integral, steps the integral by 1/16 LSB, and carries into coarse kp LSBs inside either end of the fine range. The lock detector asks for the integral code to stay within ±4 LSB of its value at the start of a 64-cycle window, coarse off its limits and the last count within ±1, and drops lock on a limit held for 64 cycles or a summed count error beyond ±2. Presets load on every edge while rst is high, and the first decision is taken on the first edge with rst low. These modules keep the faults that the design review found in them (the truncated integral, the whole-LSB kick, the lock test that cannot fail), which `nenfold_logic` fixes.
 
 ## Co-simulation vectors
 
@@ -35,4 +26,4 @@ vlnggen reorders ports, so `loop_core` has one input and one output vector. In t
 | 16:11 | fine |
 | 17 | locked |
 
-`benches/cosim_build.sh` builds build/cosim/loop_core.so beside build/cosim/nenfold_logic.so, and `tests/logic/tb_loop_core.sv` checks the packing, the presets, lock on a dithering loop and no lock with a count for the wrong N.
+`benches/cosim_build.sh` builds build/cosim/loop_core.so beside build/cosim/nenfold_logic.so, and `tests/logic/tb_loop_core.sv` checks the packing, the presets, lock on a dithering loop and no lock with a count for the wrong N. The two files of the first loop go when the loop decks move to `nenfold_logic`.
