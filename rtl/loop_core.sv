@@ -4,6 +4,9 @@ module loop_core (
     output logic [17:0] dout                    // {locked, fine, coarse, band thermometer}
 );
 
+    // The filter and lock detector are the first loop's own, so the loop decks
+    // that load this wrapper keep their behaviour until they move to
+    // nenfold_logic.
     localparam logic [3:0] TRACK_KP       = 4'd1;
     localparam logic [3:0] TRACK_KI_SHIFT = 4'd4;
 
@@ -33,7 +36,7 @@ module loop_core (
     logic [9:0] integral;
     logic       at_limit;
 
-    pi_filter filter (
+    first_pi_filter filter (
         .clk, .rst, .up,
         .kp(TRACK_KP),
         .ki_shift(TRACK_KI_SHIFT),
@@ -42,18 +45,37 @@ module loop_core (
     );
 
     // FREQUENCY COUNT
+    // The first window opens on the fourth edge after reset, as it did in the
+    // first loop's counter.
+    logic [1:0]         settle;
+    logic               started;
+    logic               count_start;
     logic               count_valid;
     logic signed [10:0] count_error;
 
+    assign count_start = !rst && settle == 2'd3 && !started;
+
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            settle  <= '0;
+            started <= 1'b0;
+        end else begin
+            if (settle != 2'd3)
+                settle <= settle + 2'd1;
+            if (count_start)
+                started <= 1'b1;
+        end
+    end
+
     freq_counter counter (
-        .clk, .rst, .cnt, .nsel,
+        .clk, .rst, .cnt, .hold(rst), .start(count_start), .nsel,
         .count(), .count_valid, .target(), .count_error
     );
 
     // LOCK
     logic locked;
 
-    lock_detect detector (
+    first_lock_detect detector (
         .clk, .rst, .integral, .at_limit, .count_valid, .count_error,
         .locked
     );
