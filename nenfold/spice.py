@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import tempfile
+import threading
 import time
 import tomllib
 from contextlib import contextmanager
@@ -34,25 +35,58 @@ class SimulationError(RuntimeError):
     pass
 
 
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _ahead(queue, priority):
+    """True when a live waiter of a more urgent priority (a lower number) is queued."""
+    for ticket in queue.iterdir():
+        try:
+            rank, pid = (int(part) for part in ticket.name.split("-")[:2])
+        except ValueError:
+            continue
+        if rank < priority and _alive(pid):
+            return True
+    return False
+
+
 @contextmanager
-def slot():
-    """Hold one slot of the pool for the duration of the block. The lock dies with its process."""
-    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(SLOTS):
-            handle = open(SLOT_FOLDER / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(SLOT_POLL)
+def slot(priority=5):
+    """Hold one slot of the pool for the duration of the block. The lock dies with its process.
+
+    A waiter takes a free slot only while no live waiter of a lower priority number is queued, so the runs on a
+    bench's critical path go first."""
+    queue = SLOT_FOLDER / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    ticket = queue / f"{int(priority)}-{os.getpid()}-{threading.get_ident()}-{time.time_ns()}"
+    ticket.touch()
+    try:
+        while True:
+            if not _ahead(queue, priority):
+                for index in range(SLOTS):
+                    handle = open(SLOT_FOLDER / f"slot{index}", "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    ticket.unlink(missing_ok=True)
+                    try:
+                        yield index
+                    finally:
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                    return
+            time.sleep(SLOT_POLL)
+    finally:
+        ticket.unlink(missing_ok=True)
 
 
 def cpu_seconds():
@@ -160,8 +194,9 @@ def spiceinit(folder):
     return str(folder)
 
 
-def run(deck, folder, name="run"):
-    """Run one deck in batch mode. Returns the log text; any ngspice error raises SimulationError."""
+def run(deck, folder, name="run", priority=5):
+    """Run one deck in batch mode, holding a slot of the pool at the given priority (a lower number goes first).
+    Returns the log text; any ngspice error raises SimulationError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -171,7 +206,7 @@ def run(deck, folder, name="run"):
         deck = re.sub(r"(?im)^\.endc\b", "quit\n.endc", deck, count=1)
     path.write_text(deck if deck.rstrip().lower().endswith(".end") else deck + "\n.end\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
-    with slot():
+    with slot(priority):
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = done.stdout
