@@ -1,0 +1,429 @@
+import math
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from nenfold import dcobench, divider_measure, measure, saff_measure, spice  # noqa: E402
+from nenfold.model import isf as isf_measure  # noqa: E402
+from nenfold.model import noise  # noqa: E402
+import divider as divider_bench  # noqa: E402
+import saff as saff_bench  # noqa: E402
+
+F_REF = 312.5e6
+TARGET = 5e9
+TAPS = tuple(f"t{j}" for j in range(8))
+NODES = tuple(f"p{j}" for j in range(8))
+WORKERS = 4                                     # ngspice runs of this bench at once
+
+# FREQUENCY DECKS
+SETTLE = 0.2e-9                                 # a fine step settles within one period; see doc/model.md
+WINDOW_PERIODS = 1.4                            # merged tap edges need just over one period
+LOW_EDGE_GHZ = {"tt": 1.91, "ss": 1.13, "ff": 3.23}  # lowest band's lowest code, oscillator bench
+BAND_RATIO = 1.18                               # band mid to band mid
+COARSE_RATIO = 1.015
+
+# IMPULSE SENSITIVITY DECK
+KICKS = 20
+KICK_CHARGE = 2e-15                             # about 1 percent of a node's swing charge
+KICK_WIDTH = 6e-12
+KICK_SPACING = 2.05                             # periods; the phase moves a twentieth of a cycle a kick
+KICK_SETTLE = 0.9                               # periods from a kick to the first edge fitted after it
+QUIET = 0.6e-9                                  # span before the first kick that gives the period
+SUPPLY_CHARGE = 10e-15
+SUPPLY_WIDTH = 10e-12
+SUPPLY_WAIT = 1.6e-9
+FROZEN_PHASES = 16
+
+# NOISE DECKS
+NOISE_SWEEP = "dec 1 1e3 1e9"
+WHITE_AT = 1e7
+FLICKER_AT = 1e3
+
+# DETECTOR-SIDE STAGES
+# Stage delays come from the measured block delays split evenly over the block's inverting stages; every stage is
+# taken to drive 1 fF with 0.25 V of overdrive at 0.7 V, scaled with the supply.
+STAGE_LOAD = 1e-15
+OVERDRIVE = 0.25
+
+
+def corner_process():
+    return spice.corners()[spice.corner_name()]["process"] if spice.corner_name() in spice.corners() else "tt"
+
+
+# RING DECKS
+
+def ring_body():
+    """The oscillator's subcircuit body with its ports renamed to the nets of the frequency deck, so that the ring
+    nodes p0 to p7 and the supply vr are nets of the deck itself."""
+    text = (spice.ROOT / "spice" / "dco.sp").read_text()
+    found = re.search(r"(?ims)^\.subckt\s+dco\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends", text)
+    if not found:
+        raise ValueError("no dco subcircuit in spice/dco.sp")
+    ports = found[1].replace("\n+", " ").split()
+    nets = dcobench.DCO_PORTS.split()
+    if len(ports) != len(nets):
+        raise ValueError(f"dco has {len(ports)} ports, the frequency deck {len(nets)}")
+    rename = dict(zip(ports, nets))
+    lines = []
+    for line in found[2].split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            lines.append(line)
+            continue
+        lines.append(" ".join(rename.get(word, word) if "=" not in word and "{" not in word else word
+                              for word in words))
+    return "\n".join(lines)
+
+
+def flat_deck(codes, slots, extra="", vectors=TAPS, step=dcobench.STEPS[0], **options):
+    """The oscillator bench's deck with the oscillator written out flat, plus extra elements."""
+    text, starts, stop = dcobench.deck(codes, slots, vectors=vectors, step=step, **options)
+    text, count = re.subn(r"(?m)^Xdco .*$", lambda _: ring_body(), text)
+    if count != 1:
+        raise ValueError("the frequency deck has no single oscillator instance")
+    text = text.replace("xdco.", "")
+    if extra:
+        text = text.replace("\n.control", "\n" + extra.rstrip() + "\n.control", 1)
+    return text, starts, stop
+
+
+def simulate(codes, slots, folder, name, extra="", vectors=TAPS):
+    """Run a flat deck, with a smaller step only after a step-size abort; returns the waveform and run figures."""
+    folder = Path(folder)
+    for number, step in enumerate(dcobench.STEPS):
+        text, starts, stop = flat_deck(codes, slots, extra, vectors, step)
+        try:
+            log = spice.run(text, folder, name)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or number == len(dcobench.STEPS) - 1:
+                raise
+            (folder / f"{name}.log").rename(folder / f"{name}.attempt{number + 1}.log")
+    wave = spice.read_wrdata(folder / "wave.txt")
+    (folder / "wave.txt").rename(folder / f"{name}.wave.txt")
+    return wave, starts, stop, spice.time_points(log, folder / f"{name}.log")
+
+
+def slot_for(frequency):
+    return SETTLE + WINDOW_PERIODS / frequency + 2 * dcobench.EDGE
+
+
+def slot_frequencies(wave, starts, stop, vdd):
+    found = []
+    for window in dcobench.windows(starts, stop, SETTLE):
+        _, period = measure.tap_intervals_deg(wave["time"], [wave[tap] for tap in TAPS], vdd / 2, *window)
+        found.append(1 / period)
+    return found
+
+
+# OSCILLATOR FREQUENCIES
+
+def measure_bands(folder):
+    """Frequency of every band at coarse 8 and fine 32, the codes of the band search."""
+    vdd = spice.parameters()["vdd"]
+    low = LOW_EDGE_GHZ.get(corner_process(), min(LOW_EDGE_GHZ.values())) * 1e9
+    codes = [(band, 8, 32) for band in range(dcobench.BANDS)]
+    slots = [slot_for(0.8 * 1.15 * low * BAND_RATIO ** band) for band in range(dcobench.BANDS)]
+    wave, starts, stop, points = simulate(codes, slots, folder, "bands")
+    return {band: f for band, f in enumerate(slot_frequencies(wave, starts, stop, vdd))}, points
+
+
+def target_code(bands):
+    """Band holding 5 GHz nearest its middle code, and the coarse code expected nearest 5 GHz in it."""
+    band = min(bands, key=lambda index: abs(math.log(bands[index] / TARGET)))
+    coarse = 8 + round(math.log(TARGET / bands[band]) / math.log(COARSE_RATIO))
+    return band, int(min(max(coarse, 1), 14))
+
+
+def measure_table(folder, band, coarses, carry, f_mid, name="table"):
+    """Frequency of fine 0 and 63 at each coarse code given, and of fine 31 and 32 at the carry coarse, with the
+    code buffer's delay from its input to its output."""
+    vdd = spice.parameters()["vdd"]
+    codes = []
+    for coarse in coarses:
+        codes += [(band, coarse, 0), (band, coarse, 63)]
+        if coarse == carry:
+            codes += [(band, coarse, 31), (band, coarse, 32)]
+    slots = [slot_for(0.85 * f_mid * COARSE_RATIO ** (coarse - 8)) for _, coarse, _ in codes]
+    wave, starts, stop, points = simulate(codes, slots, folder, name, vectors=TAPS + ("sf5", "f5"))
+    table = dict(zip(codes, slot_frequencies(wave, starts, stop, vdd)))
+
+    # f5 switches at every change between fine 0 and 63
+    source = measure.crossings(wave["time"], wave["sf5"], vdd / 2, "rise")
+    buffered = measure.crossings(wave["time"], wave["f5"], vdd / 2, "rise")
+    delays = [buffered[buffered > edge][0] - edge for edge in source if numpy.any(buffered > edge)]
+    if not delays:
+        raise ValueError(f"the fine code line never switched in {folder}")
+    return table, float(numpy.median(delays)), points
+
+
+# IMPULSE SENSITIVITY
+
+def triangle(times, charge, width):
+    """PWL points of current pulses of the given charge, one at each time."""
+    peak = 2 * charge / width
+    points = ["0 0"]
+    for moment in times:
+        points += [f"{moment - width / 2:.6e} 0", f"{moment:.6e} {peak:.6e}", f"{moment + width / 2:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def measure_isf(folder, code, frequency):
+    """Delay per charge injected into P0 against its phase, delay per charge into the ring supply, and the ring's
+    node voltages at FROZEN_PHASES points of one cycle, from one transient with charge kicks."""
+    vdd = spice.parameters()["vdd"]
+    period = 1 / frequency
+    begin = dcobench.RESET + dcobench.START
+    first = begin + QUIET
+    kicks = first + numpy.arange(KICKS) * KICK_SPACING * period
+    supply_kick = kicks[-1] + 2.5 * period
+    length = supply_kick + SUPPLY_WAIT - begin
+    extra = "\n".join(["* CHARGE KICKS", f"Ikick 0 p0 {triangle(kicks, KICK_CHARGE, KICK_WIDTH)}",
+                       f"Isupply 0 vr {triangle([supply_kick], SUPPLY_CHARGE, SUPPLY_WIDTH)}"])
+    wave, starts, stop, points = simulate([code], [length], folder, "isf", extra, TAPS + NODES + ("vr",))
+    t = wave["time"]
+
+    # Phase of each kick in the cycle of P0
+    swing = (t > begin) & (t < first)
+    level = 0.5 * (wave["p0"][swing].min() + wave["p0"][swing].max())
+    rises = measure.crossings(t, wave["p0"], level, "rise")
+    phases = isf_measure.kick_phases(rises, kicks)
+
+    # Edge delay at each kick
+    times, owners = isf_measure.merged_edges(t, [wave[tap] for tap in TAPS], vdd / 2)
+    shifts, measured = isf_measure.kick_shifts(times, owners, numpy.append(kicks, supply_kick),
+                                               KICK_SETTLE * period, (begin + 0.1e-9, first - period / 8))
+    node_shifts = shifts[:-1]
+
+    # Supply kick: the edges drift while vr recovers, so the whole shift is fitted to the recovery of vr
+    before = (t > supply_kick - 2 * period) & (t < supply_kick)
+    rest = numpy.mean(wave["vr"][before])
+    after = t > supply_kick + SUPPLY_WIDTH
+    excess = wave["vr"][after] - rest
+    peak = float(numpy.max(numpy.abs(excess)))
+    decaying = numpy.abs(excess) > 0.2 * peak
+    decay = -1 / numpy.polyfit(t[after][decaying] - supply_kick, numpy.log(numpy.abs(excess[decaying])), 1)[0]
+    supply = supply_shift(times, owners, supply_kick, decay, period)
+
+    # Frozen states over the last whole cycle before the first kick
+    start = rises[rises < first - period][-1]
+    moments = start + numpy.arange(FROZEN_PHASES) / FROZEN_PHASES * measured
+    frozen = [{node: float(numpy.interp(moment, t, wave[node])) for node in NODES + ("vr",)} for moment in moments]
+    tap_delay = measure.crossings(t, wave["t0"], vdd / 2, "fall")
+    tap_delay = tap_delay[tap_delay > start][0] - start
+    return {"phases": phases.tolist(), "delay_per_charge": (node_shifts / KICK_CHARGE).tolist(),
+            "supply_delay_per_charge": supply / SUPPLY_CHARGE, "supply_decay": float(decay),
+            "period": float(measured), "frozen": frozen, "frozen_phases": (numpy.arange(FROZEN_PHASES) / FROZEN_PHASES).tolist(),
+            "tap_delay": float(tap_delay), "points": points}
+
+
+def supply_shift(times, owners, kick, decay, period):
+    """Whole delay caused by the supply kick: the time error after the kick, less the trend before it, fitted to a
+    step that grows as the supply recovers."""
+    index = numpy.arange(times.size)
+    before = (times > kick - 4 * period) & (times < kick)
+    after = times > kick + period / 4
+    if numpy.count_nonzero(before) < 16 or numpy.count_nonzero(after) < 16:
+        raise ValueError("too few edges around the supply kick")
+    slope, intercept = numpy.polyfit(index[before], times[before], 1)
+    error = times[after] - (intercept + slope * index[after])
+
+    # Tap places leave a ripple of a period, which averages out over whole periods
+    shape = 1 - numpy.exp(-(times[after] - kick) / decay)
+    basis = numpy.stack([shape, numpy.ones_like(shape)], axis=1)
+    (amplitude, _), *_ = numpy.linalg.lstsq(basis, error, rcond=None)
+    return float(amplitude)
+
+
+# NOISE AT FROZEN PHASES
+
+def code_lines(code, vdd):
+    band, coarse, fine = dcobench.check_code(code)
+    lines = [f"Vb{k} b{k} 0 {vdd if band < k else 0:g}" for k in range(1, dcobench.BANDS)]
+    for k in range(4):
+        bit = (coarse >> k) & 1
+        lines += [f"Vc{k} c{k} 0 {vdd * bit:g}", f"Vc{k}b c{k}b 0 {vdd * (1 - bit):g}"]
+    for k in range(6):
+        bit = (fine >> k) & 1
+        lines += [f"Vf{k} f{k} 0 {vdd * bit:g}", f"Vf{k}b f{k}b 0 {vdd * (1 - bit):g}"]
+    return lines
+
+
+def measure_ring_noise(folder, code, frozen):
+    """White density and flicker coefficient of every device's current into P0, at each frozen state, with every
+    ring node and the ring supply held at its value from the transient."""
+    folder = Path(folder)
+    vdd = spice.parameters()["vdd"]
+    lines = ["* ring noise at frozen phases", spice.header().rstrip(), ".param mismatch=0",
+             spice.include(*dcobench.LEAVES).rstrip(), "", "* SUPPLIES AND CODES",
+             "Vdco vdco 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", "Vrst rst 0 0", *code_lines(code, vdd), "",
+             "* RING", ring_body(), "Xbias vss vbp vdd vss bias", *[f"Xload{j} t{j} vdd vss dummy" for j in range(8)], "",
+             "* HELD NODES", f"Vhold0 p0 0 dc {frozen[0]['p0']:.6f} ac 1", "Hsense sense 0 Vhold0 1",
+             *[f"Vhold{j} p{j} 0 dc {frozen[0][f'p{j}']:.6f}" for j in range(1, 8)],
+             f"Vholdr vr 0 dc {frozen[0]['vr']:.6f}", "", ".control", "set filetype=ascii"]
+    for number, state in enumerate(frozen):
+        lines += [f"alter vhold{j} dc = {state[f'p{j}']:.6f}" for j in range(8)]
+        lines += [f"alter vholdr dc = {state['vr']:.6f}", f"noise v(sense) vhold0 {NOISE_SWEEP} 1",
+                  f"setplot noise{2 * number + 1}", f"write phase{number}.raw"]
+    lines += [".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "ring_noise")
+    tables = []
+    for number in range(len(frozen)):
+        frequency, spectra = noise.read_noise_raw(folder / f"phase{number}.raw")
+        tables.append(noise.split_sources(frequency, spectra, WHITE_AT, FLICKER_AT))
+    return tables
+
+
+def measure_supply_noise(folder, supply):
+    """White density and flicker coefficient of the header and bias current into the held ring supply."""
+    folder = Path(folder)
+    lines = ["* supply noise", spice.header().rstrip(), ".param mismatch=0",
+             spice.include("bias.sp", "dcohead.sp").rstrip(),
+             "Vdco vdd 0 {vdd}", "Vss vss 0 0", "Vrst rst 0 0", "Xbias vss vbp vdd vss bias",
+             "Xhead vbp rst vr vdd vss dcohead", f"Vholdr vr 0 dc {supply:.6f} ac 1", "Hsense sense 0 Vholdr 1",
+             ".control", "set filetype=ascii", f"noise v(sense) vholdr {NOISE_SWEEP} 1", "setplot noise1",
+             "write supply.raw", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "supply_noise")
+    frequency, spectra = noise.read_noise_raw(folder / "supply.raw")
+    total = spectra["onoise_spectrum"] ** 2
+    white = float(total[numpy.argmin(numpy.abs(numpy.log(frequency / WHITE_AT)))])
+    low = float(total[numpy.argmin(numpy.abs(numpy.log(frequency / FLICKER_AT)))])
+    return white, max(low - white, 0.0) * FLICKER_AT
+
+
+# DETECTOR
+
+SAFF_FINE_PS = (-4, -1, -0.4, -0.15, 0, 0.15, 0.4, 1, 4)  # one fine pass about the flip of the coarse pass
+
+
+def measure_saff(folder):
+    """Offset, window and delays of the SAFF and retime flop, from the SAFF bench's coarse pass and one short fine
+    pass about its flip."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    coarse, first = saff_bench.run_pass("coarse", saff_bench.alternate(saff_bench.COARSE_PS), saff_bench.SKEW, folder)
+    skew = first["skew"] + saff_bench.SKEW
+    centre = saff_measure.flip_offset(coarse["dt"], coarse["decision"])
+    fine, second = saff_bench.run_pass("fine1", [centre * 1e12 + offset for offset in saff_bench.alternate(SAFF_FINE_PS)],
+                                       skew, folder)
+    cycles = {key: numpy.concatenate([coarse[key], fine[key]]) for key in coarse}
+    runs = [first, second]
+    dt, decision, resolve = cycles["dt"], cycles["decision"], cycles["resolve"]
+    decided = numpy.isfinite(resolve)
+    if not decided.all():
+        raise ValueError(f"{numpy.count_nonzero(~decided)} SAFF cycles undecided in {folder}")
+    offset = saff_measure.flip_offset(dt, decision)
+    low, high = saff_measure.late_span(dt, resolve, offset, saff_bench.LATE_MARGIN)
+    outside = (dt < min(low, 0.0)) | (dt > max(high, 0.0))
+    toggles = outside & numpy.isfinite(cycles["clk_q"])
+    if not toggles.any():
+        raise ValueError(f"q never toggled outside the window in {folder}")
+    return {"offset": float(offset), "offset_resolution": float(saff_measure.flip_bracket(dt, decision)),
+            "window": float(saff_measure.window(offset, low, high)), "late_span": float(high - low),
+            "resolve": float(resolve.max()), "clk_q": float(numpy.max(cycles["clk_q"][toggles])),
+            "retime_clk_q": float(max(run["retime_clk_q"] for run in runs)),
+            "ref_edge": float(runs[-1]["ref_edge"]), "points": sum(run["points"] for run in runs)}
+
+
+# DIVIDER
+DIVIDER_STEP = 2e-12                             # delays only, no frequency
+DIVIDER_PERIODS = 4.5                           # division periods after the start-up ones, three of them counted
+
+def measure_divider(folder, ratio):
+    """Delay from the t1 edge that ends a division period to fb at the SAFF clock, and the t1 edge and delay of
+    every cnt edge at the logic, at N times the reference frequency."""
+    vdd = spice.parameters()["vdd"]
+    folder = Path(folder)
+    name = f"n{ratio}"
+    period = 1 / (ratio * F_REF)
+    text, start = divider_bench.deck(ratio, ratio * F_REF, DIVIDER_STEP, f"{name}.txt")
+    text, count = re.subn(r"(?m)^\.tran (\S+) \S+", lambda found: f".tran {found[1]} {start + DIVIDER_PERIODS * ratio * period:.6g}", text)
+    if count != 1:
+        raise ValueError("the divider deck has no single .tran line")
+    log = spice.run(text, folder, name)
+    wave, points = spice.read_wrdata(folder / f"{name}.txt"), spice.time_points(log, folder / f"{name}.log")
+    t1 = divider_bench.rises(wave, "t1", vdd / 2)
+    fb = divider_bench.rises(wave, "fbclock", vdd / 2)
+    count = divider_bench.rises(wave, "count", vdd / 2)
+    fb = fb[fb > start]
+    if fb.size < 3:
+        raise ValueError(f"{fb.size} fb edges after the start in {folder}")
+    if divider_measure.ratio_errors(t1, divider_bench.rises(wave, "fb", vdd / 2), ratio, start, 3):
+        raise ValueError(f"the divider does not divide by {ratio} in {folder}")
+
+    def source(edge):
+        before = numpy.flatnonzero(t1 < edge)
+        if before.size == 0:
+            raise ValueError(f"no t1 edge before {edge:.6g} s in {folder}")
+        return int(before[-1]), float(edge - t1[before[-1]])
+
+    fb_sources = [source(edge) for edge in fb]
+    fb_delay = float(numpy.median([delay for _, delay in fb_sources]))
+    origin = fb_sources[0][0]
+    cnt = {}
+    for edge in count[count > t1[origin]]:
+        index, delay = source(edge)
+        cnt.setdefault((index - origin) % ratio, []).append(delay)
+    edges = sorted((index, float(numpy.median(delays))) for index, delays in cnt.items())
+    if len(edges) != ratio // 4:
+        raise ValueError(f"{len(edges)} cnt edges a division period at N = {ratio}, not {ratio // 4}, in {folder}")
+    periods = measure.count_per_period(count, fb)
+    if divider_measure.worst_count(periods[1:], ratio // 4) != ratio // 4:
+        raise ValueError(f"cnt edges per fb period differ from {ratio // 4} in {folder}")
+    return {"fb_delay": fb_delay, "cnt_edges": [[index, delay] for index, delay in edges], "points": points}
+
+
+# WHOLE MEASUREMENT
+
+def measure_dco(folder, pool):
+    """Band frequencies, the table of the band near 5 GHz, impulse sensitivity and noise of the ring."""
+    folder = Path(folder)
+    bands, points = measure_bands(folder / "bands")
+    band, coarse = target_code(bands)
+    f_mid = bands[band]
+    lower = pool.submit(measure_table, folder / "table_low", band, range(0, 8), coarse, f_mid, "table_low")
+    upper = pool.submit(measure_table, folder / "table_high", band, range(8, 16), coarse, f_mid, "table_high")
+    kicked = pool.submit(measure_isf, folder / "isf", (band, coarse, 32), f_mid * COARSE_RATIO ** (coarse - 8))
+    sensitivity = kicked.result()
+    supply = pool.submit(measure_supply_noise, folder / "supply_noise",
+                         float(numpy.mean([state["vr"] for state in sensitivity["frozen"]])))
+    ring = measure_ring_noise(folder / "ring_noise", (band, coarse, 32), sensitivity["frozen"])
+    table, delays = {}, []
+    for part in (lower, upper):
+        found, delay, counted = part.result()
+        table.update(found)
+        delays.append(delay)
+        points += counted
+    supply_white, supply_flicker = supply.result()
+    points += sensitivity.pop("points")
+    table.update({(b, 8, 32): f for b, f in bands.items()})
+    return {"target_band": band, "carry_coarse": coarse,
+            "table": [[*code, f] for code, f in sorted(table.items())],
+            "codebuf_delay": float(numpy.mean(delays)), "isf": sensitivity, "ring_noise": ring,
+            "supply_noise": {"white": supply_white, "flicker": supply_flicker}}, points
+
+
+def measure_blocks(folder, ratios=(13, 14, 15, 16), parts=("dco", "saff", "divider")):
+    """Every block measurement the model needs, runs of at most WORKERS at once. Returns the raw measurements."""
+    folder = Path(folder)
+    began = time.time()
+    results = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        saff = pool.submit(measure_saff, folder / "saff") if "saff" in parts else None
+        dividers = {ratio: pool.submit(measure_divider, folder / "divider", ratio) for ratio in ratios} \
+            if "divider" in parts else {}
+        if "dco" in parts:
+            results["dco"], results["dco_points"] = measure_dco(folder / "dco", pool)
+        if saff is not None:
+            results["saff"] = saff.result()
+        if dividers:
+            results["divider"] = {str(ratio): future.result() for ratio, future in dividers.items()}
+    results["wall_s"] = time.time() - began
+    return results

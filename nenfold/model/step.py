@@ -1,0 +1,69 @@
+import numpy
+
+from nenfold.model.checks import number, series
+
+SETTLE_SHARE = 0.25                             # settled once every later error is within a quarter of the step
+
+
+def _trace(name, errors, period):
+    errors = series(name, errors, 3)
+    period = number("period", period, positive=True)
+    return errors, period
+
+
+def time_to_zero(errors, period):
+    """Time from the step (sample 0) to the first crossing of zero, interpolated between reference cycles.
+
+    errors is the phase error of each reference cycle from the one at the step, where the error jumps to about the
+    step's size.
+    """
+    errors, period = _trace("errors", errors, period)
+    sign = numpy.sign(errors[0])
+    if sign == 0:
+        raise ValueError("the phase error at the step is zero")
+    crossed = numpy.flatnonzero(numpy.sign(errors) != sign)
+    if crossed.size == 0:
+        raise ValueError("the phase error never crosses zero after the step")
+    after = crossed[0]
+    before = after - 1
+    fraction = errors[before] / (errors[before] - errors[after])
+    return (before + fraction) * period
+
+
+def settling_time(errors, period, step):
+    """Time from the step to the first reference cycle from which every later phase error lies within SETTLE_SHARE
+    of the step's size from zero. An error still outside at the last cycle means the trace is too short."""
+    errors, period = _trace("errors", errors, period)
+    band = SETTLE_SHARE * abs(number("step", step))
+    if band == 0:
+        raise ValueError("the step is zero")
+    outside = numpy.flatnonzero(numpy.abs(errors) > band)
+    if outside.size and outside[-1] == errors.size - 1:
+        raise ValueError("the phase error has not settled by the end of the trace")
+    return (outside[-1] + 1 if outside.size else 0) * period
+
+
+def peak_to_peak(errors):
+    return float(numpy.ptp(series("errors", errors, 2)))
+
+
+def step_figures(errors, period, step):
+    return {"time_to_zero": time_to_zero(errors, period), "settling_time": settling_time(errors, period, step),
+            "peak_to_peak": peak_to_peak(errors)}
+
+
+def model_error_pct(model, reference, period, step):
+    """Largest relative difference, in percent of the reference's figure, between two step responses in time to
+    first zero crossing, settling time and peak-to-peak phase error. Both traces start at the step and are cut to
+    the shorter one."""
+    model = series("model errors", model, 3)
+    reference = series("reference errors", reference, 3)
+    length = min(model.size, reference.size)
+    ours = step_figures(model[:length], period, step)
+    theirs = step_figures(reference[:length], period, step)
+    worst = 0.0
+    for key, value in theirs.items():
+        if value == 0:
+            raise ValueError(f"the reference's {key} is zero, so no relative difference exists")
+        worst = max(worst, abs(ours[key] - value) / abs(value))
+    return 100 * worst

@@ -1,0 +1,136 @@
+import math
+
+import numpy
+
+from nenfold import measure
+from nenfold.model import linear, noise
+from nenfold.model.checks import number
+from nenfold.model.loop import F_REF, Crossing, Loop, State
+from nenfold.model.pi_filter import ONE
+
+GRID = 16                                       # lock-code fractions of the 1/16 grid
+DJ_CYCLES, DJ_SKIP = 640, 320                   # noiseless runs: cycles run, cycles left out before the window
+NOISY_CYCLES, NOISY_SKIP = 4096, 256
+STEP = 16e-12
+
+
+# LOCK STATE
+
+def lock_state(figures, ratio, period=1 / F_REF, phase_error=0.0):
+    """State at the lock code of the measured band for N times the reference, with its fraction in the integral."""
+    band, coarse, fine = figures.dco.lock_code(ratio / period)
+    return State(band, coarse, float(fine), 0, phase_error)
+
+
+def at_fraction(figures, ratio, fraction, whole=None, period=1 / F_REF):
+    """Figures whose oscillator is scaled so that the lock code is whole + fraction, on the lock code's coarse code
+    (whole defaults to the lock code's own integer part), and the state at that code."""
+    band, coarse, fine = figures.dco.lock_code(ratio / period)
+    whole = int(math.floor(fine)) if whole is None else whole
+    low, high = figures.dco.frequency(band, coarse, whole), figures.dco.frequency(band, coarse, whole + 1)
+    factor = ratio / period / (low + fraction * (high - low))
+    return figures.with_dco(figures.dco.scaled(factor)), State(band, coarse, whole + fraction, 0, 0.0)
+
+
+# DETERMINISTIC JITTER
+
+def dj(figures, ratio, gears, crossing, state, period=1 / F_REF, cycles=DJ_CYCLES, skip=DJ_SKIP):
+    """Peak-to-peak TIE of the delivered clock against T_ref / N in a noiseless run from state."""
+    loop = Loop(figures, ratio, gears, crossing, None, 0, period, record=True)
+    trace = loop.track(state, cycles)
+    edges = trace.clock_edges
+    window = edges[(edges >= trace.times[skip]) & (edges < trace.times[-1])]
+    return measure.tie_pp(window, period / ratio)
+
+
+def dj_sweep(figures, ratio, gears, crossing, fractions, whole=None, period=1 / F_REF):
+    """DJ at each lock-code fraction."""
+    found = []
+    for fraction in fractions:
+        scaled, state = at_fraction(figures, ratio, fraction, whole, period)
+        found.append(dj(scaled, ratio, gears, crossing, state, period))
+    return numpy.array(found)
+
+
+def dj_grid(figures, ratio, gears, crossing=None, period=1 / F_REF):
+    """The worst fraction on the 1/16 grid and the DJ at each grid fraction."""
+    fractions = numpy.arange(GRID) / GRID
+    values = dj_sweep(figures, ratio, gears, crossing or Crossing(), fractions, None, period)
+    return float(fractions[int(numpy.argmax(values))]), dict(zip(fractions.tolist(), values.tolist()))
+
+
+# LINEARISED LOOP AND RANDOM JITTER
+
+def applied_share(figures, ratio, crossing, frequency, period=1 / F_REF):
+    """Share of the fb period in which the x registered at its start is already in force, in lock (ref on fb)."""
+    delay = figures.code_delay
+    if crossing.clock == "ref":
+        return 1 - delay / period
+    divider = figures.divider(ratio)
+    reference = divider.fb_delay
+    marks = sorted(index / frequency + cnt_delay + turn * ratio / frequency
+                   for turn in range(3) for index, cnt_delay in divider.cnt_edges)
+    usable = [mark for mark in marks if mark >= reference + crossing.setup]
+    use = usable[crossing.first_use - 1]
+    share = 1 - (use + delay - reference) / period
+    if not 0 < share <= 1:
+        raise ValueError(f"a new x takes effect {share:.3f} of a period after the reference edge")
+    return share
+
+
+def noisy_errors(figures, ratio, gears, crossing, gear, period=1 / F_REF, seed=1, cycles=NOISY_CYCLES):
+    """Phase errors of a run with every noise source on, from the lock code, in the given gear."""
+    loop = Loop(figures, ratio, gears, crossing, figures.noise, seed, period)
+    trace = loop.track(lock_state(figures, ratio, period), cycles, gear)
+    return trace.phase_errors[NOISY_SKIP:-1]
+
+
+def linear_loop(figures, ratio, gear, crossing, errors, period=1 / F_REF):
+    band, coarse, fine = figures.dco.lock_code(ratio / period)
+    frequency = ratio / period
+    gain = figures.dco.lsb(band, coarse, int(fine)) / frequency
+    return linear.LinearLoop(period, gain, linear.detector_gain(errors), gear.kp / 2, 2.0 ** -gear.ki_shift,
+                             applied_share(figures, ratio, crossing, frequency, period))
+
+
+def random_jitter(figures, loop, ratio, period=1 / F_REF, points=400):
+    """Rms timing noise of the delivered clock from 100 kHz to 156 MHz, by source and in all, with the PSDs."""
+    frequency = numpy.geomspace(linear.RJ_LOW / 2, 0.5 / period, points)
+    sources = figures.noise.sources
+    psd = {}
+    for name in ("ring", "supply"):
+        psd[name] = noise.timing_psd(frequency, sources[f"{name}_white"], sources[f"{name}_flicker"]) * \
+            numpy.abs(loop.error(frequency)) ** 2
+    detector = math.hypot(figures.noise.fb_jitter, figures.noise.ref_jitter)
+    rest = linear.output_psd(loop, frequency, numpy.zeros(points), detector, figures.noise.clock_jitter, ratio / period)
+    psd["detector"], psd["clock"] = rest["detector"], rest["clock"]
+    total = sum(psd.values())
+    rms = {name: noise.integrate_rms(frequency, value, linear.RJ_LOW, linear.RJ_HIGH) for name, value in psd.items()}
+    rms["total"] = noise.integrate_rms(frequency, total, linear.RJ_LOW, linear.RJ_HIGH)
+    return rms, frequency, psd
+
+
+# COLD START
+
+def lock_time(figures, ratio, gears, crossing, start_phase, divider_phase, seed, period=1 / F_REF, max_cycles=1600):
+    """Seconds from reset release to lock, None when lock did not come within max_cycles, and the trace."""
+    loop = Loop(figures, ratio, gears, crossing, figures.noise, seed, period)
+    trace = loop.cold_start(start_phase, divider_phase, max_cycles)
+    return (None if trace.lock_cycle is None else trace.lock_cycle * period), trace
+
+
+# STEP RESPONSE
+
+def step_response(figures, ratio, gears, state, period, crossing=None, step=STEP, before=8, after=24, noise_on=False,
+                  seed=1):
+    """Phase error (fb less ref at the SAFF, seconds) of every reference cycle of a run from state in the tracking
+    gear, with the reference moved later by step at cycle before; the step's cycle is index before."""
+    loop = Loop(figures, ratio, gears, crossing or Crossing(), figures.noise if noise_on else None, seed,
+                number("period", period, positive=True))
+    trace = loop.track(state, before + after, None, step, before)
+    return trace.phase_errors
+
+
+def integral_of(state):
+    """Integral of a state in units of the logic's LSB, 2^-8 fine LSB."""
+    return int(round(state.integral * ONE))
