@@ -12,11 +12,16 @@ COARSE_TOP = 15
 @dataclass
 class Gear:
     kp: int                                     # proportional term in half fine LSBs
-    ki_shift: int                               # integral step of 2^-ki_shift fine LSB
+    ki_shift: int                               # integral step of 2^-ki_shift fine LSB; None holds the integral
 
     def __post_init__(self):
         integer("kp", self.kp, 0, 15)
-        integer("ki_shift", self.ki_shift, 0, FRACTION)
+        if self.ki_shift is not None:
+            integer("ki_shift", self.ki_shift, 0, FRACTION)
+
+    @property
+    def step(self):
+        return 0 if self.ki_shift is None else ONE >> self.ki_shift
 
 
 class PiFilter:
@@ -36,7 +41,7 @@ class PiFilter:
     def update(self, up):
         """One rising reference edge with the retimed decision up (1: fb was late, speed up)."""
         d = 1 if up else -1
-        integral = self.integral + d * (ONE >> self.gear.ki_shift)
+        integral = self.integral + d * self.gear.step
 
         # CARRY AND SATURATION
         if integral >> FRACTION > CARRY_HIGH:

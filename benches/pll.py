@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from nenfold import spice  # noqa: E402
+from nenfold.model import study  # noqa: E402
+from nenfold.model.figures import Figures  # noqa: E402
+from nenfold.model.loop import F_REF, Crossing, Gears, State  # noqa: E402
+from nenfold.model.noise import phase_noise_dbc, timing_psd  # noqa: E402
+from nenfold.model.pi_filter import Gear  # noqa: E402
+import model_blocks  # noqa: E402
+
+# GEARS
+# Chosen with the model at tt, ss and ff (doc/model.md, Gears).
+TRACKING = Gear(kp=1, ki_shift=4)
+ACQUISITION = Gear(kp=2, ki_shift=3)
+ACQUISITION_CYCLES = 160
+CROSSING = Crossing(first_use=2, setup=50e-12, clock="cnt")
+GEARS = Gears(ACQUISITION, TRACKING, ACQUISITION_CYCLES)
+
+# RUNS
+RATIO = 16                                      # 5 GHz
+RATIOS = (13, 14, 15, 16)
+START_PHASES = (0.0, 0.37, 0.71)                # oscillator phase at its release, in periods
+SEEDS = (1, 2)
+DIVIDER_PHASES = (0, 5)
+FRACTIONS = numpy.arange(64) / 64               # holds the 1/16 grid
+CARRY_LSB = 1.5
+CARRY_CODES = (30, 31, 32)
+CARRY_FRACTIONS = numpy.arange(16) / 16
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def note(text):
+    print(f"# {text}")
+
+
+# BLOCKS
+
+def measure(folder, parts=("dco", "saff", "divider"), ratios=RATIOS):
+    """Block measurements at this corner, saved beside the run, and the model's figures from them."""
+    values = spice.parameters()
+    raw = model_blocks.measure_blocks(folder / "blocks", ratios, parts)
+    record = {"corner": spice.corner_name(), "vdd": values["vdd"], "temperature": values["temp"], "raw": raw}
+    path = folder / "blocks.json"
+    path.write_text(json.dumps(record, indent=1))
+    return Figures.from_measurements(raw, record["corner"], record["vdd"], record["temperature"]), raw, path
+
+
+def time_points(raw):
+    total = raw.get("dco_points", 0)
+    total += raw.get("saff", {}).get("points", 0)
+    total += sum(entry["points"] for entry in raw.get("divider", {}).values())
+    return total
+
+
+def block_report(figures, raw):
+    dco = figures.dco
+    band, coarse, fine = dco.lock_code(RATIO * F_REF)
+    report("lock_band", band)
+    report("lock_coarse", coarse)
+    report("lock_fine", fine, 4)
+    report("fine_lsb_pct", 100 * dco.lsb(band, coarse, int(fine)) / (RATIO * F_REF), 3)
+    report("coarse_step_pct", 100 * (dco.frequency(band, min(coarse + 1, 15), 32) / dco.frequency(band, coarse, 32) - 1), 3)
+    report("fine_carry_step_lsb", dco.carry_measured, 3)
+    for other in range(8):
+        report(f"f_band{other}_ghz", dco.frequency(other, 8, 32) / 1e9, 5)
+    report("code_delay_ps", figures.code_delay * 1e12, 3)
+    report("saff_offset_ps", figures.saff["offset"] * 1e12, 3)
+    report("saff_window_ps", figures.saff["window"] * 1e12, 3)
+    for ratio in RATIOS:
+        divider = figures.divider(ratio)
+        report(f"fb_delay_n{ratio}_ps", divider.fb_delay * 1e12, 3)
+    sources = figures.noise.sources
+    report("isf_rms_ps_per_fc", figures.isf.rms * 1e-3, 3)
+    report("isf_mean_ps_per_fc", figures.isf.mean * 1e-3, 3)
+    report("isf_fit_residual_ps_per_fc", figures.isf.residual * 1e-3, 3)
+    report("supply_delay_ps_per_fc", raw["dco"]["isf"]["supply_delay_per_charge"] * 1e-3, 3)
+    report("ring_c_white_per_hz", sources["ring_white"], 4)
+    report("ring_c_flicker", sources["ring_flicker"], 4)
+    report("supply_c_white_per_hz", sources["supply_white"], 4)
+    report("supply_c_flicker", sources["supply_flicker"], 4)
+    psd = timing_psd([1e6], figures.noise.c_white, figures.noise.c_flicker)
+    report("dco_phase_noise_1mhz_dbc", phase_noise_dbc([1e6], psd, RATIO * F_REF)[0], 4)
+    report("fb_jitter_ps", figures.noise.fb_jitter * 1e12, 3)
+    report("ref_jitter_ps", figures.noise.ref_jitter * 1e12, 3)
+    report("clock_jitter_ps", figures.noise.clock_jitter * 1e12, 3)
+
+
+# MODEL FIGURES
+
+def deterministic_jitter(figures):
+    """Worst noiseless DJ over the lock-code fraction at N = 16, and beside a fine carry of CARRY_LSB."""
+    values = study.dj_sweep(figures, RATIO, GEARS, CROSSING, FRACTIONS)
+    worst = int(numpy.argmax(values))
+    grid = values[::len(FRACTIONS) // study.GRID]
+    carried = figures.with_dco(figures.dco.with_carry(CARRY_LSB))
+    carry = max(study.dj_sweep(carried, RATIO, GEARS, CROSSING, CARRY_FRACTIONS, whole).max() for whole in CARRY_CODES)
+    return values, FRACTIONS[worst], grid, carry
+
+
+def bandwidths(figures):
+    """Linearised bandwidth of each gear, with the detector gain from the rms phase error of a run with noise, and
+    the tracking loop for the random jitter."""
+    found = {}
+    for name, gear in (("acq", ACQUISITION), ("track", TRACKING)):
+        errors = study.noisy_errors(figures, RATIO, GEARS, CROSSING, gear)
+        loop = study.linear_loop(figures, RATIO, gear, CROSSING, errors)
+        found[name] = (loop, float(numpy.std(errors)))
+    return found
+
+
+def cold_starts(figures):
+    """Lock time of every N, start phase, divider phase and seed; None where lock did not come."""
+    times = {}
+    for ratio in RATIOS:
+        for start in START_PHASES:
+            for seed, divider_phase in zip(SEEDS, DIVIDER_PHASES):
+                found, trace = study.lock_time(figures, ratio, GEARS, CROSSING, start, divider_phase, seed)
+                times[(ratio, start, seed)] = (found, trace.search)
+    return times
+
+
+def model_report(figures, folder):
+    began = spice.cpu_seconds()
+    source = f"block figures of run {folder} at {figures.corner}"
+
+    values, fraction, grid, carry = deterministic_jitter(figures)
+    note(f"dj_worst_ps: model, noiseless, N = 16, tracking gear kp {TRACKING.kp}/2 LSB ki 2^-{TRACKING.ki_shift}, "
+         f"lock-code fraction swept in {len(FRACTIONS)} steps holding the 1/16 grid; {source}")
+    report("dj_worst_ps", values.max() * 1e12, 4)
+    report("dj_worst_fraction", fraction, 4)
+    report("dj_grid_worst_ps", grid.max() * 1e12, 4)
+    report("dj_grid_worst_fraction", float(numpy.argmax(grid)) / study.GRID, 4)
+    note(f"dj_carry_ps: as dj_worst_ps with the step across every fine carry set to {CARRY_LSB} LSB and the lock "
+         f"code swept over fine {CARRY_CODES[0]} to {CARRY_CODES[-1] + 1}")
+    report("dj_carry_ps", carry * 1e12, 4)
+
+    gears = bandwidths(figures)
+    for name in ("acq", "track"):
+        loop, sigma = gears[name]
+        note(f"{name}_bandwidth_mhz: model, linearised {name} gear at N = 16, detector gain sqrt(2/pi)/sigma from the "
+             f"rms phase error of a {study.NOISY_CYCLES}-cycle run with noise; {source}")
+        report(f"{name}_bandwidth_mhz", loop.bandwidth() / 1e6, 4)
+        report(f"{name}_detector_sigma_ps", sigma * 1e12, 3)
+        report(f"{name}_peaking_db", loop.peaking_db(), 3)
+
+    rms, frequency, psd = study.random_jitter(figures, gears["track"][0], RATIO)
+    note("rj_ps: estimate from simulated sensitivities and device noise (impulse sensitivity of the ring from charge "
+         "kicks, .noise of the ring frozen at 16 phases of its cycle and of the header, channel noise of the other "
+         "stages sized from their delays), 100 kHz to 156 MHz, through the linearised tracking loop; ngspice devices "
+         f"are silent in transient, so this is not a simulated jitter; {source}")
+    report("rj_ps", rms["total"] * 1e12, 4)
+    for name in ("ring", "supply", "detector", "clock"):
+        report(f"rj_{name}_ps", rms[name] * 1e12, 3)
+    numpy.savetxt(folder / "phase_noise.txt", numpy.column_stack([frequency] + [psd[name] for name in sorted(psd)]),
+                  header="frequency " + " ".join(sorted(psd)))
+
+    times = cold_starts(figures)
+    failed = [key for key, (found, _) in times.items() if found is None]
+    worst_key = max(times, key=lambda key: math.inf if times[key][0] is None else times[key][0])
+    note(f"lock_time_us: model, cold start from reset release (bias settle, band and coarse search, "
+         f"{ACQUISITION_CYCLES} acquisition cycles, tracking until lock) with every noise source on, worst of "
+         f"N = 13 to 16 x start phases {START_PHASES} x seeds {SEEDS}; {source}")
+    if failed:
+        note(f"no lock within the run at {failed}")
+        report("lock_time_us", 99.0)
+    else:
+        report("lock_time_us", times[worst_key][0] * 1e6, 4)
+    report("lock_time_worst_n", worst_key[0])
+    for ratio in RATIOS:
+        found = [times[key][0] for key in times if key[0] == ratio]
+        report(f"lock_time_n{ratio}_us", max(math.inf if value is None else value for value in found) * 1e6, 4)
+    report("model_cpu_s", spice.cpu_seconds() - began, 4)
+
+
+# LOOP BENCH SUPPORT
+
+def measure_for_loop(folder):
+    """Only what the comparison with the transistor loop needs: the oscillator near lock, the SAFF and the divider
+    at N = 16."""
+    return measure(folder, ("dco", "saff", "divider"), (RATIO,))
+
+
+def model_step_response(figures, state, period, step=study.STEP, before=8, after=24):
+    """The model's phase error per reference cycle through the loop bench's reference step, from the same state."""
+    return study.step_response(figures, RATIO, GEARS, state, period, CROSSING, step, before, after)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("model", "loop"))
+    bench = parser.parse_args().bench
+    if bench == "loop":
+        print("pll.py loop: the comparison with the transistor loop decks is not wired into this script yet",
+              file=sys.stderr)
+        return 2
+    folder = spice.run_folder("model")
+    print(f"run folder {folder}")
+    began = time.time()
+    figures, raw, path = measure(folder)
+    note(f"block figures below: schematic block benches at {figures.corner}, run {folder / 'blocks'}, saved in {path}")
+    block_report(figures, raw)
+    model_report(figures, folder)
+    note("cpu_s and time_points: this script and every ngspice run it waited for")
+    report("time_points", time_points(raw), 8)
+    report("cpu_s", spice.cpu_seconds(), 5)
+    report("wall_s", time.time() - began, 5)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError, KeyError, FileNotFoundError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

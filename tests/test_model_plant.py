@@ -1,0 +1,129 @@
+import math
+
+import numpy
+import pytest
+
+from nenfold.model import figures as block_figures
+from nenfold.model.loop import Crossing, Gears, Loop, State
+from nenfold.model.pi_filter import Gear
+from nenfold.model.plant import Plant, PlantNoise, Reference
+from nenfold.model.study import at_fraction
+
+PERIOD = 3.2e-9
+
+
+def synthetic(**options):
+    return block_figures.synthetic(**options)
+
+
+# OSCILLATOR PHASE
+
+def test_constant_frequency_gives_the_known_phase_ramp():
+    figures = synthetic()
+    frequency = figures.dco.frequency(5, 8, 20)
+    plant = Plant(figures, 16, Reference(PERIOD), start_time=1e-9, start_phase=0.25, record=True)
+    end = 1e-9 + 40 * PERIOD
+    moment = 1e-9
+    while moment < end:
+        moment = plant.advance(5, 8, 20, end).time
+    assert plant.phase == pytest.approx(0.25 + frequency * 40 * PERIOD, rel=1e-12)
+    edges = plant.edge_times()
+    expected = 1e-9 + (numpy.arange(1, edges.size + 1) - 0.25) / frequency
+    assert numpy.max(numpy.abs(edges - expected)) < 1e-18
+
+
+def test_fb_comes_every_n_edges_after_its_delay():
+    figures = synthetic(fb_delay=47e-12)
+    frequency = figures.dco.frequency(5, 8, 20)
+    plant = Plant(figures, 13, Reference(PERIOD), start_time=0.0, start_phase=0.5)
+    fb = []
+    moment = 0.0
+    while moment < 20 * PERIOD:
+        slot = plant.advance(5, 8, 20, 20 * PERIOD)
+        moment = slot.time
+        fb += [time for time, _ in slot.fb]
+    expected = (13 * numpy.arange(1, len(fb) + 1) - 0.5) / frequency + 47e-12
+    assert len(fb) > 10
+    assert numpy.max(numpy.abs(numpy.array(fb) - expected)) < 1e-18
+
+
+def test_cnt_edges_stop_the_slot_at_their_own_delay():
+    figures = synthetic()
+    frequency = figures.dco.frequency(5, 8, 20)
+    plant = Plant(figures, 16, Reference(PERIOD), start_time=0.0, start_phase=0.0)
+    stops = []
+    while len(stops) < 8:
+        slot = plant.advance(5, 8, 20, 10 * PERIOD)
+        assert slot.reason == "cnt"
+        stops.append(slot.time)
+    expected = (numpy.array([3, 7, 11, 15, 19, 23, 27, 31])) / frequency + 40e-12
+    assert numpy.max(numpy.abs(numpy.array(stops) - expected)) < 1e-18
+
+
+# DETECTOR AND RETIME
+
+@pytest.mark.parametrize("lateness, decision", [(10e-12, 1), (-10e-12, 0)])
+def test_decision_is_read_on_the_next_rising_edge_and_not_before(lateness, decision):
+    figures = synthetic()
+    frequency = figures.dco.frequency(5, 8, 20)
+    first_fb = 16 / frequency + figures.divider(16).fb_delay
+    reference = Reference(PERIOD, start=first_fb - lateness)
+    plant = Plant(figures, 16, reference, start_time=0.0, start_phase=0.0)
+    plant.decisions.append((0.0, 1 - decision))
+    while plant.time < reference.rise(1) + 1e-12:
+        plant.advance(5, 8, 20, reference.rise(1) + 1e-12)
+    assert plant.up_at(reference.rise(0) + 200e-12) == 1 - decision
+    assert plant.up_at(reference.rise(1)) == decision
+
+
+# NOISE
+
+def test_white_timing_noise_accumulates_as_c_white_t_over_2():
+    figures = synthetic()
+    c_white = 1e-17
+    frequency = figures.dco.frequency(5, 8, 20)
+    plant = Plant(figures, 16, Reference(PERIOD), 0.0, 0.0, noise=PlantNoise(c_white=c_white), seed=3)
+    moments = numpy.arange(1, 4001) * PERIOD
+    errors = []
+    for moment in moments:
+        while plant.time < moment:
+            plant.advance(5, 8, 20, moment)
+        errors.append(moment - plant.phase / frequency)
+    increments = numpy.diff(errors)
+    assert numpy.var(increments) == pytest.approx(c_white * PERIOD / 2, rel=0.1)
+
+
+# LIMIT CYCLE
+
+def test_proportional_only_loop_gives_the_known_limit_cycle():
+    # One LSB a cycle moves the fb edge by delta = T lsb / f. With the code changing one cycle after its decision,
+    # e[k+1] = e[k] - delta d[k-1], and from e = delta/2 the loop settles into +++--- with errors of +-delta/2 and
+    # +-3 delta/2: a period of 6 cycles and 3 delta peak to peak.
+    figures, state = at_fraction(synthetic(code_delay=1e-12), 16, 0.0, whole=20)
+    gears = Gears(Gear(2, None), Gear(2, None), 1)
+    band, coarse, whole = state.band, state.coarse, int(state.integral)
+    lock = figures.dco.frequency(band, coarse, whole)
+    delta = PERIOD * figures.dco.lsb(band, coarse, whole) / lock
+    start = State(band, coarse, float(whole), 0, delta / 2, up=1)
+    loop = Loop(figures, 16, gears, Crossing(clock="ref"), period=16 / lock)
+    trace = loop.track(start, 60)
+    errors = trace.phase_errors[12:-1]
+    decisions = trace.decisions[12:-1]
+    assert numpy.ptp(errors) == pytest.approx(3 * delta, rel=0.03)
+    pattern = decisions[:6]
+    assert sorted(pattern) == [-1, -1, -1, 1, 1, 1]
+    assert decisions == (pattern * 10)[:len(decisions)]
+    assert sorted(numpy.round(numpy.unique(numpy.round(errors / delta * 2)) / 2, 1)) == [-1.5, -0.5, 0.5, 1.5]
+
+
+def test_fine_code_moves_one_reference_cycle_after_the_decision():
+    figures, state = at_fraction(synthetic(code_delay=1e-12), 16, 0.0, whole=20)
+    gears = Gears(Gear(2, None), Gear(2, None), 1)
+    whole = int(state.integral)
+    loop = Loop(figures, 16, gears, Crossing(first_use=1, setup=0.0))
+    trace = loop.track(State(state.band, state.coarse, float(whole), 0, 30e-12, up=0), 6)
+    # Edge 0 reads the preset decision (down); fb at edge 0 is late, so edge 1 reads up, and the code in force at
+    # edge 2 carries it.
+    assert trace.decisions[:3] == [-1, 1, 1]
+    assert trace.fine[1] == whole - 1
+    assert trace.fine[2] == whole + 1

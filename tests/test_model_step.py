@@ -1,0 +1,65 @@
+import numpy
+import pytest
+
+from nenfold.model import step
+
+PERIOD = 3.2e-9
+PS = 1e-12
+
+
+def response(first_zero, overshoot, length=30):
+    """A step response from -16 ps that rises linearly to cross zero after first_zero cycles, overshoots to
+    overshoot and comes back to zero two cycles later, then stays there."""
+    rise = numpy.linspace(-16, 0, first_zero + 1)[:-1]
+    tail = [0.0, overshoot, overshoot / 2, 0.0]
+    errors = numpy.concatenate([rise, tail, numpy.zeros(length - first_zero - len(tail))])
+    return errors * PS
+
+
+def test_step_figures_of_a_known_response():
+    errors = response(8, 6.0)
+    figures = step.step_figures(errors, PERIOD, 16 * PS)
+    assert figures["time_to_zero"] == pytest.approx(8 * PERIOD)
+    # Outside a 4 ps band last at cycle 9 (6 ps), so settled from cycle 10 on.
+    assert figures["settling_time"] == pytest.approx(10 * PERIOD)
+    assert figures["peak_to_peak"] == pytest.approx(22 * PS)
+
+
+def test_zero_crossing_is_interpolated_between_cycles():
+    errors = numpy.array([-16.0, -8.0, 4.0, 0.0, 0.0]) * PS
+    assert step.time_to_zero(errors, PERIOD) == pytest.approx((1 + 8 / 12) * PERIOD)
+
+
+def test_model_error_is_relative_to_the_reference_in_both_orders():
+    slow, fast = response(10, 6.0), response(8, 6.0)
+    # time to zero 10 against 8 cycles, settling 12 against 10, peak to peak 22 and 22
+    assert step.model_error_pct(slow, fast, PERIOD, 16 * PS) == pytest.approx(25.0)
+    assert step.model_error_pct(fast, slow, PERIOD, 16 * PS) == pytest.approx(20.0)
+
+
+def test_model_error_picks_the_worst_figure():
+    reference = response(8, 6.0)
+    bigger_swing = response(8, 10.0)
+    # peak to peak 26 against 22 leads settling 11 against 10 either way; the zero crossing is equal
+    assert step.model_error_pct(bigger_swing, reference, PERIOD, 16 * PS) == pytest.approx(100 * 4 / 22)
+    assert step.model_error_pct(reference, bigger_swing, PERIOD, 16 * PS) == pytest.approx(100 * 4 / 26)
+
+
+def test_identical_responses_agree():
+    errors = response(9, 5.0)
+    assert step.model_error_pct(errors, errors.copy(), PERIOD, 16 * PS) == 0.0
+
+
+@pytest.mark.parametrize("model", [numpy.full(20, numpy.nan), [1.0, 2.0], "step", numpy.zeros((5, 2))])
+def test_garbled_response_fails(model):
+    with pytest.raises(ValueError):
+        step.model_error_pct(model, response(8, 6.0), PERIOD, 16 * PS)
+
+
+def test_response_that_never_crosses_or_settles_fails():
+    with pytest.raises(ValueError):
+        step.time_to_zero(numpy.full(10, -16 * PS), PERIOD)
+    unsettled = response(8, 6.0)
+    unsettled[-1] = 9 * PS
+    with pytest.raises(ValueError):
+        step.settling_time(unsettled, PERIOD, 16 * PS)
