@@ -24,6 +24,7 @@ WORKERS = 4                                     # ngspice runs of this bench at 
 
 # FREQUENCY DECKS
 SETTLE = 0.2e-9                                 # a fine step settles within one period; see doc/model.md
+FIRST_SETTLE = 0.8e-9                           # the ring supply drifts for about 2 ns after reset
 WINDOW_PERIODS = 1.4                            # merged tap edges need just over one period
 LOW_EDGE_GHZ = {"tt": 1.91, "ss": 1.13, "ff": 3.23}  # lowest band's lowest code, oscillator bench
 BAND_RATIO = 1.18                               # band mid to band mid
@@ -33,16 +34,17 @@ COARSE_RATIO = 1.015
 KICKS = 20
 KICK_CHARGE = 2e-15                             # about 1 percent of a node's swing charge
 KICK_WIDTH = 6e-12
-KICK_SPACING = 2.05                             # periods; the phase moves a twentieth of a cycle a kick
+KICK_SPACING = 2 + 1.15 / KICKS                 # periods; the kicks cover a little more than one cycle
 KICK_SETTLE = 0.9                               # periods from a kick to the first edge fitted after it
 QUIET = 0.6e-9                                  # span before the first kick that gives the period
-SUPPLY_CHARGE = 10e-15
+SUPPLY_KICKS = 4
+SUPPLY_CHARGE = 10e-15                          # 10 mV on the ring supply's 1 pF
 SUPPLY_WIDTH = 10e-12
-SUPPLY_WAIT = 1.6e-9
+SUPPLY_SPACING = 2.3                            # the ring supply recovers within one period
 FROZEN_PHASES = 16
 
 # NOISE DECKS
-NOISE_SWEEP = "dec 1 1e3 1e9"
+NOISE_SWEEP = "lin 2 1e3 1e7"                    # the flicker and the white frequency
 WHITE_AT = 1e7
 FLICKER_AT = 1e3
 
@@ -116,8 +118,10 @@ def slot_for(frequency):
 
 
 def slot_frequencies(wave, starts, stop, vdd):
+    windows = dcobench.windows(starts, stop, SETTLE)
+    windows[0] = (windows[0][0] + FIRST_SETTLE, windows[0][1])
     found = []
-    for window in dcobench.windows(starts, stop, SETTLE):
+    for window in windows:
         _, period = measure.tap_intervals_deg(wave["time"], [wave[tap] for tap in TAPS], vdd / 2, *window)
         found.append(1 / period)
     return found
@@ -131,6 +135,7 @@ def measure_bands(folder):
     low = LOW_EDGE_GHZ.get(corner_process(), min(LOW_EDGE_GHZ.values())) * 1e9
     codes = [(band, 8, 32) for band in range(dcobench.BANDS)]
     slots = [slot_for(0.8 * 1.15 * low * BAND_RATIO ** band) for band in range(dcobench.BANDS)]
+    slots[0] += FIRST_SETTLE
     wave, starts, stop, points = simulate(codes, slots, folder, "bands")
     return {band: f for band, f in enumerate(slot_frequencies(wave, starts, stop, vdd))}, points
 
@@ -152,6 +157,7 @@ def measure_table(folder, band, coarses, carry, f_mid, name="table"):
         if coarse == carry:
             codes += [(band, coarse, 31), (band, coarse, 32)]
     slots = [slot_for(0.85 * f_mid * COARSE_RATIO ** (coarse - 8)) for _, coarse, _ in codes]
+    slots[0] += FIRST_SETTLE
     wave, starts, stop, points = simulate(codes, slots, folder, name, vectors=TAPS + ("sf5", "f5"))
     table = dict(zip(codes, slot_frequencies(wave, starts, stop, vdd)))
 
@@ -183,10 +189,10 @@ def measure_isf(folder, code, frequency):
     begin = dcobench.RESET + dcobench.START
     first = begin + QUIET
     kicks = first + numpy.arange(KICKS) * KICK_SPACING * period
-    supply_kick = kicks[-1] + 2.5 * period
-    length = supply_kick + SUPPLY_WAIT - begin
+    supply_kicks = kicks[-1] + (2.5 + numpy.arange(SUPPLY_KICKS) * SUPPLY_SPACING) * period
+    length = supply_kicks[-1] + 2.5 * period - begin
     extra = "\n".join(["* CHARGE KICKS", f"Ikick 0 p0 {triangle(kicks, KICK_CHARGE, KICK_WIDTH)}",
-                       f"Isupply 0 vr {triangle([supply_kick], SUPPLY_CHARGE, SUPPLY_WIDTH)}"])
+                       f"Isupply 0 vr {triangle(supply_kicks, SUPPLY_CHARGE, SUPPLY_WIDTH)}"])
     wave, starts, stop, points = simulate([code], [length], folder, "isf", extra, TAPS + NODES + ("vr",))
     t = wave["time"]
 
@@ -198,19 +204,9 @@ def measure_isf(folder, code, frequency):
 
     # Edge delay at each kick
     times, owners = isf_measure.merged_edges(t, [wave[tap] for tap in TAPS], vdd / 2)
-    shifts, measured = isf_measure.kick_shifts(times, owners, numpy.append(kicks, supply_kick),
+    shifts, measured = isf_measure.kick_shifts(times, owners, numpy.append(kicks, supply_kicks),
                                                KICK_SETTLE * period, (begin + 0.1e-9, first - period / 8))
-    node_shifts = shifts[:-1]
-
-    # Supply kick: the edges drift while vr recovers, so the whole shift is fitted to the recovery of vr
-    before = (t > supply_kick - 2 * period) & (t < supply_kick)
-    rest = numpy.mean(wave["vr"][before])
-    after = t > supply_kick + SUPPLY_WIDTH
-    excess = wave["vr"][after] - rest
-    peak = float(numpy.max(numpy.abs(excess)))
-    decaying = numpy.abs(excess) > 0.2 * peak
-    decay = -1 / numpy.polyfit(t[after][decaying] - supply_kick, numpy.log(numpy.abs(excess[decaying])), 1)[0]
-    supply = supply_shift(times, owners, supply_kick, decay, period)
+    node_shifts, supply = shifts[:KICKS], float(numpy.mean(shifts[KICKS:]))
 
     # Frozen states over the last whole cycle before the first kick
     start = rises[rises < first - period][-1]
@@ -219,27 +215,10 @@ def measure_isf(folder, code, frequency):
     tap_delay = measure.crossings(t, wave["t0"], vdd / 2, "fall")
     tap_delay = tap_delay[tap_delay > start][0] - start
     return {"phases": phases.tolist(), "delay_per_charge": (node_shifts / KICK_CHARGE).tolist(),
-            "supply_delay_per_charge": supply / SUPPLY_CHARGE, "supply_decay": float(decay),
+            "supply_delay_per_charge": supply / SUPPLY_CHARGE,
+            "supply_spread": float(numpy.std(shifts[KICKS:]) / SUPPLY_CHARGE),
             "period": float(measured), "frozen": frozen, "frozen_phases": (numpy.arange(FROZEN_PHASES) / FROZEN_PHASES).tolist(),
             "tap_delay": float(tap_delay), "points": points}
-
-
-def supply_shift(times, owners, kick, decay, period):
-    """Whole delay caused by the supply kick: the time error after the kick, less the trend before it, fitted to a
-    step that grows as the supply recovers."""
-    index = numpy.arange(times.size)
-    before = (times > kick - 4 * period) & (times < kick)
-    after = times > kick + period / 4
-    if numpy.count_nonzero(before) < 16 or numpy.count_nonzero(after) < 16:
-        raise ValueError("too few edges around the supply kick")
-    slope, intercept = numpy.polyfit(index[before], times[before], 1)
-    error = times[after] - (intercept + slope * index[after])
-
-    # Tap places leave a ripple of a period, which averages out over whole periods
-    shape = 1 - numpy.exp(-(times[after] - kick) / decay)
-    basis = numpy.stack([shape, numpy.ones_like(shape)], axis=1)
-    (amplitude, _), *_ = numpy.linalg.lstsq(basis, error, rcond=None)
-    return float(amplitude)
 
 
 # NOISE AT FROZEN PHASES

@@ -21,10 +21,11 @@ import model_blocks  # noqa: E402
 
 # GEARS
 # Chosen with the model at tt, ss and ff (doc/model.md, Gears).
-TRACKING = Gear(kp=1, ki_shift=4)
-ACQUISITION = Gear(kp=2, ki_shift=3)
-ACQUISITION_CYCLES = 160
-CROSSING = Crossing(first_use=2, setup=50e-12, clock="cnt")
+# kp counts quarter LSBs, one fractional bit finer than the half LSBs of the first plan (doc/model.md, Gears).
+TRACKING = Gear(kp=1, ki_shift=5, kp_shift=2)
+ACQUISITION = Gear(kp=40, ki_shift=3, kp_shift=2)
+ACQUISITION_CYCLES = 288
+CROSSING = Crossing(first_use=3, setup=50e-12, clock="cnt")
 GEARS = Gears(ACQUISITION, TRACKING, ACQUISITION_CYCLES)
 
 # RUNS
@@ -60,10 +61,7 @@ def measure(folder, parts=("dco", "saff", "divider"), ratios=RATIOS):
 
 
 def time_points(raw):
-    total = raw.get("dco_points", 0)
-    total += raw.get("saff", {}).get("points", 0)
-    total += sum(entry["points"] for entry in raw.get("divider", {}).values())
-    return total
+    return raw["dco_points"] + raw["saff"]["points"] + sum(entry["points"] for entry in raw["divider"].values())
 
 
 def block_report(figures, raw):
@@ -138,7 +136,7 @@ def model_report(figures, folder):
     source = f"block figures of run {folder} at {figures.corner}"
 
     values, fraction, grid, carry = deterministic_jitter(figures)
-    note(f"dj_worst_ps: model, noiseless, N = 16, tracking gear kp {TRACKING.kp}/2 LSB ki 2^-{TRACKING.ki_shift}, "
+    note(f"dj_worst_ps: model, noiseless, N = 16, tracking gear Kp {TRACKING.kp_lsb:g} LSB Ki 2^-{TRACKING.ki_shift}, "
          f"lock-code fraction swept in {len(FRACTIONS)} steps holding the 1/16 grid; {source}")
     report("dj_worst_ps", values.max() * 1e12, 4)
     report("dj_worst_fraction", fraction, 4)
@@ -151,10 +149,12 @@ def model_report(figures, folder):
     gears = bandwidths(figures)
     for name in ("acq", "track"):
         loop, sigma = gears[name]
-        note(f"{name}_bandwidth_mhz: model, linearised {name} gear at N = 16, detector gain sqrt(2/pi)/sigma from the "
-             f"rms phase error of a {study.NOISY_CYCLES}-cycle run with noise; {source}")
-        report(f"{name}_bandwidth_mhz", loop.bandwidth() / 1e6, 4)
+        note(f"{name}_bandwidth_mhz: model, open-loop crossover of the linearised {name} gear at N = 16, detector gain "
+             f"sqrt(2/pi)/sigma from the rms phase error of a {study.NOISY_CYCLES}-cycle run with noise; {source}")
+        report(f"{name}_bandwidth_mhz", loop.crossover() / 1e6, 4)
         report(f"{name}_detector_sigma_ps", sigma * 1e12, 3)
+        report(f"{name}_phase_margin_deg", loop.phase_margin(), 3)
+        report(f"{name}_closed_loop_3db_mhz", loop.closed_loop_bandwidth() / 1e6, 4)
         report(f"{name}_peaking_db", loop.peaking_db(), 3)
 
     rms, frequency, psd = study.random_jitter(figures, gears["track"][0], RATIO)
@@ -202,7 +202,10 @@ def model_step_response(figures, state, period, step=study.STEP, before=8, after
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("model", "loop"))
-    bench = parser.parse_args().bench
+    parser.add_argument("--blocks", type=Path, help="block figures saved by an earlier run, in place of the block "
+                        "benches (while designing only; a signoff run always measures)")
+    arguments = parser.parse_args()
+    bench = arguments.bench
     if bench == "loop":
         print("pll.py loop: the comparison with the transistor loop decks is not wired into this script yet",
               file=sys.stderr)
@@ -210,12 +213,18 @@ def main():
     folder = spice.run_folder("model")
     print(f"run folder {folder}")
     began = time.time()
-    figures, raw, path = measure(folder)
+    if arguments.blocks:
+        if spice.os.environ.get("SIGNOFF_DIR"):
+            raise ValueError("--blocks is for design runs; under signoff the blocks are measured")
+        path = arguments.blocks
+        figures, raw = Figures.load(path), json.loads(path.read_text())["raw"]
+    else:
+        figures, raw, path = measure(folder)
     note(f"block figures below: schematic block benches at {figures.corner}, run {folder / 'blocks'}, saved in {path}")
     block_report(figures, raw)
     model_report(figures, folder)
     note("cpu_s and time_points: this script and every ngspice run it waited for")
-    report("time_points", time_points(raw), 8)
+    report("time_points", 0 if arguments.blocks else time_points(raw), 8)
     report("cpu_s", spice.cpu_seconds(), 5)
     report("wall_s", time.time() - began, 5)
     return 0

@@ -152,3 +152,9 @@ def test_lock_span_is_two_lsb_about_the_window_mean():
     detector = LockDetect(192)
     window(detector, outside, alternating)
     assert not detector.close(192)
+
+
+def test_a_quarter_lsb_gear_adds_a_quarter():
+    pi = PiFilter(5, 8, 30 * ONE, Gear(1, 6, kp_shift=2))
+    pi.update(1)
+    assert pi.x == 30 * ONE + ONE // 64 + ONE // 4

@@ -183,7 +183,9 @@ def test_proportional_loop_bandwidth_matches_the_first_order_estimate():
     loop = LinearLoop(period, gain=1e-4, detector_gain=5e10, kp=0.1, ki=0.0, applied=1.0)
     scale = period * 1e-4 * 5e10 * 0.1
     # Well below the reference rate the loop is first order with a pole at scale / (2 pi T).
-    assert loop.bandwidth() == pytest.approx(scale / (2 * math.pi * period), rel=0.05)
+    assert loop.closed_loop_bandwidth() == pytest.approx(scale / (2 * math.pi * period), rel=0.05)
+    assert loop.crossover() == pytest.approx(scale / (2 * math.pi * period), rel=0.05)
+    assert loop.phase_margin() == pytest.approx(90, abs=3)
     assert loop.stable
 
 
@@ -191,7 +193,7 @@ def test_a_loop_gain_past_the_stability_limit_has_no_bandwidth():
     loop = LinearLoop(3.2e-9, gain=1e-4, detector_gain=5e12, kp=1.0, ki=0.1)
     assert not loop.stable
     with pytest.raises(ValueError):
-        loop.bandwidth()
+        loop.crossover()
 
 
 def test_detector_gain_of_a_gaussian_spread():

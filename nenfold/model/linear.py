@@ -62,7 +62,7 @@ class LinearLoop:
     def stable(self):
         return bool(numpy.all(numpy.abs(numpy.roots(self.characteristic())) < 1))
 
-    def bandwidth(self):
+    def closed_loop_bandwidth(self):
         """Highest frequency at which the closed loop is still within 3 dB of its low-frequency gain."""
         if not self.stable:
             raise ValueError("the linearised loop is unstable, so it has no bandwidth")
@@ -82,6 +82,30 @@ class LinearLoop:
             else:
                 high = middle
         return float(low)
+
+    def crossover(self):
+        """Frequency at which the open-loop gain falls through one: the loop bandwidth."""
+        if not self.stable:
+            raise ValueError("the linearised loop is unstable, so it has no bandwidth")
+        grid = numpy.geomspace(1e3, 0.5 / self.period, 4000)
+        magnitude = numpy.abs(self.open_loop(grid))
+        below = numpy.flatnonzero(magnitude < 1)
+        if below.size == 0:
+            raise ValueError("the open-loop gain stays above one up to half the reference rate")
+        first = below[0]
+        if first == 0:
+            raise ValueError("the open-loop gain is below one at the lowest frequency")
+        low, high = grid[first - 1], grid[first]
+        for _ in range(50):
+            middle = math.sqrt(low * high)
+            if abs(self.open_loop(middle)) >= 1:
+                low = middle
+            else:
+                high = middle
+        return float(low)
+
+    def phase_margin(self):
+        return float(180 + numpy.degrees(numpy.angle(self.open_loop(self.crossover()))))
 
     def peaking_db(self):
         grid = numpy.geomspace(1e3, 0.5 / self.period, 4000)

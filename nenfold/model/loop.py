@@ -89,6 +89,9 @@ class Loop:
         self.ratio = integer("N", ratio, 13, 16)
         self.gears = gears
         self.crossing = crossing or Crossing()
+        if self.crossing.clock == "cnt" and self.crossing.first_use > self.ratio // 4:
+            raise ValueError(f"N = {ratio} has {self.ratio // 4} cnt edges a cycle, so x cannot wait for the "
+                             f"{self.crossing.first_use}th")
         self.noise = noise
         self.seed = seed
         self.period = number("reference period", period, positive=True)

@@ -11,13 +11,24 @@ COARSE_TOP = 15
 
 @dataclass
 class Gear:
-    kp: int                                     # proportional term in half fine LSBs
+    kp: int                                     # proportional term in units of 2^-kp_shift fine LSB
     ki_shift: int                               # integral step of 2^-ki_shift fine LSB; None holds the integral
+    kp_shift: int = 1                           # 1: kp in half LSBs, 2: in quarter LSBs
 
     def __post_init__(self):
-        integer("kp", self.kp, 0, 15)
+        integer("kp", self.kp, 0, 63)
+        integer("kp_shift", self.kp_shift, 0, 4)
         if self.ki_shift is not None:
             integer("ki_shift", self.ki_shift, 0, FRACTION)
+
+    @property
+    def proportional(self):
+        """Proportional term in units of 2^-FRACTION fine LSB."""
+        return self.kp << (FRACTION - self.kp_shift)
+
+    @property
+    def kp_lsb(self):
+        return self.kp / (1 << self.kp_shift)
 
     @property
     def step(self):
@@ -58,7 +69,7 @@ class PiFilter:
                 integral = CARRY_LOW * ONE
 
         self.integral = integral
-        self.x = integral + d * self.gear.kp * (ONE >> 1)
+        self.x = integral + d * self.gear.proportional
         return d
 
     @property

@@ -89,7 +89,7 @@ def linear_loop(figures, ratio, gear, crossing, errors, period=1 / F_REF):
     band, coarse, fine = figures.dco.lock_code(ratio / period)
     frequency = ratio / period
     gain = figures.dco.lsb(band, coarse, int(fine)) / frequency
-    return linear.LinearLoop(period, gain, linear.detector_gain(errors), gear.kp / 2, gear.step / ONE,
+    return linear.LinearLoop(period, gain, linear.detector_gain(errors), gear.kp_lsb, gear.step / ONE,
                              applied_share(figures, ratio, crossing, frequency, period))
 
 

@@ -1,0 +1,180 @@
+# Loop model
+
+The loop model steps the PLL edge by edge in Python. The oscillator, divider, buffers, SAFF and retime flop form the
+plant, and the logic runs the same arithmetic as the RTL on the reference edges and on cnt. Between two events the
+codes are constant, so the oscillator phase is integrated at one frequency over the slot, and every fb and cnt edge
+falls at its own oscillator edge plus its measured delay. Every figure of the plant comes from block benches run at
+the same corner by the model bench, `python3 benches/pll.py model` (`make model`).
+
+| file | contents |
+|---|---|
+| nenfold/model/dco.py | frequency of every code from the measured codes |
+| nenfold/model/divider.py | fb and cnt edges as oscillator edge numbers and delays |
+| nenfold/model/saff.py | SAFF decision with its offset and window |
+| nenfold/model/plant.py | reference, plant and its slot API |
+| nenfold/model/pi_filter.py | PI filter, gears and modulator in fixed point |
+| nenfold/model/sequencer.py | band and coarse search, lock detector |
+| nenfold/model/loop.py | the event loop, runs from a state and cold starts |
+| nenfold/model/isf.py | impulse sensitivity from charge kicks |
+| nenfold/model/noise.py | ngspice noise files, phase noise, jitter integration, noise sequences |
+| nenfold/model/linear.py | the linearised loop: crossover, margin, transfer functions |
+| nenfold/model/study.py | DJ over the lock-code fraction, detector gain, random jitter, lock time, step response |
+| nenfold/model/step.py | step-response figures and model_error_pct |
+| nenfold/model/quad_cal.py | the phase-error detector and the chop-mean search of quad_cal |
+| nenfold/model/figures.py | block figures of one corner, from the bench's measurements |
+| benches/model_blocks.py | the block decks the model bench runs |
+| benches/pll.py | the model bench (and later the loop bench's comparison) |
+| benches/pll_gears.py | gear sweeps on saved block figures |
+| benches/plot_phase_noise.py | doc/phase_noise_ss.png |
+
+## Plant
+
+### Oscillator
+
+The oscillator phase is counted in periods, with an edge at every whole number, and advances at the frequency of the
+codes in force. The frequency of a code is interpolated from measured codes.
+
+- The band holding 5 GHz nearest its middle code has fine 0 and 63 measured at all 16 coarse codes, and fine 31 and 32
+  at the coarse code expected nearest 5 GHz. The step from 31 to 32, as a share of the coarse code's mean LSB, is used
+  at every coarse code, and the other fine codes lie on two lines of equal slope either side of the carry.
+- Every other band has only its search code (coarse 8, fine 32) measured and takes the shape of the measured band,
+  scaled to that code.
+
+The lock code of N at a corner is the fractional fine code at which the table gives N times 312.5 MHz, on the coarse
+code that puts it nearest fine 32.
+
+### Divider and buffers
+
+Oscillator edges are counted from the edge that ends a division period. fb reaches the SAFF clock `fb_delay` after
+edge 0 (t1 through divbuf, the chain and fbbuf), and cnt reaches the logic after its own edges, each with its own
+delay through divbuf, the chain and cntbuf. The divider bench at N times 312.5 MHz gives both for N = 13 to 16.
+
+A code the logic writes takes effect `code_delay` after its clock edge: the retime flop's clock-to-q from the SAFF
+bench stands in for a logic flop, plus the code buffer's delay from the frequency deck.
+
+### SAFF and retime flop
+
+The SAFF samples ref at the fb edge less its offset: up (fb late) when ref is already high. The decision reaches q
+after the SAFF's clock-to-q, the retime flop captures q on the falling reference edge, and the logic reads it on the
+next rising edge. Every decision the SAFF bench measured had the right sign about the offset and resolved within
+40 ps, so by default a decision follows the sign exactly. With `random_window` a decision inside half the measured
+window of either ref edge is drawn at random from a seeded generator instead.
+
+### Slot API
+
+The plant serves the loop model and the cocotb logic bench alike. The bench drives the RTL with the codes, cnt edges
+and retimed decisions the plant returns.
+
+```python
+from nenfold.model.figures import Figures
+from nenfold.model.plant import Plant, Reference
+
+figures = Figures.load("build/runs/tt/model/blocks.json")
+reference = Reference(period=3.2e-9, start=0.0, step=0.0, step_cycle=None)
+plant = Plant(figures, ratio=16, reference=reference, start_time=release, start_phase=0.0)
+slot = plant.advance(band, coarse, fine, until=next_reference_edge)
+up = plant.up_at(next_reference_edge)
+```
+
+| call or field | meaning |
+|---|---|
+| `Plant(figures, ratio, reference, start_time, start_phase, divider_phase, noise, seed)` | oscillator released at start_time with its phase in periods; the divider counts from divider_phase; `noise` is a `PlantNoise` or None |
+| `advance(band, coarse, fine, until)` | run with these codes until time `until` or the next cnt edge at the logic, whichever is first |
+| `Slot.time`, `Slot.reason` | where it stopped, and why: `"cnt"` (a cnt rising edge at the logic at that time) or `"until"` |
+| `Slot.fb` | every fb edge at the SAFF in the slot, as (time, decision), decision 1 when fb was late |
+| `up_at(time)` | the retimed decision the logic reads on a rising reference edge at `time` |
+| `Reference.rise(k)` | time of rising reference edge k at the SAFF and the logic |
+| `edge_times()` | every oscillator edge, when the plant records them |
+
+A logic bench steps from event to event: it calls `advance` up to the earlier of the next reference edge and the next
+code change, applies a new fine code `figures.code_delay` after each cnt edge and a new band or coarse code the same
+delay after a reference edge, and gives `up_at` to the RTL on each rising reference edge.
+
+## Logic
+
+The logic follows the RTL's rules, in fixed point with 8 fractional bits.
+
+| step | rule |
+|---|---|
+| decision | d = +1 when the retimed up is high, else -1, read on rising reference edge k + 1 for the fb edge at edge k |
+| integral | I1 = I + d 2^-ki_shift |
+| carry | floor(I1) > 61 and coarse < 15: I1 -= 32, coarse += 1; floor(I1) < 1 and coarse > 0: I1 += 32, coarse -= 1 |
+| saturation | at coarse 15, I1 at most 61 + 255/256; at coarse 0, I1 at least 1 |
+| proportional | x = I1 + d Kp, registered on the same edge; xi its integer part, xf its 8-bit fraction |
+| modulator | on a rising cnt edge: {bit, acc} = acc + xf, fine = clamp(xi + bit, 0, 63) |
+| crossing | x registered on a reference edge is first used by the second cnt edge that comes at least 50 ps after that edge |
+| search | band (coarse 8, fine 32) then coarse, binary, 4 settle and 64 counted cycles a step; the closer of the result and its upper neighbour wins, the lower on a tie |
+| sequence | 32 cycles of bias settle with the oscillator in reset, band search, coarse search, acquisition gear for a set number of cycles from I = 32, tracking gear |
+| lock | at the end of a 64-cycle window of the tracking gear: the integral (coarse 32 + I) within 2 LSB of the window mean, both decision signs in every 16-cycle quarter, coarse never at 0 or 15, and the window's cnt count within 1 of 64 floor(N/4) |
+
+The crossing is the model's until doc/logic.md gives the RTL's own rule. The cnt edge that first uses a new x sets the
+share of the reference cycle in which it acts, which the linearised loop takes as `applied`.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter figures are estimates
+from simulated sensitivities and device noise.
+
+- **Ring.** One transient at the lock code injects 20 kicks of 2 fC into P0, each a cycle and a twentieth after the
+  last, so they fall at 20 phases of P0's cycle. The delay of the ring's edges at each kick, over the charge, is the
+  impulse sensitivity (s/C), fitted with a Fourier series. The ring is then frozen at 16 phases of one cycle (every
+  node and the ring supply held at its transient value), and .noise with the sparse solver gives the white density and
+  the flicker coefficient of every device's current into P0. White sources act through the mean square of the
+  sensitivity over the cycle, and each device's flicker through its own mean sensitivity, weighted by how its noise
+  follows the bias. Every node stands for all eight.
+- **Header and bias.** Four 10 fC kicks into the ring supply give its delay per charge, and .noise of the header and
+  bias with the supply held gives their current noise.
+- **Divider, buffers and SAFF.** Each path's measured delay is shared among its stages, and each stage integrates
+  4kT gamma gm of channel noise over its own edge (gamma 1.5, 1 fF a stage, 0.25 V of overdrive at 0.7 V). The SAFF
+  samples the kT/C noise of a 1 fF input pair through ref's slope. The tap and phase buffers after the ring are
+  taken as four stages as slow as tapbuf. These are estimates sized from device noise, not simulated noise.
+
+In the edge model the oscillator's white timing noise is added over every slot, its flicker as a slow frequency
+error drawn once a reference cycle, and the other blocks' as white jitter on each fb and ref edge.
+
+## Linearised loop and figures
+
+The detector's gain is sqrt(2/pi)/sigma, with sigma the rms phase error at the SAFF of a 4096-cycle run with every
+noise source on, so the limit cycle and the noise both count. The loop is then
+
+e[k+1] = e[k] - T g u[k], u[k] = a x[k] + (1 - a) x[k-1], x[k] = I[k] + Kp d[k-1], I[k] = I[k-1] + Ki d[k-1],
+
+with g the fractional frequency step of one fine LSB at the lock code and a the applied share. The bandwidth of a
+gear is the open loop's crossover frequency, where its gain falls through one. Random jitter integrates, from 100 kHz
+to 156 MHz, the oscillator's timing PSD through 1/(1 + L), the detector-side jitter through L/(1 + L), and the
+delivered clock's own buffer jitter.
+
+| figure | definition |
+|---|---|
+| lock_time_us | reset release to lock asserted, worst of N = 13 to 16, three oscillator start phases and two seeds, every noise source on |
+| rj_ps | random jitter of the delivered clock at 5 GHz, 100 kHz to 156 MHz, estimate |
+| acq_bandwidth_mhz, track_bandwidth_mhz | crossover of the linearised gear at N = 16 |
+| dj_worst_ps | worst noiseless peak-to-peak TIE of the delivered clock against T_ref/N over 320 cycles, over 64 lock-code fractions at N = 16, with the fraction |
+| dj_carry_ps | the same with the carry step set to 1.5 LSB and the lock code swept over fine 30 to 33 |
+| cpu_s, time_points | the whole bench, ngspice runs included |
+
+## Loop bench support
+
+`benches/pll.py` keeps what the loop bench will need, because benches share no results.
+
+- `measure_for_loop(folder)` measures only the oscillator near lock, the SAFF and the divider at N = 16. The parts
+  are also callable alone: `model_blocks.measure_dco`, `measure_saff` and `measure_divider`.
+- `model_step_response(figures, state, period)` runs the tracking gear from a `State` (band, coarse, integral with
+  its fraction, modulator accumulator, phase error) at the given reference period through the 16 ps step at cycle 8
+  and returns the phase error of every reference cycle.
+- `study.dj_grid(figures, ratio, gears)` returns the worst fraction on the 1/16 grid and the DJ at each grid fraction.
+- `nenfold.model.step.model_error_pct(model, reference, period, step)` compares two step responses.
+
+model_error_pct is the largest of three relative differences, each taken against the reference (transistor) figure,
+with both traces starting at the step's cycle and cut to the shorter:
+
+- time to first zero crossing, interpolated linearly between reference cycles;
+- settling time, from the step to the first cycle from which every later phase error lies within a quarter of the
+  step's size from zero (4 ps for a 16 ps step); a trace still outside at its last cycle fails;
+- peak-to-peak phase error over the trace.
+
+## quad_cal
+
+`nenfold.model.quad_cal.decision(error, offset, chop)` is the phase-error detector: sign(error + offset), or
+sign(error - offset) with chop set, since chop swaps the comparator's inputs and the logic inverts its output.
+`chop_mean_search` searches a trim once in each chop state and takes the mean of the two codes.
