@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export CORNER
 
-.PHONY: all setup loop-ci cosim dco divider saff phasegen loop  logic-test pytest test signoff pending plots clean
+.PHONY: all setup loop-ci cosim dco divider saff phasegen loop model logic-test pytest test signoff pending plots clean
 
 all: cosim
 
@@ -31,6 +31,10 @@ saff:
 
 phasegen:
 	$(PYTHON) benches/phasegen.py
+
+# LOOP MODEL
+model:
+	$(PYTHON) benches/pll.py model
 
 # LOOP
 loop: cosim

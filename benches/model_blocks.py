@@ -20,7 +20,7 @@ F_REF = 312.5e6
 TARGET = 5e9
 TAPS = tuple(f"t{j}" for j in range(8))
 NODES = tuple(f"p{j}" for j in range(8))
-WORKERS = 4                                     # ngspice runs of this bench at once
+WORKERS = 4                                     # ngspice runs of this bench at once, the calling thread's included
 
 # FREQUENCY DECKS
 SETTLE = 0.2e-9                                 # a fine step settles within one period; see doc/model.md
@@ -361,8 +361,9 @@ def measure_divider(folder, ratio):
 
 # WHOLE MEASUREMENT
 
-def measure_dco(folder, pool):
-    """Band frequencies, the table of the band near 5 GHz, impulse sensitivity and noise of the ring."""
+def measure_dco(folder, pool, then=None):
+    """Band frequencies, the table of the band near 5 GHz, impulse sensitivity and noise of the ring. then() is
+    called once the oscillator's longest decks are queued, to queue other blocks behind them."""
     folder = Path(folder)
     bands, points = measure_bands(folder / "bands")
     band, coarse = target_code(bands)
@@ -370,6 +371,8 @@ def measure_dco(folder, pool):
     lower = pool.submit(measure_table, folder / "table_low", band, range(0, 8), coarse, f_mid, "table_low")
     upper = pool.submit(measure_table, folder / "table_high", band, range(8, 16), coarse, f_mid, "table_high")
     kicked = pool.submit(measure_isf, folder / "isf", (band, coarse, 32), f_mid * COARSE_RATIO ** (coarse - 8))
+    if then is not None:
+        then()
     sensitivity = kicked.result()
     supply = pool.submit(measure_supply_noise, folder / "supply_noise",
                          float(numpy.mean([state["vr"] for state in sensitivity["frozen"]])))
@@ -390,19 +393,27 @@ def measure_dco(folder, pool):
 
 
 def measure_blocks(folder, ratios=(13, 14, 15, 16), parts=("dco", "saff", "divider")):
-    """Every block measurement the model needs, runs of at most WORKERS at once. Returns the raw measurements."""
+    """Every block measurement the model needs, with at most WORKERS ngspice runs at once: the oscillator's chain in
+    the calling thread, the rest in a pool. Returns the raw measurements."""
     folder = Path(folder)
     began = time.time()
     results = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        saff = pool.submit(measure_saff, folder / "saff") if "saff" in parts else None
-        dividers = {ratio: pool.submit(measure_divider, folder / "divider", ratio) for ratio in ratios} \
-            if "divider" in parts else {}
+    queued = {}
+
+    def others():
+        if "saff" in parts:
+            queued["saff"] = pool.submit(measure_saff, folder / "saff")
+        if "divider" in parts:
+            queued["divider"] = {ratio: pool.submit(measure_divider, folder / "divider", ratio) for ratio in ratios}
+
+    with ThreadPoolExecutor(WORKERS - 1) as pool:
         if "dco" in parts:
-            results["dco"], results["dco_points"] = measure_dco(folder / "dco", pool)
-        if saff is not None:
-            results["saff"] = saff.result()
-        if dividers:
-            results["divider"] = {str(ratio): future.result() for ratio, future in dividers.items()}
+            results["dco"], results["dco_points"] = measure_dco(folder / "dco", pool, others)
+        else:
+            others()
+        if "saff" in queued:
+            results["saff"] = queued["saff"].result()
+        if "divider" in queued:
+            results["divider"] = {str(ratio): future.result() for ratio, future in queued["divider"].items()}
     results["wall_s"] = time.time() - began
     return results

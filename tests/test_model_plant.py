@@ -127,3 +127,31 @@ def test_fine_code_moves_one_reference_cycle_after_the_decision():
     assert trace.decisions[:3] == [-1, 1, 1]
     assert trace.fine[1] == whole - 1
     assert trace.fine[2] == whole + 1
+
+
+def test_a_logic_bench_can_close_the_loop_through_the_slot_api():
+    # A proportional-only logic of one LSB, written against the API alone: codes change a code delay after each
+    # rising reference edge, and the fb edge settles into a limit cycle of a few LSB steps about the reference.
+    figures, state = at_fraction(synthetic(), 16, 0.0, whole=20)
+    band, coarse, whole = state.band, state.coarse, int(state.integral)
+    first_fb = (16 - 0.3) / figures.dco.frequency(band, coarse, whole) + figures.divider(16).fb_delay
+    reference = Reference(PERIOD, start=first_fb - 5e-12)
+    plant = Plant(figures, 16, reference, start_time=0.0, start_phase=0.3)
+    fine, pending, cycle, errors = whole, None, 0, []
+    while cycle < 200:
+        rise = reference.rise(cycle)
+        until = rise if pending is None else min(rise, pending[0])
+        slot = plant.advance(band, coarse, fine, until)
+        errors += [moment - reference.rise(reference.cycle_before(moment + PERIOD / 2)) for moment, _ in slot.fb]
+        if slot.reason == "cnt":
+            continue
+        if pending is not None and slot.time == pending[0]:
+            fine, pending = pending[1], None
+            continue
+        step = 1 if plant.up_at(rise) else -1
+        pending = (rise + figures.code_delay, whole + step)
+        cycle += 1
+    delta = PERIOD * figures.dco.lsb(band, coarse, whole) / figures.dco.frequency(band, coarse, whole)
+    tail = numpy.array(errors[-60:])
+    assert numpy.ptp(tail) == pytest.approx(3 * delta, rel=0.05)
+    assert abs(numpy.mean(tail)) < 2 * delta
