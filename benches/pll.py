@@ -22,18 +22,18 @@ import model_blocks  # noqa: E402
 # GEARS
 # Chosen with the model at tt, ss and ff (doc/model.md, Gears).
 # kp counts quarter LSBs, one fractional bit finer than the half LSBs of the first plan (doc/model.md, Gears).
-TRACKING = Gear(kp=1, ki_shift=5, kp_shift=2)
-ACQUISITION = Gear(kp=40, ki_shift=3, kp_shift=2)
+TRACKING = Gear(kp=1, ki_shift=4, kp_shift=2)
+ACQUISITION = Gear(kp=32, ki_shift=2, kp_shift=2)
 ACQUISITION_CYCLES = 288
-CROSSING = Crossing(first_use=3, setup=50e-12, clock="cnt")
+CROSSING = Crossing()                           # the RTL's: every cnt edge reads the latest reference edge's codes
 GEARS = Gears(ACQUISITION, TRACKING, ACQUISITION_CYCLES)
 
 # RUNS
 RATIO = 16                                      # 5 GHz
 RATIOS = (13, 14, 15, 16)
 START_PHASES = (0.0, 0.37, 0.71)                # oscillator phase at its release, in periods
-SEEDS = (1, 2)
-DIVIDER_PHASES = (0, 5)
+SEEDS = (1, 2, 3, 4)
+DIVIDER_PHASES = (0, 5, 9, 2)
 FRACTIONS = numpy.arange(64) / 64               # holds the 1/16 grid
 CARRY_LSB = 1.5
 CARRY_CODES = (30, 31, 32)

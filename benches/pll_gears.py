@@ -76,12 +76,12 @@ def main():
         figures = Figures.load(path)
         print(f"{figures.corner}: {path}", flush=True)
         if arguments.part in ("tracking", "both"):
-            crossings = [Crossing(1), Crossing(2), Crossing(3), Crossing(clock="ref")]
-            tracking_table(figures, (1,), (4, 5, 6, 7), crossings, 2)
+            crossings = [Crossing(), Crossing(2, 50e-12), Crossing(3, 50e-12), Crossing(clock="ref")]
+            tracking_table(figures, (1,), (4, 5, 6), crossings, 2)
             tracking_table(figures, (1,), (4, 5, 6), crossings, 1)
         if arguments.part in ("acquisition", "both"):
-            for use in (2, 3):
-                acquisition_table(figures, (24, 32, 48), (1, 2, 3), (160, 224), Crossing(use), 2)
+            acquisition_table(figures, (24, 32, 40), (1, 2, 3), (224, 288), pll.CROSSING, 2)
+            acquisition_table(figures, (32, 40), (2, 3), (288,), Crossing(3), 2)
 
 
 if __name__ == "__main__":

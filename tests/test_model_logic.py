@@ -89,69 +89,101 @@ def test_modulator_carries_out_exactly_when_the_accumulator_overflows():
 
 # SEARCH
 
-def test_search_keeps_the_closer_of_the_two_codes_about_the_target():
-    counts = {code: 150 + 20 * code for code in range(8)}          # target 192 lies between codes 2 and 3
-    search = FreqSearch(3, 192)
+def run_search(search, counts):
     tested = [search.code]
     while (following := search.record(counts[search.code])) is not None:
         tested.append(following)
-    assert tested == [4, 2, 3]
-    assert search.result == 2                                       # 190 is nearer 192 than 210
-    counts = {code: 150 + 20 * code for code in range(8)}
+    return tested
+
+
+def test_search_keeps_the_closer_of_the_two_codes_about_the_target():
+    counts = {code: 150 + 20 * code for code in range(8)}          # target 192 lies between codes 2 and 3
+    search = FreqSearch(3, 192)
+    assert run_search(search, counts) == [4, 2, 3]
+    assert search.result == 2 and not search.pinned               # 190 is nearer 192 than 210
     counts[3] = 193
     search = FreqSearch(3, 192)
-    while search.record(counts[search.code]) is not None:
-        pass
+    run_search(search, counts)
     assert search.result == 3
 
 
-def test_search_ending_at_a_limit_is_out_of_range():
+def test_search_keeps_a_trial_at_the_target_and_takes_the_lower_code_on_a_tie():
+    counts = {code: 180 + 4 * code for code in range(8)}          # code 3 hits 192 exactly
+    search = FreqSearch(3, 192)
+    assert run_search(search, counts) == [4, 2, 3]
+    assert search.result == 3
+    counts = {0: 180, 1: 188, 2: 190, 3: 194, 4: 200, 5: 210, 6: 220, 7: 230}
+    search = FreqSearch(3, 192)
+    run_search(search, counts)
+    assert search.result == 2                                      # 190 and 194 are both 2 away
+
+
+def test_search_measures_code_0_when_every_trial_is_above():
+    counts = {code: 200 + code for code in range(16)}
+    search = FreqSearch(4, 192)
+    assert run_search(search, counts) == [8, 4, 2, 1, 0]
+    assert search.result == 0 and search.pinned
+    counts[0] = 191
+    search = FreqSearch(4, 192)
+    run_search(search, counts)
+    assert search.result == 0 and not search.pinned
+
+
+def test_search_ending_at_the_top_is_pinned():
     search = FreqSearch(4, 256)
-    while search.record(10) is not None:
-        pass
+    run_search(search, {code: 10 for code in range(16)})
     assert search.result == 15 and search.out_of_range
 
 
 # LOCK DETECTOR
 
-def window(detector, weights, decisions, at_limit=False):
-    for weight, decision in zip(weights, decisions):
-        detector.sample(weight, decision, at_limit)
+def feed(detector, codes, ups, at_limit=False):
+    flags = [detector.edge(code, up, at_limit) for code, up in zip(codes, ups)]
+    return flags
 
 
-def test_lock_needs_a_steady_integral_both_signs_in_each_quarter_and_the_count():
-    alternating = [1, -1] * (WINDOW // 2)
+ALTERNATING = [True, False] * (WINDOW // 2)
+
+
+def test_lock_comes_on_the_edge_after_a_passing_window_and_a_good_count():
     detector = LockDetect(256)
-    window(detector, [100.0] * WINDOW, alternating)
-    assert detector.close(257)
+    detector.count(257)
+    flags = feed(detector, [100] * WINDOW, ALTERNATING)
+    assert not any(flags)
+    assert detector.edge(100, True, False)
 
-    detector = LockDetect(256)
-    window(detector, [100.0] * WINDOW, alternating)
-    assert not detector.close(258)
 
+def test_lock_waits_for_a_count_within_one():
     detector = LockDetect(256)
-    window(detector, [100.0] * (WINDOW - 1) + [104.1], alternating)
-    assert not detector.close(256)
+    detector.count(258)
+    feed(detector, [100] * WINDOW, ALTERNATING)
+    assert not detector.edge(100, True, False)
+    detector.count(255)
+    assert detector.edge(100, True, False)
 
-    detector = LockDetect(256)
-    window(detector, [100.0] * WINDOW, [1] * 16 + alternating[16:])
-    assert not detector.close(256)
 
-    detector = LockDetect(256)
-    window(detector, [100.0] * WINDOW, alternating, at_limit=True)
-    assert not detector.close(256)
+@pytest.mark.parametrize("codes, ups, at_limit", [
+    ([100] * (WINDOW - 1) + [105], ALTERNATING, False),
+    ([100] * WINDOW, [True] * 16 + ALTERNATING[16:], False),
+    ([100] * WINDOW, ALTERNATING[:48] + [False] * 16, False),
+    ([100] * WINDOW, ALTERNATING, True),
+])
+def test_lock_needs_a_steady_integral_both_signs_in_each_part_and_no_limit(codes, ups, at_limit):
+    detector = LockDetect(192)
+    detector.count(192)
+    feed(detector, codes, ups, at_limit)
+    assert not detector.edge(100, True, False)
 
 
 def test_lock_span_is_two_lsb_about_the_window_mean():
-    alternating = [1, -1] * (WINDOW // 2)
-    inside = [98.1, 101.9] * (WINDOW // 2)
-    outside = [97.9, 102.1] * (WINDOW // 2)
     detector = LockDetect(192)
-    window(detector, inside, alternating)
-    assert detector.close(192)
+    detector.count(192)
+    feed(detector, [98, 102] * (WINDOW // 2), ALTERNATING)
+    assert detector.edge(100, True, False)
     detector = LockDetect(192)
-    window(detector, outside, alternating)
-    assert not detector.close(192)
+    detector.count(192)
+    feed(detector, [98, 103] * (WINDOW // 2), ALTERNATING)
+    assert not detector.edge(100, True, False)
 
 
 def test_a_quarter_lsb_gear_adds_a_quarter():

@@ -107,8 +107,8 @@ def test_proportional_only_loop_gives_the_known_limit_cycle():
     start = State(band, coarse, float(whole), 0, delta / 2, up=1)
     loop = Loop(figures, 16, gears, Crossing(clock="ref"), period=16 / lock)
     trace = loop.track(start, 60)
-    errors = trace.phase_errors[12:-1]
-    decisions = trace.decisions[12:-1]
+    errors = trace.phase_errors[12:]
+    decisions = trace.decisions[12:]
     assert numpy.ptp(errors) == pytest.approx(3 * delta, rel=0.03)
     pattern = decisions[:6]
     assert sorted(pattern) == [-1, -1, -1, 1, 1, 1]
@@ -155,3 +155,17 @@ def test_a_logic_bench_can_close_the_loop_through_the_slot_api():
     tail = numpy.array(errors[-60:])
     assert numpy.ptp(tail) == pytest.approx(3 * delta, rel=0.05)
     assert abs(numpy.mean(tail)) < 2 * delta
+
+
+def test_step_response_from_a_state_jumps_by_the_step_and_recovers():
+    from nenfold.model import step, study
+    figures, state = at_fraction(synthetic(), 16, 0.25, whole=20)
+    gears = Gears(Gear(40, 3, 2), Gear(1, 5, 2), 288)
+    errors = study.step_response(figures, 16, gears, state, PERIOD, Crossing(3), 16e-12, before=8, after=60)
+    assert errors.size == 68
+    assert numpy.max(numpy.abs(errors[:8])) < 4e-12
+    assert errors[8] - errors[7] == pytest.approx(-16e-12, abs=2e-12)
+    figures_of_step = step.step_figures(errors[8:], PERIOD, 16e-12)
+    assert 10 * PERIOD < figures_of_step["time_to_zero"] < 30 * PERIOD
+    assert figures_of_step["settling_time"] < 50 * PERIOD
+    assert step.model_error_pct(errors[8:], errors[8:], PERIOD, 16e-12) == 0.0

@@ -7,7 +7,7 @@ import numpy
 from nenfold.model.checks import integer, number
 from nenfold.model.pi_filter import ONE, Gear, Modulator, PiFilter
 from nenfold.model.plant import Plant, PlantNoise, Reference
-from nenfold.model.sequencer import BIAS_SETTLE, SEARCH_SETTLE, WINDOW, FreqSearch, LockDetect
+from nenfold.model.sequencer import BIAS_SETTLE, COUNT_LAG, COUNT_OPEN, SEARCH_STEP, WINDOW, FreqSearch, LockDetect
 from nenfold.model.dco import SEARCH_COARSE, SEARCH_FINE
 
 F_REF = 312.5e6
@@ -15,11 +15,12 @@ F_REF = 312.5e6
 
 @dataclass
 class Crossing:
-    """Which cnt edge first uses a new x: the first_use-th cnt edge at the logic that comes at least setup after
-    the rising reference edge that registered it. With clock "ref" the modulator steps once a cycle on the
-    reference edge instead of on cnt."""
-    first_use: int = 2
-    setup: float = 50e-12
+    """Which cnt edge first uses the band, coarse and x registered on a rising reference edge: the first_use-th cnt
+    edge at the logic that comes at least setup after it. The RTL of doc/logic.md uses the first cnt edge after the
+    reference edge (first_use 1, setup 0). With clock "ref" the modulator steps once a cycle on the reference edge
+    instead of on cnt."""
+    first_use: int = 1
+    setup: float = 0.0
     clock: str = "cnt"
 
     def __post_init__(self):
@@ -109,12 +110,11 @@ class Loop:
         self.cycle = 0
         self.filter = None
         self.modulator = Modulator()
-        self.x_waiting = self.x_cnt = None
+        self.waiting = self.crossed = None
         self.cnt_after = 0
         self.last_rise = -math.inf
         self.cnt_in_cycle = 0
         self.cycle_counts = []
-        self.tracking = False
         self.trace = Trace(self.period, self.ratio)
         self.noise_cycles = cycles
 
@@ -155,26 +155,37 @@ class Loop:
 
     def _on_cnt(self, moment):
         self.cnt_in_cycle += 1
-        if not self.tracking or self.crossing.clock != "cnt":
+        if self.waiting is None or self.crossing.clock != "cnt":
             return
         if moment - self.last_rise >= self.crossing.setup:
             self.cnt_after += 1
             if self.cnt_after == self.crossing.first_use:
-                self.x_cnt = self.x_waiting
-        self._change(moment + self.code_delay, 2, self.modulator.step(self.x_cnt))
+                self.crossed = self.waiting
+        band, coarse, x = self.crossed
+        fine = self.modulator.step(x)
+        moment += self.code_delay
+        for field_index, value in enumerate((band, coarse, fine)):
+            self._change(moment, field_index, value)
+
+    def _register(self, moment, band, coarse, x):
+        """Band, coarse and x registered on a reference edge, for the cnt domain (or, with the reference clock, for
+        the modulator at once)."""
+        self.waiting = (band, coarse, x)
+        if self.crossed is None:
+            self.crossed = self.waiting
+        if self.crossing.clock == "ref":
+            moment += self.code_delay
+            for field_index, value in enumerate((band, coarse, self.modulator.step(x))):
+                self._change(moment, field_index, value)
 
     def _filter_edge(self, cycle, moment):
-        """PI filter on a rising reference edge, with its code registers."""
+        """PI filter on a rising reference edge; returns the decision and the integral code before the update."""
         up = self.plant.up_at(moment)
-        coarse = self.filter.coarse
+        code = self.filter.coarse * 32 + (self.filter.integral >> 8)
         decision = self.filter.update(up)
-        self.x_waiting = self.filter.x
-        if self.filter.coarse != coarse:
-            self._change(moment + self.code_delay, 1, self.filter.coarse)
-        if self.crossing.clock == "ref":
-            self._change(moment + self.code_delay, 2, self.modulator.step(self.filter.x))
+        self._register(moment, self.filter.band, self.filter.coarse, self.filter.x)
         self._sample(moment, decision)
-        return decision
+        return decision, code
 
     def _sample(self, moment, decision):
         trace = self.trace
@@ -186,6 +197,10 @@ class Loop:
         trace.locked.append(trace.lock_cycle is not None)
 
     def _finish(self):
+        # Run on to half a cycle past the last edge, so that its fb edge is recorded too.
+        end = self.reference.rise(self.cycle - 1) + self.period / 2
+        while self.plant.time < end:
+            self.plant.advance(*self.codes, end)
         self.trace.fb_times = numpy.array(self.plant.fb_times)
         if self.record:
             self.trace.clock_edges = self.plant.edge_times()
@@ -204,7 +219,7 @@ class Loop:
         integral = int(round(number("integral", state.integral) * ONE))
         self.filter = PiFilter(state.band, state.coarse, integral, gear)
         self.modulator = Modulator(state.accumulator)
-        self.x_waiting = self.x_cnt = self.filter.x
+        self.waiting = self.crossed = (state.band, state.coarse, self.filter.x)
         fine = min(max(integral >> 8, 0), 63)
         frequency = self.figures.dco.frequency(state.band, state.coarse, fine)
         delay = self.figures.divider(self.ratio).fb_delay
@@ -212,7 +227,6 @@ class Loop:
         self._release(start, (state.band, state.coarse, fine), 0.5, 0)
         up = state.up if state.up is not None else int(state.phase_error > self.figures.saff["offset"])
         self.plant.decisions.append((start, up))
-        self.tracking = True
         self._run(cycles, self._filter_edge)
         return self._finish()
 
@@ -223,66 +237,76 @@ class Loop:
 
     def cold_start(self, start_phase=0.0, divider_phase=0, max_cycles=1600):
         """Reset release at reference edge 0, bias settle, band and coarse search, acquisition and tracking until
-        lock. Returns the Trace, with lock_cycle set when lock was asserted."""
+        lock, in the order and timing of sequencer.sv, freq_search.sv, freq_counter.sv and lock_detect.sv. Returns
+        the Trace, with lock_cycle set when lock was asserted."""
         rng = numpy.random.default_rng(self.seed)
         reference = Reference(self.period, 0.0, 0.0, None, self._ref_jitter(), rng)
         self._setup(reference, max_cycles)
         target = self.figures.divider(self.ratio).target
-        band_search, coarse_search = FreqSearch(3, target), FreqSearch(4, target)
+        searches = [FreqSearch(3, target), FreqSearch(4, target)]
         detector = LockDetect(target)
-        track_start = None
-        state = {"search": band_search, "step_start": BIAS_SETTLE}
+        state = {"search": 0, "trial": BIAS_SETTLE, "band": searches[0].code, "coarse": SEARCH_COARSE,
+                 "window": None, "acquire_end": None}
+
+        def counted(start):
+            """cnt edges of the count window opened on edge start, from edge start - 2 to start + 62."""
+            return sum(self.cycle_counts[start - COUNT_LAG + 1:start + WINDOW - COUNT_LAG + 1])
 
         def on_reference(cycle, moment):
-            nonlocal track_start
             if cycle < BIAS_SETTLE:
                 self._sample(moment, 0)
                 return
             if cycle == BIAS_SETTLE:
-                self._release(moment + self.code_delay, (band_search.code, SEARCH_COARSE, SEARCH_FINE), start_phase,
+                self._release(moment + self.code_delay, (state["band"], state["coarse"], SEARCH_FINE), start_phase,
                               divider_phase)
+                self._register(moment, state["band"], state["coarse"], SEARCH_FINE * ONE)
                 self._sample(moment, 0)
                 return
 
-            search = state["search"]
-            if search is not None:
+            # SEARCH
+            if state["search"] is not None:
                 self._sample(moment, 0)
-                if cycle - state["step_start"] < SEARCH_SETTLE + WINDOW:
+                if cycle - state["trial"] < SEARCH_STEP:
                     return
-                count = sum(self.cycle_counts[state["step_start"] + SEARCH_SETTLE + 1:cycle + 1])
-                following = search.record(count)
-                state["step_start"] = cycle
+                search = searches[state["search"]]
+                state["window"] = state["trial"] + COUNT_OPEN
+                following = search.record(counted(state["window"]))
+                state["trial"] = cycle
+                if following is None and state["search"] == 0:
+                    state["band"], state["search"], following = search.result, 1, searches[1].code
+                    self.trace.search["band"] = search.result
                 if following is not None:
-                    self._change(moment + self.code_delay, 0 if search is band_search else 1, following)
+                    if state["search"] == 0:
+                        state["band"] = following
+                    else:
+                        state["coarse"] = following
+                    self._register(moment, state["band"], state["coarse"], SEARCH_FINE * ONE)
                     return
-                if search is band_search:
-                    self.trace.search["band"] = band_search.result
-                    self._change(moment + self.code_delay, 0, band_search.result)
-                    self._change(moment + self.code_delay, 1, coarse_search.code)
-                    state["search"] = coarse_search
-                    return
-                self.trace.search.update(coarse=coarse_search.result, out_of_range=coarse_search.out_of_range,
-                                         counts={"band": band_search.counts, "coarse": coarse_search.counts})
-                self._change(moment + self.code_delay, 1, coarse_search.result)
-                self.filter = PiFilter(band_search.result, coarse_search.result, SEARCH_FINE * ONE,
-                                       self.gears.acquisition)
-                self.x_waiting = self.x_cnt = self.filter.x
-                self.tracking = True
+                state["coarse"] = search.result
+                self.trace.search.update(coarse=search.result, band_pinned=searches[0].pinned,
+                                         coarse_pinned=search.pinned,
+                                         counts={"band": searches[0].counts, "coarse": search.counts})
+                self.filter = PiFilter(state["band"], state["coarse"], SEARCH_FINE * ONE, self.gears.acquisition)
+                self._register(moment, state["band"], state["coarse"], self.filter.x)
                 state["search"] = None
-                state["acquire_end"] = cycle + self.gears.acquisition_cycles
+                state["acquire_end"] = cycle + 1 + self.gears.acquisition_cycles
                 return
 
+            # GEARS AND LOCK
+            tracking = cycle >= state["acquire_end"]
             if cycle == state["acquire_end"]:
                 self.filter.gear = self.gears.tracking
-                track_start = cycle
-            decision = self._filter_edge(cycle, moment)
-            if track_start is None or cycle < track_start:
-                return
-            detector.sample(self.filter.weight, decision, self.filter.at_limit)
-            if (cycle + 1 - track_start) % WINDOW == 0:
-                count = sum(self.cycle_counts[cycle + 1 - WINDOW:cycle + 1])
-                if detector.close(count) and self.trace.lock_cycle is None:
+            at_limit = self.filter.at_limit
+            decision, code = self._filter_edge(cycle, moment)
+            if tracking:
+                if detector.edge(code, decision > 0, at_limit) and self.trace.lock_cycle is None:
                     self.trace.lock_cycle = cycle
+                    self.trace.locked[-1] = True
+            finished = state["window"] + WINDOW + 1
+            if cycle >= finished and (cycle - finished) % WINDOW == 0:
+                count = counted(cycle - WINDOW - 1)
+                if tracking:
+                    detector.count(count)
 
         self.cycle = 0
         while self.trace.lock_cycle is None and self.cycle < max_cycles:

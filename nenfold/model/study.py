@@ -82,7 +82,7 @@ def noisy_errors(figures, ratio, gears, crossing, gear, period=1 / F_REF, seed=1
     """Phase errors of a run with every noise source on, from the lock code, in the given gear."""
     loop = Loop(figures, ratio, gears, crossing, figures.noise, seed, period)
     trace = loop.track(lock_state(figures, ratio, period), cycles, gear)
-    return trace.phase_errors[NOISY_SKIP:-1]
+    return trace.phase_errors[NOISY_SKIP:]
 
 
 def linear_loop(figures, ratio, gear, crossing, errors, period=1 / F_REF):

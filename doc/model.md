@@ -92,23 +92,25 @@ delay after a reference edge, and gives `up_at` to the RTL on each rising refere
 
 ## Logic
 
-The logic follows the RTL's rules, in fixed point with 8 fractional bits.
+The logic follows the rules of the RTL as its design note (Loop logic) gives them, in fixed point with 8 fractional
+bits. Band, coarse and fine reach the oscillator `code_delay` after the cnt edge that sets them.
 
 | step | rule |
 |---|---|
-| decision | d = +1 when the retimed up is high, else -1, read on rising reference edge k + 1 for the fb edge at edge k |
+| decision | d = +1 when the retimed up is high, else -1; the SAFF's decision at fb edge n is applied on reference edge n + 1 |
 | integral | I1 = I + d 2^-ki_shift |
 | carry | floor(I1) > 61 and coarse < 15: I1 -= 32, coarse += 1; floor(I1) < 1 and coarse > 0: I1 += 32, coarse -= 1 |
 | saturation | at coarse 15, I1 at most 61 + 255/256; at coarse 0, I1 at least 1 |
-| proportional | x = I1 + d Kp, registered on the same edge; xi its integer part, xf its 8-bit fraction |
-| modulator | on a rising cnt edge: {bit, acc} = acc + xf, fine = clamp(xi + bit, 0, 63) |
-| crossing | x registered on a reference edge is first used by the second cnt edge that comes at least 50 ps after that edge |
-| search | band (coarse 8, fine 32) then coarse, binary, 4 settle and 64 counted cycles a step; the closer of the result and its upper neighbour wins, the lower on a tie |
-| sequence | 32 cycles of bias settle with the oscillator in reset, band search, coarse search, acquisition gear for a set number of cycles from I = 32, tracking gear |
-| lock | at the end of a 64-cycle window of the tracking gear: the integral (coarse 32 + I) within 2 LSB of the window mean, both decision signs in every 16-cycle quarter, coarse never at 0 or 15, and the window's cnt count within 1 of 64 floor(N/4) |
+| proportional | x = I1 + d Kp, registered with I1 and coarse; xi its integer part, xf its 8-bit fraction |
+| crossing | every cnt edge reads the band, coarse and x of the latest reference edge before it |
+| modulator | on every rising cnt edge: {bit, acc} = acc + xf, fine = clamp(xi + bit, 0, 63) |
+| search | band from 4 (coarse 8, I = 32) then coarse from 8, one bit a step from the top; a trial set on edge t is counted over the cnt edges from t + 1 to t + 65 and decided on t + 68; a count at or below target keeps the bit; the closer of the lower bound and the code above it wins, the lower on a tie; code 0 is measured in one more step when every trial was above |
+| sequence | reset release on edge 0, the oscillator released on edge 32 with the band search, the acquisition gear for its length from the searched codes with I = 32.0, then the tracking gear |
+| count | after the search the counter keeps counting windows of 64 cycles from its last search window |
+| lock | in the tracking gear, each 64-cycle window of the integral code (coarse 32 + floor(I)), decisions and code limit passes when 64 max <= sum + 128 and sum <= 64 min + 128, both signs appear in every 16 cycles and coarse never sits at 0 or 15; lock is registered on the edge after a window passed and the last count was within 1 of 64 floor(N/4) |
 
-The crossing is the model's until doc/logic.md gives the RTL's own rule. The cnt edge that first uses a new x sets the
-share of the reference cycle in which it acts, which the linearised loop takes as `applied`.
+When the filter does not run it loads band, coarse and I, and x = I. A modulator clock of the reference edge and
+later cnt edges for the crossing are options of the model (`Crossing`), for the gear study only.
 
 ## Noise
 
