@@ -203,7 +203,7 @@ def measure_isf(folder, code, frequency):
     phases = isf_measure.kick_phases(rises, kicks)
 
     # Edge delay at each kick
-    times, owners = isf_measure.merged_edges(t, [wave[tap] for tap in TAPS], vdd / 2)
+    times, owners = isf_measure.merged_edges(t, [wave[tap] for tap in TAPS], vdd / 2, dcobench.RESET + 0.1e-9)
     shifts, measured = isf_measure.kick_shifts(times, owners, numpy.append(kicks, supply_kicks),
                                                KICK_SETTLE * period, (begin + 0.1e-9, first - period / 8))
     node_shifts, supply = shifts[:KICKS], float(numpy.mean(shifts[KICKS:]))

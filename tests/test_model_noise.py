@@ -199,3 +199,13 @@ def test_a_loop_gain_past_the_stability_limit_has_no_bandwidth():
 def test_detector_gain_of_a_gaussian_spread():
     errors = numpy.random.default_rng(1).normal(0.0, 2e-12, 200000)
     assert detector_gain(errors) == pytest.approx(math.sqrt(2 / math.pi) / 2e-12, rel=0.01)
+
+
+def test_merged_edges_leave_out_the_reset_before_start():
+    t = numpy.linspace(0, 2e-9, 20001)
+    taps = [0.35 + 0.35 * numpy.sin(2 * numpy.pi * (t / 200e-12 - j / 8)) for j in range(8)]
+    taps[3] = numpy.where(t < 0.3e-9, 0.35 + 0.35 * numpy.sin(2 * numpy.pi * t / 37e-12), taps[3])
+    with pytest.raises(ValueError):
+        isf_measure.merged_edges(t, taps, 0.35)
+    times, owners = isf_measure.merged_edges(t, taps, 0.35, start=0.4e-9)
+    assert numpy.all(numpy.diff(times) == pytest.approx(25e-12, rel=1e-3))

@@ -6,14 +6,16 @@ from nenfold.model.checks import ascending, number, series
 
 # EDGES
 
-def merged_edges(time, taps, level):
-    """Rising edges of the eight taps merged in time order, with the tap index of each."""
+def merged_edges(time, taps, level, start=None):
+    """Rising edges of the eight taps after start, merged in time order, with the tap index of each."""
     taps = list(taps)
     if len(taps) != 8:
         raise ValueError(f"expected 8 taps, got {len(taps)}")
     times, owners = [], []
     for index, signal in enumerate(taps):
         edges = crossings(time, signal, level, "rise")
+        if start is not None:
+            edges = edges[edges > start]
         times.append(edges)
         owners.append(numpy.full(edges.size, index))
     times = numpy.concatenate(times)
