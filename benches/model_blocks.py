@@ -194,6 +194,15 @@ def measure_isf(folder, code, frequency):
     extra = "\n".join(["* CHARGE KICKS", f"Ikick 0 p0 {triangle(kicks, KICK_CHARGE, KICK_WIDTH)}",
                        f"Isupply 0 vr {triangle(supply_kicks, SUPPLY_CHARGE, SUPPLY_WIDTH)}"])
     wave, starts, stop, points = simulate([code], [length], folder, "isf", extra, TAPS + NODES + ("vr",))
+    found = analyse_isf(wave, kicks, supply_kicks, period, vdd)
+    found["points"] = points
+    return found
+
+
+def analyse_isf(wave, kicks, supply_kicks, period, vdd):
+    """The impulse-sensitivity deck's waveform read into sensitivities and frozen states."""
+    begin = dcobench.RESET + dcobench.START
+    first = kicks[0]
     t = wave["time"]
 
     # Phase of each kick in the cycle of P0
@@ -218,7 +227,7 @@ def measure_isf(folder, code, frequency):
             "supply_delay_per_charge": supply / SUPPLY_CHARGE,
             "supply_spread": float(numpy.std(shifts[KICKS:]) / SUPPLY_CHARGE),
             "period": float(measured), "frozen": frozen, "frozen_phases": (numpy.arange(FROZEN_PHASES) / FROZEN_PHASES).tolist(),
-            "tap_delay": float(tap_delay), "points": points}
+            "tap_delay": float(tap_delay)}
 
 
 # NOISE AT FROZEN PHASES
@@ -235,29 +244,38 @@ def code_lines(code, vdd):
     return lines
 
 
-def measure_ring_noise(folder, code, frozen):
-    """White density and flicker coefficient of every device's current into P0, at each frozen state, with every
-    ring node and the ring supply held at its value from the transient."""
-    folder = Path(folder)
+def ring_noise_deck(code, state):
+    """The ring frozen at one state, with P0's current sensed for .noise."""
     vdd = spice.parameters()["vdd"]
-    lines = ["* ring noise at frozen phases", spice.header().rstrip(), ".param mismatch=0",
-             spice.include(*dcobench.LEAVES).rstrip(), "", "* SUPPLIES AND CODES",
+    lines = ["* ring noise at a frozen phase", spice.header().rstrip(), ".param mismatch=0",
+             spice.include(*dcobench.LEAVES).rstrip(),
+             "* At -40 C the operating point fails without a path to ground on the series nodes of the off stacks.",
+             ".option rshunt=1e12", "", "* SUPPLIES AND CODES",
              "Vdco vdco 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", "Vrst rst 0 0", *code_lines(code, vdd), "",
-             "* RING", ring_body(), "Xbias vss vbp vdd vss bias", *[f"Xload{j} t{j} vdd vss dummy" for j in range(8)], "",
-             "* HELD NODES", f"Vhold0 p0 0 dc {frozen[0]['p0']:.6f} ac 1", "Hsense sense 0 Vhold0 1",
-             *[f"Vhold{j} p{j} 0 dc {frozen[0][f'p{j}']:.6f}" for j in range(1, 8)],
-             f"Vholdr vr 0 dc {frozen[0]['vr']:.6f}", "", ".control", "set filetype=ascii"]
-    for number, state in enumerate(frozen):
-        lines += [f"alter vhold{j} dc = {state[f'p{j}']:.6f}" for j in range(8)]
-        lines += [f"alter vholdr dc = {state['vr']:.6f}", f"noise v(sense) vhold0 {NOISE_SWEEP} 1",
-                  f"setplot noise{2 * number + 1}", f"write phase{number}.raw"]
-    lines += [".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "ring_noise")
-    tables = []
-    for number in range(len(frozen)):
-        frequency, spectra = noise.read_noise_raw(folder / f"phase{number}.raw")
-        tables.append(noise.split_sources(frequency, spectra, WHITE_AT, FLICKER_AT))
-    return tables
+             "* RING", ring_body(), "Xbias vss vbp vdd vss bias", "",
+             "* HELD NODES", f"Vhold0 p0 0 dc {state['p0']:.6f} ac 1", "Hsense sense 0 Vhold0 1",
+             *[f"Vhold{j} p{j} 0 dc {state[f'p{j}']:.6f}" for j in range(1, 8)],
+             f"Vholdr vr 0 dc {state['vr']:.6f}", "", ".control", "set filetype=ascii",
+             f"noise v(sense) vhold0 {NOISE_SWEEP} 1", "setplot noise1", "write phase.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_noise_phase(folder, code, state):
+    folder = Path(folder)
+    spice.run(ring_noise_deck(code, state), folder, "ring_noise")
+    frequency, spectra = noise.read_noise_raw(folder / "phase.raw")
+    return noise.split_sources(frequency, spectra, WHITE_AT, FLICKER_AT)
+
+
+def measure_ring_noise(folder, code, frozen, pool=None):
+    """White density and flicker coefficient of every device's current into P0, at each frozen state, with every
+    ring node and the ring supply held at its value from the transient. One deck a phase, so that a phase whose
+    operating point fails stops the bench by itself."""
+    folder = Path(folder)
+    jobs = [(folder / f"phase{number}", code, state) for number, state in enumerate(frozen)]
+    if pool is None:
+        return [ring_noise_phase(*job) for job in jobs]
+    return [future.result() for future in [pool.submit(ring_noise_phase, *job) for job in jobs]]
 
 
 def measure_supply_noise(folder, supply):
@@ -376,7 +394,7 @@ def measure_dco(folder, pool, then=None):
     sensitivity = kicked.result()
     supply = pool.submit(measure_supply_noise, folder / "supply_noise",
                          float(numpy.mean([state["vr"] for state in sensitivity["frozen"]])))
-    ring = measure_ring_noise(folder / "ring_noise", (band, coarse, 32), sensitivity["frozen"])
+    ring = measure_ring_noise(folder / "ring_noise", (band, coarse, 32), sensitivity["frozen"], pool)
     table, delays = {}, []
     for part in (lower, upper):
         found, delay, counted = part.result()
