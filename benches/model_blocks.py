@@ -250,7 +250,7 @@ def ring_noise_deck(code, state):
     lines = ["* ring noise at a frozen phase", spice.header().rstrip(), ".param mismatch=0",
              spice.include(*dcobench.LEAVES).rstrip(),
              "* At -40 C the operating point fails without a path to ground on the series nodes of the off stacks.",
-             ".option rshunt=1e12", "", "* SUPPLIES AND CODES",
+             ".option rshunt=1e10", "", "* SUPPLIES AND CODES",
              "Vdco vdco 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", "Vrst rst 0 0", *code_lines(code, vdd), "",
              "* RING", ring_body(), "Xbias vss vbp vdd vss bias", "",
              "* HELD NODES", f"Vhold0 p0 0 dc {state['p0']:.6f} ac 1", "Hsense sense 0 Vhold0 1",

@@ -175,6 +175,71 @@ delivered clock's own buffer jitter.
 | dj_carry_ps | the same with the carry step set to 1.5 LSB and the lock code swept over fine 30 to 33 |
 | cpu_s, time_points | the whole bench, ngspice runs included |
 
+## Gears
+
+We chose the gears with `benches/pll_gears.py` on the block figures that the model bench saved at each corner
+(`build/runs/CORNER/model/blocks.json` of `CORNER=c python3 benches/pll.py model` at commit a30d899). Every loop
+setting in it is the RTL's of the logic design note except the units of kp (below), and the DJ columns sweep 32
+lock-code fractions where the bench sweeps 64.
+
+| gear | Kp | ki_shift | other |
+|---|---|---|---|
+| tracking | 1/4 LSB (kp = 1 in quarter LSBs) | 4 | |
+| acquisition | 8 LSB (kp = 32 in quarter LSBs) | 2 | 288 cycles |
+| modulator | | | count clock, every cnt edge reads the latest reference edge's band, coarse and x |
+
+A quarter LSB needs one more fractional bit in the RTL's kp fields than the half LSBs they have now, and the
+acquisition Kp needs a 6-bit field (32 in quarter LSBs). Both are the RTL's to change.
+
+### Tracking
+
+The phase error at the SAFF is mostly the limit cycle, so the detector gain falls as Kp rises and the crossover
+hardly moves with Kp (design note on the tracking gain). With half an LSB no ki_shift and no crossing brought the
+crossover into 16 to 24 MHz at tt with DJ under 7 ps beside a 1.5 LSB carry. A quarter LSB lets the noise take a
+larger share of sigma. The count clock keeps DJ lower than a modulator stepped once a cycle on the reference edge.
+
+| Kp, ki_shift, crossing | tt crossover (MHz) | tt DJ, beside carry (ps) | ss crossover (MHz) | ss DJ, beside carry (ps) |
+|---|---|---|---|---|
+| 1/4, 4, first cnt edge (chosen) | 21.8 | 2.87, 4.02 | 18.8 | 3.41, 4.60 |
+| 1/4, 5, first cnt edge | 22.6 | 2.40, 3.46 | 19.1 | 2.72, 3.82 |
+| 1/4, 6, first cnt edge | 23.3 | 2.40, 3.15 | 18.8 | 2.72, 3.61 |
+| 1/4, 4, second cnt edge | 20.2 | 3.08, 4.69 | 17.5 | 4.32, 5.42 |
+| 1/4, 4, third cnt edge | 17.7 | 4.02, 5.32 | 15.9 | 4.46, 6.72 |
+| 1/4, 4, reference clock | 18.9 | 4.99, 5.99 | 17.2 | 5.62, 7.49 |
+| 1/2, 4, first cnt edge | 29.3 | 4.00, 6.32 | 26.0 | 4.43, 7.20 |
+| 1/2, 5, first cnt edge | 30.4 | 3.71, 5.47 | 26.8 | 4.19, 6.18 |
+| 1/2, 4, third cnt edge | 24.4 | 5.45, 7.54 | 22.9 | 6.20, 8.80 |
+| 1/2, 5, third cnt edge | 25.6 | 5.05, 7.16 | 23.5 | 5.80, 8.20 |
+
+ki_shift 4 leaves the most room under 24 MHz at tt and still recovers fastest from the error left at the gear shift,
+because a bang-bang PI loop sheds about 4 Kp of integral error a swing and a larger ki_shift only slows the swings.
+
+### Acquisition
+
+The search leaves up to about 1 percent of frequency error and any phase, so the acquisition gear needs several LSBs
+of Kp, and it must end close enough to lock for the quarter-LSB tracking gear to settle within a lock window or two.
+The linearised crossover of the acquisition gear is set by the loop's latency and stays between 33 and 40 MHz at the
+RTL's crossing whatever Kp and Ki, so the specification's 31 MHz is not met. Among the settings that locked every
+start at a corner, the lowest was 33.8 MHz at tt and 33.3 MHz at ss. Cold starts below are the bench's: N = 13 to 16, three start phases and four seeds, 48 a corner.
+
+| Kp (LSB), ki_shift, cycles | tt crossover (MHz) | tt worst lock (us), no lock | ss crossover (MHz) | ss worst lock (us), no lock |
+|---|---|---|---|---|
+| 8, 2, 288 (chosen) | 34.7 | 3.17, 0 | 36.2 | 3.37, 0 |
+| 8, 1, 288 | 34.1 | 3.17, 0 | 33.3 | 3.57, 0 |
+| 6, 1, 224 | 33.8 | 3.17, 0 | 32.3 | 3.17, 1 |
+| 6, 2, 288 | 34.2 | 3.37, 0 | 34.2 | 3.17, 1 |
+| 8, 3, 288 | 36.5 | 3.57, 2 | 36.2 | 3.37, 3 |
+| 10, 1, 288 | 34.5 | 3.37, 0 | 34.3 | 3.78, 0 |
+| 10, 2, 288 | 35.7 | 3.57, 0 | 39.0 | 3.37, 0 |
+| 8, 2, 288, third cnt edge | 31.5 | 3.78, 0 | 26.9 | 3.78, 5 |
+| 10, 2, 288, third cnt edge | 30.4 | 4.19, 0 | 26.5 | 3.78, 5 |
+| 10, 3, 288, third cnt edge | 28.3 | 3.78, 3 | 29.4 | 3.57, 7 |
+
+Crossing on the third cnt edge after the reference edge (a toggle through two cnt flops, which is also the safe
+crossing in silicon) lowers the acquisition crossover under 31 MHz, but then 5 to 7 of the 48 cold starts at ss did not
+lock within 5 us with every gear we tried. We kept the RTL's crossing and the gear that locked every start at both
+corners in the least time.
+
 ## Loop bench support
 
 `benches/pll.py` keeps what the loop bench will need, because benches share no results.

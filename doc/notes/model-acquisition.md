@@ -1,25 +1,27 @@
-# Acquisition gear: cold start never locked with the reset gear
+# Acquisition gear: cold starts that never locked
 
 ## Failure
 
-With an acquisition gear of Kp one LSB and Ki 2^-3 for 160 cycles (the tracking gear at Kp half an LSB, Ki 2^-4),
-22 of the 24 model cold starts at tt did not lock within the run's 1,600 reference cycles (5.1 us). The search leaves up to about 1 percent of frequency error (20 fine LSBs)
-and any phase within half a reference period, and one LSB of proportional step moves the phase only 1.6 ps a cycle.
+With an acquisition gear of Kp one LSB and ki_shift 3 for 160 cycles, 22 of 24 model cold starts at tt did not lock
+within the run's 1,600 reference cycles (5.1 us), in a design run of the model bench on the working tree after commit
+5494849. The search leaves up to about 1 percent of frequency error (20 fine LSBs) and any phase within half a
+reference period, and one LSB of proportional step moves the phase only 1.6 ps a cycle.
 
-A larger Kp (12 LSBs, Ki 2^-2, 224 cycles, new x from the second cnt edge) still failed one start at N = 15, where
-the search ends with the lock code near the top of the fine range. There the integral sits near 59 and the modulator clips x + Kp at fine 63, so the up and down
-kicks differ and the integral ends the acquisition a few LSBs off. The tracking gear then swings through hundreds of
-ps, and a bang-bang PI loop loses only about 4 Kp LSBs of integral error a swing, so a quarter-LSB Kp needs thousands
-of cycles to settle.
+Larger gains locked most starts but not all. With Kp 6 LSB, ki_shift 3 and 224 cycles, 10 of the bench's 48 cold
+starts at tt did not lock. In the failing starts the search had left the lock code near an end of the fine range. The
+integral then sits near 59 (or 4), the modulator clamps x + Kp at fine 63 (or 0), and the up and down kicks differ, so
+the integral ends the acquisition a few LSBs off. The quarter-LSB tracking gear then swings through hundreds of ps, and
+a bang-bang PI loop sheds only about 4 Kp of integral error a swing, so it needs thousands of cycles to settle.
 
 ## Fix
 
-The acquisition gear is Kp 10 LSBs (kp = 40 in quarter LSBs) and Ki 2^-3 for 288 cycles. Every one of the 24 cold
-starts at tt locked, the worst in 3.57 us, and the acquisition crossover is 28.3 MHz. The carry of the integral at
-1 and 61 still lets the modulator clip a Kp of 10 LSBs near either end of the fine range; a carry point that moves
-in by Kp, as in the first loop's RTL, would remove the clipping and is worth a logic change.
+The acquisition gear is Kp 8 LSB with ki_shift 2 for 288 cycles. Every one of the 48 cold starts locked, the worst in
+3.17 us at tt and 3.37 us at ss. Its crossover is 34.7 MHz at tt and 36.2 MHz at ss, over the specification's
+31 MHz, and no setting we tried with the RTL's crossing came under 33 MHz (doc/model.md, Gears). The integral's carry
+at 1 and 61 still lets the modulator clamp a Kp of 8 LSB near either end of the fine range. A carry point that moves
+in by Kp, as in the first loop's RTL, would remove the clamping.
 
 ## Runs
 
-Sweeps of acquisition Kp 2 to 12 LSBs, Ki 2^-1 to 2^-3 and 160 to 416 cycles with `benches/pll_gears.py` and the
-same cold starts as the bench, on the tt block figures of commit 5139645 (doc/model.md, Gears).
+`python3 benches/pll_gears.py build/runs/CORNER/model/blocks.json --part acquisition` on the block figures of
+`CORNER=tt python3 benches/pll.py model` and `CORNER=ss ...` at commit a30d899.

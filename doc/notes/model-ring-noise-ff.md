@@ -16,10 +16,11 @@ node is held, and the tap dummies add inner nodes driven only through such stack
 
 Each phase is its own deck, so a failed operating point stops the bench at once, and the phases run in the slot
 pool. The frozen deck carries no tap dummies (they load only the tap outputs, not the ring nodes) and sets
-`.option rshunt=1e12`. At tt the white density and flicker coefficient of the first phase came out the same as before
-to five digits, and at ff the operating point converges in about 4.6 s a phase.
+`.option rshunt=1e10`. A shunt of 1e12 Ohm still failed phase 5 at ff in the bench run of commit a30d899; 1e10 Ohm
+converged there in about 4 s. At tt the white density and flicker coefficient of phases 0 and 5 came out the same
+with 1e10 Ohm as with no shunt and the dummies, to six digits.
 
 ## Run
 
-`CORNER=ff python3 benches/pll.py model` at commit 1e11bb1 (stopped in the noise deck), then the single phase on the
-frozen state of that run's impulse-sensitivity deck.
+`CORNER=ff python3 benches/pll.py model` at commit 1e11bb1 (stopped in the noise deck) and at commit a30d899 (stopped
+at phase 5), then phase 5's deck alone with the shunt at 1e10 and 1e9 Ohm.

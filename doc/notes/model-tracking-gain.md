@@ -2,25 +2,25 @@
 
 ## Failure
 
-With the planned tracking gear (Kp half a fine LSB, Ki 2^-4) the model put the tracking crossover at 26.7 MHz at tt
-with the new x used from the second cnt edge, and at 29.7 MHz from the first, against the specification's 16 to
-24 MHz. Ki from 2^-3 to 2^-6 and every crossing we tried (first to third cnt edge, or the modulator on the reference
-clock) left it between 24.2 and 31 MHz, and the settings that came under 24 MHz gave 7.5 to 9.8 ps of DJ beside a
-1.5 LSB carry, over the 7 ps we budget.
+With the planned tracking gear (Kp half a fine LSB, Ki 2^-4) and the RTL's crossing (every cnt edge reads the latest
+reference edge's codes) the model put the tracking crossover at 29.3 MHz at tt, against the specification's 16 to
+24 MHz. With half an LSB, ki_shift 4 to 6 and a new x taken from the first, second or third cnt edge or by a modulator
+on the reference clock, the crossover stayed between 24.4 and 31.6 MHz at tt, and the settings nearest 24 MHz gave
+7.2 to 7.5 ps of DJ beside a 1.5 LSB carry, over the 7 ps we budget.
 
 ## Cause
 
 The phase error at the SAFF is mostly the limit cycle, whose size grows with Kp, so the detector's linear gain
-sqrt(2/pi)/sigma falls as Kp rises and the loop gain hardly moves with Kp. Only more latency or a smaller limit cycle
-against the noise lowers the crossover, and latency also widens the limit cycle.
+sqrt(2/pi)/sigma falls as Kp rises and the loop gain hardly moves with Kp. Only more latency, or a limit cycle that is
+small against the noise, lowers the crossover, and latency also widens the limit cycle.
 
 ## Fix
 
-The tracking gear's proportional term is a quarter LSB (kp = 1 in quarter LSBs), with Ki 2^-5 and the new x used
-from the third cnt edge. The noise is then a larger share of sigma, and the crossover at tt is 20.6 MHz with 2.9 ps of
-DJ and 4.3 ps beside the carry. The RTL's kp field needs one more fractional bit for this (quarter LSBs).
+The tracking gear's proportional term is a quarter LSB with ki_shift 4. The noise is then a larger share of sigma, and
+at tt the crossover is 21.8 MHz with 3.1 ps of worst DJ and 4.0 ps beside the carry. The RTL's kp fields count half
+LSBs, so they need one more fractional bit for this.
 
 ## Runs
 
-`python3 benches/pll_gears.py build/runs/tt/model/blocks.json --part tracking` on the block figures of
-`CORNER=tt python3 benches/pll.py model` at commit 5139645 (doc/model.md, Gears, has the table).
+`python3 benches/pll_gears.py build/runs/tt/model/blocks.json --part tracking` (and ss) on the block figures of
+`CORNER=tt python3 benches/pll.py model` at commit a30d899. The Gears section of doc/model.md has the table.
