@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from nenfold import spice  # noqa: E402
 from nenfold.model import study  # noqa: E402
 from nenfold.model.figures import Figures  # noqa: E402
-from nenfold.model.loop import F_REF, Crossing, Gears, State  # noqa: E402
+from nenfold.model.loop import F_REF, Crossing, Gears  # noqa: E402
 from nenfold.model.noise import phase_noise_dbc, timing_psd  # noqa: E402
 from nenfold.model.pi_filter import Gear  # noqa: E402
 import model_blocks  # noqa: E402

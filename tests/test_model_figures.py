@@ -1,10 +1,8 @@
-import copy
 import json
 
 import numpy
 import pytest
 
-from nenfold.model.dco import DcoTable
 from nenfold.model.figures import Figures
 from nenfold.model.study import dj_grid
 from nenfold.model.loop import Gears
@@ -139,3 +137,17 @@ def test_dj_grid_names_the_worst_fraction_of_its_values():
     assert sorted(values) == [k / 16 for k in range(16)]
     assert values[worst] == max(values.values())
     assert all(0 < value < 20e-12 for value in values.values())
+
+
+def test_random_jitter_adds_its_sources_in_power():
+    from nenfold.model import study
+    from nenfold.model.loop import Crossing
+    figures = figures_of(raw_measurements())
+    gears = Gears(Gear(32, 2, 2), Gear(1, 4, 2), 288)
+    errors = study.noisy_errors(figures, 16, gears, Crossing(), gears.tracking, cycles=1024)
+    loop = study.linear_loop(figures, 16, gears.tracking, Crossing(), errors)
+    assert loop.kp == 0.25 and loop.ki == 1 / 16
+    rms, frequency, psd = study.random_jitter(figures, loop, 16)
+    parts = sum(rms[name] ** 2 for name in ("ring", "supply", "detector", "clock"))
+    assert rms["total"] == pytest.approx(numpy.sqrt(parts), rel=1e-6)
+    assert 0 < rms["total"] < 10e-12

@@ -3,10 +3,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy
-
 from nenfold.model import noise
-from nenfold.model.checks import integer, number, series
+from nenfold.model.checks import number, series
 from nenfold.model.dco import DcoTable
 from nenfold.model.divider import RATIOS, Divider
 from nenfold.model.isf import Isf

@@ -130,7 +130,3 @@ def step_response(figures, ratio, gears, state, period, crossing=None, step=STEP
     trace = loop.track(state, before + after, None, step, before)
     return trace.phase_errors
 
-
-def integral_of(state):
-    """Integral of a state in units of the logic's LSB, 2^-8 fine LSB."""
-    return int(round(state.integral * ONE))

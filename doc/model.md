@@ -260,6 +260,59 @@ with both traces starting at the step's cycle and cut to the shorter:
   step's size from zero (4 ps for a 16 ps step); a trace still outside at its last cycle fails;
 - peak-to-peak phase error over the trace.
 
+## Results
+
+Every figure below comes from the model on block figures from the schematic (no layout, no mismatch), printed by
+`CORNER=c python3 benches/pll.py model` (run folders build/runs/c/model). The tt and ss runs are of commit a30d899,
+the ff run of commit 4cb64a0, which differs only in the frozen-ring deck's shunt (1e12 to 1e10 Ohm); at tt that change
+left the white density and flicker coefficient of the phases we compared the same to six digits.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| lock_time_us | 3.17 | 3.37 | FF_LOCK | max 4.0 |
+| rj_ps (estimate) | 0.45 | 0.65 | FF_RJ | max 5.0 at ss, stretch 3.5 |
+| acq_bandwidth_mhz | **34.7** | **36.2** | **FF_ACQ** | max 31 |
+| track_bandwidth_mhz | 21.8 | 18.8 | FF_TRACK | 16 to 24 at tt |
+| dj_worst_ps (fraction) | 3.10 (0.61) | 3.66 (0.89) | FF_DJ | under 7, the plan's budget |
+| dj_grid_worst_ps (fraction) | 2.87 (0.5625) | 3.22 (0.5) | FF_GRID | |
+| dj_carry_ps | 4.02 | 4.60 | FF_CARRY | under 7, the plan's budget |
+| cpu_s | 837 | 851 | FF_CPU | about 900 a corner |
+| time_points | 174,419 | 176,793 | FF_POINTS | |
+
+The acquisition crossover is over the specification's 31 MHz at every corner (Gears, Acquisition). The random
+jitter splits into the ring (0.26 ps at tt, 0.34 at ss), the header and bias (0.08, 0.10), the divider, buffers and SAFF
+through the loop's low pass (0.36, 0.54) and the tap and phase buffers (0.06, 0.10). doc/phase_noise_ss.png shows the
+estimated phase noise by source at ss (`python3 benches/plot_phase_noise.py build/runs/ss/model/blocks.json`).
+
+| block figure | tt | ss | ff |
+|---|---|---|---|
+| lock code at 5 GHz (band, coarse, fine) | 5, 7, 18.23 | 7, 12, 33.42 | FF_CODE |
+| fine LSB at the lock code (%) | 0.0506 | 0.057 | FF_LSB |
+| step from fine 31 to 32 (LSB) | 1.84 | 2.06 | FF_STEP |
+| code delay after a cnt edge (ps) | 67 | 91 | FF_CODEDELAY |
+| SAFF offset, window (ps) | -0.21, 1.67 | -0.56, 5.24 | FF_SAFF |
+| t1 to fb at the SAFF, N = 16 (ps) | 46.7 | 63.8 | FF_FB |
+| ring impulse sensitivity, rms (ps/fC) | 0.056 | 0.078 | FF_ISF |
+| oscillator phase noise at 1 MHz, open loop (dBc/Hz) | -97.2 | -95.6 | FF_PN |
+| white jitter of each fb and ref edge at the SAFF (ps) | 0.31, 0.22 | 0.51, 0.40 | FF_EDGE |
+
+The coarse step from code 7 to 8 of the tt table is 1.64 percent against 1.51 and 1.60 either side, which is the
+binary coarse code's carry into its top leg.
+
+## Open items
+
+- The acquisition crossover is over 31 MHz at every corner with the RTL's crossing. A crossing on the third cnt edge
+  meets it at tt and ss, but then some cold starts at ss did not lock with the gears we tried.
+- The chosen Kp needs the RTL's kp fields in quarter LSBs, and the acquisition Kp of 8 LSB needs 6 bits.
+- With the quarter-LSB tracking gear a 16 ps reference step is slew-limited: in the model it first crosses zero 18
+  cycles after the step at tt (17 at ss), overshoots by about 10 ps and settles within 4 ps 63 cycles after it (59 at
+  ss). The loop bench's transistor run must carry about 65 cycles after the step for model_error_pct, far more than
+  the 12 it carries now.
+- The divider, buffer and SAFF noise is an estimate from channel noise and stage delays, not a simulation, and leaves
+  out their flicker noise. The phase buffers are taken as slow as tapbuf.
+- The SAFF's late span is taken as deterministic. With `random_window` the model draws those decisions at random.
+- The model has run only at tt, ss and ff, without mismatch and at the crossings not at all.
+
 ## quad_cal
 
 `nenfold.model.quad_cal.decision(error, offset, chop)` is the phase-error detector: sign(error + offset), or
