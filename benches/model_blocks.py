@@ -262,6 +262,7 @@ def ring_noise_deck(code, state):
 
 def ring_noise_phase(folder, code, state):
     folder = Path(folder)
+    (folder / "phase.raw").unlink(missing_ok=True)
     spice.run(ring_noise_deck(code, state), folder, "ring_noise")
     frequency, spectra = noise.read_noise_raw(folder / "phase.raw")
     return noise.split_sources(frequency, spectra, WHITE_AT, FLICKER_AT)
@@ -287,6 +288,7 @@ def measure_supply_noise(folder, supply):
              "Xhead vbp rst vr vdd vss dcohead", f"Vholdr vr 0 dc {supply:.6f} ac 1", "Hsense sense 0 Vholdr 1",
              ".control", "set filetype=ascii", f"noise v(sense) vholdr {NOISE_SWEEP} 1", "setplot noise1",
              "write supply.raw", ".endc", ".end"]
+    (folder / "supply.raw").unlink(missing_ok=True)
     spice.run("\n".join(lines) + "\n", folder, "supply_noise")
     frequency, spectra = noise.read_noise_raw(folder / "supply.raw")
     total = spectra["onoise_spectrum"] ** 2

@@ -107,8 +107,8 @@ up = plant.up_at(next_reference_edge)
 | `edge_times()` | every oscillator edge, when the plant records them |
 
 A logic bench steps from event to event: it calls `advance` up to the earlier of the next reference edge and the next
-code change, applies a new fine code `figures.code_delay` after each cnt edge and a new band or coarse code the same
-delay after a reference edge, and gives `up_at` to the RTL on each rising reference edge.
+code change, gives the RTL a cnt edge where a slot stops on one, applies the band, coarse and fine codes the RTL then
+shows `figures.code_delay` later, and gives `up_at` to the RTL on each rising reference edge.
 
 ## Logic
 
@@ -137,8 +137,8 @@ later cnt edges for the crossing are options of the model (`Crossing`), for the 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter figures are estimates
 from simulated sensitivities and device noise.
 
-- **Ring.** One transient at the lock code injects 20 kicks of 2 fC into P0, each a cycle and a twentieth after the
-  last, so they fall at 20 phases of P0's cycle. The delay of the ring's edges at each kick, over the charge, is the
+- **Ring.** One transient at the code expected nearest 5 GHz injects 20 kicks of 2 fC into P0, 2.06 periods apart,
+  so they fall at 20 phases spread over a little more than one cycle of P0. The delay of the ring's edges at each kick, over the charge, is the
   impulse sensitivity (s/C), fitted with a Fourier series. The ring is then frozen at 16 phases of one cycle (every
   node and the ring supply held at its transient value), and .noise with the sparse solver gives the white density and
   the flicker coefficient of every device's current into P0. White sources act through the mean square of the
@@ -161,14 +161,15 @@ noise source on, so the limit cycle and the noise both count. The loop is then
 
 e[k+1] = e[k] - T g u[k], u[k] = a x[k] + (1 - a) x[k-1], x[k] = I[k] + Kp d[k-1], I[k] = I[k-1] + Ki d[k-1],
 
-with g the fractional frequency step of one fine LSB at the lock code and a the applied share. The bandwidth of a
+with g the fractional frequency step of one fine LSB at the lock code and a the share of the fb period in which the
+x of its own reference edge is in force, from the first cnt edge after that edge plus the code delay (0.90 at tt). The bandwidth of a
 gear is the open loop's crossover frequency, where its gain falls through one. Random jitter integrates, from 100 kHz
 to 156 MHz, the oscillator's timing PSD through 1/(1 + L), the detector-side jitter through L/(1 + L), and the
 delivered clock's own buffer jitter.
 
 | figure | definition |
 |---|---|
-| lock_time_us | reset release to lock asserted, worst of N = 13 to 16, three oscillator start phases and two seeds, every noise source on |
+| lock_time_us | reset release to lock asserted, worst of N = 13 to 16, three oscillator start phases and four seeds with their own divider phases, every noise source on |
 | rj_ps | random jitter of the delivered clock at 5 GHz, 100 kHz to 156 MHz, estimate |
 | acq_bandwidth_mhz, track_bandwidth_mhz | crossover of the linearised gear at N = 16 |
 | dj_worst_ps | worst noiseless peak-to-peak TIE of the delivered clock against T_ref/N over 320 cycles, over 64 lock-code fractions at N = 16, with the fraction |
@@ -218,9 +219,10 @@ because a bang-bang PI loop sheds about 4 Kp of integral error a swing and a lar
 
 The search leaves up to about 1 percent of frequency error and any phase, so the acquisition gear needs several LSBs
 of Kp, and it must end close enough to lock for the quarter-LSB tracking gear to settle within a lock window or two.
-The linearised crossover of the acquisition gear is set by the loop's latency and stays between 33 and 40 MHz at the
+The linearised crossover of the acquisition gear is set by the loop's latency and stays between 32 and 40 MHz at the
 RTL's crossing whatever Kp and Ki, so the specification's 31 MHz is not met. Among the settings that locked every
-start at a corner, the lowest was 33.8 MHz at tt and 33.3 MHz at ss. Cold starts below are the bench's: N = 13 to 16, three start phases and four seeds, 48 a corner.
+start at a corner, the lowest was 33.8 MHz at tt and 33.3 MHz at ss. The cold starts below are the bench's, 48 a
+corner.
 
 | Kp (LSB), ki_shift, cycles | tt crossover (MHz) | tt worst lock (us), no lock | ss crossover (MHz) | ss worst lock (us), no lock |
 |---|---|---|---|---|
@@ -235,9 +237,9 @@ start at a corner, the lowest was 33.8 MHz at tt and 33.3 MHz at ss. Cold starts
 | 10, 2, 288, third cnt edge | 30.4 | 4.19, 0 | 26.5 | 3.78, 5 |
 | 10, 3, 288, third cnt edge | 28.3 | 3.78, 3 | 29.4 | 3.57, 7 |
 
-Crossing on the third cnt edge after the reference edge (a toggle through two cnt flops, which is also the safe
-crossing in silicon) lowers the acquisition crossover under 31 MHz, but then 5 to 7 of the 48 cold starts at ss did not
-lock within 5 us with every gear we tried. We kept the RTL's crossing and the gear that locked every start at both
+Crossing on the third cnt edge after the reference edge (what a toggle through two cnt flops would give) lowers the
+acquisition crossover under 31 MHz, but then 5 to 7 of the 48 cold starts at ss did not lock within 5 us with each of
+the four gears we tried. We kept the RTL's crossing and the gear that locked every start at both
 corners in the least time.
 
 ## Loop bench support
