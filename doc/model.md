@@ -212,6 +212,7 @@ larger share of sigma. The count clock keeps DJ lower than a modulator stepped o
 | 1/2, 4, third cnt edge | 24.4 | 5.45, 7.54 | 22.9 | 6.20, 8.80 |
 | 1/2, 5, third cnt edge | 25.6 | 5.05, 7.16 | 23.5 | 5.80, 8.20 |
 
+At ff the chosen gear gives a crossover of 25.4 MHz, 3.06 ps of DJ and 4.14 ps beside the carry (the bench at ff).
 ki_shift 4 leaves the most room under 24 MHz at tt and still recovers fastest from the error left at the gear shift,
 because a bang-bang PI loop sheds about 4 Kp of integral error a swing and a larger ki_shift only slows the swings.
 
@@ -240,7 +241,7 @@ corner.
 Crossing on the third cnt edge after the reference edge (what a toggle through two cnt flops would give) lowers the
 acquisition crossover under 31 MHz, but then 5 to 7 of the 48 cold starts at ss did not lock within 5 us with each of
 the four gears we tried. We kept the RTL's crossing and the gear that locked every start at both
-corners in the least time.
+corners in the least time. At ff it gives 30.9 MHz and locks every start within 3.38 us (the bench at ff).
 
 ## Loop bench support
 
@@ -271,39 +272,40 @@ left the white density and flicker coefficient of the phases we compared the sam
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock_time_us | 3.17 | 3.37 | FF_LOCK | max 4.0 |
-| rj_ps (estimate) | 0.45 | 0.65 | FF_RJ | max 5.0 at ss, stretch 3.5 |
-| acq_bandwidth_mhz | **34.7** | **36.2** | **FF_ACQ** | max 31 |
-| track_bandwidth_mhz | 21.8 | 18.8 | FF_TRACK | 16 to 24 at tt |
-| dj_worst_ps (fraction) | 3.10 (0.61) | 3.66 (0.89) | FF_DJ | under 7, the plan's budget |
-| dj_grid_worst_ps (fraction) | 2.87 (0.5625) | 3.22 (0.5) | FF_GRID | |
-| dj_carry_ps | 4.02 | 4.60 | FF_CARRY | under 7, the plan's budget |
-| cpu_s | 837 | 851 | FF_CPU | about 900 a corner |
-| time_points | 174,419 | 176,793 | FF_POINTS | |
+| lock_time_us | 3.17 | 3.37 | 3.38 | max 4.0 |
+| rj_ps (estimate) | 0.45 | 0.65 | 0.33 | max 5.0 at ss, stretch 3.5 |
+| acq_bandwidth_mhz | **34.7** | **36.2** | 30.9 | max 31 |
+| track_bandwidth_mhz | 21.8 | 18.8 | 25.4 | 16 to 24 at tt |
+| dj_worst_ps (fraction) | 3.10 (0.61) | 3.66 (0.89) | 3.06 (0.73) | under 7, the plan's budget |
+| dj_grid_worst_ps (fraction) | 2.87 (0.5625) | 3.22 (0.5) | 2.89 (0.6875) | |
+| dj_carry_ps | 4.02 | 4.60 | 4.14 | under 7, the plan's budget |
+| cpu_s | 837 | 851 | 763 | about 900 a corner |
+| time_points | 174,419 | 176,793 | 173,460 | |
 
-The acquisition crossover is over the specification's 31 MHz at every corner (Gears, Acquisition). The random
+The acquisition crossover is over the specification's 31 MHz at tt and ss (Gears, Acquisition) and just under it at
+ff. The tracking crossover is a row at tt only; it is 25.4 MHz at ff. The random
 jitter splits into the ring (0.26 ps at tt, 0.34 at ss), the header and bias (0.08, 0.10), the divider, buffers and SAFF
 through the loop's low pass (0.36, 0.54) and the tap and phase buffers (0.06, 0.10). doc/phase_noise_ss.png shows the
 estimated phase noise by source at ss (`python3 benches/plot_phase_noise.py build/runs/ss/model/blocks.json`).
 
 | block figure | tt | ss | ff |
 |---|---|---|---|
-| lock code at 5 GHz (band, coarse, fine) | 5, 7, 18.23 | 7, 12, 33.42 | FF_CODE |
-| fine LSB at the lock code (%) | 0.0506 | 0.057 | FF_LSB |
-| step from fine 31 to 32 (LSB) | 1.84 | 2.06 | FF_STEP |
-| code delay after a cnt edge (ps) | 67 | 91 | FF_CODEDELAY |
-| SAFF offset, window (ps) | -0.21, 1.67 | -0.56, 5.24 | FF_SAFF |
-| t1 to fb at the SAFF, N = 16 (ps) | 46.7 | 63.8 | FF_FB |
-| ring impulse sensitivity, rms (ps/fC) | 0.056 | 0.078 | FF_ISF |
-| oscillator phase noise at 1 MHz, open loop (dBc/Hz) | -97.2 | -95.6 | FF_PN |
-| white jitter of each fb and ref edge at the SAFF (ps) | 0.31, 0.22 | 0.51, 0.40 | FF_EDGE |
+| lock code at 5 GHz (band, coarse, fine) | 5, 7, 18.23 | 7, 12, 33.42 | 2, 8, 27.65 |
+| fine LSB at the lock code (%) | 0.0506 | 0.057 | 0.0507 |
+| step from fine 31 to 32 (LSB) | 1.84 | 2.06 | 2.42 |
+| code delay after a cnt edge (ps) | 67 | 91 | 50 |
+| SAFF offset, window (ps) | -0.21, 1.67 | -0.56, 5.24 | 0.34, 0.34 |
+| t1 to fb at the SAFF, N = 16 (ps) | 46.7 | 63.8 | 35.4 |
+| ring impulse sensitivity, rms (ps/fC) | 0.056 | 0.078 | 0.036 |
+| oscillator phase noise at 1 MHz, open loop (dBc/Hz) | -97.2 | -95.6 | -99.7 |
+| white jitter of each fb and ref edge at the SAFF (ps) | 0.31, 0.22 | 0.51, 0.40 | 0.20, 0.14 |
 
 The coarse step from code 7 to 8 of the tt table is 1.64 percent against 1.51 and 1.60 either side, which is the
 binary coarse code's carry into its top leg.
 
 ## Open items
 
-- The acquisition crossover is over 31 MHz at every corner with the RTL's crossing. A crossing on the third cnt edge
+- The acquisition crossover is over 31 MHz at tt and ss with the RTL's crossing. A crossing on the third cnt edge
   meets it at tt and ss, but then some cold starts at ss did not lock with the gears we tried.
 - The chosen Kp needs the RTL's kp fields in quarter LSBs, and the acquisition Kp of 8 LSB needs 6 bits.
 - With the quarter-LSB tracking gear a 16 ps reference step is slew-limited: in the model it first crosses zero 18
