@@ -194,7 +194,7 @@ def measure_for_loop(folder):
     return measure(folder, ("dco", "saff", "divider"), (RATIO,))
 
 
-def model_step_response(figures, state, period, step=study.STEP, before=8, after=24):
+def model_step_response(figures, state, period, step=study.STEP, before=8, after=72):
     """The model's phase error per reference cycle through the loop bench's reference step, from the same state."""
     return study.step_response(figures, RATIO, GEARS, state, period, CROSSING, step, before, after)
 

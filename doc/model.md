@@ -249,9 +249,10 @@ corners in the least time. At ff it gives 30.9 MHz and locks every start within 
 
 - `measure_for_loop(folder)` measures only the oscillator near lock, the SAFF and the divider at N = 16. The parts
   are also callable alone: `model_blocks.measure_dco`, `measure_saff` and `measure_divider`.
-- `model_step_response(figures, state, period)` runs the tracking gear from a `State` (band, coarse, integral with
-  its fraction, modulator accumulator, phase error) at the given reference period through the 16 ps step at cycle 8
-  and returns the phase error of every reference cycle.
+- `model_step_response(figures, state, period, step, before=8, after=72)` runs the tracking gear from a `State`
+  (band, coarse, integral with its fraction, modulator accumulator, phase error at reference edge 0 and the decision
+  read there) at the given reference period through the 16 ps step at cycle `before`, and returns the phase error of
+  every reference cycle.
 - `study.dj_grid(figures, ratio, gears)` returns the worst fraction on the 1/16 grid and the DJ at each grid fraction.
 - `nenfold.model.step.model_error_pct(model, reference, period, step)` compares two step responses.
 
@@ -309,16 +310,17 @@ binary coarse code's carry into its top leg.
 ## Open items
 
 - The acquisition crossover is over 31 MHz at tt and ss with the RTL's crossing. A crossing on the third cnt edge
-  meets it at tt and ss, but then some cold starts at ss did not lock with the gears we tried.
+  brings it under 31 MHz at tt and ss with Kp 10 LSB, but then 5 to 7 of the 48 cold starts at ss did not lock with
+  the gears we tried.
 - The chosen Kp needs the RTL's kp fields in quarter LSBs, and the acquisition Kp of 8 LSB needs 6 bits.
 - With the quarter-LSB tracking gear a 16 ps reference step is slew-limited: in the model it first crosses zero 18
   cycles after the step at tt (17 at ss), overshoots by about 10 ps and settles within 4 ps 63 cycles after it (59 at
-  ss). The loop bench's transistor run must carry about 65 cycles after the step for model_error_pct, far more than
-  the 12 it carries now.
+  ss). The loop bench's transistor run must carry about 65 cycles after the step for model_error_pct, where it now
+  steps the reference at cycle 8 of 11.
 - The divider, buffer and SAFF noise is an estimate from channel noise and stage delays, not a simulation, and leaves
   out their flicker noise. The phase buffers are taken as slow as tapbuf.
 - The SAFF's late span is taken as deterministic. With `random_window` the model draws those decisions at random.
-- The model has run only at tt, ss and ff, without mismatch and at the crossings not at all.
+- The model has run at tt, ss and ff only, without mismatch, and not at the crossings.
 
 ## quad_cal
 
