@@ -283,7 +283,7 @@ left the white density and flicker coefficient of the phases we compared the sam
 | cpu_s | 837 | 851 | 763 | about 900 a corner |
 | time_points | 174,419 | 176,793 | 173,460 | |
 
-`signoff sim signoff/nenfold.toml model --corner tt` at commit ca9697b ran the same bench through signoff's header
+`signoff sim signoff/nenfold.toml model --corner tt` at commit 15d2e77 ran the same bench through signoff's header
 and netlist and printed the same tt figures (779 CPU s, 174,419 time points).
 
 The acquisition crossover is over the specification's 31 MHz at tt and ss (Gears, Acquisition) and just under it at
