@@ -1,0 +1,314 @@
+import heapq
+import math
+from dataclasses import dataclass, field
+
+import numpy
+
+from nenfold.model.checks import integer, number
+from nenfold.model.pi_filter import ONE, Gear, Modulator, PiFilter
+from nenfold.model.plant import Plant, PlantNoise, Reference
+from nenfold.model.sequencer import BIAS_SETTLE, COUNT_LAG, COUNT_OPEN, SEARCH_STEP, WINDOW, FreqSearch, LockDetect
+from nenfold.model.dco import SEARCH_COARSE, SEARCH_FINE
+
+F_REF = 312.5e6
+
+
+@dataclass
+class Crossing:
+    """Which cnt edge first uses the band, coarse and x registered on a rising reference edge: the first_use-th cnt
+    edge at the logic that comes at least setup after it. The RTL of doc/logic.md uses the first cnt edge after the
+    reference edge (first_use 1, setup 0). With clock "ref" the modulator steps once a cycle on the reference edge
+    instead of on cnt."""
+    first_use: int = 1
+    setup: float = 0.0
+    clock: str = "cnt"
+
+    def __post_init__(self):
+        integer("first_use", self.first_use, 1, 4)
+        number("setup", self.setup, low=0)
+        if self.clock not in ("cnt", "ref"):
+            raise ValueError(f"modulator clock must be cnt or ref, got {self.clock!r}")
+
+
+@dataclass
+class Gears:
+    acquisition: Gear
+    tracking: Gear
+    acquisition_cycles: int
+
+    def __post_init__(self):
+        integer("acquisition cycles", self.acquisition_cycles, 1, 4096)
+
+
+@dataclass
+class State:
+    """Loop state at reference edge 0: codes, integral (fine LSBs with its fraction), modulator accumulator, phase
+    error of the fb edge at that reference edge (positive: fb late), and the decision the logic reads there."""
+    band: int
+    coarse: int
+    integral: float
+    accumulator: int = 0
+    phase_error: float = 0.0
+    up: int = None
+
+
+@dataclass
+class Trace:
+    """Per reference cycle: edge time, phase error of the nearest fb edge, decision read, integral weight, fine code
+    in force at the edge, coarse code, and the lock flag."""
+    period: float
+    ratio: int
+    times: list = field(default_factory=list)
+    decisions: list = field(default_factory=list)
+    weights: list = field(default_factory=list)
+    fine: list = field(default_factory=list)
+    coarse: list = field(default_factory=list)
+    locked: list = field(default_factory=list)
+    fb_times: numpy.ndarray = None
+    clock_edges: numpy.ndarray = None
+    lock_cycle: int = None
+    search: dict = field(default_factory=dict)
+
+    @property
+    def phase_errors(self):
+        """fb at the SAFF less ref at the SAFF, for the fb edge nearest each reference edge."""
+        times = numpy.asarray(self.times)
+        fb = numpy.asarray(self.fb_times)
+        if fb.size == 0:
+            raise ValueError("no fb edge was recorded")
+        index = numpy.clip(numpy.searchsorted(fb, times), 1, fb.size - 1)
+        nearest = numpy.where(numpy.abs(fb[index - 1] - times) <= numpy.abs(fb[index] - times), index - 1, index)
+        return fb[nearest] - times
+
+
+class Loop:
+    """The loop stepped edge by edge: the plant between code changes and cnt edges, the logic on reference edges."""
+
+    def __init__(self, figures, ratio, gears, crossing=None, noise=None, seed=0, period=1 / F_REF, record=False,
+                 random_window=False):
+        self.figures = figures
+        self.ratio = integer("N", ratio, 13, 16)
+        self.gears = gears
+        self.crossing = crossing or Crossing()
+        if self.crossing.clock == "cnt" and self.crossing.first_use > self.ratio // 4:
+            raise ValueError(f"N = {ratio} has {self.ratio // 4} cnt edges a cycle, so x cannot wait for the "
+                             f"{self.crossing.first_use}th")
+        self.noise = noise
+        self.seed = seed
+        self.period = number("reference period", period, positive=True)
+        self.record = record
+        self.random_window = random_window
+        self.code_delay = figures.code_delay
+
+    # EVENT LOOP
+
+    def _setup(self, reference, cycles):
+        self.reference = reference
+        self.plant = None
+        self.changes = []
+        self.order = 0
+        self.cycle = 0
+        self.filter = None
+        self.modulator = Modulator()
+        self.waiting = self.crossed = None
+        self.cnt_after = 0
+        self.last_rise = -math.inf
+        self.cnt_in_cycle = 0
+        self.cycle_counts = []
+        self.trace = Trace(self.period, self.ratio)
+        self.noise_cycles = cycles
+
+    def _release(self, moment, codes, phase, divider_phase):
+        noise = self.noise
+        if noise is not None:
+            noise = PlantNoise(noise.c_white, noise.c_flicker, noise.fb_jitter, max(self.noise_cycles, 2))
+        self.plant = Plant(self.figures, self.ratio, self.reference, moment, phase, divider_phase, noise,
+                           self.seed + 1, self.record, self.random_window)
+        self.codes = list(codes)
+
+    def _change(self, moment, field_index, value):
+        heapq.heappush(self.changes, (moment, self.order, field_index, value))
+        self.order += 1
+
+    def _run(self, end_cycle, on_reference):
+        while self.cycle < end_cycle:
+            rise = self.reference.rise(self.cycle)
+            change = self.changes[0][0] if self.changes else math.inf
+            until = min(rise, change)
+            if self.plant is None:
+                slot_reason = "until"
+            else:
+                slot = self.plant.advance(*self.codes, until)
+                slot_reason = slot.reason
+            if slot_reason == "cnt":
+                self._on_cnt(slot.time)
+            elif change <= rise:
+                _, _, field_index, value = heapq.heappop(self.changes)
+                self.codes[field_index] = value
+            else:
+                self.cycle_counts.append(self.cnt_in_cycle)
+                self.cnt_in_cycle = 0
+                self.last_rise = rise
+                self.cnt_after = 0
+                on_reference(self.cycle, rise)
+                self.cycle += 1
+
+    def _on_cnt(self, moment):
+        self.cnt_in_cycle += 1
+        if self.waiting is None or self.crossing.clock != "cnt":
+            return
+        if moment - self.last_rise >= self.crossing.setup:
+            self.cnt_after += 1
+            if self.cnt_after == self.crossing.first_use:
+                self.crossed = self.waiting
+        band, coarse, x = self.crossed
+        fine = self.modulator.step(x)
+        moment += self.code_delay
+        for field_index, value in enumerate((band, coarse, fine)):
+            self._change(moment, field_index, value)
+
+    def _register(self, moment, band, coarse, x):
+        """Band, coarse and x registered on a reference edge, for the cnt domain (or, with the reference clock, for
+        the modulator at once)."""
+        self.waiting = (band, coarse, x)
+        if self.crossed is None:
+            self.crossed = self.waiting
+        if self.crossing.clock == "ref":
+            moment += self.code_delay
+            for field_index, value in enumerate((band, coarse, self.modulator.step(x))):
+                self._change(moment, field_index, value)
+
+    def _filter_edge(self, cycle, moment):
+        """PI filter on a rising reference edge; returns the decision and the integral code before the update."""
+        up = self.plant.up_at(moment)
+        code = self.filter.coarse * 32 + (self.filter.integral >> 8)
+        decision = self.filter.update(up)
+        self._register(moment, self.filter.band, self.filter.coarse, self.filter.x)
+        self._sample(moment, decision)
+        return decision, code
+
+    def _sample(self, moment, decision):
+        trace = self.trace
+        trace.times.append(moment)
+        trace.decisions.append(decision)
+        trace.weights.append(self.filter.weight if self.filter else math.nan)
+        trace.fine.append(self.codes[2] if self.plant else -1)
+        trace.coarse.append(self.codes[1] if self.plant else -1)
+        trace.locked.append(trace.lock_cycle is not None)
+
+    def _finish(self):
+        # Run on to half a cycle past the last edge, so that its fb edge is recorded too.
+        end = self.reference.rise(self.cycle - 1) + self.period / 2
+        while self.plant.time < end:
+            self.plant.advance(*self.codes, end)
+        self.trace.fb_times = numpy.array(self.plant.fb_times)
+        if self.record:
+            self.trace.clock_edges = self.plant.edge_times()
+        return self.trace
+
+    # RUN FROM A STATE
+
+    def track(self, state, cycles, gear=None, step=0.0, step_cycle=None):
+        """Run the tracking gear (or the gear given) from state for cycles reference cycles, with the reference
+        later by step from step_cycle on. Returns the Trace."""
+        gear = gear or self.gears.tracking
+        cycles = integer("cycles", cycles, 2)
+        rng = numpy.random.default_rng(self.seed)
+        reference = Reference(self.period, 0.0, step, step_cycle, self._ref_jitter(), rng)
+        self._setup(reference, cycles)
+        integral = int(round(number("integral", state.integral) * ONE))
+        self.filter = PiFilter(state.band, state.coarse, integral, gear)
+        self.modulator = Modulator(state.accumulator)
+        self.waiting = self.crossed = (state.band, state.coarse, self.filter.x)
+        fine = min(max(integral >> 8, 0), 63)
+        frequency = self.figures.dco.frequency(state.band, state.coarse, fine)
+        delay = self.figures.divider(self.ratio).fb_delay
+        start = reference.rise(0) + state.phase_error - delay - (self.ratio - 0.5) / frequency
+        self._release(start, (state.band, state.coarse, fine), 0.5, 0)
+        up = state.up if state.up is not None else int(state.phase_error > self.figures.saff["offset"])
+        self.plant.decisions.append((start, up))
+        self._run(cycles, self._filter_edge)
+        return self._finish()
+
+    def _ref_jitter(self):
+        return self.noise.ref_jitter if self.noise is not None else 0.0
+
+    # COLD START
+
+    def cold_start(self, start_phase=0.0, divider_phase=0, max_cycles=1600):
+        """Reset release at reference edge 0, bias settle, band and coarse search, acquisition and tracking until
+        lock, in the order and timing of sequencer.sv, freq_search.sv, freq_counter.sv and lock_detect.sv. Returns
+        the Trace, with lock_cycle set when lock was asserted."""
+        rng = numpy.random.default_rng(self.seed)
+        reference = Reference(self.period, 0.0, 0.0, None, self._ref_jitter(), rng)
+        self._setup(reference, max_cycles)
+        target = self.figures.divider(self.ratio).target
+        searches = [FreqSearch(3, target), FreqSearch(4, target)]
+        detector = LockDetect(target)
+        state = {"search": 0, "trial": BIAS_SETTLE, "band": searches[0].code, "coarse": SEARCH_COARSE,
+                 "window": None, "acquire_end": None}
+
+        def counted(start):
+            """cnt edges of the count window opened on edge start, from edge start - 2 to start + 62."""
+            return sum(self.cycle_counts[start - COUNT_LAG + 1:start + WINDOW - COUNT_LAG + 1])
+
+        def on_reference(cycle, moment):
+            if cycle < BIAS_SETTLE:
+                self._sample(moment, 0)
+                return
+            if cycle == BIAS_SETTLE:
+                self._release(moment + self.code_delay, (state["band"], state["coarse"], SEARCH_FINE), start_phase,
+                              divider_phase)
+                self._register(moment, state["band"], state["coarse"], SEARCH_FINE * ONE)
+                self._sample(moment, 0)
+                return
+
+            # SEARCH
+            if state["search"] is not None:
+                self._sample(moment, 0)
+                if cycle - state["trial"] < SEARCH_STEP:
+                    return
+                search = searches[state["search"]]
+                state["window"] = state["trial"] + COUNT_OPEN
+                following = search.record(counted(state["window"]))
+                state["trial"] = cycle
+                if following is None and state["search"] == 0:
+                    state["band"], state["search"], following = search.result, 1, searches[1].code
+                    self.trace.search["band"] = search.result
+                if following is not None:
+                    if state["search"] == 0:
+                        state["band"] = following
+                    else:
+                        state["coarse"] = following
+                    self._register(moment, state["band"], state["coarse"], SEARCH_FINE * ONE)
+                    return
+                state["coarse"] = search.result
+                self.trace.search.update(coarse=search.result, band_pinned=searches[0].pinned,
+                                         coarse_pinned=search.pinned,
+                                         counts={"band": searches[0].counts, "coarse": search.counts})
+                self.filter = PiFilter(state["band"], state["coarse"], SEARCH_FINE * ONE, self.gears.acquisition)
+                self._register(moment, state["band"], state["coarse"], self.filter.x)
+                state["search"] = None
+                state["acquire_end"] = cycle + 1 + self.gears.acquisition_cycles
+                return
+
+            # GEARS AND LOCK
+            tracking = cycle >= state["acquire_end"]
+            if cycle == state["acquire_end"]:
+                self.filter.gear = self.gears.tracking
+            at_limit = self.filter.at_limit
+            decision, code = self._filter_edge(cycle, moment)
+            if tracking:
+                if detector.edge(code, decision > 0, at_limit) and self.trace.lock_cycle is None:
+                    self.trace.lock_cycle = cycle
+                    self.trace.locked[-1] = True
+            finished = state["window"] + WINDOW + 1
+            if cycle >= finished and (cycle - finished) % WINDOW == 0:
+                count = counted(cycle - WINDOW - 1)
+                if tracking:
+                    detector.count(count)
+
+        self.cycle = 0
+        while self.trace.lock_cycle is None and self.cycle < max_cycles:
+            self._run(self.cycle + 1, on_reference)
+        return self._finish() if self.plant else self.trace
