@@ -78,7 +78,9 @@ module sequencer (
             case (restart_mode)
                 COLD_START: state_next = SETTLE;
                 TRACK_MODE: begin
-                    state_next = TRACK;
+                    // A start from presets runs the acquisition gear first
+                    // when its length is not zero.
+                    state_next = (acquire_length == '0) ? TRACK : ACQUIRE;
                     grace_next = 1'b1;
                     fresh_next = 1'b1;
                 end

@@ -362,6 +362,7 @@ module tb_nenfold_logic;
         write(4'd1, 16'd16);
         write(4'd5, {3'd0, 6'd37, 4'd6, 3'd5});
         write(4'd6, {8'd200, 8'd77});
+        write(4'd3, 16'd0);
         half_period = PERIOD / 2;
         @(negedge clk);
         we = 1'b1;

@@ -89,6 +89,9 @@ BUGS = [
      [("SETTLE_LAST = 12'd31;", "SETTLE_LAST = 12'd15;")], "tb_nenfold_logic"),
     ("Deliberate test bug: no hold edge after the DCO starts in the tracking mode.", "sequencer.sv",
      [("                    grace_next = 1'b1;\n", "                    grace_next = 1'b0;\n")], "tb_nenfold_logic"),
+    ("Deliberate test bug: a start from presets skips the acquisition gear.", "sequencer.sv",
+     [("// when its length is not zero.\n                    state_next = (acquire_length == '0) ? TRACK : ACQUIRE;",
+       "// when its length is not zero.\n                    state_next = TRACK;")], "tb_preset_start"),
 ]
 
 

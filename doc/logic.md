@@ -128,12 +128,13 @@ The loop decks start in the tracking gear with the DCO held in reset. After rst,
 | edge | event |
 |---|---|
 | before W | DCO in reset. Band, coarse and fine show the PRESET fields. The filter loads the presets on every edge |
-| W | dco_reset falls. The filter loads the presets once more |
+| W | dco_reset falls. The filter loads the presets once more. The sequencer enters ACQUIRE when the ACQUIRE length A is not zero, else TRACK |
 | first cnt edge after W | {bit, acc} = preset accumulator + xf of the preset integral, so the modulator starts from the FRACTION accumulator field |
 | W+1 | the filter loads the presets again, because the decision captured before W+1 predates the DCO |
-| W+2 | first decision applied, the one the retime flop captured on the falling edge between W+1 and W+2 |
-| W+3 | first count window opens, its count is taken on W+67 |
-| W+2 to W+65 | first lock window. Lock asserts on W+69 at the earliest, the edge after the first count is seen |
+| W+2 | first decision applied, the one the retime flop captured on the falling edge between W+1 and W+2, in the acquisition gear when A is not zero |
+| W+3 | first count window opens, its count is taken on W+67 and every 64 edges after |
+| W+A | last decision in the acquisition gear (A > 0). The tracking gear and the lock detector take over from W+A+1 |
+| W+2 to W+65 (A = 0) | first lock window. Lock asserts on W+69 at the earliest, the edge after the first count is seen. With A > 0 the window starts on W+A+1, and lock also waits for the first count taken after it |
 
 In the forced-code mode (mode 2) dco_reset falls on W as well, and the filter loads band, coarse and the integral from the registers on every edge, so the DCO runs open loop at the preset codes, and the modulator dithers the fine code when the preset fraction is not zero. The count window opens on W+3, and a calibration starts on W+31 if cal_enable is set. Mode 3 powers the bias down and holds the DCO in reset.
 
