@@ -98,7 +98,7 @@ def test_proportional_only_loop_gives_the_known_limit_cycle():
     # e[k+1] = e[k] - delta d[k-1], and from e = delta/2 the loop settles into +++--- with errors of +-delta/2 and
     # +-3 delta/2: a period of 6 cycles and 3 delta peak to peak.
     figures, state = at_fraction(synthetic(code_delay=1e-12), 16, 0.0, whole=20)
-    gears = Gears(Gear(2, None), Gear(2, None), 1)
+    gears = Gears(Gear(4, None), Gear(4, None), 1)
     band, coarse, whole = state.band, state.coarse, int(state.integral)
     lock = figures.dco.frequency(band, coarse, whole)
     delta = PERIOD * figures.dco.lsb(band, coarse, whole) / lock
@@ -116,7 +116,7 @@ def test_proportional_only_loop_gives_the_known_limit_cycle():
 
 def test_fine_code_moves_one_reference_cycle_after_the_decision():
     figures, state = at_fraction(synthetic(code_delay=1e-12), 16, 0.0, whole=20)
-    gears = Gears(Gear(2, None), Gear(2, None), 1)
+    gears = Gears(Gear(4, None), Gear(4, None), 1)
     whole = int(state.integral)
     loop = Loop(figures, 16, gears, Crossing(first_use=1, setup=0.0))
     trace = loop.track(State(state.band, state.coarse, float(whole), 0, 30e-12, up=0), 6)
@@ -167,3 +167,14 @@ def test_step_response_from_a_state_jumps_by_the_step_and_recovers():
     assert 10 * PERIOD < figures_of_step["time_to_zero"] < 30 * PERIOD
     assert figures_of_step["settling_time"] < 50 * PERIOD
     assert step.model_error_pct(errors[8:], errors[8:], PERIOD, 16e-12) == 0.0
+
+
+def test_a_cold_start_locks_on_the_edge_after_the_first_window_of_the_tracking_gear():
+    # Band and coarse searches end on edge 32 + 7 x 68 = 508, the filter runs from 509, and the tracking gear from
+    # 509 + 160 + 4 x 16 with the shift or 509 + 160 without. A clean plant passes the first lock window.
+    figures = synthetic()
+    for shift, tracking in ((16, 733), (0, 669)):
+        gears = Gears(Gear(48, 1, latency=1), Gear(1, 6), 160, shift)
+        trace = Loop(figures, 16, gears, Crossing(), seed=3).cold_start(0.4, 3)
+        assert trace.search["band"] == 5 and trace.search["coarse"] == 8
+        assert trace.lock_cycle == tracking + 64

@@ -22,23 +22,24 @@ class LinearLoop:
 
     e[k + 1] = e[k] - T gain u[k], with e the fb edge less the ref edge, gain the fractional frequency step of one
     fine LSB, and u the code in force over the fb period from edge k, which holds the x of edge k for the share
-    applied of the period and the x of edge k - 1 before it. x[k] = I[k] + kp d[k - 1], I[k] = I[k - 1] + ki d[k - 1],
-    d = detector_gain e.
+    applied of the period and the x of edge k - 1 before it. x[k] = I[k] + kp d[k - 1 - delay],
+    I[k] = I[k - 1] + ki d[k - 1 - delay], d = detector_gain e, with delay the gear's extra cycles of latency.
     """
 
-    def __init__(self, period, gain, detector_gain, kp, ki, applied=1.0):
+    def __init__(self, period, gain, detector_gain, kp, ki, applied=1.0, delay=0):
         self.period = number("period", period, positive=True)
         self.gain = number("LSB gain", gain, positive=True)
         self.detector = number("detector gain", detector_gain, positive=True)
         self.kp = number("kp", kp, low=0)
         self.ki = number("ki", ki, low=0)
         self.applied = number("applied share", applied, 0, 1)
+        self.delay = int(number("delay", delay, 0, 4))
 
     def open_loop(self, frequency):
         z = numpy.exp(2j * numpy.pi * numpy.asarray(frequency, dtype=float) * self.period)
         share = self.applied + (1 - self.applied) / z
         filter_ = self.kp + self.ki / (1 - 1 / z)
-        return self.period * self.gain * self.detector * share * filter_ / (z * (z - 1))
+        return self.period * self.gain * self.detector * share * filter_ / (z ** (1 + self.delay) * (z - 1))
 
     def closed_loop(self, frequency):
         """Transfer from the reference's timing to the fb edge's (and the delivered clock's)."""
@@ -53,8 +54,8 @@ class LinearLoop:
         """Coefficients of the closed loop's characteristic polynomial in z, highest power first."""
         scale = self.period * self.gain * self.detector
         a, b = self.applied, 1 - self.applied
-        # (z - 1)^2 z^2 + scale (a z + b) ((kp + ki) z - kp) = 0
-        left = numpy.polymul(numpy.polymul([1, -1], [1, -1]), [1, 0, 0])
+        # (z - 1)^2 z^(2 + delay) + scale (a z + b) ((kp + ki) z - kp) = 0
+        left = numpy.polymul(numpy.polymul([1, -1], [1, -1]), [1] + [0] * (2 + self.delay))
         right = scale * numpy.polymul([a, b], [self.kp + self.ki, -self.kp])
         return numpy.polyadd(left, right)
 

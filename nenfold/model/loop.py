@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy
 
 from nenfold.model.checks import integer, number
-from nenfold.model.pi_filter import ONE, Gear, Modulator, PiFilter
+from nenfold.model.pi_filter import ONE, Gear, Modulator, PiFilter, shift_schedule
 from nenfold.model.plant import Plant, PlantNoise, Reference
 from nenfold.model.sequencer import BIAS_SETTLE, COUNT_LAG, COUNT_OPEN, SEARCH_STEP, WINDOW, FreqSearch, LockDetect
 from nenfold.model.dco import SEARCH_COARSE, SEARCH_FINE
@@ -32,12 +32,33 @@ class Crossing:
 
 @dataclass
 class Gears:
+    """The acquisition gear for acquisition_cycles updates, then, when shift_cycles is not zero, the steps of
+    shift_schedule for shift_cycles updates each, then the tracking gear. With no acquisition cycles the tracking
+    gear runs from the first update."""
     acquisition: Gear
     tracking: Gear
     acquisition_cycles: int
+    shift_cycles: int = 0
 
     def __post_init__(self):
-        integer("acquisition cycles", self.acquisition_cycles, 1, 4096)
+        integer("acquisition cycles", self.acquisition_cycles, 0, 4095)
+        integer("shift cycles", self.shift_cycles, 0, 255)
+        self.steps = shift_schedule(self.acquisition, self.tracking) if self.shift_cycles else []
+
+    @property
+    def tracking_start(self):
+        """Index of the first update in the tracking gear, counted from the first update."""
+        if self.acquisition_cycles == 0:
+            return 0
+        return self.acquisition_cycles + self.shift_cycles * len(self.steps)
+
+    def gear_at(self, update):
+        """Gear of the update with this index, counted from the first update after the search."""
+        if update >= self.tracking_start:
+            return self.tracking
+        if update < self.acquisition_cycles:
+            return self.acquisition
+        return self.steps[(update - self.acquisition_cycles) // self.shift_cycles]
 
 
 @dataclass
@@ -181,7 +202,7 @@ class Loop:
     def _filter_edge(self, cycle, moment):
         """PI filter on a rising reference edge; returns the decision and the integral code before the update."""
         up = self.plant.up_at(moment)
-        code = self.filter.coarse * 32 + (self.filter.integral >> 8)
+        code = self.filter.code
         decision = self.filter.update(up)
         self._register(moment, self.filter.band, self.filter.coarse, self.filter.x)
         self._sample(moment, decision)
@@ -217,7 +238,8 @@ class Loop:
         reference = Reference(self.period, 0.0, step, step_cycle, self._ref_jitter(), rng)
         self._setup(reference, cycles)
         integral = int(round(number("integral", state.integral) * ONE))
-        self.filter = PiFilter(state.band, state.coarse, integral, gear)
+        up = state.up if state.up is not None else int(state.phase_error > self.figures.saff["offset"])
+        self.filter = PiFilter(state.band, state.coarse, integral, gear, up)
         self.modulator = Modulator(state.accumulator)
         self.waiting = self.crossed = (state.band, state.coarse, self.filter.x)
         fine = min(max(integral >> 8, 0), 63)
@@ -225,7 +247,6 @@ class Loop:
         delay = self.figures.divider(self.ratio).fb_delay
         start = reference.rise(0) + state.phase_error - delay - (self.ratio - 0.5) / frequency
         self._release(start, (state.band, state.coarse, fine), 0.5, 0)
-        up = state.up if state.up is not None else int(state.phase_error > self.figures.saff["offset"])
         self.plant.decisions.append((start, up))
         self._run(cycles, self._filter_edge)
         return self._finish()
@@ -236,9 +257,9 @@ class Loop:
     # COLD START
 
     def cold_start(self, start_phase=0.0, divider_phase=0, max_cycles=1600):
-        """Reset release at reference edge 0, bias settle, band and coarse search, acquisition and tracking until
-        lock, in the order and timing of sequencer.sv, freq_search.sv, freq_counter.sv and lock_detect.sv. Returns
-        the Trace, with lock_cycle set when lock was asserted."""
+        """Reset release at reference edge 0, bias settle, band and coarse search, acquisition, the shift steps and
+        tracking until lock, in the order and timing of sequencer.sv, freq_search.sv, freq_counter.sv and
+        lock_detect.sv. Returns the Trace, with lock_cycle set when lock was asserted."""
         rng = numpy.random.default_rng(self.seed)
         reference = Reference(self.period, 0.0, 0.0, None, self._ref_jitter(), rng)
         self._setup(reference, max_cycles)
@@ -246,7 +267,7 @@ class Loop:
         searches = [FreqSearch(3, target), FreqSearch(4, target)]
         detector = LockDetect(target)
         state = {"search": 0, "trial": BIAS_SETTLE, "band": searches[0].code, "coarse": SEARCH_COARSE,
-                 "window": None, "acquire_end": None}
+                 "window": None, "first_update": None}
 
         def counted(start):
             """cnt edges of the count window opened on edge start, from edge start - 2 to start + 62."""
@@ -286,16 +307,17 @@ class Loop:
                 self.trace.search.update(coarse=search.result, band_pinned=searches[0].pinned,
                                          coarse_pinned=search.pinned,
                                          counts={"band": searches[0].counts, "coarse": search.counts})
-                self.filter = PiFilter(state["band"], state["coarse"], SEARCH_FINE * ONE, self.gears.acquisition)
+                self.filter = PiFilter(state["band"], state["coarse"], SEARCH_FINE * ONE, self.gears.gear_at(0),
+                                       self.plant.up_at(moment))
                 self._register(moment, state["band"], state["coarse"], self.filter.x)
                 state["search"] = None
-                state["acquire_end"] = cycle + 1 + self.gears.acquisition_cycles
+                state["first_update"] = cycle + 1
                 return
 
             # GEARS AND LOCK
-            tracking = cycle >= state["acquire_end"]
-            if cycle == state["acquire_end"]:
-                self.filter.gear = self.gears.tracking
+            update = cycle - state["first_update"]
+            tracking = update >= self.gears.tracking_start
+            self.filter.gear = self.gears.gear_at(update)
             at_limit = self.filter.at_limit
             decision, code = self._filter_edge(cycle, moment)
             if tracking:

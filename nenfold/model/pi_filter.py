@@ -5,76 +5,119 @@ from nenfold.model.checks import integer
 FRACTION = 8                                    # fractional bits of the integral and of x
 ONE = 1 << FRACTION
 FINE_TOP = 63
-CARRY_HIGH, CARRY_LOW = 61, 1                   # integer part of the integral kept inside 1 to 61
+CARRY_TOP = 62 * ONE                            # carry up at 62 less the proportional term
+CARRY_BOTTOM = ONE                              # carry down below 1 plus the proportional term
 COARSE_TOP = 15
+KP_SHIFT = 2                                    # the RTL's kp fields count quarter LSBs
+PROPORTIONAL_TOP = 14 * ONE                     # larger terms read as 14 LSB, so a carry never lands past the other
 
 
-@dataclass
+@dataclass(frozen=True)
 class Gear:
     kp: int                                     # proportional term in units of 2^-kp_shift fine LSB
     ki_shift: int                               # integral step of 2^-ki_shift fine LSB; None holds the integral
-    kp_shift: int = 1                           # 1: kp in half LSBs, 2: in quarter LSBs
+    kp_shift: int = KP_SHIFT
+    latency: int = 0                            # extra reference cycles before a decision is applied
 
     def __post_init__(self):
         integer("kp", self.kp, 0, 63)
         integer("kp_shift", self.kp_shift, 0, 4)
+        integer("latency", self.latency, 0, 1)
         if self.ki_shift is not None:
             integer("ki_shift", self.ki_shift, 0, FRACTION)
 
     @property
     def proportional(self):
         """Proportional term in units of 2^-FRACTION fine LSB."""
-        return self.kp << (FRACTION - self.kp_shift)
+        return min(self.kp << (FRACTION - self.kp_shift), PROPORTIONAL_TOP)
 
     @property
     def kp_lsb(self):
-        return self.kp / (1 << self.kp_shift)
+        return self.proportional / ONE
 
     @property
     def step(self):
         return 0 if self.ki_shift is None else ONE >> self.ki_shift
 
 
+def shift_schedule(acquisition, tracking):
+    """Gears of a stepped shift from acquisition to tracking: each step halves kp (not below the tracking kp) and
+    adds one to ki_shift (not past the tracking ki_shift), as the sequencer does, until the gear is the tracking
+    gear's. The steps keep the acquisition gear's latency. The tracking gear itself is not in the list."""
+    if acquisition.kp_shift != tracking.kp_shift:
+        raise ValueError("a stepped shift needs both gears in the same kp unit")
+    if acquisition.ki_shift is None or tracking.ki_shift is None:
+        raise ValueError("a stepped shift needs an integral step in both gears")
+    steps = []
+    kp, ki_shift = acquisition.kp, acquisition.ki_shift
+    while True:
+        kp = max(kp >> 1, tracking.kp) if kp > tracking.kp else tracking.kp
+        ki_shift = ki_shift + 1 if ki_shift < tracking.ki_shift else tracking.ki_shift
+        if (kp, ki_shift) == (tracking.kp, tracking.ki_shift):
+            return steps
+        steps.append(Gear(kp, ki_shift, tracking.kp_shift, acquisition.latency))
+
+
 class PiFilter:
-    """Bang-bang PI filter on the rising reference edge, in fixed point with FRACTION fractional bits.
+    """Bang-bang PI filter on the rising reference edge, in fixed point with FRACTION fractional bits, as
+    pi_filter.sv computes it.
 
     integral and x are held in units of 2^-FRACTION fine LSB. x is the integral plus the proportional term, which
-    the modulator turns into fine codes over the slots of the next reference cycle.
+    the modulator turns into fine codes over the slots of the next reference cycle. The integral carries into coarse
+    when it comes within the proportional term of either end of the fine range, so x stays inside 1 to 62 and the
+    modulator never clips it. previous is the decision read on the last edge, which a gear with latency applies.
     """
 
-    def __init__(self, band, coarse, integral, gear):
+    def __init__(self, band, coarse, integral, gear, previous=0):
         self.band = integer("band", band, 0, 7)
         self.coarse = integer("coarse", coarse, 0, COARSE_TOP)
-        self.integral = integer("integral", integral, CARRY_LOW * ONE, (CARRY_HIGH + 1) * ONE - 1)
+        self.integral = integer("integral", integral, 0, 64 * ONE - 1)
         self.gear = gear
         self.x = self.integral
+        self.previous = int(bool(previous))
+
+    def load(self, band, coarse, integral, up):
+        """An edge on which the filter does not run: band, coarse and the integral load, and x = integral."""
+        self.band = integer("band", band, 0, 7)
+        self.coarse = integer("coarse", coarse, 0, COARSE_TOP)
+        self.integral = self.x = integer("integral", integral, 0, 64 * ONE - 1)
+        self.previous = int(bool(up))
 
     def update(self, up):
-        """One rising reference edge with the retimed decision up (1: fb was late, speed up)."""
-        d = 1 if up else -1
+        """One rising reference edge with the retimed decision up (1: fb was late, speed up); returns the decision
+        applied."""
+        applied = self.previous if self.gear.latency else int(bool(up))
+        self.previous = int(bool(up))
+        d = 1 if applied else -1
+        proportional = self.gear.proportional
         integral = self.integral + d * self.gear.step
 
         # CARRY AND SATURATION
-        if integral >> FRACTION > CARRY_HIGH:
+        if integral >= CARRY_TOP - proportional:
             if self.coarse < COARSE_TOP:
                 integral -= 32 * ONE
                 self.coarse += 1
             else:
-                integral = (CARRY_HIGH + 1) * ONE - 1
-        elif integral >> FRACTION < CARRY_LOW:
+                integral = CARRY_TOP - proportional - 1
+        elif integral < CARRY_BOTTOM + proportional:
             if self.coarse > 0:
                 integral += 32 * ONE
                 self.coarse -= 1
             else:
-                integral = CARRY_LOW * ONE
+                integral = CARRY_BOTTOM + proportional
 
         self.integral = integral
-        self.x = integral + d * self.gear.proportional
+        self.x = integral + d * proportional
         return d
 
     @property
     def at_limit(self):
         return self.coarse in (0, COARSE_TOP)
+
+    @property
+    def code(self):
+        """Integral code of the lock detector: coarse * 32 + floor(integral)."""
+        return self.coarse * 32 + (self.integral >> FRACTION)
 
     @property
     def weight(self):

@@ -90,7 +90,7 @@ def linear_loop(figures, ratio, gear, crossing, errors, period=1 / F_REF):
     frequency = ratio / period
     gain = figures.dco.lsb(band, coarse, int(fine)) / frequency
     return linear.LinearLoop(period, gain, linear.detector_gain(errors), gear.kp_lsb, gear.step / ONE,
-                             applied_share(figures, ratio, crossing, frequency, period))
+                             applied_share(figures, ratio, crossing, frequency, period), gear.latency)
 
 
 def random_jitter(figures, loop, ratio, period=1 / F_REF, points=400):
