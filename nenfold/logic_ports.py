@@ -52,9 +52,9 @@ OUTPUTS = (
 REGISTERS = {
     "CONTROL": (0, (("mode", 1, 0, 0), ("cal_enable", 2, 2, 1))),
     "DIVIDE": (1, (("ratio", 4, 0, 16),)),
-    "GEARS": (2, (("acquire_kp", 3, 0, 2), ("acquire_ki_shift", 7, 4, 2),
-                  ("track_kp", 11, 8, 1), ("track_ki_shift", 15, 12, 4))),
-    "ACQUIRE": (3, (("acquire_length", 11, 0, 200),)),
+    "GEARS": (2, (("acquire_kp", 5, 0, 48), ("acquire_ki_shift", 8, 6, 1),
+                  ("track_kp", 12, 9, 1), ("track_ki_shift", 15, 13, 6))),
+    "ACQUIRE": (3, (("acquire_length", 11, 0, 160),)),
     "LOCK": (4, (("lock_window", 1, 0, 2), ("lock_span", 4, 2, 2))),
     "PRESET": (5, (("band", 2, 0, 4), ("coarse", 6, 3, 8), ("integer", 12, 7, 32))),
     "FRACTION": (6, (("fraction", 7, 0, 0), ("accumulator", 15, 8, 0))),
@@ -68,12 +68,13 @@ REGISTERS = {
     "CODES": (12, (("band", 2, 0, None), ("coarse", 6, 3, None), ("integer", 12, 7, None))),
     "INTEGRAL": (13, (("integral", 13, 0, None),)),
     "COUNT": (14, (("count", 9, 0, None),)),
+    "SHIFT": (15, (("shift_length", 7, 0, 16), ("acquire_late", 8, 8, 1))),
 }
 
 MODES = {"cold_start": 0, "track": 1, "force": 2, "power_down": 3}
 
 STATES = {"OFF": 0, "SETTLE": 1, "BAND": 2, "COARSE": 3, "ACQUIRE": 4, "TRACK": 5, "CALIBRATE": 6,
-          "LOCKED": 7, "FORCE": 8}
+          "LOCKED": 7, "FORCE": 8, "SHIFT": 9}
 
 RATIOS = (13, 14, 15, 16)
 

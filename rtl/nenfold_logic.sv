@@ -35,11 +35,13 @@ module nenfold_logic (
     logic [1:0]  mode;
     logic        cal_enable;
     logic [4:0]  ratio;
-    logic [3:0]  acquire_kp;
-    logic [3:0]  acquire_ki_shift;
+    logic [5:0]  acquire_kp;
+    logic [2:0]  acquire_ki_shift;
     logic [3:0]  track_kp;
-    logic [3:0]  track_ki_shift;
+    logic [2:0]  track_ki_shift;
     logic [11:0] acquire_length;
+    logic [7:0]  shift_length;
+    logic        acquire_late;
     logic [1:0]  lock_window;
     logic [2:0]  lock_span;
     logic [2:0]  preset_band;
@@ -74,7 +76,7 @@ module nenfold_logic (
     regs registers (
         .clk, .rst, .we, .addr, .wdata, .rdata,
         .restart, .restart_mode, .mode, .cal_enable, .ratio,
-        .acquire_kp, .acquire_ki_shift, .track_kp, .track_ki_shift, .acquire_length,
+        .acquire_kp, .acquire_ki_shift, .track_kp, .track_ki_shift, .acquire_length, .shift_length, .acquire_late,
         .lock_window, .lock_span,
         .preset_band, .preset_coarse, .preset_integer, .preset_fraction, .preset_accumulator,
         .cal_wait, .cal_rounds, .trim_write,
@@ -83,25 +85,28 @@ module nenfold_logic (
     );
 
     // SEQUENCE
-    logic dco_reset;
-    logic bias_pd;
-    logic run;
-    logic acquire_gear;
-    logic load_search;
-    logic lock_enable;
-    logic search_start;
-    logic search_abort;
-    logic sequence_count_start;
-    logic cal_start;
-    logic cal_abort;
-    logic searching_coarse;
-    logic search_done;
-    logic lost;
+    logic       dco_reset;
+    logic       bias_pd;
+    logic       run;
+    logic [5:0] kp;
+    logic [2:0] ki_shift;
+    logic       late;
+    logic       load_search;
+    logic       lock_enable;
+    logic       search_start;
+    logic       search_abort;
+    logic       sequence_count_start;
+    logic       cal_start;
+    logic       cal_abort;
+    logic       searching_coarse;
+    logic       search_done;
+    logic       lost;
 
     sequencer control (
-        .clk, .rst, .restart, .restart_mode, .mode, .cal_enable, .acquire_length,
+        .clk, .rst, .restart, .restart_mode, .mode, .cal_enable, .acquire_length, .shift_length,
+        .acquire_kp, .acquire_ki_shift, .acquire_late, .track_kp, .track_ki_shift,
         .searching_coarse, .search_done, .locked, .lost, .cal_done,
-        .state, .dco_reset, .bias_pd, .run, .acquire_gear, .load_search, .lock_enable,
+        .state, .dco_reset, .bias_pd, .run, .kp, .ki_shift, .late, .load_search, .lock_enable,
         .search_start, .search_abort, .count_start(sequence_count_start), .cal_start, .cal_abort, .lock_lost
     );
 
@@ -146,9 +151,7 @@ module nenfold_logic (
     assign load_integral = load_search ? SEARCH_INTEGRAL : {preset_integer, preset_fraction};
 
     pi_filter filter (
-        .clk, .cnt, .hold(dco_reset), .run, .up,
-        .kp(acquire_gear ? acquire_kp : track_kp),
-        .ki_shift(acquire_gear ? acquire_ki_shift : track_ki_shift),
+        .clk, .cnt, .hold(dco_reset), .run, .up, .kp, .ki_shift, .late,
         .load_band, .load_coarse, .load_integral,
         .preset_band, .preset_coarse, .preset_fine(preset_integer), .preset_accumulator,
         .band, .coarse, .fine, .integral, .integral_coarse, .integral_code, .at_limit,

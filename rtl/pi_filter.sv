@@ -5,8 +5,9 @@ module pi_filter (
     input  logic        hold,                   // DCO in reset, count-clock codes show the presets
     input  logic        run,                    // apply decisions; when low, load the load_ values
     input  logic        up,                     // retimed decision, high when fb was late
-    input  logic [3:0]  kp,                     // proportional gain in half fine LSBs
-    input  logic [3:0]  ki_shift,               // integral step of 2^-ki_shift fine LSB
+    input  logic [5:0]  kp,                     // proportional term in quarter fine LSBs
+    input  logic [2:0]  ki_shift,               // integral step of 2^-ki_shift fine LSB
+    input  logic        late,                   // apply the decision of the previous edge
     input  logic [2:0]  load_band,
     input  logic [3:0]  load_coarse,
     input  logic [13:0] load_integral,          // 6 integer and 8 fractional bits
@@ -24,76 +25,75 @@ module pi_filter (
     output logic        at_limit
 );
 
-    localparam logic signed [15:0] ONE         = 16'sd256;
-    localparam logic signed [15:0] HALF_RANGE  = 16'sd8192;     // 32 fine LSBs
-    localparam logic signed [15:0] CARRY_UP    = 16'sd15872;    // 62.0
-    localparam logic signed [15:0] TOP_HOLD    = 16'sd15871;    // 61 + 255/256
+    localparam logic signed [15:0] ONE        = 16'sd256;
+    localparam logic signed [15:0] HALF_RANGE = 16'sd8192;      // 32 fine LSBs
+    localparam logic signed [15:0] CARRY_TOP  = 16'sd15872;     // 62.0
+    localparam logic [5:0]         KP_TOP     = 6'd56;          // 14 LSB
+
+    // DECISION
+    logic up_late;
+    logic decision;
+
+    always_ff @(posedge clk)
+        up_late <= up;
+
+    assign decision = late ? up_late : up;
+
+    // PROPORTIONAL TERM
+    // A term above 14 LSB reads as 14 LSB, because a carry from one of the
+    // moved-in carry points must land inside the other.
+    logic signed [15:0] proportional;
+
+    assign proportional = $signed({4'd0, (kp > KP_TOP) ? KP_TOP : kp, 6'd0});
 
     // INTEGRAL PATH
-    logic [3:0]         shift;
+    // The carry points move in by the proportional term, so x stays inside
+    // 1 to 62 and the modulator never clips a large proportional kick.
     logic signed [15:0] step;
     logic signed [15:0] sum;
+    logic signed [15:0] carry_up;
+    logic signed [15:0] carry_down;
     logic signed [15:0] carried;
     logic [3:0]         coarse_next;
 
-    assign shift = (ki_shift > 4'd8) ? 4'd8 : ki_shift;
-    assign step  = ONE >>> shift;
-    assign sum   = $signed({2'b00, integral}) + (up ? step : -step);
+    assign step       = ONE >>> ki_shift;
+    assign sum        = $signed({2'b00, integral}) + (decision ? step : -step);
+    assign carry_up   = CARRY_TOP - proportional;
+    assign carry_down = ONE + proportional;
 
     always_comb begin
         carried     = sum;
         coarse_next = integral_coarse;
-        if (sum >= CARRY_UP) begin
+        if (sum >= carry_up) begin
             if (integral_coarse != 4'd15) begin
                 carried     = sum - HALF_RANGE;
                 coarse_next = integral_coarse + 4'd1;
             end else begin
-                carried     = TOP_HOLD;
+                carried     = carry_up - 16'sd1;
             end
-        end else if (sum < ONE) begin
+        end else if (sum < carry_down) begin
             if (integral_coarse != 4'd0) begin
                 carried     = sum + HALF_RANGE;
                 coarse_next = integral_coarse - 4'd1;
             end else begin
-                carried     = ONE;
+                carried     = carry_down;
             end
         end
     end
 
-    // PROPORTIONAL PATH
-    logic signed [15:0] proportional;
-    logic signed [15:0] x_next;
+    // X AND ITS FINE CODE PAIR
+    // Both candidates of xi + bit are formed here on the reference clock, so
+    // the count-clock path is only the accumulator add and a mux. Only a
+    // loaded integral above 63 reaches the hold at 63.
+    logic [13:0] x_running;
+    logic [13:0] x_next;
+    logic [5:0]  fine_low_next;
+    logic [5:0]  fine_high_next;
 
-    assign proportional = $signed({5'd0, kp, 7'd0});
-    assign x_next = run ? carried + (up ? proportional : -proportional)
-                        : $signed({2'b00, load_integral});
-
-    // FINE CODE PAIR
-    // Both candidates of clamp(xi + bit) are formed here on the reference
-    // clock, so the count-clock path is only the accumulator add and a mux.
-    logic signed [7:0] x_integer;
-    logic signed [8:0] x_integer_up;
-    logic [5:0]        fine_low_next;
-    logic [5:0]        fine_high_next;
-
-    assign x_integer    = x_next[15:8];
-    assign x_integer_up = 9'(x_integer) + 9'sd1;
-
-    always_comb begin
-        if (x_integer < 0)
-            fine_low_next = 6'd0;
-        else if (x_integer > 8'sd63)
-            fine_low_next = 6'd63;
-        else
-            fine_low_next = x_integer[5:0];
-
-        if (x_integer_up < 0)
-            fine_high_next = 6'd0;
-        else if (x_integer_up > 9'sd63)
-            fine_high_next = 6'd63;
-        else
-            fine_high_next = x_integer_up[5:0];
-    end
+    assign x_running      = decision ? carried[13:0] + proportional[13:0] : carried[13:0] - proportional[13:0];
+    assign x_next         = run ? x_running : load_integral;
+    assign fine_low_next  = x_next[13:8];
+    assign fine_high_next = (x_next[13:8] == 6'd63) ? 6'd63 : x_next[13:8] + 6'd1;
 
     // REFERENCE-CLOCK REGISTERS
     logic [2:0] band_ref;

@@ -13,11 +13,13 @@ module regs (
     output logic [1:0]  mode,
     output logic        cal_enable,
     output logic [4:0]  ratio,                  // N
-    output logic [3:0]  acquire_kp,
-    output logic [3:0]  acquire_ki_shift,
+    output logic [5:0]  acquire_kp,
+    output logic [2:0]  acquire_ki_shift,
     output logic [3:0]  track_kp,
-    output logic [3:0]  track_ki_shift,
+    output logic [2:0]  track_ki_shift,
     output logic [11:0] acquire_length,
+    output logic [7:0]  shift_length,
+    output logic        acquire_late,
     output logic [1:0]  lock_window,
     output logic [2:0]  lock_span,
     output logic [2:0]  preset_band,
@@ -63,16 +65,19 @@ module regs (
     localparam logic [3:0] CODES     = 4'd12;
     localparam logic [3:0] INTEGRAL  = 4'd13;
     localparam logic [3:0] COUNT     = 4'd14;
+    localparam logic [3:0] SHIFT     = 4'd15;
 
     // RESET VALUES
     localparam logic [1:0]  MODE_RESET           = 2'd0;      // cold start
     localparam logic        CAL_ENABLE_RESET     = 1'b1;
     localparam logic [4:0]  RATIO_RESET          = 5'd16;
-    localparam logic [3:0]  ACQUIRE_KP_RESET     = 4'd2;      // one fine LSB
-    localparam logic [3:0]  ACQUIRE_KI_RESET     = 4'd2;      // 1/4 fine LSB
-    localparam logic [3:0]  TRACK_KP_RESET       = 4'd1;      // half a fine LSB
-    localparam logic [3:0]  TRACK_KI_RESET       = 4'd4;      // 1/16 fine LSB
-    localparam logic [11:0] ACQUIRE_LENGTH_RESET = 12'd200;
+    localparam logic [5:0]  ACQUIRE_KP_RESET     = 6'd48;     // 12 fine LSBs
+    localparam logic [2:0]  ACQUIRE_KI_RESET     = 3'd1;      // 1/2 fine LSB
+    localparam logic [3:0]  TRACK_KP_RESET       = 4'd1;      // 1/4 fine LSB
+    localparam logic [2:0]  TRACK_KI_RESET       = 3'd6;      // 1/64 fine LSB
+    localparam logic [11:0] ACQUIRE_LENGTH_RESET = 12'd160;
+    localparam logic [7:0]  SHIFT_LENGTH_RESET   = 8'd16;
+    localparam logic        ACQUIRE_LATE_RESET   = 1'b1;
     localparam logic [1:0]  LOCK_WINDOW_RESET    = 2'd2;      // 64 cycles
     localparam logic [2:0]  LOCK_SPAN_RESET      = 3'd2;
     localparam logic [2:0]  BAND_RESET           = 3'd4;
@@ -111,6 +116,8 @@ module regs (
             track_kp           <= TRACK_KP_RESET;
             track_ki_shift     <= TRACK_KI_RESET;
             acquire_length     <= ACQUIRE_LENGTH_RESET;
+            shift_length       <= SHIFT_LENGTH_RESET;
+            acquire_late       <= ACQUIRE_LATE_RESET;
             lock_window        <= LOCK_WINDOW_RESET;
             lock_span          <= LOCK_SPAN_RESET;
             preset_band        <= BAND_RESET;
@@ -134,12 +141,16 @@ module regs (
                     ratio_refused <= !ratio_legal;
                 end
                 GEARS: begin
-                    acquire_kp       <= wdata[3:0];
-                    acquire_ki_shift <= wdata[7:4];
-                    track_kp         <= wdata[11:8];
-                    track_ki_shift   <= wdata[15:12];
+                    acquire_kp       <= wdata[5:0];
+                    acquire_ki_shift <= wdata[8:6];
+                    track_kp         <= wdata[12:9];
+                    track_ki_shift   <= wdata[15:13];
                 end
                 ACQUIRE: acquire_length <= wdata[11:0];
+                SHIFT: begin
+                    shift_length <= wdata[7:0];
+                    acquire_late <= wdata[8];
+                end
                 LOCK: begin
                     lock_window <= wdata[1:0];
                     lock_span   <= wdata[4:2];
@@ -183,6 +194,7 @@ module regs (
             CODES:     selected = {3'd0, integral[13:8], coarse, band};
             INTEGRAL:  selected = {2'd0, integral};
             COUNT:     selected = {6'd0, count};
+            SHIFT:     selected = {7'd0, acquire_late, shift_length};
             default:   selected = '0;
         endcase
     end

@@ -7,6 +7,12 @@ module sequencer (
     input  logic [1:0]  mode,
     input  logic        cal_enable,
     input  logic [11:0] acquire_length,
+    input  logic [7:0]  shift_length,           // updates in each step of the shift, 0 for none
+    input  logic [5:0]  acquire_kp,
+    input  logic [2:0]  acquire_ki_shift,
+    input  logic        acquire_late,
+    input  logic [3:0]  track_kp,
+    input  logic [2:0]  track_ki_shift,
     input  logic        searching_coarse,
     input  logic        search_done,
     input  logic        locked,
@@ -16,7 +22,9 @@ module sequencer (
     output logic        dco_reset,
     output logic        bias_pd,
     output logic        run,                    // filter applies decisions
-    output logic        acquire_gear,
+    output logic [5:0]  kp,                     // gear in force
+    output logic [2:0]  ki_shift,
+    output logic        late,
     output logic        load_search,            // filter loads the search codes, else the presets
     output logic        lock_enable,
     output logic        search_start,
@@ -41,6 +49,7 @@ module sequencer (
     localparam logic [3:0] CALIBRATE = 4'd6;
     localparam logic [3:0] LOCKED    = 4'd7;
     localparam logic [3:0] FORCE     = 4'd8;
+    localparam logic [3:0] SHIFT     = 4'd9;
 
     localparam logic [11:0] SETTLE_LAST = 12'd31;    // bias settle of 32 cycles
     localparam logic [11:0] COUNT_DELAY = 12'd2;     // window opens 3 edges after the DCO starts
@@ -58,6 +67,26 @@ module sequencer (
 
     assign calibrate_next = cal_enable && !cal_done;
 
+    // GEAR SHIFT
+    // Each step halves kp, not below the tracking kp, and adds one to
+    // ki_shift, not past the tracking ki_shift, until the gear is the
+    // tracking gear.
+    logic [5:0] shift_kp;
+    logic [2:0] shift_ki_shift;
+    logic [5:0] from_kp;
+    logic [2:0] from_ki_shift;
+    logic [5:0] next_kp;
+    logic [2:0] next_ki_shift;
+    logic       next_tracking;
+    logic       shift_load;
+    logic [7:0] step_timer;                     // updates in the current step
+
+    assign from_kp       = (state == SHIFT) ? shift_kp : acquire_kp;
+    assign from_ki_shift = (state == SHIFT) ? shift_ki_shift : acquire_ki_shift;
+    assign next_kp       = (from_kp > 6'(track_kp) && (from_kp >> 1) > 6'(track_kp)) ? from_kp >> 1 : 6'(track_kp);
+    assign next_ki_shift = (from_ki_shift < track_ki_shift) ? from_ki_shift + 3'd1 : track_ki_shift;
+    assign next_tracking = next_kp == 6'(track_kp) && next_ki_shift == track_ki_shift;
+
     always_comb begin
         state_next     = state;
         timer_next     = (timer == 12'hfff) ? timer : timer + 12'd1;
@@ -68,6 +97,7 @@ module sequencer (
         search_abort   = 1'b0;
         cal_start      = 1'b0;
         cal_abort      = 1'b0;
+        shift_load     = 1'b0;
 
         if (restart) begin
             timer_next     = '0;
@@ -106,8 +136,21 @@ module sequencer (
                         timer_next = '0;
                     end
                 ACQUIRE:
-                    if (timer >= acquire_length - 12'd1)
-                        state_next = TRACK;
+                    if (timer >= acquire_length - 12'd1) begin
+                        if (shift_length != '0 && !next_tracking) begin
+                            state_next = SHIFT;
+                            shift_load = 1'b1;
+                        end else begin
+                            state_next = TRACK;
+                        end
+                    end
+                SHIFT:
+                    if (step_timer == shift_length - 8'd1) begin
+                        if (next_tracking)
+                            state_next = TRACK;
+                        else
+                            shift_load = 1'b1;
+                    end
                 TRACK:
                     if (locked) begin
                         state_next = calibrate_next ? CALIBRATE : LOCKED;
@@ -143,7 +186,15 @@ module sequencer (
             lock_lost <= 1'b0;
             dco_reset <= 1'b1;
             bias_pd   <= 1'b0;
+            shift_kp       <= '0;
+            shift_ki_shift <= '0;
+            step_timer     <= '0;
         end else begin
+            step_timer <= shift_load ? '0 : step_timer + 8'd1;
+            if (shift_load) begin
+                shift_kp       <= next_kp;
+                shift_ki_shift <= next_ki_shift;
+            end
             state     <= state_next;
             timer     <= timer_next;
             grace     <= grace_next;
@@ -156,12 +207,34 @@ module sequencer (
 
     // DECODE
     logic running;
+    logic acquire_gear;                         // acquisition gear or a step of the shift
 
-    assign running      = state == ACQUIRE || state == TRACK || state == CALIBRATE || state == LOCKED;
+    assign running      = state == ACQUIRE || state == SHIFT || state == TRACK || state == CALIBRATE ||
+                          state == LOCKED;
     assign run          = running && !grace && !search_start;
-    assign acquire_gear = state == ACQUIRE;
+    assign acquire_gear = state == ACQUIRE || state == SHIFT;
     assign load_search  = state == BAND || state == COARSE || search_start;
     assign lock_enable  = run && !acquire_gear;
     assign count_start  = fresh && timer == COUNT_DELAY;
+
+    always_comb begin
+        case (state)
+            ACQUIRE: begin
+                kp       = acquire_kp;
+                ki_shift = acquire_ki_shift;
+                late     = acquire_late;
+            end
+            SHIFT: begin
+                kp       = shift_kp;
+                ki_shift = shift_ki_shift;
+                late     = acquire_late;
+            end
+            default: begin
+                kp       = 6'(track_kp);
+                ki_shift = track_ki_shift;
+                late     = 1'b0;
+            end
+        endcase
+    end
 
 endmodule

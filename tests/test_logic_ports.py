@@ -53,17 +53,19 @@ def test_register_fields_fit_and_do_not_overlap():
 
 
 def test_pack_and_unpack():
-    word = logic_ports.pack("GEARS", acquire_kp=0xc, track_ki_shift=0x3)
-    assert word == 0x300c
-    assert logic_ports.unpack("GEARS", word) == {"acquire_kp": 0xc, "acquire_ki_shift": 0, "track_kp": 0,
+    word = logic_ports.pack("GEARS", acquire_kp=0x2c, track_ki_shift=0x3)
+    assert word == 0x602c
+    assert logic_ports.unpack("GEARS", word) == {"acquire_kp": 0x2c, "acquire_ki_shift": 0, "track_kp": 0,
                                                  "track_ki_shift": 3}
     assert logic_ports.pack("PRESET", band=5, coarse=6, integer=37) == (37 << 7) | (6 << 3) | 5
-    assert logic_ports.reset_word("GEARS") == 0x4122
+    assert logic_ports.reset_word("GEARS") == (6 << 13) | (1 << 9) | (1 << 6) | 48
+    assert logic_ports.reset_word("SHIFT") == 0x0110
     assert logic_ports.reset_word("PRESET") == 0x1044
     assert logic_ports.reset_word("STATUS") is None
 
 
-@pytest.mark.parametrize("register, fields", [("GEARS", {"kp": 1}), ("PRESET", {"band": 8}), ("LOCK", {"lock_span": -1})])
+@pytest.mark.parametrize("register, fields", [("GEARS", {"kp": 1}), ("PRESET", {"band": 8}), ("LOCK", {"lock_span": -1}),
+                                               ("GEARS", {"track_ki_shift": 8}), ("SHIFT", {"acquire_late": 2})])
 def test_pack_refuses_unknown_fields_and_overflow(register, fields):
     with pytest.raises((KeyError, ValueError)):
         logic_ports.pack(register, **fields)
@@ -111,7 +113,8 @@ def register_checks():
     lines.append(f"        read_check({logic_ports.address('CODES')}, "
                  f"16'h{logic_ports.pack('CODES', band=4, coarse=8, integer=32):04x}, \"CODES after reset\");")
     lines.append(f"        read_check({logic_ports.address('INTEGRAL')}, 16'h{32 << 8:04x}, \"INTEGRAL after reset\");")
-    for register in ("GEARS", "ACQUIRE", "LOCK", "PRESET", "FRACTION", "TRIM90", "TRIM180", "TRIM270", "CALIBRATE"):
+    for register in ("GEARS", "ACQUIRE", "LOCK", "PRESET", "FRACTION", "TRIM90", "TRIM180", "TRIM270", "CALIBRATE",
+                     "SHIFT"):
         address, fields = logic_ports.REGISTERS[register]
         for pattern in (0, 1):
             values = {}

@@ -202,17 +202,11 @@ module tb_nenfold_logic;
         value = rdata;
     endtask
 
-    // The reset-default acquisition gear (kp of one LSB, ki of 1/4) cannot
-    // pull in a random starting phase in this loop, so the cold starts write
-    // kp = 6 LSB during the bias settle.
-    localparam logic [15:0] GEARS = 16'h412c;
-
     task automatic reset_logic();
         @(negedge clk);
         rst = 1'b1;
         repeat (2) @(negedge clk);
         rst = 1'b0;
-        write(4'd2, GEARS);
     endtask
 
     function automatic int state();
@@ -231,7 +225,8 @@ module tb_nenfold_logic;
         end
     endtask
 
-    localparam int SETTLE = 1, BAND = 2, COARSE = 3, ACQUIRE = 4, TRACK = 5, CALIBRATE = 6, LOCKED = 7, FORCE = 8;
+    localparam int SETTLE = 1, BAND = 2, COARSE = 3, ACQUIRE = 4, TRACK = 5, CALIBRATE = 6, LOCKED = 7, FORCE = 8,
+                   SHIFT = 9;
 
     // Lock code of a scale: the oscillator at band, coarse and fine meets N x 312.5 MHz.
     function automatic real scale_for(input int b, input int c, input real f, input int n);
@@ -280,13 +275,25 @@ module tb_nenfold_logic;
         scale = scale_for(5, 6, 37.3, 16);
         reset_logic();
         wait_state(BAND, 100, edges_settle);
-        expect_true(edges_settle == 30 && !dco_reset, $sformatf("band search %0d edges after the gear write, expected 30", edges_settle));
+        expect_true(edges_settle == 32 && !dco_reset, $sformatf("band search %0d edges after reset, expected 32", edges_settle));
         wait_state(ACQUIRE, 600, edges);
         expect_true(edges == 476, $sformatf("searches took %0d edges, expected 476", edges));
         expect_true(dut.filter.band_reference == 3'd5 && dut.filter.integral_coarse == 4'd6 && !out_of_range,
                     $sformatf("searched band %0d coarse %0d", dut.filter.band_reference, dut.filter.integral_coarse));
-        wait_state(TRACK, 300, edges);
-        expect_true(edges == 200, $sformatf("acquisition took %0d edges, expected 200", edges));
+        expect_true(dut.kp == 6'd48 && dut.ki_shift == 3'd1 && dut.late,
+                    $sformatf("acquisition gear kp %0d ki_shift %0d late %0d", dut.kp, dut.ki_shift, dut.late));
+        wait_state(SHIFT, 300, edges);
+        expect_true(edges == 160, $sformatf("acquisition took %0d edges, expected 160", edges));
+        for (int k = 0; k < 4; k++) begin
+            expect_true(state() == SHIFT && dut.kp == 6'(24 >> k) && dut.ki_shift == 3'(2 + k) && dut.late,
+                        $sformatf("shift step %0d: state %0d kp %0d ki_shift %0d late %0d, expected kp %0d ki_shift %0d",
+                                  k + 1, state(), dut.kp, dut.ki_shift, dut.late, 24 >> k, 2 + k));
+            repeat (16) @(posedge clk);
+            #1;
+        end
+        expect_true(state() == TRACK && dut.kp == 6'd1 && dut.ki_shift == 3'd6 && !dut.late,
+                    $sformatf("after the shift: state %0d kp %0d ki_shift %0d late %0d", state(), dut.kp, dut.ki_shift,
+                              dut.late));
         wait_state(CALIBRATE, 400, edges);
         expect_true(edges > 0 && locked, $sformatf("lock %0d edges into tracking", edges));
         expect_true(ref_edges * PERIOD < 4.0e6, $sformatf("lock at %0.2f us", ref_edges * PERIOD / 1.0e6));
@@ -380,8 +387,8 @@ module tb_nenfold_logic;
                     $sformatf("first cnt edge: fine %0d accumulator %0d, expected 38 and 21", first_fine, first_accumulator));
         expect_true(ref_edges == write_edge + 1 && dut.integral == {6'd37, 8'd77}, "integral moved on W + 1");
         @(posedge clk) #1;
-        expect_true(ref_edges == write_edge + 2 && dut.integral == {6'd37, 8'd93},
-                    $sformatf("integral %0d.%0d on W + 2, expected 37.93 after a late fb", dut.integral[13:8], dut.integral[7:0]));
+        expect_true(ref_edges == write_edge + 2 && dut.integral == {6'd37, 8'd81},
+                    $sformatf("integral %0d.%0d on W + 2, expected 37.81 after a late fb", dut.integral[13:8], dut.integral[7:0]));
         while (!locked && ref_edges < write_edge + 300) @(posedge clk) #1;
         expect_true(ref_edges == write_edge + 69, $sformatf("lock on W + %0d, expected W + 69", ref_edges - write_edge));
         end_case();
@@ -416,6 +423,7 @@ module tb_nenfold_logic;
         stuck = 1'b1;
         scale = scale_for(4, 8, 30.0, 16);
         write(4'd5, 16'h1044);
+        write(4'd3, 16'd160);
         write(4'd0, 16'h0004);
         wait_state(LOCKED, 4000, edges);
         expect_true(edges > 0 && cal_done && cal_fail && locked, $sformatf("done %0d fail %0d locked %0d", cal_done, cal_fail, locked));

@@ -9,8 +9,9 @@ module tb_pi_filter;
     logic        hold = 1'b0;
     logic        run = 1'b0;
     logic        up = 1'b0;
-    logic [3:0]  kp = 4'd1;
-    logic [3:0]  ki_shift = 4'd4;
+    logic [5:0]  kp = 6'd1;
+    logic [2:0]  ki_shift = 3'd6;
+    logic        late = 1'b0;
     logic [2:0]  load_band = 3'd4;
     logic [3:0]  load_coarse = 4'd8;
     logic [13:0] load_integral = 14'd8192;
@@ -57,6 +58,7 @@ module tb_pi_filter;
 
     // REFERENCE MODEL
     // Integral in 1/256 LSB; x kept as an integer of 1/256 LSB.
+    logic model_up_late = 1'b0;
     int model_integral;
     int model_coarse;
     int model_band;
@@ -76,22 +78,25 @@ module tb_pi_filter;
     endfunction
 
     always @(posedge clk) begin
-        int d, i1, shift;
+        int d, i1, p;
+        logic applied;
+        applied = late ? model_up_late : up;
+        model_up_late = up;
         if (run) begin
-            d = up ? 1 : -1;
-            shift = (ki_shift > 8) ? 8 : ki_shift;
-            i1 = model_integral + d * (256 >> shift);
-            if (i1 / 256 > 61 && i1 >= 0 && model_coarse < 15) begin
+            d = applied ? 1 : -1;
+            p = ((kp > 56) ? 56 : kp) * 64;
+            i1 = model_integral + d * (256 >> ki_shift);
+            if (i1 >= 62 * 256 - p && model_coarse < 15) begin
                 i1 -= 32 * 256;
                 model_coarse++;
-            end else if (i1 < 256 && model_coarse > 0) begin
+            end else if (i1 < 256 + p && model_coarse > 0) begin
                 i1 += 32 * 256;
                 model_coarse--;
             end
-            if (model_coarse == 15 && i1 > 61 * 256 + 255) i1 = 61 * 256 + 255;
-            if (model_coarse == 0 && i1 < 256) i1 = 256;
+            if (model_coarse == 15 && i1 >= 62 * 256 - p) i1 = 62 * 256 - p - 1;
+            if (model_coarse == 0 && i1 < 256 + p) i1 = 256 + p;
             model_integral = i1;
-            model_x = i1 + d * kp * 128;
+            model_x = i1 + d * p;
         end else begin
             model_integral = load_integral;
             model_coarse = load_coarse;
@@ -168,8 +173,8 @@ module tb_pi_filter;
     // Inputs change on the falling edge, as they do behind the retime flop.
     int seed = 11;
 
-    task automatic start(input [3:0] c, input int value, input [3:0] gain, input [3:0] shift,
-                         input [7:0] accumulator);
+    task automatic start(input [3:0] c, input int value, input [5:0] gain, input [2:0] shift,
+                         input [7:0] accumulator, input delayed = 1'b0);
         @(negedge clk);
         checking = 1'b0;
         hold = 1'b1;
@@ -181,6 +186,7 @@ module tb_pi_filter;
         preset_accumulator = accumulator;
         kp = gain;
         ki_shift = shift;
+        late = delayed;
         @(negedge clk);
         @(negedge clk);
         hold = 1'b0;
@@ -272,9 +278,21 @@ module tb_pi_filter;
                     $sformatf("fine %0d accumulator %0h, expected 18 and 46", fine, dut.accumulator));
         end_case();
 
+        begin_case("a loaded integral above 63 holds fine at 63 and never wraps it");
+        @(negedge clk);
+        hold = 1'b0;
+        run = 1'b0;
+        load_integral = 14'(63 * 256 + 200);
+        repeat (2) @(posedge clk);
+        #1;
+        clear_slots();
+        repeat (20) @(posedge clk);
+        expect_true(lowest_fine == 63 && highest_fine == 63, $sformatf("fine ranged %0d to %0d", lowest_fine, highest_fine));
+        end_case();
+
         // ARITHMETIC AGAINST THE MODEL
         begin_case("tracking gear against the model, random decisions");
-        start(4'd8, 30 * 256 + 77, 4'd1, 4'd4, 8'd31);
+        start(4'd8, 30 * 256 + 77, 6'd1, 3'd6, 8'd31);
         ref_errors = 0;
         cnt_errors = 0;
         random_run(600, 50);
@@ -282,8 +300,8 @@ module tb_pi_filter;
                     $sformatf("%0d reference and %0d cnt mismatches", ref_errors, cnt_errors));
         end_case();
 
-        begin_case("acquisition gear against the model, drifting decisions across carries");
-        start(4'd8, 50 * 256, 4'd2, 4'd2, 8'd0);
+        begin_case("late acquisition gear against the model, drifting decisions across carries");
+        start(4'd8, 40 * 256, 6'd48, 3'd1, 8'd0, 1'b1);
         ref_errors = 0;
         cnt_errors = 0;
         random_run(400, 80);
@@ -292,10 +310,10 @@ module tb_pi_filter;
                     $sformatf("%0d reference and %0d cnt mismatches", ref_errors, cnt_errors));
         end_case();
 
-        begin_case("large kp and every ki_shift against the model at N = 13 spacing");
+        begin_case("every kp above 14 LSB and every ki_shift against the model at N = 13 spacing");
         n13 = 1'b1;
-        for (int shift = 0; shift <= 9; shift++) begin
-            start(4'd7, 33 * 256 + 5, 4'd13, 4'(shift), 8'd128);
+        for (int shift = 0; shift <= 7; shift++) begin
+            start(4'd7, 33 * 256 + 5, 6'(55 + shift), 3'(shift), 8'd128, 1'(shift % 2));
             random_run(80, 60);
         end
         expect_true(ref_errors == 0 && cnt_errors == 0,
@@ -304,11 +322,11 @@ module tb_pi_filter;
         end_case();
 
         // PROPORTIONAL LATENCY
-        // kp = 2 is one LSB and ki_shift = 8 a step of 1/256, so the fine code
+        // kp = 4 is one LSB and ki_shift = 7 a step of 1/128, so the fine code
         // moves by two LSB on a reversal, at the first cnt edge after the
         // reference edge that uses the decision.
         begin_case("proportional term reaches the fine code one reference cycle after the decision");
-        start(4'd8, 32 * 256 + 128, 4'd2, 4'd8, 8'd0);
+        start(4'd8, 32 * 256 + 128, 6'd4, 3'd7, 8'd0);
         previous_decision = up;
         for (int i = 0; i < 40; i++) begin
             logic decision;
@@ -328,10 +346,27 @@ module tb_pi_filter;
         end
         end_case();
 
-        begin_case("half-LSB proportional term moves the mean fine code by one LSB between decisions");
+        begin_case("late gear moves the fine code one reference edge later");
+        start(4'd8, 32 * 256 + 128, 6'd4, 3'd7, 8'd0, 1'b1);
+        previous_decision = up;
+        for (int i = 0; i < 40; i++) begin
+            logic decision;
+            decision = (i % 5) < 2;
+            up = decision;
+            @(posedge clk);
+            @(posedge cnt) #1;
+            expect_true(i == 0 || fine == (previous_decision ? 33 : 31) || fine == (previous_decision ? 34 : 32),
+                        $sformatf("decision %0d before gave fine %0d", previous_decision, fine));
+            previous_decision = decision;
+            @(negedge clk);
+        end
+        end_case();
+
+        begin_case("quarter-LSB proportional term moves the mean fine code by half an LSB between decisions");
         // Alternating decisions hold the integral at 31.0; the fine codes of the
-        // slots after an up decision sum to 4 more than after a down decision.
-        start(4'd8, 31 * 256, 4'd1, 4'd8, 8'd0);
+        // slots after an up decision sum to 2 + 1/32 more than after a down
+        // decision.
+        start(4'd8, 31 * 256, 6'd1, 3'd7, 8'd0);
         total_up = 0;
         total_down = 0;
         up = 1'b1;
@@ -350,42 +385,64 @@ module tb_pi_filter;
             clear_slots();
             previous_decision = up;
         end
-        expect_true(total_up - total_down >= 126 && total_up - total_down <= 130,
-                    $sformatf("slot sums differ by %0d over 32 pairs, expected 128", total_up - total_down));
+        expect_true(total_up - total_down >= 63 && total_up - total_down <= 67,
+                    $sformatf("slot sums differ by %0d over 32 pairs, expected 65", total_up - total_down));
         end_case();
 
         // ENDS OF THE FINE RANGE
         begin_case("lock code of 62.3 at coarse 15 never wraps fine, tracking gear");
-        start(4'd15, 61 * 256 + 200, 4'd1, 4'd4, 8'd0);
+        start(4'd15, 61 * 256 + 200, 6'd1, 3'd6, 8'd0);
         clear_slots();
         random_run(300, 70);
-        expect_true(lowest_fine >= 58 && highest_fine <= 63,
+        expect_true(lowest_fine >= 58 && highest_fine <= 62,
                     $sformatf("fine ranged %0d to %0d", lowest_fine, highest_fine));
-        expect_true(integral_coarse == 4'd15 && integral <= 14'(61 * 256 + 255),
+        expect_true(integral_coarse == 4'd15 && integral <= 14'(62 * 256 - 64 - 1),
                     $sformatf("coarse %0d integral %0d", integral_coarse, integral));
         expect_true(ref_errors == 0 && cnt_errors == 0, "model mismatch");
         end_case();
 
-        begin_case("fine saturates at 63 with kp = 15 at coarse 15");
-        start(4'd15, 61 * 256, 4'd15, 4'd0, 8'd0);
+        begin_case("kp of 14 LSB at coarse 15 is never clipped: fine reaches 62 at most");
+        start(4'd15, 61 * 256, 6'd56, 3'd0, 8'd0);
         clear_slots();
         random_run(200, 90);
-        expect_true(lowest_fine >= 45 && highest_fine == 63,
+        expect_true(lowest_fine >= 32 && highest_fine == 62,
                     $sformatf("fine ranged %0d to %0d", lowest_fine, highest_fine));
-        end_case();
-
-        begin_case("fine saturates at 0 with kp = 15 at coarse 0, never wraps to 63");
-        start(4'd0, 2 * 256, 4'd15, 4'd0, 8'd0);
-        clear_slots();
-        random_run(200, 10);
-        expect_true(lowest_fine == 0 && highest_fine <= 16,
-                    $sformatf("fine ranged %0d to %0d", lowest_fine, highest_fine));
-        expect_true(integral_coarse == 4'd0 && integral >= 14'd256,
+        expect_true(integral_coarse == 4'd15 && integral == 14'(48 * 256 - 1),
                     $sformatf("coarse %0d integral %0d", integral_coarse, integral));
         end_case();
 
+        begin_case("kp of 14 LSB at coarse 0 is never clipped: fine reaches 1 at least");
+        start(4'd0, 2 * 256, 6'd56, 3'd0, 8'd0);
+        clear_slots();
+        random_run(200, 10);
+        expect_true(lowest_fine == 1 && highest_fine <= 34,
+                    $sformatf("fine ranged %0d to %0d", lowest_fine, highest_fine));
+        expect_true(integral_coarse == 4'd0 && integral == 14'(15 * 256),
+                    $sformatf("coarse %0d integral %0d", integral_coarse, integral));
+        end_case();
+
+        begin_case("carry points move in by the proportional term");
+        start(4'd6, 60 * 256 + 128, 6'd8, 3'd4, 8'd0);
+        up = 1'b1;
+        @(negedge clk);
+        expect_true(integral_coarse == 4'd7 && integral == 14'(28 * 256 + 144),
+                    $sformatf("coarse %0d integral %0d after an up decision at 60.5 with kp 2 LSB",
+                              integral_coarse, integral));
+        start(4'd6, 60 * 256 + 128, 6'd0, 3'd4, 8'd0);
+        up = 1'b1;
+        @(negedge clk);
+        expect_true(integral_coarse == 4'd6 && integral == 14'(60 * 256 + 144),
+                    $sformatf("coarse %0d integral %0d after an up decision at 60.5 with kp 0", integral_coarse, integral));
+        start(4'd6, 2 * 256 + 128, 6'd8, 3'd4, 8'd0);
+        up = 1'b0;
+        @(negedge clk);
+        expect_true(integral_coarse == 4'd5 && integral == 14'(34 * 256 + 112),
+                    $sformatf("coarse %0d integral %0d after a down decision at 2.5 with kp 2 LSB",
+                              integral_coarse, integral));
+        end_case();
+
         begin_case("lock code near 62.3 below coarse 15 carries up, integral code continuous");
-        start(4'd6, 61 * 256 + 240, 4'd1, 4'd4, 8'd0);
+        start(4'd6, 61 * 256 + 240, 6'd1, 3'd4, 8'd0);
         previous_code = integral_code;
         up = 1'b1;
         @(negedge clk);
@@ -398,30 +455,30 @@ module tb_pi_filter;
         expect_true(lowest_fine >= 29 && highest_fine <= 31, $sformatf("fine %0d to %0d after the carry", lowest_fine, highest_fine));
         end_case();
 
-        begin_case("carry down below 1 borrows from coarse");
-        start(4'd6, 256 + 8, 4'd1, 4'd4, 8'd0);
+        begin_case("carry down below 1.25 borrows from coarse");
+        start(4'd6, 256 + 72, 6'd1, 3'd4, 8'd0);
         up = 1'b0;
         @(negedge clk);
-        expect_true(integral_coarse == 4'd5 && integral == 14'(32 * 256 + 248),
+        expect_true(integral_coarse == 4'd5 && integral == 14'(33 * 256 + 56),
                     $sformatf("coarse %0d integral %0d after the borrow", integral_coarse, integral));
         end_case();
 
         begin_case("coarse saturates at 15 and at 0 and never wraps");
-        start(4'd13, 40 * 256, 4'd2, 4'd0, 8'd0);
+        start(4'd13, 40 * 256, 6'd2, 3'd0, 8'd0);
         up = 1'b1;
         repeat (120) @(negedge clk);
-        expect_true(integral_coarse == 4'd15 && at_limit && integral == 14'(61 * 256 + 255),
+        expect_true(integral_coarse == 4'd15 && at_limit && integral == 14'(62 * 256 - 128 - 1),
                     $sformatf("coarse %0d integral %0d", integral_coarse, integral));
-        start(4'd2, 20 * 256, 4'd2, 4'd0, 8'd0);
+        start(4'd2, 20 * 256, 6'd2, 3'd0, 8'd0);
         up = 1'b0;
         repeat (120) @(negedge clk);
-        expect_true(integral_coarse == 4'd0 && at_limit && integral == 14'd256,
+        expect_true(integral_coarse == 4'd0 && at_limit && integral == 14'(256 + 128),
                     $sformatf("coarse %0d integral %0d", integral_coarse, integral));
         expect_true(ref_errors == 0 && cnt_errors == 0, "model mismatch");
         end_case();
 
         begin_case("coarse reaches the count-clock output with its fine code");
-        start(4'd6, 61 * 256 + 240, 4'd1, 4'd4, 8'd0);
+        start(4'd6, 61 * 256 + 240, 6'd1, 3'd4, 8'd0);
         up = 1'b1;
         @(posedge clk);
         expect_true(coarse == 4'd6, "coarse output moved on the reference edge");

@@ -45,21 +45,25 @@ module tb_preset_start;
         we = 1'b0;
     endtask
 
-    localparam int ACQUIRE_STATE = 4, TRACK_STATE = 5;
-    localparam logic [15:0] GEARS = {4'd5, 4'd1, 4'd3, 4'd3};    // tracking 1/32 step, acquisition 1/8 step
+    localparam int ACQUIRE_STATE = 4, TRACK_STATE = 5, SHIFT_STATE = 9;
+    // tracking kp 1/4 and step 1/32, acquisition kp 3/4 and step 1/8
+    localparam logic [15:0] GEARS = {3'd5, 4'd1, 3'd3, 6'd3};
     localparam logic [13:0] PRESET = {6'd30, 8'd64};
     localparam logic [13:0] ACQUIRE_STEP = 14'd32;
+    localparam logic [13:0] SHIFT_STEP = 14'd16;            // the one step between the gears, kp 1/4 and 1/16
     localparam logic [13:0] TRACK_STEP = 14'd8;
 
-    // Starts from presets in mode 1 with the given ACQUIRE length, with fb always late. Returns the edge W that
-    // took the control write.
-    task automatic preset_start(input [11:0] length, output int write_edge);
+    // Starts from presets in mode 1 with the given ACQUIRE length, shift
+    // length and acquisition latency. Returns the edge W that took the
+    // control write.
+    task automatic preset_start(input [11:0] length, input [7:0] shift, input late, output int write_edge);
         @(negedge clk);
         rst = 1'b1;
         repeat (2) @(negedge clk);
         rst = 1'b0;
         write(4'd2, GEARS);
         write(4'd3, {4'd0, length});
+        write(4'd15, {7'd0, late, shift});
         write(4'd5, {3'd0, PRESET[13:8], 4'd7, 3'd5});
         write(4'd6, {8'd0, PRESET[7:0]});
         @(negedge clk);
@@ -74,10 +78,13 @@ module tb_preset_start;
 
     int w;
     int length;
+    int shift;
+    logic [13:0] expected;
+    logic previous;
 
     initial begin
         begin_case("preset start with ACQUIRE = 0: tracking gear from W + 2");
-        preset_start(12'd0, w);
+        preset_start(12'd0, 8'd16, 1'b1, w);
         #1;
         expect_true(dut.state == TRACK_STATE && !dut.dco_reset,
                     $sformatf("state %0d dco_reset %0d after W", dut.state, dut.dco_reset));
@@ -89,9 +96,9 @@ module tb_preset_start;
         expect_true(dut.lock_enable, "lock detector not enabled in the tracking gear");
         end_case();
 
-        begin_case("preset start with ACQUIRE = 6: acquisition gear on W + 2 to W + 6, then tracking");
+        begin_case("preset start with ACQUIRE = 6 and no shift: acquisition gear on W + 2 to W + 6, then tracking");
         length = 6;
-        preset_start(12'(length), w);
+        preset_start(12'(length), 8'd0, 1'b0, w);
         #1;
         expect_true(dut.state == ACQUIRE_STATE && !dut.dco_reset,
                     $sformatf("state %0d dco_reset %0d after W", dut.state, dut.dco_reset));
@@ -109,6 +116,50 @@ module tb_preset_start;
         expect_true(dut.integral == PRESET + 14'(length - 1) * ACQUIRE_STEP + TRACK_STEP,
                     $sformatf("integral %0d on W + %0d, expected one tracking step more", dut.integral, length + 1));
         expect_true(dut.lock_enable, "lock detector not enabled after the acquisition gear");
+        end_case();
+
+        begin_case("preset start with ACQUIRE = 6 and a shift of 3: one step of 3 updates, then tracking");
+        shift = 3;
+        preset_start(12'(length), 8'(shift), 1'b0, w);
+        @(posedge clk);
+        expected = PRESET;
+        for (int k = 2; k <= length + shift + 2; k++) begin
+            @(posedge clk) #1;
+            expected += (k <= length) ? ACQUIRE_STEP : (k <= length + shift) ? SHIFT_STEP : TRACK_STEP;
+            expect_true(dut.integral == expected,
+                        $sformatf("integral %0d on W + %0d, expected %0d", dut.integral, k, expected));
+            expect_true(dut.lock_enable == (k >= length + shift),
+                        $sformatf("lock detector enable %0d on W + %0d", dut.lock_enable, k));
+            if (k == length)
+                expect_true(dut.state == SHIFT_STATE && dut.kp == 6'd1 && dut.ki_shift == 3'd4,
+                            $sformatf("state %0d kp %0d ki_shift %0d after W + %0d", dut.state, dut.kp,
+                                      dut.ki_shift, k));
+        end
+        expect_true(dut.state == TRACK_STATE, $sformatf("state %0d after the shift", dut.state));
+        end_case();
+
+        // Decisions alternate in runs of three, so a decision applied one
+        // edge late moves the integral the other way on every third edge.
+        begin_case("acquisition gear and its shift apply the decision of the previous edge, tracking its own");
+        preset_start(12'(length), 8'(shift), 1'b1, w);
+        @(posedge clk);
+        expected = PRESET;
+        previous = up;
+        for (int k = 2; k <= length + shift + 4; k++) begin
+            logic late_gear;
+            @(negedge clk);
+            up = (k % 6) < 3;
+            @(posedge clk) #1;
+            late_gear = k <= length + shift;
+            if ((late_gear ? previous : up) == 1'b1)
+                expected += (k <= length) ? ACQUIRE_STEP : (k <= length + shift) ? SHIFT_STEP : TRACK_STEP;
+            else
+                expected -= (k <= length) ? ACQUIRE_STEP : (k <= length + shift) ? SHIFT_STEP : TRACK_STEP;
+            expect_true(dut.integral == expected,
+                        $sformatf("integral %0d on W + %0d, expected %0d", dut.integral, k, expected));
+            previous = up;
+        end
+        up = 1'b1;
         end_case();
 
         $display("DONE");

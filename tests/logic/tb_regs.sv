@@ -15,11 +15,13 @@ module tb_regs;
     logic [1:0]  mode;
     logic        cal_enable;
     logic [4:0]  ratio;
-    logic [3:0]  acquire_kp;
-    logic [3:0]  acquire_ki_shift;
+    logic [5:0]  acquire_kp;
+    logic [2:0]  acquire_ki_shift;
     logic [3:0]  track_kp;
-    logic [3:0]  track_ki_shift;
+    logic [2:0]  track_ki_shift;
     logic [11:0] acquire_length;
+    logic [7:0]  shift_length;
+    logic        acquire_late;
     logic [1:0]  lock_window;
     logic [2:0]  lock_span;
     logic [2:0]  preset_band;
@@ -58,7 +60,8 @@ module tb_regs;
         if (rst) reset_seen <= 1'b1;
         #1;
         if (reset_seen && unknown({rdata, restart, mode, cal_enable, ratio, acquire_kp, acquire_ki_shift, track_kp,
-                                   track_ki_shift, acquire_length, lock_window, lock_span, preset_band}))
+                                   track_ki_shift, acquire_length, shift_length, acquire_late, lock_window,
+                                   lock_span, preset_band}))
             unknown_errors++;
         if (reset_seen && unknown({preset_coarse, preset_integer, preset_fraction, preset_accumulator, cal_wait,
                                    cal_rounds, trim_write}))
@@ -83,7 +86,7 @@ module tb_regs;
     endtask
 
     logic [15:0] value;
-    logic [15:0] resets [11];
+    logic [15:0] resets [16];
     int restarts;
 
     always @(posedge clk)
@@ -95,24 +98,36 @@ module tb_regs;
         // RESET VALUES
         begin_case("reset values read back");
         rst = 1'b0;
-        resets = '{16'h0004, 16'd16, 16'h4122, 16'd200, 16'h000a, 16'h1044, 16'h0000, 16'd11, 16'd22, 16'd33, 16'h00a4};
-        for (int a = 0; a < 11; a++) begin
+        resets = '{16'h0004, 16'd16, 16'hc270, 16'd160, 16'h000a, 16'h1044, 16'h0000, 16'd11, 16'd22, 16'd33,
+                   16'h00a4, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0110};
+        for (int a = 0; a < 16; a++) begin
+            if (a >= 11 && a <= 14)
+                continue;
             read(4'(a), value);
             expect_true(value == resets[a], $sformatf("address %0d reads %h, expected %h", a, value, resets[a]));
         end
-        expect_true(mode == 2'd0 && cal_enable && ratio == 5'd16 && track_kp == 4'd1 && track_ki_shift == 4'd4
-                    && acquire_kp == 4'd2 && acquire_ki_shift == 4'd2 && acquire_length == 12'd200,
-                    "reset fields");
+        expect_true(mode == 2'd0 && cal_enable && ratio == 5'd16 && track_kp == 4'd1 && track_ki_shift == 3'd6
+                    && acquire_kp == 6'd48 && acquire_ki_shift == 3'd1 && acquire_length == 12'd160
+                    && shift_length == 8'd16 && acquire_late, "reset fields");
         expect_true(lock_window == 2'd2 && lock_span == 3'd2 && preset_band == 3'd4 && preset_coarse == 4'd8
                     && preset_integer == 6'd32 && cal_wait == 4'd4 && cal_rounds == 4'd10, "reset fields");
         end_case();
 
         // WRITE AND READ
         begin_case("every writable field takes its bits");
-        write(4'd2, 16'hfedc);
-        expect_true(acquire_kp == 4'hc && acquire_ki_shift == 4'hd && track_kp == 4'he && track_ki_shift == 4'hf, "gears");
+        write(4'd2, 16'b101_1100_011_010110);
+        expect_true(acquire_kp == 6'b010110 && acquire_ki_shift == 3'b011 && track_kp == 4'b1100
+                    && track_ki_shift == 3'b101, "gears");
         write(4'd3, 16'hfabc);
         expect_true(acquire_length == 12'habc, "acquisition length");
+        write(4'd15, 16'hfe5a);
+        expect_true(shift_length == 8'h5a && !acquire_late, "shift");
+        write(4'd15, 16'h01a5);
+        expect_true(shift_length == 8'ha5 && acquire_late, "shift");
+        read(4'd15, value);
+        expect_true(value == 16'h01a5, $sformatf("SHIFT reads %h", value));
+        read(4'd2, value);
+        expect_true(value == 16'b101_1100_011_010110, $sformatf("GEARS reads %h", value));
         write(4'd4, 16'hffff);
         expect_true(lock_window == 2'd3 && lock_span == 3'd7, "lock");
         write(4'd5, 16'b0001_0101_1010_1101);
@@ -135,8 +150,6 @@ module tb_regs;
         expect_true(value == 16'h1234, $sformatf("INTEGRAL reads %h", value));
         read(4'd14, value);
         expect_true(value == 16'd257, $sformatf("COUNT reads %0d", value));
-        read(4'd15, value);
-        expect_true(value == 16'd0, $sformatf("address 15 reads %h", value));
         end_case();
 
         begin_case("read-only registers ignore writes");
