@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from nenfold import spice  # noqa: E402
-from nenfold.model import study  # noqa: E402
+from nenfold.model import step, study  # noqa: E402
 from nenfold.model.figures import Figures  # noqa: E402
 from nenfold.model.loop import F_REF, Crossing, Gears  # noqa: E402
 from nenfold.model.noise import phase_noise_dbc, timing_psd  # noqa: E402
@@ -20,13 +20,14 @@ from nenfold.model.pi_filter import Gear  # noqa: E402
 import model_blocks  # noqa: E402
 
 # GEARS
-# Chosen with the model at tt, ss and ff (doc/model.md, Gears).
-# kp counts quarter LSBs, one fractional bit finer than the half LSBs of the first plan (doc/model.md, Gears).
-TRACKING = Gear(kp=1, ki_shift=4, kp_shift=2)
-ACQUISITION = Gear(kp=32, ki_shift=2, kp_shift=2)
-ACQUISITION_CYCLES = 288
+# Chosen with the model at tt, ss and ff (doc/model.md, Gears). kp counts quarter LSBs. The acquisition gear and
+# the steps of the shift apply each decision one reference cycle late, which brings their crossover under 31 MHz.
+TRACKING = Gear(kp=1, ki_shift=6)
+ACQUISITION = Gear(kp=48, ki_shift=1, latency=1)
+ACQUISITION_CYCLES = 160
+SHIFT_CYCLES = 16                               # updates in each step of the shift to the tracking gear
 CROSSING = Crossing()                           # the RTL's: every cnt edge reads the latest reference edge's codes
-GEARS = Gears(ACQUISITION, TRACKING, ACQUISITION_CYCLES)
+GEARS = Gears(ACQUISITION, TRACKING, ACQUISITION_CYCLES, SHIFT_CYCLES)
 
 # RUNS
 RATIO = 16                                      # 5 GHz
@@ -38,6 +39,9 @@ FRACTIONS = numpy.arange(64) / 64               # holds the 1/16 grid
 CARRY_LSB = 1.5
 CARRY_CODES = (30, 31, 32)
 CARRY_FRACTIONS = numpy.arange(16) / 16
+STEP_BEFORE = 8                                 # step response: cycles before the step
+STEP_AFTER = 30                                 # and after it, as the loop bench's transistor run needs them
+STEP_MEASURED = 72                              # cycles after the step for the bench's own step figures
 
 
 def report(name, value, digits=4):
@@ -110,14 +114,43 @@ def deterministic_jitter(figures):
 
 
 def bandwidths(figures):
-    """Linearised bandwidth of each gear, with the detector gain from the rms phase error of a run with noise, and
-    the tracking loop for the random jitter."""
+    """Linearised bandwidth of every gear (the acquisition gear, each step of the shift and the tracking gear), with
+    the detector gain from the rms phase error of a run with noise in that gear, and the tracking loop for the
+    random jitter."""
     found = {}
-    for name, gear in (("acq", ACQUISITION), ("track", TRACKING)):
+    named = [("acq_gear", ACQUISITION)] + [(f"shift{index + 1}", gear) for index, gear in enumerate(GEARS.steps)]
+    for name, gear in named + [("track", TRACKING)]:
         errors = study.noisy_errors(figures, RATIO, GEARS, CROSSING, gear)
         loop = study.linear_loop(figures, RATIO, gear, CROSSING, errors)
-        found[name] = (loop, float(numpy.std(errors)))
+        found[name] = (gear, loop, float(numpy.std(errors)))
     return found
+
+
+def step_report(figures, source, dj_fraction):
+    """The 16 ps step response of the tracking gear from lock at each fraction of the 1/16 grid, as the loop bench's
+    transistor run starts it, with the figures model_error_pct compares. The transistor run sits at the fraction of
+    the worst DJ, and the worst over the grid sizes the run."""
+    results = {}
+    for fraction in numpy.arange(study.GRID) / study.GRID:
+        scaled, state = study.at_fraction(figures, RATIO, float(fraction))
+        errors = study.step_response(scaled, RATIO, GEARS, state, 1 / F_REF, CROSSING, study.STEP, STEP_BEFORE,
+                                     STEP_MEASURED)[STEP_BEFORE:]
+        found = step.step_figures(errors, 1 / F_REF, study.STEP)
+        results[float(fraction)] = {"zero_cycles": found["time_to_zero"] * F_REF,
+                                    "settling_cycles": found["settling_time"] * F_REF,
+                                    "overshoot_ps": float(errors.max()) * 1e12,
+                                    "peak_to_peak_ps": found["peak_to_peak"] * 1e12}
+    note(f"step_*: model, noiseless, tracking gear from lock at N = 16, reference {study.STEP * 1e12:g} ps later at "
+         f"cycle {STEP_BEFORE}; time to the first zero crossing, settling (the first cycle from which every later "
+         f"error is within {step.SETTLE_SHARE * study.STEP * 1e12:g} ps), overshoot past zero and peak to peak, at the "
+         f"worst-DJ grid fraction {dj_fraction:g} and the worst of the {study.GRID} grid fractions; {source}")
+    for key in ("zero_cycles", "settling_cycles", "overshoot_ps", "peak_to_peak_ps"):
+        report(f"step_{key}", results[dj_fraction][key], 4)
+        values = {fraction: result[key] for fraction, result in results.items()}
+        worst = max(values, key=values.get)
+        report(f"step_{key}_worst", values[worst], 4)
+        report(f"step_{key}_worst_fraction", worst, 4)
+    return results
 
 
 def cold_starts(figures):
@@ -147,17 +180,24 @@ def model_report(figures, folder):
     report("dj_carry_ps", carry * 1e12, 4)
 
     gears = bandwidths(figures)
-    for name in ("acq", "track"):
-        loop, sigma = gears[name]
-        note(f"{name}_bandwidth_mhz: model, open-loop crossover of the linearised {name} gear at N = 16, detector gain "
-             f"sqrt(2/pi)/sigma from the rms phase error of a {study.NOISY_CYCLES}-cycle run with noise; {source}")
+    for name, (gear, loop, sigma) in gears.items():
+        note(f"{name}_bandwidth_mhz: model, open-loop crossover of the linearised gear (Kp {gear.kp_lsb:g} LSB, "
+             f"Ki 2^-{gear.ki_shift}, {gear.latency} extra cycle of latency) at N = 16, detector gain sqrt(2/pi)/sigma "
+             f"from the rms phase error of a {study.NOISY_CYCLES}-cycle run with noise in that gear; {source}")
         report(f"{name}_bandwidth_mhz", loop.crossover() / 1e6, 4)
         report(f"{name}_detector_sigma_ps", sigma * 1e12, 3)
         report(f"{name}_phase_margin_deg", loop.phase_margin(), 3)
         report(f"{name}_closed_loop_3db_mhz", loop.closed_loop_bandwidth() / 1e6, 4)
         report(f"{name}_peaking_db", loop.peaking_db(), 3)
+    before = [name for name in gears if name != "track"]
+    widest = max(before, key=lambda name: gears[name][1].crossover())
+    note(f"acq_bandwidth_mhz: the widest crossover of the gears before tracking ({', '.join(before)}), "
+         f"here {widest}")
+    report("acq_bandwidth_mhz", gears[widest][1].crossover() / 1e6, 4)
 
-    rms, frequency, psd = study.random_jitter(figures, gears["track"][0], RATIO)
+    step_report(figures, source, float(numpy.argmax(grid)) / study.GRID)
+
+    rms, frequency, psd = study.random_jitter(figures, gears["track"][1], RATIO)
     note("rj_ps: estimate from simulated sensitivities and device noise (impulse sensitivity of the ring from charge "
          "kicks, .noise of the ring frozen at 16 phases of its cycle and of the header, channel noise of the other "
          "stages sized from their delays), 100 kHz to 156 MHz, through the linearised tracking loop; ngspice devices "
@@ -172,7 +212,8 @@ def model_report(figures, folder):
     failed = [key for key, (found, _) in times.items() if found is None]
     worst_key = max(times, key=lambda key: math.inf if times[key][0] is None else times[key][0])
     note(f"lock_time_us: model, cold start from reset release (bias settle, band and coarse search, "
-         f"{ACQUISITION_CYCLES} acquisition cycles, tracking until lock) with every noise source on, worst of "
+         f"{ACQUISITION_CYCLES} acquisition cycles, {len(GEARS.steps)} shift steps of {SHIFT_CYCLES}, tracking until "
+         f"lock) with every noise source on, worst of "
          f"N = 13 to 16 x start phases {START_PHASES} x seeds {SEEDS}; {source}")
     if failed:
         note(f"no lock within the run at {failed}")
@@ -194,7 +235,7 @@ def measure_for_loop(folder):
     return measure(folder, ("dco", "saff", "divider"), (RATIO,))
 
 
-def model_step_response(figures, state, period, step=study.STEP, before=8, after=72):
+def model_step_response(figures, state, period, step=study.STEP, before=STEP_BEFORE, after=STEP_AFTER):
     """The model's phase error per reference cycle through the loop bench's reference step, from the same state."""
     return study.step_response(figures, RATIO, GEARS, state, period, CROSSING, step, before, after)
 
