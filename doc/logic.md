@@ -1,15 +1,15 @@
 # Loop logic
 
-The loop logic runs on the 312.5 MHz reference clock, with a frequency counter and the fine-code modulator on the divider's count clock (cnt, the second 2/3 cell's output, floor(N/4) rising edges a reference cycle). A sequencer takes the loop from reset through a bias settle, a binary search of the band and then of the coarse code, an acquisition gear and a tracking gear to lock, and then calibrates the quadrature trims. A bang-bang PI filter steers the codes in both gears, a lock detector watches the integral path, the decisions, the code limits and the frequency count, and a register port sets every gain, window and preset. Each module is one file in rtl/, under the top module `nenfold_logic`.
+The loop logic runs on the 312.5 MHz reference clock, with a frequency counter and the fine-code modulator on the divider's count clock (cnt, the second 2/3 cell's output, floor(N/4) rising edges a reference cycle). A sequencer takes the loop from reset through a bias settle, a binary search of the band and then of the coarse code, an acquisition gear, a stepped gear shift and a tracking gear to lock, and then calibrates the quadrature trims. A bang-bang PI filter steers the codes in every gear, a lock detector watches the integral path, the decisions, the code limits and the frequency count, and a register port sets every gain, window and preset. Each module is one file in rtl/, under the top module `nenfold_logic`.
 
 | module | file | function |
 |---|---|---|
 | nenfold_logic | nenfold_logic.sv | top, packs every port into vectors for d_cosim |
 | regs | regs.sv | register port, register fields and status |
-| sequencer | sequencer.sv | start-up sequence and operating modes, DCO reset and bias power-down |
+| sequencer | sequencer.sv | start-up sequence and operating modes, gear in force and its shift, DCO reset and bias power-down |
 | freq_search | freq_search.sv | binary search of band, then coarse |
 | freq_counter | freq_counter.sv | cnt edges over 64 reference cycles, Gray crossing |
-| pi_filter | pi_filter.sv | gears, integral and proportional paths, carry and saturation, delta-sigma modulator |
+| pi_filter | pi_filter.sv | decision latency, integral and proportional paths, carry and saturation, delta-sigma modulator |
 | lock_detect | lock_detect.sv | lock and loss of lock |
 | quad_cal | quad_cal.sv | chopped binary searches of the ck90, ck180 and ck270 trims |
 | loop_core | loop_core.sv, first_pi_filter.sv, first_lock_detect.sv | wrapper of the first closed loop with its own filter and lock detector, kept unchanged for the loop decks until they move to `nenfold_logic` |
@@ -67,11 +67,11 @@ A write is taken on the rising reference edge that sees `we` high, and rdata sho
 | 0 | CONTROL | 1:0 | mode: 0 cold start, 1 tracking from presets, 2 forced codes, 3 power down | 0 |
 | | | 2 | cal_enable | 1 |
 | 1 | DIVIDE | 4:0 | N, 13 to 16 | 16 |
-| 2 | GEARS | 3:0 | acquisition kp, in half fine LSBs | 2 |
-| | | 7:4 | acquisition ki_shift | 2 |
-| | | 11:8 | tracking kp, in half fine LSBs | 1 |
-| | | 15:12 | tracking ki_shift | 4 |
-| 3 | ACQUIRE | 11:0 | acquisition gear length, reference cycles | 200 |
+| 2 | GEARS | 5:0 | acquisition kp, in quarter fine LSBs (above 56 reads as 56) | 48 (12 LSB) |
+| | | 8:6 | acquisition ki_shift | 1 |
+| | | 12:9 | tracking kp, in quarter fine LSBs | 1 (1/4 LSB) |
+| | | 15:13 | tracking ki_shift | 6 |
+| 3 | ACQUIRE | 11:0 | acquisition gear length, reference cycles | 160 |
 | 4 | LOCK | 1:0 | lock window, 16 × 2^value cycles | 2 (64 cycles) |
 | | | 4:2 | integral span, fine LSBs either side of the window mean | 2 |
 | 5 | PRESET | 2:0 | band | 4 |
@@ -98,6 +98,8 @@ A write is taken on the rising reference edge that sees `we` high, and rdata sho
 | | | 12:7 | integer part of the integral | |
 | 13 | INTEGRAL | 13:0 | integral, 6 integer and 8 fractional bits | read only |
 | 14 | COUNT | 9:0 | last frequency count | read only |
+| 15 | SHIFT | 7:0 | length of each step of the gear shift, reference cycles (0: no shift) | 16 |
+| | | 8 | acquisition gear and shift apply each decision one cycle late | 1 |
 
 A write of N outside 13 to 16 (or with bits above 4 set) is refused, so DIVIDE keeps its value and STATUS bit 2 is set until the next legal write. Every write to CONTROL restarts the sequencer in the mode written, even when the mode is unchanged. The trims can be written while no calibration runs.
 
@@ -112,14 +114,27 @@ A write of N outside 13 to 16 (or with bits above 4 set) is refused, so DIVIDE k
 | CALIBRATE | 6 | 0 | 0 | tracking gear |
 | LOCKED | 7 | 0 | 0 | tracking gear |
 | FORCE | 8 | 0 | 0 | loads presets |
+| SHIFT | 9 | 0 | 0 | steps of the gear shift |
 
 ## Cold start
 
-Reset leaves the sequencer in SETTLE with the bias on and the DCO in reset. After 32 reference cycles the DCO reset is released and the band search starts at coarse 8 and fine 32.0. The band search takes three steps and the coarse search four, 68 reference cycles each, and each takes one step more when it ends at code 0. The acquisition gear then runs for the ACQUIRE length from the searched codes with the integral at 32.0, and the tracking gear follows. When lock asserts, the quadrature calibration runs if cal_enable is set and it has not finished since the last control write, and the sequencer ends in LOCKED.
+Reset leaves the sequencer in SETTLE with the bias on and the DCO in reset. After 32 reference cycles the DCO reset is released and the band search starts at coarse 8 and fine 32.0. The band search takes three steps and the coarse search four, 68 reference cycles each, and each takes one step more when it ends at code 0. The acquisition gear then runs for the ACQUIRE length from the searched codes with the integral at 32.0, the gear shift steps down to the tracking gear (below), and the tracking gear follows. When lock asserts, the quadrature calibration runs if cal_enable is set and it has not finished since the last control write, and the sequencer ends in LOCKED.
 
 A loss of lock in CALIBRATE or LOCKED sets STATUS bit 6, aborts a calibration in progress (the trim under search returns to its code before the search) and starts the band search again with the DCO running. In the tracking mode a loss returns to TRACK.
 
-A cold start takes 32 + 7 × 68 + 200 = 708 cycles (2.27 µs) to the tracking gear at the reset defaults, then at least 64 cycles of lock window. The reset-default acquisition gear is a placeholder for the loop model's choice. In the behavioural loop of `tb_nenfold_logic` it could not pull in a random starting phase (design note on the acquisition gear), and with an acquisition kp of 6 LSBs both cold starts locked 773 cycles (2.47 µs) after reset.
+A cold start takes 32 + 7 × 68 + 160 + 4 × 16 = 732 cycles (2.34 µs) to the tracking gear at the reset defaults, then at least 64 cycles of lock window. The reset defaults are the gears chosen with the loop model (Loop model, Gears). A cold start with ACQUIRE at 0 goes from the search straight to the tracking gear, whose integral step of 1/64 LSB pulls in the search's frequency error only over thousands of cycles, so that setting is for starts from presets.
+
+## Gears
+
+| gear | kp | ki_shift | decision applied | length |
+|---|---|---|---|---|
+| acquisition | GEARS[5:0], 12 LSB at reset | GEARS[8:6], 1 | one cycle late when SHIFT[8] is set | ACQUIRE cycles |
+| shift, each step | half the last step's kp, not below the tracking kp | one more than the last step's, not past the tracking ki_shift | as the acquisition gear | SHIFT[7:0] cycles |
+| tracking | GEARS[12:9], 1/4 LSB at reset | GEARS[15:13], 6 | on the edge after the SAFF decided | until a restart |
+
+The shift starts from the acquisition gear and ends when the next step would be the tracking gear, so the reset defaults run four steps (kp 6, 3, 1.5 and 0.75 LSB with ki_shift 2 to 5). It is skipped when SHIFT[7:0] is 0 or the acquisition gear is one step from tracking. The lock detector runs only in the tracking gear.
+
+A late gear applies on each edge the decision read on the edge before, from a flop that samples `up` on every edge. The extra cycle of latency widens the limit cycle of the large acquisition kp against its own step, which lowers the linearised crossover under the specification's 31 MHz (Loop model, Gears). The tracking gear is never late, so its proportional term reaches the fine code one reference cycle after the SAFF decided. On the first tracking edge the decision of the edge before is dropped.
 
 ## Tracking start from presets
 
@@ -131,38 +146,38 @@ The loop decks start in the tracking gear with the DCO held in reset. After rst,
 | W | dco_reset falls. The filter loads the presets once more. The sequencer enters ACQUIRE when the ACQUIRE length A is not zero, else TRACK |
 | first cnt edge after W | {bit, acc} = preset accumulator + xf of the preset integral, so the modulator starts from the FRACTION accumulator field |
 | W+1 | the filter loads the presets again, because the decision captured before W+1 predates the DCO |
-| W+2 | first decision applied, the one the retime flop captured on the falling edge between W+1 and W+2, in the acquisition gear when A is not zero |
+| W+2 | first decision applied, the one the retime flop captured on the falling edge between W+1 and W+2, in the acquisition gear when A is not zero. A late acquisition gear applies the decision read on W+1 here, which predates the DCO, and the DCO's first decision on W+3 |
 | W+3 | first count window opens, its count is taken on W+67 and every 64 edges after |
-| W+A | last decision in the acquisition gear (A > 0). The tracking gear and the lock detector take over from W+A+1 |
-| W+2 to W+65 (A = 0) | first lock window. Lock asserts on W+69 at the earliest, the edge after the first count is seen. With A > 0 the window starts on W+A+1, and lock also waits for the first count taken after it |
+| W+A | last decision in the acquisition gear (A > 0), which counts the hold edge W+1 in its length. The shift runs from W+A+1 for its steps of SHIFT[7:0] cycles, and the tracking gear and the lock detector take over after it |
+| W+2 to W+65 (A = 0) | first lock window. Lock asserts on W+69 at the earliest, the edge after the first count is seen. With A > 0 the window starts on the first tracking edge, and lock also waits for the first count taken after it |
 
 In the forced-code mode (mode 2) dco_reset falls on W as well, and the filter loads band, coarse and the integral from the registers on every edge, so the DCO runs open loop at the preset codes, and the modulator dithers the fine code when the preset fraction is not zero. The count window opens on W+3, and a calibration starts on W+31 if cal_enable is set. Mode 3 powers the bias down and holds the DCO in reset.
 
 ## Filter arithmetic
 
-The integral I is unsigned fixed point in fine LSBs, with 6 integer and 8 fractional bits. On each rising reference edge on which the filter runs, in this order:
+The integral I is unsigned fixed point in fine LSBs, with 6 integer and 8 fractional bits. P is the proportional term of the gear in force, kp/4 LSB with kp above 56 read as 56 (14 LSB). On each rising reference edge on which the filter runs, in this order:
 
 | step | rule |
 |---|---|
-| decision | d = +1 when `up` is high (fb was late), -1 when low. `up` is the output of the retime flop, which captures on the falling reference edge, so the decision of the SAFF at fb edge n is applied on reference edge n + 1 |
-| integral step | I1 = I + d × 2^-ki_shift (a ki_shift above 8 reads as 8) |
-| carry up | if floor(I1) > 61 and coarse < 15: I1 = I1 - 32, coarse = coarse + 1 |
-| carry down | if floor(I1) < 1 and coarse > 0: I1 = I1 + 32, coarse = coarse - 1 |
-| saturation at the top | at coarse 15, I1 = min(I1, 61 + 255/256) |
-| saturation at the bottom | at coarse 0, I1 = max(I1, 1) |
-| proportional term | x = I1 + d × kp / 2 |
+| decision | d = +1 when the decision applied is high (fb was late), -1 when low. It is `up` in the tracking gear and the `up` of the edge before in a late gear. `up` is the output of the retime flop, which captures on the falling reference edge, so the decision of the SAFF at fb edge n is applied on reference edge n + 1 (n + 2 in a late gear) |
+| integral step | I1 = I + d × 2^-ki_shift |
+| carry up | if I1 >= 62 - P and coarse < 15: I1 = I1 - 32, coarse = coarse + 1 |
+| carry down | if I1 < 1 + P and coarse > 0: I1 = I1 + 32, coarse = coarse - 1 |
+| saturation at the top | at coarse 15, I1 = min(I1, 62 - P - 1/256) |
+| saturation at the bottom | at coarse 0, I1 = max(I1, 1 + P) |
+| proportional term | x = I1 + d × P |
 | registers | I = I1, coarse and x are all registered on this edge |
-| split | xi = floor(x), which may be below 0 or above 63, and xf = the 8-bit fraction of x |
+| split | xi = floor(x) and xf = the 8-bit fraction of x |
 
 On each rising cnt edge:
 
 | step | rule |
 |---|---|
 | accumulator | {bit, acc} = acc + xf, 8 bits with carry out |
-| fine | fine = clamp(xi + bit, 0, 63) |
+| fine | fine = min(xi + bit, 63) |
 | band, coarse | band and coarse of the same reference edge as x |
 
-The proportional term goes through the modulator, so the fine code averages x over the cnt slots of a reference cycle. With I1 in 1 to 61 + 255/256 and kp = 1 the sum never passes 63, and with a larger acquisition kp the clamp holds the fine code at 0 or 63, so it never wraps the 6-bit word. at_limit is high when coarse is 0 or 15.
+The proportional term goes through the modulator, so the fine code averages x over the cnt slots of a reference cycle. The carry points move in by P, so x stays in 1 to 62 - 1/256 whatever the gear and the fine code stays in 1 to 62. A large acquisition kp is therefore never clipped near either end of the fine range, and a lock code of 62.3 carries into the next coarse code (or saturates at coarse 15) and never wraps the fine word. A kp above 14 LSB would put one carry point past the landing of a carry from the other, which is why it reads as 14 LSB. The hold at 63 only acts on a loaded integral above 63. at_limit is high when coarse is 0 or 15.
 
 When the filter does not run, it loads band, coarse and I (the search codes with I = 32.0 during the searches, the PRESET and FRACTION fields otherwise), and x = I with no proportional term. While the DCO is in reset, and until the first cnt edge after it, band, coarse and fine show the PRESET fields, and that first edge adds xf to the FRACTION accumulator field in place of acc. Band is never moved by the filter.
 
@@ -204,10 +219,11 @@ When no code moves, the quantisation of the three searches adds up along the cha
 
 | command | what it runs | result on this branch |
 |---|---|---|
-| `python3 tests/logic/run.py` (`make logic-test`) | the Icarus testbenches in tests/logic/ (`iverilog -g2012`), one a module and one of the top around a behavioural loop, counting PASS and FAIL lines | 90 passed, 0 failed |
-| `python3 -m pytest tests/logic` | the same testbenches on copies of rtl/ with 30 planted bugs (halved and doubled lock spans, carry, kp scale, latency, modulator, count window, search, chop, wait, N check, settle, tracking start), each of which must fail its testbench, and the synthesis check | 32 passed |
+| `python3 tests/logic/run.py` (`make logic-test`) | the Icarus testbenches in tests/logic/ (`iverilog -g2012`), one a module and one of the top around a behavioural loop, counting PASS and FAIL lines | 97 passed, 0 failed |
+| `python3 -m pytest tests/logic` | the same testbenches on copies of rtl/ with 38 planted bugs (halved and doubled lock spans, carry points, kp scale and limit, latency in either gear, modulator, fine hold, count window, search, chop, wait, N check, settle, tracking start, gear shift), each of which must fail its testbench, and the synthesis check | 40 passed |
+| `python3 -m pytest tests/test_model_rtl_filter.py` | pi_filter in Icarus against the loop model's filter on a seeded sequence, and the sequencer's gear schedule against the model's, each with planted bugs (Loop model, Logic) | 12 passed |
 | `python3 benches/logic_reset.py` | resets the top in Icarus for two edges and counts the output bits that are X or Z after either edge of the next 64 cycles, cnt running once the DCO is released | reset_unknown_outputs = 0 |
-| `python3 -m pytest tests/test_logic_ports.py tests/test_logic_reset.py` | nenfold/logic_ports.py against the RTL in Icarus and against Verilator's port order, and the reset count on planted X and Z bits | 19 passed |
+| `python3 -m pytest tests/test_logic_ports.py tests/test_logic_reset.py` | nenfold/logic_ports.py against the RTL in Icarus and against Verilator's port order, and the reset count on planted X and Z bits | 21 passed |
 | `bash benches/cosim_build.sh` | vlnggen builds of build/cosim/nenfold_logic.so and build/cosim/loop_core.so, with a check of their port order | both built |
 
-Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 2,823 generic cells, 425 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py). The Verilator lint of vlnggen passes with no warning. A digital deck run once in ngspice with the new library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. No loop deck has run with `nenfold_logic` yet.
+Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 3,073 generic cells, 452 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py, and the same script run by hand for the counts). The vlnggen build passes with no warning in its log. A digital deck run once in ngspice with an earlier library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. It has not been run with this one. No loop deck has run with `nenfold_logic` yet.

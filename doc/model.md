@@ -117,20 +117,28 @@ bits. Band, coarse and fine reach the oscillator `code_delay` after the cnt edge
 
 | step | rule |
 |---|---|
-| decision | d = +1 when the retimed up is high, else -1; the SAFF's decision at fb edge n is applied on reference edge n + 1 |
+| decision | d = +1 when the retimed up is high, else -1; the SAFF's decision at fb edge n is applied on reference edge n + 1, and on n + 2 in a late gear |
 | integral | I1 = I + d 2^-ki_shift |
-| carry | floor(I1) > 61 and coarse < 15: I1 -= 32, coarse += 1; floor(I1) < 1 and coarse > 0: I1 += 32, coarse -= 1 |
-| saturation | at coarse 15, I1 at most 61 + 255/256; at coarse 0, I1 at least 1 |
-| proportional | x = I1 + d Kp, registered with I1 and coarse; xi its integer part, xf its 8-bit fraction |
+| carry | with P the proportional term (kp/4 LSB, at most 14): I1 >= 62 - P and coarse < 15: I1 -= 32, coarse += 1; I1 < 1 + P and coarse > 0: I1 += 32, coarse -= 1 |
+| saturation | at coarse 15, I1 at most 62 - P - 1/256; at coarse 0, I1 at least 1 + P |
+| proportional | x = I1 + d P, registered with I1 and coarse; xi its integer part, xf its 8-bit fraction |
 | crossing | every cnt edge reads the band, coarse and x of the latest reference edge before it |
 | modulator | on every rising cnt edge: {bit, acc} = acc + xf, fine = clamp(xi + bit, 0, 63) |
 | search | band from 4 (coarse 8, I = 32) then coarse from 8, one bit a step from the top; a trial set on edge t is counted over the cnt edges from t + 1 to t + 65 and decided on t + 68; a count at or below target keeps the bit; the closer of the lower bound and the code above it wins, the lower on a tie; code 0 is measured in one more step when every trial was above |
-| sequence | reset release on edge 0, the oscillator released on edge 32 with the band search, the acquisition gear for its length from the searched codes with I = 32.0, then the tracking gear |
+| sequence | reset release on edge 0, the oscillator released on edge 32 with the band search, the acquisition gear for its length from the searched codes with I = 32.0, the steps of the gear shift, then the tracking gear |
+| shift | each step halves kp (not below the tracking kp) and adds one to ki_shift (not past the tracking ki_shift), keeps the acquisition gear's latency, and runs for the shift length; the tracking gear follows the step whose successor would be the tracking gear |
 | count | after the search the counter keeps counting windows of 64 cycles from its last search window |
 | lock | in the tracking gear, each 64-cycle window of the integral code (coarse 32 + floor(I)), decisions and code limit passes when 64 max <= sum + 128 and sum <= 64 min + 128, both signs appear in every 16 cycles and coarse never sits at 0 or 15; lock is registered on the edge after a window passed and the last count was within 1 of 64 floor(N/4) |
 
 When the filter does not run it loads band, coarse and I, and x = I. A modulator clock of the reference edge and
 later cnt edges for the crossing are options of the model (`Crossing`), for the gear study only.
+
+`tests/test_model_rtl_filter.py` runs rtl/pi_filter.sv in Icarus and `PiFilter` with `Modulator` on one seeded
+sequence of decisions, gears and cnt edges (both gears and a shift between them, carries at both ends of the fine
+range and saturation at both coarse ends in either gear, N = 16 and N = 13 spacing), and fails on any integral,
+coarse, fine or band that differs after any reference or cnt edge. It runs the top from presets as well, and
+compares the gear in force on every edge with `Gears.gear_at`. Planted copies of the RTL, of the sequencer and of
+the model's filter, each with one deliberate bug, must fail it.
 
 ## Noise
 
@@ -161,9 +169,11 @@ noise source on, so the limit cycle and the noise both count. The loop is then
 
 e[k+1] = e[k] - T g u[k], u[k] = a x[k] + (1 - a) x[k-1], x[k] = I[k] + Kp d[k-1], I[k] = I[k-1] + Ki d[k-1],
 
-with g the fractional frequency step of one fine LSB at the lock code and a the share of the fb period in which the
-x of its own reference edge is in force, from the first cnt edge after that edge plus the code delay (0.90 at tt). The bandwidth of a
-gear is the open loop's crossover frequency, where its gain falls through one. Random jitter integrates, from 100 kHz
+with g the fractional frequency step of one fine LSB at the lock code, d[k-1] read as d[k-2] in a late gear, and a
+the share of the fb period in which the x of its own reference edge is in force, from the first cnt edge after that
+edge plus the code delay (0.90 at tt). The bandwidth of a gear is the open loop's crossover frequency, where its gain
+falls through one. A late gear's extra cycle takes phase and no gain, so it lowers the crossover only through the
+wider limit cycle it causes, which raises sigma. Random jitter integrates, from 100 kHz
 to 156 MHz, the oscillator's timing PSD through 1/(1 + L), the detector-side jitter through L/(1 + L), and the
 delivered clock's own buffer jitter.
 
@@ -171,26 +181,26 @@ delivered clock's own buffer jitter.
 |---|---|
 | lock_time_us | reset release to lock asserted, worst of N = 13 to 16, three oscillator start phases and four seeds with their own divider phases, every noise source on |
 | rj_ps | random jitter of the delivered clock at 5 GHz, 100 kHz to 156 MHz, estimate |
-| acq_bandwidth_mhz, track_bandwidth_mhz | crossover of the linearised gear at N = 16 |
+| acq_bandwidth_mhz | the widest crossover of the acquisition gear and every step of the shift, at N = 16 |
+| track_bandwidth_mhz | crossover of the linearised tracking gear at N = 16 |
+| step_* | the 16 ps step response of the tracking gear from lock, noiseless: time to first zero crossing, settling time, overshoot past zero and peak to peak, at the worst-DJ fraction of the 1/16 grid and the worst over the grid |
 | dj_worst_ps | worst noiseless peak-to-peak TIE of the delivered clock against T_ref/N over 320 cycles, over 64 lock-code fractions at N = 16, with the fraction |
 | dj_carry_ps | the same with the carry step set to 1.5 LSB and the lock code swept over fine 30 to 33 |
 | cpu_s, time_points | the whole bench, ngspice runs included |
 
 ## Gears
 
-We chose the gears with `benches/pll_gears.py` on the block figures that the model bench saved at each corner
-(`build/runs/CORNER/model/blocks.json` of `CORNER=c python3 benches/pll.py model` at commit a30d899). Every loop
-setting in it is the RTL's of the logic design note except the units of kp (below), and the DJ columns sweep 32
-lock-code fractions where the bench sweeps 64.
+We chose the gears with `benches/pll_gears.py` (commit 27fc088) on the block figures that the model bench had saved
+at each corner (`build/runs/CORNER/model/blocks.json` of `CORNER=c python3 benches/pll.py model` at commit a30d899
+for tt and ss, 4cb64a0 for ff). The DJ columns sweep 32 lock-code fractions where the bench sweeps 64, and the step
+columns take the worst of the 16 grid fractions.
 
-| gear | Kp | ki_shift | other |
-|---|---|---|---|
-| tracking | 1/4 LSB (kp = 1 in quarter LSBs) | 4 | |
-| acquisition | 8 LSB (kp = 32 in quarter LSBs) | 2 | 288 cycles |
-| modulator | | | count clock, every cnt edge reads the latest reference edge's band, coarse and x |
-
-A quarter LSB needs one more fractional bit in the RTL's kp fields than the half LSBs they have now, and the
-acquisition Kp needs a 6-bit field (32 in quarter LSBs). Both are the RTL's to change.
+| gear | Kp | ki_shift | latency | length |
+|---|---|---|---|---|
+| acquisition | 12 LSB (kp = 48) | 1 | one extra cycle | 160 cycles |
+| shift steps | 6, 3, 1.5 and 0.75 LSB | 2, 3, 4 and 5 | one extra cycle | 16 cycles each |
+| tracking | 1/4 LSB (kp = 1) | 6 | none | |
+| modulator | | | | count clock, every cnt edge reads the latest reference edge's band, coarse and x |
 
 ### Tracking
 
@@ -199,49 +209,49 @@ hardly moves with Kp (design note on the tracking gain). With half an LSB no ki_
 crossover into 16 to 24 MHz at tt with DJ under 7 ps beside a 1.5 LSB carry. A quarter LSB lets the noise take a
 larger share of sigma. The count clock keeps DJ lower than a modulator stepped once a cycle on the reference edge.
 
-| Kp, ki_shift, crossing | tt crossover (MHz) | tt DJ, beside carry (ps) | ss crossover (MHz) | ss DJ, beside carry (ps) |
-|---|---|---|---|---|
-| 1/4, 4, first cnt edge (chosen) | 21.8 | 2.87, 4.02 | 18.8 | 3.41, 4.60 |
-| 1/4, 5, first cnt edge | 22.6 | 2.40, 3.46 | 19.1 | 2.72, 3.82 |
-| 1/4, 6, first cnt edge | 23.3 | 2.40, 3.15 | 18.8 | 2.72, 3.61 |
-| 1/4, 4, second cnt edge | 20.2 | 3.08, 4.69 | 17.5 | 4.32, 5.42 |
-| 1/4, 4, third cnt edge | 17.7 | 4.02, 5.32 | 15.9 | 4.46, 6.72 |
-| 1/4, 4, reference clock | 18.9 | 4.99, 5.99 | 17.2 | 5.62, 7.49 |
-| 1/2, 4, first cnt edge | 29.3 | 4.00, 6.32 | 26.0 | 4.43, 7.20 |
-| 1/2, 5, first cnt edge | 30.4 | 3.71, 5.47 | 26.8 | 4.19, 6.18 |
-| 1/2, 4, third cnt edge | 24.4 | 5.45, 7.54 | 22.9 | 6.20, 8.80 |
-| 1/2, 5, third cnt edge | 25.6 | 5.05, 7.16 | 23.5 | 5.80, 8.20 |
+The 16 ps step is some 16 times the phase error's rms, so the loop slews through it. With ki_shift 4 the integral did
+most of the slewing and the step overshot by 10 ps and took 60 cycles to settle. ki_shift 6 leaves more of it to the
+proportional term, and the overshoot falls under the 4 ps settling band (design note on the step response).
 
-At ff the chosen gear gives a crossover of 25.4 MHz, 3.06 ps of DJ and 4.14 ps beside the carry (the bench at ff).
-ki_shift 4 leaves the most room under 24 MHz at tt and still recovers fastest from the error left at the gear shift,
-because a bang-bang PI loop sheds about 4 Kp of integral error a swing and a larger ki_shift only slows the swings.
+| Kp, ki_shift | tt crossover (MHz) | tt DJ, beside carry (ps) | tt step zero, settled (cycles), overshoot (ps) | ss crossover (MHz) | ss DJ, beside carry (ps) | ss step zero, settled, overshoot |
+|---|---|---|---|---|---|---|
+| 1/4, 4 | 21.8 | 2.87, 4.02 | 18.2, 63, 10.7 | 18.8 | 3.41, 4.60 | 17.4, 58, 10.2 |
+| 1/4, 5 | 22.5 | 2.40, 3.46 | 22.4, 45, 5.9 | 19.1 | 2.72, 3.82 | 21.3, 40, 6.0 |
+| 1/4, 6 (chosen) | 23.3 | 2.40, 3.15 | 27.1, 23, 2.8 | 18.8 | 2.72, 3.61 | 25.5, 22, 2.5 |
+| 1/4, 7 | 23.8 | 2.40, 3.09 | 30.5, 26, 1.6 | 19.1 | 2.55, 3.62 | 29.7, 25, 1.2 |
+| 5/16, 6 | 26.2 | 2.58, 3.71 | 24.9, 21, 2.2 | 21.5 | 2.85, 4.28 | 23.4, 20, 1.8 |
+| 3/8, 5 | 27.5 | 2.98, 4.33 | 19.9, 17, 3.9 | 23.3 | 3.34, 5.08 | 18.9, 17, 2.7 |
+| 1/2, 4 | 29.3 | 4.00, 6.32 | 15.6, 25, 4.6 | 26.0 | 4.43, 7.20 | 14.9, 22, 5.1 |
+| 1/2, 5 | 30.4 | 3.71, 5.47 | 17.9, 16, 3.2 | 26.8 | 4.19, 6.18 | 16.9, 15, 2.5 |
+
+Kp in sixteenths is for the study only, because the RTL counts quarter LSBs. At ff the chosen gear gives 28.5 MHz,
+2.11 ps of DJ, 3.71 ps beside the carry and a step that crosses zero by cycle 25.1 and settles by cycle 21.
 
 ### Acquisition
 
 The search leaves up to about 1 percent of frequency error and any phase, so the acquisition gear needs several LSBs
 of Kp, and it must end close enough to lock for the quarter-LSB tracking gear to settle within a lock window or two.
-The linearised crossover of the acquisition gear is set by the loop's latency and stays between 32 and 40 MHz at the
-RTL's crossing whatever Kp and Ki, so the specification's 31 MHz is not met. Among the settings that locked every
-start at a corner, the lowest was 33.8 MHz at tt and 33.3 MHz at ss. The cold starts below are the bench's, 48 a
-corner.
+With that much Kp the noise is negligible, and the crossover is set by the latency alone: 32 to 40 MHz with one cycle
+whatever Kp and Ki (design note on the acquisition crossover). One more cycle, in the acquisition gear only, brings
+it to about 20 to 26 MHz. The stepped shift hands the tracking gear a small error, so the acquisition gear can be short.
+The cold starts are the bench's 48 a corner.
 
-| Kp (LSB), ki_shift, cycles | tt crossover (MHz) | tt worst lock (us), no lock | ss crossover (MHz) | ss worst lock (us), no lock |
+| Kp (LSB), ki_shift, latency, cycles, shift | tt crossover (MHz) | tt worst lock (us), no lock | ss crossover (MHz) | ss worst lock (us), no lock |
 |---|---|---|---|---|
-| 8, 2, 288 (chosen) | 34.7 | 3.17, 0 | 36.2 | 3.37, 0 |
-| 8, 1, 288 | 34.1 | 3.17, 0 | 33.3 | 3.57, 0 |
-| 6, 1, 224 | 33.8 | 3.17, 0 | 32.3 | 3.17, 1 |
-| 6, 2, 288 | 34.2 | 3.37, 0 | 34.2 | 3.17, 1 |
-| 8, 3, 288 | 36.5 | 3.57, 2 | 36.2 | 3.37, 3 |
-| 10, 1, 288 | 34.5 | 3.37, 0 | 34.3 | 3.78, 0 |
-| 10, 2, 288 | 35.7 | 3.57, 0 | 39.0 | 3.37, 0 |
-| 8, 2, 288, third cnt edge | 31.5 | 3.78, 0 | 26.9 | 3.78, 5 |
-| 10, 2, 288, third cnt edge | 30.4 | 4.19, 0 | 26.5 | 3.78, 5 |
-| 10, 3, 288, third cnt edge | 28.3 | 3.78, 3 | 29.4 | 3.57, 7 |
+| 8, 2, none, 288, none (before) | 34.7 | 3.57, 0 | 36.2 | 3.57, 0 |
+| 8, 2, none, 200, 4 steps of 32 | 31.5 to 36.4 | 2.88, 0 | 27.6 to 36.2 | 2.88, 1 |
+| 8, 2, late, 288, none | 23.4 | 3.57, 0 | 23.6 | 3.98, 0 |
+| 8, 2, late, 200, 4 steps of 32 | 22.3 to 24.0 | 4.11, 0 | 20.7 to 23.6 | 2.88, 1 |
+| 8, 1, late, 160, 4 steps of 16 | 21.5 to 23.0 | 2.55, 0 | 19.8 to 22.3 | 3.16, 1 |
+| 10, 1, late, 160, 4 steps of 16 | 21.5 to 23.2 | 2.55, 0 | 19.8 to 22.8 | 2.76, 1 |
+| 12, 1, late, 160, 4 steps of 16 (chosen) | 22.6 to 23.6 | 2.55, 0 | 20.6 to 23.4 | 2.76, 0 |
+| 12, 2, late, 160, 4 steps of 16 | 23.5 to 24.6 | 3.16, 0 | 20.9 to 25.4 | 3.16, 1 |
+| 14, 1, late, 160, 4 steps of 16 | 23.0 to 26.0 | 2.55, 0 | 21.5 to 24.1 | 2.76, 0 |
 
-Crossing on the third cnt edge after the reference edge (what a toggle through two cnt flops would give) lowers the
-acquisition crossover under 31 MHz, but then 5 to 7 of the 48 cold starts at ss did not lock within 5 us with each of
-the four gears we tried. We kept the RTL's crossing and the gear that locked every start at both
-corners in the least time. At ff it gives 30.9 MHz and locks every start within 3.38 us (the bench at ff).
+At ff the chosen gears give 20.2 to 24.5 MHz and lock every start within 2.77 us. In the wider check of
+`pll_gears.py --wide` (N = 13 to 16, ten start phases and eight seeds, 320 starts a corner) every start locked at
+every corner, the worst at 2.76, 2.76 and 2.77 us. The linearised phase margin of the late gears is 12 to 24 degrees,
+which is what a gain set by the gear's own limit cycle gives, and the cold starts, not the margin, judge these gears.
 
 ## Loop bench support
 
@@ -249,10 +259,11 @@ corners in the least time. At ff it gives 30.9 MHz and locks every start within 
 
 - `measure_for_loop(folder)` measures only the oscillator near lock, the SAFF and the divider at N = 16. The parts
   are also callable alone: `model_blocks.measure_dco`, `measure_saff` and `measure_divider`.
-- `model_step_response(figures, state, period, step, before=8, after=72)` runs the tracking gear from a `State`
+- `model_step_response(figures, state, period, step, before=8, after=30)` runs the tracking gear from a `State`
   (band, coarse, integral with its fraction, modulator accumulator, phase error at reference edge 0 and the decision
   read there) at the given reference period through the 16 ps step at cycle `before`, and returns the phase error of
-  every reference cycle.
+  every reference cycle. The step first crosses zero by cycle 28 and settles by cycle 24 after it at every corner
+  and grid fraction (Results), so the transistor run needs 30 cycles after the step, `pll.STEP_AFTER`.
 - `study.dj_grid(figures, ratio, gears)` returns the worst fraction on the 1/16 grid and the DJ at each grid fraction.
 - `nenfold.model.step.model_error_pct(model, reference, period, step)` compares two step responses.
 
@@ -267,30 +278,39 @@ with both traces starting at the step's cycle and cut to the shorter:
 ## Results
 
 Every figure below comes from the model on block figures from the schematic (no layout, no mismatch), printed by
-`CORNER=c python3 benches/pll.py model` (run folders build/runs/c/model). The tt and ss runs are of commit a30d899,
-the ff run of commit 4cb64a0, which differs only in the frozen-ring deck's shunt (1e12 to 1e10 Ohm); at tt that change
-left the white density and flicker coefficient of the phases we compared the same to six digits.
+`CORNER=c python3 benches/pll.py model` at commit 27fc088, one corner at a time (run folders build/runs/c/model).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock_time_us | 3.17 | 3.37 | 3.38 | max 4.0 |
-| rj_ps (estimate) | 0.45 | 0.65 | 0.33 | max 5.0 at ss, stretch 3.5 |
-| acq_bandwidth_mhz | **34.7** | **36.2** | 30.9 | max 31 |
-| track_bandwidth_mhz | 21.8 | 18.8 | 25.4 | 16 to 24 at tt |
-| dj_worst_ps (fraction) | 3.10 (0.61) | 3.66 (0.89) | 3.06 (0.73) | under 7, the plan's budget |
-| dj_grid_worst_ps (fraction) | 2.87 (0.5625) | 3.22 (0.5) | 2.89 (0.6875) | |
-| dj_carry_ps | 4.02 | 4.60 | 4.14 | under 7, the plan's budget |
-| cpu_s | 837 | 851 | 763 | about 900 a corner |
-| time_points | 174,419 | 176,793 | 173,460 | |
+| lock_time_us | 2.76 | 2.76 | 2.77 | max 4.0 |
+| rj_ps (estimate) | 0.39 | 0.53 | 0.29 | max 5.0 at ss, stretch 3.5 |
+| acq_bandwidth_mhz (widest gear) | 23.5 (third step) | 23.5 (acquisition) | 24.5 (acquisition) | max 31 |
+| track_bandwidth_mhz | 22.9 | 18.0 | 27.7 | 16 to 24 at tt |
+| dj_worst_ps (fraction) | 2.10 (0.67) | 2.44 (0.25) | 2.08 (0.375) | under 7, the plan's budget |
+| dj_grid_worst_ps (fraction) | 2.09 (0.375) | 2.44 (0.25) | 2.08 (0.375) | |
+| dj_carry_ps | 3.14 | 4.08 | 3.27 | under 7, the plan's budget |
+| cpu_s | 944 | 822 | 1,068 | about 900 a corner |
+| time_points | 174,440 | 176,803 | 173,485 | |
 
-`signoff sim signoff/nenfold.toml model --corner tt` at commit 15d2e77 ran the same bench through signoff's header
-and netlist and printed the same tt figures (779 CPU s, 174,419 time points).
+The crossovers of the gears before tracking are 22.6 to 23.5 MHz at tt, 20.5 to 23.5 at ss and 20.2 to 24.5 at ff,
+and their linearised phase margins 12 to 24 degrees (Gears, Acquisition). The tracking crossover is a row at tt only.
+All 48 cold starts locked at every corner. The random jitter splits into the ring (0.21 ps at tt, 0.27 at ss), the
+header and bias (0.07, 0.08), the divider, buffers and SAFF through the loop's low pass (0.32, 0.44) and the tap and
+phase buffers (0.06, 0.10). doc/phase_noise_ss.png shows the estimated phase noise by source at ss
+(`python3 benches/plot_phase_noise.py build/runs/ss/model/blocks.json`).
 
-The acquisition crossover is over the specification's 31 MHz at tt and ss (Gears, Acquisition) and just under it at
-ff. The tracking crossover is a row at tt only; it is 25.4 MHz at ff. The random
-jitter splits into the ring (0.26 ps at tt, 0.34 at ss), the header and bias (0.08, 0.10), the divider, buffers and SAFF
-through the loop's low pass (0.36, 0.54) and the tap and phase buffers (0.06, 0.10). doc/phase_noise_ss.png shows the
-estimated phase noise by source at ss (`python3 benches/plot_phase_noise.py build/runs/ss/model/blocks.json`).
+The 16 ps step response of the tracking gear, in cycles after the step, at the worst-DJ grid fraction (where the
+transistor run sits) and the worst over the 16 grid fractions:
+
+| step figure | tt | ss | ff |
+|---|---|---|---|
+| first zero crossing (cycles) | 25.4, worst 27.5 | 25.6, worst 25.9 | 25.0, worst 25.0 |
+| settled within 4 ps (cycles) | 22, worst 24 | 22, worst 22 | 21, worst 21 |
+| overshoot past zero (ps) | 1.6, worst 2.8 | 0.9, worst 2.2 | 1.9, worst 3.1 |
+| peak to peak (ps) | 18.8, worst 20.1 | 18.7, worst 20.1 | 18.1, worst 19.5 |
+
+The transistor run therefore needs 30 reference cycles after the step, about 1,650 to 2,550 CPU s a corner at 55 to
+85 s a cycle.
 
 | block figure | tt | ss | ff |
 |---|---|---|---|
@@ -298,25 +318,23 @@ estimated phase noise by source at ss (`python3 benches/plot_phase_noise.py buil
 | fine LSB at the lock code (%) | 0.0506 | 0.057 | 0.0507 |
 | step from fine 31 to 32 (LSB) | 1.84 | 2.06 | 2.42 |
 | code delay after a cnt edge (ps) | 67 | 91 | 50 |
-| SAFF offset, window (ps) | -0.21, 1.67 | -0.56, 5.24 | 0.34, 0.34 |
-| t1 to fb at the SAFF, N = 16 (ps) | 46.7 | 63.8 | 35.4 |
+| SAFF offset, window (ps) | -0.46, 2.50 | -0.96, 3.78 | 0.02, 0.02 |
+| t1 to fb at the SAFF, N = 16 (ps) | 51.7 | 70.8 | 39.0 |
 | ring impulse sensitivity, rms (ps/fC) | 0.056 | 0.078 | 0.036 |
 | oscillator phase noise at 1 MHz, open loop (dBc/Hz) | -97.2 | -95.6 | -99.7 |
-| white jitter of each fb and ref edge at the SAFF (ps) | 0.31, 0.22 | 0.51, 0.40 | 0.20, 0.14 |
+| white jitter of each fb and ref edge at the SAFF (ps) | 0.34, 0.24 | 0.57, 0.42 | 0.22, 0.14 |
 
-The coarse step from code 7 to 8 of the tt table is 1.64 percent against 1.51 and 1.60 either side, which is the
-binary coarse code's carry into its top leg.
+The SAFF and fb figures moved from the runs before commit 2ac0658 because the SAFF deck now carries the comparator
+clock buffer.
 
 ## Open items
 
-- The acquisition crossover is over 31 MHz at tt and ss with the RTL's crossing. A crossing on the third cnt edge
-  brings it under 31 MHz at tt and ss with Kp 10 LSB, but then 5 to 7 of the 48 cold starts at ss did not lock with
-  the gears we tried.
-- The chosen Kp needs the RTL's kp fields in quarter LSBs, and the acquisition Kp of 8 LSB needs 6 bits.
-- With the quarter-LSB tracking gear a 16 ps reference step is slew-limited: in the model it first crosses zero 18
-  cycles after the step at tt (17 at ss), overshoots by about 10 ps and settles within 4 ps 63 cycles after it (59 at
-  ss). The loop bench's transistor run must carry about 65 cycles after the step for model_error_pct, where it now
-  steps the reference at cycle 8 of 11.
+- The first zero crossing of the 16 ps step comes 27.5 cycles after it at tt at the worst grid fraction, two and a
+  half cycles over the 25 we aimed for. No tracking gear we tried crossed sooner with its crossover under 24 MHz at
+  tt and its settling inside 25 cycles (design note on the step response).
+- The tracking crossover at tt is 22.9 MHz, 1.1 MHz under the top of its row.
+- The loop bench's transistor run must carry 30 cycles after the step, and a start from presets with ACQUIRE above 0
+  now runs the shift after the acquisition gear. Neither is in the loop decks yet.
 - The divider, buffer and SAFF noise is an estimate from channel noise and stage delays, not a simulation, and leaves
   out their flicker noise. The phase buffers are taken as slow as tapbuf.
 - The SAFF's late span is taken as deterministic. With `random_window` the model draws those decisions at random.

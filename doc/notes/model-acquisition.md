@@ -15,11 +15,11 @@ a bang-bang PI loop sheds only about 4 Kp of integral error a swing, so it needs
 
 ## Fix
 
-The acquisition gear is Kp 8 LSB with ki_shift 2 for 288 cycles. Every one of the 48 cold starts locked, the worst in
-3.17 us at tt and 3.37 us at ss. Its crossover is 34.7 MHz at tt and 36.2 MHz at ss, over the specification's
-31 MHz, and no setting we tried with the RTL's crossing came under 33 MHz (doc/model.md, Gears). The integral's carry
-at 1 and 61 still lets the modulator clamp a Kp of 8 LSB near either end of the fine range. A carry point that moves
-in by Kp, as in the first loop's RTL, would remove the clamping.
+The acquisition gear became Kp 8 LSB with ki_shift 2 for 288 cycles. Every one of the 48 cold starts locked, the
+worst in 3.17 us at tt and 3.37 us at ss, but its crossover of 34.7 MHz at tt and 36.2 MHz at ss was over the
+specification's 31 MHz (design note on the acquisition crossover). The integral now carries when it comes within the
+proportional term of either end of the fine range, so the modulator never clamps the acquisition kick, and the gear
+is Kp 12 LSB with ki_shift 1 for 160 cycles, one cycle late, followed by a stepped shift to tracking.
 
 ## Runs
 

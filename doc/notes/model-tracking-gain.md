@@ -16,9 +16,10 @@ small against the noise, lowers the crossover, and latency also widens the limit
 
 ## Fix
 
-The tracking gear's proportional term is a quarter LSB with ki_shift 4. The noise is then a larger share of sigma, and
-at tt the crossover is 21.8 MHz with 3.1 ps of worst DJ and 4.0 ps beside the carry. The RTL's kp fields count half
-LSBs, so they need one more fractional bit for this.
+The tracking gear's proportional term is a quarter LSB. The noise is then a larger share of sigma, and at tt the
+crossover was 21.8 MHz with ki_shift 4, with 3.1 ps of worst DJ and 4.0 ps beside the carry. The RTL's kp fields now
+count quarter LSBs. The integral step later moved to ki_shift 6 for the step response (design note on the step
+response), which puts the crossover at 23.3 MHz at tt.
 
 ## Runs
 
