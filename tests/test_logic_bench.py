@@ -1,0 +1,235 @@
+import copy
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from logic_bench import checks, walks  # noqa: E402
+from logic_bench.catalog import CASES  # noqa: E402
+from logic_bench.checks import GarbledTrace  # noqa: E402
+from logic_bench.plant import PhaseDetector, load_figures  # noqa: E402
+from nenfold.model.pi_filter import ONE, Gear, PiFilter  # noqa: E402
+
+PERIOD = 3.2e-9
+
+
+# LOCK TIME
+
+def test_lock_time_from_release():
+    edges = [k * PERIOD for k in range(10)]
+    assert checks.lock_time(edges, [0, 0, 0, 0, 1, 1, 0, 1, 1, 1], edges[1]) == pytest.approx(3 * PERIOD)
+
+
+def test_lock_time_ignores_lock_before_release():
+    edges = [k * PERIOD for k in range(6)]
+    assert checks.lock_time(edges, [1, 0, 0, 0, 1, 1], edges[2]) == pytest.approx(2 * PERIOD)
+
+
+def test_lock_time_none_without_lock():
+    assert checks.lock_time([0.0, PERIOD, 2 * PERIOD], [0, 0, 0], 0.0) is None
+
+
+@pytest.mark.parametrize("edges, flags", [
+    ([0.0, PERIOD, PERIOD], [0, 0, 1]),                 # time standing still
+    ([0.0, PERIOD, 2 * PERIOD], [0, 2, 1]),             # not a flag
+    ([0.0, PERIOD, 2 * PERIOD], [0, 0.5, 1]),
+    ([0.0, PERIOD], [0, 0, 1]),                         # lengths differ
+    ([0.0, float("nan"), 2 * PERIOD], [0, 0, 1]),
+])
+def test_lock_time_garbled(edges, flags):
+    with pytest.raises(GarbledTrace):
+        checks.lock_time(edges, flags, 0.0)
+
+
+def test_worst_lock_time_either_order():
+    assert checks.worst_lock_time([2.1e-6, 3.5e-6]) == (3.5e-6, 1)
+    assert checks.worst_lock_time([3.5e-6, 2.1e-6]) == (3.5e-6, 0)
+
+
+def test_worst_lock_time_missing_lock_is_worst_either_order():
+    assert checks.worst_lock_time([3.9e-6, None]) == (None, 1)
+    assert checks.worst_lock_time([None, 3.9e-6]) == (None, 0)
+
+
+@pytest.mark.parametrize("values", [[], [1e-6, "2"], [1e-6, -1e-6], [True]])
+def test_worst_lock_time_garbled(values):
+    with pytest.raises(GarbledTrace):
+        checks.worst_lock_time(values)
+
+
+# FLAGS
+
+def test_first_edge_and_holds():
+    flags = [0, 0, 1, 1, 1, 0, 1]
+    assert checks.first_edge(flags, 1) == 2
+    assert checks.first_edge(flags, 0, 2) == 5
+    assert checks.first_edge(flags, 1, 7) is None
+    assert checks.holds(flags, 1, 2, 4)
+    assert not checks.holds(flags, 1, 2, 5)
+
+
+def test_holds_needs_the_whole_span():
+    with pytest.raises(GarbledTrace):
+        checks.holds([1, 1, 1], 1, 0, 3)
+    with pytest.raises(GarbledTrace):
+        checks.holds([1, 1, 1], 1, 2, 1)
+
+
+def test_flag_garbled():
+    with pytest.raises(GarbledTrace):
+        checks.first_edge([0, None, 1], 1)
+
+
+# CODES
+
+def test_fine_wraps_finds_a_wrap_in_either_direction():
+    assert checks.fine_wraps([61, 63, 0, 62], [61, 61, 61, 61]) == [2]
+    assert checks.fine_wraps([2, 0, 63, 1], [2, 2, 2, 2]) == [2]
+
+
+def test_fine_wraps_passes_a_clamp_and_a_carry():
+    assert checks.fine_wraps([63, 63, 40, 30], [61, 61, 30, 30]) == []
+
+
+@pytest.mark.parametrize("fine, integral", [([64], [32]), ([-1], [32]), ([3], [32, 33]), ([3.5], [32])])
+def test_fine_wraps_garbled(fine, integral):
+    with pytest.raises(GarbledTrace):
+        checks.fine_wraps(fine, integral)
+
+
+def test_worst_code_error_either_order():
+    assert checks.worst_code_error([56, 67, 60], [57.1, 68.9, 61.1]) == (pytest.approx(1.9), 1)
+    assert checks.worst_code_error([60, 67, 56], [61.1, 68.9, 57.1]) == (pytest.approx(1.9), 1)
+    assert checks.worst_code_error([67, 60], [68.9, 61.1])[1] == 0
+
+
+def test_worst_code_error_garbled():
+    with pytest.raises(GarbledTrace):
+        checks.worst_code_error([56, None], [57.1, 68.9])
+    with pytest.raises(GarbledTrace):
+        checks.worst_code_error([], [])
+
+
+# PROPORTIONAL PATH
+
+def test_proportional_misses_one_cycle_late():
+    decisions = {10: 1, 11: 0, 12: 1}
+    integer = {10: 20, 11: 20, 12: 20}
+    on_time = [(10, 27), (10, 28), (11, 12), (11, 13), (12, 27)]
+    assert checks.proportional_misses(on_time, decisions, integer) == []
+    late = [(10, 27), (10, 28), (11, 27), (11, 12), (12, 12), (12, 27)]
+    assert checks.proportional_misses(late, decisions, integer) == [2, 4]
+
+
+def test_proportional_misses_garbled():
+    with pytest.raises(GarbledTrace):
+        checks.proportional_misses([(13, 27)], {10: 1}, {10: 20})
+    with pytest.raises(GarbledTrace):
+        checks.proportional_misses([(10, 27)], {10: 2}, {10: 20})
+
+
+def test_retime_misses():
+    saff = {5: 1, 6: 0, 7: 0, 8: 1}
+    assert checks.retime_misses(saff, {6: 1, 7: 0, 8: 0, 9: 1}) == []
+    assert checks.retime_misses(saff, {6: 1, 7: 1, 8: 0, 9: 0}) == [6, 8]
+    with pytest.raises(GarbledTrace):
+        checks.retime_misses(saff, {20: 1})
+
+
+# CALIBRATION RECORD
+
+def test_searches_skip_the_idle_select():
+    states = [(0, 0)] * 3 + [(1, 0)] * 4 + [(1, 1)] * 4 + [(0, 0)] * 2 + [(0, 1)] * 2 + [(2, 0), (2, 1)] + [(0, 0)] * 3
+    assert checks.searches(states) == [(1, 3, 10), (0, 11, 14), (2, 15, 16)]
+
+
+def test_searches_leave_out_an_unfinished_search():
+    assert checks.searches([(1, 0), (1, 1), (1, 1)]) == []
+
+
+# WALKS
+
+@pytest.mark.parametrize("excess", [0, 2])
+def test_span_walk_margin(excess):
+    decisions = walks.span_walk(64, 2, 16, excess)
+    samples, _ = walks.heights(decisions)
+    assert len(decisions) == 64
+    assert walks.span_margin(samples, 2) == excess
+    assert walks.both_signs(decisions, 16)
+
+
+def test_span_walk_mirrored_meets_the_low_side():
+    decisions = walks.mirrored(walks.span_walk(64, 2, 16, 0))
+    samples, _ = walks.heights(decisions)
+    assert sum(samples) == 64 * min(samples) + 64 * 2
+
+
+def test_span_walk_refuses_an_odd_excess():
+    with pytest.raises(ValueError):
+        walks.span_walk(64, 2, 16, 1)
+
+
+def test_limit_run_holds_the_limit_exactly():
+    start = PiFilter(4, 1, 3 * ONE, Gear(0, 0))
+    for wanted in (127, 128):
+        decisions, last = walks.limit_run(lambda: copy.deepcopy(start), walks.DOWN, wanted)
+        pi, run = copy.deepcopy(start), []
+        for decision in decisions:
+            run.append(pi.at_limit)
+            pi.update(decision)
+        assert sum(run) == wanted and run[last] and not pi.at_limit
+        first = run.index(True)
+        assert all(run[first:first + wanted])
+
+
+def test_limit_run_refuses_what_no_walk_gives():
+    start = PiFilter(4, 1, 3 * ONE, Gear(0, 0))
+    with pytest.raises(ValueError):
+        walks.limit_run(lambda: copy.deepcopy(start), walks.DOWN, 63)
+
+
+# PLANT AND DETECTOR
+
+def test_plant_figures_load():
+    figures = load_figures()
+    assert figures.corner == "tt"
+    assert set(figures.dividers) == {13, 14, 15, 16}
+    band, coarse, fine = figures.dco.lock_code(16 * 312.5e6)
+    assert 0 <= fine <= 63
+
+
+def test_plant_figures_garbled(tmp_path):
+    path = tmp_path / "plant.json"
+    path.write_text('{"dco": {}, "code_delay": 6e-11}')
+    with pytest.raises(KeyError):
+        load_figures(path)
+
+
+def test_detector_crossing_and_true_codes():
+    detector = PhaseDetector((0.9, -0.45, 0.0), 0.0, 0.45, 64, 0)
+    assert detector.true_codes() == pytest.approx([62, 65, 64])
+    trims = [62, 65, 64]
+    for select in range(3):
+        assert detector.error(select, trims) == pytest.approx(0.0)
+        assert detector.crossing(select, trims) == pytest.approx(trims[select])
+
+
+def test_detector_answers_late_after_its_settling():
+    detector = PhaseDetector((5.0, 0.0, 0.0), 0.0, 0.45, 64, 2)
+    detector.record(0, 0, (0, 64, 64))
+    detector.record(0, 0, (64, 64, 64))
+    detector.record(0, 0, (64, 64, 64))
+    assert detector.fire() == 0                 # still the trial at code 0, early
+    detector.record(0, 0, (64, 64, 64))
+    assert detector.fire() == 1
+    detector.record(0, 1, (64, 64, 64))
+    detector.record(0, 1, (64, 64, 64))
+    detector.record(0, 1, (64, 64, 64))
+    assert detector.fire() == 0                 # late, inverted by chop
+
+
+def test_catalog_names_are_unique():
+    names = [case.name for case in CASES]
+    assert len(names) == len(set(names)) >= 10
