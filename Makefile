@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export CORNER
 
-.PHONY: all setup loop-ci cosim dco divider saff phasegen loop model logic-test pytest test signoff pending plots clean
+.PHONY: all setup loop-ci cosim dco divider saff phasegen loop model logic logic-test pytest test signoff pending plots clean
 
 all: cosim
 
@@ -18,6 +18,9 @@ build/cosim/loop_core.so: $(wildcard rtl/*.sv) benches/cosim_build.sh
 
 logic-test:
 	$(PYTHON) tests/logic/run.py
+
+logic:
+	$(PYTHON) benches/logic.py
 
 # BLOCK BENCHES
 dco:
