@@ -15,14 +15,14 @@ from logic_bench.checks import Check, GarbledTrace
 from logic_bench.driver import LogicBench, PlantSource, ScriptSource, defaults, field_top, field_word
 from logic_bench.plant import DriftingDco, PhaseDetector, frequency_at, load_figures
 from nenfold import logic_ports
+from nenfold.model.loop import F_REF
 from nenfold.model.pi_filter import FRACTION, Gear, PiFilter
-from nenfold.model.sequencer import COUNT_SPAN, LOCK_PART
+from nenfold.model.sequencer import COUNT_SPAN, LOCK_PART, WINDOW as COUNT_WINDOW
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURES = load_figures()
 LIMITS = tomllib.loads((ROOT / "signoff" / "nenfold.limits.toml").read_text())
 COLD_START_US = next(row["max"] for row in LIMITS["spec"] if row["name"] == "cold_start_lock")
-F_REFERENCE = 312.5e6
 JUMP = 1.02                                     # relock case
 SHORT = 0.99                                    # DCO top against target
 RAMP_SHARE = 1 / 3                              # of the tracking gear's integral slew
@@ -70,25 +70,23 @@ class Verdict:
 
 # SETUP
 
-def window_cycles(dut, value):
+def window_cycles(value):
     return LOCK_PART << value
 
 
 def lock_presets(table, ratio, fine=None, coarse=None, band=None):
     """PRESET and FRACTION fields at the lock code of N, or at a given code."""
     if fine is None:
-        band, coarse, fine = table.lock_code(ratio * F_REFERENCE)
+        band, coarse, fine = table.lock_code(ratio * F_REF)
     fraction_top = field_top("FRACTION", "fraction") + 1
     whole = math.floor(fine)
     return {"band": int(band), "coarse": int(coarse), "integer": whole,
             "fraction": int(round((fine - whole) * fraction_top)) % fraction_top}
 
 
-async def tracking_start(bench, presets, gears=None, acquire=None, lock=None, cal_enable=None, ratio=None):
+async def tracking_start(bench, presets, gears=None, acquire=None, lock=None, cal_enable=None):
     """Reset, registers during the bias settle, CONTROL last in the tracking mode; returns the edge W that took it."""
     await bench.reset()
-    if ratio is not None:
-        await bench.write("DIVIDE", field_word("DIVIDE", ratio=ratio))
     if gears is not None:
         await bench.write("GEARS", field_word("GEARS", **dict(defaults("GEARS"), **gears)))
     if acquire is not None:
@@ -109,7 +107,7 @@ def detector_settle():
 
 
 def locked_flags(bench, start=0):
-    return [sample.out["locked"] for sample in bench.samples[start:]]
+    return [0 if sample.out is None else sample.out["locked"] for sample in bench.samples[start:]]
 
 
 def sample_at(bench, cycle):
@@ -155,7 +153,7 @@ async def cold_start(dut, verdict, ratio):
     verdict.check("lock within the cold-start time", elapsed is not None and elapsed <= limit, detail)
     if found is None:
         return
-    window = window_cycles(dut, defaults("LOCK")["lock_window"])
+    window = window_cycles(defaults("LOCK")["lock_window"])
     await bench.edges(window)
     verdict.check("lock held over a window", checks.holds(locked_flags(bench), 1, found.cycle, bench.cycle - 1),
                   f"{window} edges from edge {found.cycle}")
@@ -175,7 +173,7 @@ async def dco_short_of_target(dut, verdict):
     table = FIGURES.dco
     bands, coarse_top = field_top("PRESET", "band") + 1, field_top("PRESET", "coarse")
     top = max(table.frequency(band, coarse_top, 63) for band in range(bands))
-    dco = DriftingDco(table, SHORT * ratio * F_REFERENCE / top)
+    dco = DriftingDco(table, SHORT * ratio * F_REF / top)
     figures = FIGURES.with_dco(dco)
     bench = LogicBench(dut, figures, CASE_LIMIT, PlantSource(figures), PhaseDetector(settle=detector_settle()))
     bench.watching("STATUS")
@@ -202,10 +200,10 @@ async def dco_short_of_target(dut, verdict):
 
 
 async def ramp_to_coarse_limit(dut, verdict):
-    verdict.plan("lock before the ramp", "lock held until coarse 15", "lock falls on the code-limit rule",
+    verdict.plan("lock before the ramp", "lock held until the top coarse code", "lock falls on the code-limit rule",
                  "STATUS shows lock lost")
     ratio = defaults("DIVIDE")["ratio"]
-    target = ratio * F_REFERENCE
+    target = ratio * F_REF
     table = FIGURES.dco
     band, coarse = table.band, field_top("PRESET", "coarse") - 1
     dco = DriftingDco(table, target / frequency_at(table, band, coarse, 32.0))
@@ -213,7 +211,7 @@ async def ramp_to_coarse_limit(dut, verdict):
     bench = LogicBench(dut, figures, CASE_LIMIT, PlantSource(figures), PhaseDetector(settle=detector_settle()))
     bench.watching("CODES")
     w = await tracking_start(bench, lock_presets(table, ratio, 32.0, coarse, band))
-    window = window_cycles(dut, defaults("LOCK")["lock_window"])
+    window = window_cycles(defaults("LOCK")["lock_window"])
     found = await bench.until(lambda sample: sample.out["locked"], 12 * window)
     if not verdict.check("lock before the ramp", found is not None, f"lock on W + {found.cycle - w}" if found else "no lock"):
         return
@@ -227,17 +225,18 @@ async def ramp_to_coarse_limit(dut, verdict):
 
     bench.hooks.append(ramp)
     top = field_top("PRESET", "coarse")
-    budget = math.ceil(1.5 * (64 - 32) / (RAMP_SHARE * 2.0 ** -defaults("GEARS")["track_ki_shift"])) + 2 * window
+    # From fine 32 to the carry takes about 30 LSBs at the ramp; a half more, and the window at the top.
+    budget = math.ceil(1.5 * 32 / (RAMP_SHARE * 2.0 ** -defaults("GEARS")["track_ki_shift"])) + 2 * window
     fell = await bench.until(lambda sample: not sample.out["locked"], budget)
     entered = next((s.cycle for s in bench.samples[start:] if codes_register(s.out["rdata"])["coarse"] == top), None)
     verdict.note(f"ramp of {rate * 1e6:.2f} ppm a cycle from edge {start}")
     if fell is None:
-        verdict.check("lock held until coarse 15", False, f"lock never fell; coarse 15 from edge {entered}")
+        verdict.check("lock held until the top coarse code", False, f"lock never fell; coarse {top} from edge {entered}")
         return
-    verdict.check("lock held until coarse 15", entered is not None and entered < fell.cycle,
-                  f"coarse 15 from edge {entered}, lock low after edge {fell.cycle}")
+    verdict.check("lock held until the top coarse code", entered is not None and entered < fell.cycle,
+                  f"coarse {top} from edge {entered}, lock low after edge {fell.cycle}")
     verdict.check("lock falls on the code-limit rule", entered is not None and fell.cycle == entered + window - 1,
-                  f"{None if entered is None else fell.cycle - entered + 1} edges at coarse 15, window {window}")
+                  f"{None if entered is None else fell.cycle - entered + 1} edges at coarse {top}, window {window}")
     word = await bench.read("STATUS")
     verdict.check("STATUS shows lock lost", status(word)["lock_lost"] == 1, f"STATUS {word:#06x}")
 
@@ -255,7 +254,7 @@ async def relock_after_jump(dut, verdict):
     if not verdict.check("lock before the jump", found is not None,
                          f"lock on edge {found.cycle - release} after release" if found else "no lock"):
         return
-    window = window_cycles(dut, defaults("LOCK")["lock_window"])
+    window = window_cycles(defaults("LOCK")["lock_window"])
     await bench.edges(window)
     jump = bench.cycle
     dco.factor = JUMP
@@ -284,7 +283,7 @@ async def illegal_ratio(dut, verdict):
     ratio = defaults("DIVIDE")["ratio"]
     bench = LogicBench(dut, FIGURES, CASE_LIMIT, PlantSource(FIGURES), PhaseDetector(settle=detector_settle()))
     w = await tracking_start(bench, lock_presets(FIGURES.dco, ratio))
-    window = window_cycles(dut, defaults("LOCK")["lock_window"])
+    window = window_cycles(defaults("LOCK")["lock_window"])
     found = await bench.until(lambda sample: sample.out["locked"], 12 * window)
     if not verdict.check("lock before the writes", found is not None,
                          f"lock on W + {found.cycle - w}" if found else "no lock"):
@@ -501,7 +500,7 @@ NEXT_COUNT_LOCK = 133                           # the edge after the second coun
 async def lock_rule_integral_span(dut, verdict):
     ratio = defaults("DIVIDE")["ratio"]
     lock = defaults("LOCK")
-    window = window_cycles(dut, lock["lock_window"])
+    window = window_cycles(lock["lock_window"])
     runs = [("high side at the span", 0, False), ("high side past it", 2, False),
             ("low side at the span", 0, True), ("low side past it", 2, True)]
     for label, _, _ in runs:
@@ -526,9 +525,9 @@ async def lock_rule_integral_span(dut, verdict):
 async def lock_rule_decision_part(dut, verdict):
     ratio = defaults("DIVIDE")["ratio"]
     part = LOCK_PART
-    window = window_cycles(dut, defaults("LOCK")["lock_window"])
+    window = window_cycles(defaults("LOCK")["lock_window"])
     runs = [("one opposite decision", True), ("no opposite decision", False)]
-    verdict.plan("one opposite decision: lock on W + 69", f"no opposite decision: lock on W + {NEXT_WINDOW_LOCK}")
+    verdict.plan(f"one opposite decision: lock on W + {FIRST_LOCK}", f"no opposite decision: lock on W + {NEXT_WINDOW_LOCK}")
     presets = dict(defaults("PRESET"), fraction=(field_top("FRACTION", "fraction") + 1) // 2)
     for label, single in runs:
         decisions = walks.alternate(window)
@@ -571,11 +570,11 @@ async def lock_rule_slip_span(dut, verdict):
     verdict.plan(*[f"{label}: lock {'held' if count <= span else 'falls after the last'}" for label, _, count in runs])
     presets = dict(defaults("PRESET"), fraction=(field_top("FRACTION", "fraction") + 1) // 2)
     for label, sign, count in runs:
-        # Window j counts the cnt edges from W + 1 + 64 j to W + 65 + 64 j and is taken on W + 67 + 64 j.
-        extra = {33 + 64 * j: sign for j in range(1, count + 1)}
+        # Count j takes the cnt edges from W + 1 + 64 j to W + 65 + 64 j and is registered on W + 67 + 64 j.
+        extra = {33 + COUNT_WINDOW * j: sign for j in range(1, count + 1)}
         script = Script(ratio, extra=extra)
         bench, _ = await scripted_start(dut, script, presets, field_top("GEARS", "track_ki_shift"))
-        end = script.w + 67 + 64 * (span + 2) + 2
+        end = script.w + 67 + COUNT_WINDOW * (span + 2) + 2
         await bench.edges(end - bench.cycle)
         rise = lock_edge(bench, script.w)
         flags = locked_flags(bench)
@@ -584,7 +583,7 @@ async def lock_rule_slip_span(dut, verdict):
             verdict.check(f"{label}: lock held", passed,
                           f"lock on W + {None if rise is None else rise - script.w}, held to W + {end - 1 - script.w}")
         else:
-            last_count = script.w + 67 + 64 * count
+            last_count = script.w + 67 + COUNT_WINDOW * count
             fall = checks.first_edge(flags, 0, rise) if rise is not None else None
             passed = rise == script.w + FIRST_LOCK and fall == last_count + 1
             verdict.check(f"{label}: lock falls after the last", passed,
@@ -595,7 +594,7 @@ async def lock_rule_slip_span(dut, verdict):
 async def lock_rule_code_limit(dut, verdict):
     ratio = defaults("DIVIDE")["ratio"]
     widest = field_top("LOCK", "lock_window")
-    window = window_cycles(dut, widest)
+    window = window_cycles(widest)
     runs = [(f"{window - 1} samples at coarse 0", window - 1), (f"{window} samples at coarse 0", window)]
     verdict.plan(*[f"{label}: integral codes as the model computes them" for label, _ in runs],
                  *[f"{label}: lock {'held' if held < window else 'falls on the last'}" for label, held in runs])
@@ -636,7 +635,7 @@ async def lock_rule_code_limit(dut, verdict):
 async def fine_range_end(dut, verdict, fine):
     verdict.plan("lock asserted", "lock held over three windows", "fine word never wraps")
     ratio = defaults("DIVIDE")["ratio"]
-    target = ratio * F_REFERENCE
+    target = ratio * F_REF
     table = FIGURES.dco
     band, coarse, _ = table.lock_code(target)
     dco = DriftingDco(table, target / frequency_at(table, band, coarse, fine))
@@ -646,7 +645,7 @@ async def fine_range_end(dut, verdict, fine):
     # The largest acquisition kp drives x past the fine range, so the clamp must act.
     gears = {"acquire_kp": field_top("GEARS", "acquire_kp")}
     w = await tracking_start(bench, lock_presets(table, ratio, fine, coarse, band), gears=gears)
-    window = window_cycles(dut, defaults("LOCK")["lock_window"])
+    window = window_cycles(defaults("LOCK")["lock_window"])
     acquire = defaults("ACQUIRE")["acquire_length"]
     found = await bench.until(lambda sample: sample.out["locked"], acquire + 8 * window)
     if verdict.check("lock asserted", found is not None, f"lock on W + {found.cycle - w}" if found else "no lock"):
@@ -781,7 +780,7 @@ def make_test(case):
 
     run.__name__ = case.name
     # cocotb's own limit is in simulated time, the case's cycle limit with room for the register writes.
-    return cocotb.test(timeout_time=(case.cycles + 200) * 1e9 / F_REFERENCE, timeout_unit="ns", name=case.name)(run)
+    return cocotb.test(timeout_time=(case.cycles + 200) * 1e9 / F_REF, timeout_unit="ns", name=case.name)(run)
 
 
 for _case in CASES:

@@ -1,7 +1,7 @@
 import heapq
 import math
 from collections import deque
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
@@ -28,7 +28,6 @@ class Sample:
     up: int
     dec: int
     out: dict
-    ratio: int = None
 
 
 @dataclass
@@ -47,11 +46,9 @@ class PlantSource:
     start_phase: float = 0.0
     divider_phase: int = 0
     plant: Plant = None
-    releases: list = field(default_factory=list)
 
     def release(self, bench, moment, codes, ratio):
         self.plant = Plant(self.figures, ratio, bench.reference, moment, self.start_phase, self.divider_phase)
-        self.releases.append((moment, ratio))
 
     def hold(self):
         self.plant = None
@@ -182,7 +179,7 @@ class LogicBench:
         await Timer(max(step, 1), "fs")
 
     def _drive(self):
-        self.dut.din.value = self.ports.pack(self.inputs)
+        getattr(self.dut, self.ports.input_name).value = self.ports.pack(self.inputs)
 
     def _read(self):
         try:
