@@ -294,7 +294,7 @@ async def illegal_ratio(dut, verdict):
         word = await bench.read("STATUS")
         program = bench.samples[-1].out["ratio"]
         verdict.check(f"N word {value} refused", kept == ratio and status(word)["ratio_refused"] == 1 and program == ratio,
-                      f"DIVIDE {kept}, STATUS bit {status(word)['ratio_refused']}, divider program N = {program}")
+                      f"DIVIDE {kept}, N refused {status(word)['ratio_refused']}, divider program N = {program}")
     await bench.write("DIVIDE", field_word("DIVIDE", ratio=ratio))
     word = await bench.read("STATUS")
     verdict.check("legal write clears the refusal", status(word)["ratio_refused"] == 0, f"STATUS {word:#06x}")
