@@ -313,10 +313,12 @@ def field_patterns(register):
 async def register_readback(dut, verdict):
     writable = [name for name in logic_ports.REGISTERS if logic_ports.reset_word(name) is not None]
     read_only = [name for name in logic_ports.REGISTERS if logic_ports.reset_word(name) is None]
+    addresses = 1 << dict(logic_ports.INPUT[1])["addr"]
+    unused = sorted(set(range(addresses)) - {logic_ports.address(name) for name in logic_ports.REGISTERS})
     verdict.plan(*[f"{name} reset value" for name in writable], *[f"{name} fields read back" for name in writable],
                  "every N reads back and programs the divider", "outputs show the PRESET fields",
                  "trim outputs follow their registers", *[f"{name} ignores writes" for name in read_only],
-                 "address 15 reads 0")
+                 *[f"address {address} reads 0" for address in unused])
     bench = LogicBench(dut, FIGURES, CASE_LIMIT)
     await bench.reset()
     for name in writable:
@@ -370,9 +372,10 @@ async def register_readback(dut, verdict):
         after = await bench.read(name)
         verdict.check(f"{name} ignores writes", before == after, f"{before:#06x} before, {after:#06x} after")
 
-    await bench.write_address(15, 0xFFFF)
-    unused = await bench.read_address(15)
-    verdict.check("address 15 reads 0", unused == 0, f"read {unused:#06x}")
+    for address in unused:
+        await bench.write_address(address, 0xFFFF)
+        word = await bench.read_address(address)
+        verdict.check(f"address {address} reads 0", word == 0, f"read {word:#06x} after a write of 0xffff")
 
 
 # PROPORTIONAL PATH

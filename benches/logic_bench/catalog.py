@@ -31,7 +31,7 @@ CASES = (
     Case("register_readback", "every register reads its reset value from nenfold/logic_ports.py; every writable "
          "field reads back all ones, all zeros and both alternating patterns; every legal N reads back and sets "
          "the divider program; the outputs show the PRESET fields and trims as written; writes to read-only "
-         "registers, to address 15 and during reset change nothing", 400),
+         "registers and to unused addresses change nothing, and those addresses read 0", 400),
     Case("proportional_latency", "tracking gear at its largest kp and ki_shift in lock at N = 16: every SAFF "
          "decision is the one the logic reads on the next rising edge, and every fine code of the cnt slots after "
          "that edge lies on that decision's side of the integral, so the proportional term reaches the fine code "
