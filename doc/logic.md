@@ -211,3 +211,71 @@ When no code moves, the quantisation of the three searches adds up along the cha
 | `bash benches/cosim_build.sh` | vlnggen builds of build/cosim/nenfold_logic.so and build/cosim/loop_core.so, with a check of their port order | both built |
 
 Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 2,823 generic cells, 425 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py). The Verilator lint of vlnggen passes with no warning. A digital deck run once in ngspice with the new library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. No loop deck has run with `nenfold_logic` yet.
+
+## Logic bench
+
+The logic bench runs `nenfold_logic` in Icarus Verilog (`iverilog -g2012`) under cocotb 2.0.1 with the loop closed around the plant of the loop model. All cases share one compile and one simulation, each case starting from its own reset. `python3 benches/logic.py` (`make logic`) runs them and then the reset test of benches/logic_reset.py, and it is the `logic` bench of signoff with no corners, whose rows hold at tt. It prints one line per case with its verdict and CPU seconds, every check of the case below that line, and then `failures` (failed checks over every case), `cases`, `reset_unknown_outputs` and `cpu_s`. The run folder is `$SIGNOFF_DIR`, or build/logic.
+
+### Closing the loop
+
+The plant is the model's (nenfold/model/plant.py, used through its slot API), on the block figures of tests/cases/logic_plant_tt.json. tests/cases/make_logic_plant.py extracted them from the model bench's tt run under `signoff sim signoff/nenfold.toml model --corner tt` at commit 15d2e77: the oscillator's measured codes, the code delay, the SAFF's offset, window and clock-to-q, and the fb and cnt edges of the divider at N = 13 to 16. No synthetic figure is used.
+
+The bench steps the reference edges at 312.5 MHz, the cnt edges and the code changes in time order.
+
+- When dco_reset falls, the oscillator is released one code delay after that edge, at the codes the logic shows, with N taken from the divider program. A rising dco_reset stops it.
+- Between two events the plant runs at the codes in force. Every cnt edge it returns is given to the logic, and the band, coarse and fine codes the logic then shows reach the plant one code delay later. cnt stays high for 1.5 DCO periods.
+- On each falling reference edge `up` is set to the retimed decision that the plant gives for the next rising edge.
+- A drift or a jump of the DCO multiplies its whole table by a factor, set on a reference edge.
+- Register writes and reads change `we`, `addr` and `wdata` on a falling edge, so the next rising edge takes them.
+
+The rules of the lock detector are tested with a script in place of the plant. It gives floor(N/4) cnt edges evenly spread over each cycle, with one or two more or fewer where a case needs a count error, and the decisions of a planned walk. These cases run the tracking gear with kp 0 and keep `addr` on CODES, and the model's filter (nenfold/model/pi_filter.py), fed with the decisions the logic read, must give the integral code that CODES shows on every edge. The walks that sit a window exactly at the integral span, or hold the code limit for an exact number of samples, are planned on that filter (benches/logic_bench/walks.py).
+
+The phase-error detector is the model's comparator decision (nenfold/model/quad_cal.py) on phases in degrees of the DCO period, with 0.45 degrees a trim step and an untrimmed error on each phase. The decision fired on an edge is that of the select, chop and trims shown after the edge one decision wait (the CALIBRATE reset value) earlier, which stands in for the RC filter, so a logic that reads too early gets its previous trial's answer.
+
+Field positions, register map, gears and reset values come from nenfold/logic_ports.py, the 16-cycle part and the count span of ±1 from the model's lock detector, the slip span of ±2 from Lock detection above, the edges after W from Tracking start from presets above, and the cold-start time from the specification's cold-start row in the limits file. Every case is limited in reference cycles, both by the bench and in simulated time by cocotb. A planned check that is never judged fails as not reached, an exception fails the case's check "ran to its end", a case that cocotb stops has only its start on record and counts as one failure, and a missing iverilog, cocotb or model makes every case fail and the bench exit with 1.
+
+### Cases
+
+W is the rising edge that takes the CONTROL write of a tracking start.
+
+| case | expected outcome |
+|---|---|
+| cold_start_n13 to n16 | from reset at the reset-default gears, lock within 4.0 µs of the last edge that takes rst, and held over the next lock window |
+| dco_short_of_target | DCO top code 1 percent under N × 312.5 MHz at N = 16: both searches end pinned at band 7 and coarse 15, out_of_range is set from the end of the band search on, lock stays low for 4.0 µs |
+| ramp_to_coarse_limit | tracking start at a lock code on coarse 14, then the DCO slowed at a third of the tracking gear's integral slew: lock holds until the integral carries into coarse 15, falls on the 64th edge at coarse 15, and STATUS shows lock lost |
+| relock_after_jump | cold start at N = 16, lock, then the DCO 2 percent faster: lock falls, STATUS shows lock lost, the band search starts again, and lock returns within 4.0 µs of the fall |
+| illegal_ratio | in lock at N = 16, writes of N = 12, 17, 0, 31 and of 16 with bit 5 set are refused (DIVIDE reads 16, STATUS bit 2 set, divider program at 16), a legal write clears the bit, lock holds |
+| register_readback | every register reads its reset value; every writable field reads back all ones, all zeros and both alternating patterns; every legal N reads back and programs the divider; the outputs show the PRESET fields and the trims as written; read-only registers and unused addresses ignore writes, and unused addresses read 0 |
+| proportional_latency | tracking gear at its largest kp and ki_shift in lock at N = 16: the SAFF decision at fb edge n is the one read on edge n + 1, and every fine code of the cnt slots after edge n + 1 lies on that decision's side of the integral |
+| lock_rule_integral_span | first window exactly at the span of 2, high side and low side: lock on W + 69; the same by the least step past it (2/64 LSB): lock low on W + 69, lock on W + 130 after a clean window |
+| lock_rule_decision_part | one 16-cycle part with a single decision of the other sign: lock on W + 69; with none: lock low on W + 69, lock on W + 130 |
+| lock_rule_code_limit | 128-cycle window, in lock, coarse held at 0 for 127 consecutive samples: lock holds; for 128: lock falls on the edge of the 128th |
+| lock_rule_count_span | first count 1 above or below target: lock on W + 69; 2 above or below: lock low on W + 69, lock on W + 133 after a count on target |
+| lock_rule_slip_span | in lock, counts 1 above (or below) target in two windows: lock holds to W + 324; in three: lock falls on the edge after the third count (W + 260) |
+| fine_range_low_end, high_end | tracking start at a lock code of fine 2.5 (60.5) with the largest acquisition kp, which drives x past the fine range: lock, held over three windows, and no fine code more than 32 from the integral, so the 6-bit word never wraps |
+| quad_cal_offset | forced codes with calibration, untrimmed errors of 3.1, -2.2 and 1.3 degrees and a comparator offset of 4 steps: done without failure, every search within one code of its own zero crossing, every final trim within one code of its true code |
+| quad_cal_sign_fixed | a comparator stuck low, then ck90 40 degrees late (past the trim range): cal_done and cal_fail, STATUS showing the range failure and not the round limit |
+
+### Results
+
+`signoff sim signoff/nenfold.toml logic` at commit 0fe908c gave the figures below, with 12.4 s of CPU time for the whole bench (19 cases in 0.02 to 1.27 s each).
+
+| figure | value | limit |
+|---|---|---|
+| failures | **15** | max 0 |
+| cases | 19 | min 10 |
+| reset_unknown_outputs | 0 | max 0 |
+
+Fourteen cases passed and five failed.
+
+| case | result |
+|---|---|
+| cold_start_n13 | **FAIL**, lock at 5.136 µs, then held |
+| cold_start_n14, n15, n16 | **FAIL**, no lock within 6 µs |
+| relock_after_jump | **FAIL**, no first lock, so its four other checks were not reached |
+| quad_cal_offset | **FAIL** on the final trims, 56, 67 and 60 against true codes of 57.11, 68.89 and 61.11; done in 5 rounds without failure, and all 15 searches within 0.78 codes of their own crossings |
+| every other case | PASS |
+
+The cold starts and the relock fail at the reset-default gears, which are placeholders (design note on the cold start at the reset-default gears). The model's own cold start on the same figures at those gears (`Loop.cold_start` at start phase 0, in a scratch run not kept) gives the same lock at 5.136 µs for N = 13 and none for N = 14 to 16. The calibration's final trims lie 1.1 to 1.9 codes below their true codes because the three searches' quantisation adds up along the chain (design note on the calibration residual).
+
+In the passing cases the ramp lost lock on exactly the 64th edge at coarse 15, the proportional case matched all 1,016 cnt slots and 255 decisions, and the fine-range cases held the fine code at 0 and at 63 without a wrap. Nine changes planted by hand in copies of rtl/ (a slip span of 3, a 16-cycle part of 8, a count span of 2, a strict integral-span compare, the code-limit loss one edge early, N = 17 accepted, a calibration wait one cycle short, the upper fine clamp removed and the proportional term one cycle late) raised the failures from 15 to between 16 and 23, in a scratch run of the bench at commit 0fe908c whose copies were not kept.
