@@ -10,7 +10,7 @@ The searches themselves are right. Every one of the 15 searches, in both chop st
 
 ## Fix
 
-None yet. Landing within one code of the true codes needs a calibration that measures the whole chain (for example a final pass that trims against the sum of the intervals, or a finer last round), which is the logic's to decide. The case stays as a listed miss.
+None on this branch. The calibration is the logic's to change, and the case stays as a listed miss.
 
 ## Runs
 
