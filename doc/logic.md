@@ -214,7 +214,7 @@ Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps i
 
 ## Logic bench
 
-The logic bench runs `nenfold_logic` in Icarus Verilog (`iverilog -g2012`) under cocotb 2.0.1 with the loop closed around the plant of the loop model. All cases share one compile and one simulation, each case starting from its own reset. `python3 benches/logic.py` (`make logic`) runs them and then the reset test of benches/logic_reset.py, and it is the `logic` bench of signoff with no corners, whose rows hold at tt. It prints one line per case with its verdict and CPU seconds, every check of the case below that line, and then `failures` (failed checks over every case), `cases`, `reset_unknown_outputs` and `cpu_s`. The run folder is `$SIGNOFF_DIR`, or build/logic.
+The logic bench runs `nenfold_logic` in Icarus Verilog (`iverilog -g2012`) under cocotb 2.0.1 with the loop closed around the plant of the loop model. All cases share one compile and one simulation, each case starting from its own reset. `python3 benches/logic.py` (`make logic`) runs the reset test of benches/logic_reset.py and then the cases, and it is the `logic` bench of signoff with no corners, whose rows hold at tt. It prints one line per case with its verdict and CPU seconds, every check of the case below that line, and then `failures` (failed checks over every case), `cases`, `reset_unknown_outputs` and `cpu_s`. The run folder is `$SIGNOFF_DIR`, or build/logic.
 
 ### Closing the loop
 
