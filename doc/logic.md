@@ -274,7 +274,7 @@ W is the rising edge that takes the CONTROL write of a tracking start.
 
 ### Results
 
-`python3 benches/logic.py` on main after the gear change (commit in the log of this file) gave the figures below, with
+`python3 benches/logic.py` at commit 21e4b1b, after the gear change, gave the figures below, with
 14.7 s of CPU time for the whole bench (19 cases in 0.02 to 4.1 s each).
 
 | figure | value | limit |
