@@ -166,6 +166,97 @@ def tap_intervals_deg(t, taps, level, start=None, stop=None):
     return means, period
 
 
+def tap_frequency(t, taps, level, start=None, stop=None):
+    """Frequency from the rising edges of the eight taps in the window, by a least-squares fit of one period with
+    an offset for each tap.
+
+    The merged edges must follow the tap order. Each tap's offset is its own, so a tap's threshold offset moves no
+    figure, and every edge in the window counts, where a first-to-last-edge period uses two.
+    """
+    taps = list(taps)
+    if len(taps) != 8:
+        raise ValueError(f"expected 8 taps, got {len(taps)}")
+    marks = []
+    for index, signal in enumerate(taps):
+        _, signal = _waveform(t, signal)
+        edges = _window(crossings(t, signal, level, "rise"), start, stop)
+        marks += [(edge, index) for edge in edges]
+    marks.sort()
+    if len(marks) < 9:
+        raise ValueError(f"{len(marks)} tap edges in the window, need at least 9")
+    times = numpy.array([edge for edge, _ in marks])
+    order = numpy.array([index for _, index in marks])
+    if numpy.any(numpy.mod(numpy.diff(order), 8) != 1):
+        raise ValueError("tap edges do not follow the tap order")
+
+    # Edge m of the merged train is cycle (first + m) // 8 of its tap.
+    cycle = (order[0] + numpy.arange(times.size)) // 8
+    spread = 0.0
+    product = 0.0
+    for index in range(8):
+        mine = order == index
+        if numpy.count_nonzero(mine) < 2:
+            continue
+        k = cycle[mine] - cycle[mine].mean()
+        spread += float(numpy.sum(k * k))
+        product += float(numpy.sum(k * (times[mine] - times[mine].mean())))
+    if product <= 0:
+        raise ValueError("tap edges give no positive period")
+    return spread / product
+
+
+def carry_step_lsb(f_zero, f_below, f_above, f_full, full=63):
+    """Frequency step from fine code full // 2 to full // 2 + 1, in LSB of the mean fine slope from 0 to full."""
+    values = [_number(name, value) for name, value in
+              (("f_zero", f_zero), ("f_below", f_below), ("f_above", f_above), ("f_full", f_full))]
+    if min(values) <= 0:
+        raise ValueError(f"frequencies must be positive: {values}")
+    if isinstance(full, bool) or not isinstance(full, (int, numpy.integer)) or full < 2:
+        raise ValueError(f"full must be an integer of at least 2, got {full!r}")
+    f_zero, f_below, f_above, f_full = values
+    if f_full <= f_zero:
+        raise ValueError(f"the fine code does not raise the frequency: {f_zero} at 0, {f_full} at {full}")
+    return (f_above - f_below) / ((f_full - f_zero) / full)
+
+
+def alternating_step(centres, values, upper, drift_order=2):
+    """Step between two codes measured in alternating slots (ABBA or ABBA ABBA), with a polynomial drift in time of
+    the given order removed.
+
+    Returns the step (upper minus lower code) and its standard error from the fit residual. When the slots are evenly
+    spaced in an order symmetric about its centre (ABBA ABBA), an odd term of the next order (a cubic drift under a
+    quadratic fit) does not move the step either.
+    """
+    if isinstance(drift_order, bool) or not isinstance(drift_order, (int, numpy.integer)) or drift_order < 0:
+        raise ValueError(f"drift_order must be a non-negative integer, got {drift_order!r}")
+    needed = drift_order + 3
+    centres = _series("slot centres", centres, needed)
+    values = _series("slot values", values, needed)
+    flags = _series("upper flags", upper, needed)
+    if not centres.size == values.size == flags.size:
+        raise ValueError(f"lengths differ: {centres.size} centres, {values.size} values, {flags.size} flags")
+    _ascending("slot centres", centres, strict=True)
+    if not numpy.all((flags == 0) | (flags == 1)) or flags.min() == flags.max():
+        raise ValueError("upper flags must be 0 or 1, with both present")
+    scale = centres - centres.mean()
+    scale /= numpy.max(numpy.abs(scale))
+    design = numpy.column_stack([scale ** power for power in range(drift_order + 1)] + [flags])
+
+    # An order such as AAABB leaves the step to be told from the drift by its curvature alone. Refuse any order
+    # whose step is more than twice as uncertain as a plain difference of means with no drift.
+    if numpy.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("the order of the slots does not separate the step from the drift")
+    inflation = numpy.linalg.inv(design.T @ design)[-1, -1] / (4.0 / values.size)
+    if inflation > 2.0:
+        raise ValueError(f"the order of the slots leaves the step {inflation:.1f} times as uncertain as it must be")
+    coefficients, _, _, _ = numpy.linalg.lstsq(design, values, rcond=None)
+    residual = values - design @ coefficients
+    freedom = values.size - design.shape[1]
+    variance = float(residual @ residual) / freedom
+    error = math.sqrt(variance * numpy.linalg.inv(design.T @ design)[-1, -1])
+    return float(coefficients[-1]), error
+
+
 def spacing_error_of_intervals(intervals_deg):
     """Largest deviation from 45 degrees of eight adjacent intervals."""
     intervals = _series("intervals", intervals_deg)

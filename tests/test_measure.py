@@ -605,3 +605,117 @@ def test_intervals_refuse_swapped_taps_short_windows_and_bad_input():
         measure.tap_intervals_deg(t, taps[:4] + [broken] + taps[5:], LEVEL)
     with pytest.raises(ValueError):
         measure.spacing_error_of_intervals([45.0] * 7)
+
+
+# FREQUENCY FROM EVERY TAP EDGE
+
+def test_tap_frequency_of_ideal_taps_in_just_over_a_period():
+    t, taps = taps_with_lags(ideal_lags())
+    assert measure.tap_frequency(t, taps, LEVEL, start=0.3e-9, stop=0.53e-9) == pytest.approx(5e9, rel=1e-6)
+
+
+def test_tap_frequency_ignores_fixed_tap_offsets():
+    lags = ideal_lags()
+    lags[1] += 6.0
+    lags[6] -= 9.0
+    t, taps = taps_with_lags(lags, frequency=1.25e9, stop=4e-9, step=1e-12)
+    assert measure.tap_frequency(t, taps, LEVEL, start=0.2e-9, stop=3.9e-9) == pytest.approx(1.25e9, rel=1e-6)
+
+
+def test_tap_frequency_follows_the_window_across_a_frequency_step():
+    slow = taps_with_lags(ideal_lags(), frequency=4e9, stop=2e-9)
+    fast = taps_with_lags(ideal_lags(), frequency=5e9, stop=2e-9)
+    t = slow[0]
+    taps = [numpy.where(t < 1e-9, low, high) for low, high in zip(slow[1], fast[1])]
+    assert measure.tap_frequency(t, taps, LEVEL, start=0.1e-9, stop=0.95e-9) == pytest.approx(4e9, rel=1e-6)
+    assert measure.tap_frequency(t, taps, LEVEL, start=1.1e-9, stop=1.95e-9) == pytest.approx(5e9, rel=1e-6)
+
+
+def test_tap_frequency_refuses_swapped_taps_short_windows_and_bad_input():
+    t, taps = taps_with_lags(ideal_lags())
+    swapped = list(taps)
+    swapped[2], swapped[5] = swapped[5], swapped[2]
+    with pytest.raises(ValueError):
+        measure.tap_frequency(t, swapped, LEVEL, start=0.1e-9, stop=1.1e-9)
+    with pytest.raises(ValueError):
+        measure.tap_frequency(t, taps, LEVEL, start=0.3e-9, stop=0.45e-9)
+    with pytest.raises(ValueError):
+        measure.tap_frequency(t, taps[:7], LEVEL)
+    broken = taps[3].copy()
+    broken[20] = numpy.nan
+    with pytest.raises(ValueError):
+        measure.tap_frequency(t, taps[:3] + [broken] + taps[4:], LEVEL)
+
+
+# FINE CARRY
+
+def test_carry_step_in_lsb_of_the_mean_slope():
+    # 63 LSB of 2 MHz from 5 GHz, and 3 MHz (1.5 LSB) from fine 31 to 32.
+    assert measure.carry_step_lsb(5.000e9, 5.062e9, 5.065e9, 5.126e9) == pytest.approx(1.5)
+
+
+def test_carry_step_keeps_its_sign():
+    assert measure.carry_step_lsb(5.000e9, 5.065e9, 5.062e9, 5.126e9) == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("values", [(5.126e9, 5.062e9, 5.065e9, 5.0e9), (0, 1, 2, 3), ("x", 1, 2, 3),
+                                    (5e9, float("nan"), 5.1e9, 5.2e9)])
+def test_carry_step_refuses_bad_input(values):
+    with pytest.raises(ValueError):
+        measure.carry_step_lsb(*values)
+
+
+def alternating(step, drift):
+    centres = 1e-9 * numpy.arange(8)
+    upper = numpy.array([0, 1, 1, 0, 0, 1, 1, 0])
+    values = 5e9 + step * upper + drift(centres)
+    return centres, values, upper
+
+
+def test_alternating_step_removes_a_cubic_drift():
+    centres, values, upper = alternating(2.4e6, lambda t: -3e14 * t + 2e22 * t ** 2 - 1e30 * t ** 3)
+    step, error = measure.alternating_step(centres, values, upper)
+    assert step == pytest.approx(2.4e6, rel=1e-6)
+    assert error >= 0
+
+
+def test_alternating_step_keeps_its_sign_and_size():
+    centres, values, upper = alternating(-1.2e6, lambda t: 1e14 * t)
+    assert measure.alternating_step(centres, values, upper)[0] == pytest.approx(-1.2e6, rel=1e-6)
+    assert measure.alternating_step(centres, values, 1 - upper)[0] == pytest.approx(1.2e6, rel=1e-6)
+
+
+def test_alternating_step_error_grows_with_noise():
+    centres, values, upper = alternating(2e6, lambda t: 0 * t)
+    noise = numpy.array([1, -1, 1, 1, -1, 1, -1, -1]) * 1e5
+    _, quiet = measure.alternating_step(centres, values + noise, upper)
+    _, loud = measure.alternating_step(centres, values + 4 * noise, upper)
+    assert loud == pytest.approx(4 * quiet, rel=1e-6)
+    assert quiet > 0
+
+
+def test_abba_with_a_linear_drift():
+    centres, values, upper = alternating(-0.8e6, lambda t: 2e14 * t)
+    step, _ = measure.alternating_step(centres[:4], values[:4], upper[:4], drift_order=1)
+    assert step == pytest.approx(-0.8e6, rel=1e-6)
+
+
+def test_alternating_step_refuses_bad_input():
+    centres, values, upper = alternating(2e6, lambda t: 0 * t)
+    with pytest.raises(ValueError):
+        measure.alternating_step(centres[:7], values, upper)
+    with pytest.raises(ValueError):
+        measure.alternating_step(centres, values, numpy.zeros(8))
+    with pytest.raises(ValueError):
+        measure.alternating_step(centres, values, upper * 2)
+    with pytest.raises(ValueError):
+        measure.alternating_step(centres[::-1], values, upper)
+    with pytest.raises(ValueError):
+        measure.alternating_step(centres[:4], values[:4], upper[:4])
+    with pytest.raises(ValueError):
+        measure.alternating_step(centres, values, upper, drift_order=-1)
+    with pytest.raises(ValueError):
+        measure.alternating_step(centres, values, upper, drift_order=1.5)
+    # Lower codes first, then upper codes: a drift can mimic the step.
+    with pytest.raises(ValueError):
+        measure.alternating_step(centres, values, [0, 0, 0, 0, 1, 1, 1, 1])
