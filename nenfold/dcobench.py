@@ -85,13 +85,26 @@ def schedule(codes, slots, reset_end=RESET):
     return starts, reset_end + START + float(numpy.sum(slots))
 
 
+def slot_plan(codes, windows, settle, jump_settle, jump):
+    """Slot lengths and settling times for codes measured over the given windows in that order. A slot whose code
+    moves the weight by more than jump fine units, or changes the band, settles for jump_settle; the others, and the
+    first, for settle."""
+    codes = [check_code(code) for code in codes]
+    if len(codes) != len(windows) or not codes:
+        raise ValueError(f"{len(codes)} codes and {len(windows)} windows")
+    weights = [coarse * 32 + fine for _, coarse, fine in codes]
+    settles = [settle]
+    for previous, code, before, after in zip(codes, codes[1:], weights, weights[1:]):
+        settles.append(jump_settle if abs(after - before) > jump or code[0] != previous[0] else settle)
+    return [wait + window + 2 * EDGE for wait, window in zip(settles, windows)], settles
+
+
 def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vectors=("t0",), step=STEPS[0],
          from_initial=False, title="dco bench"):
-    """A transient that holds each code for its slot. Reset is high from 20 ps to RESET, or for LATCH_HOLD from
+    """A transient that holds each code for its slot. Reset is high from the start to RESET, or for LATCH_HOLD from
     reset_at."""
     codes = [check_code(code) for code in codes]
     vdd = spice.parameters()["vdd"]
-    rise = 20e-12 if reset_at is None else reset_at
     reset_end = RESET if reset_at is None else reset_at + LATCH_HOLD
     starts, stop = schedule(codes, slots, reset_end)
     times = list(starts)
@@ -106,6 +119,7 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
     per_code = [logic_levels(code) for code in codes]
     for name in per_code[0]:
         lines.append(f"V{name} {name} 0 {pwl(times, [levels[name] for levels in per_code], vdd)}")
+    rise = 20e-12 if reset_at is None else reset_at
     lines.append(f"Vsrst srst 0 pwl(0 0 {rise:.6g} 0 {rise + EDGE:.6g} {vdd:g} {reset_end:.6g} {vdd:g} "
                  f"{reset_end + EDGE:.6g} 0)")
     lines.append("")
@@ -124,16 +138,18 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
     lines += [f"Xload{j} t{j} vdd vss dummy" for j in range(8)]
     lines.append("")
 
-    # The operating point is solved with reset low, near the state that reset forces. A nodeset alone lets the
-    # solver find the balanced point of the ring, which starts by itself, so a latched start skips the operating
-    # point and begins from its initial condition, as does a run whose operating point failed.
+    # The operating point is solved with the nodes held at the state that reset forces (.ic without uic), so the ring
+    # runs from the first picosecond with its supply and bias at their own levels. A nodeset alone let the solver
+    # land in one of the two latched states of the ring at weight 0 under some mismatch seeds, which a 0.3 ns reset
+    # did not clear. A latched start skips the operating point and begins from its initial condition, as does a run
+    # whose operating point failed.
     high = 0.9 * vdd
     if latched:
         state = " ".join(f"v(xdco.p{j})={0 if j % 2 == 0 else high:g}" for j in range(8))
     else:
         state = " ".join(f"v(xdco.p{j})={0 if j < 4 else high:g}" for j in range(8))
     initial = latched or from_initial
-    lines.append(f".{'ic' if initial else 'nodeset'} {state}")
+    lines.append(f".ic {state}")
     lines.append(".option method=trap itl4=40 klu")
     traces = " ".join(vectors) + " i(vdco)"
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", f"save {traces}",
@@ -145,14 +161,14 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
 
 # RUN
 
-def simulate(codes, slots, folder, name="dco", **options):
+def simulate(codes, slots, folder, name="dco", steps=STEPS, **options):
     """Run one deck; returns the waveform, slot starts, run end, wall time and time points."""
     began = time.time()
 
     # Newton sometimes fails at the band-line nodes at a step-dependent time point, and a smaller step passes
     # there. At ff the operating point can fail too, and the run then starts from the reset state instead.
     # Only these failures are retried, and the log of each failed attempt is kept.
-    attempts = [(False, step) for step in STEPS]
+    attempts = [(False, step) for step in steps]
     number = 0
     while True:
         from_initial, step = attempts[number]
@@ -164,7 +180,7 @@ def simulate(codes, slots, folder, name="dco", **options):
             message = str(error)
             no_point = "op failed" in message and not from_initial and not options.get("latched")
             if no_point:
-                attempts = attempts[:number + 1] + [(True, step) for step in STEPS]
+                attempts = attempts[:number + 1] + [(True, step) for step in steps]
             if not (no_point or "Timestep too small" in message) or number == len(attempts) - 1:
                 raise
             (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.attempt{number + 1}.log")
@@ -179,13 +195,26 @@ def simulate(codes, slots, folder, name="dco", **options):
 
 
 def windows(starts, stop, settle=SETTLE):
-    """Measurement window of each slot: from the settle time to just before the next code."""
+    """Measurement window of each slot: from the settle time to just before the next code. settle is one time for
+    every slot or a list with one for each."""
     ends = numpy.append(starts[1:], stop)
-    return [(start + settle, end - 2 * EDGE) for start, end in zip(starts, ends)]
+    settles = list(settle) if numpy.iterable(settle) else [settle] * len(starts)
+    if len(settles) != len(starts):
+        raise ValueError(f"{len(settles)} settle times for {len(starts)} slots")
+    return [(start + wait, end - 2 * EDGE) for start, end, wait in zip(starts, ends, settles)]
 
 
 def frequency_of(wave, window, vdd):
     return measure.frequency(wave["time"], wave["t0"], vdd / 2, *window)
+
+
+def tap_frequency_of(wave, window, vdd):
+    return measure.tap_frequency(wave["time"], [wave[f"t{j}"] for j in range(8)], vdd / 2, *window)
+
+
+def intervals_of(wave, window, vdd):
+    """Mean interval from each tap to the next in degrees, and the period."""
+    return measure.tap_intervals_deg(wave["time"], [wave[f"t{j}"] for j in range(8)], vdd / 2, *window)
 
 
 def lags_of(wave, window, vdd):

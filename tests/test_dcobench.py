@@ -150,7 +150,7 @@ def test_smaller_step_after_timestep_failure(tmp_path, monkeypatch):
 def test_initial_condition_after_operating_point_failure(tmp_path, monkeypatch):
     decks = fake_runs(monkeypatch, ["ngspice failed: Error: Transient op failed, timestep too small"])
     dcobench.simulate([(0, 0, 0)], [1e-9], tmp_path, "run")
-    assert ".nodeset" in decks[0] and " uic" not in decks[0]
+    assert " uic" not in decks[0]
     assert ".ic" in decks[1] and "tran 1.5e-12 " in decks[1] and decks[1].count(" uic") == 1
 
 
@@ -176,3 +176,60 @@ def test_seed_and_mismatch_reach_the_deck(monkeypatch):
     text = dcobench.deck([(0, 0, 0)], [1e-9], mismatch=1, seed=3)[0]
     assert text.count(".option seed=") == 1 and ".option seed=3" in text
     assert ".param mismatch=1" in text
+
+
+# SLOT PLAN
+
+def test_long_settle_only_after_a_large_jump_or_a_band_change():
+    codes = [(5, 0, 0), (5, 15, 63), (5, 6, 0), (5, 6, 63), (5, 6, 31), (4, 6, 31)]
+    slots, settles = dcobench.slot_plan(codes, [0.3e-9] * 6, 0.1e-9, 0.2e-9, 64)
+    assert settles == pytest.approx([0.1e-9, 0.2e-9, 0.2e-9, 0.1e-9, 0.1e-9, 0.2e-9])
+    assert slots[1] == pytest.approx(0.5e-9 + 2 * dcobench.EDGE)
+
+
+def test_jump_of_exactly_the_limit_is_small():
+    _, settles = dcobench.slot_plan([(5, 2, 0), (5, 0, 0), (5, 4, 1)], [0.3e-9] * 3, 0.1e-9, 0.2e-9, 64)
+    assert settles == pytest.approx([0.1e-9, 0.1e-9, 0.2e-9])
+
+
+def test_slot_plan_refuses_bad_input():
+    with pytest.raises(ValueError):
+        dcobench.slot_plan([(5, 0, 0)], [0.3e-9, 0.3e-9], 0.1e-9, 0.2e-9, 64)
+    with pytest.raises(ValueError):
+        dcobench.slot_plan([(5, 16, 0)], [0.3e-9], 0.1e-9, 0.2e-9, 64)
+    with pytest.raises(ValueError):
+        dcobench.slot_plan([], [], 0.1e-9, 0.2e-9, 64)
+
+
+def test_windows_take_a_settle_for_each_slot():
+    starts, stop = dcobench.schedule([(0, 0, 0), (1, 0, 0)], [1e-9, 1e-9])
+    first, second = dcobench.windows(starts, stop, [0.1e-9, 0.3e-9])
+    assert first[0] == pytest.approx(starts[0] + 0.1e-9)
+    assert second[0] == pytest.approx(starts[1] + 0.3e-9)
+    with pytest.raises(ValueError):
+        dcobench.windows(starts, stop, [0.1e-9])
+
+
+def test_steps_given_to_simulate_replace_the_default(tmp_path, monkeypatch):
+    failure = "ngspice failed: doAnalyses: TRAN:  Timestep too small"
+    decks = fake_runs(monkeypatch, [failure])
+    with pytest.raises(dcobench.spice.SimulationError):
+        dcobench.simulate([(0, 0, 0)], [1e-9], tmp_path, "run", steps=(3e-12,))
+    assert len(decks) == 1 and "tran 3e-12 " in decks[0]
+
+
+def test_tap_frequency_of_known_signal():
+    wave = eight_phases(5e9)
+    assert dcobench.tap_frequency_of(wave, (0.2e-9, 0.45e-9), VDD) == pytest.approx(5e9, rel=1e-3)
+
+
+def test_operating_point_held_at_the_reset_state_unless_the_ring_starts_latched(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("CORNER", "tt")
+    plain = dcobench.deck([(0, 0, 0)], [1e-9])[0]
+    latched = dcobench.deck([(0, 0, 0)], [1e-9], latched=True, reset_at=0.8e-9)[0]
+    assert ".ic v(xdco.p0)=0 v(xdco.p1)=0 v(xdco.p2)=0 v(xdco.p3)=0 v(xdco.p4)=0.63 " in plain
+    assert " uic" not in plain and "Vsrst srst 0 pwl(0 0 2e-11 0 " in plain
+    assert ".ic v(xdco.p0)=0 v(xdco.p1)=0.63 v(xdco.p2)=0 " in latched
+    assert " uic" in latched and "Vsrst srst 0 pwl(0 0 8e-10 0 " in latched
