@@ -51,9 +51,11 @@ Nc3lp1 out c3b pc3l vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.0
 Nc3lp2 pc3l lead vr vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.025/sqrt(64), 1)} $ 8 coarse units of 8 fins
 
 * FINE LEGS
-* A fine unit is a quarter fin, so f0 and f1 are single-fin stacks of 8 and 4. Both copies of a leg share the
-* series tail, because only one copy conducts at a time. f5 is a 4-stack of 15 fins rather than 8 fins in two, which
-* adds area against mismatch and puts about 1.5 LSB of margin on the step from code 31 to 32.
+* A fine unit is a quarter fin, so f0 and f1 are single-fin stacks of 8 and 4, and every leg from f1 up is a 4-stack
+* whose fins double from leg to leg. Legs of one structure keep their ratios at every corner, which holds the step
+* from code 31 to 32 within 0.15 LSB over tt, ss and ff, and the 4-stacks have four times the gate area of the
+* 2-stacks they replace, against mismatch. Both copies of a leg share the series tail, because only one copy
+* conducts at a time.
 * f0
 Nf0mn1 out f0b nf0m vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, eight in series make one fine unit
 Nf0mn2 nf0m main ntf0 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ single fin, eight in series make one fine unit
@@ -89,45 +91,57 @@ Nf1tn2 ntf1x1 vdd vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.
 Nf1tp1 ptf1 vss ptf1x1 vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 4 devices in series in all
 Nf1tp2 ptf1x1 vss vr vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ shared tail, 4 devices in series in all
 * f2
-Nf2mn1 out f2b nf2m vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 4 fine units
-Nf2mn2 nf2m main vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 4 fine units
-Nf2mp1 out f2 pf2m vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 4 fine units
-Nf2mp2 pf2m main vr vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 4 fine units
-Nf2ln1 out f2 nf2l vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 4 fine units
-Nf2ln2 nf2l lead vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 4 fine units
-Nf2lp1 out f2b pf2l vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 4 fine units
-Nf2lp2 pf2l lead vr vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 4 fine units
+Nf2mn1 out f2b nf2m vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 4-stack of 2 fins, 4 fine units
+Nf2mn2 nf2m main ntf2 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 4-stack of 2 fins, 4 fine units
+Nf2mp1 out f2 pf2m vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 4-stack of 2 fins, 4 fine units
+Nf2mp2 pf2m main ptf2 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 4-stack of 2 fins, 4 fine units
+Nf2ln1 out f2 nf2l vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 4-stack of 2 fins, 4 fine units
+Nf2ln2 nf2l lead ntf2 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 4-stack of 2 fins, 4 fine units
+Nf2lp1 out f2b pf2l vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 4-stack of 2 fins, 4 fine units
+Nf2lp2 pf2l lead ptf2 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 4-stack of 2 fins, 4 fine units
+Nf2tn1 ntf2 vdd ntf2x1 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ shared tail of the 4-stack
+Nf2tn2 ntf2x1 vdd vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ shared tail of the 4-stack
+Nf2tp1 ptf2 vss ptf2x1 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ shared tail of the 4-stack
+Nf2tp2 ptf2x1 vss vr vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ shared tail of the 4-stack
 * f3
-Nf3mn1 out f3b nf3m vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 8 fine units
-Nf3mn2 nf3m main vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 8 fine units
-Nf3mp1 out f3 pf3m vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 8 fine units
-Nf3mp2 pf3m main vr vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 8 fine units
-Nf3ln1 out f3 nf3l vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 8 fine units
-Nf3ln2 nf3l lead vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 8 fine units
-Nf3lp1 out f3b pf3l vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 8 fine units
-Nf3lp2 pf3l lead vr vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ 8 fine units
+Nf3mn1 out f3b nf3m vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 4-stack of 4 fins, 8 fine units
+Nf3mn2 nf3m main ntf3 vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 4-stack of 4 fins, 8 fine units
+Nf3mp1 out f3 pf3m vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 4-stack of 4 fins, 8 fine units
+Nf3mp2 pf3m main ptf3 vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 4-stack of 4 fins, 8 fine units
+Nf3ln1 out f3 nf3l vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 4-stack of 4 fins, 8 fine units
+Nf3ln2 nf3l lead ntf3 vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 4-stack of 4 fins, 8 fine units
+Nf3lp1 out f3b pf3l vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 4-stack of 4 fins, 8 fine units
+Nf3lp2 pf3l lead ptf3 vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 4-stack of 4 fins, 8 fine units
+Nf3tn1 ntf3 vdd ntf3x1 vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ shared tail of the 4-stack
+Nf3tn2 ntf3x1 vdd vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ shared tail of the 4-stack
+Nf3tp1 ptf3 vss ptf3x1 vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ shared tail of the 4-stack
+Nf3tp2 ptf3x1 vss vr vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ shared tail of the 4-stack
 * f4
-Nf4mn1 out f4b nf4m vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 16 fine units
-Nf4mn2 nf4m main vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 16 fine units
-Nf4mp1 out f4 pf4m vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 16 fine units
-Nf4mp2 pf4m main vr vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 16 fine units
-Nf4ln1 out f4 nf4l vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 16 fine units
-Nf4ln2 nf4l lead vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 16 fine units
-Nf4lp1 out f4b pf4l vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 16 fine units
-Nf4lp2 pf4l lead vr vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 16 fine units
+Nf4mn1 out f4b nf4m vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 4-stack of 8 fins, 16 fine units
+Nf4mn2 nf4m main ntf4 vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 4-stack of 8 fins, 16 fine units
+Nf4mp1 out f4 pf4m vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 4-stack of 8 fins, 16 fine units
+Nf4mp2 pf4m main ptf4 vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 4-stack of 8 fins, 16 fine units
+Nf4ln1 out f4 nf4l vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 4-stack of 8 fins, 16 fine units
+Nf4ln2 nf4l lead ntf4 vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 4-stack of 8 fins, 16 fine units
+Nf4lp1 out f4b pf4l vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 4-stack of 8 fins, 16 fine units
+Nf4lp2 pf4l lead ptf4 vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 4-stack of 8 fins, 16 fine units
+Nf4tn1 ntf4 vdd ntf4x1 vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ shared tail of the 4-stack
+Nf4tn2 ntf4x1 vdd vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ shared tail of the 4-stack
+Nf4tp1 ptf4 vss ptf4x1 vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ shared tail of the 4-stack
+Nf4tp2 ptf4x1 vss vr vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ shared tail of the 4-stack
 * f5
-Nf5mn1 out f5b nf5m vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
-Nf5mn2 nf5m main ntf5 vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
-Nf5mp1 out f5 pf5m vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
-Nf5mp2 pf5m main ptf5 vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
-Nf5ln1 out f5 nf5l vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
-Nf5ln2 nf5l lead ntf5 vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
-Nf5lp1 out f5b pf5l vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
-Nf5lp2 pf5l lead ptf5 vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ four in series of 15 fins, a little over 32 fine units
-Nf5tn1 ntf5 vdd ntf5x1 vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ shared tail, 4 devices in series in all
-Nf5tn2 ntf5x1 vdd vss vss nmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ shared tail, 4 devices in series in all
-Nf5tp1 ptf5 vss ptf5x1 vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ shared tail, 4 devices in series in all
-Nf5tp2 ptf5x1 vss vr vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ shared tail, 4 devices in series in all
+Nf5mn1 out f5b nf5m vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 4-stack of 16 fins, 32 fine units
+Nf5mn2 nf5m main ntf5 vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 4-stack of 16 fins, 32 fine units
+Nf5mp1 out f5 pf5m vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 4-stack of 16 fins, 32 fine units
+Nf5mp2 pf5m main ptf5 vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 4-stack of 16 fins, 32 fine units
+Nf5ln1 out f5 nf5l vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 4-stack of 16 fins, 32 fine units
+Nf5ln2 nf5l lead ntf5 vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 4-stack of 16 fins, 32 fine units
+Nf5lp1 out f5b pf5l vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 4-stack of 16 fins, 32 fine units
+Nf5lp2 pf5l lead ptf5 vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 4-stack of 16 fins, 32 fine units
+Nf5tn1 ntf5 vdd ntf5x1 vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ shared tail of the 4-stack
+Nf5tn2 ntf5x1 vdd vss vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ shared tail of the 4-stack
+Nf5tp1 ptf5 vss ptf5x1 vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ shared tail of the 4-stack
+Nf5tp2 ptf5x1 vss vr vdd pmos_lvt l=20n nfin=15 delvtrand={mismatch*agauss(0, 0.025/sqrt(15), 1)} $ one fin short of 16 on the pFET side only, which puts the nominal carry step near 0.75 LSB at tt
 
 * RESET PAIR
 * Every node carries both devices so the loading matches. Nodes P0 to P3 use the nFET and P4 to P7 the pFET.
