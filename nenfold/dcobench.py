@@ -166,8 +166,9 @@ def simulate(codes, slots, folder, name="dco", steps=STEPS, **options):
     began = time.time()
 
     # Newton sometimes fails at the band-line nodes at a step-dependent time point, and a smaller step passes
-    # there. At ff the operating point can fail too, and the run then starts from the reset state instead.
-    # Only these failures are retried, and the log of each failed attempt is kept.
+    # there. The operating point can fail too (seen at ff), or the first time point after it (seen at ss under
+    # mismatch, at every step), and the run then starts from the reset state instead, whose supply settles about
+    # 2 ns later. Only these failures are retried, and the log of each failed attempt is kept.
     attempts = [(False, step) for step in steps]
     number = 0
     while True:
@@ -178,7 +179,8 @@ def simulate(codes, slots, folder, name="dco", steps=STEPS, **options):
             break
         except spice.SimulationError as error:
             message = str(error)
-            no_point = "op failed" in message and not from_initial and not options.get("latched")
+            no_point = (("op failed" in message or "initial timepoint" in message) and not from_initial
+                        and not options.get("latched"))
             if no_point:
                 attempts = attempts[:number + 1] + [(True, step) for step in steps]
             if not (no_point or "Timestep too small" in message) or number == len(attempts) - 1:

@@ -154,6 +154,14 @@ def test_initial_condition_after_operating_point_failure(tmp_path, monkeypatch):
     assert ".ic" in decks[1] and "tran 1.5e-12 " in decks[1] and decks[1].count(" uic") == 1
 
 
+def test_initial_condition_after_the_first_time_point_fails(tmp_path, monkeypatch):
+    failure = 'ngspice failed: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "b1"'
+    decks = fake_runs(monkeypatch, [failure])
+    dcobench.simulate([(0, 0, 0)], [1e-9], tmp_path, "run")
+    assert len(decks) == 2
+    assert " uic" not in decks[0] and " uic" in decks[1] and "tran 1.5e-12 " in decks[1]
+
+
 def test_other_failures_are_not_retried(tmp_path, monkeypatch):
     decks = fake_runs(monkeypatch, ["ngspice failed: Error: unknown subckt"])
     with pytest.raises(dcobench.spice.SimulationError):
