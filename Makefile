@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export CORNER
 
-.PHONY: all setup loop-ci cosim dco divider saff phasegen loop  logic-test pytest test signoff pending plots clean
+.PHONY: all setup loop-ci cosim dco dco-sweep divider saff phasegen loop  logic-test pytest test signoff pending plots clean
 
 all: cosim
 
@@ -22,6 +22,10 @@ logic-test:
 # BLOCK BENCHES
 dco:
 	$(PYTHON) benches/dco.py
+
+# Every code of the band near 5 GHz over 32 seeds at tt, four runs at a time; hours of CPU, recorded, not in CI.
+dco-sweep:
+	CORNER=tt $(PYTHON) benches/dco.py --every-code --seeds 1-32 --workers 4
 
 divider:
 	$(PYTHON) benches/divider.py
