@@ -20,6 +20,12 @@ TAPS = tuple(f"t{j}" for j in range(8))
 RANGE_SLOTS = (1.4e-9,) * 4 + (0.8e-9,) * 4
 RANGE_SETTLE = 0.2e-9
 
+# Largest step limits at which every frequency moved by less than 0.02 percent against half the step at tt (design
+# note: Step study of the oscillator decks), each followed by the smaller steps of a rerun after an abort. Bands 4 to
+# 7 need a smaller step than the decks near 5 GHz because their edges are faster.
+LOW_BAND_STEPS = (2.0e-12, 1.5e-12, 1.0e-12, 0.7e-12)
+HIGH_BAND_STEPS = (1.0e-12, 0.7e-12, 0.5e-12)
+
 # A window of 0.31 ns holds nine merged tap edges down to 3.7 GHz. After a weight change of more than two coarse
 # steps the intervals take about 0.15 ns to settle within 0.02 degrees, against 0.1 ns after a small one.
 SPACING_WINDOW = 0.31e-9
@@ -28,7 +34,7 @@ JUMP_SETTLE = 0.2e-9
 JUMP = 64  # fine units, two coarse steps
 
 # The fine carry is measured in alternating slots, because the band elements that are switched out take several
-# nanoseconds to settle after the start, and the frequency drifts by up to half an LSB a nanosecond meanwhile. The
+# nanoseconds to settle after the start, and the frequency drifts by a few tenths of an LSB a nanosecond. The
 # fit removes a quadratic drift, and the symmetric order keeps a cubic one out of the step too. A 0.36 ns window
 # gives most taps two edges, which brings the scatter of one window from 18 ppm (0.26 ns) to 4 ppm.
 CARRY_ORDER = (31, 32, 31, 32, 31)
@@ -105,7 +111,9 @@ class Run:
 
 # DECKS
 
-def range_run(folder, bands, steps=dcobench.STEPS):
+def range_run(folder, bands, steps=None):
+    if steps is None:
+        steps = LOW_BAND_STEPS if max(bands) < 4 else HIGH_BAND_STEPS
     codes = [(band, coarse, fine) for band in bands for coarse, fine in ((0, 0), (15, 63))]
     slots = [RANGE_SLOTS[band] for band, _, _ in codes]
     return Run(codes, slots, RANGE_SETTLE, folder, "range", steps)
@@ -155,8 +163,8 @@ def transistor_count():
 
 # FIGURES
 
-def tuning_range(pool, folder, steps=dcobench.STEPS):
-    halves = [pool.submit(range_run, folder / f"range{half}", range(4 * half, 4 * half + 4), steps) for half in (0, 1)]
+def tuning_range(pool, folder):
+    halves = [pool.submit(range_run, folder / f"range{half}", range(4 * half, 4 * half + 4)) for half in (0, 1)]
     runs = [half.result() for half in halves]
     bands = []
     for run in runs:
@@ -305,7 +313,7 @@ def every_code(seeds, workers, name):
         pending[seed] = [pool.submit(every_code_deck, folder, band, coarse, seed)
                          for coarse in range(dcobench.COARSE_MAX + 1)]
 
-    worst = []
+    worst, places, short = [], [], []
     for seed in seeds:
         path = folder / f"every_code_seed{seed}.csv"
         if seed in pending:
@@ -326,6 +334,8 @@ def every_code(seeds, workers, name):
         at = table[int(numpy.argmax(errors))]
         bench_codes = max(error for error, row in zip(errors, table) if (int(row["coarse"]), int(row["fine"])) in chosen)
         worst.append(float(errors.max()))
+        places.append((seed, at["coarse"], at["fine"]))
+        short.append(bench_codes)
         print(f"seed {seed}: worst {errors.max():.3f} deg at coarse {at['coarse']} fine {at['fine']}, "
               f"{bench_codes:.3f} deg at the bench's codes, mean over codes {errors.mean():.3f} deg", flush=True)
         for coarse in range(dcobench.COARSE_MAX + 1):
@@ -335,8 +345,11 @@ def every_code(seeds, workers, name):
         report(f"every_code_seed{seed}_deg", errors.max(), 3)
     pool.shutdown()
 
+    seed, coarse, fine = places[int(numpy.argmax(worst))]
+    print(f"worst code over the seeds: {max(worst):.3f} deg, seed {seed}, coarse {coarse}, fine {fine}")
     if len(worst) > 1:
         report("every_code_worst_seed_deg", max(worst), 3)
+        report("bench_codes_spacing_error_deg", measure.worst_of_seeds(short, "max"), 3)
         report("every_code_mean_plus_3sigma_deg", numpy.mean(worst) + 3 * numpy.std(worst, ddof=1), 3)
         report("every_code_spacing_error_deg", measure.worst_of_seeds(worst, "max"), 3)
     report("cpu_s", spice.cpu_seconds(), 4)
@@ -374,10 +387,12 @@ def step_study(steps, kinds, workers):
         except spice.SimulationError as error:
             return error
 
-    bands, runs = tuning_range(pool, folder / "bench")
-    band = dcobench.target_band(bands)
-    coarse = dcobench.coarse_near_target(*bands[band])
-    print(f"band {band}, coarse {coarse}")
+    runs, band, coarse = [], None, None
+    if set(kinds) - {"range0", "range1"}:
+        bands, runs = tuning_range(pool, folder / "bench")
+        band = dcobench.target_band(bands)
+        coarse = dcobench.coarse_near_target(*bands[band])
+        print(f"band {band}, coarse {coarse}")
 
     decks = {}
     for step in every:
