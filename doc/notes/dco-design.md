@@ -6,7 +6,7 @@ A band bank of switched capacitors on every node sets the band, a lightly starvi
 
 ## Node sizing
 
-Every leg is a two-device stack (enable at the output, input at the rail), which also serves as the stacked pair for flicker noise. The coarse unit is 8 fins, so the fine unit is a quarter fin.
+Every main, cross-coupled and coarse leg is a two-device stack (enable at the output, input at the rail), which also serves as the stacked pair for flicker noise. The coarse unit is 8 fins, so the fine unit is a quarter fin, and the fine legs are longer stacks (see dco-fine-carry.md).
 
 | element | size | reason |
 |---|---|---|
@@ -14,9 +14,8 @@ Every leg is a two-device stack (enable at the output, input at the rail), which
 | cross-coupled pair | stacked pair, 80 fins | about a fifth of the node drive, keeps P(j) and P(j+4) complementary |
 | c0 to c3 | 8, 16, 32, 64 fins | binary coarse weight |
 | f0 | stack of 8 single fins | one fine unit, six rail-side devices shared by both copies |
-| f1 | stack of 4 single fins | two fine units, two rail-side devices shared |
-| f2 to f4 | 1, 2, 4 fins | 4, 8 and 16 fine units |
-| f5 | stack of 4 at 15 fins | about 33.5 fine units, margin at the carry from 31 to 32 |
+| f1 to f5 | stacks of 4 at 1, 2, 4, 8 and 16 fins | 2 to 32 fine units, two rail-side devices shared; one structure keeps the ratios over corners |
+| f5 pFET rail-side device | 15 fins | puts the carry step from 31 to 32 near 0.75 LSB at tt |
 | reset pair | 16 fins each | needs no strength once reset has opened the supply switch |
 | tap buffer | inverter, 16 fins each | mismatch of the taps sets the spacing error |
 
@@ -44,45 +43,57 @@ Reset (rst high) opens the switch, empties the ring supply and pulls P0 to P3 lo
 | codebuf.sp | leaf | in out outb vdd vss |
 | bias.sp | leaf | pd vbp vdd vss |
 
-The tap outputs are inverted, so t(j) follows the complement of P(j) and still lags t0 by j times 45 degrees. One oscillator holds 957 transistors, of which the ring, header and band banks are 939.
+The tap outputs are inverted, so t(j) follows the complement of P(j) and still lags t0 by j times 45 degrees. One oscillator holds 1,053 transistors, of which the ring, header and band banks are 1,037.
 
 ## Bench
 
-`CORNER=tt python3 benches/dco.py` drives every code line from an ideal PWL source with 20 ps edges through a code buffer, takes vbp from the bias cell and loads every tap with a dummy. It runs four kinds of transient and one operating point:
+`CORNER=tt python3 benches/dco.py` drives every code line from an ideal PWL source with 20 ps edges through a code buffer, takes vbp from the bias cell and loads every tap with a dummy. Each transient holds a list of codes, one slot each, and every frequency comes from a least-squares fit of one period to the rising edges of all eight taps in the slot's window (`measure.tap_frequency`), every interval from the merged tap edges (`measure.tap_intervals_deg`). The bench runs five kinds of transient and one operating point:
 
-- both ends of every band, for the range and the overlap;
-- the band that holds 5 GHz nearest its centre, for the lags at weight 0 and full scale (no mismatch), the coarse step, the fine LSB, the carry step and the power just below 5 GHz;
-- a ring latched by initial conditions at weight 0, then reset;
-- for each of seeds 1 to 8, the 16 coarse codes at fine 0, 31, 32 and 63 in one transient with mismatch on;
+- range: both ends of every band, bands 0 to 3 in 1.4 ns slots and bands 4 to 7 in 0.8 ns slots, for the range and the overlap;
+- target: in the band that holds 5 GHz nearest its centre, with no mismatch, the lags at weight 0 and full scale, the coarse step and fine LSB at the coarse code just below 5 GHz, the carry step from fine 31 to 32 and the power;
+- latch: a ring latched by initial conditions at weight 0, then reset for 0.7 ns;
+- spacing: for each of seeds 1 to 8, with mismatch on, the codes (0, 0) and (15, 63) and, at the coarse code near 5 GHz, fine 0 and 63 and then 31, 32, 31, 32, 31 (design note: DCO spacing error over every code);
+- every code (`--every-code`, not in CI): the 64 fine codes of each coarse code, one transient for each;
 - an operating point of two tap buffers tied input to output, which must settle apart to show that two instances draw different offsets.
 
-Each deck runs with a 1.5 ps step limit and is rerun at 1.0 ps and 0.7 ps only after a "Timestep too small" abort. A deck whose operating point fails (seen at ff with mismatch) is rerun from the reset state without one. `nenfold.dcobench.frequencies(codes, folder)` gives the frequency of any list of (band, coarse, fine) codes from one transient at the current corner. `benches/plot_tuning.py` writes doc/dco_tuning_tt.png.
+The spacing error of a seed is the worst of its codes, and the bench prints the larger of the worst seed and the mean plus three standard deviations. The carry step of a seed is fitted to its five alternating slots with a quadratic drift (design note: DCO frequency drift after the start), in LSB of its own slope from fine 0 to 63. A slot settles for 0.1 ns after a small code change and 0.2 ns after a weight change of more than two coarse steps.
+
+Every deck but the latched one solves its operating point with the ring nodes held at the reset state (design note: DCO decks that start latched). Each deck runs with a 1.5 ps step limit (design note: Step study of the oscillator decks) and is rerun at 1.0 ps and 0.7 ps only after a "Timestep too small" abort; a deck whose operating point or first time point fails is rerun from the reset state with `uic`. The runs go four at a time, each holding a slot of the machine's pool. `nenfold.dcobench.frequencies(codes, folder)` gives the frequency of any list of (band, coarse, fine) codes from one transient at the current corner. `benches/plot_tuning.py` writes doc/dco_tuning_tt.png.
 
 ## Results
 
-These figures come from the schematic with `benches/dco.py`, run once at each corner outside signoff (run folders build/runs/tt/dco, ss/dco and ff/dco). Other simulations shared the machine during the runs, so the times are high. A 1 in a yes-or-no row means yes.
+These figures come from the schematic, printed by `signoff sim signoff/nenfold.toml dco --corner tt` (then ss, then ff, one run after another) on commit 1d4822a, outside CI. Other simulations shared the machine. A 1 in a yes-or-no row means yes.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency (GHz) | 1.909 | 1.134 | 3.23 |
-| highest frequency (GHz) | 8.139 | 5.378 | 11.85 |
-| least band overlap (%) | 38.5 | 34.3 | 44.6 |
-| spacing error under mismatch (deg) | 2.21 | 2.18 | 2.04 |
-| largest lag error, no mismatch (deg) | 0.0571 | 0.119 | 0.0145 |
-| coarse step near 5 GHz (%) | 1.51 | 1.78 | 1.59 |
-| fine LSB near 5 GHz (%) | 0.0497 | 0.0591 | 0.0517 |
-| step from fine 31 to 32 (LSB) | 1.85 | 2.02 | 1.6 |
-| smallest such step under mismatch (LSB) | 1.02 | 1.27 | 0.596 |
+| lowest frequency (GHz) | 1.906 | 1.134 | 3.22 |
+| highest frequency (GHz) | 8.095 | 5.356 | 11.76 |
+| least band overlap (%) | 39.3 | 35.1 | 45.3 |
+| spacing error under mismatch, 8 seeds (deg) | 3.16 | 3.27 | 3.00 |
+| worst seed (deg) | 2.67 | 2.72 | 2.51 |
+| largest lag error, no mismatch (deg) | 0.191 | 0.544 | 0.038 |
+| coarse step near 5 GHz (%) | 1.51 | 1.77 | 1.59 |
+| fine LSB near 5 GHz (%) | 0.0537 | 0.0637 | 0.0554 |
+| step from fine 31 to 32, no mismatch (LSB) | 0.785 | 0.71 | 0.751 |
+| smallest and largest such step, 8 seeds (LSB) | 0.339, 1.37 | 0.479, 1.28 | 0.385, 1.34 |
+| mean minus and plus three sigma of that step (LSB) | -0.202, 2.06 | 0.003, 1.76 | -0.196, 1.96 |
+| largest standard error of a seed's step (LSB) | 0.07 | 0.11 | 0.093 |
 | frequency rises with weight, every seed | 1 | 1 | 1 |
-| power just below 5 GHz (mW) | 7.25 | 4.92 | 11.8 |
+| power just below 5 GHz (mW) | 7.25 | 4.92 | 11.7 |
 | start from the latched ring | 1 | 1 | 1 |
-| band used near 5 GHz | 5 | 7 | 2 |
-| bench run time (s) | 1662 | 1593 | 2398 |
-| spacing sweep time (s) | 1491 | 1436 | 2095 |
+| band and coarse code near 5 GHz | 5, 6 | 7, 12 | 2, 7 |
+| CPU time of the bench (s) | 1,074 | 884 | 1,794 |
+| time points | 52,054 | 52,063 | 54,246 |
+
+The spacing figures are a new draw of the same distribution: the fine legs added devices to every node, which moves the mismatch draws of every device after them in the netlist, the tap buffers included. The worst seed (seed 4) comes from one tap interval, which stays about 2.5 degrees short at every code of the seed. The sweep of every code over 32 seeds gives the spread over more draws (design note: DCO spacing sweep of every code).
+
+At tt the range decks, the target deck and the eight seeds took 6,312, 7,762, 4,437 and 8 times 3,931 time points, and the latched start 2,095. At ff the operating point held at the reset state failed on every deck, and each deck ran again from the reset state with `uic`; the failed attempts and the slower start cost the extra CPU time there. At ss seed 1 ran from the reset state for the same reason (its first time point failed).
 
 ## Open items
 
-- The ring, header and band banks hold 939 transistors against the planned 700.
-- The bench took 27 minutes at tt and ss and 40 minutes at ff, almost all of it in the spacing sweep. At ff every deck fails at the 1.5 ps step limit and reruns at 1.0 ps.
-- The top band at ff reaches 11.9 GHz, which the divider's first cell must count during a band search.
-- The supply switch costs about 3.5 percent at the top of the ss range, which now ends at 5.38 GHz, 2.4 percent above 5.25 GHz. The least overlap at ss is 34.3 percent, just under the 35 percent we aimed for.
+- The ring, header and band banks hold 1,037 transistors against the planned 700.
+- At ff every deck spends a failed operating point before it runs from the reset state, which puts the bench at 1,794 s of CPU time at ff against about 1,000 s at tt and ss. The homotopies of ngspice (gmin and source stepping) all fail there with the nodes held.
+- The fine carry step holds between 0.2 and 1.5 LSB on every seed at every corner, but its spread (sigma about 0.38 LSB) puts mean minus three sigma below 0 and mean plus three sigma above 1.5 LSB (design note: DCO fine code at the f5 carry).
+- 32 fine LSB are about 1.13 coarse steps, so a carry of the integral into coarse moves the frequency by about four fine LSB.
+- The top band at ff reaches 11.8 GHz, which the divider's first cell must count during a band search.
+- The top of the ss range is 5.36 GHz, 2 percent above 5.25 GHz.
