@@ -1,0 +1,38 @@
+# dco bench run time
+
+## Failure
+
+In the clean-clone CI run of d4078a4 the dco bench printed 6,003, 5,803 and 6,222 s at tt, ss and ff, against about
+1,000 CPU s a corner in the plan's budget. Most of it was the spacing sweep: 8 seeds of 64 codes (16 coarse codes at
+fine 0, 31, 32 and 63) in 0.45 ns slots, about 30 ns a seed. The bench then started every run at once (12 workers a
+corner at a niceness of 10), which put more ngspice processes than cores on the machine and raised the cost of a time
+point about threefold.
+
+## Fix
+
+- Every ngspice run holds a slot of the machine's pool (one a core), so the bench runs four at a time and no longer
+  lowers its priority. It prints its CPU time (`cpu_s`, its own and its ngspice runs') and the time points of every
+  transient (`time_points`).
+- The spacing sweep keeps six codes a seed, from the every-code run of one seed (design note: DCO spacing error over
+  every code): both ends of the weight and fine 0, 63, 31 and 32 at the coarse code near 5 GHz, where the fine carry
+  is measured in the same transient. A seed is 5.8 ns and 3,931 time points at tt, against about 30 ns before.
+- The range decks measure each band end over just over one period of the merged tap edges, in 1.4 ns slots for
+  bands 0 to 3 and 0.8 ns for bands 4 to 7, at the steps of the step study (2 ps and 1 ps).
+- The latched start has a deck of its own of 3.1 ns.
+
+At tt the bench now runs 52,054 time points in 1,074 s of CPU time on a shared machine (about 21 ms a point, against
+the 16 to 18 ms of a quiet one), with the runs of commit 1d4822a:
+
+| deck | time points at tt | share |
+|---|---|---|
+| range, bands 0 to 3 (2 ps) | 6,312 | 12 % |
+| range, bands 4 to 7 (1 ps) | 7,762 | 15 % |
+| target, no mismatch | 4,437 | 9 % |
+| latched start | 2,095 | 4 % |
+| spacing and carry, 8 seeds | 31,448 | 60 % |
+
+At ss the bench took 884 s (52,063 points). At ff it took 1,794 s (54,246 points), because the operating point with
+the nodes held at the reset state fails there on every deck and each deck runs again from the reset state (design
+note: DCO decks that start latched). That case is open.
+
+Runs: `signoff sim signoff/nenfold.toml dco --corner tt`, then ss, then ff, commit 1d4822a, outside CI.
