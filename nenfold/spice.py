@@ -194,9 +194,11 @@ def spiceinit(folder):
     return str(folder)
 
 
-def run(deck, folder, name="run", priority=5):
-    """Run one deck in batch mode, holding a slot of the pool at the given priority (a lower number goes first).
-    Returns the log text; any ngspice error raises SimulationError."""
+def run(deck, folder, name="run", priority=None):
+    """Run one deck in batch mode, holding a slot of the pool at the given priority (a lower number goes first;
+    by default NENFOLD_PRIORITY, else 5). Returns the log text; any ngspice error raises SimulationError."""
+    if priority is None:
+        priority = int(os.environ.get("NENFOLD_PRIORITY") or 5)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
