@@ -1,4 +1,4 @@
-// Quadrature skew-trim calibration by chopped binary searches of the ck90, ck180 and ck270 trims.
+// Quadrature skew-trim calibration by chopped half-code searches of the ck90, ck180 and ck270 trims and a joint solve.
 module quad_cal (
     input  logic       clk,
     input  logic       rst,
@@ -28,14 +28,17 @@ module quad_cal (
 
     // STATE
     logic [6:0] code [3];                       // indexed by select
+    logic [1:0] residual [3];                   // quarter codes of the last search, plus 2
     logic [1:0] index;                          // trim under search
     logic       chop_state;
-    logic [2:0] bit_index;
-    logic [6:0] result;                         // bits decided so far
-    logic [6:0] first_code;                     // result with chop low
+    logic [2:0] bit_index;                      // 0 is the half-code trial
+    logic [7:0] result;                         // half codes decided so far
+    logic [7:0] first_half;                     // result with chop low
     logic [6:0] previous;                       // code before this round's search
+    logic [6:0] held;                           // neighbour's code during the half-code trial
     logic       moved;
-    logic       clamped;                        // a search of this round ended at 0 or 127
+    logic       clamped;                        // a search of this round never saw the sign change
+    logic       finishing;
     logic [3:0] timer;
 
     logic [3:0] wait_length;
@@ -48,38 +51,91 @@ module quad_cal (
     // dec is inverted with chop high, because chop swaps the comparator
     // inputs. A trial bit stays unless the phase is late.
     logic       late;
-    logic [6:0] trial;
-    logic [6:0] kept;
-    logic [7:0] code_sum;                       // first_code + kept + 1
+    logic [7:0] trial;
+    logic [7:0] kept;
+    logic [6:0] next_trim;                      // next trial's position bit, over 2
+    logic [9:0] total;                          // first_half + kept + 3, in quarter codes
     logic [6:0] mean;
     logic       at_end;
     logic       moved_now;
     logic       clamped_now;
     logic [1:0] index_next;
 
-    assign late       = dec ^ chop_state;
-    assign trial      = result | (7'd1 << bit_index);
-    assign kept       = late ? result : trial;
-    assign code_sum   = {1'b0, first_code} + {1'b0, kept} + 8'd1;
-    assign mean       = code_sum[7:1];
-    assign at_end     = first_code == 7'd0 || first_code == 7'd127 || kept == 7'd0 || kept == 7'd127;
-    assign moved_now   = moved || mean != previous;
-    assign clamped_now = clamped || at_end;
-    assign index_next = (index == FIRST) ? 2'd0 : LAST;
+    assign late          = dec ^ chop_state;
+    assign trial         = result | (8'd1 << bit_index);
+    assign kept          = late ? result : trial;
+    assign next_trim     = kept[7:1] | 7'((8'd1 << bit_index) >> 2);
+    assign total         = {2'b00, first_half} + {2'b00, kept} + 10'd3;
+    assign mean          = total[9] ? 7'd127 : total[8:2];
+    assign at_end        = first_half == 8'd0 || first_half == 8'd255 || kept == 8'd0 || kept == 8'd255;
+    assign moved_now     = moved || mean != previous;
+    assign clamped_now   = clamped || at_end;
+    assign index_next    = (index == FIRST) ? 2'd0 : LAST;
+
+    // HALF-CODE NEIGHBOUR
+    // The half-code trial lowers ck180 for ck90 and ck270, and ck90 for ck180,
+    // by one code, which moves the crossing of the trim under search by half a
+    // code. A neighbour at 0 is raised instead, with the trim one code higher.
+    logic [1:0] neighbour;
+    logic       raise;
+    logic [6:0] half_trim;
+    logic       half_trial;
+
+    assign neighbour  = (index == 2'd1) ? 2'd0 : 2'd1;
+    assign raise      = code[neighbour] == 7'd0;
+    assign half_trim  = (raise && kept[7:1] != 7'd127) ? kept[7:1] + 7'd1 : kept[7:1];
+    assign half_trial = busy && !finishing && bit_index == 3'd0;
+
+    // JOINT SOLVE
+    // Each residual r is half the discrete Laplacian of the trims' errors in
+    // quarter codes, so the errors are (3, 2, 1), (2, 4, 2) and (1, 2, 3) over
+    // 2 times r, each rounded to whole codes with half a code up.
+    logic signed [5:0] r90, r180, r270;
+    logic signed [5:0] sum90, sum180, sum270;
+    logic signed [5:0] step [3];
+    logic [6:0] solved [3];
+
+    function automatic logic [6:0] stepped(input logic [6:0] code_in, input logic signed [5:0] by);
+        logic signed [8:0] sum;
+        sum = $signed({2'b00, code_in}) + 9'(by);
+        if (sum < 0)
+            return 7'd0;
+        else if (sum > 9'sd127)
+            return 7'd127;
+        return sum[6:0];
+    endfunction
+
+    assign r90    = $signed({4'd0, residual[0]}) - 6'sd2;
+    assign r180   = $signed({4'd0, residual[1]}) - 6'sd2;
+    assign r270   = $signed({4'd0, residual[2]}) - 6'sd2;
+    assign sum90  = (r90 <<< 1) + r90 + (r180 <<< 1) + r270 + 6'sd4;
+    assign sum180 = r90 + (r180 <<< 1) + r270 + 6'sd2;
+    assign sum270 = r90 + (r180 <<< 1) + (r270 <<< 1) + r270 + 6'sd4;
+    assign step[0] = sum90 >>> 3;
+    assign step[1] = sum180 >>> 2;
+    assign step[2] = sum270 >>> 3;
+    assign solved[0] = stepped(code[0], step[0]);
+    assign solved[1] = stepped(code[1], step[1]);
+    assign solved[2] = stepped(code[2], step[2]);
 
     always_ff @(posedge clk) begin
         if (rst) begin
             code[0]     <= MIDDLE;
             code[1]     <= MIDDLE;
             code[2]     <= MIDDLE;
+            residual[0] <= 2'd2;
+            residual[1] <= 2'd2;
+            residual[2] <= 2'd2;
             index       <= '0;
             chop_state  <= 1'b0;
             bit_index   <= '0;
             result      <= '0;
-            first_code  <= '0;
+            first_half  <= '0;
             previous    <= '0;
+            held        <= '0;
             moved       <= 1'b0;
             clamped     <= 1'b0;
+            finishing   <= 1'b0;
             timer       <= '0;
             busy        <= 1'b0;
             done        <= 1'b0;
@@ -94,69 +150,97 @@ module quad_cal (
             rounds      <= 4'd1;
             index       <= FIRST;
             chop_state  <= 1'b0;
-            bit_index   <= 3'd6;
+            bit_index   <= 3'd7;
             result      <= '0;
             previous    <= code[FIRST];
             code[FIRST] <= MIDDLE;
             moved       <= 1'b0;
             clamped     <= 1'b0;
+            finishing   <= 1'b0;
             timer       <= '0;
         end else if (busy && abort) begin
-            code[index] <= previous;
+            if (!finishing)
+                code[index] <= previous;
+            if (half_trial)
+                code[neighbour] <= held;
             busy        <= 1'b0;
+            finishing   <= 1'b0;
             index       <= '0;
             chop_state  <= 1'b0;
+        end else if (busy && finishing) begin
+
+            // SOLVE OR FAIL
+            if (moved) begin
+                fail_rounds <= 1'b1;
+            end else begin
+                fail_range <= clamped;
+                if (!clamped) begin
+                    code[0] <= solved[0];
+                    code[1] <= solved[1];
+                    code[2] <= solved[2];
+                end
+            end
+            finishing <= 1'b0;
+            done      <= 1'b1;
+            busy      <= 1'b0;
         end else if (busy) begin
             timer <= timer + 4'd1;
             if (timer == wait_length) begin
                 timer <= '0;
 
-                // NEXT BIT
+                // NEXT TRIAL
                 if (bit_index != 3'd0) begin
                     bit_index   <= bit_index - 3'd1;
                     result      <= kept;
-                    code[index] <= kept | (7'd1 << (bit_index - 3'd1));
+                    code[index] <= next_trim;
+                    if (bit_index == 3'd1) begin
+                        held <= code[neighbour];
+                        if (raise) begin
+                            code[neighbour] <= 7'd1;
+                            code[index]     <= half_trim;
+                        end else begin
+                            code[neighbour] <= code[neighbour] - 7'd1;
+                        end
+                    end
 
                 // SECOND CHOP STATE
                 end else if (!chop_state) begin
-                    first_code  <= kept;
-                    chop_state  <= 1'b1;
-                    bit_index   <= 3'd6;
-                    result      <= '0;
-                    code[index] <= MIDDLE;
+                    code[neighbour] <= held;
+                    first_half      <= kept;
+                    chop_state      <= 1'b1;
+                    bit_index       <= 3'd7;
+                    result          <= '0;
+                    code[index]     <= MIDDLE;
 
                 // TRIM FINISHED
-                // A search can end at 0 or 127 in an early round only because
+                // A search can end at a range end in an early round only because
                 // its neighbours are still untrimmed, so the range failure is
-                // judged on the round that moves no code.
+                // judged on the round that moves no code. The neighbour is
+                // restored first, and when it is the next trim under search its
+                // own code is kept in previous.
                 end else begin
-                    code[index] <= mean;
-                    chop_state  <= 1'b0;
-                    bit_index   <= 3'd6;
-                    result      <= '0;
+                    code[neighbour] <= held;
+                    code[index]     <= mean;
+                    residual[index] <= total[1:0];
+                    chop_state      <= 1'b0;
+                    bit_index       <= 3'd7;
+                    result          <= '0;
+                    moved           <= moved_now;
+                    clamped         <= clamped_now;
                     if (index != LAST) begin
                         index            <= index_next;
-                        previous         <= code[index_next];
+                        previous         <= (index_next == neighbour) ? held : code[index_next];
                         code[index_next] <= MIDDLE;
-                        moved            <= moved_now;
-                        clamped          <= clamped_now;
-                    end else if (!moved_now) begin
-                        fail_range <= clamped_now;
-                        done       <= 1'b1;
-                        busy       <= 1'b0;
-                        index      <= '0;
-                    end else if (rounds >= round_limit) begin
-                        fail_rounds <= 1'b1;
-                        done        <= 1'b1;
-                        busy        <= 1'b0;
-                        index       <= '0;
-                    end else begin
+                    end else if (moved_now && rounds < round_limit) begin
                         rounds      <= rounds + 4'd1;
                         index       <= FIRST;
-                        previous    <= code[FIRST];
+                        previous    <= (FIRST == neighbour) ? held : code[FIRST];
                         code[FIRST] <= MIDDLE;
                         moved       <= 1'b0;
                         clamped     <= 1'b0;
+                    end else begin
+                        index     <= '0;
+                        finishing <= 1'b1;
                     end
                 end
             end
