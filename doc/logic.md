@@ -207,26 +207,49 @@ The result holds until the next window ends. Lock asserts on the edge after the 
 
 ## Quadrature calibration
 
-The calibration sets the ck90, ck180 and ck270 trims (7 bits, binary-weighted switched load, 64 at mid-scale, a higher code delays the phase) in the order ck180, ck90, ck270, with the detector's select at 01, 00 and 10. Each trim is searched with chop low and again with chop high, and set to the mean of the two codes rounded up, (c0 + c1 + 1) >> 1. Chop swaps the comparator inputs, so the logic inverts dec when chop is high, and the phase is late when dec XOR chop is high. Averaging the chopped one-bit decisions would not cancel the comparator's offset, but the mean of the two codes does.
+The calibration sets the ck90, ck180 and ck270 trims (7 bits, binary-weighted switched load, 64 at mid-scale, a higher code delays the phase) in the order ck180, ck90, ck270, with the detector's select at 01, 00 and 10. Each trim is searched with chop low and again with chop high, and set to the mean of the two results. Chop swaps the comparator inputs, so the logic inverts dec when chop is high, and the phase is late when dec XOR chop is high. Averaging the chopped one-bit decisions would not cancel the comparator's offset, but the mean of the two results does.
 
-A search starts from 0 and tries each bit from 6 down to 0. The trial bit stays unless the phase is late. A trial code, select and chop change on one edge, and the decision taken on the edge CALIBRATE[3:0] cycles later (the comparator fires on the reference edge and its output holds for one cycle) is read on the edge after that, so a trial takes the wait plus one cycle. The slow pole of the detector's RC filter is about 1.65 ns at ss, and the reset wait of 4 cycles is 7.8 of those.
+A search is a binary search of the trim's crossing in half codes, h from 0 to 255, which tries each bit from 7 down to 0. A trial at h shows the trim at h >> 1, and the trial bit stays unless the phase is late. The trims only take whole codes, so the last trial makes the half code by lowering a neighbour by one code, which moves the crossing of the trim under search by half a code. The neighbour is ck180 for ck90 and ck270, and ck90 for ck180. A neighbour at code 0 is raised instead, with the trim under search one code higher. The neighbour returns to its code on the edge that reads the decision.
 
-A round searches the three trims once. The calibration ends when a round moves no code, and fails on the round limit when the codes still move. Each round halves the error left by the last, because the detector only balances adjacent intervals, so about log2 of the untrimmed error in steps plus two rounds are needed. A search that ends at 0 or 127 keeps its clamped mean, because in an early round it may only be balancing against untrimmed neighbours. The calibration fails on the range when a search of the round that moves no code still ends at 0 or 127, which means the sign never changed over the trim range. At the reset wait one round takes 3 × 2 × 7 × 5 = 210 cycles.
+With h0 and h1 the results with chop low and high, the crossing lies within a quarter code of (h0 + h1 + 1) / 4 codes. The search applies the nearest code, (h0 + h1 + 3) >> 2 (at most 127), and keeps the residual r = ((h0 + h1 + 3) & 3) - 2, the estimate less the applied code in quarter codes.
 
-When no code moves, the quantisation of the three searches adds up along the chain, and ck180 can be left up to about 4 steps from its ideal phase (design note on the calibration range). `tb_quad_cal` holds every case within 4 steps.
+A trial code, select and chop change on one edge, and the decision taken on the edge CALIBRATE[3:0] cycles later (the comparator fires on the reference edge and its output holds for one cycle) is read on the edge after that, so a trial takes the wait plus one cycle. The slow pole of the detector's RC filter is about 1.65 ns at ss, and the reset wait of 4 cycles is 7.8 of those.
+
+A round searches the three trims once, and the rounds repeat until a round moves no code. Each round halves the error left by the last, because the detector only balances adjacent intervals, so about log2 of the untrimmed error in codes plus two rounds are needed. A search that ends at 0 or 255 half codes in either chop state never saw the sign change. In an early round it may only be balancing against untrimmed neighbours, so it keeps its clamped code and the rounds go on. On the edge after the last search of the final round, with select back at 00, the calibration sets cal_done and one of three outcomes:
+
+- the round moved no code and every search of it saw the sign change: the joint solve below is added to the trims,
+- the round moved no code and a search of it ended at 0 or 255: failure on the range, and the trims are left as searched,
+- the codes still moved in the round of the round limit: failure on the round limit.
+
+At the reset wait one round takes 3 × 2 × 8 × 5 = 240 cycles, and a calibration of n rounds takes 240 n + 1 cycles from the edge that starts it to the edge that sets cal_done.
+
+### Joint solve
+
+Each search balances its trim between its neighbours as they stand, so with x the trims' errors (true code less code) the residuals of the round that moved no code obey 2r = Ax, where A is the discrete Laplacian with ck0 and ck360 as fixed ends (2 on the diagonal, -1 beside it). The solve is x = A⁻¹ 2r, with r in quarter codes:
+
+| trim | correction, codes | range |
+|---|---|---|
+| ck90 | floor((3 r90 + 2 r180 + r270 + 4) / 8) | -1 to 1 |
+| ck180 | floor((r90 + 2 r180 + r270 + 2) / 4) | -2 to 1 |
+| ck270 | floor((r90 + 2 r180 + 3 r270 + 4) / 8) | -1 to 1 |
+
+The divisions are arithmetic shifts, and each trim is held within 0 to 127. The solve is applied on its own edge, so the code each search applied stays within 0.75 codes of its own crossing.
+
+Each estimate is within a quarter code of its crossing, and A⁻¹ carries those errors to at most 1 code on ck180 and 0.75 on ck90 and ck270, so the trims end within 1.5 and 1.25 codes of their true codes. That is close to what the detector allows. It only sees the whole number 2 t180 - t90 - t270 (and its rotations) against the phase errors, so it locates each error's second difference within one code and ck180's true code within two, and no choice of codes is within one code of every point of such a range when it starts on a half code. A seeded sweep of 1,000 random cases on the model's mirror left 3.2 percent of them more than one code from their true codes, the worst at 1.41 codes (design note on the calibration residual).
 
 ## Build and tests
 
 | command | what it runs | result on this branch |
 |---|---|---|
-| `python3 tests/logic/run.py` (`make logic-test`) | the Icarus testbenches in tests/logic/ (`iverilog -g2012`), one a module and one of the top around a behavioural loop, counting PASS and FAIL lines | 97 passed, 0 failed |
-| `python3 -m pytest tests/logic` | the same testbenches on copies of rtl/ with 38 planted bugs (halved and doubled lock spans, carry points, kp scale and limit, latency in either gear, modulator, fine hold, count window, search, chop, wait, N check, settle, tracking start, gear shift), each of which must fail its testbench, and the synthesis check | 40 passed |
+| `python3 tests/logic/run.py` (`make logic-test`) | the Icarus testbenches in tests/logic/ (`iverilog -g2012`), one a module and one of the top around a behavioural loop, counting PASS and FAIL lines | 103 passed, 0 failed |
+| `python3 -m pytest tests/logic` | the same testbenches on copies of rtl/ with 45 planted bugs (halved and doubled lock spans, carry points, kp scale and limit, latency in either gear, modulator, fine hold, count window, search, chop, wait, half-code trial, joint solve, abort, range judgement, N check, settle, tracking start, gear shift), each of which must fail its testbench, and the synthesis check | 47 passed |
 | `python3 -m pytest tests/test_model_rtl_filter.py` | pi_filter in Icarus against the loop model's filter on a seeded sequence, and the sequencer's gear schedule against the model's, each with planted bugs (Loop model, Logic) | 12 passed |
+| `python3 -m pytest tests/test_model_quad_cal.py` | quad_cal in Icarus against the model's mirror trial by trial, on 14 cases (9 set and 5 random) with planted bugs on both sides and on a sweep of 30 random cases, and a seeded sweep of 1,000 random cases on the mirror | 24 passed |
 | `python3 benches/logic_reset.py` | resets the top in Icarus for two edges and counts the output bits that are X or Z after either edge of the next 64 cycles, cnt running once the DCO is released | reset_unknown_outputs = 0 |
 | `python3 -m pytest tests/test_logic_ports.py tests/test_logic_reset.py` | nenfold/logic_ports.py against the RTL in Icarus and against Verilator's port order, and the reset count on planted X and Z bits | 21 passed |
 | `bash benches/cosim_build.sh` | vlnggen builds of build/cosim/nenfold_logic.so and build/cosim/loop_core.so, with a check of their port order | both built |
 
-Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 3,073 generic cells, 452 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py, and the same script run by hand for the counts). The vlnggen build passes with no warning in its log. A digital deck run once in ngspice with an earlier library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. It has not been run with this one. No loop deck has run with `nenfold_logic` yet.
+Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 3,448 generic cells, 468 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py, and the same script run by hand for the counts). The vlnggen build passes with no warning in its log. A digital deck run once in ngspice with an earlier library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. It has not been run with this one. No loop deck has run with `nenfold_logic` yet.
 
 ## Logic bench
 

@@ -20,7 +20,7 @@ the same corner by the model bench, `python3 benches/pll.py model` (`make model`
 | nenfold/model/linear.py | the linearised loop: crossover, margin, transfer functions |
 | nenfold/model/study.py | DJ over the lock-code fraction, detector gain, random jitter, lock time, step response |
 | nenfold/model/step.py | step-response figures and model_error_pct |
-| nenfold/model/quad_cal.py | the phase-error detector and the chop-mean search of quad_cal |
+| nenfold/model/quad_cal.py | the phase-error detector and a mirror of quad_cal |
 | nenfold/model/figures.py | block figures of one corner, from the bench's measurements |
 | benches/model_blocks.py | the block decks the model bench runs |
 | benches/pll.py | the model bench (and later the loop bench's comparison) |
@@ -344,4 +344,8 @@ clock buffer.
 
 `nenfold.model.quad_cal.decision(error, offset, chop)` is the phase-error detector: sign(error + offset), or
 sign(error - offset) with chop set, since chop swaps the comparator's inputs and the logic inverts its output.
-`chop_mean_search` searches a trim once in each chop state and takes the mean of the two codes.
+`calibrate(pin, codes, wait, max_rounds)` mirrors rtl/quad_cal.sv trial by trial (Loop logic, Quadrature calibration):
+half-code searches in both chop states, the rounds until no code moves, and the joint solve. `pin(select, chop,
+trims)` stands for the detector's output. The result holds the final trims, the two failure flags, the rounds, the
+reference cycles from the start edge to the edge that sets cal_done, and every trial shown to the detector, which
+tests/test_model_quad_cal.py compares with the RTL in Icarus.

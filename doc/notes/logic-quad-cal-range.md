@@ -8,4 +8,4 @@ A search that ends at a range end now keeps its clamped mean and the rounds go o
 
 The balance between two intervals moves by two trim steps for each code of the middle trim, and each trim is centred on its neighbours only. The quantisation of the three searches adds up along the chain, so when no code moves, ck180 can be left up to about 4 steps from its ideal phase and ck90 and ck270 up to about 3. Rounding the chopped mean up adds a mean error of about -1 step on ck180. A sweep of 60 random error sets within ±9 degrees and comparator offsets within ±1 degree (a scratch testbench around `quad_cal`, not kept) left at most 2.9 steps at 0.45 and at 0.24 degrees a step, with no failure. Rounding the mean half to even removed the mean error (-0.1 step) but not the worst case, so the rounding stayed as the phase-generator design note gives it.
 
-At 0.8 degrees a step at ss, 2.9 steps is 2.3 degrees, against the 1 degree of residual in the quadrature budget. This is not fixed in the logic and is written down for the phase-generator rows.
+At 0.8 degrees a step at ss, 2.9 steps is 2.3 degrees, against the 1 degree of residual in the quadrature budget. The searches now find their crossings to a quarter code and a joint solve of the last round removes the chain's sum, which leaves at most 1.5 steps (design note on the calibration residual). A search that ends at a range end is now one that ends at 0 or 255 half codes.
