@@ -235,7 +235,7 @@ Each search balances its trim between its neighbours as they stand, so with x th
 
 The divisions are arithmetic shifts, and each trim is held within 0 to 127. The solve is applied on its own edge, so the code each search applied stays within 0.75 codes of its own crossing.
 
-Each estimate is within a quarter code of its crossing, and A⁻¹ carries those errors to at most 1 code on ck180 and 0.75 on ck90 and ck270, so the trims end within 1.5 and 1.25 codes of their true codes. That is close to what the detector allows. It only sees the whole number 2 t180 - t90 - t270 (and its rotations) against the phase errors, so it locates each error's second difference within one code and ck180's true code within two, and no choice of codes is within one code of every point of such a range when it starts on a half code. A seeded sweep of 1,000 random cases on the model's mirror left 3.2 percent of them more than one code from their true codes, the worst at 1.41 codes (design note on the calibration residual).
+Each estimate is within a quarter code of its crossing, and A⁻¹ carries those errors to at most 1 code on ck180 and 0.75 on ck90 and ck270, so the trims end within 1.5 and 1.25 codes of their true codes. That is close to what the detector allows. It only sees the whole number 2 t180 - t90 - t270 (and its rotations) against the phase errors, so it locates each error's second difference within one code and ck180's true code within two, and no choice of codes is within one code of every point of such a range when it starts on a half code. A seeded sweep of 1,000 random cases on the model's mirror (`python3 -m pytest -s tests/test_model_quad_cal.py` at commit 627e32c) left 3.2 percent of them more than one code from their true codes, the worst at 1.41 codes (design note on the calibration residual).
 
 ## Build and tests
 
@@ -297,20 +297,20 @@ W is the rising edge that takes the CONTROL write of a tracking start.
 
 ### Results
 
-`python3 benches/logic.py` at commit 21e4b1b, after the gear change, gave the figures below, with
-14.7 s of CPU time for the whole bench (19 cases in 0.02 to 4.1 s each).
+`python3 benches/logic.py` at commit e601538, after the change to the quadrature calibration, gave the figures below,
+with 14.2 s of CPU time for the whole bench (19 cases in 0.02 to 4.3 s each).
 
 | figure | value | limit |
 |---|---|---|
-| failures | **3** | max 0 |
+| failures | 0 | max 0 |
 | cases | 19 | min 10 |
 | reset_unknown_outputs | 0 | max 0 |
 
-Eighteen cases passed. quad_cal_offset failed on its three final trims, 56, 67 and 60 against true codes of 57.11,
-68.89 and 61.11, although the calibration finished in 5 rounds without failure and every search ended within 0.78
-codes of its own crossing (design note on the calibration residual). The ramp case's cycle limit follows the tracking
-gear's integral step, because the slower ki_shift of the chosen gears needs about four times the ramp of the first
-run.
+Every case passed. quad_cal_offset ended on 57, 69 and 61 against true codes of 57.11, 68.89 and 61.11, with cal_done
+on W + 1233 after 5 rounds and every search within 0.33 codes of its own crossing. The run before the change (at commit
+21e4b1b) failed that case's three final trims at 56, 67 and 60, 1.1 to 1.9 codes low (design note on the calibration
+residual). The ramp case's cycle limit follows the tracking gear's integral step, because the slower ki_shift of the
+chosen gears needs about four times the ramp of the first run.
 
 The first run of this bench (`signoff sim signoff/nenfold.toml logic` at commit 0fe908c, at the placeholder gears of
 that commit) failed the four cold starts and the relock as well. Nine changes planted by hand in copies of rtl/ (a

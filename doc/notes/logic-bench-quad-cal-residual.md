@@ -29,7 +29,7 @@ We made the calibration reach that estimate with small changes to the searches a
 
 The chop rule is unchanged: each trim is searched once in each chop state and takes the mean of the two results. The range failure is now a search that ends at 0 or 255 half codes in either chop state of the round that moves no code, and the trims are then left as searched.
 
-In the worst case the trims end within 1.5 codes (ck180) and 1.25 codes (ck90, ck270) of their true codes, against 3.67 before. The bench case ends at 57, 69 and 61.
+In the worst case the trims end within 1.5 codes (ck180) and 1.25 codes (ck90, ck270) of their true codes, against 3.67 before. The logic bench (`python3 benches/logic.py` at commit e601538) passed all 19 cases with failures = 0 and reset_unknown_outputs = 0. Its quad_cal_offset case ended at 57, 69 and 61, every search within 0.33 codes of its own crossing.
 
 ## Results
 
