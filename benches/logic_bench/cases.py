@@ -669,9 +669,10 @@ async def fine_range_end(dut, verdict, fine):
 # QUADRATURE CALIBRATION
 
 def calibration_budget():
-    """Start on W + 31, then every round: three trims, two chop states, seven bits, the wait and one cycle each."""
+    """Start on W + 31, then every round: three trims, two chop states, eight trials (seven bits and the half-code
+    trial), the wait and one cycle each, and the joint solve's edge."""
     calibrate = defaults("CALIBRATE")
-    return 32 + calibrate["rounds"] * 3 * 2 * 7 * (calibrate["wait"] + 1) + 64
+    return 32 + calibrate["rounds"] * 3 * 2 * 8 * (calibrate["wait"] + 1) + 1 + 64
 
 
 async def forced_calibration(dut, detector, budget):
