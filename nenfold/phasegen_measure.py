@@ -124,6 +124,8 @@ def read_decisions(log):
         if chop not in (0, 1) or not math.isfinite(level):
             raise ValueError(f"unreadable decision line: {line!r}")
         found.append((trim, chop, _code("trial", trial), level))
+    if not found:
+        raise ValueError("the run log holds no decision line")
     return found
 
 

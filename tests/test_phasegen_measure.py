@@ -161,6 +161,13 @@ def test_garbled_decision_lines_fail():
         pm.read_decisions("sar 1 0 99 0.7\n")
 
 
+def test_a_log_without_decisions_fails():
+    with pytest.raises(ValueError):
+        pm.read_decisions("")
+    with pytest.raises(ValueError):
+        pm.read_decisions("noise\nsarx 1 0 32 0.7\n")
+
+
 def test_correction_removes_the_one_pass_residual():
     # Untrimmed positions of ck90, ck180 and ck270 in trim steps, and the searches in order ck180, ck90, ck270.
     untrimmed = numpy.array([-5.6, -2.6, -4.9])
