@@ -25,16 +25,19 @@ First review
      - serious
      - Target 64 floor(N/4), 192 for N = 13 to 15 and 256 for N = 16, in the search and the lock detector.
      - Divider bench (``make divider``): second-cell periods per divider period at N = 13 to 16, and input edges
-       per divider period. Logic test ``freq_counter`` at N = 13 and 16. A cold start at every N waits for the
-       model and the sequencer (pending).
+       per divider period. Logic test ``freq_counter`` at N = 13 and 16. Cold starts at N = 13 to 16 in the
+       model bench (``lock_time_us``, row ``cold_start_lock``) and in the logic bench (cases
+       ``cold_start_n13`` to ``cold_start_n16``).
    * - R2
      - Two reference cycles of proportional latency give a five-step limit cycle of 8.0 ps, 9.5 ps with code
        glitches, and lower the stability limit to about 31 MHz.
      - serious
      - The proportional term is added on the first rising reference edge after the retime flop.
-     - Logic test ``pi_filter``: the fine code moves exactly one reference cycle after its decision. Loop run:
-       the fine code against reference cycles in the lock transient. The latency sweep against the model waits
-       for the model (pending).
+     - Logic test ``pi_filter`` and logic-bench case ``proportional_latency``: the fine code moves exactly one
+       reference cycle after its decision in the tracking gear. The acquisition gear and the steps of the gear
+       shift apply each decision one cycle later on purpose, which keeps their crossover under the
+       specification's 31 MHz (design note: Acquisition gear: crossover over 31 MHz). The model mirrors both latencies and is checked
+       against the RTL slot by slot (``tests/test_model_rtl_filter.py``).
    * - R3
      - A binary band bank scaled by cscale gives 19 % overlap at ss or a 4.2 GHz floor at ff.
      - serious
@@ -46,7 +49,8 @@ First review
      - serious
      - Rising-edge pulses, an input select, 6-bit trims.
      - The detector is built on rising edges (``phdet_pulse``: early AND NOT late) with a select that rotates to
-       ck90, ck180 and ck270 (``phdet``). The planted duty and skew cases wait for the phasegen bench rows (pending).
+       ck90, ck180 and ck270 (``phdet``). The planted duty and skew cases come with the phasegen bench rows,
+       which are not a signoff bench yet (pending).
    * - R5
      - The lock detector passes a saturated loop that slips a period every 100 cycles; a wrapping coarse code
        toggles lock forever.
@@ -54,7 +58,8 @@ First review
      - Lock needs a steady integral, no code at a limit and the count within one; coarse saturates; loss of lock
        on a held limit or a count-error sum beyond two.
      - Logic tests ``lock_detect`` (steady loop locks, saturated slipping loop drops lock) and ``pi_filter``
-       (coarse saturates). The case where calibration cannot succeed waits for the search logic (pending).
+       (coarse saturates). Logic-bench cases ``dco_short_of_target`` (calibration cannot succeed: lock stays low,
+       out-of-range set), ``ramp_to_coarse_limit`` (loss of lock) and ``lock_rule_code_limit``.
    * - R6
      - A 50-cycle loop run ends before a 64-cycle lock window can assert, and the whole loop on transistors
        takes near an hour a corner.
@@ -80,8 +85,10 @@ First review
      - Every code over 16 seeds at three corners would take 57 CPU hours.
      - serious
      - CI steps the 16 coarse codes at fine 0, 31, 32 and 63 over 8 seeds.
-     - dco bench in CI prints its run time. The every-code sweep over 32 seeds is a make target whose recorded
-       result is later work (pending).
+     - dco bench in CI prints its run time and steps the six codes that bound the interpolation range, chosen
+       from a recorded every-code run of one seed (design note: DCO spacing error over every code). The sweep of
+       every code over 32 seeds is ``make dco-sweep``; its full run is not recorded yet (pending
+       ``dco_every_code_sweep``).
 
 Second reading
 --------------
@@ -120,4 +127,135 @@ Second reading
      - Averaging chopped one-bit decisions leaves a dead band of about 4 degrees from comparator offset.
      - serious
      - Search each trim once in each chop state and take the mean of the two codes.
-     - Not built yet: the calibration logic and the phasegen bench's trim procedure (pending).
+     - ``quad_cal`` searches each trim once in each chop state and takes the rounded mean, and repeats the
+       three trims until no code moves (logic test ``tb_quad_cal``, logic-bench cases ``quad_cal_offset`` and
+       ``quad_cal_sign_fixed``, model mirror checked trial by trial in ``tests/test_model_quad_cal.py``). The
+       phasegen bench does not yet run the search on the transistor detector (pending).
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was reviewed with its benches and CI runs, and the changes to the plan were reviewed
+once more with a noiseless cycle model. F1 to F10 come from the first reading and F11 to F16 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - A truncated integral puts the limit cycle over 8 ps for a lock-code fraction of 0.2 to 0.8.
+     - serious
+     - The integral's fraction drives a first-order delta-sigma modulator into the fine code on the count clock.
+     - Model bench: DJ over 64 lock-code fractions at tt, ss and ff (``dj_worst_ps``, ``dj_grid_worst_ps``).
+       Loop bench: ``dj_pp_ps`` of the transistor run at the model's worst grid fraction at every corner (row
+       ``limit_cycle_dj``).
+   * - F2
+     - dj_pp_ps measured a start-up transient, and moved with the time step.
+     - serious
+     - The transistor run starts in its limit cycle from the loop deck's own lock code with the fraction and the
+       modulator preset, 5 ps off the fb edge, and takes the TIE against T_ref/N over a whole pattern.
+     - Loop bench at every corner, which prints the drift and the decision signs of the window. Step study of the
+       loop decks (design note: Step study of the oscillator decks, Loop decks). Measurement tests
+       ``test_limit_cycle_dj_*`` in ``tests/test_loop_measure.py``.
+   * - F3
+     - loop.locked could not fail.
+     - serious
+     - The settling run starts 16 LSBs and 150 ps off and runs past the second count window after lock. Lock is
+       judged on the flag over the last 32 cycles, the measured phase error and decisions of both signs, and
+       lock_detect needs both signs in every 16-cycle part of its window.
+     - Settling run at every corner. ``test_settled_lock_*`` in ``tests/test_loop_measure.py``. Logic-bench case
+       ``lock_rule_decision_part`` and the planted lock-detector bugs of ``tests/logic/test_planted_bugs.py``. The
+       planted stuck detector is one of the faults still to be planted (pending ``fault_logic``).
+   * - F4
+     - wrong_corrections passed with nothing judged.
+     - serious
+     - Corrections are judged on reversals, and fewer than 8 judged reversals fail.
+     - ``test_reversals_*`` in ``tests/test_loop_measure.py``. Loop bench prints ``reversals_judged``.
+   * - F5
+     - The CI run took 104 of its 120 minutes.
+     - serious
+     - One slot a core for every ngspice run across benches, CI spacing codes from the every-code run, decks at
+       the steps of the study, the transistor run beside the settling run, CPU seconds printed by every bench.
+     - ``tests/test_slot_pool.py``. The clean-clone ``.ci/run`` time in the README and the table by bench and corner
+       in the design note on CI run time.
+   * - F6
+     - The phase-generator bench drives ideal edges, and the trim range clips at ff.
+     - serious
+     - Drive from the DCO taps or a source with the ring's slew and impedance; size the trim range at ff.
+     - Not built yet: the phasegen bench as a signoff bench (pending ``phasegen_bench``).
+   * - F7
+     - fb and ref missed loads.
+     - serious
+     - fb carries its 1.5 fF in every deck. The comparator of the phase-error detector has its own clock buffer
+       (``cmpbuf``) on the reference net, which every deck with ref carries.
+     - SAFF bench, divider bench and both loop decks (design note: Slow fb edge once fb carried its wire).
+   * - F8
+     - The SAFF bench's fb pulse was twice too long.
+     - moderate
+     - The SAFF bench takes fb as a 200 ps pulse through the divider's output stage and fbbuf.
+     - SAFF bench at tt, ss and ff (design note: Bang-bang detector path).
+   * - F9
+     - The phase-error detector's wait was set from tt.
+     - moderate
+     - Wait set from the ss pole, bench run at ss.
+     - Not built yet: the phasegen bench as a signoff bench (pending ``phasegen_bench``).
+   * - F10
+     - CI hid the pending list on a failure.
+     - moderate
+     - ``make test`` runs every step, runs signoff whole, prints ``signoff/pending`` whatever failed before, and
+       exits non-zero on any failure.
+     - The Makefile's ``test`` target, run by ``.ci/run``.
+   * - F11
+     - A count-clock modulator on the integral's fraction alone still missed the DJ row at ss.
+     - serious
+     - A smaller proportional term through the modulator, the carry step under mismatch bounded at 1.5 LSB, the
+       tracking bandwidth checked again in the model. The gears were chosen with the model: the tracking gear's
+       proportional term is a quarter LSB, not the plan's half LSB, because at half an LSB the tracking bandwidth
+       left its 16 to 24 MHz range (Loop model, Gears).
+     - Model bench: ``dj_worst_ps`` and ``dj_carry_ps`` (DJ beside a 1.5 LSB carry) at every corner. dco bench
+       rows ``fine_carry_min`` and ``fine_carry_max``. Loop bench ``dj_pp_ps``.
+   * - F12
+     - A 16-cycle transistor run could not hold a whole pattern, enough reversals and a step response.
+     - serious
+     - The reference period moves by at most 0.0015 percent so the lock code falls on the 1/16 grid at the
+       model's worst fraction; the run holds a whole pattern, then the 16 ps step and 30 cycles of recovery.
+     - Loop bench at every corner, which prints the period move, the pattern and the reversals judged.
+   * - F13
+     - The CI budget left out the fault reruns.
+     - serious
+     - Faults aim at short benches and are in the budget.
+     - Not built yet: the faults are planted with the logic's flow (pending ``fault_*``). The CI time without
+       them is in the README.
+   * - F14
+     - The quadrature trim ran out of range at ff.
+     - serious
+     - 7-bit trims at the same LSB.
+     - Not built yet in the phase generator (pending ``phasegen_bench``). The RTL's ``quad_cal`` and its
+       registers carry 7-bit codes.
+   * - F15
+     - The modulator bit could wrap the fine code.
+     - serious
+     - The sum saturates, and the integral carries into coarse when its integer part leaves 1 to 61.
+     - Logic-bench cases ``fine_range_low_end`` and ``fine_range_high_end``; model tests
+       ``test_a_lock_code_of_62_3_never_wraps_the_fine_code_to_0`` and
+       ``test_the_fine_code_is_never_clipped_near_either_end``; the RTL filter against the model slot by slot.
+   * - F16
+     - The fine carry was not monotonic at ss in CI.
+     - serious
+     - The carry is measured in alternating slots that resolve about a tenth of an LSB, and f5 was resized so that
+       the carry step stays between 0 and 1.5 LSB under mismatch at every corner.
+     - dco bench rows ``fine_carry_min`` (min 0.2 LSB) and ``fine_carry_max`` (max 1.5 LSB) at tt, ss and ff
+       (design note: DCO fine code at the f5 carry).
+
+The smaller findings of the same review are fixed as follows. The lock detector's planted bugs halve and double
+each of its spans (window, integral span, decision-sign parts, count span, slip span, limit hold), and each is
+caught by ``tb_lock_detect`` (``tests/logic/test_planted_bugs.py``). The unused parser of figure lines in
+``nenfold/spice.py`` and its tests are removed. The README describes the bias as the netlist draws it, a stacked
+diode and a resistor with a single operating point and no start-up circuit (open item ``bias_startup``). Each note
+names the run behind its figures, or says that the run was not recorded. ``phasegen_measure.read_decisions``
+rejects a log with no decision line.

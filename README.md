@@ -33,7 +33,7 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 | DCO | dconode, dcoband, dcohead, dcorst, dco | 941 | four-stage IPT ring, nodes P0..P7; coarse and fine weight legs, seven-element band bank per node, starving header, reset |
 | first stages, dummies | tapbuf, dummy | 16 + 12 | one 16-fin inverter on every node; a dummy load on t3, t5 and t7 |
 | code buffers | codebuf | 4 each, 18 in the loop | true and complement lines for band, coarse, fine and reset |
-| bias | bias | 6 | R-based current reference with start-up for the header |
+| bias | bias | 6 | stacked pFET diode over a resistor for the header gate; one operating point, no start-up circuit |
 | divider | div23, divext, divider | 134 | four TSPC 2/3 cells, the last bypassed for N = 13 to 15 |
 | divider buffers | divbuf, fbbuf, cntbuf | 4 each | t1 into the divider, fb into the SAFF, the second cell into the counter |
 | detector path | refbuf, saff, retime | 12, 41, 24 | reference buffer, StrongARM bang-bang detector, falling-edge retime flop |
