@@ -7,7 +7,7 @@ export CORNER
 all: cosim
 
 setup:
-	$(PYTHON) -m pip install -q numpy matplotlib pytest
+	$(PYTHON) -m pip install -q numpy matplotlib pytest cocotb==2.0.1
 	bash benches/cosim_build.sh
 
 # LOGIC
