@@ -11,3 +11,5 @@ Newton fails now and then at the band-line nodes (b1 most often) with a step lim
 ## Not done
 
 A bias for the floating plates (for example a weak device to mid-rail) would remove the clamp but adds a device an element, which the transistor budget does not allow.
+
+The runs behind these observations were not recorded. The note came in with commit b6f48df and was brought up to date in commit 5651fa8.

@@ -29,6 +29,8 @@ The ring supply comes through a 4000-fin pFET switch and a 3000-fin header whose
 
 Reset (rst high) opens the switch, empties the ring supply and pulls P0 to P3 low and P4 to P7 up through a matched device pair on every node. The bench holds it for 0.7 ns from a latched start, and the ring runs within about 0.3 ns of release at every corner. This is what brings the ring out of the latch that the main legs alone can hold at weight 0 (see dco-latch-reset.md).
 
+The runs behind the figures of this section were not recorded. They came into the note with commits 03e3183 and 12beb09.
+
 ## Cells
 
 | file | kind | ports |

@@ -33,3 +33,5 @@ With mismatch on, a 3 ps limit at tt and a 2 ps limit at ff still stop at a code
 each within the 20 ps edge of a code line). Before the fix, tolerances (vntol up to 0.1 mV, abstol, chgtol), gear
 integration, KLU and a 100 ohm load on b1 had not moved the stop. The decks stay at 1.5 ps with the reruns at
 smaller steps. On 16 codes of a tt seed, 1.5 ps and 2 ps gave spacing errors within 0.05 degrees of each other.
+
+The commands behind these runs were not recorded. The wire load on the dummy output came in with commit 5651fa8 together with this note, so the runs before the fix used the dummy of its parent, f0cb683.

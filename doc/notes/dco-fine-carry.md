@@ -11,6 +11,9 @@ zero or negative. The stacked f0 and f1 legs run a little strong (0.28 and 0.55 
 0.5), which left about 0.7 LSB of nominal margin. f5 then became a 4-stack of 15 fins, about 1.5 LSB stronger than
 32 units.
 
+The run behind this first failure was not recorded. It used the 2-stack f5 of the first commit, acc1c5c, and the
+4-stack of 15 fins came in with commit b6f48df.
+
 ## Second failure
 
 The clean-clone CI run of 505c6bd printed fine_carry_min_lsb = -0.06 and weight_monotonic = 0 at ss against a
@@ -34,7 +37,8 @@ The step was never negative, but it was over 1.5 LSB on five seeds of eight at t
 corners. A 4-stack and a 2-stack do not keep their ratio over process, supply and temperature, so the 32 units of
 f5 and the 28 units of f2 to f4 drift apart. Trimming the 4-stack alone (one or two rail-side devices at 14 fins)
 set the nominal step at tt but left that spread. A DC Monte Carlo of single legs put most of the spread of the step
-in f4 and f3 (together 60 percent of its variance), so area on f5 alone could not narrow it much.
+in f4 and f3 (together 60 percent of its variance), so area on f5 alone could not narrow it much. The run of that Monte Carlo was not
+recorded.
 
 ## Fix
 

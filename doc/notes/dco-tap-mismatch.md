@@ -7,3 +7,5 @@ With 4-fin tap buffers the spacing error under mismatch was 3.6 and 3.9 degrees 
 ## Fix
 
 The tap buffers are now 16 fins each. Seed 2 dropped from 3.9 to 1.8 degrees, as the square-root law predicts. The extra gate load is about 2 percent of the ring node.
+
+The runs behind these figures were not recorded. The 16-fin tap buffers are already in the first commit, acc1c5c, so the runs with 4-fin buffers are not in the repository's history. The note came in with commit b6f48df.

@@ -88,3 +88,5 @@ Every net of the block carries 0.15 fF of wire once. The leaves hold it on their
 | div_run_time_s | 165 | 201 | 200 |
 
 All figures are schematic, without mismatch. The oscillator's top band reaches about 8.6 GHz at tt and 12.3 GHz at ff, so the first cell keeps a margin of about 1.6 at both corners. Outside the bench we ran N = 16 and N = 15 at 8 GHz and N = 16 at 1 GHz at ss and -40 °C and at ff, 125 °C and 0.665 V, and every run divided right.
+
+The table was printed by `CORNER=c python3 benches/divider.py` at each corner, on the decks of commit b6f48df, which added this note (run folders build/runs/c/divider). Those decks had the 2-fin output stage in fbbuf, so fbbuf_delay_ps and fbclock_edge_ps predate the present fbbuf. The runs outside the bench were not recorded, and neither was the run behind the oscillator's top-band figures in this paragraph.

@@ -7,3 +7,5 @@ The first cells used lvt devices throughout. At ss (125 °C, 0.665 V) the divide
 ## Fix
 
 Every device in div23 is now rvt. The divider then divides right at 1 GHz at ss, and at 0.5 GHz in a single run outside the bench. The cost is speed. The highest input frequency for N = 16 fell from about 18 to 14 GHz at tt and from about 14 to 11 GHz at ss, which still leaves a margin of about 1.6 over the oscillator's top band at every corner. The buffers stay lvt, because they are static.
+
+The runs behind these figures were not recorded. The lvt cells are those of the first commit, acc1c5c, and the rvt cells came in with commit b6f48df together with this note.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-In the logic bench's quad_cal_offset case (untrimmed errors of 3.1, -2.2 and 1.3 degrees on ck90, ck180 and ck270, 0.45 degrees a trim step, a comparator offset of 4 steps) the calibration finished in 5 rounds without a failure flag, but left the trims at 56, 67 and 60 against true codes of 57.11, 68.89 and 61.11. That is 1.1, 1.9 and 1.1 codes low, against the case's limit of one code. Every one of the 15 searches ended within 0.78 codes of its own crossing.
+In the logic bench's quad_cal_offset case (untrimmed errors of 3.1, -2.2 and 1.3 degrees on ck90, ck180 and ck270, 0.45 degrees a trim step, a comparator offset of 4 steps) the calibration finished in 5 rounds without a failure flag, but left the trims at 56, 67 and 60 against true codes of 57.11, 68.89 and 61.11. That is 1.1, 1.9 and 1.1 codes low, against the case's limit of one code. Every one of the 15 searches ended within 0.78 codes of its own crossing. These figures come from `signoff sim signoff/nenfold.toml logic` at commit 0fe908c.
 
 ## Cause
 
@@ -52,7 +52,7 @@ Calibration time, in reference cycles from the edge that starts it to the edge t
 | comparator stuck low, 1 round | 210 (W + 242) | 241 (W + 273) |
 | round limit of 10 | 2,100 | 2,401 |
 
-quad_cal grows from 437 to 819 generic cells and from 62 to 78 flops (Yosys 0.69, `synth -top quad_cal` on the module alone, run by hand).
+quad_cal grows from 437 to 819 generic cells and from 62 to 78 flops (Yosys 0.69, `synth -top quad_cal` on the module alone, run by hand). The runs behind the calibration times and the cell counts were not recorded beyond this.
 
 ## Open
 

@@ -1,6 +1,6 @@
 # Quadrature calibration stopped on a range end in its first round
 
-The first calibration failed as soon as one search ended at 0 or 127. With untrimmed errors of +9, -9 and +9 degrees on ck90, ck180 and ck270 and 0.24 degrees a trim step (ff), the first search balances ck180 between ck90 and ck270 while both are still untrimmed. That needs 75 steps above mid-scale, so the search ended at 127 and the calibration failed, although the final codes (27, 102 and 27) lie inside the range. `tb_quad_cal` showed it.
+The first calibration failed as soon as one search ended at 0 or 127. With untrimmed errors of +9, -9 and +9 degrees on ck90, ck180 and ck270 and 0.24 degrees a trim step (ff), the first search balances ck180 between ck90 and ck270 while both are still untrimmed. That needs 75 steps above mid-scale, so the search ended at 127 and the calibration failed, although the final codes (27, 102 and 27) lie inside the range. `tb_quad_cal` showed it. That run was not recorded. The range failure moved to the round that moves no code in commit 20e2243.
 
 A search that ends at a range end now keeps its clamped mean and the rounds go on. The range failure is judged on the round that moves no code, or flagged with the round limit. A phase error beyond the range still fails (the cases at 40 degrees and with a detector stuck low), now after the rounds that it takes the codes to stop moving.
 

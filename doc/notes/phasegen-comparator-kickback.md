@@ -7,3 +7,5 @@ The filter outputs reached the comparator through the select transmission gates,
 ## Fix
 
 The last filter capacitor now sits at the comparator inputs (10 fF each, inside phdet_comp), and R3 in the channel is 35k, so the select gate's few kohm make up the old 40k. The kick is taken by the local capacitor. On the same seed the differential kick at the decision fell to about 0.3 mV and the common-mode kick to about 26 mV. Near the comparator the filter is unchanged, so the settling and ripple figures still hold.
+
+The runs behind these seed-1 figures were not recorded. The capacitors at the comparator inputs came in with commit 03e3183, and this note with commit 12beb09.

@@ -9,3 +9,5 @@ The pulse channels add their own offset, which differs from one select to the ne
 ## Fix
 
 The input pair is now 32 fins, with 8-fin latch devices, a 16-fin tail and 4-fin precharge devices. The channel gates and the routing transmission gates are 4 fins, and the filter drivers 8. On seed 1 the channel offsets at tt fell from 7.5, 3.9 and 5.0 mV to 4.3, 3.5 and 4.3 mV (selects 0 to 2), and the ck90 searches at ff ended at 51 and 27. The spread of the chopped codes over the eight seeds is listed in phasegen-design.md.
+
+The runs behind these figures were not recorded. The runs with the 16-fin pair used the comparator of commit b6f48df, and the 32-fin pair and the 4-fin channel gates came in with commit 03e3183. The note was brought up to date in commit 12beb09.

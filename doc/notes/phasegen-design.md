@@ -85,7 +85,7 @@ Each seed then runs one transient in which the untrimmed spacings are measured w
 
 ## Results
 
-Schematic with estimated wire loads, ngspice trap with a 2 ps maximum step, run with `CORNER=tt python3 benches/phasegen.py` and the same at ff (run folders build/runs/tt/phasegen and build/runs/ff/phasegen).
+Schematic with estimated wire loads, ngspice trap with a 2 ps maximum step, run with `CORNER=tt python3 benches/phasegen.py` and the same at ff (run folders build/runs/tt/phasegen and build/runs/ff/phasegen). The tt column came in with commit 7252bc6 and the ff column with commit efa657f, and they were run on the decks of those commits. Both predate the phbuf sizes of commit bf85b04 and the comparator clock buffer that joined phdet in commit deec281.
 
 | figure | tt | ff | limit |
 |---|---|---|---|

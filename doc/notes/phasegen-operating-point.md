@@ -7,3 +7,5 @@ With the kit DFFHQNx1 flops of the serializer load, ngspice found no operating p
 ## Fix
 
 Every transient of the bench starts with uic, at every corner. Nothing is measured before 1 ns, and the first detector decision comes after about 10 ns, when the filters have settled to well under a tenth of a trim step. All figures in phasegen-design.md come from runs that start this way.
+
+The runs that failed were not recorded. The uic start is already in the phase generator bench of commit b6f48df, and this note came in with commit 12beb09.

@@ -5,3 +5,5 @@ Near the flip, a cycle at dt = -11.65 ps read early at 300 ps after the fb edge 
 We added a 1-fin pull-down on each input pair drain, gated by the clock delayed through two inverters. The input pair sets the sign in the first few ps, and the pull-downs then let the cross-coupled pair finish whatever the inputs do. Since then no cycle has been undecided at any corner. The slowest decision at tt takes 37 ps.
 
 The bench now times a decision to the first latch node falling below 10% of supply. A crossing of half supply did not show this failure.
+
+The runs behind these figures were not recorded. They predate the first commit, acc1c5c, whose SAFF already has the pull-downs.
