@@ -37,8 +37,8 @@ The step was never negative, but it was over 1.5 LSB on five seeds of eight at t
 corners. A 4-stack and a 2-stack do not keep their ratio over process, supply and temperature, so the 32 units of
 f5 and the 28 units of f2 to f4 drift apart. Trimming the 4-stack alone (one or two rail-side devices at 14 fins)
 set the nominal step at tt but left that spread. A DC Monte Carlo of single legs put most of the spread of the step
-in f4 and f3 (together 60 percent of its variance), so area on f5 alone could not narrow it much. The run of that Monte Carlo was not
-recorded.
+in f4 and f3 (together 60 percent of its variance), so area on f5 alone could not narrow it much.
+The run of that Monte Carlo was not recorded.
 
 ## Fix
 
