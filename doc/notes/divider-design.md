@@ -47,7 +47,8 @@ Every device in the cell is rvt (divider-leakage). The speed limit is the modulu
 ## Buffers
 
 - divbuf is the dummy load in the same form, a 2-fin inverter into a 2-fin inverter, and its second inverter drives ck. The ring phase sees the same load as the dummies on the other phases, and ck rises with t1.
-- fbbuf is a 1-fin inverter and a 2-fin inverter into the SAFF clock (10 fins of gate).
+- fbbuf is a 1-fin inverter and a 4-fin inverter into the SAFF clock (10 fins of gate) and the 1.5 fF of fb wire. The
+  second stage had 2 fins when the table below was printed (design note: Slow fb edge once fb carried its wire).
 - cntbuf is a 1-fin inverter and a 2-fin inverter into the logic input (1 fF).
 
 ## Wire load

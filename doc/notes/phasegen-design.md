@@ -13,8 +13,9 @@ Leaves and parents:
 | phdet_pulse.sp | phdet_pulse | leaf | 10 |
 | phdet_dec.sp | phdet_dec | leaf | 76 |
 | phdet_comp.sp | phdet_comp | leaf | 27 |
+| cmpbuf.sp | cmpbuf | leaf (comparator clock buffer) | 4 |
 | phasegen.sp | phasegen | parent | 48 |
-| phdet.sp | phdet | parent | 207 |
+| phdet.sp | phdet | parent | 211 |
 
 ## Ports
 
