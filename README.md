@@ -30,7 +30,7 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 
 | block | files (leaves, then parent) | transistors | function |
 |---|---|---|---|
-| DCO | dconode, dcoband, dcohead, dcorst, dco | 941 | four-stage IPT ring, nodes P0..P7; coarse and fine weight legs, seven-element band bank per node, starving header, reset |
+| DCO | dconode, dcoband, dcohead, dcorst, dco | 1,037 | four-stage IPT ring, nodes P0..P7; coarse and fine weight legs, seven-element band bank per node, starving header, reset |
 | first stages, dummies | tapbuf, dummy | 16 + 12 | one 16-fin inverter on every node; a dummy load on t3, t5 and t7 |
 | code buffers | codebuf | 4 each, 18 in the loop | true and complement lines for band, coarse, fine and reset |
 | bias | bias | 6 | stacked pFET diode over a resistor for the header gate; one operating point, no start-up circuit |
@@ -38,9 +38,9 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 | divider buffers | divbuf, fbbuf, cntbuf | 4 each | t1 into the divider, fb into the SAFF, the second cell into the counter |
 | detector path | refbuf, saff, retime | 12, 41, 24 | reference buffer, StrongARM bang-bang detector, falling-edge retime flop |
 | phase generator | phbuf, trimcap, phasegen | 48 | four phase buffers with 6-bit switched-load trim on ck90, ck180 and ck270 |
-| phase-error detector | phdet_pulse, phdet_tg, phdet_dec, phdet_comp, phdet | 207 | rising-edge pulses, RC averages, select and chop, StrongARM comparator |
+| phase-error detector | phdet_pulse, phdet_tg, phdet_dec, phdet_comp, cmpbuf, phdet | 211 | rising-edge pulses, RC averages, select and chop, StrongARM comparator with its own clock buffer on ref |
 | serializer load | serload | 48 (kit flops) | two kit flip-flops, six more clock pins as a capacitor, wire |
-| loop logic | rtl/pi_filter.sv, freq_counter.sv, lock_detect.sv, loop_core.sv | | PI filter, frequency counter, lock detector; co-simulated through d_cosim |
+| loop logic | rtl/regs.sv, sequencer.sv, freq_search.sv, freq_counter.sv, pi_filter.sv, lock_detect.sv, quad_cal.sv, nenfold_logic.sv | about 3,450 Yosys cells | registers, start-up sequencer, band and coarse search, frequency counter, PI filter with gears and delta-sigma modulator, lock detector, quadrature calibration; co-simulated through d_cosim |
 
 ## Results
 
