@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export CORNER
 
-.PHONY: all setup loop-ci cosim dco dco-sweep divider saff phasegen loop model logic logic-test pytest test signoff pending plots clean
+.PHONY: all setup loop-ci cosim dco dco-sweep divider saff phasegen crossings loop model logic logic-test pytest test signoff pending plots clean
 
 all: cosim
 
@@ -38,6 +38,11 @@ saff:
 
 phasegen:
 	$(PYTHON) benches/phasegen.py
+
+# Each block's shortest bench at the crossings of the supply, temperature and passive ranges, four ngspice runs at
+# a time; recorded, not in CI. CROSSING and BENCH pick one of each.
+crossings:
+	$(PYTHON) benches/crossings.py --crossing $(or $(CROSSING),all) --bench $(or $(BENCH),all)
 
 # LOOP MODEL
 model:
