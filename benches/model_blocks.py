@@ -84,9 +84,9 @@ def ring_body():
     return "\n".join(lines)
 
 
-def flat_deck(codes, slots, extra="", vectors=TAPS, step=dcobench.STEPS[0], **options):
+def flat_deck(codes, slots, extra="", vectors=TAPS, step=dcobench.STEPS[0], from_initial=False):
     """The oscillator bench's deck with the oscillator written out flat, plus extra elements."""
-    text, starts, stop = dcobench.deck(codes, slots, vectors=vectors, step=step, **options)
+    text, starts, stop = dcobench.deck(codes, slots, vectors=vectors, step=step, from_initial=from_initial)
     text, count = re.subn(r"(?m)^Xdco .*$", lambda _: ring_body(), text)
     if count != 1:
         raise ValueError("the frequency deck has no single oscillator instance")
@@ -99,15 +99,26 @@ def flat_deck(codes, slots, extra="", vectors=TAPS, step=dcobench.STEPS[0], **op
 def simulate(codes, slots, folder, name, extra="", vectors=TAPS):
     """Run a flat deck, with a smaller step only after a step-size abort; returns the waveform and run figures."""
     folder = Path(folder)
-    for number, step in enumerate(dcobench.STEPS):
-        text, starts, stop = flat_deck(codes, slots, extra, vectors, step)
+
+    # As in the oscillator bench, an operating point that fails (seen at ff and at ss cold) or a first time point
+    # after it is run again from the reset state, at every step in turn.
+    attempts = [(False, step) for step in dcobench.STEPS]
+    number = 0
+    while True:
+        from_initial, step = attempts[number]
+        text, starts, stop = flat_deck(codes, slots, extra, vectors, step, from_initial)
         try:
             log = spice.run(text, folder, name)
             break
         except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or number == len(dcobench.STEPS) - 1:
+            message = str(error)
+            no_point = ("op failed" in message or "initial timepoint" in message) and not from_initial
+            if no_point:
+                attempts = attempts[:number + 1] + [(True, step) for step in dcobench.STEPS]
+            if not (no_point or "Timestep too small" in message) or number == len(attempts) - 1:
                 raise
             (folder / f"{name}.log").rename(folder / f"{name}.attempt{number + 1}.log")
+            number += 1
     wave = spice.read_wrdata(folder / "wave.txt")
     (folder / "wave.txt").rename(folder / f"{name}.wave.txt")
     return wave, starts, stop, spice.time_points(log, folder / f"{name}.log")
