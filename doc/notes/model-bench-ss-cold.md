@@ -17,6 +17,6 @@ with `uic`, but `benches/model_blocks.py` has no such rerun, so the first failur
 
 ## Open
 
-The model bench needs the same rerun from the reset state for its oscillator decks, with a first slot long enough for
-the ring supply to settle at -40 °C. That changes the model's decks at every corner and needs the model bench rerun
-at tt, ss and ff, so it is not made here. Until then the model rows at ss_cold are open.
+The model bench now runs a failed deck again from the reset state (design note: Model bench stops at ff on an
+oscillator operating point). The crossing has not been run again with that change, and the first slot at -40 °C may
+still be read before the ring supply settles, so the model rows at ss_cold stay open.
