@@ -44,44 +44,68 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout) and was
-printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean clone of commit d4078a4 with an empty HOME
-(run folders build/signoff/nenfold/spec/dco/CORNER and build/signoff/nenfold/spec/loop/CORNER). Power at ss and ff is
-printed for reference; the row holds at tt. That run ended SIGNOFF FAIL on limit_cycle_dj at ss alone, every
-other failing row being pending; the row has stood in `signoff/pending` since. The dco bench's scheduling changed
-after that run (all runs at once, niceness 10), which changes no deck or figure and has not been through `.ci/run`.
+Every transistor figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout).
+The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
+schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
+clone of commit CI_COMMIT with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER). Power at ss and
+ff is printed for reference, and the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
-| dco_range_low | dco.f_low_ghz | 1.91 | 1.13 | 3.23 | max 4.0 GHz | schematic, dco bench |
-| dco_range_high | dco.f_high_ghz | 8.14 | 5.38 | 11.84 | min 5.0 GHz | schematic, dco bench |
-| band_overlap | dco.band_overlap_pct | 38.5 | 33.9 | 44.6 | min 25 % | schematic, dco bench |
-| phase_spacing | dco.spacing_error_deg | 2.21 | 2.19 | 2.04 | max 4 deg | schematic, dco bench, 8 seeds |
+| dco_range_low | dco.f_low_ghz | 1.906 | 1.134 | 3.22 | max 4.0 GHz | schematic, dco bench |
+| dco_range_high | dco.f_high_ghz | 8.095 | 5.356 | 11.76 | min 5.0 GHz | schematic, dco bench |
+| band_overlap | dco.band_overlap_pct | 39.3 | 35.1 | 45.3 | min 25 % | schematic, dco bench |
+| phase_spacing | dco.spacing_error_deg | 3.16 | 3.27 | 3.00 | max 4 deg | schematic, dco bench, 8 seeds, six codes each |
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
-| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run |
+| fine_carry_min (own) | dco.fine_carry_min_lsb | 0.339 | 0.479 | 0.385 | min 0.2 LSB | schematic, dco bench, 8 seeds |
+| fine_carry_max (own) | dco.fine_carry_max_lsb | 1.37 | 1.28 | 1.34 | max 1.5 LSB | schematic, dco bench, 8 seeds |
+| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run (first loop's bench) |
 | lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | transistor run and divider at N = 13 to 16 |
-| lock_correction | loop.wrong_corrections | 0 (5 judged) | 0 (2 judged) | 0 (3 judged) | max 0 | transistor run |
-| limit_cycle_dj | loop.dj_pp_ps | 7.47 | **9.05** | 5.44 | max 8 ps | transistor run, 8 cycles before the step; pending |
-| power | loop.power_mw | 7.84 | (5.33) | (12.58) | max 30 mW at tt | transistor run, IP supply, logic excluded |
+| lock_correction | loop.wrong_corrections | 0 (3 judged) | 0 (4 judged) | 0 (2 judged) | max 0 | transistor run, every decision judged |
+| limit_cycle_dj | loop.dj_pp_ps | 5.72 | **9.51** | 5.22 | max 8 ps | transistor run, 8 cycles before the step; pending |
+| power | loop.power_mw | 7.89 | (5.37) | (12.65) | max 30 mW at tt | transistor run, IP supply, logic excluded |
+| cold_start_lock | model.lock_time_us | 2.55 | 2.755 | MODEL_FF_LOCK | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
+| random_jitter | model.rj_ps | (0.377) | 0.572 | (MODEL_FF_RJ) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
+| acquisition_bandwidth | model.acq_bandwidth_mhz | 24.59 | 23.43 | MODEL_FF_ACQ | max 31 MHz | model, widest gear before tracking |
+| tracking_bandwidth | model.track_bandwidth_mhz | 23.31 | (18.97) | (MODEL_FF_TRACK) | 16 to 24 MHz at tt | model, linearised tracking gear |
+| (printed) | model.dj_worst_ps | 2.207 | 2.813 | MODEL_FF_DJ | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
+| logic_bench | logic.failures | 0 | | | max 0 | cocotb bench around the model, no corner |
+| logic_cases | logic.cases | 19 | | | min 10 | cocotb bench |
+| reset_unknown | logic.reset_unknown_outputs | 0 | | | max 0 | Icarus reset test of nenfold_logic |
 
-The settling run has a behavioural oscillator and divider fitted at the corner to the transistor oscillator as the
-loop deck loads it (lock code and gain per fine and coarse step), with the transistor refbuf, fbbuf, SAFF and retime
-flop and the co-simulated logic. It starts two fine LSBs below the lock code with fb 30 ps late, and lock asserts at
-reference cycle 72 at every corner and holds to cycle 120. The transistor run has every block on transistors and
-the logic co-simulated. It starts with no phase error from the mean fine code over the last 32 cycles of the
-settling run, runs 11 reference cycles and moves the reference 16 ps later at cycle 8. DJ and power are taken
-over the 8 cycles before the step, and the corrections are judged over the whole run. The loop bench names the run behind each figure in its output.
+Figures in parentheses are printed at a corner where the row is not judged. The model rows at ff come from the CI
+run named above; the model bench's ff deck first failed in the clean-clone run of 78d137a and was mended (design
+note: Model bench stops at ff on an oscillator operating point).
 
-In that run the whole of `.ci/run` took 104 minutes on this 8-core machine; the six bench runs (dco and loop
-at three corners) start side by side. The loop bench printed 4,799, 4,585 and 5,082 s at tt, ss and ff, and the dco bench 6,003, 5,803 and 6,222 s.
-The project's CI stops a run after 7,200 s, and the run of 53c6449 (130 minutes here) was stopped there. The
-changes since, and what each saved, are in the design note on CI run time.
+The loop rows still come from the first loop's bench (`benches/loop.py`). Its settling run has a behavioural
+oscillator and divider fitted at the corner to the transistor oscillator as the loop deck loads it, with the
+transistor refbuf, fbbuf, SAFF, retime flop and the comparator clock load on ref, and the first loop's co-simulated
+logic. It starts two fine LSBs below the lock code with fb 30 ps late, inside the lock detector's span, and lock
+asserts at reference cycle 72 at every corner. The transistor run has every block on transistors. It starts with no
+phase error from the mean fine code of the held lock, runs 11 reference cycles and moves the reference 16 ps later
+at cycle 8. DJ and power are taken over the 8 cycles before the step. The design review's findings F2 to F4 and F12
+apply to this bench, and its replacement is the open item loop_limit_cycle_bench.
 
-Rows not met or not built yet stand in `signoff/pending` with their reasons: limit_cycle_dj, which went over 8 ps at
-ss when the loop decks moved from a 0.9 ps to a 1.5 ps step (design note: Limit-cycle DJ moves with the loop decks'
-step), the phase-generator rows (its bench is
-not a signoff bench yet), the model rows, the logic bench and flow rows, model_agreement, and the cells and faults
-not built yet.
+### CI time
+
+The clean-clone `.ci/run` of commit CI_COMMIT took CI_MINUTES minutes on this 8-core machine, over the 50 minutes
+that the CI budget allows. The loop bench is the longest path: its oscillator fit, alignment run and transistor run
+follow one another, and the transistor run is one ngspice process of about LOOP_TRANSISTOR_CPU s. The table by bench
+and corner is in the design note on CI run time.
+
+### What stays open
+
+Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
+
+- limit_cycle_dj: the CI loop bench is still the first loop's, with an 8-cycle window after a start from a
+  behavioural lock code. The bench that starts outside the lock detector's span and in its limit cycle is written
+  (`benches/pll.py loop`, design note: Loop bench results), but it costs about 8,000 CPU s a corner and has not given
+  dj_pp_ps, wrong_corrections or model_error_pct yet. Its best window TIE was 2.25, 3.65 and 4.15 ps at tt, ss and ff.
+- model_agreement: no model_error_pct yet, for the same reason.
+- The CI time, over 50 minutes.
+- The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
+- The every-code sweep over 32 seeds (seed 1 recorded, worst code 1.604 degrees) and the model bench at the ss and
+  -40 °C crossing.
 
 ### Loop run time
 
@@ -118,8 +142,8 @@ looked into.
 ## Tools and use
 
 Needed on the path: `signoff` (the project's sign-off command), ngspice 45 with the BSIM-CMG OSDI model of the ASAP7
-kit under `$PDK_ROOT`, Verilator (through ngspice's `vlnggen`), Icarus Verilog, GNU make and Python 3.11 with numpy,
-matplotlib and pytest. `signoff run signoff/nenfold.toml` ends in one verdict line, and only `SIGNOFF PASS` is
+kit under `$PDK_ROOT`, Verilator (through ngspice's `vlnggen`), Icarus Verilog, Yosys with its built-in
+`read_slang`, GNU make and Python 3.11 with numpy, matplotlib, pytest and cocotb 2.0.1. `signoff run signoff/nenfold.toml` ends in one verdict line, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Set up, then run the whole loop on transistors at the typical corner:
@@ -140,7 +164,11 @@ and prints `signoff/pending`. It is what `.ci/run` calls.
 | `make divider CORNER=c` | divider bench: edges per divider period at N = 13 to 16, speed limits |
 | `make saff CORNER=c` | detector bench: offset and metastability window of the SAFF, retime capture |
 | `make phasegen CORNER=c` | phase-generator bench: quadrature and duty before trim, detector sign |
-| `make logic-test` | Icarus tests of the loop logic |
+| `make model CORNER=c` | model bench: block figures at the corner, then lock time, random jitter, bandwidths and DJ from the loop model |
+| `make logic` | self-checking cocotb bench of the whole logic around the model, and the reset test |
+| `make logic-test` | Icarus tests of each logic module, with planted bugs |
+| `make crossings` | each block's shortest bench at the supply, temperature and passive crossings (recorded, not in CI) |
+| `make dco-sweep` | every code of the band near 5 GHz over 32 mismatch seeds at tt (recorded, not in CI) |
 | `make plots` | tuning curves and lock transient PNGs in doc/ |
 
 CORNER is tt, ss or ff, as defined in `signoff/nenfold.limits.toml`.
@@ -152,7 +180,8 @@ CORNER is tt, ss or ff, as defined in `signoff/nenfold.limits.toml`.
 | spice/ | one block a file, each a SPICE subcircuit with the reason for every size beside the device |
 | benches/ | ngspice decks and the Python scripts that run them and print figures |
 | rtl/ | loop logic in SystemVerilog |
-| nenfold/ | Python: deck assembly, measurements |
-| tests/ | pytest tests of every measurement, Icarus tests of the logic |
+| nenfold/ | Python: deck assembly, measurements, the slot pool of ngspice runs, the register map |
+| nenfold/model/ | the edge-by-edge loop model |
+| tests/ | pytest tests of every measurement and of the model, Icarus tests of the logic, the logic bench's cases |
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/ | design review table, design notes, plots |

@@ -62,3 +62,34 @@ not by a factor that covers a slower CI machine, and the larger step moved the l
 
 After that run the dco bench starts all its runs at once (12 workers a corner) at a niceness of 10. Its runs had
 yielded the cores to the loop benches and in the last minutes of the run three seeds were running on the eight cores. This change was not run through `.ci/run` here.
+
+## The slot pool, and the run of 78d137a
+
+Every ngspice run of every bench now takes a slot of one pool with a slot a core (`nenfold/spice.py`), so no more
+ngspice processes run than the machine has cores, and the loop bench's runs wait at a higher priority than the
+others. The model bench (three corners) and the logic bench joined CI with this change.
+
+On a clean clone of commit 78d137a with an empty HOME, `.ci/run` on this 8-core machine took 3,644 s (61 minutes) and
+ended SIGNOFF FAIL, because the model bench stopped at ff (design note: Model bench stops at ff on an oscillator
+operating point). Every other failing row stood in `signoff/pending`. The benches printed these figures (run folders
+build/signoff/nenfold/spec/BENCH/CORNER):
+
+| bench | corner | CPU s | time points | wall s |
+|---|---|---|---|---|
+| dco | tt | 1,306 | 52,054 | |
+| dco | ss | 1,175 | 52,063 | |
+| dco | ff | 1,947 | 54,246 | |
+| model | tt | 1,264 | 174,392 | 1,025 |
+| model | ss | 1,174 | 176,941 | 931 |
+| model | ff | stopped | | |
+| loop, settling run | tt, ss, ff | 331, 337, 318 | 258,603, 258,618, 258,663 | |
+| loop, transistor run | tt, ss, ff | 1,524, 1,438, 1,629 | 29,364, 29,454, 29,308 | |
+| loop in all | tt, ss, ff | not printed | | 3,138, 3,000, 3,447 |
+| logic | no corner | 16 | | |
+
+The loop bench is the longest path. Its oscillator fit and alignment took 1,224 to 1,499 s of wall time, because
+their runs follow one another and wait for slots while the dco and model benches hold the rest of the machine, and
+the settling and transistor runs then took about 1,700 s more. The first loop's bench prints the CPU time of its
+settling and transistor runs but not of its fit, so its total is not in the table. The run is 11 minutes over the
+50 minutes allowed, and the loop bench that replaces this one costs more (design note: Loop bench results), so the
+CI time stays open.
