@@ -47,7 +47,8 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 Every transistor figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout).
 The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
 schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
-clone of commit CI_COMMIT with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER). Power at ss and
+clone of commit 78d137a with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), except the model
+figures at ff. Power at ss and
 ff is printed for reference, and the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
@@ -64,18 +65,19 @@ ff is printed for reference, and the row holds at tt.
 | lock_correction | loop.wrong_corrections | 0 (3 judged) | 0 (4 judged) | 0 (2 judged) | max 0 | transistor run, every decision judged |
 | limit_cycle_dj | loop.dj_pp_ps | 5.72 | **9.51** | 5.22 | max 8 ps | transistor run, 8 cycles before the step; pending |
 | power | loop.power_mw | 7.89 | (5.37) | (12.65) | max 30 mW at tt | transistor run, IP supply, logic excluded |
-| cold_start_lock | model.lock_time_us | 2.55 | 2.755 | MODEL_FF_LOCK | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
-| random_jitter | model.rj_ps | (0.377) | 0.572 | (MODEL_FF_RJ) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
-| acquisition_bandwidth | model.acq_bandwidth_mhz | 24.59 | 23.43 | MODEL_FF_ACQ | max 31 MHz | model, widest gear before tracking |
-| tracking_bandwidth | model.track_bandwidth_mhz | 23.31 | (18.97) | (MODEL_FF_TRACK) | 16 to 24 MHz at tt | model, linearised tracking gear |
-| (printed) | model.dj_worst_ps | 2.207 | 2.813 | MODEL_FF_DJ | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
+| cold_start_lock | model.lock_time_us | 2.55 | 2.755 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
+| random_jitter | model.rj_ps | (0.377) | 0.572 | (0.317) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
+| acquisition_bandwidth | model.acq_bandwidth_mhz | 24.59 | 23.43 | 24.52 | max 31 MHz | model, widest gear before tracking |
+| tracking_bandwidth | model.track_bandwidth_mhz | 23.31 | (18.97) | (28.13) | 16 to 24 MHz at tt | model, linearised tracking gear |
+| (printed) | model.dj_worst_ps | 2.207 | 2.813 | 2.31 | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
 | logic_bench | logic.failures | 0 | | | max 0 | cocotb bench around the model, no corner |
 | logic_cases | logic.cases | 19 | | | min 10 | cocotb bench |
 | reset_unknown | logic.reset_unknown_outputs | 0 | | | max 0 | Icarus reset test of nenfold_logic |
 
-Figures in parentheses are printed at a corner where the row is not judged. The model rows at ff come from the CI
-run named above; the model bench's ff deck first failed in the clean-clone run of 78d137a and was mended (design
-note: Model bench stops at ff on an oscillator operating point).
+Figures in parentheses are printed at a corner where the row is not judged. In the run of 78d137a the model bench
+stopped at ff on the operating point of its first oscillator deck. It was mended in 08bc612, and the ff model figures
+come from `signoff sim signoff/nenfold.toml model --corner ff` on that commit (design note: Model bench stops at ff on
+an oscillator operating point).
 
 The loop rows still come from the first loop's bench (`benches/loop.py`). Its settling run has a behavioural
 oscillator and divider fitted at the corner to the transistor oscillator as the loop deck loads it, with the
@@ -88,9 +90,9 @@ apply to this bench, and its replacement is the open item loop_limit_cycle_bench
 
 ### CI time
 
-The clean-clone `.ci/run` of commit CI_COMMIT took CI_MINUTES minutes on this 8-core machine, over the 50 minutes
+The clean-clone `.ci/run` of commit 78d137a took 61 minutes (3,644 s) on this 8-core machine, over the 50 minutes
 that the CI budget allows. The loop bench is the longest path: its oscillator fit, alignment run and transistor run
-follow one another, and the transistor run is one ngspice process of about LOOP_TRANSISTOR_CPU s. The table by bench
+follow one another, and the transistor run is one ngspice process of about 1,400 to 1,600 s. The table by bench
 and corner is in the design note on CI run time.
 
 ### What stays open
