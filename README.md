@@ -90,7 +90,9 @@ apply to this bench, and its replacement is the open item loop_limit_cycle_bench
 
 ### CI time
 
-The clean-clone `.ci/run` of commit 78d137a took 61 minutes (3,644 s) on this 8-core machine, over the 50 minutes
+The clean-clone `.ci/run` of commit 08bc612 ended SIGNOFF OPEN and exit 0 after 4,047 s (67 minutes), with the
+end of an earlier CI run sharing the machine for its first 25 minutes, and gave the same figures as the run of
+78d137a, the model bench at ff included. The run of 78d137a alone took 61 minutes (3,644 s) on this 8-core machine, over the 50 minutes
 that the CI budget allows. The loop bench is the longest path: its oscillator fit, alignment run and transistor run
 follow one another, and the transistor run is one ngspice process of about 1,400 to 1,600 s. The table by bench
 and corner is in the design note on CI run time.

@@ -93,3 +93,6 @@ the settling and transistor runs then took about 1,700 s more. The first loop's 
 settling and transistor runs but not of its fit, so its total is not in the table. The run is 11 minutes over the
 50 minutes allowed, and the loop bench that replaces this one costs more (design note: Loop bench results), so the
 CI time stays open.
+
+A clean-clone `.ci/run` of 08bc612 (the model bench mended) with an empty HOME ended SIGNOFF OPEN with exit 0 after
+4,047 s. It started while the last loop runs of the run above still held three slots, for about 25 minutes.
