@@ -41,7 +41,7 @@ The error rises with the weight across the band, with a ripple set by the coarse
   spacing set by the tap buffers). That is a fixed time, so it grows in degrees with the frequency, which rises by
   32 percent from weight 0 to full scale. The error of this seed correlates with the frequency over the 1,024 codes
   (coefficient 0.60).
-- The mismatch of the weight legs moves each node's delay by the legs that are in the lead group, which gives the
+- The mismatch of the weight legs moves each node's delay by the legs switched to the input from two stages back, which gives the
   steps of about 0.2 degrees where c2 or c3 switches in (coarse 3 to 4 and 7 to 8) and the rise within each coarse
   code. The fine legs are a quarter of a coarse step of weight each at most, and within a coarse code the error
   moved by less than 0.2 degrees.
