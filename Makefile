@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export CORNER
 
-.PHONY: all setup loop-ci cosim dco dco-sweep divider saff phasegen crossings loop model logic logic-test pytest test signoff pending plots clean
+.PHONY: all setup cosim dco dco-sweep divider saff phasegen crossings loop model logic logic-test pytest test signoff pending plots clean
 
 all: cosim
 
@@ -11,9 +11,9 @@ setup:
 	bash benches/cosim_build.sh
 
 # LOGIC
-cosim: build/cosim/loop_core.so
+cosim: build/cosim/nenfold_logic.so
 
-build/cosim/loop_core.so: $(wildcard rtl/*.sv) benches/cosim_build.sh
+build/cosim/nenfold_logic.so: $(wildcard rtl/*.sv) benches/cosim_build.sh
 	bash benches/cosim_build.sh
 
 logic-test:
@@ -50,10 +50,7 @@ model:
 
 # LOOP
 loop: cosim
-	$(PYTHON) benches/loop.py --whole
-
-loop-ci: cosim
-	$(PYTHON) benches/loop.py
+	$(PYTHON) benches/pll.py loop
 
 plots:
 	$(PYTHON) benches/plot_tuning.py

@@ -4,11 +4,9 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out="$root/build/cosim"
 
-# LIBRARIES
-# nenfold_logic is the whole loop logic. loop_core is the first loop's wrapper,
-# which the loop decks load until they move to nenfold_logic.
+# LIBRARY
+# nenfold_logic is the whole loop logic, which every loop deck co-simulates.
 top_sources=(regs sequencer freq_counter freq_search pi_filter lock_detect quad_cal nenfold_logic)
-core_sources=(first_pi_filter freq_counter first_lock_detect loop_core)
 
 # FRESH BUILD FOLDER
 # vlnggen stops if it finds a stale inputs.h beside it.
@@ -53,8 +51,5 @@ check_ports() {
 
 build nenfold_logic "${top_sources[@]}"
 check_ports nenfold_logic "din" "dout dtrim dstat"
-build loop_core "${core_sources[@]}"
-check_ports loop_core "din" "dout"
 
 echo "$out/nenfold_logic.so"
-echo "$out/loop_core.so"

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-import argparse
+"""Loop decks of the loop bench: the oscillator fit, the lock code on the loop deck, the settling run and the two
+transistor runs, with the whole loop logic (rtl/nenfold_logic.sv) co-simulated through d_cosim. benches/pll.py loop
+runs them and compares the transistor run's step response with the model."""
 import math
 import re
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -12,11 +12,11 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from nenfold import dcobench, loop_measure, measure, spice  # noqa: E402
+from nenfold import dcobench, logic_ports, loop_measure, measure, spice  # noqa: E402
 import divider  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-LIBRARY = spice.ROOT / "build" / "cosim" / "loop_core.so"
+LIBRARY = spice.ROOT / "build" / "cosim" / logic_ports.LIBRARY
 KIT_CELLS = ("INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
 
 # OPERATING POINT
@@ -24,145 +24,49 @@ N = 16
 F_REF = 312.5e6
 PERIOD = 1 / F_REF
 F_TARGET = N * F_REF
-HOLD_CYCLES = 32
+MAX_PERIOD_MOVE = 1.5e-5                        # the reference period may move by 0.0015 percent
+EDGE = 20e-12
+RAMP = 100e-12
+TMAX = 1.5e-12                                  # the loop decks' step, from the step study at tt
+
+# REGISTER PROGRAM
+# The logic is reset and programmed on fast reference edges before the ring starts, so the run spends no
+# reference period on it: reset, ACQUIRE, PRESET, FRACTION and a CONTROL write that starts the ring in force mode.
+PROGRAM_FIRST = 0.3e-9
+PROGRAM_SPACING = 0.4e-9
+FORCE, TRACK = logic_ports.MODES["force"], logic_ports.MODES["track"]
 
 # OSCILLATOR FIT
 FIT_SLOT = 1.2e-9                               # about four periods at 5 GHz after the settling time
 
-# SETTLING RUN
-SETTLE_CYCLES = 120
-START_OFFSET_LSB = 2                            # presets two fine LSBs below the lock code
-START_PHASE_ERROR = 30e-12                      # fb late at the start
+# LOCK CODE ON THE LOOP DECK
+SETTLED = 4.0e-9                                # ring supply and bias within 5 ppm after 3.65 ns at tt
+CODE_SETTLE = 1.0e-9                            # after a new code reaches the ring
+ALIGN_FIRST_CODE = 6.7e-9                       # the first code holds this long after the ring starts, past the fb
+                                                # edge on which the transistor runs are placed (about 6.4 ns)
+ALIGN_CODES = (1, 2, 0, 3)                      # from the oscillator bench's estimate, in this order, since the
+                                                # loop deck ran 0.5 to 2 LSBs slower than that bench at tt, ss, ff
 
-# TRANSISTOR RUN
-ALIGN_EDGE = 3                                  # fb edge after the oscillator's release that ref is placed on
-STEP_CYCLE = 8                                  # reference phase step at this cycle
-STEP_SIZE = 16e-12
-TRANSISTOR_CYCLES = 11                          # after the aligned edge
-TAIL_CYCLES = 8                                 # DJ and power are taken over the cycles before the step
-WHOLE_CYCLES = 120
-RAMP = 100e-12
-DCO_RELEASE = 600e-12
-PRESET_EDGE = 200e-12                           # an extra reference edge that loads the presets before the release
-EDGE = 20e-12
-TMAX = 1.5e-12                                  # runs through since the dummies carry their output wire load
-
-
-def analysis_seconds(log, where):
-    found = re.search(r"(?im)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", log)
-    if not found:
-        raise spice.SimulationError(f"no analysis time in {where}")
-    return float(found[1])
-
-
-def time_points(log, where):
-    found = re.search(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", log)
-    if not found:
-        raise spice.SimulationError(f"no step count in {where}")
-    return int(found[1])
-
-
-def bus(name, width):
-    return [f"{name}{bit}" for bit in reversed(range(width))]
-
-
-def preset_nodes(band, coarse, fine):
-    """Supply or ground for each preset bit, most significant first as din packs them."""
-    bits = f"{N - 13:02b}{fine:06b}{coarse:04b}{band:03b}"
-    return ["high" if bit == "1" else "0" for bit in bits]
-
-
-def logic_ports():
-    """Preset bits, code bits and code nodes of the co-simulated core, most significant first."""
-    code_nodes = ["locked"] + bus("fine", 6) + bus("coarse", 4) + bus("band", 7)
-    preset_bits = bus("n", 2) + bus("fine_preset", 6) + bus("coarse_preset", 4) + bus("band_preset", 3)
-    return code_nodes, preset_bits
-
-
-# OSCILLATOR FIT
-
-def fit_oscillator(folder, vdd):
-    """The lock code for 5 GHz at this corner and the oscillator's gain around it, from the transistor DCO."""
-    # A band whose middle code shows fewer than three edges in its slot runs below 2.6 GHz and is left out.
-    middle = [(band, 8, 32) for band in range(8)]
-    wave, starts, stop, *_ = dcobench.simulate(middle, [FIT_SLOT] * len(middle), folder / "bands", "bands")
-    by_band = {}
-    for (band, _, _), window in zip(middle, dcobench.windows(starts, stop)):
-        try:
-            by_band[band] = dcobench.frequency_of(wave, window, vdd) / 1e9
-        except ValueError:
-            continue
-    if not by_band:
-        raise spice.SimulationError(f"no band shows three edges in {folder / 'bands'}")
-    band = min(by_band, key=lambda index: abs(math.log(by_band[index] * 1e9 / F_TARGET)))
-
-    ends = dcobench.frequencies([(band, 0, 32), (band, 15, 32)], folder / "coarse", slot=FIT_SLOT)
-    slope = (ends[1] - ends[0]) / 15
-    coarse = int(round((F_TARGET / 1e9 - ends[0]) / slope))
-    coarse = min(max(coarse, 1), 14)
-
-    # The coarse curve bends, so the first guess may leave 5 GHz outside the fine range: move by one and retry.
-    for attempt in range(3):
-        near = dcobench.frequencies([(band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 32), (band, coarse, 32)],
-                                    folder / f"fine{attempt}", slot=FIT_SLOT)
-        lsb = (near[1] - near[0]) / 63
-        coarse_step = near[2] - near[3]
-        fine = int(round((F_TARGET / 1e9 - near[0]) / lsb))
-        if 4 <= fine <= 59:
-            break
-        moved = min(max(coarse + (1 if fine > 59 else -1), 1), 14)
-        if moved == coarse:
-            break
-        coarse = moved
-    if not 4 <= fine <= 59:
-        raise ValueError(f"5 GHz lies at fine code {fine} of band {band} coarse {coarse}, too near an end")
-    # CENTRE IN THE LOOP
-    # The lock code is set from the oscillator as the loop deck loads it, measured on fb with the logic in reset,
-    # and moved along the fine slope of the oscillator bench.
-    centre = (band, coarse, fine)
-    fb, delay, measured = align(folder / "centre", centre, vdd)
-    measured /= 1e9
-    moved = min(max(fine + int(round((F_TARGET / 1e9 - measured) / lsb)), 4), 59)
-    return {"band": band, "coarse": coarse, "fine": moved, "f_lock_ghz": measured + (moved - fine) * lsb, "lsb_ghz": lsb,
-            "coarse_step_ghz": coarse_step, "band_ghz": by_band,
-            "centre": centre, "centre_ghz": measured, "centre_fb": fb, "ref_delay": delay}
-
+# TRANSISTOR RUNS
+START_ERROR = 5e-12                             # fb late at the first decision, outside the SAFF's window
+TRACK_START = 4.3e-9                            # first decision's reference edge after the ring's release
+LIMIT_CYCLES = 26                               # limit-cycle run: decisions applied
+WINDOW = (10, 26)                               # DJ window, in cycles of that run
+STEP = 16e-12                                   # step run: the reference later by this
+STEP_CYCLE = 2                                  # from this cycle of the step run
+STEP_CYCLES = 26                                # the model crossed zero 21 cycles after the step at tt
 
 # SETTLING RUN
+SETTLE_CYCLES = 460
+START_OFFSET_LSB = 16                           # presets 16 fine LSBs below the lock code
+START_PHASE_ERROR = 150e-12                     # fb late at the start
+HOLD_CYCLES = 32
+COUNT_WINDOW = 64
+BOUND = 8e-12                                   # the specification's limit-cycle bound, peak to peak
 
-def settling_deck(folder, fit):
-    code_nodes, preset_bits = logic_ports()
-    fine, coarse, band = bus("fine", 6), bus("coarse", 4), bus("band", 7)
-    first_edge = 200e-12 + EDGE / 2
-    start = first_edge + 100e-12
-    release = first_edge + 1.5 * PERIOD
 
-    def weighted(nodes):
-        return " + ".join(f"{2 ** (len(nodes) - 1 - index)} * v({node})" for index, node in enumerate(nodes))
-
-    def sharpness(frequency):
-        return f"{2.197 / (2 * math.pi * frequency * EDGE):.4g}"
-
-    frequency = (f"{fit['f_lock_ghz']:.6g} + {fit['lsb_ghz']:.6g} * (v(fine) - {fit['fine']}) "
-                 f"+ {fit['coarse_step_ghz']:.6g} * (v(coarse) - {fit['coarse']})")
-    values = {
-        "header": spice.header(), "cells": spice.include("refbuf.sp", "fbbuf.sp", "saff.sp", "retime.sp", "cmpbuf.sp", "phdet_comp.sp"),
-        "kit": spice.kit_cells(folder, KIT_CELLS),
-        "ref_delay": f"{200e-12:.6g}", "ref_low": f"{PERIOD / 2 - EDGE:.6g}", "ref_period": f"{PERIOD:.6g}",
-        "band_sum": " + ".join(f"v({node})" for node in band), "coarse_sum": weighted(coarse), "fine_sum": weighted(fine),
-        "frequency": frequency, "f_target": f"{F_TARGET:.10g}", "n": N, "cnt_ratio": N // 4,
-        "t_start": f"{start:.6g}", "t_start_end": f"{start + 1e-12:.6g}",
-        "t_phase": f"{first_edge + START_PHASE_ERROR:.10g}",
-        "sharp_osc": sharpness(F_TARGET), "sharp_fb": sharpness(F_REF), "sharp_cnt": sharpness(F_TARGET * (N // 4) / N),
-        "t_release": f"{release:.6g}", "t_release_end": f"{release + EDGE:.6g}",
-        "preset_nodes": " ".join(preset_nodes(fit["band"], fit["coarse"], fit["fine"] - START_OFFSET_LSB)),
-        "preset_bits": " ".join(preset_bits),
-        "code_bits": " ".join(f"{node}_d" for node in code_nodes), "code_nodes": " ".join(code_nodes),
-        "library": LIBRARY, "waveform": folder / "settle.txt",
-        "tstep": "1p", "tstop": f"{first_edge + (SETTLE_CYCLES + 0.5) * PERIOD:.6g}", "tmax": f"{TMAX:.3g}",
-    }
-    text = (HERE / "loop_settle.sp").read_text()
-    return fill(text, values)
+class BenchError(ValueError):
+    pass
 
 
 def fill(text, values):
@@ -177,72 +81,97 @@ def fill(text, values):
     return re.sub(r"\{\{[^{}]*\}\}|\{(\w+)\}", replace, text)
 
 
-def per_cycle(time_axis, reference_edges, fb_edges, codes):
-    """Phase error of the fb edge nearest each reference edge, with the codes half a cycle later."""
-    errors = loop_measure.phase_errors(reference_edges, fb_edges)
-    rows = []
-    for cycle, (edge, error) in enumerate(zip(reference_edges, errors)):
-        sample = {name: float(numpy.interp(edge + PERIOD / 2, time_axis, trace)) for name, trace in codes.items()}
-        rows.append({"time": edge, "cycle": cycle, "phase_error_ps": error * 1e12, **sample})
-    return rows
+def analysis_seconds(log, where):
+    found = re.search(r"(?im)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", log)
+    if not found:
+        raise spice.SimulationError(f"no analysis time in {where}")
+    return float(found[1])
 
 
-def code_values(wave, vdd):
-    """Fine, coarse and lock flag as numbers, from the logic's output bits."""
-    def word(name, width):
-        return sum((wave[f"v({name}{bit})"] > vdd / 2).astype(float) * 2 ** bit for bit in range(width))
-    return {"fine": word("fine", 6), "coarse": word("coarse", 4), "locked": wave["v(locked)"]}
+# REGISTER PROGRAM AND REFERENCE
+
+PROGRAM_FIELDS = (("rst", 1), ("we", 1), ("addr", 4), ("wdata", 16))
 
 
-def settle(folder, fit, vdd):
-    log = spice.run(settling_deck(folder, fit), folder, "settle")
-    seconds = analysis_seconds(log, folder / "settle.log")
-    wave = spice.read_wrdata(folder / "settle.txt")
-    edges = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    locked, first_cycle = measure.lock_held(wave["time"], wave["v(locked)"], edges, HOLD_CYCLES, vdd / 2)
-    rows = per_cycle(wave["time"], edges, fb, {"fine": wave["v(fine)"], "coarse": wave["v(coarse)"],
-                                                 "locked": wave["v(locked)"]})
-    write_cycles(folder / "settle_cycles.txt", rows)
-
-    # The codes of one cycle carry that cycle's proportional step, so the transistor run starts from the mean fine
-    # code of the held lock, which is the lock code to within the oscillator fit.
-    held = rows[-HOLD_CYCLES:]
-    coarse = {int(round(row["coarse"])) for row in held}
-    if len(coarse) != 1:
-        raise ValueError(f"coarse code moved while lock was held in {folder / 'settle_cycles.txt'}")
-    return {"locked": locked, "lock_cycle": first_cycle, "cpu_s": seconds, "steps": time_points(log, folder),
-            "fine": int(round(numpy.mean([row["fine"] for row in held]))), "coarse": coarse.pop(), "rows": rows}
+def program_nodes():
+    return [f"{name}_d" for name in logic_ports.nodes(PROGRAM_FIELDS)]
 
 
-def write_cycles(path, rows):
-    with open(path, "w") as table:
-        table.write("time cycle phase_error_ps fine coarse locked\n")
-        for row in rows:
-            table.write(f"{row['time']:.12e} {row['cycle']} {row['phase_error_ps']:.4f} {row['fine']:.0f} "
-                        f"{row['coarse']:.0f} {int(row['locked'] > 0.35)}\n")
+def din_nodes():
+    """d_cosim's input nodes, most significant first, with the program's nodes and the bridged clocks."""
+    own = {"dec": "dec_d", "cnt": "cnt_d", "up": "up_d", "clk": "clk_d"}
+    names = []
+    for name in logic_ports.nodes(logic_ports.INPUT[1]):
+        names.append(own.get(name, f"{name}_d"))
+    return names
 
 
-# TRANSISTOR RUN
+def dout_nodes():
+    return [f"{name}_d" for name in logic_ports.output_nodes()]
 
-def reference_pwl(first_edge, cycles, step_cycle=None, step=0.0):
-    """Inverted reference with EDGE transitions; rising edges of ref at first_edge + k PERIOD, later by step from
-    step_cycle on. Edges before first_edge keep the same spacing, so the logic is clocked from the start.
 
-    The logic's reset is synchronous, so one extra clock edge is given before the oscillator leaves reset. Without
-    it the codes until the first regular edge are the registers' initial values, and the ring's start, and with it
-    every fb edge, would depend on where the reference happens to be placed."""
-    points = [(0.0, "{vdd}"), (PRESET_EDGE - EDGE / 2, "{vdd}"), (PRESET_EDGE + EDGE / 2, "0"),
-              (PRESET_EDGE + PERIOD / 8 - EDGE / 2, "0"), (PRESET_EDGE + PERIOD / 8 + EDGE / 2, "{vdd}")]
-    before = int(first_edge // PERIOD)
-    for k in range(-before, cycles + 1):
-        rise = first_edge + k * PERIOD + (step if step_cycle is not None and k >= step_cycle else 0.0)
-        fall = rise + PERIOD / 2
-        for edge, (high, low) in ((rise, ("{vdd}", "0")), (fall, ("0", "{vdd}"))):
-            start = edge - EDGE / 2
-            if start > points[-1][0] + PERIOD / 8 and points[-1][1] == high:
-                points += [(start, high), (start + EDGE, low)]
-    return " ".join(f"{moment:.10g} {level}" for moment, level in points)
+BRIDGED = {**{f"band_thermometer{k}": f"band{k}" for k in range(7)}, **{f"fine{k}": f"fine{k}" for k in range(6)},
+           **{f"coarse{k}": f"coarse{k}" for k in range(4)}, "dco_reset": "dco_reset", "locked": "locked"}
+
+
+def program(edges, writes, reset_edges=1):
+    """d_source lines for the register port: each write (register, word) in force over the reference rising edge of
+    its index, changing half-way between edges. Edges before reset_edges see rst high."""
+    order = logic_ports.nodes(PROGRAM_FIELDS)
+    unknown = set(writes) - set(range(len(edges)))
+    if unknown:
+        raise ValueError(f"writes on edges {sorted(unknown)} of {len(edges)}")
+    if numpy.any(numpy.diff(edges) <= 0):
+        raise ValueError("reference edges must rise")
+
+    def state(index):
+        bits = {"rst": int(index < reset_edges), "we": 0, "addr": 0, "wdata": 0}
+        if index in writes:
+            register, word = writes[index]
+            bits.update(we=1, addr=logic_ports.address(register), wdata=word)
+        values = []
+        for name, size in PROGRAM_FIELDS:
+            values += [(bits[name] >> bit) & 1 for bit in reversed(range(size))]
+        return dict(zip(order, values))
+
+    lines = []
+    for index in range(len(edges)):
+        moment = 0.0 if index == 0 else (edges[index - 1] + edges[index]) / 2
+        lines.append(f"{moment:.12e} " + " ".join(f"{bit}s" for bit in state(index).values()))
+    lines.append(f"{edges[-1] + PROGRAM_SPACING / 2:.12e} " +
+                 " ".join(f"{bit}s" for bit in state(len(edges)).values()))
+    return "\n".join(lines) + "\n"
+
+
+def program_edges():
+    return [PROGRAM_FIRST + k * PROGRAM_SPACING for k in range(5)]
+
+
+def start_writes(band, coarse, integral, accumulator, acquire=0):
+    """Reset, then ACQUIRE, PRESET, FRACTION and CONTROL in force mode with calibration off. integral is in units
+    of 1/256 fine LSB."""
+    whole, fraction = divmod(int(integral), 256)
+    return {1: ("ACQUIRE", logic_ports.pack("ACQUIRE", acquire_length=acquire)),
+            2: ("PRESET", logic_ports.pack("PRESET", band=band, coarse=coarse, integer=whole)),
+            3: ("FRACTION", logic_ports.pack("FRACTION", fraction=fraction, accumulator=int(accumulator))),
+            4: ("CONTROL", logic_ports.pack("CONTROL", mode=FORCE, cal_enable=0))}
+
+
+def reference_pwl(rises):
+    """The inverted reference source whose rising edges at the buffer's output follow rises, with EDGE
+    transitions; each high phase lasts half the shorter of its neighbouring gaps."""
+    rises = list(rises)
+    points = [(0.0, "{vdd}")]
+    for index, rise in enumerate(rises):
+        gaps = [rise - rises[index - 1]] if index else []
+        if index + 1 < len(rises):
+            gaps.append(rises[index + 1] - rise)
+        high = min(gaps + [PERIOD]) / 2
+        fall = rise + high
+        if rise - EDGE / 2 <= points[-1][0]:
+            raise ValueError(f"reference edge at {rise:.6g} s comes too soon after the last")
+        points += [(rise - EDGE / 2, "{vdd}"), (rise + EDGE / 2, "0"), (fall - EDGE / 2, "0"), (fall + EDGE / 2, "{vdd}")]
+    return " ".join(f"{moment:.12g} {level}" for moment, level in points)
 
 
 def codebuf_lines():
@@ -260,115 +189,316 @@ def codebuf_lines():
     return "\n".join(lines)
 
 
-def transistor_deck(folder, name, presets, first_edge, cycles, logic_release, step_cycle=None, step=0.0, stop=None):
-    code_nodes, preset_bits = logic_ports()
-    band, coarse, fine = presets
-    stop = stop or first_edge + (cycles + 0.5) * PERIOD
+# TRANSISTOR DECK
+
+TRACES = ["v(ref)", "v(fb)", "v(t1)", "v(ck0)", "v(up)", "v(cnt)", "v(locked)", "v(dco_reset)", "v(f0)",
+          *[f"v(fine{k})" for k in range(6)], *[f"v(coarse{k})" for k in range(4)], "i(vdd)"]
+
+
+def transistor_deck(folder, name, rises, writes, stop, tmax=TMAX):
+    folder.mkdir(parents=True, exist_ok=True)
+    program_file = folder / f"{name}_program.txt"
+    program_file.write_text(program(rises, writes))
+    bridged = list(BRIDGED)
     values = {
         "header": spice.header(), "cells": spice.cells("loop"),
         "parents": spice.parents("dco.sp", "divider.sp", "phasegen.sp", "phdet.sp"),
         "kit": spice.kit_cells(folder, KIT_CELLS), "ramp": f"{RAMP:.4g}",
-        "ref_pwl": reference_pwl(first_edge, cycles, step_cycle, step),
-        "dco_release": f"{DCO_RELEASE:.6g}", "dco_release_end": f"{DCO_RELEASE + EDGE:.6g}",
-        "codebufs": codebuf_lines(),
-        "logic_release": f"{logic_release:.10g}", "logic_release_end": f"{logic_release + EDGE:.10g}",
-        "preset_nodes": " ".join(preset_nodes(band, coarse, fine)), "preset_bits": " ".join(preset_bits),
-        "code_bits": " ".join(f"{node}_d" for node in code_nodes), "code_nodes": " ".join(code_nodes),
-        "code_vectors": " ".join(f"v({node})" for node in code_nodes if node != "locked"),
-        "library": LIBRARY, "waveform": folder / f"{name}.txt",
-        "tstep": "1p", "tstop": f"{stop:.10g}", "tmax": f"{TMAX:.3g}",
+        "ref_pwl": reference_pwl(rises), "codebufs": codebuf_lines(),
+        "program_nodes": " ".join(program_nodes()), "program_file": program_file,
+        "din_nodes": " ".join(din_nodes()), "dout_nodes": " ".join(dout_nodes()),
+        "bridged_digital": " ".join(f"{bit}_d" for bit in bridged),
+        "bridged_nodes": " ".join(BRIDGED[bit] for bit in bridged),
+        "library": LIBRARY, "waveform": folder / f"{name}.txt", "saved": " ".join(TRACES),
+        "tstep": "1p", "tstop": f"{stop:.10g}", "tmax": f"{tmax:.3g}",
     }
-    return fill((HERE / "loop_transistor.sp").read_text(), values), stop
+    return fill((HERE / "loop_track.sp").read_text(), values)
 
 
-def align(folder, presets, vdd):
-    """First fb edges after the oscillator's release, with the logic held in reset at the presets, the delay from
-    the ideal reference source to ref at the SAFF, and the oscillator frequency over the fb period that ends at
-    edge ALIGN_EDGE. The divider's first periods after the release are short, so that period is the first whole one."""
-    # The divider's first periods after the release are short, so the run first stops a whole period early and runs
-    # again to the full length only if edge ALIGN_EDGE has not come.
-    for periods in (ALIGN_EDGE - 0.4, ALIGN_EDGE + 0.6):
-        text, _ = transistor_deck(folder, "align", presets, first_edge=PERIOD, cycles=ALIGN_EDGE + 1,
-                                  logic_release=1e-6, stop=DCO_RELEASE + periods * N * 1.1 / F_TARGET)
-        spice.run(text, folder, "align")
-        wave = spice.read_wrdata(folder / "align.txt")
-        fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-        fb = fb[fb > DCO_RELEASE + RAMP]
-        if fb.size > ALIGN_EDGE:
+def run_deck(folder, name, rises, writes, stop, tmax=TMAX):
+    """Run a loop deck; a run that stops on the time step is run again at 0.8 and then 0.6 times the step."""
+    for factor in (1.0, 0.8, 0.6):
+        step = tmax * factor
+        try:
+            log = spice.run(transistor_deck(folder, name, rises, writes, stop, step), folder, name, priority=2)
             break
-    if fb.size <= ALIGN_EDGE:
-        raise spice.SimulationError(f"only {fb.size} fb edges in {folder / 'align.log'}")
-    ring = measure.crossings(wave["time"], wave["v(t1)"], vdd / 2, "rise")
-    ring = ring[(ring >= fb[ALIGN_EDGE - 1]) & (ring < fb[ALIGN_EDGE])]
-    if ring.size != N:
-        raise spice.SimulationError(f"{ring.size} oscillator edges in the fb period before edge {ALIGN_EDGE} "
-                                    f"in {folder / 'align.log'}, not {N}")
-    ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
-    sources = PERIOD * numpy.arange(1, ALIGN_EDGE)  # the last reference edge may fall after the short run
-    delay = loop_measure.phase_errors(sources, ref)
-    return fb, float(numpy.median(delay)), 1 / float(numpy.mean(numpy.diff(ring)))
-
-
-def aligned_edge(fit, presets):
-    """Time of fb edge ALIGN_EDGE after the release at the given codes, from the centring run at the fit's code.
-
-    Every oscillator period from the release scales with the frequency, which follows the fitted gains."""
-    band, coarse, fine = presets
-    if band != fit["centre"][0]:
-        raise ValueError(f"band {band} differs from the centring run's band {fit['centre'][0]}")
-    frequency = (fit["centre_ghz"] + fit["lsb_ghz"] * (fine - fit["centre"][2])
-                 + fit["coarse_step_ghz"] * (coarse - fit["centre"][1]))
-    edge = fit["centre_fb"][ALIGN_EDGE]
-    return DCO_RELEASE + (edge - DCO_RELEASE) * fit["centre_ghz"] / frequency
-
-
-def transistor_run(folder, name, presets, phase_error, cycles, vdd, fit, step_cycle=None, step=0.0):
-    first_edge = aligned_edge(fit, presets) - phase_error - fit["ref_delay"]
-    release = first_edge - PERIOD / 2
-    text, stop = transistor_deck(folder, name, presets, first_edge, cycles, release, step_cycle, step)
-    log = spice.run(text, folder, name)
-    seconds = analysis_seconds(log, folder / f"{name}.log")
+        except spice.SimulationError as error:
+            if "timestep too small" not in (folder / f"{name}.log").read_text().lower() or factor == 0.6:
+                raise
+            (folder / f"{name}.log").rename(folder / f"{name}_step{step * 1e12:.2f}ps.log")
+            print(f"# {name}: stopped on the time step at {step * 1e12:.2f} ps, run again ({error})")
     wave = spice.read_wrdata(folder / f"{name}.txt")
-    return wave, first_edge, stop, seconds, time_points(log, folder / name)
+    return wave, {"cpu_s": analysis_seconds(log, folder / name), "points": spice.time_points(log, folder / name),
+                  "tmax_ps": step * 1e12}
 
 
-def judge_transistor_run(folder, name, wave, first_edge, vdd, tail_end_cycle=None):
-    """Figures of a run on transistors. DJ and power are taken over the TAIL_CYCLES cycles that end at reference
-    cycle tail_end_cycle, or at the last edge."""
+def word_of(wave, prefix, width, vdd):
+    return sum((wave[f"v({prefix}{bit})"] > vdd / 2).astype(int) * 2 ** bit for bit in range(width))
+
+
+def release_time(wave, vdd):
+    """The ring's release: the fall of the logic's dco_reset."""
+    falls = measure.crossings(wave["time"], wave["v(dco_reset)"], vdd / 2, "fall")
+    if falls.size != 1:
+        raise BenchError(f"dco_reset fell {falls.size} times, not once")
+    return float(falls[0])
+
+
+# OSCILLATOR FIT
+
+def fit_oscillator(folder):
+    """Band, coarse code and fine estimate for 5 GHz on the oscillator bench, with the fine LSB and coarse step."""
+    vdd = spice.parameters()["vdd"]
+    middle = [(band, 8, 32) for band in range(8)]
+    wave, starts, stop, *_ = dcobench.simulate(middle, [FIT_SLOT] * len(middle), folder / "bands", "bands")
+    by_band = {}
+    for (band, _, _), window in zip(middle, dcobench.windows(starts, stop)):
+        try:
+            by_band[band] = dcobench.frequency_of(wave, window, vdd) / 1e9
+        except ValueError:
+            continue                            # under 2.6 GHz: fewer than three edges in the slot
+    if not by_band:
+        raise spice.SimulationError(f"no band shows three edges in {folder / 'bands'}")
+    band = min(by_band, key=lambda index: abs(math.log(by_band[index] * 1e9 / F_TARGET)))
+    ends = dcobench.frequencies([(band, 0, 32), (band, 15, 32)], folder / "coarse", slot=FIT_SLOT)
+    slope = (ends[1] - ends[0]) / 15
+    coarse = min(max(int(round((F_TARGET / 1e9 - ends[0]) / slope)), 1), 14)
+    # The coarse curve bends, so the first guess may leave 5 GHz outside the fine range: move by one and retry.
+    for attempt in range(3):
+        near = dcobench.frequencies([(band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 32), (band, coarse, 32)],
+                                    folder / f"fine{attempt}", slot=FIT_SLOT)
+        lsb = (near[1] - near[0]) / 63
+        fine = int(round((F_TARGET / 1e9 - near[0]) / lsb))
+        if 4 <= fine <= 59:
+            break
+        moved = min(max(coarse + (1 if fine > 59 else -1), 1), 14)
+        if moved == coarse:
+            break
+        coarse = moved
+    if not 4 <= fine <= 59:
+        raise BenchError(f"5 GHz lies at fine code {fine} of band {band} coarse {coarse}, too near an end")
+    return {"band": band, "coarse": coarse, "fine": fine, "lsb_hz": lsb * 1e9,
+            "coarse_step_hz": (near[2] - near[3]) * 1e9, "bands_ghz": by_band}
+
+
+# LOCK CODE ON THE LOOP DECK
+
+def alignment_plan(fit):
+    """Reference edges, register writes and codes of the alignment run: the ring starts in force mode at the first
+    code of ALIGN_CODES from the oscillator bench's estimate and moves through the others by PRESET writes. A write
+    on one edge is loaded on the next, so the first write comes just after the fb edge on which the transistor runs
+    are placed and the next edge follows it closely; the other codes hold a reference period each."""
+    first = program_edges()
+    codes = [fit["fine"] + step for step in ALIGN_CODES]
+    write = first[-1] + ALIGN_FIRST_CODE
+    rises = first + [write, write + PROGRAM_SPACING] + \
+        [write + PROGRAM_SPACING + k * PERIOD for k in range(1, len(codes) - 1)]
+    writes = start_writes(fit["band"], fit["coarse"], codes[0] * 256, 0)
+    for index, code in enumerate(codes[1:]):
+        writes[len(first) + index] = ("PRESET", logic_ports.pack("PRESET", band=fit["band"], coarse=fit["coarse"],
+                                                                  integer=code))
+    return rises, writes, codes
+
+
+def align(folder, fit, vdd):
+    """Frequency of four fine codes on the loop deck, the fb edges of the first code, the ring's release, the
+    delay from the reference source to ref at the SAFF and from a cnt edge to a code at the ring."""
+    rises, writes, codes = alignment_plan(fit)
+    stop = rises[-1] + PERIOD
+    wave, cost = run_deck(folder, "align", rises, writes, stop)
     t = wave["time"]
-    edges = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    edges = edges[edges >= first_edge - PERIOD / 4]
+    release = release_time(wave, vdd)
+    ring = measure.crossings(t, wave["v(t1)"], vdd / 2, "rise")
+    fine = word_of(wave, "fine", 6, vdd)
+    # A PRESET write on edge k is loaded on edge k + 1, and the code reaches the ring on the next cnt edge.
+    loads = [release] + rises[len(program_edges()) + 1:]
+    ends = loads[1:] + [stop]
+    measured = {}
+    for index, (code, load, end) in enumerate(zip(codes, loads, ends)):
+        start = release + SETTLED if index == 0 else load + CODE_SETTLE
+        inside = (t >= start) & (t <= end)
+        seen = set(numpy.unique(fine[inside]).tolist())
+        if seen != {code}:
+            raise BenchError(f"window {index} of {folder / 'align'} shows fine codes {sorted(seen)}, not {code}")
+        edges = ring[(ring >= start) & (ring <= end)]
+        if edges.size < 6:
+            raise BenchError(f"{edges.size} ring edges in window {index} of {folder / 'align'}")
+        measured[code] = (edges.size - 1) / (edges[-1] - edges[0])
     fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb >= first_edge - PERIOD / 2]
-    dco = measure.crossings(t, wave["v(t1)"], vdd / 2, "rise")
-    codes = code_values(wave, vdd)
-    rows = per_cycle(t, edges, fb, codes)
-    write_cycles(folder / f"{name}_cycles.txt", rows)
+    fb = fb[(fb > release) & (fb < loads[1])]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    ref_delay = float(numpy.median(loop_measure.phase_errors(rises[:ref.size], ref)))
+    # CODE DELAY: from the cnt edge at the logic to bit 0 of the fine code at the ring, on the first code change.
+    change = measure.crossings(t, wave["v(f0)"], vdd / 2, "rise" if codes[1] % 2 else "fall")
+    change = change[change > loads[1]]
+    cnt = measure.crossings(t, wave["v(cnt)"], vdd / 2, "rise")
+    if change.size == 0:
+        raise BenchError(f"fine bit 0 did not change after {loads[1]:.6g} s in {folder / 'align'}")
+    before = cnt[cnt < change[0]]
+    code_delay = float(change[0] - before[-1])
+    return {"measured": measured, "fb": fb, "cnt": cnt[cnt > release], "release": release, "ref_delay": ref_delay, "code_delay": code_delay,
+            "cost": cost, "first_code": codes[0]}
 
-    # EDGE COUNT
-    count_errors = measure.count_errors(dco, fb, N)
 
-    # CORRECTIONS
-    # The decision read by the logic at reference edge k + 1 sets the code of cycle k + 1.
-    periods = loop_measure.cycle_periods(dco, edges)
-    weight = codes["coarse"] * 32 + codes["fine"]
-    code_of_cycle = numpy.round(numpy.interp(edges[:-1] + PERIOD / 2, t, weight))
-    read = numpy.interp(edges[1:] - 20e-12, t, wave["v(up)"]) > vdd / 2
-    decisions, before, after = loop_measure.judged_corrections(read, code_of_cycle, periods)
-    wrong = measure.wrong_corrections(decisions, before, after) if decisions else 0
+# TRANSISTOR RUNS
 
-    # JITTER AND POWER OVER THE TAIL
-    last = len(edges) - 1 if tail_end_cycle is None else tail_end_cycle
-    if last - TAIL_CYCLES < 0 or last >= len(edges):
-        raise ValueError(f"no {TAIL_CYCLES} reference cycles end at cycle {last} of {len(edges)} edges")
-    tail_start = edges[last - TAIL_CYCLES]
-    tail_end = edges[last]
-    clock = measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise")
-    clock = clock[(clock >= tail_start) & (clock < tail_end)]
-    dj = measure.tie_pp(clock) * 1e12
-    power = loop_measure.average_power(t, wave["i(vdd)"], vdd, tail_start, tail_end)
-    return {"count_errors": count_errors, "wrong_corrections": wrong, "decisions_judged": len(decisions),
-            "dj_pp_ps": dj, "power_mw": power * 1e3, "rows": rows}
+def placed_rises(alignment, preset_hz, start_error, period, cycles, step_cycle=None, step=0.0):
+    """Reference edges at the buffer output: the program edges, the TRACK write's edge, the first decision's edge
+    start_error before the fb edge predicted at the preset frequency, and then every period. Returns the rises and
+    the index of the first decision's edge (cycle 0 of the run is the edge after it)."""
+    release = alignment["release"]
+    scale = alignment["measured"][alignment["first_code"]] / preset_hz
+    predicted = release + (alignment["fb"] - release) * scale
+    candidates = predicted[predicted >= release + TRACK_START]
+    if candidates.size == 0:
+        raise BenchError("the alignment run has no fb edge after the tracking start")
+    decision = candidates[0] - start_error
+    first = program_edges()
+    placed = [decision - PERIOD] + [decision + k * period for k in range(cycles + 2)]
+    if step_cycle is not None:
+        placed = [rise + (step if index >= 2 + step_cycle else 0.0) for index, rise in enumerate(placed)]
+    # The program edges stay where the alignment run had them, so the ring is released at the same moment.
+    return first + [rise - alignment["ref_delay"] for rise in placed], len(first) + 1
+
+
+def predicted_cnt_edges(alignment, preset_hz, before):
+    """cnt edges from the release to the moment before, scaled from the alignment run to the preset frequency."""
+    release = alignment["release"]
+    scale = alignment["measured"][alignment["first_code"]] / preset_hz
+    predicted = release + (alignment["cnt"] - release) * scale
+    if predicted.size == 0 or predicted[-1] < before:
+        raise BenchError("the alignment run ends before the tracking start")
+    return int(numpy.count_nonzero(predicted < before))
+
+
+def track_writes(band, coarse, integral, accumulator):
+    writes = start_writes(band, coarse, integral, accumulator)
+    writes[5] = ("CONTROL", logic_ports.pack("CONTROL", mode=TRACK, cal_enable=0))
+    return writes
+
+
+def judge_run(wave, rises, first_decision, vdd, period):
+    """Per cycle of a transistor run from cycle 0 (the edge after the first decision's edge): reference edges at the
+    SAFF, phase errors, decisions read on the next edge, mean oscillator periods and edge counts, and the
+    modulator's cnt edges before cycle 0."""
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    if ref.size != len(rises):
+        raise BenchError(f"{ref.size} reference edges at the SAFF, {len(rises)} given")
+    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    ring = measure.crossings(t, wave["v(t1)"], vdd / 2, "rise")
+    cnt = measure.crossings(t, wave["v(cnt)"], vdd / 2, "rise")
+    edges = ref[first_decision + 1:]
+    errors = loop_measure.phase_errors(edges, fb)
+    # The decision read on an edge is the retime flop's output just before it.
+    read = numpy.interp(edges - 20e-12, t, wave["v(up)"]) > vdd / 2
+    decisions = numpy.where(read[1:], 1, -1)
+    periods = loop_measure.cycle_periods(ring, edges)
+    counts = measure.count_errors(ring, fb[(fb > edges[0] - period / 2) & (fb < edges[-1])], N)
+    release = release_time(wave, vdd)
+    first_read = 1 if read[0] else -1
+    middle = edges + period / 2
+    fine = numpy.interp(middle, t, word_of(wave, "fine", 6, vdd).astype(float))
+    coarse = numpy.interp(middle, t, word_of(wave, "coarse", 4, vdd).astype(float))
+    locked = numpy.interp(edges, t, wave["v(locked)"]) > vdd / 2
+    return {"edges": edges, "errors": errors, "decisions": decisions, "first_read": first_read, "periods": periods,
+            "fine": numpy.round(fine), "coarse": numpy.round(coarse), "locked": locked,
+            "count_errors": int(counts), "cnt_before": int(numpy.count_nonzero((cnt > release) & (cnt < edges[0]))),
+            "ring": ring}
+
+
+# SETTLING RUN
+
+def settling_deck(folder, fit, lock, lsb_hz):
+    """Behavioural oscillator and divider at the loop deck's lock code, transistor front end and detector, the whole
+    logic started in tracking mode with the acquisition gear, 16 fine LSBs below the lock code and fb 150 ps late."""
+    folder.mkdir(parents=True, exist_ok=True)
+    band, coarse, fine = lock
+    first_edge = 200e-12 + EDGE / 2
+    rises = [first_edge + k * PERIOD for k in range(4)]
+    track = rises[3]
+    start_code = int(math.floor(fine)) - START_OFFSET_LSB
+    writes = {1: ("PRESET", logic_ports.pack("PRESET", band=band, coarse=coarse, integer=start_code)),
+              2: ("FRACTION", logic_ports.pack("FRACTION", fraction=0, accumulator=0)),
+              3: ("CONTROL", logic_ports.pack("CONTROL", mode=TRACK, cal_enable=0))}
+    program_file = folder / "settle_program.txt"
+    program_file.write_text(program(rises, writes))
+    fine_bits, coarse_bits, band_bits = ([f"{name}{bit}" for bit in reversed(range(width))]
+                                         for name, width in (("fine", 6), ("coarse", 4), ("band", 7)))
+
+    def weighted(nodes):
+        return " + ".join(f"{2 ** (len(nodes) - 1 - index)} * v({node})" for index, node in enumerate(nodes))
+
+    def sharpness(frequency):
+        return f"{2.197 / (2 * math.pi * frequency * EDGE):.4g}"
+
+    frequency = (f"{(F_TARGET + (int(math.floor(fine)) - fine) * lsb_hz) / 1e9:.8g} + {lsb_hz / 1e9:.6g} * "
+                 f"(v(fine) - {int(math.floor(fine))}) + {fit['coarse_step_hz'] / 1e9:.6g} * (v(coarse) - {coarse})")
+    bridged = list(BRIDGED)
+    values = {
+        "header": spice.header(),
+        "cells": spice.include("refbuf.sp", "fbbuf.sp", "saff.sp", "retime.sp", "cmpbuf.sp", "phdet_comp.sp"),
+        "kit": spice.kit_cells(folder, KIT_CELLS),
+        "ref_delay": f"{200e-12:.6g}", "ref_low": f"{PERIOD / 2 - EDGE:.6g}", "ref_period": f"{PERIOD:.6g}",
+        "band_sum": " + ".join(f"v({node})" for node in band_bits), "coarse_sum": weighted(coarse_bits),
+        "fine_sum": weighted(fine_bits), "frequency": frequency, "f_target": f"{F_TARGET:.10g}", "n": N,
+        "cnt_ratio": N // 4, "t_start": f"{track + 100e-12:.6g}", "t_start_end": f"{track + 101e-12:.6g}",
+        "t_phase": f"{first_edge + START_PHASE_ERROR:.10g}",
+        "sharp_osc": sharpness(F_TARGET), "sharp_fb": sharpness(F_REF), "sharp_cnt": sharpness(F_TARGET * (N // 4) / N),
+        "program_nodes": " ".join(program_nodes()), "program_file": program_file,
+        "din_nodes": " ".join(din_nodes()), "dout_nodes": " ".join(dout_nodes()),
+        "bridged_digital": " ".join(f"{bit}_d" for bit in bridged),
+        "bridged_nodes": " ".join(BRIDGED[bit] for bit in bridged),
+        "library": LIBRARY, "waveform": folder / "settle.txt",
+        "tstep": "1p", "tstop": f"{track + (SETTLE_CYCLES + 0.5) * PERIOD:.6g}", "tmax": "2.5p",
+    }
+    return fill((HERE / "loop_settle.sp").read_text(), values), track
+
+
+def settle(folder, fit, lock, lsb_hz, vdd):
+    """locked (1 only when the flag holds over the last 32 cycles, the phase error stays inside the limit-cycle
+    bound there and decisions of both signs appear, past the second count window after lock), with the run's
+    figures."""
+    text, track = settling_deck(folder, fit, lock, lsb_hz)
+    for attempt, tmax in enumerate(("2.5p", "2p", "1.5p")):
+        try:
+            deck = re.sub(r"(?m)^(tran \S+ \S+ 0 )\S+", rf"\g<1>{tmax}", text)
+            log = spice.run(deck, folder, "settle", priority=3)
+            break
+        except spice.SimulationError:
+            if "timestep too small" not in (folder / "settle.log").read_text().lower() or attempt == 2:
+                raise
+            (folder / "settle.log").rename(folder / f"settle_{tmax}.log")
+            print(f"# settle: stopped on the time step at {tmax}, run again")
+    wave = spice.read_wrdata(folder / "settle.txt")
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    ref = ref[ref > track + PERIOD / 2]
+    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    errors = loop_measure.phase_errors(ref, fb)
+    decisions = numpy.where(numpy.interp(ref - 20e-12, t, wave["v(up)"]) > vdd / 2, 1, -1)
+    flags = numpy.interp(ref, t, wave["v(locked)"]) > vdd / 2
+    low = numpy.flatnonzero(~flags)
+    lock_cycle = int(low[-1] + 1) if low.size else 0
+    held = loop_measure.settled_lock(flags, errors, decisions, BOUND, HOLD_CYCLES)
+    long_enough = flags.size - lock_cycle > 2 * COUNT_WINDOW
+    codes = [numpy.round(numpy.interp(ref + PERIOD / 2, t, wave[f"v({name})"])) for name in ("fine", "coarse")]
+    write_cycles(folder / "settle_cycles.txt", ref, errors, codes[0], codes[1], flags, decisions)
+    return {"locked": int(held and long_enough and lock_cycle < flags.size), "lock_cycle": lock_cycle,
+            "past_windows": int(long_enough), "last_pp_ps": float(numpy.ptp(errors[-HOLD_CYCLES:])) * 1e12,
+            "both_signs": int(set(decisions[-HOLD_CYCLES:].tolist()) == {-1, 1}), "cycles": int(flags.size),
+            "cpu_s": analysis_seconds(log, folder / "settle"), "points": spice.time_points(log, folder / "settle")}
+
+
+def write_cycles(path, edges, errors, fine, coarse, locked, decisions):
+    """One row a reference cycle, as benches/plot_loop.py reads it; the decision is the one read on the next edge."""
+    decisions = numpy.append(numpy.asarray(decisions), 0)[:len(edges)]
+    with open(path, "w") as table:
+        table.write("time cycle phase_error_ps fine coarse locked decision\n")
+        for cycle, row in enumerate(zip(edges, errors, fine, coarse, locked, decisions)):
+            edge, error, fine_code, coarse_code, flag, decision = row
+            table.write(f"{edge:.12e} {cycle} {error * 1e12:.4f} {fine_code:.0f} {coarse_code:.0f} {int(flag)} "
+                        f"{int(decision)}\n")
 
 
 # DIVIDER AT EVERY RATIO
@@ -377,85 +507,3 @@ def divider_misses(folder, vdd, ratio):
     """Missed input edges per fb period on the transistor divider with its buffers at its output frequency."""
     wave, start, *_ = divider.simulate(folder / f"n{ratio}", f"n{ratio}", ratio, ratio * F_REF)
     return divider.ratio_errors(wave, start, ratio, vdd)
-
-
-# REPORT
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--whole", action="store_true", help="the whole loop on transistors until lock has held")
-    whole = parser.parse_args().whole
-    if not LIBRARY.exists():
-        raise SystemExit(f"no co-simulation library {LIBRARY}: run benches/cosim_build.sh first")
-    vdd = spice.parameters()["vdd"]
-    corner = spice.corner_name()
-    base = spice.run_folder("loop_whole" if whole else "loop")
-    print(f"run folder {base}")
-    began = time.time()
-
-    # The divider runs at its four ratios beside the loop runs, two at a time.
-    pool = ThreadPoolExecutor(2)
-    ratios = {ratio: pool.submit(divider_misses, base / "divider", vdd, ratio) for ratio in (13, 14, 15, 16)}
-
-    fit = fit_oscillator(base / "fit", vdd)
-    print(f"lock code band {fit['band']} coarse {fit['coarse']} fine {fit['fine']}: {fit['f_lock_ghz']:.4f} GHz, "
-          f"fine LSB {fit['lsb_ghz'] * 1e3:.3f} MHz, coarse step {fit['coarse_step_ghz'] * 1e3:.1f} MHz")
-    print(f"fit_f_lock_ghz = {fit['f_lock_ghz']:.5g}")
-    print(f"fit_lsb_mhz = {fit['lsb_ghz'] * 1e3:.4g}")
-    print(f"fit_s = {time.time() - began:.0f}")
-
-    if whole:
-        folder = base / "whole"
-        presets = (fit["band"], fit["coarse"], fit["fine"] - START_OFFSET_LSB)
-        wave, first_edge, stop, seconds, steps = transistor_run(folder, "whole", presets, -START_PHASE_ERROR,
-                                                               WHOLE_CYCLES, vdd, fit)
-        edges = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
-        edges = edges[edges >= first_edge - PERIOD / 4]
-        locked, first_cycle = measure.lock_held(wave["time"], wave["v(locked)"], edges, HOLD_CYCLES, vdd / 2)
-        figures = judge_transistor_run(folder, "whole", wave, first_edge, vdd)
-        print(f"# every figure below: whole loop on transistors at {corner}, run {folder}")
-        print(f"locked = {locked}")
-        print(f"lock_cycle = {first_cycle if first_cycle is not None else -1}")
-        for key in ("count_errors", "wrong_corrections", "dj_pp_ps", "power_mw"):
-            print(f"{key} = {figures[key]:.4g}")
-        print(f"whole_cpu_s = {seconds:.1f}")
-        print(f"whole_steps = {steps}")
-        return 0
-
-    # SETTLING RUN
-    settled = settle(base / "settle", fit, vdd)
-    print(f"# locked: settling run (behavioural oscillator and divider fitted at {corner}, transistor "
-          f"refbuf, fbbuf, SAFF and retime flop, co-simulated logic), run {base / 'settle'}")
-    print(f"locked = {settled['locked']}")
-    print(f"lock_cycle = {settled['lock_cycle'] if settled['lock_cycle'] is not None else -1}")
-    print(f"settle_cpu_s = {settled['cpu_s']:.1f}")
-    print(f"settle_steps = {settled['steps']}")
-    print(f"settle_s = {time.time() - began:.0f}")
-
-    # TRANSISTOR RUN
-    folder = base / "transistor"
-    presets = (fit["band"], settled["coarse"], settled["fine"])
-    wave, first_edge, stop, seconds, steps = transistor_run(folder, "transistor", presets, 0.0,
-                                                           TRANSISTOR_CYCLES, vdd, fit, STEP_CYCLE, STEP_SIZE)
-    figures = judge_transistor_run(folder, "transistor", wave, first_edge, vdd, STEP_CYCLE)
-    misses = {ratio: result.result() for ratio, result in ratios.items()}
-    pool.shutdown()
-    print(f"# count_errors: transistor run ({folder}) plus the divider at N = 13 to 16 ({base / 'divider'})")
-    print(f"transistor_count_errors = {figures['count_errors']}")
-    for ratio, missed in misses.items():
-        print(f"divider_misses_n{ratio} = {missed}")
-    print(f"count_errors = {figures['count_errors'] + sum(misses.values())}")
-    print(f"# wrong_corrections, dj_pp_ps, power_mw: transistor run, every block on transistors, run {folder}; "
-          f"DJ and power over the {TAIL_CYCLES} cycles before the {STEP_SIZE * 1e12:.0f} ps reference step")
-    print(f"wrong_corrections = {figures['wrong_corrections']}")
-    print(f"decisions_judged = {figures['decisions_judged']}")
-    print(f"dj_pp_ps = {figures['dj_pp_ps']:.4g}")
-    print(f"power_mw = {figures['power_mw']:.4g}")
-    print(f"transistor_cpu_s = {seconds:.1f}")
-    print(f"transistor_steps = {steps}")
-    print(f"loop_bench_s = {time.time() - began:.0f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -48,13 +48,14 @@ Cup up 0 {{1f*wirescale}}
 adecision [up] [up_d] bridge_in
 
 * LOGIC
-Vhigh high 0 {{vdd}}
-Vrst rst 0 PWL(0 {{vdd}} {t_release} {{vdd}} {t_release_end} 0)
-aclocks [ref cnt rst] [clk_d cnt_d rst_d] bridge_in
-apresets [{preset_nodes}] [{preset_bits}] bridge_in
-acore [{preset_bits} cnt_d up_d rst_d clk_d] [{code_bits}] core
-acodes [{code_bits}] [{code_nodes}] bridge_out
+* The register port (wdata, addr, we) and the synchronous reset come from a digital source file that the bench writes.
+aprogram [{program_nodes}] program
+aclocks [ref cnt] [clk_d cnt_d] bridge_in
+adecide [compdec] [dec_d] bridge_in
+acore [{din_nodes}] [{dout_nodes}] core
+acodes [{bridged_digital}] [{bridged_nodes}] bridge_out
 
+.model program d_source(input_file="{program_file}")
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=20p t_fall=20p
 .model core d_cosim simulation="{library}" delay=30p
@@ -64,9 +65,9 @@ acodes [{code_bits}] [{code_nodes}] bridge_out
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(locked) v(fine) v(coarse)
+save v(ref) v(fb) v(up) v(locked) v(fine) v(coarse)
 tran {tstep} {tstop} 0 {tmax}
-wrdata {waveform} v(ref) v(fb) v(locked) v(fine) v(coarse)
+wrdata {waveform} v(ref) v(fb) v(up) v(locked) v(fine) v(coarse)
 rusage time totiter traniter tranpoints tranaccept tranrejected
 .endc
 .end

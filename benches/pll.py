@@ -245,12 +245,13 @@ def main():
     parser.add_argument("bench", choices=("model", "loop"))
     parser.add_argument("--blocks", type=Path, help="block figures saved by an earlier run, in place of the block "
                         "benches (while designing only; a signoff run always measures)")
+    parser.add_argument("--lock", type=Path, help="loop bench: the fit and alignment saved by an earlier run (lock.pkl), "
+                        "in place of those runs (while designing only)")
     arguments = parser.parse_args()
     bench = arguments.bench
     if bench == "loop":
-        print("pll.py loop: the comparison with the transistor loop decks is not wired into this script yet",
-              file=sys.stderr)
-        return 2
+        import pll_loop
+        return pll_loop.main(arguments.lock)
     folder = spice.run_folder("model")
     print(f"run folder {folder}")
     began = time.time()
@@ -275,5 +276,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, ValueError, KeyError, FileNotFoundError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
+        print(f"{' '.join(sys.argv[1:2])} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

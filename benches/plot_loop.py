@@ -33,7 +33,7 @@ def main():
     options = parser.parse_args()
     run = Path(options.run)
     settle = read_cycles(run / "settle" / "settle_cycles.txt")
-    step = read_cycles(run / "transistor" / "transistor_cycles.txt")
+    step = read_cycles(run / "step" / "step_cycles.txt")
 
     figure, axes = pyplot.subplots(2, 2, figsize=(8, 4.8), sharex="col", dpi=80)
 

@@ -152,16 +152,21 @@ once more with a noiseless cycle model. F1 to F10 come from the first reading an
      - serious
      - The integral's fraction drives a first-order delta-sigma modulator into the fine code on the count clock.
      - Model bench: DJ over 64 lock-code fractions at tt, ss and ff (``dj_worst_ps``, ``dj_grid_worst_ps``).
-       Loop bench: ``dj_pp_ps`` of the transistor run at the model's worst grid fraction at every corner (row
-       ``limit_cycle_dj``).
+       Loop bench: ``dj_pp_ps`` of the limit-cycle run at every corner (row ``limit_cycle_dj``), at the 1/16 grid
+       point nearest the loop deck's lock code, with the model's DJ at the worst grid fraction printed beside it
+       (the worst fraction itself is not reached: pending ``loop_worst_fraction``).
    * - F2
      - dj_pp_ps measured a start-up transient, and moved with the time step.
      - serious
-     - The transistor run starts in its limit cycle from the loop deck's own lock code with the fraction and the
-       modulator preset, 5 ps off the fb edge, and takes the TIE against T_ref/N over a whole pattern.
-     - Loop bench at every corner, which prints the drift and the decision signs of the window. Step study of the
-       loop decks (design note: Step study of the oscillator decks, Loop decks). Measurement tests
-       ``test_limit_cycle_dj_*`` in ``tests/test_loop_measure.py``.
+     - The transistor runs start from the loop deck's own lock code, measured after the ring supply and bias have
+       settled, with the integral's fraction and the modulator's state preset through the logic's registers and
+       fb 5 ps late at the first decision. dj_pp_ps is the TIE against T_ref/N over cycles 10 to 26 of the
+       limit-cycle run, two whole 8-cycle patterns, given only when decisions of both signs appear and the mean
+       drift is under 0.2 ps a cycle.
+     - Loop bench at every corner, which prints the drift and the decision signs of the window and the model's DJ
+       over the same window from the same start. Measurement tests ``test_limit_cycle_dj_*`` in
+       ``tests/test_loop_measure.py``; deck tests in ``tests/test_loop_bench.py``. The step study of these decks
+       is still to be repeated (pending ``loop_step_study``).
    * - F3
      - loop.locked could not fail.
      - serious
@@ -175,7 +180,8 @@ once more with a noiseless cycle model. F1 to F10 come from the first reading an
      - wrong_corrections passed with nothing judged.
      - serious
      - Corrections are judged on reversals, and fewer than 8 judged reversals fail.
-     - ``test_reversals_*`` in ``tests/test_loop_measure.py``. Loop bench prints ``reversals_judged``.
+     - ``test_reversals_*`` in ``tests/test_loop_measure.py``. Loop bench prints ``reversals_judged`` over both
+       transistor runs and gives ``wrong_corrections`` only with 8 or more.
    * - F5
      - The CI run took 104 of its 120 minutes.
      - serious
@@ -222,9 +228,13 @@ once more with a noiseless cycle model. F1 to F10 come from the first reading an
    * - F12
      - A 16-cycle transistor run could not hold a whole pattern, enough reversals and a step response.
      - serious
-     - The reference period moves by at most 0.0015 percent so the lock code falls on the 1/16 grid at the
-       model's worst fraction; the run holds a whole pattern, then the 16 ps step and 30 cycles of recovery.
-     - Loop bench at every corner, which prints the period move, the pattern and the reversals judged.
+     - The reference period moves by at most 0.0015 percent so the lock code falls on the 1/16 grid. Two runs
+       side by side from the same start: the limit-cycle run (26 cycles, a window of two 8-cycle patterns) and the
+       step run (the 16 ps reference step at its cycle 2 and 22 cycles of recovery), whose reversals are judged
+       together.
+     - Loop bench at every corner, which prints the period move, the pattern, the reversals of each run and the
+       model's step response beside the transistors'. The model's worst grid fraction is not reached (pending
+       ``loop_worst_fraction``).
    * - F13
      - The CI budget left out the fault reruns.
      - serious

@@ -178,3 +178,33 @@ def test_a_cold_start_locks_on_the_edge_after_the_first_window_of_the_tracking_g
         trace = Loop(figures, 16, gears, Crossing(), seed=3).cold_start(0.4, 3)
         assert trace.search["band"] == 5 and trace.search["coarse"] == 8
         assert trace.lock_cycle == tracking + 64
+
+
+# DETECTOR ACROSS A REFERENCE STEP
+
+def test_saff_reads_ref_low_before_a_stepped_rise():
+    from nenfold.model.saff import Saff
+    saff = Saff(0.0, 1e-12, 40e-12, 50e-12)
+    period = 3.2e-9
+    # The reference rose at 0 and, moved 16 ps later, rises next at period + 16 ps: an fb edge 11.5 ps before that
+    # rise finds ref low (fb early), though it comes 4.5 ps after one whole period.
+    assert saff.decide(period + 4.5e-12, 0.0, period) == 0
+    assert saff.decide(period / 2 - 1e-12, 0.0, period) == 1
+    assert saff.decide(period / 2 + 1e-12, 0.0, period) == 0
+    with pytest.raises(ValueError):
+        saff.decide(-1e-12, 0.0, period)
+
+
+def test_model_step_response_turns_one_cycle_after_the_step():
+    from nenfold.model import figures as model_figures, study
+    from nenfold.model.loop import Crossing, Gears, State
+    from nenfold.model.pi_filter import Gear
+    figures = model_figures.synthetic(lsb=0.00055)
+    scaled, state = study.at_fraction(figures, 16, 0.25)
+    gears = Gears(Gear(48, 1, latency=1), Gear(1, 6), 0)
+    start = State(state.band, state.coarse, state.integral, 0, 5e-12, 1)
+    errors = study.step_response(scaled, 16, gears, start, 3.2e-9, Crossing(), 16e-12, 2, 8)
+    # fb 5 ps late, then the reference 16 ps later from cycle 2: the decision on cycle 2 (fb early) is read on
+    # edge 3 and turns the proportional term in cycle 3, so the error at edge 4 is already smaller than at edge 3.
+    assert errors[2] < -10e-12
+    assert errors[4] > errors[3]

@@ -98,3 +98,45 @@ class DcoTable:
     def with_carry(self, carry_lsb):
         """The same measured codes with the step across every fine carry set to carry_lsb mean LSBs."""
         return DcoTable(self.measured, self.band, self.carry_coarse, carry_lsb)
+
+
+class LocalTable(DcoTable):
+    """Frequencies of the fine codes of one (band, coarse) row, measured on the loop deck near the lock code.
+
+    The loop bench measures a few adjacent fine codes where the transistor run will dither. Between two measured
+    codes the frequency is interpolated, and past the measured ones it is extended by the mean step of the measured
+    codes. Every other row is unknown (not a number), so lock_code can only find the measured row.
+    """
+
+    def __init__(self, band, coarse, measured):
+        self.band = integer("band", band, 0, BANDS - 1)
+        self.carry_coarse = integer("coarse", coarse, 0, COARSE_CODES - 1)
+        codes = sorted(dict(measured).items())
+        if len(codes) < 2:
+            raise ValueError("a local table needs two measured fine codes or more")
+        fine = numpy.array([integer("fine", code, 0, FINE_CODES - 1) for code, _ in codes], dtype=float)
+        frequency = numpy.array([number(f"frequency of fine {code}", value, positive=True) for code, value in codes])
+        if numpy.any(numpy.diff(frequency) <= 0):
+            raise ValueError("frequency does not rise with the fine code over the measured codes")
+        slope = (frequency[-1] - frequency[0]) / (fine[-1] - fine[0])
+        every = numpy.arange(FINE_CODES, dtype=float)
+        row = numpy.interp(every, fine, frequency)
+        row = numpy.where(every < fine[0], frequency[0] + slope * (every - fine[0]), row)
+        row = numpy.where(every > fine[-1], frequency[-1] + slope * (every - fine[-1]), row)
+        self.measured = {(self.band, self.carry_coarse, int(code)): value for code, value in zip(fine, frequency)}
+        self.carry_measured = self.carry_lsb = None
+        self.grid = numpy.full((BANDS, COARSE_CODES, FINE_CODES), numpy.nan)
+        self.grid[self.band, self.carry_coarse] = row
+
+    def frequency(self, band, coarse, fine):
+        value = float(self.grid[band, coarse, fine])
+        if not numpy.isfinite(value):
+            raise KeyError(f"code {(band, coarse, fine)} lies outside the measured row {(self.band, self.carry_coarse)}")
+        return value
+
+    def lsb(self, band, coarse, fine=SEARCH_FINE):
+        fine = min(max(int(fine), 1), FINE_CODES - 1)
+        return self.frequency(band, coarse, fine) - self.frequency(band, coarse, fine - 1)
+
+    def with_carry(self, carry_lsb):
+        raise ValueError("a local table holds no fine carry")

@@ -21,12 +21,15 @@ class Saff:
         self.rng = rng
 
     def decide(self, fb_time, rise, period):
-        """1 when fb came late, with the nearest earlier ref rising edge at rise and the reference period."""
+        """1 when fb came late, with the last ref rising edge at or before the offset-corrected fb edge at rise and
+        the reference period: ref is high for half a period after each rise. The time since that rise is not taken
+        modulo the period, because after a reference step the next rise comes later than one period on."""
         moment = fb_time - self.offset - rise
-        phase = moment % period
-        level = 1 if phase < period / 2 else 0
+        if moment < 0:
+            raise ValueError("the reference rise comes after the fb edge it is compared with")
+        level = 1 if moment < period / 2 else 0
         if self.random_window:
-            distance = min(phase, abs(phase - period / 2), period - phase)
+            distance = min(moment, abs(moment - period / 2), abs(period - moment))
             if distance < self.window / 2:
                 return int(self.rng.integers(2))
         return level

@@ -130,3 +130,34 @@ def step_response(figures, ratio, gears, state, period, crossing=None, step=STEP
     trace = loop.track(state, before + after, None, step, before)
     return trace.phase_errors
 
+
+
+# START OF THE TRANSISTOR RUN
+
+PATTERN_LONGEST = 32
+PATTERN_TOLERANCE = 0.05e-12                    # repeat of the phase error over a whole pattern in the tail
+
+
+def limit_cycle_entry(errors, decisions, tolerance, tail=64):
+    """(first cycle, pattern) of a noiseless trace that ends in a periodic limit cycle: the pattern is the shortest
+    period of the decisions and phase errors over the last tail cycles, and the first cycle is the earliest from
+    which every phase error lies within tolerance of the same point of that pattern. (None, None) when the tail is
+    not periodic with a pattern of PATTERN_LONGEST cycles or fewer."""
+    errors = numpy.asarray(errors, dtype=float)
+    decisions = numpy.asarray(decisions)
+    if errors.size != decisions.size or errors.size < 2 * tail:
+        raise ValueError(f"need two equal traces of {2 * tail} cycles or more")
+    n = errors.size
+    for pattern in range(1, PATTERN_LONGEST + 1):
+        span = slice(n - tail, n - pattern)
+        later = slice(n - tail + pattern, n)
+        if numpy.array_equal(decisions[span], decisions[later]) and \
+                numpy.all(numpy.abs(errors[span] - errors[later]) <= PATTERN_TOLERANCE):
+            break
+    else:
+        return None, None
+    orbit = errors[n - pattern:]
+    first = n - tail
+    while first > 0 and abs(errors[first - 1] - orbit[(first - 1 - (n - pattern)) % pattern]) <= tolerance:
+        first -= 1
+    return first, pattern

@@ -19,7 +19,6 @@ BENCHES = {
     "tb_regs": ["regs"],
     "tb_nenfold_logic": TOP,
     "tb_preset_start": TOP,
-    "tb_loop_core": ["first_pi_filter", "freq_counter", "first_lock_detect", "loop_core"],
 }
 
 

@@ -79,14 +79,15 @@ stopped at ff on the operating point of its first oscillator deck. It was mended
 come from `signoff sim signoff/nenfold.toml model --corner ff` on that commit (design note: Model bench stops at ff on
 an oscillator operating point).
 
-The loop rows still come from the first loop's bench (`benches/loop.py`). Its settling run has a behavioural
-oscillator and divider fitted at the corner to the transistor oscillator as the loop deck loads it, with the
-transistor refbuf, fbbuf, SAFF, retime flop and the comparator clock load on ref, and the first loop's co-simulated
-logic. It starts two fine LSBs below the lock code with fb 30 ps late, inside the lock detector's span, and lock
-asserts at reference cycle 72 at every corner. The transistor run has every block on transistors. It starts with no
-phase error from the mean fine code of the held lock, runs 11 reference cycles and moves the reference 16 ps later
-at cycle 8. DJ and power are taken over the 8 cycles before the step. The design review's findings F2 to F4 and F12
-apply to this bench, and its replacement is the open item loop_limit_cycle_bench.
+The loop rows come from the loop bench on the whole logic (`benches/pll.py loop`, design note: Loop bench on the whole
+logic). It measures the lock code on the loop deck itself, with nenfold_logic co-simulated and programmed through its
+register port. Its settling run has a behavioural oscillator and divider on that lock code and the transistor front
+end and detector, and starts 16 fine LSBs below lock with fb 150 ps late, outside the lock detector's span. Its two
+transistor runs start from the lock code with the integral's fraction and the modulator's state preset and fb 5 ps
+late at the first decision: the limit-cycle run gives dj_pp_ps over cycles 10 to 26 (given only with decisions of
+both signs and a drift under 0.2 ps a cycle) and the power, and the step run moves the reference 16 ps later at its
+cycle 2. The model runs the same step from the same state for model_error_pct. Corrections are judged on reversals
+and need 8; the runs judge about 5 (design note: Too few reversals in the transistor runs).
 
 ### CI time
 
@@ -111,37 +112,12 @@ Everything not met or not built stands in `signoff/pending` with its reason, and
 - The every-code sweep over 32 seeds (seed 1 recorded, worst code 1.604 degrees) and the model bench at the ss and
   -40 °C crossing.
 
-### Loop run time
+### Earlier loop runs
 
-The whole loop on transistors (`make loop CORNER=tt`, every block on transistors and the logic co-simulated, from
-two fine LSBs below the lock code with fb 30 ps early until the lock flag had held 32 cycles) was run once at
-commit 7252bc6, outside CI. It locked at reference cycle 70 with no count error and no wrong correction, 2.99 ps of
-peak-to-peak TIE over its last 12 cycles and 7.84 mW, and took 3,036 s of CPU time (438,053 time points) for about
-125 reference cycles. That was over the 30 minutes a corner that the bench time-out gave then, so CI uses the two runs above.
-That
-commit placed its reference from an alignment run in which the logic was not yet held in reset (fixed in a502107),
-which moved only the starting phase error.
-
-| run at tt (commit a502107) | CPU time | time points |
-|---|---|---|
-| settling run, 120 reference cycles | 78 s | 430,265 |
-| transistor run, about 31 reference cycles | 829 s | 109,465 |
-| loop bench in all, with the fit and the divider at four ratios | 2,293 s (eight runs sharing 8 cores) | |
-
-| run at tt (benches of commit 5651fa8 with the earlier full-length alignment run, outside CI; a CI run shared the machine for most of the transistor run) | CPU time | time points |
-|---|---|---|
-| alignment run, 13.3 ns at a 1.5 ps step | 693 s | 8,926 |
-| settling run, 120 reference cycles | 534 s | 258,618 |
-| transistor run, 11 reference cycles | 2,686 s | 29,360 |
-| loop bench in all, wall clock | 4,756 s | |
-
-That run locked at reference cycle 72 and gave no count error, no wrong correction (4 judged), 5.72 ps of DJ and
-7.84 mW. The transistor runs of the CI run above took 2,558, 2,455 and 2,737 s of CPU time at tt, ss and ff.
-
-The same 2,686-point oscillator deck cost 20 to 26 ms of CPU time a point in the session of commit f0cb683 and 51 to
-54 ms in that of 5651fa8, so the machine's speed varies from day to day by a factor of about two. This explains part
-of the seven-fold rise in the cost of a transistor-run time point from a502107 to 200938d, and the rest has not been
-looked into.
+The first loop's benches, which the loop bench on the whole logic replaced, are recorded in the design notes on CI run
+time and on the first loop; the whole loop on transistors from presets until lock (3,036 s of CPU time at tt,
+commit 7252bc6, lock at reference cycle 70) ran on the first loop's logic and is not rebuilt on nenfold_logic
+(pending `loop_whole_run`).
 
 ## Tools and use
 
@@ -150,7 +126,7 @@ kit under `$PDK_ROOT`, Verilator (through ngspice's `vlnggen`), Icarus Verilog, 
 `read_slang`, GNU make and Python 3.11 with numpy, matplotlib, pytest and cocotb 2.0.1. `signoff run signoff/nenfold.toml` ends in one verdict line, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-Set up, then run the whole loop on transistors at the typical corner:
+Set up, then run the loop bench at the typical corner:
 
 ```
 make setup
@@ -162,8 +138,7 @@ and prints `signoff/pending`. It is what `.ci/run` calls.
 
 | target | what it runs |
 |---|---|
-| `make loop CORNER=c` | the whole loop on transistors from preset codes until lock has held 32 cycles (recorded, not in CI) |
-| `make loop-ci CORNER=c` | the loop bench as CI runs it: settling run and transistor run |
+| `make loop CORNER=c` | the loop bench: oscillator fit, lock code on the loop deck, settling run, limit-cycle and step runs on transistors with the whole logic co-simulated, and the model from the same states |
 | `make dco CORNER=c` | oscillator bench: range, band overlap, spacing over 8 seeds, node lags, start from the latched state |
 | `make divider CORNER=c` | divider bench: edges per divider period at N = 13 to 16, speed limits |
 | `make saff CORNER=c` | detector bench: offset and metastability window of the SAFF, retime capture |

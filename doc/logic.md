@@ -12,7 +12,6 @@ The loop logic runs on the 312.5 MHz reference clock, with a frequency counter a
 | pi_filter | pi_filter.sv | decision latency, integral and proportional paths, carry and saturation, delta-sigma modulator |
 | lock_detect | lock_detect.sv | lock and loss of lock |
 | quad_cal | quad_cal.sv | chopped binary searches of the ck90, ck180 and ck270 trims |
-| loop_core | loop_core.sv, first_pi_filter.sv, first_lock_detect.sv | wrapper of the first closed loop with its own filter and lock detector, kept unchanged for the loop decks until they move to `nenfold_logic` |
 
 Every flop on the reference clock has a synchronous active-high reset, which must be held for at least two rising reference edges, because the filter loads its presets from registers that are themselves reset on the first edge. The cnt-domain flops are reset asynchronously while the DCO is held in reset, because cnt stops then.
 
@@ -247,7 +246,7 @@ Each estimate is within a quarter code of its crossing, and A⁻¹ carries those
 | `python3 -m pytest tests/test_model_quad_cal.py` | quad_cal in Icarus against the model's mirror trial by trial, on 14 cases (9 set and 5 random) with planted bugs on both sides and on a sweep of 30 random cases, and a seeded sweep of 1,000 random cases on the mirror | 24 passed |
 | `python3 benches/logic_reset.py` | resets the top in Icarus for two edges and counts the output bits that are X or Z after either edge of the next 64 cycles, cnt running once the DCO is released | reset_unknown_outputs = 0 |
 | `python3 -m pytest tests/test_logic_ports.py tests/test_logic_reset.py` | nenfold/logic_ports.py against the RTL in Icarus and against Verilator's port order, and the reset count on planted X and Z bits | 21 passed |
-| `bash benches/cosim_build.sh` | vlnggen builds of build/cosim/nenfold_logic.so and build/cosim/loop_core.so, with a check of their port order | both built |
+| `bash benches/cosim_build.sh` | vlnggen build of build/cosim/nenfold_logic.so, with a check of its port order | built |
 
 Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 3,448 generic cells, 468 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py, and the same script run by hand for the counts). The vlnggen build passes with no warning in its log. A digital deck run once in ngspice with an earlier library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. It has not been run with this one. No loop deck has run with `nenfold_logic` yet.
 

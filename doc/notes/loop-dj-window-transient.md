@@ -30,3 +30,5 @@ the model, because the slower approach costs what the smaller overshoot saves.
 1. DJ window from cycle 12 (the runs of commit a94d9fa at tt, ss and ff). It failed as above.
 2. DJ window from cycle 24 (`Plan.warm_cycles`). This adds 12 reference cycles, about 40 ns of the transistor deck,
    or about 900 CPU s at tt. It is committed but was not run on transistors before this note was written.
+
+The runs named here were made on a branch whose commits are no longer in the repository; the loop bench was rebuilt on the whole logic afterwards (design note: Loop bench on the whole logic).

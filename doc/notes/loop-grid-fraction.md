@@ -28,3 +28,5 @@ Not mended. The bench prints the model's DJ at the fraction it runs and at the w
 every run. At these three corners the model puts the worst grid DJ at most 0.8 ps above the DJ at the fraction run,
 against a limit of 8 ps. Reaching the worst fraction would take a larger period move, which the plan rules out
 because it moves the operating point, or a second band, which is 13 percent away.
+
+The runs named here were made on a branch whose commits are no longer in the repository; the loop bench was rebuilt on the whole logic afterwards (design note: Loop bench on the whole logic).

@@ -36,3 +36,5 @@ build/runs/tt/loop/align).
 - The equivalent coarse code's lock code, estimated from the coarse steps at fine 32 on the oscillator bench, was
   1.3 LSBs from the one the loop deck showed (17.2 against about 18.5 on coarse 7 at tt), because the steps bend
   across the fine carries. The estimate now comes from one more oscillator-bench run at the estimated code.
+
+The runs named here were made on a branch whose commits are no longer in the repository; the loop bench was rebuilt on the whole logic afterwards (design note: Loop bench on the whole logic).

@@ -19,3 +19,5 @@ The bench now retries a loop-deck run that stops this way at 0.8 and then 0.6 ti
 1.5 ps from the settling deck's 2.5 ps. A settling run that still fails is reported as such, the transistor run's
 figures are printed beside it, and the bench exits non-zero. A settling run at ff that needs the last retry costs
 about 1,000 CPU s more than one that runs through at 2.5 ps.
+
+The runs named here were made on a branch whose commits are no longer in the repository; the loop bench was rebuilt on the whole logic afterwards (design note: Loop bench on the whole logic).

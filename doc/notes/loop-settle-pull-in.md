@@ -22,3 +22,5 @@ never reaches the lock code.
 The preset-start mode of the sequencer now runs the acquisition gear for the ACQUIRE length first when that length
 is not zero, and the settling run writes the RTL's reset values of GEARS and ACQUIRE. The transistor run starts in
 its limit cycle and writes ACQUIRE = 0.
+
+The runs named here were made on a branch whose commits are no longer in the repository; the loop bench was rebuilt on the whole logic afterwards (design note: Loop bench on the whole logic).
