@@ -133,6 +133,8 @@ def main(saved_lock=None):
     only; a signoff run always measures)."""
     if not loop.LIBRARY.exists():
         raise SystemExit(f"no co-simulation library {loop.LIBRARY}: run benches/cosim_build.sh first")
+    # The loop bench is the longest path of CI, so its ngspice runs take the pool's slots before the other benches'.
+    spice.os.environ.setdefault("NENFOLD_PRIORITY", "2")
     vdd = spice.parameters()["vdd"]
     corner = spice.corner_name()
     base = spice.run_folder("loop")

@@ -65,10 +65,10 @@ ff is printed for reference, and the row holds at tt.
 | lock_correction | loop.wrong_corrections | 0 (3 judged) | 0 (4 judged) | 0 (2 judged) | max 0 | transistor run, every decision judged |
 | limit_cycle_dj | loop.dj_pp_ps | 5.72 | **9.51** | 5.22 | max 8 ps | transistor run, 8 cycles before the step; pending |
 | power | loop.power_mw | 7.89 | (5.37) | (12.65) | max 30 mW at tt | transistor run, IP supply, logic excluded |
-| cold_start_lock | model.lock_time_us | 2.55 | 2.755 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
-| random_jitter | model.rj_ps | (0.377) | 0.572 | (0.317) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
-| acquisition_bandwidth | model.acq_bandwidth_mhz | 24.59 | 23.43 | 24.52 | max 31 MHz | model, widest gear before tracking |
-| tracking_bandwidth | model.track_bandwidth_mhz | 23.31 | (18.97) | (28.13) | 16 to 24 MHz at tt | model, linearised tracking gear |
+| cold_start_lock | model.lock_time_us | 2.755 | 2.755 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
+| random_jitter | model.rj_ps | (0.382) | 0.571 | (0.317) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
+| acquisition_bandwidth | model.acq_bandwidth_mhz | 24.58 | 23.42 | 24.52 | max 31 MHz | model, widest gear before tracking |
+| tracking_bandwidth | model.track_bandwidth_mhz | 23.69 | (18.91) | (28.15) | 16 to 24 MHz at tt | model, linearised tracking gear |
 | (printed) | model.dj_worst_ps | 2.207 | 2.813 | 2.31 | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
 | logic_bench | logic.failures | 0 | | | max 0 | cocotb bench around the model, no corner |
 | logic_cases | logic.cases | 19 | | | min 10 | cocotb bench |
@@ -102,12 +102,12 @@ and corner is in the design note on CI run time.
 
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
-- limit_cycle_dj: the CI loop bench is still the first loop's, with an 8-cycle window after a start from a
-  behavioural lock code. The bench that starts outside the lock detector's span and in its limit cycle is written
-  (`benches/pll.py loop`, design note: Loop bench results), but it costs about 8,000 CPU s a corner and has not given
-  dj_pp_ps, wrong_corrections or model_error_pct yet. Its best window TIE was 2.25, 3.65 and 4.15 ps at tt, ss and ff.
-- model_agreement: no model_error_pct yet, for the same reason.
-- The CI time, over 50 minutes.
+- lock_correction: corrections are judged on reversals and need 8, and the two transistor runs judge about 5 (design
+  note: Too few reversals in the transistor runs). The row read 0 before only because every decision was judged.
+- The CI time, over 50 minutes: the loop bench's fit, alignment run and two transistor runs of 26 cycles follow one
+  another.
+- The model's worst lock-code fraction is not reached on transistors (loop_worst_fraction), and the step study of the
+  new loop decks is still to be run (loop_step_study).
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
 - The every-code sweep over 32 seeds (seed 1 recorded, worst code 1.604 degrees) and the model bench at the ss and
   -40 °C crossing.
