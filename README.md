@@ -47,9 +47,9 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 Every transistor figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout).
 The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
 schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
-clone of commit 78d137a with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), except the model
-figures at ff. Power at ss and
-ff is printed for reference, and the row holds at tt.
+clone of commit 2e6dfa2 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER). That run ended
+SIGNOFF FAIL on model_agreement alone, which stands in `signoff/pending` from b363f00 on. Power at ss and ff is
+printed for reference, and the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
@@ -60,11 +60,12 @@ ff is printed for reference, and the row holds at tt.
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
 | fine_carry_min (own) | dco.fine_carry_min_lsb | 0.339 | 0.479 | 0.385 | min 0.2 LSB | schematic, dco bench, 8 seeds |
 | fine_carry_max (own) | dco.fine_carry_max_lsb | 1.37 | 1.28 | 1.34 | max 1.5 LSB | schematic, dco bench, 8 seeds |
-| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run (first loop's bench) |
-| lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | transistor run and divider at N = 13 to 16 |
-| lock_correction | loop.wrong_corrections | 0 (3 judged) | 0 (4 judged) | 0 (2 judged) | max 0 | transistor run, every decision judged |
-| limit_cycle_dj | loop.dj_pp_ps | 5.72 | **9.51** | 5.22 | max 8 ps | transistor run, 8 cycles before the step; pending |
-| power | loop.power_mw | 7.89 | (5.37) | (12.65) | max 30 mW at tt | transistor run, IP supply, logic excluded |
+| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, lock at cycle 289, held to cycle 460 |
+| lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | both transistor runs and the divider at N = 13 to 16 |
+| lock_correction | loop.wrong_corrections | not given (5 reversals, 0 wrong) | not given (3, 0) | not given (7, 0) | max 0, 8 reversals needed | both transistor runs; pending |
+| limit_cycle_dj | loop.dj_pp_ps | 2.383 | 4.761 | 1.636 | max 8 ps | limit-cycle run, cycles 10 to 26; drift -0.073, -0.146, +0.007 ps a cycle |
+| power | loop.power_mw | 7.887 | (5.368) | (12.65) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
+| model_agreement | loop.model_error_pct | not given | not given | 8.98 | max 20 % | step run against the model; pending |
 | cold_start_lock | model.lock_time_us | 2.755 | 2.755 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
 | random_jitter | model.rj_ps | (0.382) | 0.571 | (0.317) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
 | acquisition_bandwidth | model.acq_bandwidth_mhz | 24.58 | 23.42 | 24.52 | max 31 MHz | model, widest gear before tracking |
@@ -74,10 +75,9 @@ ff is printed for reference, and the row holds at tt.
 | logic_cases | logic.cases | 19 | | | min 10 | cocotb bench |
 | reset_unknown | logic.reset_unknown_outputs | 0 | | | max 0 | Icarus reset test of nenfold_logic |
 
-Figures in parentheses are printed at a corner where the row is not judged. In the run of 78d137a the model bench
-stopped at ff on the operating point of its first oscillator deck. It was mended in 08bc612, and the ff model figures
-come from `signoff sim signoff/nenfold.toml model --corner ff` on that commit (design note: Model bench stops at ff on
-an oscillator operating point).
+Figures in parentheses are printed at a corner where the row is not judged. At tt and ss the step run's phase error
+settled just below zero (by 0.1 to 0.4 ps at tt and 2 to 4 ps at ss) and never crossed it after the step, so no
+model_error_pct was formed there (design note: Detector offset in the loop deck).
 
 The loop rows come from the loop bench on the whole logic (`benches/pll.py loop`, design note: Loop bench on the whole
 logic). It measures the lock code on the loop deck itself, with nenfold_logic co-simulated and programmed through its
@@ -91,12 +91,12 @@ and need 8; the runs judge about 5 (design note: Too few reversals in the transi
 
 ### CI time
 
-The clean-clone `.ci/run` of commit 08bc612 ended SIGNOFF OPEN and exit 0 after 4,047 s (67 minutes), with the
-end of an earlier CI run sharing the machine for its first 25 minutes, and gave the same figures as the run of
-78d137a, the model bench at ff included. The run of 78d137a alone took 61 minutes (3,644 s) on this 8-core machine, over the 50 minutes
-that the CI budget allows. The loop bench is the longest path: its oscillator fit, alignment run and transistor run
-follow one another, and the transistor run is one ngspice process of about 1,400 to 1,600 s. The table by bench
-and corner is in the design note on CI run time.
+The clean-clone `.ci/run` of commit 2e6dfa2 took 5,906 s (98 minutes) on this 8-core machine, far over the 50
+minutes allowed. The loop bench is the longest path, 3,887 to 4,815 s a corner: its oscillator fit and alignment run
+(about 14 minutes, the fit's runs waiting behind the other benches' at equal priority), then the limit-cycle and step
+runs of 26 cycles, each one ngspice process of 2,830 to 3,430 CPU s (64,600 to 64,800 time points). From b363f00 on
+the loop bench's runs take the pool's slots first. The table by bench and corner is in the design note on CI run
+time.
 
 ### What stays open
 
@@ -104,8 +104,11 @@ Everything not met or not built stands in `signoff/pending` with its reason, and
 
 - lock_correction: corrections are judged on reversals and need 8, and the two transistor runs judge about 5 (design
   note: Too few reversals in the transistor runs). The row read 0 before only because every decision was judged.
-- The CI time, over 50 minutes: the loop bench's fit, alignment run and two transistor runs of 26 cycles follow one
-  another.
+- model_agreement: at tt and ss the step run never crossed zero after the step, because the loop settles where the
+  detector decides, just below zero at tt and 2 to 4 ps below at ss (design note: Detector offset in the loop deck);
+  8.98 percent at ff.
+- The CI time, 98 minutes against 50: the loop bench's fit, alignment run and two transistor runs of 26 cycles follow
+  one another.
 - The model's worst lock-code fraction is not reached on transistors (loop_worst_fraction), and the step study of the
   new loop decks is still to be run (loop_step_study).
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.

@@ -96,3 +96,30 @@ CI time stays open.
 
 A clean-clone `.ci/run` of 08bc612 (the model bench mended) with an empty HOME ended SIGNOFF OPEN with exit 0 after
 4,047 s. It started while the last loop runs of the run above still held three slots, for about 25 minutes.
+
+## The loop bench on the whole logic, and the run of 2e6dfa2
+
+The loop bench became `benches/pll.py loop` (design note: Loop bench on the whole logic): an oscillator fit, an
+alignment run on the loop deck, then a settling run and two transistor runs of 26 cycles side by side. On a clean
+clone of commit 2e6dfa2 with an empty HOME, `.ci/run` on this 8-core machine took 5,906 s (98 minutes) and ended
+SIGNOFF FAIL on model_agreement's missing figures at tt and ss (design note: Detector offset in the loop deck).
+Run folders build/signoff/nenfold/spec/BENCH/CORNER of that clone:
+
+| bench | corner | CPU s | time points | wall s |
+|---|---|---|---|---|
+| dco | tt | 1,372 | 52,054 | |
+| dco | ss | 1,221 | 52,063 | |
+| dco | ff | 1,789 | 54,246 | |
+| model | tt | 1,160 | 174,392 | 1,793 |
+| model | ss | 1,055 | 176,941 | 1,795 |
+| model | ff | 1,166 | 173,554 | 1,788 |
+| loop | tt | 8,395 | 849,066 | 4,815 |
+| loop | ss | 7,829 | 848,943 | 3,887 |
+| loop | ff | 9,836 | 1,245,327 | 4,815 |
+
+The loop bench's time points leave out its oscillator fit and the divider at four ratios. Its critical path was the
+fit and alignment (about 14 minutes, with the fit's runs at the pool's default priority behind the dco and model
+benches' runs) and the two transistor runs (47 to 55 minutes of wall time each, 2,830 to 3,430 CPU s). The loop
+benches did not start their transistor runs together: at ss they started about 14 minutes after the benches began,
+at ff about 38 minutes after. From b363f00 on, every ngspice run of the loop bench takes the pool's slots before
+the other benches'.

@@ -29,8 +29,8 @@ reference edges before the ring starts. The bench runs, per corner:
 `CORNER=C NENFOLD_PRIORITY=2 python3 benches/pll.py loop --lock /tmp/runs/C/lock.pkl` on the working tree after
 commit 290bc1d, with the fit and alignment of an earlier call of the same functions read from lock.pkl, run folders
 build/runs/C/loop (not kept). The limit-cycle and step runs of all three corners shared the 8 cores with each other
-and the alignment runs. The ss alignment here is the first plan's (three codes) with the placing fb edge read from
-its waveform, and the tt and ff alignments are the first plan's; the committed bench runs the four-code plan. The
+and the alignment runs. The ss runs of this design series were stopped before they ended, to give the cores to CI, so its
+column is empty; the tt and ff alignments are the first plan's (three codes); the committed bench runs the four-code plan. The
 model_error_pct column comes from the same transistor waveforms judged again with the mended model (design note:
 Model's detector across a reference step) on the committed tt plant's SAFF and divider figures, because those runs
 did not save their own.
@@ -38,20 +38,43 @@ did not save their own.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | lock code on the loop deck (band, coarse, fine) | 5, 6, 58.20 | 7, 12, 45.66 | 2, 8, 34.55 |
-| period move (percent), run fraction | 0.00054, 0.1875 | SS_MOVE | -0.00098, 0.5625 |
-| model DJ at the run's fraction and at the worst grid fraction (ps) | 2.27, 2.48 | SS_GRID | 1.93, 2.63 |
-| settling run: locked, lock cycle, last 32 cycles pk-pk (ps) | 1, 289, 1.95 | SS_SETTLE | 1, 289, 1.93 (rerun at 1.5 ps) |
-| phase error at the first decision (ps) | 5.38 | SS_START | 5.41 |
-| dj_pp_ps, drift (ps a cycle), both signs | 2.36, -0.072, yes | SS_DJ | 2.26, +0.041, yes |
-| model's DJ over the same window (ps) | 2.03 | SS_MODELDJ | 1.62 |
-| power (mW) | 7.89 | SS_POWER | 12.65 |
-| step run: time to zero, settling (ns), pk-pk (ps) | 63.4, 51.2, 12.4 | SS_STEP | 58.9, 44.8, 12.9 |
-| model_error_pct (judged again, see above) | 6.2 | SS_PCT | 14.3 |
-| reversals judged (limit-cycle, step), wrong | 3, 2, 0 | SS_REV | 3, 2, 0 |
-| count_errors (both runs) | 0 | SS_COUNT | 0 |
-| settling run CPU s | 715 | SS_SETTLECPU | 1,301 |
+| period move (percent), run fraction | 0.00054, 0.1875 | not run | -0.00098, 0.5625 |
+| model DJ at the run's fraction and at the worst grid fraction (ps) | 2.27, 2.48 | not run | 1.93, 2.63 |
+| settling run: locked, lock cycle, last 32 cycles pk-pk (ps) | 1, 289, 1.95 | not run | 1, 289, 1.93 (rerun at 1.5 ps) |
+| phase error at the first decision (ps) | 5.38 | not run | 5.41 |
+| dj_pp_ps, drift (ps a cycle), both signs | 2.36, -0.072, yes | not run | 2.26, +0.041, yes |
+| model's DJ over the same window (ps) | 2.03 | not run | 1.62 |
+| power (mW) | 7.89 | not run | 12.65 |
+| step run: time to zero, settling (ns), pk-pk (ps) | 63.4, 51.2, 12.4 | not run | 58.9, 44.8, 12.9 |
+| model_error_pct (judged again, see above) | 6.2 | not run | 14.3 |
+| reversals judged (limit-cycle, step), wrong | 3, 2, 0 | not run | 3, 2, 0 |
+| count_errors (both runs) | 0 | not run | 0 |
+| settling run CPU s | 715 | not runCPU | 1,301 |
 
 The limit-cycle and step runs at tt took about 55 minutes of wall time each, with 8 ngspice processes on the 8 cores.
+
+## CI run of 2e6dfa2
+
+`.ci/run` on a clean clone of commit 2e6dfa2 with an empty HOME (run folders build/signoff/nenfold/spec/loop/C/loop
+of that clone), with the committed bench. The run ended SIGNOFF FAIL on model_agreement alone.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock code on the loop deck (fine; band, coarse as above) | 58.18 | 45.67 | 34.56 |
+| period move (percent), run fraction | -0.00028, 0.1875 | -0.00090, 0.6875 | -0.00037, 0.5625 |
+| model DJ at the run's fraction and at the worst grid fraction (ps) | 2.30, 2.64 | 1.82, 2.60 | 1.92, 2.71 |
+| settling run: locked, lock cycle, last 32 cycles pk-pk (ps), CPU s | 1, 289, 2.05, 684 | 1, 289, 2.04, 709 | 1, 289, 2.21, 1,199 |
+| phase error at the first decision (ps) | 5.38 | 5.74 | 5.27 |
+| dj_pp_ps, drift (ps a cycle), both signs | 2.383, -0.073, yes | 4.761, -0.146, yes | 1.636, +0.007, yes |
+| model's DJ over the same window (ps) | 1.96 | 1.54 | 2.13 |
+| power (mW) | 7.887 | 5.368 | 12.65 |
+| step run: time to zero, settling (ns), pk-pk (ps), transistors | not formed | not formed | 60.65, 48.0, 13.45 |
+| the same, model | 65.28, 51.2, 12.98 | 70.06, 54.4, 12.92 | 66.03, 51.2, 14.65 |
+| model_error_pct | not given | not given | 8.98 |
+| reversals judged (limit-cycle, step), wrong | 3, 2, 0 | 1, 2, 0 | 5, 2, 0 |
+| count_errors | 0 | 0 | 0 |
+| limit-cycle and step runs (CPU s, time points) | 3,137 and 3,061; 64,789 and 64,743 | 2,904 and 2,829; 64,789 and 64,836 | 3,432 and 3,431; 64,592 and 64,603 |
+| bench in all (CPU s, wall s) | 8,395, 4,815 | 7,829, 3,887 | 9,836, 4,815 |
 
 ## What failed
 
@@ -60,6 +83,8 @@ The limit-cycle and step runs at tt took about 55 minutes of wall time each, wit
 - The lock code lay outside the alignment run's codes at tt and ss, and at ss the placing fb edge came after the
   first code change (design note: Lock code outside the alignment run's codes). Mended.
 - Too few reversals for wrong_corrections (design note: Too few reversals in the transistor runs). Open.
+- No model_error_pct at tt and ss in CI: the step run settled below zero phase error and never crossed it (design
+  note: Detector offset in the loop deck). Open.
 - The DJ window is after the first zero crossing and holds both decision signs with a drift under 0.2 ps a cycle, but
   the phase still sits 1 to 3 ps below zero there while the integral's overshoot from the 5 ps start unwinds; the
   model's trace from the same start comes within 0.3 ps of its limit cycle only after 60 to 85 cycles.

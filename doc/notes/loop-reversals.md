@@ -31,4 +31,6 @@ reversals by cycle 32 in the limit-cycle run and 2 by cycle 36 in the step run.
 3. Longer runs: 8 reversals need about 40 cycles in each run, about 4,500 CPU s a run and over an hour of wall time,
    which the CI budget does not hold.
 
+In the clean-clone CI run of 2e6dfa2 the runs judged 5, 3 and 7 reversals at tt, ss and ff, none of them wrong.
+
 The row stays open with these figures.

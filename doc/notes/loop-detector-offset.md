@@ -1,4 +1,4 @@
-# Detector offset in the loop deck at ss
+# Detector offset in the loop deck
 
 ## Failure
 
@@ -14,8 +14,10 @@ comes from the SAFF bench, crossed zero 70.1 ns after the step.
 | limit-cycle | -4.9 to -3.7 | `++++++++++++++------------` |
 | step | -2.1 to -3.6 | `++-----------------++++++-` |
 
-At tt and ff the design runs of the same decks settled within about -3 to +0.8 ps and crossed zero after the step
-(design note: Loop bench on the whole logic).
+At tt the same run gave no model_error_pct either: the step run's phase error rose to -0.12 ps at cycle 21 and
+stayed between -0.12 and -0.39 ps to the end, just short of zero, where the design run of the same deck (24 cycles,
+an earlier alignment) had reached +0.19 ps. So wherever the detector's threshold lies a little below zero, the time to
+the first zero crossing is not formed, and the figure depends on a fraction of a picosecond.
 
 ## Cause
 
@@ -26,5 +28,7 @@ comparator clock load on ref, and the supply droop of the loop deck, which the S
 
 ## Status
 
-Open (pending model_agreement). The SAFF bench's offset at ss and the loop deck's must be compared on the same
-edges, and the model must take the offset the loop deck shows, or the detector must be mended.
+Open (pending model_agreement). Two things remain: the step figures should be taken about the lock point, the mean
+phase error over the limit-cycle run's window, rather than about zero, for the transistors and for the model alike;
+and the SAFF bench's offset at ss and the loop deck's must be compared on the same edges, so that the model takes the
+offset the loop deck shows, or the detector is mended.
