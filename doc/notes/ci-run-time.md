@@ -123,3 +123,10 @@ benches' runs) and the two transistor runs (47 to 55 minutes of wall time each, 
 benches did not start their transistor runs together: at ss they started about 14 minutes after the benches began,
 at ff about 38 minutes after. From b363f00 on, every ngspice run of the loop bench takes the pool's slots before
 the other benches'.
+
+In the clean-clone run of b363f00 (started 23:58 UTC), signoff started eight bench runs at once at 23:59 (dco at
+three corners, model at three corners, loop at tt and ss) and the loop bench at ff only at 00:21, when one of them
+ended; the same order held in the run of 2e6dfa2. The loop bench at ff, the longest of all, therefore begins about 22
+minutes late, and its fit needed a second fine pass, so its transistor runs started about 45 minutes into the benches.
+That alone puts the run near 95 minutes. Listing the loop bench first in signoff/nenfold.toml, so that its three
+corners are among the first eight runs, is the next change to try; it has not been made or run.
