@@ -121,15 +121,35 @@ def reversal_corrections(decisions, periods):
 # LIMIT CYCLE
 
 DRIFT_LIMIT = 0.2e-12                           # mean phase drift a reference cycle inside a DJ window
+MIN_WINDOW_REVERSALS = 3
+
+
+def reversals(decisions):
+    """Number of decisions that differ from the one before."""
+    decisions = _decisions(decisions)
+    return int(numpy.count_nonzero(decisions[1:] != decisions[:-1]))
+
+
+def pattern_drift(phase_errors, pattern):
+    """Mean phase change a reference cycle over whole patterns: the mean of (e[k + pattern] - e[k]) / pattern over
+    every k of the trace. A limit cycle comes back to the same point after a whole pattern, so a trace in its limit
+    cycle has no drift."""
+    if isinstance(pattern, bool) or not isinstance(pattern, (int, numpy.integer)) or pattern < 1:
+        raise ValueError(f"pattern must be a positive integer, got {pattern!r}")
+    errors = numpy.asarray(phase_errors, dtype=float)
+    if errors.ndim != 1 or errors.size < pattern + 1 or not numpy.all(numpy.isfinite(errors)):
+        raise ValueError(f"need {pattern + 1} or more finite phase errors for a pattern of {pattern} cycles")
+    return float(numpy.mean(errors[pattern:] - errors[:-pattern]) / pattern)
 
 
 def limit_cycle_dj(clock_edges, period, phase_errors, decisions, pattern):
-    """Peak-to-peak TIE of clock_edges against the fixed period, with the window's drift and decision signs.
+    """Peak-to-peak TIE of clock_edges against the fixed period over a window in the limit cycle.
 
-    phase_errors (fb minus reference, one a reference cycle) and decisions belong to the same window, which holds at
-    least one whole limit-cycle pattern of the given length and one cycle more. The phase comes back to the same
-    point of the pattern after a whole pattern, so the drift is the mean of (e[k + pattern] - e[k]) / pattern.
-    Returns (dj, drift, both_signs)."""
+    phase_errors (fb minus reference, one a reference cycle) and decisions (the detector's decision on each of those
+    fb edges) cover the window, which must hold at least one whole pattern of the given length, at least
+    MIN_WINDOW_REVERSALS reversals with decisions of both signs, and a drift over whole patterns under DRIFT_LIMIT.
+    A window that does not is refused with ValueError, since its TIE would hold a slew and not the limit cycle.
+    Returns (dj, drift)."""
     edges = _edges(clock_edges, "clock_edges")
     if edges.size < 3:
         raise ValueError("need three clock edges for a TIE")
@@ -138,15 +158,113 @@ def limit_cycle_dj(clock_edges, period, phase_errors, decisions, pattern):
     counts = numpy.round(numpy.diff(edges) / period)
     if numpy.any(counts != 1):
         raise ValueError("clock edges are not one period apart: an edge is missing or doubled")
-    if isinstance(pattern, bool) or not isinstance(pattern, (int, numpy.integer)) or pattern < 1:
-        raise ValueError(f"pattern must be a positive integer, got {pattern!r}")
-    errors = numpy.asarray(phase_errors, dtype=float)
-    if errors.ndim != 1 or errors.size < pattern + 1 or not numpy.all(numpy.isfinite(errors)):
-        raise ValueError(f"need {pattern + 1} or more finite phase errors for a pattern of {pattern} cycles")
+    drift = pattern_drift(phase_errors, pattern)
     decisions = _decisions(decisions)
+    if decisions.size != len(phase_errors):
+        raise ValueError(f"{decisions.size} decisions for {len(phase_errors)} phase errors")
+    found = reversals(decisions)
+    if found < MIN_WINDOW_REVERSALS or not (numpy.any(decisions > 0) and numpy.any(decisions < 0)):
+        raise ValueError(f"the window holds {found} reversals, fewer than {MIN_WINDOW_REVERSALS} or of one sign")
+    if abs(drift) >= DRIFT_LIMIT:
+        raise ValueError(f"the window drifts {drift * 1e12:+.3f} ps a cycle over whole patterns")
     tie = edges - period * numpy.arange(edges.size)
-    drift = numpy.mean(errors[pattern:] - errors[:-pattern]) / pattern
-    return float(numpy.ptp(tie)), float(drift), bool(numpy.any(decisions > 0) and numpy.any(decisions < 0))
+    return float(numpy.ptp(tie)), drift
+
+
+# DETECTOR THRESHOLD SEEN IN A RUN
+
+def threshold_seen(phase_errors, decisions):
+    """The detector's threshold from each side, as a run's own decisions bracket it.
+
+    decisions[k] is the decision on the fb edge of phase_errors[k] (+1: fb late). A decision after a -1 either stays
+    at -1, so its phase error lies below the threshold approached from the early side, or flips to +1, so it lies at
+    or above it; after a +1 likewise from the late side. Returns {"from_early": (low, high), "from_late": (low,
+    high)}, each bound None where no cycle sets it, and low > high where the cycles disagree."""
+    errors = numpy.asarray(phase_errors, dtype=float)
+    decisions = _decisions(decisions)
+    if errors.ndim != 1 or errors.size != decisions.size or errors.size < 2:
+        raise ValueError(f"need equal lists of 2 or more phase errors and decisions, not {errors.size} and {decisions.size}")
+    if not numpy.all(numpy.isfinite(errors)):
+        raise ValueError("a phase error is not finite")
+    found = {}
+    for side, before in (("from_early", -1), ("from_late", 1)):
+        after = numpy.flatnonzero(decisions[:-1] == before) + 1
+        below = errors[after][decisions[after] < 0]
+        above = errors[after][decisions[after] > 0]
+        found[side] = (float(below.max()) if below.size else None, float(above.min()) if above.size else None)
+    return found
+
+
+def bracket_middle(bracket):
+    """Middle of a (low, high) bracket, or None when either end is missing."""
+    low, high = bracket
+    return None if low is None or high is None else (low + high) / 2
+
+
+# COUNTS PER REFERENCE CYCLE
+
+def reference_cycle_counts(oscillator_edges, reference_edges):
+    """Oscillator edges in each reference cycle, with every window moved so that its boundaries lie half an
+    oscillator period from the oscillator edges.
+
+    The mean oscillator period T and the edges' circular mean phase about the reference edges place the window of
+    cycle k at [r_k + s, r_(k+1) + s), s = T / 2 - phase. In lock no edge comes near a boundary, and an oscillator
+    that gains or loses an edge against N reference cycles shows it in the count of some cycle."""
+    oscillator = _edges(oscillator_edges, "oscillator_edges")
+    reference = _edges(reference_edges, "reference_edges")
+    if reference.size < 2:
+        raise ValueError("need two reference edges for one cycle")
+    if oscillator.size < 3:
+        raise ValueError("need three oscillator edges for a period")
+    period = float(numpy.median(numpy.diff(oscillator)))
+    inside = (reference > oscillator[0]) & (reference < oscillator[-1])
+    if not inside.all():
+        raise ValueError("the oscillator edges do not cover the reference edges")
+    last = oscillator[numpy.searchsorted(oscillator, reference, side="right") - 1]
+    turns = 2 * numpy.pi * (reference - last) / period
+    phase = float(numpy.angle(numpy.mean(numpy.exp(1j * turns)))) / (2 * numpy.pi) % 1 * period
+    shift = period / 2 - phase
+    bounds = reference + shift
+    if bounds[0] - period < oscillator[0] or bounds[-1] + period > oscillator[-1]:
+        raise ValueError("the oscillator edges end within a period of a window boundary")
+    positions = numpy.searchsorted(oscillator, bounds, side="left")
+    return [int(count) for count in numpy.diff(positions)]
+
+
+def cycle_count_errors(oscillator_edges, reference_edges, expected):
+    """Reference cycles whose oscillator edge count (reference_cycle_counts) differs from expected."""
+    if isinstance(expected, bool) or not isinstance(expected, (int, numpy.integer)) or expected < 1:
+        raise ValueError(f"expected must be a positive integer, got {expected!r}")
+    return sum(count != expected for count in reference_cycle_counts(oscillator_edges, reference_edges))
+
+
+# CORRECTIONS POOLED OVER RUNS
+
+def pooled_reversals(runs):
+    """Judged reversals, wrong ones and the signs of the judged ones, pooled over runs of (decisions, periods), as
+    reversal_corrections judges each run."""
+    runs = list(runs)
+    if not runs:
+        raise ValueError("no run to pool")
+    judged = wrong = 0
+    signs = set()
+    for decisions, periods in runs:
+        found, bad, _ = reversal_corrections(decisions, periods)
+        judged, wrong = judged + found, wrong + bad
+        decisions = _decisions(decisions)
+        for k in range(1, decisions.size - 1):
+            if decisions[k] != decisions[k - 1]:
+                signs.add(int(decisions[k]))
+    return judged, wrong, signs
+
+
+def pooled_wrong_corrections(runs):
+    """Wrong corrections pooled over runs; refused with ValueError when fewer than MIN_REVERSALS reversals are judged
+    or they are of one sign only."""
+    judged, wrong, signs = pooled_reversals(runs)
+    if judged < MIN_REVERSALS or signs != {-1, 1}:
+        raise ValueError(f"{judged} reversals judged, of signs {sorted(signs)}: {MIN_REVERSALS} of both signs needed")
+    return wrong
 
 
 def settled_lock(flag_high, phase_errors, decisions, bound, cycles=32):

@@ -129,24 +129,52 @@ def test_limit_cycle_dj_of_a_known_pattern():
     offsets = numpy.array([0.0, 1.0, 2.0, 3.0, 2.0, 1.0, 0.0, -1.0] * 4) * 1e-12
     edges = 1e-9 + period * numpy.arange(offsets.size) + offsets
     errors = [0.0, 2e-12, 3e-12, 2e-12, 0.0, -2e-12, -3e-12, -2e-12] * 2 + [0.0]
-    dj, drift, both = loop_measure.limit_cycle_dj(edges, period, errors, [1, 1, -1, -1] * 4, 8)
+    dj, drift = loop_measure.limit_cycle_dj(edges, period, errors, [1, 1, -1, -1] * 4 + [1], 8)
     assert dj == pytest.approx(4e-12, abs=1e-15)
-    assert drift == pytest.approx(0.0, abs=1e-18) and both
+    assert drift == pytest.approx(0.0, abs=1e-18)
 
 
 def test_limit_cycle_dj_is_taken_against_the_fixed_period():
     period = 200e-12
     edges = period * 1.001 * numpy.arange(41)
-    dj, _, _ = loop_measure.limit_cycle_dj(edges, period, [0.0, 1e-12], [1, -1], 1)
+    dj, _ = loop_measure.limit_cycle_dj(edges, period, [0.0, 1e-12, 0.0, 1e-12], [1, -1, 1, -1], 2)
     assert dj == pytest.approx(40 * 0.001 * period, rel=1e-6)
 
 
-def test_limit_cycle_drift_and_one_sign():
+def test_pattern_drift_of_a_ramp_in_both_directions():
     errors = numpy.arange(9) * 0.5e-12 + numpy.array([0.0, 1.0, 0.0, -1.0] * 2 + [0.0]) * 1e-12
-    _, drift, both = loop_measure.limit_cycle_dj(numpy.arange(5) * 1e-10, 1e-10, errors, [1] * 9, 4)
-    assert drift == pytest.approx(0.5e-12) and not both
-    _, drift, _ = loop_measure.limit_cycle_dj(numpy.arange(5) * 1e-10, 1e-10, errors[::-1], [1] * 9, 4)
-    assert drift == pytest.approx(-0.5e-12)
+    assert loop_measure.pattern_drift(errors, 4) == pytest.approx(0.5e-12)
+    assert loop_measure.pattern_drift(errors[::-1], 4) == pytest.approx(-0.5e-12)
+
+
+def test_limit_cycle_dj_refuses_a_drifting_window():
+    errors = numpy.arange(9) * 0.5e-12 + numpy.array([0.0, 1.0, 0.0, -1.0] * 2 + [0.0]) * 1e-12
+    with pytest.raises(ValueError, match="drifts"):
+        loop_measure.limit_cycle_dj(numpy.arange(5) * 1e-10, 1e-10, errors, [1, -1] * 4 + [1], 4)
+
+
+def test_limit_cycle_dj_refuses_decisions_of_one_sign():
+    with pytest.raises(ValueError, match="reversals"):
+        loop_measure.limit_cycle_dj(numpy.arange(5) * 1e-10, 1e-10, [0.0] * 9, [1] * 9, 4)
+
+
+def test_limit_cycle_dj_refuses_a_v_shaped_trace_with_one_reversal():
+    # The phase slews down to the threshold and back up: its drift over whole patterns is small, but it is a start
+    # transient with one reversal and no limit cycle.
+    cycles = numpy.arange(14)
+    errors = numpy.abs(cycles - 7) * 0.4e-12
+    decisions = numpy.where(cycles < 7, 1, -1)
+    assert abs(loop_measure.pattern_drift(errors, 8)) < loop_measure.DRIFT_LIMIT
+    with pytest.raises(ValueError, match="1 reversals"):
+        loop_measure.limit_cycle_dj(numpy.arange(20) * 2e-10, 2e-10, errors, decisions, 8)
+
+
+def test_limit_cycle_dj_refuses_a_pattern_longer_than_the_trace():
+    # A 20-cycle pattern cannot be seen whole in a 14-cycle trace.
+    errors = numpy.tile([1e-12, 0.0, -1e-12, 0.0], 4)[:14]
+    decisions = numpy.tile([1, -1], 7)
+    with pytest.raises(ValueError, match="pattern of 20"):
+        loop_measure.limit_cycle_dj(numpy.arange(20) * 2e-10, 2e-10, errors, decisions, 20)
 
 
 def test_limit_cycle_window_shorter_than_a_pattern_fails():
@@ -156,8 +184,150 @@ def test_limit_cycle_window_shorter_than_a_pattern_fails():
 
 def test_limit_cycle_dj_refuses_a_missing_edge():
     edges = numpy.delete(numpy.arange(10) * 200e-12, 4)
+    with pytest.raises(ValueError, match="missing"):
+        loop_measure.limit_cycle_dj(edges, 200e-12, [0.0, 0.0, 0.0, 0.0], [1, -1, 1, -1], 1)
+
+
+@pytest.mark.parametrize("errors, decisions", [([0.0] * 4, [1, -1, 1]), ([0.0, numpy.nan, 0.0, 0.0], [1, -1, 1, -1]),
+                                               ([0.0] * 4, [1, 0, 1, -1])])
+def test_limit_cycle_dj_refuses_garbled_traces(errors, decisions):
     with pytest.raises(ValueError):
-        loop_measure.limit_cycle_dj(edges, 200e-12, [0.0, 0.0], [1, -1], 1)
+        loop_measure.limit_cycle_dj(numpy.arange(5) * 1e-10, 1e-10, errors, decisions, 1)
+
+
+def test_reversals_counted():
+    assert loop_measure.reversals([1, 1, -1, -1, 1]) == 2
+    assert loop_measure.reversals([-1]) == 0
+    with pytest.raises(ValueError):
+        loop_measure.reversals([])
+
+
+# THRESHOLD SEEN
+
+def test_threshold_seen_with_a_known_hysteresis():
+    # The detector flips to +1 at 1 ps coming from the early side and to -1 at -1 ps coming from the late side.
+    errors = numpy.array([-2.0, -0.5, 0.5, 1.5, 0.5, -0.5, -1.5, -0.5, 0.5, 1.2]) * 1e-12
+    decisions, last = [], -1
+    for error in errors:
+        last = 1 if (last < 0 and error >= 1e-12) or (last > 0 and error >= -1e-12) else -1
+        decisions.append(last)
+    found = loop_measure.threshold_seen(errors, decisions)
+    assert found["from_early"] == pytest.approx((0.5e-12, 1.2e-12))
+    assert found["from_late"] == pytest.approx((-1.5e-12, -0.5e-12))
+    assert loop_measure.bracket_middle(found["from_early"]) == pytest.approx(0.85e-12)
+
+
+def test_threshold_seen_swaps_with_the_sign_of_the_trace():
+    errors = numpy.array([-2.0, -0.5, 0.5, 1.5, 0.5, -0.5, -1.5]) * 1e-12
+    decisions = [-1, -1, -1, 1, 1, 1, -1]
+    plain = loop_measure.threshold_seen(errors, decisions)
+    mirrored = loop_measure.threshold_seen(-errors, [-value for value in decisions])
+    assert mirrored["from_early"] == pytest.approx(tuple(-value for value in plain["from_late"][::-1]))
+    assert mirrored["from_late"] == pytest.approx(tuple(-value for value in plain["from_early"][::-1]))
+
+
+def test_threshold_seen_leaves_an_unset_side_open():
+    found = loop_measure.threshold_seen([-1e-12, -2e-12, -3e-12], [-1, -1, -1])
+    assert found["from_early"] == (pytest.approx(-2e-12), None)
+    assert found["from_late"] == (None, None)
+    assert loop_measure.bracket_middle(found["from_late"]) is None
+
+
+@pytest.mark.parametrize("errors, decisions", [([0.0], [1]), ([0.0, 1e-12], [1]), ([0.0, numpy.nan], [1, -1]),
+                                               ([0.0, 1e-12], [1, 2])])
+def test_threshold_seen_refuses_bad_input(errors, decisions):
+    with pytest.raises(ValueError):
+        loop_measure.threshold_seen(errors, decisions)
+
+
+# COUNTS PER REFERENCE CYCLE
+
+def ring(frequency, start, stop, phase=0.0):
+    return numpy.arange(start + phase / frequency, stop, 1 / frequency)
+
+
+def test_locked_ring_counts_n_in_every_cycle():
+    reference = 5e-9 + numpy.arange(27) * PERIOD
+    for phase in (0.0, 0.02, 0.5, 0.97):
+        edges = ring(16 / PERIOD, 0.0, reference[-1] + 1e-9, phase)
+        assert loop_measure.reference_cycle_counts(edges, reference) == [16] * 26
+        assert loop_measure.cycle_count_errors(edges, reference, 16) == 0
+
+
+def test_ring_fast_by_0_4_percent_gives_count_errors():
+    # Over 26 cycles the ring gains 1.66 edges, so one or two cycles count 17, whatever its phase.
+    reference = 5e-9 + numpy.arange(27) * PERIOD
+    for phase in (0.0, 0.3, 0.6, 0.9):
+        edges = ring(16 * 1.004 / PERIOD, 0.0, reference[-1] + 1e-9, phase)
+        counts = loop_measure.reference_cycle_counts(edges, reference)
+        assert set(counts) <= {16, 17} and counts.count(17) in (1, 2)
+        assert loop_measure.cycle_count_errors(edges, reference, 16) in (1, 2)
+        slow = ring(16 / 1.004 / PERIOD, 0.0, reference[-1] + 1e-9, phase)
+        assert set(loop_measure.reference_cycle_counts(slow, reference)) <= {15, 16}
+        assert loop_measure.cycle_count_errors(slow, reference, 16) in (1, 2)
+
+
+def test_counts_keep_edges_off_the_window_boundaries():
+    # Oscillator edges exactly on the reference edges, with 1 ps of jitter, still count 16 in every cycle.
+    reference = 5e-9 + numpy.arange(11) * PERIOD
+    edges = ring(16 / PERIOD, 0.0, reference[-1] + 1e-9)
+    jitter = numpy.random.default_rng(1).normal(0, 1e-12, edges.size)
+    assert loop_measure.cycle_count_errors(numpy.sort(edges + jitter), reference, 16) == 0
+
+
+def test_counts_see_a_missing_oscillator_edge():
+    reference = 5e-9 + numpy.arange(11) * PERIOD
+    edges = ring(16 / PERIOD, 0.0, reference[-1] + 1e-9, 0.4)
+    middle = numpy.flatnonzero(edges > reference[5] + PERIOD / 2)[0]
+    assert loop_measure.reference_cycle_counts(numpy.delete(edges, middle), reference)[5] == 15
+
+
+@pytest.mark.parametrize("oscillator, reference", [
+    (numpy.arange(100) * 2e-10, [3e-9]),                              # one reference edge
+    (numpy.arange(100) * 2e-10, [1e-9, 19.9e-9]),                     # no period of edges after the last window
+    (numpy.arange(100) * 2e-10, [3e-9, 2e-9]),                        # reference edges out of order
+    ([1e-9, numpy.nan, 2e-9], [1e-9, 2e-9]),                          # not a number
+    ([], [1e-9, 2e-9]),                                               # no oscillator edge
+])
+def test_counts_refuse_bad_input(oscillator, reference):
+    with pytest.raises(ValueError):
+        loop_measure.reference_cycle_counts(oscillator, reference)
+
+
+def test_count_errors_refuse_a_bad_ratio():
+    with pytest.raises(ValueError):
+        loop_measure.cycle_count_errors(numpy.arange(100) * 2e-10, [3e-9, 6e-9], 0)
+
+
+# POOLED CORRECTIONS
+
+def test_pooled_corrections_add_the_runs():
+    first = ([1, -1, 1, -1, 1, -1], [200.0, 200.0, 200.1, 200.0, 200.1, 200.0])       # 4 judged, right
+    second = ([1, 1, -1, -1, 1, 1], [200.0, 199.9, 199.8, 199.9, 200.0, 200.1])      # 2 judged, one wrong
+    third = ([-1, 1, -1, 1], [200.1, 200.1, 200.0, 200.1])                          # 2 judged, right
+    assert loop_measure.pooled_reversals([first, second, third]) == (8, 1, {-1, 1})
+    assert loop_measure.pooled_wrong_corrections([first, second, third]) == 1
+    assert loop_measure.pooled_wrong_corrections([third, second, first]) == 1
+
+
+def test_pooled_corrections_refuse_too_few_reversals():
+    first = ([1, -1, 1, -1, 1, -1], [200.0, 200.0, 200.1, 200.0, 200.1, 200.0])
+    with pytest.raises(ValueError, match="4 reversals"):
+        loop_measure.pooled_wrong_corrections([first])
+
+
+def test_pooled_corrections_refuse_reversals_of_one_sign():
+    # Eight reversals, every one from -1 to +1.
+    run = ([-1, 1, 1], [200.1, 200.0, 199.9])
+    assert loop_measure.pooled_reversals([run] * 8) == (8, 0, {1})
+    with pytest.raises(ValueError, match="one sign|signs"):
+        loop_measure.pooled_wrong_corrections([run] * 8)
+
+
+@pytest.mark.parametrize("runs", [[], [([1, -1, 1], [1.0, 1.0])], [([1, 3, 1], [1.0, 1.0, 1.0])]])
+def test_pooled_corrections_refuse_bad_runs(runs):
+    with pytest.raises(ValueError):
+        loop_measure.pooled_reversals(runs)
 
 
 # SETTLED LOCK
