@@ -208,3 +208,53 @@ def test_model_step_response_turns_one_cycle_after_the_step():
     # edge 3 and turns the proportional term in cycle 3, so the error at edge 4 is already smaller than at edge 3.
     assert errors[2] < -10e-12
     assert errors[4] > errors[3]
+
+
+# REFERENCE PATTERNS AND STATES IN THE LIMIT CYCLE
+
+def test_reference_offsets_move_only_their_own_cycles():
+    reference = Reference(PERIOD, 1e-9, 16e-12, 3, offsets=[-4e-12, 4e-12])
+    assert [reference.rise(k) - 1e-9 - k * PERIOD for k in range(5)] == pytest.approx(
+        [-4e-12, 4e-12, 0.0, 16e-12, 16e-12], abs=1e-20)
+    assert reference.cycle_before(1e-9 - 5e-12) == -1 and reference.cycle_before(1e-9 - 3e-12) == 0
+    with pytest.raises(ValueError):
+        Reference(PERIOD, offsets=[PERIOD / 3])
+
+
+def test_alternating_reference_reverses_every_decision():
+    from nenfold.model import study
+    figures, state = at_fraction(synthetic(lsb=0.00055), 16, 0.25)
+    gears = Gears(Gear(48, 1, latency=1), Gear(1, 6), 0)
+    # From fb on the reference, the reference 4 ps earlier on even cycles and 4 ps later on odd ones.
+    offsets = [(-1) ** (k + 1) * 4e-12 for k in range(12)]
+    start = State(state.band, state.coarse, state.integral, 0, -offsets[0], 0)
+    trace = study.run_from(figures, 16, gears, Crossing(), start, PERIOD, 12, offsets=offsets)
+    decisions = numpy.asarray(trace.decisions[1:])
+    assert numpy.all(decisions[1:] != decisions[:-1])
+
+
+def test_edge_state_starts_a_run_on_the_limit_cycle_it_came_from():
+    from nenfold.model import study
+    figures, _ = at_fraction(synthetic(lsb=0.00055), 16, 0.5625)
+    gears = Gears(Gear(48, 1, latency=1), Gear(1, 6), 0)
+    trace, pattern, entry, exact = study.limit_cycle_states(figures, 16, gears, Crossing(), PERIOD, 0.0, 0.3e-12)
+    assert exact and pattern == 8
+    for cycle in (entry + 3, entry + 5):
+        state = study.state_at(trace, cycle)
+        assert state.accumulator == trace.starts[cycle][3] and state.phase_error == trace.phase_errors[cycle]
+        again = study.run_from(figures, 16, gears, Crossing(),
+                               study.edge_state(figures, 16, gears, Crossing(), state, PERIOD), PERIOD, 20)
+        assert again.phase_errors == pytest.approx(trace.phase_errors[cycle:cycle + 20], abs=1e-16)
+        assert again.decisions == trace.decisions[cycle:cycle + 20]
+        assert [start[3] for start in again.starts] == [start[3] for start in trace.starts[cycle:cycle + 20]]
+        # Taken as it stands, the state misses: its accumulator is applied a divider period before edge 0.
+        plain = study.run_from(figures, 16, gears, Crossing(), state, PERIOD, 20)
+        assert plain.starts[0][3] != state.accumulator or plain.phase_errors[0] != state.phase_error
+
+
+def test_local_pattern_is_the_longest_swing():
+    from nenfold.model import study
+    assert study.local_pattern([1, 1, -1, -1, -1, -1, 1, 1, 1, 1, -1, -1, -1, 1, 1, 1, -1]) == 8
+    assert study.local_pattern([-1, 1, 1, 1, -1, -1, -1, 1, 1, 1, 1, 1, -1]) == 10
+    with pytest.raises(ValueError):
+        study.local_pattern([1, 1, 1, -1, -1])

@@ -63,3 +63,43 @@ def test_response_that_never_crosses_or_settles_fails():
     unsettled[-1] = 9 * PS
     with pytest.raises(ValueError):
         step.settling_time(unsettled, PERIOD, 16 * PS)
+
+
+# RECOVERY ABOUT THE LOCK POINT
+
+def stepped(lock, rate, cycles=11, step_cycle=2, jump=-10.0):
+    """Phase errors at lock until step_cycle, then a jump that is made up at rate ps a cycle."""
+    errors = [lock] * step_cycle + [lock + jump + rate * k for k in range(cycles - step_cycle)]
+    return numpy.array(errors) * PS
+
+
+def test_recovery_of_a_known_response():
+    found = step.recovery(stepped(-3.0, 0.5), 2, 8)
+    assert found["lock_point"] == pytest.approx(-3 * PS)
+    assert found["response"][0] == pytest.approx(-10 * PS)
+    assert found["recovered"] == pytest.approx(4 * PS)
+
+
+def test_recovery_error_is_relative_to_the_reference_in_both_orders():
+    fast, slow = stepped(0.0, 0.5), stepped(-2.0, 0.4)
+    assert step.recovery_error_pct(slow, fast, 2, 8) == pytest.approx(20.0)
+    assert step.recovery_error_pct(fast, slow, 2, 8) == pytest.approx(25.0)
+
+
+def test_recovery_does_not_depend_on_the_lock_point():
+    assert step.recovery_error_pct(stepped(-4.0, 0.5), stepped(1.0, 0.5), 2, 8) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_recovery_away_from_the_lock_point_fails():
+    with pytest.raises(ValueError, match="not back"):
+        step.recovery(stepped(0.0, -0.5), 2, 8)
+    with pytest.raises(ValueError, match="not back"):
+        step.recovery_error_pct(stepped(0.0, 0.5), stepped(0.0, 0.0), 2, 8)
+
+
+@pytest.mark.parametrize("errors, step_cycle, cycles", [(stepped(0.0, 0.5)[:9], 2, 8), (stepped(0.0, 0.5), 0, 8),
+                                                        (numpy.array([0.0, numpy.nan] * 6), 2, 8),
+                                                        (stepped(0.0, 0.5), 2, 0)])
+def test_recovery_refuses_bad_input(errors, step_cycle, cycles):
+    with pytest.raises(ValueError):
+        step.recovery(errors, step_cycle, cycles)

@@ -76,7 +76,8 @@ class State:
 @dataclass
 class Trace:
     """Per reference cycle: edge time, phase error of the nearest fb edge, decision read, integral weight, fine code
-    in force at the edge, coarse code, and the lock flag."""
+    in force at the edge, coarse code, the lock flag, and on the edges where the filter runs the band, coarse code,
+    integral (in 1/256 LSB) and modulator accumulator that the edge finds, before its update."""
     period: float
     ratio: int
     times: list = field(default_factory=list)
@@ -85,6 +86,7 @@ class Trace:
     fine: list = field(default_factory=list)
     coarse: list = field(default_factory=list)
     locked: list = field(default_factory=list)
+    starts: list = field(default_factory=list)
     fb_times: numpy.ndarray = None
     clock_edges: numpy.ndarray = None
     lock_cycle: int = None
@@ -203,6 +205,8 @@ class Loop:
         """PI filter on a rising reference edge; returns the decision and the integral code before the update."""
         up = self.plant.up_at(moment)
         code = self.filter.code
+        self.trace.starts.append((self.filter.band, self.filter.coarse, self.filter.integral,
+                                  self.modulator.accumulator))
         decision = self.filter.update(up)
         self._register(moment, self.filter.band, self.filter.coarse, self.filter.x)
         self._sample(moment, decision)
@@ -229,13 +233,13 @@ class Loop:
 
     # RUN FROM A STATE
 
-    def track(self, state, cycles, gear=None, step=0.0, step_cycle=None):
+    def track(self, state, cycles, gear=None, step=0.0, step_cycle=None, offsets=()):
         """Run the tracking gear (or the gear given) from state for cycles reference cycles, with the reference
-        later by step from step_cycle on. Returns the Trace."""
+        later by step from step_cycle on and by offsets[k] in cycle k. Returns the Trace."""
         gear = gear or self.gears.tracking
         cycles = integer("cycles", cycles, 2)
         rng = numpy.random.default_rng(self.seed)
-        reference = Reference(self.period, 0.0, step, step_cycle, self._ref_jitter(), rng)
+        reference = Reference(self.period, 0.0, step, step_cycle, self._ref_jitter(), rng, offsets)
         self._setup(reference, cycles)
         integral = int(round(number("integral", state.integral) * ONE))
         up = state.up if state.up is not None else int(state.phase_error > self.figures.saff["offset"])

@@ -11,10 +11,10 @@ from nenfold.model.saff import Saff
 
 
 class Reference:
-    """Rising edges of ref at the SAFF: start + k period, later by step from step_cycle on, each with its own
-    white jitter."""
+    """Rising edges of ref at the SAFF: start + k period, later by step from step_cycle on and by offsets[k] in the
+    cycles that offsets covers, each with its own white jitter."""
 
-    def __init__(self, period, start=0.0, step=0.0, step_cycle=None, jitter=0.0, rng=None):
+    def __init__(self, period, start=0.0, step=0.0, step_cycle=None, jitter=0.0, rng=None, offsets=()):
         self.period = number("reference period", period, positive=True)
         self.start = number("reference start", start)
         self.step = number("reference step", step)
@@ -23,12 +23,17 @@ class Reference:
         if self.jitter and rng is None:
             raise ValueError("reference jitter needs a seeded generator")
         self.rng = rng
+        self.offsets = [number("reference offset", value) for value in offsets]
+        if any(abs(value) >= self.period / 4 for value in self.offsets):
+            raise ValueError("a reference offset of a quarter period or more would reorder the edges")
         self.drawn = {}
 
     def rise(self, cycle):
         moment = self.start + cycle * self.period
         if self.step_cycle is not None and cycle >= self.step_cycle:
             moment += self.step
+        if 0 <= cycle < len(self.offsets):
+            moment += self.offsets[cycle]
         if self.jitter:
             if cycle not in self.drawn:
                 self.drawn[cycle] = self.jitter * self.rng.standard_normal()

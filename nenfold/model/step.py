@@ -67,3 +67,33 @@ def model_error_pct(model, reference, period, step):
             raise ValueError(f"the reference's {key} is zero, so no relative difference exists")
         worst = max(worst, abs(ours[key] - value) / abs(value))
     return 100 * worst
+
+
+# RECOVERY ABOUT THE LOCK POINT
+
+def recovery(errors, step_cycle, cycles):
+    """The response to a reference step at step_cycle about the lock point, the mean phase error of the cycles
+    before the step. Returns the lock point, the response from the step's cycle on, and the phase recovered cycles
+    cycles after the step (response[cycles] - response[0]), which must come back towards the lock point."""
+    errors = series("errors", errors, 2)
+    if isinstance(step_cycle, bool) or not isinstance(step_cycle, (int, numpy.integer)) or step_cycle < 1:
+        raise ValueError(f"step_cycle must be an integer of 1 or more, got {step_cycle!r}")
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, numpy.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    if errors.size < step_cycle + cycles + 1:
+        raise ValueError(f"{errors.size} cycles cannot show {cycles} cycles after a step at cycle {step_cycle}")
+    lock = float(numpy.mean(errors[:step_cycle]))
+    response = errors[step_cycle:] - lock
+    recovered = float(response[cycles] - response[0])
+    if response[0] == 0 or recovered == 0 or numpy.sign(recovered) == numpy.sign(response[0]):
+        raise ValueError(f"the phase moved {recovered * 1e12:+.3f} ps after a jump of {response[0] * 1e12:+.3f} ps, "
+                         "not back towards the lock point")
+    return {"lock_point": lock, "response": response, "recovered": recovered}
+
+
+def recovery_error_pct(model, reference, step_cycle, cycles):
+    """Relative difference, in percent of the reference's, of the phase recovered cycles cycles after the step,
+    each about its own lock point."""
+    ours = recovery(model, step_cycle, cycles)["recovered"]
+    theirs = recovery(reference, step_cycle, cycles)["recovered"]
+    return 100 * abs(ours - theirs) / abs(theirs)

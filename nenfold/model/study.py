@@ -6,7 +6,7 @@ from nenfold import measure
 from nenfold.model import linear, noise
 from nenfold.model.checks import number
 from nenfold.model.loop import F_REF, Crossing, Loop, State
-from nenfold.model.pi_filter import ONE
+from nenfold.model.pi_filter import ONE, Gear
 
 GRID = 16                                       # lock-code fractions of the 1/16 grid
 DJ_CYCLES, DJ_SKIP = 640, 320                   # noiseless runs: cycles run, cycles left out before the window
@@ -161,3 +161,64 @@ def limit_cycle_entry(errors, decisions, tolerance, tail=64):
     while first > 0 and abs(errors[first - 1] - orbit[(first - 1 - (n - pattern)) % pattern]) <= tolerance:
         first -= 1
     return first, pattern
+
+
+# STATES IN THE LIMIT CYCLE
+
+HOLD = Gear(0, None)                            # an edge on which the filter loads and does not run
+
+
+def run_from(figures, ratio, gears, crossing, state, period, cycles, gear=None, offsets=(), step=0.0, step_cycle=None):
+    """A noiseless trace from state, with the delivered clock recorded."""
+    loop = Loop(figures, ratio, gears, crossing or Crossing(), None, 0, number("period", period, positive=True),
+                record=True)
+    return loop.track(state, cycles, gear, step, step_cycle, offsets)
+
+
+def edge_state(figures, ratio, gears, crossing, state, period):
+    """A state that Loop.track takes in so that reference edge 0 finds exactly state's phase error and modulator
+    accumulator. track releases the oscillator about a divider period before edge 0, and the cnt edges on the way
+    move both. The accumulator is mended first, because the modulator's bits move the phase."""
+    probe = run_from(figures, ratio, gears, crossing, state, period, 2, HOLD)
+    accumulator = (2 * state.accumulator - probe.starts[0][3]) % ONE
+    mended = State(state.band, state.coarse, state.integral, accumulator, state.phase_error, state.up)
+    probe = run_from(figures, ratio, gears, crossing, mended, period, 2, HOLD)
+    moved = probe.phase_errors[0] - state.phase_error
+    return State(state.band, state.coarse, state.integral, accumulator, state.phase_error - moved, state.up)
+
+
+def limit_cycle_states(figures, ratio, gears, crossing, period, phase_error, tolerance, cycles=DJ_CYCLES):
+    """A noiseless run from the lock code that ends in its limit cycle. Returns the trace, the pattern's length,
+    the first cycle in the limit cycle and whether the pattern repeats exactly.
+
+    A pattern that repeats within PATTERN_LONGEST cycles is the trace's own, entered where limit_cycle_entry finds.
+    Unequal fine steps about the lock code can mix runs of unequal length into a pattern of a hundred cycles or
+    more; the pattern is then twice the longest run of one decision in the tail (one swing up and one down), and
+    the limit cycle is taken to start after DJ_SKIP cycles."""
+    state = lock_state(figures, ratio, period, phase_error)
+    trace = run_from(figures, ratio, gears, crossing, state, period, cycles)
+    decisions = numpy.asarray(trace.decisions)
+    entry, pattern = limit_cycle_entry(trace.phase_errors, decisions, tolerance)
+    if pattern is not None:
+        return trace, pattern, entry, True
+    return trace, local_pattern(decisions[DJ_SKIP:]), DJ_SKIP, False
+
+
+def local_pattern(decisions):
+    """Twice the longest run of equal decisions."""
+    decisions = numpy.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size < 2:
+        raise ValueError("need two decisions or more")
+    changes = numpy.flatnonzero(decisions[1:] != decisions[:-1]) + 1
+    if changes.size < 2:
+        raise ValueError("the decisions reverse fewer than twice, so they hold no swing")
+    bounds = numpy.concatenate([[0], changes, [decisions.size]])
+    runs = numpy.diff(bounds)[1:-1]
+    return int(2 * runs.max())
+
+
+def state_at(trace, cycle):
+    """The state that reference edge cycle of a trace found, before its update."""
+    band, coarse, integral, accumulator = trace.starts[cycle]
+    return State(band, coarse, integral / ONE, accumulator, float(trace.phase_errors[cycle]),
+                 1 if trace.decisions[cycle] > 0 else 0)
