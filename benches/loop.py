@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Loop decks of the loop bench: the oscillator fit, the lock code on the loop deck, the settling run and the two
+"""Loop decks of the loop bench: the oscillator fit, the lock code on the loop deck, the settling run and the three
 transistor runs, with the whole loop logic (rtl/nenfold_logic.sv) co-simulated through d_cosim. benches/pll.py loop
-runs them and compares the transistor run's step response with the model."""
+runs them and compares the transistor runs with the model."""
 import math
 import re
 import sys
@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from nenfold import dcobench, logic_ports, loop_measure, measure, spice  # noqa: E402
-import divider  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LIBRARY = spice.ROOT / "build" / "cosim" / logic_ports.LIBRARY
@@ -30,31 +29,39 @@ RAMP = 100e-12
 TMAX = 1.5e-12                                  # the loop decks' step, from the step study at tt
 
 # REGISTER PROGRAM
-# The logic is reset and programmed on fast reference edges before the ring starts, so the run spends no
-# reference period on it: reset, ACQUIRE, PRESET, FRACTION and a CONTROL write that starts the ring in force mode.
-PROGRAM_FIRST = 0.3e-9
-PROGRAM_SPACING = 0.4e-9
+# The logic is reset and programmed on fast reference edges, so the run spends no reference period on it: reset,
+# ACQUIRE, PRESET, FRACTION and a CONTROL write that starts the ring in force mode.
+PROGRAM_FIRST = 0.2e-9
+PROGRAM_SPACING = 0.15e-9
 FORCE, TRACK = logic_ports.MODES["force"], logic_ports.MODES["track"]
 
 # OSCILLATOR FIT
 FIT_SLOT = 1.2e-9                               # about four periods at 5 GHz after the settling time
+FIT_BANDS = range(2, 8)                         # bands 0 and 1 run under 4 GHz at every corner
 
 # LOCK CODE ON THE LOOP DECK
-SETTLED = 4.0e-9                                # ring supply and bias within 5 ppm after 3.65 ns at tt
-CODE_SETTLE = 1.0e-9                            # after a new code reaches the ring
-ALIGN_FIRST_CODE = 6.7e-9                       # the first code holds this long after the ring starts, past the fb
-                                                # edge on which the transistor runs are placed (about 6.4 ns)
+# The release kicks the bias up by about 90 mV, and the ring's period then comes within 25 ppm after 2.7 ns at tt.
+RING_SETTLED = 2.8e-9
+CODE_SETTLE = 0.15e-9                           # after a new code reaches the logic's output
+ALIGN_FIRST_CODE = 4.4e-9                       # the first code holds this long after the release, past cycle 0
+ALIGN_SLOT = 2.4e-9                             # each later code, of which up to a cnt period passes before it
+                                                # reaches the ring
 ALIGN_CODES = (1, 2, 0, 3)                      # from the oscillator bench's estimate, in this order, since the
                                                 # loop deck ran 0.5 to 2 LSBs slower than that bench at tt, ss, ff
 
 # TRANSISTOR RUNS
-START_ERROR = 5e-12                             # fb late at the first decision, outside the SAFF's window
-TRACK_START = 4.3e-9                            # first decision's reference edge after the ring's release
-LIMIT_CYCLES = 26                               # limit-cycle run: decisions applied
-WINDOW = (10, 26)                               # DJ window, in cycles of that run
-STEP = 16e-12                                   # step run: the reference later by this
-STEP_CYCLE = 2                                  # from this cycle of the step run
-STEP_CYCLES = 26                                # the model crossed zero 21 cycles after the step at tt
+# Cycle 0 is the first fb edge after RING_SETTLED from which the divider counts whole periods, and the first
+# decision falls on the fb edge before it. The TRACK write comes TRACK_LEAD before that decision.
+TRACK_LEAD = 0.5e-9
+STOP_AFTER = 0.35e-9                            # the last fb edge and a count window past the last reference edge
+LIMIT_EXTRA = 4                                 # limit-cycle run: the model's pattern and these cycles
+WINDOW_START = 1                                # DJ window from this cycle to the end of the limit-cycle run
+ALTERNATION_CYCLES = 11                         # decisions 0 to 10 all reverse, and 9 are judged
+ALTERNATION_MARGIN = 1e-12                      # over the detector's window, hysteresis and the limit cycle
+STEP = 10e-12                                   # step run: the reference later by this
+STEP_CYCLE = 2                                  # from this cycle, after two cycles in lock
+RECOVERY = 8                                    # cycles of the recovery after the step
+STEP_CYCLES = STEP_CYCLE + RECOVERY
 
 # SETTLING RUN
 SETTLE_CYCLES = 460
@@ -249,7 +256,7 @@ def release_time(wave, vdd):
 def fit_oscillator(folder):
     """Band, coarse code and fine estimate for 5 GHz on the oscillator bench, with the fine LSB and coarse step."""
     vdd = spice.parameters()["vdd"]
-    middle = [(band, 8, 32) for band in range(8)]
+    middle = [(band, 8, 32) for band in FIT_BANDS]
     wave, starts, stop, *_ = dcobench.simulate(middle, [FIT_SLOT] * len(middle), folder / "bands", "bands")
     by_band = {}
     for (band, _, _), window in zip(middle, dcobench.windows(starts, stop)):
@@ -261,9 +268,8 @@ def fit_oscillator(folder):
         raise spice.SimulationError(f"no band shows three edges in {folder / 'bands'}")
     band = min(by_band, key=lambda index: abs(math.log(by_band[index] * 1e9 / F_TARGET)))
     ends = dcobench.frequencies([(band, 0, 32), (band, 15, 32)], folder / "coarse", slot=FIT_SLOT)
-    slope = (ends[1] - ends[0]) / 15
-    coarse = min(max(int(round((F_TARGET / 1e9 - ends[0]) / slope)), 1), 14)
-    # The coarse curve bends, so the first guess may leave 5 GHz outside the fine range: move by one and retry.
+    coarse = coarse_estimate(ends[0], by_band[band], ends[1], F_TARGET / 1e9)
+    # A coarse estimate off by one leaves 5 GHz outside the fine range: move by one and retry.
     for attempt in range(3):
         near = dcobench.frequencies([(band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 32), (band, coarse, 32)],
                                     folder / f"fine{attempt}", slot=FIT_SLOT)
@@ -281,18 +287,30 @@ def fit_oscillator(folder):
             "coarse_step_hz": (near[2] - near[3]) * 1e9, "bands_ghz": by_band}
 
 
+def coarse_estimate(low, middle, high, target):
+    """Coarse code, 1 to 14, whose fine code 32 lies nearest target on a band that measured low, middle and high at
+    coarse 0, 8 and 15 (fine 32). The coarse curve bends, so a quadratic in log frequency is taken through the three."""
+    points = numpy.log([low, middle, high])
+    if not (numpy.all(numpy.isfinite(points)) and points[0] < points[1] < points[2]):
+        raise BenchError(f"coarse codes 0, 8 and 15 read {low}, {middle} and {high}, not rising")
+    curve = numpy.polyfit([0.0, 8.0, 15.0], points, 2)
+    codes = numpy.arange(16)
+    return int(min(max(codes[numpy.argmin(numpy.abs(numpy.polyval(curve, codes) - math.log(target)))], 1), 14))
+
+
 # LOCK CODE ON THE LOOP DECK
 
 def alignment_plan(fit):
     """Reference edges, register writes and codes of the alignment run: the ring starts in force mode at the first
-    code of ALIGN_CODES from the oscillator bench's estimate and moves through the others by PRESET writes. A write
-    on one edge is loaded on the next, so the first write comes just after the fb edge on which the transistor runs
-    are placed and the next edge follows it closely; the other codes hold a reference period each."""
+    code of ALIGN_CODES from the oscillator bench's estimate, holds it past cycle 0 of the transistor runs, and moves
+    through the others by PRESET writes. A write on one edge is loaded on the next, so the next edge follows the
+    first write closely; the other codes hold ALIGN_SLOT each. A code settles within a few ring periods, so its
+    window opens CODE_SETTLE after the logic puts it out."""
     first = program_edges()
     codes = [fit["fine"] + step for step in ALIGN_CODES]
     write = first[-1] + ALIGN_FIRST_CODE
     rises = first + [write, write + PROGRAM_SPACING] + \
-        [write + PROGRAM_SPACING + k * PERIOD for k in range(1, len(codes) - 1)]
+        [write + PROGRAM_SPACING + k * ALIGN_SLOT for k in range(1, len(codes) - 1)]
     writes = start_writes(fit["band"], fit["coarse"], codes[0] * 256, 0)
     for index, code in enumerate(codes[1:]):
         writes[len(first) + index] = ("PRESET", logic_ports.pack("PRESET", band=fit["band"], coarse=fit["coarse"],
@@ -300,12 +318,13 @@ def alignment_plan(fit):
     return rises, writes, codes
 
 
-def align(folder, fit, vdd):
-    """Frequency of four fine codes on the loop deck, the fb edges of the first code, the ring's release, the
-    delay from the reference source to ref at the SAFF and from a cnt edge to a code at the ring."""
+def align(folder, fit, vdd, tmax=TMAX):
+    """Frequency of four fine codes on the loop deck, the fb and cnt edges of the first code, the ring's release and
+    its period after it, the delay from the reference source to ref at the SAFF and from a cnt edge to a code at
+    the ring."""
     rises, writes, codes = alignment_plan(fit)
-    stop = rises[-1] + PERIOD
-    wave, cost = run_deck(folder, "align", rises, writes, stop)
+    stop = rises[-1] + ALIGN_SLOT
+    wave, cost = run_deck(folder, "align", rises, writes, stop, tmax)
     t = wave["time"]
     release = release_time(wave, vdd)
     ring = measure.crossings(t, wave["v(t1)"], vdd / 2, "rise")
@@ -315,7 +334,13 @@ def align(folder, fit, vdd):
     ends = loads[1:] + [stop]
     measured = {}
     for index, (code, load, end) in enumerate(zip(codes, loads, ends)):
-        start = release + SETTLED if index == 0 else load + CODE_SETTLE
+        if index == 0:
+            start = release + RING_SETTLED
+        else:
+            arrived = numpy.flatnonzero((t > load) & (fine == code))
+            if arrived.size == 0:
+                raise BenchError(f"fine code {code} never came after {load:.6g} s in {folder / 'align'}")
+            start = t[arrived[0]] + CODE_SETTLE
         inside = (t >= start) & (t <= end)
         seen = set(numpy.unique(fine[inside]).tolist())
         if seen != {code}:
@@ -325,7 +350,7 @@ def align(folder, fit, vdd):
             raise BenchError(f"{edges.size} ring edges in window {index} of {folder / 'align'}")
         measured[code] = (edges.size - 1) / (edges[-1] - edges[0])
     fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    fb = fb[(fb > release) & (fb < loads[1])]
+    fb = fb[fb > release]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     ref_delay = float(numpy.median(loop_measure.phase_errors(rises[:ref.size], ref)))
     # CODE DELAY: from the cnt edge at the logic to bit 0 of the fine code at the ring, on the first code change.
@@ -336,39 +361,116 @@ def align(folder, fit, vdd):
         raise BenchError(f"fine bit 0 did not change after {loads[1]:.6g} s in {folder / 'align'}")
     before = cnt[cnt < change[0]]
     code_delay = float(change[0] - before[-1])
-    return {"measured": measured, "fb": fb, "cnt": cnt[cnt > release], "release": release, "ref_delay": ref_delay, "code_delay": code_delay,
-            "cost": cost, "first_code": codes[0]}
+    first = ring[(ring > release) & (ring < loads[1])]
+    return {"measured": measured, "fb": fb, "first_end": float(loads[1]), "cnt": cnt[cnt > release],
+            "release": release, "ref_delay": ref_delay, "code_delay": code_delay, "cost": cost, "first_code": codes[0],
+            "settling": ring_settling(first - release, measured[codes[0]])}
+
+
+SETTLING_MARKS = (0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, RING_SETTLED)
+SETTLING_SPAN = 8                               # ring periods in each window
+
+
+def ring_settling(edges, settled):
+    """The ring's mean period over SETTLING_SPAN periods from each of SETTLING_MARKS after the release (edges are
+    times after it), as a departure in ppm from the settled frequency's period; None where the edges end."""
+    found = {}
+    for mark in SETTLING_MARKS:
+        inside = edges[edges >= mark]
+        if inside.size <= SETTLING_SPAN:
+            found[mark] = None
+            continue
+        period = (inside[SETTLING_SPAN] - inside[0]) / SETTLING_SPAN
+        found[mark] = (period * settled - 1) * 1e6
+    return found
 
 
 # TRANSISTOR RUNS
 
-def placed_rises(alignment, preset_hz, start_error, period, cycles, step_cycle=None, step=0.0):
-    """Reference edges at the buffer output: the program edges, the TRACK write's edge, the first decision's edge
-    start_error before the fb edge predicted at the preset frequency, and then every period. Returns the rises and
-    the index of the first decision's edge (cycle 0 of the run is the edge after it)."""
+def preset_frequency(table, band, coarse, integral):
+    """Frequency of the preset integral (in 1/256 LSB) on the loop deck's codes, between its two fine codes."""
+    low = integral // 256
+    share = (integral % 256) / 256
+    return table.frequency(band, coarse, low) + share * (table.frequency(band, coarse, low + 1) -
+                                                         table.frequency(band, coarse, low))
+
+
+def scaled(alignment, times, preset_hz):
+    """Edges of the alignment run's first code, moved to the preset frequency about the release."""
     release = alignment["release"]
-    scale = alignment["measured"][alignment["first_code"]] / preset_hz
-    predicted = release + (alignment["fb"] - release) * scale
-    candidates = predicted[predicted >= release + TRACK_START]
-    if candidates.size == 0:
-        raise BenchError("the alignment run has no fb edge after the tracking start")
-    decision = candidates[0] - start_error
+    return release + (numpy.asarray(times) - release) * alignment["measured"][alignment["first_code"]] / preset_hz
+
+
+def cycle_zero(alignment, preset_hz):
+    """The predicted fb edges at the preset frequency, and the index of cycle 0's: the first at least RING_SETTLED
+    after the release from which the divider's periods are whole. The divider gives short periods while the ring
+    starts, so the first decision's fb edge, the one before, may come less than a period earlier."""
+    release = alignment["release"]
+    fb = scaled(alignment, alignment["fb"], preset_hz)
+    gaps = numpy.diff(fb)
+    whole = numpy.abs(gaps / (N / preset_hz) - 1) < 0.02
+    broken = numpy.flatnonzero(~whole)
+    regular = 0 if broken.size == 0 else int(broken[-1]) + 1
+    for index in range(max(regular, 1), fb.size):
+        if fb[index] >= release + RING_SETTLED:
+            if fb[index] > scaled(alignment, [alignment["first_end"]], preset_hz)[0]:
+                break
+            return fb, index
+    raise BenchError("the alignment run's first code ends before cycle 0 of the transistor runs")
+
+
+def dither_shift(release, cnt_edges, code_delay, fraction, accumulator, moment, lsb_ratio):
+    """Delay of an fb edge at moment against a ring at the preset's mean frequency, when the preset's fraction runs
+    through the modulator. The ring holds the floor code from the release to the first cnt edge, and from then each
+    cnt edge sets floor or floor + 1 for its slot, from the preset accumulator on. fraction and accumulator are in
+    1/256 LSB, lsb_ratio is a fine LSB over the frequency."""
+    if not 0 <= fraction < 256 or not 0 <= accumulator < 256:
+        raise ValueError(f"fraction {fraction} or accumulator {accumulator} outside 0 to 255")
+    marks = [release] + [edge + code_delay for edge in cnt_edges if release < edge + code_delay < moment] + [moment]
+    share = fraction / 256
+    excess = -share * (marks[1] - marks[0])
+    total = accumulator
+    for begin, end in zip(marks[1:-1], marks[2:]):
+        total += fraction
+        bit, total = total >= 256, total % 256
+        excess += (bit - share) * (end - begin)
+    return -lsb_ratio * excess
+
+
+def start_rises(alignment, preset_hz, decision_error, error, period, offsets, shifts=(0.0, 0.0)):
+    """Reference edges of a transistor run at the buffer output: the program edges, the TRACK write's edge, the
+    first decision's edge decision_error before its fb edge, cycle 0's edge error before its fb edge, and then one a
+    period, cycle k later by offsets[k]. shifts move the two predicted fb edges (the modulator's share). Returns the
+    rises and the index of cycle 0's edge."""
     first = program_edges()
-    placed = [decision - PERIOD] + [decision + k * period for k in range(cycles + 2)]
-    if step_cycle is not None:
-        placed = [rise + (step if index >= 2 + step_cycle else 0.0) for index, rise in enumerate(placed)]
-    # The program edges stay where the alignment run had them, so the ring is released at the same moment.
-    return first + [rise - alignment["ref_delay"] for rise in placed], len(first) + 1
+    fb, zero = cycle_zero(alignment, preset_hz)
+    decision = fb[zero - 1] + shifts[0] - decision_error
+    cycle = fb[zero] + shifts[1] - error
+    if cycle - decision < PERIOD / 4:
+        raise BenchError(f"the first decision comes {(cycle - decision) * 1e9:.3f} ns before cycle 0")
+    track = track_edge(first[-1], decision, fb)
+    placed = [track, decision] + [cycle + k * period + offset for k, offset in enumerate(offsets)]
+    return first + [rise - alignment["ref_delay"] for rise in placed], len(first) + 2
 
 
-def predicted_cnt_edges(alignment, preset_hz, before):
-    """cnt edges from the release to the moment before, scaled from the alignment run to the preset frequency."""
-    release = alignment["release"]
-    scale = alignment["measured"][alignment["first_code"]] / preset_hz
-    predicted = release + (alignment["cnt"] - release) * scale
-    if predicted.size == 0 or predicted[-1] < before:
+def track_edge(control, decision, fb):
+    """The TRACK write's edge at the SAFF: TRACK_LEAD before the first decision, or earlier, so that no fb edge
+    falls while its pulse holds ref high. The fb edges before the first decision then see ref low, as the model's
+    start from a decision of fb early takes it."""
+    for lead in numpy.arange(TRACK_LEAD, decision - control, 0.05e-9):
+        edge = decision - lead
+        high = min(edge - control, lead) / 2
+        if edge - control >= PROGRAM_SPACING and not numpy.any((fb > edge - EDGE) & (fb < edge + high + EDGE)):
+            return edge
+    raise BenchError("no room for the TRACK write between the program and the first decision")
+
+
+def cnt_before(alignment, preset_hz, moment):
+    """cnt edges at the logic from the release to moment, scaled from the alignment run to the preset frequency."""
+    predicted = scaled(alignment, alignment["cnt"], preset_hz)
+    if predicted.size == 0 or predicted[-1] < moment:
         raise BenchError("the alignment run ends before the tracking start")
-    return int(numpy.count_nonzero(predicted < before))
+    return int(numpy.count_nonzero(predicted < moment)), predicted
 
 
 def track_writes(band, coarse, integral, accumulator):
@@ -377,10 +479,10 @@ def track_writes(band, coarse, integral, accumulator):
     return writes
 
 
-def judge_run(wave, rises, first_decision, vdd, period):
-    """Per cycle of a transistor run from cycle 0 (the edge after the first decision's edge): reference edges at the
-    SAFF, phase errors, decisions read on the next edge, mean oscillator periods and edge counts, and the
-    modulator's cnt edges before cycle 0."""
+def judge_run(wave, rises, zero, vdd, period):
+    """Per cycle of a transistor run from cycle 0: reference edges at the SAFF, phase errors, the decision on each
+    fb edge (read on the next reference edge), the decision read on cycle 0's edge, mean oscillator periods, the
+    oscillator edges counted in each reference cycle against N, and the cnt edges before cycle 0."""
     t = wave["time"]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     if ref.size != len(rises):
@@ -388,30 +490,30 @@ def judge_run(wave, rises, first_decision, vdd, period):
     fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
     ring = measure.crossings(t, wave["v(t1)"], vdd / 2, "rise")
     cnt = measure.crossings(t, wave["v(cnt)"], vdd / 2, "rise")
-    edges = ref[first_decision + 1:]
+    edges = ref[zero:]
     errors = loop_measure.phase_errors(edges, fb)
     # The decision read on an edge is the retime flop's output just before it.
     read = numpy.interp(edges - 20e-12, t, wave["v(up)"]) > vdd / 2
     decisions = numpy.where(read[1:], 1, -1)
     periods = loop_measure.cycle_periods(ring, edges)
-    counts = measure.count_errors(ring, fb[(fb > edges[0] - period / 2) & (fb < edges[-1])], N)
+    counts = loop_measure.reference_cycle_counts(ring, edges)
     release = release_time(wave, vdd)
-    first_read = 1 if read[0] else -1
     middle = edges + period / 2
     fine = numpy.interp(middle, t, word_of(wave, "fine", 6, vdd).astype(float))
     coarse = numpy.interp(middle, t, word_of(wave, "coarse", 4, vdd).astype(float))
     locked = numpy.interp(edges, t, wave["v(locked)"]) > vdd / 2
-    return {"edges": edges, "errors": errors, "decisions": decisions, "first_read": first_read, "periods": periods,
+    return {"edges": edges, "errors": errors, "decisions": decisions, "first_read": 1 if read[0] else -1,
+            "periods": periods, "counts": counts, "count_errors": sum(count != N for count in counts),
             "fine": numpy.round(fine), "coarse": numpy.round(coarse), "locked": locked,
-            "count_errors": int(counts), "cnt_before": int(numpy.count_nonzero((cnt > release) & (cnt < edges[0]))),
-            "ring": ring}
+            "cnt_before": int(numpy.count_nonzero((cnt > release) & (cnt < edges[0]))), "ring": ring}
 
 
 # SETTLING RUN
 
-def settling_deck(folder, fit, lock, lsb_hz):
+def settling_deck(folder, fit, lock, lsb_hz, cnt_phase):
     """Behavioural oscillator and divider at the loop deck's lock code, transistor front end and detector, the whole
-    logic started in tracking mode with the acquisition gear, 16 fine LSBs below the lock code and fb 150 ps late."""
+    logic started in tracking mode with the acquisition gear, 16 fine LSBs below the lock code and fb 150 ps late.
+    cnt_phase places the cnt edges after fb's, in oscillator cycles."""
     folder.mkdir(parents=True, exist_ok=True)
     band, coarse, fine = lock
     first_edge = 200e-12 + EDGE / 2
@@ -442,7 +544,7 @@ def settling_deck(folder, fit, lock, lsb_hz):
         "ref_delay": f"{200e-12:.6g}", "ref_low": f"{PERIOD / 2 - EDGE:.6g}", "ref_period": f"{PERIOD:.6g}",
         "band_sum": " + ".join(f"v({node})" for node in band_bits), "coarse_sum": weighted(coarse_bits),
         "fine_sum": weighted(fine_bits), "frequency": frequency, "f_target": f"{F_TARGET:.10g}", "n": N,
-        "cnt_ratio": N // 4, "t_start": f"{track + 100e-12:.6g}", "t_start_end": f"{track + 101e-12:.6g}",
+        "cnt_ratio": N // 4, "cnt_phase": f"{cnt_phase:.6g}", "t_start": f"{track + 100e-12:.6g}", "t_start_end": f"{track + 101e-12:.6g}",
         "t_phase": f"{first_edge + START_PHASE_ERROR:.10g}",
         "sharp_osc": sharpness(F_TARGET), "sharp_fb": sharpness(F_REF), "sharp_cnt": sharpness(F_TARGET * (N // 4) / N),
         "program_nodes": " ".join(program_nodes()), "program_file": program_file,
@@ -455,11 +557,13 @@ def settling_deck(folder, fit, lock, lsb_hz):
     return fill((HERE / "loop_settle.sp").read_text(), values), track
 
 
-def settle(folder, fit, lock, lsb_hz, vdd):
+def settle(folder, fit, lock, lsb_hz, vdd, cnt_after_fb):
     """locked (1 only when the flag holds over the last 32 cycles, the phase error stays inside the limit-cycle
     bound there and decisions of both signs appear, past the second count window after lock), with the run's
-    figures."""
-    text, track = settling_deck(folder, fit, lock, lsb_hz)
+    figures. cnt_after_fb is the delay from fb at the SAFF to the next cnt edge at the logic that the divider's own
+    measurement gives."""
+    chain = fb_chain_delay(folder / "chain", vdd)
+    text, track = settling_deck(folder, fit, lock, lsb_hz, (chain + cnt_after_fb) * F_TARGET)
     for attempt, tmax in enumerate(("2.5p", "2p", "1.5p")):
         try:
             deck = re.sub(r"(?m)^(tran \S+ \S+ 0 )\S+", rf"\g<1>{tmax}", text)
@@ -484,10 +588,59 @@ def settle(folder, fit, lock, lsb_hz, vdd):
     long_enough = flags.size - lock_cycle > 2 * COUNT_WINDOW
     codes = [numpy.round(numpy.interp(ref + PERIOD / 2, t, wave[f"v({name})"])) for name in ("fine", "coarse")]
     write_cycles(folder / "settle_cycles.txt", ref, errors, codes[0], codes[1], flags, decisions)
+    cnt = measure.crossings(t, wave["v(cnt)"], vdd / 2, "rise")
+    late = fb[(fb > ref[-HOLD_CYCLES]) & (fb < cnt[-1])]
+    following = cnt[numpy.searchsorted(cnt, late)]
     return {"locked": int(held and long_enough and lock_cycle < flags.size), "lock_cycle": lock_cycle,
+            "fb_chain": chain, "cnt_after_fb": float(numpy.median(following - late)),
             "past_windows": int(long_enough), "last_pp_ps": float(numpy.ptp(errors[-HOLD_CYCLES:])) * 1e12,
             "both_signs": int(set(decisions[-HOLD_CYCLES:].tolist()) == {-1, 1}), "cycles": int(flags.size),
             "cpu_s": analysis_seconds(log, folder / "settle"), "points": spice.time_points(log, folder / "settle")}
+
+
+CHAIN_DECK = """* fb chain of the settling run
+{header}
+{cells}
+.include "{kit}"
+.param mismatch=0
+.option method=trap
+
+Vdd vdd 0 {{vdd}}
+Vref ref 0 0
+Vrefb refb 0 {{vdd}}
+Bfb fb_source 0 V = {{vdd}} / 2 * (1 - tanh({sharp} * sin(2 * pi * {f_target} * (time - {start}) / {n})))
+Xfbdrive 0 vdd fb_source fb_in INVx1_ASAP7_75t_R
+Cfb_in fb_in 0 {{0.15f*wirescale}}
+Xfbbuf fb_in fb vdd 0 fbbuf
+Cfb fb 0 {{1.5f*wirescale}}
+Xsaff fb ref refb saff_q saff_qb vdd 0 saff
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop} 0 1p
+wrdata {waveform} v(fb)
+.endc
+.end
+"""
+CHAIN_START = 0.5e-9
+
+
+def fb_chain_delay(folder, vdd):
+    """Delay from the settling run's behavioural fb source, where it falls through half the supply, to fb at the
+    SAFF, through the kit inverter, fbbuf and its wire with the SAFF as its load."""
+    folder.mkdir(parents=True, exist_ok=True)
+    values = {"header": spice.header(), "cells": spice.include("fbbuf.sp", "saff.sp"),
+              "kit": spice.kit_cells(folder, KIT_CELLS), "sharp": f"{2.197 / (2 * math.pi * F_REF * EDGE):.4g}",
+              "f_target": f"{F_TARGET:.10g}", "start": f"{CHAIN_START:.6g}", "n": N,
+              "stop": f"{CHAIN_START + 2.5 * PERIOD:.6g}", "waveform": folder / "chain.txt"}
+    spice.run(fill(CHAIN_DECK, values), folder, "chain")
+    wave = spice.read_wrdata(folder / "chain.txt")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+    later = fb[fb > CHAIN_START + PERIOD / 2]
+    if later.size == 0:
+        raise BenchError(f"no fb edge after the second source edge in {folder / 'chain'}")
+    return float(later[0] - (CHAIN_START + PERIOD))
 
 
 def write_cycles(path, edges, errors, fine, coarse, locked, decisions):
@@ -499,11 +652,3 @@ def write_cycles(path, edges, errors, fine, coarse, locked, decisions):
             edge, error, fine_code, coarse_code, flag, decision = row
             table.write(f"{edge:.12e} {cycle} {error * 1e12:.4f} {fine_code:.0f} {coarse_code:.0f} {int(flag)} "
                         f"{int(decision)}\n")
-
-
-# DIVIDER AT EVERY RATIO
-
-def divider_misses(folder, vdd, ratio):
-    """Missed input edges per fb period on the transistor divider with its buffers at its output frequency."""
-    wave, start, *_ = divider.simulate(folder / f"n{ratio}", f"n{ratio}", ratio, ratio * F_REF)
-    return divider.ratio_errors(wave, start, ratio, vdd)

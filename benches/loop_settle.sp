@@ -16,6 +16,8 @@ Vref ref_source 0 PULSE({{vdd}} 0 {ref_delay} 20p 20p {ref_low} {ref_period})
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * The integrator holds only the departure from N times the reference,
 * so its node stays near zero and the tolerance on phase stays below 0.1 ps.
+* cnt rises cnt_phase oscillator cycles after the fb source falls, so that it reaches the logic as long after fb
+* at the SAFF as the divider's measurement puts it.
 Bband band 0 V = ({band_sum}) / {{vdd}}
 Bcoarse coarse 0 V = ({coarse_sum}) / {{vdd}}
 Bfine fine 0 V = ({fine_sum}) / {{vdd}}
@@ -27,7 +29,7 @@ Rdrift drift 0 1e15
 
 Bosc osc 0 V = {{vdd}} / 2 * (1 + tanh({sharp_osc} * sin(2 * pi * ({f_target} * (time - {t_phase}) + v(drift)))))
 Bfb fb_source 0 V = {{vdd}} / 2 * (1 - tanh({sharp_fb} * sin(2 * pi * ({f_target} * (time - {t_phase}) + v(drift)) / {n})))
-Bcnt cnt 0 V = {{vdd}} / 2 * (1 + tanh({sharp_cnt} * sin(2 * pi * ({f_target} * (time - {t_phase}) + v(drift)) * {cnt_ratio} / {n})))
+Bcnt cnt 0 V = {{vdd}} / 2 * (1 + tanh({sharp_cnt} * sin(2 * pi * ({f_target} * (time - {t_phase}) + v(drift) - {cnt_phase}) * {cnt_ratio} / {n})))
 
 * FRONT END
 Xrefdrive 0 vdd ref_source ref_in INVx1_ASAP7_75t_R
@@ -65,9 +67,9 @@ acodes [{bridged_digital}] [{bridged_nodes}] bridge_out
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(up) v(locked) v(fine) v(coarse)
+save v(ref) v(fb) v(up) v(locked) v(fine) v(coarse) v(cnt)
 tran {tstep} {tstop} 0 {tmax}
-wrdata {waveform} v(ref) v(fb) v(up) v(locked) v(fine) v(coarse)
+wrdata {waveform} v(ref) v(fb) v(up) v(locked) v(fine) v(coarse) v(cnt)
 rusage time totiter traniter tranpoints tranaccept tranrejected
 .endc
 .end

@@ -235,11 +235,6 @@ def measure_for_loop(folder):
     return measure(folder, ("dco", "saff", "divider"), (RATIO,))
 
 
-def model_step_response(figures, state, period, step=study.STEP, before=STEP_BEFORE, after=STEP_AFTER):
-    """The model's phase error per reference cycle through the loop bench's reference step, from the same state."""
-    return study.step_response(figures, RATIO, GEARS, state, period, CROSSING, step, before, after)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("model", "loop"))
@@ -247,11 +242,18 @@ def main():
                         "benches (while designing only; a signoff run always measures)")
     parser.add_argument("--lock", type=Path, help="loop bench: the fit and alignment saved by an earlier run (lock.pkl), "
                         "in place of those runs (while designing only)")
+    parser.add_argument("--fit", type=Path, help="loop bench: the oscillator fit saved by an earlier run (fit.pkl), in "
+                        "place of that run (while designing only)")
+    parser.add_argument("--tmax", type=float, help="loop bench: the loop decks' step in seconds, for the step study")
+    parser.add_argument("--only", nargs="+", choices=("limit", "alternation", "step"),
+                        help="loop bench: only these transistor runs, with no settling run (while designing only)")
     arguments = parser.parse_args()
     bench = arguments.bench
     if bench == "loop":
+        import loop
         import pll_loop
-        return pll_loop.main(arguments.lock)
+        return pll_loop.main(arguments.lock, arguments.fit, arguments.tmax or loop.TMAX,
+                             tuple(arguments.only or pll_loop.RUNS))
     folder = spice.run_folder("model")
     print(f"run folder {folder}")
     began = time.time()

@@ -1,5 +1,5 @@
-"""The loop bench: the loop decks of benches/loop.py at this corner, judged, and the model's response to the same
-phase step from the same state (python3 benches/pll.py loop)."""
+"""The loop bench: the loop decks of benches/loop.py at this corner, judged, and the model from the same states on the
+same reference patterns (python3 benches/pll.py loop)."""
 import json
 import math
 import pickle
@@ -13,15 +13,15 @@ from nenfold.model import step, study
 from nenfold.model.dco import LocalTable
 from nenfold.model.divider import Divider
 from nenfold.model.figures import Figures
-from nenfold.model.loop import Loop, State
+from nenfold.model.loop import State
 import loop
 import model_blocks
 import pll
 
-RATIOS = (13, 14, 15, 16)
 GRID = study.GRID
-MODEL_CYCLES = 160                              # noiseless model runs that choose the start
 ENTRY_TOLERANCE = 0.3e-12                       # the model's trace counts as in its limit cycle within this
+START_MARGIN = 0.3e-12                          # first decisions at least this far from the threshold
+RUNS = ("limit", "alternation", "step")
 
 
 def report(name, value, digits=4):
@@ -32,11 +32,36 @@ def note(text):
     pll.note(text)
 
 
+def ps(value):
+    return "none" if value is None else f"{value * 1e12:+.3f}"
+
+
+# DETECTOR AND MODEL FIGURES
+
+def detector(saff):
+    """Threshold (fb less ref at which the decision flips) from each side and the hysteresis, from the SAFF measured
+    in the loop's setup. A measurement without hysteresis flips at its offset from both sides."""
+    offset = float(saff["offset"])
+    early = float(saff.get("flip_from_early", offset))
+    late = float(saff.get("flip_from_late", offset))
+    return {"offset": offset, "hysteresis": float(saff.get("hysteresis", early - late)), "from_early": early,
+            "from_late": late, "window": float(saff["window"])}
+
+
 def loop_figures(table, alignment, raw, corner, vdd):
     """The model's figures on the loop deck's own oscillator row, code delay and the measured SAFF and divider."""
     entry = raw["divider"]["16"]
     divider = Divider(16, entry["fb_delay"], entry["cnt_edges"])
     return Figures(table, alignment["code_delay"], raw["saff"], {16: divider}, None, corner, vdd)
+
+
+def cnt_after_fb(raw):
+    """Delay from fb at the SAFF to the next cnt edge at the logic, from the divider's measurement at N = 16."""
+    entry = raw["divider"]["16"]
+    frequency = loop.F_TARGET
+    delays = [(index / frequency + delay - entry["fb_delay"]) % (loop.N / frequency) for index, delay in
+              entry["cnt_edges"]]
+    return float(min(delays))
 
 
 def grid_period(table, lock):
@@ -54,106 +79,195 @@ def grid_period(table, lock):
     return period, move, table.lock_code(loop.N / period)
 
 
-def preset_frequency(table, band, coarse, integral):
-    low = integral // 256
-    share = (integral % 256) / 256
-    return table.frequency(band, coarse, low) + share * (table.frequency(band, coarse, low + 1) -
-                                                         table.frequency(band, coarse, low))
+def model_run(figures, state, period, cycles, offsets=()):
+    """The model from a state that edge 0 finds, on the reference pattern of offsets."""
+    entered = study.edge_state(figures, loop.N, pll.GEARS, pll.CROSSING, state, period)
+    return study.run_from(figures, loop.N, pll.GEARS, pll.CROSSING, entered, period, cycles, offsets=offsets)
 
 
-def model_trace(figures, state, period, cycles, step_size=0.0, step_cycle=None):
-    model = Loop(figures, loop.N, pll.GEARS, pll.CROSSING, None, 0, period, record=True)
-    return model.track(state, cycles, None, step_size, step_cycle)
+def fb_decisions(trace):
+    """The decision on each fb edge of a trace, read on the next reference edge (+1: fb late)."""
+    return numpy.where(numpy.asarray(trace.decisions[1:]) > 0, 1, -1)
 
 
-def start_state(figures, table, lock, integral, accumulator_before, period, error):
-    """Model state at cycle 0 of a transistor run: the preset integral, the modulator after the cnt edges of the
-    start, and the phase error one cycle after the first decision's edge, where it was error."""
-    band, coarse, _ = lock
+# START IN THE LIMIT CYCLE
+
+def candidates(trace, entry, pattern, threshold):
+    """Edges of the model's limit cycle from which a transistor run can start: the decisions read there and on the
+    next edge are both fb early, so the fb edges before the first decision, which see ref low, leave the detector
+    as the model has it. Each with its margin below the threshold approached from the early side."""
+    decisions = numpy.asarray(trace.decisions)
+    errors = trace.phase_errors
+    found = []
+    for cycle in range(max(entry, 1), decisions.size - 3 * pattern):
+        if decisions[cycle] < 0 and decisions[cycle + 1] < 0:
+            found.append((cycle, threshold["from_early"] - errors[cycle]))
+    return [(cycle, margin) for cycle, margin in found if margin > 0]
+
+
+def first_reversal(trace, cycle):
+    """The first index j of a run started at cycle whose decision on the fb edge differs from index j - 1's."""
+    decisions = fb_decisions(trace)[cycle:]
+    changed = numpy.flatnonzero(decisions[1:] != decisions[:-1])
+    return int(changed[0]) + 1 if changed.size else None
+
+
+def alternation_amplitude(trace, entry, threshold):
+    """A: the limit cycle's peak-to-peak phase error, the detector's hysteresis and window, and a margin."""
+    errors = trace.phase_errors[entry:]
+    return float(numpy.ptp(errors) + abs(threshold["hysteresis"]) + threshold["window"] + loop.ALTERNATION_MARGIN)
+
+
+def plans(trace, entry, pattern, threshold, alternation):
+    """The start cycle, length and reference offsets of each transistor run."""
+    found = candidates(trace, entry, pattern, threshold)
+    if not found:
+        raise loop.BenchError("the model's limit cycle has no edge to start from with fb early on two decisions")
+    widest = max(found, key=lambda item: item[1])[0]
+    # The limit-cycle run wants its first reversal early, so that a window of one pattern from cycle 1 holds three.
+    early = [(cycle, margin) for cycle, margin in found
+             if first_reversal(trace, cycle) in (2, 3) and margin >= START_MARGIN]
+    limit = max(early, key=lambda item: (-first_reversal(trace, item[0]), item[1]))[0] if early else widest
+    limit_cycles = pattern + loop.LIMIT_EXTRA
+    signs = [-1 if k % 2 == 0 else 1 for k in range(loop.ALTERNATION_CYCLES + 1)]
+    return {"limit": {"cycle": limit, "cycles": limit_cycles, "offsets": [0.0] * (limit_cycles + 1)},
+            "alternation": {"cycle": widest, "cycles": loop.ALTERNATION_CYCLES,
+                            "offsets": [sign * alternation for sign in signs]},
+            "step": {"cycle": widest, "cycles": loop.STEP_CYCLES,
+                     "offsets": [loop.STEP if k >= loop.STEP_CYCLE else 0.0 for k in range(loop.STEP_CYCLES + 1)]}}
+
+
+def planned_state(trace, plan):
+    """The model's state at the run's cycle 0: the limit cycle's state at the start cycle, with the phase error
+    against cycle 0's reference edge as its offset moves it."""
+    state = study.state_at(trace, plan["cycle"])
+    return State(state.band, state.coarse, state.integral, state.accumulator,
+                 state.phase_error - plan["offsets"][0], state.up)
+
+
+# TRANSISTOR RUNS
+
+def transistor_run(folder, name, alignment, table, state, plan, period, vdd, tmax):
+    """One transistor run from the model's state: the preset integral and accumulator, the first decision fb early
+    by the state's margin, and cycle 0 at the state's phase error."""
+    integral = int(round(state.integral * 256))
     fraction = integral % 256
-    accumulator = (accumulator_before * fraction) % 256
-    drift = period * (preset_frequency(table, band, coarse, integral) - loop.N / period) / (loop.N / period)
-    return State(band, coarse, integral / 256, accumulator, error - drift, 1 if error > 0 else 0)
-
-
-def model_start(figures, table, lock, integral, alignment, period):
-    """The model from the transistor run's planned start: the cycle from which it lies within ENTRY_TOLERANCE of its
-    limit cycle, the pattern's length, and its own DJ and drift over the DJ window."""
-    band, coarse, _ = lock
-    preset_hz = preset_frequency(table, band, coarse, integral)
-    rises, first = loop.placed_rises(alignment, preset_hz, loop.START_ERROR, period, 1)
-    edges = loop.predicted_cnt_edges(alignment, preset_hz, rises[first + 1] + alignment["ref_delay"])
-    state = start_state(figures, table, lock, integral, edges, period, loop.START_ERROR)
-    trace = model_trace(figures, state, period, MODEL_CYCLES)
-    entry, pattern = study.limit_cycle_entry(trace.phase_errors, trace.decisions, ENTRY_TOLERANCE)
-    pattern = pattern if pattern is not None and pattern <= loop.WINDOW[1] - loop.WINDOW[0] else 8
-    start, end = loop.WINDOW
-    decisions = numpy.where(numpy.asarray(trace.decisions) > 0, 1, -1)
-    times, clock = numpy.asarray(trace.times), trace.clock_edges
-    clock = clock[(clock >= times[start]) & (clock < times[end])]
-    dj, drift, both = loop_measure.limit_cycle_dj(clock, period / loop.N, trace.phase_errors[start:end + 1],
-                                                  decisions[start + 1:end + 1], pattern)
-    return entry, pattern, dj, drift, both
-
-
-def transistor_run(folder, name, alignment, table, lock, integral, period, cycles, vdd, step_cycle=None):
-    band, coarse, _ = lock
-    preset_hz = preset_frequency(table, band, coarse, integral)
-    rises, first = loop.placed_rises(alignment, preset_hz, loop.START_ERROR, period, cycles, step_cycle,
-                                     loop.STEP if step_cycle is not None else 0.0)
-    stop = rises[-1] + alignment["ref_delay"] + period / 2
-    wave, cost = loop.run_deck(folder, name, rises, loop.track_writes(band, coarse, integral, 0), stop)
+    preset_hz = loop.preset_frequency(table, state.band, state.coarse, integral)
+    fb, zero = loop.cycle_zero(alignment, preset_hz)
+    count, cnt = loop.cnt_before(alignment, preset_hz, fb[zero] - state.phase_error)
+    accumulator = (state.accumulator - count * fraction) % 256
+    lsb_ratio = table.lsb(state.band, state.coarse, integral // 256) / preset_hz
+    shifts = [loop.dither_shift(alignment["release"], cnt, alignment["code_delay"], fraction, accumulator, moment,
+                                lsb_ratio) for moment in fb[zero - 1:zero + 1]]
+    # The first decision is placed as far below the threshold as the limit cycle's phase at the start cycle, and
+    # cycle 0 there too before its reference offset.
+    lock_phase = state.phase_error + plan["offsets"][0]
+    rises, first = loop.start_rises(alignment, preset_hz, lock_phase, lock_phase, period, plan["offsets"], shifts)
+    stop = rises[-1] + alignment["ref_delay"] + loop.STOP_AFTER
+    wave, cost = loop.run_deck(folder, name, rises, loop.track_writes(state.band, state.coarse, integral, accumulator),
+                               stop, tmax)
     judged = loop.judge_run(wave, rises, first, vdd, period)
-    judged.update(wave=wave, cost=cost)
+    judged.update(wave=wave, cost=cost, integral=integral, accumulator=accumulator, planned_count=count,
+                  start_hz=preset_hz)
+    judged["accumulator_zero"] = (accumulator + judged["cnt_before"] * fraction) % 256
     loop.write_cycles(folder / f"{name}_cycles.txt", judged["edges"], judged["errors"], judged["fine"],
                       judged["coarse"], judged["locked"], judged["decisions"])
     return judged
 
 
-def window_figures(run, period, pattern, vdd):
-    start, end = loop.WINDOW
+def measured_state(run, band, coarse):
+    """The model's state at the transistor run's cycle 0, as the run measured it."""
+    return State(band, coarse, run["integral"] / 256, run["accumulator_zero"], float(run["errors"][0]),
+                 1 if run["first_read"] > 0 else 0)
+
+
+# FIGURES OF THE RUNS
+
+def window_of(run, cycles):
+    """Cycles of the DJ window: WINDOW_START to the run's last cycle."""
+    return loop.WINDOW_START, cycles
+
+
+def limit_figures(run, trace, period, pattern, cycles, vdd):
+    start, end = window_of(run, cycles)
     wave, edges = run["wave"], run["edges"]
     clock = measure.crossings(wave["time"], wave["v(ck0)"], vdd / 2, "rise")
     clock = clock[(clock >= edges[start]) & (clock < edges[end])]
-    dj, drift, both = loop_measure.limit_cycle_dj(clock, period / loop.N, run["errors"][start:end + 1],
-                                                  run["decisions"][start:end], pattern)
-    power = loop_measure.average_power(wave["time"], wave["i(vdd)"], vdd, edges[start], edges[end])
-    return dj, drift, both, power
+    errors, decisions = run["errors"][start:end], run["decisions"][start:end]
+    found = {"drift": loop_measure.pattern_drift(errors, pattern), "reversals": loop_measure.reversals(decisions),
+             "power": loop_measure.average_power(wave["time"], wave["i(vdd)"], vdd, edges[start], edges[end])}
+    try:
+        found["dj"], _ = loop_measure.limit_cycle_dj(clock, period / loop.N, errors, decisions, pattern)
+    except ValueError as error:
+        found["refused"] = str(error)
+    times, model_clock = numpy.asarray(trace.times), trace.clock_edges
+    model_clock = model_clock[(model_clock >= times[start]) & (model_clock < times[end])]
+    found["model_dj"] = measure.tie_pp(model_clock, period / loop.N)
+    model_errors = trace.phase_errors[start:end]
+    found["model_drift"] = loop_measure.pattern_drift(model_errors, pattern)
+    found["model_reversals"] = loop_measure.reversals(fb_decisions(trace)[start:end])
+    return found
 
 
-def model_window_dj(trace, period):
-    start, end = loop.WINDOW
-    times, clock = numpy.asarray(trace.times), trace.clock_edges
-    clock = clock[(clock >= times[start]) & (clock < times[end])]
-    return measure.tie_pp(clock, period / loop.N)
+def threshold_line(name, run, threshold):
+    seen = loop_measure.threshold_seen(run["errors"][:-1], run["decisions"])
+    early, late = seen["from_early"], seen["from_late"]
+    note(f"{name}: threshold seen in the run's decisions, from the early side ({ps(early[0])}, {ps(early[1])}] ps and "
+         f"from the late side ({ps(late[0])}, {ps(late[1])}] ps; measured {threshold['from_early'] * 1e12:+.3f} and "
+         f"{threshold['from_late'] * 1e12:+.3f} ps (offset {threshold['offset'] * 1e12:+.3f}, hysteresis "
+         f"{threshold['hysteresis'] * 1e12:.3f} ps)")
+    for side, bracket in seen.items():
+        middle = loop_measure.bracket_middle(bracket)
+        if middle is not None:
+            report(f"{name}_threshold_{side}_ps", middle * 1e12, 4)
 
 
-def main(saved_lock=None):
-    """saved_lock: a lock.pkl of an earlier run of this bench, in place of the fit and alignment runs (while designing
-    only; a signoff run always measures)."""
+def step_figures(run, trace):
+    """Lock point and recovered phase of the transistor run and the model, and model_error_pct."""
+    found = {}
+    for name, errors in (("transistor", run["errors"]), ("model", trace.phase_errors)):
+        found[name] = step.recovery(errors[:loop.STEP_CYCLES + 1], loop.STEP_CYCLE, loop.RECOVERY)
+    found["error_pct"] = step.recovery_error_pct(trace.phase_errors[:loop.STEP_CYCLES + 1],
+                                                 run["errors"][:loop.STEP_CYCLES + 1], loop.STEP_CYCLE, loop.RECOVERY)
+    return found
+
+
+# THE BENCH
+
+def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
+    """saved_lock: a lock.pkl of an earlier run of this bench, in place of the fit and alignment runs; saved_fit: a
+    fit.pkl, in place of the fit alone; tmax: the loop decks' step; only: the transistor runs to make, the settling
+    run left out unless all three are made (each while designing only; a signoff run always measures and runs
+    everything at the committed step)."""
     if not loop.LIBRARY.exists():
         raise SystemExit(f"no co-simulation library {loop.LIBRARY}: run benches/cosim_build.sh first")
+    whole = tuple(only) == RUNS and saved_lock is None and saved_fit is None and tmax == loop.TMAX
+    if spice.os.environ.get("SIGNOFF_DIR") and not whole:
+        raise ValueError("--lock, --fit, --tmax and --only are for design runs; under signoff the bench runs whole")
     # The loop bench is the longest path of CI, so its ngspice runs take the pool's slots before the other benches'.
     spice.os.environ.setdefault("NENFOLD_PRIORITY", "2")
     vdd = spice.parameters()["vdd"]
     corner = spice.corner_name()
-    base = spice.run_folder("loop")
+    base = spice.run_folder("loop" if tmax == loop.TMAX else f"loop_step{tmax * 1e12:g}ps")
     print(f"run folder {base}")
     began = time.time()
-    pool = ThreadPoolExecutor(12)              # the slot pool bounds the ngspice runs
+    pool = ThreadPoolExecutor(8)               # the slot pool bounds the ngspice runs
     blocks = pool.submit(model_blocks.measure_blocks, base / "blocks", (16,), ("saff", "divider"))
-    misses = {ratio: pool.submit(loop.divider_misses, base / "divider", vdd, ratio) for ratio in RATIOS}
 
     # LOCK CODE
     if saved_lock:
-        if spice.os.environ.get("SIGNOFF_DIR"):
-            raise ValueError("--lock is for design runs; under signoff the lock code is measured")
         fit, alignment = pickle.loads(saved_lock.read_bytes())
         note(f"fit and alignment read from {saved_lock}, not run")
     else:
-        fit = loop.fit_oscillator(base / "fit")
-        alignment = loop.align(base / "align", fit, vdd)
+        if saved_fit:
+            fit = pickle.loads(saved_fit.read_bytes())
+            note(f"fit read from {saved_fit}, not run")
+        else:
+            fit = loop.fit_oscillator(base / "fit")
+        (base / "fit.pkl").write_bytes(pickle.dumps(fit))
+        alignment = loop.align(base / "align", fit, vdd, tmax)
         (base / "lock.pkl").write_bytes(pickle.dumps((fit, alignment)))
+    fit_done = time.time() - began
     note(f"oscillator bench estimate: band {fit['band']} coarse {fit['coarse']} fine {fit['fine']}, fine LSB "
          f"{fit['lsb_hz'] / 1e6:.3f} MHz, coarse step {fit['coarse_step_hz'] / 1e6:.1f} MHz; run {base / 'fit'}")
     table = LocalTable(fit["band"], fit["coarse"], alignment["measured"])
@@ -161,144 +275,183 @@ def main(saved_lock=None):
     lsb_hz = (max(alignment["measured"].values()) - min(alignment["measured"].values())) / (len(alignment["measured"]) - 1)
     note(f"lock code on the loop deck: fine {lock[2]:.3f} of band {lock[0]} coarse {lock[1]}, measured at fine "
          + ", ".join(f"{code}: {f / 1e9:.6f} GHz" for code, f in sorted(alignment["measured"].items()))
-         + f"; run {base / 'align'}")
+         + f"; run {base / 'align'}, step {alignment['cost']['tmax_ps']:.3g} ps")
+    note("ring period after the release, against the first code's settled period: "
+         + ", ".join(f"{mark * 1e9:.1f} ns {'none' if value is None else f'{value:+.0f} ppm'}"
+                     for mark, value in alignment["settling"].items()))
     report("lock_fine_code", lock[2], 5)
     report("loop_lsb_mhz", lsb_hz / 1e6, 4)
     report("code_delay_ps", alignment["code_delay"] * 1e12, 4)
-    settled = pool.submit(loop.settle, base / "settle", fit, lock, lsb_hz, vdd)
+    report("ref_delay_ps", alignment["ref_delay"] * 1e12, 4)
+    report("align_cpu_s", alignment["cost"]["cpu_s"], 5)
+    report("align_steps", alignment["cost"]["points"], 8)
+    report("fit_align_wall_s", fit_done, 5)
 
-    # PERIOD AND PRESET
-    period, move, run_lock = grid_period(table, lock)
-    integral = int(round(run_lock[2] * 256))
-
-    # TRANSISTOR RUNS
-    limit = pool.submit(transistor_run, base / "limit", "limit", alignment, table, run_lock, integral, period,
-                        loop.LIMIT_CYCLES, vdd)
-    stepped = pool.submit(transistor_run, base / "step", "step", alignment, table, run_lock, integral, period,
-                          loop.STEP_CYCLES, vdd, loop.STEP_CYCLE)
-
-    # MODEL ON THE LOOP DECK'S FIGURES
+    # DETECTOR, DIVIDER AND SETTLING RUN
     raw = blocks.result()
     (base / "blocks.json").write_text(json.dumps(raw, indent=1, default=float))
+    threshold = detector(raw["saff"])
+    note(f"detector in the model: flips at {threshold['from_early'] * 1e12:+.3f} ps from the early side and "
+         f"{threshold['from_late'] * 1e12:+.3f} ps from the late side, window {threshold['window'] * 1e12:.3f} ps; "
+         f"run {base / 'blocks'}")
+    report("saff_offset_ps", threshold["offset"] * 1e12, 4)
+    report("saff_hysteresis_ps", threshold["hysteresis"] * 1e12, 4)
+    delay_after_fb = cnt_after_fb(raw)
+    settled = None
+    if whole or tuple(only) == RUNS:
+        settled = pool.submit(loop.settle, base / "settle", fit, lock, lsb_hz, vdd, delay_after_fb)
+
+    # PERIOD AND THE MODEL'S LIMIT CYCLE
+    period, move, run_lock = grid_period(table, lock)
     figures = loop_figures(table, alignment, raw, corner, vdd)
     fraction = run_lock[2] - math.floor(run_lock[2])
-    worst_fraction, grid = study.dj_grid(figures.with_dco(table.scaled(loop.F_TARGET / (loop.N / period))), loop.N,
-                                         pll.GEARS, pll.CROSSING)
-    nearest = round(fraction * GRID) / GRID % 1
+    trace, pattern, entry, exact = study.limit_cycle_states(figures, loop.N, pll.GEARS, pll.CROSSING, period,
+                                                            threshold["offset"], ENTRY_TOLERANCE)
+    alternation = alternation_amplitude(trace, entry, threshold)
+    planned = plans(trace, entry, pattern, threshold, alternation)
     note(f"reference period moved by {move * 100:.5f} percent (at most {loop.MAX_PERIOD_MOVE * 100:.4f}), lock code "
-         f"{run_lock[2]:.4f}; the model's worst grid fraction is {worst_fraction:.4f}")
+         f"{run_lock[2]:.4f}; the model's limit cycle there "
+         + (f"repeats every {pattern} cycles from cycle {entry}" if exact else
+            f"does not repeat within {study.PATTERN_LONGEST} cycles, and its longest swing up and down lasts "
+            f"{pattern} cycles")
+         + f": {''.join('+' if value > 0 else '-' for value in fb_decisions(trace)[-4 * pattern:])}")
     report("period_move_pct", move * 100, 4)
     report("run_fraction", fraction, 4)
-    report("model_dj_run_fraction_ps", grid[nearest] * 1e12, 4)
-    report("model_dj_worst_fraction", worst_fraction, 4)
-    report("model_dj_worst_grid_ps", max(grid.values()) * 1e12, 4)
-    entry, pattern, planned_dj, planned_drift, planned_both = model_start(figures, table, run_lock, integral,
-                                                                          alignment, period)
-    note(f"start: preset integral {integral / 256:.4f} (the lock code on the 1/256 grid of the preset), fb "
-         f"{loop.START_ERROR * 1e12:.0f} ps late at the first decision; the model from there lies within "
-         f"{ENTRY_TOLERANCE * 1e12:.1f} ps of its limit cycle from cycle {entry}, pattern {pattern} cycles, and gives "
-         f"over the DJ window {planned_dj * 1e12:.3f} ps with a drift of {planned_drift * 1e12:+.3f} ps a cycle")
-    report("model_entry_cycle", -1 if entry is None else entry, 4)
     report("pattern_cycles", pattern, 3)
+    report("alternation_ps", alternation * 1e12, 4)
 
-    runs = {"limit": limit.result(), "step": stepped.result()}
-    missed = {ratio: future.result() for ratio, future in misses.items()}
-    settle = settled.result()
-    pool.shutdown()
+    # TRANSISTOR RUNS
+    states = {name: planned_state(trace, plan) for name, plan in planned.items()}
+    futures = {name: pool.submit(transistor_run, base / name, name, alignment, table, states[name], planned[name],
+                                 period, vdd, tmax) for name in only}
+
+    # MODEL'S WORST DJ OVER THE FRACTION
+    scaled_figures = figures.with_dco(table.scaled(loop.F_TARGET / (loop.N / period)))
+    sweep = study.dj_sweep(scaled_figures, loop.N, pll.GEARS, pll.CROSSING, pll.FRACTIONS, None, loop.PERIOD)
+    worst = int(numpy.argmax(sweep))
+    runs = {name: future.result() for name, future in futures.items()}
 
     # SETTLING RUN
-    note(f"locked: settling run (behavioural oscillator and divider on the loop deck's lock code and fine LSB, "
-         f"transistor refbuf, fbbuf, SAFF, retime flop and comparator, co-simulated nenfold_logic from presets "
-         f"{loop.START_OFFSET_LSB} LSB below lock and fb {loop.START_PHASE_ERROR * 1e12:.0f} ps late, acquisition gear "
-         f"first), {settle['cycles']} cycles, run {base / 'settle'}")
-    report("locked", settle["locked"])
-    report("lock_cycle", settle["lock_cycle"])
-    report("settle_past_two_windows", settle["past_windows"])
-    report("settle_last32_pp_ps", settle["last_pp_ps"], 4)
-    report("settle_both_signs", settle["both_signs"])
-    report("settle_cpu_s", settle["cpu_s"], 5)
-    report("settle_steps", settle["points"], 8)
+    if settled is not None:
+        settle = settled.result()
+        note(f"locked: settling run (behavioural oscillator and divider on the loop deck's lock code and fine LSB, "
+             f"transistor refbuf, fbbuf, SAFF, retime flop and comparator, co-simulated nenfold_logic from presets "
+             f"{loop.START_OFFSET_LSB} LSB below lock and fb {loop.START_PHASE_ERROR * 1e12:.0f} ps late, acquisition "
+             f"gear first), {settle['cycles']} cycles, cnt {delay_after_fb * 1e12:.1f} ps after fb as the divider's "
+             f"measurement at N = 16 gives it; run {base / 'settle'}")
+        report("locked", settle["locked"])
+        report("lock_cycle", settle["lock_cycle"])
+        report("settle_past_two_windows", settle["past_windows"])
+        report("settle_last32_pp_ps", settle["last_pp_ps"], 4)
+        report("settle_both_signs", settle["both_signs"])
+        report("settle_cnt_after_fb_ps", settle["cnt_after_fb"] * 1e12, 4)
+        report("settle_fb_chain_ps", settle["fb_chain"] * 1e12, 4)
+        report("settle_cpu_s", settle["cpu_s"], 5)
+        report("settle_steps", settle["points"], 8)
+
+    # EACH RUN'S START
+    models = {}
+    for name, run in runs.items():
+        plan, state = planned[name], states[name]
+        models[name] = model_run(figures, measured_state(run, state.band, state.coarse), period, plan["cycles"] + 1,
+                                 plan["offsets"])
+        note(f"{name} run: every block on transistors, nenfold_logic co-simulated, {plan['cycles']} cycles from the "
+             f"model's limit cycle at its cycle {plan['cycle']}: integral {run['integral'] / 256:.4f}, accumulator "
+             f"{state.accumulator} at cycle 0 (preset {run['accumulator']}, {run['planned_count']} cnt edges planned, "
+             f"{run['cnt_before']} seen, so {run['accumulator_zero']}), decision read at cycle 0 "
+             f"{'up' if run['first_read'] > 0 else 'down'} (model {'up' if state.up else 'down'}); run {base / name}")
+        numpy.savetxt(base / name / f"{name}_model.txt", numpy.asarray(models[name].phase_errors) * 1e12, fmt="%.4f",
+                      header="model phase error (ps) a reference cycle from cycle 0")
+        report(f"{name}_start_error_ps", run["errors"][0] * 1e12, 4)
+        report(f"{name}_model_start_error_ps", state.phase_error * 1e12, 4)
+        report(f"{name}_first_read", run["first_read"])
+        threshold_line(name, run, threshold)
+        decisions = "".join("+" if value > 0 else "-" for value in run["decisions"])
+        model_decisions = "".join("+" if value > 0 else "-" for value in fb_decisions(models[name])[:len(decisions)])
+        note(f"{name}: decisions {decisions}, model {model_decisions}; phase error (ps) "
+             + " ".join(f"{value * 1e12:.2f}" for value in run["errors"])
+             + "; model " + " ".join(f"{value * 1e12:.2f}" for value in models[name].phase_errors))
 
     # LIMIT CYCLE
-    run = runs["limit"]
-    note(f"limit-cycle run: every block on transistors, nenfold_logic co-simulated, preset integral "
-         f"{integral / 256:.4f}, fb {loop.START_ERROR * 1e12:.0f} ps late at the first decision, "
-         f"{loop.LIMIT_CYCLES} cycles; run {base / 'limit'}")
-    report("start_error_ps", run["errors"][0] * 1e12, 4)
-    dj, drift, both, power = window_figures(run, period, pattern, vdd)
-    state = State(run_lock[0], run_lock[1], integral / 256, (run["cnt_before"] * (integral % 256)) % 256,
-                  run["errors"][0], 1 if run["first_read"] > 0 else 0)
-    model_dj = model_window_dj(model_trace(figures, state, period, loop.LIMIT_CYCLES + 1), period)
-    note(f"dj_pp_ps: peak-to-peak TIE of ck0 against T_ref/N over cycles {loop.WINDOW[0]} to {loop.WINDOW[1]} of that "
-         f"run; drift is the mean phase change over a {pattern}-cycle pattern, a cycle")
-    report("dj_drift_ps_per_cycle", drift * 1e12, 4)
-    report("dj_both_signs", int(both))
-    if abs(drift) < loop_measure.DRIFT_LIMIT and both:
-        report("dj_pp_ps", dj * 1e12, 4)
-    else:
-        note("dj_pp_ps not given: the window is not in the limit cycle (drift or decisions of one sign)")
-    report("model_window_dj_ps", model_dj * 1e12, 4)
-    report("power_mw", power * 1e3, 4)
+    if "limit" in runs:
+        run, plan = runs["limit"], planned["limit"]
+        found = limit_figures(run, models["limit"], period, pattern, plan["cycles"], vdd)
+        start, end = window_of(run, plan["cycles"])
+        note(f"dj_pp_ps: peak-to-peak TIE of ck0 against T_ref/N over cycles {start} to {end} of the limit-cycle run, "
+             f"a window of one {pattern}-cycle pattern or more that must hold {loop_measure.MIN_WINDOW_REVERSALS} "
+             f"reversals of both signs, with the drift over whole patterns under "
+             f"{loop_measure.DRIFT_LIMIT * 1e12:.1f} ps a cycle; the model over the same window from the run's state")
+        report("dj_drift_ps_per_cycle", found["drift"] * 1e12, 4)
+        report("dj_window_reversals", found["reversals"])
+        if "dj" in found:
+            report("dj_pp_ps", found["dj"] * 1e12, 4)
+        else:
+            note(f"dj_pp_ps not given: {found['refused']}")
+        report("model_window_dj_ps", found["model_dj"] * 1e12, 4)
+        report("model_window_drift_ps_per_cycle", found["model_drift"] * 1e12, 4)
+        report("model_window_reversals", found["model_reversals"])
+        note(f"model_dj_worst_ps: the model's noiseless DJ over {len(pll.FRACTIONS)} lock-code fractions on the loop "
+             f"deck's figures. The transistors run at fraction {fraction:.4f}, the nearest point of the 1/16 grid, "
+             f"because a reference period moved by at most {loop.MAX_PERIOD_MOVE * 100:.4f} percent shifts the lock "
+             f"code by about 1/32 LSB and cannot reach the worst fraction")
+        report("model_dj_run_fraction_ps", study.dj_sweep(scaled_figures, loop.N, pll.GEARS, pll.CROSSING,
+                                                          [fraction])[0] * 1e12, 4)
+        report("model_dj_worst_ps", sweep[worst] * 1e12, 4)
+        report("model_dj_worst_fraction", float(pll.FRACTIONS[worst]), 4)
+        note(f"power_mw: IP supply over the DJ window of the limit-cycle run, logic excluded")
+        report("power_mw", found["power"] * 1e3, 4)
 
     # STEP RESPONSE
-    run = runs["step"]
-    errors = run["errors"]
-    state = State(run_lock[0], run_lock[1], integral / 256, (run["cnt_before"] * (integral % 256)) % 256,
-                  errors[0], 1 if run["first_read"] > 0 else 0)
-    model = study.step_response(figures, loop.N, pll.GEARS, state, period, pll.CROSSING, loop.STEP, loop.STEP_CYCLE,
-                                errors.size - loop.STEP_CYCLE)
-    note(f"model_error_pct: the {loop.STEP * 1e12:.0f} ps reference step at cycle {loop.STEP_CYCLE} of the step run "
-         f"(run {base / 'step'}) against the model from the same state (preset integral, modulator state after the "
-         f"run's cnt edges, measured phase error), largest relative difference in time to the first zero crossing, "
-         f"settling time (within {step.SETTLE_SHARE:.0%} of the step) and peak-to-peak phase error")
-    numpy.savetxt(base / "step_response.txt", numpy.column_stack([errors * 1e12, model * 1e12]),
-                  header="transistor_ps model_ps", fmt="%.4f")
-    formed = True
-    for name, trace in (("transistor", errors), ("model", model)):
+    if "step" in runs:
+        note(f"model_error_pct: the reference {loop.STEP * 1e12:.0f} ps later from cycle {loop.STEP_CYCLE} of the step "
+             f"run (run {base / 'step'}), the phase error about the lock point (the mean over cycles 0 to "
+             f"{loop.STEP_CYCLE - 1}), the phase recovered {loop.RECOVERY} cycles after the step, transistors against "
+             f"the model from the same state on the same reference")
         try:
-            figures_of = step.step_figures(trace[loop.STEP_CYCLE:], period, loop.STEP)
+            found = step_figures(runs["step"], models["step"])
         except ValueError as error:
-            note(f"no step figures of the {name}: {error}")
-            formed = False
-            continue
-        report(f"{name}_time_to_zero_ns", figures_of["time_to_zero"] * 1e9, 4)
-        report(f"{name}_settling_ns", figures_of["settling_time"] * 1e9, 4)
-        report(f"{name}_step_pp_ps", figures_of["peak_to_peak"] * 1e12, 4)
-    if formed:
-        report("model_error_pct", step.model_error_pct(model[loop.STEP_CYCLE:], errors[loop.STEP_CYCLE:], period,
-                                                       loop.STEP), 4)
-    else:
-        note("model_error_pct not given")
+            note(f"model_error_pct not given: {error}")
+        else:
+            for name in ("transistor", "model"):
+                report(f"{name}_lock_point_ps", found[name]["lock_point"] * 1e12, 4)
+                report(f"{name}_recovered_ps", found[name]["recovered"] * 1e12, 4)
+            report("model_error_pct", found["error_pct"], 4)
+        numpy.savetxt(base / "step_response.txt",
+                      numpy.column_stack([runs["step"]["errors"][:loop.STEP_CYCLES + 1] * 1e12,
+                                          models["step"].phase_errors[:loop.STEP_CYCLES + 1] * 1e12]),
+                      header="transistor_ps model_ps", fmt="%.4f")
 
     # COUNTS AND CORRECTIONS
-    judged = wrong = 0
+    note("count_errors: reference cycles of every transistor run whose oscillator edges (t1, the window moved half a "
+         "period off them) differ from N; wrong_corrections: reversals of every run, given only with "
+         f"{loop_measure.MIN_REVERSALS} or more of both signs")
     for name, run in runs.items():
-        found, bad, _ = loop_measure.reversal_corrections(run["decisions"], run["periods"])
-        judged, wrong = judged + found, wrong + bad
-        report(f"{name}_reversals", found)
-    note(f"count_errors: both transistor runs plus the divider at N = 13 to 16 ({base / 'divider'}); "
-         f"wrong_corrections: reversals of both runs, given only with {loop_measure.MIN_REVERSALS} or more")
-    for ratio, value in missed.items():
-        report(f"divider_misses_n{ratio}", value)
-    report("count_errors", sum(run["count_errors"] for run in runs.values()) + sum(missed.values()))
+        judged, wrong, _ = loop_measure.pooled_reversals([(run["decisions"], run["periods"])])
+        report(f"{name}_reversals", judged)
+        report(f"{name}_count_errors", run["count_errors"])
+    report("count_errors", sum(run["count_errors"] for run in runs.values()))
+    pooled = [(run["decisions"], run["periods"]) for run in runs.values()]
+    judged, wrong, signs = loop_measure.pooled_reversals(pooled)
     report("reversals_judged", judged)
-    if judged >= loop_measure.MIN_REVERSALS:
-        report("wrong_corrections", wrong)
-    else:
-        note(f"wrong_corrections not given: {judged} reversals judged")
+    try:
+        report("wrong_corrections", loop_measure.pooled_wrong_corrections(pooled))
+    except ValueError as error:
+        note(f"wrong_corrections not given: {error}")
 
     # COST
     for name, run in runs.items():
         report(f"{name}_cpu_s", run["cost"]["cpu_s"], 5)
         report(f"{name}_steps", run["cost"]["points"], 8)
         report(f"{name}_tmax_ps", run["cost"]["tmax_ps"], 3)
-    report("align_cpu_s", alignment["cost"]["cpu_s"], 5)
-    points = alignment["cost"]["points"] + settle["points"] + sum(run["cost"]["points"] for run in runs.values())
+        report(f"{name}_cycle0_ns", run["edges"][0] * 1e9, 4)
+    points = alignment["cost"]["points"] + sum(run["cost"]["points"] for run in runs.values())
     points += raw["saff"].get("points", 0) + raw["divider"]["16"].get("points", 0)
-    note("time_points: the alignment, settling, limit-cycle and step runs and the SAFF and divider decks of the model; "
-         "the oscillator fit and the divider at four ratios do not count theirs; cpu_s: this script and every ngspice "
-         "run it waited for")
+    if settled is not None:
+        points += settle["points"]
+    note("time_points: the alignment, settling and transistor runs and the SAFF and divider decks of the model; the "
+         "oscillator fit does not count its own; cpu_s: this script and every ngspice run it waited for")
     report("time_points", points, 8)
     report("cpu_s", spice.cpu_seconds(), 6)
     report("wall_s", time.time() - began, 5)
+    pool.shutdown()
     return 0

@@ -13,6 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nenfold import spice  # noqa: E402
 
+RUNS = ("limit", "alternation", "step")
+
 
 def read_cycles(path):
     path = Path(path)
@@ -26,6 +28,13 @@ def read_cycles(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def read_model(path):
+    path = Path(path)
+    if not path.exists():
+        raise SystemExit(f"no model trace {path}: run the loop bench first")
+    return numpy.loadtxt(path, ndmin=1)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=str(spice.ROOT / "build" / "runs" / "tt" / "loop"), help="loop bench run folder")
@@ -33,7 +42,8 @@ def main():
     options = parser.parse_args()
     run = Path(options.run)
     settle = read_cycles(run / "settle" / "settle_cycles.txt")
-    step = read_cycles(run / "step" / "step_cycles.txt")
+    runs = {name: read_cycles(run / name / f"{name}_cycles.txt") for name in RUNS}
+    models = {name: read_model(run / name / f"{name}_model.txt") for name in RUNS}
 
     figure, axes = pyplot.subplots(2, 2, figsize=(8, 4.8), sharex="col", dpi=80)
 
@@ -49,10 +59,15 @@ def main():
     axes[1, 0].set_ylabel("coarse x 32 + fine")
     axes[1, 0].set_xlabel("reference cycle")
 
-    # TRANSISTOR RUN
-    axes[0, 1].plot(step["cycle"], step["phase_error_ps"], marker=".", color="tab:blue")
-    axes[0, 1].set_title("transistor run, 16 ps reference step", fontsize=9)
-    axes[1, 1].step(step["cycle"], step["coarse"] * 32 + step["fine"], where="post", color="tab:orange")
+    # TRANSISTOR RUNS
+    for name, color in zip(RUNS, ("tab:blue", "tab:green", "tab:red")):
+        cycles = runs[name]
+        axes[0, 1].plot(cycles["cycle"], cycles["phase_error_ps"], marker=".", color=color, label=name)
+        axes[0, 1].plot(numpy.arange(models[name].size), models[name], color=color, linestyle="--", linewidth=0.8)
+        axes[1, 1].step(cycles["cycle"], cycles["decision"], where="post", color=color)
+    axes[0, 1].set_title("transistor runs from the limit cycle (model dashed)", fontsize=9)
+    axes[0, 1].legend(fontsize=7, loc="lower left")
+    axes[1, 1].set_ylabel("decision")
     axes[1, 1].set_xlabel("reference cycle")
 
     for axis in axes.flat:

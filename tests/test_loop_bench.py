@@ -84,45 +84,122 @@ def test_reference_source_refuses_edges_too_close():
 
 
 def alignment(frequency=5e9):
+    # Two short divider periods while the ring starts, then whole ones from 3.13 ns after the release.
     release = 2e-9
-    fb = release + numpy.arange(1, 4) * 16 / frequency
-    cnt = release + numpy.arange(1, 20) * 4 / frequency
+    fb = release + numpy.array([0.73e-9, 1.53e-9, 3.13e-9, 3.13e-9 + 16 / frequency, 3.13e-9 + 32 / frequency])
+    cnt = release + 0.1e-9 + numpy.arange(40) * 4 / frequency
     return {"release": release, "measured": {30: frequency}, "first_code": 30, "fb": fb, "cnt": cnt,
-            "ref_delay": 40e-12}
+            "ref_delay": 40e-12, "first_end": release + 5.75e-9, "code_delay": 60e-12}
 
 
-def test_placed_rises_put_the_first_decision_before_the_fb_edge():
+def test_cycle_zero_is_the_first_whole_divider_period_after_the_ring_settles():
     found = alignment()
-    rises, first = loop.placed_rises(found, 5e9, 5e-12, PERIOD, 3)
-    assert rises[:5] == pytest.approx(loop.program_edges())
-    fb = found["fb"][found["fb"] >= found["release"] + loop.TRACK_START][0]
-    assert rises[first] + found["ref_delay"] == pytest.approx(fb - 5e-12, abs=1e-16)
-    assert numpy.diff(rises[first - 1:]) == pytest.approx([PERIOD] * (len(rises) - first))
+    fb, zero = loop.cycle_zero(found, 5e9)
+    assert zero == 2 and fb[zero] == pytest.approx(found["release"] + 3.13e-9, abs=1e-16)
+    late = dict(found, fb=found["release"] + numpy.array([1.0e-9, 2.5e-9, 5.7e-9, 8.9e-9]))
+    fb, zero = loop.cycle_zero(late, 5e9)
+    assert fb[zero] == pytest.approx(late["release"] + 5.7e-9, abs=1e-16)
 
 
-def test_placed_rises_scale_the_fb_edge_to_the_preset_frequency():
-    found = alignment()
-    slow, first = loop.placed_rises(found, 5e9 * (1 - 1e-3), 0.0, PERIOD, 1)
-    fast, _ = loop.placed_rises(found, 5e9, 0.0, PERIOD, 1)
-    fb = found["fb"][found["fb"] >= found["release"] + loop.TRACK_START][0]
-    assert slow[first] - fast[first] == pytest.approx((fb - found["release"]) * 1e-3, rel=2e-3)
-
-
-def test_placed_rises_step_the_later_edges():
-    found = alignment()
-    plain, first = loop.placed_rises(found, 5e9, 5e-12, PERIOD, 4)
-    stepped, _ = loop.placed_rises(found, 5e9, 5e-12, PERIOD, 4, step_cycle=2, step=16e-12)
-    shift = numpy.array(stepped) - numpy.array(plain)
-    cycle0 = first + 1
-    assert shift[:cycle0 + 2] == pytest.approx(0.0, abs=1e-18)
-    assert shift[cycle0 + 2:] == pytest.approx(16e-12, abs=1e-18)
-
-
-def test_predicted_cnt_edges_count_before_the_moment():
-    found = alignment()
-    assert loop.predicted_cnt_edges(found, 5e9, found["release"] + 10.5 * 4 / 5e9) == 10
+def test_cycle_zero_refuses_a_first_code_that_ends_too_soon():
+    found = dict(alignment(), first_end=alignment()["release"] + 3.0e-9)
     with pytest.raises(ValueError):
-        loop.predicted_cnt_edges(found, 5e9, 1e-6)
+        loop.cycle_zero(found, 5e9)
+
+
+def test_start_rises_place_the_first_decision_and_cycle_zero_on_their_fb_edges():
+    found = alignment()
+    offsets = [0.0, 0.0, 10e-12, 10e-12]
+    rises, zero = loop.start_rises(found, 5e9, -0.6e-12, -0.4e-12, PERIOD, offsets)
+    assert rises[:5] == pytest.approx(loop.program_edges())
+    assert zero == 7 and len(rises) == 7 + len(offsets)
+    at_saff = numpy.array(rises) + found["ref_delay"]
+    assert at_saff[6] == pytest.approx(found["fb"][1] + 0.6e-12, abs=1e-16)
+    assert at_saff[7] == pytest.approx(found["fb"][2] + 0.4e-12, abs=1e-16)
+    assert numpy.diff(at_saff[7:]) == pytest.approx([PERIOD, PERIOD + 10e-12, PERIOD], abs=1e-16)
+    assert loop.program_edges()[-1] < rises[5] < rises[6] - 0.2e-9
+
+
+def test_start_rises_scale_the_fb_edges_to_the_preset_frequency():
+    found = alignment()
+    slow, zero = loop.start_rises(found, 5e9 * (1 - 1e-3), 0.0, 0.0, PERIOD, [0.0])
+    fast, _ = loop.start_rises(found, 5e9, 0.0, 0.0, PERIOD, [0.0])
+    assert slow[zero] - fast[zero] == pytest.approx(3.13e-9 * 1e-3, rel=2e-3)
+
+
+def test_start_rises_take_the_modulator_shifts():
+    found = alignment()
+    plain, zero = loop.start_rises(found, 5e9, 0.0, 0.0, PERIOD, [0.0, 0.0])
+    moved, _ = loop.start_rises(found, 5e9, 0.0, 0.0, PERIOD, [0.0, 0.0], (0.2e-12, -0.3e-12))
+    assert moved[zero - 1] - plain[zero - 1] == pytest.approx(0.2e-12, abs=1e-18)
+    assert moved[zero] - plain[zero] == pytest.approx(-0.3e-12, abs=1e-18)
+
+
+def test_track_edge_keeps_its_pulse_off_the_fb_edges():
+    fb = numpy.array([2.5e-9])
+    edge = loop.track_edge(1.0e-9, 3.0e-9, fb)
+    high = min(edge - 1.0e-9, 3.0e-9 - edge) / 2
+    assert not (edge - loop.EDGE < fb[0] < edge + high + loop.EDGE)
+    assert edge < 3.0e-9
+    with pytest.raises(ValueError):
+        loop.track_edge(1.0e-9, 1.1e-9, fb)
+
+
+def test_cnt_before_counts_scaled_edges_before_the_moment():
+    found = alignment()
+    count, predicted = loop.cnt_before(found, 5e9, found["release"] + 0.1e-9 + 10.5 * 4 / 5e9)
+    assert count == 11 and predicted.size == 40
+    with pytest.raises(ValueError):
+        loop.cnt_before(found, 5e9, 1e-6)
+
+
+# MODULATOR SHARE OF THE START
+
+def test_dither_shift_is_zero_on_a_whole_code():
+    assert loop.dither_shift(0.0, numpy.arange(1, 10) * 0.8e-9, 50e-12, 0, 0, 7e-9, 5e-4) == 0.0
+
+
+def test_dither_shift_of_a_half_fraction():
+    # Slots of 0.8 ns: the floor code until the first cnt edge, then bits 0, 1, 0, 1 from a zero accumulator, half
+    # an LSB below and above the mean each. The fb edge at the end of the fourth slot is late by the first slot's
+    # half LSB alone.
+    cnt = numpy.arange(1, 10) * 0.8e-9
+    shift = loop.dither_shift(0.0, cnt, 0.0, 128, 0, 4.0e-9, 5e-4)
+    assert shift == pytest.approx(5e-4 * 0.5 * 0.8e-9, rel=1e-9)
+    # From an accumulator of 128 the first bit is 1, which makes up for the first slot.
+    assert loop.dither_shift(0.0, cnt, 0.0, 128, 128, 1.6e-9, 5e-4) == pytest.approx(0.0, abs=1e-22)
+    assert loop.dither_shift(0.0, cnt, 0.0, 128, 128, 2.4e-9, 5e-4) == pytest.approx(2e-13, rel=1e-9)
+
+
+@pytest.mark.parametrize("fraction, accumulator", [(256, 0), (0, -1), (-3, 0)])
+def test_dither_shift_refuses_words_outside_a_byte(fraction, accumulator):
+    with pytest.raises(ValueError):
+        loop.dither_shift(0.0, [0.8e-9], 0.0, fraction, accumulator, 2e-9, 5e-4)
+
+
+# OSCILLATOR FIT AND SETTLING
+
+def test_coarse_estimate_follows_the_bend_of_the_coarse_curve():
+    codes = numpy.arange(16)
+    frequency = 4.5e9 * numpy.exp(0.012 * codes + 0.0006 * codes ** 2)
+    low, middle, high = frequency[0], frequency[8], frequency[15]
+    for code in (3, 6, 11):
+        assert loop.coarse_estimate(low, middle, high, frequency[code]) == code
+    assert loop.coarse_estimate(low, middle, high, 1e9) == 1
+    with pytest.raises(ValueError):
+        loop.coarse_estimate(high, middle, low, 5e9)
+
+
+def test_ring_settling_reads_a_known_period_excess():
+    # 1000 ppm slow for the first 2.2 ns after the release, then settled.
+    period = 200e-12
+    edges = [0.0]
+    while edges[-1] < 6e-9:
+        edges.append(edges[-1] + period * (1.001 if edges[-1] < 2.2e-9 else 1.0))
+    found = loop.ring_settling(numpy.array(edges), 1 / period)
+    assert found[0.5e-9] == pytest.approx(1000, rel=1e-6)
+    assert found[loop.RING_SETTLED] == pytest.approx(0.0, abs=1e-6)
+    assert loop.ring_settling(numpy.array(edges[:5]), 1 / period)[0.5e-9] is None
 
 
 # LOCAL OSCILLATOR TABLE
@@ -162,3 +239,59 @@ def test_entry_of_a_trace_that_never_repeats():
     errors = numpy.linspace(0, 1e-11, 200)
     first, found = study.limit_cycle_entry(errors, numpy.ones(200), 0.3e-12)
     assert first is None and found is None
+
+
+# PLANS OF THE TRANSISTOR RUNS
+
+def test_detector_without_hysteresis_flips_at_its_offset_from_both_sides():
+    import pll_loop
+    found = pll_loop.detector({"offset": -0.2e-12, "window": 1.7e-12})
+    assert found["from_early"] == found["from_late"] == -0.2e-12 and found["hysteresis"] == 0.0
+    found = pll_loop.detector({"offset": 0.0, "window": 1e-12, "flip_from_early": 1e-12, "flip_from_late": -1e-12,
+                               "hysteresis": 2e-12})
+    assert (found["from_early"], found["from_late"], found["hysteresis"]) == (1e-12, -1e-12, 2e-12)
+    with pytest.raises(KeyError):
+        pll_loop.detector({"window": 1e-12})
+
+
+def test_cnt_after_fb_from_the_divider_measurement():
+    import pll_loop
+    # fb 47 ps after oscillator edge 0, cnt edges 89 ps after edges 1, 5, 9 and 13: the first comes one oscillator
+    # period plus 42 ps after fb.
+    raw = {"divider": {"16": {"fb_delay": 47e-12, "cnt_edges": [[1, 89e-12], [5, 89e-12], [9, 89e-12], [13, 89e-12]]}}}
+    assert pll_loop.cnt_after_fb(raw) == pytest.approx(200e-12 + 42e-12, abs=1e-16)
+
+
+def synthetic_limit_cycle():
+    from nenfold.model import figures as model_figures
+    from nenfold.model.loop import Crossing, Gears
+    from nenfold.model.pi_filter import Gear
+    figures, _ = study.at_fraction(model_figures.synthetic(lsb=0.00055), 16, 0.5625)
+    gears = Gears(Gear(48, 1, latency=1), Gear(1, 6), 0)
+    trace, pattern, entry, _ = study.limit_cycle_states(figures, 16, gears, Crossing(), PERIOD, 0.0, 0.3e-12)
+    return trace, pattern, entry
+
+
+def test_plans_start_every_run_after_two_decisions_of_fb_early():
+    import pll_loop
+    trace, pattern, entry = synthetic_limit_cycle()
+    threshold = pll_loop.detector({"offset": 0.0, "window": 1e-12})
+    planned = pll_loop.plans(trace, entry, pattern, threshold, 4e-12)
+    assert set(planned) == {"limit", "alternation", "step"}
+    for name, plan in planned.items():
+        cycle = plan["cycle"]
+        assert trace.decisions[cycle] < 0 and trace.decisions[cycle + 1] < 0
+        assert trace.phase_errors[cycle] < 0
+        assert len(plan["offsets"]) == plan["cycles"] + 1
+    assert planned["limit"]["cycles"] == pattern + loop.LIMIT_EXTRA
+    assert pll_loop.first_reversal(trace, planned["limit"]["cycle"]) == 2
+    assert planned["alternation"]["offsets"][:3] == [-4e-12, 4e-12, -4e-12]
+    assert planned["step"]["offsets"][loop.STEP_CYCLE - 1:loop.STEP_CYCLE + 1] == [0.0, loop.STEP]
+
+
+def test_plans_refuse_a_limit_cycle_above_the_threshold():
+    import pll_loop
+    trace, pattern, entry = synthetic_limit_cycle()
+    threshold = pll_loop.detector({"offset": -5e-12, "window": 1e-12})
+    with pytest.raises(ValueError):
+        pll_loop.plans(trace, entry, pattern, threshold, 4e-12)
