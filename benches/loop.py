@@ -26,7 +26,7 @@ F_TARGET = N * F_REF
 MAX_PERIOD_MOVE = 1.5e-5                        # the reference period may move by 0.0015 percent
 EDGE = 20e-12
 RAMP = 100e-12
-TMAX = 1.5e-12                                  # the loop decks' step, from the step study at tt
+TMAX = 2.5e-12                                  # the loop decks' step, from the step study of the loop decks at tt
 
 # REGISTER PROGRAM
 # The logic is reset and programmed on fast reference edges, so the run spends no reference period on it: reset,

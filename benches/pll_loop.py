@@ -195,6 +195,7 @@ def limit_figures(run, trace, period, pattern, cycles, vdd):
     clock = clock[(clock >= edges[start]) & (clock < edges[end])]
     errors, decisions = run["errors"][start:end], run["decisions"][start:end]
     found = {"drift": loop_measure.pattern_drift(errors, pattern), "reversals": loop_measure.reversals(decisions),
+             "clock_period": (clock[-1] - clock[0]) / (clock.size - 1),
              "power": loop_measure.average_power(wave["time"], wave["i(vdd)"], vdd, edges[start], edges[end])}
     try:
         found["dj"], _ = loop_measure.limit_cycle_dj(clock, period / loop.N, errors, decisions, pattern)
@@ -321,9 +322,12 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
     report("alternation_ps", alternation * 1e12, 4)
 
     # TRANSISTOR RUNS
+    # The step moves the ring's frequency by more than the proportional term, so the runs take the step at which the
+    # alignment ran through, even when it had to run again at a smaller one.
     states = {name: planned_state(trace, plan) for name, plan in planned.items()}
+    step_used = alignment["cost"]["tmax_ps"] * 1e-12
     futures = {name: pool.submit(transistor_run, base / name, name, alignment, table, states[name], planned[name],
-                                 period, vdd, tmax) for name in only}
+                                 period, vdd, step_used) for name in only}
 
     # MODEL'S WORST DJ OVER THE FRACTION
     scaled_figures = figures.with_dco(table.scaled(loop.F_TARGET / (loop.N / period)))
@@ -383,6 +387,7 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
              f"{loop_measure.DRIFT_LIMIT * 1e12:.1f} ps a cycle; the model over the same window from the run's state")
         report("dj_drift_ps_per_cycle", found["drift"] * 1e12, 4)
         report("dj_window_reversals", found["reversals"])
+        report("dj_window_period_ps", found["clock_period"] * 1e12, 8)
         if "dj" in found:
             report("dj_pp_ps", found["dj"] * 1e12, 4)
         else:
@@ -443,6 +448,9 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
         report(f"{name}_cpu_s", run["cost"]["cpu_s"], 5)
         report(f"{name}_steps", run["cost"]["points"], 8)
         report(f"{name}_tmax_ps", run["cost"]["tmax_ps"], 3)
+        if abs(run["cost"]["tmax_ps"] - alignment["cost"]["tmax_ps"]) > 1e-6:
+            note(f"{name} run stopped on the time step and ran again at a smaller one than the alignment's, so it was "
+                 "placed for a ring a little slower than it ran")
         report(f"{name}_cycle0_ns", run["edges"][0] * 1e9, 4)
     points = alignment["cost"]["points"] + sum(run["cost"]["points"] for run in runs.values())
     points += raw["saff"].get("points", 0) + raw["divider"]["16"].get("points", 0)

@@ -3,7 +3,7 @@
 Every oscillator deck runs trap integration with a maximum time step. We ran each kind of deck that the dco bench runs
 at a step and at half of it, at tt and with no rerun at a smaller step, and compared every figure. A frequency deck
 takes the largest step at which its frequencies move by less than 0.02 percent against half the step. The loop decks
-are a separate part of this study.
+follow in their own section.
 
 Runs: `CORNER=tt python3 benches/dco.py --step-study 1.5 2.0 3.0 --workers 3` and
 `CORNER=tt python3 benches/dco.py --step-study 1.0 --kinds range1 --workers 2`, on the decks of commit 78ba7fe
@@ -52,3 +52,52 @@ earlier runs had shown, and without a step limit the deck stops at the band swit
 
 Measured against a 0.75 ps reference in an earlier study, the 4.81 GHz oscillator read -0.018 percent at 1.5 ps,
 -0.04 at 2.5 ps, -0.07 at 3 ps and -0.24 at 5 ps. The decks near 5 GHz here agree with the first of these.
+
+## Loop decks
+
+The loop decks run closed: the alignment run finds the lock code at the deck's own step, and the transistor runs
+are placed from it at that step. We ran the alignment and the limit-cycle run at 2.0 and 2.5 ps and at half of
+each, at tt, from one oscillator fit (band 5, coarse 6, estimate fine 57), outside CI:
+`NENFOLD_PRIORITY=2 CORNER=tt python3 benches/pll.py loop --fit FIT --tmax STEP --only limit` on the working tree
+of the loop branch after commit 31176ca, run folders build/runs/tt/loop_stepSTEPps (not kept). The 1.0 ps
+alignment stopped on the time step and ran again at 0.8 ps, while its limit-cycle run ran at 1.0 ps. The bench now
+runs the transistor runs at the step at which the alignment ran through. The runs started from the model's limit
+cycle with the SAFF bench's threshold, 1.3 ps from the threshold that the runs showed (design note: Detector offset
+in the loop deck).
+
+| step (ps) | lock code | run fraction | dj_pp_ps | drift (ps a cycle) | model DJ at the run's fraction | limit-cycle run CPU s, time points | CPU s a reference cycle |
+|---|---|---|---|---|---|---|---|
+| 1.0 (alignment 0.8) | 57.920 | 0.9375 | 1.671 | -0.025 | 2.177 | 1,817, 43,067 | 136 |
+| 1.25 | 58.090 | 0.0651 | 1.596 | -0.048 | 2.119 | 1,541, 34,523 | 115 |
+| 1.5 | 58.192 | 0.1875 | 1.904 | -0.006 | 2.361 | 1,437, 28,830 | 108 |
+| 2.0 | 58.502 | 0.5 | 1.586 | -0.021 | 2.604 | 1,094, 21,723 | 82 |
+| 2.5 | 58.881 | 0.875 | 1.685 | +0.003 | 2.204 | 948, 17,437 | 71 |
+
+The 1.5 ps row is the bench's first run at tt (design note: Transistor runs started in lock), with an alignment of
+16.2 ns where the others ran 12.6 ns. Every window held three reversals. A limit-cycle run covers 13.4 reference
+cycles with its start.
+
+| comparison | dj_pp_ps, difference | less the model's DJ at each run's fraction, difference | ring frequency at equal codes (fine 57 to 60) | delivered clock's mean period over the DJ window, against T_ref/N |
+|---|---|---|---|---|
+| 2.5 against 1.25 ps | +0.089 ps | +0.004 ps | -0.046 to -0.051 % | +0.0007 % and -0.0015 % |
+| 2.0 against 1.0 ps | -0.085 ps | -0.512 ps | -0.032 to -0.036 % (against 0.8 ps) | -0.0004 % and -0.0040 % |
+
+At 2.5 ps dj_pp_ps moved by under 0.1 ps against 1.25 ps, and by 0.004 ps once each run's own fraction is allowed
+for with the model's DJ. At 2.0 ps the raw figure moved by 0.085 ps, but the model's DJ differs by 0.43 ps between
+the two runs' fractions (0.5 and 0.9375), which the transistors did not show, so the allowed-for difference reads
+-0.51 ps. With the model's threshold 1.3 ps off, its DJ at a fraction is not yet a sound allowance; this comparison
+is to be run again on the detector measured in the loop's setup.
+
+The ring's frequency at equal codes falls with the step, by 0.032 to 0.036 percent from 0.8 to 2.0 ps and by 0.046
+to 0.051 percent from 1.25 to 2.5 ps, as on the oscillator decks, and the lock code moves by 0.4 and 0.8 LSB with
+it. Neither step holds 0.02 percent there (1.5 ps against 0.8 ps moved by 0.015 to 0.017 percent). The loop decks do
+not carry a frequency from one step to another: the alignment runs at the step of the runs, and the locked loop's
+delivered clock ran at T_ref/N within 0.004 percent at every step. The fine LSB moved by 1.0 percent from 1.25 to
+2.5 ps.
+
+## Step chosen for the loop decks
+
+The loop decks (alignment and transistor runs) run at a 2.5 ps maximum step, with reruns at 2.0 and 1.5 ps after an
+abort. It holds dj_pp_ps within 0.3 ps of the half step, raw and with the fraction allowed for, and the locked
+period, and it costs 71 CPU s a reference cycle against 108 at 1.5 ps, a third less. Taken as the ring's frequency
+at equal codes, the 0.02 percent of the frequency decks is not met at 2.0 or 2.5 ps.
