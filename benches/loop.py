@@ -284,7 +284,19 @@ def fit_oscillator(folder):
     if not 4 <= fine <= 59:
         raise BenchError(f"5 GHz lies at fine code {fine} of band {band} coarse {coarse}, too near an end")
     return {"band": band, "coarse": coarse, "fine": fine, "lsb_hz": lsb * 1e9,
-            "coarse_step_hz": (near[2] - near[3]) * 1e9, "bands_ghz": by_band}
+            "coarse_step_hz": (near[2] - near[3]) * 1e9, "bands_ghz": by_band, "cost": folder_cost(folder)}
+
+
+def folder_cost(folder):
+    """CPU seconds and time points of every transient logged under folder, failed attempts included."""
+    seconds = points = 0
+    for log in sorted(Path(folder).rglob("*.log")):
+        text = log.read_text()
+        found = re.search(r"(?im)^\s*Transient analysis time\s*=\s*(\S+)", text)
+        counted = re.search(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", text)
+        if found and counted:
+            seconds, points = seconds + float(found[1]), points + int(counted[1])
+    return {"cpu_s": seconds, "points": points}
 
 
 def coarse_estimate(low, middle, high, target):
@@ -368,7 +380,7 @@ def align(folder, fit, vdd, tmax=TMAX):
 
 
 SETTLING_MARKS = (0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, RING_SETTLED)
-SETTLING_SPAN = 8                               # ring periods in each window
+SETTLING_SPAN = 6                               # ring periods in each window
 
 
 def ring_settling(edges, settled):

@@ -284,6 +284,9 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
     report("loop_lsb_mhz", lsb_hz / 1e6, 4)
     report("code_delay_ps", alignment["code_delay"] * 1e12, 4)
     report("ref_delay_ps", alignment["ref_delay"] * 1e12, 4)
+    if "cost" in fit:
+        report("fit_cpu_s", fit["cost"]["cpu_s"], 5)
+        report("fit_steps", fit["cost"]["points"], 8)
     report("align_cpu_s", alignment["cost"]["cpu_s"], 5)
     report("align_steps", alignment["cost"]["points"], 8)
     report("fit_align_wall_s", fit_done, 5)
@@ -453,11 +456,12 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
                  "placed for a ring a little slower than it ran")
         report(f"{name}_cycle0_ns", run["edges"][0] * 1e9, 4)
     points = alignment["cost"]["points"] + sum(run["cost"]["points"] for run in runs.values())
+    points += fit.get("cost", {}).get("points", 0)
     points += raw["saff"].get("points", 0) + raw["divider"]["16"].get("points", 0)
     if settled is not None:
         points += settle["points"]
-    note("time_points: the alignment, settling and transistor runs and the SAFF and divider decks of the model; the "
-         "oscillator fit does not count its own; cpu_s: this script and every ngspice run it waited for")
+    note("time_points: the oscillator fit, the alignment, settling and transistor runs and the SAFF and divider decks "
+         "of the model; cpu_s: this script and every ngspice run it waited for")
     report("time_points", points, 8)
     report("cpu_s", spice.cpu_seconds(), 6)
     report("wall_s", time.time() - began, 5)

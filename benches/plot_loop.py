@@ -60,14 +60,18 @@ def main():
     axes[1, 0].set_xlabel("reference cycle")
 
     # TRANSISTOR RUNS
-    for name, color in zip(RUNS, ("tab:blue", "tab:green", "tab:red")):
+    # Decisions of each run on a row of their own, up above the row's line and down below it.
+    for row, (name, color) in enumerate(zip(RUNS, ("tab:blue", "tab:green", "tab:red"))):
         cycles = runs[name]
         axes[0, 1].plot(cycles["cycle"], cycles["phase_error_ps"], marker=".", color=color, label=name)
         axes[0, 1].plot(numpy.arange(models[name].size), models[name], color=color, linestyle="--", linewidth=0.8)
-        axes[1, 1].step(cycles["cycle"], cycles["decision"], where="post", color=color)
+        shown = cycles["decision"][:-1]
+        axes[1, 1].step(cycles["cycle"][:-1], row + 0.3 * shown, where="post", color=color)
     axes[0, 1].set_title("transistor runs from the limit cycle (model dashed)", fontsize=9)
     axes[0, 1].legend(fontsize=7, loc="lower left")
-    axes[1, 1].set_ylabel("decision")
+    axes[1, 1].set_yticks(range(len(RUNS)), RUNS)
+    axes[1, 1].set_ylim(-0.6, len(RUNS) - 0.4)
+    axes[1, 1].set_ylabel("decision (up above the line)")
     axes[1, 1].set_xlabel("reference cycle")
 
     for axis in axes.flat:

@@ -295,3 +295,11 @@ def test_plans_refuse_a_limit_cycle_above_the_threshold():
     threshold = pll_loop.detector({"offset": -5e-12, "window": 1e-12})
     with pytest.raises(ValueError):
         pll_loop.plans(trace, entry, pattern, threshold, 4e-12)
+
+
+def test_folder_cost_adds_every_logged_transient(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "a" / "one.log").write_text("Transient timepoints = 100\nTransient analysis time = 1.5\n")
+    (tmp_path / "two.attempt1.log").write_text("Transient timepoints = 40\nTransient analysis time = 0.5\n")
+    (tmp_path / "other.log").write_text("no transient here\n")
+    assert loop.folder_cost(tmp_path) == {"cpu_s": 2.0, "points": 140}

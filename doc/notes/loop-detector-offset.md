@@ -28,7 +28,17 @@ comparator clock load on ref, and the supply droop of the loop deck, which the S
 
 ## Status
 
-Open (pending model_agreement). Two things remain: the step figures should be taken about the lock point, the mean
-phase error over the limit-cycle run's window, rather than about zero, for the transistors and for the model alike;
-and the SAFF bench's offset at ss and the loop deck's must be compared on the same edges, so that the model takes the
-offset the loop deck shows, or the detector is mended.
+The step figure is now taken about the lock point, the mean phase error of the cycles before the step, for the
+transistors and the model alike, and model_error_pct compares the phase recovered 8 cycles after the step
+(step.recovery), which needs no zero crossing.
+
+Each transistor run prints the threshold that its own decisions bracket from each side. In the first bench run at
+tt (design note: Transistor runs started in lock) the limit-cycle run's decisions flipped between -1.97 and
+-1.60 ps coming from the early side and between -2.18 and -1.70 ps coming from the late side, so the threshold in
+the loop deck lay near -1.8 ps with no hysteresis that the run could resolve, where the SAFF bench gave -0.457 ps.
+The model started the runs on its own threshold, so every first decision read fb late where the model expected fb
+early, and the model's limit cycle sat 1.3 ps above the transistors'.
+
+The SAFF is being measured in the loop's own setup (fb from the divider through fbbuf, ref with the retime flop and
+the comparator clock, from both sides), and the loop bench reads its offset, hysteresis and the flip from each side
+from that measurement as soon as it lands.

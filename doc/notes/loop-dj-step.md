@@ -21,3 +21,12 @@ run starts in. The two effects were not separated.
 Run the tt transistor run at 0.9, 1.2 and 1.5 ps from the same placed reference, and over more cycles, to tell the
 step's share from the pattern's. A 0.9 ps transistor run adds about 25 minutes to each loop bench, which the CI
 time does not allow at present.
+
+## Status
+
+The runs named above started 5 ps from lock, so their windows held the slew of the start as well as the step's
+share (design note: DJ window still in the start transient). With the runs started in the limit cycle and placed
+from an alignment at their own step, the limit-cycle run at tt gave 1.67, 1.60, 1.90, 1.59 and 1.69 ps at 1.0,
+1.25, 1.5, 2.0 and 2.5 ps, with drifts under 0.05 ps a cycle (design note: Step study of the oscillator decks,
+section on the loop decks). The figure no longer grows with the step, and the spread between these runs is within
+the model's spread over their lock-code fractions.

@@ -32,3 +32,12 @@ the model, because the slower approach costs what the smaller overshoot saves.
    or about 900 CPU s at tt. It is committed but was not run on transistors before this note was written.
 
 The runs named here were made on a branch whose commits are no longer in the repository; the loop bench was rebuilt on the whole logic afterwards (design note: Loop bench on the whole logic).
+
+## Status
+
+Mended by the start in lock (design note: Transistor runs started in lock). The limit-cycle run starts from a
+state of the model's limit cycle, lasts the model's pattern and four cycles, and its window runs from cycle 1 to
+the end. loop_measure.limit_cycle_dj refuses a window with fewer than three reversals or decisions of one sign, or
+with a drift over whole patterns of 0.2 ps a cycle or more, so a start transient can no longer pass as a limit
+cycle (tests test_limit_cycle_dj_refuses_a_v_shaped_trace_with_one_reversal and
+test_limit_cycle_dj_refuses_a_pattern_longer_than_the_trace).

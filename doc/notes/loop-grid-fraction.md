@@ -24,9 +24,14 @@ measured codes did not bracket 5 GHz.
 
 ## Status
 
-Not mended. The bench prints the model's DJ at the fraction it runs and at the worst one, so the gap is visible in
-every run. At these three corners the model puts the worst grid DJ at most 0.8 ps above the DJ at the fraction run,
-against a limit of 8 ps. Reaching the worst fraction would take a larger period move, which the plan rules out
-because it moves the operating point, or a second band, which is 13 percent away.
+The transistors are not run at the worst fraction, and the bench says why. A reference period moved by at most
+0.0015 percent shifts the lock code by about 1/32 LSB, so it can bring the lock code to the nearest point of the
+1/16 grid and no farther, and a larger move or a second band would move the operating point the row is judged at.
+The limit-cycle run therefore gives dj_pp_ps at the fraction it reaches, with the model's DJ over the same window
+and the model's worst DJ over 64 lock-code fractions of the loop deck's own figures printed beside it
+(model_dj_worst_ps, with the reason in the bench's note). In the first bench run at tt the transistors gave
+1.90 ps at fraction 0.1875, the model 2.36 ps there and 2.63 ps at its worst fraction, 0.84, against a limit of
+8 ps (design note: Transistor runs started in lock). The worst case is held by the model's row, and the pending
+item for it is closed.
 
 The runs named here were made on a branch whose commits are no longer in the repository; the loop bench was rebuilt on the whole logic afterwards (design note: Loop bench on the whole logic).
