@@ -80,37 +80,44 @@ settled just below zero (by 0.1 to 0.4 ps at tt and 2 to 4 ps at ss) and never c
 model_error_pct was formed there (design note: Detector offset in the loop deck).
 
 The loop rows come from the loop bench on the whole logic (`benches/pll.py loop`, design note: Loop bench on the whole
-logic). It measures the lock code on the loop deck itself, with nenfold_logic co-simulated and programmed through its
-register port. Its settling run has a behavioural oscillator and divider on that lock code and the transistor front
-end and detector, and starts 16 fine LSBs below lock with fb 150 ps late, outside the lock detector's span. Its two
-transistor runs start from the lock code with the integral's fraction and the modulator's state preset and fb 5 ps
-late at the first decision: the limit-cycle run gives dj_pp_ps over cycles 10 to 26 (given only with decisions of
-both signs and a drift under 0.2 ps a cycle) and the power, and the step run moves the reference 16 ps later at its
-cycle 2. The model runs the same step from the same state for model_error_pct. Corrections are judged on reversals
-and need 8; the runs judge about 5 (design note: Too few reversals in the transistor runs).
+logic). The table above holds the figures of its earlier form, two transistor runs of 26 cycles from fb 5 ps late,
+as the clean-clone run of 2e6dfa2 printed them. The bench now measures the lock code on the loop deck itself, with
+nenfold_logic co-simulated and programmed through its register port, and starts three transistor runs side by side
+from states of the model's limit cycle on the loop deck's own figures (design note: Transistor runs started in lock).
+The limit-cycle run lasts the model's pattern and four cycles and gives dj_pp_ps and the power, the alternation run
+moves the reference earlier and later on alternate cycles so that every decision reverses, and the step run moves
+the reference 10 ps later at its cycle 2 and gives model_error_pct from the phase recovered 8 cycles after the step.
+Every run counts the oscillator edges in each reference cycle against N, and the runs' reversals are pooled for
+wrong_corrections. The settling run has a behavioural oscillator and divider on the loop deck's lock code and the
+transistor front end and detector, and starts 16 fine LSBs below lock with fb 150 ps late, outside the lock
+detector's span.
+
+The transistors run at the lock-code fraction that a reference period moved by at most 0.0015 percent reaches, the
+nearest point of the 1/16 grid, because that move shifts the lock code by only about 1/32 LSB and cannot reach the
+model's worst fraction. The bench prints the model's worst DJ over 64 fractions of the loop deck's own figures beside
+dj_pp_ps (2.63 ps at tt against 1.82 ps on transistors in a design run of cf1abd3).
 
 ### CI time
 
 The clean-clone `.ci/run` of commit 2e6dfa2 took 5,906 s (98 minutes) on this 8-core machine, far over the 50
-minutes allowed. The loop bench is the longest path, 3,887 to 4,815 s a corner: its oscillator fit and alignment run
-(about 14 minutes, the fit's runs waiting behind the other benches' at equal priority), then the limit-cycle and step
-runs of 26 cycles, each one ngspice process of 2,830 to 3,430 CPU s (64,600 to 64,800 time points). From b363f00 on
-the loop bench's runs take the pool's slots first. The table by bench and corner is in the design note on CI run
-time.
+minutes allowed. The loop bench was the longest path, 3,887 to 4,815 s a corner: its oscillator fit and alignment run
+(about 14 minutes), then the limit-cycle and step runs of 26 cycles, each one ngspice process of 2,830 to 3,430 CPU s.
+The bench that replaced it starts each transistor run's cycle 0 4.0 ns after the start, where 11.5 ns went before,
+and runs its decks at a 2.5 ps step from the step study of the loop decks at tt (design note: Step study of the
+oscillator decks). In a design run at tt on a shared machine it spent 304 CPU s on the fit, 242 on the alignment and
+938, 759 and 709 on the three transistor runs, 3,832 CPU s and 25 minutes in all. It has not been through `.ci/run`.
+The table by bench and corner is in the design note on CI run time.
 
 ### What stays open
 
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
-- lock_correction: corrections are judged on reversals and need 8, and the two transistor runs judge about 5 (design
-  note: Too few reversals in the transistor runs). The row read 0 before only because every decision was judged.
-- model_agreement: at tt and ss the step run never crossed zero after the step, because the loop settles where the
-  detector decides, just below zero at tt and 2 to 4 ps below at ss (design note: Detector offset in the loop deck);
-  8.98 percent at ff.
-- The CI time, 98 minutes against 50: the loop bench's fit, alignment run and two transistor runs of 26 cycles follow
-  one another.
-- The model's worst lock-code fraction is not reached on transistors (loop_worst_fraction), and the step study of the
-  new loop decks is still to be run (loop_step_study).
+- model_agreement: the model's detector still comes from the SAFF bench, whose threshold lay 1.3 ps from the one
+  the loop deck showed at tt, and model_error_pct read 9.2 and 59 percent in two design runs at tt depending on which
+  side of the two thresholds the step run's first fb edges fell (design note: Detector offset in the loop deck).
+- lock_correction: the transistor runs of the rebuilt bench judged 13 and 14 reversals at tt, none wrong, in design
+  runs; it stays pending until a CI run gives it at every corner.
+- The CI time, 98 minutes against 50 in the run of 2e6dfa2; the rebuilt loop bench has not been through CI.
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
 - The every-code sweep over 32 seeds (seed 1 recorded, worst code 1.604 degrees) and the model bench at the ss and
   -40 °C crossing.
@@ -141,7 +148,7 @@ and prints `signoff/pending`. It is what `.ci/run` calls.
 
 | target | what it runs |
 |---|---|
-| `make loop CORNER=c` | the loop bench: oscillator fit, lock code on the loop deck, settling run, limit-cycle and step runs on transistors with the whole logic co-simulated, and the model from the same states |
+| `make loop CORNER=c` | the loop bench: oscillator fit, lock code on the loop deck, settling run, limit-cycle, alternation and step runs on transistors with the whole logic co-simulated, started in the model's limit cycle, and the model from the same states |
 | `make dco CORNER=c` | oscillator bench: range, band overlap, spacing over 8 seeds, node lags, start from the latched state |
 | `make divider CORNER=c` | divider bench: edges per divider period at N = 13 to 16, speed limits |
 | `make saff CORNER=c` | detector bench: offset and metastability window of the SAFF, retime capture |

@@ -130,3 +130,27 @@ ended; the same order held in the run of 2e6dfa2. The loop bench at ff, the long
 minutes late, and its fit needed a second fine pass, so its transistor runs started about 45 minutes into the benches.
 That alone puts the run near 95 minutes. Listing the loop bench first in signoff/nenfold.toml, so that its three
 corners are among the first eight runs, is the next change to try; it has not been made or run.
+
+## The loop bench started in lock
+
+The loop bench was rebuilt on three transistor runs started in the model's limit cycle (design notes: Loop bench on
+the whole logic; Transistor runs started in lock). Its cycle 0 comes 4.0 ns into each run, where the runs of
+2e6dfa2 spent 11.5 ns, the alignment run measures its codes in 2.4 ns slots and takes 12.6 ns where it took 18.6,
+and the loop decks run at a 2.5 ps step (design note: Step study of the oscillator decks, section on the loop decks).
+The fit leaves out bands 0 and 1 and takes its coarse code from three points, so it no longer needs a second fine
+pass at tt. A design run at tt (`NENFOLD_PRIORITY=2 CORNER=tt python3 benches/pll.py loop` on commit cf1abd3, a
+machine shared with other benches) spent:
+
+| part | budget (CPU s) | CPU s | time points | wall |
+|---|---|---|---|---|
+| oscillator fit | 900 with the alignment | 304 | 12,312 | 564 s with the alignment |
+| alignment run | | 242 | 5,163 | |
+| settling run | 700 | 657 | 601,772 | beside the transistor runs |
+| limit-cycle run (14 cycles) | 2,300 for the three | 938 | 20,033 | 940 s |
+| alternation run (11 cycles) | | 759 | 16,153 | |
+| step run (10 cycles) | | 709 | 14,869 | |
+| bench in all | 3,900 | 3,832 | 763,019 | 1,504 s |
+
+The three transistor runs came to 2,406 CPU s, 4.6 percent over their line, at 70 CPU s a reference cycle with the
+start. The limit-cycle run lasts the model's pattern and four cycles, so at a corner whose pattern is longer it costs
+about 70 CPU s more a cycle of pattern. This bench has not been through `.ci/run`.

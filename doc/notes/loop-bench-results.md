@@ -2,29 +2,80 @@
 
 The loop bench is `python3 benches/pll.py loop` (benches/pll_loop.py, with the decks and their judging in
 benches/loop.py). Every loop deck co-simulates the whole loop logic, nenfold_logic, through d_cosim, and programs it
-through its register port from a digital source file: reset, ACQUIRE, PRESET, FRACTION and a CONTROL write, on fast
-reference edges before the ring starts. The bench runs, per corner:
+through its register port from a digital source file: reset, ACQUIRE, PRESET, FRACTION and a CONTROL write on
+reference edges 0.15 ns apart, which release the ring at 0.87 ns. The bench runs, per corner:
 
-1. The oscillator fit on the oscillator bench: band, coarse code, a fine estimate, the fine LSB and the coarse step.
-2. The alignment run on the loop deck, with the logic in force mode: the ring starts at the estimate plus one and moves
-   through four fine codes by PRESET writes, each measured over 2.2 to 3 ns once the ring supply and bias have settled
-   (design note: Lock code outside the alignment run's codes). It gives the lock code on the loop deck, the fb edges
-   on which the transistor runs are placed, the delay from the reference source to ref at the SAFF, and the delay from
-   a cnt edge to the fine code at the ring, which the model takes as its code delay.
-3. The reference period, moved by at most 0.0015 percent so the lock code falls on the nearest point of the 1/16 grid.
-4. Beside each other: the settling run (behavioural oscillator and divider on the loop deck's lock code and fine LSB,
-   transistor front end, detector, retime flop and comparator; presets 16 LSB below the lock code, fb 150 ps late,
-   the RTL's acquisition gear first, 460 cycles), the limit-cycle run and the step run, the SAFF and the divider at
-   N = 16 for the model, and the divider at N = 13 to 16.
-5. The two transistor runs start from the same state: the preset integral at the lock code, the modulator's
-   accumulator preset to 0, the ring started in force mode, then a CONTROL write to tracking mode placed so that fb is
-   5 ps late at the first decision. The limit-cycle run runs 26 cycles and gives dj_pp_ps over cycles 10 to 26 with
-   the drift and decision signs, and the power. The step run moves the reference 16 ps later from its cycle 2.
-6. The model on the loop deck's own figures (the measured fine codes, code delay, SAFF and divider) runs from each
-   run's state: the preset integral, the accumulator after the cnt edges the run counted, and the phase error it
-   measured at cycle 0. It gives the DJ over the same window, and the step response for model_error_pct.
+1. Beside each other, the oscillator fit on the oscillator bench (band from bands 2 to 7, coarse code from three
+   points of the coarse curve, a fine estimate, the fine LSB and the coarse step), and the SAFF and the divider at
+   N = 16 for the model.
+2. The alignment run on the loop deck, with the logic in force mode and the deck's own step: the ring starts at the
+   estimate plus one, holds it past cycle 0 of the transistor runs, and moves through three more fine codes by
+   PRESET writes. It gives the lock code on the loop deck, the ring's period after the release, the fb and cnt edges
+   on which the transistor runs are placed, the delay from the reference source to ref at the SAFF, and the delay
+   from a cnt edge to the fine code at the ring, which the model takes as its code delay.
+3. The reference period, moved by at most 0.0015 percent so the lock code falls on the nearest point of the 1/16
+   grid, and the model's limit cycle there, on the loop deck's fine codes, code delay, SAFF and divider.
+4. Beside each other: the settling run and the three transistor runs, each started from a state of the model's
+   limit cycle (design note: Transistor runs started in lock), and the model's DJ over 64 lock-code fractions.
+5. The model from each transistor run's measured state at cycle 0, on the same reference pattern.
 
-## Design runs
+## The runs
+
+| run | what it is | length | figures |
+|---|---|---|---|
+| settling | behavioural oscillator and divider on the loop deck's lock code and fine LSB, cnt placed after fb as the divider's measurement gives it; transistor refbuf, fbbuf, SAFF, retime flop and comparator; presets 16 LSB below lock, fb 150 ps late, acquisition gear first | 460 cycles | locked |
+| limit cycle | every block on transistors, started in the limit cycle where its first reversal comes two cycles after cycle 0 | the model's pattern and 4 cycles | dj_pp_ps over cycles 1 to the end, with the drift over whole patterns, the window's reversals, the model's DJ over the same window and its worst DJ over the fraction; power_mw over the same window |
+| alternation | every block on transistors, the reference A earlier and later on alternate cycles, A the limit cycle's swing, the detector's hysteresis and window and 1 ps | 11 cycles | 9 reversals of both signs |
+| step | every block on transistors, the reference 10 ps later from cycle 2 | 10 cycles | model_error_pct: the phase recovered 8 cycles after the step, about the lock point of cycles 0 and 1, against the model's |
+
+Every transistor run gives its count of reference cycles whose oscillator edges at t1, counted with the window moved
+half an oscillator period off them, differ from N. The earlier count of t1 edges between fb edges counted the
+divider and could not fail. The runs' reversals are pooled for wrong_corrections, which is given only with 8 or more
+of both signs. Each run prints its phase error at cycle 0 beside the model's plan, the decision read there beside
+the model's, the threshold its own decisions bracket from each side beside the measured one, and its CPU seconds,
+time points and step; the bench prints its total.
+
+The transistors run at the lock-code fraction that the period move reaches, not at the model's worst one: a period
+moved by at most 0.0015 percent shifts the lock code by about 1/32 LSB, so it reaches the nearest point of the 1/16
+grid and no farther (design note: Transistor run off the model's worst grid fraction). The model's worst DJ over the
+fraction is printed beside dj_pp_ps.
+
+## Runs at tt
+
+`NENFOLD_PRIORITY=2 CORNER=tt python3 benches/pll.py loop` on commit cf1abd3, run folder build/runs/tt/loop of the
+loop branch's worktree (not kept), on a machine shared with other benches. The detector in the model is still the
+SAFF bench's (offset -0.457 ps, no hysteresis), while the runs' decisions put the threshold near -1.8 ps.
+
+| figure | tt |
+|---|---|
+| oscillator fit: band, coarse, estimate; CPU s, time points | 5, 7, 28; 304, 12,312 |
+| lock code on the loop deck; alignment CPU s, time points | 29.865; 242, 5,163 |
+| ring period after the release (ppm at 0.5, 1.0, 1.5, 2.0, 2.5 ns) | +4,348, +1,710, +455, +190, +24 |
+| period move (percent), run fraction, model's pattern | -0.00053, 0.875, 10 cycles (not repeating exactly) |
+| settling run: locked, lock cycle, last 32 cycles pk-pk (ps), cnt after fb (ps), CPU s | 1, 289, 2.13, 237.3 (divider 237.4), 657 |
+| phase error at cycle 0, run and plan (ps): limit cycle, alternation, step | -1.206 and -1.313, +4.140 and +4.137, -1.567 and -1.620 |
+| decision read at cycle 0, run and model | up and down, down and down, down and down |
+| threshold seen by the limit-cycle run, from the early and the late side (ps) | -1.96 to -1.71, -1.87 to -1.64 |
+| dj_pp_ps, drift (ps a cycle), window reversals | 1.820, +0.051, 4 |
+| model's DJ over the same window, at the run's fraction, worst over the fraction (ps) | 1.81, 2.61, 2.63 (fraction 0.906) |
+| power (mW) | 7.902 |
+| recovered phase 8 cycles after the step, transistors and model (ps); model_error_pct | 2.852 and 4.539; 59.1 |
+| reversals judged (limit cycle, alternation, step), wrong | 4, 9, 1; 0 |
+| count_errors | 0 |
+| limit-cycle, alternation and step runs: CPU s, time points | 938, 20,033; 759, 16,153; 709, 14,869 |
+| bench in all: CPU s, wall s | 3,832, 1,504 |
+
+The model_error_pct of 59 percent comes from the detector's threshold. The step run's fb edges at cycles 0 and 1
+lay at -1.57 and -0.85 ps, above the loop deck's threshold and below the model's, so the transistors sped the ring up
+for two cycles where the model slowed it, and entered the step 1 ps farther out. The first bench run, at a 1.5 ps
+step, happened to read the same decisions there and gave 9.2 percent (design note: Transistor runs started in lock).
+
+## Earlier bench
+
+Until commit 31176ca the bench ran two transistor runs of 26 cycles from the lock code with fb 5 ps late, judged
+dj_pp_ps over cycles 10 to 26 and counted t1 edges between fb edges.
+
+### Design runs of the two-run bench
 
 `CORNER=C NENFOLD_PRIORITY=2 python3 benches/pll.py loop --lock /tmp/runs/C/lock.pkl` on the working tree after
 commit 290bc1d, with the fit and alignment of an earlier call of the same functions read from lock.pkl, run folders
@@ -53,7 +104,7 @@ did not save their own.
 
 The limit-cycle and step runs at tt took about 55 minutes of wall time each, with 8 ngspice processes on the 8 cores.
 
-## CI run of 2e6dfa2
+### CI run of 2e6dfa2
 
 `.ci/run` on a clean clone of commit 2e6dfa2 with an empty HOME (run folders build/signoff/nenfold/spec/loop/C/loop
 of that clone), with the committed bench. The run ended SIGNOFF FAIL on model_agreement alone.
@@ -82,12 +133,17 @@ of that clone), with the committed bench. The run ended SIGNOFF FAIL on model_ag
   detector across a reference step). Mended.
 - The lock code lay outside the alignment run's codes at tt and ss, and at ss the placing fb edge came after the
   first code change (design note: Lock code outside the alignment run's codes). Mended.
-- Too few reversals for wrong_corrections (design note: Too few reversals in the transistor runs). Open.
+- Too few reversals for wrong_corrections (design note: Too few reversals in the transistor runs). Mended by the
+  alternation run and the pooled reversals.
 - No model_error_pct at tt and ss in CI: the step run settled below zero phase error and never crossed it (design
-  note: Detector offset in the loop deck). Open.
-- The DJ window is after the first zero crossing and holds both decision signs with a drift under 0.2 ps a cycle, but
-  the phase still sits 1 to 3 ps below zero there while the integral's overshoot from the 5 ps start unwinds; the
-  model's trace from the same start comes within 0.3 ps of its limit cycle only after 60 to 85 cycles.
+  note: Detector offset in the loop deck). The figure is now the recovery about the lock point, which needs no
+  crossing; the model's threshold still comes from the SAFF bench.
+- The DJ window held the slew from a 5 ps start (design note: DJ window still in the start transient). Mended by the
+  start in lock.
+- The model's state was applied a divider period before edge 0 (design note: Model state applied a divider period
+  early). Mended.
+- The model's limit cycle on the loop deck's fine codes does not repeat within 32 cycles (design note: The model's
+  limit cycle on the loop deck does not repeat). The pattern that sets the run is the longest swing.
 
 ## History
 
