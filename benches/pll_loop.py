@@ -183,13 +183,10 @@ def measured_state(run, band, coarse):
 
 # FIGURES OF THE RUNS
 
-def window_of(run, cycles):
-    """Cycles of the DJ window: WINDOW_START to the run's last cycle."""
-    return loop.WINDOW_START, cycles
-
-
 def limit_figures(run, trace, period, pattern, cycles, vdd):
-    start, end = window_of(run, cycles)
+    """DJ, drift, reversals, mean clock period and power over the window from WINDOW_START to the run's last cycle,
+    and the model's DJ, drift and reversals over the same window."""
+    start, end = loop.WINDOW_START, cycles
     wave, edges = run["wave"], run["edges"]
     clock = measure.crossings(wave["time"], wave["v(ck0)"], vdd / 2, "rise")
     clock = clock[(clock >= edges[start]) & (clock < edges[end])]
@@ -273,7 +270,8 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
          f"{fit['lsb_hz'] / 1e6:.3f} MHz, coarse step {fit['coarse_step_hz'] / 1e6:.1f} MHz; run {base / 'fit'}")
     table = LocalTable(fit["band"], fit["coarse"], alignment["measured"])
     lock = table.lock_code(loop.F_TARGET)
-    lsb_hz = (max(alignment["measured"].values()) - min(alignment["measured"].values())) / (len(alignment["measured"]) - 1)
+    measured = alignment["measured"]
+    lsb_hz = (max(measured.values()) - min(measured.values())) / (len(measured) - 1)
     note(f"lock code on the loop deck: fine {lock[2]:.3f} of band {lock[0]} coarse {lock[1]}, measured at fine "
          + ", ".join(f"{code}: {f / 1e9:.6f} GHz" for code, f in sorted(alignment["measured"].items()))
          + f"; run {base / 'align'}, step {alignment['cost']['tmax_ps']:.3g} ps")
@@ -383,7 +381,7 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
     if "limit" in runs:
         run, plan = runs["limit"], planned["limit"]
         found = limit_figures(run, models["limit"], period, pattern, plan["cycles"], vdd)
-        start, end = window_of(run, plan["cycles"])
+        start, end = loop.WINDOW_START, plan["cycles"]
         note(f"dj_pp_ps: peak-to-peak TIE of ck0 against T_ref/N over cycles {start} to {end} of the limit-cycle run, "
              f"a window of one {pattern}-cycle pattern or more that must hold {loop_measure.MIN_WINDOW_REVERSALS} "
              f"reversals of both signs, with the drift over whole patterns under "

@@ -183,7 +183,8 @@ def threshold_seen(phase_errors, decisions):
     errors = numpy.asarray(phase_errors, dtype=float)
     decisions = _decisions(decisions)
     if errors.ndim != 1 or errors.size != decisions.size or errors.size < 2:
-        raise ValueError(f"need equal lists of 2 or more phase errors and decisions, not {errors.size} and {decisions.size}")
+        raise ValueError(f"need equal lists of 2 or more phase errors and decisions, not {errors.size} and "
+                         f"{decisions.size}")
     if not numpy.all(numpy.isfinite(errors)):
         raise ValueError("a phase error is not finite")
     found = {}
