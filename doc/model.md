@@ -145,6 +145,18 @@ the model's filter, each with one deliberate bug, must fail it.
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter figures are estimates
 from simulated sensitivities and device noise.
 
+The kit's BSIM-CMG cards carry no noise parameters (no NOIA, NOIB, NOIC, EF or EM), so every .noise run uses the
+flicker defaults built into the model (BSIM-CMG 111.0.0, the kit's OSDI build). The ring's and the header's flicker
+share of rj_ps rests on these values, not on a fitted process:
+
+| parameter | default | unit |
+|---|---|---|
+| NOIA | 6.25e39 | s^(1-EF)/(eV m^3) |
+| NOIB | 3.125e24 | s^(1-EF)/(eV m) |
+| NOIC | 8.75e7 | m s^(1-EF)/eV |
+| EF | 1.0 | |
+| EM | 4.1e7 | V/m |
+
 - **Ring.** One transient at the code expected nearest 5 GHz injects 20 kicks of 2 fC into P0, 2.06 periods apart,
   so they fall at 20 phases spread over a little more than one cycle of P0. The delay of the ring's edges at each kick, over the charge, is the
   impulse sensitivity (s/C), fitted with a Fourier series. The ring is then frozen at 16 phases of one cycle (every
@@ -283,7 +295,7 @@ Every figure below comes from the model on block figures from the schematic (no 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | lock_time_us | 2.76 | 2.76 | 2.77 | max 4.0 |
-| rj_ps (estimate) | 0.39 | 0.53 | 0.29 | max 5.0 at ss, stretch 3.5 |
+| rj_ps (estimate, flicker at the model's defaults) | 0.39 | 0.53 | 0.29 | max 5.0 at ss, stretch 3.5 |
 | acq_bandwidth_mhz (widest gear) | 23.5 (third step) | 23.5 (acquisition) | 24.5 (acquisition) | max 31 |
 | track_bandwidth_mhz | 22.9 | 18.0 | 27.7 | 16 to 24 at tt |
 | dj_worst_ps (fraction) | 2.10 (0.67) | 2.44 (0.25) | 2.08 (0.375) | under 7, the plan's budget |
