@@ -194,6 +194,49 @@ def spiceinit(folder):
     return str(folder)
 
 
+# RUN ACCOUNTS
+# Every ngspice run of this process, failed attempts included, with its own CPU time from wait4 and its accepted time
+# points (0 for a run with no transient, or one that stopped before ngspice printed them).
+
+class Account:
+    def __init__(self, path, cpu_s, wall_s, points, failed):
+        self.path, self.cpu_s, self.wall_s, self.points, self.failed = Path(path), cpu_s, wall_s, points, failed
+
+
+_accounts = []
+_accounts_lock = threading.Lock()
+
+
+def accounts():
+    with _accounts_lock:
+        return list(_accounts)
+
+
+def total_points():
+    """Time points of every ngspice run of this process."""
+    return sum(account.points for account in accounts())
+
+
+def _logged_points(log):
+    found = re.findall(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", log)
+    return int(found[-1]) if found else 0
+
+
+def account_table(base=None):
+    """One line a run: its path below base, CPU s, wall s and time points."""
+    lines = []
+    for account in accounts():
+        path = account.path
+        if base is not None:
+            try:
+                path = path.relative_to(base)
+            except ValueError:
+                pass
+        lines.append(f"{str(path):44s} {account.cpu_s:8.1f} {account.wall_s:8.1f} {account.points:8d}"
+                     + ("  failed" if account.failed else ""))
+    return lines
+
+
 def run(deck, folder, name="run", priority=None):
     """Run one deck in batch mode, holding a slot of the pool at the given priority (a lower number goes first;
     by default NENFOLD_PRIORITY, else 5). Returns the log text; any ngspice error raises SimulationError."""
@@ -209,13 +252,23 @@ def run(deck, folder, name="run", priority=None):
     path.write_text(deck if deck.rstrip().lower().endswith(".end") else deck + "\n.end\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
     with slot(priority):
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = done.stdout
+        began = time.time()
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log = process.stdout.read()
+        process.stdout.close()
+
+        # wait4 in place of wait, for the run's own CPU time
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.time() - began
     (folder / f"{name}.log").write_text(log)
     found = [line for line in log.split("\n") if ERRORS.search(line) and "measure" not in line.lower()]
-    if done.returncode != 0 or found:
-        raise SimulationError(f"ngspice failed in {folder / name}.log: {(found or ['exit code %d' % done.returncode])[0].strip()}")
+    failed = process.returncode != 0 or bool(found)
+    with _accounts_lock:
+        _accounts.append(Account(folder / name, usage.ru_utime + usage.ru_stime, wall, _logged_points(log), failed))
+    if failed:
+        raise SimulationError(f"ngspice failed in {folder / name}.log: {(found or ['exit code %d' % process.returncode])[0].strip()}")
     if "Transient op finished" in log and os.environ.get("NENFOLD_STRICT_OP"):
         raise SimulationError(f"operating point found only by the transient fallback in {folder / name}.log")
     return log

@@ -1,6 +1,8 @@
 import threading
 import time
 
+import pytest
+
 from nenfold import spice
 
 
@@ -89,3 +91,33 @@ def test_dead_waiter_does_not_block(tmp_path, monkeypatch):
     (queue / "0-999999999-1-1").touch()
     with spice.slot(5) as index:
         assert index == 0
+
+
+# RUN ACCOUNTS
+
+RC_DECK = "* rc\nV1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 20n\nrusage tranpoints\n.endc\n.end\n"
+
+
+def accounts_since(count):
+    return spice.accounts()[count:]
+
+
+def test_every_run_is_counted_with_its_points(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOT_FOLDER", tmp_path / "slots")
+    before, points = len(spice.accounts()), spice.total_points()
+    log = spice.run(RC_DECK, tmp_path, "rc")
+    with pytest.raises(spice.SimulationError):
+        spice.run(RC_DECK.replace("R1 a b 1k", "X1 a b nosuch"), tmp_path, "bad")
+    rc, bad = accounts_since(before)
+    assert rc.points == spice.time_points(log, "rc") > 2000 and not rc.failed
+    assert rc.path == tmp_path / "rc" and rc.cpu_s >= 0 and rc.wall_s > 0
+    assert bad.points == 0 and bad.failed
+    assert spice.total_points() - points == rc.points
+    assert [line.split()[0] for line in spice.account_table(tmp_path)[-2:]] == ["rc", "bad"]
+    assert spice.account_table(tmp_path)[-1].endswith("failed")
+
+
+def test_logged_points_of_a_failed_transient():
+    assert spice._logged_points("Transient timepoints = 2817\n") == 2817
+    assert spice._logged_points("Transient timepoints = 12\nTransient timepoints = 40\n") == 40
+    assert spice._logged_points("doAnalyses: TRAN:  Timestep too small\n") == 0
