@@ -150,7 +150,11 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
         state = " ".join(f"v(xdco.p{j})={0 if j < 4 else high:g}" for j in range(8))
     initial = latched or from_initial
     lines.append(f".ic {state}")
-    lines.append(".option method=trap itl4=40 klu")
+
+    # At -40 C the held operating point is singular at the internal nodes of the off stacks' FinFETs and fails, and
+    # every deck then ran again from the reset state. A 10 Gohm shunt on every node gives them a path, and moved the
+    # frequencies at tt by 0.0001 percent.
+    lines.append(".option method=trap itl4=40 klu rshunt=1e10")
     traces = " ".join(vectors) + " i(vdco)"
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", f"save {traces}",
               f"tran {step:g} {stop:.6g} 0 {step:g}" + (" uic" if initial else ""),
