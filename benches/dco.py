@@ -16,7 +16,14 @@ WORKERS = 4  # the slot pool already bounds the runs of every bench on the machi
 TAPS = tuple(f"t{j}" for j in range(8))
 
 # The merged tap edges give a period from a window of nine edges, so a slot needs just over one period after its
-# settling time: 1.4 ns holds band 0 at ss (0.88 ns) and 0.8 ns band 4 at ss (0.47 ns).
+# settling time. At a corner of the limits file each band end gets 1.25 periods of an estimate 10 percent below
+# its frequency, from band 0's lowest code and a ratio a band (oscillator bench runs at tt and ff, the clean-clone
+# CI run at ss) and 30 percent more at the top of a band. A crossing, or a window with too few edges, takes the
+# slots that hold every band at ss: 1.4 ns for band 0 (0.88 ns) and 0.8 ns for band 4 (0.47 ns).
+RANGE_ESTIMATES = {"tt": (1.90e9, 1.18), "ss": (1.13e9, 1.17), "ff": (3.22e9, 1.155)}
+RANGE_END_RATIO = 1.3
+RANGE_WINDOW = 1.25
+RANGE_MARGIN = 0.9
 RANGE_SLOTS = (1.4e-9,) * 4 + (0.8e-9,) * 4
 RANGE_SETTLE = 0.2e-9
 
@@ -111,12 +118,41 @@ class Run:
 
 # DECKS
 
+def own_corner():
+    """The corner's name when its supply, temperature and parameters are the limits file's own, else None."""
+    name = spice.corner_name()
+    entry = spice.corners().get(name)
+    if entry is None:
+        return None
+    own = {"vdd": float(entry["vdd"]), "temp": float(entry["temp"])}
+    own.update({key: float(value) for key, value in entry.get("params", {}).items()})
+    return name if spice.parameters(name) == own else None
+
+
+def range_slots(codes):
+    """Slot of each band end from the corner's estimate, or None where there is no estimate."""
+    name = own_corner()
+    if name not in RANGE_ESTIMATES:
+        return None
+    low, ratio = RANGE_ESTIMATES[name]
+    estimates = [low * ratio ** band * (RANGE_END_RATIO if coarse else 1) for band, coarse, _ in codes]
+    return [RANGE_SETTLE + RANGE_WINDOW / (RANGE_MARGIN * f) + 2 * dcobench.EDGE for f in estimates]
+
+
 def range_run(folder, bands, steps=None):
     if steps is None:
         steps = LOW_BAND_STEPS if max(bands) < 4 else HIGH_BAND_STEPS
     codes = [(band, coarse, fine) for band in bands for coarse, fine in ((0, 0), (15, 63))]
-    slots = [RANGE_SLOTS[band] for band, _, _ in codes]
-    return Run(codes, slots, RANGE_SETTLE, folder, "range", steps)
+    slots = range_slots(codes)
+    if slots is not None:
+        try:
+            return Run(codes, slots, RANGE_SETTLE, folder, "range", steps)
+        except ValueError as error:
+            print(f"{folder}: {error}; the deck runs again with the slots that hold every band at ss")
+            for path in Path(folder).glob("range.*"):
+                if path.suffix != ".sp":
+                    path.rename(path.with_name("short_" + path.name))
+    return Run(codes, [RANGE_SLOTS[band] for band, _, _ in codes], RANGE_SETTLE, folder, "range", steps)
 
 
 def target_run(folder, band, coarse, steps=dcobench.STEPS):
@@ -219,7 +255,7 @@ def bench(workers):
     print(f"run folder: {folder}")
     pool = ThreadPoolExecutor(workers)
 
-    bands, runs = tuning_range(pool, folder)
+    bands, _ = tuning_range(pool, folder)
     report("f_low_ghz", min(low for low, _ in bands) / 1e9)
     report("f_high_ghz", max(high for _, high in bands) / 1e9)
     report("band_overlap_pct", measure.band_overlap_pct(bands), 3)
@@ -237,7 +273,6 @@ def bench(workers):
     report("target_band", band)
     report("target_coarse", coarse)
     target = target.result()
-    runs.append(target)
     for name, value in target_figures(target, band, coarse).items():
         report(name, value, 5 if name.startswith("lag_") else 4 if "ghz" in name else 3)
 
@@ -248,16 +283,13 @@ def bench(workers):
         print(f"latch deck: {error}")
         report("latch_start_ok", 0)
         raise
-    runs.append(latch)
     for name, value in latch_figures(latch, bands[band][0]).items():
         report(name, value)
 
     report("mismatch_draws_differ", int(draws.result()))
     found = []
     for seed, result in zip(SEEDS, seeds):
-        run = result.result()
-        runs.append(run)
-        found.append(seed_figures(run, band, coarse))
+        found.append(seed_figures(result.result(), band, coarse))
         report(f"spacing_seed{seed}_deg", found[-1]["spacing"], 3)
         report(f"fine_carry_seed{seed}_lsb", found[-1]["carry"], 3)
     pool.shutdown()
@@ -272,8 +304,16 @@ def bench(workers):
     report("weight_monotonic", int(all(figure["monotonic"] for figure in found)))
 
     report("dco_transistors", transistor_count(), 5)
+    run_costs(folder)
+
+
+def run_costs(folder):
+    """CPU time of the bench and its ngspice runs, and the time points of every run, failed attempts included."""
+    print("ngspice runs (CPU s, wall s, time points):")
+    for line in spice.account_table(folder):
+        print(f"  {line}")
     report("cpu_s", spice.cpu_seconds(), 4)
-    report("time_points", sum(run.points for run in runs), 7)
+    report("time_points", spice.total_points(), 7)
 
 
 # EVERY CODE
@@ -287,7 +327,7 @@ def every_code_deck(folder, band, coarse, seed):
         intervals = run.intervals(index)
         rows.append([seed, code[1], code[2], measure.spacing_error_of_intervals(intervals), run.frequencies[index]]
                     + list(intervals))
-    return rows, run.points
+    return rows
 
 
 def every_code(seeds, workers, name):
@@ -295,13 +335,12 @@ def every_code(seeds, workers, name):
     folder = spice.run_folder(name)
     print(f"run folder: {folder}")
     pool = ThreadPoolExecutor(workers)
-    bands, runs = tuning_range(pool, folder)
+    bands, _ = tuning_range(pool, folder)
     band = dcobench.target_band(bands)
     coarse_ci = dcobench.coarse_near_target(*bands[band])
     chosen = {code[1:] for code in spacing_codes(band) + carry_codes(band, coarse_ci)}
     report("target_band", band)
     report("target_coarse", coarse_ci)
-    points = sum(run.points for run in runs)
     header = ["seed", "coarse", "fine", "spacing_error_deg", "frequency_hz"] + [f"interval{j}_deg" for j in range(8)]
     codes = (dcobench.COARSE_MAX + 1) * (dcobench.FINE_MAX + 1)
 
@@ -319,9 +358,7 @@ def every_code(seeds, workers, name):
         if seed in pending:
             rows = []
             for result in pending[seed]:
-                found, counted = result.result()
-                rows += found
-                points += counted
+                rows += result.result()
             with path.open("w", newline="") as handle:
                 writer = csv.writer(handle)
                 writer.writerow(header)
@@ -352,8 +389,7 @@ def every_code(seeds, workers, name):
         report("bench_codes_spacing_error_deg", measure.worst_of_seeds(short, "max"), 3)
         report("every_code_mean_plus_3sigma_deg", numpy.mean(worst) + 3 * numpy.std(worst, ddof=1), 3)
         report("every_code_spacing_error_deg", measure.worst_of_seeds(worst, "max"), 3)
-    report("cpu_s", spice.cpu_seconds(), 4)
-    report("time_points", points, 8)
+    run_costs(folder)
 
 
 # STEP STUDY
@@ -387,9 +423,9 @@ def step_study(steps, kinds, workers):
         except spice.SimulationError as error:
             return error
 
-    runs, band, coarse = [], None, None
+    band = coarse = None
     if set(kinds) - {"range0", "range1"}:
-        bands, runs = tuning_range(pool, folder / "bench")
+        bands, _ = tuning_range(pool, folder / "bench")
         band = dcobench.target_band(bands)
         coarse = dcobench.coarse_near_target(*bands[band])
         print(f"band {band}, coarse {coarse}")
@@ -410,20 +446,17 @@ def step_study(steps, kinds, workers):
     decks = {key: result.result() for key, result in decks.items()}
     pool.shutdown()
 
-    points = sum(run.points for run in runs)
     for (step, kind), run in sorted(decks.items()):
         if isinstance(run, Exception):
             print(f"{kind} at {step * 1e12:g} ps stopped: {run}")
         else:
-            points += run.points
             print(f"{kind} at {step * 1e12:g} ps: {run.points} points")
     for kind in kinds:
         for step in steps:
             pair = decks[step, kind], decks[step / 2, kind]
             if not any(isinstance(run, Exception) for run in pair):
                 print(compare(kind, step, *pair, band, coarse))
-    report("cpu_s", spice.cpu_seconds(), 4)
-    report("time_points", points, 7)
+    run_costs(folder)
 
 
 def seed_list(text):
