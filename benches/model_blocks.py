@@ -20,10 +20,11 @@ F_REF = 312.5e6
 TARGET = 5e9
 TAPS = tuple(f"t{j}" for j in range(8))
 NODES = tuple(f"p{j}" for j in range(8))
-WORKERS = 4                                     # ngspice runs of this bench at once, the calling thread's included
+WORKERS = 4                                     # ngspice runs of this bench at once
 
 # FREQUENCY DECKS
-SETTLE = 0.2e-9                                 # a fine step settles within one period; see doc/model.md
+SETTLE = 0.2e-9                                 # after a band change
+CODE_SETTLE = 0.1e-9                            # after a weight change of 64 fine units or less
 FIRST_SETTLE = 0.8e-9                           # the ring supply drifts for about 2 ns after reset
 WINDOW_PERIODS = 1.4                            # merged tap edges need just over one period
 LOW_EDGE_GHZ = {"tt": 1.91, "ss": 1.13, "ff": 3.23}  # lowest band's lowest code, oscillator bench
@@ -124,12 +125,12 @@ def simulate(codes, slots, folder, name, extra="", vectors=TAPS):
     return wave, starts, stop, spice.time_points(log, folder / f"{name}.log")
 
 
-def slot_for(frequency):
-    return SETTLE + WINDOW_PERIODS / frequency + 2 * dcobench.EDGE
+def slot_for(frequency, settle=SETTLE):
+    return settle + WINDOW_PERIODS / frequency + 2 * dcobench.EDGE
 
 
-def slot_frequencies(wave, starts, stop, vdd):
-    windows = dcobench.windows(starts, stop, SETTLE)
+def slot_frequencies(wave, starts, stop, vdd, settle=SETTLE):
+    windows = dcobench.windows(starts, stop, settle)
     windows[0] = (windows[0][0] + FIRST_SETTLE, windows[0][1])
     found = []
     for window in windows:
@@ -167,10 +168,10 @@ def measure_table(folder, band, coarses, carry, f_mid, name="table"):
         codes += [(band, coarse, 0), (band, coarse, 63)]
         if coarse == carry:
             codes += [(band, coarse, 31), (band, coarse, 32)]
-    slots = [slot_for(0.85 * f_mid * COARSE_RATIO ** (coarse - 8)) for _, coarse, _ in codes]
+    slots = [slot_for(0.85 * f_mid * COARSE_RATIO ** (coarse - 8), CODE_SETTLE) for _, coarse, _ in codes]
     slots[0] += FIRST_SETTLE
     wave, starts, stop, points = simulate(codes, slots, folder, name, vectors=TAPS + ("sf5", "f5"))
-    table = dict(zip(codes, slot_frequencies(wave, starts, stop, vdd)))
+    table = dict(zip(codes, slot_frequencies(wave, starts, stop, vdd, CODE_SETTLE)))
 
     # f5 switches at every change between fine 0 and 63
     source = measure.crossings(wave["time"], wave["sf5"], vdd / 2, "rise")
@@ -255,13 +256,16 @@ def code_lines(code, vdd):
     return lines
 
 
-def ring_noise_deck(code, state):
+def ring_noise_deck(code, state, stepping=True):
     """The ring frozen at one state, with P0's current sensed for .noise."""
     vdd = spice.parameters()["vdd"]
     lines = ["* ring noise at a frozen phase", spice.header().rstrip(), ".param mismatch=0",
              spice.include(*dcobench.LEAVES).rstrip(),
              "* At -40 C the operating point fails without a path to ground on the series nodes of the off stacks.",
-             ".option rshunt=1e10", "", "* SUPPLIES AND CODES",
+             ".option rshunt=1e10",
+             "* Source stepping alone finds the frozen ring's operating point in about 60 iterations, where the",
+             "* default order spends about 600 on a failed Newton run and gmin stepping.",
+             ".option noopiter gminsteps=0" if stepping else "", "", "* SUPPLIES AND CODES",
              "Vdco vdco 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", "Vrst rst 0 0", *code_lines(code, vdd), "",
              "* RING", ring_body(), "Xbias vss vbp vdd vss bias", "",
              "* HELD NODES", f"Vhold0 p0 0 dc {state['p0']:.6f} ac 1", "Hsense sense 0 Vhold0 1",
@@ -274,7 +278,13 @@ def ring_noise_deck(code, state):
 def ring_noise_phase(folder, code, state):
     folder = Path(folder)
     (folder / "phase.raw").unlink(missing_ok=True)
-    spice.run(ring_noise_deck(code, state), folder, "ring_noise")
+
+    # A phase whose operating point source stepping does not find runs again in the default order
+    try:
+        spice.run(ring_noise_deck(code, state), folder, "ring_noise")
+    except spice.SimulationError:
+        (folder / "ring_noise.log").rename(folder / "ring_noise.attempt1.log")
+        spice.run(ring_noise_deck(code, state, stepping=False), folder, "ring_noise")
     frequency, spectra = noise.read_noise_raw(folder / "phase.raw")
     return noise.split_sources(frequency, spectra, WHITE_AT, FLICKER_AT)
 
@@ -344,6 +354,7 @@ def measure_saff(folder):
 
 # DIVIDER
 DIVIDER_STEP = 2e-12                             # delays only, no frequency
+DIVIDER_SETTLE = 2                              # division periods for start-up; it divides by N from the second on
 DIVIDER_PERIODS = 4.5                           # division periods after the start-up ones, three of them counted
 
 def measure_divider(folder, ratio):
@@ -353,7 +364,8 @@ def measure_divider(folder, ratio):
     folder = Path(folder)
     name = f"n{ratio}"
     period = 1 / (ratio * F_REF)
-    text, start = divider_bench.deck(ratio, ratio * F_REF, DIVIDER_STEP, f"{name}.txt")
+    text, _ = divider_bench.deck(ratio, ratio * F_REF, DIVIDER_STEP, f"{name}.txt")
+    start = divider_bench.RAMP + DIVIDER_SETTLE * ratio * period
     text, count = re.subn(r"(?m)^\.tran (\S+) \S+", lambda found: f".tran {found[1]} {start + DIVIDER_PERIODS * ratio * period:.6g}", text)
     if count != 1:
         raise ValueError("the divider deck has no single .tran line")
@@ -394,16 +406,17 @@ def measure_divider(folder, ratio):
 
 def measure_dco(folder, pool, then=None):
     """Band frequencies, the table of the band near 5 GHz, impulse sensitivity and noise of the ring. then() is
-    called once the oscillator's longest decks are queued, to queue other blocks behind them."""
+    called once the band deck is queued, to queue other blocks beside it."""
     folder = Path(folder)
-    bands, points = measure_bands(folder / "bands")
+    queued = pool.submit(measure_bands, folder / "bands")
+    if then is not None:
+        then()
+    bands, points = queued.result()
     band, coarse = target_code(bands)
     f_mid = bands[band]
     lower = pool.submit(measure_table, folder / "table_low", band, range(0, 8), coarse, f_mid, "table_low")
     upper = pool.submit(measure_table, folder / "table_high", band, range(8, 16), coarse, f_mid, "table_high")
     kicked = pool.submit(measure_isf, folder / "isf", (band, coarse, 32), f_mid * COARSE_RATIO ** (coarse - 8))
-    if then is not None:
-        then()
     sensitivity = kicked.result()
     supply = pool.submit(measure_supply_noise, folder / "supply_noise",
                          float(numpy.mean([state["vr"] for state in sensitivity["frozen"]])))
@@ -424,11 +437,12 @@ def measure_dco(folder, pool, then=None):
 
 
 def measure_blocks(folder, ratios=(13, 14, 15, 16), parts=("dco", "saff", "divider")):
-    """Every block measurement the model needs, with at most WORKERS ngspice runs at once: the oscillator's chain in
-    the calling thread, the rest in a pool. Returns the raw measurements."""
+    """Every block measurement the model needs, with at most WORKERS ngspice runs at once. Returns the raw
+    measurements."""
     folder = Path(folder)
     began = time.time()
     results = {}
+
     queued = {}
 
     def others():
@@ -437,7 +451,9 @@ def measure_blocks(folder, ratios=(13, 14, 15, 16), parts=("dco", "saff", "divid
         if "divider" in parts:
             queued["divider"] = {ratio: pool.submit(measure_divider, folder / "divider", ratio) for ratio in ratios}
 
-    with ThreadPoolExecutor(WORKERS - 1) as pool:
+    # The detector and divider decks need nothing from the oscillator, so they run beside the band deck, whose
+    # result every other oscillator deck waits for.
+    with ThreadPoolExecutor(WORKERS) as pool:
         if "dco" in parts:
             results["dco"], results["dco_points"] = measure_dco(folder / "dco", pool, others)
         else:

@@ -31,18 +31,20 @@ the same corner by the model bench, `python3 benches/pll.py model` (`make model`
 
 `benches/model_blocks.py` runs the decks below at the bench's corner, at most four at once through the slot pool. The
 oscillator decks are the oscillator bench's deck with the ring written out flat, so that its nodes can be kicked and
-held, and each steps its codes in slots of 0.2 ns settling and 1.4 periods of merged tap edges. The first slot of
-every deck is 0.8 ns longer, because the ring supply drifts for about 2 ns after reset.
+held, and each steps its codes in slots of 1.4 periods of merged tap edges after a settling time: 0.2 ns after a
+band change, 0.1 ns after a change of the coarse or fine code. The first slot of every deck is 0.8 ns longer,
+because the ring supply drifts for about 2 ns after reset. The detector and divider decks run beside the band deck,
+and the table and impulse-sensitivity decks start when it ends.
 
 | deck | what it gives |
 |---|---|
 | bands | every band at coarse 8, fine 32 |
 | table_low, table_high | fine 0 and 63 at coarse 0 to 7 and 8 to 15 of the band nearest 5 GHz, fine 31 and 32 at the coarse code expected nearest 5 GHz, and the code buffer's delay |
 | isf | 20 kicks of 2 fC into P0 and four of 10 fC into the ring supply at that code, and the ring's node voltages over one cycle |
-| ring_noise | .noise of the ring frozen at 16 phases, at 1 kHz and 10 MHz, per device |
+| ring_noise | .noise of the ring frozen at 16 phases, at 1 kHz and 10 MHz, per device; the operating point by source stepping, or in ngspice's default order where that fails |
 | supply_noise | .noise of the header and bias with the ring supply held |
 | saff | the SAFF bench's coarse pass and one fine pass about its flip |
-| divider | the divider bench's deck at N times 312.5 MHz for N = 13 to 16, at a 2 ps step and 4.5 division periods after start-up |
+| divider | the divider bench's deck at N times 312.5 MHz for N = 13 to 16, at a 2 ps step and 4.5 division periods after two of start-up |
 
 Every figure the model takes is printed by the bench and saved with the raw measurements in blocks.json in the run
 folder. A missing or garbled figure stops the bench (`Figures.from_measurements` raises).
