@@ -64,10 +64,6 @@ def measure(folder, parts=("dco", "saff", "divider"), ratios=RATIOS):
     return Figures.from_measurements(raw, record["corner"], record["vdd"], record["temperature"]), raw, path
 
 
-def time_points(raw):
-    return raw["dco_points"] + raw["saff"]["points"] + sum(entry["points"] for entry in raw["divider"].values())
-
-
 def block_report(figures, raw):
     dco = figures.dco
     band, coarse, fine = dco.lock_code(RATIO * F_REF)
@@ -166,9 +162,14 @@ def cold_starts(figures):
 
 def model_report(figures, folder):
     began = spice.cpu_seconds()
+    parts = {}
     source = f"block figures of run {folder} at {figures.corner}"
 
+    def part(name):
+        parts[name] = spice.cpu_seconds() - began - sum(parts.values())
+
     values, fraction, grid, carry = deterministic_jitter(figures)
+    part("dj")
     note(f"dj_worst_ps: model, noiseless, N = 16, tracking gear Kp {TRACKING.kp_lsb:g} LSB Ki 2^-{TRACKING.ki_shift}, "
          f"lock-code fraction swept in {len(FRACTIONS)} steps holding the 1/16 grid; {source}")
     report("dj_worst_ps", values.max() * 1e12, 4)
@@ -180,6 +181,7 @@ def model_report(figures, folder):
     report("dj_carry_ps", carry * 1e12, 4)
 
     gears = bandwidths(figures)
+    part("bandwidth")
     for name, (gear, loop, sigma) in gears.items():
         note(f"{name}_bandwidth_mhz: model, open-loop crossover of the linearised gear (Kp {gear.kp_lsb:g} LSB, "
              f"Ki 2^-{gear.ki_shift}, {gear.latency} extra cycle of latency) at N = 16, detector gain sqrt(2/pi)/sigma "
@@ -196,6 +198,7 @@ def model_report(figures, folder):
     report("acq_bandwidth_mhz", gears[widest][1].crossover() / 1e6, 4)
 
     step_report(figures, source, float(numpy.argmax(grid)) / study.GRID)
+    part("step")
 
     rms, frequency, psd = study.random_jitter(figures, gears["track"][1], RATIO)
     note("rj_ps: estimate from simulated sensitivities and device noise (impulse sensitivity of the ring from charge "
@@ -209,6 +212,7 @@ def model_report(figures, folder):
                   header="frequency " + " ".join(sorted(psd)))
 
     times = cold_starts(figures)
+    part("lock_time")
     failed = [key for key, (found, _) in times.items() if found is None]
     worst_key = max(times, key=lambda key: math.inf if times[key][0] is None else times[key][0])
     note(f"lock_time_us: model, cold start from reset release (bias settle, band and coarse search, "
@@ -224,7 +228,11 @@ def model_report(figures, folder):
     for ratio in RATIOS:
         found = [times[key][0] for key in times if key[0] == ratio]
         report(f"lock_time_n{ratio}_us", max(math.inf if value is None else value for value in found) * 1e6, 4)
+    note("model_cpu_s: the loop model's own CPU time, with its DJ sweeps, bandwidth runs, step responses and cold "
+         "starts apart")
     report("model_cpu_s", spice.cpu_seconds() - began, 4)
+    for name, seconds in parts.items():
+        report(f"model_{name}_cpu_s", seconds, 3)
 
 
 # LOOP BENCH SUPPORT
@@ -265,8 +273,12 @@ def main():
     note(f"block figures below: schematic block benches at {figures.corner}, run {folder / 'blocks'}, saved in {path}")
     block_report(figures, raw)
     model_report(figures, folder)
-    note("cpu_s and time_points: this script and every ngspice run it waited for")
-    report("time_points", 0 if arguments.blocks else time_points(raw), 8)
+    note("ngspice runs (CPU s, wall s, time points):")
+    for line in spice.account_table(folder):
+        note(f"  {line}")
+    note("cpu_s and time_points: this script and every ngspice run it waited for, failed attempts included")
+    report("ngspice_cpu_s", sum(account.cpu_s for account in spice.accounts()), 5)
+    report("time_points", spice.total_points(), 8)
     report("cpu_s", spice.cpu_seconds(), 5)
     report("wall_s", time.time() - began, 5)
     return 0
