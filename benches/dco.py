@@ -16,14 +16,7 @@ WORKERS = 4  # the slot pool already bounds the runs of every bench on the machi
 TAPS = tuple(f"t{j}" for j in range(8))
 
 # The merged tap edges give a period from a window of nine edges, so a slot needs just over one period after its
-# settling time. At a corner of the limits file each band end gets 1.25 periods of an estimate 10 percent below
-# its frequency, from band 0's lowest code and a ratio a band (oscillator bench runs at tt and ff, the clean-clone
-# CI run at ss) and 30 percent more at the top of a band. A crossing, or a window with too few edges, takes the
-# slots that hold every band at ss: 1.4 ns for band 0 (0.88 ns) and 0.8 ns for band 4 (0.47 ns).
-RANGE_ESTIMATES = {"tt": (1.90e9, 1.18), "ss": (1.13e9, 1.17), "ff": (3.22e9, 1.155)}
-RANGE_END_RATIO = 1.3
-RANGE_WINDOW = 1.25
-RANGE_MARGIN = 0.9
+# settling time: 1.4 ns holds band 0 at ss (0.88 ns) and 0.8 ns band 4 at ss (0.47 ns).
 RANGE_SLOTS = (1.4e-9,) * 4 + (0.8e-9,) * 4
 RANGE_SETTLE = 0.2e-9
 
@@ -118,41 +111,12 @@ class Run:
 
 # DECKS
 
-def own_corner():
-    """The corner's name when its supply, temperature and parameters are the limits file's own, else None."""
-    name = spice.corner_name()
-    entry = spice.corners().get(name)
-    if entry is None:
-        return None
-    own = {"vdd": float(entry["vdd"]), "temp": float(entry["temp"])}
-    own.update({key: float(value) for key, value in entry.get("params", {}).items()})
-    return name if spice.parameters(name) == own else None
-
-
-def range_slots(codes):
-    """Slot of each band end from the corner's estimate, or None where there is no estimate."""
-    name = own_corner()
-    if name not in RANGE_ESTIMATES:
-        return None
-    low, ratio = RANGE_ESTIMATES[name]
-    estimates = [low * ratio ** band * (RANGE_END_RATIO if coarse else 1) for band, coarse, _ in codes]
-    return [RANGE_SETTLE + RANGE_WINDOW / (RANGE_MARGIN * f) + 2 * dcobench.EDGE for f in estimates]
-
-
 def range_run(folder, bands, steps=None):
     if steps is None:
         steps = LOW_BAND_STEPS if max(bands) < 4 else HIGH_BAND_STEPS
     codes = [(band, coarse, fine) for band in bands for coarse, fine in ((0, 0), (15, 63))]
-    slots = range_slots(codes)
-    if slots is not None:
-        try:
-            return Run(codes, slots, RANGE_SETTLE, folder, "range", steps)
-        except ValueError as error:
-            print(f"{folder}: {error}; the deck runs again with the slots that hold every band at ss")
-            for path in Path(folder).glob("range.*"):
-                if path.suffix != ".sp":
-                    path.rename(path.with_name("short_" + path.name))
-    return Run(codes, [RANGE_SLOTS[band] for band, _, _ in codes], RANGE_SETTLE, folder, "range", steps)
+    slots = [RANGE_SLOTS[band] for band, _, _ in codes]
+    return Run(codes, slots, RANGE_SETTLE, folder, "range", steps)
 
 
 def target_run(folder, band, coarse, steps=dcobench.STEPS):
@@ -205,7 +169,7 @@ def tuning_range(pool, folder):
     bands = []
     for run in runs:
         bands += [(run.frequency((band, 0, 0)), run.frequency((band, 15, 63))) for band in sorted({c[0] for c in run.codes})]
-    return bands, runs
+    return bands
 
 
 def latch_figures(run, expected):
@@ -255,7 +219,7 @@ def bench(workers):
     print(f"run folder: {folder}")
     pool = ThreadPoolExecutor(workers)
 
-    bands, _ = tuning_range(pool, folder)
+    bands = tuning_range(pool, folder)
     report("f_low_ghz", min(low for low, _ in bands) / 1e9)
     report("f_high_ghz", max(high for _, high in bands) / 1e9)
     report("band_overlap_pct", measure.band_overlap_pct(bands), 3)
@@ -335,7 +299,7 @@ def every_code(seeds, workers, name):
     folder = spice.run_folder(name)
     print(f"run folder: {folder}")
     pool = ThreadPoolExecutor(workers)
-    bands, _ = tuning_range(pool, folder)
+    bands = tuning_range(pool, folder)
     band = dcobench.target_band(bands)
     coarse_ci = dcobench.coarse_near_target(*bands[band])
     chosen = {code[1:] for code in spacing_codes(band) + carry_codes(band, coarse_ci)}
@@ -425,7 +389,7 @@ def step_study(steps, kinds, workers):
 
     band = coarse = None
     if set(kinds) - {"range0", "range1"}:
-        bands, _ = tuning_range(pool, folder / "bench")
+        bands = tuning_range(pool, folder / "bench")
         band = dcobench.target_band(bands)
         coarse = dcobench.coarse_near_target(*bands[band])
         print(f"band {band}, coarse {coarse}")
