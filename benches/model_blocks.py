@@ -442,7 +442,6 @@ def measure_blocks(folder, ratios=(13, 14, 15, 16), parts=("dco", "saff", "divid
     folder = Path(folder)
     began = time.time()
     results = {}
-
     queued = {}
 
     def others():
