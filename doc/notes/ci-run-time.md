@@ -130,3 +130,96 @@ ended; the same order held in the run of 2e6dfa2. The loop bench at ff, the long
 minutes late, and its fit needed a second fine pass, so its transistor runs started about 45 minutes into the benches.
 That alone puts the run near 95 minutes. Listing the loop bench first in signoff/nenfold.toml, so that its three
 corners are among the first eight runs, is the next change to try; it has not been made or run.
+
+## Costs of the oscillator and model benches
+
+`nenfold.spice` keeps the CPU time (from wait4), wall time and time points of every ngspice run, failed attempts
+included, and both benches print a line a run, then cpu_s and time_points over every run. The model bench also
+prints ngspice_cpu_s and model_cpu_s, with the loop model's parts apart. The runs below were made outside CI at pool
+priority 6, one bench at a time, while other work held 4 to 8 cores, and the cost of a time point moved with that
+load: the same 3,931-point seed deck of the dco bench cost 88 to 131 s over these runs.
+
+### Where the time went, at ef5e493
+
+| model bench at tt | CPU s | time points |
+|---|---|---|
+| band deck | 127 | 5,295 |
+| table decks, coarse 0 to 7 and 8 to 15 | 209, 184 | 8,520, 7,342 |
+| impulse-sensitivity deck | 198 | 8,268 |
+| ring noise, 16 frozen phases | 107 | |
+| SAFF coarse and fine passes | 163 | 91,534 |
+| divider at N = 13 to 16 | 121 | 53,433 |
+| loop model: DJ sweeps 9.9, bandwidth runs 3.0, step responses 0.1, cold starts and the rest 4.3 | 17 | |
+| in all (cpu_s) | 1,130 | 174,392 |
+
+The loop model is 1.5 percent of the bench, so the cost is in the decks. Each ring noise deck spent about 4 of its
+6 s on an operating point of 587 iterations (a failed Newton run, then gmin stepping). The wall time was 492 s: the
+band deck, then the impulse-sensitivity deck and the 16 noise decks, which waited behind the detector and divider
+decks queued before them.
+
+The dco bench at tt cost 1,412 s (range decks 164 and 184 s, target 129, latched start 50, eight seeds 102 to
+122 s each). At ff it cost 1,897 s, of which 442 s went to failed attempts (design note: dco bench run time,
+Operating point at ff).
+
+### Changes
+
+- Oscillator decks: a 10 Gohm shunt on every node, so that the held operating point converges at ff.
+- Ring noise decks: the operating point by source stepping alone (about 60 iterations), with ngspice's default order
+  as a fallback. The ring's white and flicker coefficients moved by 2e-6 and 1e-7 of their values.
+- Table decks of the model bench: 0.1 ns of settling after a code change (design note: Step study of the oscillator
+  decks, Slots of the model bench's table decks).
+- Divider decks of the model bench: the 4.5 division periods start after two periods of start-up, not three. The
+  divider divides by N from its second period on, and fb_delay and every cnt delay read the same to 3e-16 s.
+- The detector and divider decks run beside the band deck, and the noise decks start when the impulse-sensitivity
+  deck ends. The critical path is the band deck and then the impulse-sensitivity deck, about 330 s on free slots.
+
+Shorter range slots in the dco bench were tried and not taken, because they moved the band ends by 0.056 percent.
+The loop model's work was left as it is, because all of it needs the table decks, which end with the last decks of
+the bench, and it takes 13 to 19 s.
+
+### Results
+
+| bench | corner | CI run of 2e6dfa2: CPU s, time points | before, ef5e493 | after | after: time points, wall s |
+|---|---|---|---|---|---|
+| dco | tt | 1,372, 52,054 | 1,412 | 1,263 (2ad2d61) | 52,054, not printed |
+| dco | ff | 1,789, 54,246 | 1,897 (57,063 points with the failed attempts) | 1,428 (2ad2d61) | 55,530, not printed |
+| model | tt | 1,160, 174,392, wall 1,793 | 1,130, wall 492 | 1,119 (262fbe5) | 165,032, 626 |
+| model | ss | 1,055, 176,941, wall 1,795 | not run | 951 (262fbe5) | 167,579, 346 |
+
+The model run at tt met the heaviest load of these runs: its unchanged decks cost 12 to 16 percent more than before
+(impulse-sensitivity deck 221 against 198 s, SAFF passes 189 against 163 s). At the load of the run before, the
+bench comes to about 965 s. The dco bench at tt runs the same decks as before, and its lower figure is the lighter
+load.
+
+Figures against the CI run of 2e6dfa2 (README results table):
+
+| figure | tt before | tt after | other corner before | after |
+|---|---|---|---|---|
+| dco.f_low_ghz | 1.906 | 1.906 | ff 3.22 | 3.221 |
+| dco.f_high_ghz | 8.095 | 8.095 | ff 11.76 | 11.76 |
+| dco.band_overlap_pct | 39.3 | 39.3 | ff 45.3 | 45.4 |
+| dco.spacing_error_deg | 3.16 | 3.16 | ff 3.00 | 2.93 |
+| dco.latch_start_ok | 1 | 1 | ff 1 | 1 |
+| dco.fine_carry_min_lsb | 0.339 | 0.340 | ff 0.385 | 0.414 |
+| dco.fine_carry_max_lsb | 1.37 | 1.37 | ff 1.34 | 1.37 |
+| model.lock_time_us | 2.755 | 2.55 | ss 2.755 | 2.755 |
+| model.rj_ps | (0.382) | (0.377) | ss 0.571 | 0.5715 |
+| model.acq_bandwidth_mhz | 24.58 | 24.85 | ss 23.42 | 23.34 |
+| model.track_bandwidth_mhz | 23.69 | 23.28 | ss (18.91) | (18.92) |
+| model.dj_worst_ps | 2.207 | 2.203 | ss 2.813 | 2.81 |
+
+The table frequencies moved by at most 0.0054 percent at tt, and the model's noisy figures follow: the bandwidths
+come from the rms phase error of a noisy run, and the lock time is the worst of 48 cold starts, so it moves in steps
+of the lock detector's 64-cycle count window (0.205 us). At tt the worst cold start moved from N = 15 to N = 13.
+
+Runs: `CORNER=c NENFOLD_PRIORITY=6 python3 benches/dco.py` and `... benches/pll.py model`, run folders
+build/runs/CORNER/dco and build/runs/CORNER/model; the runs before on the tree of ef5e493 with the run accounts of
+3319187.
+
+### Open
+
+- The model bench is near 950 to 970 CPU s a corner, not the 700 s that leaves room for the detector's measurement in
+  the loop's own setup (up to 300 s). The band, table and impulse-sensitivity decks (about 660 s) run at the step of
+  the step study, which gave 0.037 percent at 2 ps near 5 GHz, with the code list and kick count the model takes.
+  The SAFF passes (about 160 s) were not changed here.
+- The dco bench at ff is near its 1,450 s: the deck of bands 0 to 3 still stops at 2 ps and runs again at 1.5 ps.

@@ -36,3 +36,43 @@ the nodes held at the reset state fails there on every deck and each deck runs a
 note: DCO decks that start latched). That case is open.
 
 Runs: `signoff sim signoff/nenfold.toml dco --corner tt`, then ss, then ff, commit 1d4822a, outside CI.
+
+## Operating point at ff
+
+### Failure
+
+At ff (-40 °C) the operating point held at the reset state failed on every deck but the latched one. ngspice found
+the matrix singular at the internal nodes of FinFETs in the off stacks (for example n.xdco.xnode2.nf1mn2#di and
+n.xdco.xnode0.nc1mp1#t), and dynamic gmin stepping, true gmin stepping, source stepping and the transient operating
+point failed in turn. Each deck then ran again from the reset state with `uic`. The failed attempts took 20 to 41 s
+each, 352 s of the bench's 1,897 s. The deck of bands 0 to 3 also stopped at 2 ps (Newton at node b1 at 5.5 ns, 90 s
+and 2,817 time points) and ran again at 1.5 ps.
+
+Run: `CORNER=ff NENFOLD_PRIORITY=6 python3 benches/dco.py` on the tree of ef5e493 with the slot pool's run accounts
+of 3319187, outside CI.
+
+### Fix
+
+Every oscillator deck carries `.option rshunt=1e10`, as the model bench's noise decks already did. The held
+operating point then converged at ff in 5 to 8 s on three scratch decks (no mismatch, seeds 1 and 5), and every
+deck starts from it, as at tt and ss. At tt the band ends moved by at most 0.0001 percent and the fine carries by
+at most 0.01 LSB (seed 4: 0.340 against 0.339 LSB).
+
+At ff the figures moved, because the decks no longer start from the reset state:
+
+| figure | reset-state start | held operating point |
+|---|---|---|
+| f_low_ghz | 3.220 | 3.221 |
+| band_overlap_pct | 45.3 | 45.4 |
+| spacing_error_deg | 3.00 | 2.93 |
+| fine_carry_min_lsb | 0.385 | 0.414 |
+| fine_carry_max_lsb | 1.34 | 1.37 |
+| fine_carry_step_lsb (no mismatch) | 0.751 ± 0.061 | 0.764 ± 0.008 |
+
+The bench took 1,428 s at ff (55,530 time points, of which 1,394 in the failed 2 ps attempt) against 1,897 s. The
+deck of bands 0 to 3 still stops at 2 ps, now at 2.7 ns, and runs again at 1.5 ps; that costs about 45 s and
+2,100 more time points. The crossing at ss and -40 °C (design note: DCO decks at ss and -40 °C read the first slot
+before the ring settles) was not run again with the shunt.
+
+Runs: `CORNER=tt NENFOLD_PRIORITY=6 python3 benches/dco.py` and the same at ff, commit 2ad2d61, run folders
+build/runs/tt/dco and build/runs/ff/dco, outside CI.

@@ -52,3 +52,37 @@ earlier runs had shown, and without a step limit the deck stops at the band swit
 
 Measured against a 0.75 ps reference in an earlier study, the 4.81 GHz oscillator read -0.018 percent at 1.5 ps,
 -0.04 at 2.5 ps, -0.07 at 3 ps and -0.24 at 5 ps. The decks near 5 GHz here agree with the first of these.
+
+## Slots of the model bench's table decks
+
+The model bench's two table decks settle for 0.1 ns after each code change, where they settled for 0.2 ns. Every
+change in them moves the weight by 64 fine units or less (fine 0 to 63, 63 to 31, 31 to 32, 63 to the next coarse
+code's 0), which the oscillator bench's spacing slots also settle in 0.1 ns. The band deck keeps 0.2 ns for its band
+changes. We compared each table with the run of 0.2 ns, with the same band, carry coarse code and frequency
+estimate:
+
+| corner | largest change of a code | mean change | carry step (fine 31 to 32) | time points |
+|---|---|---|---|---|
+| tt | 0.0054 % (band 5, coarse 8, fine 63) | +0.002 % | 0.768 against 0.768 LSB | 13,596 against 15,862 |
+| ss | 0.0122 % (band 7, coarse 4, fine 0) | +0.006 % | 0.680 against 0.671 LSB | 14,285 against 16,553 |
+
+The later codes of a deck now come up to 1.7 ns earlier after the start, and the frequency still drifts then
+(design note: DCO frequency drift after the start), which gives the small positive shift at ss. Read from one
+waveform at tt, with only the window moved 0.1 ns earlier, no code moved by more than 0.0066 percent. The code
+buffer's delay read 18.30 against 18.34 ps at tt and 22.69 against 22.63 ps at ss.
+
+Runs: `CORNER=tt NENFOLD_PRIORITY=6 python3 benches/pll.py model` on the tree of ef5e493 and at 262fbe5; at ss the
+bench at 262fbe5 (run folder build/runs/ss/model) against the two table decks run again with 0.2 ns through
+`model_blocks.measure_table` from a scratch script, with that run's band, carry code and band frequency, outside
+CI.
+
+## Shorter range slots, not taken
+
+We tried range slots sized from each corner's band ends (1.25 periods of an estimate 10 percent below each end, 0.5
+to 1.0 ns at tt where the slots are 1.4 and 0.8 ns). The two range decks at tt took 3,723 and 5,401 time points
+instead of 6,312 and 7,762, but the band ends read up to 0.056 percent higher (band 0 at full weight), because each
+code came earlier after the start while the switched-out band elements' plates still drift. That is over
+0.02 percent, so the range decks keep their slots.
+
+Runs: `CORNER=tt NENFOLD_PRIORITY=6 python3 benches/dco.py` at ef5e493 and at 317f144, each band end read over its
+own windows from the waveform of each run, outside CI.
