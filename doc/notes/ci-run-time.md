@@ -163,7 +163,8 @@ Operating point at ff).
 
 ### Changes
 
-- Oscillator decks: a 10 Gohm shunt on every node, so that the held operating point converges at ff.
+- Oscillator decks: a 10 Gohm shunt on every node, so that the held operating point converges at ff. The loop
+  bench's oscillator fit builds its decks the same way and carries the shunt too; the loop bench was not run here.
 - Ring noise decks: the operating point by source stepping alone (about 60 iterations), with ngspice's default order
   as a fallback. The ring's white and flicker coefficients moved by 2e-6 and 1e-7 of their values.
 - Table decks of the model bench: 0.1 ns of settling after a code change (design note: Step study of the oscillator
