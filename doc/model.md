@@ -31,18 +31,20 @@ the same corner by the model bench, `python3 benches/pll.py model` (`make model`
 
 `benches/model_blocks.py` runs the decks below at the bench's corner, at most four at once through the slot pool. The
 oscillator decks are the oscillator bench's deck with the ring written out flat, so that its nodes can be kicked and
-held, and each steps its codes in slots of 0.2 ns settling and 1.4 periods of merged tap edges. The first slot of
-every deck is 0.8 ns longer, because the ring supply drifts for about 2 ns after reset.
+held, and each steps its codes in slots of 1.4 periods of merged tap edges after a settling time: 0.2 ns after a
+band change, 0.1 ns after a change of the coarse or fine code. The first slot of every deck is 0.8 ns longer,
+because the ring supply drifts for about 2 ns after reset. The detector and divider decks run beside the band deck,
+and the table and impulse-sensitivity decks start when it ends.
 
 | deck | what it gives |
 |---|---|
 | bands | every band at coarse 8, fine 32 |
 | table_low, table_high | fine 0 and 63 at coarse 0 to 7 and 8 to 15 of the band nearest 5 GHz, fine 31 and 32 at the coarse code expected nearest 5 GHz, and the code buffer's delay |
 | isf | 20 kicks of 2 fC into P0 and four of 10 fC into the ring supply at that code, and the ring's node voltages over one cycle |
-| ring_noise | .noise of the ring frozen at 16 phases, at 1 kHz and 10 MHz, per device |
+| ring_noise | .noise of the ring frozen at 16 phases, at 1 kHz and 10 MHz, per device; the operating point by source stepping, or in ngspice's default order where that fails |
 | supply_noise | .noise of the header and bias with the ring supply held |
 | saff | the SAFF bench's coarse pass and one fine pass about its flip |
-| divider | the divider bench's deck at N times 312.5 MHz for N = 13 to 16, at a 2 ps step and 4.5 division periods after start-up |
+| divider | the divider bench's deck at N times 312.5 MHz for N = 13 to 16, at a 2 ps step and 4.5 division periods after two of start-up |
 
 Every figure the model takes is printed by the bench and saved with the raw measurements in blocks.json in the run
 folder. A missing or garbled figure stops the bench (`Figures.from_measurements` raises).
@@ -144,6 +146,18 @@ the model's filter, each with one deliberate bug, must fail it.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter figures are estimates
 from simulated sensitivities and device noise.
+
+The kit's BSIM-CMG cards carry no noise parameters (no NOIA, NOIB, NOIC, EF or EM), so every .noise run uses the
+flicker defaults built into the model (BSIM-CMG 111.0.0, the kit's OSDI build). The ring's and the header's flicker
+share of rj_ps rests on these values, not on a fitted process:
+
+| parameter | default | unit |
+|---|---|---|
+| NOIA | 6.25e39 | s^(1-EF)/(eV m^3) |
+| NOIB | 3.125e24 | s^(1-EF)/(eV m) |
+| NOIC | 8.75e7 | m s^(1-EF)/eV |
+| EF | 1.0 | |
+| EM | 4.1e7 | V/m |
 
 - **Ring.** One transient at the code expected nearest 5 GHz injects 20 kicks of 2 fC into P0, 2.06 periods apart,
   so they fall at 20 phases spread over a little more than one cycle of P0. The delay of the ring's edges at each kick, over the charge, is the
@@ -283,7 +297,7 @@ Every figure below comes from the model on block figures from the schematic (no 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | lock_time_us | 2.76 | 2.76 | 2.77 | max 4.0 |
-| rj_ps (estimate) | 0.39 | 0.53 | 0.29 | max 5.0 at ss, stretch 3.5 |
+| rj_ps (estimate, flicker at the model's defaults) | 0.39 | 0.53 | 0.29 | max 5.0 at ss, stretch 3.5 |
 | acq_bandwidth_mhz (widest gear) | 23.5 (third step) | 23.5 (acquisition) | 24.5 (acquisition) | max 31 |
 | track_bandwidth_mhz | 22.9 | 18.0 | 27.7 | 16 to 24 at tt |
 | dj_worst_ps (fraction) | 2.10 (0.67) | 2.44 (0.25) | 2.08 (0.375) | under 7, the plan's budget |
