@@ -493,8 +493,9 @@ def track_writes(band, coarse, integral, accumulator):
 
 def judge_run(wave, rises, zero, vdd, period):
     """Per cycle of a transistor run from cycle 0: reference edges at the SAFF, phase errors, the decision on each
-    fb edge (read on the next reference edge), the decision read on cycle 0's edge, mean oscillator periods, the
-    oscillator edges counted in each reference cycle against N, and the cnt edges before cycle 0."""
+    fb edge (read on the next reference edge), the phase error at the first decision and the decision read on cycle
+    0's edge, mean oscillator periods, the oscillator edges counted in each reference cycle against N, and the cnt
+    edges before cycle 0."""
     t = wave["time"]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     if ref.size != len(rises):
@@ -504,6 +505,7 @@ def judge_run(wave, rises, zero, vdd, period):
     cnt = measure.crossings(t, wave["v(cnt)"], vdd / 2, "rise")
     edges = ref[zero:]
     errors = loop_measure.phase_errors(edges, fb)
+    first_error = float(loop_measure.phase_errors(ref[zero - 1:zero], fb)[0])
     # The decision read on an edge is the retime flop's output just before it.
     read = numpy.interp(edges - 20e-12, t, wave["v(up)"]) > vdd / 2
     decisions = numpy.where(read[1:], 1, -1)
@@ -515,6 +517,7 @@ def judge_run(wave, rises, zero, vdd, period):
     coarse = numpy.interp(middle, t, word_of(wave, "coarse", 4, vdd).astype(float))
     locked = numpy.interp(edges, t, wave["v(locked)"]) > vdd / 2
     return {"edges": edges, "errors": errors, "decisions": decisions, "first_read": 1 if read[0] else -1,
+            "first_error": first_error,
             "periods": periods, "counts": counts, "count_errors": sum(count != N for count in counts),
             "fine": numpy.round(fine), "coarse": numpy.round(coarse), "locked": locked,
             "cnt_before": int(numpy.count_nonzero((cnt > release) & (cnt < edges[0]))), "ring": ring}

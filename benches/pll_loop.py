@@ -367,6 +367,8 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
              f"{'up' if run['first_read'] > 0 else 'down'} (model {'up' if state.up else 'down'}); run {base / name}")
         numpy.savetxt(base / name / f"{name}_model.txt", numpy.asarray(models[name].phase_errors) * 1e12, fmt="%.4f",
                       header="model phase error (ps) a reference cycle from cycle 0")
+        report(f"{name}_first_decision_error_ps", run["first_error"] * 1e12, 4)
+        report(f"{name}_planned_first_decision_error_ps", (state.phase_error + plan["offsets"][0]) * 1e12, 4)
         report(f"{name}_start_error_ps", run["errors"][0] * 1e12, 4)
         report(f"{name}_model_start_error_ps", state.phase_error * 1e12, 4)
         report(f"{name}_first_read", run["first_read"])
