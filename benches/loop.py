@@ -46,8 +46,8 @@ CODE_SETTLE = 0.15e-9                           # after a new code reaches the l
 ALIGN_FIRST_CODE = 4.4e-9                       # the first code holds this long after the release, past cycle 0
 ALIGN_SLOT = 2.4e-9                             # each later code, of which up to a cnt period passes before it
                                                 # reaches the ring
-ALIGN_CODES = (1, 2, 0, 3)                      # from the oscillator bench's estimate, in this order, since the
-                                                # loop deck ran 0.5 to 2 LSBs slower than that bench at tt, ss, ff
+ALIGN_CODES = (1, 2, 0, 3, 1)                   # from the oscillator bench's estimate, in this order, since the
+                                                # loop deck ran 0.5 to 3.3 LSBs slower than that bench at tt, ss, ff
 
 # TRANSISTOR RUNS
 # Cycle 0 is the first fb edge after RING_SETTLED from which the divider counts whole periods, and the first
@@ -317,7 +317,8 @@ def alignment_plan(fit):
     code of ALIGN_CODES from the oscillator bench's estimate, holds it past cycle 0 of the transistor runs, and moves
     through the others by PRESET writes. A write on one edge is loaded on the next, so the next edge follows the
     first write closely; the other codes hold ALIGN_SLOT each. A code settles within a few ring periods, so its
-    window opens CODE_SETTLE after the logic puts it out."""
+    window opens CODE_SETTLE after the logic puts it out. The ring is still settling from the release while the
+    first code holds at ss, so that code comes again at the end for its frequency."""
     first = program_edges()
     codes = [fit["fine"] + step for step in ALIGN_CODES]
     write = first[-1] + ALIGN_FIRST_CODE
@@ -360,7 +361,8 @@ def align(folder, fit, vdd, tmax=TMAX):
         edges = ring[(ring >= start) & (ring <= end)]
         if edges.size < 6:
             raise BenchError(f"{edges.size} ring edges in window {index} of {folder / 'align'}")
-        measured[code] = (edges.size - 1) / (edges[-1] - edges[0])
+        if index:
+            measured[code] = (edges.size - 1) / (edges[-1] - edges[0])
     fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > release]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
