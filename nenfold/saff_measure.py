@@ -146,3 +146,54 @@ def window(flip, low, high):
     if not bounds[0] <= bounds[1] <= bounds[2]:
         raise ValueError("the flip lies outside the late span")
     return max(high, 0.0) - min(low, 0.0)
+
+
+# RAMPS OF ONE DECISION
+# A ramp approaches the flip from one side: from the early side dt rises under down decisions (0), from the late
+# side it falls under up decisions (1). Only the decisions up to the first of the other sign count.
+
+SIDES = {"early": (0, 1), "late": (1, 0)}
+
+
+def _side(side):
+    if side not in SIDES:
+        raise ValueError(f"side must be early or late, got {side!r}")
+    return SIDES[side]
+
+
+def ramp_bracket(dt, decisions, side):
+    """The last offset with the side's own decision and the first offset with the other, in one ramp."""
+    own, other = _side(side)
+    dt = _series("offsets", dt, 2)
+    decisions = _decisions(decisions)
+    _same_length(offsets=dt, decisions=decisions)
+    steps = numpy.diff(dt)
+    if not numpy.all(steps > 0 if side == "early" else steps < 0):
+        raise ValueError(f"the offsets of a ramp from the {side} side do not move steadily toward the other side")
+    flipped = numpy.flatnonzero(decisions == other)
+    if flipped.size == 0:
+        raise ValueError(f"the ramp from the {side} side never flips")
+    first = flipped[0]
+    if first == 0:
+        raise ValueError(f"the ramp from the {side} side starts with the other decision")
+    return float(dt[first - 1]), float(dt[first])
+
+
+def side_flip(brackets, side):
+    """Flip from one side and its resolution, from the brackets of every ramp from that side: the middle and width
+    of the interval that all of them leave open."""
+    _side(side)
+    pairs = [tuple(_series("bracket", pair, 2)) for pair in brackets]
+    if not pairs or any(len(pair) != 2 for pair in pairs):
+        raise ValueError("each ramp gives one bracket of two offsets")
+    if side == "early":
+        if any(own >= other for own, other in pairs):
+            raise ValueError("a bracket from the early side must rise from its own decision to the other")
+        low, high = max(own for own, _ in pairs), min(other for _, other in pairs)
+    else:
+        if any(own <= other for own, other in pairs):
+            raise ValueError("a bracket from the late side must fall from its own decision to the other")
+        low, high = max(other for _, other in pairs), min(own for own, _ in pairs)
+    if low >= high:
+        raise ValueError(f"the ramps from the {side} side disagree: {pairs}")
+    return 0.5 * (low + high), high - low

@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from nenfold import measure, saff_measure, spice  # noqa: E402
+import loop  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+CELLS = ("refbuf.sp", "saff.sp", "retime.sp", "fbbuf.sp", "cmpbuf.sp", "phdet_comp.sp", "tapbuf.sp", "divbuf.sp",
+         "div23.sp", "divext.sp", "cntbuf.sp")
+KIT_CELLS = ("INVx1_ASAP7_75t_R",)
+TRACES = ("v(ref)", "v(refb)", "v(fb)", "v(t1)", "v(saff_q)", "v(up)", "v(xsaff.outn)", "v(xsaff.outp)", "v(strobe)")
+
+# RING TAP
+# P1 on the oscillator bench at the loop's lock code at tt swings from 0 to 0.9 of the supply and falls in 36 ps
+# and rises in 44 ps from 10 to 90 percent; the trapezoid below has those edges from 0 to 100 percent.
+TAP_PERIOD = 200e-12                            # 5 GHz, lock at N = 16
+PERIOD = loop.N * TAP_PERIOD                    # one fb edge a reference period
+NODE_HIGH = 0.9
+NODE_FALL = 45e-12
+NODE_RISE = 55e-12
+NODE_DELAY = 150e-12
+
+# PLACEMENT RUN
+PLACEMENT_STOP = 3.6e-9                         # past the first fb edge of a whole division period at every corner
+PLACEMENT_REF = 1.0e-9
+EDGE_TOLERANCE = 2e-12                          # a planned fb edge must come within this of its placement
+PLACEMENT_TOLERANCE = 0.5e-12                   # and each offset within this of its plan
+
+# RAMPS
+FAR = 15e-12                                    # the two prefix cycles, beyond any window
+COARSE_PS = (-8, -5, -3, -2, -1.25, -0.5, 0.25, 1, 1.75, 2.5, 3.5, 5, 8)
+FINE_STEP = 0.08e-12
+HISTORY_PS = (0.5, 0.2)                         # own-side points ahead of the fine steps
+BEYOND_PS = (0.5, 1.2, 2.5, 5, 8)               # past the bracket's far end, for a flip that moved with the history
+RESOLUTION = 0.1e-12
+ROUNDS = 3                                      # fine rounds before a side that is still not resolved fails
+
+# READING
+READ = 30e-12                                   # the logic's view: up this long before the next rising ref edge
+STROBE = (25e-12, 10e-12)                       # the strobe is open from the first to the second before that edge
+SAMPLE = 200e-12                                # fb's high time: precharge cuts off a later decision
+LATE_MARGIN = 10e-12
+
+
+# DECK
+
+def strobe_pwl(moments):
+    points = [(0.0, 0.0)]
+    for moment in moments:
+        opens, closes = moment - STROBE[0], moment - STROBE[1]
+        points += [(opens - 1e-12, 0.0), (opens, 1.0), (closes, 1.0), (closes + 1e-12, 0.0)]
+    return " ".join(f"{moment:.12g} {level:g}" for moment, level in points)
+
+
+def deck(folder, name, rises, strobes, stop, tmax, side=None):
+    """The deck with the reference source's rises, a strobe before each of the given ref edges at the SAFF, and a
+    stop once the logic would read the other decision of the side's ramp."""
+    vdd = spice.parameters()["vdd"]
+    condition = ""
+    if side is not None:
+        relation = ">" if saff_measure.SIDES[side][1] else "<"
+        condition = f"stop when v(strobe) > 0.5 when v(up) {relation} {vdd / 2:.4g}"
+    values = {
+        "header": spice.header(), "cells": spice.include(*CELLS), "parents": spice.parents("divider.sp"),
+        "kit": spice.kit_cells(folder, KIT_CELLS), "ramp": f"{loop.RAMP:.4g}",
+        "ref_pwl": loop.reference_pwl(rises), "strobe_pwl": strobe_pwl(strobes) if len(strobes) else "0 0 1e-9 0",
+        "node_high": f"{NODE_HIGH * vdd:.4g}", "node_delay": f"{NODE_DELAY:.4g}", "node_fall": f"{NODE_FALL:.4g}",
+        "node_rise": f"{NODE_RISE:.4g}", "node_low": f"{TAP_PERIOD / 2 - NODE_FALL:.4g}",
+        "node_period": f"{TAP_PERIOD:.4g}", "saved": " ".join(TRACES), "stop": condition,
+        "waveform": folder / f"{name}.txt", "tstep": "1p", "tstop": f"{stop:.10g}", "tmax": f"{tmax:.3g}",
+    }
+    return loop.fill((HERE / "saff_loop.sp").read_text(), values)
+
+
+def run(folder, name, rises, strobes, stop, tmax, side=None):
+    log = spice.run(deck(folder, name, rises, strobes, stop, tmax, side), folder, name)
+    seconds = re.search(r"(?im)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", log)
+    if not seconds:
+        raise spice.SimulationError(f"no analysis time in {folder / name}.log")
+    stopped = "condition met" in log
+    wave = spice.read_wrdata(folder / f"{name}.txt")
+    return wave, {"cpu_s": float(seconds[1]), "points": spice.time_points(log, folder / name), "stopped": stopped}
+
+
+# PLACEMENT
+
+def place(folder, tmax):
+    """fb edges before PLACEMENT_STOP, the last of them the first of a whole division period, and the delay from
+    the reference source to ref at the SAFF."""
+    vdd = spice.parameters()["vdd"]
+    wave, cost = run(folder, "placement", [PLACEMENT_REF], [], PLACEMENT_STOP, tmax)
+    t = wave["time"]
+    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > loop.RAMP]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    if fb.size < 1 or ref.size != 1:
+        raise ValueError(f"{fb.size} fb and {ref.size} ref edges in {folder / 'placement'}")
+    return {"startup": fb[:-1], "first": float(fb[-1]), "ref_delay": float(ref[0] - PLACEMENT_REF), **cost}
+
+
+def fb_edges(placement, count):
+    whole = placement["first"] + PERIOD * numpy.arange(count)
+    return numpy.concatenate([placement["startup"], whole])[:count]
+
+
+# ONE RAMP
+
+def ramp_run(folder, name, placement, side, ramp_ps, tmax):
+    """A prefix of one far cycle of the other decision and one of the side's own, so q moves outside the window,
+    then the ramp; the run stops once the logic reads the other decision. Returns every cycle read, in order."""
+    vdd = spice.parameters()["vdd"]
+    own, _ = saff_measure.SIDES[side]
+    prefix = [FAR, -FAR] if own == 0 else [-FAR, FAR]
+    plan = numpy.array(prefix + [offset * 1e-12 for offset in ramp_ps])
+    edges = fb_edges(placement, plan.size + 1)
+    at_saff = edges - numpy.append(plan, 0.0)
+    reads = at_saff[1:]
+    rises = at_saff - placement["ref_delay"]
+    wave, cost = run(folder, name, rises, reads[len(prefix):], reads[-1] + 50e-12, tmax, side)
+    t = wave["time"]
+    count = int(numpy.count_nonzero(reads - READ < t[-1]))
+    if count <= len(prefix):
+        raise ValueError(f"{folder / name} ended before its ramp")
+
+    # Measured edges of each cycle read
+    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    found_fb, found_ref = [], []
+    for edge, planned in zip(edges[:count], at_saff[:count]):
+        near_fb, near_ref = fb[numpy.abs(fb - edge) < EDGE_TOLERANCE], ref[numpy.abs(ref - planned) < 5 * FAR]
+        if near_fb.size != 1 or near_ref.size != 1:
+            raise ValueError(f"{folder / name}: {near_fb.size} fb and {near_ref.size} ref edges at the cycle of "
+                             f"{edge * 1e9:.4f} ns")
+        found_fb.append(near_fb[0])
+        found_ref.append(near_ref[0])
+    found_fb, found_ref = numpy.array(found_fb), numpy.array(found_ref)
+    dt = found_fb - found_ref
+    if numpy.any(numpy.abs(dt - plan[:count]) > PLACEMENT_TOLERANCE):
+        raise ValueError(f"{folder / name}: offsets {numpy.round(dt * 1e12, 3)} ps miss the plan "
+                         f"{numpy.round(plan[:count] * 1e12, 3)} ps")
+
+    decisions = saff_measure.levels(t, wave["v(up)"], reads[:count] - READ, vdd / 2)
+    resolve = saff_measure.resolve_times(t, wave["v(xsaff.outn)"], wave["v(xsaff.outp)"], found_fb, 0.1 * vdd, SAMPLE)
+
+    # Clock to q where q moves, and retime clock to q where up moves
+    clk_q = numpy.full(count, numpy.nan)
+    moves = numpy.sort(numpy.concatenate([measure.crossings(t, wave["v(saff_q)"], vdd / 2, edge)
+                                          for edge in ("rise", "fall")]))
+    for index, start in enumerate(found_fb):
+        inside = moves[(moves > start) & (moves < start + SAMPLE)]
+        if inside.size:
+            clk_q[index] = inside[0] - start
+    falls = measure.crossings(t, wave["v(ref)"], vdd / 2, "fall")
+    retimed = numpy.sort(numpy.concatenate([measure.crossings(t, wave["v(up)"], vdd / 2, edge)
+                                            for edge in ("rise", "fall")]))
+    retime = [found[0] - fall for fall in falls
+              if (found := retimed[(retimed > fall) & (retimed < fall + SAMPLE)]).size]
+
+    late = t > placement["first"]
+    edge_of = {(node, edge): saff_measure.transition_times(t[late], wave[f"v({node})"][late], 0.1 * vdd, 0.9 * vdd,
+                                                          edge).max()
+               for node, edge in (("ref", "rise"), ("fb", "rise"), ("t1", "rise"), ("t1", "fall"))}
+    first = len(prefix)
+    return {"name": name, "side": side, "dt": dt, "decisions": decisions, "resolve": resolve, "clk_q": clk_q,
+            "ramp": slice(first, count), "bracket": saff_measure.ramp_bracket(dt[first:], decisions[first:], side),
+            "retime_clk_q": max(retime) if retime else numpy.nan, "ref_edge": float(edge_of["ref", "rise"]),
+            "fb_edge": float(edge_of["fb", "rise"]), "t1_edge": float(max(edge_of["t1", "rise"], edge_of["t1", "fall"])),
+            **cost}
+
+
+def fine_ramp(side, low, high):
+    """Offsets in ps for a ramp from the side across the interval from low to high, in FINE_STEP steps after two
+    points of history, then on past the far end in growing steps."""
+    step = FINE_STEP * 1e12
+    low, high = low * 1e12, high * 1e12
+    if side == "early":
+        points = [low - back for back in HISTORY_PS] + list(numpy.arange(low, high + 1.5 * step, step))
+        points += [high + ahead for ahead in BEYOND_PS if high + ahead > points[-1]]
+    else:
+        points = [high + back for back in HISTORY_PS] + list(numpy.arange(high, low - 1.5 * step, -step))
+        points += [low - ahead for ahead in BEYOND_PS if low - ahead < points[-1]]
+    return [float(point) for point in points]
+
+
+# MEASUREMENT
+
+def measure_detector(folder, tmax):
+    """Flip of the detector from each side in the loop's setup at the maximum step tmax: a placement run, a coarse
+    ramp from the early side, then fine ramps from both sides side by side until each side's flip is bracketed
+    within RESOLUTION. Returns the figures, every ramp and the runs' cost."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    began = time.time()
+    placement = place(folder, tmax)
+    coarse = ramp_run(folder, "coarse", placement, "early", COARSE_PS, tmax)
+    runs = [coarse]
+    brackets = {"early": [coarse["bracket"]], "late": []}
+    intervals = {side: coarse["bracket"] for side in brackets}
+    flips = {}
+    with ThreadPoolExecutor(2) as pool:
+        for number in range(1, ROUNDS + 1):
+            sides = [side for side in brackets if side not in flips]
+            if not sides:
+                break
+            jobs = [pool.submit(ramp_run, folder, f"{side}{number}", placement, side,
+                                fine_ramp(side, *sorted(intervals[side])), tmax) for side in sides]
+            for side, job in zip(sides, jobs):
+                found = job.result()
+                runs.append(found)
+                brackets[side].append(found["bracket"])
+                middle, width = saff_measure.side_flip(brackets[side], side)
+                intervals[side] = (middle - width / 2, middle + width / 2)
+                if width <= RESOLUTION:
+                    flips[side] = (middle, width)
+    missing = [side for side in brackets if side not in flips]
+    if missing:
+        raise ValueError(f"the flip from the {' and '.join(missing)} side is not bracketed within "
+                         f"{RESOLUTION * 1e12:g} ps after {ROUNDS} fine rounds in {folder}")
+
+    # Window and delays over every cycle read
+    early, late = flips["early"][0], flips["late"][0]
+    offset = 0.5 * (early + late)
+    dt = numpy.concatenate([found["dt"] for found in runs])
+    resolve = numpy.concatenate([found["resolve"] for found in runs])
+    clk_q = numpy.concatenate([found["clk_q"] for found in runs])
+    low, high = saff_measure.late_span(dt, resolve, offset, LATE_MARGIN)
+    low, high = min(low, late), max(high, early)
+    outside = (dt < min(low, 0.0)) | (dt > max(high, 0.0))
+    toggles = outside & numpy.isfinite(clk_q)
+    if not toggles.any():
+        raise ValueError(f"q never moved outside the window in {folder}")
+    retime = [found["retime_clk_q"] for found in runs if numpy.isfinite(found["retime_clk_q"])]
+    if not retime:
+        raise ValueError(f"the retimed decision never moved in {folder}")
+    return {"flip_from_early": early, "flip_from_late": late, "offset": offset, "hysteresis": early - late,
+            "resolution_early": flips["early"][1], "resolution_late": flips["late"][1],
+            "window": saff_measure.window(offset, low, high), "late_span": high - low,
+            "resolve": float(resolve[numpy.isfinite(resolve)].min()), "undecided": int(numpy.count_nonzero(
+                ~numpy.isfinite(resolve))), "clk_q": float(clk_q[toggles].max()), "retime_clk_q": float(max(retime)),
+            "ref_edge": max(found["ref_edge"] for found in runs), "fb_edge": max(found["fb_edge"] for found in runs),
+            "t1_edge": max(found["t1_edge"] for found in runs), "cycles": int(dt.size),
+            "points": placement["points"] + sum(found["points"] for found in runs),
+            "cpu_s": placement["cpu_s"] + sum(found["cpu_s"] for found in runs), "wall_s": time.time() - began,
+            "tmax": tmax, "runs": runs}
+
+
+# REPORT
+
+def report(found, folder):
+    print(f"# detector in the loop's setup at a {found['tmax'] * 1e12:g} ps maximum step, run {folder}")
+    for found_run in found["runs"]:
+        ramp = found_run["ramp"]
+        marks = "".join("+" if value else "-" for value in found_run["decisions"][ramp])
+        stop = "stopped at the flip" if found_run["stopped"] else "ran to its end"
+        print(f"# {found_run['name']}: from the {found_run['side']} side, decisions {marks}, bracket "
+              f"{found_run['bracket'][0] * 1e12:.3f} to {found_run['bracket'][1] * 1e12:.3f} ps, {stop}, "
+              f"{found_run['cpu_s']:.1f} CPU s")
+        for dt, decision, resolve in zip(found_run["dt"][ramp], found_run["decisions"][ramp],
+                                         found_run["resolve"][ramp]):
+            print(f"#   dt {dt * 1e12:8.3f} ps  decision {decision}  resolve {resolve * 1e12:6.2f} ps")
+    for key in ("flip_from_early", "flip_from_late", "offset", "hysteresis", "resolution_early", "resolution_late",
+                "window", "late_span", "resolve", "clk_q", "retime_clk_q", "ref_edge", "fb_edge", "t1_edge"):
+        print(f"saff_{key}_ps = {found[key] * 1e12:.3f}")
+    print(f"saff_undecided = {found['undecided']}")
+    print(f"saff_cycles = {found['cycles']}")
+    print(f"saff_time_points = {found['points']}")
+    print(f"saff_cpu_s = {found['cpu_s']:.1f}")
+
+
+def main():
+    folder = spice.run_folder("saff_loop")
+    report(measure_detector(folder, loop.TMAX), folder)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError, FileNotFoundError) as error:
+        print(f"saff loop-setup bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
