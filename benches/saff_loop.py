@@ -37,9 +37,8 @@ PLACEMENT_TOLERANCE = 0.5e-12                   # and each offset within this of
 
 # RAMPS
 FAR = 15e-12                                    # the two prefix cycles, beyond any window
-COARSE_PS = (-8, -5, -3, -2, -1.25, -0.5, 0.25, 1, 1.75, 2.5, 3.5, 5, 8)
-FINE_STEP = 0.08e-12
-HISTORY_PS = (0.5, 0.2)                         # own-side points ahead of the fine steps
+COARSE_PS = (-6, -3, -1.8, -1, -0.4, 0.2, 0.8, 1.6, 2.6, 4, 6)
+FINE_STEP = 0.07e-12                            # under the resolution by the scatter of the offsets about their plan
 BEYOND_PS = (0.5, 1.2, 2.5, 5, 8)               # past the bracket's far end, for a flip that moved with the history
 RESOLUTION = 0.1e-12
 ROUNDS = 3                                      # fine rounds before a side that is still not resolved fails
@@ -114,15 +113,18 @@ def fb_edges(placement, count):
 
 # ONE RAMP
 
-def ramp_run(folder, name, placement, side, ramp_ps, tmax):
+def ramp_run(folder, name, placement, side, ramp_ps, tmax, correction=0.0):
     """A prefix of one far cycle of the other decision and one of the side's own, so q moves outside the window,
-    then the ramp; the run stops once the logic reads the other decision. Returns every cycle read, in order."""
+    then the ramp; the run stops once the logic reads the other decision. Each ramp offset after the first is
+    placed correction early, the amount by which an earlier run's offsets came out late. Returns every cycle read,
+    in order."""
     vdd = spice.parameters()["vdd"]
     own, _ = saff_measure.SIDES[side]
     prefix = [FAR, -FAR] if own == 0 else [-FAR, FAR]
     plan = numpy.array(prefix + [offset * 1e-12 for offset in ramp_ps])
+    placed = plan - numpy.where(numpy.arange(plan.size) <= len(prefix), 0.0, correction)
     edges = fb_edges(placement, plan.size + 1)
-    at_saff = edges - numpy.append(plan, 0.0)
+    at_saff = edges - numpy.append(placed, 0.0)
     reads = at_saff[1:]
     rises = at_saff - placement["ref_delay"]
     wave, cost = run(folder, name, rises, reads[len(prefix):], reads[-1] + 50e-12, tmax, side)
@@ -170,7 +172,7 @@ def ramp_run(folder, name, placement, side, ramp_ps, tmax):
                                                           edge).max()
                for node, edge in (("ref", "rise"), ("fb", "rise"), ("t1", "rise"), ("t1", "fall"))}
     first = len(prefix)
-    return {"name": name, "side": side, "dt": dt, "decisions": decisions, "resolve": resolve, "clk_q": clk_q,
+    return {"name": name, "side": side, "dt": dt, "plan": plan[:count], "decisions": decisions, "resolve": resolve, "clk_q": clk_q,
             "ramp": slice(first, count), "bracket": saff_measure.ramp_bracket(dt[first:], decisions[first:], side),
             "retime_clk_q": max(retime) if retime else numpy.nan, "ref_edge": float(edge_of["ref", "rise"]),
             "fb_edge": float(edge_of["fb", "rise"]), "t1_edge": float(max(edge_of["t1", "rise"], edge_of["t1", "fall"])),
@@ -178,15 +180,15 @@ def ramp_run(folder, name, placement, side, ramp_ps, tmax):
 
 
 def fine_ramp(side, low, high):
-    """Offsets in ps for a ramp from the side across the interval from low to high, in FINE_STEP steps after two
-    points of history, then on past the far end in growing steps."""
+    """Offsets in ps for a ramp from the side across the interval from low to high in FINE_STEP steps, from the end
+    that the side's own decision holds, then on past the far end in growing steps."""
     step = FINE_STEP * 1e12
     low, high = low * 1e12, high * 1e12
     if side == "early":
-        points = [low - back for back in HISTORY_PS] + list(numpy.arange(low, high + 1.5 * step, step))
+        points = list(numpy.arange(low, high + 1.5 * step, step))
         points += [high + ahead for ahead in BEYOND_PS if high + ahead > points[-1]]
     else:
-        points = [high + back for back in HISTORY_PS] + list(numpy.arange(high, low - 1.5 * step, -step))
+        points = list(numpy.arange(high, low - 1.5 * step, -step))
         points += [low - ahead for ahead in BEYOND_PS if low - ahead < points[-1]]
     return [float(point) for point in points]
 
@@ -205,6 +207,11 @@ def measure_detector(folder, tmax):
     placement = place(folder, tmax)
     coarse = ramp_run(folder, "coarse", placement, "early", COARSE_PS, tmax)
     runs = [coarse]
+
+    # The edges at the SAFF's pins move by up to about 0.1 ps with the decisions before them, least in the first
+    # cycle after the prefix, so the later cycles of the fine ramps are placed by the coarse ramp's median miss.
+    misses = (coarse["dt"] - coarse["plan"])[coarse["ramp"]][1:]
+    correction = float(numpy.median(misses)) if misses.size else 0.0
     brackets = {"early": [coarse["bracket"]], "late": []}
     intervals = {side: coarse["bracket"] for side in brackets}
     flips = {}
@@ -214,7 +221,7 @@ def measure_detector(folder, tmax):
             if not sides:
                 break
             jobs = [pool.submit(ramp_run, folder, f"{side}{number}", placement, side,
-                                fine_ramp(side, *sorted(intervals[side])), tmax) for side in sides]
+                                fine_ramp(side, *sorted(intervals[side])), tmax, correction) for side in sides]
             for side, job in zip(sides, jobs):
                 found = job.result()
                 runs.append(found)
@@ -234,7 +241,7 @@ def measure_detector(folder, tmax):
     dt = numpy.concatenate([found["dt"] for found in runs])
     resolve = numpy.concatenate([found["resolve"] for found in runs])
     clk_q = numpy.concatenate([found["clk_q"] for found in runs])
-    low, high = saff_measure.late_span(dt, resolve, offset, LATE_MARGIN)
+    low, high = saff_measure.late_span(dt, resolve, offset, LATE_MARGIN, interpolate=True)
     low, high = min(low, late), max(high, early)
     outside = (dt < min(low, 0.0)) | (dt > max(high, 0.0))
     toggles = outside & numpy.isfinite(clk_q)
@@ -252,7 +259,7 @@ def measure_detector(folder, tmax):
             "t1_edge": max(found["t1_edge"] for found in runs), "cycles": int(dt.size),
             "points": placement["points"] + sum(found["points"] for found in runs),
             "cpu_s": placement["cpu_s"] + sum(found["cpu_s"] for found in runs), "wall_s": time.time() - began,
-            "tmax": tmax, "runs": runs}
+            "tmax": tmax, "correction": correction, "runs": runs}
 
 
 # REPORT
@@ -266,12 +273,14 @@ def report(found, folder):
         print(f"# {found_run['name']}: from the {found_run['side']} side, decisions {marks}, bracket "
               f"{found_run['bracket'][0] * 1e12:.3f} to {found_run['bracket'][1] * 1e12:.3f} ps, {stop}, "
               f"{found_run['cpu_s']:.1f} CPU s")
-        for dt, decision, resolve in zip(found_run["dt"][ramp], found_run["decisions"][ramp],
-                                         found_run["resolve"][ramp]):
-            print(f"#   dt {dt * 1e12:8.3f} ps  decision {decision}  resolve {resolve * 1e12:6.2f} ps")
+        for dt, plan, decision, resolve in zip(found_run["dt"][ramp], found_run["plan"][ramp],
+                                               found_run["decisions"][ramp], found_run["resolve"][ramp]):
+            print(f"#   dt {dt * 1e12:8.3f} ps (plan {plan * 1e12:8.3f})  decision {decision}  "
+                  f"resolve {resolve * 1e12:6.2f} ps")
     for key in ("flip_from_early", "flip_from_late", "offset", "hysteresis", "resolution_early", "resolution_late",
                 "window", "late_span", "resolve", "clk_q", "retime_clk_q", "ref_edge", "fb_edge", "t1_edge"):
         print(f"saff_{key}_ps = {found[key] * 1e12:.3f}")
+    print(f"# fine ramps placed {found['correction'] * 1e12:.3f} ps early")
     print(f"saff_undecided = {found['undecided']}")
     print(f"saff_cycles = {found['cycles']}")
     print(f"saff_time_points = {found['points']}")

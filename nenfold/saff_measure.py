@@ -117,8 +117,17 @@ def flip_bracket(dt, decisions):
     return late - early
 
 
-def late_span(dt, resolve, flip, margin):
-    """Interval of offsets around the flip over which the latch resolves more than margin after its fastest decision."""
+def _bound(late_dt, late_resolve, prompt_dt, prompt_resolve, limit, interpolate):
+    if interpolate and numpy.isfinite(late_resolve):
+        share = (late_resolve - limit) / (late_resolve - prompt_resolve)
+        return late_dt + share * (prompt_dt - late_dt)
+    return 0.5 * (late_dt + prompt_dt)
+
+
+def late_span(dt, resolve, flip, margin, interpolate=False):
+    """Interval of offsets around the flip over which the latch resolves more than margin after its fastest decision.
+    Each bound lies halfway between the outermost late point and its prompt neighbour or, with interpolate, where
+    the resolve time drawn straight between them crosses the limit (halfway from an undecided point)."""
     dt = _series("offsets", dt, 2)
     resolve = numpy.asarray(resolve, dtype=float)
     if resolve.shape != dt.shape or numpy.isnan(resolve).any() or (resolve <= 0).any():
@@ -129,14 +138,14 @@ def late_span(dt, resolve, flip, margin):
     dt, resolve = dt[order], resolve[order]
     late = resolve > resolve.min() + margin
 
-    # Each bound lies halfway between the outermost late point and its prompt neighbour.
     low = high = flip
     if late.any():
         first, last = numpy.flatnonzero(late)[[0, -1]]
         if first == 0 or last == dt.size - 1:
             raise ValueError("the latch is late at an end of the offsets, so the span is not bounded")
-        low = min(flip, 0.5 * (dt[first - 1] + dt[first]))
-        high = max(flip, 0.5 * (dt[last] + dt[last + 1]))
+        limit = resolve.min() + margin
+        low = min(flip, _bound(dt[first], resolve[first], dt[first - 1], resolve[first - 1], limit, interpolate))
+        high = max(flip, _bound(dt[last], resolve[last], dt[last + 1], resolve[last + 1], limit, interpolate))
     return low, high
 
 
@@ -162,21 +171,23 @@ def _side(side):
 
 
 def ramp_bracket(dt, decisions, side):
-    """The last offset with the side's own decision and the first offset with the other, in one ramp."""
+    """The side's own decision nearest the flip and the offset of the first decision of the other sign, in one ramp.
+    The offsets may scatter about a steady ramp, but the flip must lie beyond every own decision before it."""
     own, other = _side(side)
     dt = _series("offsets", dt, 2)
     decisions = _decisions(decisions)
     _same_length(offsets=dt, decisions=decisions)
-    steps = numpy.diff(dt)
-    if not numpy.all(steps > 0 if side == "early" else steps < 0):
-        raise ValueError(f"the offsets of a ramp from the {side} side do not move steadily toward the other side")
     flipped = numpy.flatnonzero(decisions == other)
     if flipped.size == 0:
         raise ValueError(f"the ramp from the {side} side never flips")
     first = flipped[0]
     if first == 0:
         raise ValueError(f"the ramp from the {side} side starts with the other decision")
-    return float(dt[first - 1]), float(dt[first])
+    nearest = dt[:first].max() if side == "early" else dt[:first].min()
+    if (dt[first] <= nearest) if side == "early" else (dt[first] >= nearest):
+        raise ValueError(f"the ramp from the {side} side flips at {dt[first]:.4g}, behind its own decision at "
+                         f"{nearest:.4g}")
+    return float(nearest), float(dt[first])
 
 
 def side_flip(brackets, side):

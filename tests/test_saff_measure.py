@@ -140,3 +140,68 @@ def test_window_counts_wrong_decisions_on_the_side_of_the_offset():
 def test_window_refuses_a_flip_outside_its_span():
     with pytest.raises(ValueError):
         saff_measure.window(2.0, -0.5, 0.5)
+
+
+def test_late_span_can_draw_the_resolve_time_between_the_outermost_late_point_and_its_neighbour():
+    dt = numpy.array([-20.0, -2.0, -1.0, -0.5, 0.0, 0.5, 20.0])
+    resolve = numpy.array([10.0, 10.5, 25.0, numpy.inf, 30.0, 12.0, 10.2])
+    low, high = saff_measure.late_span(dt, resolve, -0.25, 10.0, interpolate=True)
+    assert low == pytest.approx(-1.0 - 5.0 / 14.5)
+    assert high == pytest.approx(0.5 * 10.0 / 18.0)
+    assert saff_measure.late_span(dt[::-1], resolve[::-1], -0.25, 10.0, interpolate=True) == pytest.approx((low, high))
+
+
+# RAMPS OF ONE DECISION
+
+def test_ramp_bracket_from_the_early_side():
+    dt = [-3.0, -2.0, -1.0, -0.9, -0.8, -0.7]
+    assert saff_measure.ramp_bracket(dt, [0, 0, 0, 0, 1, 1], "early") == pytest.approx((-0.9, -0.8))
+
+
+def test_ramp_bracket_from_the_late_side():
+    dt = [2.0, 1.0, 0.2, 0.1, 0.0]
+    assert saff_measure.ramp_bracket(dt, [1, 1, 1, 0, 0], "late") == pytest.approx((0.2, 0.1))
+
+
+def test_ramp_bracket_takes_the_own_decision_nearest_the_flip_when_offsets_scatter():
+    assert saff_measure.ramp_bracket([-1.0, -0.55, -0.6, -0.4], [0, 0, 0, 1], "early") == pytest.approx((-0.55, -0.4))
+    assert saff_measure.ramp_bracket([1.0, 0.55, 0.6, 0.4], [1, 1, 1, 0], "late") == pytest.approx((0.55, 0.4))
+
+
+@pytest.mark.parametrize("dt, decisions, side", [
+    ([-2.0, -1.0, 0.0], [0, 0, 0], "early"),                  # never flips
+    ([2.0, 1.0, 0.0], [1, 1, 1], "late"),                     # never flips
+    ([-2.0, -1.0, 0.0], [1, 1, 1], "early"),                  # starts on the other side
+    ([-2.0, -1.0, 0.0], [0, 1, 1], "late"),                   # the early side's ramp read as a late one
+    ([-1.0, 0.0, -0.5], [0, 0, 1], "early"),                  # flips behind its own decision
+    ([-2.0, -1.0, 0.0], [0, 2, 1], "early"),                  # garbled decision
+    ([-2.0, numpy.nan, 0.0], [0, 0, 1], "early"),             # garbled offset
+    ([-2.0, -1.0], [0, 0, 1], "early"),                       # lengths differ
+    ([], [], "early"),                                        # missing
+    ([-2.0, -1.0, 0.0], [0, 0, 1], "middle"),                 # no such side
+])
+def test_ramp_bracket_refuses_a_ramp_that_does_not_bracket_a_flip(dt, decisions, side):
+    with pytest.raises(ValueError):
+        saff_measure.ramp_bracket(dt, decisions, side)
+
+
+def test_side_flip_takes_the_interval_that_every_ramp_leaves_open():
+    middle, width = saff_measure.side_flip([(-1.0, -0.2), (-0.6, -0.5)], "early")
+    assert (middle, width) == pytest.approx((-0.55, 0.1))
+    assert saff_measure.side_flip([(-0.6, -0.5), (-1.0, -0.2)], "early") == pytest.approx((middle, width))
+    middle, width = saff_measure.side_flip([(0.9, -1.7), (-1.4, -1.6)], "late")
+    assert (middle, width) == pytest.approx((-1.5, 0.2))
+    assert saff_measure.side_flip([(-1.4, -1.6), (0.9, -1.7)], "late") == pytest.approx((middle, width))
+
+
+@pytest.mark.parametrize("brackets, side", [
+    ([(-1.0, -0.8), (-0.5, -0.4)], "early"),                  # two ramps that disagree
+    ([(-0.8, -1.0)], "early"),                                # a late-side bracket read as early
+    ([(-1.0, -0.8)], "late"),                                 # an early-side bracket read as late
+    ([], "early"),                                            # no ramp
+    ([(-1.0,)], "early"),                                     # garbled
+    ([(-1.0, numpy.nan)], "early"),                           # garbled
+])
+def test_side_flip_refuses_missing_garbled_or_disagreeing_brackets(brackets, side):
+    with pytest.raises(ValueError):
+        saff_measure.side_flip(brackets, side)
