@@ -40,9 +40,9 @@ Xfbbuf fb fbclock vbuffers 0 fbbuf
 Xcntbuf cnt count vbuffers 0 cntbuf
 
 * LOADS
-* The SAFF clock pin is 10 fins of gate, held here as channel capacitance.
-Ntail 0 fbclock 0 0 nmos_lvt l=20n nfin=5 delvtrand={mismatch*agauss(0, 0.025/sqrt(5), 1)} $ SAFF tail and delay nFETs
-Nprecharge vbench fbclock vbench vbench pmos_lvt l=20n nfin=5 delvtrand={mismatch*agauss(0, 0.025/sqrt(5), 1)} $ SAFF precharge and delay pFETs
+* The SAFF clock pin is the 8 fins of gate of its clock buffer, held here as channel capacitance.
+Nsaffn 0 fbclock 0 0 nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ SAFF clock buffer nFET
+Nsaffp vbench fbclock vbench vbench pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ SAFF clock buffer pFET
 Cfbclock fbclock 0 {1.5f*wirescale}
 Ccount count 0 {1f*wirescale}
 

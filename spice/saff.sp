@@ -1,19 +1,35 @@
 .subckt saff clk inp inn q qb vdd vss
 
-* INPUT DELAY
-* Two inverters delay ref and refb by about the latch's aperture, which would otherwise put the flip
-* near 10 ps before the ref edge. They track it over corners and keep kickback off the ref clock net.
-Nfirst1 inpinverted inp vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ with nfin=1 the flip sat 1.2 ps late
-Nfirst2 inpinverted inp vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
-Nfirst3 inninverted inn vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
-Nfirst4 inninverted inn vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
-Nsecond1 inpdelayed inpinverted vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ sharp edge into the 4-fin pair
-Nsecond2 inpdelayed inpinverted vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
-Nsecond3 inndelayed inninverted vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
-Nsecond4 inndelayed inninverted vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
+* INPUT SPLIT
+* Both pair inputs come from ref alone, through one inverter and then an inverter and a pass gate side by side,
+* so they cross together whatever load ref carries. With refb on the second input the flip followed the skew by
+* which refb led the more heavily loaded ref.
+Nsharp1 refsharp inp vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ the detector's only load on ref, as before
+Nsharp2 refsharp inp vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
+Nsplit1 inpdelayed refsharp vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ sharp edge into the 4-fin pair
+Nsplit2 inpdelayed refsharp vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
+Npass1 inndelayed vdd refsharp vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ half the inverter, about its delay into the other pair gate
+Npass2 inndelayed vss refsharp vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
+Nalign1 inndelayed inpdelayed vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ weak cross pair pulls the two crossings together
+Nalign2 inndelayed inpdelayed vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
+Nalign3 inpdelayed inndelayed vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
+Nalign4 inpdelayed inndelayed vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
+
+* REFB LOAD
+* refb no longer reaches the decision. It keeps the load of the first stage it drove, so refbuf is unchanged.
+Nrefb1 refbload inn vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ the former first stage on refb
+Nrefb2 refbload inn vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
+
+* CLOCK BUFFER
+* The buffer delays the latch's aperture by about the input split's delay, which keeps the flip near the crossing
+* of fb and ref. It also keeps the latch's kickback off fb.
+Nclk1 clkn clk vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 8 fins on fb, under the latch's former 10
+Nclk2 clkn clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
+Nclk3 clock clkn vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 10 fins of tail, precharge and delay gates
+Nclk4 clock clkn vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ same
 
 * STRONGARM LATCH
-Ntail tail clk vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 10 fins on the fb clock with the precharge and delay devices
+Ntail tail clock vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ as wide as the input pair
 Nin1 drainp inpdelayed tail vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ 4 fins keep the pair's mismatch near 18 mV, a fraction of a ps on ref edges
 Nin2 drainn inndelayed tail vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
 Nlatch1 outn outp drainp vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ regeneration, half the input pair to keep the latch nodes light
@@ -26,16 +42,16 @@ Nlatch4 outp outn vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.
 * half decided for hundreds of ps. These devices give both sides a path to ground a few ps after the clock.
 Nlate1 drainp clockdelayed vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ weak, the input pair sets the sign first
 Nlate2 drainn clockdelayed vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
-Ndelay1 clockn clk vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ smallest load on the fb clock
-Ndelay2 clockn clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
+Ndelay1 clockn clock vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ smallest load on the clock
+Ndelay2 clockn clock vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
 Ndelay3 clockdelayed clockn vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
 Ndelay4 clockdelayed clockn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
 
 * PRECHARGE
-Npre1 outn clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 1.6 ns to precharge, smallest device
-Npre2 outp clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
-Npre3 drainp clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ clears the last decision from the pair drains
-Npre4 drainn clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
+Npre1 outn clock vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ 1.6 ns to precharge, smallest device
+Npre2 outp clock vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
+Npre3 drainp clock vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ clears the last decision from the pair drains
+Npre4 drainn clock vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
 
 * OUTPUT BUFFERS
 * The latch nodes see only these inverters, which start every evaluation from the same precharged state.
@@ -61,8 +77,10 @@ Nsr8 stackqb q vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025
 
 * WIRE
 Ctail tail vss {0.15f*wirescale}
-Cinpinverted inpinverted vss {0.15f*wirescale}
-Cinninverted inninverted vss {0.15f*wirescale}
+Crefsharp refsharp vss {0.15f*wirescale}
+Crefbload refbload vss {0.15f*wirescale}
+Cclkn clkn vss {0.15f*wirescale}
+Cclock clock vss {0.15f*wirescale}
 Cinpdelayed inpdelayed vss {0.15f*wirescale}
 Cinndelayed inndelayed vss {0.15f*wirescale}
 Cclockn clockn vss {0.15f*wirescale}
