@@ -10,17 +10,18 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from nenfold import dcobench, divider_measure, measure, saff_measure, spice  # noqa: E402
+from nenfold import dcobench, divider_measure, measure, spice  # noqa: E402
 from nenfold.model import isf as isf_measure  # noqa: E402
 from nenfold.model import noise  # noqa: E402
 import divider as divider_bench  # noqa: E402
-import saff as saff_bench  # noqa: E402
+import saff_loop  # noqa: E402
 
 F_REF = 312.5e6
 TARGET = 5e9
 TAPS = tuple(f"t{j}" for j in range(8))
 NODES = tuple(f"p{j}" for j in range(8))
-WORKERS = 4                                     # ngspice runs of this bench at once, the calling thread's included
+WORKERS = 4                                     # ngspice runs of this bench at once, the calling thread's included,
+                                                # and one more while the detector's fine ramps run side by side
 
 # FREQUENCY DECKS
 SETTLE = 0.2e-9                                 # a fine step settles within one period; see doc/model.md
@@ -310,36 +311,15 @@ def measure_supply_noise(folder, supply):
 
 # DETECTOR
 
-SAFF_FINE_PS = (-4, -1, -0.4, -0.15, 0, 0.15, 0.4, 1, 4)  # one fine pass about the flip of the coarse pass
-
-
-def measure_saff(folder):
-    """Offset, window and delays of the SAFF and retime flop, from the SAFF bench's coarse pass and one short fine
-    pass about its flip."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    coarse, first = saff_bench.run_pass("coarse", saff_bench.alternate(saff_bench.COARSE_PS), saff_bench.SKEW, folder)
-    skew = first["skew"] + saff_bench.SKEW
-    centre = saff_measure.flip_offset(coarse["dt"], coarse["decision"])
-    fine, second = saff_bench.run_pass("fine1", [centre * 1e12 + offset for offset in saff_bench.alternate(SAFF_FINE_PS)],
-                                       skew, folder)
-    cycles = {key: numpy.concatenate([coarse[key], fine[key]]) for key in coarse}
-    runs = [first, second]
-    dt, decision, resolve = cycles["dt"], cycles["decision"], cycles["resolve"]
-    decided = numpy.isfinite(resolve)
-    if not decided.all():
-        raise ValueError(f"{numpy.count_nonzero(~decided)} SAFF cycles undecided in {folder}")
-    offset = saff_measure.flip_offset(dt, decision)
-    low, high = saff_measure.late_span(dt, resolve, offset, saff_bench.LATE_MARGIN)
-    outside = (dt < min(low, 0.0)) | (dt > max(high, 0.0))
-    toggles = outside & numpy.isfinite(cycles["clk_q"])
-    if not toggles.any():
-        raise ValueError(f"q never toggled outside the window in {folder}")
-    return {"offset": float(offset), "offset_resolution": float(saff_measure.flip_bracket(dt, decision)),
-            "window": float(saff_measure.window(offset, low, high)), "late_span": float(high - low),
-            "resolve": float(resolve.max()), "clk_q": float(numpy.max(cycles["clk_q"][toggles])),
-            "retime_clk_q": float(max(run["retime_clk_q"] for run in runs)),
-            "ref_edge": float(runs[-1]["ref_edge"]), "points": sum(run["points"] for run in runs)}
+def measure_saff(folder, tmax):
+    """Flips from each side, offset, hysteresis, window and delays of the SAFF and retime flop in the loop's own
+    setup at the loop decks' maximum step tmax (benches/saff_loop.py)."""
+    found = saff_loop.measure_detector(folder, tmax)
+    figures = {key: float(found[key]) for key in ("offset", "hysteresis", "flip_from_early", "flip_from_late",
+                                                  "resolution_early", "resolution_late", "window", "late_span",
+                                                  "resolve", "clk_q", "retime_clk_q", "ref_edge", "cpu_s", "tmax")}
+    figures.update(points=found["points"], undecided=found["undecided"], cycles=found["cycles"])
+    return figures
 
 
 # DIVIDER
@@ -423,9 +403,10 @@ def measure_dco(folder, pool, then=None):
             "supply_noise": {"white": supply_white, "flicker": supply_flicker}}, points
 
 
-def measure_blocks(folder, ratios=(13, 14, 15, 16), parts=("dco", "saff", "divider")):
-    """Every block measurement the model needs, with at most WORKERS ngspice runs at once: the oscillator's chain in
-    the calling thread, the rest in a pool. Returns the raw measurements."""
+def measure_blocks(folder, ratios=(13, 14, 15, 16), parts=("dco", "saff", "divider"), saff_tmax=saff_loop.loop.TMAX):
+    """Every block measurement the model needs, with about WORKERS ngspice runs at once: the oscillator's chain in
+    the calling thread, the rest in a pool. The detector is measured at the maximum step saff_tmax, the loop decks'
+    own. Returns the raw measurements."""
     folder = Path(folder)
     began = time.time()
     results = {}
@@ -433,7 +414,7 @@ def measure_blocks(folder, ratios=(13, 14, 15, 16), parts=("dco", "saff", "divid
 
     def others():
         if "saff" in parts:
-            queued["saff"] = pool.submit(measure_saff, folder / "saff")
+            queued["saff"] = pool.submit(measure_saff, folder / "saff", saff_tmax)
         if "divider" in parts:
             queued["divider"] = {ratio: pool.submit(measure_divider, folder / "divider", ratio) for ratio in ratios}
 

@@ -17,6 +17,7 @@ from nenfold.model.figures import Figures  # noqa: E402
 from nenfold.model.loop import F_REF, Crossing, Gears  # noqa: E402
 from nenfold.model.noise import phase_noise_dbc, timing_psd  # noqa: E402
 from nenfold.model.pi_filter import Gear  # noqa: E402
+import loop  # noqa: E402
 import model_blocks  # noqa: E402
 
 # GEARS
@@ -57,7 +58,7 @@ def note(text):
 def measure(folder, parts=("dco", "saff", "divider"), ratios=RATIOS):
     """Block measurements at this corner, saved beside the run, and the model's figures from them."""
     values = spice.parameters()
-    raw = model_blocks.measure_blocks(folder / "blocks", ratios, parts)
+    raw = model_blocks.measure_blocks(folder / "blocks", ratios, parts, saff_tmax=loop.TMAX)
     record = {"corner": spice.corner_name(), "vdd": values["vdd"], "temperature": values["temp"], "raw": raw}
     path = folder / "blocks.json"
     path.write_text(json.dumps(record, indent=1))
@@ -80,8 +81,14 @@ def block_report(figures, raw):
     for other in range(8):
         report(f"f_band{other}_ghz", dco.frequency(other, 8, 32) / 1e9, 5)
     report("code_delay_ps", figures.code_delay * 1e12, 3)
+    detector = raw["saff"]
+    note(f"saff_*: detector in the loop's setup at a {detector['tmax'] * 1e12:g} ps maximum step, the loop decks' own")
+    report("saff_flip_from_early_ps", detector["flip_from_early"] * 1e12, 3)
+    report("saff_flip_from_late_ps", detector["flip_from_late"] * 1e12, 3)
     report("saff_offset_ps", figures.saff["offset"] * 1e12, 3)
+    report("saff_hysteresis_ps", figures.saff["hysteresis"] * 1e12, 3)
     report("saff_window_ps", figures.saff["window"] * 1e12, 3)
+    report("saff_cpu_s", detector["cpu_s"], 4)
     for ratio in RATIOS:
         divider = figures.divider(ratio)
         report(f"fb_delay_n{ratio}_ps", divider.fb_delay * 1e12, 3)

@@ -7,7 +7,10 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from nenfold import measure, saff_measure, spice  # noqa: E402
+import loop  # noqa: E402
+import saff_loop  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
 KIT_CELLS = ("INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
@@ -174,8 +177,8 @@ def main():
         print(f"  dt {dt[index] * 1e12:9.3f} ps  decision {decision[index]}  resolve {resolve[index] * 1e12:6.2f} ps"
               f"  retimed {cycles['retimed'][index]}  seen {cycles['seen'][index]}{mark}")
 
-    print(f"saff_offset_ps = {offset * 1e12:.3f}")
-    print(f"saff_offset_resolution_ps = {bracket * 1e12:.3f}")
+    print(f"saff_alternating_offset_ps = {offset * 1e12:.3f}")
+    print(f"saff_alternating_offset_resolution_ps = {bracket * 1e12:.3f}")
     print(f"saff_window_ps = {width * 1e12:.3f}")
     print(f"saff_late_span_ps = {(high - low) * 1e12:.3f}")
     print(f"saff_resolve_ps = {resolve.min() * 1e12:.2f}")
@@ -193,6 +196,9 @@ def main():
     print(f"transients = {len(runs)}")
     print(f"time_points = {sum(run['points'] for run in runs)}")
     print(f"run_seconds = {sum(run['seconds'] for run in runs):.1f}")
+
+    # The flips from each side in the loop's own setup, at the loop decks' step
+    saff_loop.report(saff_loop.measure_detector(folder / "loop", loop.TMAX), folder / "loop", "saff_loop_")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

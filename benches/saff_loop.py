@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import re
 import sys
 import time
@@ -250,7 +251,7 @@ def measure_detector(folder, tmax):
     retime = [found["retime_clk_q"] for found in runs if numpy.isfinite(found["retime_clk_q"])]
     if not retime:
         raise ValueError(f"the retimed decision never moved in {folder}")
-    return {"flip_from_early": early, "flip_from_late": late, "offset": offset, "hysteresis": early - late,
+    found = {"flip_from_early": early, "flip_from_late": late, "offset": offset, "hysteresis": early - late,
             "resolution_early": flips["early"][1], "resolution_late": flips["late"][1],
             "window": saff_measure.window(offset, low, high), "late_span": high - low,
             "resolve": float(resolve[numpy.isfinite(resolve)].min()), "undecided": int(numpy.count_nonzero(
@@ -259,12 +260,21 @@ def measure_detector(folder, tmax):
             "t1_edge": max(found["t1_edge"] for found in runs), "cycles": int(dt.size),
             "points": placement["points"] + sum(found["points"] for found in runs),
             "cpu_s": placement["cpu_s"] + sum(found["cpu_s"] for found in runs), "wall_s": time.time() - began,
-            "tmax": tmax, "correction": correction, "runs": runs}
+            "tmax": tmax, "correction": correction}
+    (folder / "detector.json").write_text(json.dumps({key: float(value) for key, value in found.items()}, indent=1))
+    found["runs"] = runs
+    return found
 
 
 # REPORT
 
-def report(found, folder):
+HEADLINE = ("flip_from_early", "flip_from_late", "offset", "hysteresis")
+FIGURES = ("resolution_early", "resolution_late", "window", "late_span", "resolve", "clk_q", "retime_clk_q",
+           "ref_edge", "fb_edge", "t1_edge")
+
+
+def report(found, folder, prefix="saff_"):
+    """Every ramp and the figures; the headline figures are saff_*, the others take the prefix."""
     print(f"# detector in the loop's setup at a {found['tmax'] * 1e12:g} ps maximum step, run {folder}")
     for found_run in found["runs"]:
         ramp = found_run["ramp"]
@@ -277,14 +287,15 @@ def report(found, folder):
                                                found_run["decisions"][ramp], found_run["resolve"][ramp]):
             print(f"#   dt {dt * 1e12:8.3f} ps (plan {plan * 1e12:8.3f})  decision {decision}  "
                   f"resolve {resolve * 1e12:6.2f} ps")
-    for key in ("flip_from_early", "flip_from_late", "offset", "hysteresis", "resolution_early", "resolution_late",
-                "window", "late_span", "resolve", "clk_q", "retime_clk_q", "ref_edge", "fb_edge", "t1_edge"):
-        print(f"saff_{key}_ps = {found[key] * 1e12:.3f}")
     print(f"# fine ramps placed {found['correction'] * 1e12:.3f} ps early")
-    print(f"saff_undecided = {found['undecided']}")
-    print(f"saff_cycles = {found['cycles']}")
-    print(f"saff_time_points = {found['points']}")
-    print(f"saff_cpu_s = {found['cpu_s']:.1f}")
+    for key in HEADLINE:
+        print(f"saff_{key}_ps = {found[key] * 1e12:.3f}")
+    for key in FIGURES:
+        print(f"{prefix}{key}_ps = {found[key] * 1e12:.3f}")
+    print(f"{prefix}undecided = {found['undecided']}")
+    print(f"{prefix}cycles = {found['cycles']}")
+    print(f"{prefix}time_points = {found['points']}")
+    print(f"{prefix}cpu_s = {found['cpu_s']:.1f}")
 
 
 def main():

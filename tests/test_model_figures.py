@@ -26,7 +26,7 @@ def raw_measurements():
                         "supply_delay_per_charge": -5.0, "supply_decay": 0.5e-9, "period": 200e-12,
                         "frozen_phases": frozen_phases, "tap_delay": 8e-12},
                 "ring_noise": ring, "supply_noise": {"white": 1e-23, "flicker": 1e-18}},
-        "saff": {"offset": -0.2e-12, "window": 1.7e-12, "clk_q": 40e-12, "retime_clk_q": 50e-12, "ref_edge": 15e-12},
+        "saff": {"offset": -0.2e-12, "hysteresis": 0.3e-12, "window": 1.7e-12, "clk_q": 40e-12, "retime_clk_q": 50e-12, "ref_edge": 15e-12},
         "divider": {str(ratio): {"fb_delay": 46e-12, "cnt_edges": [[index, 88e-12] for index in range(1, ratio, 4)][:ratio // 4]}
                     for ratio in (13, 14, 15, 16)},
     }
@@ -47,7 +47,7 @@ def test_measurements_give_the_figures():
     assert figures.dco.frequency(5, 8, 32) == pytest.approx(5e9 * 0.984 + 5e9 * 0.0005 * 32.4)
 
 
-@pytest.mark.parametrize("path", [("dco", "table"), ("dco", "isf", "phases"), ("saff", "offset"),
+@pytest.mark.parametrize("path", [("dco", "table"), ("dco", "isf", "phases"), ("saff", "offset"), ("saff", "hysteresis"),
                                   ("divider", "16", "cnt_edges"), ("dco", "ring_noise"), ("dco", "codebuf_delay")])
 def test_a_missing_block_figure_fails(path):
     raw = raw_measurements()
@@ -60,6 +60,7 @@ def test_a_missing_block_figure_fails(path):
 
 
 @pytest.mark.parametrize("path, value", [(("saff", "clk_q"), "fast"), (("saff", "offset"), float("nan")),
+                                         (("saff", "hysteresis"), "none"),
                                          (("dco", "codebuf_delay"), -1e-12), (("divider", "13", "fb_delay"), None),
                                          (("dco", "target_band"), 9), (("dco", "isf", "supply_delay_per_charge"), "x")])
 def test_a_garbled_block_figure_fails(path, value):

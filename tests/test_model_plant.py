@@ -5,7 +5,7 @@ from nenfold.model import figures as block_figures
 from nenfold.model.loop import Crossing, Gears, Loop, State
 from nenfold.model.pi_filter import Gear
 from nenfold.model.plant import Plant, PlantNoise, Reference
-from nenfold.model.study import at_fraction
+from nenfold.model.study import at_fraction, limit_cycle_entry
 
 PERIOD = 3.2e-9
 
@@ -184,7 +184,7 @@ def test_a_cold_start_locks_on_the_edge_after_the_first_window_of_the_tracking_g
 
 def test_saff_reads_ref_low_before_a_stepped_rise():
     from nenfold.model.saff import Saff
-    saff = Saff(0.0, 1e-12, 40e-12, 50e-12)
+    saff = Saff(0.0, 0.0, 1e-12, 40e-12, 50e-12)
     period = 3.2e-9
     # The reference rose at 0 and, moved 16 ps later, rises next at period + 16 ps: an fb edge 11.5 ps before that
     # rise finds ref low (fb early), though it comes 4.5 ps after one whole period.
@@ -208,3 +208,69 @@ def test_model_step_response_turns_one_cycle_after_the_step():
     # edge 3 and turns the proportional term in cycle 3, so the error at edge 4 is already smaller than at edge 3.
     assert errors[2] < -10e-12
     assert errors[4] > errors[3]
+
+
+# DETECTOR HYSTERESIS
+
+def test_saff_threshold_follows_the_last_decision_in_either_order():
+    from nenfold.model.saff import Saff
+    period = 3.2e-9
+    # Flips at +1 ps from the early side and -1 ps from the late side. fb 0.5 ps before the rise at one period keeps
+    # a down decision down and an up decision up; 1.5 ps before it, or 1.5 ps after, every history agrees.
+    saff = Saff(0.0, 2e-12, 1e-12, 40e-12, 50e-12)
+    assert saff.threshold == pytest.approx(1e-12)
+    assert saff.decide(period - 0.5e-12, 0.0, period) == 0
+    assert saff.decide(period + 1.5e-12, period, period) == 1
+    assert saff.threshold == pytest.approx(-1e-12)
+    assert saff.decide(period - 0.5e-12, period, period) == 1
+    assert saff.decide(period - 1.5e-12, 0.0, period) == 0
+    assert saff.threshold == pytest.approx(1e-12)
+    saff.last = 1
+    assert saff.decide(period - 0.5e-12, period, period) == 1
+    saff.last = 0
+    assert saff.decide(period - 0.5e-12, 0.0, period) == 0
+
+
+@pytest.mark.parametrize("last", [2, -1, None, True, 0.5])
+def test_saff_refuses_a_garbled_last_decision(last):
+    from nenfold.model.saff import Saff
+    with pytest.raises(ValueError):
+        Saff(0.0, 1e-12, 1e-12, 40e-12, 50e-12, last=last)
+
+
+@pytest.mark.parametrize("up, decision", [(0, -1), (1, 1)])
+def test_track_starts_the_detector_memory_from_the_state(up, decision):
+    # With flips at +2 ps and -2 ps, fb about 1 ps early at edge 0 is read on edge 1 as the state's own decision.
+    figures, state = at_fraction(synthetic(hysteresis=4e-12), 16, 0.5)
+    trace = Loop(figures, 16, Gears(Gear(1, 6), Gear(1, 6), 0), Crossing()).track(
+        State(state.band, state.coarse, state.integral, 0, -0.5e-12, up=up), 4)
+    assert -2e-12 < trace.phase_errors[0] < 0
+    assert trace.decisions[1] == decision
+
+
+def test_hysteresis_lengthens_the_proportional_limit_cycle_by_four_cycles_a_grid_step():
+    # As in the limit cycle without hysteresis above, but each half of the pattern runs on past its flip until the
+    # error passes the threshold of the last decision: 3 more grid points of delta for each delta of the half
+    # hysteresis past delta / 2, so 6, 10 and 14 cycles and 3, 5 and 7 delta peak to peak.
+    figures, state = at_fraction(synthetic(code_delay=1e-12), 16, 0.0, whole=20)
+    band, coarse, whole = state.band, state.coarse, int(state.integral)
+    lock = figures.dco.frequency(band, coarse, whole)
+    delta = PERIOD * figures.dco.lsb(band, coarse, whole) / lock
+    for hysteresis, pattern, peak in ((0.0, 6, 3), (1.25, 10, 5), (3.25, 14, 7)):
+        held, _ = at_fraction(synthetic(code_delay=1e-12, hysteresis=hysteresis * delta), 16, 0.0, whole=20)
+        loop = Loop(held, 16, Gears(Gear(4, None), Gear(4, None), 1), Crossing(clock="ref"), period=16 / lock)
+        trace = loop.track(State(band, coarse, float(whole), 0, delta / 2, up=1), 200)
+        _, found = limit_cycle_entry(trace.phase_errors, trace.decisions, 1e-15)
+        assert found == pattern
+        assert numpy.ptp(trace.phase_errors[100:]) == pytest.approx(peak * delta, rel=0.03)
+
+
+def test_hysteresis_lengthens_the_tracking_gears_limit_cycle():
+    # The tracking gear at a lock-code fraction of 7/16: 8, 12, 16 and 20 cycles for 0, 1, 2 and 3 ps.
+    gears = Gears(Gear(48, 1, latency=1), Gear(1, 6), 0)
+    found = []
+    for hysteresis in (0.0, 1e-12, 2e-12, 3e-12):
+        figures, state = at_fraction(synthetic(hysteresis=hysteresis), 16, 7 / 16)
+        trace = Loop(figures, 16, gears, Crossing()).track(state, 400)
+        found.append(limit_cycle_entry(trace.phase_errors, trace.decisions, 0.05e-12)[1])
+    assert found == [8, 12, 16, 20]

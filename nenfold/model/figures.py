@@ -9,7 +9,7 @@ from nenfold.model.dco import DcoTable
 from nenfold.model.divider import RATIOS, Divider
 from nenfold.model.isf import Isf
 
-SAFF_KEYS = ("offset", "window", "clk_q", "retime_clk_q")
+SAFF_KEYS = ("offset", "hysteresis", "window", "clk_q", "retime_clk_q")
 
 # DETECTOR-SIDE NOISE ESTIMATE
 # Stages of each path, with the measured delay shared evenly among them. fb: divbuf (2), the first cell's modulus
@@ -135,7 +135,7 @@ def noise_figures(dco_raw, saff_raw, dividers, vdd, temperature):
 
 
 def synthetic(frequency=5e9, lsb=0.0005, coarse_step=0.015, carry_lsb=1.5, band=5, code_delay=60e-12,
-              offset=0.0, window=1e-12, fb_delay=46e-12, noise_figures=None):
+              offset=0.0, window=1e-12, fb_delay=46e-12, noise_figures=None, hysteresis=0.0):
     """Figures of an idealised loop, for tests and studies: a band whose fine 32 at coarse 8 runs at frequency, a
     fine LSB and coarse step as shares of it, and the measured divider edge pattern at every N."""
     table = {}
@@ -150,5 +150,5 @@ def synthetic(frequency=5e9, lsb=0.0005, coarse_step=0.015, carry_lsb=1.5, band=
     table[(band, 8, 31)], table[(band, 8, 32)] = low, low + carry_lsb * mean
     dividers = {ratio: Divider(ratio, fb_delay, [(index, 40e-12) for index in range(3, ratio, 4)][:ratio // 4])
                 for ratio in RATIOS}
-    saff = {"offset": offset, "window": window, "clk_q": 40e-12, "retime_clk_q": 50e-12}
+    saff = {"offset": offset, "hysteresis": hysteresis, "window": window, "clk_q": 40e-12, "retime_clk_q": 50e-12}
     return Figures(DcoTable(table, band, 8), code_delay, saff, dividers, noise_figures)

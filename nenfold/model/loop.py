@@ -248,6 +248,7 @@ class Loop:
         start = reference.rise(0) + state.phase_error - delay - (self.ratio - 0.5) / frequency
         self._release(start, (state.band, state.coarse, fine), 0.5, 0)
         self.plant.decisions.append((start, up))
+        self.plant.saff.last = up
         self._run(cycles, self._filter_edge)
         return self._finish()
 

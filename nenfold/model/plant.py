@@ -80,7 +80,8 @@ class Plant:
         self.reference = reference
         self.rng = numpy.random.default_rng(seed)
         s = figures.saff
-        self.saff = Saff(s["offset"], s["window"], s["clk_q"], s["retime_clk_q"], random_window, self.rng)
+        self.saff = Saff(s["offset"], s["hysteresis"], s["window"], s["clk_q"], s["retime_clk_q"], random_window,
+                         self.rng)
         self.time = number("start time", start_time)
         self.phase = number("start phase", start_phase)
         self.edge = math.floor(self.phase) + integer("divider phase", divider_phase, 0, ratio - 1)
@@ -159,7 +160,7 @@ class Plant:
     # DETECTOR
 
     def _decide(self, moment):
-        cycle = self.reference.cycle_before(moment - self.saff.offset)
+        cycle = self.reference.cycle_before(moment - self.saff.threshold)
         decision = self.saff.decide(moment, self.reference.rise(cycle), self.reference.period)
         self.fb_times.append(moment)
         self.decisions.append((moment + self.saff.clk_q, decision))
