@@ -40,6 +40,7 @@ PLACEMENT_TOLERANCE = 0.5e-12                   # and each offset within this of
 FAR = 15e-12                                    # the two prefix cycles, beyond any window
 COARSE_PS = (-6, -3, -1.8, -1, -0.4, 0.2, 0.8, 1.6, 2.6, 4, 6)
 FINE_STEP = 0.07e-12                            # under the resolution by the scatter of the offsets about their plan
+LATE_HISTORY_PS = (3, 1)                        # ahead of the late side's first fine ramp, past the bracket
 BEYOND_PS = (0.5, 1.2, 2.5, 5, 8)               # past the bracket's far end, for a flip that moved with the history
 RESOLUTION = 0.1e-12
 ROUNDS = 3                                      # fine rounds before a side that is still not resolved fails
@@ -180,16 +181,17 @@ def ramp_run(folder, name, placement, side, ramp_ps, tmax, correction=0.0):
             **cost}
 
 
-def fine_ramp(side, low, high):
+def fine_ramp(side, low, high, history=()):
     """Offsets in ps for a ramp from the side across the interval from low to high in FINE_STEP steps, from the end
-    that the side's own decision holds, then on past the far end in growing steps."""
+    that the side's own decision holds, then on past the far end in growing steps. history gives points ahead of
+    the ramp, in ps past its own end."""
     step = FINE_STEP * 1e12
     low, high = low * 1e12, high * 1e12
     if side == "early":
-        points = list(numpy.arange(low, high + 1.5 * step, step))
+        points = [low - back for back in history] + list(numpy.arange(low, high + 1.5 * step, step))
         points += [high + ahead for ahead in BEYOND_PS if high + ahead > points[-1]]
     else:
-        points = list(numpy.arange(high, low - 1.5 * step, -step))
+        points = [high + back for back in history] + list(numpy.arange(high, low - 1.5 * step, -step))
         points += [low - ahead for ahead in BEYOND_PS if low - ahead < points[-1]]
     return [float(point) for point in points]
 
@@ -221,8 +223,12 @@ def measure_detector(folder, tmax):
             sides = [side for side in brackets if side not in flips]
             if not sides:
                 break
+            # The coarse ramp came from the early side, so the late side's first ramp begins further out, which
+            # also times the latch on that side for the window.
             jobs = [pool.submit(ramp_run, folder, f"{side}{number}", placement, side,
-                                fine_ramp(side, *sorted(intervals[side])), tmax, correction) for side in sides]
+                                fine_ramp(side, *sorted(intervals[side]),
+                                          LATE_HISTORY_PS if side == "late" and number == 1 else ()),
+                                tmax, correction) for side in sides]
             for side, job in zip(sides, jobs):
                 found = job.result()
                 runs.append(found)
