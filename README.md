@@ -36,7 +36,7 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 | bias | bias | 6 | stacked pFET diode over a resistor for the header gate; one operating point, no start-up circuit |
 | divider | div23, divext, divider | 134 | four TSPC 2/3 cells, the last bypassed for N = 13 to 15 |
 | divider buffers | divbuf, fbbuf, cntbuf | 4 each | t1 into the divider, fb into the SAFF, the second cell into the counter |
-| detector path | refbuf, saff, retime | 12, 41, 24 | reference buffer, StrongARM bang-bang detector, falling-edge retime flop |
+| detector path | refbuf, saff, retime | 12, 49, 24 | reference buffer, StrongARM bang-bang detector, falling-edge retime flop |
 | phase generator | phbuf, trimcap, phasegen | 48 | four phase buffers with 6-bit switched-load trim on ck90, ck180 and ck270 |
 | phase-error detector | phdet_pulse, phdet_tg, phdet_dec, phdet_comp, cmpbuf, phdet | 211 | rising-edge pulses, RC averages, select and chop, StrongARM comparator with its own clock buffer on ref |
 | serializer load | serload | 48 (kit flops) | two kit flip-flops, six more clock pins as a capacitor, wire |
@@ -144,7 +144,7 @@ and prints `signoff/pending`. It is what `.ci/run` calls.
 | `make loop CORNER=c` | the loop bench: oscillator fit, lock code on the loop deck, settling run, limit-cycle and step runs on transistors with the whole logic co-simulated, and the model from the same states |
 | `make dco CORNER=c` | oscillator bench: range, band overlap, spacing over 8 seeds, node lags, start from the latched state |
 | `make divider CORNER=c` | divider bench: edges per divider period at N = 13 to 16, speed limits |
-| `make saff CORNER=c` | detector bench: offset and metastability window of the SAFF, retime capture |
+| `make saff CORNER=c` | detector bench: metastability window of the SAFF and retime capture, then the flip from each side and the hysteresis in the loop's own setup (benches/saff_loop.py) |
 | `make phasegen CORNER=c` | phase-generator bench: quadrature and duty before trim, detector sign |
 | `make model CORNER=c` | model bench: block figures at the corner, then lock time, random jitter, bandwidths and DJ from the loop model |
 | `make logic` | self-checking cocotb bench of the whole logic around the model, and the reset test |

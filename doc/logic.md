@@ -256,7 +256,7 @@ The logic bench runs `nenfold_logic` in Icarus Verilog (`iverilog -g2012`) under
 
 ### Closing the loop
 
-The plant is the model's (nenfold/model/plant.py, used through its slot API), on the block figures of tests/cases/logic_plant_tt.json. tests/cases/make_logic_plant.py extracted them from the model bench's tt run under `signoff sim signoff/nenfold.toml model --corner tt` at commit 15d2e77: the oscillator's measured codes, the code delay, the SAFF's offset, window and clock-to-q, and the fb and cnt edges of the divider at N = 13 to 16. No synthetic figure is used.
+The plant is the model's (nenfold/model/plant.py, used through its slot API), on the block figures of tests/cases/logic_plant_tt.json. tests/cases/make_logic_plant.py extracted them from the model bench's tt run under `signoff sim signoff/nenfold.toml model --corner tt` at commit 15d2e77: the oscillator's measured codes, the code delay and the fb and cnt edges of the divider at N = 13 to 16. The SAFF's offset, hysteresis, window and clock-to-q come from the loop-setup detector bench at tt at commit 1c52c2a. No synthetic figure is used.
 
 The bench steps the reference edges at 312.5 MHz, the cnt edges and the code changes in time order.
 

@@ -10,7 +10,7 @@ the same corner by the model bench, `python3 benches/pll.py model` (`make model`
 |---|---|
 | nenfold/model/dco.py | frequency of every code from the measured codes |
 | nenfold/model/divider.py | fb and cnt edges as oscillator edge numbers and delays |
-| nenfold/model/saff.py | SAFF decision with its offset and window |
+| nenfold/model/saff.py | SAFF decision with its offset, hysteresis and window |
 | nenfold/model/plant.py | reference, plant and its slot API |
 | nenfold/model/pi_filter.py | PI filter, gears and modulator in fixed point |
 | nenfold/model/sequencer.py | band and coarse search, lock detector |
@@ -41,7 +41,7 @@ every deck is 0.8 ns longer, because the ring supply drifts for about 2 ns after
 | isf | 20 kicks of 2 fC into P0 and four of 10 fC into the ring supply at that code, and the ring's node voltages over one cycle |
 | ring_noise | .noise of the ring frozen at 16 phases, at 1 kHz and 10 MHz, per device |
 | supply_noise | .noise of the header and bias with the ring supply held |
-| saff | the SAFF bench's coarse pass and one fine pass about its flip |
+| saff | the detector in the loop's setup at the loop decks' maximum step (benches/saff_loop.py): the flip from each side in ramps of one decision, within 0.1 ps |
 | divider | the divider bench's deck at N times 312.5 MHz for N = 13 to 16, at a 2 ps step and 4.5 division periods after start-up |
 
 Every figure the model takes is printed by the bench and saved with the raw measurements in blocks.json in the run
@@ -74,10 +74,13 @@ bench stands in for a logic flop, plus the code buffer's delay from the frequenc
 
 ### SAFF and retime flop
 
-The SAFF samples ref at the fb edge less its offset: up (fb late) when ref is already high. The decision reaches q
-after the SAFF's clock-to-q, the retime flop captures q on the falling reference edge, and the logic reads it on the
-next rising edge. Every decision the SAFF bench measured had the right sign about the offset and resolved within
-40 ps, so by default a decision follows the sign exactly. With `random_window` a decision inside half the measured
+The SAFF samples ref at the fb edge less its threshold: up (fb late) when ref is already high. The threshold is the
+flip from the side of the last decision, offset + hysteresis / 2 after a down decision and offset - hysteresis / 2
+after an up decision, so a hysteresis holds each run of decisions on past the offset. A run from a state starts the
+detector's memory from the state's decision. The decision reaches q after the SAFF's clock-to-q, the retime flop
+captures q on the falling reference edge, and the logic reads it on the next rising edge. Every decision the detector
+bench measured had the right sign about the threshold and resolved within 60 ps, so by default a decision follows the
+sign exactly. With `random_window` a decision inside half the measured
 window of either ref edge is drawn at random from a seeded generator instead.
 
 ### Slot API

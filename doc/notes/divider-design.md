@@ -47,8 +47,9 @@ Every device in the cell is rvt (divider-leakage). The speed limit is the modulu
 ## Buffers
 
 - divbuf is the dummy load in the same form, a 2-fin inverter into a 2-fin inverter, and its second inverter drives ck. The ring phase sees the same load as the dummies on the other phases, and ck rises with t1.
-- fbbuf is a 1-fin inverter and a 4-fin inverter into the SAFF clock (10 fins of gate) and the 1.5 fF of fb wire. The
-  second stage had 2 fins when the table below was printed (design note: Slow fb edge once fb carried its wire).
+- fbbuf is a 1-fin inverter and a 4-fin inverter into the SAFF clock (8 fins of gate, 10 before the SAFF took a clock
+  buffer) and the 1.5 fF of fb wire. The second stage had 2 fins when the table below was printed (design note: Slow
+  fb edge once fb carried its wire).
 - cntbuf is a 1-fin inverter and a 2-fin inverter into the logic input (1 fF).
 
 ## Wire load
@@ -57,7 +58,8 @@ Every net of the block carries 0.15 fF of wire once. The leaves hold it on their
 
 ## Bench
 
-`CORNER=tt python3 benches/divider.py` runs each ratio at N × 312.5 MHz in. A pulse source with 20 ps edges drives a 16-fin inverter (the tapbuf size) onto t1 with 1.5 fF. The program bits come through the same inverter. fbbuf drives a 5-fin nFET and a 5-fin pFET with source and drain on their rails, which stand for the SAFF clock pin, and cntbuf drives 1 fF. The supplies ramp up over 100 ps (divider-operating-point), three division periods are left for start-up and the next six are counted.
+`CORNER=tt python3 benches/divider.py` runs each ratio at N × 312.5 MHz in. A pulse source with 20 ps edges drives a 16-fin inverter (the tapbuf size) onto t1 with 1.5 fF. The program bits come through the same inverter. fbbuf drives a 4-fin nFET and a 4-fin pFET with source and drain on their rails, which stand for the SAFF clock pin
+(5 fins each, with its 10 fins, when the table below was printed), and cntbuf drives 1 fF. The supplies ramp up over 100 ps (divider-operating-point), three division periods are left for start-up and the next six are counted.
 
 - A count error is a fb period whose t1 rising-edge count is not N. A period that never came counts as one. This catches a first cell that misses its swallow, since N = 13 then divides by 12 while cnt still gives three periods.
 - second_cell_periods_nN is the cnt period count per fb period farthest from floor(N/4).

@@ -21,14 +21,14 @@ the first zero crossing is not formed, and the figure depends on a fraction of a
 
 ## Cause
 
-Not found yet. The detector's decision threshold in the loop deck lies about 3 to 4 ps from the crossing of the two
-inputs at half the supply, while the SAFF bench, which drives fb through the divider's output stage and fbbuf, puts
-the offset under a picosecond at every corner. Candidates are the slower fb edge at ss with its 1.5 fF wire, the
-comparator clock load on ref, and the supply droop of the loop deck, which the SAFF bench does not have.
+The SAFF's threshold followed the lead of refb over the more heavily loaded ref, and the SAFF bench loaded ref more
+lightly than the loop deck (design note: Detector threshold in the loop's setup). In the loop's own setup the old
+SAFF flipped at -1.77 ps at tt, -2.95 ps at ss and -0.73 ps at ff, with no hysteresis within 0.1 ps.
 
 ## Status
 
-Open (pending model_agreement). Two things remain: the step figures should be taken about the lock point, the mean
-phase error over the limit-cycle run's window, rather than about zero, for the transistors and for the model alike;
-and the SAFF bench's offset at ss and the loop deck's must be compared on the same edges, so that the model takes the
-offset the loop deck shows, or the detector is mended.
+The SAFF now takes both pair inputs from ref and flips at -0.53, -0.62 and -0.28 ps at tt, ss and ff in the loop's
+setup, and the model bench takes the offset and the hysteresis from that setup at the loop decks' step. The loop bench
+has not been run on the new SAFF here, so model_agreement stays pending. The step figures should still be taken about
+the lock point, the mean phase error over the limit-cycle run's window, rather than about zero, for the transistors
+and for the model alike.
