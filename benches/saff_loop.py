@@ -174,11 +174,12 @@ def ramp_run(folder, name, placement, side, ramp_ps, tmax, correction=0.0):
                                                           edge).max()
                for node, edge in (("ref", "rise"), ("fb", "rise"), ("t1", "rise"), ("t1", "fall"))}
     first = len(prefix)
-    return {"name": name, "side": side, "dt": dt, "plan": plan[:count], "decisions": decisions, "resolve": resolve, "clk_q": clk_q,
-            "ramp": slice(first, count), "bracket": saff_measure.ramp_bracket(dt[first:], decisions[first:], side),
+    return {"name": name, "side": side, "dt": dt, "plan": plan[:count], "decisions": decisions, "resolve": resolve,
+            "clk_q": clk_q, "ramp": slice(first, count),
+            "bracket": saff_measure.ramp_bracket(dt[first:], decisions[first:], side),
             "retime_clk_q": max(retime) if retime else numpy.nan, "ref_edge": float(edge_of["ref", "rise"]),
-            "fb_edge": float(edge_of["fb", "rise"]), "t1_edge": float(max(edge_of["t1", "rise"], edge_of["t1", "fall"])),
-            **cost}
+            "fb_edge": float(edge_of["fb", "rise"]),
+            "t1_edge": float(max(edge_of["t1", "rise"], edge_of["t1", "fall"])), **cost}
 
 
 def fine_ramp(side, low, high, history=()):
@@ -257,19 +258,19 @@ def measure_detector(folder, tmax):
     retime = [found["retime_clk_q"] for found in runs if numpy.isfinite(found["retime_clk_q"])]
     if not retime:
         raise ValueError(f"the retimed decision never moved in {folder}")
-    found = {"flip_from_early": early, "flip_from_late": late, "offset": offset, "hysteresis": early - late,
-            "resolution_early": flips["early"][1], "resolution_late": flips["late"][1],
-            "window": saff_measure.window(offset, low, high), "late_span": high - low,
-            "resolve": float(resolve[numpy.isfinite(resolve)].min()), "undecided": int(numpy.count_nonzero(
-                ~numpy.isfinite(resolve))), "clk_q": float(clk_q[toggles].max()), "retime_clk_q": float(max(retime)),
-            "ref_edge": max(found["ref_edge"] for found in runs), "fb_edge": max(found["fb_edge"] for found in runs),
-            "t1_edge": max(found["t1_edge"] for found in runs), "cycles": int(dt.size),
-            "points": placement["points"] + sum(found["points"] for found in runs),
-            "cpu_s": placement["cpu_s"] + sum(found["cpu_s"] for found in runs), "wall_s": time.time() - began,
-            "tmax": tmax, "correction": correction}
-    (folder / "detector.json").write_text(json.dumps({key: float(value) for key, value in found.items()}, indent=1))
-    found["runs"] = runs
-    return found
+    figures = {"flip_from_early": early, "flip_from_late": late, "offset": offset, "hysteresis": early - late,
+               "resolution_early": flips["early"][1], "resolution_late": flips["late"][1],
+               "window": saff_measure.window(offset, low, high), "late_span": high - low,
+               "resolve": float(resolve[numpy.isfinite(resolve)].min()),
+               "undecided": int(numpy.count_nonzero(~numpy.isfinite(resolve))), "clk_q": float(clk_q[toggles].max()),
+               "retime_clk_q": float(max(retime)), "ref_edge": max(run["ref_edge"] for run in runs),
+               "fb_edge": max(run["fb_edge"] for run in runs), "t1_edge": max(run["t1_edge"] for run in runs),
+               "cycles": int(dt.size), "points": placement["points"] + sum(run["points"] for run in runs),
+               "cpu_s": placement["cpu_s"] + sum(run["cpu_s"] for run in runs), "wall_s": time.time() - began,
+               "tmax": tmax, "correction": correction}
+    (folder / "detector.json").write_text(json.dumps({key: float(value) for key, value in figures.items()}, indent=1))
+    figures["runs"] = runs
+    return figures
 
 
 # REPORT
