@@ -92,5 +92,10 @@ The flip now lies within 0.7 ps of the crossing at every corner, against 0.7 to 
 over the corners against 2.2 ps. The hysteresis is within the resolution at every corner. The clock buffer adds about
 7 ps to the clock-to-q, which the retime flop's half period absorbs.
 
+The model bench now takes the offset and the hysteresis from this bench at benches/loop.py's step, and the model's
+detector decides against the flip from the side of its last decision. At tt it printed these flips and gave a worst
+DJ of 2.206 ps and a lock time of 2.755 us, in 1,043 CPU s with 175 s for the detector (`CORNER=tt python3
+benches/pll.py model` at commit 3c092ff, run folder build/runs/tt/model). The loop bench was not run here.
+
 refbuf's refb output, with its pass gate and cross pair, now only drives the SAFF's dummy stage. It can go when the
 loop decks stop wiring refb.
