@@ -32,7 +32,7 @@ Bcnt cnt 0 V = {{vdd}} / 2 * (1 + tanh({sharp_cnt} * sin(2 * pi * ({f_target} * 
 * FRONT END
 Xrefdrive 0 vdd ref_source ref_in INVx1_ASAP7_75t_R
 Cref_in ref_in 0 {{0.15f*wirescale}}
-Xrefbuf ref_in ref refb vdd 0 refbuf
+Xrefbuf ref_in ref vdd 0 refbuf
 Cclock ref 0 {{1f*wirescale}}
 Xcompbuf ref compclk vdd 0 cmpbuf
 Xcomp compclk vdd 0 compdec vdd 0 phdet_comp
@@ -42,7 +42,7 @@ Cfb_in fb_in 0 {{0.15f*wirescale}}
 Xfbbuf fb_in fb vdd 0 fbbuf
 Cfb fb 0 {{1.5f*wirescale}}
 
-Xsaff fb ref refb saff_q saff_qb vdd 0 saff
+Xsaff fb ref saff_q saff_qb vdd 0 saff
 Xretime ref saff_q up vdd 0 retime
 Cup up 0 {{1f*wirescale}}
 adecision [up] [up_d] bridge_in

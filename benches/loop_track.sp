@@ -18,7 +18,7 @@ Vbench vbench 0 PWL(0 0 {ramp} {{vdd}})
 Vref ref_source 0 PWL({ref_pwl})
 Xrefdrive 0 vbench ref_source ref_in INVx1_ASAP7_75t_R
 Cref_in ref_in 0 {{0.15f*wirescale}}
-Xrefbuf ref_in ref refb vdd 0 refbuf
+Xrefbuf ref_in ref vdd 0 refbuf
 
 * BIAS AND OSCILLATOR
 * The logic's dco_reset holds the ring until the register write that starts it.
@@ -41,7 +41,7 @@ Xcntbuf cnt_raw cnt vdd 0 cntbuf
 Ccnt cnt 0 {{1f*wirescale}}
 
 * DETECTOR AND RETIME FLOP
-Xsaff fb ref refb saff_q saff_qb vdd 0 saff
+Xsaff fb ref saff_q saff_qb vdd 0 saff
 Xretime ref saff_q up vdd 0 retime
 Cup up 0 {{1f*wirescale}}
 Cclock ref 0 {{1f*wirescale}}

@@ -118,7 +118,6 @@ def run_pass(name, offsets_ps, skew, folder):
     power = {block: -supply * numpy.trapezoid(data[f"i(v{block})"][inside], t[inside]) / (last - first)
              for block in ("saff", "retime", "refbuf")}
 
-    refb_skew, _ = saff_measure.offsets(ref_rises, measure.crossings(t, data["v(refb)"], half, "fall"))
     ref_edge = saff_measure.transition_times(t, data["v(ref)"], 0.1 * supply, 0.9 * supply, "rise")
     fb_edge = saff_measure.transition_times(t, data["v(fb)"], 0.1 * supply, 0.9 * supply, "rise")
 
@@ -127,8 +126,7 @@ def run_pass(name, offsets_ps, skew, folder):
               "retimed": retimed[keep], "seen": seen[keep]}
     figures = {"seconds": seconds, "points": int(points[1]), "power": power, "retime_clk_q": max(retime_delays),
                "skew": float(numpy.median(dt[keep] - numpy.array(offsets_ps) * 1e-12)),
-               "ref_edge": float(numpy.max(ref_edge)), "fb_edge": float(numpy.max(fb_edge)),
-               "refb_skew": float(numpy.median(refb_skew))}
+               "ref_edge": float(numpy.max(ref_edge)), "fb_edge": float(numpy.max(fb_edge))}
     return cycles, figures
 
 
@@ -190,7 +188,6 @@ def main():
     for block in ("saff", "retime", "refbuf"):
         print(f"{block}_power_uw = {last['power'][block] * 1e6:.2f}")
     print(f"ref_edge_ps = {last['ref_edge'] * 1e12:.2f}")
-    print(f"refb_skew_ps = {last['refb_skew'] * 1e12:.2f}")
     print(f"fb_edge_ps = {last['fb_edge'] * 1e12:.2f}")
     print(f"path_skew_ps = {skew * 1e12:.2f}")
     print(f"transients = {len(runs)}")

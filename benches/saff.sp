@@ -16,7 +16,7 @@ Vbench vdd_bench 0 {{vdd}}
 Vrefsource refsource 0 PWL({reference})
 Xrefdrive 0 vdd_bench refsource refin INVx1_ASAP7_75t_R
 Crefin refin 0 {{0.15f*wirescale}}
-Xrefbuf refin ref refb vdd_refbuf 0 refbuf
+Xrefbuf refin ref vdd_refbuf 0 refbuf
 
 * COMPARATOR CLOCK
 * The phase detector's comparator is clocked from ref through its own buffer, as in the loop.
@@ -32,7 +32,7 @@ Xfbbuf fbraw fb vdd_bench 0 fbbuf
 Cfb fb 0 {{1.5f*wirescale}}
 
 * DETECTOR AND RETIME
-Xsaff fb ref refb q qb vdd_saff 0 saff
+Xsaff fb ref q qb vdd_saff 0 saff
 Xretime ref q decision vdd_retime 0 retime
 
 * LOGIC INPUT AND SAMPLER
@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata {wave} v(ref) v(refb) v(fb) v(q) v(qb) v(decision) v(sampled) v(xsaff.outn) v(xsaff.outp) i(vsaff) i(vretime) i(vrefbuf)
+wrdata {wave} v(ref) v(fb) v(q) v(qb) v(decision) v(sampled) v(xsaff.outn) v(xsaff.outp) i(vsaff) i(vretime) i(vrefbuf)
 rusage all
 .endc
 .end

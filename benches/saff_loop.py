@@ -18,7 +18,7 @@ HERE = Path(__file__).resolve().parent
 CELLS = ("refbuf.sp", "saff.sp", "retime.sp", "fbbuf.sp", "cmpbuf.sp", "phdet_comp.sp", "tapbuf.sp", "divbuf.sp",
          "div23.sp", "divext.sp", "cntbuf.sp")
 KIT_CELLS = ("INVx1_ASAP7_75t_R",)
-TRACES = ("v(ref)", "v(refb)", "v(fb)", "v(t1)", "v(saff_q)", "v(up)", "v(xsaff.outn)", "v(xsaff.outp)", "v(strobe)")
+TRACES = ("v(ref)", "v(fb)", "v(t1)", "v(saff_q)", "v(up)", "v(xsaff.outn)", "v(xsaff.outp)", "v(strobe)")
 
 # RING TAP
 # P1 on the oscillator bench at the loop's lock code at tt swings from 0 to 0.9 of the supply and falls in 36 ps

@@ -1,11 +1,11 @@
-.subckt saff clk inp inn q qb vdd vss
+.subckt saff clk d q qb vdd vss
 
 * INPUT SPLIT
-* Both pair inputs come from ref alone, through one inverter and then an inverter and a pass gate side by side,
-* so they cross together whatever load ref carries. With refb on the second input the flip followed the skew by
-* which refb led the more heavily loaded ref.
-Nsharp1 refsharp inp vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ the detector's only load on ref, as before
-Nsharp2 refsharp inp vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
+* Both pair inputs are split from d, through one inverter and then an inverter and a pass gate side by side, so
+* they cross together whatever load ref carries. With ref's complement on the second input the flip followed the
+* skew by which the lightly loaded complement led ref.
+Nsharp1 refsharp d vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ the detector's only load on ref, as before
+Nsharp2 refsharp d vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
 Nsplit1 inpdelayed refsharp vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ sharp edge into the 4-fin pair
 Nsplit2 inpdelayed refsharp vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0, 0.025/sqrt(4), 1)} $ same
 Npass1 inndelayed vdd refsharp vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ half the inverter, about its delay into the other pair gate
@@ -14,11 +14,6 @@ Nalign1 inndelayed inpdelayed vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*
 Nalign2 inndelayed inpdelayed vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
 Nalign3 inpdelayed inndelayed vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
 Nalign4 inpdelayed inndelayed vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0, 0.025/sqrt(1), 1)} $ same
-
-* REFB LOAD
-* refb no longer reaches the decision. It keeps the load of the first stage it drove, so refbuf is unchanged.
-Nrefb1 refbload inn vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ the former first stage on refb
-Nrefb2 refbload inn vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025/sqrt(2), 1)} $ same
 
 * CLOCK BUFFER
 * The buffer delays the latch's aperture by about the input split's delay, which keeps the flip near the crossing
@@ -78,7 +73,6 @@ Nsr8 stackqb q vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0, 0.025
 * WIRE
 Ctail tail vss {0.15f*wirescale}
 Crefsharp refsharp vss {0.15f*wirescale}
-Crefbload refbload vss {0.15f*wirescale}
 Cclkn clkn vss {0.15f*wirescale}
 Cclock clock vss {0.15f*wirescale}
 Cinpdelayed inpdelayed vss {0.15f*wirescale}

@@ -36,7 +36,7 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 | bias | bias | 6 | stacked pFET diode over a resistor for the header gate; one operating point, no start-up circuit |
 | divider | div23, divext, divider | 134 | four TSPC 2/3 cells, the last bypassed for N = 13 to 15 |
 | divider buffers | divbuf, fbbuf, cntbuf | 4 each | t1 into the divider, fb into the SAFF, the second cell into the counter |
-| detector path | refbuf, saff, retime | 12, 49, 24 | reference buffer, StrongARM bang-bang detector, falling-edge retime flop |
+| detector path | refbuf, saff, retime | 4, 47, 24 | reference buffer, StrongARM bang-bang detector, falling-edge retime flop |
 | phase generator | phbuf, trimcap, phasegen | 48 | four phase buffers with 6-bit switched-load trim on ck90, ck180 and ck270 |
 | phase-error detector | phdet_pulse, phdet_tg, phdet_dec, phdet_comp, cmpbuf, phdet | 211 | rising-edge pulses, RC averages, select and chop, StrongARM comparator with its own clock buffer on ref |
 | serializer load | serload | 48 (kit flops) | two kit flip-flops, six more clock pins as a capacitor, wire |

@@ -1,22 +1,22 @@
 # Bang-bang detector path
 
-The reference clock enters refbuf, which gives ref and its complement refb with about 15 ps edges. ref is the data input of the SAFF and also clocks the retime flop and the logic. The SAFF is clocked by fb. Its q is high when ref is already high at the fb rising edge (fb is late, so the DCO must speed up) and low when ref is still low. The retime flop captures q on the falling ref edge, half a reference period after the decision, and the logic samples the retimed value on the next rising ref edge.
+The reference clock enters refbuf, which gives ref with about 15 ps edges. ref is the data input of the SAFF and also clocks the retime flop and the logic. The SAFF is clocked by fb. Its q is high when ref is already high at the fb rising edge (fb is late, so the DCO must speed up) and low when ref is still low. The retime flop captures q on the falling ref edge, half a reference period after the decision, and the logic samples the retimed value on the next rising ref edge.
 
 All three files are leaf cells. None of them is a parent.
 
 | subcircuit | ports | transistors |
 |---|---|---|
-| refbuf | in ref refb vdd vss | 12 |
-| saff | clk inp inn q qb vdd vss | 49 |
+| refbuf | in ref vdd vss | 4 |
+| saff | clk d q qb vdd vss | 47 |
 | retime | clk d q vdd vss | 24 |
 
-In the loop, saff takes clk = fb (from fbbuf), inp = ref and inn = refb, and retime takes clk = ref and d = the SAFF's q.
+In the loop, saff takes clk = fb (from fbbuf) and d = ref, and retime takes clk = ref and d = the SAFF's q.
 
 ## SAFF
 
 The core is a StrongARM latch (tail and input pair of 4 fins, cross-coupled pairs of 2, precharge devices of 1) followed by an SR latch of NAND gates. Four additions were needed before the decision curve was clean and its flip stayed near the crossing of fb and ref in the loop. Each has its own note.
 
-- Both pair inputs are split from ref alone. A 2-fin inverter on ref drives a 4-fin inverter into one pair gate and a 2-fin pass gate into the other, and a weak cross-coupled pair pulls their crossings together. The second input used to come from refb, which leads the more heavily loaded ref, and the flip followed that lead (design note: Detector threshold in the loop's setup). refb now only loads a 2-fin stage, as it did before.
+- Both pair inputs are split from ref alone. A 2-fin inverter on ref drives a 4-fin inverter into one pair gate and a 2-fin pass gate into the other, and a weak cross-coupled pair pulls their crossings together. The second input used to come from refb, which leads the more heavily loaded ref, and the flip followed that lead (design note: Detector threshold in the loop's setup).
 - A clock buffer of two inverters (4 and 8 fins) delays the latch's aperture by about the split's delay, so the decision flips within a fraction of a ps of the ref edge instead of several ps before it (design note: SAFF decision flipped 10 ps before the ref edge). It also keeps the latch's kickback off fb.
 - Two weak pull-downs on the input pair drains, switched by the clock delayed through two inverters, stop a ref edge inside the aperture from freezing the latch half decided (design note: SAFF latch froze half decided).
 - Each latch node drives one small inverter rather than the SR latch, so the decision does not depend on the previous one (design note: SAFF decision depended on the previous one).
@@ -29,7 +29,7 @@ The retime flop is a static transmission-gate master-slave flop with clocked kee
 
 ## Reference buffer
 
-An inverter (2 fins) and a pass gate (1 fin) split the input into two phases, and a weak cross-coupled pair pulls their crossings together. A 4-fin inverter drives ref into the SAFF input, the retime clock, the logic clock pin and 1.5 fF of wire. A 1-fin inverter drives refb, which only loads the SAFF's dummy stage since the SAFF splits its inputs from ref. The refb path can go once the loop decks stop wiring it.
+A 2-fin inverter takes the input, and a 4-fin inverter drives ref into the SAFF input, the retime clock, the logic clock pin, the comparator's clock buffer and 1.5 fF of wire. refbuf also gave ref's complement to the SAFF's second input, through a pass gate and a weak cross-coupled pair. Once the SAFF split both of its pair inputs from ref, that path only drove a dummy stage, so it was removed with the dummy.
 
 ## Testbenches
 

@@ -66,7 +66,7 @@ measured flip.
 
 The SAFF now takes both pair inputs from ref alone: ref drives a 2-fin inverter, which drives a 4-fin inverter into
 one pair gate and a 2-fin pass gate into the other, with a weak cross-coupled pair that pulls their crossings
-together. refb only loads a 2-fin stage as before, so refbuf is unchanged. The split from ref has two stages, so the
+together. The split from ref has two stages, so the
 latch now takes its clock through a buffer of two inverters (4 and 8 fins), which moves its aperture by about the
 same delay and keeps the latch's kickback off fb. The fb pin carries 8 fins of gate in place of 10.
 
@@ -97,5 +97,7 @@ detector decides against the flip from the side of its last decision. At tt it p
 DJ of 2.206 ps and a lock time of 2.755 us, in 1,043 CPU s with 175 s for the detector (`CORNER=tt python3
 benches/pll.py model` at commit 3c092ff, run folder build/runs/tt/model). The loop bench was not run here.
 
-refbuf's refb output, with its pass gate and cross pair, now only drives the SAFF's dummy stage. It can go when the
-loop decks stop wiring refb.
+refbuf's refb output, with its pass gate and cross pair, then only drove a dummy stage in the SAFF, so both were
+removed and the SAFF has one data input. At tt the flips moved to -0.485 ps from the early side and -0.532 ps from the
+late side (offset -0.508 ps, hysteresis 0.046 ps, ref edge 17.8 ps), in 161 CPU s (`CORNER=tt python3
+benches/saff_loop.py` at the commit that removed refb, 1.5 ps step, run folder build/runs/tt/saff_loop).
