@@ -625,13 +625,12 @@ CHAIN_DECK = """* fb chain of the settling run
 
 Vdd vdd 0 {{vdd}}
 Vref ref 0 0
-Vrefb refb 0 {{vdd}}
 Bfb fb_source 0 V = {{vdd}} / 2 * (1 - tanh({sharp} * sin(2 * pi * {f_target} * (time - {start}) / {n})))
 Xfbdrive 0 vdd fb_source fb_in INVx1_ASAP7_75t_R
 Cfb_in fb_in 0 {{0.15f*wirescale}}
 Xfbbuf fb_in fb vdd 0 fbbuf
 Cfb fb 0 {{1.5f*wirescale}}
-Xsaff fb ref refb saff_q saff_qb vdd 0 saff
+Xsaff fb ref saff_q saff_qb vdd 0 saff
 
 .control
 set wr_singlescale

@@ -250,7 +250,8 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
     print(f"run folder {base}")
     began = time.time()
     pool = ThreadPoolExecutor(8)               # the slot pool bounds the ngspice runs
-    blocks = pool.submit(model_blocks.measure_blocks, base / "blocks", (16,), ("saff", "divider"))
+    # The detector is measured in the loop's own setup at the loop decks' step, beside the fit.
+    blocks = pool.submit(model_blocks.measure_blocks, base / "blocks", (16,), ("saff", "divider"), saff_tmax=tmax)
 
     # LOCK CODE
     if saved_lock:

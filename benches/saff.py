@@ -7,7 +7,10 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from nenfold import measure, saff_measure, spice  # noqa: E402
+import loop  # noqa: E402
+import saff_loop  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
 KIT_CELLS = ("INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
@@ -115,7 +118,6 @@ def run_pass(name, offsets_ps, skew, folder):
     power = {block: -supply * numpy.trapezoid(data[f"i(v{block})"][inside], t[inside]) / (last - first)
              for block in ("saff", "retime", "refbuf")}
 
-    refb_skew, _ = saff_measure.offsets(ref_rises, measure.crossings(t, data["v(refb)"], half, "fall"))
     ref_edge = saff_measure.transition_times(t, data["v(ref)"], 0.1 * supply, 0.9 * supply, "rise")
     fb_edge = saff_measure.transition_times(t, data["v(fb)"], 0.1 * supply, 0.9 * supply, "rise")
 
@@ -124,8 +126,7 @@ def run_pass(name, offsets_ps, skew, folder):
               "retimed": retimed[keep], "seen": seen[keep]}
     figures = {"seconds": seconds, "points": int(points[1]), "power": power, "retime_clk_q": max(retime_delays),
                "skew": float(numpy.median(dt[keep] - numpy.array(offsets_ps) * 1e-12)),
-               "ref_edge": float(numpy.max(ref_edge)), "fb_edge": float(numpy.max(fb_edge)),
-               "refb_skew": float(numpy.median(refb_skew))}
+               "ref_edge": float(numpy.max(ref_edge)), "fb_edge": float(numpy.max(fb_edge))}
     return cycles, figures
 
 
@@ -174,8 +175,8 @@ def main():
         print(f"  dt {dt[index] * 1e12:9.3f} ps  decision {decision[index]}  resolve {resolve[index] * 1e12:6.2f} ps"
               f"  retimed {cycles['retimed'][index]}  seen {cycles['seen'][index]}{mark}")
 
-    print(f"saff_offset_ps = {offset * 1e12:.3f}")
-    print(f"saff_offset_resolution_ps = {bracket * 1e12:.3f}")
+    print(f"saff_alternating_offset_ps = {offset * 1e12:.3f}")
+    print(f"saff_alternating_offset_resolution_ps = {bracket * 1e12:.3f}")
     print(f"saff_window_ps = {width * 1e12:.3f}")
     print(f"saff_late_span_ps = {(high - low) * 1e12:.3f}")
     print(f"saff_resolve_ps = {resolve.min() * 1e12:.2f}")
@@ -187,12 +188,14 @@ def main():
     for block in ("saff", "retime", "refbuf"):
         print(f"{block}_power_uw = {last['power'][block] * 1e6:.2f}")
     print(f"ref_edge_ps = {last['ref_edge'] * 1e12:.2f}")
-    print(f"refb_skew_ps = {last['refb_skew'] * 1e12:.2f}")
     print(f"fb_edge_ps = {last['fb_edge'] * 1e12:.2f}")
     print(f"path_skew_ps = {skew * 1e12:.2f}")
     print(f"transients = {len(runs)}")
     print(f"time_points = {sum(run['points'] for run in runs)}")
     print(f"run_seconds = {sum(run['seconds'] for run in runs):.1f}")
+
+    # The flips from each side in the loop's own setup, at the loop decks' step
+    saff_loop.report(saff_loop.measure_detector(folder / "loop", loop.TMAX), folder / "loop", "saff_loop_")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -21,24 +21,22 @@ the first zero crossing is not formed, and the figure depends on a fraction of a
 
 ## Cause
 
-Not found yet. The detector's decision threshold in the loop deck lies about 3 to 4 ps from the crossing of the two
-inputs at half the supply, while the SAFF bench, which drives fb through the divider's output stage and fbbuf, puts
-the offset under a picosecond at every corner. Candidates are the slower fb edge at ss with its 1.5 fF wire, the
-comparator clock load on ref, and the supply droop of the loop deck, which the SAFF bench does not have.
+The SAFF's threshold followed the lead of refb over the more heavily loaded ref, and the SAFF bench loaded ref more
+lightly than the loop deck (design note: Detector threshold in the loop's setup). In the loop's own setup the old
+SAFF flipped at -1.77 ps at tt, -2.95 ps at ss and -0.73 ps at ff, with no hysteresis within 0.1 ps.
 
 ## Status
+
+The SAFF now takes both pair inputs from ref and flips at -0.53, -0.62 and -0.28 ps at tt, ss and ff in the loop's
+setup, and the model takes the offset and the hysteresis from that setup at the loop decks' step.
 
 The step figure is now taken about the lock point, the mean phase error of the cycles before the step, for the
 transistors and the model alike, and model_error_pct compares the phase recovered 8 cycles after the step
 (step.recovery), which needs no zero crossing.
 
-Each transistor run prints the threshold that its own decisions bracket from each side. In the first bench run at
-tt (design note: Transistor runs started in lock) the limit-cycle run's decisions flipped between -1.97 and
--1.60 ps coming from the early side and between -2.18 and -1.70 ps coming from the late side, so the threshold in
-the loop deck lay near -1.8 ps with no hysteresis that the run could resolve, where the SAFF bench gave -0.457 ps.
-The model started the runs on its own threshold, so every first decision read fb late where the model expected fb
+Each transistor run prints the threshold that its own decisions bracket from each side. On the old SAFF, in the
+first bench run at tt (design note: Transistor runs started in lock), the limit-cycle run's decisions flipped
+between -1.97 and -1.60 ps coming from the early side and between -2.18 and -1.70 ps coming from the late side, as
+the loop-setup measurement of the old SAFF (-1.77 ps) has it, where the SAFF bench had given -0.457 ps. The model
+started those runs on the SAFF bench's threshold, so every first decision read fb late where the model expected fb
 early, and the model's limit cycle sat 1.3 ps above the transistors'.
-
-The SAFF is being measured in the loop's own setup (fb from the divider through fbbuf, ref with the retime flop and
-the comparator clock, from both sides), and the loop bench reads its offset, hysteresis and the flip from each side
-from that measurement as soon as it lands.
