@@ -50,7 +50,13 @@ Runs: the alignment deck with its first code held for 12 ns (scratch runs after 
 build/runs/tt/study/release_150_1.50 and release_400_1.50, not kept), 449 and 448 CPU s.
 
 The settling after the release is the same whether the bias has settled from the supply ramp or not, so starting
-the bias and supply nodes from their settled values with .ic would not shorten it: the release itself sets it.
+the bias and supply nodes from their settled values with .ic would not shorten it: the release itself sets it. At
+ss we tried it: the supply at its value from the start instead of its 100 ps ramp, and vbp and the diode stack's
+middle node started at their settled 0.1529 and 0.547 V (scratch run at a 2.5 ps step, run folder
+build/runs/ss/study/releaseic_150_2.50, not kept). The release kicked vbp to 0.383 V, and the period read +8,015,
++624 and +34 ppm at 1.27, 2.89 and 4.49 ns, against +5,702, +400 and -18 ppm at 1.15, 2.76 and 4.36 ns with the ramp
+(design note: Alignment's first code read before the ring settled at ss). The decks keep the ramp.
+
 What ends the start is the divider. It gives two short periods while the ring starts, and its fb edges came 0.73,
 1.53 and 3.13 ns after the release, then every 3.2 ns. Cycle 0 is the first fb edge at least 2.8 ns after the
 release from which the divider counts whole periods (3.13 ns at tt), and the first decision falls on the fb edge
