@@ -40,18 +40,21 @@ FIT_SLOT = 1.2e-9                               # about four periods at 5 GHz af
 FIT_BANDS = range(2, 8)                         # bands 0 and 1 run under 4 GHz at every corner
 
 # LOCK CODE ON THE LOOP DECK
-# The release kicks the bias up by about 90 mV, and the ring's period then comes within 25 ppm after 2.7 ns at tt.
+# The release kicks the bias up by about 90 mV, and the ring's period then comes within 25 ppm after 2.7 ns at tt
+# but only after about 5 ns at ss, where the bias settles more slowly. Cycle 0 waits for both.
 RING_SETTLED = 2.8e-9
+SETTLED_PPM = 50                                # the ring's period from cycle 0 on, against its settled period
 CODE_SETTLE = 0.15e-9                           # after a new code reaches the logic's output
-ALIGN_FIRST_CODE = 4.4e-9                       # the first code holds this long after the release, past cycle 0
+ALIGN_FIRST_CODE = 7.6e-9                       # the first code holds this long after the release, past cycle 0
+                                                # even when it waits a divider period more for the ring
 ALIGN_SLOT = 2.4e-9                             # each later code, of which up to a cnt period passes before it
                                                 # reaches the ring
 ALIGN_CODES = (1, 2, 0, 3, 1)                   # from the oscillator bench's estimate, in this order, since the
                                                 # loop deck ran 0.5 to 3.3 LSBs slower than that bench at tt, ss, ff
 
 # TRANSISTOR RUNS
-# Cycle 0 is the first fb edge after RING_SETTLED from which the divider counts whole periods, and the first
-# decision falls on the fb edge before it. The TRACK write comes TRACK_LEAD before that decision.
+# Cycle 0 is the first fb edge after RING_SETTLED from which the divider counts whole periods and the ring's period
+# lies within SETTLED_PPM of its settled value, and the first decision falls on the fb edge before it. The TRACK write comes TRACK_LEAD before that decision.
 TRACK_LEAD = 0.5e-9
 STOP_AFTER = 0.35e-9                            # the last fb edge and a count window past the last reference edge
 LIMIT_EXTRA = 4                                 # limit-cycle run: the model's pattern and these cycles
@@ -378,25 +381,17 @@ def align(folder, fit, vdd, tmax=TMAX):
     first = ring[(ring > release) & (ring < loads[1])]
     return {"measured": measured, "fb": fb, "first_end": float(loads[1]), "cnt": cnt[cnt > release],
             "release": release, "ref_delay": ref_delay, "code_delay": code_delay, "cost": cost, "first_code": codes[0],
-            "settling": ring_settling(first - release, measured[codes[0]])}
+            "settling": ring_settling(first - release, measured[codes[0]]), "first_ring": first}
 
 
-SETTLING_MARKS = (0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, RING_SETTLED)
+SETTLING_MARKS = (0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, RING_SETTLED, 3.5e-9, 5.0e-9)
 SETTLING_SPAN = 6                               # ring periods in each window
 
 
 def ring_settling(edges, settled):
     """The ring's mean period over SETTLING_SPAN periods from each of SETTLING_MARKS after the release (edges are
     times after it), as a departure in ppm from the settled frequency's period; None where the edges end."""
-    found = {}
-    for mark in SETTLING_MARKS:
-        inside = edges[edges >= mark]
-        if inside.size <= SETTLING_SPAN:
-            found[mark] = None
-            continue
-        period = (inside[SETTLING_SPAN] - inside[0]) / SETTLING_SPAN
-        found[mark] = (period * settled - 1) * 1e6
-    return found
+    return {mark: ring_departure(edges, settled, mark) for mark in SETTLING_MARKS}
 
 
 # TRANSISTOR RUNS
@@ -415,22 +410,38 @@ def scaled(alignment, times, preset_hz):
     return release + (numpy.asarray(times) - release) * alignment["measured"][alignment["first_code"]] / preset_hz
 
 
+def ring_departure(edges, settled, moment):
+    """The ring's mean period over SETTLING_SPAN periods from its first edge at or after moment, as a departure in ppm
+    from the settled frequency's period; None where the edges end first."""
+    inside = numpy.asarray(edges)[numpy.asarray(edges) >= moment]
+    if inside.size <= SETTLING_SPAN:
+        return None
+    return ((inside[SETTLING_SPAN] - inside[0]) / SETTLING_SPAN * settled - 1) * 1e6
+
+
 def cycle_zero(alignment, preset_hz):
     """The predicted fb edges at the preset frequency, and the index of cycle 0's: the first at least RING_SETTLED
-    after the release from which the divider's periods are whole. The divider gives short periods while the ring
-    starts, so the first decision's fb edge, the one before, may come less than a period earlier."""
+    after the release from which the divider's periods are whole and the ring's period, read on the alignment run's
+    first code, lies within SETTLED_PPM of its settled value. The divider gives short periods while the ring starts,
+    so the first decision's fb edge, the one before, may come less than a period earlier."""
     release = alignment["release"]
     fb = scaled(alignment, alignment["fb"], preset_hz)
+    settled = alignment["measured"][alignment["first_code"]]
     gaps = numpy.diff(fb)
     whole = numpy.abs(gaps / (N / preset_hz) - 1) < 0.02
     broken = numpy.flatnonzero(~whole)
     regular = 0 if broken.size == 0 else int(broken[-1]) + 1
     for index in range(max(regular, 1), fb.size):
-        if fb[index] >= release + RING_SETTLED:
-            if fb[index] > scaled(alignment, [alignment["first_end"]], preset_hz)[0]:
-                break
+        if fb[index] < release + RING_SETTLED:
+            continue
+        if fb[index] > scaled(alignment, [alignment["first_end"]], preset_hz)[0]:
+            break
+        departure = ring_departure(alignment["first_ring"], settled, alignment["fb"][index])
+        if departure is None:
+            break
+        if abs(departure) <= SETTLED_PPM:
             return fb, index
-    raise BenchError("the alignment run's first code ends before cycle 0 of the transistor runs")
+    raise BenchError("the alignment run's first code ends before the ring settles for cycle 0 of the transistor runs")
 
 
 def dither_shift(release, cnt_edges, code_delay, fraction, accumulator, moment, lsb_ratio):

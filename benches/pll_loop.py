@@ -40,12 +40,10 @@ def ps(value):
 
 def detector(saff):
     """Threshold (fb less ref at which the decision flips) from each side and the hysteresis, from the SAFF measured
-    in the loop's setup. A measurement without hysteresis flips at its offset from both sides."""
-    offset = float(saff["offset"])
-    early = float(saff.get("flip_from_early", offset))
-    late = float(saff.get("flip_from_late", offset))
-    return {"offset": offset, "hysteresis": float(saff.get("hysteresis", early - late)), "from_early": early,
-            "from_late": late, "window": float(saff["window"])}
+    in the loop's setup. A missing figure raises KeyError."""
+    return {"offset": float(saff["offset"]), "hysteresis": float(saff["hysteresis"]),
+            "from_early": float(saff["flip_from_early"]), "from_late": float(saff["flip_from_late"]),
+            "window": float(saff["window"])}
 
 
 def loop_figures(table, alignment, raw, corner, vdd):
@@ -279,6 +277,10 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
     note("ring period after the release, against the first code's settled period: "
          + ", ".join(f"{mark * 1e9:.1f} ns {'none' if value is None else f'{value:+.0f} ppm'}"
                      for mark, value in alignment["settling"].items()))
+    first_hz = alignment["measured"][alignment["first_code"]]
+    fb, zero = loop.cycle_zero(alignment, first_hz)
+    report("cycle0_after_release_ns", (fb[zero] - alignment["release"]) * 1e9, 4)
+    report("cycle0_ring_ppm", loop.ring_departure(alignment["first_ring"], first_hz, alignment["fb"][zero]), 3)
     report("lock_fine_code", lock[2], 5)
     report("loop_lsb_mhz", lsb_hz / 1e6, 4)
     report("code_delay_ps", alignment["code_delay"] * 1e12, 4)
@@ -457,8 +459,7 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
                  "placed for a ring a little slower than it ran")
         report(f"{name}_cycle0_ns", run["edges"][0] * 1e9, 4)
     points = alignment["cost"]["points"] + sum(run["cost"]["points"] for run in runs.values())
-    points += fit.get("cost", {}).get("points", 0)
-    points += raw["saff"].get("points", 0) + raw["divider"]["16"].get("points", 0)
+    points += fit["cost"]["points"] + raw["saff"]["points"] + raw["divider"]["16"]["points"]
     if settled is not None:
         points += settle["points"]
     note("time_points: the oscillator fit, the alignment, settling and transistor runs and the SAFF and divider decks "

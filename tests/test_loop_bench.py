@@ -88,8 +88,17 @@ def alignment(frequency=5e9):
     release = 2e-9
     fb = release + numpy.array([0.73e-9, 1.53e-9, 3.13e-9, 3.13e-9 + 16 / frequency, 3.13e-9 + 32 / frequency])
     cnt = release + 0.1e-9 + numpy.arange(40) * 4 / frequency
+    ring = release + 0.05e-9 + numpy.arange(40) / frequency
     return {"release": release, "measured": {30: frequency}, "first_code": 30, "fb": fb, "cnt": cnt,
-            "ref_delay": 40e-12, "first_end": release + 5.75e-9, "code_delay": 60e-12}
+            "ref_delay": 40e-12, "first_end": release + 7.5e-9, "code_delay": 60e-12, "first_ring": ring}
+
+
+def slow_ring(release, frequency, until, excess):
+    """Ring edges from the release, each period longer by excess (in ppm) until the moment until."""
+    edges = [release + 0.05e-9]
+    while edges[-1] < release + 8e-9:
+        edges.append(edges[-1] + (1 + (excess * 1e-6 if edges[-1] < until else 0.0)) / frequency)
+    return numpy.array(edges)
 
 
 def test_cycle_zero_is_the_first_whole_divider_period_after_the_ring_settles():
@@ -99,6 +108,20 @@ def test_cycle_zero_is_the_first_whole_divider_period_after_the_ring_settles():
     late = dict(found, fb=found["release"] + numpy.array([1.0e-9, 2.5e-9, 5.7e-9, 8.9e-9]))
     fb, zero = loop.cycle_zero(late, 5e9)
     assert fb[zero] == pytest.approx(late["release"] + 5.7e-9, abs=1e-16)
+
+
+def test_cycle_zero_waits_a_divider_period_for_a_ring_still_settling():
+    found = alignment()
+    fb = found["release"] + numpy.array([0.73e-9, 1.53e-9, 3.13e-9, 6.33e-9])
+    settling = dict(found, fb=fb, first_ring=slow_ring(found["release"], 5e9, found["release"] + 4.0e-9, 200))
+    fb_found, zero = loop.cycle_zero(settling, 5e9)
+    assert zero == 3 and fb_found[zero] == pytest.approx(found["release"] + 6.33e-9, abs=1e-16)
+    barely = dict(settling, first_ring=slow_ring(found["release"], 5e9, found["release"] + 4.0e-9, 40))
+    assert loop.cycle_zero(barely, 5e9)[1] == 2
+    assert loop.ring_departure(settling["first_ring"], 5e9, found["release"] + 1e-9) == pytest.approx(200, rel=1e-6)
+    never = dict(settling, first_ring=slow_ring(found["release"], 5e9, found["release"] + 9e-9, 200))
+    with pytest.raises(ValueError):
+        loop.cycle_zero(never, 5e9)
 
 
 def test_cycle_zero_refuses_a_first_code_that_ends_too_soon():
@@ -243,15 +266,22 @@ def test_entry_of_a_trace_that_never_repeats():
 
 # PLANS OF THE TRANSISTOR RUNS
 
-def test_detector_without_hysteresis_flips_at_its_offset_from_both_sides():
+def test_detector_takes_both_flips_and_refuses_a_missing_one():
     import pll_loop
-    found = pll_loop.detector({"offset": -0.2e-12, "window": 1.7e-12})
-    assert found["from_early"] == found["from_late"] == -0.2e-12 and found["hysteresis"] == 0.0
     found = pll_loop.detector({"offset": 0.0, "window": 1e-12, "flip_from_early": 1e-12, "flip_from_late": -1e-12,
                                "hysteresis": 2e-12})
     assert (found["from_early"], found["from_late"], found["hysteresis"]) == (1e-12, -1e-12, 2e-12)
+    found = pll_loop.detector({"offset": 0.0, "window": 1e-12, "flip_from_early": -1e-12, "flip_from_late": 1e-12,
+                               "hysteresis": -2e-12})
+    assert (found["from_early"], found["from_late"], found["hysteresis"]) == (-1e-12, 1e-12, -2e-12)
+    with pytest.raises(KeyError):
+        pll_loop.detector({"offset": -0.2e-12, "window": 1.7e-12})
     with pytest.raises(KeyError):
         pll_loop.detector({"window": 1e-12})
+
+
+def flat(offset):
+    return {"offset": offset, "window": 1e-12, "flip_from_early": offset, "flip_from_late": offset, "hysteresis": 0.0}
 
 
 def test_cnt_after_fb_from_the_divider_measurement():
@@ -275,7 +305,7 @@ def synthetic_limit_cycle():
 def test_plans_start_every_run_after_two_decisions_of_fb_early():
     import pll_loop
     trace, pattern, entry = synthetic_limit_cycle()
-    threshold = pll_loop.detector({"offset": 0.0, "window": 1e-12})
+    threshold = pll_loop.detector(flat(0.0))
     planned = pll_loop.plans(trace, entry, pattern, threshold, 4e-12)
     assert set(planned) == {"limit", "alternation", "step"}
     for name, plan in planned.items():
@@ -292,7 +322,7 @@ def test_plans_start_every_run_after_two_decisions_of_fb_early():
 def test_plans_refuse_a_limit_cycle_above_the_threshold():
     import pll_loop
     trace, pattern, entry = synthetic_limit_cycle()
-    threshold = pll_loop.detector({"offset": -5e-12, "window": 1e-12})
+    threshold = pll_loop.detector(flat(-5e-12))
     with pytest.raises(ValueError):
         pll_loop.plans(trace, entry, pattern, threshold, 4e-12)
 
