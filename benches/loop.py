@@ -43,7 +43,7 @@ FIT_BANDS = range(2, 8)                         # bands 0 and 1 run under 4 GHz 
 # The release kicks the bias up by about 90 mV, and the ring's period then comes within 25 ppm after 2.7 ns at tt
 # but only after about 5 ns at ss, where the bias settles more slowly. Cycle 0 waits for both.
 RING_SETTLED = 2.8e-9
-SETTLED_PPM = 50                                # the ring's period from cycle 0 on, against its settled period
+SETTLED_PPM = 100                               # the ring's period from cycle 0 on, against its settled period
 CODE_SETTLE = 0.15e-9                           # after a new code reaches the logic's output
 ALIGN_FIRST_CODE = 7.6e-9                       # the first code holds this long after the release, past cycle 0
                                                 # even when it waits a divider period more for the ring
@@ -54,7 +54,8 @@ ALIGN_CODES = (1, 2, 0, 3, 1)                   # from the oscillator bench's es
 
 # TRANSISTOR RUNS
 # Cycle 0 is the first fb edge after RING_SETTLED from which the divider counts whole periods and the ring's period
-# lies within SETTLED_PPM of its settled value, and the first decision falls on the fb edge before it. The TRACK write comes TRACK_LEAD before that decision.
+# lies within SETTLED_PPM of its settled value, and the first decision falls on the fb edge before it. The TRACK
+# write comes TRACK_LEAD before that decision.
 TRACK_LEAD = 0.5e-9
 STOP_AFTER = 0.35e-9                            # the last fb edge and a count window past the last reference edge
 LIMIT_EXTRA = 4                                 # limit-cycle run: the model's pattern and these cycles
@@ -381,7 +382,8 @@ def align(folder, fit, vdd, tmax=TMAX):
     first = ring[(ring > release) & (ring < loads[1])]
     return {"measured": measured, "fb": fb, "first_end": float(loads[1]), "cnt": cnt[cnt > release],
             "release": release, "ref_delay": ref_delay, "code_delay": code_delay, "cost": cost, "first_code": codes[0],
-            "settling": ring_settling(first - release, measured[codes[0]]), "first_ring": first}
+            "settling": ring_settling(first - release, measured[codes[0]]), "first_ring": first,
+            "settled_at": float((loads[-1] + stop) / 2 - release)}
 
 
 SETTLING_MARKS = (0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, RING_SETTLED, 3.5e-9, 5.0e-9)
@@ -417,6 +419,40 @@ def ring_departure(edges, settled, moment):
     if inside.size <= SETTLING_SPAN:
         return None
     return ((inside[SETTLING_SPAN] - inside[0]) / SETTLING_SPAN * settled - 1) * 1e6
+
+
+DRIFT_STEP = 0.4e-9                             # marks of the drift read on the alignment run's first code
+
+
+def ring_drift(alignment):
+    """The ring's period excess after the release (a fraction, positive: slow) read on the alignment run's first
+    code, as times after the release and values: each window of SETTLING_SPAN periods from a mark every DRIFT_STEP
+    gives its value at its middle, and the first code's settled reading, taken in the run's last slot, is none at
+    that slot's middle."""
+    release = alignment["release"]
+    settled = alignment["measured"][alignment["first_code"]]
+    times, values = [], []
+    mark = RING_SETTLED / 4
+    while True:
+        departure = ring_departure(alignment["first_ring"], settled, release + mark)
+        if departure is None:
+            break
+        times.append(mark + SETTLING_SPAN / settled / 2)
+        values.append(departure * 1e-6)
+        mark += DRIFT_STEP
+    if not times or alignment["settled_at"] <= times[-1]:
+        raise BenchError("the alignment run gives no drift of its first code before its settled reading")
+    return numpy.array(times + [alignment["settled_at"]]), numpy.array(values + [0.0])
+
+
+def drift_from(profile, start):
+    """The model's rate error at time t after an edge that comes start after the release: the profile
+    interpolated, its first value before it and none after its settled reading."""
+    times, values = profile
+
+    def drift(moment):
+        return float(numpy.interp(start + moment, times, values, left=values[0], right=0.0))
+    return drift
 
 
 def cycle_zero(alignment, preset_hz):
@@ -533,7 +569,8 @@ def judge_run(wave, rises, zero, vdd, period):
             "first_error": first_error,
             "periods": periods, "counts": counts, "count_errors": sum(count != N for count in counts),
             "fine": numpy.round(fine), "coarse": numpy.round(coarse), "locked": locked,
-            "cnt_before": int(numpy.count_nonzero((cnt > release) & (cnt < edges[0]))), "ring": ring}
+            "cnt_before": int(numpy.count_nonzero((cnt > release) & (cnt < edges[0]))), "ring": ring,
+            "release": release}
 
 
 # SETTLING RUN

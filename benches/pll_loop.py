@@ -77,10 +77,12 @@ def grid_period(table, lock):
     return period, move, table.lock_code(loop.N / period)
 
 
-def model_run(figures, state, period, cycles, offsets=()):
-    """The model from a state that edge 0 finds, on the reference pattern of offsets."""
-    entered = study.edge_state(figures, loop.N, pll.GEARS, pll.CROSSING, state, period)
-    return study.run_from(figures, loop.N, pll.GEARS, pll.CROSSING, entered, period, cycles, offsets=offsets)
+def model_run(figures, state, period, cycles, offsets=(), drift=None):
+    """The model from a state that edge 0 finds, on the reference pattern of offsets, with the ring's drift after
+    its release where one is given."""
+    entered = study.edge_state(figures, loop.N, pll.GEARS, pll.CROSSING, state, period, drift)
+    return study.run_from(figures, loop.N, pll.GEARS, pll.CROSSING, entered, period, cycles, offsets=offsets,
+                          drift=drift)
 
 
 def fb_decisions(trace):
@@ -359,10 +361,14 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
 
     # EACH RUN'S START
     models = {}
+    profile = loop.ring_drift(alignment)
     for name, run in runs.items():
         plan, state = planned[name], states[name]
+        # The ring in the run still carries what remains of its settling after the release, read on the alignment
+        # run, so the model from the run's state carries it too.
+        drift = loop.drift_from(profile, run["edges"][0] - plan["offsets"][0] - run["release"])
         models[name] = model_run(figures, measured_state(run, state.band, state.coarse), period, plan["cycles"] + 1,
-                                 plan["offsets"])
+                                 plan["offsets"], drift)
         note(f"{name} run: every block on transistors, nenfold_logic co-simulated, {plan['cycles']} cycles from the "
              f"model's limit cycle at its cycle {plan['cycle']}: integral {run['integral'] / 256:.4f}, accumulator "
              f"{state.accumulator} at cycle 0 (preset {run['accumulator']}, {run['planned_count']} cnt edges planned, "

@@ -269,3 +269,90 @@ caught by ``tb_lock_detect`` (``tests/logic/test_planted_bugs.py``). The unused 
 diode and a resistor with a single operating point and no start-up circuit (open item ``bias_startup``). Each note
 names the run behind its figures, or says that the run was not recorded. ``phasegen_measure.read_decisions``
 rejects a log with no decision line.
+
+Review of the loop on the whole logic
+-------------------------------------
+
+The loop bench on the whole logic was reviewed with its CI runs, and the changes to the plan were reviewed once
+more with a noiseless model of the tracking gear that includes a detector hysteresis. F17 to F21 come from the first
+reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carry and stay open (pending
+``coarse_carry``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F17
+     - count_errors counted t1 edges between fb edges, which the divider makes 16 whatever the loop does.
+     - serious
+     - Every transistor run counts oscillator edges in each reference cycle at the SAFF, the window moved half an
+       oscillator period off the edges, against N.
+     - ``tests/test_loop_measure.py``: a ring 0.4 percent fast or slow gives count errors, a missing edge is
+       seen. Loop bench ``count_errors`` over the three transistor runs at tt, ss and ff.
+   * - F18
+     - The ss DJ window held the start-up slew and one reversal, and a V-shaped trace passed the drift gate.
+     - serious
+     - Every transistor run starts inside the model's limit cycle on the loop deck's lock code and the detector
+       measured in the loop's setup. The DJ window holds one whole pattern and at least three reversals, and the
+       drift is taken over whole patterns of the transistor trace.
+     - ``tests/test_loop_measure.py``: a V-shaped trace with one reversal is refused. Loop bench at every corner
+       prints each run's phase error at its first decision beside the model's, and ``dj_pp_ps`` beside the
+       model's DJ over the same window (design note: Transistor runs started in lock).
+   * - F19
+     - The model's detector offset came from a SAFF bench driven unlike the loop.
+     - serious
+     - The flip followed the lead of ref's lightly loaded complement on the SAFF's second input. The SAFF now
+       splits both pair inputs from ref, refbuf drives ref alone, and the detector is measured in the loop's own
+       setup (the divider's fb through fbbuf, ref with its loads, the loop decks' step, ramps of one decision from
+       both sides). The model and the loop bench take offset and hysteresis from there.
+     - ``benches/saff_loop.py`` in the model and loop benches at tt, ss and ff (``saff_flip_from_early_ps``,
+       ``saff_flip_from_late_ps``, ``saff_hysteresis_ps``); ``model_error_pct`` at every corner (design note:
+       Detector threshold in the loop's setup).
+   * - F20
+     - A coarse carry of exactly 32 fine LSBs leaves a frequency step of -0.44 to +1.11 LSB, far over what the
+       tracking gear follows.
+     - serious
+     - Not fixed yet.
+     - Open (pending ``coarse_carry``).
+   * - F21
+     - CI could not reach 50 minutes with two long transistor runs a corner.
+     - serious
+     - Three short runs side by side started in lock (cycle 0 about 4 ns in, against 11.5 ns), the loop decks at a
+       2.5 ps step from their step study, the loop bench listed first and its runs taking the pool first. The
+       phase generator and the faults are not in CI yet.
+     - Clean-clone ``.ci/run`` with its CPU table by bench and corner (design note: CI: bench runs too long for
+       the machine).
+   * - F22
+     - The first carry at a boundary is not bounded.
+     - serious
+     - Not fixed yet.
+     - Open (pending ``coarse_carry``).
+   * - F23
+     - The carry tolerance of 0.6 LSB was too loose.
+     - medium
+     - Not fixed yet.
+     - Open (pending ``coarse_carry``).
+   * - F24
+     - Two 14-cycle runs could not supply the patterns and reversals their figures need.
+     - serious
+     - Three runs: the limit-cycle run of the model's pattern and four cycles, an alternation run of 11 cycles in
+       which every decision reverses, and a step run of two cycles in lock and eight of recovery. The reversals of
+       all three are pooled. The mended SAFF shows no hysteresis within 0.05 ps, so the pattern is 8 cycles.
+     - ``tests/test_loop_measure.py``: a 20-cycle pattern in a 14-cycle trace is refused, pooled corrections with
+       fewer than 8 reversals or one sign fail. Loop bench prints the reversals of each run and the pattern.
+   * - F25
+     - The CI budget did not close 50 minutes.
+     - serious
+     - Each bench prints its CPU seconds and time points, every ngspice run is counted with its failed attempts,
+       and the budget is taken from measured rates.
+     - Clean-clone ``.ci/run`` (design note: CI: bench runs too long for the machine).
+
+The smaller findings are fixed as follows. The model document names the BSIM-CMG flicker defaults that .noise uses,
+since the kit's cards carry no noise parameters. The settling run's behavioural cnt edge comes where the divider
+measurement at the corner puts it after fb (237.7 ps at tt). ``doc/lock_transient_tt.png`` is drawn from the
+settling run and the three transistor runs. The CI script names signoff as the machine's sign-off command.

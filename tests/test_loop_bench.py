@@ -124,6 +124,24 @@ def test_cycle_zero_waits_a_divider_period_for_a_ring_still_settling():
         loop.cycle_zero(never, 5e9)
 
 
+def test_ring_drift_reads_the_first_code_and_ends_settled():
+    found = alignment()
+    release = found["release"]
+    settling = dict(found, first_ring=slow_ring(release, 5e9, release + 4.0e-9, 200), settled_at=15e-9)
+    times, values = loop.ring_drift(settling)
+    assert times[-1] == 15e-9 and values[-1] == 0.0
+    assert numpy.all(numpy.diff(times) > 0)
+    early = values[:-1][times[:-1] < 3.0e-9]
+    late = values[:-1][times[:-1] > 5.5e-9]
+    assert early.size and late.size
+    assert numpy.allclose(early, 200e-6, rtol=1e-6) and numpy.allclose(late, 0.0, atol=1e-9)
+    drift = loop.drift_from((times, values), 3e-9)
+    assert drift(-2.5e-9) == pytest.approx(200e-6, rel=1e-6)
+    assert drift(13e-9) == 0.0 and drift(20e-9) == 0.0
+    with pytest.raises(ValueError):
+        loop.ring_drift(dict(settling, settled_at=1e-9))
+
+
 def test_cycle_zero_refuses_a_first_code_that_ends_too_soon():
     found = dict(alignment(), first_end=alignment()["release"] + 3.0e-9)
     with pytest.raises(ValueError):

@@ -30,6 +30,23 @@ def test_constant_frequency_gives_the_known_phase_ramp():
     assert numpy.max(numpy.abs(edges - expected)) < 1e-18
 
 
+def test_a_ring_running_slow_by_a_drift_lags_by_its_share():
+    figures = synthetic()
+    frequency = figures.dco.frequency(5, 8, 20)
+    end = 40 * PERIOD
+    for excess in (2e-4, -5e-4):
+        plant = Plant(figures, 16, Reference(PERIOD), start_time=0.0, start_phase=0.0, drift=lambda moment: excess)
+        moment = 0.0
+        while moment < end:
+            moment = plant.advance(5, 8, 20, end).time
+        assert plant.phase == pytest.approx(frequency * end * (1 - excess), rel=1e-12)
+    halfway = Plant(figures, 16, Reference(PERIOD), 0.0, 0.0, drift=lambda moment: 1e-3 if moment < end / 2 else 0.0)
+    moment = 0.0
+    while moment < end:
+        moment = halfway.advance(5, 8, 20, end).time
+    assert halfway.phase == pytest.approx(frequency * end * (1 - 0.5e-3), rel=1e-5)
+
+
 def test_fb_comes_every_n_edges_after_its_delay():
     figures = synthetic(fb_delay=47e-12)
     frequency = figures.dco.frequency(5, 8, 20)

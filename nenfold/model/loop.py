@@ -108,8 +108,9 @@ class Loop:
     """The loop stepped edge by edge: the plant between code changes and cnt edges, the logic on reference edges."""
 
     def __init__(self, figures, ratio, gears, crossing=None, noise=None, seed=0, period=1 / F_REF, record=False,
-                 random_window=False):
+                 random_window=False, drift=None):
         self.figures = figures
+        self.drift = drift                      # deterministic rate error of the oscillator against time
         self.ratio = integer("N", ratio, 13, 16)
         self.gears = gears
         self.crossing = crossing or Crossing()
@@ -146,7 +147,7 @@ class Loop:
         if noise is not None:
             noise = PlantNoise(noise.c_white, noise.c_flicker, noise.fb_jitter, max(self.noise_cycles, 2))
         self.plant = Plant(self.figures, self.ratio, self.reference, moment, phase, divider_phase, noise,
-                           self.seed + 1, self.record, self.random_window)
+                           self.seed + 1, self.record, self.random_window, self.drift)
         self.codes = list(codes)
 
     def _change(self, moment, field_index, value):

@@ -78,8 +78,9 @@ class Plant:
     """
 
     def __init__(self, figures, ratio, reference, start_time, start_phase=0.0, divider_phase=0, noise=None, seed=0,
-                 record=False, random_window=False):
+                 record=False, random_window=False, drift=None):
         self.figures = figures
+        self.drift = drift
         self.dco = figures.dco
         self.divider = figures.divider(ratio)
         self.reference = reference
@@ -106,10 +107,12 @@ class Plant:
     # OSCILLATOR
 
     def rate_error(self, moment):
-        """Slow timing-rate error of the oscillator at moment (positive: running slow)."""
+        """Slow timing-rate error of the oscillator at moment (positive: running slow): the flicker noise, and a
+        deterministic drift(moment) where one is given, such as a ring still settling after its release."""
+        error = 0.0 if self.drift is None else float(self.drift(moment))
         if self.flicker is None:
-            return 0.0
-        return float(self.flicker[int(moment / self.reference.period) % self.flicker.size])
+            return error
+        return error + float(self.flicker[int(moment / self.reference.period) % self.flicker.size])
 
     def _run(self, until, frequency):
         """Integrate the phase from self.time to until at frequency, with white noise over the interval."""

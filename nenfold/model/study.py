@@ -168,21 +168,23 @@ def limit_cycle_entry(errors, decisions, tolerance, tail=64):
 HOLD = Gear(0, None)                            # an edge on which the filter loads and does not run
 
 
-def run_from(figures, ratio, gears, crossing, state, period, cycles, gear=None, offsets=(), step=0.0, step_cycle=None):
-    """A noiseless trace from state, with the delivered clock recorded."""
+def run_from(figures, ratio, gears, crossing, state, period, cycles, gear=None, offsets=(), step=0.0, step_cycle=None,
+             drift=None):
+    """A noiseless trace from state, with the delivered clock recorded, and the oscillator's rate error drift(t)
+    where one is given (t from reference edge 0)."""
     loop = Loop(figures, ratio, gears, crossing or Crossing(), None, 0, number("period", period, positive=True),
-                record=True)
+                record=True, drift=drift)
     return loop.track(state, cycles, gear, step, step_cycle, offsets)
 
 
-def edge_state(figures, ratio, gears, crossing, state, period):
+def edge_state(figures, ratio, gears, crossing, state, period, drift=None):
     """A state that Loop.track takes in so that reference edge 0 finds exactly state's phase error and modulator
     accumulator. track releases the oscillator about a divider period before edge 0, and the cnt edges on the way
     move both. The accumulator is mended first, because the modulator's bits move the phase."""
-    probe = run_from(figures, ratio, gears, crossing, state, period, 2, HOLD)
+    probe = run_from(figures, ratio, gears, crossing, state, period, 2, HOLD, drift=drift)
     accumulator = (2 * state.accumulator - probe.starts[0][3]) % ONE
     mended = State(state.band, state.coarse, state.integral, accumulator, state.phase_error, state.up)
-    probe = run_from(figures, ratio, gears, crossing, mended, period, 2, HOLD)
+    probe = run_from(figures, ratio, gears, crossing, mended, period, 2, HOLD, drift=drift)
     moved = probe.phase_errors[0] - state.phase_error
     return State(state.band, state.coarse, state.integral, accumulator, state.phase_error - moved, state.up)
 
