@@ -45,7 +45,7 @@ FIT_BANDS = range(2, 8)                         # bands 0 and 1 run under 4 GHz 
 RING_SETTLED = 2.8e-9
 SETTLED_PPM = 100                               # the ring's period from cycle 0 on, against its settled period
 CODE_SETTLE = 0.15e-9                           # after a new code reaches the logic's output
-ALIGN_FIRST_CODE = 7.6e-9                       # the first code holds this long after the release, past cycle 0
+ALIGN_FIRST_CODE = 8.4e-9                       # the first code holds this long after the release, past cycle 0
                                                 # even when it waits a divider period more for the ring
 ALIGN_SLOT = 2.4e-9                             # each later code, of which up to a cnt period passes before it
                                                 # reaches the ring
