@@ -27,6 +27,9 @@ MAX_PERIOD_MOVE = 1.5e-5                        # the reference period may move 
 EDGE = 20e-12
 RAMP = 100e-12
 TMAX = 2.5e-12                                  # the loop decks' step, from the step study of the loop decks at tt
+# At ff (-40 C) ngspice stops on the time step at places that move with the step, on every deck, with no
+# solver option that helped, so a stopped run is run again at a slightly smaller step.
+STEP_FACTORS = (1.0, 0.88, 0.8, 0.72, 0.64, 0.56, 0.5)
 
 # REGISTER PROGRAM
 # The logic is reset and programmed on fast reference edges, so the run spends no reference period on it: reset,
@@ -57,7 +60,9 @@ ALIGN_CODES = (1, 2, 0, 3, 1)                   # from the oscillator bench's es
 # lies within SETTLED_PPM of its settled value, and the first decision falls on the fb edge before it. The TRACK
 # write comes TRACK_LEAD before that decision.
 TRACK_LEAD = 0.5e-9
-STOP_AFTER = 0.35e-9                            # the last fb edge and a count window past the last reference edge
+# The run goes on past the last reference edge for its fb edge and for the last count window, which is moved by up to
+# half an oscillator period and must end a period before the last oscillator edge (2.5 periods at 5 GHz and margin).
+STOP_AFTER = 0.6e-9
 LIMIT_EXTRA = 4                                 # limit-cycle run: the model's pattern and these cycles
 WINDOW_START = 1                                # DJ window from this cycle to the end of the limit-cycle run
 ALTERNATION_CYCLES = 11                         # decisions 0 to 10 all reverse, and 9 are judged
@@ -227,14 +232,14 @@ def transistor_deck(folder, name, rises, writes, stop, tmax=TMAX):
 
 
 def run_deck(folder, name, rises, writes, stop, tmax=TMAX):
-    """Run a loop deck; a run that stops on the time step is run again at 0.8 and then 0.6 times the step."""
-    for factor in (1.0, 0.8, 0.6):
+    """Run a loop deck; a run that stops on the time step is run again at each smaller step of STEP_FACTORS."""
+    for factor in STEP_FACTORS:
         step = tmax * factor
         try:
             log = spice.run(transistor_deck(folder, name, rises, writes, stop, step), folder, name, priority=2)
             break
         except spice.SimulationError as error:
-            if "timestep too small" not in (folder / f"{name}.log").read_text().lower() or factor == 0.6:
+            if "timestep too small" not in (folder / f"{name}.log").read_text().lower() or factor == STEP_FACTORS[-1]:
                 raise
             (folder / f"{name}.log").rename(folder / f"{name}_step{step * 1e12:.2f}ps.log")
             print(f"# {name}: stopped on the time step at {step * 1e12:.2f} ps, run again ({error})")
@@ -630,13 +635,14 @@ def settle(folder, fit, lock, lsb_hz, vdd, cnt_after_fb):
     measurement gives."""
     chain = fb_chain_delay(folder / "chain", vdd)
     text, track = settling_deck(folder, fit, lock, lsb_hz, (chain + cnt_after_fb) * F_TARGET)
-    for attempt, tmax in enumerate(("2.5p", "2p", "1.5p")):
+    steps = [f"{TMAX * factor * 1e12:g}p" for factor in STEP_FACTORS]
+    for tmax in steps:
         try:
             deck = re.sub(r"(?m)^(tran \S+ \S+ 0 )\S+", rf"\g<1>{tmax}", text)
             log = spice.run(deck, folder, "settle", priority=3)
             break
         except spice.SimulationError:
-            if "timestep too small" not in (folder / "settle.log").read_text().lower() or attempt == 2:
+            if "timestep too small" not in (folder / "settle.log").read_text().lower() or tmax == steps[-1]:
                 raise
             (folder / "settle.log").rename(folder / f"settle_{tmax}.log")
             print(f"# settle: stopped on the time step at {tmax}, run again")

@@ -83,7 +83,17 @@ def deck(folder, name, rises, strobes, stop, tmax, side=None):
 
 
 def run(folder, name, rises, strobes, stop, tmax, side=None):
-    log = spice.run(deck(folder, name, rises, strobes, stop, tmax, side), folder, name)
+    # A run stopped on the time step is run again at a smaller step, as the loop decks are (loop.STEP_FACTORS).
+    for factor in loop.STEP_FACTORS:
+        try:
+            log = spice.run(deck(folder, name, rises, strobes, stop, tmax * factor, side), folder, name)
+            break
+        except spice.SimulationError:
+            log_path = folder / f"{name}.log"
+            if factor == loop.STEP_FACTORS[-1] or "timestep too small" not in log_path.read_text().lower():
+                raise
+            log_path.rename(folder / f"{name}_step{tmax * factor * 1e12:.2f}ps.log")
+            print(f"# saff {name}: stopped on the time step at {tmax * factor * 1e12:.2f} ps, run again")
     seconds = re.search(r"(?im)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", log)
     if not seconds:
         raise spice.SimulationError(f"no analysis time in {folder / name}.log")

@@ -153,20 +153,21 @@ once more with a noiseless cycle model. F1 to F10 come from the first reading an
      - The integral's fraction drives a first-order delta-sigma modulator into the fine code on the count clock.
      - Model bench: DJ over 64 lock-code fractions at tt, ss and ff (``dj_worst_ps``, ``dj_grid_worst_ps``).
        Loop bench: ``dj_pp_ps`` of the limit-cycle run at every corner (row ``limit_cycle_dj``), at the 1/16 grid
-       point nearest the loop deck's lock code, with the model's DJ at the worst grid fraction printed beside it
-       (the worst fraction itself is not reached: pending ``loop_worst_fraction``).
+       point nearest the loop deck's lock code, with the model's DJ at the worst grid fraction printed beside it.
+       The worst fraction itself cannot be reached by a period move of 0.0015 percent (design note: Transistor run
+       off the model's worst grid fraction).
    * - F2
      - dj_pp_ps measured a start-up transient, and moved with the time step.
      - serious
-     - The transistor runs start from the loop deck's own lock code, measured after the ring supply and bias have
-       settled, with the integral's fraction and the modulator's state preset through the logic's registers and
-       fb 5 ps late at the first decision. dj_pp_ps is the TIE against T_ref/N over cycles 10 to 26 of the
-       limit-cycle run, two whole 8-cycle patterns, given only when decisions of both signs appear and the mean
-       drift is under 0.2 ps a cycle.
-     - Loop bench at every corner, which prints the drift and the decision signs of the window and the model's DJ
-       over the same window from the same start. Measurement tests ``test_limit_cycle_dj_*`` in
-       ``tests/test_loop_measure.py``; deck tests in ``tests/test_loop_bench.py``. The step study of these decks
-       is still to be repeated (pending ``loop_step_study``).
+     - The transistor runs start inside the model's limit cycle on the loop deck's own lock code, with the
+       integral, the modulator's accumulator and the phase error of a model cycle preset, and cycle 0 placed where
+       the ring's period lies within 100 ppm of its settled value after the release. dj_pp_ps is the TIE against
+       T_ref/N from cycle 1 to the end of the limit-cycle run, at least one whole pattern, given only when the
+       window holds reversals of both signs and the drift over whole patterns is under 0.2 ps a cycle.
+     - Loop bench at every corner, which prints the drift and reversals of the window and the model's DJ over the
+       same window from the run's own state. Measurement tests ``test_limit_cycle_dj_*`` in
+       ``tests/test_loop_measure.py``; deck tests in ``tests/test_loop_bench.py``. The step study of the loop
+       decks sets their 2.5 ps step (design note: Step study of the oscillator decks).
    * - F3
      - loop.locked could not fail.
      - serious
@@ -180,7 +181,7 @@ once more with a noiseless cycle model. F1 to F10 come from the first reading an
      - wrong_corrections passed with nothing judged.
      - serious
      - Corrections are judged on reversals, and fewer than 8 judged reversals fail.
-     - ``test_reversals_*`` in ``tests/test_loop_measure.py``. Loop bench prints ``reversals_judged`` over both
+     - ``test_reversals_*`` in ``tests/test_loop_measure.py``. Loop bench prints ``reversals_judged`` over the three
        transistor runs and gives ``wrong_corrections`` only with 8 or more.
    * - F5
      - The CI run took 104 of its 120 minutes.
@@ -228,13 +229,14 @@ once more with a noiseless cycle model. F1 to F10 come from the first reading an
    * - F12
      - A 16-cycle transistor run could not hold a whole pattern, enough reversals and a step response.
      - serious
-     - The reference period moves by at most 0.0015 percent so the lock code falls on the 1/16 grid. Two runs
-       side by side from the same start: the limit-cycle run (26 cycles, a window of two 8-cycle patterns) and the
-       step run (the 16 ps reference step at its cycle 2 and 22 cycles of recovery), whose reversals are judged
-       together.
+     - The reference period moves by at most 0.0015 percent so the lock code falls on the 1/16 grid. Three runs
+       side by side, each from a state of the model's limit cycle: the limit-cycle run (the model's pattern and 4
+       cycles), the alternation run (the reference earlier and later on alternate cycles, 11 cycles, every
+       decision reversing) and the step run (the reference 10 ps later from cycle 2 and 8 cycles of recovery).
+       Their reversals are judged together.
      - Loop bench at every corner, which prints the period move, the pattern, the reversals of each run and the
-       model's step response beside the transistors'. The model's worst grid fraction is not reached (pending
-       ``loop_worst_fraction``).
+       model's response from each run's state beside the transistors'. The model's worst grid fraction is not
+       reached, and the model's DJ there stands beside dj_pp_ps.
    * - F13
      - The CI budget left out the fault reruns.
      - serious
@@ -322,9 +324,10 @@ reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carr
    * - F21
      - CI could not reach 50 minutes with two long transistor runs a corner.
      - serious
-     - Three short runs side by side started in lock (cycle 0 about 4 ns in, against 11.5 ns), the loop decks at a
-       2.5 ps step from their step study, the loop bench listed first and its runs taking the pool first. The
-       phase generator and the faults are not in CI yet.
+     - Three short runs side by side started in lock (cycle 0 once the ring lies within 100 ppm of its settled
+       period, 3.1 ns after the release at tt and 6.4 ns at ss, against 11.5 ns before), the loop decks at a 2.5 ps
+       step from their step study, the loop bench listed first and its runs taking the pool first. The phase
+       generator and the faults are not in CI yet.
      - Clean-clone ``.ci/run`` with its CPU table by bench and corner (design note: CI: bench runs too long for
        the machine).
    * - F22

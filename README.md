@@ -131,7 +131,7 @@ commit 7252bc6, lock at reference cycle 70) ran on the first loop's logic and is
 
 ## Tools and use
 
-Needed on the path: `signoff` (the project's sign-off command), ngspice 45 with the BSIM-CMG OSDI model of the ASAP7
+Needed on the path: `signoff`, the sign-off command installed on the machine (not part of this repository), ngspice 45 with the BSIM-CMG OSDI model of the ASAP7
 kit under `$PDK_ROOT`, Verilator (through ngspice's `vlnggen`), Icarus Verilog, Yosys with its built-in
 `read_slang`, GNU make and Python 3.11 with numpy, matplotlib, pytest and cocotb 2.0.1. `signoff run signoff/nenfold.toml` ends in one verdict line, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.

@@ -40,35 +40,41 @@ moved by at most 0.0015 percent shifts the lock code by about 1/32 LSB, so it re
 grid and no farther (design note: Transistor run off the model's worst grid fraction). The model's worst DJ over the
 fraction is printed beside dj_pp_ps.
 
-## Runs at tt
+## Design runs
 
-`NENFOLD_PRIORITY=2 CORNER=tt python3 benches/pll.py loop` on commit cf1abd3, run folder build/runs/tt/loop of the
-loop branch's worktree (not kept), on a machine shared with other benches. The detector in the model is still the
-SAFF bench's (offset -0.457 ps, no hysteresis), while the runs' decisions put the threshold near -1.8 ps.
+`NENFOLD_PRIORITY=2 CORNER=C python3 benches/pll.py loop` on commit 4d25bc5 (tt and ss) and on its working tree with
+the step ladder of the design note on loop decks at ff (ff), run folders build/runs/C/loop (not kept), tt and ff side
+by side on the 8 cores. Logs read in full.
 
-| figure | tt |
-|---|---|
-| oscillator fit: band, coarse, estimate; CPU s, time points | 5, 7, 28; 304, 12,312 |
-| lock code on the loop deck; alignment CPU s, time points | 29.865; 242, 5,163 |
-| ring period after the release (ppm at 0.5, 1.0, 1.5, 2.0, 2.5 ns) | +4,348, +1,710, +455, +190, +24 |
-| period move (percent), run fraction, model's pattern | -0.00053, 0.875, 10 cycles (not repeating exactly) |
-| settling run: locked, lock cycle, last 32 cycles pk-pk (ps), cnt after fb (ps), CPU s | 1, 289, 2.13, 237.3 (divider 237.4), 657 |
-| phase error at cycle 0, run and plan (ps): limit cycle, alternation, step | -1.206 and -1.313, +4.140 and +4.137, -1.567 and -1.620 |
-| decision read at cycle 0, run and model | up and down, down and down, down and down |
-| threshold seen by the limit-cycle run, from the early and the late side (ps) | -1.96 to -1.71, -1.87 to -1.64 |
-| dj_pp_ps, drift (ps a cycle), window reversals | 1.820, +0.051, 4 |
-| model's DJ over the same window, at the run's fraction, worst over the fraction (ps) | 1.81, 2.61, 2.63 (fraction 0.906) |
-| power (mW) | 7.902 |
-| recovered phase 8 cycles after the step, transistors and model (ps); model_error_pct | 2.852 and 4.539; 59.1 |
-| reversals judged (limit cycle, alternation, step), wrong | 4, 9, 1; 0 |
-| count_errors | 0 |
-| limit-cycle, alternation and step runs: CPU s, time points | 938, 20,033; 759, 16,153; 709, 14,869 |
-| bench in all: CPU s, wall s | 3,832, 1,504 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| oscillator fit: band, coarse, estimate; CPU s | 5, 7, 28; 251 | 7, 12, 43; 221 | FF_FIT |
+| lock code on the loop deck; alignment CPU s | 29.880; 323 | 46.279; 346 | FF_LOCK |
+| detector in the loop's setup: flip from the early and the late side (ps) | -0.575, -0.578 | -0.655, -0.681 | FF_SAFF |
+| cycle 0 after the release (ns), ring against its settled period (ppm) | 3.14, -44 | 6.44, +0.3 | FF_CYCLE0 |
+| period move (percent), run fraction, model's longest swing | 0.00029, 0.875, 8 cycles | 0.00150, 0.2545, 8 cycles | FF_MOVE |
+| settling run: locked, lock cycle, last 32 cycles pk-pk (ps), CPU s | 1, 289, 1.93, 615 | 1, 289, 2.08, 682 | FF_SETTLE |
+| phase error at cycle 0, run and plan (ps): limit cycle, alternation, step | -1.31 and -1.41, +4.02 and +3.94, -1.31 and -1.41 | -1.56 and -1.64, +6.68 and +6.49, -1.64 and -1.83 | FF_START |
+| decisions of the limit-cycle run, transistors and model | `--+++---+++-`, `--+++---+++-` | `---+++----++`, `---++++----+` | FF_DECISIONS |
+| dj_pp_ps, drift (ps a cycle), window reversals | 1.516, +0.020, 4 | 2.134, +0.056, 3 | FF_DJ |
+| model's DJ over the same window, at the run's fraction, worst over the fraction (ps) | 1.63, 2.12, 2.64 | 2.03, 2.52, 2.74 | FF_MODELDJ |
+| power (mW) | 7.902 | 5.368 | FF_POWER |
+| step run: decisions of transistors and model | all down, all down | all down, all down | FF_STEPDEC |
+| recovered phase 8 cycles after the step, transistors and model (ps); model_error_pct | 4.598 and 4.705; 2.33 | 4.985 and 4.714; 5.45 | FF_ERROR |
+| reversals judged (limit cycle, alternation, step), wrong | 3, 9, 0; 0 | 3, 9, 0; 0 | FF_REV |
+| count_errors | 0 | 0 | FF_COUNT |
+| limit-cycle, alternation and step runs: CPU s | 758, 694, 631 | 930, 871, 780 | FF_RUNCPU |
+| bench in all: CPU s, wall s | 3,436, 1,344 | 4,004, 1,507 | FF_TOTAL |
 
-The model_error_pct of 59 percent comes from the detector's threshold. The step run's fb edges at cycles 0 and 1
-lay at -1.57 and -0.85 ps, above the loop deck's threshold and below the model's, so the transistors sped the ring up
-for two cycles where the model slowed it, and entered the step 1 ps farther out. The first bench run, at a 1.5 ps
-step, happened to read the same decisions there and gave 9.2 percent (design note: Transistor runs started in lock).
+The transistors and the model from the same states made the same decisions in every run at tt, and in the
+alternation and step runs at ss. In the ss limit-cycle run the transistors turned one cycle before the model, at
+cycle 6, where their phase error was -0.78 ps and the model's -0.53 ps, on either side of the threshold near
+-0.67 ps, and the two patterns then ran a cycle apart.
+
+Earlier design runs of the same bench, before the ring's settling after the release was waited for, read
+model_error_pct = 59 percent at tt with the SAFF bench's detector in the model, and 31.6 percent at ss with the
+detector from the loop's setup (design notes: Detector offset in the loop deck; Step run at ss started while the
+ring still settled).
 
 ## Earlier bench
 

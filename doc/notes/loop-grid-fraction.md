@@ -31,7 +31,7 @@ The limit-cycle run therefore gives dj_pp_ps at the fraction it reaches, with th
 and the model's worst DJ over 64 lock-code fractions of the loop deck's own figures printed beside it
 (model_dj_worst_ps, with the reason in the bench's note). In the first bench run at tt the transistors gave
 1.90 ps at fraction 0.1875, the model 2.36 ps there and 2.63 ps at its worst fraction, 0.84, against a limit of
-8 ps (design note: Transistor runs started in lock). The worst case is held by the model's row, and the pending
-item for it is closed.
+8 ps (design note: Transistor runs started in lock). The model's row holds the worst case, and the pending item for
+the transistor run at the worst fraction is closed with this reason.
 
 The runs named here were made on a branch whose commits are no longer in the repository; the loop bench was rebuilt on the whole logic afterwards (design note: Loop bench on the whole logic).

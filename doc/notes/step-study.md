@@ -131,7 +131,26 @@ delivered clock ran at T_ref/N within 0.004 percent at every step. The fine LSB 
 
 ## Step chosen for the loop decks
 
-The loop decks (alignment and transistor runs) run at a 2.5 ps maximum step, with reruns at 2.0 and 1.5 ps after an
-abort. It holds dj_pp_ps within 0.3 ps of the half step, raw and with the fraction allowed for, and the locked
+The loop decks (alignment and transistor runs) run at a 2.5 ps maximum step, with reruns at smaller steps after an
+abort (design note: Loop decks at ff stop on the time step). It holds dj_pp_ps within 0.3 ps of the half step, raw and with the fraction allowed for, and the locked
 period, and it costs 71 CPU s a reference cycle against 108 at 1.5 ps, a third less. Taken as the ring's frequency
 at equal codes, the 0.02 percent of the frequency decks is not met at 2.0 or 2.5 ps.
+
+## Loop decks with the detector from the loop's setup
+
+The comparison above was repeated once the detector in the model came from the loop's own setup, from the tt fit of
+the design run of 4d25bc5 (design note: Loop bench on the whole logic, Design runs):
+`NENFOLD_PRIORITY=3 CORNER=tt python3 benches/pll.py loop --fit FIT --tmax 1.25e-12 --only limit` on the working
+tree after 4d25bc5 (run folder build/runs/tt/loop_step1.25ps, not kept), against the whole bench run at 2.5 ps.
+
+| step (ps) | lock code | run fraction | dj_pp_ps | model DJ over the same window | transistors less model | locked period over the DJ window (ps) | limit-cycle run CPU s, time points |
+|---|---|---|---|---|---|---|---|
+| 1.25 | 28.976 | 0.0 | 1.379 | 1.368 | +0.011 | 199.99584 | 1,599, 34,523 |
+| 2.5 | 29.880 | 0.875 | 1.516 | 1.631 | -0.115 | 200.00018 | 758, 17,438 |
+
+At 2.5 ps dj_pp_ps moved by 0.137 ps against 1.25 ps, and by 0.126 ps once each run is taken against the model over
+its own window, both within 0.3 ps. The locked period over the window moved by 0.0022 percent. The transistors and
+the model made the same decisions in both runs, and the model now follows the transistors' window within 0.12 ps at
+either step, so the allowance for the fraction is sound here. The ring at equal codes again ran about 0.05 percent
+slower at 2.5 ps (lock code 0.9 LSB higher), which the closed loop absorbs as before.
+

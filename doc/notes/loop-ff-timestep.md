@@ -1,0 +1,63 @@
+# Loop decks at ff stop on the time step
+
+## Failure
+
+The loop bench at ff stopped in its alignment run at every step of its ladder: at 2.5 ps with "Timestep too small;
+time = 8.6675e-10 ... cause unrecorded", at 2.0 ps at 12.2 ns (trouble with node xrefdrive.n_m0_d) and at 1.5 ps at
+15.3 ns (xload0.xflop1.n_m0_g). The bench ended with no figure. The tt and ss runs of the same commit ran through at
+2.5 ps. With the ladder below in the loop decks, the next run at ff stopped in the detector's coarse ramp in the
+loop's setup (benches/saff_loop.py) at 0.816 ns, trouble with node xrefdrive.n_m0_d, at 2.5 ps; the model bench had
+run the same deck through at ff at 1.5 ps, the loop decks' step before the step study.
+
+Run: `NENFOLD_PRIORITY=2 CORNER=ff python3 benches/pll.py loop` on commit 4d25bc5, run folder build/runs/ff/loop, not
+kept; logs read in full.
+
+## What we tried
+
+Each row is the alignment deck of that run at ff, changed as the row says and run through the bench's slot pool
+(scratch folders under /tmp, not kept). The second column is the same deck with the mismatch parameter at 1e-3, which
+moves the waveforms by a few femtoseconds and so moves the first stop.
+
+| change to the deck | stop of the deck as run | stop with mismatch 1e-3 |
+|---|---|---|
+| none, 2.5 ps | 0.867 ns, cause unrecorded | 1.614 ns, cause unrecorded |
+| `rshunt=1e10`, `itl4=40`, `reltol=2e-3`, `abstol=1e-10`, `trtol=1` | 0.867 ns | |
+| `gmin` 1e-10 or 1e-9, `trtol` 20 or 50, `pivtol=1e-18`, `pivrel=1e-5`, SPARSE in place of KLU | 0.867 ns | 1.614 ns |
+| `vntol=1e-5` | 1.36 ns | |
+| gear integration | 0.096 ns, in the supply ramp | |
+| `xmu=0.45`, `xmu=0.3` | 5.35 ns, 1.30 ns | 1.30 ns with 0.3 |
+| maximum step 2.4, 2.6, 2.0 ps | 0.867, 1.30, 12.2 ns | |
+| maximum step 2.2 ps | ran through (19 ns) | |
+| maximum step 1.5 ps | 15.34 ns, a reference edge | 15.34 ns |
+| logic bridges with hysteresis, or the phase-error detector's decision off the bridge | 0.867 ns | |
+| the code bridges' edges 10 ps in place of 20 ps | 0.559 ns | |
+| the SAFF, refbuf and fbbuf of 2e6dfa2 | 1.619 ns | 1.619 ns |
+| without the phase-error detector | 3.95 ns | 2.35 ns |
+| without the serializer loads | | 0.867 ns |
+| the reference driven by an ideal source in place of the kit inverter | | 1.54 ns |
+| the same deck at 25 °C in place of -40 °C | ran through | ran through |
+
+The detector's coarse ramp in the loop's setup, a 41 ns deck, stopped at 2.5 ps at 0.816 ns, at -39 °C at 3.46 ns,
+with the kit cells' resistors under 1 ohm raised to 1 ohm at 3.46 ns, with the reference driver a plain two-device
+inverter at 3.46 ns, with gear integration at 0.813 ns, with `xmu=0.3` at 0.821 ns and even at 25 °C at 12.0 ns. At
+1.5 ps it ran through.
+
+Of the options of the Newton iteration and the linear solver only vntol moved the stop, and it changes the accepted
+solution, while anything that moved the waveforms moved it. Every stop comes with the step cut to its minimum and,
+in most, no node or device named. The alignment deck ran through at 25 °C, the detector's deck did not. In the
+transistor runs the three runs stopped at 2.2 and at 1.94 ps within 1 ps of each other, at 2.354 ns, where the SAFF's
+pair drain had been pushed 110 mV over the supply by the reference edge arriving in its aperture and fell 0.42 V in
+one step. The stops come where nodes of the ff devices move fastest, and at -40 °C most often. We did not trace the
+cause inside ngspice or the model. The ff corner's temperature is the specification's, so the decks keep it.
+
+## Fix
+
+A stopped loop deck is run again at 0.88, 0.8, 0.72, 0.64, 0.56 and then 0.5 times the step, the alignment, settling
+and transistor runs and the detector's decks in the loop's setup alike. A stop early in a run costs little, and each
+run prints the step it ran at. A transistor run at a step other than the alignment's is flagged by the bench,
+because the ring runs a little slower at a smaller step.
+
+The ff runs of this bench also met a measurement fault: a transistor run ended 0.35 ns after its last reference edge
+at the SAFF, and the count of oscillator edges in the last reference cycle, whose window is moved by up to half a
+period and must end a period before the last oscillator edge, was refused as incomplete. The runs now end 0.6 ns
+after that edge, 2.5 periods at 5 GHz and margin.
