@@ -26,9 +26,12 @@ F_TARGET = N * F_REF
 MAX_PERIOD_MOVE = 1.5e-5                        # the reference period may move by 0.0015 percent
 EDGE = 20e-12
 RAMP = 100e-12
-TMAX = 2.5e-12                                  # the loop decks' step, from the step study of the loop decks at tt
-# At ff (-40 C) ngspice stops on the time step at places that move with the step, on every deck, with no
-# solver option that helped, so a stopped run is run again at a slightly smaller step.
+# The loop decks' step, from the step study of the loop decks at tt. At ff ngspice stops on the time step where the
+# fastest nodes move, the SAFF's near its threshold among them, and no solver option helped: the ff decks start at
+# 1.6 ps, where the transistor runs passed the first decision that stopped them at 1.8 ps and above, and a stopped
+# run is made again at a smaller step.
+CORNER_TMAX = {"ff": 1.6e-12}
+TMAX = CORNER_TMAX.get(spice.corner_name(), 2.5e-12)
 STEP_FACTORS = (1.0, 0.88, 0.8, 0.72, 0.64, 0.56, 0.5)
 
 # REGISTER PROGRAM
@@ -231,15 +234,23 @@ def transistor_deck(folder, name, rises, writes, stop, tmax=TMAX):
     return fill((HERE / "loop_track.sp").read_text(), values)
 
 
-def run_deck(folder, name, rises, writes, stop, tmax=TMAX):
-    """Run a loop deck; a run that stops on the time step is run again at each smaller step of STEP_FACTORS."""
-    for factor in STEP_FACTORS:
+class StepStop(spice.SimulationError):
+    """A loop deck stopped on the time step where it may not run at another step."""
+
+
+def run_deck(folder, name, rises, writes, stop, tmax=TMAX, factors=STEP_FACTORS):
+    """Run a loop deck; a run that stops on the time step is run again at each smaller step of factors, and with a
+    single factor it raises StepStop."""
+    for factor in factors:
         step = tmax * factor
         try:
             log = spice.run(transistor_deck(folder, name, rises, writes, stop, step), folder, name, priority=2)
             break
         except spice.SimulationError as error:
-            if "timestep too small" not in (folder / f"{name}.log").read_text().lower() or factor == STEP_FACTORS[-1]:
+            stopped = "timestep too small" in (folder / f"{name}.log").read_text().lower()
+            if stopped and len(factors) == 1:
+                raise StepStop(f"{name} stopped on the time step at {step * 1e12:.2f} ps ({error})") from error
+            if not stopped or factor == factors[-1]:
                 raise
             (folder / f"{name}.log").rename(folder / f"{name}_step{step * 1e12:.2f}ps.log")
             print(f"# {name}: stopped on the time step at {step * 1e12:.2f} ps, run again ({error})")

@@ -266,7 +266,7 @@ def main():
     bench = arguments.bench
     if bench == "loop":
         import pll_loop
-        return pll_loop.main(arguments.lock, arguments.fit, arguments.tmax or loop.TMAX,
+        return pll_loop.run_bench(arguments.lock, arguments.fit, arguments.tmax or loop.TMAX,
                              tuple(arguments.only or pll_loop.RUNS))
     folder = spice.run_folder("model")
     print(f"run folder {folder}")

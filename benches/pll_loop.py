@@ -1,8 +1,11 @@
 """The loop bench: the loop decks of benches/loop.py at this corner, judged, and the model from the same states on the
 same reference patterns (python3 benches/pll.py loop)."""
+import contextlib
+import io
 import json
 import math
 import pickle
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -164,8 +167,9 @@ def transistor_run(folder, name, alignment, table, state, plan, period, vdd, tma
     lock_phase = state.phase_error + plan["offsets"][0]
     rises, first = loop.start_rises(alignment, preset_hz, lock_phase, lock_phase, period, plan["offsets"], shifts)
     stop = rises[-1] + alignment["ref_delay"] + loop.STOP_AFTER
+    # The run must take the alignment's step, so a stop on the time step ends the attempt (run_bench).
     wave, cost = loop.run_deck(folder, name, rises, loop.track_writes(state.band, state.coarse, integral, accumulator),
-                               stop, tmax)
+                               stop, tmax, factors=(1.0,))
     judged = loop.judge_run(wave, rises, first, vdd, period)
     judged.update(wave=wave, cost=cost, integral=integral, accumulator=accumulator, planned_count=count,
                   start_hz=preset_hz)
@@ -232,11 +236,38 @@ def step_figures(run, trace):
 
 # THE BENCH
 
-def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
+def run_bench(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
+    """main, made again from the alignment on at each smaller step of the ladder while a transistor run stops on the
+    time step. Only the attempt that ends is printed, after a line for each one stopped."""
+    attempt = {}
+    for factor in loop.STEP_FACTORS:
+        buffer = io.StringIO()
+        try:
+            with contextlib.redirect_stdout(buffer):
+                result = main(saved_lock, saved_fit, tmax, only, attempt, tmax * factor)
+        except loop.StepStop as error:
+            if factor == loop.STEP_FACTORS[-1] or "fit" not in attempt:
+                sys.stdout.write(buffer.getvalue())
+                raise
+            note(f"attempt at a {tmax * factor * 1e12:.3g} ps step ended: {error}; the alignment, the detector, "
+                 "the settling run and the transistor runs are made again at the next step")
+            continue
+        except BaseException:
+            sys.stdout.write(buffer.getvalue())
+            raise
+        sys.stdout.write(buffer.getvalue())
+        return result
+
+
+def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=None, step=None):
     """saved_lock: a lock.pkl of an earlier run of this bench, in place of the fit and alignment runs; saved_fit: a
     fit.pkl, in place of the fit alone; tmax: the loop decks' step; only: the transistor runs to make, the settling
     run left out unless all three are made (each while designing only; a signoff run always measures and runs
-    everything at the committed step)."""
+    everything at the committed step). attempt and step come from run_bench: the fit of its first attempt is kept in
+    attempt, and step is the attempt's own step, tmax or smaller."""
+    attempt = {} if attempt is None else attempt
+    step = tmax if step is None else step
+    attempt.setdefault("began", time.time())
     if not loop.LIBRARY.exists():
         raise SystemExit(f"no co-simulation library {loop.LIBRARY}: run benches/cosim_build.sh first")
     whole = tuple(only) == RUNS and saved_lock is None and saved_fit is None and tmax == loop.TMAX
@@ -251,20 +282,24 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
     began = time.time()
     pool = ThreadPoolExecutor(8)               # the slot pool bounds the ngspice runs
     # The detector is measured in the loop's own setup at the loop decks' step, beside the fit.
-    blocks = pool.submit(model_blocks.measure_blocks, base / "blocks", (16,), ("saff", "divider"), saff_tmax=tmax)
+    blocks = pool.submit(model_blocks.measure_blocks, base / "blocks", (16,), ("saff", "divider"), saff_tmax=step)
 
     # LOCK CODE
     if saved_lock:
         fit, alignment = pickle.loads(saved_lock.read_bytes())
         note(f"fit and alignment read from {saved_lock}, not run")
     else:
-        if saved_fit:
+        if "fit" in attempt:
+            fit = attempt["fit"]
+            note(f"fit of the first attempt, run {base / 'fit'}")
+        elif saved_fit:
             fit = pickle.loads(saved_fit.read_bytes())
             note(f"fit read from {saved_fit}, not run")
         else:
             fit = loop.fit_oscillator(base / "fit")
+        attempt["fit"] = fit
         (base / "fit.pkl").write_bytes(pickle.dumps(fit))
-        alignment = loop.align(base / "align", fit, vdd, tmax)
+        alignment = loop.align(base / "align", fit, vdd, step)
         (base / "lock.pkl").write_bytes(pickle.dumps((fit, alignment)))
     fit_done = time.time() - began
     note(f"oscillator bench estimate: band {fit['band']} coarse {fit['coarse']} fine {fit['fine']}, fine LSB "
@@ -339,7 +374,13 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
     scaled_figures = figures.with_dco(table.scaled(loop.F_TARGET / (loop.N / period)))
     sweep = study.dj_sweep(scaled_figures, loop.N, pll.GEARS, pll.CROSSING, pll.FRACTIONS, None, loop.PERIOD)
     worst = int(numpy.argmax(sweep))
-    runs = {name: future.result() for name, future in futures.items()}
+    try:
+        runs = {name: future.result() for name, future in futures.items()}
+    except loop.StepStop:
+        spice.stop_runs()
+        pool.shutdown(wait=True)
+        spice.resume_runs()
+        raise
 
     # SETTLING RUN
     if settled is not None:
@@ -472,6 +513,6 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS):
          "of the model; cpu_s: this script and every ngspice run it waited for")
     report("time_points", points, 8)
     report("cpu_s", spice.cpu_seconds(), 6)
-    report("wall_s", time.time() - began, 5)
+    report("wall_s", time.time() - attempt["began"], 5)
     pool.shutdown()
     return 0

@@ -237,6 +237,23 @@ def account_table(base=None):
     return lines
 
 
+_running = set()
+_running_lock = threading.Lock()
+_stopping = threading.Event()
+
+
+def stop_runs():
+    """Kill every ngspice run of this process and refuse new ones until resume_runs."""
+    with _running_lock:
+        _stopping.set()
+        for process in _running:
+            process.kill()
+
+
+def resume_runs():
+    _stopping.clear()
+
+
 def run(deck, folder, name="run", priority=None):
     """Run one deck in batch mode, holding a slot of the pool at the given priority (a lower number goes first;
     by default NENFOLD_PRIORITY, else 5). Returns the log text; any ngspice error raises SimulationError."""
@@ -252,9 +269,13 @@ def run(deck, folder, name="run", priority=None):
     path.write_text(deck if deck.rstrip().lower().endswith(".end") else deck + "\n.end\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
     with slot(priority):
-        began = time.time()
-        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        with _running_lock:
+            if _stopping.is_set():
+                raise SimulationError(f"{folder / name} not run: the bench stopped its runs")
+            began = time.time()
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            _running.add(process)
         log = process.stdout.read()
         process.stdout.close()
 
@@ -262,6 +283,8 @@ def run(deck, folder, name="run", priority=None):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         wall = time.time() - began
+        with _running_lock:
+            _running.discard(process)
     (folder / f"{name}.log").write_text(log)
     found = [line for line in log.split("\n") if ERRORS.search(line) and "measure" not in line.lower()]
     failed = process.returncode != 0 or bool(found)

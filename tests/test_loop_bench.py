@@ -351,3 +351,51 @@ def test_folder_cost_adds_every_logged_transient(tmp_path):
     (tmp_path / "two.attempt1.log").write_text("Transient timepoints = 40\nTransient analysis time = 0.5\n")
     (tmp_path / "other.log").write_text("no transient here\n")
     assert loop.folder_cost(tmp_path) == {"cpu_s": 2.0, "points": 140}
+
+
+# ATTEMPTS AT SMALLER STEPS
+
+def test_bench_is_made_again_at_the_next_step_after_a_stop(monkeypatch, capsys):
+    import pll_loop
+    calls = []
+
+    def attempt(saved_lock, saved_fit, tmax, only, kept, step):
+        calls.append(step)
+        print(f"figure = {len(calls)}")
+        if len(calls) == 1:
+            kept["fit"] = "first fit"
+            raise loop.StepStop("limit stopped on the time step")
+        assert kept["fit"] == "first fit"
+        return 0
+
+    monkeypatch.setattr(pll_loop, "main", attempt)
+    assert pll_loop.run_bench(tmax=2e-12) == 0
+    printed = capsys.readouterr().out
+    assert calls == [2e-12, 2e-12 * loop.STEP_FACTORS[1]]
+    assert "figure = 1" not in printed and "figure = 2" in printed
+    assert "limit stopped on the time step" in printed
+
+
+def test_stop_before_the_fit_or_at_the_last_step_fails(monkeypatch, capsys):
+    import pll_loop
+
+    def stop_at_once(saved_lock, saved_fit, tmax, only, kept, step):
+        print("partial = 1")
+        raise loop.StepStop("align stopped")
+
+    monkeypatch.setattr(pll_loop, "main", stop_at_once)
+    with pytest.raises(loop.StepStop):
+        pll_loop.run_bench(tmax=2e-12)
+    assert "partial = 1" in capsys.readouterr().out
+
+    calls = []
+
+    def always_stop(saved_lock, saved_fit, tmax, only, kept, step):
+        calls.append(step)
+        kept["fit"] = "fit"
+        raise loop.StepStop("limit stopped")
+
+    monkeypatch.setattr(pll_loop, "main", always_stop)
+    with pytest.raises(loop.StepStop):
+        pll_loop.run_bench(tmax=2e-12)
+    assert len(calls) == len(loop.STEP_FACTORS)

@@ -121,3 +121,28 @@ def test_logged_points_of_a_failed_transient():
     assert spice._logged_points("Transient timepoints = 2817\n") == 2817
     assert spice._logged_points("Transient timepoints = 12\nTransient timepoints = 40\n") == 40
     assert spice._logged_points("doAnalyses: TRAN:  Timestep too small\n") == 0
+
+
+def test_stopped_runs_are_killed_and_refused_until_resumed(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOT_FOLDER", tmp_path / "slots")
+    long_deck = RC_DECK.replace("tran 10p 20n", "tran 10p 1")
+    failures = []
+
+    def long_run():
+        try:
+            spice.run(long_deck, tmp_path, "long")
+        except spice.SimulationError as error:
+            failures.append(str(error))
+
+    thread = threading.Thread(target=long_run)
+    thread.start()
+    time.sleep(1.0)
+    began = time.time()
+    spice.stop_runs()
+    thread.join(timeout=30)
+    assert not thread.is_alive() and time.time() - began < 30
+    assert failures and "long" in failures[0]
+    with pytest.raises(spice.SimulationError, match="stopped its runs"):
+        spice.run(RC_DECK, tmp_path, "refused")
+    spice.resume_runs()
+    assert spice.time_points(spice.run(RC_DECK, tmp_path, "after"), "after") > 2000

@@ -52,10 +52,19 @@ cause inside ngspice or the model. The ff corner's temperature is the specificat
 
 ## Fix
 
-A stopped loop deck is run again at 0.88, 0.8, 0.72, 0.64, 0.56 and then 0.5 times the step, the alignment, settling
-and transistor runs and the detector's decks in the loop's setup alike. A stop early in a run costs little, and each
-run prints the step it ran at. A transistor run at a step other than the alignment's is flagged by the bench,
-because the ring runs a little slower at a smaller step.
+The alignment, the settling run and the detector's decks in the loop's setup are run again at 0.88, 0.8, 0.72,
+0.64, 0.56 and then 0.5 times the step when they stop. A transistor run may not: run at a smaller step than the
+alignment, the ring ran about 0.03 percent faster than the run was placed for, every decision came out down and the
+phase stood 3 to 4 ps off (design run at ff with the alignment at 2.2 ps and the runs at 1.76 ps, run folder
+build/runs/ff/loop, not kept), so neither DJ nor the step response was formed. A transistor run that stops therefore
+ends the attempt, its other runs are stopped, and the alignment, the detector, the settling run and the three
+transistor runs are made again at the next step (benches/pll_loop.py, run_bench). Only the attempt that ends is
+printed, after a line for each attempt stopped.
+
+The ff decks start at 1.6 ps. At 1.8 ps all three transistor runs stopped at their first decision, with the
+alignment at the same step, and at 1.58 ps the alternation and step runs ran past it (design run with the oscillator
+fit of the run above, run folder build/runs/ff/loop_step1.8ps, not kept, stopped before its runs ended to free the
+machine for CI). tt and ss keep the 2.5 ps of the step study.
 
 The ff runs of this bench also met a measurement fault: a transistor run ended 0.35 ns after its last reference edge
 at the SAFF, and the count of oscillator edges in the last reference cycle, whose window is moved by up to half a
