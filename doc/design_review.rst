@@ -167,7 +167,8 @@ once more with a noiseless cycle model. F1 to F10 come from the first reading an
      - Loop bench at every corner, which prints the drift and reversals of the window and the model's DJ over the
        same window from the run's own state. Measurement tests ``test_limit_cycle_dj_*`` in
        ``tests/test_loop_measure.py``; deck tests in ``tests/test_loop_bench.py``. The step study of the loop
-       decks sets their 2.5 ps step (design note: Step study of the oscillator decks).
+       decks sets their 2.5 ps step, 1.6 ps at ff (design notes: Step study of the oscillator decks; Loop decks at ff
+       stop on the time step).
    * - F3
      - loop.locked could not fail.
      - serious
@@ -326,8 +327,9 @@ reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carr
      - serious
      - Three short runs side by side started in lock (cycle 0 once the ring lies within 100 ppm of its settled
        period, 3.1 ns after the release at tt and 6.4 ns at ss, against 11.5 ns before), the loop decks at a 2.5 ps
-       step from their step study, the loop bench listed first and its runs taking the pool first. The phase
-       generator and the faults are not in CI yet.
+       step from their step study (1.6 ps at ff, where ngspice stops on the time step at larger steps), the loop
+       bench listed first and its runs taking the pool first. The phase generator and the faults are not in CI
+       yet.
      - Clean-clone ``.ci/run`` with its CPU table by bench and corner (design note: CI: bench runs too long for
        the machine).
    * - F22

@@ -19,6 +19,10 @@ reference edges 0.15 ns apart, which release the ring at 0.87 ns. The bench runs
    limit cycle (design note: Transistor runs started in lock), and the model's DJ over 64 lock-code fractions.
 5. The model from each transistor run's measured state at cycle 0, on the same reference pattern.
 
+The decks run at 2.5 ps at tt and ss and at 1.6 ps at ff. A transistor run that stops on the time step ends the
+attempt, and the bench is made again from the alignment on at the next smaller step, because a run may not take
+another step than its alignment (design note: Loop decks at ff stop on the time step).
+
 ## The runs
 
 | run | what it is | length | figures |
@@ -42,29 +46,29 @@ fraction is printed beside dj_pp_ps.
 
 ## Design runs
 
-`NENFOLD_PRIORITY=2 CORNER=C python3 benches/pll.py loop` on commit 4d25bc5 (tt and ss) and on its working tree with
-the step ladder of the design note on loop decks at ff (ff), run folders build/runs/C/loop (not kept), tt and ff side
-by side on the 8 cores. Logs read in full.
+`NENFOLD_PRIORITY=2 CORNER=C python3 benches/pll.py loop` on commit 4d25bc5, run folders build/runs/C/loop (not
+kept), logs read in full. The ff runs of that commit stopped on the time step (design note: Loop decks at ff stop on
+the time step), and ff comes from the CI run below.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| oscillator fit: band, coarse, estimate; CPU s | 5, 7, 28; 251 | 7, 12, 43; 221 | FF_FIT |
-| lock code on the loop deck; alignment CPU s | 29.880; 323 | 46.279; 346 | FF_LOCK |
-| detector in the loop's setup: flip from the early and the late side (ps) | -0.575, -0.578 | -0.655, -0.681 | FF_SAFF |
-| cycle 0 after the release (ns), ring against its settled period (ppm) | 3.14, -44 | 6.44, +0.3 | FF_CYCLE0 |
-| period move (percent), run fraction, model's longest swing | 0.00029, 0.875, 8 cycles | 0.00150, 0.2545, 8 cycles | FF_MOVE |
-| settling run: locked, lock cycle, last 32 cycles pk-pk (ps), CPU s | 1, 289, 1.93, 615 | 1, 289, 2.08, 682 | FF_SETTLE |
-| phase error at cycle 0, run and plan (ps): limit cycle, alternation, step | -1.31 and -1.41, +4.02 and +3.94, -1.31 and -1.41 | -1.56 and -1.64, +6.68 and +6.49, -1.64 and -1.83 | FF_START |
-| decisions of the limit-cycle run, transistors and model | `--+++---+++-`, `--+++---+++-` | `---+++----++`, `---++++----+` | FF_DECISIONS |
-| dj_pp_ps, drift (ps a cycle), window reversals | 1.516, +0.020, 4 | 2.134, +0.056, 3 | FF_DJ |
-| model's DJ over the same window, at the run's fraction, worst over the fraction (ps) | 1.63, 2.12, 2.64 | 2.03, 2.52, 2.74 | FF_MODELDJ |
-| power (mW) | 7.902 | 5.368 | FF_POWER |
-| step run: decisions of transistors and model | all down, all down | all down, all down | FF_STEPDEC |
-| recovered phase 8 cycles after the step, transistors and model (ps); model_error_pct | 4.598 and 4.705; 2.33 | 4.985 and 4.714; 5.45 | FF_ERROR |
-| reversals judged (limit cycle, alternation, step), wrong | 3, 9, 0; 0 | 3, 9, 0; 0 | FF_REV |
-| count_errors | 0 | 0 | FF_COUNT |
-| limit-cycle, alternation and step runs: CPU s | 758, 694, 631 | 930, 871, 780 | FF_RUNCPU |
-| bench in all: CPU s, wall s | 3,436, 1,344 | 4,004, 1,507 | FF_TOTAL |
+| figure | tt | ss |
+|---|---|---|
+| oscillator fit: band, coarse, estimate; CPU s | 5, 7, 28; 251 | 7, 12, 43; 221 |
+| lock code on the loop deck; alignment CPU s | 29.880; 323 | 46.279; 346 |
+| detector in the loop's setup: flip from the early and the late side (ps) | -0.575, -0.578 | -0.655, -0.681 |
+| cycle 0 after the release (ns), ring against its settled period (ppm) | 3.14, -44 | 6.44, +0.3 |
+| period move (percent), run fraction, model's longest swing | 0.00029, 0.875, 8 cycles | 0.00150, 0.2545, 8 cycles |
+| settling run: locked, lock cycle, last 32 cycles pk-pk (ps), CPU s | 1, 289, 1.93, 615 | 1, 289, 2.08, 682 |
+| phase error at cycle 0, run and plan (ps): limit cycle, alternation, step | -1.31 and -1.41, +4.02 and +3.94, -1.31 and -1.41 | -1.56 and -1.64, +6.68 and +6.49, -1.64 and -1.83 |
+| decisions of the limit-cycle run, transistors and model | `--+++---+++-`, `--+++---+++-` | `---+++----++`, `---++++----+` |
+| dj_pp_ps, drift (ps a cycle), window reversals | 1.516, +0.020, 4 | 2.134, +0.056, 3 |
+| model's DJ over the same window, at the run's fraction, worst over the fraction (ps) | 1.63, 2.12, 2.64 | 2.03, 2.52, 2.74 |
+| power (mW) | 7.902 | 5.368 |
+| step run: decisions of transistors and model | all down, all down | all down, all down |
+| recovered phase 8 cycles after the step, transistors and model (ps); model_error_pct | 4.598 and 4.705; 2.33 | 4.985 and 4.714; 5.45 |
+| reversals judged (limit cycle, alternation, step), wrong | 3, 9, 0; 0 | 3, 9, 0; 0 |
+| count_errors | 0 | 0 |
+| limit-cycle, alternation and step runs: CPU s | 758, 694, 631 | 930, 871, 780 |
+| bench in all: CPU s, wall s | 3,436, 1,344 | 4,004, 1,507 |
 
 The transistors and the model from the same states made the same decisions in every run at tt, and in the
 alternation and step runs at ss. In the ss limit-cycle run the transistors turned one cycle before the model, at

@@ -131,8 +131,8 @@ delivered clock ran at T_ref/N within 0.004 percent at every step. The fine LSB 
 
 ## Step chosen for the loop decks
 
-The loop decks (alignment and transistor runs) run at a 2.5 ps maximum step, with reruns at smaller steps after an
-abort (design note: Loop decks at ff stop on the time step). It holds dj_pp_ps within 0.3 ps of the half step, raw and with the fraction allowed for, and the locked
+The loop decks (alignment and transistor runs) run at a 2.5 ps maximum step at tt and ss and at 1.6 ps at ff, with
+reruns at smaller steps after an abort (design note: Loop decks at ff stop on the time step). It holds dj_pp_ps within 0.3 ps of the half step, raw and with the fraction allowed for, and the locked
 period, and it costs 71 CPU s a reference cycle against 108 at 1.5 ps, a third less. Taken as the ring's frequency
 at equal codes, the 0.02 percent of the frequency decks is not met at 2.0 or 2.5 ps.
 
