@@ -47,77 +47,79 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 Every transistor figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout).
 The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
 schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
-clone of commit 2e6dfa2 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER). That run ended
-SIGNOFF FAIL on model_agreement alone, which stands in `signoff/pending` from b363f00 on. Power at ss and ff is
-printed for reference, and the row holds at tt.
+clone of commit 8f0c948 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER). That run ended
+SIGNOFF FAIL: the model and loop benches at ff stopped in the detector's measurement (see What stays open), and
+every other failing item stands in `signoff/pending`. Power at ss and ff is printed for reference, and the row holds
+at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
-| dco_range_low | dco.f_low_ghz | 1.906 | 1.134 | 3.22 | max 4.0 GHz | schematic, dco bench |
+| dco_range_low | dco.f_low_ghz | 1.906 | 1.134 | 3.221 | max 4.0 GHz | schematic, dco bench |
 | dco_range_high | dco.f_high_ghz | 8.095 | 5.356 | 11.76 | min 5.0 GHz | schematic, dco bench |
-| band_overlap | dco.band_overlap_pct | 39.3 | 35.1 | 45.3 | min 25 % | schematic, dco bench |
-| phase_spacing | dco.spacing_error_deg | 3.16 | 3.27 | 3.00 | max 4 deg | schematic, dco bench, 8 seeds, six codes each |
+| band_overlap | dco.band_overlap_pct | 39.3 | 35.1 | 45.4 | min 25 % | schematic, dco bench |
+| phase_spacing | dco.spacing_error_deg | 3.16 | 3.27 | 2.93 | max 4 deg | schematic, dco bench, 8 seeds, six codes each |
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
-| fine_carry_min (own) | dco.fine_carry_min_lsb | 0.339 | 0.479 | 0.385 | min 0.2 LSB | schematic, dco bench, 8 seeds |
-| fine_carry_max (own) | dco.fine_carry_max_lsb | 1.37 | 1.28 | 1.34 | max 1.5 LSB | schematic, dco bench, 8 seeds |
-| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, lock at cycle 289, held to cycle 460 |
-| lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | both transistor runs and the divider at N = 13 to 16 |
-| lock_correction | loop.wrong_corrections | not given (5 reversals, 0 wrong) | not given (3, 0) | not given (7, 0) | max 0, 8 reversals needed | both transistor runs; pending |
-| limit_cycle_dj | loop.dj_pp_ps | 2.383 | 4.761 | 1.636 | max 8 ps | limit-cycle run, cycles 10 to 26; drift -0.073, -0.146, +0.007 ps a cycle |
-| power | loop.power_mw | 7.887 | (5.368) | (12.65) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
-| model_agreement | loop.model_error_pct | not given | not given | 8.98 | max 20 % | step run against the model; pending |
-| cold_start_lock | model.lock_time_us | 2.755 | 2.755 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
-| random_jitter | model.rj_ps | (0.382) | 0.571 | (0.317) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
-| acquisition_bandwidth | model.acq_bandwidth_mhz | 24.58 | 23.42 | 24.52 | max 31 MHz | model, widest gear before tracking |
-| tracking_bandwidth | model.track_bandwidth_mhz | 23.69 | (18.91) | (28.15) | 16 to 24 MHz at tt | model, linearised tracking gear |
-| (printed) | model.dj_worst_ps | 2.207 | 2.813 | 2.31 | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
+| fine_carry_min (own) | dco.fine_carry_min_lsb | 0.34 | 0.48 | 0.414 | min 0.2 LSB | schematic, dco bench, 8 seeds |
+| fine_carry_max (own) | dco.fine_carry_max_lsb | 1.37 | 1.28 | 1.37 | max 1.5 LSB | schematic, dco bench, 8 seeds |
+| lock_typical, lock_corners | loop.locked | 1 | 1 | not given | min 1 | settling run from 16 LSB and 150 ps off, held over the last 32 of 460 cycles |
+| lock_count | loop.count_errors | 0 | 0 | not given | max 0 | oscillator edges a reference cycle against N, three transistor runs |
+| lock_correction | loop.wrong_corrections | 0 | 0 | not given | max 0, 8 reversals needed | reversals pooled over the three transistor runs |
+| limit_cycle_dj | loop.dj_pp_ps | 1.516 | 2.134 | not given | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more |
+| power | loop.power_mw | 7.902 | (5.368) | (not given) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
+| model_agreement | loop.model_error_pct | 2.331 | 5.448 | not given | max 20 % | step run against the model from the same state |
+| cold_start_lock | model.lock_time_us | 2.755 | 2.55 | not given | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
+| random_jitter | model.rj_ps | (0.3837) | 0.5826 | (not given) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
+| acquisition_bandwidth | model.acq_bandwidth_mhz | 24.84 | 23.34 | not given | max 31 MHz | model, widest gear before tracking |
+| tracking_bandwidth | model.track_bandwidth_mhz | 23.06 | (18.46) | (not given) | 16 to 24 MHz at tt | model, linearised tracking gear |
+| (printed) | model.dj_worst_ps | 2.202 | 2.995 | not given | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
 | logic_bench | logic.failures | 0 | | | max 0 | cocotb bench around the model, no corner |
 | logic_cases | logic.cases | 19 | | | min 10 | cocotb bench |
 | reset_unknown | logic.reset_unknown_outputs | 0 | | | max 0 | Icarus reset test of nenfold_logic |
 
-Figures in parentheses are printed at a corner where the row is not judged. At tt and ss the step run's phase error
-settled just below zero (by 0.1 to 0.4 ps at tt and 2 to 4 ps at ss) and never crossed it after the step, so no
-model_error_pct was formed there (design note: Detector offset in the loop deck).
+Figures in parentheses are printed at a corner where the row is not judged.
 
 The loop rows come from the loop bench on the whole logic (`benches/pll.py loop`, design note: Loop bench on the whole
-logic). The table above holds the figures of its earlier form, two transistor runs of 26 cycles from fb 5 ps late,
-as the clean-clone run of 2e6dfa2 printed them. The bench now measures the lock code on the loop deck itself, with
-nenfold_logic co-simulated and programmed through its register port, and starts three transistor runs side by side
-from states of the model's limit cycle on the loop deck's own figures (design note: Transistor runs started in lock).
-The limit-cycle run lasts the model's pattern and four cycles and gives dj_pp_ps and the power, the alternation run
-moves the reference earlier and later on alternate cycles so that every decision reverses, and the step run moves
-the reference 10 ps later at its cycle 2 and gives model_error_pct from the phase recovered 8 cycles after the step.
-Every run counts the oscillator edges in each reference cycle against N, and the runs' reversals are pooled for
-wrong_corrections. The settling run has a behavioural oscillator and divider on the loop deck's lock code and the
-transistor front end and detector, and starts 16 fine LSBs below lock with fb 150 ps late, outside the lock
-detector's span.
+logic). It measures the lock code on the loop deck itself, with nenfold_logic co-simulated and programmed through its
+register port, and starts three transistor runs side by side from states of the model's limit cycle on the loop
+deck's own figures and on the detector measured in the loop's own setup (design notes: Transistor runs started in
+lock; Detector threshold in the loop's setup). Cycle 0 of each run waits until the ring's period lies within 100 ppm
+of its settled value after the release. The limit-cycle run lasts the model's pattern and four cycles and gives
+dj_pp_ps and the power, the alternation run moves the reference earlier and later on alternate cycles so that every
+decision reverses, and the step run moves the reference 10 ps later at its cycle 2 and gives model_error_pct from
+the phase recovered 8 cycles after the step, against the model run from the same state. Every run counts the
+oscillator edges in each reference cycle against N, and the runs' reversals are pooled for wrong_corrections. The
+settling run has a behavioural oscillator and divider on the loop deck's lock code and the transistor front end and
+detector, and starts 16 fine LSBs below lock with fb 150 ps late, outside the lock detector's span. The decks run at
+2.5 ps at tt and ss and at 1.6 ps at ff, where ngspice stops on the time step at larger steps (design note: Loop
+decks at ff stop on the time step).
 
 The transistors run at the lock-code fraction that a reference period moved by at most 0.0015 percent reaches, the
 nearest point of the 1/16 grid, because that move shifts the lock code by only about 1/32 LSB and cannot reach the
-model's worst fraction. The bench prints the model's worst DJ over 64 fractions of the loop deck's own figures beside
-dj_pp_ps (2.63 ps at tt against 1.82 ps on transistors in a design run of cf1abd3).
+model's worst fraction (design note: Transistor run off the model's worst grid fraction). The bench prints the
+model's worst DJ over 64 fractions of the loop deck's own figures beside dj_pp_ps (2.644 and 2.739 ps at tt and ss in the run
+above).
 
 ### CI time
 
-The clean-clone `.ci/run` of commit 2e6dfa2 took 5,906 s (98 minutes) on this 8-core machine, far over the 50
-minutes allowed. The loop bench was the longest path, 3,887 to 4,815 s a corner: its oscillator fit and alignment run
-(about 14 minutes), then the limit-cycle and step runs of 26 cycles, each one ngspice process of 2,830 to 3,430 CPU s.
-The bench that replaced it starts each transistor run's cycle 0 4.0 ns after the start, where 11.5 ns went before,
-and runs its decks at a 2.5 ps step from the step study of the loop decks at tt (design note: Step study of the
-oscillator decks). In a design run at tt on a shared machine it spent 304 CPU s on the fit, 242 on the alignment and
-938, 759 and 709 on the three transistor runs, 3,832 CPU s and 25 minutes in all. It has not been through `.ci/run`.
-The table by bench and corner is in the design note on CI run time.
+The clean-clone `.ci/run` of commit 8f0c948 took 2,538 s (42 minutes) on this 8-core machine and ended SIGNOFF
+FAIL: the model and loop benches at ff stopped in the detector's measurement at the ff decks' 1.6 ps step, before
+the loop bench at ff reached its transistor runs (design note: Loop decks at ff stop on the time step). signoff
+started the loop bench at ff only when the dco bench at ss ended, 15 minutes in, and the ff transistor runs need
+about 25 minutes after the fit and alignment, so a whole run would end near 70 minutes, over the 50 allowed. At tt
+and ss the loop bench spent 4,448 and 4,343 CPU s and 1,848 and 2,472 s of wall time. The table by bench and corner
+is in the design note on CI run time.
 
 ### What stays open
 
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
-- model_agreement: the model's detector still comes from the SAFF bench, whose threshold lay 1.3 ps from the one
-  the loop deck showed at tt, and model_error_pct read 9.2 and 59 percent in two design runs at tt depending on which
-  side of the two thresholds the step run's first fb edges fell (design note: Detector offset in the loop deck).
-- lock_correction: the transistor runs of the rebuilt bench judged 13 and 14 reversals at tt, none wrong, in design
-  runs; it stays pending until a CI run gives it at every corner.
-- The CI time, 98 minutes against 50 in the run of 2e6dfa2; the rebuilt loop bench has not been through CI.
+- The loop and model benches at ff: the detector's measurement in the loop's setup stopped at the ff decks' 1.6 ps
+  step in the CI run of 8f0c948, so the rows at ff (lock, count, corrections, DJ, model agreement, cold start and
+  acquisition bandwidth) gave no figure there. They were met at ff in earlier CI runs and gate; they are not moved to
+  the pending list.
+- The CI time: 42 minutes for the failing run of 8f0c948, near 70 minutes expected for a whole one, against 50.
+- The coarse carry (F20, F22 and F23 of the design review): a fixed 32-LSB carry leaves a step that the tracking
+  gear follows only at its integral rate.
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
 - The every-code sweep over 32 seeds (seed 1 recorded, worst code 1.604 degrees) and the model bench at the ss and
   -40 °C crossing.

@@ -248,3 +248,33 @@ machine shared with other benches) spent:
 The three transistor runs came to 2,406 CPU s, 4.6 percent over their line, at 70 CPU s a reference cycle with the
 start. The limit-cycle run lasts the model's pattern and four cycles, so at a corner whose pattern is longer it costs
 about 70 CPU s more a cycle of pattern. This bench has not been through `.ci/run`.
+
+## The clean-clone run of 8f0c948
+
+`.ci/run` on a clean clone of commit 8f0c948 with an empty HOME on this 8-core machine took 2,538 s (42 minutes,
+294 minutes of user CPU) and ended SIGNOFF FAIL. The model and loop benches at ff stopped in the detector's
+measurement at the ff decks' 1.6 ps step (design note: Loop decks at ff stop on the time step), so the loop bench at
+ff never reached its transistor runs and the run is shorter than a whole one would be. Every row at tt and ss was met.
+The benches printed (run folders build/signoff/nenfold/spec/BENCH/CORNER; the end time is that of each command log,
+from the start at 17:51):
+
+| bench | corner | CPU s | time points | wall s | ended |
+|---|---|---|---|---|---|
+| dco | tt | 1,411 | 52,054 | not printed | 18:28 |
+| dco | ss | 1,311 | 52,075 | not printed | 18:06 |
+| dco | ff | 1,597 | 55,530 | not printed | 18:26 |
+| model | tt | 1,078 | 107,668 | 2,261 | 18:30 |
+| model | ss | 1,078 | 110,185 | 2,160 | 18:28 |
+| model | ff | stopped | | | 18:28 |
+| loop | tt | 4,448 | 716,546 | 1,848 | 18:23 |
+| loop | ss | 4,343 | 720,219 | 2,472 | 18:33 |
+| loop | ff | stopped after its fit (328 CPU s) and alignment (641 CPU s, 11,987 points) | | | 18:26 |
+| logic | no corner | 16 | | | |
+
+signoff started eight commands at once, dco and model at three corners and loop at tt and ss, and started the loop
+bench at ff only at 18:06, when the dco bench at ss ended. Listing the loop bench first (from ef5e493) and giving it
+fewer minutes than the dco and model benches (8f0c948) did not change that order. The loop bench at tt and ss
+printed the same figures as its design runs of 4d25bc5. A whole run needs the ff loop bench's transistor runs, about
+25 minutes at 1.6 ps after its alignment, so it would end near 70 minutes with the late start, over the 50 allowed;
+the CI time stays open.
+

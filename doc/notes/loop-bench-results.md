@@ -80,6 +80,13 @@ model_error_pct = 59 percent at tt with the SAFF bench's detector in the model, 
 detector from the loop's setup (design notes: Detector offset in the loop deck; Step run at ss started while the
 ring still settled).
 
+## CI run of 8f0c948
+
+In the clean-clone `.ci/run` of 8f0c948 the bench printed at tt and ss the same figures as the design runs above,
+run for run (the decks differ only in their stop, 0.25 ns later, and ngspice runs one thread). At ff it stopped in the detector's measurement at
+1.6 ps after its fit and alignment, and gave no figure (design notes: Loop decks at ff stop on the time step; CI run
+time).
+
 ## Earlier bench
 
 Until commit 31176ca the bench ran two transistor runs of 26 cycles from the lock code with fb 5 ps late, judged

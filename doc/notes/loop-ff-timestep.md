@@ -70,3 +70,15 @@ The ff runs of this bench also met a measurement fault: a transistor run ended 0
 at the SAFF, and the count of oscillator edges in the last reference cycle, whose window is moved by up to half a
 period and must end a period before the last oscillator edge, was refused as incomplete. The runs now end 0.6 ns
 after that edge, 2.5 periods at 5 GHz and margin.
+
+## The clean-clone run of 8f0c948
+
+In `.ci/run` on a clean clone of 8f0c948 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/ff of that
+clone), the model and loop benches at ff both stopped in the detector's measurement in the loop's setup at 1.6 ps,
+with "offsets needs at least 2 values in one dimension, got shape (1,)". Every deck of that measurement ran through
+(coarse, early1 and late1 each ended on the logic's reading of the other decision), but one of the two first fine
+ramps read the other decision at its first point, so its ramp held a single offset and no bracket was formed. At
+1.8 ps the same decks ran through and bracketed both sides (design run with the loop_step1.8ps folder above). The
+loop bench at ff had fitted and aligned at 1.6 ps (lock code 34.633, cycle 0 3.08 ns after the release) and had not
+started its transistor runs. A fine ramp that flips at its first point must start further out and run again; that
+is not built yet, so the loop and model rows at ff gave no figure in this run.
