@@ -27,9 +27,9 @@ MAX_PERIOD_MOVE = 1.5e-5                        # the reference period may move 
 EDGE = 20e-12
 RAMP = 100e-12
 # The loop decks' step, from the step study of the loop decks at tt. At ff ngspice stops on the time step where the
-# fastest nodes move, the SAFF's near its threshold among them, and no solver option helped: the ff decks start at
-# 1.6 ps, where the transistor runs passed the first decision that stopped them at 1.8 ps and above, and a stopped
-# run is made again at a smaller step.
+# fastest nodes move, the SAFF's near its threshold among them, and no solver option helped. All three transistor
+# runs stopped at their first decision at 1.8 ps and above, and two of them ran past it at 1.58 ps, so the ff decks
+# start at 1.6 ps and a stopped run is made again at a smaller step.
 CORNER_TMAX = {"ff": 1.6e-12}
 TMAX = CORNER_TMAX.get(spice.corner_name(), 2.5e-12)
 STEP_FACTORS = (1.0, 0.88, 0.8, 0.72, 0.64, 0.56, 0.5)

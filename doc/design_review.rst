@@ -309,7 +309,7 @@ reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carr
    * - F19
      - The model's detector offset came from a SAFF bench driven unlike the loop.
      - serious
-     - The flip followed the lead of ref's lightly loaded complement on the SAFF's second input. The SAFF now
+     - The flip followed how far ref's lightly loaded complement on the SAFF's second input ran ahead of ref. The SAFF now
        splits both pair inputs from ref, refbuf drives ref alone, and the detector is measured in the loop's own
        setup (the divider's fb through fbbuf, ref with its loads, the loop decks' step, ramps of one decision from
        both sides). The model and the loop bench take offset and hysteresis from there.

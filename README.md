@@ -114,9 +114,10 @@ is in the design note on CI run time.
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
 - The loop and model benches at ff: the detector's measurement in the loop's setup stopped at the ff decks' 1.6 ps
-  step in the CI run of 8f0c948, so the rows at ff (lock, count, corrections, DJ, model agreement, cold start and
-  acquisition bandwidth) gave no figure there. They were met at ff in earlier CI runs and gate; they are not moved to
-  the pending list.
+  step in the CI run of 8f0c948, so the rows at ff gave no figure there. Lock, count, DJ, cold start and acquisition
+  bandwidth were met at ff in earlier CI runs and gate, so they are not in the pending list. lock_correction and
+  model_agreement, met at tt and ss in this run, have not yet been met at all three corners in one run and stand in
+  `signoff/pending`.
 - The CI time: 42 minutes for the failing run of 8f0c948, near 70 minutes expected for a whole one, against 50.
 - The coarse carry (F20, F22 and F23 of the design review): a fixed 32-LSB carry leaves a step that the tracking
   gear follows only at its integral rate.

@@ -21,7 +21,7 @@ the first zero crossing is not formed, and the figure depends on a fraction of a
 
 ## Cause
 
-The SAFF's threshold followed the lead of refb over the more heavily loaded ref, and the SAFF bench loaded ref more
+The SAFF's threshold followed how far refb ran ahead of the more heavily loaded ref, and the SAFF bench loaded ref more
 lightly than the loop deck (design note: Detector threshold in the loop's setup). In the loop's own setup the old
 SAFF flipped at -1.77 ps at tt, -2.95 ps at ss and -0.73 ps at ff, with no hysteresis within 0.1 ps.
 

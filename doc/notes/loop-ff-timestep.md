@@ -62,7 +62,8 @@ transistor runs are made again at the next step (benches/pll_loop.py, run_bench)
 printed, after a line for each attempt stopped.
 
 The ff decks start at 1.6 ps. At 1.8 ps all three transistor runs stopped at their first decision, with the
-alignment at the same step, and at 1.58 ps the alternation and step runs ran past it (design run with the oscillator
+alignment at the same step, and at 1.58 ps, placed from that 1.8 ps alignment, the alternation and step runs ran
+past it (design run with the oscillator
 fit of the run above, run folder build/runs/ff/loop_step1.8ps, not kept, stopped before its runs ended to free the
 machine for CI). tt and ss keep the 2.5 ps of the step study.
 

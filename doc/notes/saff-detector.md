@@ -16,7 +16,7 @@ In the loop, saff takes clk = fb (from fbbuf) and d = ref, and retime takes clk 
 
 The core is a StrongARM latch (tail and input pair of 4 fins, cross-coupled pairs of 2, precharge devices of 1) followed by an SR latch of NAND gates. Four additions were needed before the decision curve was clean and its flip stayed near the crossing of fb and ref in the loop. Each has its own note.
 
-- Both pair inputs are split from ref alone. A 2-fin inverter on ref drives a 4-fin inverter into one pair gate and a 2-fin pass gate into the other, and a weak cross-coupled pair pulls their crossings together. The second input used to come from refb, which leads the more heavily loaded ref, and the flip followed that lead (design note: Detector threshold in the loop's setup).
+- Both pair inputs are split from ref alone. A 2-fin inverter on ref drives a 4-fin inverter into one pair gate and a 2-fin pass gate into the other, and a weak cross-coupled pair pulls their crossings together. The second input used to come from refb, which runs ahead of the more heavily loaded ref, and the flip followed that skew (design note: Detector threshold in the loop's setup).
 - A clock buffer of two inverters (4 and 8 fins) delays the latch's aperture by about the split's delay, so the decision flips within a fraction of a ps of the ref edge instead of several ps before it (design note: SAFF decision flipped 10 ps before the ref edge). It also keeps the latch's kickback off fb.
 - Two weak pull-downs on the input pair drains, switched by the clock delayed through two inverters, stop a ref edge inside the aperture from freezing the latch half decided (design note: SAFF latch froze half decided).
 - Each latch node drives one small inverter rather than the SR latch, so the decision does not depend on the previous one (design note: SAFF decision depended on the previous one).
