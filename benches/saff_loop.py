@@ -41,6 +41,7 @@ FAR = 15e-12                                    # the two prefix cycles, beyond 
 COARSE_PS = (-6, -3, -1.8, -1, -0.4, 0.2, 0.8, 1.6, 2.6, 4, 6)
 FINE_STEP = 0.07e-12                            # under the resolution by the scatter of the offsets about their plan
 LATE_HISTORY_PS = (3, 1)                        # ahead of the late side's first fine ramp, past the bracket
+RESTART_HISTORY_PS = (3, 1)                     # ahead of a side's ramp again after one that began on the flip
 BEYOND_PS = (0.5, 1.2, 2.5, 5, 8)               # past the bracket's far end, for a flip that moved with the history
 RESOLUTION = 0.1e-12
 ROUNDS = 3                                      # fine rounds before a side that is still not resolved fails
@@ -183,10 +184,13 @@ def ramp_run(folder, name, placement, side, ramp_ps, tmax, correction=0.0):
     edge_of = {(node, edge): saff_measure.transition_times(t[late], wave[f"v({node})"][late], 0.1 * vdd, 0.9 * vdd,
                                                           edge).max()
                for node, edge in (("ref", "rise"), ("fb", "rise"), ("t1", "rise"), ("t1", "fall"))}
+    # A ramp whose first point already reads the other decision began on the flip and brackets nothing; its
+    # cycles still count for the window, and the side runs again from further out.
     first = len(prefix)
+    began_on_flip = decisions[first] == saff_measure.SIDES[side][1]
     return {"name": name, "side": side, "dt": dt, "plan": plan[:count], "decisions": decisions, "resolve": resolve,
             "clk_q": clk_q, "ramp": slice(first, count),
-            "bracket": saff_measure.ramp_bracket(dt[first:], decisions[first:], side),
+            "bracket": None if began_on_flip else saff_measure.ramp_bracket(dt[first:], decisions[first:], side),
             "retime_clk_q": max(retime) if retime else numpy.nan, "ref_edge": float(edge_of["ref", "rise"]),
             "fb_edge": float(edge_of["fb", "rise"]),
             "t1_edge": float(max(edge_of["t1", "rise"], edge_of["t1", "fall"])), **cost}
@@ -229,20 +233,29 @@ def measure_detector(folder, tmax):
     brackets = {"early": [coarse["bracket"]], "late": []}
     intervals = {side: coarse["bracket"] for side in brackets}
     flips = {}
+    history = {"early": (), "late": LATE_HISTORY_PS}
+    rounds = {"early": ROUNDS, "late": ROUNDS}
     with ThreadPoolExecutor(2) as pool:
-        for number in range(1, ROUNDS + 1):
-            sides = [side for side in brackets if side not in flips]
+        for number in range(1, ROUNDS + 2):
+            sides = [side for side in brackets if side not in flips and number <= rounds[side]]
             if not sides:
                 break
             # The coarse ramp came from the early side, so the late side's first ramp begins further out, which
             # also times the latch on that side for the window.
             jobs = [pool.submit(ramp_run, folder, f"{side}{number}", placement, side,
-                                fine_ramp(side, *sorted(intervals[side]),
-                                          LATE_HISTORY_PS if side == "late" and number == 1 else ()),
-                                tmax, correction) for side in sides]
+                                fine_ramp(side, *sorted(intervals[side]), history[side]), tmax, correction)
+                    for side in sides]
             for side, job in zip(sides, jobs):
                 found = job.result()
                 runs.append(found)
+                history[side] = ()
+                if found["bracket"] is None:
+                    # Begun on the flip: once per side, a further round starts ahead of the interval.
+                    if rounds[side] > ROUNDS:
+                        raise ValueError(f"two ramps from the {side} side began on the flip in {folder}")
+                    history[side] = RESTART_HISTORY_PS
+                    rounds[side] += 1
+                    continue
                 brackets[side].append(found["bracket"])
                 middle, width = saff_measure.side_flip(brackets[side], side)
                 intervals[side] = (middle - width / 2, middle + width / 2)
@@ -297,8 +310,10 @@ def report(found, folder, prefix="saff_"):
         ramp = found_run["ramp"]
         marks = "".join("+" if value else "-" for value in found_run["decisions"][ramp])
         stop = "stopped at the flip" if found_run["stopped"] else "ran to its end"
-        print(f"# {found_run['name']}: from the {found_run['side']} side, decisions {marks}, bracket "
-              f"{found_run['bracket'][0] * 1e12:.3f} to {found_run['bracket'][1] * 1e12:.3f} ps, {stop}, "
+        bracket = found_run["bracket"]
+        bracketed = ("began on the flip, no bracket" if bracket is None
+                     else f"bracket {bracket[0] * 1e12:.3f} to {bracket[1] * 1e12:.3f} ps")
+        print(f"# {found_run['name']}: from the {found_run['side']} side, decisions {marks}, {bracketed}, {stop}, "
               f"{found_run['cpu_s']:.1f} CPU s")
         for dt, plan, decision, resolve in zip(found_run["dt"][ramp], found_run["plan"][ramp],
                                                found_run["decisions"][ramp], found_run["resolve"][ramp]):
