@@ -68,7 +68,7 @@ TRACK_LEAD = 0.5e-9
 STOP_AFTER = 0.6e-9
 LIMIT_EXTRA = 4                                 # limit-cycle run: the model's pattern and these cycles
 WINDOW_START = 1                                # DJ window from this cycle to the end of the limit-cycle run
-ALTERNATION_CYCLES = 11                         # decisions 0 to 10 all reverse, and 9 are judged
+ALTERNATION_CYCLES = 10                         # decisions 0 to 9 all reverse, and 8 are judged
 ALTERNATION_MARGIN = 1e-12                      # over the detector's window, hysteresis and the limit cycle
 STEP = 10e-12                                   # step run: the reference later by this
 STEP_CYCLE = 2                                  # from this cycle, after two cycles in lock
@@ -76,7 +76,8 @@ RECOVERY = 8                                    # cycles of the recovery after t
 STEP_CYCLES = STEP_CYCLE + RECOVERY
 
 # SETTLING RUN
-SETTLE_CYCLES = 460
+SETTLE_CYCLES = 430                             # lock comes at cycle 289 at tt, ss and ff (the logic's gears), so
+                                                # the run passes its second count window after lock by 13 cycles
 START_OFFSET_LSB = 16                           # presets 16 fine LSBs below the lock code
 START_PHASE_ERROR = 150e-12                     # fb late at the start
 HOLD_CYCLES = 32
@@ -244,7 +245,7 @@ def run_deck(folder, name, rises, writes, stop, tmax=TMAX, factors=STEP_FACTORS)
     for factor in factors:
         step = tmax * factor
         try:
-            log = spice.run(transistor_deck(folder, name, rises, writes, stop, step), folder, name, priority=2)
+            log = spice.run(transistor_deck(folder, name, rises, writes, stop, step), folder, name)
             break
         except spice.SimulationError as error:
             stopped = "timestep too small" in (folder / f"{name}.log").read_text().lower()
@@ -650,7 +651,8 @@ def settle(folder, fit, lock, lsb_hz, vdd, cnt_after_fb):
     for tmax in steps:
         try:
             deck = re.sub(r"(?m)^(tran \S+ \S+ 0 )\S+", rf"\g<1>{tmax}", text)
-            log = spice.run(deck, folder, "settle", priority=3)
+            # one rank behind the corner's transistor runs, which are the longer path
+            log = spice.run(deck, folder, "settle", priority=int(spice.os.environ.get("NENFOLD_PRIORITY") or 2) + 1)
             break
         except spice.SimulationError:
             if "timestep too small" not in (folder / "settle.log").read_text().lower() or tmax == steps[-1]:
