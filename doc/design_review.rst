@@ -232,7 +232,7 @@ once more with a noiseless cycle model. F1 to F10 come from the first reading an
      - serious
      - The reference period moves by at most 0.0015 percent so the lock code falls on the 1/16 grid. Three runs
        side by side, each from a state of the model's limit cycle: the limit-cycle run (the model's pattern and 4
-       cycles), the alternation run (the reference earlier and later on alternate cycles, 11 cycles, every
+       cycles), the alternation run (the reference earlier and later on alternate cycles, 10 cycles, every
        decision reversing) and the step run (the reference 10 ps later from cycle 2 and 8 cycles of recovery).
        Their reversals are judged together.
      - Loop bench at every corner, which prints the period move, the pattern, the reversals of each run and the
@@ -345,7 +345,7 @@ reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carr
    * - F24
      - Two 14-cycle runs could not supply the patterns and reversals their figures need.
      - serious
-     - Three runs: the limit-cycle run of the model's pattern and four cycles, an alternation run of 11 cycles in
+     - Three runs: the limit-cycle run of the model's pattern and four cycles, an alternation run of 10 cycles in
        which every decision reverses, and a step run of two cycles in lock and eight of recovery. The reversals of
        all three are pooled. The mended SAFF shows no hysteresis within 0.05 ps, so the pattern is 8 cycles.
      - ``tests/test_loop_measure.py``: a 20-cycle pattern in a 14-cycle trace is refused, pooled corrections with

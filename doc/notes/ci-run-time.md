@@ -272,9 +272,37 @@ from the start at 17:51):
 | logic | no corner | 16 | | | |
 
 signoff started eight commands at once, dco and model at three corners and loop at tt and ss, and started the loop
-bench at ff only at 18:06, when the dco bench at ss ended. Listing the loop bench first (from ef5e493) and giving it
-fewer minutes than the dco and model benches (8f0c948) did not change that order. The loop bench at tt and ss
+bench at ff only at 18:06, when the dco bench at ss ended, and the logic bench at 18:23. In that configuration the
+loop bench was listed first and had 45 minutes against 60 for the dco and model benches, and the eight commands
+started first were those with the most minutes, in the order listed and by corner; ef5e493, which listed the loop
+bench first with 120 minutes, was not run through `.ci/run`. The loop bench at tt and ss
 printed the same figures as its design runs of 4d25bc5. A whole run needs the ff loop bench's transistor runs, about
 25 minutes at 1.6 ps after its alignment, so it would end near 70 minutes with the late start, over the 50 allowed;
 the CI time stays open.
 
+
+## Cost of a whole run, and the cuts after 8f0c948
+
+With the detector's measurement mended, the loop bench ran through at ff at 1.6 ps (design note: Loop bench on the
+whole logic, design run of dfaec3f): 6,202 CPU s besides its 328 s fit, of which the settling run took 1,238 and the
+limit-cycle, alternation and step runs 1,465, 1,380 and 1,205, about 110 CPU s a reference cycle against 74 at
+2.5 ps. Added to the figures of the run of 8f0c948, a whole run costs about 23,000 CPU s: dco 4,319, model about
+3,350, loop 4,448, 4,343 and 6,530. That is 48 minutes on 8 cores kept busy all the time, so the 50 minutes cannot be
+met with this bench; we did not find a deck change that lowers it by the 3,000 to 5,000 CPU s needed:
+
+- 70 percent of a loop deck's time is the BSIM-CMG evaluation (perf record of the tt limit-cycle deck over its first
+  2 ns: eval 52 percent, Jacobian load 8, pow, log and exp 11). A time point takes 4.3 Newton iterations at tt, and
+  abstol 1e-10 or reltol 2e-3 left that count unchanged (design note: Loop decks at ff stop on the time step,
+  section Further trials).
+- A larger step stops the settling deck at tt at 4 and 5 ps, and the loop decks at ff above 1.6 ps.
+
+What was cut, with no figure's definition, limit or deck step changed:
+
+- The alternation run has 10 cycles (the issue's least), not 11: about 75 CPU s at tt and ss and 110 at ff.
+- The settling run has 430 cycles, not 460, which still passes its second count window after lock (cycle 289 at
+  every corner) by 13 cycles: about 50 CPU s at tt and ss and 80 at ff.
+- The loop bench at ff, whose runs cost the most, takes the pool's slots before the loop bench at tt and ss
+  (priority 1 against 2; each corner's settling run one rank behind its transistor runs), so that its chain of fit,
+  alignment and transistor runs, about 2,300 s of wall time with slots at hand, starts first.
+- The loop bench keeps 120 minutes, the most of any bench, so signoff starts its three corners among the first eight
+  commands.

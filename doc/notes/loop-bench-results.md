@@ -27,9 +27,9 @@ another step than its alignment (design note: Loop decks at ff stop on the time 
 
 | run | what it is | length | figures |
 |---|---|---|---|
-| settling | behavioural oscillator and divider on the loop deck's lock code and fine LSB, cnt placed after fb as the divider's measurement gives it; transistor refbuf, fbbuf, SAFF, retime flop and comparator; presets 16 LSB below lock, fb 150 ps late, acquisition gear first | 460 cycles | locked |
+| settling | behavioural oscillator and divider on the loop deck's lock code and fine LSB, cnt placed after fb as the divider's measurement gives it; transistor refbuf, fbbuf, SAFF, retime flop and comparator; presets 16 LSB below lock, fb 150 ps late, acquisition gear first | 430 cycles (460 until commit 874dbcc) | locked |
 | limit cycle | every block on transistors, started in the limit cycle where its first reversal comes two cycles after cycle 0 | the model's pattern and 4 cycles | dj_pp_ps over cycles 1 to the end, with the drift over whole patterns, the window's reversals, the model's DJ over the same window and its worst DJ over the fraction; power_mw over the same window |
-| alternation | every block on transistors, the reference A earlier and later on alternate cycles, A the limit cycle's swing, the detector's hysteresis and window and 1 ps | 11 cycles | 9 reversals of both signs |
+| alternation | every block on transistors, the reference A earlier and later on alternate cycles, A the limit cycle's swing, the detector's hysteresis and window and 1 ps | 10 cycles (11 until commit 874dbcc) | 8 reversals of both signs (9 with 11 cycles) |
 | step | every block on transistors, the reference 10 ps later from cycle 2 | 10 cycles | model_error_pct: the phase recovered 8 cycles after the step, about the lock point of cycles 0 and 1, against the model's |
 
 Every transistor run gives its count of reference cycles whose oscillator edges at t1, counted with the window moved
@@ -86,6 +86,45 @@ In the clean-clone `.ci/run` of 8f0c948 the bench printed at tt and ss the same 
 run for run (the decks differ only in their stop, 0.25 ns later, and ngspice runs one thread). At ff it stopped in the detector's measurement at
 1.6 ps after its fit and alignment, and gave no figure (design notes: Loop decks at ff stop on the time step; CI run
 time).
+
+## Design run at ff of dfaec3f
+
+`CORNER=ff NENFOLD_PRIORITY=2 python3 benches/pll.py loop --fit FIT` on commit dfaec3f (the detector's measurement
+mended, below), with FIT the oscillator fit saved by the CI run of 8f0c948 at ff (run folder
+build/runs/ff/loop, not kept; the bench's printout read in full). Every deck ran at 1.6 ps on its first attempt.
+
+| figure | ff |
+|---|---|
+| oscillator fit: band, coarse, estimate; CPU s | 2, 8, 34; 328 (CI run of 8f0c948) |
+| lock code on the loop deck; alignment CPU s | 34.633; 579 |
+| detector in the loop's setup: flip from the early and the late side (ps); CPU s | -0.298, -0.301; 282 |
+| cycle 0 after the release (ns), ring against its settled period (ppm) | 3.08, -12.6 |
+| period move (percent), run fraction, model's pattern | 0.00043, 0.625, 8 cycles |
+| settling run: locked, lock cycle, last 32 cycles pk-pk (ps), CPU s | 1, 289, 1.65, 1,238 |
+| phase error at cycle 0, run and plan (ps): limit cycle, alternation, step | -1.04 and -0.97, +2.56 and +2.70, -1.55 and -1.47 |
+| decisions of the limit-cycle run, transistors and model | `--++++----++`, `---++++---++` |
+| dj_pp_ps, drift (ps a cycle), window reversals | 2.378, -0.014, 3 |
+| model's DJ over the same window, at the run's fraction, worst over the fraction (ps) | 1.94, 2.25, 2.68 |
+| power (mW) | 12.65 |
+| step run: decisions of transistors and model | all down, all down |
+| recovered phase 8 cycles after the step, transistors and model (ps); model_error_pct | 4.861 and 4.767; 1.92 |
+| reversals judged (limit cycle, alternation, step), wrong | 3, 9, 0; 0 |
+| count_errors | 0 |
+| limit-cycle, alternation and step runs: CPU s | 1,465, 1,380, 1,205 |
+| bench in all: CPU s (fit apart), wall s | 6,202, 2,048 |
+
+In the first detector measurement of this run the early side's first fine ramp read the other decision at its
+first point, as in the CI run of 8f0c948: the coarse ramp's last down decision had come at -0.336 ps after a cycle
+at -0.95 ps, and the fine ramp's first point, at -0.293 ps after a cycle at -15 ps, was already up. The flip from
+either side lies within 0.05 ps of -0.30 ps, so the coarse bracket's own end lay on it. Such a ramp now brackets
+nothing, its cycles still count for the window, and its side runs once more from 3 and 1 ps outside its interval
+(benches/saff_loop.py; tests/test_saff_loop.py). Here the second early ramp bracketed the flip within 0.07 ps.
+
+After this run the alternation run was cut to 10 cycles (8 reversals judged, 11 pooled with the limit-cycle run's)
+and the settling run to 430 cycles, to save CPU time in CI (design note: CI run time). Both runs are deterministic,
+so the shorter runs repeat the first cycles of these: the settling runs of tt, ss (CI run of 8f0c948) and ff (this
+run) locked at cycle 289 and held the flag, the bound and both signs over cycles 398 to 429, read from their
+settle_cycles.txt.
 
 ## Earlier bench
 

@@ -82,4 +82,29 @@ ramps read the other decision at its first point, so its ramp held a single offs
 1.8 ps the same decks ran through and bracketed both sides (design run with the loop_step1.8ps folder above). The
 loop bench at ff had fitted and aligned at 1.6 ps (lock code 34.633, cycle 0 3.08 ns after the release) and had not
 started its transistor runs. A fine ramp that flips at its first point must start further out and run again; that
-is not built yet, so the loop and model rows at ff gave no figure in this run.
+was not built then, so the loop and model rows at ff gave no figure in this run.
+
+## The detector mended, and ff at 1.6 ps
+
+A fine ramp whose first point reads the other decision now brackets nothing, and its side runs once more from 3 and
+1 ps outside its interval (benches/saff_loop.py). In the design run of dfaec3f at ff (design note: Loop bench on the
+whole logic) the same ramp began on the flip again, the second ramp bracketed it, and the alignment, the detector,
+the settling run and all three transistor runs ran through at 1.6 ps on their first attempt: dj_pp_ps 2.378,
+model_error_pct 1.92, 12 reversals judged with none wrong, no count error, locked at cycle 289.
+
+## Further trials
+
+Scratch runs under /tmp, not kept, each read in its log:
+
+| deck and change | stop |
+|---|---|
+| ff alignment deck of the run above at 2.5 ps | 0.867 ns, cause unrecorded, as in the first table |
+| the same with `cshunt=1e-18`, `cshunt=1e-17` (a capacitor from every node to ground) | 1.614 ns, 3.951 ns |
+| the same with `set xtrtol=7` (ngspice sets trtol to 1 when a deck has XSPICE devices; this keeps 7) | 0.867 ns |
+| tt settling deck of the CI run of 8f0c948 at 4 ps and 5 ps, in place of 2.5 ps | 0.395 ns and 0.2525 ns, cause unrecorded |
+| the tt settling deck at 5 ps with `set xtrtol=7` | 0.2525 ns |
+| tt limit-cycle deck to 10 ns with `abstol=1e-10` or `reltol=2e-3` | ran; 4.3 Newton iterations a time point as without |
+
+The stop does not come from the truncation-error tolerance: with trtol back at 7 it fell on the same time point. A
+larger step stops the settling deck even at tt, 25 to 190 ps after the reference's first edge, so the larger steps
+that would cut the settling run's cost are not open either.

@@ -38,7 +38,7 @@ In the clean-clone CI run of 2e6dfa2 the runs judged 5, 3 and 7 reversals at tt,
 The transistor runs now start inside the limit cycle (design note: Transistor runs started in lock), and a third
 run, the alternation run, moves the reference 5 to 6 ps earlier and later on alternate cycles, beyond the
 detector's window, its hysteresis and the limit cycle's swing, so that every decision reverses. Its 11 cycles
-judge 9 reversals of both signs on their own, and the limit-cycle and step runs add theirs. The reversals of all
+(10 since the CPU cut recorded in the design note on CI run time) judge 9 reversals (8 with 10 cycles) of both signs on their own, and the limit-cycle and step runs add theirs. The reversals of all
 three runs are pooled, and wrong_corrections is given only with 8 or more of both signs.
 
 In the first bench run at tt (design note: Transistor runs started in lock) the runs judged 3, 9 and 1 reversals,
