@@ -274,8 +274,8 @@ from the start at 17:51):
 signoff started eight commands at once, dco and model at three corners and loop at tt and ss, and started the loop
 bench at ff only at 18:06, when the dco bench at ss ended, and the logic bench at 18:23. In that configuration the
 loop bench was listed first and had 45 minutes against 60 for the dco and model benches, and the eight commands
-started first were those with the most minutes, in the order listed and by corner; ef5e493, which listed the loop
-bench first with 120 minutes, was not run through `.ci/run`. The loop bench at tt and ss
+started first fit an order by minutes; ef5e493, which listed the loop bench first with 120 minutes, was not run
+through `.ci/run` (but see the run of 5d5c147 below, which falsified that order). The loop bench at tt and ss
 printed the same figures as its design runs of 4d25bc5. A whole run needs the ff loop bench's transistor runs, about
 25 minutes at 1.6 ps after its alignment, so it would end near 70 minutes with the late start, over the 50 allowed;
 the CI time stays open.
@@ -306,3 +306,13 @@ What was cut, with no figure's definition, limit or deck step changed:
   alignment and transistor runs, about 2,300 s of wall time with slots at hand, starts first.
 - The loop bench keeps 120 minutes, the most of any bench, so signoff starts its three corners among the first eight
   commands.
+
+## Start order, and the run of 5d5c147 stopped
+
+A clean-clone `.ci/run` of 5d5c147 (the loop bench listed first with 120 minutes, the dco and model benches 60) was
+stopped 12 minutes after its benches began, because signoff had again started the dco and model benches at every
+corner and the loop bench at tt and ss, and not the loop bench at ff (run folders of that clone read at 20:57; no
+figure was kept). So neither the minutes nor listing first moves the loop bench at ff forward. The two runs fit an
+order of the corners in turn, tt, ss, ff, with the benches last listed first, or of the benches last listed first
+with their corners in turn; under either the bench listed last starts at every corner at once. The configuration
+now lists the loop bench last. signoff's help does not state the order, and this reading rests on these two runs.
