@@ -273,10 +273,11 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=Non
     whole = tuple(only) == RUNS and saved_lock is None and saved_fit is None and tmax == loop.TMAX
     if spice.os.environ.get("SIGNOFF_DIR") and not whole:
         raise ValueError("--lock, --fit, --tmax and --only are for design runs; under signoff the bench runs whole")
-    # The loop bench is the longest path of CI, so its ngspice runs take the pool's slots before the other benches',
-    # and at ff, where its decks run at the smallest step and cost the most, before those of the other corners.
+    # The loop bench is the longest path of CI, so its ngspice runs take the pool's slots before the model bench's,
+    # and at ff, where its decks run at the smallest step and cost the most and which signoff starts last, before
+    # every other run (the dco bench's come between, design note: CI run time).
     corner = spice.corner_name()
-    spice.os.environ.setdefault("NENFOLD_PRIORITY", "1" if corner == "ff" else "2")
+    spice.os.environ.setdefault("NENFOLD_PRIORITY", "0" if corner == "ff" else "2")
     vdd = spice.parameters()["vdd"]
     base = spice.run_folder("loop" if tmax == loop.TMAX else f"loop_step{tmax * 1e12:g}ps")
     print(f"run folder {base}")

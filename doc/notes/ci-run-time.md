@@ -315,4 +315,35 @@ corner and the loop bench at tt and ss, and not the loop bench at ff (run folder
 figure was kept). So neither the minutes nor listing first moves the loop bench at ff forward. The two runs fit an
 order of the corners in turn, tt, ss, ff, with the benches last listed first, or of the benches last listed first
 with their corners in turn; under either the bench listed last starts at every corner at once. The configuration
-now lists the loop bench last. signoff's help does not state the order, and this reading rests on these two runs.
+then listed the loop bench last; the run below shows that this did not move it either.
+
+## The clean-clone run of 65a7cfa
+
+`.ci/run` on a clean clone of commit 65a7cfa with an empty HOME on this 8-core machine took 3,236 s (53 minutes 56
+seconds; 21,298 s of user CPU, 6.6 cores busy on average) and ended SIGNOFF OPEN with exit 0. Every row was met at
+every corner where it is judged, lock_correction and model_agreement at tt, ss and ff among them. signoff again
+started the loop bench at ff last among the corner commands, at 12 minutes, when the dco bench at tt ended, with the
+loop bench listed last. The benches printed (run folders build/signoff/nenfold/spec/BENCH/CORNER; the start and end
+are the times of the first file and of the command log in each folder, the benches having begun at 21:02:25):
+
+| bench | corner | CPU s | time points | wall s | started | ended |
+|---|---|---|---|---|---|---|
+| dco | tt | 1,265 | 52,054 | not printed | 21:02 | 21:14 |
+| dco | ss | 1,200 | 52,075 | not printed | 21:02 | 21:15 |
+| dco | ff | 1,437 | 55,530 | not printed | 21:02 | 21:40 |
+| model | tt | 961 | 107,668 | 2,304 | 21:02 | 21:41 |
+| model | ss | 973 | 110,185 | 2,450 | 21:02 | 21:43 |
+| model | ff | 1,143 | 138,903 | 2,316 | 21:02 | 21:41 |
+| loop | tt | 4,108 | 676,289 | 2,212 | 21:02 | 21:39 |
+| loop | ss | 4,102 | 679,986 | 1,723 | 21:02 | 21:31 |
+| loop | ff | 6,080 | 1,054,202 | 2,461 | 21:14 | 21:55 |
+| logic | no corner | 16 | | | 21:15 | 21:15 |
+
+The loop bench's parts (CPU s): fit 304, 260 and 341; alignment 408, 372 and 620; settling run 662, 708 and 1,062;
+limit-cycle run 935, 937 and 1,372; alternation run 815, 838 and 1,176; step run 831, 815 and 1,180, at tt, ss and
+ff. The whole run's CPU time, 21,298 s, is 44 minutes on 8 busy cores; its end was set by the loop bench at ff, whose
+41 minutes began 12 minutes in. It is 4 minutes over the 50 allowed.
+
+After this run the dco bench's runs take the pool first (priority 1) and the loop bench at ff takes it before every
+other run (priority 0; its settling run 1): the dco bench's 39 short decks then end at one corner within minutes and
+free signoff's ninth place for the loop bench at ff, whose chain then starts near the beginning.
