@@ -329,7 +329,7 @@ reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carr
        period, 3.1 ns after the release at tt and 6.4 ns at ss, against 11.5 ns before), the loop decks at a 2.5 ps
        step from their step study (1.6 ps at ff, where ngspice stops on the time step at larger steps). signoff
        starts the loop bench at ff last of the corner commands, whatever the order listed, so the dco bench's short
-       runs take the pool first to free its place early, and the loop bench's runs at ff then go before all others.
+       runs at tt take the pool first to free its place early, and the loop bench's runs at ff then go before all others.
        A whole run costs about 21,300 CPU s, 44 minutes on 8 busy cores. The phase generator and the faults are not
        in CI yet.
      - Clean-clone ``.ci/run`` with its CPU table by bench and corner (design note: CI: bench runs too long for

@@ -344,6 +344,9 @@ limit-cycle run 935, 937 and 1,372; alternation run 815, 838 and 1,176; step run
 ff. The whole run's CPU time, 21,298 s, is 44 minutes on 8 busy cores; its end was set by the loop bench at ff, whose
 41 minutes began 12 minutes in. It is 4 minutes over the 50 allowed.
 
-After this run the dco bench's runs take the pool first (priority 1) and the loop bench at ff takes it before every
-other run (priority 0; its settling run 1): the dco bench's 39 short decks then end at one corner within minutes and
-free signoff's ninth place for the loop bench at ff, whose chain then starts near the beginning.
+After this run the dco bench's runs took the pool first (priority 1) and the loop bench at ff before every other
+run (priority 0; its settling run 1). In the clean-clone run of fdf61aa, stopped 10 minutes in, the dco bench's decks
+of the three corners shared the slots and none of the three had ended by then, so the ninth place was still not free.
+Now only the dco bench at tt takes the pool first (its 13 decks, 1,265 CPU s, end in about four minutes on the eight
+slots), its other corners come after the loop bench's runs (priority 3), and the loop bench at ff takes the pool before
+every other run once it starts.
