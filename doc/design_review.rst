@@ -330,8 +330,9 @@ reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carr
        step from their step study (1.6 ps at ff, where ngspice stops on the time step at larger steps). signoff
        starts the loop bench at ff last of the corner commands, whatever the order listed, so the dco bench's short
        runs at tt take the pool first to free its place early, and the loop bench's runs at ff then go before all others.
-       A whole run costs about 21,300 CPU s, 44 minutes on 8 busy cores. The phase generator and the faults are not
-       in CI yet.
+       A whole run costs 21,300 to 24,100 CPU s, 44 to 50 minutes on 8 busy cores, and the clean-clone runs of
+       65a7cfa and 7eb874c took 54 and 56 minutes: the 50 minutes are not met (pending ``ci_time``). The phase
+       generator and the faults are not in CI yet.
      - Clean-clone ``.ci/run`` with its CPU table by bench and corner (design note: CI: bench runs too long for
        the machine).
    * - F22

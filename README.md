@@ -47,10 +47,10 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 Every transistor figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout).
 The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
 schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
-clone of commit 8f0c948 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER). That run ended
-SIGNOFF FAIL: the model and loop benches at ff stopped in the detector's measurement (see What stays open), and
-every other failing item stands in `signoff/pending`. Power at ss and ff is printed for reference, and the row holds
-at tt.
+clone of commit 7eb874c with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER); the clean-clone run
+of 65a7cfa, which differs only in the order in which the benches' runs take the pool, printed the same figures. Both
+runs ended SIGNOFF OPEN: every failing item stands in `signoff/pending`. Power at ss and ff is printed for
+reference, and the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
@@ -61,17 +61,17 @@ at tt.
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
 | fine_carry_min (own) | dco.fine_carry_min_lsb | 0.34 | 0.48 | 0.414 | min 0.2 LSB | schematic, dco bench, 8 seeds |
 | fine_carry_max (own) | dco.fine_carry_max_lsb | 1.37 | 1.28 | 1.37 | max 1.5 LSB | schematic, dco bench, 8 seeds |
-| lock_typical, lock_corners | loop.locked | 1 | 1 | not given | min 1 | settling run from 16 LSB and 150 ps off, held over the last 32 of 460 cycles |
-| lock_count | loop.count_errors | 0 | 0 | not given | max 0 | oscillator edges a reference cycle against N, three transistor runs |
-| lock_correction | loop.wrong_corrections | 0 | 0 | not given | max 0, 8 reversals needed | reversals pooled over the three transistor runs |
-| limit_cycle_dj | loop.dj_pp_ps | 1.516 | 2.134 | not given | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more |
-| power | loop.power_mw | 7.902 | (5.368) | (not given) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
-| model_agreement | loop.model_error_pct | 2.331 | 5.448 | not given | max 20 % | step run against the model from the same state |
-| cold_start_lock | model.lock_time_us | 2.755 | 2.55 | not given | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
-| random_jitter | model.rj_ps | (0.3837) | 0.5826 | (not given) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
-| acquisition_bandwidth | model.acq_bandwidth_mhz | 24.84 | 23.34 | not given | max 31 MHz | model, widest gear before tracking |
-| tracking_bandwidth | model.track_bandwidth_mhz | 23.06 | (18.46) | (not given) | 16 to 24 MHz at tt | model, linearised tracking gear |
-| (printed) | model.dj_worst_ps | 2.202 | 2.995 | not given | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
+| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, held over the last 32 of 430 cycles |
+| lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | oscillator edges a reference cycle against N, three transistor runs |
+| lock_correction | loop.wrong_corrections | 0 | 0 | 0 | max 0, 8 reversals needed | 11 reversals pooled over the three transistor runs at each corner |
+| limit_cycle_dj | loop.dj_pp_ps | 1.516 | 2.134 | 2.378 | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more |
+| power | loop.power_mw | 7.902 | (5.368) | (12.65) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
+| model_agreement | loop.model_error_pct | 2.331 | 5.448 | 1.922 | max 20 % | step run against the model from the same state |
+| cold_start_lock | model.lock_time_us | 2.755 | 2.55 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
+| random_jitter | model.rj_ps | (0.3837) | 0.5826 | (0.2894) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
+| acquisition_bandwidth | model.acq_bandwidth_mhz | 24.84 | 23.34 | 24.85 | max 31 MHz | model, widest gear before tracking |
+| tracking_bandwidth | model.track_bandwidth_mhz | 23.06 | (18.46) | (28.36) | 16 to 24 MHz at tt | model, linearised tracking gear |
+| (printed) | model.dj_worst_ps | 2.202 | 2.995 | 2.653 | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
 | logic_bench | logic.failures | 0 | | | max 0 | cocotb bench around the model, no corner |
 | logic_cases | logic.cases | 19 | | | min 10 | cocotb bench |
 | reset_unknown | logic.reset_unknown_outputs | 0 | | | max 0 | Icarus reset test of nenfold_logic |
@@ -91,34 +91,29 @@ oscillator edges in each reference cycle against N, and the runs' reversals are 
 settling run has a behavioural oscillator and divider on the loop deck's lock code and the transistor front end and
 detector, and starts 16 fine LSBs below lock with fb 150 ps late, outside the lock detector's span. The decks run at
 2.5 ps at tt and ss and at 1.6 ps at ff, where ngspice stops on the time step at larger steps (design note: Loop
-decks at ff stop on the time step).
+decks at ff stop on the time step). The alternation run has 10 cycles and the settling run 430.
 
 The transistors run at the lock-code fraction that a reference period moved by at most 0.0015 percent reaches, the
 nearest point of the 1/16 grid, because that move shifts the lock code by only about 1/32 LSB and cannot reach the
 model's worst fraction (design note: Transistor run off the model's worst grid fraction). The bench prints the
-model's worst DJ over 64 fractions of the loop deck's own figures beside dj_pp_ps (2.644 and 2.739 ps at tt and ss in the run
-above).
+model's worst DJ over 64 fractions of the loop deck's own figures beside dj_pp_ps (2.644, 2.739 and 2.681 ps at tt, ss and
+ff in the run above).
 
 ### CI time
 
-The clean-clone `.ci/run` of commit 8f0c948 took 2,538 s (42 minutes) on this 8-core machine and ended SIGNOFF
-FAIL: the model and loop benches at ff stopped in the detector's measurement at the ff decks' 1.6 ps step, before
-the loop bench at ff reached its transistor runs (design note: Loop decks at ff stop on the time step). signoff
-started the loop bench at ff only when the dco bench at ss ended, 15 minutes in, and the ff transistor runs need
-about 25 minutes after the fit and alignment, so a whole run would end near 70 minutes, over the 50 allowed. At tt
-and ss the loop bench spent 4,448 and 4,343 CPU s and 1,848 and 2,472 s of wall time. The table by bench and corner
-is in the design note on CI run time.
+The clean-clone `.ci/run` of commit 7eb874c took 3,361 s (56 minutes) on this 8-core machine, and that of 65a7cfa
+3,236 s (54 minutes); both ended SIGNOFF OPEN with exit 0. That is over the 50 minutes allowed (pending `ci_time`).
+Both ended with the loop bench at ff, which takes 41 to 44 minutes of wall time beside the other benches, and which
+signoff started only when another bench command ended, 10.5 and 12 minutes in, whatever the order listed or the
+minutes given. The whole run spent 21,298 and 24,128 s of CPU time: dco 1,265 to 1,862 s a corner, model 961 to
+1,164, loop 4,102 to 4,789 at tt and ss and 6,080 to 6,305 at ff, logic 16 to 18. The table by bench and corner, and
+what would shorten the loop bench at ff, are in the design note on CI run time.
 
 ### What stays open
 
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
-- The loop and model benches at ff: the detector's measurement in the loop's setup stopped at the ff decks' 1.6 ps
-  step in the CI run of 8f0c948, so the rows at ff gave no figure there. Lock, count, DJ, cold start and acquisition
-  bandwidth were met at ff in earlier CI runs and gate, so they are not in the pending list. lock_correction and
-  model_agreement, met at tt and ss in this run, have not yet been met at all three corners in one run and stand in
-  `signoff/pending`.
-- The CI time: 42 minutes for the failing run of 8f0c948, near 70 minutes expected for a whole one, against 50.
+- The CI time: 54 and 56 minutes in the clean-clone runs of 65a7cfa and 7eb874c, against 50.
 - The coarse carry (F20, F22 and F23 of the design review): a fixed 32-LSB carry leaves a step that the tracking
   gear follows only at its integral rate.
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.

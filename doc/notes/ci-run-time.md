@@ -350,3 +350,44 @@ of the three corners shared the slots and none of the three had ended by then, s
 Now only the dco bench at tt takes the pool first (its 13 decks, 1,265 CPU s, end in about four minutes on the eight
 slots), its other corners come after the loop bench's runs (priority 3), and the loop bench at ff takes the pool before
 every other run once it starts.
+
+## The clean-clone run of 7eb874c
+
+`.ci/run` on a clean clone of commit 7eb874c (only the pool order differs from 65a7cfa) with an empty HOME on this
+8-core machine took 3,361 s (56 minutes 1 second; 24,128 s of user CPU, 7.2 cores busy on average) and ended
+SIGNOFF OPEN with exit 0, with every figure the same as in the run of 65a7cfa. The dco bench at tt ended 10.5 minutes
+in, and signoff then started the loop bench at ff, 1.5 minutes earlier than before; its fit and alignment still took
+1,239 s of wall time beside the other benches, and it ended last, 55 minutes in. The same decks cost more CPU time in
+this run (the dco bench at tt 1,685 s against 1,265, the loop bench at tt 4,763 against 4,108) with every core busy
+from the start, so the run was 2 minutes longer than that of 65a7cfa. Run folders
+build/signoff/nenfold/spec/BENCH/CORNER of that clone:
+
+| bench | corner | CPU s | time points | wall s | started | ended |
+|---|---|---|---|---|---|---|
+| dco | tt | 1,685 | 52,054 | not printed | 22:14 | 22:25 |
+| dco | ss | 1,496 | 52,075 | not printed | 22:14 | 22:31 |
+| dco | ff | 1,862 | 55,530 | not printed | 22:14 | 22:31 |
+| model | tt | 1,011 | 107,668 | 2,851 | 22:14 | 23:02 |
+| model | ss | 1,023 | 110,185 | 2,885 | 22:14 | 23:02 |
+| model | ff | 1,164 | 138,903 | 2,999 | 22:14 | 23:04 |
+| loop | tt | 4,763 | 676,289 | 2,602 | 22:14 | 22:57 |
+| loop | ss | 4,789 | 679,986 | 2,100 | 22:14 | 22:49 |
+| loop | ff | 6,305 | 1,054,202 | 2,658 | 22:25 | 23:09 |
+| logic | no corner | 18 | | | 22:31 | 22:31 |
+
+The loop bench at ff: fit 417 CPU s, alignment 716, settling run 1,079, limit-cycle, alternation and step runs
+1,395, 1,169 and 1,163.
+
+## Where the CI time stands
+
+Neither run met the 50 minutes: 54 minutes for 65a7cfa and 56 for 7eb874c. Both ended when the loop bench at ff
+ended, and that bench takes 41 to 44 minutes of wall time beside the others and starts 10 to 12 minutes in, because
+signoff starts it ninth whatever the configuration says. The whole run's CPU time, 21,300 to 24,100 s, is 44 to 50
+minutes on 8 cores, so the start order alone does not decide it. What would shorten the loop bench at ff, not built:
+
+- the alignment run split into one deck a code, side by side (it is one serial deck of 19 ns, 620 to 716 CPU s at
+  1.6 ps, about 10 minutes of the chain);
+- the transistor runs started from the node voltages of a settled run, internal nodes of the FinFETs included, which
+  would remove the 4 ns each run spends before cycle 0 (kit note on the loop runs);
+- a step above 1.6 ps at ff, where ngspice stops on the time step (design note: Loop decks at ff stop on the time
+  step).

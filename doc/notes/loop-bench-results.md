@@ -126,6 +126,14 @@ so the shorter runs repeat the first cycles of these: the settling runs of tt, s
 run) locked at cycle 289 and held the flag, the bound and both signs over cycles 398 to 429, read from their
 settle_cycles.txt.
 
+## CI runs of 65a7cfa and 7eb874c
+
+In the clean-clone `.ci/run` of 65a7cfa, and again in that of 7eb874c, the bench printed at tt and ss the figures of
+the design runs above and at ff those of the design run of dfaec3f, except for the shorter alternation run: 8
+reversals judged in it and 11 pooled at every corner, none wrong. At ff: lock code 34.633, detector flips at -0.298
+and -0.301 ps, locked at cycle 289, dj_pp_ps 2.378, model_error_pct 1.922, count_errors 0, power 12.65 mW. Every
+loop row was met at tt, ss and ff (design note: CI run time, for the CPU and wall time).
+
 ## Earlier bench
 
 Until commit 31176ca the bench ran two transistor runs of 26 cycles from the lock code with fb 5 ps late, judged
