@@ -288,7 +288,7 @@ whole logic, design run of dfaec3f): 6,202 CPU s besides its 328 s fit, of which
 limit-cycle, alternation and step runs 1,465, 1,380 and 1,205, about 110 CPU s a reference cycle against 74 at
 2.5 ps. Added to the figures of the run of 8f0c948, a whole run costs about 23,000 CPU s: dco 4,319, model about
 3,350, loop 4,448, 4,343 and 6,530. That is 48 minutes on 8 cores kept busy all the time, so the 50 minutes cannot be
-met with this bench; we did not find a deck change that lowers it by the 3,000 to 5,000 CPU s needed:
+met with this bench; no deck change was found that lowers it by the 3,000 to 5,000 CPU s needed:
 
 - 70 percent of a loop deck's time is the BSIM-CMG evaluation (perf record of the tt limit-cycle deck over its first
   2 ns: eval 52 percent, Jacobian load 8, pow, log and exp 11). A time point takes 4.3 Newton iterations at tt, and
@@ -298,7 +298,7 @@ met with this bench; we did not find a deck change that lowers it by the 3,000 t
 
 What was cut, with no figure's definition, limit or deck step changed:
 
-- The alternation run has 10 cycles (the issue's least), not 11: about 75 CPU s at tt and ss and 110 at ff.
+- The alternation run has 10 cycles (the least its figure allows: at least 10 cycles), not 11: about 75 CPU s at tt and ss and 110 at ff.
 - The settling run has 430 cycles, not 460, which still passes its second count window after lock (cycle 289 at
   every corner) by 13 cycles: about 50 CPU s at tt and ss and 80 at ff.
 - The loop bench at ff, whose runs cost the most, takes the pool's slots before the loop bench at tt and ss
