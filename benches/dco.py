@@ -443,9 +443,10 @@ def main():
     elif arguments.every_code:
         every_code(arguments.seeds, arguments.workers, f"dco-every-code-{arguments.seeds[0]}-{arguments.seeds[-1]}")
     else:
-        # signoff starts eight bench commands at once and the loop bench at ff only when one of them ends. The dco
-        # bench's decks are short, so at tt they take the pool's slots first and that command ends within about five
-        # minutes; at ss and ff they come after the loop bench's runs (design note: CI run time).
+        # signoff starts eight bench commands at once and the loop bench at ff only when one of them ends. At tt the
+        # dco bench's short decks take the pool's slots first so that this command ends early (10.5 minutes in, in the
+        # clean-clone run of 7eb874c, where its stages follow one another); at ss and ff they come after the loop
+        # bench's runs (design note: CI run time).
         spice.os.environ.setdefault("NENFOLD_PRIORITY", "1" if spice.corner_name() == "tt" else "3")
         bench(arguments.workers)
 

@@ -73,3 +73,19 @@ def test_two_ramps_begun_on_the_flip_fail(bench, tmp_path):
     bench(Detector(-0.3, -0.3, begin_on_flip={"early1", "early2"}))
     with pytest.raises(ValueError, match="began on the flip"):
         saff_loop.measure_detector(tmp_path, 1.6e-12)
+
+
+def test_flips_in_the_other_order_give_a_negative_hysteresis(bench, tmp_path):
+    bench(Detector(-0.55, -0.25))
+    found = saff_loop.measure_detector(tmp_path, 1.6e-12)
+    assert found["flip_from_early"] == pytest.approx(-0.55e-12, abs=0.05e-12)
+    assert found["flip_from_late"] == pytest.approx(-0.25e-12, abs=0.05e-12)
+    assert found["hysteresis"] < 0
+
+
+def test_a_late_ramp_begun_on_the_flip_runs_again_from_further_out(bench, tmp_path):
+    detector = bench(Detector(-0.3, -0.3, begin_on_flip={"late1"}))
+    found = saff_loop.measure_detector(tmp_path, 1.6e-12)
+    again = next(points for name, _, points in detector.calls if name == "late2")
+    assert [again[0] - again[2], again[1] - again[2]] == pytest.approx([3, 1])
+    assert found["flip_from_late"] == pytest.approx(-0.3e-12, abs=0.05e-12)

@@ -302,10 +302,10 @@ What was cut, with no figure's definition, limit or deck step changed:
 - The settling run has 430 cycles, not 460, which still passes its second count window after lock (cycle 289 at
   every corner) by 13 cycles: about 50 CPU s at tt and ss and 80 at ff.
 - The loop bench at ff, whose runs cost the most, takes the pool's slots before the loop bench at tt and ss
-  (priority 1 against 2; each corner's settling run one rank behind its transistor runs), so that its chain of fit,
-  alignment and transistor runs, about 2,300 s of wall time with slots at hand, starts first.
-- The loop bench keeps 120 minutes, the most of any bench, so signoff starts its three corners among the first eight
-  commands.
+  (priority 1 against 2 in 874dbcc, 0 from 9e8c988; each corner's settling run one rank behind its transistor runs),
+  so that its chain of fit, alignment and transistor runs, about 2,300 s of wall time with slots at hand, goes first.
+- The loop bench kept 120 minutes, the most of any bench, in the expectation that signoff would then start its three
+  corners among the first eight commands. The runs below showed that it does not.
 
 ## Start order, and the run of 5d5c147 stopped
 
