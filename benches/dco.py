@@ -12,7 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nenfold import dcobench, measure, spice  # noqa: E402
 
 SEEDS = range(1, 9)
-WORKERS = 4  # the slot pool already bounds the runs of every bench on the machine
+# Threads that wait on the slot pool, which bounds the ngspice runs of every bench on the machine. The bench's second
+# stage has 11 decks (target, latch, draws and 8 seeds); with 4 threads they ran in three rounds after the range decks,
+# and the bench at tt ended 10.5 minutes into the clean-clone CI run of 7eb874c.
+WORKERS = 12
 TAPS = tuple(f"t{j}" for j in range(8))
 
 # The merged tap edges give a period from a window of nine edges, so a slot needs just over one period after its
