@@ -166,9 +166,15 @@ def transistor_count():
 
 # FIGURES
 
+RANGE_DECKS = 4  # two bands a deck side by side: the range decks are the bench's first stage, and at tt its end lets
+                 # signoff start the loop bench at ff (design note: CI run time)
+
+
 def tuning_range(pool, folder):
-    halves = [pool.submit(range_run, folder / f"range{half}", range(4 * half, 4 * half + 4)) for half in (0, 1)]
-    runs = [half.result() for half in halves]
+    size = 8 // RANGE_DECKS
+    parts = [pool.submit(range_run, folder / f"range{part}", range(size * part, size * part + size))
+             for part in range(RANGE_DECKS)]
+    runs = [part.result() for part in parts]
     bands = []
     for run in runs:
         bands += [(run.frequency((band, 0, 0)), run.frequency((band, 15, 63))) for band in sorted({c[0] for c in run.codes})]

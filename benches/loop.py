@@ -5,6 +5,7 @@ runs them and compares the transistor runs with the model."""
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -44,6 +45,9 @@ FORCE, TRACK = logic_ports.MODES["force"], logic_ports.MODES["track"]
 # OSCILLATOR FIT
 FIT_SLOT = 1.2e-9                               # about four periods at 5 GHz after the settling time
 FIT_BANDS = range(2, 8)                         # bands 0 and 1 run under 4 GHz at every corner
+FIT_DECKS = 2                                   # each stage's codes split over this many decks side by side,
+                                                # because at ff the fit's three stages one after another held
+                                                # the loop bench's longest path for about 7 minutes
 
 # LOCK CODE ON THE LOOP DECK
 # The release kicks the bias up by about 90 mV, and the ring's period then comes within 25 ppm after 2.7 ns at tt
@@ -57,6 +61,20 @@ ALIGN_SLOT = 2.4e-9                             # each later code, of which up t
                                                 # reaches the ring
 ALIGN_CODES = (1, 2, 0, 3, 1)                   # from the oscillator bench's estimate, in this order, since the
                                                 # loop deck ran 0.5 to 3.3 LSBs slower than that bench at tt, ss, ff
+# At ff the alignment runs as two decks side by side, because there its single deck of about 19 ns at the corner's
+# smallest step held the loop bench, the longest path of CI, for 11 to 12 minutes. The ring settles there within 15
+# ppm of its period 2 ns after the release and within 5 ppm by 5 ns (design run at ff of a79144c), so the first code's
+# settled reading comes from the end of its own hold instead of a slot at the end of the run:
+# - the first-code deck holds ALIGN_FIRST_CODE and makes the one code change that gives the code delay;
+# - the codes deck starts on the same code, holds it ALIGN_SPLIT_HOLD and then takes the others ALIGN_SLOT each.
+# At tt and ss, where the ring settles more slowly after the release (about 5 ns at ss), the single deck stays.
+ALIGN_SPLIT_CORNERS = ("ff",)
+ALIGN_FIRST_STEPS = (1, 2)
+ALIGN_SPLIT_STEPS = (1, 2, 0, 3)
+ALIGN_SPLIT_HOLD = 4.2e-9                       # the codes deck's first code, past the ring's settling at ff
+ALIGN_SETTLED_READ = 5.0e-9                     # the first code's settled reading, from this long after the release
+ALIGN_CHANGE_TAIL = 1.2e-9                      # the first-code deck after its code change: a cnt period and the
+                                                # code delay, with margin
 
 # TRANSISTOR RUNS
 # Cycle 0 is the first fb edge after RING_SETTLED from which the divider counts whole periods and the ring's period
@@ -274,26 +292,51 @@ def release_time(wave, vdd):
 
 # OSCILLATOR FIT
 
+def fit_frequencies(codes, folder, decks=FIT_DECKS):
+    """Frequency in GHz of each (band, coarse, fine) code, in order, from oscillator decks run side by side, each
+    holding a contiguous share of the codes in slots of FIT_SLOT (folder/deck0, deck1, ...). None for a code whose
+    slot shows fewer than three edges (under 2.6 GHz)."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes")
+    size = -(-len(codes) // decks)
+    shares = [codes[start:start + size] for start in range(0, len(codes), size)]
+    vdd = spice.parameters()["vdd"]
+
+    def run(index):
+        share = shares[index]
+        wave, starts, stop, *_ = dcobench.simulate(share, [FIT_SLOT] * len(share), folder / f"deck{index}", "fit")
+        found = []
+        for window in dcobench.windows(starts, stop):
+            try:
+                found.append(dcobench.frequency_of(wave, window, vdd) / 1e9)
+            except ValueError:
+                found.append(None)
+        return found
+
+    with ThreadPoolExecutor(len(shares)) as pool:
+        return [value for part in pool.map(run, range(len(shares))) for value in part]
+
+
 def fit_oscillator(folder):
     """Band, coarse code and fine estimate for 5 GHz on the oscillator bench, with the fine LSB and coarse step."""
-    vdd = spice.parameters()["vdd"]
     middle = [(band, 8, 32) for band in FIT_BANDS]
-    wave, starts, stop, *_ = dcobench.simulate(middle, [FIT_SLOT] * len(middle), folder / "bands", "bands")
-    by_band = {}
-    for (band, _, _), window in zip(middle, dcobench.windows(starts, stop)):
-        try:
-            by_band[band] = dcobench.frequency_of(wave, window, vdd) / 1e9
-        except ValueError:
-            continue                            # under 2.6 GHz: fewer than three edges in the slot
+    by_band = {band: value for (band, _, _), value in zip(middle, fit_frequencies(middle, folder / "bands"))
+               if value is not None}
     if not by_band:
         raise spice.SimulationError(f"no band shows three edges in {folder / 'bands'}")
     band = min(by_band, key=lambda index: abs(math.log(by_band[index] * 1e9 / F_TARGET)))
-    ends = dcobench.frequencies([(band, 0, 32), (band, 15, 32)], folder / "coarse", slot=FIT_SLOT)
+    ends = fit_frequencies([(band, 0, 32), (band, 15, 32)], folder / "coarse")
+    if None in ends:
+        raise spice.SimulationError(f"coarse 0 or 15 of band {band} shows fewer than three edges in {folder / 'coarse'}")
     coarse = coarse_estimate(ends[0], by_band[band], ends[1], F_TARGET / 1e9)
     # A coarse estimate off by one leaves 5 GHz outside the fine range: move by one and retry.
     for attempt in range(3):
-        near = dcobench.frequencies([(band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 32), (band, coarse, 32)],
-                                    folder / f"fine{attempt}", slot=FIT_SLOT)
+        near = fit_frequencies([(band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 32), (band, coarse, 32)],
+                               folder / f"fine{attempt}")
+        if None in near:
+            raise spice.SimulationError(f"a fine code of band {band} coarse {coarse} shows fewer than three edges in "
+                                        f"{folder / f'fine{attempt}'}")
         lsb = (near[1] - near[0]) / 63
         fine = int(round((F_TARGET / 1e9 - near[0]) / lsb))
         if 4 <= fine <= 59:
@@ -333,16 +376,17 @@ def coarse_estimate(low, middle, high, target):
 
 # LOCK CODE ON THE LOOP DECK
 
-def alignment_plan(fit):
-    """Reference edges, register writes and codes of the alignment run: the ring starts in force mode at the first
-    code of ALIGN_CODES from the oscillator bench's estimate, holds it past cycle 0 of the transistor runs, and moves
-    through the others by PRESET writes. A write on one edge is loaded on the next, so the next edge follows the
-    first write closely; the other codes hold ALIGN_SLOT each. A code settles within a few ring periods, so its
-    window opens CODE_SETTLE after the logic puts it out. The ring is still settling from the release while the
-    first code holds at ss, so that code comes again at the end for its frequency."""
+def alignment_plan(fit, steps=ALIGN_CODES, hold=ALIGN_FIRST_CODE):
+    """Reference edges, register writes and codes of an alignment run: the ring starts in force mode at the first
+    code of steps from the oscillator bench's estimate, holds it hold after the program (past cycle 0 of the
+    transistor runs in the first-code run), and moves through the others by PRESET writes. A write on one edge is
+    loaded on the next, so the next edge follows the first write closely; the other codes hold ALIGN_SLOT each. A
+    code settles within a few ring periods, so its window opens CODE_SETTLE after the logic puts it out. The ring is
+    still settling from the release while the first code holds at ss, so in the single run that code comes again at
+    the end for its frequency."""
     first = program_edges()
-    codes = [fit["fine"] + step for step in ALIGN_CODES]
-    write = first[-1] + ALIGN_FIRST_CODE
+    codes = [fit["fine"] + step for step in steps]
+    write = first[-1] + hold
     rises = first + [write, write + PROGRAM_SPACING] + \
         [write + PROGRAM_SPACING + k * ALIGN_SLOT for k in range(1, len(codes) - 1)]
     writes = start_writes(fit["band"], fit["coarse"], codes[0] * 256, 0)
@@ -352,13 +396,10 @@ def alignment_plan(fit):
     return rises, writes, codes
 
 
-def align(folder, fit, vdd, tmax=TMAX):
-    """Frequency of four fine codes on the loop deck, the fb and cnt edges of the first code, the ring's release and
-    its period after it, the delay from the reference source to ref at the SAFF and from a cnt edge to a code at
-    the ring."""
-    rises, writes, codes = alignment_plan(fit)
-    stop = rises[-1] + ALIGN_SLOT
-    wave, cost = run_deck(folder, "align", rises, writes, stop, tmax)
+def read_alignment(wave, rises, codes, stop, vdd, where, windows=True):
+    """One alignment run's release, ring edges, fb and cnt edges after the release, the delay from the reference
+    source to ref at the SAFF and from a cnt edge to a code at the ring (on the first code change), the first code's
+    ring edges and the end of its hold, and, with windows, the frequency of each later code over its window."""
     t = wave["time"]
     release = release_time(wave, vdd)
     ring = measure.crossings(t, wave["v(t1)"], vdd / 2, "rise")
@@ -368,39 +409,102 @@ def align(folder, fit, vdd, tmax=TMAX):
     ends = loads[1:] + [stop]
     measured = {}
     for index, (code, load, end) in enumerate(zip(codes, loads, ends)):
+        if index and not windows:
+            break
         if index == 0:
             start = release + RING_SETTLED
         else:
             arrived = numpy.flatnonzero((t > load) & (fine == code))
             if arrived.size == 0:
-                raise BenchError(f"fine code {code} never came after {load:.6g} s in {folder / 'align'}")
+                raise BenchError(f"fine code {code} never came after {load:.6g} s in {where}")
             start = t[arrived[0]] + CODE_SETTLE
         inside = (t >= start) & (t <= end)
         seen = set(numpy.unique(fine[inside]).tolist())
         if seen != {code}:
-            raise BenchError(f"window {index} of {folder / 'align'} shows fine codes {sorted(seen)}, not {code}")
+            raise BenchError(f"window {index} of {where} shows fine codes {sorted(seen)}, not {code}")
         edges = ring[(ring >= start) & (ring <= end)]
         if edges.size < 6:
-            raise BenchError(f"{edges.size} ring edges in window {index} of {folder / 'align'}")
+            raise BenchError(f"{edges.size} ring edges in window {index} of {where}")
         if index:
             measured[code] = (edges.size - 1) / (edges[-1] - edges[0])
     fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > release]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    ref_delay = float(numpy.median(loop_measure.phase_errors(rises[:ref.size], ref)))
     # CODE DELAY: from the cnt edge at the logic to bit 0 of the fine code at the ring, on the first code change.
     change = measure.crossings(t, wave["v(f0)"], vdd / 2, "rise" if codes[1] % 2 else "fall")
     change = change[change > loads[1]]
     cnt = measure.crossings(t, wave["v(cnt)"], vdd / 2, "rise")
     if change.size == 0:
-        raise BenchError(f"fine bit 0 did not change after {loads[1]:.6g} s in {folder / 'align'}")
+        raise BenchError(f"fine bit 0 did not change after {loads[1]:.6g} s in {where}")
     before = cnt[cnt < change[0]]
-    code_delay = float(change[0] - before[-1])
-    first = ring[(ring > release) & (ring < loads[1])]
-    return {"measured": measured, "fb": fb, "first_end": float(loads[1]), "cnt": cnt[cnt > release],
-            "release": release, "ref_delay": ref_delay, "code_delay": code_delay, "cost": cost, "first_code": codes[0],
-            "settling": ring_settling(first - release, measured[codes[0]]), "first_ring": first,
-            "settled_at": float((loads[-1] + stop) / 2 - release)}
+    return {"measured": measured, "fb": fb[fb > release], "first_end": float(loads[1]), "cnt": cnt[cnt > release],
+            "release": release, "ref_delay": float(numpy.median(loop_measure.phase_errors(rises[:ref.size], ref))),
+            "code_delay": float(change[0] - before[-1]), "first_code": codes[0],
+            "first_ring": ring[(ring > release) & (ring < loads[1])], "last_load": float(loads[-1])}
+
+
+def settled_reading(edges, start, end):
+    """Frequency from the ring edges between start and end, at least six of them."""
+    inside = numpy.asarray(edges)[(numpy.asarray(edges) >= start) & (numpy.asarray(edges) <= end)]
+    if inside.size < 6:
+        raise BenchError(f"{inside.size} ring edges for the first code's settled reading")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def align(folder, fit, vdd, tmax=TMAX):
+    """Frequency of four fine codes on the loop deck, the fb and cnt edges of the first code, the ring's release and
+    its period after it, the delay from the reference source to ref at the SAFF and from a cnt edge to a code at
+    the ring: one run, or at ALIGN_SPLIT_CORNERS two side by side (align_split)."""
+    if spice.corner_name() in ALIGN_SPLIT_CORNERS:
+        return align_split(folder, fit, vdd, tmax)
+    rises, writes, codes = alignment_plan(fit)
+    stop = rises[-1] + ALIGN_SLOT
+    wave, cost = run_deck(folder, "align", rises, writes, stop, tmax)
+    found = read_alignment(wave, rises, codes, stop, vdd, folder / "align")
+    found.update(cost=cost, settled_at=float((found["last_load"] + stop) / 2 - found["release"]), drift_until=None)
+    found["settling"] = ring_settling(found["first_ring"] - found["release"], found["measured"][codes[0]])
+    return found
+
+
+def align_split(folder, fit, vdd, tmax=TMAX):
+    """The alignment as two runs side by side at one step: the first-code run (folder, named align) gives everything
+    but the other codes' frequencies, with the first code's settled reading from ALIGN_SETTLED_READ after the release
+    to the end of its hold, and the codes run (folder/codes) gives those. A run that stops on the time step makes
+    both run again at the next step of the ladder, so that the alignment has one step."""
+    first_plan = alignment_plan(fit, ALIGN_FIRST_STEPS, ALIGN_FIRST_CODE)
+    codes_plan = alignment_plan(fit, ALIGN_SPLIT_STEPS, ALIGN_SPLIT_HOLD)
+    decks = [(folder, "align", first_plan, first_plan[0][-1] + ALIGN_CHANGE_TAIL),
+             (folder / "codes", "codes", codes_plan, codes_plan[0][-1] + ALIGN_SLOT)]
+    for factor in STEP_FACTORS:
+        step = tmax * factor
+        with ThreadPoolExecutor(len(decks)) as pool:
+            futures = [pool.submit(run_deck, where, name, plan[0], plan[1], stop, step, (1.0,))
+                       for where, name, plan, stop in decks]
+            outcomes = []
+            for future in futures:
+                try:
+                    outcomes.append(future.result())
+                except StepStop as error:
+                    outcomes.append(error)
+        stopped = [outcome for outcome in outcomes if isinstance(outcome, StepStop)]
+        if not stopped:
+            break
+        if factor == STEP_FACTORS[-1]:
+            raise stopped[0]
+        print(f"# alignment: {stopped[0]}; both runs again at the next step")
+    (first_wave, first_cost), (codes_wave, codes_cost) = outcomes
+    found = read_alignment(first_wave, first_plan[0], first_plan[2], decks[0][3], vdd, folder / "align",
+                           windows=False)
+    codes = read_alignment(codes_wave, codes_plan[0], codes_plan[2], decks[1][3], vdd, folder / "codes" / "codes")
+    first_code = first_plan[2][0]
+    read_from = found["release"] + ALIGN_SETTLED_READ
+    measured = dict(codes["measured"])
+    measured[first_code] = settled_reading(found["first_ring"], read_from, found["first_end"])
+    found.update(measured=measured, drift_until=ALIGN_SETTLED_READ,
+                 settled_at=float((read_from + found["first_end"]) / 2 - found["release"]),
+                 cost={"cpu_s": first_cost["cpu_s"] + codes_cost["cpu_s"],
+                       "points": first_cost["points"] + codes_cost["points"], "tmax_ps": first_cost["tmax_ps"]})
+    found["settling"] = ring_settling(found["first_ring"] - found["release"], measured[first_code])
+    return found
 
 
 SETTLING_MARKS = (0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, RING_SETTLED, 3.5e-9, 5.0e-9)
@@ -445,14 +549,16 @@ def ring_drift(alignment):
     """The ring's period excess after the release (a fraction, positive: slow) read on the alignment run's first
     code, as times after the release and values: each window of SETTLING_SPAN periods from a mark every DRIFT_STEP
     gives its value at its middle, and the first code's settled reading, taken in the run's last slot, is none at
-    that slot's middle."""
+    that slot's middle. Where that reading comes from the end of the first code's own hold (the alignment split in
+    two runs), the marks stop before it, at drift_until after the release."""
     release = alignment["release"]
     settled = alignment["measured"][alignment["first_code"]]
+    until = alignment.get("drift_until")
     times, values = [], []
     mark = RING_SETTLED / 4
     while True:
         departure = ring_departure(alignment["first_ring"], settled, release + mark)
-        if departure is None:
+        if departure is None or (until is not None and mark + SETTLING_SPAN / settled > until):
             break
         times.append(mark + SETTLING_SPAN / settled / 2)
         values.append(departure * 1e-6)

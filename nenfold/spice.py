@@ -46,13 +46,17 @@ def _alive(pid):
 
 
 def _ahead(queue, priority):
-    """True when a live waiter of a more urgent priority (a lower number) is queued."""
+    """True when a live waiter of a more urgent priority (a lower number) is queued. The ticket of a waiter whose
+    process has died (a bench killed while it waited) is removed, so that a later process given the same number
+    cannot inherit its place."""
     for ticket in queue.iterdir():
         try:
             rank, pid = (int(part) for part in ticket.name.split("-")[:2])
         except ValueError:
             continue
-        if rank < priority and _alive(pid):
+        if not _alive(pid):
+            ticket.unlink(missing_ok=True)
+        elif rank < priority:
             return True
     return False
 

@@ -142,6 +142,41 @@ def test_ring_drift_reads_the_first_code_and_ends_settled():
         loop.ring_drift(dict(settling, settled_at=1e-9))
 
 
+def test_ring_drift_marks_stop_before_a_settled_reading_in_the_first_code():
+    found = alignment()
+    release = found["release"]
+    split = dict(found, first_ring=slow_ring(release, 5e9, release + 4.0e-9, 200), drift_until=5.0e-9,
+                 settled_at=6.2e-9)
+    times, values = loop.ring_drift(split)
+    assert times[-1] == 6.2e-9 and values[-1] == 0.0
+    assert times[-2] + 3 * 1e-9 / 5 <= 5.0e-9 + 1e-18
+    whole, _ = loop.ring_drift(dict(split, drift_until=None, settled_at=15e-9))
+    assert whole[-2] > 5.0e-9
+
+
+def test_settled_reading_takes_the_edges_inside_its_window():
+    edges = 1e-9 + numpy.arange(60) / 5e9
+    assert loop.settled_reading(edges, 3e-9, 8e-9) == pytest.approx(5e9, rel=1e-9)
+    slower = numpy.concatenate([edges[:20], edges[19] + numpy.arange(1, 40) / 4.9e9])
+    assert loop.settled_reading(slower, edges[19] + 0.1e-9, 12e-9) == pytest.approx(4.9e9, rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.settled_reading(edges, 3e-9, 3.9e-9)
+
+
+def test_split_alignment_plans_hold_the_first_code_and_take_the_others_after():
+    fit = {"band": 2, "coarse": 8, "fine": 34}
+    rises, writes, codes = loop.alignment_plan(fit, loop.ALIGN_FIRST_STEPS, loop.ALIGN_FIRST_CODE)
+    first = loop.program_edges()
+    assert codes == [35, 36] and len(rises) == len(first) + 2
+    assert rises[len(first)] == pytest.approx(first[-1] + loop.ALIGN_FIRST_CODE)
+    assert writes[len(first)][0] == "PRESET"
+    rises, writes, codes = loop.alignment_plan(fit, loop.ALIGN_SPLIT_STEPS, loop.ALIGN_SPLIT_HOLD)
+    assert codes == [35, 36, 34, 37] and len(rises) == len(first) + 4
+    assert rises[len(first)] == pytest.approx(first[-1] + loop.ALIGN_SPLIT_HOLD)
+    assert numpy.diff(rises[len(first) + 1:]) == pytest.approx([loop.ALIGN_SLOT] * 2)
+    assert [writes[len(first) + k][0] for k in range(3)] == ["PRESET"] * 3
+
+
 def test_cycle_zero_refuses_a_first_code_that_ends_too_soon():
     found = dict(alignment(), first_end=alignment()["release"] + 3.0e-9)
     with pytest.raises(ValueError):
@@ -399,3 +434,37 @@ def test_stop_before_the_fit_or_at_the_last_step_fails(monkeypatch, capsys):
     with pytest.raises(loop.StepStop):
         pll_loop.run_bench(tmax=2e-12)
     assert len(calls) == len(loop.STEP_FACTORS)
+
+
+# OSCILLATOR FIT
+
+def stub_simulate(calls):
+    """A stand-in oscillator deck: tap t0 runs at 4 + band/2 + fine/100 GHz in each slot, or at 0.1 GHz for fine 99,
+    which leaves fewer than three edges in a slot."""
+    def simulate(codes, slots, folder, name):
+        calls.append((Path(folder).name, list(codes)))
+        starts = numpy.cumsum([0.0] + list(slots[:-1])) + 1e-9
+        stop = starts[-1] + slots[-1]
+        time = numpy.linspace(0.0, stop, 400001)
+        rates = [0.1e9 if fine == 99 else (4 + band / 2 + fine / 100) * 1e9 for band, _, fine in codes]
+        slot = numpy.clip(numpy.searchsorted(starts, time, side="right") - 1, 0, len(codes) - 1)
+        phase = numpy.concatenate([[0.0], numpy.cumsum(numpy.asarray(rates)[slot[:-1]] * numpy.diff(time))])
+        return {"time": time, "t0": 0.35 * (1 + numpy.sin(2 * numpy.pi * phase))}, starts, stop, 0.0, 0
+    return simulate
+
+
+def test_fit_frequencies_keep_the_order_of_the_codes_over_decks_side_by_side(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(loop.dcobench, "simulate", stub_simulate(calls))
+    codes = [(2, 8, 32), (3, 8, 10), (4, 8, 99), (5, 8, 0), (6, 8, 50)]
+    found = loop.fit_frequencies(codes, tmp_path, decks=2)
+    assert sorted(calls) == [("deck0", codes[:3]), ("deck1", codes[3:])]
+    assert found[2] is None
+    for value, (band, _, fine) in zip(found, codes):
+        if fine != 99:
+            assert value == pytest.approx(4 + band / 2 + fine / 100, rel=2e-3)
+
+
+def test_fit_frequencies_refuse_no_codes(tmp_path):
+    with pytest.raises(ValueError):
+        loop.fit_frequencies([], tmp_path)

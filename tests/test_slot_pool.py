@@ -91,6 +91,7 @@ def test_dead_waiter_does_not_block(tmp_path, monkeypatch):
     (queue / "0-999999999-1-1").touch()
     with spice.slot(5) as index:
         assert index == 0
+    assert not (queue / "0-999999999-1-1").exists()
 
 
 # RUN ACCOUNTS

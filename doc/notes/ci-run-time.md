@@ -391,3 +391,57 @@ minutes on 8 cores, so the start order alone does not decide it. What would shor
   would remove the 4 ns each run spends before cycle 0 (kit note on the loop runs);
 - a step above 1.6 ps at ff, where ngspice stops on the time step (design note: Loop decks at ff stop on the time
   step).
+
+## The path of the loop bench at ff, after 7eb874c
+
+### What was measured
+
+- Start order. A scratch copy of the configuration with a project row on loop.locked ahead of every other project
+  row (`signoff run` stopped 45 s in) started the same eight commands at once as the CI runs, to within 0.2 s by
+  their command.log.cmd files: dco and model at three corners and loop at tt and ss. Only the rows of the locked
+  limits file, which name the loop bench after the dco and model benches, are left to order them, and that file
+  stays as it is. The loop bench at ff starts when the first of the eight ends.
+- Contention. The dco bench's seed-1 deck at tt from the CI run of 7eb874c (3,931 points) took 94.5 s alone on this
+  machine and 92 to 105 s (mean 99) with eight copies side by side, against 133 s in that CI run. Eight ngspice runs
+  at once cost about 5 percent more each; the 13 percent between the CI runs of 65a7cfa and 7eb874c (21,298 and
+  24,128 CPU s for the same decks) came from the machine, not from the pool.
+- Schedule. A scratch estimate of signoff's start order and the slot pool (each deck's CPU seconds from the CI run
+  of 7eb874c, signoff's first eight commands, the bench threads and priorities; not kept) gave 10.4 minutes for the
+  end of the dco bench at tt, as measured (10.5), and an end of 52.5 minutes against 56 measured; the set-up
+  before signoff (about a minute) and the benches' own Python are not in it. It put both bounds near 50 minutes:
+  the whole run's CPU on 8 cores, and
+  the loop bench at ff's path of fit, alignment and limit-cycle run (41 to 44 minutes) after its start.
+- The dco bench ran its 11 second-stage decks four at a time (WORKERS = 4), so at tt they took three rounds after
+  the two range decks, about 6.5 minutes, and that bench's end starts the loop bench at ff.
+
+### What changed
+
+- The dco bench waits on the slot pool with twelve threads, and its range runs are four decks of two bands in place
+  of two of four. Design run at tt (`CORNER=tt python3 benches/dco.py`, beside the loop bench at tt and ff): every
+  figure as in the CI run of 7eb874c (f_low 1.906, f_high 8.095, overlap 39.3 percent, target band 5 coarse 6),
+  1,390 CPU s and 54,032 points against 52,054, the range decks 80 to 102 s each, the bench's end 6.2 minutes after
+  its start against 10.5 minutes in the CI run.
+- The loop bench's oscillator fit runs each of its three stages as two decks side by side (loop.FIT_DECKS). Design
+  runs of tt, ff and ss side by side (`CORNER=C python3 benches/pll.py loop`, with the dco bench above at the start):
+  the same band, coarse and fine estimate at every corner (tt 5, 7, 28; ss 7, 12, 43; ff 2, 8, 34), and every
+  printed figure as in the CI run of 7eb874c (dj_pp_ps 1.516, 2.134, 2.378; model_error_pct 2.331, 5.448, 1.922;
+  lock cycle 289; 11 reversals judged, none wrong; no count error). At ff the fit took 5.4 minutes of wall time
+  (bands 3.1, coarse 1.0, fine 1.3, the first stage waiting on slots while the three benches started) against 5.9
+  minutes for one deck a stage in the design run of 4d25bc5; its two-deck stages cost 86 to 95, 46 and 69 to 71 CPU s
+  against 153, 65 and 104.
+- At ff the alignment runs as two decks side by side (loop.align_split): the first-code deck (release, the first code
+  held as before, one code change for the code delay, 10.55 ns) and the codes deck (the same first code held 4.2 ns,
+  then the other three codes at 2.4 ns each, 12.35 ns), in place of one of 18.95 ns. The first code's settled reading
+  comes from 5 ns after the release to the end of its hold, where the ring lies within 5 ppm of its period at ff
+  (settling marks of the design run: +15 ppm at 2 ns, -13 at 2.8, -5 at 5), and the drift marks stop before it. At tt
+  and ss the single deck stays: there the ring settles more slowly after the release. The single alignment deck in
+  the design run at ff above took 11.7 minutes of wall time and 700 CPU s. In the design run at ff with the split
+  (`CORNER=ff python3 benches/pll.py loop` alone on the machine) the fit took 4.0 minutes, the first-code deck 6.4
+  and the codes deck 7.3 minutes side by side (823 CPU s and 14,542 points for the two), and the bench 2,046 s in
+  all. The four codes read 4.998130, 5.001067, 5.003728 and 5.006830 GHz against 4.998213, 5.001038, 5.003871 and
+  5.006760 from the single deck (-17 to +14 ppm, and -29 ppm at the code that follows the shorter hold), so the
+  lock code moved from 34.633 to 34.637 and the LSB over the four from 2.849 to 2.900 MHz. The rows stayed met with
+  other figures, since the runs start from another state of the model's limit cycle: dj_pp_ps 1.703 (2.378 before),
+  model_error_pct 4.839 (1.922), lock cycle 289, 11 reversals judged and none wrong, no count error. A window of 1
+  ns in place of 1.65 ns on the single deck's codes moves a reading by up to 15 ppm, so part of the difference is
+  the reading itself.

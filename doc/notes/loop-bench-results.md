@@ -6,13 +6,16 @@ through its register port from a digital source file: reset, ACQUIRE, PRESET, FR
 reference edges 0.15 ns apart, which release the ring at 0.87 ns. The bench runs, per corner:
 
 1. Beside each other, the oscillator fit on the oscillator bench (band from bands 2 to 7, coarse code from three
-   points of the coarse curve, a fine estimate, the fine LSB and the coarse step), and the SAFF and the divider at
-   N = 16 for the model.
+   points of the coarse curve, a fine estimate, the fine LSB and the coarse step; each of these three stages as two
+   decks side by side), and the SAFF and the divider at N = 16 for the model.
 2. The alignment run on the loop deck, with the logic in force mode and the deck's own step: the ring starts at the
    estimate plus one, holds it past cycle 0 of the transistor runs, and moves through three more fine codes by
    PRESET writes. It gives the lock code on the loop deck, the ring's period after the release, the fb and cnt edges
    on which the transistor runs are placed, the delay from the reference source to ref at the SAFF, and the delay
-   from a cnt edge to the fine code at the ring, which the model takes as its code delay.
+   from a cnt edge to the fine code at the ring, which the model takes as its code delay. At ff it is two runs side
+   by side, the first code's hold with one code change, and the three other codes after a shorter hold; the first
+   code's settled frequency then comes from the end of its own hold (design note: CI run time, section The path of
+   the loop bench at ff).
 3. The reference period, moved by at most 0.0015 percent so the lock code falls on the nearest point of the 1/16
    grid, and the model's limit cycle there, on the loop deck's fine codes, code delay, SAFF and divider.
 4. Beside each other: the settling run and the three transistor runs, each started from a state of the model's

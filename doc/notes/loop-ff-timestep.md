@@ -108,3 +108,34 @@ Scratch runs under /tmp, not kept, each read in its log:
 The stop does not come from the truncation-error tolerance: with trtol back at 7 it fell on the same time point. A
 larger step stops the settling deck even at tt, 25 to 190 ps after the reference's first edge, so the larger steps
 that would cut the settling run's cost are not open either.
+
+## Stops traced in reduced decks
+
+Scratch runs under /tmp on the decks of the design runs at tt and ff (run folders build/runs/CORNER/loop), each read
+in its log and, where said, in a raw file of every node up to the stop. Not kept.
+
+- Every stop logs a time step of one eighth of ngspice's smallest step (3.125e-24 s against 2.5e-23 s, a 1e-11 part
+  of the maximum step): Newton failed at every step from the maximum down to the smallest, not once at a large one.
+  The step as such is not what fails; the time point is.
+- The ff alignment and limit-cycle decks at 2.5 ps both stop at 0.86675 ns, in the register writes, with the
+  comparator's output falling, the reference inverter's output rising and dco_reset's ramp ending. Six variants
+  (pivrel 1e-2 and 0.1, the sparse solver, gmin 1e-15, abstol 1e-14, every FinFET's thermal terminal tied to ground)
+  stop on the same time point, some with and some without singular-matrix warnings on an internal node of one
+  FinFET, so those warnings are not the cause.
+- The settling deck at tt runs its first 20 ns at 3 ps and stops at 0.25 to 0.4 ns at 3.5, 4 and 5 ps. Cut down at
+  5 ps: without the co-simulated logic and bridges it stops at 0.2525 ns with "trouble with node
+  xrefdrive.n_m0_d" under the sparse solver and runs through under KLU; under KLU with the one analog-to-digital
+  bridge on up added back (its input held at 0.7 V throughout, so it posts no event) it stops again, cause
+  unrecorded; with only the bridges on ref, cnt or the comparator's output it runs through. itl4 100, gear, reltol
+  1e-4, vntol 1e-5, abstol 1e-9, gmin 1e-9 and rshunt 1e9 leave the stop of the cut-down deck where it was; a bridge
+  input through an ideal buffer, a hysteresis band or 10 ps delays leave it too.
+- The ff settling deck stops at 2.5, 2.2, 2.0 and 1.8 ps (logs of the design runs of 24 December). Under KLU, which
+  fails its operating point at ff, and started with uic, it ran to 9.99 ns at 2.5 ps and stopped there.
+- Tying every FinFET's thermal terminal to ground (the model card has SHMOD = 0, so that node is held at zero) left
+  the tt limit-cycle deck's first 4 ns at 7,213 iterations and 88.0 against 88.2 s.
+
+What moves a stop is anything that changes the matrix or the time points (the solver, one more instance, the step),
+which fits a Newton iteration that diverges from the last accepted point at a fast edge and then restarts from its
+own last iterate; it does not fit a tolerance or a conditioning problem, since none of those options moved it. The
+cause inside ngspice or the compiled model was not found. The ff decks keep 1.6 ps, which costs the loop bench at ff
+about 1,500 CPU s and 9 minutes of its longest path against 2.5 ps (design note: CI run time).
