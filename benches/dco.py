@@ -14,7 +14,8 @@ from nenfold import dcobench, measure, spice  # noqa: E402
 SEEDS = range(1, 9)
 # Threads that wait on the slot pool, which bounds the ngspice runs of every bench on the machine. The bench's second
 # stage has 11 decks (target, latch, draws and 8 seeds); with 4 threads they ran in three rounds after the range decks,
-# and the bench at tt ended 10.5 minutes into the clean-clone CI run of 7eb874c.
+# and the bench at tt ended 10.5 minutes into the clean-clone CI run of 7eb874c; with twelve and the range in four
+# decks it ended 5.0 minutes into that of 7fefe90.
 WORKERS = 12
 TAPS = tuple(f"t{j}" for j in range(8))
 
@@ -453,8 +454,8 @@ def main():
         every_code(arguments.seeds, arguments.workers, f"dco-every-code-{arguments.seeds[0]}-{arguments.seeds[-1]}")
     else:
         # signoff starts eight bench commands at once and the loop bench at ff only when one of them ends. At tt the
-        # dco bench's short decks take the pool's slots first so that this command ends early (10.5 minutes in, in the
-        # clean-clone run of 7eb874c, where its stages follow one another); at ss and ff they come after the loop
+        # dco bench's short decks take the pool's slots first so that this command ends early (5.0 minutes in, in the
+        # clean-clone run of 7fefe90); at ss and ff they come after the loop
         # bench's runs (design note: CI run time).
         spice.os.environ.setdefault("NENFOLD_PRIORITY", "1" if spice.corner_name() == "tt" else "3")
         bench(arguments.workers)

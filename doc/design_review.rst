@@ -328,11 +328,11 @@ reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carr
      - Three short runs side by side started in lock (cycle 0 once the ring lies within 100 ppm of its settled
        period, 3.1 ns after the release at tt and 6.4 ns at ss, against 11.5 ns before), the loop decks at a 2.5 ps
        step from their step study (1.6 ps at ff, where ngspice stops on the time step at larger steps). signoff
-       starts the loop bench at ff last of the corner commands, whatever the order listed, so the dco bench's short
-       runs at tt take the pool first to free its place early, and the loop bench's runs at ff then go before all others.
-       A whole run costs 21,300 to 24,100 CPU s, 44 to 50 minutes on 8 busy cores, and the clean-clone runs of
-       65a7cfa and 7eb874c took 54 and 56 minutes: the 50 minutes are not met (pending ``ci_time``). The phase
-       generator and the faults are not in CI yet.
+       starts the loop bench at ff when the first of its first eight commands ends, whatever the order listed, so
+       the dco bench at tt takes the pool first and runs its range in four decks and its second stage at once, and
+       the loop bench at ff then runs its fit stages and, at ff only, its alignment as decks side by side. The
+       clean-clone run of 7fefe90 took 47 minutes (20,339 CPU s), against 54 and 56 for 65a7cfa and 7eb874c. The
+       phase generator and the faults are not in CI yet.
      - Clean-clone ``.ci/run`` with its CPU table by bench and corner (design note: CI: bench runs too long for
        the machine).
    * - F22

@@ -47,16 +47,17 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 Every transistor figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout).
 The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
 schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
-clone of commit 7eb874c with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER); the clean-clone run
-of 65a7cfa, which differs only in the order in which the benches' runs take the pool, printed the same figures. Both
-runs ended SIGNOFF OPEN: every failing item stands in `signoff/pending`. Power at ss and ff is printed for
+clone of commit 7fefe90 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), which ended SIGNOFF
+OPEN: every failing item stands in `signoff/pending`. The clean-clone runs of 65a7cfa and 7eb874c before it printed
+the same figures except the band overlap at ss (35.1) and the loop rows at ff (dj_pp_ps 2.378, model_error_pct
+1.922), which moved with the oscillator's range decks split in four and the alignment at ff split in two. Power at ss and ff is printed for
 reference, and the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
 | dco_range_low | dco.f_low_ghz | 1.906 | 1.134 | 3.221 | max 4.0 GHz | schematic, dco bench |
 | dco_range_high | dco.f_high_ghz | 8.095 | 5.356 | 11.76 | min 5.0 GHz | schematic, dco bench |
-| band_overlap | dco.band_overlap_pct | 39.3 | 35.1 | 45.4 | min 25 % | schematic, dco bench |
+| band_overlap | dco.band_overlap_pct | 39.3 | 35 | 45.4 | min 25 % | schematic, dco bench |
 | phase_spacing | dco.spacing_error_deg | 3.16 | 3.27 | 2.93 | max 4 deg | schematic, dco bench, 8 seeds, six codes each |
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
 | fine_carry_min (own) | dco.fine_carry_min_lsb | 0.34 | 0.48 | 0.414 | min 0.2 LSB | schematic, dco bench, 8 seeds |
@@ -64,9 +65,9 @@ reference, and the row holds at tt.
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, held over the last 32 of 430 cycles |
 | lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | oscillator edges a reference cycle against N, three transistor runs |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | max 0, 8 reversals needed | 11 reversals pooled over the three transistor runs at each corner |
-| limit_cycle_dj | loop.dj_pp_ps | 1.516 | 2.134 | 2.378 | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more |
+| limit_cycle_dj | loop.dj_pp_ps | 1.516 | 2.134 | 1.703 | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more |
 | power | loop.power_mw | 7.902 | (5.368) | (12.65) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
-| model_agreement | loop.model_error_pct | 2.331 | 5.448 | 1.922 | max 20 % | step run against the model from the same state |
+| model_agreement | loop.model_error_pct | 2.331 | 5.448 | 4.839 | max 20 % | step run against the model from the same state |
 | cold_start_lock | model.lock_time_us | 2.755 | 2.55 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
 | random_jitter | model.rj_ps | (0.3837) | 0.5826 | (0.2894) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
 | acquisition_bandwidth | model.acq_bandwidth_mhz | 24.84 | 23.34 | 24.85 | max 31 MHz | model, widest gear before tracking |
@@ -96,24 +97,33 @@ decks at ff stop on the time step). The alternation run has 10 cycles and the se
 The transistors run at the lock-code fraction that a reference period moved by at most 0.0015 percent reaches, the
 nearest point of the 1/16 grid, because that move shifts the lock code by only about 1/32 LSB and cannot reach the
 model's worst fraction (design note: Transistor run off the model's worst grid fraction). The bench prints the
-model's worst DJ over 64 fractions of the loop deck's own figures beside dj_pp_ps (2.644, 2.739 and 2.681 ps at tt, ss and
+model's worst DJ over 64 fractions of the loop deck's own figures beside dj_pp_ps (2.644, 2.739 and 2.722 ps at tt, ss and
 ff in the run above).
 
 ### CI time
 
-The clean-clone `.ci/run` of commit 7eb874c took 3,361 s (56 minutes) on this 8-core machine, and that of 65a7cfa
-3,236 s (54 minutes); both ended SIGNOFF OPEN with exit 0. That is over the 50 minutes allowed (pending `ci_time`).
-Both ended with the loop bench at ff, which takes 41 to 44 minutes of wall time beside the other benches, and which
-signoff started only when another bench command ended, 10.5 and 12 minutes in, whatever the order listed or the
-minutes given. The whole run spent 21,298 and 24,128 s of CPU time: dco 1,265 to 1,862 s a corner, model 961 to
-1,164, loop 4,102 to 4,789 at tt and ss and 6,080 to 6,305 at ff, logic 16 to 18. The table by bench and corner, and
-what would shorten the loop bench at ff, are in the design note on CI run time.
+The clean-clone `.ci/run` of commit 7fefe90 with an empty HOME took 2,822 s (47 minutes 2 seconds; 20,339 s of user
+CPU) on this 8-core machine and ended SIGNOFF OPEN with exit 0, within the 50 minutes allowed (the aim is 30). The
+benches began 49 s after the start; signoff started the dco, model and loop benches at tt and ss and the dco and model
+benches at ff at once, and the loop bench at ff when the dco bench at tt ended, 5.0 minutes in (10.5 and 12 in the
+runs of 7eb874c and 65a7cfa, which took 56 and 54 minutes). The loop bench at ff then ran its fit in 4.6 minutes,
+its alignment in two decks side by side in 6.1 and its transistor runs in 30.5, and ended last, 46.2 minutes in.
+
+| bench | tt CPU s | ss CPU s | ff CPU s | ended (minutes after the benches began), tt, ss, ff |
+|---|---|---|---|---|
+| dco | 1,293 | 1,168 | 1,445 | 5.0, 11.5, 30.6 |
+| model | 932 | 881 | 1,102 | 44.1, 40.6, 44.1 |
+| loop | 3,809 | 3,758 | 5,943 | 36.9, 36.2, 46.2 |
+| logic | 14 (no corner) | | | 11.8 |
+
+The table with time points and the loop bench's parts, and the trials behind it, are in the design note on CI run
+time. A run whose CPU time is that of 7eb874c (24,128 s) would need 50 minutes on 8 busy cores, so the margin rests
+on the machine's speed as well.
 
 ### What stays open
 
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
-- The CI time: 54 and 56 minutes in the clean-clone runs of 65a7cfa and 7eb874c, against 50.
 - The coarse carry (F20, F22 and F23 of the design review): a fixed 32-LSB carry leaves a step that the tracking
   gear follows only at its integral rate.
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.

@@ -378,7 +378,7 @@ build/signoff/nenfold/spec/BENCH/CORNER of that clone:
 The loop bench at ff: fit 417 CPU s, alignment 716, settling run 1,079, limit-cycle, alternation and step runs
 1,395, 1,169 and 1,163.
 
-## Where the CI time stands
+## Where the CI time stood after 7eb874c
 
 Neither run met the 50 minutes: 54 minutes for 65a7cfa and 56 for 7eb874c. Both ended when the loop bench at ff
 ended, and that bench takes 41 to 44 minutes of wall time beside the others and starts 10 to 12 minutes in, because
@@ -403,14 +403,15 @@ minutes on 8 cores, so the start order alone does not decide it. What would shor
   stays as it is. The loop bench at ff starts when the first of the eight ends.
 - Contention. The dco bench's seed-1 deck at tt from the CI run of 7eb874c (3,931 points) took 94.5 s alone on this
   machine and 92 to 105 s (mean 99) with eight copies side by side, against 133 s in that CI run. Eight ngspice runs
-  at once cost about 5 percent more each; the 13 percent between the CI runs of 65a7cfa and 7eb874c (21,298 and
-  24,128 CPU s for the same decks) came from the machine, not from the pool.
+  at once cost about 5 percent more each here, so most of the 13 percent between the CI runs of 65a7cfa and 7eb874c
+  (21,298 and 24,128 CPU s for the same decks), and of the 41 percent on this deck, does not come from the number of
+  runs at once; where it comes from was not traced.
 - Schedule. A scratch estimate of signoff's start order and the slot pool (each deck's CPU seconds from the CI run
   of 7eb874c, signoff's first eight commands, the bench threads and priorities; not kept) gave 10.4 minutes for the
   end of the dco bench at tt, as measured (10.5), and an end of 52.5 minutes against 56 measured; the set-up
   before signoff (about a minute) and the benches' own Python are not in it. It put both bounds near 50 minutes:
-  the whole run's CPU on 8 cores, and
-  the loop bench at ff's path of fit, alignment and limit-cycle run (41 to 44 minutes) after its start.
+  the whole run's CPU on 8 cores, and the loop bench at ff's path of fit, alignment and limit-cycle run (41 to 44
+  minutes) after its start.
 - The dco bench ran its 11 second-stage decks four at a time (WORKERS = 4), so at tt they took three rounds after
   the two range decks, about 6.5 minutes, and that bench's end starts the loop bench at ff.
 
@@ -445,3 +446,42 @@ minutes on 8 cores, so the start order alone does not decide it. What would shor
   model_error_pct 4.839 (1.922), lock cycle 289, 11 reversals judged and none wrong, no count error. A window of 1
   ns in place of 1.65 ns on the single deck's codes moves a reading by up to 15 ppm, so part of the difference is
   the reading itself.
+
+## The clean-clone run of 7fefe90
+
+`.ci/run` on a clean clone of commit 7fefe90 with an empty HOME on this 8-core machine took 2,822 s (47 minutes 2
+seconds; 20,339 s of user CPU, 7.2 cores busy on average) and ended SIGNOFF OPEN with exit 0: the CI time is met.
+Every row met before was met again. signoff began the benches 49 s after the start (02:11:11), started the loop bench
+at ff when the dco bench at tt ended, 5.0 minutes in, and the logic bench when the dco bench at ss ended. The loop
+bench at ff ended last. Run folders build/signoff/nenfold/spec/BENCH/CORNER of that clone; start and end are the times
+of each command's command.log.cmd and command.log:
+
+| bench | corner | CPU s | time points | wall s | started | ended |
+|---|---|---|---|---|---|---|
+| dco | tt | 1,293 | 54,032 | not printed | 02:11 | 02:16 |
+| dco | ss | 1,168 | 54,053 | not printed | 02:11 | 02:22 |
+| dco | ff | 1,445 | 60,531 | not printed | 02:11 | 02:41 |
+| model | tt | 932 | 107,668 | 2,644 | 02:11 | 02:55 |
+| model | ss | 881 | 110,185 | 2,435 | 02:11 | 02:51 |
+| model | ff | 1,102 | 138,903 | 2,647 | 02:11 | 02:55 |
+| loop | tt | 3,809 | 678,929 | 2,212 | 02:11 | 02:48 |
+| loop | ss | 3,758 | 682,626 | 2,173 | 02:11 | 02:47 |
+| loop | ff | 5,943 | 1,175,628 | 2,472 | 02:16 | 02:57 |
+| logic | no corner | 14 | | | 02:23 | 02:23 |
+
+The loop bench's parts (CPU s): fit 333, 308 and 371; alignment 373, 344 and 645 (two decks at ff); settling run
+623, 623 and 1,158; limit-cycle run 849, 842 and 1,248; alternation run 730, 736 and 1,082; step run 738, 738 and
+1,060, at tt, ss and ff. At ff the fit took 4.6 minutes of wall time, the alignment 6.1 and the transistor runs 30.5
+after it. The dco bench at ff printed 60,531 time points against 55,530 before: its range decks, four in place of
+two, account for about 2,000 of them; the rest was not looked into.
+
+Every figure was that of the runs of 65a7cfa and 7eb874c except the band overlap at ss (35.0 against 35.1, the range
+decks split) and the loop bench at ff, which ran from the split alignment's lock code (34.637 against 34.633):
+dj_pp_ps 1.703 against 2.378, model_error_pct 4.839 against 1.922, the model's worst DJ 2.722 against 2.681 ps;
+lock at cycle 289, 11 reversals judged and none wrong, no count error, as before.
+
+The run's CPU time was 16 percent below that of 7eb874c although its decks printed more time points (the split
+decks, and the loop bench at ff 1,175,628 against 1,054,202), so a time point cost less on the machine in this run. At the CPU time of the run of 7eb874c the same work would need about 50 minutes on 8 busy
+cores: the 47 minutes hold with a margin of 3, and the aim of 30 is not reached. What would lower the CPU time itself
+is unchanged: a step above 1.6 ps at ff (design note: Loop decks at ff stop on the time step) and transistor runs
+started from saved node voltages in place of their 4 ns start.

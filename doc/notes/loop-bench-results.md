@@ -137,6 +137,16 @@ reversals judged in it and 11 pooled at every corner, none wrong. At ff: lock co
 and -0.301 ps, locked at cycle 289, dj_pp_ps 2.378, model_error_pct 1.922, count_errors 0, power 12.65 mW. Every
 loop row was met at tt, ss and ff (design note: CI run time, for the CPU and wall time).
 
+## CI run of 7fefe90
+
+The clean-clone CI run of 7fefe90 (SIGNOFF OPEN, 47 minutes, design note: CI run time) printed the figures of the
+runs of 65a7cfa and 7eb874c at tt and ss. At ff, where the alignment now runs as two decks side by side, the loop
+deck's codes read 4.998130 to 5.006830 GHz, the lock code 34.637 and the LSB over the four codes 2.900 MHz (34.633
+and 2.849 before), and the runs started from another state of the model's limit cycle: dj_pp_ps 1.703, drift within
+0.2 ps a cycle, model_error_pct 4.839, the model's worst DJ 2.722 ps, lock at cycle 289, 11 reversals judged and
+none wrong, no count error. The design run at ff of the same change (run folder build/runs/ff/loop, not kept)
+printed the same figures.
+
 ## Earlier bench
 
 Until commit 31176ca the bench ran two transistor runs of 26 cycles from the lock code with fb 5 ps late, judged
