@@ -455,8 +455,7 @@ def main():
     else:
         # signoff starts eight bench commands at once and the loop bench at ff only when one of them ends. At tt the
         # dco bench's short decks take the pool's slots first so that this command ends early (5.0 minutes in, in the
-        # clean-clone run of 7fefe90); at ss and ff they come after the loop
-        # bench's runs (design note: CI run time).
+        # clean-clone run of 7fefe90); at ss and ff they come after the loop bench's runs (design note: CI run time).
         spice.os.environ.setdefault("NENFOLD_PRIORITY", "1" if spice.corner_name() == "tt" else "3")
         bench(arguments.workers)
 

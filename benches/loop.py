@@ -63,7 +63,7 @@ ALIGN_CODES = (1, 2, 0, 3, 1)                   # from the oscillator bench's es
                                                 # loop deck ran 0.5 to 3.3 LSBs slower than that bench at tt, ss, ff
 # At ff the alignment runs as two decks side by side, because there its single deck of about 19 ns at the corner's
 # smallest step held the loop bench, the longest path of CI, for 11 to 12 minutes. The ring settles there within 15
-# ppm of its period 2 ns after the release and within 5 ppm by 5 ns (design run at ff of a79144c), so the first code's
+# ppm of its period 2 ns after the release and within 5 ppm by 5 ns (clean-clone CI run of 7eb874c), so the first code's
 # settled reading comes from the end of its own hold instead of a slot at the end of the run:
 # - the first-code deck holds ALIGN_FIRST_CODE and makes the one code change that gives the code delay;
 # - the codes deck starts on the same code, holds it ALIGN_SPLIT_HOLD and then takes the others ALIGN_SLOT each.

@@ -424,12 +424,17 @@ minutes on 8 cores, so the start order alone does not decide it. What would shor
   its start against 10.5 minutes in the CI run.
 - The loop bench's oscillator fit runs each of its three stages as two decks side by side (loop.FIT_DECKS). Design
   runs of tt, ff and ss side by side (`CORNER=C python3 benches/pll.py loop`, with the dco bench above at the start):
-  the same band, coarse and fine estimate at every corner (tt 5, 7, 28; ss 7, 12, 43; ff 2, 8, 34), and every
-  printed figure as in the CI run of 7eb874c (dj_pp_ps 1.516, 2.134, 2.378; model_error_pct 2.331, 5.448, 1.922;
-  lock cycle 289; 11 reversals judged, none wrong; no count error). At ff the fit took 5.4 minutes of wall time
+  the same band, coarse and fine estimate at every corner (tt 5, 7, 28; ss 7, 12, 43; ff 2, 8, 34), and the figures
+  compared with the CI run of 7eb874c the same there (lock code 29.88, 46.279, 34.633; dj_pp_ps 1.516, 2.134, 2.378;
+  model_error_pct 2.331, 5.448, 1.922; lock cycle 289; 11 reversals judged, none wrong; no count error). The other
+  printed figures of those runs were not compared. At ff the fit took 5.4 minutes of wall time
   (bands 3.1, coarse 1.0, fine 1.3, the first stage waiting on slots while the three benches started) against 5.9
   minutes for one deck a stage in the design run of 4d25bc5; its two-deck stages cost 86 to 95, 46 and 69 to 71 CPU s
   against 153, 65 and 104.
+- The slot pool removes the ticket of a waiter whose process has died. Tickets of benches killed while they
+  waited (48 of them in the pool's folder on this machine, left by stopped runs) were passed over only because
+  their process numbers were not alive; a later process given one of those numbers would have made such a ticket
+  count again as a live waiter ahead of others (tests/test_slot_pool.py).
 - At ff the alignment runs as two decks side by side (loop.align_split): the first-code deck (release, the first code
   held as before, one code change for the code delay, 10.55 ns) and the codes deck (the same first code held 4.2 ns,
   then the other three codes at 2.4 ns each, 12.35 ns), in place of one of 18.95 ns. The first code's settled reading

@@ -143,8 +143,11 @@ The clean-clone CI run of 7fefe90 (SIGNOFF OPEN, 47 minutes, design note: CI run
 runs of 65a7cfa and 7eb874c at tt and ss. At ff, where the alignment now runs as two decks side by side, the loop
 deck's codes read 4.998130 to 5.006830 GHz, the lock code 34.637 and the LSB over the four codes 2.900 MHz (34.633
 and 2.849 before), and the runs started from another state of the model's limit cycle: dj_pp_ps 1.703, drift within
-0.2 ps a cycle, model_error_pct 4.839, the model's worst DJ 2.722 ps, lock at cycle 289, 11 reversals judged and
-none wrong, no count error. The design run at ff of the same change (run folder build/runs/ff/loop, not kept)
+0.2 ps a cycle (0.007), model_error_pct 4.839, the model's worst DJ 2.722 ps, lock at cycle 289, 11 reversals
+judged and none wrong, no count error. The runs started in the limit cycle as planned: the first decision came
+-1.064 ps from the threshold in the limit-cycle run against -0.998 planned, and -1.705 against -1.519 in the
+alternation and step runs, each read fb early as the model has it; the limit-cycle run's window held 4 reversals,
+and its decisions turned between -0.52 and -0.38 ps against the -0.30 ps measured in the loop's setup. The design run at ff of the same change (run folder build/runs/ff/loop, not kept)
 printed the same figures.
 
 ## Earlier bench
