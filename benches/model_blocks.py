@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from nenfold import dcobench, divider_measure, measure, spice  # noqa: E402
 from nenfold.model import isf as isf_measure  # noqa: E402
+from nenfold.model import dco as dco_model  # noqa: E402
 from nenfold.model import noise  # noqa: E402
 import divider as divider_bench  # noqa: E402
 import saff_loop  # noqa: E402
@@ -30,6 +31,12 @@ WINDOW_PERIODS = 1.4                            # merged tap edges need just ove
 LOW_EDGE_GHZ = {"tt": 1.91, "ss": 1.13, "ff": 3.23}  # lowest band's lowest code, oscillator bench
 BAND_RATIO = 1.18                               # band mid to band mid
 COARSE_RATIO = 1.015
+
+# COARSE CARRY DECKS
+# The mismatch decks give differences of two adjacent slots, which moved by 0.1 LSB or less at a 3 ps step against
+# 1.5 ps (design note: Coarse carry).
+CARRY_SEEDS = tuple(range(1, 9))                 # the oscillator bench's mismatch seeds
+CARRY_SEED_STEPS = (3e-12,) + dcobench.STEPS
 
 # IMPULSE SENSITIVITY DECK
 KICKS = 20
@@ -85,9 +92,11 @@ def ring_body():
     return "\n".join(lines)
 
 
-def flat_deck(codes, slots, extra="", vectors=TAPS, step=dcobench.STEPS[0], from_initial=False):
+def flat_deck(codes, slots, extra="", vectors=TAPS, step=dcobench.STEPS[0], from_initial=False, mismatch=0,
+              seed=None):
     """The oscillator bench's deck with the oscillator written out flat, plus extra elements."""
-    text, starts, stop = dcobench.deck(codes, slots, vectors=vectors, step=step, from_initial=from_initial)
+    text, starts, stop = dcobench.deck(codes, slots, vectors=vectors, step=step, from_initial=from_initial,
+                                       mismatch=mismatch, seed=seed)
     text, count = re.subn(r"(?m)^Xdco .*$", lambda _: ring_body(), text)
     if count != 1:
         raise ValueError("the frequency deck has no single oscillator instance")
@@ -97,17 +106,17 @@ def flat_deck(codes, slots, extra="", vectors=TAPS, step=dcobench.STEPS[0], from
     return text, starts, stop
 
 
-def simulate(codes, slots, folder, name, extra="", vectors=TAPS):
+def simulate(codes, slots, folder, name, extra="", vectors=TAPS, steps=dcobench.STEPS, mismatch=0, seed=None):
     """Run a flat deck, with a smaller step only after a step-size abort; returns the waveform and run figures."""
     folder = Path(folder)
 
     # As in the oscillator bench, an operating point that fails (seen at ff and at ss cold) or a first time point
     # after it is run again from the reset state, at every step in turn.
-    attempts = [(False, step) for step in dcobench.STEPS]
+    attempts = [(False, step) for step in steps]
     number = 0
     while True:
         from_initial, step = attempts[number]
-        text, starts, stop = flat_deck(codes, slots, extra, vectors, step, from_initial)
+        text, starts, stop = flat_deck(codes, slots, extra, vectors, step, from_initial, mismatch, seed)
         try:
             log = spice.run(text, folder, name)
             break
@@ -115,7 +124,7 @@ def simulate(codes, slots, folder, name, extra="", vectors=TAPS):
             message = str(error)
             no_point = ("op failed" in message or "initial timepoint" in message) and not from_initial
             if no_point:
-                attempts = attempts[:number + 1] + [(True, step) for step in dcobench.STEPS]
+                attempts = attempts[:number + 1] + [(True, step) for step in steps]
             if not (no_point or "Timestep too small" in message) or number == len(attempts) - 1:
                 raise
             (folder / f"{name}.log").rename(folder / f"{name}.attempt{number + 1}.log")
@@ -160,26 +169,56 @@ def target_code(bands):
 
 
 def measure_table(folder, band, coarses, carry, f_mid, name="table"):
-    """Frequency of fine 0 and 63 at each coarse code given, and of fine 31 and 32 at the carry coarse, with the
-    code buffer's delay from its input to its output."""
+    """Frequency of the fine codes that a coarse carry joins (28 and 60) at each coarse code given, and of fine 31
+    and 32 at the carry coarse, with the code buffer's delay from its input to its output."""
     vdd = spice.parameters()["vdd"]
+    low, high = dco_model.CARRY_CODES
     codes = []
     for coarse in coarses:
-        codes += [(band, coarse, 0), (band, coarse, 63)]
+        codes.append((band, coarse, low))
         if coarse == carry:
             codes += [(band, coarse, 31), (band, coarse, 32)]
+        codes.append((band, coarse, high))
     slots = [slot_for(0.85 * f_mid * COARSE_RATIO ** (coarse - 8), CODE_SETTLE) for _, coarse, _ in codes]
     slots[0] += FIRST_SETTLE
     wave, starts, stop, points = simulate(codes, slots, folder, name, vectors=TAPS + ("sf5", "f5"))
     table = dict(zip(codes, slot_frequencies(wave, starts, stop, vdd, CODE_SETTLE)))
 
-    # f5 switches at every change between fine 0 and 63
+    # f5 switches at every change between fine 28 and 60
     source = measure.crossings(wave["time"], wave["sf5"], vdd / 2, "rise")
     buffered = measure.crossings(wave["time"], wave["f5"], vdd / 2, "rise")
     delays = [buffered[buffered > edge][0] - edge for edge in source if numpy.any(buffered > edge)]
     if not delays:
         raise ValueError(f"the fine code line never switched in {folder}")
     return table, float(numpy.median(delays)), points
+
+
+# COARSE CARRY UNDER MISMATCH
+
+def carry_boundaries(coarse):
+    """One boundary (coarse code c to c + 1) of each kind, nearest coarse: a carry from c sets the bit above its
+    trailing ones and clears them, so the four kinds change one to four coarse bits."""
+    found = []
+    for kind in range(4):
+        codes = [c for c in range(dcobench.COARSE_MAX) if dco_model.boundary_kind(c) == kind]
+        found.append(min(codes, key=lambda c: (abs(c - coarse), c)))
+    return sorted(found)
+
+
+def measure_carry_seed(folder, band, boundaries, f_mid, seed, steps=CARRY_SEED_STEPS):
+    """Frequencies of the two codes that each boundary's carry joins, (c, 60) and (c + 1, 28), under the mismatch of
+    one seed (none for seed 0)."""
+    vdd = spice.parameters()["vdd"]
+    low, high = dco_model.CARRY_CODES
+    codes = []
+    for coarse in boundaries:
+        codes += [(band, coarse, high), (band, coarse + 1, low)]
+    slots = [slot_for(0.85 * f_mid * COARSE_RATIO ** (coarse - 8), CODE_SETTLE) for _, coarse, _ in codes]
+    slots[0] += FIRST_SETTLE
+    wave, starts, stop, points = simulate(codes, slots, folder, f"seed{seed}", steps=steps, mismatch=int(seed > 0),
+                                          seed=seed or None)
+    found = dict(zip(codes, slot_frequencies(wave, starts, stop, vdd, CODE_SETTLE)))
+    return [[coarse, found[(band, coarse, high)], found[(band, coarse + 1, low)]] for coarse in boundaries], points
 
 
 # IMPULSE SENSITIVITY
@@ -395,6 +434,9 @@ def measure_dco(folder, pool, then=None):
     f_mid = bands[band]
     lower = pool.submit(measure_table, folder / "table_low", band, range(0, 8), coarse, f_mid, "table_low")
     upper = pool.submit(measure_table, folder / "table_high", band, range(8, 16), coarse, f_mid, "table_high")
+    boundaries = carry_boundaries(coarse)
+    seeds = {seed: pool.submit(measure_carry_seed, folder / "carry", band, boundaries, f_mid, seed)
+             for seed in CARRY_SEEDS}
     kicked = pool.submit(measure_isf, folder / "isf", (band, coarse, 32), f_mid * COARSE_RATIO ** (coarse - 8))
     sensitivity = kicked.result()
     supply = pool.submit(measure_supply_noise, folder / "supply_noise",
@@ -408,10 +450,16 @@ def measure_dco(folder, pool, then=None):
         points += counted
     supply_white, supply_flicker = supply.result()
     points += sensitivity.pop("points")
+    carry_seeds = []
+    for seed, future in seeds.items():
+        found, counted = future.result()
+        carry_seeds.append({"seed": seed, "boundaries": found})
+        points += counted
     table.update({(b, 8, 32): f for b, f in bands.items()})
     return {"target_band": band, "carry_coarse": coarse,
             "table": [[*code, f] for code, f in sorted(table.items())],
-            "codebuf_delay": float(numpy.mean(delays)), "isf": sensitivity, "ring_noise": ring,
+            "codebuf_delay": float(numpy.mean(delays)), "carry_seeds": carry_seeds, "isf": sensitivity,
+            "ring_noise": ring,
             "supply_noise": {"white": supply_white, "flicker": supply_flicker}}, points
 
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from nenfold import spice  # noqa: E402
+from nenfold.model import dco as dco_model  # noqa: E402
 from nenfold.model import step, study  # noqa: E402
 from nenfold.model.figures import Figures  # noqa: E402
 from nenfold.model.loop import F_REF, Crossing, Gears  # noqa: E402
@@ -23,12 +24,13 @@ import model_blocks  # noqa: E402
 # GEARS
 # Chosen with the model at tt, ss and ff (doc/model.md, Gears). kp counts quarter LSBs. The acquisition gear and
 # the steps of the shift apply each decision one reference cycle late, which brings their crossover under 31 MHz.
-TRACKING = Gear(kp=1, ki_shift=6)
+TRACKING = Gear(kp=1, ki_shift=6, ramp=9)
 ACQUISITION = Gear(kp=48, ki_shift=1, latency=1)
 ACQUISITION_CYCLES = 160
 SHIFT_CYCLES = 16                               # updates in each step of the shift to the tracking gear
 CROSSING = Crossing()                           # the RTL's: every cnt edge reads the latest reference edge's codes
 GEARS = Gears(ACQUISITION, TRACKING, ACQUISITION_CYCLES, SHIFT_CYCLES)
+HARD_CARRY = Gears(ACQUISITION, Gear(TRACKING.kp, TRACKING.ki_shift), ACQUISITION_CYCLES, SHIFT_CYCLES)
 
 # RUNS
 RATIO = 16                                      # 5 GHz
@@ -43,6 +45,8 @@ CARRY_FRACTIONS = numpy.arange(16) / 16
 STEP_BEFORE = 8                                 # step response: cycles before the step
 STEP_AFTER = 30                                 # and after it, as the loop bench's transistor run needs them
 STEP_MEASURED = 72                              # cycles after the step for the bench's own step figures
+CARRY_LIMIT = 7e-12                             # the plan's worst DJ with carries, under the 8 ps row
+CARRY_SIZES = numpy.arange(1.0, 10.5, 1.0)      # carry errors tried for the tolerance, LSB
 
 
 def report(name, value, digits=4):
@@ -116,6 +120,53 @@ def deterministic_jitter(figures):
     return values, FRACTIONS[worst], grid, carry
 
 
+def coarse_carry_report(figures, source):
+    """TIE through a first crossing of every coarse boundary, both ways, on the measured table and under each
+    mismatch seed, the same with the blend left out, and the carry tolerance."""
+    seeds = sorted(figures.carry_seeds)
+    if seeds != list(model_blocks.CARRY_SEEDS):
+        raise ValueError(f"carry boundaries measured under seeds {seeds}, not {list(model_blocks.CARRY_SEEDS)}")
+    tables = {0: figures.dco.carry_errors()}
+    tables.update({seed: dco_model.seed_carry_errors(figures.dco, figures.carry_seeds[seed]) for seed in seeds})
+    sweeps = {seed: study.carry_sweep(figures, RATIO, GEARS, CROSSING, errors) for seed, errors in tables.items()}
+    worst = max(sweeps, key=lambda seed: sweeps[seed].max())
+    boundary, column = numpy.unravel_index(int(numpy.argmax(sweeps[worst])), sweeps[worst].shape)
+    hard = study.carry_sweep(figures, RATIO, HARD_CARRY, CROSSING, tables[0])
+    _, lock_coarse, _ = figures.dco.lock_code(RATIO * F_REF)
+    boundary_at = min(lock_coarse, 14)
+    tolerance, tried = study.carry_tolerance(figures, RATIO, GEARS, CROSSING, CARRY_LIMIT, boundary_at, CARRY_SIZES)
+    seeded = numpy.array([tables[seed] for seed in seeds])
+
+    note(f"carry_error_*: frequency step of a carry from fine {dco_model.CARRY_CODES[1]} of coarse c to fine "
+         f"{dco_model.CARRY_CODES[0]} of c + 1, in fine LSBs, over the 15 boundaries of the measured table and, for "
+         f"the seeds, with each seed's departure at its measured boundary of each kind ({len(seeds)} mismatch seeds); "
+         f"{source}")
+    report("carry_error_min_lsb", tables[0].min(), 3)
+    report("carry_error_max_lsb", tables[0].max(), 3)
+    report("carry_error_seed_min_lsb", seeded.min(), 3)
+    report("carry_error_seed_max_lsb", seeded.max(), 3)
+    note(f"dj_carry_ps: model, noiseless, N = 16, peak-to-peak TIE in lock through a first crossing of every coarse "
+         f"boundary, up and down, the oscillator drifting {study.CARRY_RATE * 1024:g}/1024 LSB a cycle, carries "
+         f"blended over 2^{TRACKING.ramp} cycles, worst of the measured table and the {len(seeds)} seeds; {source}")
+    report("dj_carry_ps", sweeps[worst].max() * 1e12, 4)
+    report("dj_carry_nominal_ps", sweeps[0].max() * 1e12, 4)
+    report("dj_carry_worst_seed", worst)
+    report("dj_carry_worst_boundary", int(boundary))
+    report("dj_carry_worst_direction", 1 if column == 0 else -1)
+    note("dj_carry_hard_ps: the same through every boundary of the measured table with the blend left out, each "
+         "carry switching every cnt slot at once")
+    report("dj_carry_hard_ps", hard.max() * 1e12, 4)
+    note(f"carry_tolerance_lsb: the largest carry error of {CARRY_SIZES[0]:g} to {CARRY_SIZES[-1]:g} LSB (both "
+         f"signs) whose TIE through the boundary from coarse {boundary_at}, both ways, stays under "
+         f"{CARRY_LIMIT * 1e12:g} ps, with the detector's offset and hysteresis measured in the loop's setup; "
+         f"dj_carry_tolerance_ps is the TIE at that error")
+    report("carry_tolerance_lsb", tolerance, 3)
+    at = [tried[size] for size in (-tolerance, tolerance) if size in tried]
+    report("dj_carry_tolerance_ps", max(at) * 1e12 if at else 99.0, 4)
+    for size in sorted(tried):
+        report(f"dj_carry_at_{'m' if size < 0 else 'p'}{abs(size):g}_ps", tried[size] * 1e12, 4)
+
+
 def bandwidths(figures):
     """Linearised bandwidth of every gear (the acquisition gear, each step of the shift and the tracking gear), with
     the detector gain from the rms phase error of a run with noise in that gear, and the tracking loop for the
@@ -183,9 +234,12 @@ def model_report(figures, folder):
     report("dj_worst_fraction", fraction, 4)
     report("dj_grid_worst_ps", grid.max() * 1e12, 4)
     report("dj_grid_worst_fraction", float(numpy.argmax(grid)) / study.GRID, 4)
-    note(f"dj_carry_ps: as dj_worst_ps with the step across every fine carry set to {CARRY_LSB} LSB and the lock "
-         f"code swept over fine {CARRY_CODES[0]} to {CARRY_CODES[-1] + 1}")
-    report("dj_carry_ps", carry * 1e12, 4)
+    note(f"dj_fine_carry_ps: as dj_worst_ps with the step across every fine carry set to {CARRY_LSB} LSB and the "
+         f"lock code swept over fine {CARRY_CODES[0]} to {CARRY_CODES[-1] + 1}")
+    report("dj_fine_carry_ps", carry * 1e12, 4)
+
+    coarse_carry_report(figures, source)
+    part("carry")
 
     gears = bandwidths(figures)
     part("bandwidth")
@@ -268,6 +322,10 @@ def main():
         import pll_loop
         return pll_loop.run_bench(arguments.lock, arguments.fit, arguments.tmax or loop.TMAX,
                              tuple(arguments.only or pll_loop.RUNS))
+    # The model bench ended about 2 minutes before the loop bench at ff in the clean-clone run of 7fefe90, behind
+    # every other bench's decks. With its mismatch decks it takes the pool beside the loop bench at tt and ss, which
+    # ended 9 minutes earlier than that (design note: CI run time).
+    spice.os.environ.setdefault("NENFOLD_PRIORITY", "2")
     folder = spice.run_folder("model")
     print(f"run folder {folder}")
     began = time.time()

@@ -278,8 +278,7 @@ Review of the loop on the whole logic
 
 The loop bench on the whole logic was reviewed with its CI runs, and the changes to the plan were reviewed once
 more with a noiseless model of the tracking gear that includes a detector hysteresis. F17 to F21 come from the first
-reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carry and stay open (pending
-``coarse_carry``).
+reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carry (design note: Coarse carry).
 
 .. list-table::
    :header-rows: 1
@@ -320,8 +319,15 @@ reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carr
      - A coarse carry of exactly 32 fine LSBs leaves a frequency step of -0.44 to +1.11 LSB, far over what the
        tracking gear follows.
      - serious
-     - Not fixed yet.
-     - Open (pending ``coarse_carry``).
+     - The tracking gear blends each carry over the cnt slots: the share of slots on the code before the carry falls
+       by 2^-9 a cycle, so the carry error reaches the oscillator as a 512-cycle ramp that the integral follows, and
+       the gear carries 7 LSB further in so that the old code's fine word holds. The coarse unit grew from 8 to 9
+       fins, which brings the coarse step from about 29 to about 32 fine LSBs at every corner.
+     - Model bench ``dj_carry_ps`` (project row ``dj_carry``, at most 8 ps) at tt, ss and ff through a first
+       crossing of every boundary both ways on the measured table and under 8 mismatch seeds, beside
+       ``dj_carry_hard_ps`` with the blend left out. Logic-bench cases ``carry_blend_29_5`` and
+       ``carry_blend_31_7`` (lock held and the phase within 8 ps through two carries up and two down).
+       ``tests/test_model_rtl_filter.py`` compares the RTL's blend with the model's at every cnt slot.
    * - F21
      - CI could not reach 50 minutes with two long transistor runs a corner.
      - serious
@@ -338,13 +344,21 @@ reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carr
    * - F22
      - The first carry at a boundary is not bounded.
      - serious
-     - Not fixed yet.
-     - Open (pending ``coarse_carry``).
+     - The blend needs nothing learned or measured before a carry, so a first crossing in lock is bounded like every
+       other. The mismatch of the coarse bits that a carry changes is measured under the oscillator bench's 8 seeds
+       at one boundary of each kind and carried to every boundary of that kind. Measuring the carry through the loop
+       was weighed and left, because at the lock frequency only the boundary beside the lock code can be held on
+       both sides.
+     - Model bench ``dj_carry_ps`` over the 8 seeds and ``carry_error_seed_min_lsb``, ``carry_error_seed_max_lsb``;
+       logic-bench case ``carry_hard_every_boundary``, which crosses all 15 boundaries with the blend left out and
+       finds at each carry the excursion the model gives.
    * - F23
      - The carry tolerance of 0.6 LSB was too loose.
      - medium
-     - Not fixed yet.
-     - Open (pending ``coarse_carry``).
+     - The tolerance is the largest carry error whose TIE through a first crossing, both ways, stays under 7 ps at
+       ss with the detector measured in the loop's setup, tried from 1 to 10 LSB of both signs.
+     - Model bench ``carry_tolerance_lsb`` and ``dj_carry_tolerance_ps`` at ss, beside the measured
+       ``carry_error_seed_min_lsb`` and ``carry_error_seed_max_lsb``.
    * - F24
      - Two 14-cycle runs could not supply the patterns and reversals their figures need.
      - serious

@@ -68,7 +68,7 @@ REGISTERS = {
     "CODES": (12, (("band", 2, 0, None), ("coarse", 6, 3, None), ("integer", 12, 7, None))),
     "INTEGRAL": (13, (("integral", 13, 0, None),)),
     "COUNT": (14, (("count", 9, 0, None),)),
-    "SHIFT": (15, (("shift_length", 7, 0, 16), ("acquire_late", 8, 8, 1))),
+    "SHIFT": (15, (("shift_length", 7, 0, 16), ("acquire_late", 8, 8, 1), ("carry_ramp", 12, 9, 9))),
 }
 
 MODES = {"cold_start": 0, "track": 1, "force": 2, "power_down": 3}

@@ -42,6 +42,7 @@ module nenfold_logic (
     logic [11:0] acquire_length;
     logic [7:0]  shift_length;
     logic        acquire_late;
+    logic [3:0]  carry_ramp;
     logic [1:0]  lock_window;
     logic [2:0]  lock_span;
     logic [2:0]  preset_band;
@@ -77,7 +78,7 @@ module nenfold_logic (
         .clk, .rst, .we, .addr, .wdata, .rdata,
         .restart, .restart_mode, .mode, .cal_enable, .ratio,
         .acquire_kp, .acquire_ki_shift, .track_kp, .track_ki_shift, .acquire_length, .shift_length, .acquire_late,
-        .lock_window, .lock_span,
+        .carry_ramp, .lock_window, .lock_span,
         .preset_band, .preset_coarse, .preset_integer, .preset_fraction, .preset_accumulator,
         .cal_wait, .cal_rounds, .trim_write,
         .trim90, .trim180, .trim270, .locked, .out_of_range, .cal_done, .cal_fail_range, .cal_fail_rounds,
@@ -91,6 +92,7 @@ module nenfold_logic (
     logic [5:0] kp;
     logic [2:0] ki_shift;
     logic       late;
+    logic [3:0] ramp;
     logic       load_search;
     logic       lock_enable;
     logic       search_start;
@@ -104,9 +106,9 @@ module nenfold_logic (
 
     sequencer control (
         .clk, .rst, .restart, .restart_mode, .mode, .cal_enable, .acquire_length, .shift_length,
-        .acquire_kp, .acquire_ki_shift, .acquire_late, .track_kp, .track_ki_shift,
+        .acquire_kp, .acquire_ki_shift, .acquire_late, .track_kp, .track_ki_shift, .carry_ramp,
         .searching_coarse, .search_done, .locked, .lost, .cal_done,
-        .state, .dco_reset, .bias_pd, .run, .kp, .ki_shift, .late, .load_search, .lock_enable,
+        .state, .dco_reset, .bias_pd, .run, .kp, .ki_shift, .late, .ramp, .load_search, .lock_enable,
         .search_start, .search_abort, .count_start(sequence_count_start), .cal_start, .cal_abort, .lock_lost
     );
 
@@ -151,7 +153,7 @@ module nenfold_logic (
     assign load_integral = load_search ? SEARCH_INTEGRAL : {preset_integer, preset_fraction};
 
     pi_filter filter (
-        .clk, .cnt, .hold(dco_reset), .run, .up, .kp, .ki_shift, .late,
+        .clk, .cnt, .hold(dco_reset), .run, .up, .kp, .ki_shift, .late, .ramp,
         .load_band, .load_coarse, .load_integral,
         .preset_band, .preset_coarse, .preset_fine(preset_integer), .preset_accumulator,
         .band, .coarse, .fine, .integral, .integral_coarse, .integral_code, .at_limit,

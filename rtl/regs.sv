@@ -20,6 +20,7 @@ module regs (
     output logic [11:0] acquire_length,
     output logic [7:0]  shift_length,
     output logic        acquire_late,
+    output logic [3:0]  carry_ramp,             // a tracking-gear carry takes 2^carry_ramp reference cycles
     output logic [1:0]  lock_window,
     output logic [2:0]  lock_span,
     output logic [2:0]  preset_band,
@@ -78,6 +79,7 @@ module regs (
     localparam logic [11:0] ACQUIRE_LENGTH_RESET = 12'd160;
     localparam logic [7:0]  SHIFT_LENGTH_RESET   = 8'd16;
     localparam logic        ACQUIRE_LATE_RESET   = 1'b1;
+    localparam logic [3:0]  CARRY_RAMP_RESET     = 4'd9;
     localparam logic [1:0]  LOCK_WINDOW_RESET    = 2'd2;      // 64 cycles
     localparam logic [2:0]  LOCK_SPAN_RESET      = 3'd2;
     localparam logic [2:0]  BAND_RESET           = 3'd4;
@@ -118,6 +120,7 @@ module regs (
             acquire_length     <= ACQUIRE_LENGTH_RESET;
             shift_length       <= SHIFT_LENGTH_RESET;
             acquire_late       <= ACQUIRE_LATE_RESET;
+            carry_ramp         <= CARRY_RAMP_RESET;
             lock_window        <= LOCK_WINDOW_RESET;
             lock_span          <= LOCK_SPAN_RESET;
             preset_band        <= BAND_RESET;
@@ -150,6 +153,7 @@ module regs (
                 SHIFT: begin
                     shift_length <= wdata[7:0];
                     acquire_late <= wdata[8];
+                    carry_ramp   <= wdata[12:9];
                 end
                 LOCK: begin
                     lock_window <= wdata[1:0];
@@ -194,7 +198,7 @@ module regs (
             CODES:     selected = {3'd0, integral[13:8], coarse, band};
             INTEGRAL:  selected = {2'd0, integral};
             COUNT:     selected = {6'd0, count};
-            SHIFT:     selected = {7'd0, acquire_late, shift_length};
+            SHIFT:     selected = {3'd0, carry_ramp, acquire_late, shift_length};
             default:   selected = '0;
         endcase
     end

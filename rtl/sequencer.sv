@@ -13,6 +13,7 @@ module sequencer (
     input  logic        acquire_late,
     input  logic [3:0]  track_kp,
     input  logic [2:0]  track_ki_shift,
+    input  logic [3:0]  carry_ramp,
     input  logic        searching_coarse,
     input  logic        search_done,
     input  logic        locked,
@@ -25,6 +26,7 @@ module sequencer (
     output logic [5:0]  kp,                     // gear in force
     output logic [2:0]  ki_shift,
     output logic        late,
+    output logic [3:0]  ramp,                   // carry ramp of the gear in force
     output logic        load_search,            // filter loads the search codes, else the presets
     output logic        lock_enable,
     output logic        search_start,
@@ -223,16 +225,19 @@ module sequencer (
                 kp       = acquire_kp;
                 ki_shift = acquire_ki_shift;
                 late     = acquire_late;
+                ramp     = 4'd0;
             end
             SHIFT: begin
                 kp       = shift_kp;
                 ki_shift = shift_ki_shift;
                 late     = acquire_late;
+                ramp     = 4'd0;
             end
             default: begin
                 kp       = 6'(track_kp);
                 ki_shift = track_ki_shift;
                 late     = 1'b0;
+                ramp     = carry_ramp;
             end
         endcase
     end

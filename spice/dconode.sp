@@ -13,42 +13,44 @@ Nxp1 out cross px vdd pmos_lvt l=20n nfin=80 delvtrand={mismatch*agauss(0, 0.025
 Nxp2 px cross vr vdd pmos_lvt l=20n nfin=80 delvtrand={mismatch*agauss(0, 0.025/sqrt(80), 1)} $ stacked for flicker
 
 * COARSE LEGS
+* A coarse unit of 9 fins, not 8, makes the step from fine 55 of one coarse code to fine 23 of the next about
+* 32 fine LSBs, because the 4-stacks of the fine legs run stronger than these 2-stacks.
 * c0
-Nc0mn1 out c0b nc0m vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 1 coarse unit of 8 fins
-Nc0mn2 nc0m main vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 1 coarse unit of 8 fins
-Nc0mp1 out c0 pc0m vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 1 coarse unit of 8 fins
-Nc0mp2 pc0m main vr vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 1 coarse unit of 8 fins
-Nc0ln1 out c0 nc0l vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 1 coarse unit of 8 fins
-Nc0ln2 nc0l lead vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 1 coarse unit of 8 fins
-Nc0lp1 out c0b pc0l vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 1 coarse unit of 8 fins
-Nc0lp2 pc0l lead vr vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0, 0.025/sqrt(8), 1)} $ 1 coarse unit of 8 fins
+Nc0mn1 out c0b nc0m vss nmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0, 0.025/sqrt(9), 1)} $ 1 coarse unit of 9 fins
+Nc0mn2 nc0m main vss vss nmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0, 0.025/sqrt(9), 1)} $ 1 coarse unit of 9 fins
+Nc0mp1 out c0 pc0m vdd pmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0, 0.025/sqrt(9), 1)} $ 1 coarse unit of 9 fins
+Nc0mp2 pc0m main vr vdd pmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0, 0.025/sqrt(9), 1)} $ 1 coarse unit of 9 fins
+Nc0ln1 out c0 nc0l vss nmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0, 0.025/sqrt(9), 1)} $ 1 coarse unit of 9 fins
+Nc0ln2 nc0l lead vss vss nmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0, 0.025/sqrt(9), 1)} $ 1 coarse unit of 9 fins
+Nc0lp1 out c0b pc0l vdd pmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0, 0.025/sqrt(9), 1)} $ 1 coarse unit of 9 fins
+Nc0lp2 pc0l lead vr vdd pmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0, 0.025/sqrt(9), 1)} $ 1 coarse unit of 9 fins
 * c1
-Nc1mn1 out c1b nc1m vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 2 coarse units of 8 fins
-Nc1mn2 nc1m main vss vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 2 coarse units of 8 fins
-Nc1mp1 out c1 pc1m vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 2 coarse units of 8 fins
-Nc1mp2 pc1m main vr vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 2 coarse units of 8 fins
-Nc1ln1 out c1 nc1l vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 2 coarse units of 8 fins
-Nc1ln2 nc1l lead vss vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 2 coarse units of 8 fins
-Nc1lp1 out c1b pc1l vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 2 coarse units of 8 fins
-Nc1lp2 pc1l lead vr vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0, 0.025/sqrt(16), 1)} $ 2 coarse units of 8 fins
+Nc1mn1 out c1b nc1m vss nmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0, 0.025/sqrt(18), 1)} $ 2 coarse units of 9 fins
+Nc1mn2 nc1m main vss vss nmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0, 0.025/sqrt(18), 1)} $ 2 coarse units of 9 fins
+Nc1mp1 out c1 pc1m vdd pmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0, 0.025/sqrt(18), 1)} $ 2 coarse units of 9 fins
+Nc1mp2 pc1m main vr vdd pmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0, 0.025/sqrt(18), 1)} $ 2 coarse units of 9 fins
+Nc1ln1 out c1 nc1l vss nmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0, 0.025/sqrt(18), 1)} $ 2 coarse units of 9 fins
+Nc1ln2 nc1l lead vss vss nmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0, 0.025/sqrt(18), 1)} $ 2 coarse units of 9 fins
+Nc1lp1 out c1b pc1l vdd pmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0, 0.025/sqrt(18), 1)} $ 2 coarse units of 9 fins
+Nc1lp2 pc1l lead vr vdd pmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0, 0.025/sqrt(18), 1)} $ 2 coarse units of 9 fins
 * c2
-Nc2mn1 out c2b nc2m vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0, 0.025/sqrt(32), 1)} $ 4 coarse units of 8 fins
-Nc2mn2 nc2m main vss vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0, 0.025/sqrt(32), 1)} $ 4 coarse units of 8 fins
-Nc2mp1 out c2 pc2m vdd pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0, 0.025/sqrt(32), 1)} $ 4 coarse units of 8 fins
-Nc2mp2 pc2m main vr vdd pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0, 0.025/sqrt(32), 1)} $ 4 coarse units of 8 fins
-Nc2ln1 out c2 nc2l vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0, 0.025/sqrt(32), 1)} $ 4 coarse units of 8 fins
-Nc2ln2 nc2l lead vss vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0, 0.025/sqrt(32), 1)} $ 4 coarse units of 8 fins
-Nc2lp1 out c2b pc2l vdd pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0, 0.025/sqrt(32), 1)} $ 4 coarse units of 8 fins
-Nc2lp2 pc2l lead vr vdd pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0, 0.025/sqrt(32), 1)} $ 4 coarse units of 8 fins
+Nc2mn1 out c2b nc2m vss nmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0, 0.025/sqrt(36), 1)} $ 4 coarse units of 9 fins
+Nc2mn2 nc2m main vss vss nmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0, 0.025/sqrt(36), 1)} $ 4 coarse units of 9 fins
+Nc2mp1 out c2 pc2m vdd pmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0, 0.025/sqrt(36), 1)} $ 4 coarse units of 9 fins
+Nc2mp2 pc2m main vr vdd pmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0, 0.025/sqrt(36), 1)} $ 4 coarse units of 9 fins
+Nc2ln1 out c2 nc2l vss nmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0, 0.025/sqrt(36), 1)} $ 4 coarse units of 9 fins
+Nc2ln2 nc2l lead vss vss nmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0, 0.025/sqrt(36), 1)} $ 4 coarse units of 9 fins
+Nc2lp1 out c2b pc2l vdd pmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0, 0.025/sqrt(36), 1)} $ 4 coarse units of 9 fins
+Nc2lp2 pc2l lead vr vdd pmos_lvt l=20n nfin=36 delvtrand={mismatch*agauss(0, 0.025/sqrt(36), 1)} $ 4 coarse units of 9 fins
 * c3
-Nc3mn1 out c3b nc3m vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.025/sqrt(64), 1)} $ 8 coarse units of 8 fins
-Nc3mn2 nc3m main vss vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.025/sqrt(64), 1)} $ 8 coarse units of 8 fins
-Nc3mp1 out c3 pc3m vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.025/sqrt(64), 1)} $ 8 coarse units of 8 fins
-Nc3mp2 pc3m main vr vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.025/sqrt(64), 1)} $ 8 coarse units of 8 fins
-Nc3ln1 out c3 nc3l vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.025/sqrt(64), 1)} $ 8 coarse units of 8 fins
-Nc3ln2 nc3l lead vss vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.025/sqrt(64), 1)} $ 8 coarse units of 8 fins
-Nc3lp1 out c3b pc3l vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.025/sqrt(64), 1)} $ 8 coarse units of 8 fins
-Nc3lp2 pc3l lead vr vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0, 0.025/sqrt(64), 1)} $ 8 coarse units of 8 fins
+Nc3mn1 out c3b nc3m vss nmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0, 0.025/sqrt(72), 1)} $ 8 coarse units of 9 fins
+Nc3mn2 nc3m main vss vss nmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0, 0.025/sqrt(72), 1)} $ 8 coarse units of 9 fins
+Nc3mp1 out c3 pc3m vdd pmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0, 0.025/sqrt(72), 1)} $ 8 coarse units of 9 fins
+Nc3mp2 pc3m main vr vdd pmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0, 0.025/sqrt(72), 1)} $ 8 coarse units of 9 fins
+Nc3ln1 out c3 nc3l vss nmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0, 0.025/sqrt(72), 1)} $ 8 coarse units of 9 fins
+Nc3ln2 nc3l lead vss vss nmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0, 0.025/sqrt(72), 1)} $ 8 coarse units of 9 fins
+Nc3lp1 out c3b pc3l vdd pmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0, 0.025/sqrt(72), 1)} $ 8 coarse units of 9 fins
+Nc3lp2 pc3l lead vr vdd pmos_lvt l=20n nfin=72 delvtrand={mismatch*agauss(0, 0.025/sqrt(72), 1)} $ 8 coarse units of 9 fins
 
 * FINE LEGS
 * A fine unit is a quarter fin, so f0 and f1 are single-fin stacks of 8 and 4, and every leg from f1 up is a 4-stack

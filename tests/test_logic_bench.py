@@ -233,3 +233,46 @@ def test_detector_answers_late_after_its_settling():
 def test_catalog_names_are_unique():
     names = [case.name for case in CASES]
     assert len(names) == len(set(names)) >= 10
+
+
+# PHASE THROUGH A CARRY
+
+def test_phase_errors_take_the_nearest_fb_edge_with_its_sign():
+    ref = [0.0, 100.0, 200.0]
+    fb = [3.0, 98.0, 160.0, 205.0]
+    assert checks.phase_errors(fb, ref) == [3.0, -2.0, 5.0]
+    assert checks.phase_errors([-4.0, 97.0, 210.0], ref) == [-4.0, -3.0, 10.0]
+
+
+def test_phase_errors_refuse_a_garbled_trace():
+    with pytest.raises(checks.GarbledTrace):
+        checks.phase_errors([5.0, 3.0], [0.0])
+    with pytest.raises(checks.GarbledTrace):
+        checks.phase_errors([1.0], [0.0])
+    with pytest.raises(checks.GarbledTrace):
+        checks.phase_errors([1.0, float("nan")], [0.0])
+
+
+def test_carry_edges_give_the_index_and_sign_of_each_step():
+    assert checks.carry_edges([6, 6, 7, 7, 7, 6, 6]) == [(2, 1), (5, -1)]
+    assert checks.carry_edges([3, 3, 3]) == []
+    with pytest.raises(checks.GarbledTrace):
+        checks.carry_edges([6, 8])
+    with pytest.raises(checks.GarbledTrace):
+        checks.carry_edges([6, 6.5])
+
+
+def test_excursions_split_at_the_carries_in_either_order():
+    errors = [0, 1, 0, 9, 1, 0, 0, 4, 0, 0]
+    assert checks.excursions(errors, [(3, 1), (7, 1)], 1) == [9, 4]
+    assert checks.excursions(errors[::-1], [(2, -1), (6, -1)], 1) == [4, 9]
+    with pytest.raises(checks.GarbledTrace):
+        checks.excursions(errors, [], 1)
+
+
+def test_swings_before_take_only_the_samples_ahead_of_each_carry():
+    errors = [0, 2, 1, 9, 1, 5, 0, 4, 0, 0]
+    assert checks.swings_before(errors, [(3, 1), (7, 1)], 2) == [1, 5]
+    assert checks.swings_before(errors[::-1], [(3, -1), (7, -1)], 2) == [4, 8]
+    with pytest.raises(checks.GarbledTrace):
+        checks.swings_before(errors, [(0, 1)], 2)

@@ -59,7 +59,7 @@ def test_pack_and_unpack():
                                                  "track_ki_shift": 3}
     assert logic_ports.pack("PRESET", band=5, coarse=6, integer=37) == (37 << 7) | (6 << 3) | 5
     assert logic_ports.reset_word("GEARS") == (6 << 13) | (1 << 9) | (1 << 6) | 48
-    assert logic_ports.reset_word("SHIFT") == 0x0110
+    assert logic_ports.reset_word("SHIFT") == 0x1310
     assert logic_ports.reset_word("PRESET") == 0x1044
     assert logic_ports.reset_word("STATUS") is None
 

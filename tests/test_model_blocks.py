@@ -110,8 +110,11 @@ def test_band_deck_starts_first_and_four_runs_at_most(tmp_path, monkeypatch):
     monkeypatch.setattr(model_blocks, "measure_isf", deck("isf", 0.1, {"frozen": frozen, "points": 1}))
     monkeypatch.setattr(model_blocks, "measure_supply_noise", deck("supply", 0.01, (1.0, 2.0)))
     monkeypatch.setattr(model_blocks, "ring_noise_phase", deck("phase", 0.01, {}))
+    monkeypatch.setattr(model_blocks, "measure_carry_seed",
+                        lambda folder, band, boundaries, f_mid, seed: deck(f"seed{seed}", 0.01, ([[seed]], 1))())
     found = model_blocks.measure_blocks(tmp_path)
     assert set(started[:4]) == {"bands", "saff", "n13", "n14"}
     assert started.index("table_low") > started.index("n16")
     assert most[0] == model_blocks.WORKERS
-    assert sorted(found["divider"]) == ["13", "14", "15", "16"] and found["dco_points"] == 13
+    assert sorted(found["divider"]) == ["13", "14", "15", "16"] and found["dco_points"] == 21
+    assert [entry["seed"] for entry in found["dco"]["carry_seeds"]] == list(model_blocks.CARRY_SEEDS)

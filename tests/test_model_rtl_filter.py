@@ -17,8 +17,9 @@ SEED = 7
 ACCUMULATOR = 77                                # preset accumulator, used by the first cnt edge after hold
 CNT_OFFSETS = {4: (242, 642, 1042, 1442), 3: (534, 1119, 1950)}     # ps after the reference edge, N = 16 and 13
 ACQUISITION = model_filter.Gear(48, 1, latency=1)
-TRACKING = model_filter.Gear(1, 6)
-FAST_TRACKING = model_filter.Gear(1, 0)         # crosses coarse codes quickly, for the carries and the ends
+TRACKING = model_filter.Gear(1, 6, ramp=9)
+FAST_TRACKING = model_filter.Gear(1, 0, ramp=2)  # crosses coarse codes quickly, for the carries and the ends
+RAMPED = model_filter.Gear(4, 2, ramp=3)        # carries both ways, each blended over 8 cycles
 
 
 # SEQUENCE
@@ -26,7 +27,8 @@ FAST_TRACKING = model_filter.Gear(1, 0)         # crosses coarse codes quickly, 
 def sequence(seed=SEED):
     """Reference edges as (run, up, gear, load, cnt edges after the edge), load being (band, coarse, integral in
     1/256 LSB) for the edges that do not run. Covers both gears and a shift between them, the carries at both ends
-    of the fine range and the saturation at both coarse ends in each gear, at N = 16 and N = 13 spacing."""
+    of the fine range and the saturation at both coarse ends in each gear, carries blended over the cnt slots in
+    both directions, at N = 16 and N = 13 spacing."""
     rng = numpy.random.default_rng(seed)
     edges = []
 
@@ -56,18 +58,23 @@ def sequence(seed=SEED):
     load(6, 1, 5 * 256 + 200)
     drive(FAST_TRACKING, 90, 0.1, cnt=3)
     drive(TRACKING, 40, 0.5)
+
+    # CARRIES BLENDED BOTH WAYS
+    load(5, 7, 50 * 256 + 9)
+    drive(RAMPED, 150, 0.8)
+    drive(RAMPED, 150, 0.2, cnt=3)
     return edges
 
 
 def stimulus_words(edges):
-    """One word an edge: {run, up, late, kp[5:0], ki_shift[2:0], cnt edges[2:0], band[2:0], coarse[3:0],
-    integral[13:0]}."""
+    """One word an edge: {run, up, late, kp[5:0], ki_shift[2:0], ramp[3:0], cnt edges[2:0], band[2:0],
+    coarse[3:0], integral[13:0]}."""
     words = []
     for run, up, gear, load, cnt in edges:
         band, coarse, integral = load or (0, 0, 0)
         word = run
-        for value, width in ((up, 1), (gear.latency, 1), (gear.kp, 6), (gear.ki_shift, 3), (cnt, 3), (band, 3),
-                             (coarse, 4), (integral, 14)):
+        for value, width in ((up, 1), (gear.latency, 1), (gear.kp, 6), (gear.ki_shift, 3), (gear.ramp, 4), (cnt, 3),
+                             (band, 3), (coarse, 4), (integral, 14)):
             word = (word << width) | value
         words.append(word)
     return words
@@ -80,6 +87,7 @@ module tb_cross;
     logic clk = 1'b0, cnt = 1'b0, hold = 1'b1, run = 1'b0, up = 1'b0, late = 1'b0;
     logic [5:0] kp = '0;
     logic [2:0] ki_shift = '0;
+    logic [3:0] ramp = '0;
     logic [2:0] load_band = 3'd4;
     logic [3:0] load_coarse = 4'd8;
     logic [13:0] load_integral = 14'd8192;
@@ -89,11 +97,11 @@ module tb_cross;
     logic [13:0] integral;
     logic [9:0] integral_code;
     logic at_limit;
-    logic [37:0] words [0:LAST];
+    logic [41:0] words [0:LAST];
     logic [2:0] cnt_edges = 3'd4;
     int edge_index = -1;
 
-    pi_filter dut (.clk, .cnt, .hold, .run, .up, .kp, .ki_shift, .late, .load_band, .load_coarse, .load_integral,
+    pi_filter dut (.clk, .cnt, .hold, .run, .up, .kp, .ki_shift, .late, .ramp, .load_band, .load_coarse, .load_integral,
                    .preset_band(3'd4), .preset_coarse(4'd8), .preset_fine(6'd32), .preset_accumulator(8'dACCUMULATOR),
                    .band, .coarse, .fine, .integral, .band_reference, .integral_coarse, .integral_code, .at_limit);
 
@@ -103,7 +111,7 @@ module tb_cross;
     initial begin
         for (int k = 0; k <= LAST; k++) begin
             #1600;
-            {run, up, late, kp, ki_shift, cnt_edges, load_band, load_coarse, load_integral} = words[k];
+            {run, up, late, kp, ki_shift, ramp, cnt_edges, load_band, load_coarse, load_integral} = words[k];
             if (k == 2) hold = 1'b0;
             #1600 clk = 1'b1;
             edge_index = k;
@@ -142,7 +150,7 @@ def rtl_slots(folder, edges, source=RTL / "pi_filter.sv"):
     the falling reference edge."""
     folder = Path(folder)
     stimulus = folder / "stimulus.hex"
-    stimulus.write_text("".join(f"{word:010x}\n" for word in stimulus_words(edges)))
+    stimulus.write_text("".join(f"{word:011x}\n" for word in stimulus_words(edges)))
     text = BENCH.replace("LAST", str(len(edges) - 1)).replace("ACCUMULATOR", str(ACCUMULATOR))
     text = text.replace("STIMULUS", str(stimulus))
     text = text.replace("CNT4", ", ".join(map(str, CNT_OFFSETS[4]))).replace("CNT3", ", ".join(map(str, CNT_OFFSETS[3])))
@@ -175,11 +183,11 @@ def model_slots(edges, module=model_filter):
     is also what the RTL's registers hold after it."""
     band, coarse, integral = edges[0][3]
     pi = module.PiFilter(band, coarse, integral, TRACKING)
-    modulator = None
+    modulator = blender = None
     slots = []
     for index, (run, up, gear, load, cnt) in enumerate(edges):
         if run:
-            pi.gear = module.Gear(gear.kp, gear.ki_shift, gear.kp_shift, gear.latency)
+            pi.gear = module.Gear(gear.kp, gear.ki_shift, gear.kp_shift, gear.latency, gear.ramp)
             pi.update(up)
         else:
             pi.load(*load, up)
@@ -189,8 +197,9 @@ def model_slots(edges, module=model_filter):
                 slots.append(("C", index, 32, 8, 4))
                 continue
             if modulator is None:
-                modulator = module.Modulator(ACCUMULATOR)
-            slots.append(("C", index, modulator.step(pi.x), pi.coarse, pi.band))
+                modulator, blender = module.Modulator(ACCUMULATOR), module.Modulator(0)
+            coarse, fine = module.slot_code(pi.coarse, modulator.step(pi.x), blender.bit(pi.blend, module.BLEND_FRACTION), pi.direction)
+            slots.append(("C", index, fine, coarse, pi.band))
     return slots
 
 
@@ -226,8 +235,8 @@ def test_the_sequence_reaches_every_case():
     integral = [slot[2] for slot in reference]
     fine = [slot[2] for slot in slots if slot[0] == "C"]
     assert 0 in coarse and 15 in coarse
-    top = {gear.kp: 62 * 256 - gear.proportional - 1 for gear in (ACQUISITION, FAST_TRACKING)}
-    bottom = {gear.kp: 256 + gear.proportional for gear in (ACQUISITION, FAST_TRACKING)}
+    top = {gear.kp: 62 * 256 - gear.proportional - gear.headroom - 1 for gear in (ACQUISITION, FAST_TRACKING)}
+    bottom = {gear.kp: 256 + gear.proportional + gear.headroom for gear in (ACQUISITION, FAST_TRACKING)}
     for kp in top:
         assert any(slot[2] == top[kp] and slot[3] == 15 for slot, edge in zip(reference, edges) if edge[2].kp == kp)
         assert any(slot[2] == bottom[kp] and slot[3] == 0 for slot, edge in zip(reference, edges) if edge[2].kp == kp)
@@ -235,8 +244,13 @@ def test_the_sequence_reaches_every_case():
         steps = {after - before for before, after, edge in zip(coarse, coarse[1:], edges[1:])
                  if edge[0] and edge[2] == gear}
         assert {1, -1} <= steps
-    assert len({edge[2] for edge in edges if edge[0]}) >= 6           # both gears, four steps and the fast gear
-    assert max(fine) == 62 and min(fine) == 1 and max(integral) < 64 * 256
+    assert len({edge[2] for edge in edges if edge[0]}) >= 7           # both gears, four steps, fast and ramped
+    assert max(integral) < 64 * 256
+    cnt_coarse = [(slot[1], slot[3]) for slot in slots if slot[0] == "C"]
+    held = {slot[1]: slot[3] for slot in reference}
+    blended = [(index, code) for index, code in cnt_coarse if index >= 2 and code != held[index]]
+    assert {code - held[index] for index, code in blended} == {1, -1}
+    assert len(blended) >= 20
 
 
 def test_rtl_filter_matches_the_model_at_every_slot(tmp_path):
@@ -252,6 +266,9 @@ RTL_BUGS = [
      [("assign decision = late ? up_late : up;", "assign decision = up;")]),
     ("Deliberate test bug: no carry down from coarse 1.",
      [("            if (integral_coarse != 4'd0) begin", "            if (integral_coarse > 4'd1) begin")]),
+    ("Deliberate test bug: the blend modulator's bit picks the new code.",
+     [("coarse_count <= blended[10] ? coarse_old : integral_coarse;",
+       "coarse_count <= blended[10] ? integral_coarse : coarse_old;")]),
 ]
 
 
@@ -270,12 +287,18 @@ def test_a_planted_rtl_bug_is_caught(tmp_path, description, replacements):
 
 
 MODEL_BUGS = [
-    ("Deliberate test bug: saturation at coarse 15 ignores the proportional term.",
-     [("                integral = CARRY_TOP - proportional - 1\n", "                integral = CARRY_TOP - 1\n")]),
+    ("Deliberate test bug: saturation at coarse 15 ignores the proportional term and the headroom.",
+     [("                integral = top - 1\n", "                integral = CARRY_TOP - 1\n")]),
     ("Deliberate test bug: the model's latency is ignored.",
      [("applied = self.previous if self.gear.latency else int(bool(up))", "applied = int(bool(up))")]),
     ("Deliberate test bug: the modulator's carry out dropped.",
-     [("        return min(max(whole + bit, 0), FINE_TOP)", "        return min(max(whole, 0), FINE_TOP)")]),
+     [("        return min(max(whole + self.bit(fraction), 0), FINE_TOP)",
+       "        return min(max(whole + 0 * self.bit(fraction), 0), FINE_TOP)")]),
+    ("Deliberate test bug: every slot takes the new code at a carry.",
+     [("    if not old:\n        return coarse, fine", "    if True:\n        return coarse, fine")]),
+    ("Deliberate test bug: the blend falls by twice the ramp step.",
+     [("            self.blend = max(self.blend - self.gear.ramp_step, 0)",
+       "            self.blend = max(self.blend - 2 * self.gear.ramp_step, 0)")]),
 ]
 
 

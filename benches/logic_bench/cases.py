@@ -15,8 +15,8 @@ from logic_bench.checks import Check, GarbledTrace
 from logic_bench.driver import LogicBench, PlantSource, ScriptSource, defaults, field_top, field_word
 from logic_bench.plant import DriftingDco, PhaseDetector, frequency_at, load_figures
 from nenfold import logic_ports
-from nenfold.model.loop import F_REF
-from nenfold.model.pi_filter import FRACTION, Gear, PiFilter
+from nenfold.model.loop import F_REF, Crossing, Gears, Loop, State
+from nenfold.model.pi_filter import FRACTION, HEADROOM, RAMP_TOP, Gear, PiFilter
 from nenfold.model.sequencer import COUNT_SPAN, LOCK_PART, WINDOW as COUNT_WINDOW
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -241,6 +241,138 @@ async def ramp_to_coarse_limit(dut, verdict):
     verdict.check("STATUS shows lock lost", status(word)["lock_lost"] == 1, f"STATUS {word:#06x}")
 
 
+# COARSE CARRY
+
+CARRY_STEPS = {"carry_blend_29_5": 29.5, "carry_blend_31_7": 31.7}  # coarse step at every boundary, fine LSBs
+CARRY_START = 44.0                              # fine code of the lock before the drift
+CARRY_UP = 50.75                                # LSB of drift up, past two carries from CARRY_START
+CARRY_DOWN = 62.5                               # and back down, past two carries
+DJ_LIMIT = next(row["max"] for row in LIMITS["spec"] if row["name"] == "limit_cycle_dj") * 1e-12
+HARD_RATE = 1 / 128                             # LSB a cycle through every boundary with the blend left out
+HARD_START = 40.0
+HARD_SETTLE = 640                               # edges from the tracking start to the drift, past the gear shift
+HARD_WINDOW = 64                                # cycles before a carry that its excursion window takes
+HARD_AGREEMENT = 0.15                           # share of the model's excursion
+
+
+def stepped_table(step):
+    """The plant's oscillator with every coarse boundary's step set to step fine LSBs."""
+    return FIGURES.dco.with_carry_errors([step - 32] * 15)
+
+
+def fb_phase(bench, source, first):
+    """Phase error of the fb edge nearest every reference edge from first on. The plant has not yet run half a
+    period past the latest edges, so their fb edges may be missing, and those edges are left out."""
+    moments = [bench.reference.rise(cycle) for cycle in range(first, bench.cycle)]
+    moments = [moment for moment in moments if moment + bench.period / 2 <= source.plant.time]
+    return checks.phase_errors(list(source.plant.fb_times), moments)
+
+
+async def carry_blend(dut, verdict, step):
+    verdict.plan("lock before the drift", "coarse up by two and back", "lock held through every carry",
+                 "phase error within the DJ limit")
+    ratio = defaults("DIVIDE")["ratio"]
+    table = stepped_table(step)
+    band, coarse = table.band, 6
+    dco = DriftingDco(table, ratio * F_REF / frequency_at(table, band, coarse, CARRY_START))
+    figures = FIGURES.with_dco(dco)
+    source = PlantSource(figures)
+    bench = LogicBench(dut, figures, CASE_LIMIT, source, PhaseDetector(settle=detector_settle()))
+    bench.watching("CODES")
+    await tracking_start(bench, lock_presets(table, ratio, CARRY_START, coarse, band))
+    window = window_cycles(defaults("LOCK")["lock_window"])
+    found = await bench.until(lambda sample: sample.out["locked"], 12 * window)
+    if not verdict.check("lock before the drift", found is not None, "no lock" if found is None else
+                         f"lock on edge {found.cycle}"):
+        return
+
+    slew = 2.0 ** -defaults("GEARS")["track_ki_shift"] * RAMP_SHARE
+    rate = slew * table.lsb(band, coarse) / table.frequency(band, coarse, 32)
+    turn = bench.cycle + math.ceil(CARRY_UP / slew)
+    end = turn + math.ceil(CARRY_DOWN / slew)
+
+    def drift(bench, sample):
+        dco.factor *= 1 - rate if sample.cycle < turn else 1 + rate
+
+    start = bench.cycle
+    bench.hooks.append(drift)
+    await bench.edges(end - bench.cycle)
+    codes = [codes_register(sample.out["rdata"])["coarse"] for sample in bench.samples[start:]]
+    steps = checks.carry_edges(codes)
+    verdict.note(f"coarse step {step} LSB at every boundary, drift {slew * 1024:g}/1024 LSB a cycle from edge "
+                 f"{start}, turned on edge {turn}; carries {steps}")
+    verdict.check("coarse up by two and back", [sign for _, sign in steps] == [1, 1, -1, -1] and
+                  codes[-1] == coarse, f"coarse {codes[0]} to {max(codes)} and back to {codes[-1]}")
+    verdict.check("lock held through every carry", checks.holds(locked_flags(bench), 1, found.cycle, bench.cycle - 1),
+                  f"lock from edge {found.cycle} to {bench.cycle - 1}")
+    errors = fb_phase(bench, source, start)
+    swing = max(errors) - min(errors)
+    verdict.check("phase error within the DJ limit", swing <= DJ_LIMIT,
+                  f"{swing * 1e12:.2f} ps peak to peak from edge {start} (limit {DJ_LIMIT * 1e12:g} ps)")
+
+
+async def carry_hard_every_boundary(dut, verdict):
+    verdict.plan("settled before the drift", "every boundary crossed",
+                 "excursion at every carry as the model predicts", "excursion past the DJ limit")
+    ratio = defaults("DIVIDE")["ratio"]
+    table = FIGURES.dco
+    band = table.band
+    dco = DriftingDco(table, ratio * F_REF / frequency_at(table, band, 0, HARD_START))
+    figures = FIGURES.with_dco(dco)
+    source = PlantSource(figures)
+    bench = LogicBench(dut, figures, CASE_LIMIT, source, PhaseDetector(settle=detector_settle()))
+    bench.watching("CODES")
+    await tracking_start(bench, lock_presets(table, ratio, HARD_START, 0, band))
+    await bench.write("SHIFT", field_word("SHIFT", **dict(defaults("SHIFT"), carry_ramp=0)))
+
+    # Coarse 0 is a code limit, on which lock is never asserted, so the drift waits a fixed time
+    await bench.edges(HARD_SETTLE)
+    held = [codes_register(sample.out["rdata"]) for sample in bench.samples[-HARD_WINDOW:]]
+    weights = [code["coarse"] * 32 + code["integer"] for code in held]
+    if not verdict.check("settled before the drift", max(weights) - min(weights) <= 2,
+                         f"integral codes {min(weights)} to {max(weights)} over the last {HARD_WINDOW} edges"):
+        return
+
+    rate = HARD_RATE * table.lsb(band, 8) / table.frequency(band, 8, 32)
+    first = codes_register(bench.samples[-1].out["rdata"])
+    length = math.ceil((62 - first["integer"] + 14 * 32 + 16) / HARD_RATE)
+    factor = dco.factor
+
+    def drift(bench, sample):
+        dco.factor *= 1 - rate
+
+    start = bench.cycle
+    bench.hooks.append(drift)
+    await bench.edges(length)
+    codes = [codes_register(sample.out["rdata"])["coarse"] for sample in bench.samples[start:]]
+    steps = checks.carry_edges(codes)
+    if not verdict.check("every boundary crossed", [sign for _, sign in steps] == [1] * 15,
+                         f"{len(steps)} carries, coarse {codes[0]} to {codes[-1]}"):
+        return
+    found_errors = checks.excursions(fb_phase(bench, source, start), steps, HARD_WINDOW)
+
+    # The model's filter on the same plant from the logic's codes at the drift's start
+    period = bench.period
+    model_dco = DriftingDco(table, factor)
+    model = Loop(FIGURES.with_dco(model_dco), ratio, Gears(Gear(48, 1), Gear(1, defaults("GEARS")["track_ki_shift"]), 0),
+                 Crossing(), None, 0, period, drift=lambda moment: 1 - (1 - rate) ** (moment / period))
+    trace = model.track(State(band, first["coarse"], first["integer"] + 0.5, 0, 0.0), length)
+    model_steps = checks.carry_edges([int(entry[1]) for entry in trace.starts])
+    predicted = checks.excursions(list(trace.phase_errors), model_steps, HARD_WINDOW)
+
+    # The two runs meet each carry at their own point of the limit cycle, so they may differ by its swing too
+    swings = checks.swings_before(list(trace.phase_errors), model_steps, HARD_WINDOW)
+    verdict.note("excursion at each carry, logic / model / the model's limit-cycle swing before it (ps): " + ", ".join(
+        f"{a * 1e12:.1f}/{b * 1e12:.1f}/{c * 1e12:.1f}" for a, b, c in zip(found_errors, predicted, swings)))
+    agree = len(predicted) == len(found_errors) and all(
+        abs(a - b) <= HARD_AGREEMENT * b + c for a, b, c in zip(found_errors, predicted, swings))
+    verdict.check("excursion at every carry as the model predicts", agree,
+                  f"{len(found_errors)} carries in the logic, {len(predicted)} in the model, within "
+                  f"{HARD_AGREEMENT:.0%} and the limit-cycle swing")
+    verdict.check("excursion past the DJ limit", max(found_errors) > DJ_LIMIT,
+                  f"worst {max(found_errors) * 1e12:.1f} ps against the limit of {DJ_LIMIT * 1e12:g} ps")
+
+
 async def relock_after_jump(dut, verdict):
     verdict.plan("lock before the jump", "lock falls after the jump", "STATUS shows lock lost",
                  "band search restarts", "relock within the cold-start time")
@@ -448,7 +580,7 @@ class Shadow:
     def __init__(self, presets, ki_shift):
         one = field_top("FRACTION", "fraction") + 1
         self.filter = PiFilter(presets["band"], presets["coarse"], presets["integer"] * one + presets["fraction"],
-                               Gear(0, min(ki_shift, FRACTION)))
+                               Gear(0, min(ki_shift, FRACTION), ramp=min(defaults("SHIFT")["carry_ramp"], RAMP_TOP)))
         self.one = one
         self.misses = []
         self.samples = 0
@@ -601,7 +733,9 @@ async def lock_rule_code_limit(dut, verdict):
     runs = [(f"{window - 1} samples at coarse 0", window - 1), (f"{window} samples at coarse 0", window)]
     verdict.plan(*[f"{label}: integral codes as the model computes them" for label, _ in runs],
                  *[f"{label}: lock {'held' if held < window else 'falls on the last'}" for label, held in runs])
-    presets = {"band": defaults("PRESET")["band"], "coarse": 1, "integer": 3, "fraction": 0}
+    # Two LSB above the carry point of the tracking gear, whose carries blend
+    presets = {"band": defaults("PRESET")["band"], "coarse": 1, "integer": 3 + HEADROOM // (1 << FRACTION),
+               "fraction": 0}
     for label, held in runs:
         script = Script(ratio)
         bench, shadow = await scripted_start(dut, script, presets, 0, lock={"lock_window": widest})
@@ -743,6 +877,9 @@ RUNS = {
     "dco_short_of_target": dco_short_of_target,
     "ramp_to_coarse_limit": ramp_to_coarse_limit,
     "relock_after_jump": relock_after_jump,
+    "carry_blend_29_5": lambda dut, verdict: carry_blend(dut, verdict, CARRY_STEPS["carry_blend_29_5"]),
+    "carry_blend_31_7": lambda dut, verdict: carry_blend(dut, verdict, CARRY_STEPS["carry_blend_31_7"]),
+    "carry_hard_every_boundary": carry_hard_every_boundary,
     "illegal_ratio": illegal_ratio,
     "register_readback": register_readback,
     "proportional_latency": proportional_latency,

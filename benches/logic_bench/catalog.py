@@ -37,6 +37,15 @@ CASES = (
     Case("ramp_to_coarse_limit", "tracking start at a lock code on coarse 14, then the DCO slowed at a third of the "
          "tracking gear's integral slew: lock holds until the integral carries into coarse 15, falls on the lock "
          "window's length of edges at coarse 15 (the code-limit rule), and STATUS shows lock lost", _ramp_cycles()),
+    Case("carry_blend_29_5", "tracking start at fine 44 of coarse 6 with the plant's coarse step set to 29.5 LSB at "
+         "every boundary, then the DCO slowed at a third of the tracking gear's integral slew past two carries up "
+         "and sped up back past two carries down: lock holds throughout and the phase error stays within the DJ "
+         "limit", 24000),
+    Case("carry_blend_31_7", "the same with a coarse step of 31.7 LSB", 24000),
+    Case("carry_hard_every_boundary", "carry ramp 0, so each carry moves every cnt slot at once: tracking start at "
+         "fine 40 of coarse 0 of the plant as measured, settled for 640 edges, then the DCO slowed at 1/128 LSB a cycle through all 15 "
+         "boundaries; the phase excursion at each carry is the model's own for the same drift within 15 percent "
+         "and the model's limit-cycle swing ahead of it, and the worst passes the DJ limit", 66000),
     Case("relock_after_jump", "cold start at N = 16, lock, then the DCO 2 percent faster at once: lock falls, STATUS "
          "shows lock lost, the band search starts again, and lock returns within the cold-start time of its fall",
          5200),

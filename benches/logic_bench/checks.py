@@ -158,3 +158,62 @@ def searches(states):
                 found.append((states[start][0], start, index - 1))
             start = index
     return found
+
+
+# PHASE THROUGH A CARRY
+
+def phase_errors(fb_times, ref_times):
+    """fb less ref at the SAFF for the fb edge nearest each reference edge."""
+    fb, ref = times("fb edges", fb_times), times("reference edges", ref_times)
+    if len(fb) < 2 or not ref:
+        raise GarbledTrace("phase errors need two fb edges and a reference edge")
+    found = []
+    index = 0
+    for moment in ref:
+        while index < len(fb) - 1 and abs(fb[index + 1] - moment) <= abs(fb[index] - moment):
+            index += 1
+        found.append(fb[index] - moment)
+    return found
+
+
+def carry_edges(coarse):
+    """Indices at which the coarse code differs from the one before, with the step (+1 or -1)."""
+    coarse = list(coarse)
+    if any(isinstance(value, bool) or not isinstance(value, int) for value in coarse):
+        raise GarbledTrace("the coarse trace holds a value that is not a code")
+    found = []
+    for index, (before, after) in enumerate(zip(coarse, coarse[1:]), 1):
+        if abs(after - before) > 1:
+            raise GarbledTrace(f"coarse moved from {before} to {after} at index {index}")
+        if after != before:
+            found.append((index, after - before))
+    return found
+
+
+def excursions(errors, carries, before):
+    """Peak-to-peak of the errors around each carry, from before samples ahead of it to before samples ahead of the
+    next carry (or the end)."""
+    errors = list(errors)
+    if not carries:
+        raise GarbledTrace("no carry to judge")
+    starts = [max(index - before, 0) for index, _ in carries]
+    ends = starts[1:] + [len(errors)]
+    found = []
+    for start, end in zip(starts, ends):
+        part = errors[start:end]
+        if not part:
+            raise GarbledTrace(f"no sample between {start} and {end}")
+        found.append(max(part) - min(part))
+    return found
+
+
+def swings_before(errors, carries, before):
+    """Peak-to-peak of the errors over the before samples ahead of each carry, the limit cycle it meets."""
+    errors = list(errors)
+    found = []
+    for index, _ in carries:
+        part = errors[max(index - before, 0):index]
+        if not part:
+            raise GarbledTrace(f"no sample ahead of the carry at {index}")
+        found.append(max(part) - min(part))
+    return found

@@ -4,15 +4,26 @@ from nenfold.model.checks import integer, number
 
 BANDS, COARSE_CODES, FINE_CODES = 8, 16, 64
 SEARCH_COARSE, SEARCH_FINE = 8, 32
+CARRY_CODES = (23, 55)                          # a carry joins fine 55 of coarse c and fine 23 of c + 1
+
+
+def boundary_kind(coarse):
+    """Coarse bits below the one that a carry from coarse to coarse + 1 sets, which it clears (its trailing ones)."""
+    coarse = integer("coarse", coarse, 0, COARSE_CODES - 2)
+    kind = 0
+    while coarse & 1:
+        kind, coarse = kind + 1, coarse >> 1
+    return kind
 
 
 class DcoTable:
     """Frequency of every (band, coarse, fine) code, interpolated from the measured codes.
 
-    The band near 5 GHz has fine 0 and 63 measured at every coarse code, and fine 31 and 32 at one coarse code,
-    which gives the step across the fine carry as a share of the mean fine LSB. At every other coarse code the carry
-    takes the same share, and the other fine codes lie on two lines of equal slope either side of it, through the
-    measured ends. Every other band has only its search code (coarse 8, fine 32) measured, and takes the shape of the
+    The band near 5 GHz has two fine codes measured at every coarse code, one at or below 31 and one at or above 32
+    (fine 0 and 63, or the codes 28 and 60 that a carry joins), and fine 31 and 32 at one coarse code, which gives
+    the step across the fine carry as a share of the mean fine LSB. At every other coarse code the carry takes the
+    same share, and the other fine codes lie on two lines of equal slope either side of it, through the measured
+    codes. Every other band has only its search code (coarse 8, fine 32) measured, and takes the shape of the
     measured band scaled to that code.
     """
 
@@ -33,29 +44,46 @@ class DcoTable:
                 raise KeyError(f"no measured frequency for code {code}")
             return self.measured[code]
 
-        low = numpy.array([get((band, coarse, 0)) for coarse in range(COARSE_CODES)])
-        high = numpy.array([get((band, coarse, FINE_CODES - 1)) for coarse in range(COARSE_CODES)])
+        # ANCHORS
+        self.anchors = anchors = []
+        for coarse in range(COARSE_CODES):
+            codes = sorted(fine for b, c, fine in self.measured if (b, c) == (band, coarse) and
+                           not (coarse == carry_coarse and fine in (31, 32)) and
+                           (c, fine) != (SEARCH_COARSE, SEARCH_FINE))
+            if len(codes) < 2:
+                raise KeyError(f"coarse {coarse} of band {band} has {len(codes)} measured fine codes, not two")
+            if len(codes) != 2 or not codes[0] <= 31 < 32 <= codes[1]:
+                raise ValueError(f"coarse {coarse} of band {band} needs one measured fine code at or below 31 and "
+                                 f"one at or above 32, has {codes}")
+            anchors.append(tuple(codes))
+        low = numpy.array([get((band, coarse, anchors[coarse][0])) for coarse in range(COARSE_CODES)])
+        high = numpy.array([get((band, coarse, anchors[coarse][1])) for coarse in range(COARSE_CODES)])
+        span = numpy.array([top - bottom for bottom, top in anchors], dtype=float)
         if numpy.any(high <= low) or numpy.any(numpy.diff(low) <= 0):
             raise ValueError(f"band {band} frequency does not rise with the coarse and fine codes")
-        mean_lsb = (high - low) / (FINE_CODES - 1)
+        mean_lsb = (high - low) / span
         below, above = get((band, carry_coarse, 31)), get((band, carry_coarse, 32))
         self.carry_measured = (above - below) / mean_lsb[carry_coarse]
         self.carry_lsb = self.carry_measured if carry_lsb is None else number("carry step", carry_lsb)
 
-        # Target band
+        # TARGET BAND
         fine = numpy.arange(FINE_CODES)
         target = numpy.empty((COARSE_CODES, FINE_CODES))
         for coarse in range(COARSE_CODES):
+            bottom, top = anchors[coarse]
             carry = self.carry_lsb * mean_lsb[coarse]
-            slope = (high[coarse] - low[coarse] - carry) / (FINE_CODES - 2)
-            lower, upper = low[coarse] + slope * fine, high[coarse] - slope * (FINE_CODES - 1 - fine)
+            slope = (high[coarse] - low[coarse] - carry) / (span[coarse] - 1)
+            lower, upper = low[coarse] + slope * (fine - bottom), high[coarse] - slope * (top - fine)
             if coarse == carry_coarse and carry_lsb is None:
-                lower = low[coarse] + (below - low[coarse]) / 31 * fine
-                upper = high[coarse] - (high[coarse] - above) / 31 * (FINE_CODES - 1 - fine)
+                lower = low[coarse] + (below - low[coarse]) / (31 - bottom) * (fine - bottom) if bottom < 31 else \
+                    below + slope * (fine - 31)
+                upper = high[coarse] - (high[coarse] - above) / (top - 32) * (top - fine) if top > 32 else \
+                    above + slope * (fine - 32)
             target[coarse] = numpy.where(fine < 32, lower, upper)
 
-        # Other bands
-        reference = get((band, SEARCH_COARSE, SEARCH_FINE))
+        # OTHER BANDS
+        reference = get((band, SEARCH_COARSE, SEARCH_FINE)) if (band, SEARCH_COARSE, SEARCH_FINE) in self.measured \
+            else target[SEARCH_COARSE, SEARCH_FINE]
         self.grid = numpy.empty((BANDS, COARSE_CODES, FINE_CODES))
         for other in range(BANDS):
             self.grid[other] = target * get((other, SEARCH_COARSE, SEARCH_FINE)) / reference
@@ -99,6 +127,36 @@ class DcoTable:
         """The same measured codes with the step across every fine carry set to carry_lsb mean LSBs."""
         return DcoTable(self.measured, self.band, self.carry_coarse, carry_lsb)
 
+    # COARSE CARRY
+
+    def carry_errors(self):
+        """For each boundary from coarse c to c + 1 of the measured band, the frequency step of a carry, from fine 60
+        of c to fine 28 of c + 1, in fine LSBs of c: the coarse step less the 32 LSBs that the carry takes from the
+        integral."""
+        low, high = CARRY_CODES
+        row = self.grid[self.band]
+        return numpy.array([(row[c + 1, low] - row[c, high]) / self.lsb(self.band, c, high)
+                            for c in range(COARSE_CODES - 1)])
+
+    def with_carry_errors(self, errors):
+        """The same table with each coarse row scaled so that the carry from coarse c to c + 1 has errors[c] LSBs;
+        the row of the carry coarse keeps its frequencies."""
+        errors = numpy.asarray(errors, dtype=float)
+        if errors.shape != (COARSE_CODES - 1,) or not numpy.all(numpy.isfinite(errors)):
+            raise ValueError(f"{COARSE_CODES - 1} carry errors are needed, got {errors!r}")
+        low, high = CARRY_CODES
+        row = self.grid[self.band]
+        lsb = [self.lsb(self.band, c, high) for c in range(COARSE_CODES - 1)]
+        factor = numpy.ones(COARSE_CODES)
+        for c in range(self.carry_coarse, COARSE_CODES - 1):
+            factor[c + 1] = factor[c] * (row[c, high] + errors[c] * lsb[c]) / row[c + 1, low]
+        for c in range(self.carry_coarse - 1, -1, -1):
+            factor[c] = factor[c + 1] * row[c + 1, low] / (row[c, high] + errors[c] * lsb[c])
+        copy = object.__new__(type(self))
+        copy.__dict__.update(self.__dict__)
+        copy.grid = self.grid * factor[None, :, None]
+        return copy
+
 
 class LocalTable(DcoTable):
     """Frequencies of the fine codes of one (band, coarse) row, measured on the loop deck near the lock code.
@@ -140,3 +198,24 @@ class LocalTable(DcoTable):
 
     def with_carry(self, carry_lsb):
         raise ValueError("a local table holds no fine carry")
+
+
+def seed_carry_errors(table, boundaries):
+    """Carry error of every boundary under one mismatch seed. boundaries holds, for one boundary of each kind,
+    [c, f(c, 60), f(c + 1, 28)] measured under the seed. Each boundary takes the table's own error plus the seed's
+    departure from the table at the measured boundary of its kind, so the mismatch of the coarse bits that a carry
+    changes follows the carry."""
+    nominal = table.carry_errors()
+    departures = {}
+    for entry in boundaries:
+        if len(entry) != 3:
+            raise ValueError(f"boundary {entry!r} is not [coarse, f(c, 60), f(c + 1, 28)]")
+        coarse = integer("boundary", entry[0], 0, COARSE_CODES - 2)
+        high, low = (number("frequency", value, positive=True) for value in entry[1:])
+        kind = boundary_kind(coarse)
+        if kind in departures:
+            raise ValueError(f"two measured boundaries of kind {kind}")
+        departures[kind] = (low - high) / table.lsb(table.band, coarse, CARRY_CODES[1]) - nominal[coarse]
+    if sorted(departures) != [0, 1, 2, 3]:
+        raise ValueError(f"boundaries of kinds {sorted(departures)} measured, all four are needed")
+    return numpy.array([nominal[c] + departures[boundary_kind(c)] for c in range(COARSE_CODES - 1)])

@@ -59,6 +59,7 @@ class Figures:
         if not self.dividers:
             raise ValueError("no divider figures")
         self.noise = noise_figures
+        self.carry_seeds = {}                   # mismatch seed: its measured carry boundaries
         self.corner = corner
         self.vdd = number("vdd", vdd, positive=True)
         self.temperature = number("temperature", temperature)
@@ -93,6 +94,7 @@ class Figures:
         if any(ratio not in RATIOS for ratio in dividers):
             raise ValueError(f"divider ratios {sorted(dividers)} outside {RATIOS}")
         figures = cls(dco, code_delay, saff_raw, dividers, None, corner, vdd, temperature)
+        figures.carry_seeds = {int(entry["seed"]): entry["boundaries"] for entry in dco_raw.get("carry_seeds", [])}
         figures.noise = noise_figures(dco_raw, saff_raw, dividers, vdd, temperature)
         figures.isf = Isf(dco_raw["isf"]["phases"], dco_raw["isf"]["delay_per_charge"])
         return figures

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy
 
 from nenfold.model.checks import integer, number
-from nenfold.model.pi_filter import ONE, Gear, Modulator, PiFilter, shift_schedule
+from nenfold.model.pi_filter import BLEND_FRACTION, ONE, Gear, Modulator, PiFilter, shift_schedule, slot_code
 from nenfold.model.plant import Plant, PlantNoise, Reference
 from nenfold.model.sequencer import BIAS_SETTLE, COUNT_LAG, COUNT_OPEN, SEARCH_STEP, WINDOW, FreqSearch, LockDetect
 from nenfold.model.dco import SEARCH_COARSE, SEARCH_FINE
@@ -134,6 +134,7 @@ class Loop:
         self.cycle = 0
         self.filter = None
         self.modulator = Modulator()
+        self.blender = Modulator()
         self.waiting = self.crossed = None
         self.cnt_after = 0
         self.last_rise = -math.inf
@@ -185,22 +186,22 @@ class Loop:
             self.cnt_after += 1
             if self.cnt_after == self.crossing.first_use:
                 self.crossed = self.waiting
-        band, coarse, x = self.crossed
+        self._slot(moment + self.code_delay, *self.crossed)
+
+    def _slot(self, moment, band, coarse, x, blend, direction):
         fine = self.modulator.step(x)
-        moment += self.code_delay
+        coarse, fine = slot_code(coarse, fine, self.blender.bit(blend, BLEND_FRACTION), direction)
         for field_index, value in enumerate((band, coarse, fine)):
             self._change(moment, field_index, value)
 
-    def _register(self, moment, band, coarse, x):
-        """Band, coarse and x registered on a reference edge, for the cnt domain (or, with the reference clock, for
-        the modulator at once)."""
-        self.waiting = (band, coarse, x)
+    def _register(self, moment, band, coarse, x, blend=0, direction=0):
+        """Band, coarse, x and the carry's blend registered on a reference edge, for the cnt domain (or, with the
+        reference clock, for the modulator at once)."""
+        self.waiting = (band, coarse, x, blend, direction)
         if self.crossed is None:
             self.crossed = self.waiting
         if self.crossing.clock == "ref":
-            moment += self.code_delay
-            for field_index, value in enumerate((band, coarse, self.modulator.step(x))):
-                self._change(moment, field_index, value)
+            self._slot(moment + self.code_delay, *self.waiting)
 
     def _filter_edge(self, cycle, moment):
         """PI filter on a rising reference edge; returns the decision and the integral code before the update."""
@@ -209,7 +210,8 @@ class Loop:
         self.trace.starts.append((self.filter.band, self.filter.coarse, self.filter.integral,
                                   self.modulator.accumulator))
         decision = self.filter.update(up)
-        self._register(moment, self.filter.band, self.filter.coarse, self.filter.x)
+        f = self.filter
+        self._register(moment, f.band, f.coarse, f.x, f.blend, f.direction)
         self._sample(moment, decision)
         return decision, code
 
@@ -246,7 +248,7 @@ class Loop:
         up = state.up if state.up is not None else int(state.phase_error > self.figures.saff["offset"])
         self.filter = PiFilter(state.band, state.coarse, integral, gear, up)
         self.modulator = Modulator(state.accumulator)
-        self.waiting = self.crossed = (state.band, state.coarse, self.filter.x)
+        self.waiting = self.crossed = (state.band, state.coarse, self.filter.x, 0, 0)
         fine = min(max(integral >> 8, 0), 63)
         frequency = self.figures.dco.frequency(state.band, state.coarse, fine)
         delay = self.figures.divider(self.ratio).fb_delay

@@ -5,11 +5,16 @@ from nenfold.model.checks import integer
 FRACTION = 8                                    # fractional bits of the integral and of x
 ONE = 1 << FRACTION
 FINE_TOP = 63
+CARRY = 32 * ONE                                # fine units a carry moves the integral
 CARRY_TOP = 62 * ONE                            # carry up at 62 less the proportional term
 CARRY_BOTTOM = ONE                              # carry down below 1 plus the proportional term
 COARSE_TOP = 15
 KP_SHIFT = 2                                    # the RTL's kp fields count quarter LSBs
 PROPORTIONAL_TOP = 14 * ONE                     # larger terms read as 14 LSB, so a carry never lands past the other
+BLEND_FRACTION = 10                             # bits of the blend, the share of slots on the code before a carry
+BLEND_ONE = 1 << BLEND_FRACTION
+RAMP_TOP = BLEND_FRACTION
+HEADROOM = 7 * ONE                              # carry points move in by this much in a gear that blends
 
 
 @dataclass(frozen=True)
@@ -18,11 +23,13 @@ class Gear:
     ki_shift: int                               # integral step of 2^-ki_shift fine LSB; None holds the integral
     kp_shift: int = KP_SHIFT
     latency: int = 0                            # extra reference cycles before a decision is applied
+    ramp: int = 0                               # a carry moves the cnt slots to the new coarse code over 2^ramp cycles
 
     def __post_init__(self):
         integer("kp", self.kp, 0, 63)
         integer("kp_shift", self.kp_shift, 0, 4)
         integer("latency", self.latency, 0, 1)
+        integer("ramp", self.ramp, 0, RAMP_TOP)
         if self.ki_shift is not None:
             integer("ki_shift", self.ki_shift, 0, FRACTION)
 
@@ -38,6 +45,14 @@ class Gear:
     @property
     def step(self):
         return 0 if self.ki_shift is None else ONE >> self.ki_shift
+
+    @property
+    def ramp_step(self):
+        return BLEND_ONE >> self.ramp
+
+    @property
+    def headroom(self):
+        return HEADROOM if self.ramp else 0
 
 
 def shift_schedule(acquisition, tracking):
@@ -66,6 +81,13 @@ class PiFilter:
     the modulator turns into fine codes over the slots of the next reference cycle. The integral carries into coarse
     when it comes within the proportional term of either end of the fine range, so x stays inside 1 to 62 and the
     modulator never clips it. previous is the decision read on the last edge, which a gear with latency applies.
+
+    A carry moves the integral by 32 fine LSB, while the coarse step it stands for differs from that by a few LSB
+    and by the mismatch of the coarse bits it changes. So in a gear with a ramp the carry does not switch every cnt
+    slot at once. blend is the share of the slots (in 2^-BLEND_FRACTION) that still take the code before the carry,
+    with coarse less direction and fine 32 LSB further on; it falls by 2^-ramp a cycle, so the difference reaches
+    the oscillator as a ramp that the integral can follow. Such a gear carries HEADROOM further in from either end,
+    so the old code's fine word holds while the integral moves by up to that much.
     """
 
     def __init__(self, band, coarse, integral, gear, previous=0):
@@ -75,13 +97,17 @@ class PiFilter:
         self.gear = gear
         self.x = self.integral
         self.previous = int(bool(previous))
+        self.blend = 0
+        self.direction = 0
 
     def load(self, band, coarse, integral, up):
-        """An edge on which the filter does not run: band, coarse and the integral load, and x = integral."""
+        """An edge on which the filter does not run: band, coarse and the integral load, x = integral, and no carry
+        is in progress."""
         self.band = integer("band", band, 0, 7)
         self.coarse = integer("coarse", coarse, 0, COARSE_TOP)
         self.integral = self.x = integer("integral", integral, 0, 64 * ONE - 1)
         self.previous = int(bool(up))
+        self.blend = self.direction = 0
 
     def update(self, up):
         """One rising reference edge with the retimed decision up (1: fb was late, speed up); returns the decision
@@ -93,18 +119,28 @@ class PiFilter:
         integral = self.integral + d * self.gear.step
 
         # CARRY AND SATURATION
-        if integral >= CARRY_TOP - proportional:
+        direction = 0
+        top = CARRY_TOP - proportional - self.gear.headroom
+        bottom = CARRY_BOTTOM + proportional + self.gear.headroom
+        if integral >= top:
             if self.coarse < COARSE_TOP:
-                integral -= 32 * ONE
-                self.coarse += 1
+                direction = 1
             else:
-                integral = CARRY_TOP - proportional - 1
-        elif integral < CARRY_BOTTOM + proportional:
+                integral = top - 1
+        elif integral < bottom:
             if self.coarse > 0:
-                integral += 32 * ONE
-                self.coarse -= 1
+                direction = -1
             else:
-                integral = CARRY_BOTTOM + proportional
+                integral = bottom
+
+        # BLEND
+        if direction:
+            integral -= direction * CARRY
+            self.coarse += direction
+            self.direction = direction
+            self.blend = BLEND_ONE - self.gear.ramp_step
+        else:
+            self.blend = max(self.blend - self.gear.ramp_step, 0)
 
         self.integral = integral
         self.x = integral + d * proportional
@@ -131,8 +167,19 @@ class Modulator:
     def __init__(self, accumulator=0):
         self.accumulator = integer("modulator accumulator", accumulator, 0, ONE - 1)
 
+    def bit(self, fraction, bits=FRACTION):
+        total = self.accumulator + fraction
+        bit, self.accumulator = total >> bits, total & ((1 << bits) - 1)
+        return bit
+
     def step(self, x):
         whole, fraction = x >> FRACTION, x & (ONE - 1)
-        total = self.accumulator + fraction
-        bit, self.accumulator = total >> FRACTION, total & (ONE - 1)
-        return min(max(whole + bit, 0), FINE_TOP)
+        return min(max(whole + self.bit(fraction), 0), FINE_TOP)
+
+
+def slot_code(coarse, fine, old, direction):
+    """Coarse and fine codes of a cnt slot: the new codes, or on a slot that the blend gives to the code before the
+    carry, coarse less direction and fine 32 LSB further on."""
+    if not old:
+        return coarse, fine
+    return coarse - direction, min(max(fine + direction * (CARRY >> FRACTION), 0), FINE_TOP)

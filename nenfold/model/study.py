@@ -6,6 +6,7 @@ from nenfold import measure
 from nenfold.model import linear, noise
 from nenfold.model.checks import number
 from nenfold.model.loop import F_REF, Crossing, Loop, State
+from nenfold.model import pi_filter
 from nenfold.model.pi_filter import ONE, Gear
 
 GRID = 16                                       # lock-code fractions of the 1/16 grid
@@ -117,6 +118,75 @@ def lock_time(figures, ratio, gears, crossing, start_phase, divider_phase, seed,
     loop = Loop(figures, ratio, gears, crossing, figures.noise, seed, period)
     trace = loop.cold_start(start_phase, divider_phase, max_cycles)
     return (None if trace.lock_cycle is None else trace.lock_cycle * period), trace
+
+
+# COARSE CARRY
+
+CARRY_RATE = 2.0 ** -10                         # fine LSB a reference cycle, the slow drift through a carry
+CARRY_INSIDE = 0.15                             # LSB inside the carry point at the start
+CARRY_SKIP = 64                                 # cycles into the limit cycle before the window
+CARRY_AFTER = 320                               # cycles past the blend's length after the carry
+
+
+def carry_run(figures, ratio, gears, crossing, coarse, direction, period=1 / F_REF, rate=CARRY_RATE):
+    """Peak-to-peak TIE of the delivered clock against T_ref / N through one first crossing of the boundary from
+    coarse to coarse + 1, up (direction 1) or down (-1). The noiseless run starts in the tracking gear CARRY_INSIDE
+    LSB inside the carry point, with no carry before it, and the oscillator slows (or speeds up) by rate fine LSB a
+    cycle, so the loop carries after about a hundred cycles; the window starts CARRY_SKIP cycles in and ends
+    CARRY_AFTER cycles after the blend. Returns the TIE and the cycle of the carry."""
+    gear = gears.tracking
+    band = figures.dco.band
+    if direction > 0:
+        start, integral = coarse, (pi_filter.CARRY_TOP - gear.proportional - gear.headroom) / ONE - CARRY_INSIDE
+    else:
+        start, integral = coarse + 1, (pi_filter.CARRY_BOTTOM + gear.proportional + gear.headroom) / ONE + CARRY_INSIDE
+    whole = int(math.floor(integral))
+    low, high = figures.dco.frequency(band, start, whole), figures.dco.frequency(band, start, whole + 1)
+    frequency = low + (integral - whole) * (high - low)
+    scaled = figures.with_dco(figures.dco.scaled(ratio / period / frequency))
+    share = (high - low) / frequency
+    cycles = 2 * CARRY_SKIP + (1 << gear.ramp) + CARRY_AFTER
+
+    def drift(moment):
+        return direction * rate * share * moment / period
+
+    loop = Loop(scaled, ratio, gears, crossing, None, 0, period, record=True, drift=drift)
+    trace = loop.track(State(band, start, integral, 0, 0.0), cycles)
+    coarses = numpy.array([entry[1] for entry in trace.starts])
+    moved = numpy.flatnonzero(coarses != start)
+    if moved.size == 0 or coarses[moved[0]] != start + direction:
+        raise ValueError(f"no carry {'up' if direction > 0 else 'down'} from coarse {start} within {cycles} cycles")
+    edges = trace.clock_edges
+    window = edges[(edges >= trace.times[CARRY_SKIP]) & (edges < trace.times[-1])]
+    return measure.tie_pp(window, period / ratio), int(moved[0])
+
+
+def carry_sweep(figures, ratio, gears, crossing, errors, period=1 / F_REF):
+    """TIE through a first crossing of every boundary in both directions, with the carry errors given (one a
+    boundary, in LSBs), as an array [boundary, direction up and down]."""
+    table = figures.with_dco(figures.dco.with_carry_errors(errors))
+    found = numpy.empty((len(errors), 2))
+    for coarse in range(len(errors)):
+        for column, direction in enumerate((1, -1)):
+            found[coarse, column] = carry_run(table, ratio, gears, crossing, coarse, direction, period)[0]
+    return found
+
+
+def carry_tolerance(figures, ratio, gears, crossing, limit, coarse, errors, period=1 / F_REF):
+    """The largest carry error e of the list (ascending, positive) for which every error of e or less in size, of
+    either sign, keeps the TIE through the boundary at coarse, in both directions, under limit. Returns the
+    tolerance (0 when the first fails) and the worst TIE at each error, keyed by the signed error."""
+    found = {}
+    tolerance = 0.0
+    for size in errors:
+        for error in (-size, size):
+            table = figures.with_dco(figures.dco.with_carry_errors(numpy.full(15, error)))
+            found[float(error)] = max(carry_run(table, ratio, gears, crossing, coarse, direction, period)[0]
+                                      for direction in (1, -1))
+        if max(found[-size], found[size]) >= limit:
+            break
+        tolerance = float(size)
+    return tolerance, found
 
 
 # STEP RESPONSE

@@ -280,20 +280,22 @@ module tb_nenfold_logic;
         expect_true(edges == 476, $sformatf("searches took %0d edges, expected 476", edges));
         expect_true(dut.filter.band_reference == 3'd5 && dut.filter.integral_coarse == 4'd6 && !out_of_range,
                     $sformatf("searched band %0d coarse %0d", dut.filter.band_reference, dut.filter.integral_coarse));
-        expect_true(dut.kp == 6'd48 && dut.ki_shift == 3'd1 && dut.late,
-                    $sformatf("acquisition gear kp %0d ki_shift %0d late %0d", dut.kp, dut.ki_shift, dut.late));
+        expect_true(dut.kp == 6'd48 && dut.ki_shift == 3'd1 && dut.late && dut.ramp == 4'd0,
+                    $sformatf("acquisition gear kp %0d ki_shift %0d late %0d ramp %0d", dut.kp, dut.ki_shift, dut.late,
+                              dut.ramp));
         wait_state(SHIFT, 300, edges);
         expect_true(edges == 160, $sformatf("acquisition took %0d edges, expected 160", edges));
         for (int k = 0; k < 4; k++) begin
-            expect_true(state() == SHIFT && dut.kp == 6'(24 >> k) && dut.ki_shift == 3'(2 + k) && dut.late,
+            expect_true(state() == SHIFT && dut.kp == 6'(24 >> k) && dut.ki_shift == 3'(2 + k) && dut.late
+                        && dut.ramp == 4'd0,
                         $sformatf("shift step %0d: state %0d kp %0d ki_shift %0d late %0d, expected kp %0d ki_shift %0d",
                                   k + 1, state(), dut.kp, dut.ki_shift, dut.late, 24 >> k, 2 + k));
             repeat (16) @(posedge clk);
             #1;
         end
-        expect_true(state() == TRACK && dut.kp == 6'd1 && dut.ki_shift == 3'd6 && !dut.late,
-                    $sformatf("after the shift: state %0d kp %0d ki_shift %0d late %0d", state(), dut.kp, dut.ki_shift,
-                              dut.late));
+        expect_true(state() == TRACK && dut.kp == 6'd1 && dut.ki_shift == 3'd6 && !dut.late && dut.ramp == 4'd9,
+                    $sformatf("after the shift: state %0d kp %0d ki_shift %0d late %0d ramp %0d", state(), dut.kp,
+                              dut.ki_shift, dut.late, dut.ramp));
         wait_state(CALIBRATE, 400, edges);
         expect_true(edges > 0 && locked, $sformatf("lock %0d edges into tracking", edges));
         expect_true(ref_edges * PERIOD < 4.0e6, $sformatf("lock at %0.2f us", ref_edges * PERIOD / 1.0e6));

@@ -12,6 +12,7 @@ module tb_pi_filter;
     logic [5:0]  kp = 6'd1;
     logic [2:0]  ki_shift = 3'd6;
     logic        late = 1'b0;
+    logic [3:0]  ramp = 4'd0;
     logic [2:0]  load_band = 3'd4;
     logic [3:0]  load_coarse = 4'd8;
     logic [13:0] load_integral = 14'd8192;
@@ -67,6 +68,9 @@ module tb_pi_filter;
     int model_fine;
     int model_cnt_coarse;
     int model_cnt_band;
+    int model_blend;
+    int model_direction = 1;
+    int model_blender;
     logic model_first = 1'b1;
 
     function automatic int clamp(input int value, input int low, input int high);
@@ -78,23 +82,31 @@ module tb_pi_filter;
     endfunction
 
     always @(posedge clk) begin
-        int d, i1, p;
+        int d, i1, p, h, blend_step;
         logic applied;
         applied = late ? model_up_late : up;
         model_up_late = up;
+        blend_step = 1024 >> ((ramp > 10) ? 10 : ramp);
+        h = (ramp != 0) ? 7 * 256 : 0;
         if (run) begin
             d = applied ? 1 : -1;
             p = ((kp > 56) ? 56 : kp) * 64;
             i1 = model_integral + d * (256 >> ki_shift);
-            if (i1 >= 62 * 256 - p && model_coarse < 15) begin
+            if (i1 >= 62 * 256 - p - h && model_coarse < 15) begin
                 i1 -= 32 * 256;
                 model_coarse++;
-            end else if (i1 < 256 + p && model_coarse > 0) begin
+                model_direction = 1;
+                model_blend = 1024 - blend_step;
+            end else if (i1 < 256 + p + h && model_coarse > 0) begin
                 i1 += 32 * 256;
                 model_coarse--;
+                model_direction = -1;
+                model_blend = 1024 - blend_step;
+            end else begin
+                model_blend = (model_blend > blend_step) ? model_blend - blend_step : 0;
             end
-            if (model_coarse == 15 && i1 >= 62 * 256 - p) i1 = 62 * 256 - p - 1;
-            if (model_coarse == 0 && i1 < 256 + p) i1 = 256 + p;
+            if (model_coarse == 15 && i1 >= 62 * 256 - p - h) i1 = 62 * 256 - p - h - 1;
+            if (model_coarse == 0 && i1 < 256 + p + h) i1 = 256 + p + h;
             model_integral = i1;
             model_x = i1 + d * p;
         end else begin
@@ -102,6 +114,8 @@ module tb_pi_filter;
             model_coarse = load_coarse;
             model_band = load_band;
             model_x = load_integral;
+            model_blend = 0;
+            model_direction = 1;
         end
     end
 
@@ -116,12 +130,20 @@ module tb_pi_filter;
             model_accumulator %= 256;
             model_fine = clamp(floor_div(model_x, 256) + bit_out, 0, 63);
             model_cnt_coarse = model_coarse;
+            model_blender += model_blend;
+            if (model_blender >= 1024) begin
+                model_fine = clamp(model_fine + 32 * model_direction, 0, 63);
+                model_cnt_coarse = model_coarse - model_direction;
+            end
+            model_blender %= 1024;
             model_cnt_band = model_band;
         end
     end
 
-    always @(posedge hold)
+    always @(posedge hold) begin
         model_first = 1'b1;
+        model_blender = 0;
+    end
 
     function automatic logic codes_match();
         if (model_first)
@@ -174,7 +196,7 @@ module tb_pi_filter;
     int seed = 11;
 
     task automatic start(input [3:0] c, input int value, input [5:0] gain, input [2:0] shift,
-                         input [7:0] accumulator, input delayed = 1'b0);
+                         input [7:0] accumulator, input delayed = 1'b0, input [3:0] carry_ramp = 4'd0);
         @(negedge clk);
         checking = 1'b0;
         hold = 1'b1;
@@ -187,6 +209,7 @@ module tb_pi_filter;
         kp = gain;
         ki_shift = shift;
         late = delayed;
+        ramp = carry_ramp;
         @(negedge clk);
         @(negedge clk);
         hold = 1'b0;
@@ -217,6 +240,71 @@ module tb_pi_filter;
         if (value < lowest_fine) lowest_fine = value;
         if (value > highest_fine) highest_fine = value;
     end
+
+    // slots on a watched coarse code, the code before a carry
+    int watch_coarse = -1;
+    int old_slots;
+    int old_lowest;
+    int old_highest;
+
+    always @(posedge cnt) begin
+        #2;
+        if (coarse == 4'(watch_coarse) && watch_coarse >= 0) begin
+            old_slots++;
+            if (fine < old_lowest) old_lowest = fine;
+            if (fine > old_highest) old_highest = fine;
+        end
+    end
+
+    task automatic watch(input int code);
+        watch_coarse = code;
+        old_slots = 0;
+        old_lowest = 99;
+        old_highest = -1;
+    endtask
+
+    task automatic alternate(input int cycles);
+        repeat (cycles) begin
+            up = !up;
+            @(negedge clk);
+        end
+    endtask
+
+    // A carry from coarse 6 with ramp 3, then the old code's slots over the
+    // 7 cycles after it and none after the ramp.
+    task automatic blended_carry(input int value, input logic decision, input int landed_coarse, input int landed,
+                                 input int old_low, input int old_high);
+        start(4'd6, value, 6'd1, 3'd4, 8'd0, 1'b0, 4'd3);
+        ref_errors = 0;
+        cnt_errors = 0;
+        up = decision;
+        @(posedge clk);
+        watch(6);
+        @(negedge clk);
+        expect_true(integral_coarse == 4'(landed_coarse) && integral == 14'(landed),
+                    $sformatf("coarse %0d integral %0d after the carry", integral_coarse, integral));
+        alternate(7);
+        expect_true(old_slots == 14 && old_lowest >= old_low && old_highest <= old_high,
+                    $sformatf("%0d slots on coarse 6 with fine %0d to %0d", old_slots, old_lowest, old_highest));
+        watch(6);
+        alternate(12);
+        expect_true(old_slots == 0, $sformatf("%0d slots on coarse 6 after the ramp", old_slots));
+        expect_true(ref_errors == 0 && cnt_errors == 0, "model mismatch");
+        watch(-1);
+    endtask
+
+    // From 40.0 at coarse 8, decisions biased up and then down across carries
+    task automatic drifting_run(input [5:0] gain, input [2:0] shift, input delayed, input [3:0] carry_ramp,
+                                input int up_cycles, input int up_percent, input int down_cycles,
+                                input int down_percent);
+        start(4'd8, 40 * 256, gain, shift, 8'd0, delayed, carry_ramp);
+        ref_errors = 0;
+        cnt_errors = 0;
+        random_run(up_cycles, up_percent);
+        random_run(down_cycles, down_percent);
+        expect_true(ref_errors == 0 && cnt_errors == 0,
+                    $sformatf("%0d reference and %0d cnt mismatches", ref_errors, cnt_errors));
+    endtask
 
     task automatic clear_slots();
         slot_sum = 0;
@@ -301,13 +389,7 @@ module tb_pi_filter;
         end_case();
 
         begin_case("late acquisition gear against the model, drifting decisions across carries");
-        start(4'd8, 40 * 256, 6'd48, 3'd1, 8'd0, 1'b1);
-        ref_errors = 0;
-        cnt_errors = 0;
-        random_run(400, 80);
-        random_run(800, 20);
-        expect_true(ref_errors == 0 && cnt_errors == 0,
-                    $sformatf("%0d reference and %0d cnt mismatches", ref_errors, cnt_errors));
+        drifting_run(6'd48, 3'd1, 1'b1, 4'd0, 400, 80, 800, 20);
         end_case();
 
         begin_case("every kp above 14 LSB and every ki_shift against the model at N = 13 spacing");
@@ -486,6 +568,41 @@ module tb_pi_filter;
         expect_true(coarse == 4'd7 && fine < 6'd40, $sformatf("coarse %0d fine %0d on the first cnt edge", coarse, fine));
         end_case();
 
+        // CARRY BLEND
+        // After a carry the share of cnt slots on the code before it falls
+        // by 2^-ramp a cycle: 7/8, 6/8 ... 1/8 of 4 slots with ramp 3 is
+        // 14 slots over the 7 cycles after the carry edge. A gear with a ramp
+        // carries 7 LSB further in, at 54.75 with kp 1/4 LSB.
+        begin_case("a carry up with ramp 3 leaves 14 slots on the code before it, fine 32 higher, over 7 cycles");
+        blended_carry(54 * 256 + 240, 1'b1, 7, 23 * 256, 54, 56);
+        end_case();
+
+        begin_case("a carry down with ramp 3 leaves 14 slots on the code before it, fine 32 lower, over 7 cycles");
+        blended_carry(8 * 256 + 72, 1'b0, 5, 40 * 256 + 56, 7, 9);
+        end_case();
+
+        begin_case("a ramp field above 10 acts as 10: the blend falls by 1/1024 a cycle");
+        start(4'd6, 54 * 256 + 240, 6'd1, 3'd4, 8'd0, 1'b0, 4'd13);
+        up = 1'b1;
+        @(negedge clk);
+        expect_true(dut.blend == 10'd1023, $sformatf("blend %0d after the carry", dut.blend));
+        alternate(100);
+        expect_true(dut.blend == 10'd923, $sformatf("blend %0d 100 cycles later", dut.blend));
+        end_case();
+
+        begin_case("ramp 5 against the model, drifting decisions across carries both ways");
+        drifting_run(6'd4, 3'd2, 1'b0, 4'd5, 400, 75, 600, 25);
+        end_case();
+
+        begin_case("coarse saturates inside the headroom in a gear with a ramp");
+        start(4'd14, 40 * 256, 6'd2, 3'd0, 8'd0, 1'b0, 4'd4);
+        up = 1'b1;
+        repeat (120) @(negedge clk);
+        expect_true(integral_coarse == 4'd15 && integral == 14'(55 * 256 - 128 - 1),
+                    $sformatf("coarse %0d integral %0d", integral_coarse, integral));
+        expect_true(ref_errors == 0 && cnt_errors == 0, "model mismatch");
+        end_case();
+
         end_unknown_case();
         $display("DONE");
         $finish;
@@ -493,8 +610,8 @@ module tb_pi_filter;
 
     // WATCHDOG
     initial begin
-        repeat (6000) @(posedge clk);
-        $display("FAIL watchdog: testbench ran past 6000 cycles");
+        repeat (8000) @(posedge clk);
+        $display("FAIL watchdog: testbench ran past 8000 cycles");
         $finish;
     end
 

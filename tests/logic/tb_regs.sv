@@ -22,6 +22,7 @@ module tb_regs;
     logic [11:0] acquire_length;
     logic [7:0]  shift_length;
     logic        acquire_late;
+    logic [3:0]  carry_ramp;
     logic [1:0]  lock_window;
     logic [2:0]  lock_span;
     logic [2:0]  preset_band;
@@ -60,8 +61,8 @@ module tb_regs;
         if (rst) reset_seen <= 1'b1;
         #1;
         if (reset_seen && unknown({rdata, restart, mode, cal_enable, ratio, acquire_kp, acquire_ki_shift, track_kp,
-                                   track_ki_shift, acquire_length, shift_length, acquire_late, lock_window,
-                                   lock_span, preset_band}))
+                                   track_ki_shift, acquire_length, shift_length, acquire_late, carry_ramp,
+                                   lock_window, lock_span, preset_band}))
             unknown_errors++;
         if (reset_seen && unknown({preset_coarse, preset_integer, preset_fraction, preset_accumulator, cal_wait,
                                    cal_rounds, trim_write}))
@@ -99,7 +100,7 @@ module tb_regs;
         begin_case("reset values read back");
         rst = 1'b0;
         resets = '{16'h0004, 16'd16, 16'hc270, 16'd160, 16'h000a, 16'h1044, 16'h0000, 16'd11, 16'd22, 16'd33,
-                   16'h00a4, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0110};
+                   16'h00a4, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h1310};
         for (int a = 0; a < 16; a++) begin
             if (a >= 11 && a <= 14)
                 continue;
@@ -108,7 +109,7 @@ module tb_regs;
         end
         expect_true(mode == 2'd0 && cal_enable && ratio == 5'd16 && track_kp == 4'd1 && track_ki_shift == 3'd6
                     && acquire_kp == 6'd48 && acquire_ki_shift == 3'd1 && acquire_length == 12'd160
-                    && shift_length == 8'd16 && acquire_late, "reset fields");
+                    && shift_length == 8'd16 && acquire_late && carry_ramp == 4'd9, "reset fields");
         expect_true(lock_window == 2'd2 && lock_span == 3'd2 && preset_band == 3'd4 && preset_coarse == 4'd8
                     && preset_integer == 6'd32 && cal_wait == 4'd4 && cal_rounds == 4'd10, "reset fields");
         end_case();
@@ -121,9 +122,11 @@ module tb_regs;
         write(4'd3, 16'hfabc);
         expect_true(acquire_length == 12'habc, "acquisition length");
         write(4'd15, 16'hfe5a);
-        expect_true(shift_length == 8'h5a && !acquire_late, "shift");
+        expect_true(shift_length == 8'h5a && !acquire_late && carry_ramp == 4'hf, "shift");
+        read(4'd15, value);
+        expect_true(value == 16'h1e5a, $sformatf("SHIFT reads %h", value));
         write(4'd15, 16'h01a5);
-        expect_true(shift_length == 8'ha5 && acquire_late, "shift");
+        expect_true(shift_length == 8'ha5 && acquire_late && carry_ramp == 4'd0, "shift");
         read(4'd15, value);
         expect_true(value == 16'h01a5, $sformatf("SHIFT reads %h", value));
         read(4'd2, value);

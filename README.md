@@ -40,7 +40,7 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 | phase generator | phbuf, trimcap, phasegen | 48 | four phase buffers with 6-bit switched-load trim on ck90, ck180 and ck270 |
 | phase-error detector | phdet_pulse, phdet_tg, phdet_dec, phdet_comp, cmpbuf, phdet | 211 | rising-edge pulses, RC averages, select and chop, StrongARM comparator with its own clock buffer on ref |
 | serializer load | serload | 48 (kit flops) | two kit flip-flops, six more clock pins as a capacitor, wire |
-| loop logic | rtl/regs.sv, sequencer.sv, freq_search.sv, freq_counter.sv, pi_filter.sv, lock_detect.sv, quad_cal.sv, nenfold_logic.sv | about 3,450 Yosys cells | registers, start-up sequencer, band and coarse search, frequency counter, PI filter with gears and delta-sigma modulator, lock detector, quadrature calibration; co-simulated through d_cosim |
+| loop logic | rtl/regs.sv, sequencer.sv, freq_search.sv, freq_counter.sv, pi_filter.sv, lock_detect.sv, quad_cal.sv, nenfold_logic.sv | about 3,800 Yosys cells | registers, start-up sequencer, band and coarse search, frequency counter, PI filter with gears, delta-sigma modulator and coarse carries blended over 512 cycles, lock detector, quadrature calibration; co-simulated through d_cosim |
 
 ## Results
 
@@ -124,8 +124,6 @@ on the machine's speed as well.
 
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
-- The coarse carry (F20, F22 and F23 of the design review): a fixed 32-LSB carry leaves a step that the tracking
-  gear follows only at its integral rate.
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
 - The every-code sweep over 32 seeds (seed 1 recorded, worst code 1.604 degrees) and the model bench at the ss and
   -40 °C crossing.

@@ -9,7 +9,7 @@ The loop logic runs on the 312.5 MHz reference clock, with a frequency counter a
 | sequencer | sequencer.sv | start-up sequence and operating modes, gear in force and its shift, DCO reset and bias power-down |
 | freq_search | freq_search.sv | binary search of band, then coarse |
 | freq_counter | freq_counter.sv | cnt edges over 64 reference cycles, Gray crossing |
-| pi_filter | pi_filter.sv | decision latency, integral and proportional paths, carry and saturation, delta-sigma modulator |
+| pi_filter | pi_filter.sv | decision latency, integral and proportional paths, carry, carry blend and saturation, delta-sigma modulator |
 | lock_detect | lock_detect.sv | lock and loss of lock |
 | quad_cal | quad_cal.sv | chopped binary searches of the ck90, ck180 and ck270 trims |
 
@@ -99,6 +99,7 @@ A write is taken on the rising reference edge that sees `we` high, and rdata sho
 | 14 | COUNT | 9:0 | last frequency count | read only |
 | 15 | SHIFT | 7:0 | length of each step of the gear shift, reference cycles (0: no shift) | 16 |
 | | | 8 | acquisition gear and shift apply each decision one cycle late | 1 |
+| | | 12:9 | carry ramp of the tracking gear: a carry moves the cnt slots to the new coarse code over 2^value cycles, 10 above 10, 0 for all slots at once | 9 |
 
 A write of N outside 13 to 16 (or with bits above 4 set) is refused, so DIVIDE keeps its value and STATUS bit 2 is set until the next legal write. Every write to CONTROL restarts the sequencer in the mode written, even when the mode is unchanged. The trims can be written while no calibration runs.
 
@@ -131,6 +132,8 @@ A cold start takes 32 + 7 × 68 + 160 + 4 × 16 = 732 cycles (2.34 µs) to the t
 | shift, each step | half the last step's kp, not below the tracking kp | one more than the last step's, not past the tracking ki_shift | as the acquisition gear | SHIFT[7:0] cycles |
 | tracking | GEARS[12:9], 1/4 LSB at reset | GEARS[15:13], 6 | on the edge after the SAFF decided | until a restart |
 
+Only the tracking gear blends its carries (SHIFT[12:9], 512 cycles at reset). The acquisition gear and the shift steps carry at once.
+
 The shift starts from the acquisition gear and ends when the next step would be the tracking gear, so the reset defaults run four steps (kp 6, 3, 1.5 and 0.75 LSB with ki_shift 2 to 5). It is skipped when SHIFT[7:0] is 0 or the acquisition gear is one step from tracking. The lock detector runs only in the tracking gear.
 
 A late gear applies on each edge the decision read on the edge before, from a flop that samples `up` on every edge. The extra cycle of latency widens the limit cycle of the large acquisition kp against its own step, which lowers the linearised crossover under the specification's 31 MHz (Loop model, Gears). The tracking gear is never late, so its proportional term reaches the fine code one reference cycle after the SAFF decided. On the first tracking edge the decision of the edge before is dropped.
@@ -154,18 +157,19 @@ In the forced-code mode (mode 2) dco_reset falls on W as well, and the filter lo
 
 ## Filter arithmetic
 
-The integral I is unsigned fixed point in fine LSBs, with 6 integer and 8 fractional bits. P is the proportional term of the gear in force, kp/4 LSB with kp above 56 read as 56 (14 LSB). On each rising reference edge on which the filter runs, in this order:
+The integral I is unsigned fixed point in fine LSBs, with 6 integer and 8 fractional bits. P is the proportional term of the gear in force, kp/4 LSB with kp above 56 read as 56 (14 LSB). H is the headroom, 7 LSB in a gear with a carry ramp R above 0 and 0 otherwise. On each rising reference edge on which the filter runs, in this order:
 
 | step | rule |
 |---|---|
 | decision | d = +1 when the decision applied is high (fb was late), -1 when low. It is `up` in the tracking gear and the `up` of the edge before in a late gear. `up` is the output of the retime flop, which captures on the falling reference edge, so the decision of the SAFF at fb edge n is applied on reference edge n + 1 (n + 2 in a late gear) |
 | integral step | I1 = I + d × 2^-ki_shift |
-| carry up | if I1 >= 62 - P and coarse < 15: I1 = I1 - 32, coarse = coarse + 1 |
-| carry down | if I1 < 1 + P and coarse > 0: I1 = I1 + 32, coarse = coarse - 1 |
-| saturation at the top | at coarse 15, I1 = min(I1, 62 - P - 1/256) |
-| saturation at the bottom | at coarse 0, I1 = max(I1, 1 + P) |
+| carry up | if I1 >= 62 - P - H and coarse < 15: I1 = I1 - 32, coarse = coarse + 1 |
+| carry down | if I1 < 1 + P + H and coarse > 0: I1 = I1 + 32, coarse = coarse - 1 |
+| saturation at the top | at coarse 15, I1 = min(I1, 62 - P - H - 1/256) |
+| saturation at the bottom | at coarse 0, I1 = max(I1, 1 + P + H) |
+| blend | on a carry, B = 1 - 2^-R and the direction is that of the carry; otherwise B = max(B - 2^-R, 0). B has 10 fractional bits |
 | proportional term | x = I1 + d × P |
-| registers | I = I1, coarse and x are all registered on this edge |
+| registers | I = I1, coarse, x, B and the direction are all registered on this edge |
 | split | xi = floor(x) and xf = the 8-bit fraction of x |
 
 On each rising cnt edge:
@@ -173,10 +177,13 @@ On each rising cnt edge:
 | step | rule |
 |---|---|
 | accumulator | {bit, acc} = acc + xf, 8 bits with carry out |
-| fine | fine = min(xi + bit, 63) |
-| band, coarse | band and coarse of the same reference edge as x |
+| blend accumulator | {old, bacc} = bacc + B, 10 bits with carry out |
+| fine | fine = min(xi + bit, 63), and on an old slot fine + 32 for a carry up (at most 63) or fine - 32 for a carry down (at least 0) |
+| band, coarse | band and coarse of the same reference edge as x, and on an old slot coarse - 1 for a carry up or coarse + 1 for a carry down |
 
 The proportional term goes through the modulator, so the fine code averages x over the cnt slots of a reference cycle. The carry points move in by P, so x stays in 1 to 62 - 1/256 whatever the gear and the fine code stays in 1 to 62. A large acquisition kp is therefore never clipped near either end of the fine range, and a lock code of 62.3 carries into the next coarse code (or saturates at coarse 15) and never wraps the fine word. A kp above 14 LSB would put one carry point past the landing of a carry from the other, which is why it reads as 14 LSB. The hold at 63 only acts on a loaded integral above 63. at_limit is high when coarse is 0 or 15.
+
+The carry takes 32 fine LSBs from the integral, while the coarse step it stands for differs from 32 by a few LSB and, at the coarse MSB, by several more under mismatch. An old slot takes the code from before the carry, so the frequency moves to the new code over 2^R cycles as a ramp that the tracking gear's integral follows, where a whole step at once would leave the integral to absorb it at 1/64 LSB a cycle (design note: Coarse carry). The headroom keeps the old code's fine word inside 0 to 63 while the integral moves by up to 7 LSB during the blend.
 
 When the filter does not run, it loads band, coarse and I (the search codes with I = 32.0 during the searches, the PRESET and FRACTION fields otherwise), and x = I with no proportional term. While the DCO is in reset, and until the first cnt edge after it, band, coarse and fine show the PRESET fields, and that first edge adds xf to the FRACTION accumulator field in place of acc. Band is never moved by the filter.
 
@@ -241,14 +248,14 @@ Each estimate is within a quarter code of its crossing, and A⁻¹ carries those
 | command | what it runs | result on this branch |
 |---|---|---|
 | `python3 tests/logic/run.py` (`make logic-test`) | the Icarus testbenches in tests/logic/ (`iverilog -g2012`), one a module and one of the top around a behavioural loop, counting PASS and FAIL lines | 103 passed, 0 failed |
-| `python3 -m pytest tests/logic` | the same testbenches on copies of rtl/ with 45 planted bugs (halved and doubled lock spans, carry points, kp scale and limit, latency in either gear, modulator, fine hold, count window, search, chop, wait, half-code trial, joint solve, abort, range judgement, N check, settle, tracking start, gear shift), each of which must fail its testbench, and the synthesis check | 47 passed |
-| `python3 -m pytest tests/test_model_rtl_filter.py` | pi_filter in Icarus against the loop model's filter on a seeded sequence, and the sequencer's gear schedule against the model's, each with planted bugs (Loop model, Logic) | 12 passed |
+| `python3 -m pytest tests/logic` | the same testbenches on copies of rtl/ with 52 planted bugs (halved and doubled lock spans, carry points and headroom, carry blend and its ramp, kp scale and limit, latency in either gear, modulator, fine hold, count window, search, chop, wait, half-code trial, joint solve, abort, range judgement, N check, settle, tracking start, gear shift), each of which must fail its testbench, and the synthesis check | 54 passed |
+| `python3 -m pytest tests/test_model_rtl_filter.py` | pi_filter in Icarus against the loop model's filter on a seeded sequence that blends carries both ways, and the sequencer's gear schedule against the model's, each with planted bugs (Loop model, Logic) | 15 passed |
 | `python3 -m pytest tests/test_model_quad_cal.py` | quad_cal in Icarus against the model's mirror trial by trial, on 14 cases (9 set and 5 random) with planted bugs on both sides and on a sweep of 30 random cases, and a seeded sweep of 1,000 random cases on the mirror | 24 passed |
 | `python3 benches/logic_reset.py` | resets the top in Icarus for two edges and counts the output bits that are X or Z after either edge of the next 64 cycles, cnt running once the DCO is released | reset_unknown_outputs = 0 |
 | `python3 -m pytest tests/test_logic_ports.py tests/test_logic_reset.py` | nenfold/logic_ports.py against the RTL in Icarus and against Verilator's port order, and the reset count on planted X and Z bits | 21 passed |
 | `bash benches/cosim_build.sh` | vlnggen build of build/cosim/nenfold_logic.so, with a check of its port order | built |
 
-Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 3,448 generic cells, 468 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py, and the same script run by hand for the counts). The vlnggen build passes with no warning in its log. A digital deck run once in ngspice with an earlier library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. It has not been run with this one. No loop deck has run with `nenfold_logic` yet.
+Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 3,798 generic cells, 507 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py, and the same script run by hand for the counts). The vlnggen build passes with no warning in its log. A digital deck run once in ngspice with an earlier library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. It has not been run with this one. No loop deck has run with `nenfold_logic` yet.
 
 ## Logic bench
 
@@ -256,7 +263,7 @@ The logic bench runs `nenfold_logic` in Icarus Verilog (`iverilog -g2012`) under
 
 ### Closing the loop
 
-The plant is the model's (nenfold/model/plant.py, used through its slot API), on the block figures of tests/cases/logic_plant_tt.json. tests/cases/make_logic_plant.py extracted them from the model bench's tt run under `signoff sim signoff/nenfold.toml model --corner tt` at commit 15d2e77: the oscillator's measured codes, the code delay and the fb and cnt edges of the divider at N = 13 to 16. The SAFF's offset, hysteresis, window and clock-to-q come from the loop-setup detector bench at tt at commit 1c52c2a. No synthetic figure is used.
+The plant is the model's (nenfold/model/plant.py, used through its slot API), on the block figures of tests/cases/logic_plant_tt.json. tests/cases/make_logic_plant.py extracted them from the model bench's tt run (`CORNER=tt python3 benches/pll.py model`) on the tree of the commit that brought in the carry blend and the coarse unit of 9 fins: the oscillator's measured codes, the code delay, the detector measured in the loop's setup and the fb and cnt edges of the divider at N = 13 to 16. The carry cases set the coarse step of that table at every boundary and use no other synthetic figure.
 
 The bench steps the reference edges at 312.5 MHz, the cnt edges and the code changes in time order.
 
@@ -281,13 +288,15 @@ W is the rising edge that takes the CONTROL write of a tracking start.
 | cold_start_n13 to n16 | from reset at the reset-default gears, lock within 4.0 µs of the last edge that takes rst, and held over the next lock window |
 | dco_short_of_target | DCO top code 1 percent under N × 312.5 MHz at N = 16: both searches end pinned at band 7 and coarse 15, out_of_range is set from the end of the band search on, lock stays low for 4.0 µs |
 | ramp_to_coarse_limit | tracking start at a lock code on coarse 14, then the DCO slowed at a third of the tracking gear's integral slew: lock holds until the integral carries into coarse 15, falls on the 64th edge at coarse 15, and STATUS shows lock lost |
+| carry_blend_29_5, carry_blend_31_7 | tracking start at fine 44 of coarse 6 with the plant's coarse step set to 29.5 (31.7) LSB at every boundary, the DCO then slowed at a third of the tracking gear's integral slew past two carries up and sped up again past two carries down: lock holds throughout, coarse goes up by two and back, and the phase error at the SAFF stays within the specification's 8 ps peak to peak |
+| carry_hard_every_boundary | SHIFT[12:9] at 0, so every carry moves all cnt slots at once: tracking start at fine 40 of coarse 0, 640 edges to settle, then the DCO slowed at 1/128 LSB a cycle through all 15 boundaries. The phase excursion around each carry is the one the model's filter gives on the same plant and drift from the logic's codes at the start, within 15 percent and the model's limit-cycle swing ahead of the carry, and the worst passes the 8 ps limit |
 | relock_after_jump | cold start at N = 16, lock, then the DCO 2 percent faster: lock falls, STATUS shows lock lost, the band search starts again, and lock returns within 4.0 µs of the fall |
 | illegal_ratio | in lock at N = 16, writes of N = 12, 17, 0, 31 and of 16 with bit 5 set are refused (DIVIDE reads 16, STATUS bit 2 set, divider program at 16), a legal write clears the bit, lock holds |
 | register_readback | every register reads its reset value; every writable field reads back all ones, all zeros and both alternating patterns; every legal N reads back and programs the divider; the outputs show the PRESET fields and the trims as written; read-only registers and unused addresses ignore writes, and unused addresses read 0 |
 | proportional_latency | tracking gear at its largest kp and ki_shift in lock at N = 16: the SAFF decision at fb edge n is the one read on edge n + 1, and every fine code of the cnt slots after edge n + 1 lies on that decision's side of the integral |
 | lock_rule_integral_span | first window exactly at the span of 2, high side and low side: lock on W + 69; the same by the least step past it (2/64 LSB): lock low on W + 69, lock on W + 130 after a clean window |
 | lock_rule_decision_part | one 16-cycle part with a single decision of the other sign: lock on W + 69; with none: lock low on W + 69, lock on W + 130 |
-| lock_rule_code_limit | 128-cycle window, in lock, coarse held at 0 for 127 consecutive samples: lock holds; for 128: lock falls on the edge of the 128th |
+| lock_rule_code_limit | 128-cycle window, in lock from 2 LSB above the tracking gear's carry point on coarse 1, coarse held at 0 for 127 consecutive samples: lock holds; for 128: lock falls on the edge of the 128th |
 | lock_rule_count_span | first count 1 above or below target: lock on W + 69; 2 above or below: lock low on W + 69, lock on W + 133 after a count on target |
 | lock_rule_slip_span | in lock, counts 1 above (or below) target in two windows: lock holds to W + 324; in three: lock falls on the edge after the third count (W + 260) |
 | fine_range_low_end, high_end | tracking start at a lock code of fine 2.5 (60.5) with the largest acquisition kp, which drives x past the fine range: lock, held over three windows, and no fine code more than 32 from the integral, so the 6-bit word never wraps |

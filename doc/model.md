@@ -56,9 +56,14 @@ folder. A missing or garbled figure stops the bench (`Figures.from_measurements`
 The oscillator phase is counted in periods, with an edge at every whole number, and advances at the frequency of the
 codes in force. The frequency of a code is interpolated from measured codes.
 
-- The band holding 5 GHz nearest its middle code has fine 0 and 63 measured at all 16 coarse codes, and fine 31 and 32
-  at the coarse code expected nearest 5 GHz. The step from 31 to 32, as a share of the coarse code's mean LSB, is used
-  at every coarse code, and the other fine codes lie on two lines of equal slope either side of the carry.
+- The band holding 5 GHz nearest its middle code has fine 23 and 55 measured at all 16 coarse codes (the codes a
+  carry of the tracking gear joins), and fine 31 and 32 at the coarse code expected nearest 5 GHz. The step from 31
+  to 32, as a share of the coarse code's mean LSB, is used at every coarse code, and the other fine codes lie on two
+  lines of equal slope either side of the carry, through the measured codes.
+- Under each of the oscillator bench's 8 mismatch seeds, one deck measures fine 55 of coarse c and fine 23 of c + 1
+  at one boundary of each kind near 5 GHz (a carry from c clears the trailing ones of c and sets the bit above
+  them, so the kinds change one to four coarse bits). Each boundary of the seed takes the measured table's carry
+  error plus the seed's departure at the boundary of its kind.
 - Every other band has only its search code (coarse 8, fine 32) measured and takes the shape of the measured band,
   scaled to that code.
 
@@ -124,11 +129,13 @@ bits. Band, coarse and fine reach the oscillator `code_delay` after the cnt edge
 |---|---|
 | decision | d = +1 when the retimed up is high, else -1; the SAFF's decision at fb edge n is applied on reference edge n + 1, and on n + 2 in a late gear |
 | integral | I1 = I + d 2^-ki_shift |
-| carry | with P the proportional term (kp/4 LSB, at most 14): I1 >= 62 - P and coarse < 15: I1 -= 32, coarse += 1; I1 < 1 + P and coarse > 0: I1 += 32, coarse -= 1 |
-| saturation | at coarse 15, I1 at most 62 - P - 1/256; at coarse 0, I1 at least 1 + P |
+| carry | with P the proportional term (kp/4 LSB, at most 14) and H 7 LSB in a gear with a carry ramp (0 otherwise): I1 >= 62 - P - H and coarse < 15: I1 -= 32, coarse += 1; I1 < 1 + P + H and coarse > 0: I1 += 32, coarse -= 1 |
+| saturation | at coarse 15, I1 at most 62 - P - H - 1/256; at coarse 0, I1 at least 1 + P + H |
+| blend | on a carry the blend B = 1 - 2^-R and the carry's direction are registered, otherwise B falls by 2^-R to 0; R is the gear's ramp, 9 in the tracking gear and 0 before it |
 | proportional | x = I1 + d P, registered with I1 and coarse; xi its integer part, xf its 8-bit fraction |
 | crossing | every cnt edge reads the band, coarse and x of the latest reference edge before it |
 | modulator | on every rising cnt edge: {bit, acc} = acc + xf, fine = clamp(xi + bit, 0, 63) |
+| old slots | on every rising cnt edge: {old, bacc} = bacc + B in 10 bits; an old slot takes coarse less the direction and fine plus 32 times the direction, clamped to 0 to 63 |
 | search | band from 4 (coarse 8, I = 32) then coarse from 8, one bit a step from the top; a trial set on edge t is counted over the cnt edges from t + 1 to t + 65 and decided on t + 68; a count at or below target keeps the bit; the closer of the lower bound and the code above it wins, the lower on a tie; code 0 is measured in one more step when every trial was above |
 | sequence | reset release on edge 0, the oscillator released on edge 32 with the band search, the acquisition gear for its length from the searched codes with I = 32.0, the steps of the gear shift, then the tracking gear |
 | shift | each step halves kp (not below the tracking kp) and adds one to ki_shift (not past the tracking ki_shift), keeps the acquisition gear's latency, and runs for the shift length; the tracking gear follows the step whose successor would be the tracking gear |
@@ -202,7 +209,10 @@ delivered clock's own buffer jitter.
 | track_bandwidth_mhz | crossover of the linearised tracking gear at N = 16 |
 | step_* | the 16 ps step response of the tracking gear from lock, noiseless: time to first zero crossing, settling time, overshoot past zero and peak to peak, at the worst-DJ fraction of the 1/16 grid and the worst over the grid |
 | dj_worst_ps | worst noiseless peak-to-peak TIE of the delivered clock against T_ref/N over 320 cycles, over 64 lock-code fractions at N = 16, with the fraction |
-| dj_carry_ps | the same with the carry step set to 1.5 LSB and the lock code swept over fine 30 to 33 |
+| dj_fine_carry_ps | the same with the fine carry step (31 to 32) set to 1.5 LSB and the lock code swept over fine 30 to 33 |
+| dj_carry_ps | worst noiseless peak-to-peak TIE through a first crossing of every coarse boundary, up and down: each run starts in the tracking gear 0.15 LSB inside the carry point with the oscillator drifting 1/1024 LSB a cycle toward it and lasts 64 + 64 + 512 + 320 cycles, the window starting at cycle 64; on the measured table and under each of the 8 seeds |
+| dj_carry_hard_ps | the same on the measured table with the blend left out |
+| carry_tolerance_lsb, dj_carry_tolerance_ps | the largest carry error of 1 to 10 LSB, both signs, whose TIE through the boundary of the lock code stays under 7 ps, and that TIE |
 | cpu_s, time_points | the whole bench, ngspice runs included |
 
 ## Gears
@@ -305,7 +315,7 @@ Every figure below comes from the model on block figures from the schematic (no 
 | track_bandwidth_mhz | 22.9 | 18.0 | 27.7 | 16 to 24 at tt |
 | dj_worst_ps (fraction) | 2.10 (0.67) | 2.44 (0.25) | 2.08 (0.375) | under 7, the plan's budget |
 | dj_grid_worst_ps (fraction) | 2.09 (0.375) | 2.44 (0.25) | 2.08 (0.375) | |
-| dj_carry_ps | 3.14 | 4.08 | 3.27 | under 7, the plan's budget |
+| dj_fine_carry_ps (then printed as dj_carry_ps) | 3.14 | 4.08 | 3.27 | under 7, the plan's budget |
 | cpu_s | 944 | 822 | 1,068 | about 900 a corner |
 | time_points | 174,440 | 176,803 | 173,485 | |
 
@@ -343,6 +353,10 @@ The transistor run therefore needs 30 reference cycles after the step, about 1,6
 
 The SAFF and fb figures moved from the runs before commit 2ac0658 because the SAFF deck now carries the comparator
 clock buffer.
+
+The coarse-carry figures came later, with the carry blend and the 9-fin coarse unit (design note: Coarse carry):
+dj_carry_ps of 4.92, 5.48 and 4.58 ps at tt, ss and ff over the measured table and 8 seeds, against 105.6 to 354.1
+ps with the blend left out, and a carry tolerance of 7 LSB at ss with 6.65 ps there.
 
 ## Open items
 

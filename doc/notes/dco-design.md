@@ -6,13 +6,13 @@ A band bank of switched capacitors on every node sets the band, a lightly starvi
 
 ## Node sizing
 
-Every main, cross-coupled and coarse leg is a two-device stack (enable at the output, input at the rail), which also serves as the stacked pair for flicker noise. The coarse unit is 8 fins, so the fine unit is a quarter fin, and the fine legs are longer stacks (see dco-fine-carry.md).
+Every main, cross-coupled and coarse leg is a two-device stack (enable at the output, input at the rail), which also serves as the stacked pair for flicker noise. The coarse unit is 9 fins, and the fine unit is nominally a quarter fin, built as longer stacks (design note: DCO fine code at the f5 carry). The 4-stacks of the fine legs run stronger than the 2-stacks of the coarse legs, so with a coarse unit of 8 fins a coarse step was about 29 fine LSBs, and 9 fins bring it to about 32 at every corner (design note: Coarse carry).
 
 | element | size | reason |
 |---|---|---|
 | fixed main leg | stacked pair, 240 fins | sets the band width to about 31 percent against 136 fins of weight |
 | cross-coupled pair | stacked pair, 80 fins | about a fifth of the node drive, keeps P(j) and P(j+4) complementary |
-| c0 to c3 | 8, 16, 32, 64 fins | binary coarse weight |
+| c0 to c3 | 9, 18, 36, 72 fins | binary coarse weight, a coarse step of about 32 fine LSBs |
 | f0 | stack of 8 single fins | one fine unit, six rail-side devices shared by both copies |
 | f1 to f5 | stacks of 4 at 1, 2, 4, 8 and 16 fins | 2 to 32 fine units, two rail-side devices shared; one structure keeps the ratios over corners |
 | f5 pFET rail-side device | 15 fins | puts the carry step from 31 to 32 near 0.75 LSB at tt |
@@ -60,7 +60,7 @@ The tap outputs are inverted, so t(j) follows the complement of P(j) and still l
 
 The spacing error of a seed is the worst of its codes, and the bench prints the larger of the worst seed and the mean plus three standard deviations. The carry step of a seed is fitted to its five alternating slots with a quadratic drift (design note: DCO frequency drift after the start), in LSB of its own slope from fine 0 to 63. A slot settles for 0.1 ns after a small code change and 0.2 ns after a weight change of more than two coarse steps.
 
-Every deck but the latched one solves its operating point with the ring nodes held at the reset state (design note: DCO decks that start latched). Each deck runs with a 1.5 ps step limit (design note: Step study of the oscillator decks) and is rerun at 1.0 ps and 0.7 ps only after a "Timestep too small" abort; a deck whose operating point or first time point fails is rerun from the reset state with `uic`. The runs go four at a time, each holding a slot of the machine's pool. `nenfold.dcobench.frequencies(codes, folder)` gives the frequency of any list of (band, coarse, fine) codes from one transient at the current corner. `benches/plot_tuning.py` writes doc/dco_tuning_tt.png.
+Every deck but the latched one solves its operating point with the ring nodes held at the reset state (design note: DCO decks that start latched). Each deck runs with a 1.5 ps step limit (design note: Step study of the oscillator decks) and is rerun at 1.0 ps and 0.7 ps only after a "Timestep too small" abort; a deck whose operating point or first time point fails is rerun from the reset state with `uic`. The runs go four at a time, each holding a slot of the machine's pool. `nenfold.dcobench.frequencies(codes, folder)` gives the frequency of any list of (band, coarse, fine) codes from one transient at the current corner. `benches/plot_tuning.py` writes doc/dco_tuning_tt.png, last drawn with the 9-fin coarse unit (`CORNER=tt python3 benches/plot_tuning.py` on the tree of the commit that brought it in, run folder build/runs/tt/plot_tuning).
 
 ## Results
 
@@ -89,6 +89,20 @@ These figures come from the schematic, printed by `signoff sim signoff/nenfold.t
 
 The spacing figures are a new draw of the same distribution: the fine legs added devices to every node, which moves the mismatch draws of every device after them in the netlist, the tap buffers included. The worst seed (seed 4) comes from one tap interval, which stays about 2.5 degrees short at every code of the seed. The sweep of every code over 32 seeds gives the spread over more draws (design note: DCO spacing sweep of every code).
 
+With the coarse unit of 9 fins, `CORNER=c python3 benches/dco.py` at tt, ss and ff on the tree of the commit that brought it in (design runs, run folders build/runs/c/dco, three corners side by side) gave:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lowest and highest frequency (GHz) | 1.978, 8.463 | 1.179, 5.613 | 3.335, 12.27 |
+| least band overlap (%) | 45.1 | 41.7 | 50.7 |
+| spacing error under mismatch, 8 seeds (deg) | 3.20 | 3.48 | 3.14 |
+| coarse step, fine LSB near 5 GHz (%) | 1.53, 0.0485 | 1.86, 0.0594 | 1.63, 0.0508 |
+| smallest and largest step from fine 31 to 32, 8 seeds (LSB) | 0.371, 1.37 | 0.508, 1.30 | 0.267, 1.41 |
+| power just below 5 GHz (mW) | 7.26 | 5.00 | 11.8 |
+| CPU time of the bench (s) | 1,232 | 1,148 | 1,564 |
+
+Every row of the bench held. The wider coarse range raised the band overlap and the top of the ss range, and the spacing error at ss rose by 0.2 degrees.
+
 At tt the range decks, the target deck and the eight seeds took 6,312, 7,762, 4,437 and 8 times 3,931 time points, and the latched start 2,095. At ff the operating point held at the reset state failed on every deck, and each deck ran again from the reset state with `uic`; the failed attempts and the slower start cost the extra CPU time there. At ss seed 1 ran from the reset state for the same reason (its first time point failed).
 
 ## Open items
@@ -96,6 +110,6 @@ At tt the range decks, the target deck and the eight seeds took 6,312, 7,762, 4,
 - The ring, header and band banks hold 1,037 transistors against the planned 700.
 - At ff every deck spends a failed operating point before it runs from the reset state, which puts the bench at 1,794 s of CPU time at ff against about 1,000 s at tt and ss. The homotopies of ngspice (gmin and source stepping) all fail there with the nodes held.
 - The fine carry step holds between 0.2 and 1.5 LSB on every seed at every corner, but its spread (sigma about 0.38 LSB) puts mean minus three sigma below 0 and mean plus three sigma above 1.5 LSB (design note: DCO fine code at the f5 carry).
-- 32 fine LSB are about 1.13 coarse steps, so a carry of the integral into coarse moves the frequency by about four fine LSB.
+- Under mismatch the coarse step at the coarse MSB still moves by about 2.4 LSB rms, which the tracking gear's carry blend takes (design note: Coarse carry).
 - The top band at ff reaches 11.8 GHz, which the divider's first cell must count during a band search.
-- The top of the ss range is 5.36 GHz, 2 percent above 5.25 GHz.
+- The top of the ss range is 5.61 GHz with the 9-fin coarse unit (5.36 GHz with 8 fins).

@@ -1,0 +1,90 @@
+# Coarse carry
+
+## Failure
+
+pi_filter carried exactly 32 fine LSBs into coarse. The coarse step that a carry stands for is not 32 LSBs. It was
+about 29 LSBs at every corner with the coarse unit of 8 fins, because the 4-stacks of the fine legs run stronger than
+the 2-stacks of the coarse legs, and it moves by several LSBs more under mismatch, most at the coarse MSB, where the
+carry from 7 to 8 turns on the 64-fin leg and turns off every other coarse leg and f5. A carry left the difference,
+the carry error, as a frequency step that the tracking gear absorbs only at its integral rate of 1/64 LSB a cycle.
+The loop model gives tens to hundreds of picoseconds of peak-to-peak TIE through one such carry (dj_carry_hard_ps
+below), and temperature drift in lock crosses carries.
+
+The carry error was measured on the oscillator as the model bench's table deck holds it, one deck a mismatch seed, at
+the carry codes of one boundary of each kind near 5 GHz (scratch runs of `measure_carry_seed` in
+benches/model_blocks.py on the working tree after commit e603024, 3 ps step, not kept). In fine LSBs of about 0.05
+percent of the frequency:
+
+| coarse unit | corner | no mismatch, the four kinds | 8 seeds, the coarse MSB (kind 3) | 8 seeds, the other kinds |
+|---|---|---|---|---|
+| 8 fins | tt | -2.7 to -3.5 | -7.3 to -0.1 | -4.4 to -1.7 |
+| 8 fins | ss | -3.0 to -4.3 | -8.2 to -0.8 | -6.0 to -3.0 |
+| 8 fins | ff | -2.8 to -3.3 | -7.4 to +0.2 | -4.6 to -0.6 |
+| 9 fins | tt | +0.4 to +1.9 | -3.3 to +3.8 | -0.7 to +1.9 |
+| 9 fins | ss | -0.3 to +0.2 | -5.4 to +2.9 | -1.7 to +1.8 |
+| 9 fins | ff | -0.9 to +1.5 | -3.8 to +4.0 | +0.1 to +3.7 |
+
+## Choice
+
+We weighed three means.
+
+- Coarse legs sized so that mismatch cannot spoil the carry. The systematic part can be sized out, but the spread at
+  the MSB, about 2.4 LSB rms at tt, comes from all four coarse legs and f5 together. Holding it to the 0.3 LSB that a
+  carry switching every slot at once can take would need about 60 times the gate area of every coarse leg, which the
+  ring's band width and power cannot carry.
+- The carry measured through the loop before the lock flag, with coarse held at c + 1 and c - 1 while the integral
+  settles. The fine range spans two coarse steps, so at the lock frequency only the boundary beside the lock code can
+  be held on both sides. The mismatch belongs to the coarse bits that a carry changes, and the MSB kind exists at one
+  boundary only, so a drift in lock reaches boundaries of kinds that were never measured, whose first crossing comes
+  in lock.
+- The carry blended over the cnt slots. After a carry the share of slots that still take the code before it falls by
+  2^-R a reference cycle, so the carry error reaches the oscillator as a ramp over 2^R cycles. The tracking gear
+  follows a ramp of up to 1/64 LSB a cycle with its normal limit cycle, so every boundary, every kind and every first
+  crossing is covered, with no step added to the cold start.
+
+We chose the blend, and sized the coarse unit from 8 to 9 fins so that the systematic part sits near zero at every
+corner, which leaves the blend the mismatch alone. With a ramp of 2^9 cycles (512, 1.6 µs) a carry error of 7 LSB is
+followed at 1/73 LSB a cycle. The old code's fine word is fine + 32 after a carry up, so the tracking gear carries 7
+LSB further in from either end (at 54.75 and below 8.25 with its kp of 1/4 LSB), which holds that word inside 0 to 63
+while the integral moves by up to 7 LSB. The acquisition gear and the shift steps carry at once, at the old points,
+because their integral steps are large enough to take the error in a few cycles and the acquisition kp of 12 LSB
+needs the whole range.
+
+The RTL (rtl/pi_filter.sv, SHIFT[12:9] in rtl/regs.sv) computes the blend as the model's `PiFilter` and `slot_code` do,
+and tests/test_model_rtl_filter.py compares the two at every cnt slot on a sequence that blends carries both ways.
+
+## Tolerance
+
+The tolerance is the largest carry error whose TIE through a first crossing, both ways, stays under 7 ps at ss with
+the detector measured in the loop's setup. The model bench prints it as carry_tolerance_lsb, trying errors of 1 to 10
+LSB of both signs at the boundary of the lock code, and prints the TIE there as dj_carry_tolerance_ps.
+
+## Results
+
+`CORNER=c python3 benches/pll.py model` at tt, ss and ff on the tree of the commit that brought in the blend and
+the 9-fin coarse unit (design runs, run folders build/runs/c/model) printed:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| carry error, measured table (LSB) | 0.37 to 1.08 | -0.25 to 2.17 | 0.63 to 1.26 |
+| carry error, 8 seeds (LSB) | -3.08 to 4.28 | -4.52 to 3.12 | -2.99 to 4.12 |
+| dj_carry_ps, worst of table and seeds | 4.92 (seed 4, boundary 7 up) | 5.48 (seed 6, boundary 7 up) | 4.58 (seed 3, boundary 14 up) |
+| dj_carry_nominal_ps, measured table | 3.23 | 3.33 | 3.57 |
+| dj_carry_hard_ps, blend left out | 105.6 | 354.1 | 141.8 |
+| carry_tolerance_lsb | 6 | 7 | 6 |
+| dj_carry_tolerance_ps | 6.10 | 6.65 | 5.64 |
+| dj_worst_ps, no carry | 2.42 | 2.84 | 2.49 |
+| lock_time_us | 2.55 | 2.55 | 2.77 |
+
+The tolerance at ss is 7 LSB, at which the TIE is 6.65 ps, and every seed's carry error lies within 4.6 LSB of zero.
+At tt and ff the first error past the tolerance is -7 LSB, where the integral runs out of headroom and the old code's
+fine word clips. The cold start is unchanged, because the blend adds no step to it. The model bench's CPU time rose
+by about 500 s a corner, 8 mismatch decks of about 60 to 80 s and 40 to 55 s of model runs.
+
+The logic bench at the same tree (`python3 benches/logic.py`) passed carry_blend_29_5 and carry_blend_31_7 with
+4.68 and 3.25 ps peak to peak of phase error through two carries up and two down, lock held throughout. With the
+blend left out, carry_hard_every_boundary found excursions of 4.1 to 87.8 ps at the 15 carries of the tt plant,
+each within 15 percent and the limit-cycle swing of the model's own.
+
+A seed deck at a 3 ps step against 1.5 ps (seed 1 at tt, 8-fin unit) moved the four carry errors by 0.04, 0.10,
+0.03 and 0.07 LSB, so the mismatch decks run at 3 ps.
