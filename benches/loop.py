@@ -94,8 +94,12 @@ RECOVERY = 8                                    # cycles of the recovery after t
 STEP_CYCLES = STEP_CYCLE + RECOVERY
 
 # SETTLING RUN
-SETTLE_CYCLES = 430                             # lock comes at cycle 289 at tt, ss and ff (the logic's gears), so
-                                                # the run passes its second count window after lock by 13 cycles
+SETTLE_ACQUIRE = 64                             # acquisition cycles for a start 16 LSB off, not a search's 160
+# The settling deck at tt stopped on the time step at 2.5 ps in the clean-clone run of b2e4bae and again with the
+# shorter acquisition, each time after about a third of the run, and ran through at 2.2 ps, so at tt it starts there.
+SETTLE_FIRST_FACTOR = {"tt": 0.88}
+SETTLE_CYCLES = 334                             # lock comes at cycle 193, so the run passes its second count window
+                                                # after lock by 13 cycles
 START_OFFSET_LSB = 16                           # presets 16 fine LSBs below the lock code
 START_PHASE_ERROR = 150e-12                     # fb late at the start
 HOLD_CYCLES = 32
@@ -708,8 +712,9 @@ def settling_deck(folder, fit, lock, lsb_hz, cnt_phase):
     rises = [first_edge + k * PERIOD for k in range(4)]
     track = rises[3]
     start_code = int(math.floor(fine)) - START_OFFSET_LSB
+    # FRACTION keeps its reset value of 0, so its write gives way to ACQUIRE's and the program keeps four edges
     writes = {1: ("PRESET", logic_ports.pack("PRESET", band=band, coarse=coarse, integer=start_code)),
-              2: ("FRACTION", logic_ports.pack("FRACTION", fraction=0, accumulator=0)),
+              2: ("ACQUIRE", logic_ports.pack("ACQUIRE", acquire_length=SETTLE_ACQUIRE)),
               3: ("CONTROL", logic_ports.pack("CONTROL", mode=TRACK, cal_enable=0))}
     program_file = folder / "settle_program.txt"
     program_file.write_text(program(rises, writes))
@@ -753,7 +758,8 @@ def settle(folder, fit, lock, lsb_hz, vdd, cnt_after_fb):
     measurement gives."""
     chain = fb_chain_delay(folder / "chain", vdd)
     text, track = settling_deck(folder, fit, lock, lsb_hz, (chain + cnt_after_fb) * F_TARGET)
-    steps = [f"{TMAX * factor * 1e12:g}p" for factor in STEP_FACTORS]
+    first = SETTLE_FIRST_FACTOR.get(spice.corner_name(), 1.0)
+    steps = [f"{TMAX * factor * 1e12:g}p" for factor in STEP_FACTORS if factor <= first]
     for tmax in steps:
         try:
             deck = re.sub(r"(?m)^(tran \S+ \S+ 0 )\S+", rf"\g<1>{tmax}", text)

@@ -302,7 +302,7 @@ def ring_noise_deck(code, state, stepping=True):
              spice.include(*dcobench.LEAVES).rstrip(),
              "* At -40 C the operating point fails without a path to ground on the series nodes of the off stacks.",
              ".option rshunt=1e10",
-             "* Source stepping alone finds the frozen ring's operating point in about 60 iterations, where the",
+             "* Source stepping alone finds most frozen states' operating points in about 60 iterations, where the",
              "* default order spends about 600 on a failed Newton run and gmin stepping.",
              ".option noopiter gminsteps=0" if stepping else "", "", "* SUPPLIES AND CODES",
              "Vdco vdco 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", "Vrst rst 0 0", *code_lines(code, vdd), "",
@@ -318,12 +318,14 @@ def ring_noise_phase(folder, code, state):
     folder = Path(folder)
     (folder / "phase.raw").unlink(missing_ok=True)
 
-    # A phase whose operating point source stepping does not find runs again in the default order
+    # The default order first, because source stepping spent about 290 CPU s before it failed at two phases at ff
+    # with the 9-fin coarse unit, where the default order takes 3 to 6 s at every phase; a phase whose operating
+    # point the default order does not find runs again with source stepping alone.
     try:
-        spice.run(ring_noise_deck(code, state), folder, "ring_noise")
+        spice.run(ring_noise_deck(code, state, stepping=False), folder, "ring_noise")
     except spice.SimulationError:
         (folder / "ring_noise.log").rename(folder / "ring_noise.attempt1.log")
-        spice.run(ring_noise_deck(code, state, stepping=False), folder, "ring_noise")
+        spice.run(ring_noise_deck(code, state), folder, "ring_noise")
     frequency, spectra = noise.read_noise_raw(folder / "phase.raw")
     return noise.split_sources(frequency, spectra, WHITE_AT, FLICKER_AT)
 

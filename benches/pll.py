@@ -322,10 +322,6 @@ def main():
         import pll_loop
         return pll_loop.run_bench(arguments.lock, arguments.fit, arguments.tmax or loop.TMAX,
                              tuple(arguments.only or pll_loop.RUNS))
-    # The model bench ended about 2 minutes before the loop bench at ff in the clean-clone run of 7fefe90, behind
-    # every other bench's decks. With its mismatch decks it takes the pool beside the loop bench at tt and ss, which
-    # ended 9 minutes earlier than that (design note: CI run time).
-    spice.os.environ.setdefault("NENFOLD_PRIORITY", "2")
     folder = spice.run_folder("model")
     print(f"run folder {folder}")
     began = time.time()

@@ -46,10 +46,10 @@ def fake_noise_runs(monkeypatch, failures):
     return decks
 
 
-def test_noise_phase_runs_again_in_the_default_order(tmp_path, typical, monkeypatch):
+def test_noise_phase_runs_again_with_source_stepping(tmp_path, typical, monkeypatch):
     decks = fake_noise_runs(monkeypatch, 1)
     assert model_blocks.ring_noise_phase(tmp_path, (5, 7, 32), STATE) == {"n1": (1.0, 2.0)}
-    assert len(decks) == 2 and "noopiter" in decks[0] and "noopiter" not in decks[1]
+    assert len(decks) == 2 and "noopiter" not in decks[0] and "noopiter" in decks[1]
     assert (tmp_path / "ring_noise.attempt1.log").read_text() == "attempt 1"
 
 

@@ -62,7 +62,7 @@ reference, and the row holds at tt.
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
 | fine_carry_min (own) | dco.fine_carry_min_lsb | 0.34 | 0.48 | 0.414 | min 0.2 LSB | schematic, dco bench, 8 seeds |
 | fine_carry_max (own) | dco.fine_carry_max_lsb | 1.37 | 1.28 | 1.37 | max 1.5 LSB | schematic, dco bench, 8 seeds |
-| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, held over the last 32 of 430 cycles |
+| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, 64 acquisition cycles, held over the last 32 of 334 cycles |
 | lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | oscillator edges a reference cycle against N, three transistor runs |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | max 0, 8 reversals needed | 11 reversals pooled over the three transistor runs at each corner |
 | limit_cycle_dj | loop.dj_pp_ps | 1.516 | 2.134 | 1.703 | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more |
@@ -92,7 +92,7 @@ oscillator edges in each reference cycle against N, and the runs' reversals are 
 settling run has a behavioural oscillator and divider on the loop deck's lock code and the transistor front end and
 detector, and starts 16 fine LSBs below lock with fb 150 ps late, outside the lock detector's span. The decks run at
 2.5 ps at tt and ss and at 1.6 ps at ff, where ngspice stops on the time step at larger steps (design note: Loop
-decks at ff stop on the time step). The alternation run has 10 cycles and the settling run 430.
+decks at ff stop on the time step). The alternation run has 10 cycles and the settling run 334, with 64 cycles in the acquisition gear before the shift.
 
 The transistors run at the lock-code fraction that a reference period moved by at most 0.0015 percent reaches, the
 nearest point of the 1/16 grid, because that move shifts the lock code by only about 1/32 LSB and cannot reach the

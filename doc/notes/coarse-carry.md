@@ -17,20 +17,24 @@ percent of the frequency:
 
 | coarse unit | corner | no mismatch, the four kinds | 8 seeds, the coarse MSB (kind 3) | 8 seeds, the other kinds |
 |---|---|---|---|---|
-| 8 fins | tt | -2.7 to -3.5 | -7.3 to -0.1 | -4.4 to -1.7 |
-| 8 fins | ss | -3.0 to -4.3 | -8.2 to -0.8 | -6.0 to -3.0 |
-| 8 fins | ff | -2.8 to -3.3 | -7.4 to +0.2 | -4.6 to -0.6 |
-| 9 fins | tt | +0.4 to +1.9 | -3.3 to +3.8 | -0.7 to +1.9 |
+| 8 fins | tt | -3.4 to -2.8 | -7.3 to -0.1 | -4.3 to -1.9 |
+| 8 fins | ss | -4.3 to -3.0, MSB +3.7 | -8.2 to -0.8 | -6.0 to -3.1 |
+| 8 fins | ff | -3.3 to -2.8 | -7.4 to +0.1 | -4.6 to -1.7 |
+| 9 fins | tt | +0.4 to +1.9 | -3.3 to +3.8 | -0.7 to +1.7 |
 | 9 fins | ss | -0.3 to +0.2 | -5.4 to +2.9 | -1.7 to +1.8 |
-| 9 fins | ff | -0.9 to +1.5 | -3.8 to +4.0 | +0.1 to +3.7 |
+| 9 fins | ff | -0.9 to +1.4 | -3.8 to +4.0 | +0.1 to +3.6 |
+
+The MSB of the 8-fin deck at ss without mismatch, its first slot, read +3.7 where all 8 seeds read -0.8 or less, and
+it was not looked into further. The seeds' departure at the MSB from the deck without mismatch is 2.6 to 2.9 LSB rms
+at the three corners with either unit.
 
 ## Choice
 
 We weighed three means.
 
 - Coarse legs sized so that mismatch cannot spoil the carry. The systematic part can be sized out, but the spread at
-  the MSB, about 2.4 LSB rms at tt, comes from all four coarse legs and f5 together. Holding it to the 0.3 LSB that a
-  carry switching every slot at once can take would need about 60 times the gate area of every coarse leg, which the
+  the MSB, about 2.7 LSB rms, comes from all four coarse legs and f5 together. Holding it to the 0.3 LSB that a carry
+  switching every slot at once can take would need about 80 times the gate area of every coarse leg, which the
   ring's band width and power cannot carry.
 - The carry measured through the loop before the lock flag, with coarse held at c + 1 and c - 1 while the integral
   settles. The fine range spans two coarse steps, so at the lock frequency only the boundary beside the lock code can
@@ -84,7 +88,10 @@ by about 500 s a corner, 8 mismatch decks of about 60 to 80 s and 40 to 55 s of 
 The logic bench at the same tree (`python3 benches/logic.py`) passed carry_blend_29_5 and carry_blend_31_7 with
 4.68 and 3.25 ps peak to peak of phase error through two carries up and two down, lock held throughout. With the
 blend left out, carry_hard_every_boundary found excursions of 4.1 to 87.8 ps at the 15 carries of the tt plant,
-each within 15 percent and the limit-cycle swing of the model's own.
+each within 15 percent and the limit-cycle swing of the model's own. A drift of 1/96 LSB a cycle, tried to shorten the
+case, put the logic and the model apart at two carries (28.2 against 22.2 ps and 13.8 against 19.0 ps), past that
+agreement, because at the faster drift a first-crossing excursion depends more on where in the limit cycle the carry
+falls. The case stays at 1/128 LSB a cycle.
 
 A seed deck at a 3 ps step against 1.5 ps (seed 1 at tt, 8-fin unit) moved the four carry errors by 0.04, 0.10,
 0.03 and 0.07 LSB, so the mismatch decks run at 3 ps.

@@ -110,6 +110,6 @@ At tt the range decks, the target deck and the eight seeds took 6,312, 7,762, 4,
 - The ring, header and band banks hold 1,037 transistors against the planned 700.
 - At ff every deck spends a failed operating point before it runs from the reset state, which puts the bench at 1,794 s of CPU time at ff against about 1,000 s at tt and ss. The homotopies of ngspice (gmin and source stepping) all fail there with the nodes held.
 - The fine carry step holds between 0.2 and 1.5 LSB on every seed at every corner, but its spread (sigma about 0.38 LSB) puts mean minus three sigma below 0 and mean plus three sigma above 1.5 LSB (design note: DCO fine code at the f5 carry).
-- Under mismatch the coarse step at the coarse MSB still moves by about 2.4 LSB rms, which the tracking gear's carry blend takes (design note: Coarse carry).
+- Under mismatch the coarse step at the coarse MSB still moves by about 2.7 LSB rms, which the tracking gear's carry blend takes (design note: Coarse carry).
 - The top band at ff reaches 11.8 GHz, which the divider's first cell must count during a band search.
 - The top of the ss range is 5.61 GHz with the 9-fin coarse unit (5.36 GHz with 8 fins).

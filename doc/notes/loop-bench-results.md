@@ -231,3 +231,15 @@ An earlier version of this bench (design runs of a94d9fa and a985934, on a branc
 repository) started the transistor run at fb 5 ps late with the first loop's DJ window at cycles 12 to 20 and one run
 for the window and the step. Its window was still in the start transient (drift -0.20 to 0.51 ps a cycle), and it
 cost about 8,000 CPU s a corner.
+
+## Settling run with a shorter acquisition
+
+The settling run now programs ACQUIRE to 64 cycles in place of the write of FRACTION, whose reset value of 0 it
+wrote, so the program keeps its four edges. A start 16 LSB from lock needs no search's 160 cycles of acquisition, and
+lock comes at cycle 193, so the run has 334 cycles in place of 430. `loop.settle` on the lock codes, fits and block
+figures of the clean-clone run of b2e4bae (scratch script, folders /tmp/settle_c, not kept) gave at tt, ss and ff:
+locked 1 at cycle 193, 1.69, 1.63 and 1.33 ps peak to peak over the last 32 cycles, both signs there, and 511, 447
+and 720 CPU s against 684, 647 and 1,202 s in that run. At tt the deck stopped on the time step at 2.5 ps after
+about a third of the run, as it had in that CI run, and ran through at 2.2 ps, so at tt the settling deck now starts
+at 2.2 ps; at ff it ran through at 1.6 ps, where the CI run had stopped once.
+
