@@ -337,8 +337,9 @@ reading and F22 to F25 from the second. F20, F22 and F23 concern the coarse carr
        starts the loop bench at ff when the first of its first eight commands ends, whatever the order listed, so
        the dco bench at tt takes the pool first and runs its range in four decks and its second stage at once, and
        the loop bench at ff then runs its fit stages and, at ff only, its alignment as decks side by side. The
-       clean-clone run of 7fefe90 took 47 minutes (20,339 CPU s), against 54 and 56 for 65a7cfa and 7eb874c. The
-       phase generator and the faults are not in CI yet.
+       clean-clone run of 7fefe90 took 47 minutes (20,339 CPU s), against 54 and 56 for 65a7cfa and 7eb874c. With
+       the coarse carry's mismatch decks and a settling run of 334 cycles, that of d87a85f took 42 minutes (18,799
+       CPU s). The phase generator and the faults are not in CI yet.
      - Clean-clone ``.ci/run`` with its CPU table by bench and corner (design note: CI: bench runs too long for
        the machine).
    * - F22

@@ -47,34 +47,37 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 Every transistor figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout).
 The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
 schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
-clone of commit 7fefe90 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), which ended SIGNOFF
-OPEN: every failing item stands in `signoff/pending`. The clean-clone runs of 65a7cfa and 7eb874c before it printed
-the same figures except the band overlap at ss (35.1) and the loop rows at ff (dj_pp_ps 2.378, model_error_pct
-1.922), which moved with the oscillator's range decks split in four and the alignment at ff split in two. Power at ss and ff is printed for
-reference, and the row holds at tt.
+clone of commit d87a85f with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), which ended SIGNOFF
+OPEN: every failing item stands in `signoff/pending`. The oscillator's coarse unit grew from 8 to 9 fins and the
+tracking gear now blends its coarse carries (design note: Coarse carry), so every oscillator and loop figure moved
+from the run of 7fefe90 before it. Power at ss and ff is printed for reference, and the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
-| dco_range_low | dco.f_low_ghz | 1.906 | 1.134 | 3.221 | max 4.0 GHz | schematic, dco bench |
-| dco_range_high | dco.f_high_ghz | 8.095 | 5.356 | 11.76 | min 5.0 GHz | schematic, dco bench |
-| band_overlap | dco.band_overlap_pct | 39.3 | 35 | 45.4 | min 25 % | schematic, dco bench |
-| phase_spacing | dco.spacing_error_deg | 3.16 | 3.27 | 2.93 | max 4 deg | schematic, dco bench, 8 seeds, six codes each |
+| dco_range_low | dco.f_low_ghz | 1.978 | 1.179 | 3.335 | max 4.0 GHz | schematic, dco bench |
+| dco_range_high | dco.f_high_ghz | 8.463 | 5.613 | 12.27 | min 5.0 GHz | schematic, dco bench |
+| band_overlap | dco.band_overlap_pct | 45.1 | 41.7 | 50.7 | min 25 % | schematic, dco bench |
+| phase_spacing | dco.spacing_error_deg | 3.2 | 3.48 | 3.14 | max 4 deg | schematic, dco bench, 8 seeds, six codes each |
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
-| fine_carry_min (own) | dco.fine_carry_min_lsb | 0.34 | 0.48 | 0.414 | min 0.2 LSB | schematic, dco bench, 8 seeds |
-| fine_carry_max (own) | dco.fine_carry_max_lsb | 1.37 | 1.28 | 1.37 | max 1.5 LSB | schematic, dco bench, 8 seeds |
+| fine_carry_min (own) | dco.fine_carry_min_lsb | 0.371 | 0.508 | 0.267 | min 0.2 LSB | schematic, dco bench, 8 seeds |
+| fine_carry_max (own) | dco.fine_carry_max_lsb | 1.37 | 1.3 | 1.41 | max 1.5 LSB | schematic, dco bench, 8 seeds |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, 64 acquisition cycles, held over the last 32 of 334 cycles |
 | lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | oscillator edges a reference cycle against N, three transistor runs |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | max 0, 8 reversals needed | 11 reversals pooled over the three transistor runs at each corner |
-| limit_cycle_dj | loop.dj_pp_ps | 1.516 | 2.134 | 1.703 | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more |
-| power | loop.power_mw | 7.902 | (5.368) | (12.65) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
-| model_agreement | loop.model_error_pct | 2.331 | 5.448 | 4.839 | max 20 % | step run against the model from the same state |
-| cold_start_lock | model.lock_time_us | 2.755 | 2.55 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
-| random_jitter | model.rj_ps | (0.3837) | 0.5826 | (0.2894) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
-| acquisition_bandwidth | model.acq_bandwidth_mhz | 24.84 | 23.34 | 24.85 | max 31 MHz | model, widest gear before tracking |
-| tracking_bandwidth | model.track_bandwidth_mhz | 23.06 | (18.46) | (28.36) | 16 to 24 MHz at tt | model, linearised tracking gear |
-| (printed) | model.dj_worst_ps | 2.202 | 2.995 | 2.653 | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
+| limit_cycle_dj | loop.dj_pp_ps | 1.217 | 1.339 | 1.42 | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more |
+| power | loop.power_mw | 7.915 | (5.435) | (12.67) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
+| model_agreement | loop.model_error_pct | 1.139 | 12.59 | 2.055 | max 20 % | step run against the model from the same state |
+| cold_start_lock | model.lock_time_us | 2.55 | 2.55 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
+| dj_carry (own) | model.dj_carry_ps | 4.923 | 5.477 | 4.575 | max 8 ps | model, noiseless, first crossing of every coarse boundary both ways, measured table and 8 mismatch seeds |
+| random_jitter | model.rj_ps | (0.4431) | 0.5629 | (0.298) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
+| acquisition_bandwidth | model.acq_bandwidth_mhz | 26.29 | 24.56 | 24.85 | max 31 MHz | model, widest gear before tracking |
+| tracking_bandwidth | model.track_bandwidth_mhz | 21.27 | (17.95) | (27.28) | 16 to 24 MHz at tt | model, linearised tracking gear |
+| (printed) | model.dj_worst_ps | 2.419 | 2.837 | 2.486 | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
+| (printed) | model.dj_carry_hard_ps | 105.6 | 354.1 | 141.8 | | model, as dj_carry on the measured table with the carry blend left out |
+| (printed) | model.carry_tolerance_lsb, dj_carry_tolerance_ps | 6, 6.103 | 7, 6.653 | 6, 5.643 | the plan's 7 ps at ss | model, largest carry error whose first crossing keeps the TIE under 7 ps, and that TIE |
+| (printed) | model.carry_error_seed_min_lsb, max | -3.08, 4.28 | -4.52, 3.12 | -2.99, 4.12 | | model bench, carry error over 15 boundaries and 8 seeds |
 | logic_bench | logic.failures | 0 | | | max 0 | cocotb bench around the model, no corner |
-| logic_cases | logic.cases | 19 | | | min 10 | cocotb bench |
+| logic_cases | logic.cases | 22 | | | min 10 | cocotb bench |
 | reset_unknown | logic.reset_unknown_outputs | 0 | | | max 0 | Icarus reset test of nenfold_logic |
 
 Figures in parentheses are printed at a corner where the row is not judged.
@@ -97,28 +100,28 @@ decks at ff stop on the time step). The alternation run has 10 cycles and the se
 The transistors run at the lock-code fraction that a reference period moved by at most 0.0015 percent reaches, the
 nearest point of the 1/16 grid, because that move shifts the lock code by only about 1/32 LSB and cannot reach the
 model's worst fraction (design note: Transistor run off the model's worst grid fraction). The bench prints the
-model's worst DJ over 64 fractions of the loop deck's own figures beside dj_pp_ps (2.644, 2.739 and 2.722 ps at tt, ss and
+model's worst DJ over 64 fractions of the loop deck's own figures beside dj_pp_ps (2.428, 2.644 and 2.371 ps at tt, ss and
 ff in the run above).
 
 ### CI time
 
-The clean-clone `.ci/run` of commit 7fefe90 with an empty HOME took 2,822 s (47 minutes 2 seconds; 20,339 s of user
+The clean-clone `.ci/run` of commit d87a85f with an empty HOME took 2,501 s (41 minutes 41 seconds; 18,799 s of user
 CPU) on this 8-core machine and ended SIGNOFF OPEN with exit 0, within the 50 minutes allowed (the aim is 30). The
-benches began 49 s after the start; signoff started the dco, model and loop benches at tt and ss and the dco and model
-benches at ff at once, and the loop bench at ff when the dco bench at tt ended, 5.0 minutes in (10.5 and 12 in the
-runs of 7eb874c and 65a7cfa, which took 56 and 54 minutes). The loop bench at ff then ran its fit in 4.6 minutes,
-its alignment in two decks side by side in 6.1 and its transistor runs in 30.5, and ended last, 46.2 minutes in.
+benches began 57 s after the start. The loop bench at ff started when the dco bench at tt ended, 4.3 minutes in, and
+the model benches, last in the pool's order, ended last, 40.8 minutes in. The run of b2e4bae before it, with the coarse
+carry but before the settling run was shortened and the ring-noise and priority fixes, took 58 minutes 22 seconds
+(24,288 s of user CPU), and a time point cost more in that run.
 
 | bench | tt CPU s | ss CPU s | ff CPU s | ended (minutes after the benches began), tt, ss, ff |
 |---|---|---|---|---|
-| dco | 1,293 | 1,168 | 1,445 | 5.0, 11.5, 30.6 |
-| model | 932 | 881 | 1,102 | 44.1, 40.6, 44.1 |
-| loop | 3,809 | 3,758 | 5,943 | 36.9, 36.2, 46.2 |
-| logic | 14 (no corner) | | | 11.8 |
+| dco | 1,084 | 1,005 | 1,219 | 4.3, 12.6, 12.1 |
+| model | 1,223 | 1,203 | 1,388 | 40.3, 40.8, 40.4 |
+| loop | 3,354 | 3,285 | 4,929 | 35.5, 26.2, 33.4 |
+| logic | 98 (no corner) | | | 14.0 |
 
 The table with time points and the loop bench's parts, and the trials behind it, are in the design note on CI run
-time. A run whose CPU time is that of 7eb874c (24,128 s) would need 50 minutes on 8 busy cores, so the margin rests
-on the machine's speed as well.
+time. The time points cost less in this run than in that of b2e4bae, so the margin rests on the machine's speed as
+well.
 
 ### What stays open
 

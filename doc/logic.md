@@ -305,13 +305,14 @@ W is the rising edge that takes the CONTROL write of a tracking start.
 
 ### Results
 
-`python3 benches/logic.py` at commit e601538, after the change to the quadrature calibration, gave the figures below,
-with 14.2 s of CPU time for the whole bench (19 cases in 0.02 to 4.3 s each).
+`python3 benches/logic.py` in the clean-clone CI run of d87a85f gave the figures below, with 98.4 s of CPU time for
+the whole bench (22 cases, the carry cases 16 to 54 s each, the others 0.02 to 4.3 s). The results first recorded
+here, at commit e601538, had 19 cases in 14.2 s.
 
 | figure | value | limit |
 |---|---|---|
 | failures | 0 | max 0 |
-| cases | 19 | min 10 |
+| cases | 22 | min 10 |
 | reset_unknown_outputs | 0 | max 0 |
 
 Every case passed. quad_cal_offset ended on 57, 69 and 61 against true codes of 57.11, 68.89 and 61.11, with cal_done

@@ -490,3 +490,62 @@ decks, and the loop bench at ff 1,175,628 against 1,054,202), so a time point co
 cores: the 47 minutes hold with a margin of 3, and the aim of 30 is not reached. What would lower the CPU time itself
 is unchanged: a step above 1.6 ps at ff (design note: Loop decks at ff stop on the time step) and transistor runs
 started from saved node voltages in place of their 4 ns start.
+
+## The clean-clone run of b2e4bae
+
+The coarse carry (design note: Coarse carry) added eight mismatch decks a corner to the model bench, three carry
+cases to the logic bench and the 9-fin coarse unit to every oscillator deck. The clean-clone `.ci/run` of b2e4bae
+(empty HOME, this machine) took 58 minutes 22 seconds (24,288 s of user CPU) and ended SIGNOFF OPEN with exit 0: 22
+of 30 rows passed, the 8 others being the phase generator's and the flow's pending rows, with dj_carry met at every
+corner. It missed the 50 minutes.
+
+| bench | tt CPU s | ss CPU s | ff CPU s | ended (minutes after the benches began), tt, ss, ff |
+|---|---|---|---|---|
+| dco | 1,503 | 1,130 | 1,520 | 5.9, 50.3, 50.2 |
+| model | 1,446 | 1,469 | 2,222 | 35.1, 37.5, 37.2 |
+| loop | 4,437 | 3,961 | 6,491 | 57.3, 50.8, 42.0 |
+| logic | 108 (no corner) | | | 37.4 |
+
+Three things made it long.
+
+- The model bench took the pool at priority 2 in that commit, beside the loop bench at tt and ss and ahead of the
+  dco bench at ss and ff, so those four ran late and the loop bench at tt ended last, 57.3 minutes in.
+- Two ring-noise phases at ff spent 294 and 278 CPU s in a source-stepping run that failed before the default order
+  found them in 6 s. The default order found every phase at tt, ss and ff in 3 to 6 s when run by hand on that run's
+  decks, while source stepping with a fixed 20 steps failed two other ff phases after about 280 s each.
+- The settling deck stopped on the time step after about a third of its run at tt (2.5 ps) and at ff (1.6 ps) and
+  ran again at 2.2 and 1.28 ps, about 290 and 300 CPU s lost.
+
+The mismatch decks cost 52 to 84 CPU s each, 440 to 560 s a corner. A 4 ps step moved a seed's carry errors by up to
+1.4 LSB and dropping the first slot's 0.8 ns settle by up to 0.5 LSB against that run's figures (seeds 1 and 3 at
+tt, scratch runs in /tmp/seedvar, not kept), so both stay.
+
+## The clean-clone run of d87a85f
+
+d87a85f returned the model bench to the lowest priority of the pool, runs the ring-noise phases in the default order
+first, starts the dco bench's low bands at ff at 1.5 ps, and shortens the settling run to 334 cycles with 64 cycles of
+acquisition (design note: Loop bench results, Settling run with a shorter acquisition). Its clean-clone `.ci/run`
+(empty HOME, this machine) took 41 minutes 41 seconds (18,799 s of user CPU) and ended SIGNOFF OPEN with exit 0, every
+row met before met again and dj_carry met at tt, ss and ff.
+
+| bench | corner | CPU s | time points | wall s | started | ended |
+|---|---|---|---|---|---|---|
+| dco | tt | 1,084 | 54,032 | not printed | 07:22 | 07:27 |
+| dco | ss | 1,005 | 54,032 | not printed | 07:22 | 07:35 |
+| dco | ff | 1,219 | 56,331 | not printed | 07:22 | 07:34 |
+| model | tt | 1,223 | 123,482 | 2,415 | 07:22 | 08:03 |
+| model | ss | 1,203 | 126,081 | 2,445 | 07:22 | 08:03 |
+| model | ff | 1,388 | 154,744 | 2,425 | 07:22 | 08:03 |
+| loop | tt | 3,354 | 613,420 | 2,127 | 07:22 | 07:58 |
+| loop | ss | 3,285 | 560,642 | 1,573 | 07:22 | 07:49 |
+| loop | ff | 4,929 | 865,719 | 1,745 | 07:27 | 07:56 |
+| logic | no corner | 98 | | | 07:34 | 07:36 |
+
+The loop bench's parts (CPU s): fit 288, 267 and 331; alignment 344, 315 and 629; settling run 500, 444 and 692;
+limit-cycle run 764, 866 and 1,122; alternation run 644, 629 and 957; step run 653, 645 and 968, at tt, ss and ff. No
+deck stopped on the time step. The model benches ended last, 40.3 to 40.8 minutes in, and the loop bench at ff 33.4.
+
+The dco bench at tt printed the same 54,032 time points in all three runs and took 1,084 CPU s here against 1,503 in
+the run of b2e4bae and 1,293 in that of 7fefe90, while the loop bench at ff took 5.7 ms a point here against 5.5 and
+5.1. The cost of a point moves by tens of percent from run to run on this machine, so the 8 minutes under the 50 rest
+on the machine's speed as well. The CPU of the run divided by 8 is 39.2 minutes.

@@ -243,3 +243,11 @@ and 720 CPU s against 684, 647 and 1,202 s in that run. At tt the deck stopped o
 about a third of the run, as it had in that CI run, and ran through at 2.2 ps, so at tt the settling deck now starts
 at 2.2 ps; at ff it ran through at 1.6 ps, where the CI run had stopped once.
 
+
+## CI run of d87a85f
+
+With the 9-fin coarse unit and the carry blend the loop decks lock on other codes: fine 22.047 of band 5 coarse 5 at
+tt, 41.906 of band 7 coarse 10 at ss and 19.821 of band 2 coarse 6 at ff. The clean-clone run of d87a85f printed
+locked 1 at cycle 193 at every corner, dj_pp_ps 1.217, 1.339 and 1.42, model_error_pct 1.139, 12.59 and 2.055, power
+7.915 mW at tt, no count error and 11 reversals judged with none wrong at every corner. model_error_pct at ss rose
+from 5.448 to 12.59, under its limit of 20; the cause was not looked into.
