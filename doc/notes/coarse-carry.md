@@ -80,7 +80,7 @@ the 9-fin coarse unit (design runs, run folders build/runs/c/model) printed:
 | dj_worst_ps, no carry | 2.42 | 2.84 | 2.49 |
 | lock_time_us | 2.55 | 2.55 | 2.77 |
 
-The tolerance at ss is 7 LSB, at which the TIE is 6.65 ps, and every seed's carry error lies within 4.6 LSB of zero.
+The clean-clone CI run of d87a85f printed the same model figures at every corner. The tolerance at ss is 7 LSB, at which the TIE is 6.65 ps, and every seed's carry error lies within 4.6 LSB of zero.
 At tt and ff the first error past the tolerance is -7 LSB, where the integral runs out of headroom and the old code's
 fine word clips. The cold start is unchanged, because the blend adds no step to it. The model bench's CPU time rose
 by about 500 s a corner, 8 mismatch decks of about 60 to 80 s and 40 to 55 s of model runs.
