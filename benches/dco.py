@@ -119,7 +119,7 @@ def range_run(folder, bands, steps=None):
     if steps is None:
         steps = LOW_BAND_STEPS if max(bands) < 4 else HIGH_BAND_STEPS
         # At ff both low-band decks stopped on the time step at 2 ps with the 9-fin coarse unit, in the design run
-        # and in the clean-clone run, and ran through at 1.5 ps
+        # and in the clean-clone run of b2e4bae, and ran through at 1.5 ps
         if spice.corner_name() == "ff" and steps is LOW_BAND_STEPS:
             steps = LOW_BAND_STEPS[1:]
     codes = [(band, coarse, fine) for band in bands for coarse, fine in ((0, 0), (15, 63))]

@@ -1,7 +1,7 @@
 .subckt dconode out main lead cross rstn rstp c0 c1 c2 c3 c0b c1b c2b c3b f0 f1 f2 f3 f4 f5 f0b f1b f2b f3b f4b f5b vr vdd vss
 
 * FIXED MAIN LEG
-Nmn1 out main nm vss nmos_lvt l=20n nfin=240 delvtrand={mismatch*agauss(0, 0.025/sqrt(240), 1)} $ sets the band width to about 30 percent against 136 fins of weight
+Nmn1 out main nm vss nmos_lvt l=20n nfin=240 delvtrand={mismatch*agauss(0, 0.025/sqrt(240), 1)} $ sets the band width to about 34 percent against 151 fins of weight
 Nmn2 nm main vss vss nmos_lvt l=20n nfin=240 delvtrand={mismatch*agauss(0, 0.025/sqrt(240), 1)} $ stacked for flicker
 Nmp1 out main pm vdd pmos_lvt l=20n nfin=240 delvtrand={mismatch*agauss(0, 0.025/sqrt(240), 1)} $ same as the nFET pair
 Nmp2 pm main vr vdd pmos_lvt l=20n nfin=240 delvtrand={mismatch*agauss(0, 0.025/sqrt(240), 1)} $ stacked for flicker

@@ -128,8 +128,9 @@ well.
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
-- The every-code sweep over 32 seeds (seed 1 recorded, worst code 1.604 degrees) and the model bench at the ss and
-  -40 °C crossing.
+- The every-code sweep over 32 seeds (seed 1 recorded with the 8-fin coarse unit, worst code 1.604 degrees) and the
+  crossings, whose dco decks ran before the coarse unit grew to 9 fins, with the model bench at the ss and -40 °C
+  crossing.
 
 ### Earlier loop runs
 

@@ -263,7 +263,7 @@ The logic bench runs `nenfold_logic` in Icarus Verilog (`iverilog -g2012`) under
 
 ### Closing the loop
 
-The plant is the model's (nenfold/model/plant.py, used through its slot API), on the block figures of tests/cases/logic_plant_tt.json. tests/cases/make_logic_plant.py extracted them from the model bench's tt run (`CORNER=tt python3 benches/pll.py model`) on the tree of the commit that brought in the carry blend and the coarse unit of 9 fins: the oscillator's measured codes, the code delay, the detector measured in the loop's setup and the fb and cnt edges of the divider at N = 13 to 16. The carry cases set the coarse step of that table at every boundary and use no other synthetic figure.
+The plant is the model's (nenfold/model/plant.py, used through its slot API), on the block figures of tests/cases/logic_plant_tt.json. tests/cases/make_logic_plant.py extracted them from the model bench's tt run (`CORNER=tt python3 benches/pll.py model`) on the working tree committed as b2e4bae: the oscillator's measured codes, the code delay, the detector measured in the loop's setup and the fb and cnt edges of the divider at N = 13 to 16. The carry cases set the coarse step of that table at every boundary and use no other synthetic figure.
 
 The bench steps the reference edges at 312.5 MHz, the cnt edges and the code changes in time order.
 

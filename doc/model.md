@@ -354,8 +354,9 @@ The transistor run therefore needs 30 reference cycles after the step, about 1,6
 The SAFF and fb figures moved from the runs before commit 2ac0658 because the SAFF deck now carries the comparator
 clock buffer.
 
-The coarse-carry figures came later, with the carry blend and the 9-fin coarse unit (design note: Coarse carry):
-dj_carry_ps of 4.92, 5.48 and 4.58 ps at tt, ss and ff over the measured table and 8 seeds, against 105.6 to 354.1
+The coarse-carry figures came later, with the carry blend and the 9-fin coarse unit (design note: Coarse carry), in
+the clean-clone CI run of d87a85f and the design runs before it: dj_carry_ps of 4.92, 5.48 and 4.58 ps at tt, ss and
+ff over the measured table and 8 seeds, against 105.6 to 354.1
 ps with the blend left out, and a carry tolerance of 7 LSB at ss with 6.65 ps there.
 
 ## Open items

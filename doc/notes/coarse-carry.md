@@ -65,8 +65,7 @@ LSB of both signs at the boundary of the lock code, and prints the TIE there as 
 
 ## Results
 
-`CORNER=c python3 benches/pll.py model` at tt, ss and ff on the tree of the commit that brought in the blend and
-the 9-fin coarse unit (design runs, run folders build/runs/c/model) printed:
+`CORNER=c python3 benches/pll.py model` at tt, ss and ff on the working tree committed as b2e4bae (design runs, run folders build/runs/c/model) printed:
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -10,7 +10,7 @@ Every main, cross-coupled and coarse leg is a two-device stack (enable at the ou
 
 | element | size | reason |
 |---|---|---|
-| fixed main leg | stacked pair, 240 fins | sets the band width to about 31 percent against 136 fins of weight |
+| fixed main leg | stacked pair, 240 fins | sets the band width to about 34 percent against 151 fins of weight (31 percent against 136 with the 8-fin coarse unit) |
 | cross-coupled pair | stacked pair, 80 fins | about a fifth of the node drive, keeps P(j) and P(j+4) complementary |
 | c0 to c3 | 9, 18, 36, 72 fins | binary coarse weight, a coarse step of about 32 fine LSBs |
 | f0 | stack of 8 single fins | one fine unit, six rail-side devices shared by both copies |
@@ -60,7 +60,7 @@ The tap outputs are inverted, so t(j) follows the complement of P(j) and still l
 
 The spacing error of a seed is the worst of its codes, and the bench prints the larger of the worst seed and the mean plus three standard deviations. The carry step of a seed is fitted to its five alternating slots with a quadratic drift (design note: DCO frequency drift after the start), in LSB of its own slope from fine 0 to 63. A slot settles for 0.1 ns after a small code change and 0.2 ns after a weight change of more than two coarse steps.
 
-Every deck but the latched one solves its operating point with the ring nodes held at the reset state (design note: DCO decks that start latched). Each deck runs with a 1.5 ps step limit (design note: Step study of the oscillator decks) and is rerun at 1.0 ps and 0.7 ps only after a "Timestep too small" abort; a deck whose operating point or first time point fails is rerun from the reset state with `uic`. The runs go four at a time, each holding a slot of the machine's pool. `nenfold.dcobench.frequencies(codes, folder)` gives the frequency of any list of (band, coarse, fine) codes from one transient at the current corner. `benches/plot_tuning.py` writes doc/dco_tuning_tt.png, last drawn with the 9-fin coarse unit (`CORNER=tt python3 benches/plot_tuning.py` on the tree of the commit that brought it in, run folder build/runs/tt/plot_tuning).
+Every deck but the latched one solves its operating point with the ring nodes held at the reset state (design note: DCO decks that start latched). Each deck runs with a 1.5 ps step limit (design note: Step study of the oscillator decks) and is rerun at 1.0 ps and 0.7 ps only after a "Timestep too small" abort; a deck whose operating point or first time point fails is rerun from the reset state with `uic`. The runs go four at a time, each holding a slot of the machine's pool. `nenfold.dcobench.frequencies(codes, folder)` gives the frequency of any list of (band, coarse, fine) codes from one transient at the current corner. `benches/plot_tuning.py` writes doc/dco_tuning_tt.png, last drawn with the 9-fin coarse unit (`CORNER=tt python3 benches/plot_tuning.py` on the working tree committed as b2e4bae, run folder build/runs/tt/plot_tuning).
 
 ## Results
 
@@ -89,7 +89,7 @@ These figures come from the schematic, printed by `signoff sim signoff/nenfold.t
 
 The spacing figures are a new draw of the same distribution: the fine legs added devices to every node, which moves the mismatch draws of every device after them in the netlist, the tap buffers included. The worst seed (seed 4) comes from one tap interval, which stays about 2.5 degrees short at every code of the seed. The sweep of every code over 32 seeds gives the spread over more draws (design note: DCO spacing sweep of every code).
 
-With the coarse unit of 9 fins, `CORNER=c python3 benches/dco.py` at tt, ss and ff on the tree of the commit that brought it in (design runs, run folders build/runs/c/dco, three corners side by side) gave:
+With the coarse unit of 9 fins, `CORNER=c python3 benches/dco.py` at tt, ss and ff on the working tree committed as b2e4bae (design runs, run folders build/runs/c/dco, three corners side by side) gave:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
