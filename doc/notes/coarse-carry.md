@@ -54,6 +54,13 @@ while the integral moves by up to 7 LSB. The acquisition gear and the shift step
 because their integral steps are large enough to take the error in a few cycles and the acquisition kp of 12 LSB
 needs the whole range.
 
+A first version moved both carry points in by 3 LSB in every gear and ramped over 2^8 cycles. In scratch model runs
+on the tt plant of the logic bench it held the TIE under 4.3 ps up to carry errors of 2.5 LSB and gave 6.7 ps at -3
+LSB, where the old code's fine word starts to clip, short of the MSB spread under mismatch. Moving the points in further in every gear would
+have put one carry point past the landing of the other for the acquisition kp of 12 LSB, so the headroom went to the
+gears that blend and grew to 7 LSB, and the ramp to 2^9 cycles, which held errors of 7 LSB under 6.2 ps in the same
+runs where 2^10 cycles gave 7.4 ps at -7 LSB. Those runs were not kept.
+
 The RTL (rtl/pi_filter.sv, SHIFT[12:9] in rtl/regs.sv) computes the blend as the model's `PiFilter` and `slot_code` do,
 and tests/test_model_rtl_filter.py compares the two at every cnt slot on a sequence that blends carries both ways.
 
