@@ -50,6 +50,9 @@ POWER_WINDOW = 0.61e-9  # three edges of t0, two whole periods, just below 5 GHz
 # latched start has a deck of its own and is only held to 5 percent.
 LATCH_RESET = 0.8e-9  # reset rises here, so the latched ring is seen alone before it
 LATCH_WINDOW = 0.46e-9
+# The latched start is held to 5 percent, and its frequency read 0.06 to 0.10 percent lower at 3 ps than at 1.5 ps at
+# tt, ss and ff with half the time points, so it runs at 3 ps first.
+LATCH_STEPS = (3e-12,) + dcobench.STEPS
 
 
 def report(name, value, digits=4):
@@ -134,7 +137,7 @@ def target_run(folder, band, coarse, steps=dcobench.STEPS):
     return Run(codes, *plan(codes, windows), folder, "target", steps)
 
 
-def latch_run(folder, band, steps=dcobench.STEPS):
+def latch_run(folder, band, steps=LATCH_STEPS):
     """A ring latched by its initial condition at weight 0, then reset."""
     return Run([(band, 0, 0)], *plan([(band, 0, 0)], [LATCH_WINDOW]), folder, "latch", steps, latched=True,
                reset_at=LATCH_RESET)
@@ -226,6 +229,33 @@ def seed_figures(run, band, coarse):
             "monotonic": run.rising_with_weight() and carry > 0}
 
 
+def carry_figures(carries):
+    """The fine carry rows by the rule for mismatch figures: the worse of the worst seed and the mean less or plus
+    three sample sigma. The worst seeds and both 3-sigma figures are printed as well."""
+    low, high = measure.worst_of_seeds(carries, "min"), measure.worst_of_seeds(carries, "max")
+    samples = numpy.asarray(carries, dtype=float)
+    spread = 3 * numpy.std(samples, ddof=1)
+    return {"fine_carry_min_lsb": low, "fine_carry_max_lsb": high,
+            "fine_carry_seed_min_lsb": float(samples.min()), "fine_carry_seed_max_lsb": float(samples.max()),
+            "fine_carry_mean_minus_3sigma_lsb": float(samples.mean() - spread),
+            "fine_carry_mean_plus_3sigma_lsb": float(samples.mean() + spread)}
+
+
+def kick_report(figures, vdd):
+    for name, value in dcobench.kick_components(figures).items():
+        report(f"slot_kick_{name}_ps", value * 1e12, 3)
+    report("slot_kick_ps", dcobench.largest_kick(dcobench.kick_components(figures)) * 1e12, 3)
+    report("code_line_spread_coarse_ps", figures["coarse_line_spread"] * 1e12, 3)
+    report("code_line_spread_fine_ps", figures["fine_line_spread"] * 1e12, 3)
+    report("code_buffer_quiescent_uw", vdd * figures["quiescent_a"] * 1e6, 3)
+    report("code_buffer_coarse_change_fj", figures["coarse_energy"] * 1e15, 3)
+    report("code_buffer_fine_change_fj", figures["fine_energy"] * 1e15, 3)
+    report("code_buffer_power_uw", dcobench.code_buffer_power(figures, vdd) * 1e6, 3)
+    changes = [f"{kind} " + " ".join(f"{value * 1e12:+.3f}" for value in values)
+               for kind, values in figures["changes"].items()]
+    print("kick of each change (ps): " + "  ".join(changes))
+
+
 # BENCH
 
 def bench(workers):
@@ -247,6 +277,7 @@ def bench(workers):
     latch = pool.submit(latch_run, folder / "latch", band)
     draws = pool.submit(offsets_differ, folder / "draws")
     seeds = [pool.submit(spacing_run, folder, band, coarse, seed) for seed in SEEDS]
+    kick = pool.submit(dcobench.slot_kick, folder / "kick", band, coarse, dcobench.weight_frequency(*bands[band]))
 
     report("target_band", band)
     report("target_coarse", coarse)
@@ -274,12 +305,11 @@ def bench(workers):
 
     carries = [figure["carry"] for figure in found]
     report("spacing_error_deg", measure.worst_of_seeds([figure["spacing"] for figure in found], "max"), 3)
-    report("fine_carry_min_lsb", min(carries), 3)
-    report("fine_carry_max_lsb", max(carries), 3)
-    report("fine_carry_mean_minus_3sigma_lsb", numpy.mean(carries) - 3 * numpy.std(carries, ddof=1), 3)
-    report("fine_carry_mean_plus_3sigma_lsb", numpy.mean(carries) + 3 * numpy.std(carries, ddof=1), 3)
+    for name, value in carry_figures(carries).items():
+        report(name, value, 3)
     report("fine_carry_error_lsb", max(figure["carry_error"] for figure in found), 2)
     report("weight_monotonic", int(all(figure["monotonic"] for figure in found)))
+    kick_report(kick.result(), target.vdd)
 
     report("dco_transistors", transistor_count(), 5)
     run_costs(folder)
@@ -437,6 +467,16 @@ def step_study(steps, kinds, workers):
     run_costs(folder)
 
 
+def kick_only(band, coarse):
+    """The kick deck alone, with the range deck of its band for the frequency estimate."""
+    folder = spice.run_folder("dco-slot-kick")
+    print(f"run folder: {folder}")
+    ends = range_run(folder / "range", [band])
+    estimate = dcobench.weight_frequency(ends.frequency((band, 0, 0)), ends.frequency((band, 15, 63)))
+    kick_report(dcobench.slot_kick(folder / "kick", band, coarse, estimate), ends.vdd)
+    run_costs(folder)
+
+
 def seed_list(text):
     first, _, last = text.partition("-")
     return list(range(int(first), int(last or first) + 1))
@@ -449,9 +489,14 @@ def main():
     parser.add_argument("--step-study", type=float, nargs="*", metavar="PS",
                         help="run every kind of deck at these steps in ps and at half of each")
     parser.add_argument("--kinds", default="range0,range1,target,latch,spacing", help="decks of the step study")
+    parser.add_argument("--slot-kick", metavar="BAND,COARSE", help="the slot kick deck alone, at this band and the "
+                        "coarse code of its fine pair")
     parser.add_argument("--workers", type=int, default=WORKERS)
     arguments = parser.parse_args()
-    if arguments.step_study is not None:
+    if arguments.slot_kick:
+        band, coarse = (int(part) for part in arguments.slot_kick.split(","))
+        kick_only(band, coarse)
+    elif arguments.step_study is not None:
         step_study([step * 1e-12 for step in arguments.step_study or (1.5, 2.0, 3.0)], arguments.kinds.split(","),
                    arguments.workers)
     elif arguments.every_code:

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from nenfold import dcobench, logic_ports, loop_measure, measure, spice  # noqa: E402
+from nenfold.model import pi_filter  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LIBRARY = spice.ROOT / "build" / "cosim" / logic_ports.LIBRARY
@@ -57,8 +58,9 @@ SETTLED_PPM = 100                               # the ring's period from cycle 0
 CODE_SETTLE = 0.15e-9                           # after a new code reaches the logic's output
 ALIGN_FIRST_CODE = 8.4e-9                       # the first code holds this long after the release, past cycle 0
                                                 # even when it waits a divider period more for the ring
-ALIGN_SLOT = 2.4e-9                             # each later code, of which up to a cnt period passes before it
-                                                # reaches the ring
+# A PRESET write is registered in the cnt domain on the first cnt edge after its load and reaches the ring on the
+# second, so up to two cnt periods of each later code's slot pass before its window opens.
+ALIGN_SLOT = 3.2e-9
 ALIGN_CODES = (1, 2, 0, 3, 1)                   # from the oscillator bench's estimate, in this order, since the
                                                 # loop deck ran 0.5 to 3.3 LSBs slower than that bench at tt, ss, ff
 # At ff the alignment runs as two decks side by side, because there its single deck of about 19 ns at the corner's
@@ -73,17 +75,18 @@ ALIGN_FIRST_STEPS = (1, 2)
 ALIGN_SPLIT_STEPS = (1, 2, 0, 3)
 ALIGN_SPLIT_HOLD = 4.2e-9                       # the codes deck's first code, past the ring's settling at ff
 ALIGN_SETTLED_READ = 5.0e-9                     # the first code's settled reading, from this long after the release
-ALIGN_CHANGE_TAIL = 1.2e-9                      # the first-code deck after its code change: a cnt period and the
-                                                # code delay, with margin
+ALIGN_CHANGE_TAIL = 2.0e-9                      # the first-code deck after its code change: two cnt periods and
+                                                # the code delay, with margin
 
 # TRANSISTOR RUNS
 # Cycle 0 is the first fb edge after RING_SETTLED from which the divider counts whole periods and the ring's period
 # lies within SETTLED_PPM of its settled value, and the first decision falls on the fb edge before it. The TRACK
 # write comes TRACK_LEAD before that decision.
 TRACK_LEAD = 0.5e-9
-# The run goes on past the last reference edge for its fb edge and for the last count window, which is moved by up to
-# half an oscillator period and must end a period before the last oscillator edge (2.5 periods at 5 GHz and margin).
-STOP_AFTER = 0.6e-9
+# The run goes on past the last reference edge for its fb edge, for the last count window, which is moved by up to
+# half an oscillator period and must end a period before the last oscillator edge, and for the last cycle's period
+# window, which ends where that edge's codes reach the ring (the second cnt edge, about 1.1 ns at 5 GHz, and margin).
+STOP_AFTER = 1.4e-9
 LIMIT_EXTRA = 4                                 # limit-cycle run: the model's pattern and these cycles
 WINDOW_START = 1                                # DJ window from this cycle to the end of the limit-cycle run
 ALTERNATION_CYCLES = 10                         # decisions 0 to 9 all reverse, and 8 are judged
@@ -224,10 +227,11 @@ def codebuf_lines():
         lines.append(f"Cbandt{k} b{k}t 0 {{0.15f*wirescale}}")
     lines.append("Xcodereset dco_reset dco_rst dco_rstb vdd 0 codebuf")
     lines.append("Cresetb dco_rstb 0 {0.15f*wirescale}")
+    # Each coarse and fine line's buffer is sized for its own gate load, so the lines of a slot change settle together.
     for k in range(4):
-        lines.append(f"Xcodecoarse{k} coarse{k} c{k} c{k}b vdd 0 codebuf")
+        lines.append(f"Xcodecoarse{k} coarse{k} c{k} c{k}b vdd 0 codebuf {dcobench.codebuf_sizes(f'c{k}')}")
     for k in range(6):
-        lines.append(f"Xcodefine{k} fine{k} f{k} f{k}b vdd 0 codebuf")
+        lines.append(f"Xcodefine{k} fine{k} f{k} f{k}b vdd 0 codebuf {dcobench.codebuf_sizes(f'f{k}')}")
     return "\n".join(lines)
 
 
@@ -322,8 +326,20 @@ def fit_frequencies(codes, folder, decks=FIT_DECKS):
         return [value for part in pool.map(run, range(len(shares))) for value in part]
 
 
-def fit_oscillator(folder):
-    """Band, coarse code and fine estimate for 5 GHz on the oscillator bench, with the fine LSB and coarse step."""
+def lock_fine_range(gear):
+    """Lowest and highest fine estimate of the fit: the whole codes from which gear's first update carries neither
+    up (at or above CARRY_TOP less its proportional term and headroom) nor down (below CARRY_BOTTOM plus them)."""
+    inward = gear.proportional + gear.headroom
+    low = -(-(pi_filter.CARRY_BOTTOM + inward) // pi_filter.ONE)
+    high = -(-(pi_filter.CARRY_TOP - inward) // pi_filter.ONE) - 1
+    return low, high
+
+
+def fit_oscillator(folder, gear):
+    """Band, coarse code and fine estimate for 5 GHz on the oscillator bench, with the fine LSB and coarse step. The
+    estimate must lie inside the carry points of gear, the tracking gear, because the bench's model holds one coarse
+    row."""
+    low, high = lock_fine_range(gear)
     middle = [(band, 8, 32) for band in FIT_BANDS]
     by_band = {band: value for (band, _, _), value in zip(middle, fit_frequencies(middle, folder / "bands"))
                if value is not None}
@@ -334,7 +350,7 @@ def fit_oscillator(folder):
     if None in ends:
         raise spice.SimulationError(f"coarse 0 or 15 of band {band} shows fewer than three edges in {folder / 'coarse'}")
     coarse = coarse_estimate(ends[0], by_band[band], ends[1], F_TARGET / 1e9)
-    # A coarse estimate off by one leaves 5 GHz outside the fine range: move by one and retry.
+    # A coarse estimate off by one leaves 5 GHz outside the carry points: move by one and retry.
     for attempt in range(3):
         near = fit_frequencies([(band, coarse, 0), (band, coarse, 63), (band, coarse + 1, 32), (band, coarse, 32)],
                                folder / f"fine{attempt}")
@@ -342,16 +358,17 @@ def fit_oscillator(folder):
             raise spice.SimulationError(f"a fine code of band {band} coarse {coarse} shows fewer than three edges in "
                                         f"{folder / f'fine{attempt}'}")
         lsb = (near[1] - near[0]) / 63
-        fine = int(round((F_TARGET / 1e9 - near[0]) / lsb))
-        if 4 <= fine <= 59:
+        estimate = (F_TARGET / 1e9 - near[0]) / lsb
+        if low <= estimate <= high:
             break
-        moved = min(max(coarse + (1 if fine > 59 else -1), 1), 14)
+        moved = min(max(coarse + (1 if estimate > high else -1), 1), 14)
         if moved == coarse:
             break
         coarse = moved
-    if not 4 <= fine <= 59:
-        raise BenchError(f"5 GHz lies at fine code {fine} of band {band} coarse {coarse}, too near an end")
-    return {"band": band, "coarse": coarse, "fine": fine, "lsb_hz": lsb * 1e9,
+    if not low <= estimate <= high:
+        raise BenchError(f"5 GHz lies at fine {estimate:.2f} of band {band} coarse {coarse}, outside {low} to {high}, "
+                         "where the tracking gear carries")
+    return {"band": band, "coarse": coarse, "fine": int(round(estimate)), "lsb_hz": lsb * 1e9,
             "coarse_step_hz": (near[2] - near[3]) * 1e9, "bands_ghz": by_band, "cost": folder_cost(folder)}
 
 
@@ -408,7 +425,7 @@ def read_alignment(wave, rises, codes, stop, vdd, where, windows=True):
     release = release_time(wave, vdd)
     ring = measure.crossings(t, wave["v(t1)"], vdd / 2, "rise")
     fine = word_of(wave, "fine", 6, vdd)
-    # A PRESET write on edge k is loaded on edge k + 1, and the code reaches the ring on the next cnt edge.
+    # A PRESET write on edge k is loaded on edge k + 1, and the code reaches the ring on the second cnt edge after it.
     loads = [release] + rises[len(program_edges()) + 1:]
     ends = loads[1:] + [stop]
     measured = {}
@@ -609,12 +626,14 @@ def cycle_zero(alignment, preset_hz):
 
 def dither_shift(release, cnt_edges, code_delay, fraction, accumulator, moment, lsb_ratio):
     """Delay of an fb edge at moment against a ring at the preset's mean frequency, when the preset's fraction runs
-    through the modulator. The ring holds the floor code from the release to the first cnt edge, and from then each
-    cnt edge sets floor or floor + 1 for its slot, from the preset accumulator on. fraction and accumulator are in
-    1/256 LSB, lsb_ratio is a fine LSB over the frequency."""
+    through the modulator. The first cnt edge after the release only registers the presets' values in the cnt
+    domain, so the ring holds the floor code up to the second, and from then each cnt edge sets floor or floor + 1
+    for its slot, from the preset accumulator on. cnt_edges are at the logic, code_delay later at the ring. fraction
+    and accumulator are in 1/256 LSB, lsb_ratio is a fine LSB over the frequency."""
     if not 0 <= fraction < 256 or not 0 <= accumulator < 256:
         raise ValueError(f"fraction {fraction} or accumulator {accumulator} outside 0 to 255")
-    marks = [release] + [edge + code_delay for edge in cnt_edges if release < edge + code_delay < moment] + [moment]
+    after = [edge for edge in cnt_edges if edge > release]
+    marks = [release] + [edge + code_delay for edge in after[1:] if edge + code_delay < moment] + [moment]
     share = fraction / 256
     excess = -share * (marks[1] - marks[0])
     total = accumulator
@@ -661,16 +680,49 @@ def cnt_before(alignment, preset_hz, moment):
     return int(numpy.count_nonzero(predicted < moment)), predicted
 
 
+def modulator_steps(cnt_edges):
+    """Steps of the modulator over the first cnt_edges cnt edges after the release: every one but the first, which
+    only registers the presets' values in the cnt domain."""
+    if cnt_edges < 1:
+        raise BenchError(f"{cnt_edges} cnt edges after the release, so the modulator has not started")
+    return cnt_edges - 1
+
+
+def preset_accumulator(accumulator, fraction, cnt_edges):
+    """The FRACTION write's accumulator that leaves the modulator at accumulator after cnt_edges cnt edges from the
+    release, with the preset fraction (1/256 LSB) on every step."""
+    return (accumulator - modulator_steps(cnt_edges) * fraction) % 256
+
+
+def accumulator_after(preset, fraction, cnt_edges):
+    """The modulator's accumulator after cnt_edges cnt edges from the release, from the preset accumulator."""
+    return (preset + modulator_steps(cnt_edges) * fraction) % 256
+
+
 def track_writes(band, coarse, integral, accumulator):
     writes = start_writes(band, coarse, integral, accumulator)
     writes[5] = ("CONTROL", logic_ports.pack("CONTROL", mode=TRACK, cal_enable=0))
     return writes
 
 
-def judge_run(wave, rises, zero, vdd, period):
+def applied_marks(edges, cnt, code_delay):
+    """Where the codes registered on each reference edge reach the ring: the second cnt edge after it at the logic,
+    where the count clock first uses them, plus the code delay."""
+    cnt = numpy.asarray(cnt, dtype=float)
+    marks = []
+    for edge in edges:
+        after = cnt[cnt > edge]
+        if after.size < 2:
+            raise BenchError(f"{after.size} cnt edges after the reference edge at {edge * 1e9:.4f} ns, two needed")
+        marks.append(after[1] + code_delay)
+    return numpy.array(marks)
+
+
+def judge_run(wave, rises, zero, vdd, period, code_delay):
     """Per cycle of a transistor run from cycle 0: reference edges at the SAFF, phase errors, the decision on each
     fb edge (read on the next reference edge), the phase error at the first decision and the decision read on cycle
-    0's edge, mean oscillator periods, the oscillator edges counted in each reference cycle against N, and the cnt
+    0's edge, mean oscillator periods between the points where successive edges' codes reach the ring, the oscillator
+    edges counted in each reference cycle against N, and the cnt
     edges before cycle 0."""
     t = wave["time"]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
@@ -685,7 +737,9 @@ def judge_run(wave, rises, zero, vdd, period):
     # The decision read on an edge is the retime flop's output just before it.
     read = numpy.interp(edges - 20e-12, t, wave["v(up)"]) > vdd / 2
     decisions = numpy.where(read[1:], 1, -1)
-    periods = loop_measure.cycle_periods(ring, edges)
+    # A decision's proportional term reaches the ring a cnt period and more after its edge, so each cycle's mean
+    # period is taken between the points where successive edges' codes arrive.
+    periods = loop_measure.cycle_periods(ring, applied_marks(edges, cnt, code_delay))
     counts = loop_measure.reference_cycle_counts(ring, edges)
     release = release_time(wave, vdd)
     middle = edges + period / 2

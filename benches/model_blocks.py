@@ -425,8 +425,9 @@ def measure_divider(folder, ratio):
 # WHOLE MEASUREMENT
 
 def measure_dco(folder, pool, then=None):
-    """Band frequencies, the table of the band near 5 GHz, impulse sensitivity and noise of the ring. then() is
-    called once the band deck is queued, to queue other blocks beside it."""
+    """Band frequencies, the table of the band near 5 GHz, impulse sensitivity and noise of the ring, and the kick
+    of a slot's code change (seconds, later edges positive). then() is called once the band deck is queued, to
+    queue other blocks beside it."""
     folder = Path(folder)
     queued = pool.submit(measure_bands, folder / "bands")
     if then is not None:
@@ -440,6 +441,8 @@ def measure_dco(folder, pool, then=None):
     seeds = {seed: pool.submit(measure_carry_seed, folder / "carry", band, boundaries, f_mid, seed)
              for seed in CARRY_SEEDS}
     kicked = pool.submit(measure_isf, folder / "isf", (band, coarse, 32), f_mid * COARSE_RATIO ** (coarse - 8))
+    slot_kick = pool.submit(dcobench.slot_kick, folder / "slot_kick", band, coarse,
+                            lambda code: f_mid * COARSE_RATIO ** (code[1] + code[2] / 32 - 9))
     sensitivity = kicked.result()
     supply = pool.submit(measure_supply_noise, folder / "supply_noise",
                          float(numpy.mean([state["vr"] for state in sensitivity["frozen"]])))
@@ -458,7 +461,9 @@ def measure_dco(folder, pool, then=None):
         carry_seeds.append({"seed": seed, "boundaries": found})
         points += counted
     table.update({(b, 8, 32): f for b, f in bands.items()})
-    return {"target_band": band, "carry_coarse": coarse,
+    slot_kick = slot_kick.result()
+    points += slot_kick["points"]
+    return {"target_band": band, "carry_coarse": coarse, "slot_kick": dcobench.kick_components(slot_kick),
             "table": [[*code, f] for code, f in sorted(table.items())],
             "codebuf_delay": float(numpy.mean(delays)), "carry_seeds": carry_seeds, "isf": sensitivity,
             "ring_noise": ring,

@@ -28,7 +28,7 @@ TRACKING = Gear(kp=1, ki_shift=6, ramp=9)
 ACQUISITION = Gear(kp=48, ki_shift=1, latency=1)
 ACQUISITION_CYCLES = 160
 SHIFT_CYCLES = 16                               # updates in each step of the shift to the tracking gear
-CROSSING = Crossing()                           # the RTL's: every cnt edge reads the latest reference edge's codes
+CROSSING = Crossing(first_use=2)                # the RTL's: registered on the first cnt edge, used from the second
 GEARS = Gears(ACQUISITION, TRACKING, ACQUISITION_CYCLES, SHIFT_CYCLES)
 HARD_CARRY = Gears(ACQUISITION, Gear(TRACKING.kp, TRACKING.ki_shift), ACQUISITION_CYCLES, SHIFT_CYCLES)
 
@@ -121,21 +121,43 @@ def deterministic_jitter(figures):
 
 
 def coarse_carry_report(figures, source):
-    """TIE through a first crossing of every coarse boundary, both ways, on the measured table and under each
-    mismatch seed, the same with the blend left out, and the carry tolerance."""
+    """TIE through a first crossing of a coarse boundary of each kind, both ways, at every N, at the carry errors that
+    the plan's rule for mismatch figures gives each kind over the seeds; the same at N = 16 through every boundary
+    on the measured table and under each seed, and with the blend left out; and the carry tolerance at every N."""
     seeds = sorted(figures.carry_seeds)
     if seeds != list(model_blocks.CARRY_SEEDS):
         raise ValueError(f"carry boundaries measured under seeds {seeds}, not {list(model_blocks.CARRY_SEEDS)}")
+    if figures.slot_kick is None:
+        raise ValueError("the block figures hold no slot kick, so the carries would run without it")
     tables = {0: figures.dco.carry_errors()}
     tables.update({seed: dco_model.seed_carry_errors(figures.dco, figures.carry_seeds[seed]) for seed in seeds})
+    seeded = numpy.array([tables[seed] for seed in seeds])
+
+    # EACH KIND AT THREE SIGMA, EVERY N
+    measured = {tuple(sorted(entry[0] for entry in figures.carry_seeds[seed])) for seed in seeds}
+    if len(measured) != 1:
+        raise ValueError(f"the seeds measured unequal boundaries {sorted(measured)}")
+    boundaries = sorted(measured.pop(), key=dco_model.boundary_kind)
+    cases, labels = [], []
+    for boundary in boundaries:
+        column = seeded[:, boundary]
+        for error, side in study.judged_errors(column):
+            seed = seeds[int(numpy.argmin(numpy.abs(column - error)))] if side == "seed" else None
+            cases.append((boundary, error))
+            labels.append((dco_model.boundary_kind(boundary), boundary, side, seed))
+    found = study.carry_cases(figures, RATIOS, GEARS, CROSSING, cases)
+    worst = max(found, key=found.get)
+    ratio, index, direction = worst
+    kind, boundary, side, seed = labels[index]
+
+    # EVERY BOUNDARY AT N = 16
     sweeps = {seed: study.carry_sweep(figures, RATIO, GEARS, CROSSING, errors) for seed, errors in tables.items()}
-    worst = max(sweeps, key=lambda seed: sweeps[seed].max())
-    boundary, column = numpy.unravel_index(int(numpy.argmax(sweeps[worst])), sweeps[worst].shape)
+    worst_seed = max(sweeps, key=lambda seed: sweeps[seed].max())
     hard = study.carry_sweep(figures, RATIO, HARD_CARRY, CROSSING, tables[0])
     _, lock_coarse, _ = figures.dco.lock_code(RATIO * F_REF)
     boundary_at = min(lock_coarse, 14)
-    tolerance, tried = study.carry_tolerance(figures, RATIO, GEARS, CROSSING, CARRY_LIMIT, boundary_at, CARRY_SIZES)
-    seeded = numpy.array([tables[seed] for seed in seeds])
+    tolerances = {n: study.carry_tolerance(figures, n, GEARS, CROSSING, CARRY_LIMIT, boundary_at, CARRY_SIZES)
+                  for n in RATIOS}
 
     note(f"carry_error_*: frequency step of a carry from fine {dco_model.CARRY_CODES[1]} of coarse c to fine "
          f"{dco_model.CARRY_CODES[0]} of c + 1, in fine LSBs, over the 15 boundaries of the measured table and, for "
@@ -145,26 +167,56 @@ def coarse_carry_report(figures, source):
     report("carry_error_max_lsb", tables[0].max(), 3)
     report("carry_error_seed_min_lsb", seeded.min(), 3)
     report("carry_error_seed_max_lsb", seeded.max(), 3)
-    note(f"dj_carry_ps: model, noiseless, N = 16, peak-to-peak TIE in lock through a first crossing of every coarse "
-         f"boundary, up and down, the oscillator drifting {study.CARRY_RATE * 1024:g}/1024 LSB a cycle, carries "
-         f"blended over 2^{TRACKING.ramp} cycles, worst of the measured table and the {len(seeds)} seeds; {source}")
-    report("dj_carry_ps", sweeps[worst].max() * 1e12, 4)
+    for (boundary_case, error), (kind_case, _, side_case, _) in zip(cases, labels):
+        bound = "low" if error <= seeded[:, boundary_case].mean() else "high"
+        report(f"carry_error_kind{kind_case}_{bound}_lsb", error, 3)
+    kicks = figures.slot_kick
+    note("slot_kick_*: delay of ck0 at a slot change, measured on the oscillator deck of the model bench, that the "
+         "model adds at every carry slot change and every change between fine 31 and 32")
+    for key, value in kicks.items():
+        report(f"slot_kick_{key}_ps", value * 1e12, 3)
+    note(f"dj_carry_ps: model, noiseless, peak-to-peak TIE in lock through a first crossing, up and down, of the "
+         f"boundary of each kind that the seeds measured ({', '.join(str(b) for b in boundaries)}), at N = 13 to 16, "
+         f"the oscillator drifting {study.CARRY_RATE * 1024:g}/1024 LSB a cycle, carries blended over 2^"
+         f"{TRACKING.ramp} cycles, slot kicks included, each kind at the smaller of its lowest seed and mean less 3 "
+         f"sigma and the larger of its highest seed and mean plus 3 sigma over the {len(seeds)} seeds; {source}")
+    report("dj_carry_ps", found[worst] * 1e12, 4)
+    report("dj_carry_worst_n", ratio)
+    report("dj_carry_worst_kind", kind)
+    report("dj_carry_worst_boundary", boundary)
+    report("dj_carry_worst_error_lsb", cases[index][1], 3)
+    note(f"dj_carry_worst_seed: the seed whose error that is, or 0 where mean and 3 sigma set it "
+         f"(here {'seed ' + str(seed) if seed else 'mean and 3 sigma'})")
+    report("dj_carry_worst_seed", seed or 0)
+    report("dj_carry_worst_direction", direction)
+    for n in RATIOS:
+        report(f"dj_carry_n{n}_ps", max(value for key, value in found.items() if key[0] == n) * 1e12, 4)
+    for kind_index in range(4):
+        at = [value for key, value in found.items() if labels[key[1]][0] == kind_index]
+        report(f"dj_carry_kind{kind_index}_ps", max(at) * 1e12, 4)
+    note("dj_carry_lower_kinds_ps: the same over kinds 0 to 2 alone, the 14 boundaries that do not switch the coarse "
+         "MSB")
+    report("dj_carry_lower_kinds_ps", max(value for key, value in found.items() if labels[key[1]][0] < 3) * 1e12, 4)
+    note(f"dj_carry_seeds_n16_ps: the same at N = 16 through every boundary, up and down, on the measured table and "
+         f"under each seed (the seeds' worst alone); dj_carry_nominal_ps on the measured table")
+    report("dj_carry_seeds_n16_ps", sweeps[worst_seed].max() * 1e12, 4)
+    report("dj_carry_seeds_n16_worst_seed", worst_seed)
     report("dj_carry_nominal_ps", sweeps[0].max() * 1e12, 4)
-    report("dj_carry_worst_seed", worst)
-    report("dj_carry_worst_boundary", int(boundary))
-    report("dj_carry_worst_direction", 1 if column == 0 else -1)
-    note("dj_carry_hard_ps: the same through every boundary of the measured table with the blend left out, each "
+    note("dj_carry_hard_ps: through every boundary of the measured table at N = 16 with the blend left out, each "
          "carry switching every cnt slot at once")
     report("dj_carry_hard_ps", hard.max() * 1e12, 4)
-    note(f"carry_tolerance_lsb: the largest carry error of {CARRY_SIZES[0]:g} to {CARRY_SIZES[-1]:g} LSB (both "
+    note(f"carry_tolerance_*: the largest carry error of {CARRY_SIZES[0]:g} to {CARRY_SIZES[-1]:g} LSB (both "
          f"signs) whose TIE through the boundary from coarse {boundary_at}, both ways, stays under "
-         f"{CARRY_LIMIT * 1e12:g} ps, with the detector's offset and hysteresis measured in the loop's setup; "
-         f"dj_carry_tolerance_ps is the TIE at that error")
-    report("carry_tolerance_lsb", tolerance, 3)
-    at = [tried[size] for size in (-tolerance, tolerance) if size in tried]
-    report("dj_carry_tolerance_ps", max(at) * 1e12 if at else 99.0, 4)
-    for size in sorted(tried):
-        report(f"dj_carry_at_{'m' if size < 0 else 'p'}{abs(size):g}_ps", tried[size] * 1e12, 4)
+         f"{CARRY_LIMIT * 1e12:g} ps at each N, and the smallest of them, with the detector's offset and hysteresis "
+         f"measured in the loop's setup and slot kicks included")
+    least = min(RATIOS, key=lambda n: (tolerances[n][0], n))
+    report("carry_tolerance_lsb", tolerances[least][0], 3)
+    report("carry_tolerance_worst_n", least)
+    for n in RATIOS:
+        tolerance, tried = tolerances[n]
+        report(f"carry_tolerance_n{n}_lsb", tolerance, 3)
+        at = [tried[size] for size in (-tolerance, tolerance) if size in tried]
+        report(f"dj_carry_tolerance_n{n}_ps", max(at) * 1e12 if at else 99.0, 4)
 
 
 def bandwidths(figures):

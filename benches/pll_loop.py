@@ -1,6 +1,7 @@
 """The loop bench: the loop decks of benches/loop.py at this corner, judged, and the model from the same states on the
 same reference patterns (python3 benches/pll.py loop)."""
 import contextlib
+import dataclasses
 import io
 import json
 import math
@@ -25,6 +26,9 @@ GRID = study.GRID
 ENTRY_TOLERANCE = 0.3e-12                       # the model's trace counts as in its limit cycle within this
 START_MARGIN = 0.3e-12                          # first decisions at least this far from the threshold
 RUNS = ("limit", "alternation", "step")
+# The first decision's edge comes right after the TRACK write, and the filter still loads the presets on it, so the
+# transistor run's cnt slots take the bare preset integral until cycle 0's own x crosses.
+START_APPLIED = 0
 
 
 def report(name, value, digits=4):
@@ -142,10 +146,10 @@ def plans(trace, entry, pattern, threshold, alternation):
 
 def planned_state(trace, plan):
     """The model's state at the run's cycle 0: the limit cycle's state at the start cycle, with the phase error
-    against cycle 0's reference edge as its offset moves it."""
+    against cycle 0's reference edge as its offset moves it. The edge before applies no decision in the transistor
+    run, so the plan takes none there either."""
     state = study.state_at(trace, plan["cycle"])
-    return State(state.band, state.coarse, state.integral, state.accumulator,
-                 state.phase_error - plan["offsets"][0], state.up)
+    return dataclasses.replace(state, phase_error=state.phase_error - plan["offsets"][0], applied=START_APPLIED)
 
 
 # TRANSISTOR RUNS
@@ -158,8 +162,10 @@ def transistor_run(folder, name, alignment, table, state, plan, period, vdd, tma
     preset_hz = loop.preset_frequency(table, state.band, state.coarse, integral)
     fb, zero = loop.cycle_zero(alignment, preset_hz)
     count, cnt = loop.cnt_before(alignment, preset_hz, fb[zero] - state.phase_error)
-    accumulator = (state.accumulator - count * fraction) % 256
+    accumulator = loop.preset_accumulator(state.accumulator, fraction, count)
     lsb_ratio = table.lsb(state.band, state.coarse, integral // 256) / preset_hz
+    # Both fb edges come before cycle 0's x reaches the ring, two cnt edges after its reference edge, so only the
+    # preset's fraction moves them.
     shifts = [loop.dither_shift(alignment["release"], cnt, alignment["code_delay"], fraction, accumulator, moment,
                                 lsb_ratio) for moment in fb[zero - 1:zero + 1]]
     # The first decision is placed as far below the threshold as the limit cycle's phase at the start cycle, and
@@ -170,10 +176,10 @@ def transistor_run(folder, name, alignment, table, state, plan, period, vdd, tma
     # The run must take the alignment's step, so a stop on the time step ends the attempt (run_bench).
     wave, cost = loop.run_deck(folder, name, rises, loop.track_writes(state.band, state.coarse, integral, accumulator),
                                stop, tmax, factors=(1.0,))
-    judged = loop.judge_run(wave, rises, first, vdd, period)
+    judged = loop.judge_run(wave, rises, first, vdd, period, alignment["code_delay"])
     judged.update(wave=wave, cost=cost, integral=integral, accumulator=accumulator, planned_count=count,
                   start_hz=preset_hz)
-    judged["accumulator_zero"] = (accumulator + judged["cnt_before"] * fraction) % 256
+    judged["accumulator_zero"] = loop.accumulator_after(accumulator, fraction, judged["cnt_before"])
     loop.write_cycles(folder / f"{name}_cycles.txt", judged["edges"], judged["errors"], judged["fine"],
                       judged["coarse"], judged["locked"], judged["decisions"])
     return judged
@@ -182,7 +188,7 @@ def transistor_run(folder, name, alignment, table, state, plan, period, vdd, tma
 def measured_state(run, band, coarse):
     """The model's state at the transistor run's cycle 0, as the run measured it."""
     return State(band, coarse, run["integral"] / 256, run["accumulator_zero"], float(run["errors"][0]),
-                 1 if run["first_read"] > 0 else 0)
+                 1 if run["first_read"] > 0 else 0, START_APPLIED)
 
 
 # FIGURES OF THE RUNS
@@ -298,7 +304,7 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=Non
             fit = pickle.loads(saved_fit.read_bytes())
             note(f"fit read from {saved_fit}, not run")
         else:
-            fit = loop.fit_oscillator(base / "fit")
+            fit = loop.fit_oscillator(base / "fit", pll.TRACKING)
         attempt["fit"] = fit
         (base / "fit.pkl").write_bytes(pickle.dumps(fit))
         alignment = loop.align(base / "align", fit, vdd, step)
@@ -415,8 +421,9 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=Non
         note(f"{name} run: every block on transistors, nenfold_logic co-simulated, {plan['cycles']} cycles from the "
              f"model's limit cycle at its cycle {plan['cycle']}: integral {run['integral'] / 256:.4f}, accumulator "
              f"{state.accumulator} at cycle 0 (preset {run['accumulator']}, {run['planned_count']} cnt edges planned, "
-             f"{run['cnt_before']} seen, so {run['accumulator_zero']}), decision read at cycle 0 "
-             f"{'up' if run['first_read'] > 0 else 'down'} (model {'up' if state.up else 'down'}); run {base / name}")
+             f"{run['cnt_before']} seen and the first not stepping, so {run['accumulator_zero']}), decision read at "
+             f"cycle 0 {'up' if run['first_read'] > 0 else 'down'} (model {'up' if state.up else 'down'}); "
+             f"run {base / name}")
         numpy.savetxt(base / name / f"{name}_model.txt", numpy.asarray(models[name].phase_errors) * 1e12, fmt="%.4f",
                       header="model phase error (ps) a reference cycle from cycle 0")
         report(f"{name}_first_decision_error_ps", run["first_error"] * 1e12, 4)

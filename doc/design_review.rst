@@ -379,3 +379,85 @@ The smaller findings are fixed as follows. The model document names the BSIM-CMG
 since the kit's cards carry no noise parameters. The settling run's behavioural cnt edge comes where the divider
 measurement at the corner puts it after fb (237.7 ps at tt). ``doc/lock_transient_tt.png`` is drawn from the
 settling run and the three transistor runs. The CI script names signoff as the machine's sign-off command.
+
+Review of the carry blend
+-------------------------
+
+The carry blend, the count-clock crossing and the code lines were reviewed against the plan's pi_filter and code
+buffer rows with the loop model at every ratio. F26 to F33 come from that reading. F29 and F31 concern the loop
+bench's own measurements and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F26
+     - At N = 13 to 15 the cnt slots last 4, 4 and N - 8 oscillator periods and the blender counted slots, so the
+       old code dwelt on the long slot: 22 to 57 ps through one carry at N = 15 in the model.
+     - serious
+     - The blender adds blend × L for a slot of L periods and takes the old code when the debt passes half the
+       slot, in the RTL and the model alike (design note: Count-clock crossing and the time-weighted carry blend).
+     - ``tests/test_model_rtl_filter.py`` compares RTL and model at every slot with the cnt spacing of N = 13 to
+       16, and a planted slot-counting blender fails it. Model bench ``dj_carry_n13_ps`` to ``dj_carry_n16_ps``
+       at tt, ss and ff. Logic-bench cases ``carry_ramp_n15`` and ``carry_tolerance_n15``.
+   * - F27
+     - The ramp ran away at carry errors of 8 LSB or more, inside 3 sigma of the MSB kind, and dj_carry took only
+       the worst of 8 seeds.
+     - serious
+     - The ramp holds on an edge that ends a run of four equal decisions, so a carry error beyond the integral's
+       rate is followed more slowly and never runs away (the model's TIE stays bounded to 13 LSB). Each kind is
+       judged at the larger of its worst seed and its mean plus or minus 3 sigma, at N = 13 to 16. The MSB kind
+       does not hold 8 ps there: the slot dither of a carry error ε costs about ε LSB held for half a slot, and
+       the MSB's 3-sigma error of 8 to 11 LSB takes that past the row at N = 13 to 15. Row ``dj_carry`` stays in
+       the pending list with its best figure after the attempts of the design note (Coarse carry); the other 14
+       boundaries hold (row ``dj_carry_lower_kinds``).
+     - Model bench ``dj_carry_ps`` with its worst kind, seed and N, ``dj_carry_kind0_ps`` to
+       ``dj_carry_kind3_ps``, ``carry_tolerance_nN_lsb`` at every N; ``tests/test_model_carry.py`` for the
+       3-sigma rule; ``tests/test_model_rtl_filter.py`` with a planted RTL whose ramp never holds.
+   * - F28
+     - The path from the reference-clock registers through the blend's add and select to the cnt registers had no
+       margin in the first slot after the reference edge.
+     - serious
+     - Every value the cnt domain uses is copied flop to flop on every cnt edge and used from the next, the model's
+       first_use 2. The presets hold until the second cnt edge after hold, and the loop bench's start accounting
+       follows (design note: Transistor-run start on the registered crossing).
+     - ``tests/logic/crossing_sta.py`` (Yosys and OpenSTA at the slow library with a 5 percent derate, in
+       doc/logic.md), model rows with first_use 2 at tt, ss and ff, loop bench at every corner.
+   * - F29
+     - model_error_pct compares a one-sign slew on the loop deck's own gain.
+     - serious
+     - Not yet mended.
+     - Open (``model_agreement_step`` in ``signoff/pending``).
+   * - F30
+     - Blend slots switched code lines of very unequal load through equal buffers, and no deck toggled a coarse
+       boundary.
+     - serious
+     - Each coarse and fine line has a four-stage buffer scaled to its own gate load, so the lines settle within
+       about 1 ps. A kick deck in the dco bench alternates (7, 55) with (8, 23) and fine 31 with 32 through the
+       code buffers with 20 ps edges, and the model adds the measured kick at every such slot change (design
+       note: Code line settling at a slot change).
+     - dco bench ``slot_kick_ps`` at tt, ss and ff; ``tests/test_slot_kick.py``; model bench
+       ``slot_kick_*_ps`` and ``dj_carry_ps`` with the kick.
+   * - F31
+     - count_errors is blind at the runs' lengths.
+     - serious
+     - Not yet mended.
+     - Open (``count_errors_resolution`` in ``signoff/pending``).
+   * - F32
+     - The oscillator fit accepted lock codes that the tracking gear carries from at once.
+     - medium
+     - The fit accepts fine 9 to 54, from pi_filter's carry points and the tracking gear's proportional term and
+       headroom.
+     - ``tests/test_loop_bench.py`` at 8.9, 9.0, 54.0 and 54.9.
+   * - F33
+     - The fine-carry rows judged the worst of 8 seeds.
+     - medium
+     - Both rows take the larger of the worst seed and the mean plus or minus 3 sigma. The fine legs are not
+       mended, so both rows stay in the pending list with their figures and the model's DJ at the 3-sigma steps.
+     - dco bench ``fine_carry_min_lsb`` and ``fine_carry_max_lsb`` at tt, ss and ff beside the worst seeds;
+       ``tests/test_dcobench.py``.

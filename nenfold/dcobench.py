@@ -23,6 +23,49 @@ TARGET = 5e9
 DCO_PORTS = ("rst b1 b2 b3 b4 b5 b6 b7 c0 c1 c2 c3 c0b c1b c2b c3b f0 f1 f2 f3 f4 f5 f0b f1b f2b f3b f4b f5b "
              "vbp t0 t1 t2 t3 t4 t5 t6 t7 vdco vss")
 
+# CODE BUFFER SIZES
+# Fins of the six stages of each code line's buffer (input, second, third, fourth, complement, true). The load of a
+# line is the leg gates on it over the eight ring nodes, the same on the true and the complement line (gate_fins).
+# Every chain is c3's chain scaled to its line's load and rounded, with a fin at least. c3's input of 32 fins is the
+# most that any line puts on the logic, and its stages run at fanouts of 3.3, 3.3, 2.8 and 2 up to the complement
+# stage, which drives its line and the true stage at 1.2, and the true stage drives its line at 1. The kick at a slot
+# change grows with the length of the lines' edges, so the last stages are sized for edges of about 2 ps (true) and
+# 2.8 ps (complement) at tt, against 3.6 and 4.7 ps at fanouts of 3. Band and reset lines change outside the slots
+# and keep the buffer's default.
+CODE_BUFFERS = {
+    "c3": (16, 52, 172, 480, 960, 576),         # 1,152 fins, 72-fin copies
+    "c2": (8, 26, 86, 240, 480, 288),           # 576
+    "c1": (4, 13, 43, 120, 240, 144),           # 288
+    "c0": (2, 6, 22, 60, 120, 72),              # 144
+    "f5": (4, 12, 38, 107, 213, 128),           # 256, 16-fin 4-stacks
+    "f4": (2, 6, 19, 53, 107, 64),              # 128
+    "f3": (1, 3, 10, 27, 53, 32),               # 64
+    "f2": (1, 1, 5, 13, 27, 16),                # 32, single fins at the input
+    "f1": (1, 1, 2, 7, 13, 8),                  # 16, single fins; the first stages run faster than c3's, but
+    "f0": (1, 1, 2, 7, 13, 8),                  # the line weighs 1 or 2 LSB
+}
+
+# CODE BUFFERS
+
+def codebuf_sizes(line):
+    """Parameters of the code buffer that drives a coarse or fine line."""
+    inner, second, third, pre, complement, true = CODE_BUFFERS[line]
+    return (f"fins_in={inner} fins_second={second} fins_third={third} fins_pre={pre} fins_outb={complement} "
+            f"fins_out={true}")
+
+
+def gate_fins(line):
+    """Gate fins on one code line (c0 to c3, f0 to f5 or a complement) over every ring node, from the netlists."""
+    folder = spice.ROOT / "spice"
+    nodes = len(re.findall(r"(?im)^X\S+\s.*\sdconode\s*$", (folder / "dco.sp").read_text()))
+    fins = 0
+    for device in re.findall(r"(?im)^N\S+\s+\S+\s+(\S+)\s.*?\bnfin=(\d+)", (folder / "dconode.sp").read_text()):
+        if device[0].lower() == line.lower():
+            fins += int(device[1])
+    if nodes == 0 or fins == 0:
+        raise ValueError(f"no gate of line {line} in the oscillator netlist")
+    return nodes * fins
+
 
 # CODES
 
@@ -113,7 +156,7 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
     lines = [f"* {title}", spice.header(seed=seed).rstrip(), f".param mismatch={mismatch}"]
     lines += [spice.include(*LEAVES).rstrip(), spice.parents(*PARENTS).rstrip(), ""]
 
-    lines += ["* SUPPLIES", "Vdco vdco 0 {vdd}", "Vaux vdd 0 {vdd}", "Vss vss 0 0", ""]
+    lines += ["* SUPPLIES", "Vdco vdco 0 {vdd}", "Vaux vdd 0 {vdd}", "Vcode vcode 0 {vdd}", "Vss vss 0 0", ""]
 
     lines.append("* LOGIC OUTPUTS")
     per_code = [logic_levels(code) for code in codes]
@@ -124,18 +167,20 @@ def deck(codes, slots, mismatch=0, seed=None, latched=False, reset_at=None, vect
                  f"{reset_end + EDGE:.6g} 0)")
     lines.append("")
 
-    lines.append("* CODE BUFFERS")
-    for k in range(BANDS - 1):
-        lines.append(f"Xbufb{k + 1} sb{k} bt{k} b{k + 1} vdd vss codebuf")
-    for k in range(4):
-        lines.append(f"Xbufc{k} sc{k} c{k} c{k}b vdd vss codebuf")
-    for k in range(6):
-        lines.append(f"Xbuff{k} sf{k} f{k} f{k}b vdd vss codebuf")
-    lines.append("Xbufr srst rst rstx vdd vss codebuf")
-    lines.append("")
-
     lines += ["* OSCILLATOR AND LOADS", "Xbias vss vbp vdd vss bias", f"Xdco {DCO_PORTS} dco"]
     lines += [f"Xload{j} t{j} vdd vss dummy" for j in range(8)]
+    lines.append("")
+
+    # The mismatch draws follow the order of the devices in the deck, so the code buffers come after the oscillator
+    # and a change of the buffers leaves the oscillator's draws under each seed as they were.
+    lines.append("* CODE BUFFERS")
+    for k in range(BANDS - 1):
+        lines.append(f"Xbufb{k + 1} sb{k} bt{k} b{k + 1} vcode vss codebuf")
+    for k in range(4):
+        lines.append(f"Xbufc{k} sc{k} c{k} c{k}b vcode vss codebuf {codebuf_sizes(f'c{k}')}")
+    for k in range(6):
+        lines.append(f"Xbuff{k} sf{k} f{k} f{k}b vcode vss codebuf {codebuf_sizes(f'f{k}')}")
+    lines.append("Xbufr srst rst rstx vcode vss codebuf")
     lines.append("")
 
     # The operating point is solved with the nodes held at the state that reset forces (.ic without uic), so the ring
@@ -237,3 +282,133 @@ def frequencies(codes, folder, slot=SLOT):
     vdd = spice.parameters()["vdd"]
     wave, starts, stop, _, _ = simulate(codes, slots, folder, "frequencies")
     return [frequency_of(wave, window, vdd) / 1e9 for window in windows(starts, stop)]
+
+
+# SLOT KICK
+# The logic changes the code on count-clock edges, every 4 oscillator periods at N = 16. Each pair of codes alternates
+# from a lead slot, which gives the settled period before the first change, in slots of 4 periods. A kick is over
+# within about 1.3 periods of a change, so each slot's settled edges start 0.3 ns after it.
+KICK_SLOT_PERIODS = 4
+KICK_CHANGES = 4                                # two each way for each pair
+KICK_LEAD = 0.7e-9
+KICK_TAIL = 0.6e-9
+KICK_SETTLE = 0.3e-9
+KICK_DIRECTIONS = (("coarse_to_new", "coarse_to_old"), ("fine_up", "fine_down"))
+KICK_LINES = {"coarse": ("c0", "c1", "c2", "c3", "c0b", "c1b", "c2b", "c3b", "f5", "f5b"),
+              "fine": tuple(f"f{k}" for k in range(6)) + tuple(f"f{k}b" for k in range(6))}
+
+
+def kick_pairs(band, coarse):
+    """The two pairs of codes that a slot alternates: across the coarse carry from 7 to 8, where c0 to c3 and f5 all
+    change, and fine 31 and 32 at the coarse code near 5 GHz, where all six fine lines change."""
+    return [((band, 7, 55), (band, 8, 23)), ((band, coarse, 31), (band, coarse, 32))]
+
+
+def weight_frequency(low, high):
+    """Frequency of a code in a band from low to high, taking log frequency as linear in the weight."""
+    if not 0 < low < high:
+        raise ValueError(f"band from {low} to {high}")
+    return lambda code: low * (high / low) ** ((code[1] + code[2] / 32) / WEIGHT_FULL)
+
+
+def kick_plan(band, coarse, frequency):
+    """Codes and slot lengths of the kick deck; frequency(code) places the changes 4 periods apart."""
+    codes, slots = [], []
+    for first, second in kick_pairs(band, coarse):
+        slot = KICK_SLOT_PERIODS * 2 / (frequency(first) + frequency(second))
+        for number in range(KICK_CHANGES + 1):
+            codes.append(first if number % 2 == 0 else second)
+            slots.append(KICK_LEAD if number == 0 else slot)
+    slots[-1] = KICK_TAIL
+    return codes, slots
+
+
+def crossing_after(time, signal, level, moment, span=0.2e-9):
+    """First crossing of level, either way, within span after moment."""
+    found = numpy.sort(numpy.concatenate([measure.crossings(time, signal, level, edge) for edge in measure.EDGES]))
+    found = found[(found > moment) & (found < moment + span)]
+    if found.size == 0:
+        raise ValueError(f"no crossing within {span * 1e12:g} ps after {moment:.6g} s")
+    return float(found[0])
+
+
+def kick_figures(wave, starts, stop, vdd):
+    """Mean kick of each change direction at t0 (s), the spread of the changing lines' crossings, and the code
+    buffers' quiescent current and energy per change, from the kick deck's waveform."""
+    time = wave["time"]
+    edges = measure.crossings(time, wave["t0"], vdd / 2, "rise")
+    starts = numpy.asarray(starts)
+    ends = numpy.append(starts[1:], stop)
+    size = KICK_CHANGES + 1
+    if starts.size != size * len(KICK_DIRECTIONS):
+        raise ValueError(f"{starts.size} slots, not {size * len(KICK_DIRECTIONS)}")
+    figures = {"changes": {}}
+
+    # Quiescent current over the settled part of every slot
+    drawn = numpy.concatenate(([0.0], numpy.cumsum(-0.5 * (wave["i(vcode)"][1:] + wave["i(vcode)"][:-1])
+                                                   * numpy.diff(time))))
+
+    def charge(start, end):
+        return float(numpy.interp(end, time, drawn) - numpy.interp(start, time, drawn))
+
+    quiet = [(start + KICK_SETTLE, end) for start, end in zip(starts, ends)]
+    figures["quiescent_a"] = sum(charge(*span) for span in quiet) / sum(end - start for start, end in quiet)
+
+    for pair, (directions, (kind, lines)) in enumerate(zip(KICK_DIRECTIONS, KICK_LINES.items())):
+        first = pair * size
+        slot_starts, slot_ends = starts[first:first + size], ends[first:first + size]
+        changes = slot_starts[1:]
+        switches = [crossing_after(time, wave["f5"], vdd / 2, moment) for moment in changes]
+        windows = [(start + KICK_SETTLE, end) for start, end in zip(slot_starts, slot_ends)]
+        codes = [number % 2 for number in range(size)]
+        kicks, periods, residual = measure.slot_kicks(edges, windows, switches, codes)
+        for direction in (0, 1):
+            figures[directions[direction]] = float(numpy.mean(kicks[direction::2]))
+        figures["changes"][kind] = kicks.tolist()
+        figures[f"{kind}_periods"] = list(periods)
+        figures[f"{kind}_residual"] = residual
+
+        # Spread of the half-supply crossings of the lines that change, and energy drawn at each change
+        spreads, energies = [], []
+        for moment in changes:
+            moments = [crossing_after(time, wave[line], vdd / 2, moment) for line in lines]
+            spreads.append(max(moments) - min(moments))
+            energies.append(vdd * (charge(moment, moment + KICK_SETTLE) - figures["quiescent_a"] * KICK_SETTLE))
+        figures[f"{kind}_line_spread"] = float(numpy.mean(spreads))
+        figures[f"{kind}_energy"] = float(numpy.mean(energies))
+    return figures
+
+
+def kick_components(figures):
+    """The signed mean kick of each change direction, by name, in seconds."""
+    return {name: figures[name] for pair in KICK_DIRECTIONS for name in pair}
+
+
+def largest_kick(components):
+    """The largest magnitude among the signed kicks of the four change directions."""
+    names = [name for pair in KICK_DIRECTIONS for name in pair]
+    if not isinstance(components, dict) or set(components) != set(names):
+        raise ValueError(f"kicks must name exactly {names}")
+    values = []
+    for name in names:
+        value = components[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float, numpy.floating)) or not numpy.isfinite(value):
+            raise ValueError(f"kick {name} is not a finite number: {value!r}")
+        values.append(abs(float(value)))
+    return max(values)
+
+
+def code_buffer_power(figures, vdd, frequency=TARGET):
+    """Code buffer power with the coarse and the fine lines both changing at every count-clock slot."""
+    slots = frequency / KICK_SLOT_PERIODS
+    return vdd * figures["quiescent_a"] + (figures["coarse_energy"] + figures["fine_energy"]) * slots
+
+
+def slot_kick(folder, band, coarse, frequency, steps=STEPS):
+    """The kick deck at the current corner: figures as kick_figures, with the run's time points."""
+    codes, slots = kick_plan(band, coarse, frequency)
+    vectors = ("t0",) + tuple(dict.fromkeys(KICK_LINES["coarse"] + KICK_LINES["fine"])) + ("i(vcode)",)
+    wave, starts, stop, _, points = simulate(codes, slots, folder, "kick", steps=steps, vectors=vectors)
+    figures = kick_figures(wave, starts, stop, spice.parameters()["vdd"])
+    figures["points"] = points
+    return figures

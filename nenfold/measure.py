@@ -381,3 +381,84 @@ def lock_held(flag_times, flag_values, reference_edges, hold_cycles=32, level=0.
     if edges.size - first < hold_cycles:
         return 0, None
     return 1, first
+
+
+# PHASE KICKS AT CODE CHANGES
+
+def slot_kicks(edges, windows, switches, codes):
+    """Shift of a clock's edges at each code change against a ring that takes the new code's settled period at the
+    change itself, in seconds, positive when the edges come later. Returns the shifts, the two settled periods (of
+    code 0 and code 1) and the rms residual of the fit.
+
+    edges are every rising edge of the clock in order, none missing. windows holds one (start, stop) span of settled
+    edges for each slot in time order, switches the moment of each change from slot k to k + 1, which lies between
+    their windows, and codes the code of each slot, 0 or 1. The two settled periods, a drift shared by both that is
+    linear in time, and an offset for each slot come from one least-squares fit of the settled edges.
+    """
+    edges = _series("edges", edges, 3)
+    _ascending("edges", edges, strict=True)
+    try:
+        spans = numpy.asarray(windows, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"windows are not numeric pairs: {error}") from None
+    if spans.ndim != 2 or spans.shape[1] != 2 or spans.shape[0] < 3:
+        raise ValueError(f"windows must be three or more (start, stop) pairs, got shape {spans.shape}")
+    if not numpy.all(numpy.isfinite(spans)) or numpy.any(spans[:, 0] >= spans[:, 1]):
+        raise ValueError("a window is empty or not finite")
+    switches = _series("switches", switches)
+    if switches.size != spans.shape[0] - 1:
+        raise ValueError(f"{switches.size} switches for {spans.shape[0]} slots")
+    if numpy.any(switches < spans[:-1, 1]) or numpy.any(switches > spans[1:, 0]):
+        raise ValueError("a switch does not lie between the windows of its two slots")
+    codes = _series("codes", codes)
+    if codes.size != spans.shape[0] or not numpy.all((codes == 0) | (codes == 1)) or codes.min() == codes.max():
+        raise ValueError("codes must mark each slot 0 or 1, with both present")
+    codes = codes.astype(int)
+
+    # One edge a period from the first window to the last: a missing or doubled edge would move every later slot
+    # by a period. Edges outside, the ring's start among them, are not used.
+    edges = edges[(edges >= spans[0, 0]) & (edges <= spans[-1, 1])]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} edges from the first window to the last, need at least 3")
+    steps = numpy.diff(edges)
+    typical = numpy.median(steps)
+    if steps.max() > 1.5 * typical or steps.min() < 0.5 * typical:
+        raise ValueError("the edges are not one a period: one is missing or doubled")
+
+    index = numpy.arange(edges.size, dtype=float)
+    chosen = [(edges >= start) & (edges <= stop) for start, stop in spans]
+    if any(not numpy.any(inside) for inside in chosen):
+        raise ValueError(f"slot {[numpy.any(inside) for inside in chosen].index(False)} has no edge in its window")
+    centre_index = numpy.array([index[inside].mean() for inside in chosen])
+    centre_time = numpy.array([edges[inside].mean() for inside in chosen])
+    middle = float(numpy.mean(edges[numpy.any(chosen, axis=0)]))
+
+    # Unknowns: the offset of each slot at its centre, the two periods and the drift of the period per second.
+    slots = spans.shape[0]
+    rows, values = [], []
+    for slot, inside in enumerate(chosen):
+        for number in numpy.flatnonzero(inside):
+            row = numpy.zeros(slots + 3)
+            row[slot] = 1.0
+            row[slots + codes[slot]] = index[number] - centre_index[slot]
+            row[slots + 2] = (index[number] - centre_index[slot]) * (centre_time[slot] - middle)
+            rows.append(row)
+            values.append(edges[number])
+    design, values = numpy.array(rows), numpy.array(values)
+    if design.shape[0] <= design.shape[1] or numpy.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("the windows do not hold enough edges to separate both periods from the drift")
+    solution, _, _, _ = numpy.linalg.lstsq(design, values, rcond=None)
+    offsets, periods, drift = solution[:slots], solution[slots:slots + 2], solution[slots + 2]
+    residual = float(numpy.sqrt(numpy.mean((values - design @ solution) ** 2)))
+
+    def period(code, moment):
+        return periods[code] + drift * (moment - middle)
+
+    # The instant ring keeps the phase of the slot before at the switch and runs at the new period from there.
+    shifts = []
+    for slot, switch in enumerate(switches):
+        before, after = codes[slot], codes[slot + 1]
+        phase = centre_index[slot] + (switch - offsets[slot]) / period(before, (centre_time[slot] + switch) / 2)
+        ideal = switch + (centre_index[slot + 1] - phase) * period(after, (switch + centre_time[slot + 1]) / 2)
+        shifts.append(offsets[slot + 1] - ideal)
+    return numpy.array(shifts), (float(periods[0]), float(periods[1])), residual

@@ -153,7 +153,7 @@ module nenfold_logic (
     assign load_integral = load_search ? SEARCH_INTEGRAL : {preset_integer, preset_fraction};
 
     pi_filter filter (
-        .clk, .cnt, .hold(dco_reset), .run, .up, .kp, .ki_shift, .late, .ramp,
+        .clk, .cnt, .hold(dco_reset), .run, .up, .kp, .ki_shift, .late, .ramp, .ratio,
         .load_band, .load_coarse, .load_integral,
         .preset_band, .preset_coarse, .preset_fine(preset_integer), .preset_accumulator,
         .band, .coarse, .fine, .integral, .integral_coarse, .integral_code, .at_limit,

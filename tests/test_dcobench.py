@@ -1,7 +1,13 @@
+import sys
+from pathlib import Path
+
 import numpy
 import pytest
 
 from nenfold import dcobench
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import dco as dco_bench  # noqa: E402
 
 VDD = 0.7
 
@@ -241,3 +247,66 @@ def test_operating_point_held_at_the_reset_state_unless_the_ring_starts_latched(
     assert " uic" not in plain and "Vsrst srst 0 pwl(0 0 2e-11 0 " in plain
     assert ".ic v(xdco.p0)=0 v(xdco.p1)=0.63 v(xdco.p2)=0 " in latched
     assert " uic" in latched and "Vsrst srst 0 pwl(0 0 8e-10 0 " in latched
+
+
+# FINE CARRY ROWS
+
+def test_carry_rows_take_three_sigma_when_it_is_worse():
+    carries = [0.5, 0.7, 0.9, 1.1]
+    spread = 3 * numpy.std(carries, ddof=1)
+    for order in (carries, carries[::-1]):
+        rows = dco_bench.carry_figures(order)
+        assert rows["fine_carry_min_lsb"] == pytest.approx(0.8 - spread) == pytest.approx(0.0254, abs=1e-4)
+        assert rows["fine_carry_max_lsb"] == pytest.approx(0.8 + spread) == pytest.approx(1.5746, abs=1e-4)
+        assert rows["fine_carry_seed_min_lsb"] == pytest.approx(0.5)
+        assert rows["fine_carry_seed_max_lsb"] == pytest.approx(1.1)
+        assert rows["fine_carry_mean_minus_3sigma_lsb"] == rows["fine_carry_min_lsb"]
+
+
+def test_carry_rows_take_the_worst_seed_when_it_is_worse():
+    carries = [0.8] * 11 + [0.2] + [0.8] * 11 + [1.4]
+    for order in (carries, carries[::-1]):
+        rows = dco_bench.carry_figures(order)
+        assert rows["fine_carry_min_lsb"] == pytest.approx(0.2)
+        assert rows["fine_carry_max_lsb"] == pytest.approx(1.4)
+        assert rows["fine_carry_mean_minus_3sigma_lsb"] > 0.2
+        assert rows["fine_carry_mean_plus_3sigma_lsb"] < 1.4
+
+
+@pytest.mark.parametrize("carries", [[], [0.8], [0.8, numpy.nan], [0.8, "one"], [[0.8, 0.9], [1.0, 1.1]]])
+def test_carry_rows_refuse_garbled_seeds(carries):
+    with pytest.raises(ValueError):
+        dco_bench.carry_figures(carries)
+
+
+# CODE BUFFERS
+
+def test_gate_loads_counted_from_the_netlist():
+    assert [dcobench.gate_fins(line) for line in ("c0", "c3", "c3b", "f0", "f5", "f5b")] == [144, 1152, 1152, 16, 256,
+                                                                                           256]
+    with pytest.raises(ValueError):
+        dcobench.gate_fins("c4")
+
+
+def test_every_weighty_line_has_the_fanouts_of_c3():
+    for line, (first, second, third, pre, complement, true) in dcobench.CODE_BUFFERS.items():
+        load = dcobench.gate_fins(line)
+        assert 2 * first <= 32
+        if load >= 128:
+            assert load / (2 * true) == pytest.approx(1, abs=0.05)
+            assert (load + 2 * true) / (2 * complement) == pytest.approx(1.2, abs=0.05)
+            assert complement / pre == pytest.approx(2, abs=0.1)
+            assert pre / third == pytest.approx(2.8, abs=0.2)
+            assert third / second == pytest.approx(3.3, abs=0.4)
+
+
+def test_code_lines_take_their_sizes_and_band_lines_the_default(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("CORNER", "tt")
+    text = dcobench.deck([(0, 0, 0)], [1e-9])[0]
+    assert ("Xbufc3 sc3 c3 c3b vcode vss codebuf fins_in=16 fins_second=52 fins_third=172 fins_pre=480 "
+            "fins_outb=960 fins_out=576\n") in text
+    assert ("Xbuff0 sf0 f0 f0b vcode vss codebuf fins_in=1 fins_second=1 fins_third=2 fins_pre=7 fins_outb=13 "
+            "fins_out=8\n") in text
+    assert "Xbufb1 sb0 bt0 b1 vcode vss codebuf\n" in text and "Xbufr srst rst rstx vcode vss codebuf\n" in text

@@ -1,15 +1,18 @@
 import copy
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from logic_bench import checks, walks  # noqa: E402
+from logic_bench import cases, checks, walks  # noqa: E402
 from logic_bench.catalog import CASES  # noqa: E402
 from logic_bench.checks import GarbledTrace  # noqa: E402
+from logic_bench.driver import Sample  # noqa: E402
 from logic_bench.plant import PhaseDetector, load_figures  # noqa: E402
+from nenfold.model.loop import State  # noqa: E402
 from nenfold.model.pi_filter import ONE, Gear, PiFilter  # noqa: E402
 
 PERIOD = 3.2e-9
@@ -276,3 +279,58 @@ def test_swings_before_take_only_the_samples_ahead_of_each_carry():
     assert checks.swings_before(errors[::-1], [(3, -1), (7, -1)], 2) == [4, 8]
     with pytest.raises(checks.GarbledTrace):
         checks.swings_before(errors, [(0, 1)], 2)
+
+
+# MODEL STARTS FROM THE LOGIC'S STATE
+
+def recorded_bench(ups):
+    return SimpleNamespace(samples=[Sample(cycle, cycle * PERIOD, 0, up, 0, None) for cycle, up in enumerate(ups)])
+
+
+REGISTERS = {4: {"band": 5, "coarse": 3, "integral": 61 * ONE + 188, "accumulator": 12},
+             5: {"band": 5, "coarse": 4, "integral": 29 * ONE + 188, "accumulator": 140}}
+
+
+@pytest.mark.parametrize("ups, up, applied", [([0, 0, 0, 0, 1, 0], 0, 1), ([0, 0, 0, 0, 0, 1], 1, -1)])
+def test_logic_state_takes_the_edge_before_for_the_registers_and_the_applied_decision(ups, up, applied):
+    state = cases.logic_state(recorded_bench(ups), REGISTERS, 5, -1.5e-12)
+    assert (state.band, state.coarse, state.integral) == (5, 3, pytest.approx(61 + 188 / ONE))
+    assert state.accumulator == 140
+    assert state.phase_error == -1.5e-12
+    assert (state.up, state.applied) == (up, applied)
+
+
+def test_logic_state_refuses_a_missing_or_shifted_record():
+    with pytest.raises(KeyError):
+        cases.logic_state(recorded_bench([0] * 6), {5: REGISTERS[5]}, 5, 0.0)
+    shifted = recorded_bench([0] * 6)
+    shifted.samples[5] = shifted.samples[4]
+    with pytest.raises(GarbledTrace):
+        cases.logic_state(shifted, REGISTERS, 5, 0.0)
+
+
+def model_start(coarse=3, integral=61 * ONE + 188, accumulator=140, phase_error=-1.5e-12, decision=-1):
+    return SimpleNamespace(starts=[(5, coarse, integral, accumulator)], phase_errors=[phase_error],
+                           decisions=[decision])
+
+
+LOGIC_START = State(5, 3, 61 + 188 / ONE, 140, -1.5e-12, 0, 1)
+SHOWN = {"coarse": 3, "integer": 61}
+
+
+def test_started_as_takes_a_model_start_on_the_logic_state():
+    assert cases.started_as(LOGIC_START, model_start(phase_error=-1.53e-12), SHOWN)[0]
+
+
+@pytest.mark.parametrize("trace, shown", [
+    (model_start(coarse=4), SHOWN),
+    (model_start(integral=61 * ONE + 187), SHOWN),
+    (model_start(accumulator=141), SHOWN),
+    (model_start(phase_error=-1.6e-12), SHOWN),
+    (model_start(phase_error=1.5e-12), SHOWN),                  # sign swapped
+    (model_start(decision=1), SHOWN),
+    (model_start(), {"coarse": 3, "integer": 60}),              # CODES does not show the registers read
+    (model_start(), {"coarse": 2, "integer": 61}),
+])
+def test_started_as_refuses_every_field_that_differs(trace, shown):
+    assert not cases.started_as(LOGIC_START, trace, shown)[0]

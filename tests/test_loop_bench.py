@@ -236,15 +236,75 @@ def test_dither_shift_is_zero_on_a_whole_code():
 
 
 def test_dither_shift_of_a_half_fraction():
-    # Slots of 0.8 ns: the floor code until the first cnt edge, then bits 0, 1, 0, 1 from a zero accumulator, half
-    # an LSB below and above the mean each. The fb edge at the end of the fourth slot is late by the first slot's
-    # half LSB alone.
+    # Slots of 0.8 ns: the floor code over the first two, since the first cnt edge does not step, then bits 0, 1, 0
+    # from a zero accumulator, half an LSB below and above the mean each. The fb edge at 4.0 ns is late by three
+    # slots' half LSB (a first step on the first cnt edge would give one).
     cnt = numpy.arange(1, 10) * 0.8e-9
     shift = loop.dither_shift(0.0, cnt, 0.0, 128, 0, 4.0e-9, 5e-4)
-    assert shift == pytest.approx(5e-4 * 0.5 * 0.8e-9, rel=1e-9)
-    # From an accumulator of 128 the first bit is 1, which makes up for the first slot.
-    assert loop.dither_shift(0.0, cnt, 0.0, 128, 128, 1.6e-9, 5e-4) == pytest.approx(0.0, abs=1e-22)
+    assert shift == pytest.approx(5e-4 * 0.5 * 2.4e-9, rel=1e-9)
+    # From an accumulator of 128 the first bit is 1, which makes up for one of the two floor slots.
+    assert loop.dither_shift(0.0, cnt, 0.0, 128, 128, 1.6e-9, 5e-4) == pytest.approx(4e-13, rel=1e-9)
     assert loop.dither_shift(0.0, cnt, 0.0, 128, 128, 2.4e-9, 5e-4) == pytest.approx(2e-13, rel=1e-9)
+
+
+def test_dither_shift_holds_the_floor_code_until_the_second_cnt_edge():
+    # Release at 0.2 ns, a cnt edge before it, the first after it at 0.5 ns and a code delay of 0.1 ns. Up to the
+    # second cnt edge at the ring (1.4 ns) the ring runs 0.375 LSB below the mean.
+    cnt = [0.1e-9, 0.5e-9, 1.3e-9, 2.1e-9, 2.9e-9, 3.7e-9]
+    assert loop.dither_shift(0.2e-9, cnt, 0.1e-9, 96, 200, 1.2e-9, 5e-4) == pytest.approx(5e-4 * 0.375e-9, rel=1e-9)
+
+    # From accumulator 200 with fraction 96 the steps at 1.4, 2.2 and 3.0 ns give bits 1, 0, 0: 0.375 LSB below the
+    # mean for 1.2 ns, 0.625 above for 0.8 ns, 0.375 below for 0.8 and 0.2 ns, so the fb edge at 3.2 ns is late by
+    # 0.325 ns LSB. Stepping from the first cnt edge on would make it late by 0.125 ns LSB.
+    assert loop.dither_shift(0.2e-9, cnt, 0.1e-9, 96, 200, 3.2e-9, 5e-4) == pytest.approx(5e-4 * 0.325e-9, rel=1e-9)
+
+
+# ACCUMULATOR AT CYCLE 0
+
+def test_modulator_steps_on_every_cnt_edge_but_the_first():
+    assert [loop.modulator_steps(count) for count in (1, 2, 5)] == [0, 1, 4]
+    for count in (0, -1):
+        with pytest.raises(loop.BenchError):
+            loop.modulator_steps(count)
+
+
+def test_preset_accumulator_for_a_known_start():
+    # 160 at cycle 0 after four cnt edges of fraction 144: three steps, so the preset is 160 - 432 mod 256 = 240
+    # (four steps would give 96).
+    assert loop.preset_accumulator(160, 144, 4) == 240
+    assert loop.accumulator_after(240, 144, 4) == 160
+    assert loop.preset_accumulator(160, 144, 1) == 160
+    with pytest.raises(loop.BenchError):
+        loop.preset_accumulator(160, 144, 0)
+    with pytest.raises(loop.BenchError):
+        loop.accumulator_after(240, 144, 0)
+
+
+def test_accumulator_bookkeeping_round_trips():
+    for accumulator in range(0, 256, 37):
+        for fraction in (0, 1, 96, 255):
+            for count in (1, 2, 5, 17):
+                preset = loop.preset_accumulator(accumulator, fraction, count)
+                assert 0 <= preset < 256
+                assert loop.accumulator_after(preset, fraction, count) == accumulator
+
+
+def test_accumulator_bookkeeping_agrees_with_the_model_on_the_rtl_crossing():
+    # The model releases its ring a divider period before edge 0; the accumulator that edge 0 finds must be the
+    # bench's from the cnt edges the model counted on the way.
+    import pll
+    from nenfold.model import figures as model_figures
+    from nenfold.model.loop import Gears, Loop, State
+    from nenfold.model.pi_filter import ONE
+    figures, start = study.at_fraction(model_figures.synthetic(lsb=0.00055), 16, 0.5625)
+    gears = Gears(pll.ACQUISITION, pll.TRACKING, 0)
+    fraction = int(round(start.integral * ONE)) % ONE
+    for preset in (0, 37, 200):
+        model = Loop(figures, 16, gears, pll.CROSSING, None, 0, PERIOD)
+        trace = model.track(State(start.band, start.coarse, start.integral, preset, -1e-12, 0, 0), 3, study.HOLD)
+        count = model.cycle_counts[0]
+        assert count >= 2
+        assert trace.starts[0][3] == loop.accumulator_after(preset, fraction, count)
 
 
 @pytest.mark.parametrize("fraction, accumulator", [(256, 0), (0, -1), (-3, 0)])
@@ -380,6 +440,25 @@ def test_plans_refuse_a_limit_cycle_above_the_threshold():
         pll_loop.plans(trace, entry, pattern, threshold, 4e-12)
 
 
+def test_start_states_apply_no_decision_before_cycle_zero():
+    # The limit cycle applied a decision on the edge before the start cycle, but the transistor run's first
+    # decision edge loads the presets, so both the plan and the run's measured state take none.
+    import pll_loop
+    from nenfold.model.loop import State
+    trace, pattern, entry = synthetic_limit_cycle()
+    cycle = entry + 3
+    plan = {"cycle": cycle, "offsets": [2e-12, 0.0]}
+    found = study.state_at(trace, cycle)
+    assert found.applied in (-1, 1)
+    planned = pll_loop.planned_state(trace, plan)
+    assert planned.applied == 0 and planned.phase_error == pytest.approx(found.phase_error - 2e-12, abs=1e-18)
+    assert (planned.integral, planned.accumulator, planned.up) == (found.integral, found.accumulator, found.up)
+    run = {"integral": 29 * 256 + 144, "accumulator_zero": 17, "errors": numpy.array([-1.2e-12, 0.4e-12]),
+           "first_read": -1}
+    assert pll_loop.measured_state(run, 5, 7) == State(5, 7, 29 + 144 / 256, 17, -1.2e-12, 0, 0)
+    assert pll_loop.measured_state(dict(run, first_read=1), 5, 7).up == 1
+
+
 def test_folder_cost_adds_every_logged_transient(tmp_path):
     (tmp_path / "a").mkdir()
     (tmp_path / "a" / "one.log").write_text("Transient timepoints = 100\nTransient analysis time = 1.5\n")
@@ -468,3 +547,72 @@ def test_fit_frequencies_keep_the_order_of_the_codes_over_decks_side_by_side(mon
 def test_fit_frequencies_refuse_no_codes(tmp_path):
     with pytest.raises(ValueError):
         loop.fit_frequencies([], tmp_path)
+
+
+# LOCK CODE INSIDE THE CARRY POINTS
+
+def test_lock_fine_range_lies_inside_the_gears_carry_points():
+    import pll
+    from nenfold.model.pi_filter import Gear
+    # The tracking gear carries up at 62 - 0.25 - 7 = 54.75 LSB and down below 1 + 0.25 + 7 = 8.25 LSB.
+    assert loop.lock_fine_range(pll.TRACKING) == (9, 54)
+    # Without the blend's headroom at 61.75 and 1.25; a carry point on a whole code leaves that code out at the top
+    # and keeps it at the bottom.
+    assert loop.lock_fine_range(Gear(1, 6)) == (2, 61)
+    assert loop.lock_fine_range(Gear(4, 6)) == (2, 60)
+
+
+def stub_fit(landing, base, calls):
+    """Frequencies in GHz for fit_oscillator: band 5 lies nearest 5 GHz, the coarse ends put coarse 8 nearest, and
+    5 GHz lies at fine landing of coarse base and 31 LSB further up for each coarse code below it. The fine LSB is
+    1/256 GHz, so whole landings come out exact."""
+    def frequencies(codes, folder):
+        stage = Path(folder).name
+        calls.append((stage, [coarse for _, coarse, _ in codes]))
+        if stage == "bands":
+            return [5.0 + (band - 5) * 0.5 for band, _, _ in codes]
+        if stage == "coarse":
+            return [4.6, 5.4]
+        return [5.0 + (fine - landing - 31 * (base - coarse)) / 256 for _, coarse, fine in codes]
+    return frequencies
+
+
+@pytest.mark.parametrize("landing, coarse, fine", [(9.0, 8, 9), (54.0, 8, 54), (8.9, 7, 40), (54.9, 9, 24)])
+def test_fit_moves_the_coarse_code_for_a_lock_code_past_a_carry_point(monkeypatch, tmp_path, landing, coarse, fine):
+    import pll
+    calls = []
+    monkeypatch.setattr(loop, "fit_frequencies", stub_fit(landing, 8, calls))
+    found = loop.fit_oscillator(tmp_path, pll.TRACKING)
+    assert (found["band"], found["coarse"], found["fine"]) == (5, coarse, fine)
+    assert found["lsb_hz"] == pytest.approx(1e9 / 256, rel=1e-9)
+    tried = [codes[0] for stage, codes in calls if stage.startswith("fine")]
+    assert tried == ([8] if coarse == 8 else [8, coarse])
+
+
+@pytest.mark.parametrize("landing, coarse", [(8.9, 1), (54.9, 14)])
+def test_fit_fails_when_the_coarse_code_cannot_move(monkeypatch, tmp_path, landing, coarse):
+    import pll
+    monkeypatch.setattr(loop, "fit_frequencies", stub_fit(landing, coarse, []))
+    monkeypatch.setattr(loop, "coarse_estimate", lambda *values: coarse)
+    with pytest.raises(loop.BenchError):
+        loop.fit_oscillator(tmp_path, pll.TRACKING)
+
+
+# PERIOD WINDOWS
+
+def test_a_cycles_period_window_starts_where_its_edges_codes_reach_the_ring():
+    edges = numpy.array([1.0e-9, 4.2e-9, 7.4e-9])
+    cnt = numpy.array([0.6e-9, 1.24e-9, 2.04e-9, 2.84e-9, 3.64e-9, 4.44e-9, 5.24e-9, 6.04e-9, 6.84e-9, 7.64e-9,
+                       8.44e-9])
+    marks = loop.applied_marks(edges, cnt, 63e-12)
+    assert marks == pytest.approx([2.04e-9 + 63e-12, 5.24e-9 + 63e-12, 8.44e-9 + 63e-12], abs=1e-18)
+    # the second cnt edge after each reference edge, never the first or the third
+    assert marks[1] - edges[1] == pytest.approx(1.04e-9 + 63e-12)
+
+
+def test_a_cycle_without_two_cnt_edges_after_it_fails():
+    with pytest.raises(loop.BenchError):
+        loop.applied_marks(numpy.array([1.0e-9, 4.2e-9]), numpy.array([1.24e-9, 2.04e-9, 4.44e-9]), 63e-12)
+    with pytest.raises(loop.BenchError):
+        loop.applied_marks(numpy.array([1.0e-9]), numpy.array([]), 63e-12)
+

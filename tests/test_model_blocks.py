@@ -112,9 +112,12 @@ def test_band_deck_starts_first_and_four_runs_at_most(tmp_path, monkeypatch):
     monkeypatch.setattr(model_blocks, "ring_noise_phase", deck("phase", 0.01, {}))
     monkeypatch.setattr(model_blocks, "measure_carry_seed",
                         lambda folder, band, boundaries, f_mid, seed: deck(f"seed{seed}", 0.01, ([[seed]], 1))())
+    kicks = {"coarse_to_new": 1e-12, "coarse_to_old": 2e-12, "fine_up": 3e-13, "fine_down": -1e-13}
+    monkeypatch.setattr(model_blocks.dcobench, "slot_kick", deck("slot_kick", 0.01, {**kicks, "points": 1}))
     found = model_blocks.measure_blocks(tmp_path)
     assert set(started[:4]) == {"bands", "saff", "n13", "n14"}
     assert started.index("table_low") > started.index("n16")
     assert most[0] == model_blocks.WORKERS
-    assert sorted(found["divider"]) == ["13", "14", "15", "16"] and found["dco_points"] == 21
+    assert sorted(found["divider"]) == ["13", "14", "15", "16"] and found["dco_points"] == 22
+    assert found["dco"]["slot_kick"] == kicks
     assert [entry["seed"] for entry in found["dco"]["carry_seeds"]] == list(model_blocks.CARRY_SEEDS)

@@ -111,3 +111,28 @@ def test_the_tolerance_stops_at_the_first_error_past_the_limit(figures):
     assert tolerance == 2.0
     assert sorted(tried) == [-12.0, -2.0, 2.0, 12.0]
     assert max(tried[-12.0], tried[12.0]) >= 7e-12
+
+
+# JUDGED ERRORS
+
+def test_a_kind_is_judged_at_the_mean_and_three_sigma_of_its_seeds():
+    errors = [0.0] * 7 + [8.0]
+    for ordered in (errors, errors[::-1]):
+        (low, low_side), (high, high_side) = study.judged_errors(ordered)
+        assert low == pytest.approx(1.0 - 3 * 8 ** 0.5) and low_side == "3sigma"
+        assert high == pytest.approx(1.0 + 3 * 8 ** 0.5) and high_side == "3sigma"
+    (low, _), (high, _) = study.judged_errors([-2.0, 4.0])
+    assert (low, high) == pytest.approx((1.0 - 9 * 2 ** 0.5, 1.0 + 9 * 2 ** 0.5))
+
+
+def test_judged_errors_need_two_finite_seeds():
+    for garbled in ([1.0], [], [1.0, float("nan")], [[1.0, 2.0]]):
+        with pytest.raises(ValueError):
+            study.judged_errors(garbled)
+
+
+def test_a_larger_carry_error_costs_more_tie_at_every_ratio(figures):
+    found = study.carry_cases(figures, (13, 16), BLENDED, Crossing(first_use=2), [(7, 1.0), (7, 6.0)])
+    assert set(found) == {(n, index, direction) for n in (13, 16) for index in (0, 1) for direction in (1, -1)}
+    for n in (13, 16):
+        assert max(found[(n, 1, 1)], found[(n, 1, -1)]) > max(found[(n, 0, 1)], found[(n, 0, -1)]) + 1e-12

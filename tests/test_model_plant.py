@@ -283,12 +283,13 @@ def test_hysteresis_lengthens_the_proportional_limit_cycle_by_four_cycles_a_grid
 
 
 def test_hysteresis_lengthens_the_tracking_gears_limit_cycle():
-    # The tracking gear at a lock-code fraction of 7/16: 8, 12, 16 and 20 cycles for 0, 1, 2 and 3 ps.
+    # The tracking gear at a lock-code fraction of 7/16, on the RTL's crossing: 8, 12, 16 and 20 cycles for 0, 1, 2
+    # and 3 ps.
     gears = Gears(Gear(48, 1, latency=1), Gear(1, 6), 0)
     found = []
     for hysteresis in (0.0, 1e-12, 2e-12, 3e-12):
         figures, state = at_fraction(synthetic(hysteresis=hysteresis), 16, 7 / 16)
-        trace = Loop(figures, 16, gears, Crossing()).track(state, 400)
+        trace = Loop(figures, 16, gears, Crossing(first_use=2)).track(state, 400)
         found.append(limit_cycle_entry(trace.phase_errors, trace.decisions, 0.05e-12)[1])
     assert found == [8, 12, 16, 20]
 
@@ -341,3 +342,51 @@ def test_local_pattern_is_the_longest_swing():
     assert study.local_pattern([-1, 1, 1, 1, -1, -1, -1, 1, 1, 1, 1, 1, -1]) == 10
     with pytest.raises(ValueError):
         study.local_pattern([1, 1, 1, -1, -1])
+
+
+# SLOT KICKS
+
+def test_a_kick_moves_every_later_edge_by_its_delay():
+    figures = synthetic()
+    runs = []
+    for kick in (0.0, 1.5e-12, -0.5e-12):
+        plant = Plant(figures, 16, Reference(PERIOD), start_time=0.0, start_phase=0.0, record=True)
+        while plant.time < 2e-9:
+            plant.advance(5, 8, 20, 2e-9)
+        plant.kick(kick)
+        while plant.time < 4e-9:
+            plant.advance(5, 8, 20, 4e-9)
+        runs.append(plant.edge_times())
+    late = runs[0] > 2e-9 + 2e-12
+    assert numpy.all(runs[1][late] - runs[0][late] == pytest.approx(1.5e-12, abs=1e-18))
+    assert numpy.all(runs[2][late] - runs[0][late] == pytest.approx(-0.5e-12, abs=1e-18))
+    assert numpy.array_equal(runs[1][runs[0] < 2e-9], runs[0][runs[0] < 2e-9])
+
+
+def test_each_slot_change_takes_its_own_kick():
+    figures = synthetic()
+    figures.slot_kick = block_figures.slot_kicks({"coarse_to_new": 1e-12, "coarse_to_old": -2e-12,
+                                                  "fine_up": 3e-13, "fine_down": -4e-13})
+    loop = Loop(figures, 16, Gears(Gear(48, 1, latency=1), Gear(1, 6, ramp=9), 0))
+    loop.slot_codes = None
+    assert loop._kick(8, 23) == 0.0
+    found = []
+    for before, after in (((7, 55), (8, 23)), ((8, 23), (7, 55)), ((8, 31), (8, 32)), ((8, 32), (8, 31)),
+                          ((8, 30), (8, 31)), ((8, 23), (8, 23))):
+        loop.slot_codes = before
+        found.append(loop._kick(*after))
+    assert found == pytest.approx([1e-12, -2e-12, 3e-13, -4e-13, 3e-13 / 63, 0.0])
+    # A boundary of kind k switches 2^(k + 1) coarse units with f5, so it takes 2^(k + 1) / 16 of the MSB's kick
+    shares = []
+    for before, after in (((0, 55), (1, 23)), ((2, 23), (1, 55)), ((3, 55), (4, 23)), ((12, 23), (11, 55)),
+                          ((8, 15), (8, 16)), ((8, 16), (8, 15))):
+        loop.slot_codes = before
+        shares.append(loop._kick(*after))
+    assert shares == pytest.approx([1e-12 / 8, -2e-12 / 4, 1e-12 / 2, -2e-12 / 2, 3e-13 * 31 / 63, -4e-13 * 31 / 63])
+
+
+def test_slot_kicks_need_every_change():
+    with pytest.raises(KeyError):
+        block_figures.slot_kicks({"coarse_to_new": 1e-12, "coarse_to_old": 0.0, "fine_up": 0.0})
+    with pytest.raises(ValueError):
+        block_figures.slot_kicks({"coarse_to_new": "late", "coarse_to_old": 0.0, "fine_up": 0.0, "fine_down": 0.0})

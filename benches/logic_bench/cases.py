@@ -14,9 +14,10 @@ from logic_bench.catalog import CASES
 from logic_bench.checks import Check, GarbledTrace
 from logic_bench.driver import LogicBench, PlantSource, ScriptSource, defaults, field_top, field_word
 from logic_bench.plant import DriftingDco, PhaseDetector, frequency_at, load_figures
-from nenfold import logic_ports
+from nenfold import logic_ports, measure
 from nenfold.model.loop import F_REF, Crossing, Gears, Loop, State
-from nenfold.model.pi_filter import FRACTION, HEADROOM, RAMP_TOP, Gear, PiFilter
+from nenfold.model import study
+from nenfold.model.pi_filter import CARRY_BOTTOM, CARRY_TOP, FRACTION, HEADROOM, ONE, RAMP_TOP, Gear, PiFilter
 from nenfold.model.sequencer import COUNT_SPAN, LOCK_PART, WINDOW as COUNT_WINDOW
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,6 +29,7 @@ SHORT = 0.99                                    # DCO top against target
 RAMP_SHARE = 1 / 3                              # of the tracking gear's integral slew
 TRIM_STEP = 0.45                                # degrees a code, as tests/logic/tb_quad_cal.sv takes it
 SLIP_SPAN = 2                                   # count errors summed since lock, the design note's rule
+CROSSING = Crossing(first_use=2)                # the logic's: copied on the first cnt edge, used from the second
 
 
 # VERDICT
@@ -84,9 +86,11 @@ def lock_presets(table, ratio, fine=None, coarse=None, band=None):
             "fraction": int(round((fine - whole) * fraction_top)) % fraction_top}
 
 
-async def tracking_start(bench, presets, gears=None, acquire=None, lock=None, cal_enable=None):
+async def tracking_start(bench, presets, gears=None, acquire=None, lock=None, cal_enable=None, ratio=None):
     """Reset, registers during the bias settle, CONTROL last in the tracking mode; returns the edge W that took it."""
     await bench.reset()
+    if ratio is not None:
+        await bench.write("DIVIDE", field_word("DIVIDE", ratio=ratio))
     if gears is not None:
         await bench.write("GEARS", field_word("GEARS", **dict(defaults("GEARS"), **gears)))
     if acquire is not None:
@@ -127,6 +131,12 @@ def lock_edge(bench, start):
 
 def status(word):
     return logic_ports.unpack("STATUS", word)
+
+
+def crossed(cnt_edges):
+    """Each cnt edge but the first with the reference edge whose values it shows: the latest one before the cnt
+    edge ahead of it, because the logic copies them on one cnt edge and uses them from the next."""
+    return [(before.cycle, edge) for before, edge in zip(cnt_edges, cnt_edges[1:])]
 
 
 def codes_register(word):
@@ -253,11 +263,20 @@ HARD_START = 40.0
 HARD_SETTLE = 640                               # edges from the tracking start to the drift, past the gear shift
 HARD_WINDOW = 64                                # cycles before a carry that its excursion window takes
 HARD_AGREEMENT = 0.15                           # share of the model's excursion
+HARD_START_PHASE = 0.05e-12                     # the model's phase error on its first edge against the logic's
 
 
 def stepped_table(step):
     """The plant's oscillator with every coarse boundary's step set to step fine LSBs."""
     return FIGURES.dco.with_carry_errors([step - 32] * 15)
+
+
+def filter_registers(dut):
+    """The filter's band, coarse and integral (1/256 LSB) reference registers and its modulator's accumulator, as
+    they stand."""
+    logic = dut.filter
+    return {"band": int(logic.band_reference.value), "coarse": int(logic.integral_coarse.value),
+            "integral": int(logic.integral.value), "accumulator": int(logic.slots.accumulator.value)}
 
 
 def fb_phase(bench, source, first):
@@ -268,18 +287,17 @@ def fb_phase(bench, source, first):
     return checks.phase_errors(list(source.plant.fb_times), moments)
 
 
-async def carry_blend(dut, verdict, step):
+async def carry_blend(dut, verdict, table, label, ratio=None, tie=False):
     verdict.plan("lock before the drift", "coarse up by two and back", "lock held through every carry",
-                 "phase error within the DJ limit")
-    ratio = defaults("DIVIDE")["ratio"]
-    table = stepped_table(step)
+                 "phase error within the DJ limit", *(["TIE within the DJ limit"] if tie else []))
+    ratio = ratio or defaults("DIVIDE")["ratio"]
     band, coarse = table.band, 6
     dco = DriftingDco(table, ratio * F_REF / frequency_at(table, band, coarse, CARRY_START))
     figures = FIGURES.with_dco(dco)
-    source = PlantSource(figures)
+    source = PlantSource(figures, record=tie)
     bench = LogicBench(dut, figures, CASE_LIMIT, source, PhaseDetector(settle=detector_settle()))
     bench.watching("CODES")
-    await tracking_start(bench, lock_presets(table, ratio, CARRY_START, coarse, band))
+    await tracking_start(bench, lock_presets(table, ratio, CARRY_START, coarse, band), ratio=ratio)
     window = window_cycles(defaults("LOCK")["lock_window"])
     found = await bench.until(lambda sample: sample.out["locked"], 12 * window)
     if not verdict.check("lock before the drift", found is not None, "no lock" if found is None else
@@ -299,8 +317,8 @@ async def carry_blend(dut, verdict, step):
     await bench.edges(end - bench.cycle)
     codes = [codes_register(sample.out["rdata"])["coarse"] for sample in bench.samples[start:]]
     steps = checks.carry_edges(codes)
-    verdict.note(f"coarse step {step} LSB at every boundary, drift {slew * 1024:g}/1024 LSB a cycle from edge "
-                 f"{start}, turned on edge {turn}; carries {steps}")
+    verdict.note(f"{label}, N = {ratio}, drift {slew * 1024:g}/1024 LSB a cycle from edge {start}, turned on edge "
+                 f"{turn}; carries {steps}")
     verdict.check("coarse up by two and back", [sign for _, sign in steps] == [1, 1, -1, -1] and
                   codes[-1] == coarse, f"coarse {codes[0]} to {max(codes)} and back to {codes[-1]}")
     verdict.check("lock held through every carry", checks.holds(locked_flags(bench), 1, found.cycle, bench.cycle - 1),
@@ -309,10 +327,21 @@ async def carry_blend(dut, verdict, step):
     swing = max(errors) - min(errors)
     verdict.check("phase error within the DJ limit", swing <= DJ_LIMIT,
                   f"{swing * 1e12:.2f} ps peak to peak from edge {start} (limit {DJ_LIMIT * 1e12:g} ps)")
+    if tie:
+        found_tie = clock_tie(bench, source, start, ratio)
+        verdict.check("TIE within the DJ limit", found_tie <= DJ_LIMIT,
+                      f"{found_tie * 1e12:.2f} ps peak to peak from edge {start} (limit {DJ_LIMIT * 1e12:g} ps)")
+
+
+def clock_tie(bench, source, first, ratio):
+    """Peak-to-peak TIE of every oscillator edge from reference edge first to the latest one, against T_ref / N."""
+    edges = source.plant.edge_times()
+    window = edges[(edges >= bench.reference.rise(first)) & (edges < bench.reference.rise(bench.cycle - 1))]
+    return measure.tie_pp(window, bench.period / ratio)
 
 
 async def carry_hard_every_boundary(dut, verdict):
-    verdict.plan("settled before the drift", "every boundary crossed",
+    verdict.plan("settled before the drift", "every boundary crossed", "model started from the logic's state",
                  "excursion at every carry as the model predicts", "excursion past the DJ limit")
     ratio = defaults("DIVIDE")["ratio"]
     table = FIGURES.dco
@@ -341,36 +370,179 @@ async def carry_hard_every_boundary(dut, verdict):
     def drift(bench, sample):
         dco.factor *= 1 - rate
 
+    # The filter's registers after every edge from the one before the drift's first
     start = bench.cycle
-    bench.hooks.append(drift)
+    registers = {start - 1: filter_registers(dut)}
+
+    def record_registers(bench, sample):
+        registers[sample.cycle] = filter_registers(dut)
+
+    bench.hooks += [drift, record_registers]
     await bench.edges(length)
     codes = [codes_register(sample.out["rdata"])["coarse"] for sample in bench.samples[start:]]
     steps = checks.carry_edges(codes)
     if not verdict.check("every boundary crossed", [sign for _, sign in steps] == [1] * 15,
                          f"{len(steps)} carries, coarse {codes[0]} to {codes[-1]}"):
         return
-    found_errors = checks.excursions(fb_phase(bench, source, start), steps, HARD_WINDOW)
+    errors = fb_phase(bench, source, start)
+    found_errors = checks.excursions(errors, steps, HARD_WINDOW)
 
-    # The model's filter on the same plant from the logic's codes at the drift's start
+    # The model's filter on the same plant and drift, started from the logic's state on each edge that carries and
+    # compared over the same edges. A start further ahead does not meet the carry at the same point, because the two
+    # limit cycles part within a few tens of edges, and at coarse 10 to 11 a start two edges ahead already moves the
+    # model's excursion by 8 ps. A second start where the carry's window opens gives the model's swing before it.
     period = bench.period
-    model_dco = DriftingDco(table, factor)
-    model = Loop(FIGURES.with_dco(model_dco), ratio, Gears(Gear(48, 1), Gear(1, defaults("GEARS")["track_ki_shift"]), 0),
-                 Crossing(), None, 0, period, drift=lambda moment: 1 - (1 - rate) ** (moment / period))
-    trace = model.track(State(band, first["coarse"], first["integer"] + 0.5, 0, 0.0), length)
-    model_steps = checks.carry_edges([int(entry[1]) for entry in trace.starts])
-    predicted = checks.excursions(list(trace.phase_errors), model_steps, HARD_WINDOW)
+    gears = Gears(Gear(48, 1), Gear(1, defaults("GEARS")["track_ki_shift"]), 0)
 
-    # The two runs meet each carry at their own point of the limit cycle, so they may differ by its swing too
-    swings = checks.swings_before(list(trace.phase_errors), model_steps, HARD_WINDOW)
-    verdict.note("excursion at each carry, logic / model / the model's limit-cycle swing before it (ps): " + ", ".join(
-        f"{a * 1e12:.1f}/{b * 1e12:.1f}/{c * 1e12:.1f}" for a, b, c in zip(found_errors, predicted, swings)))
-    agree = len(predicted) == len(found_errors) and all(
-        abs(a - b) <= HARD_AGREEMENT * b + c for a, b, c in zip(found_errors, predicted, swings))
+    def model_drift(moment):
+        return 1 - (1 - rate) ** (moment / period)
+
+    def model_run(offset, cycles):
+        edge = start + offset
+        state = logic_state(bench, registers, edge, errors[offset])
+        model_figures = FIGURES.with_dco(DriftingDco(table, factor * (1 - rate) ** offset))
+        model = Loop(model_figures, ratio, gears, CROSSING, None, 0, period, drift=model_drift)
+        trace = model.track(study.edge_state(model_figures, ratio, gears, CROSSING, state, period, model_drift),
+                            cycles)
+        starts.append((edge, *started_as(state, trace, codes_register(sample_at(bench, edge).out["rdata"]))))
+        return trace, checks.carry_edges([int(entry[1]) for entry in trace.starts])
+
+    opens = [max(index - HARD_WINDOW, 0) for index, _ in steps]
+    compared, swings, starts, followed = [], [], [], []
+    for (index, _), opening, until in zip(steps, opens, opens[1:] + [len(errors)]):
+        carry = index - 1
+        trace, model_steps = model_run(carry, until - carry)
+        ahead, ahead_steps = model_run(opening, index - opening + HARD_WINDOW)
+        if model_steps[:1] != [(1, 1)] or not ahead_steps or ahead_steps[0][1] != 1:
+            verdict.check("excursion at every carry as the model predicts", False,
+                          f"the model from edge {start + carry} carried at {model_steps[:1]}, and from edge "
+                          f"{start + opening} at {ahead_steps[:1]}, where the logic carried up on edge {start + carry}")
+            return
+        logic_part, model_part = errors[carry:until], list(trace.phase_errors)
+        compared.append((max(logic_part) - min(logic_part), max(model_part) - min(model_part)))
+        swings.append(checks.swings_before(list(ahead.phase_errors), ahead_steps[:1], HARD_WINDOW)[0])
+        read = [1 if sample.up else -1 for sample in bench.samples[start + carry:start + until]]
+        followed.append(next((k for k, (a, b) in enumerate(zip(read, trace.decisions)) if a != b), len(read)))
+
+    missed = [(edge, detail) for edge, met, detail in starts if not met]
+    verdict.check("model started from the logic's state", not missed,
+                  f"{len(starts) - len(missed)} of {len(starts)} starts, " + (
+                      f"first miss on edge {missed[0][0]}: {missed[0][1]}" if missed else
+                      f"the first on edge {starts[0][0]}: {starts[0][2]}"))
+    verdict.note("edges on which the model's decisions follow the logic's from each carry: " +
+                 ", ".join(map(str, followed)))
+    verdict.note(f"excursion at each carry from {HARD_WINDOW} edges ahead, logic (ps): " +
+                 ", ".join(f"{value * 1e12:.1f}" for value in found_errors))
+    verdict.note("excursion from each carry's edge, logic / model / the model's limit-cycle swing before it (ps): " +
+                 ", ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}/{c * 1e12:.1f}" for (a, b), c in zip(compared, swings)))
+    agree = all(abs(a - b) <= HARD_AGREEMENT * b + c for (a, b), c in zip(compared, swings))
     verdict.check("excursion at every carry as the model predicts", agree,
-                  f"{len(found_errors)} carries in the logic, {len(predicted)} in the model, within "
-                  f"{HARD_AGREEMENT:.0%} and the limit-cycle swing")
+                  f"{len(compared)} carries, from the logic's state on each, within {HARD_AGREEMENT:.0%} and the "
+                  "limit-cycle swing")
     verdict.check("excursion past the DJ limit", max(found_errors) > DJ_LIMIT,
                   f"worst {max(found_errors) * 1e12:.1f} ps against the limit of {DJ_LIMIT * 1e12:g} ps")
+
+
+def logic_state(bench, registers, edge, phase_error):
+    """The loop's state as reference edge edge of the logic finds it: the reference registers after the edge before,
+    the accumulator after the cnt edges before it, the fb edge's phase error, the decision read there and the one
+    applied on the edge before."""
+    before, at = registers[edge - 1], registers[edge]
+    return State(before["band"], before["coarse"], before["integral"] / ONE, at["accumulator"], phase_error,
+                 sample_at(bench, edge).up, 1 if sample_at(bench, edge - 1).up else -1)
+
+
+def started_as(state, trace, shown):
+    """Whether the model's first edge found the state given, which CODES must show as well; returns (met, detail)."""
+    integral = round(state.integral * ONE)
+    met = (trace.starts[0] == (state.band, state.coarse, integral, state.accumulator)
+           and abs(trace.phase_errors[0] - state.phase_error) <= HARD_START_PHASE
+           and trace.decisions[0] == (1 if state.up else -1)
+           and (shown["coarse"], shown["integer"]) == (state.coarse, integral >> FRACTION))
+    return met, (f"logic coarse {state.coarse} (CODES {shown['coarse']}), integral {state.integral:.4f} (CODES "
+                 f"{shown['integer']}), accumulator {state.accumulator}, phase error {state.phase_error * 1e12:.3f} "
+                 f"ps, decision {state.up}, applied {state.applied:+d}; model coarse {trace.starts[0][1]}, integral "
+                 f"{trace.starts[0][2] / ONE:.4f}, accumulator {trace.starts[0][3]}, phase error "
+                 f"{trace.phase_errors[0] * 1e12:.3f} ps, decision {trace.decisions[0]:+d}")
+
+
+# CARRIES AT N = 15
+
+RAMP_RATIO = 15
+TOLERANCE_LIMIT = 7e-12                         # the model's limit with carries, under the DJ row
+TOLERANCE_SIZES = tuple(float(size) for size in range(1, 11))   # carry errors tried, LSB, as the model bench does
+TOLERANCE_BOUNDARY = 7                          # coarse 7 to 8, the MSB carry
+TOLERANCE_INSIDE = 2.0                          # LSB inside the carry point, clear of the start's transient
+
+
+def default_gears():
+    """The reset-default gears as the model takes them."""
+    gears, shift = defaults("GEARS"), defaults("SHIFT")
+    acquisition = Gear(gears["acquire_kp"], gears["acquire_ki_shift"], latency=shift["acquire_late"])
+    tracking = Gear(gears["track_kp"], gears["track_ki_shift"], ramp=shift["carry_ramp"])
+    return Gears(acquisition, tracking, defaults("ACQUIRE")["acquire_length"], shift["shift_length"])
+
+
+async def carry_tolerance_n15(dut, verdict):
+    """One first crossing of the boundary each way at N = 15, with every boundary's carry error at the model's
+    tolerance there, of the sign that the model finds worse."""
+    verdict.plan("tolerance found in the model", *[f"{way}: {name}" for way in ("up", "down") for name in
+                 ("lock before the drift", "carry", "lock held through the carry", "TIE within the DJ limit")])
+    ratio = RAMP_RATIO
+    gears = default_gears()
+    tolerance, tried = study.carry_tolerance(FIGURES, ratio, gears, CROSSING, TOLERANCE_LIMIT, TOLERANCE_BOUNDARY,
+                                             TOLERANCE_SIZES)
+    verdict.note("model TIE at each carry error (LSB: ps): " + ", ".join(f"{error:+g}: {value * 1e12:.2f}"
+                                                                          for error, value in sorted(tried.items())))
+    if not verdict.check("tolerance found in the model", tolerance > 0, f"{tolerance:g} LSB at boundary "
+                         f"{TOLERANCE_BOUNDARY} to {TOLERANCE_BOUNDARY + 1}, limit {TOLERANCE_LIMIT * 1e12:g} ps"):
+        return
+    error = max((-tolerance, tolerance), key=lambda size: tried[size])
+    table = FIGURES.dco.with_carry_errors([error] * 15)
+    gear = gears.tracking
+    top = (CARRY_TOP - gear.proportional - gear.headroom) / ONE
+    bottom = (CARRY_BOTTOM + gear.proportional + gear.headroom) / ONE
+    runs = (("up", 1, TOLERANCE_BOUNDARY, top - TOLERANCE_INSIDE),
+            ("down", -1, TOLERANCE_BOUNDARY + 1, bottom + TOLERANCE_INSIDE))
+    window = window_cycles(defaults("LOCK")["lock_window"])
+    for way, direction, coarse, fine in runs:
+        band = table.band
+        dco = DriftingDco(table, ratio * F_REF / frequency_at(table, band, coarse, fine))
+        figures = FIGURES.with_dco(dco)
+        source = PlantSource(figures, record=True)
+        bench = LogicBench(dut, figures, CASE_LIMIT, source, PhaseDetector(settle=detector_settle()))
+        bench.watching("CODES")
+        await tracking_start(bench, lock_presets(table, ratio, fine, coarse, band), acquire=0, ratio=ratio)
+        found = await bench.until(lambda sample: sample.out["locked"], 8 * window)
+        if not verdict.check(f"{way}: lock before the drift", found is not None,
+                             "no lock" if found is None else f"lock on edge {found.cycle}"):
+            continue
+
+        # The model's drift through a carry, from the lock code
+        rate = study.CARRY_RATE * table.lsb(band, coarse) / table.frequency(band, coarse, 32)
+
+        def drift(bench, sample):
+            dco.factor *= 1 - direction * rate
+
+        start = bench.cycle
+        held = codes_register(bench.samples[-1].out["rdata"])["coarse"]
+        bench.hooks.append(drift)
+        moved = await bench.until(lambda sample: codes_register(sample.out["rdata"])["coarse"] != held,
+                                  math.ceil(2 * TOLERANCE_INSIDE / study.CARRY_RATE))
+        if not verdict.check(f"{way}: carry", held == coarse and moved is not None and
+                             codes_register(moved.out["rdata"])["coarse"] == coarse + direction,
+                             f"coarse {held} at the drift's start on edge {start}, " + (
+                                 "no carry" if moved is None else f"coarse "
+                                 f"{codes_register(moved.out['rdata'])['coarse']} on edge {moved.cycle}")):
+            continue
+        await bench.edges((1 << gear.ramp) + study.CARRY_AFTER)
+        verdict.check(f"{way}: lock held through the carry",
+                      checks.holds(locked_flags(bench), 1, found.cycle, bench.cycle - 1),
+                      f"lock from edge {found.cycle} to {bench.cycle - 1}")
+        found_tie = clock_tie(bench, source, start, ratio)
+        verdict.check(f"{way}: TIE within the DJ limit", found_tie <= DJ_LIMIT,
+                      f"{found_tie * 1e12:.2f} ps peak to peak from edge {start} at a carry error of {error:+g} LSB "
+                      f"(limit {DJ_LIMIT * 1e12:g} ps, the model's {tried[error] * 1e12:.2f} ps)")
 
 
 async def relock_after_jump(dut, verdict):
@@ -523,7 +695,7 @@ async def proportional_latency(dut, verdict):
     first = w + 2
     read = {s.cycle: s.up for s in bench.samples[first:]}
     integer = {s.cycle - 1: codes_register(s.out["rdata"])["integer"] for s in bench.samples[first + 1:]}
-    slots = [(edge.cycle, edge.fine) for edge in bench.cnt_edges if first <= edge.cycle < bench.cycle - 1]
+    slots = [(cycle, edge.fine) for cycle, edge in crossed(bench.cnt_edges) if first <= cycle < bench.cycle - 1]
     saff = {}
     for moment, decision in bench.fb:
         cycle = round((moment - bench.reference.start) / bench.period)
@@ -790,7 +962,7 @@ async def fine_range_end(dut, verdict, fine):
         verdict.check("lock held over three windows", checks.holds(locked_flags(bench), 1, found.cycle, bench.cycle - 1),
                       f"edges {found.cycle} to {bench.cycle - 1}")
     integer = {s.cycle - 1: codes_register(s.out["rdata"])["integer"] for s in bench.samples[w + 2:]}
-    slots = [(edge.fine, integer[edge.cycle]) for edge in bench.cnt_edges if edge.cycle in integer]
+    slots = [(edge.fine, integer[cycle]) for cycle, edge in crossed(bench.cnt_edges) if cycle in integer]
 
     def wraps():
         found_wraps = checks.fine_wraps([a for a, _ in slots], [b for _, b in slots])
@@ -877,8 +1049,15 @@ RUNS = {
     "dco_short_of_target": dco_short_of_target,
     "ramp_to_coarse_limit": ramp_to_coarse_limit,
     "relock_after_jump": relock_after_jump,
-    "carry_blend_29_5": lambda dut, verdict: carry_blend(dut, verdict, CARRY_STEPS["carry_blend_29_5"]),
-    "carry_blend_31_7": lambda dut, verdict: carry_blend(dut, verdict, CARRY_STEPS["carry_blend_31_7"]),
+    "carry_blend_29_5": lambda dut, verdict: carry_blend(dut, verdict, stepped_table(CARRY_STEPS["carry_blend_29_5"]),
+                                                         f"coarse step {CARRY_STEPS['carry_blend_29_5']} LSB at every "
+                                                         "boundary"),
+    "carry_blend_31_7": lambda dut, verdict: carry_blend(dut, verdict, stepped_table(CARRY_STEPS["carry_blend_31_7"]),
+                                                         f"coarse step {CARRY_STEPS['carry_blend_31_7']} LSB at every "
+                                                         "boundary"),
+    "carry_ramp_n15": lambda dut, verdict: carry_blend(dut, verdict, FIGURES.dco, "the plant's coarse steps",
+                                                       RAMP_RATIO, tie=True),
+    "carry_tolerance_n15": carry_tolerance_n15,
     "carry_hard_every_boundary": carry_hard_every_boundary,
     "illegal_ratio": illegal_ratio,
     "register_readback": register_readback,

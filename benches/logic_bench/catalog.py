@@ -44,8 +44,17 @@ CASES = (
     Case("carry_blend_31_7", "the same with a coarse step of 31.7 LSB", 24000),
     Case("carry_hard_every_boundary", "carry ramp 0, so each carry moves every cnt slot at once: tracking start at "
          "fine 40 of coarse 0 of the plant as measured, settled for 640 edges, then the DCO slowed at 1/128 LSB a cycle through all 15 "
-         "boundaries; the phase excursion at each carry is the model's own for the same drift within 15 percent "
-         "and the model's limit-cycle swing ahead of it, and the worst passes the DJ limit", 66000),
+         "boundaries; the phase excursion from each carry's edge is the one the model's filter gives on the same "
+         "plant and drift from the logic's state on that edge, within 15 percent and the model's limit-cycle swing "
+         "ahead of the carry, and the worst excursion passes the DJ limit", 66000),
+    Case("carry_ramp_n15", "N = 15 on the plant's own coarse steps: tracking start at fine 44 of coarse 6, then the "
+         "DCO slowed at a third of the tracking gear's integral slew past two carries up and sped up back past two "
+         "carries down: lock holds throughout, and the phase error at the SAFF and the TIE of the oscillator's edges "
+         "stay within the DJ limit", 24000),
+    Case("carry_tolerance_n15", "N = 15 with every boundary's carry error at the model's tolerance there, the largest "
+         "whole LSB whose first crossing of coarse 7 to 8 stays under 7 ps in the model, of the sign the model finds "
+         "worse: from lock 2 LSB inside the carry point, the model's slow drift through one carry up and, from a "
+         "second start, one carry down; lock holds and the TIE stays within the DJ limit in both", 11000),
     Case("relock_after_jump", "cold start at N = 16, lock, then the DCO 2 percent faster at once: lock falls, STATUS "
          "shows lock lost, the band search starts again, and lock returns within the cold-start time of its fall",
          5200),

@@ -45,10 +45,12 @@ class PlantSource:
     figures: object
     start_phase: float = 0.0
     divider_phase: int = 0
+    record: bool = False                        # keep every oscillator edge, for a TIE
     plant: Plant = None
 
     def release(self, bench, moment, codes, ratio):
-        self.plant = Plant(self.figures, ratio, bench.reference, moment, self.start_phase, self.divider_phase)
+        self.plant = Plant(self.figures, ratio, bench.reference, moment, self.start_phase, self.divider_phase,
+                           record=self.record)
 
     def hold(self):
         self.plant = None

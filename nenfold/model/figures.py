@@ -60,6 +60,7 @@ class Figures:
             raise ValueError("no divider figures")
         self.noise = noise_figures
         self.carry_seeds = {}                   # mismatch seed: its measured carry boundaries
+        self.slot_kick = None                   # delay of ck0 at a slot change across a carry or fine 31 to 32
         self.corner = corner
         self.vdd = number("vdd", vdd, positive=True)
         self.temperature = number("temperature", temperature)
@@ -95,6 +96,8 @@ class Figures:
             raise ValueError(f"divider ratios {sorted(dividers)} outside {RATIOS}")
         figures = cls(dco, code_delay, saff_raw, dividers, None, corner, vdd, temperature)
         figures.carry_seeds = {int(entry["seed"]): entry["boundaries"] for entry in dco_raw.get("carry_seeds", [])}
+        if "slot_kick" in dco_raw:
+            figures.slot_kick = slot_kicks(dco_raw["slot_kick"])
         figures.noise = noise_figures(dco_raw, saff_raw, dividers, vdd, temperature)
         figures.isf = Isf(dco_raw["isf"]["phases"], dco_raw["isf"]["delay_per_charge"])
         return figures
@@ -107,6 +110,18 @@ class Figures:
             if key not in data:
                 raise KeyError(f"{path} has no {key}")
         return cls.from_measurements(data["raw"], data["corner"], data["vdd"], data["temperature"])
+
+
+KICKS = ("coarse_to_new", "coarse_to_old", "fine_up", "fine_down")
+
+
+def slot_kicks(measured):
+    """Delay of ck0 (seconds, positive: later than an instant switch) at a slot change from (c, 55) to (c + 1, 23)
+    (coarse_to_new) and back (coarse_to_old), and from fine 31 to 32 (fine_up) and back (fine_down)."""
+    missing = [key for key in KICKS if key not in measured]
+    if missing:
+        raise KeyError(f"slot kick has no {', '.join(missing)}")
+    return {key: number(f"slot kick {key}", measured[key]) for key in KICKS}
 
 
 def noise_figures(dco_raw, saff_raw, dividers, vdd, temperature):

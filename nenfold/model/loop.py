@@ -5,20 +5,23 @@ from dataclasses import dataclass, field
 import numpy
 
 from nenfold.model.checks import integer, number
-from nenfold.model.pi_filter import BLEND_FRACTION, ONE, Gear, Modulator, PiFilter, shift_schedule, slot_code
+from nenfold.model.pi_filter import ONE, Blender, Gear, Modulator, PiFilter, shift_schedule, slot_code, slot_length
 from nenfold.model.plant import Plant, PlantNoise, Reference
 from nenfold.model.sequencer import BIAS_SETTLE, COUNT_LAG, COUNT_OPEN, SEARCH_STEP, WINDOW, FreqSearch, LockDetect
 from nenfold.model.dco import SEARCH_COARSE, SEARCH_FINE
 
 F_REF = 312.5e6
+KICK = 3                                        # a code change's field index for a ck0 kick
+MSB_WEIGHT = 15 * 32 + 32                       # LSB of weight switched from (7, 55) to (8, 23)
+FINE_WEIGHT = 63                                # and from fine 31 to 32
 
 
 @dataclass
 class Crossing:
     """Which cnt edge first uses the band, coarse and x registered on a rising reference edge: the first_use-th cnt
-    edge at the logic that comes at least setup after it. The RTL of doc/logic.md uses the first cnt edge after the
-    reference edge (first_use 1, setup 0). With clock "ref" the modulator steps once a cycle on the reference edge
-    instead of on cnt."""
+    edge at the logic that comes at least setup after it. The RTL of doc/logic.md registers them in the cnt domain
+    on the first cnt edge after the reference edge and uses them from the next (first_use 2, setup 0). With clock
+    "ref" the modulator steps once a cycle on the reference edge instead of on cnt."""
     first_use: int = 1
     setup: float = 0.0
     clock: str = "cnt"
@@ -64,13 +67,16 @@ class Gears:
 @dataclass
 class State:
     """Loop state at reference edge 0: codes, integral (fine LSBs with its fraction), modulator accumulator, phase
-    error of the fb edge at that reference edge (positive: fb late), and the decision the logic reads there."""
+    error of the fb edge at that reference edge (positive: fb late), the decision the logic reads there, and the
+    decision that the tracking gear applied on the edge before (1, -1, or 0 for none), whose x the cnt slots use until
+    edge 0's crosses."""
     band: int
     coarse: int
     integral: float
     accumulator: int = 0
     phase_error: float = 0.0
     up: int = None
+    applied: int = 0
 
 
 @dataclass
@@ -134,9 +140,12 @@ class Loop:
         self.cycle = 0
         self.filter = None
         self.modulator = Modulator()
-        self.blender = Modulator()
+        self.blender = Blender()
+        self.slot_index = 0
+        self.slot_codes = None
         self.waiting = self.crossed = None
         self.cnt_after = 0
+        self.skip = False
         self.last_rise = -math.inf
         self.cnt_in_cycle = 0
         self.cycle_counts = []
@@ -150,6 +159,9 @@ class Loop:
         self.plant = Plant(self.figures, self.ratio, self.reference, moment, phase, divider_phase, noise,
                            self.seed + 1, self.record, self.random_window, self.drift)
         self.codes = list(codes)
+
+        # The first cnt edge after hold only fills the cnt-domain registers, so the presets hold until the second.
+        self.skip = self.crossing.clock == "cnt"
 
     def _change(self, moment, field_index, value):
         heapq.heappush(self.changes, (moment, self.order, field_index, value))
@@ -169,7 +181,10 @@ class Loop:
                 self._on_cnt(slot.time)
             elif change <= rise:
                 _, _, field_index, value = heapq.heappop(self.changes)
-                self.codes[field_index] = value
+                if field_index == KICK:
+                    self.plant.kick(value)
+                else:
+                    self.codes[field_index] = value
             else:
                 self.cycle_counts.append(self.cnt_in_cycle)
                 self.cnt_in_cycle = 0
@@ -182,17 +197,43 @@ class Loop:
         self.cnt_in_cycle += 1
         if self.waiting is None or self.crossing.clock != "cnt":
             return
+        self.slot_index = (self.slot_index + 1) % (self.ratio // 4)
         if moment - self.last_rise >= self.crossing.setup:
             self.cnt_after += 1
             if self.cnt_after == self.crossing.first_use:
                 self.crossed = self.waiting
+                self.slot_index = self.crossing.first_use - 1
+        if self.skip:
+            self.skip = False
+            return
         self._slot(moment + self.code_delay, *self.crossed)
 
     def _slot(self, moment, band, coarse, x, blend, direction):
         fine = self.modulator.step(x)
-        coarse, fine = slot_code(coarse, fine, self.blender.bit(blend, BLEND_FRACTION), direction)
+        length = slot_length(self.ratio, self.slot_index) if self.crossing.clock == "cnt" else self.ratio
+        coarse, fine = slot_code(coarse, fine, self.blender.bit(blend, length), direction)
+        kick = self._kick(coarse, fine)
+        self.slot_codes = (coarse, fine)
         for field_index, value in enumerate((band, coarse, fine)):
             self._change(moment, field_index, value)
+        if kick:
+            self._change(moment, KICK, kick)
+
+    def _kick(self, coarse, fine):
+        """The ck0 delay of a slot change, in proportion to the weight that the lines it switches carry: a coarse line
+        weighs 32 fine LSB a unit, and a change switching w LSB of weight takes w / 512 of the kick measured across
+        the coarse MSB (15 coarse units and f5) when coarse moves, or w / 63 of the kick measured between fine 31 and
+        32 when only fine moves. The two measured kicks agree on that proportion."""
+        kicks = self.figures.slot_kick
+        if kicks is None or self.slot_codes is None:
+            return 0.0
+        before_coarse, before_fine = self.slot_codes
+        weight = (coarse ^ before_coarse) * 32 + (fine ^ before_fine)
+        if coarse != before_coarse:
+            return weight / MSB_WEIGHT * kicks["coarse_to_new" if coarse > before_coarse else "coarse_to_old"]
+        if fine != before_fine:
+            return weight / FINE_WEIGHT * kicks["fine_up" if fine > before_fine else "fine_down"]
+        return 0.0
 
     def _register(self, moment, band, coarse, x, blend=0, direction=0):
         """Band, coarse, x and the carry's blend registered on a reference edge, for the cnt domain (or, with the
@@ -248,7 +289,8 @@ class Loop:
         up = state.up if state.up is not None else int(state.phase_error > self.figures.saff["offset"])
         self.filter = PiFilter(state.band, state.coarse, integral, gear, up)
         self.modulator = Modulator(state.accumulator)
-        self.waiting = self.crossed = (state.band, state.coarse, self.filter.x, 0, 0)
+        x = integral + integer("applied decision", state.applied, -1, 1) * self.gears.tracking.proportional
+        self.waiting = self.crossed = (state.band, state.coarse, x, 0, 0)
         fine = min(max(integral >> 8, 0), 63)
         frequency = self.figures.dco.frequency(state.band, state.coarse, fine)
         delay = self.figures.divider(self.ratio).fb_delay

@@ -15,6 +15,7 @@ BLEND_FRACTION = 10                             # bits of the blend, the share o
 BLEND_ONE = 1 << BLEND_FRACTION
 RAMP_TOP = BLEND_FRACTION
 HEADROOM = 7 * ONE                              # carry points move in by this much in a gear that blends
+PAUSE_RUN = 4                                   # equal decisions in a row that hold the blend where it is
 
 
 @dataclass(frozen=True)
@@ -86,8 +87,11 @@ class PiFilter:
     and by the mismatch of the coarse bits it changes. So in a gear with a ramp the carry does not switch every cnt
     slot at once. blend is the share of the slots (in 2^-BLEND_FRACTION) that still take the code before the carry,
     with coarse less direction and fine 32 LSB further on; it falls by 2^-ramp a cycle, so the difference reaches
-    the oscillator as a ramp that the integral can follow. Such a gear carries HEADROOM further in from either end,
-    so the old code's fine word holds while the integral moves by up to that much.
+    the oscillator as a ramp that the integral can follow. The ramp holds on every edge that ends a run of PAUSE_RUN
+    equal decisions, because such a run means that the integral is not keeping up, so a carry error larger than the
+    integral's rate over the ramp is followed more slowly instead of running away. Such a gear carries HEADROOM
+    further in from either end, so the old code's fine word holds while the integral moves by up to that much; past
+    it the word clips at 0 or 63.
     """
 
     def __init__(self, band, coarse, integral, gear, previous=0):
@@ -99,6 +103,8 @@ class PiFilter:
         self.previous = int(bool(previous))
         self.blend = 0
         self.direction = 0
+        self.last = 0                           # last decision applied, and how many in a row
+        self.run = 0
 
     def load(self, band, coarse, integral, up):
         """An edge on which the filter does not run: band, coarse and the integral load, x = integral, and no carry
@@ -108,6 +114,7 @@ class PiFilter:
         self.integral = self.x = integer("integral", integral, 0, 64 * ONE - 1)
         self.previous = int(bool(up))
         self.blend = self.direction = 0
+        self.last = self.run = 0
 
     def update(self, up):
         """One rising reference edge with the retimed decision up (1: fb was late, speed up); returns the decision
@@ -115,6 +122,8 @@ class PiFilter:
         applied = self.previous if self.gear.latency else int(bool(up))
         self.previous = int(bool(up))
         d = 1 if applied else -1
+        self.run = min(self.run + 1, PAUSE_RUN) if d == self.last else 1
+        self.last = d
         proportional = self.gear.proportional
         integral = self.integral + d * self.gear.step
 
@@ -139,7 +148,7 @@ class PiFilter:
             self.coarse += direction
             self.direction = direction
             self.blend = BLEND_ONE - self.gear.ramp_step
-        else:
+        elif self.run < PAUSE_RUN:
             self.blend = max(self.blend - self.gear.ramp_step, 0)
 
         self.integral = integral
@@ -175,6 +184,33 @@ class Modulator:
     def step(self, x):
         whole, fraction = x >> FRACTION, x & (ONE - 1)
         return min(max(whole + self.bit(fraction), 0), FINE_TOP)
+
+
+SLOT = 4                                        # oscillator periods of a cnt slot, but the last at N = 13 to 15
+
+
+def slot_length(ratio, index):
+    """Oscillator periods of cnt slot index of a reference cycle, counted from the first cnt edge after the
+    reference edge: the second 2/3 cell gives 4, 4 and N - 8 periods at N = 13 to 15, and four of 4 at N = 16."""
+    last = ratio // 4 - 1
+    integer("slot index", index, 0, last)
+    return ratio - SLOT * last if index == last else SLOT
+
+
+class Blender:
+    """First-order delta-sigma over the cnt slots, weighted by each slot's length, so that the share of time on the
+    code before a carry is blend / 2^BLEND_FRACTION at every N. error is the time owed to that code, in
+    2^-BLEND_FRACTION oscillator periods; a slot takes the old code when that brings the debt nearest zero."""
+
+    def __init__(self, error=0):
+        self.error = int(error)
+
+    def bit(self, blend, length):
+        self.error += blend * length
+        if 2 * self.error >= BLEND_ONE * length:
+            self.error -= BLEND_ONE * length
+            return 1
+        return 0
 
 
 def slot_code(coarse, fine, old, direction):

@@ -94,6 +94,7 @@ class Plant:
         self.offset = self.edge - math.floor(self.phase)
         self.pending = []
         self.order = 0
+        self.frequency = 0.0
         self.decisions = [(-math.inf, 0)]
         self.fb_times = []
         self.record = record
@@ -128,6 +129,10 @@ class Plant:
             self.phase -= frequency * math.sqrt(self.noise.c_white * span / 2) * self.rng.standard_normal()
         self.time = until
 
+    def kick(self, delay):
+        """Every later oscillator edge moves by delay, as the code lines' settling after a slot change moves it."""
+        self.phase -= number("kick", delay) * self.frequency
+
     def _push(self, moment, kind):
         heapq.heappush(self.pending, (moment, self.order, kind))
         self.order += 1
@@ -138,6 +143,7 @@ class Plant:
         """Run with the codes (band, coarse, fine) until time until or the next cnt edge at the logic, whichever
         comes first, and return the Slot."""
         frequency = self.dco.frequency(band, coarse, fine)
+        self.frequency = frequency
         slot = Slot(until, "until")
         while True:
             rate = frequency * (1 - self.rate_error(self.time))

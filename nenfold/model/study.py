@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy
@@ -189,6 +190,34 @@ def carry_tolerance(figures, ratio, gears, crossing, limit, coarse, errors, peri
     return tolerance, found
 
 
+def judged_errors(errors):
+    """The carry errors a kind is judged at by the plan's rule for mismatch figures: the smaller of the lowest seed
+    and the mean less 3 sigma, and the larger of the highest seed and the mean plus 3 sigma (sample sigma). Returns
+    ((low, "seed" or "3sigma"), (high, "seed" or "3sigma"))."""
+    errors = numpy.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not numpy.all(numpy.isfinite(errors)):
+        raise ValueError(f"two finite carry errors or more are needed, got {errors!r}")
+    mean, sigma = float(errors.mean()), float(errors.std(ddof=1))
+    low = (float(errors.min()), "seed") if errors.min() <= mean - 3 * sigma else (mean - 3 * sigma, "3sigma")
+    high = (float(errors.max()), "seed") if errors.max() >= mean + 3 * sigma else (mean + 3 * sigma, "3sigma")
+    return low, high
+
+
+def carry_cases(figures, ratios, gears, crossing, cases, period=1 / F_REF):
+    """TIE through a first crossing, both ways, of each case (boundary, carry error in LSB) at each N, on the table
+    with that boundary's error set and the others as measured. Returns {(ratio, case index, direction): TIE}."""
+    found = {}
+    for index, (boundary, error) in enumerate(cases):
+        errors = figures.dco.carry_errors()
+        errors[boundary] = number("carry error", error)
+        table = figures.with_dco(figures.dco.with_carry_errors(errors))
+        for ratio in ratios:
+            for direction in (1, -1):
+                found[(ratio, index, direction)] = carry_run(table, ratio, gears, crossing, boundary, direction,
+                                                             period)[0]
+    return found
+
+
 # STEP RESPONSE
 
 def step_response(figures, ratio, gears, state, period, crossing=None, step=STEP, before=8, after=24, noise_on=False,
@@ -253,10 +282,10 @@ def edge_state(figures, ratio, gears, crossing, state, period, drift=None):
     move both. The accumulator is mended first, because the modulator's bits move the phase."""
     probe = run_from(figures, ratio, gears, crossing, state, period, 2, HOLD, drift=drift)
     accumulator = (2 * state.accumulator - probe.starts[0][3]) % ONE
-    mended = State(state.band, state.coarse, state.integral, accumulator, state.phase_error, state.up)
+    mended = dataclasses.replace(state, accumulator=accumulator)
     probe = run_from(figures, ratio, gears, crossing, mended, period, 2, HOLD, drift=drift)
     moved = probe.phase_errors[0] - state.phase_error
-    return State(state.band, state.coarse, state.integral, accumulator, state.phase_error - moved, state.up)
+    return dataclasses.replace(mended, phase_error=state.phase_error - moved)
 
 
 def limit_cycle_states(figures, ratio, gears, crossing, period, phase_error, tolerance, cycles=DJ_CYCLES):
@@ -293,4 +322,4 @@ def state_at(trace, cycle):
     """The state that reference edge cycle of a trace found, before its update."""
     band, coarse, integral, accumulator = trace.starts[cycle]
     return State(band, coarse, integral / ONE, accumulator, float(trace.phase_errors[cycle]),
-                 1 if trace.decisions[cycle] > 0 else 0)
+                 1 if trace.decisions[cycle] > 0 else 0, trace.decisions[cycle - 1] if cycle else 0)

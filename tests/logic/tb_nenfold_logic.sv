@@ -163,14 +163,20 @@ module tb_nenfold_logic;
         return worst;
     endfunction
 
-    // FIRST CNT EDGE AFTER THE DCO RESET
+    // FIRST TWO CNT EDGES AFTER THE DCO RESET
+    // The first only fills the filter's cnt-domain copies, the second steps.
+    int held_codes [3];
     int first_fine = -1;
     int first_accumulator = -1;
 
     always @(negedge dco_reset) begin
         @(posedge cnt) #1;
+        held_codes[0] = band_of(band_thermometer);
+        held_codes[1] = coarse;
+        held_codes[2] = fine;
+        @(posedge cnt) #1;
         first_fine = fine;
-        first_accumulator = dut.filter.accumulator;
+        first_accumulator = dut.filter.slots.accumulator;
     end
 
     // UNKNOWN WATCH
@@ -359,7 +365,7 @@ module tb_nenfold_logic;
         end_case();
 
         // TRACKING START FROM PRESETS
-        begin_case("tracking start: presets before the first cnt edge, DCO released on the control edge");
+        begin_case("tracking start: presets until the second cnt edge, DCO released on the control edge");
         ratio = 16;
         scale = scale_for(5, 6, 37.3, 16);
         // DCO starts 205 ps after W and the first fb comes 15 periods later,
@@ -382,11 +388,11 @@ module tb_nenfold_logic;
         @(negedge clk);
         we = 1'b0;
         expect_true(!dco_reset && state() == TRACK, $sformatf("dco_reset %0d state %0d after the control edge", dco_reset, state()));
-        expect_true(band_of(band_thermometer) == 5 && coarse == 4'd6 && fine == 6'd37,
-                    $sformatf("codes %0d %0d %0d before the first cnt edge", band_of(band_thermometer), coarse, fine));
         @(posedge clk) #1;
+        expect_true(held_codes[0] == 5 && held_codes[1] == 6 && held_codes[2] == 37,
+                    $sformatf("codes %0d %0d %0d after the first cnt edge", held_codes[0], held_codes[1], held_codes[2]));
         expect_true(first_fine == 38 && first_accumulator == 21,
-                    $sformatf("first cnt edge: fine %0d accumulator %0d, expected 38 and 21", first_fine, first_accumulator));
+                    $sformatf("second cnt edge: fine %0d accumulator %0d, expected 38 and 21", first_fine, first_accumulator));
         expect_true(ref_edges == write_edge + 1 && dut.integral == {6'd37, 8'd77}, "integral moved on W + 1");
         @(posedge clk) #1;
         expect_true(ref_edges == write_edge + 2 && dut.integral == {6'd37, 8'd81},

@@ -13,6 +13,7 @@ module tb_pi_filter;
     logic [2:0]  ki_shift = 3'd6;
     logic        late = 1'b0;
     logic [3:0]  ramp = 4'd0;
+    logic [4:0]  ratio = 5'd16;
     logic [2:0]  load_band = 3'd4;
     logic [3:0]  load_coarse = 4'd8;
     logic [13:0] load_integral = 14'd8192;
@@ -37,23 +38,30 @@ module tb_pi_filter;
     always #(PERIOD / 2) clk = ~clk;
 
     // COUNT CLOCK
-    // N = 16 spacing: four edges a cycle, the first 242 ps after the
-    // reference edge. With n13 set: three edges at 534, 1519 and 2750 ps.
-    logic n13 = 1'b0;
+    // floor(N/4) edges a cycle, four DCO periods apart, the first where the
+    // divider bench placed it in lock (2.17, 3.18, 4.19 and 1.21 DCO periods
+    // after the reference edge for N = 13 to 16). The last slot of a cycle is
+    // N - 8 periods long at N = 13 to 15.
+    function automatic realtime first_cnt(input int n);
+        case (n)
+            13:      return 534.0;
+            14:      return 727.0;
+            15:      return 894.0;
+            default: return 242.0;
+        endcase
+    endfunction
 
     initial begin
         forever begin
+            realtime spacing;
             @(posedge clk);
-            if (n13) begin
-                #534  cnt = 1'b1; #400 cnt = 1'b0;
-                #585  cnt = 1'b1; #400 cnt = 1'b0;
-                #831  cnt = 1'b1; #400 cnt = 1'b0;
-            end else begin
-                #242  cnt = 1'b1; #400 cnt = 1'b0;
-                #400  cnt = 1'b1; #400 cnt = 1'b0;
-                #400  cnt = 1'b1; #400 cnt = 1'b0;
-                #400  cnt = 1'b1; #400 cnt = 1'b0;
+            spacing = 4.0 * PERIOD / ratio;
+            #(first_cnt(ratio)) cnt = 1'b1;
+            repeat (ratio / 4 - 1) begin
+                #(spacing / 2) cnt = 1'b0;
+                #(spacing / 2) cnt = 1'b1;
             end
+            #(spacing / 2) cnt = 1'b0;
         end
     end
 
@@ -69,9 +77,13 @@ module tb_pi_filter;
     int model_cnt_coarse;
     int model_cnt_band;
     int model_blend;
-    int model_direction = 1;
-    int model_blender;
-    logic model_first = 1'b1;
+    int model_direction = 0;
+    int model_run_length;                       // equal decisions applied in a row, 4 at most
+    int model_last_decision;
+    int model_error;
+    int model_index;
+    logic model_filled = 1'b0;
+    logic model_running = 1'b0;
 
     function automatic int clamp(input int value, input int low, input int high);
         return value < low ? low : value > high ? high : value;
@@ -90,6 +102,9 @@ module tb_pi_filter;
         h = (ramp != 0) ? 7 * 256 : 0;
         if (run) begin
             d = applied ? 1 : -1;
+            model_run_length = (model_run_length != 0 && d == model_last_decision)
+                             ? ((model_run_length == 4) ? 4 : model_run_length + 1) : 1;
+            model_last_decision = d;
             p = ((kp > 56) ? 56 : kp) * 64;
             i1 = model_integral + d * (256 >> ki_shift);
             if (i1 >= 62 * 256 - p - h && model_coarse < 15) begin
@@ -102,7 +117,7 @@ module tb_pi_filter;
                 model_coarse--;
                 model_direction = -1;
                 model_blend = 1024 - blend_step;
-            end else begin
+            end else if (model_run_length < 4) begin
                 model_blend = (model_blend > blend_step) ? model_blend - blend_step : 0;
             end
             if (model_coarse == 15 && i1 >= 62 * 256 - p - h) i1 = 62 * 256 - p - h - 1;
@@ -115,38 +130,67 @@ module tb_pi_filter;
             model_band = load_band;
             model_x = load_integral;
             model_blend = 0;
-            model_direction = 1;
+            model_direction = 0;
+            model_run_length = 0;
         end
     end
 
+    // A cnt edge steps with the values the cnt edge before it saw, so the
+    // values of reference edge n reach the codes on the second cnt edge after
+    // it. That edge starts slot 1 of the cycle. The first cnt edge after hold
+    // only takes the values, and the second steps from the preset accumulator.
+    int cnt_after;                              // cnt edges since the reference edge
+    int seen_x;
+    int seen_coarse;
+    int seen_band;
+    int seen_blend;
+    int seen_direction;
+    int used_blend;                             // blend of the slot the latest cnt edge started
+
+    always @(posedge clk) cnt_after = 0;
+
     always @(posedge cnt) begin
+        cnt_after++;
         if (!hold) begin
-            int fraction, bit_out;
-            fraction = model_x - 256 * floor_div(model_x, 256);
-            if (model_first) model_accumulator = preset_accumulator;
-            model_first = 1'b0;
-            model_accumulator += fraction;
-            bit_out = model_accumulator >= 256;
-            model_accumulator %= 256;
-            model_fine = clamp(floor_div(model_x, 256) + bit_out, 0, 63);
-            model_cnt_coarse = model_coarse;
-            model_blender += model_blend;
-            if (model_blender >= 1024) begin
-                model_fine = clamp(model_fine + 32 * model_direction, 0, 63);
-                model_cnt_coarse = model_coarse - model_direction;
+            int fraction, bit_out, length;
+            model_index = (cnt_after == 2) ? 1 : (model_index + 1) % (ratio / 4);
+            length = (model_index == ratio / 4 - 1) ? ratio - 4 * (ratio / 4 - 1) : 4;
+            if (model_filled) begin
+                fraction = seen_x - 256 * floor_div(seen_x, 256);
+                if (!model_running) model_accumulator = preset_accumulator;
+                model_running = 1'b1;
+                model_accumulator += fraction;
+                bit_out = model_accumulator >= 256;
+                model_accumulator %= 256;
+                model_fine = clamp(floor_div(seen_x, 256) + bit_out, 0, 63);
+                model_cnt_coarse = seen_coarse;
+                model_error += seen_blend * length;
+                if (2 * model_error >= 1024 * length) begin
+                    model_error -= 1024 * length;
+                    model_fine = clamp(model_fine + 32 * seen_direction, 0, 63);
+                    model_cnt_coarse = seen_coarse - seen_direction;
+                end
+                model_cnt_band = seen_band;
+                used_blend = seen_blend;
             end
-            model_blender %= 1024;
-            model_cnt_band = model_band;
+            model_filled = 1'b1;
         end
+        seen_x = model_x;
+        seen_coarse = model_coarse;
+        seen_band = model_band;
+        seen_blend = model_blend;
+        seen_direction = model_direction;
     end
 
     always @(posedge hold) begin
-        model_first = 1'b1;
-        model_blender = 0;
+        model_filled = 1'b0;
+        model_running = 1'b0;
+        model_error = 0;
+        model_index = 0;
     end
 
     function automatic logic codes_match();
-        if (model_first)
+        if (!model_running)
             return fine === preset_fine && coarse === preset_coarse && band === preset_band;
         return fine === 6'(model_fine) && coarse === 4'(model_cnt_coarse) && band === 3'(model_cnt_band);
     endfunction
@@ -211,10 +255,18 @@ module tb_pi_filter;
         late = delayed;
         ramp = carry_ramp;
         @(negedge clk);
+        // hold falls just after a reference edge, as dco_reset does
+        @(posedge clk) #1 hold = 1'b0;
         @(negedge clk);
-        hold = 1'b0;
         run = 1'b1;
         checking = 1'b1;
+    endtask
+
+    // A new N takes effect under the hold of the next start
+    task automatic change_ratio(input int n);
+        @(negedge clk);
+        checking = 1'b0;
+        ratio = 5'(n);
     endtask
 
     task automatic random_run(input int cycles, input int bias_percent);
@@ -251,8 +303,8 @@ module tb_pi_filter;
         #2;
         if (coarse == 4'(watch_coarse) && watch_coarse >= 0) begin
             old_slots++;
-            if (fine < old_lowest) old_lowest = fine;
-            if (fine > old_highest) old_highest = fine;
+            if (int'(fine) < old_lowest) old_lowest = fine;
+            if (int'(fine) > old_highest) old_highest = fine;
         end
     end
 
@@ -262,6 +314,27 @@ module tb_pi_filter;
         old_lowest = 99;
         old_highest = -1;
     endtask
+
+    // Time on the watched code less the blend's share of the time, summed
+    // over the slots since timing was set, and its largest magnitude.
+    logic    timing = 1'b0;
+    realtime slot_start;
+    realtime share_error;
+    realtime share_worst;
+    logic    slot_watched;
+    int      slot_blend;
+
+    always @(posedge cnt) begin
+        if (timing) begin
+            share_error += ((slot_watched ? 1024.0 : 0.0) - slot_blend) * ($realtime - slot_start) / 1024.0;
+            if (share_error > share_worst) share_worst = share_error;
+            if (-share_error > share_worst) share_worst = -share_error;
+        end
+        slot_start = $realtime;
+        #1;
+        slot_watched = coarse == 4'(watch_coarse) && watch_coarse >= 0;
+        slot_blend = used_blend;
+    end
 
     task automatic alternate(input int cycles);
         repeat (cycles) begin
@@ -279,6 +352,7 @@ module tb_pi_filter;
         cnt_errors = 0;
         up = decision;
         @(posedge clk);
+        @(posedge cnt) #3;
         watch(6);
         @(negedge clk);
         expect_true(integral_coarse == 4'(landed_coarse) && integral == 14'(landed),
@@ -347,23 +421,23 @@ module tb_pi_filter;
                     $sformatf("band %0d coarse %0d integral %0d", band_reference, integral_coarse, integral));
         end_case();
 
-        begin_case("first cnt edge after hold runs the modulator from the preset accumulator");
+        begin_case("second cnt edge after hold runs the modulator from the preset accumulator");
         // integral 18.2 (0x12.33), accumulator preset 0xe0: 0xe0 + 0x33 carries
         @(negedge clk);
         hold = 1'b1;
         load_integral = 14'h1233;
-        preset_fine = 6'd18;
+        preset_fine = 6'd17;
         preset_accumulator = 8'he0;
         @(negedge clk);
-        @(negedge clk);
-        hold = 1'b0;
+        @(posedge clk) #1 hold = 1'b0;
         @(posedge cnt) #1;
-        preset_accumulator = 8'he0;
-        expect_true(fine == 6'd19 && dut.accumulator == 8'h13,
-                    $sformatf("fine %0d accumulator %0h, expected 19 and 13", fine, dut.accumulator));
+        expect_true(fine == 6'd17, $sformatf("fine %0d on the first cnt edge, expected the preset 17", fine));
         @(posedge cnt) #1;
-        expect_true(fine == 6'd18 && dut.accumulator == 8'h46,
-                    $sformatf("fine %0d accumulator %0h, expected 18 and 46", fine, dut.accumulator));
+        expect_true(fine == 6'd19 && dut.slots.accumulator == 8'h13,
+                    $sformatf("fine %0d accumulator %0h, expected 19 and 13", fine, dut.slots.accumulator));
+        @(posedge cnt) #1;
+        expect_true(fine == 6'd18 && dut.slots.accumulator == 8'h46,
+                    $sformatf("fine %0d accumulator %0h, expected 18 and 46", fine, dut.slots.accumulator));
         end_case();
 
         begin_case("a loaded integral above 63 holds fine at 63 and never wraps it");
@@ -393,21 +467,23 @@ module tb_pi_filter;
         end_case();
 
         begin_case("every kp above 14 LSB and every ki_shift against the model at N = 13 spacing");
-        n13 = 1'b1;
+        change_ratio(13);
+        ref_errors = 0;
+        cnt_errors = 0;
         for (int shift = 0; shift <= 7; shift++) begin
             start(4'd7, 33 * 256 + 5, 6'(55 + shift), 3'(shift), 8'd128, 1'(shift % 2));
             random_run(80, 60);
         end
         expect_true(ref_errors == 0 && cnt_errors == 0,
                     $sformatf("%0d reference and %0d cnt mismatches", ref_errors, cnt_errors));
-        n13 = 1'b0;
+        change_ratio(16);
         end_case();
 
         // PROPORTIONAL LATENCY
         // kp = 4 is one LSB and ki_shift = 7 a step of 1/128, so the fine code
-        // moves by two LSB on a reversal, at the first cnt edge after the
+        // moves by two LSB on a reversal, at the second cnt edge after the
         // reference edge that uses the decision.
-        begin_case("proportional term reaches the fine code one reference cycle after the decision");
+        begin_case("proportional term reaches the fine code on the second cnt edge after the reference edge");
         start(4'd8, 32 * 256 + 128, 6'd4, 3'd7, 8'd0);
         previous_decision = up;
         for (int i = 0; i < 40; i++) begin
@@ -418,11 +494,13 @@ module tb_pi_filter;
             previous_fine = fine;
             expect_true(i == 0 || previous_fine == (previous_decision ? 33 : 31) || previous_fine == (previous_decision ? 34 : 32),
                         $sformatf("fine %0d at the reference edge after decision %0d", previous_fine, previous_decision));
-            #200;
-            expect_true(fine == previous_fine, "fine moved before the first cnt edge after the reference edge");
+            @(posedge cnt) #1;
+            expect_true(i == 0 || fine == (previous_decision ? 33 : 31) || fine == (previous_decision ? 34 : 32),
+                        $sformatf("fine %0d on the first cnt edge, which still takes decision %0d", fine,
+                                  previous_decision));
             @(posedge cnt) #1;
             expect_true(fine == (decision ? 33 : 31) || fine == (decision ? 34 : 32),
-                        $sformatf("decision %0d gave fine %0d on the first cnt edge", decision, fine));
+                        $sformatf("decision %0d gave fine %0d on the second cnt edge", decision, fine));
             previous_decision = decision;
             @(negedge clk);
         end
@@ -436,9 +514,11 @@ module tb_pi_filter;
             decision = (i % 5) < 2;
             up = decision;
             @(posedge clk);
+            @(posedge cnt);
             @(posedge cnt) #1;
             expect_true(i == 0 || fine == (previous_decision ? 33 : 31) || fine == (previous_decision ? 34 : 32),
-                        $sformatf("decision %0d before gave fine %0d", previous_decision, fine));
+                        $sformatf("decision %0d before gave fine %0d on the second cnt edge", previous_decision,
+                                  fine));
             previous_decision = decision;
             @(negedge clk);
         end
@@ -446,19 +526,22 @@ module tb_pi_filter;
 
         begin_case("quarter-LSB proportional term moves the mean fine code by half an LSB between decisions");
         // Alternating decisions hold the integral at 31.0; the fine codes of the
-        // slots after an up decision sum to 2 + 1/32 more than after a down
-        // decision.
+        // four slots that use an up decision's x sum to 2 + 1/32 more than
+        // those of a down decision. They run from the second cnt edge after
+        // the reference edge to the first after the next.
         start(4'd8, 31 * 256, 6'd1, 3'd7, 8'd0);
         total_up = 0;
         total_down = 0;
         up = 1'b1;
-        @(posedge clk) #1;
+        @(posedge clk);
+        @(posedge cnt) #3;
         clear_slots();
         previous_decision = 1'b1;
         for (int i = 0; i < 64; i++) begin
             @(negedge clk);
             up = !up;
-            @(posedge clk) #1;
+            @(posedge clk);
+            @(posedge cnt) #3;
             if (previous_decision)
                 total_up += slot_sum;
             else
@@ -565,7 +648,9 @@ module tb_pi_filter;
         @(posedge clk);
         expect_true(coarse == 4'd6, "coarse output moved on the reference edge");
         @(posedge cnt) #1;
-        expect_true(coarse == 4'd7 && fine < 6'd40, $sformatf("coarse %0d fine %0d on the first cnt edge", coarse, fine));
+        expect_true(coarse == 4'd6 && fine > 6'd55, $sformatf("coarse %0d fine %0d on the first cnt edge", coarse, fine));
+        @(posedge cnt) #1;
+        expect_true(coarse == 4'd7 && fine < 6'd40, $sformatf("coarse %0d fine %0d on the second cnt edge", coarse, fine));
         end_case();
 
         // CARRY BLEND
@@ -594,6 +679,45 @@ module tb_pi_filter;
         drifting_run(6'd4, 3'd2, 1'b0, 4'd5, 400, 75, 600, 25);
         end_case();
 
+        for (int n = 13; n <= 15; n++) begin
+            begin_case($sformatf("ramp 5 against the model at N = %0d, drifting decisions across carries both ways", n));
+            change_ratio(n);
+            drifting_run(6'd4, 3'd2, 1'b0, 4'd5, 400, 75, 600, 25);
+            end_case();
+        end
+        change_ratio(16);
+
+        // TIME SHARE OF THE BLEND
+        // At N = 15 the slots are 4, 4 and 7 DCO periods. With ramp 10 the
+        // blend falls by 1/1024 a cycle and passes 2/3 and 1/3 slowly, where a
+        // blender that counted slots would sit on one slot position for tens
+        // of cycles. The time on the code before the carry stays within two of
+        // the blender's largest debts, 7 DCO periods, of the blend's share.
+        begin_case("at N = 15 the time on the code before a carry follows the blend within 7 DCO periods");
+        change_ratio(15);
+        start(4'd6, 54 * 256 + 240, 6'd1, 3'd4, 8'd0, 1'b0, 4'd10);
+        ref_errors = 0;
+        cnt_errors = 0;
+        up = 1'b1;
+        @(posedge clk);
+        watch(6);
+        @(posedge cnt);
+        @(posedge cnt) #3;
+        share_error = 0.0;
+        share_worst = 0.0;
+        timing = 1'b1;
+        @(negedge clk);
+        alternate(760);
+        timing = 1'b0;
+        expect_true(integral_coarse == 4'd7 && dut.blend < 10'd300, $sformatf("coarse %0d blend %0d at the end",
+                                                                            integral_coarse, dut.blend));
+        expect_true(share_worst <= 7.0 * PERIOD / 15.0,
+                    $sformatf("time on the old code strayed %0.0f ps from the blend's share", share_worst));
+        expect_true(ref_errors == 0 && cnt_errors == 0, "model mismatch");
+        watch(-1);
+        change_ratio(16);
+        end_case();
+
         begin_case("coarse saturates inside the headroom in a gear with a ramp");
         start(4'd14, 40 * 256, 6'd2, 3'd0, 8'd0, 1'b0, 4'd4);
         up = 1'b1;
@@ -610,8 +734,8 @@ module tb_pi_filter;
 
     // WATCHDOG
     initial begin
-        repeat (8000) @(posedge clk);
-        $display("FAIL watchdog: testbench ran past 8000 cycles");
+        repeat (16000) @(posedge clk);
+        $display("FAIL watchdog: testbench ran past 16000 cycles");
         $finish;
     end
 

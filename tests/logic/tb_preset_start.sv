@@ -35,6 +35,19 @@ module tb_preset_start;
         cnt = dut.dco_reset ? 1'b0 : !cnt;
     end
 
+    // CODES ON THE FIRST TWO CNT EDGES AFTER THE DCO RESET
+    int held_fine = -1;
+    int first_fine = -1;
+    int first_accumulator = -1;
+
+    always @(negedge dut.dco_reset) begin
+        @(posedge cnt) #1;
+        held_fine = (dut.band == 3'd5 && dut.coarse == 4'd7) ? int'(dut.fine) : -1;
+        @(posedge cnt) #1;
+        first_fine = dut.fine;
+        first_accumulator = dut.filter.slots.accumulator;
+    end
+
     // REGISTER PORT
     task automatic write(input [3:0] where, input [15:0] value);
         @(negedge clk);
@@ -52,6 +65,7 @@ module tb_preset_start;
     localparam logic [13:0] ACQUIRE_STEP = 14'd32;
     localparam logic [13:0] SHIFT_STEP = 14'd16;            // the one step between the gears, kp 1/4 and 1/16
     localparam logic [13:0] TRACK_STEP = 14'd8;
+    localparam logic [7:0]  ACCUMULATOR = 8'd200;           // 200 + 64 carries on the first step
 
     // Starts from presets in mode 1 with the given ACQUIRE length, shift
     // length and acquisition latency. Returns the edge W that took the
@@ -65,7 +79,7 @@ module tb_preset_start;
         write(4'd3, {4'd0, length});
         write(4'd15, {7'd0, late, shift});
         write(4'd5, {3'd0, PRESET[13:8], 4'd7, 3'd5});
-        write(4'd6, {8'd0, PRESET[7:0]});
+        write(4'd6, {ACCUMULATOR, PRESET[7:0]});
         @(negedge clk);
         we = 1'b1;
         addr = 4'd0;
@@ -83,13 +97,16 @@ module tb_preset_start;
     logic previous;
 
     initial begin
-        begin_case("preset start with ACQUIRE = 0: tracking gear from W + 2");
+        begin_case("preset start with ACQUIRE = 0: presets until the second cnt edge, tracking gear from W + 2");
         preset_start(12'd0, 8'd16, 1'b1, w);
         #1;
         expect_true(dut.state == TRACK_STATE && !dut.dco_reset,
                     $sformatf("state %0d dco_reset %0d after W", dut.state, dut.dco_reset));
         @(posedge clk) #1;
         expect_true(dut.integral == PRESET, $sformatf("integral %0d on W + 1, expected the preset", dut.integral));
+        expect_true(held_fine == 30 && first_fine == 31 && first_accumulator == 8,
+                    $sformatf("fine %0d on the first cnt edge after W, %0d and accumulator %0d on the second",
+                              held_fine, first_fine, first_accumulator));
         @(posedge clk) #1;
         expect_true(dut.integral == PRESET + TRACK_STEP,
                     $sformatf("integral %0d on W + 2, expected %0d", dut.integral, PRESET + TRACK_STEP));

@@ -32,7 +32,7 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 |---|---|---|---|
 | DCO | dconode, dcoband, dcohead, dcorst, dco | 1,037 | four-stage IPT ring, nodes P0..P7; coarse and fine weight legs, seven-element band bank per node, starving header, reset |
 | first stages, dummies | tapbuf, dummy | 16 + 12 | one 16-fin inverter on every node; a dummy load on t3, t5 and t7 |
-| code buffers | codebuf | 4 each, 18 in the loop | true and complement lines for band, coarse, fine and reset |
+| code buffers | codebuf | 12 each, 18 in the loop | six-inverter chains driving the complement line from the fifth and the true line from the sixth, for band, coarse, fine and reset; each coarse and fine chain scaled to its own line's gate load |
 | bias | bias | 6 | stacked pFET diode over a resistor for the header gate; one operating point, no start-up circuit |
 | divider | div23, divext, divider | 134 | four TSPC 2/3 cells, the last bypassed for N = 13 to 15 |
 | divider buffers | divbuf, fbbuf, cntbuf | 4 each | t1 into the divider, fb into the SAFF, the second cell into the counter |
@@ -40,7 +40,7 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 | phase generator | phbuf, trimcap, phasegen | 48 | four phase buffers with 6-bit switched-load trim on ck90, ck180 and ck270 |
 | phase-error detector | phdet_pulse, phdet_tg, phdet_dec, phdet_comp, cmpbuf, phdet | 211 | rising-edge pulses, RC averages, select and chop, StrongARM comparator with its own clock buffer on ref |
 | serializer load | serload | 48 (kit flops) | two kit flip-flops, six more clock pins as a capacitor, wire |
-| loop logic | rtl/regs.sv, sequencer.sv, freq_search.sv, freq_counter.sv, pi_filter.sv, lock_detect.sv, quad_cal.sv, nenfold_logic.sv | about 3,800 Yosys cells | registers, start-up sequencer, band and coarse search, frequency counter, PI filter with gears, delta-sigma modulator and coarse carries blended over 512 cycles, lock detector, quadrature calibration; co-simulated through d_cosim |
+| loop logic | rtl/regs.sv, sequencer.sv, freq_search.sv, freq_counter.sv, pi_filter.sv, lock_detect.sv, quad_cal.sv, nenfold_logic.sv | about 3,800 Yosys cells | registers, start-up sequencer, band and coarse search, frequency counter, PI filter with gears, delta-sigma modulator and coarse carries blended over 512 cycles by a slot-length-weighted delta-sigma, count-clock side fed by flop-to-flop copies, lock detector, quadrature calibration; co-simulated through d_cosim |
 
 ## Results
 
@@ -127,6 +127,11 @@ well.
 
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
+- dj_carry at three sigma of every boundary kind and N = 13 to 16: the coarse MSB's carry error of -5.5 to +9 LSB at
+  three sigma, dithered a cnt slot at a time and with the code lines' kick, costs 13 to 22 ps at N = 13 to 15 in the
+  model (design note: Coarse carry).
+- fine_carry_min and fine_carry_max at three sigma of the 8 seeds (design note: DCO fine code at the f5 carry).
+- The loop bench's step comparison and count resolution (design review F29 and F31).
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
 - The every-code sweep over 32 seeds (seed 1 recorded with the 8-fin coarse unit, worst code 1.604 degrees) and the
   crossings, whose dco decks ran before the coarse unit grew to 9 fins, with the model bench at the ss and -40 °C

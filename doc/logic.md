@@ -55,7 +55,7 @@ ngspice's d_cosim takes one node list for the inputs and one for the outputs, fi
 | 3 | cal_fail | calibration failed |
 | 19:4 | rdata | register read data |
 
-Band, coarse and fine leave from cnt-domain flops, except that they show the PRESET fields while the DCO is held in reset and until its first cnt edge. Every other output comes from reference-clock flops, some of them through a gate.
+Band, coarse and fine leave from cnt-domain flops, except that they show the PRESET fields while the DCO is held in reset and until the second cnt edge after it. Every other output comes from reference-clock flops, some of them through a gate.
 
 ## Registers
 
@@ -146,7 +146,8 @@ The loop decks start in the tracking gear with the DCO held in reset. After rst,
 |---|---|
 | before W | DCO in reset. Band, coarse and fine show the PRESET fields. The filter loads the presets on every edge |
 | W | dco_reset falls. The filter loads the presets once more. The sequencer enters ACQUIRE when the ACQUIRE length A is not zero, else TRACK |
-| first cnt edge after W | {bit, acc} = preset accumulator + xf of the preset integral, so the modulator starts from the FRACTION accumulator field |
+| first cnt edge after W | the count-clock side copies the values of W, and the codes still show the PRESET fields |
+| second cnt edge after W | {bit, acc} = preset accumulator + xf of the preset integral, so the modulator starts from the FRACTION accumulator field |
 | W+1 | the filter loads the presets again, because the decision captured before W+1 predates the DCO |
 | W+2 | first decision applied, the one the retime flop captured on the falling edge between W+1 and W+2, in the acquisition gear when A is not zero. A late acquisition gear applies the decision read on W+1 here, which predates the DCO, and the DCO's first decision on W+3 |
 | W+3 | first count window opens, its count is taken on W+67 and every 64 edges after |
@@ -167,33 +168,81 @@ The integral I is unsigned fixed point in fine LSBs, with 6 integer and 8 fracti
 | carry down | if I1 < 1 + P + H and coarse > 0: I1 = I1 + 32, coarse = coarse - 1 |
 | saturation at the top | at coarse 15, I1 = min(I1, 62 - P - H - 1/256) |
 | saturation at the bottom | at coarse 0, I1 = max(I1, 1 + P + H) |
-| blend | on a carry, B = 1 - 2^-R and the direction is that of the carry; otherwise B = max(B - 2^-R, 0). B has 10 fractional bits |
+| blend | on a carry, B = 1 - 2^-R and the direction is that of the carry; on an edge whose decision equals the three applied before it since the last load, B holds; otherwise B = max(B - 2^-R, 0). B has 10 fractional bits |
 | proportional term | x = I1 + d × P |
 | registers | I = I1, coarse, x, B and the direction are all registered on this edge |
 | split | xi = floor(x) and xf = the 8-bit fraction of x |
 
-On each rising cnt edge:
+The cnt slots of a reference cycle are counted from the first cnt edge after the reference edge. Slot k starts on cnt edge k and lasts L(k) DCO periods: 4 for every slot but the last, and N - 8 for the last (slot 2) at N = 13 to 15. At N = 16 the four slots last 4 periods each. On each rising cnt edge, with the values that the cnt edge before it copied (Count-clock crossing below):
 
 | step | rule |
 |---|---|
+| slot | k = 1 when the copies belong to a newer reference edge than those of the edge before, else k + 1, back to 0 after the last slot |
 | accumulator | {bit, acc} = acc + xf, 8 bits with carry out |
-| blend accumulator | {old, bacc} = bacc + B, 10 bits with carry out |
+| blender | e = e + B × 1024 × L(k), in 1/1024 DCO periods. The slot is old when 2e >= 1024 × L(k), and then e = e - 1024 × L(k) |
 | fine | fine = min(xi + bit, 63), and on an old slot fine + 32 for a carry up (at most 63) or fine - 32 for a carry down (at least 0) |
 | band, coarse | band and coarse of the same reference edge as x, and on an old slot coarse - 1 for a carry up or coarse + 1 for a carry down |
+
+The blender's e is the time owed to the code before the carry, so B is a share of time at every N. A blender that counted slots at N = 13 to 15 would stay on one slot position for tens of cycles near shares of 1/3 and 2/3 and put the long slot on the old code, 7/15 of the cycle at N = 15 for a share of 1/3. e is 16 bits signed and stays within ±512 × 7 after each slot. A load leaves e as it was and makes the code before the carry the code itself, so a slot that e still owes after a load takes the loaded code.
 
 The proportional term goes through the modulator, so the fine code averages x over the cnt slots of a reference cycle. The carry points move in by P, so x stays in 1 to 62 - 1/256 whatever the gear and the fine code stays in 1 to 62. A large acquisition kp is therefore never clipped near either end of the fine range, and a lock code of 62.3 carries into the next coarse code (or saturates at coarse 15) and never wraps the fine word. A kp above 14 LSB would put one carry point past the landing of a carry from the other, which is why it reads as 14 LSB. The hold at 63 only acts on a loaded integral above 63. at_limit is high when coarse is 0 or 15.
 
 The carry takes 32 fine LSBs from the integral, while the coarse step it stands for differs from 32 by a few LSB and, at the coarse MSB, by several more under mismatch. An old slot takes the code from before the carry, so the frequency moves to the new code over 2^R cycles as a ramp that the tracking gear's integral follows, where a whole step at once would leave the integral to absorb it at 1/64 LSB a cycle (design note: Coarse carry). The headroom keeps the old code's fine word inside 0 to 63 while the integral moves by up to 7 LSB during the blend.
 
-When the filter does not run, it loads band, coarse and I (the search codes with I = 32.0 during the searches, the PRESET and FRACTION fields otherwise), and x = I with no proportional term. While the DCO is in reset, and until the first cnt edge after it, band, coarse and fine show the PRESET fields, and that first edge adds xf to the FRACTION accumulator field in place of acc. Band is never moved by the filter.
+When the filter does not run, it loads band, coarse and I (the search codes with I = 32.0 during the searches, the PRESET and FRACTION fields otherwise), and x = I with no proportional term. While the DCO is in reset, and until the second cnt edge after it, band, coarse and fine show the PRESET fields. The first cnt edge after the reset only takes the copies, and the second is the first step. It adds xf to the FRACTION accumulator field in place of acc, starts the blender from e = 0 and counts as slot 1, because the reset falls on a reference edge. Band is never moved by the filter.
 
 ## Count-clock crossing
 
-Every rising cnt edge reads band, coarse, x and the fine candidates registered on the latest rising reference edge before it, so the first cnt edge after reference edge n is the first to use x(n). Both candidates of clamp(xi + bit) are formed on the reference clock, so the cnt-domain path is the 8-bit accumulator add and a 2-to-1 mux.
+The count-clock side of the filter (`pi_filter_count`, in pi_filter.sv) copies on every rising cnt edge, straight from their flops, every reference-clock value it uses, and only the copies feed its logic. The crossing is therefore flop to flop. The values of reference edge n are copied on the first cnt edge after it and used from the second, which is the loop model's crossing with first_use 2 (Loop model, Crossing).
 
-In lock the reference edge sits on the fb edge, and the cnt edges are whole DCO periods from fb plus the longer path of the second cell and cntbuf. The divider bench deck at tt (run once at N × 312.5 MHz, the cntbuf output against fbbuf's, no mismatch) placed the first cnt edge after fb at 2.17, 3.18 and 4.19 DCO periods for N = 13, 14 and 15 (N - 11 periods plus the path) and at 1.21 periods for N = 16, and the last one before the next fb 2.8 periods ahead. The nearest cnt edge is therefore 242 ps after the reference edge at N = 16. The path from the reference-clock registers to the cnt-domain flops must be constrained below one DCO period (200 ps at 5 GHz) less the clock skew between the two trees.
+| copy | source | used by |
+|---|---|---|
+| band, coarse | band and integral coarse registers | the slot's codes |
+| fine low and high, and their codes before a carry | fine candidate registers | the fine select |
+| xf | fraction register | the modulator |
+| B, and B × L - 512 L, B × L and B × L - 1024 L for the last slot | blend registers | the blender |
+| tick | toggles on every reference edge, held at 0 while the DCO is in reset | the slot count |
+| N, preset accumulator | DIVIDE and FRACTION registers | slot lengths, the first step |
 
-Outside lock, in the acquisition gear and in tracking before lock, a cnt edge can fall on the reference edge. The cnt-domain flops may then take a mix of old and new bits for one cnt slot, which gives one wrong code for at most one slot and leaves the modulator with another fraction. The loop corrects both, and no state outside the accumulator carries them on. During the searches and in the forced mode the crossed values are static except on the step edge, which the count window leaves out.
+A tick copy that differs from the copy before it shows the second cnt edge after a reference edge, which starts slot 1. The last slot's blender terms are formed on the reference clock, so that no multiply follows the crossing. Behind the copies the logic has one slot, four DCO periods (800 ps at N = 16). The blender keeps its error as both candidates of the latest slot and the choice between them, and forms every sum for both candidates and both slot lengths at once, so that only selects follow its adders. Only the two flags of the start after hold are reset by hold. The other cnt-domain flops load on every edge and are not shown or used before the first step.
+
+In lock the reference edge sits on the fb edge, and the cnt edges are whole DCO periods from fb plus the longer path of the second cell and cntbuf. The divider bench deck at tt (run once at N × 312.5 MHz, the cntbuf output against fbbuf's, no mismatch) placed the first cnt edge after fb at 2.17, 3.18 and 4.19 DCO periods for N = 13, 14 and 15 (N - 11 periods plus the path) and at 1.21 periods for N = 16, and the last one before the next fb 2.8 periods ahead. The first cnt edge after the reference edge is therefore at least 242 ps after it, at N = 16. The copies must take the reference registers within that window less the skew between the two clock trees (Timing estimate below).
+
+Outside lock, in the acquisition gear and in tracking before lock, a cnt edge can fall on the reference edge. A copy may then take a mix of old and new bits for one cnt slot, which gives one wrong code for at most one slot, leaves the modulator with another fraction and the blender with another error, and can put the slot count one slot off until the next reference edge. The loop corrects all of them. During the searches and in the forced mode the copied values are static except on the step edge, which the count window leaves out.
+
+## Timing estimate
+
+`python3 tests/logic/crossing_sta.py` synthesises pi_filter in Yosys and times it in OpenSTA (tests/logic/crossing_sta.tcl) against the kit's RVT standard cells at the slow corner (the SS liberty files of the OpenROAD flow's ASAP7 platform, 0.63 V and 100 °C). The count-clock side is kept as its own module, so that ABC maps it for its own critical path, and the flow leaves out the fine stage's operator sharing, which would merge the blender's parallel adders behind their selects. Every late delay is derated by 5 percent, and every data input is driven by the library's flop from its clock.
+
+| constraint | value | source |
+|---|---|---|
+| reference clock | 3,200 ps | 312.5 MHz |
+| cnt clock | 800 ps | the shortest slot, four DCO periods at 5 GHz |
+| crossing window | 242 ps, and 200 ps | the first cnt edge after the reference edge at N = 16 (divider bench at tt), and one DCO period at 5 GHz |
+| skew between the two trees | 50 ps | allowance, taken from the window |
+| skew within a tree | 25 ps | allowance |
+
+The crossing is timed as that window, from the reference edge to the first cnt edge after it, and never as a false path. The release of hold is not timed against cnt, because cnt stops while the DCO is in reset. Arrival and required times of the cnt paths count from the launching cnt edge. The run on the working tree after commit fc40b5c, in build/logic/crossing_sta/working_tree, printed:
+
+| path | window | slack | arrival | required |
+|---|---|---|---|---|
+| reference flop to cnt copy (blend), setup | 242 ps | 45.3 ps | 127.2 ps | 172.5 ps |
+| the same | 200 ps | 3.3 ps | 127.2 ps | 130.5 ps |
+| register input to cnt copy (preset accumulator), setup | 242 ps | 175.4 ps | 1.4 ps | 176.8 ps |
+| cnt to cnt (blender error through its adder to a fine flop), setup | | 50.8 ps | 720.6 ps | 771.0 ps |
+| cnt to cnt, hold | | 48.7 ps | | |
+| reference flop to cnt copy, hold | 242 ps | 581.7 ps | | |
+| reference to reference, setup | | 1,707 ps | | |
+
+The same flow on pi_filter.sv as it stood before the copies (`python3 tests/logic/crossing_sta.py --revision fc40b5c`, build/logic/crossing_sta/fc40b5c) read the blend register through the blender's 10-bit add and the fine select straight into the cnt flops:
+
+| path | window | slack | arrival | required |
+|---|---|---|---|---|
+| blend register to a cnt fine flop, setup | 242 ps | -536.4 ps | 722.7 ps | 186.3 ps |
+| preset accumulator input through the accumulator add, setup | 242 ps | -432.3 ps | 618.5 ps | 186.3 ps |
+| cnt to cnt, setup | | -12.2 ps | | |
+
+ABC maps the adders as ripple-carry chains of MAJ cells at about 49 ps a bit, which makes any add behind the crossing far too slow for the window. The new crossing holds at the 242 ps window and only just at one DCO period, so the placed flow must keep the copies next to the reference flops and hold the skew between the trees to the allowance. tests/logic/test_crossing_sta.py runs the flow on the working tree and on a planted crossing through the modulator's add, which must fail by more than 100 ps (design note: Count-clock crossing and the time-weighted carry blend).
 
 ## Frequency search
 
@@ -247,15 +296,16 @@ Each estimate is within a quarter code of its crossing, and A⁻¹ carries those
 
 | command | what it runs | result on this branch |
 |---|---|---|
-| `python3 tests/logic/run.py` (`make logic-test`) | the Icarus testbenches in tests/logic/ (`iverilog -g2012`), one a module and one of the top around a behavioural loop, counting PASS and FAIL lines | 103 passed, 0 failed |
-| `python3 -m pytest tests/logic` | the same testbenches on copies of rtl/ with 52 planted bugs (halved and doubled lock spans, carry points and headroom, carry blend and its ramp, kp scale and limit, latency in either gear, modulator, fine hold, count window, search, chop, wait, half-code trial, joint solve, abort, range judgement, N check, settle, tracking start, gear shift), each of which must fail its testbench, and the synthesis check | 54 passed |
-| `python3 -m pytest tests/test_model_rtl_filter.py` | pi_filter in Icarus against the loop model's filter on a seeded sequence that blends carries both ways, and the sequencer's gear schedule against the model's, each with planted bugs (Loop model, Logic) | 15 passed |
+| `python3 tests/logic/run.py` (`make logic-test`) | the Icarus testbenches in tests/logic/ (`iverilog -g2012`), one a module and one of the top around a behavioural loop, counting PASS and FAIL lines | 107 passed, 0 failed |
+| `python3 -m pytest tests/logic` | the same testbenches on copies of rtl/ with 58 planted bugs (halved and doubled lock spans, carry points and headroom, carry blend and its ramp, the blender's slot lengths and threshold, the crossing copies, the start after hold, kp scale and limit, latency in either gear, modulator, fine hold, count window, search, chop, wait, half-code trial, joint solve, abort, range judgement, N check, settle, tracking start, gear shift), each of which must fail its testbench, the synthesis check, and the timing estimate on the working tree and on a planted crossing through the modulator's add | 68 passed |
+| `python3 -m pytest tests/test_model_rtl_filter.py` | pi_filter in Icarus against the loop model's filter, modulator and time-weighted blender, with the crossing of first_use 2, on a seeded sequence at N = 13 to 16 that blends carries both ways, holds the DCO at every N and loads during blends, and the sequencer's gear schedule against the model's, each with planted bugs, the old slot-counting blender and a ramp that never holds among them (Loop model, Logic) | 22 passed |
 | `python3 -m pytest tests/test_model_quad_cal.py` | quad_cal in Icarus against the model's mirror trial by trial, on 14 cases (9 set and 5 random) with planted bugs on both sides and on a sweep of 30 random cases, and a seeded sweep of 1,000 random cases on the mirror | 24 passed |
 | `python3 benches/logic_reset.py` | resets the top in Icarus for two edges and counts the output bits that are X or Z after either edge of the next 64 cycles, cnt running once the DCO is released | reset_unknown_outputs = 0 |
+| `python3 tests/logic/crossing_sta.py` | the timing estimate of pi_filter at the slow corner (Timing estimate above) | crossing slack 45.3 ps, count-clock slack 50.8 ps |
 | `python3 -m pytest tests/test_logic_ports.py tests/test_logic_reset.py` | nenfold/logic_ports.py against the RTL in Icarus and against Verilator's port order, and the reset count on planted X and Z bits | 21 passed |
 | `bash benches/cosim_build.sh` | vlnggen build of build/cosim/nenfold_logic.so, with a check of its port order | built |
 
-Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 3,798 generic cells, 507 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py, and the same script run by hand for the counts). The vlnggen build passes with no warning in its log. A digital deck run once in ngspice with an earlier library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. It has not been run with this one. No loop deck has run with `nenfold_logic` yet.
+Yosys 0.69 reads the top with `read_slang` and `synth -top nenfold_logic` maps it to 4,263 generic cells, 635 of them flops, with no latch and no problem reported by `check -assert` (tests/logic/test_synthesis.py, and the same script run by hand for the counts). The vlnggen build passes with no warning in its log. A digital deck run once in ngspice with an earlier library (a scratch deck through the slot pool, not kept) released the DCO reset after the 32-cycle settle and showed the reset codes, trims and divider program on its dac_bridge outputs. It has not been run with this one. No loop deck has run with `nenfold_logic` yet.
 
 ## Logic bench
 
@@ -263,7 +313,7 @@ The logic bench runs `nenfold_logic` in Icarus Verilog (`iverilog -g2012`) under
 
 ### Closing the loop
 
-The plant is the model's (nenfold/model/plant.py, used through its slot API), on the block figures of tests/cases/logic_plant_tt.json. tests/cases/make_logic_plant.py extracted them from the model bench's tt run (`CORNER=tt python3 benches/pll.py model`) on the working tree committed as b2e4bae: the oscillator's measured codes, the code delay, the detector measured in the loop's setup and the fb and cnt edges of the divider at N = 13 to 16. The carry cases set the coarse step of that table at every boundary and use no other synthetic figure.
+The plant is the model's (nenfold/model/plant.py, used through its slot API), on the block figures of tests/cases/logic_plant_tt.json. tests/cases/make_logic_plant.py extracted them from the model bench's tt run (`CORNER=tt python3 benches/pll.py model`) on the working tree committed as b2e4bae: the oscillator's measured codes, the code delay, the detector measured in the loop's setup and the fb and cnt edges of the divider at N = 13 to 16. The carry cases but carry_ramp_n15 set the coarse step of that table at every boundary and use no other synthetic figure. carry_ramp_n15 and carry_tolerance_n15 also record every oscillator edge, for the TIE.
 
 The bench steps the reference edges at 312.5 MHz, the cnt edges and the code changes in time order.
 
@@ -289,7 +339,9 @@ W is the rising edge that takes the CONTROL write of a tracking start.
 | dco_short_of_target | DCO top code 1 percent under N × 312.5 MHz at N = 16: both searches end pinned at band 7 and coarse 15, out_of_range is set from the end of the band search on, lock stays low for 4.0 µs |
 | ramp_to_coarse_limit | tracking start at a lock code on coarse 14, then the DCO slowed at a third of the tracking gear's integral slew: lock holds until the integral carries into coarse 15, falls on the 64th edge at coarse 15, and STATUS shows lock lost |
 | carry_blend_29_5, carry_blend_31_7 | tracking start at fine 44 of coarse 6 with the plant's coarse step set to 29.5 (31.7) LSB at every boundary, the DCO then slowed at a third of the tracking gear's integral slew past two carries up and sped up again past two carries down: lock holds throughout, coarse goes up by two and back, and the phase error at the SAFF stays within the specification's 8 ps peak to peak |
-| carry_hard_every_boundary | SHIFT[12:9] at 0, so every carry moves all cnt slots at once: tracking start at fine 40 of coarse 0, 640 edges to settle, then the DCO slowed at 1/128 LSB a cycle through all 15 boundaries. The phase excursion around each carry is the one the model's filter gives on the same plant and drift from the logic's codes at the start, within 15 percent and the model's limit-cycle swing ahead of the carry, and the worst passes the 8 ps limit |
+| carry_hard_every_boundary | SHIFT[12:9] at 0, so every carry moves all cnt slots at once: tracking start at fine 40 of coarse 0, 640 edges to settle, then the DCO slowed at 1/128 LSB a cycle through all 15 boundaries. The phase excursion around each carry is the one the model's filter gives on the same plant and drift, started from the logic's own state (band, coarse, integral with its fraction, modulator accumulator, phase error and decisions) on the edge that carries, within 15 percent and the model's limit-cycle swing ahead of the carry, and the worst passes the 8 ps limit (design note: Logic bench: where the model starts in carry_hard_every_boundary) |
+| carry_ramp_n15 | N = 15 on the plant's own coarse steps: tracking start at fine 44 of coarse 6, then the DCO slowed at a third of the tracking gear's integral slew past two carries up and sped up again past two carries down. Lock holds throughout, coarse goes up by two and back, and both the phase error at the SAFF and the peak-to-peak TIE of the oscillator's edges against T_ref / N stay within the specification's 8 ps |
+| carry_tolerance_n15 | N = 15 with every boundary's carry error at the model's tolerance, found at the start of the case with the loop model's carry tolerance on the plant's figures (the largest whole LSB, of 1 to 10, whose first crossing of coarse 7 to 8 both ways stays under 7 ps), of the sign the model finds worse. Two tracking starts 2 LSB inside the carry point, lock, then the model's drift of 1/1024 LSB a cycle through one carry up and one carry down: each carry comes after the drift starts, lock holds, and the TIE of the oscillator's edges stays within 8 ps |
 | relock_after_jump | cold start at N = 16, lock, then the DCO 2 percent faster: lock falls, STATUS shows lock lost, the band search starts again, and lock returns within 4.0 µs of the fall |
 | illegal_ratio | in lock at N = 16, writes of N = 12, 17, 0, 31 and of 16 with bit 5 set are refused (DIVIDE reads 16, STATUS bit 2 set, divider program at 16), a legal write clears the bit, lock holds |
 | register_readback | every register reads its reset value; every writable field reads back all ones, all zeros and both alternating patterns; every legal N reads back and programs the divider; the outputs show the PRESET fields and the trims as written; read-only registers and unused addresses ignore writes, and unused addresses read 0 |
@@ -320,6 +372,21 @@ on W + 1233 after 5 rounds and every search within 0.33 codes of its own crossin
 21e4b1b) failed that case's three final trims at 56, 67 and 60, 1.1 to 1.9 codes low (design note on the calibration
 residual). The ramp case's cycle limit follows the tracking gear's integral step, because the slower ki_shift of the
 chosen gears needs about four times the ramp of the first run.
+
+With the count-clock copies, the time-weighted blender and the ramp's pause, `python3 benches/logic.py` on the
+working tree after commit fc40b5c (run folder build/logic, the tt plant) ran 24 cases in 82.5 s of CPU time and gave
+no failure.
+
+| case | result |
+|---|---|
+| carry_ramp_n15 | passed. Two carries up and two down, lock held, phase error 4.69 ps and TIE 5.11 ps peak to peak |
+| carry_tolerance_n15 | passed. The model's tolerance at coarse 7 to 8 was 2 LSB (7.11 ps at -3 LSB), and at -2 LSB, where the model gives 5.54 ps, the logic gave 5.04 ps through the carry up and 4.96 ps through the carry down, with lock held |
+| carry_hard_every_boundary | passed. Excursions of the logic against the model started from its state on each carrying edge, coarse 0 to 1 up to 14 to 15 (ps): 6.5/6.7, 8.1/8.6, 13.8/13.4, 4.7/4.8, 12.2/11.9, 19.4/18.9, 22.2/21.8, 86.3/85.3, 15.8/15.5, 14.2/14.0, 41.6/41.0, 23.8/23.5, 20.2/19.9, 12.7/12.9, 14.6/14.8 |
+
+A run before the last change, with the model started once from the logic's codes at the drift's start, failed
+carry_hard_every_boundary at coarse 10 to 11 (41.6 ps against 33.9 ps, 0.4 ps outside its allowance), because the
+model's excursion there moves by several ps with its start state (design note: Logic bench carry case started from
+the logic's state).
 
 The first run of this bench (`signoff sim signoff/nenfold.toml logic` at commit 0fe908c, at the placeholder gears of
 that commit) failed the four cold starts and the relock as well. Nine changes planted by hand in copies of rtl/ (a

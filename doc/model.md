@@ -131,11 +131,12 @@ bits. Band, coarse and fine reach the oscillator `code_delay` after the cnt edge
 | integral | I1 = I + d 2^-ki_shift |
 | carry | with P the proportional term (kp/4 LSB, at most 14) and H 7 LSB in a gear with a carry ramp (0 otherwise): I1 >= 62 - P - H and coarse < 15: I1 -= 32, coarse += 1; I1 < 1 + P + H and coarse > 0: I1 += 32, coarse -= 1 |
 | saturation | at coarse 15, I1 at most 62 - P - H - 1/256; at coarse 0, I1 at least 1 + P + H |
-| blend | on a carry the blend B = 1 - 2^-R and the carry's direction are registered, otherwise B falls by 2^-R to 0; R is the gear's ramp, 9 in the tracking gear and 0 before it |
+| blend | on a carry the blend B = 1 - 2^-R and the carry's direction are registered, otherwise B falls by 2^-R to 0, except on an edge that ends a run of four equal decisions, where it holds; R is the gear's ramp, 9 in the tracking gear and 0 before it |
 | proportional | x = I1 + d P, registered with I1 and coarse; xi its integer part, xf its 8-bit fraction |
-| crossing | every cnt edge reads the band, coarse and x of the latest reference edge before it |
+| crossing | the band, coarse, x and blend of a reference edge are registered on the first cnt edge after it and used from the second; after the DCO's release the first cnt edge only registers, and the presets hold until the second |
 | modulator | on every rising cnt edge: {bit, acc} = acc + xf, fine = clamp(xi + bit, 0, 63) |
-| old slots | on every rising cnt edge: {old, bacc} = bacc + B in 10 bits; an old slot takes coarse less the direction and fine plus 32 times the direction, clamped to 0 to 63 |
+| old slots | on every rising cnt edge, for a slot of L oscillator periods (4, and N - 8 for the last of a cycle at N = 13 to 15): e += 1024 B L; when 2e >= 1024 L the slot is old and e -= 1024 L. An old slot takes coarse less the direction and fine plus 32 times the direction, clamped to 0 to 63 |
+| slot kick | at a slot change across a carry and at a change between fine 31 and 32 every later oscillator edge moves by the kick measured on the code lines at the corner (design note: Code line settling at a slot change) |
 | search | band from 4 (coarse 8, I = 32) then coarse from 8, one bit a step from the top; a trial set on edge t is counted over the cnt edges from t + 1 to t + 65 and decided on t + 68; a count at or below target keeps the bit; the closer of the lower bound and the code above it wins, the lower on a tie; code 0 is measured in one more step when every trial was above |
 | sequence | reset release on edge 0, the oscillator released on edge 32 with the band search, the acquisition gear for its length from the searched codes with I = 32.0, the steps of the gear shift, then the tracking gear |
 | shift | each step halves kp (not below the tracking kp) and adds one to ki_shift (not past the tracking ki_shift), keeps the acquisition gear's latency, and runs for the shift length; the tracking gear follows the step whose successor would be the tracking gear |
@@ -147,7 +148,7 @@ later cnt edges for the crossing are options of the model (`Crossing`), for the 
 
 `tests/test_model_rtl_filter.py` runs rtl/pi_filter.sv in Icarus and `PiFilter` with `Modulator` on one seeded
 sequence of decisions, gears and cnt edges (both gears and a shift between them, carries at both ends of the fine
-range and saturation at both coarse ends in either gear, N = 16 and N = 13 spacing), and fails on any integral,
+range and saturation at both coarse ends in either gear, the cnt spacing of N = 13 to 16), and fails on any integral,
 coarse, fine or band that differs after any reference or cnt edge. It runs the top from presets as well, and
 compares the gear in force on every edge with `Gears.gear_at`. Planted copies of the RTL, of the sequencer and of
 the model's filter, each with one deliberate bug, must fail it.
@@ -194,8 +195,8 @@ noise source on, so the limit cycle and the noise both count. The loop is then
 e[k+1] = e[k] - T g u[k], u[k] = a x[k] + (1 - a) x[k-1], x[k] = I[k] + Kp d[k-1], I[k] = I[k-1] + Ki d[k-1],
 
 with g the fractional frequency step of one fine LSB at the lock code, d[k-1] read as d[k-2] in a late gear, and a
-the share of the fb period in which the x of its own reference edge is in force, from the first cnt edge after that
-edge plus the code delay (0.90 at tt). The bandwidth of a gear is the open loop's crossover frequency, where its gain
+the share of the fb period in which the x of its own reference edge is in force, from the second cnt edge after
+that edge plus the code delay. The bandwidth of a gear is the open loop's crossover frequency, where its gain
 falls through one. A late gear's extra cycle takes phase and no gain, so it lowers the crossover only through the
 wider limit cycle it causes, which raises sigma. Random jitter integrates, from 100 kHz
 to 156 MHz, the oscillator's timing PSD through 1/(1 + L), the detector-side jitter through L/(1 + L), and the
@@ -210,9 +211,11 @@ delivered clock's own buffer jitter.
 | step_* | the 16 ps step response of the tracking gear from lock, noiseless: time to first zero crossing, settling time, overshoot past zero and peak to peak, at the worst-DJ fraction of the 1/16 grid and the worst over the grid |
 | dj_worst_ps | worst noiseless peak-to-peak TIE of the delivered clock against T_ref/N over 320 cycles, over 64 lock-code fractions at N = 16, with the fraction |
 | dj_fine_carry_ps | the same with the fine carry step (31 to 32) set to 1.5 LSB and the lock code swept over fine 30 to 33 |
-| dj_carry_ps | worst noiseless peak-to-peak TIE through a first crossing of every coarse boundary, up and down: each run starts in the tracking gear 0.15 LSB inside the carry point with the oscillator drifting 1/1024 LSB a cycle toward it and lasts 64 + 64 + 512 + 320 cycles, the window starting at cycle 64; on the measured table and under each of the 8 seeds |
-| dj_carry_hard_ps | the same on the measured table with the blend left out |
-| carry_tolerance_lsb, dj_carry_tolerance_ps | the largest carry error of 1 to 10 LSB, both signs, whose TIE through the boundary of the lock code stays under 7 ps, and that TIE |
+| dj_carry_ps | worst noiseless peak-to-peak TIE through a first crossing, up and down, of the boundary of each kind that the seeds measured, at N = 13 to 16, slot kicks included: each run starts in the tracking gear 0.15 LSB inside the carry point with the oscillator drifting 1/1024 LSB a cycle toward it and lasts 64 + 64 + 512 + 320 cycles, the window starting at cycle 64; each kind's carry error at the smaller of its lowest seed and the mean less 3 sigma, and at the larger of its highest seed and the mean plus 3 sigma, over the 8 seeds |
+| dj_carry_lower_kinds_ps | dj_carry_ps over kinds 0 to 2 alone, the 14 boundaries that do not switch the coarse MSB |
+| dj_carry_seeds_n16_ps | the same at N = 16 through every boundary, on the measured table and under each of the 8 seeds |
+| dj_carry_hard_ps | the same at N = 16 on the measured table with the blend left out |
+| carry_tolerance_lsb, carry_tolerance_nN_lsb, dj_carry_tolerance_nN_ps | the largest carry error of 1 to 10 LSB, both signs, whose TIE through the boundary of the lock code stays under 7 ps at each N, that TIE, and the smallest over N |
 | cpu_s, time_points | the whole bench, ngspice runs included |
 
 ## Gears

@@ -101,3 +101,67 @@ falls. The case stays at 1/128 LSB a cycle.
 
 A seed deck at a 3 ps step against 1.5 ps (seed 1 at tt, 8-fin unit) moved the four carry errors by 0.04, 0.10,
 0.03 and 0.07 LSB, so the mismatch decks run at 3 ps.
+
+## Every ratio, three sigma and the code lines
+
+A later review found four gaps in the blend (design review, Review of the carry blend, F26 to F30). We mended three
+and measured the fourth, and the coarse MSB does not meet the 8 ps row at three sigma.
+
+### What changed
+
+- The blender weights each cnt slot by its length, so the blend is a share of time at every N (design note:
+  Count-clock crossing and the time-weighted carry blend).
+- Every value that the cnt domain uses crosses flop to flop and is used from the second cnt edge after its
+  reference edge. The model's crossing is first_use 2, and the model's first cnt edge after a release only registers.
+- The ramp holds on an edge that ends a run of four equal decisions. A carry error beyond the integral's rate
+  over the ramp is then followed more slowly instead of running away. In scratch runs on the tt plant of the logic
+  bench (not kept), the old ramp ran away at -8 LSB (about 600 ps peak to peak) and at
+  +10 LSB, and with the pause the TIE stayed under 19 ps out to ±13 LSB at every N, with 7 LSB of headroom. Past
+  the headroom the old code's fine word clips at 0 or 63, which the model carries.
+- Each code line has its own buffer and the model adds the measured kick of every slot change (design note: Code
+  line settling at a slot change). The kick delays the ring in both directions, by about 1 ps across the coarse MSB,
+  so a blend that toggles the coarse code every slot adds a few ps of phase within a reference cycle.
+- dj_carry is judged at the larger of each kind's worst seed and its mean plus or minus 3 sigma, at N = 13 to 16.
+
+### What the three sigma errors cost
+
+On the model's plant a slot of L periods on a code ε LSB away moves the phase by about ε L times the LSB's share of
+a period. A first-order blend keeps the debt within half the longest slot it dithers, so the blend costs roughly
+0.4 ε ps peak to peak at N = 16 and 0.7 ε ps at N = 15, where the last slot is 7 periods, on top of the limit cycle's
+3 to 4 ps. The MSB's mean plus or minus 3 sigma is -5.5 to +9 LSB at the three corners, so no slot blend can hold 8
+ps at N = 13 to 15 on that boundary. The lower kinds spread less (kind 0 about 1 LSB rms, kind 2 about 1.9).
+
+With the kicks, the design runs below (`CORNER=c python3 benches/pll.py model` on the working tree after fc40b5c,
+run folders build/runs/c/model, carry figures recomputed on their blocks.json with the kick in proportion to the
+weight switched) gave:
+
+| figure (ps) | tt | ss | ff |
+|---|---|---|---|
+| dj_carry_ps, every kind at 3 sigma, N = 13 to 16 | 18.3 (kind 3, N = 15) | 21.8 (kind 3, N = 15) | 13.3 |
+| kinds 0 to 2 alone | 7.1 | 10.0 | 6.8 |
+| dj_carry_seeds_n16_ps, every boundary at N = 16, worst seed | 9.4 | 8.4 | 7.5 |
+| carry_tolerance_lsb, smallest over N | 3 | 2 | 4 |
+
+### Attempts on the MSB at three sigma
+
+Each was run in the model on the tt plant of the logic bench through boundary 7 to 8 at N = 13 to 16 and both
+directions (scratch runs, not kept), before the kick was measured.
+
+1. Time-weighted blend with the registered crossing, ramp 2^9, 7 LSB of headroom: 4.7 to 8.3 ps at ±4.5 LSB and
+   6.1 to 10.4 ps at ±6 LSB; it ran away at -8 LSB.
+2. A longer ramp with more headroom (2^10 cycles, 7 to 9 LSB): no runaway to ±10 LSB, but 7 to 15.7 ps at ±8 to 10
+   LSB, because the dither per slot is the same and the blend lasts twice as long.
+3. The pause of four equal decisions (kept): no runaway to ±13 LSB, 9.6 to 13.1 ps at ±9 LSB and 8.8 to 15.1 ps at
+   ±11 LSB.
+4. The long slot of N = 13 to 15 held on the code of the larger share, the short slots dithering the rest: 6.6 to 8.3
+   ps at ±4.5 LSB and up to 13.3 ps at -6 LSB, no better.
+5. The fine modulator weighted by slot length as well: 3.4 to 3.5 ps without a carry against 3.5 to 4.1, but no
+   better through the carry (6.7 to 12.9 ps at ±6 LSB).
+6. All old slots of a cycle placed first, so a cycle has at most two coarse changes and half the kicks: worse, 8.2 to
+   10.0 ps at ±3 LSB through boundary 11 on the ss blocks with the kicks, against 6.4 to 9.6 ps.
+
+The slot dither scales with the carry error, so the remaining means are a smaller MSB spread or a code change finer
+than a slot. Sizing the coarse legs for a third of the MSB's spread would need about nine times their gate area,
+which the ring's range and power do not carry. A carry error learned in lock does not bound a first crossing. So
+dj_carry stays in the pending list with these figures. The blend still takes every boundary without a runaway, and
+the tolerance is printed at every N.

@@ -76,3 +76,23 @@ before the ring settles) was not run again with the shunt.
 
 Runs: `CORNER=tt NENFOLD_PRIORITY=6 python3 benches/dco.py` and the same at ff, commit 2ad2d61, run folders
 build/runs/tt/dco and build/runs/ff/dco, outside CI.
+
+## Slot kick deck
+
+The slot kick deck (design note: Code line settling at a slot change) adds one run of 8.6 ns to the bench's second
+stage, 5,837 time points at tt. To pay for part of it, the latched start runs at a 3 ps step first, with the reruns
+at 1.5, 1.0 and 0.7 ps behind it. That deck is held to 5 percent, and at 3 ps its frequency read 0.06 to 0.10
+percent below the 1.5 ps figure at tt, ss and ff, with 1,066 time points in place of 2,095 (scratch runs of
+`latch_run`, not kept). No other deck was shown to be oversampled: each runs at the step that the step study chose
+for its frequencies (design note: Step study of the oscillator decks), so the rest of the kick deck is not paid for.
+
+| run at tt | time points | CPU s | kick deck | latched start |
+|---|---|---|---|---|
+| before the change | 54,032 | 1,025 | | 2,095 points, 35 s |
+| after the change | 58,840 | 1,268 | 5,837 points, 127 s | 1,066 points, 24 s |
+
+A point cost about 19 ms in the first run and 22 ms in the second, which ran beside other benches, so at the first
+run's rate the change adds about 4,800 points and 90 CPU s, some 9 percent of the bench.
+
+Runs: `CORNER=tt python3 benches/dco.py` on an export of commit fc40b5c (before) and on the working tree after it
+(after, run folder build/runs/tt/dco), one after the other on the same machine, outside CI.

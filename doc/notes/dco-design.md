@@ -49,16 +49,17 @@ The tap outputs are inverted, so t(j) follows the complement of P(j) and still l
 
 ## Bench
 
-`CORNER=tt python3 benches/dco.py` drives every code line from an ideal PWL source with 20 ps edges through a code buffer, takes vbp from the bias cell and loads every tap with a dummy. Each transient holds a list of codes, one slot each, and every frequency comes from a least-squares fit of one period to the rising edges of all eight taps in the slot's window (`measure.tap_frequency`), every interval from the merged tap edges (`measure.tap_intervals_deg`). The bench runs five kinds of transient and one operating point:
+`CORNER=tt python3 benches/dco.py` drives every code line from an ideal PWL source with 20 ps edges through its code buffer, takes vbp from the bias cell and loads every tap with a dummy. Each transient holds a list of codes, one slot each, and every frequency comes from a least-squares fit of one period to the rising edges of all eight taps in the slot's window (`measure.tap_frequency`), every interval from the merged tap edges (`measure.tap_intervals_deg`). The bench runs five kinds of transient and one operating point:
 
 - range: both ends of every band, bands 0 to 3 in 1.4 ns slots and bands 4 to 7 in 0.8 ns slots, for the range and the overlap;
 - target: in the band that holds 5 GHz nearest its centre, with no mismatch, the lags at weight 0 and full scale, the coarse step and fine LSB at the coarse code just below 5 GHz, the carry step from fine 31 to 32 and the power;
 - latch: a ring latched by initial conditions at weight 0, then reset for 0.7 ns;
 - spacing: for each of seeds 1 to 8, with mismatch on, the codes (0, 0) and (15, 63) and, at the coarse code near 5 GHz, fine 0 and 63 and then 31, 32, 31, 32, 31 (design note: DCO spacing error over every code);
+- slot kick: (7, 55) alternated with (8, 23) and fine 31 with 32 on the count-clock slot pattern through the code buffers, for the kick of each change at t0 (design note: Code line settling at a slot change);
 - every code (`--every-code`, not in CI): the 64 fine codes of each coarse code, one transient for each;
 - an operating point of two tap buffers tied input to output, which must settle apart to show that two instances draw different offsets.
 
-The spacing error of a seed is the worst of its codes, and the bench prints the larger of the worst seed and the mean plus three standard deviations. The carry step of a seed is fitted to its five alternating slots with a quadratic drift (design note: DCO frequency drift after the start), in LSB of its own slope from fine 0 to 63. A slot settles for 0.1 ns after a small code change and 0.2 ns after a weight change of more than two coarse steps.
+The spacing error of a seed is the worst of its codes, and the bench prints the larger of the worst seed and the mean plus three standard deviations. The carry step of a seed is fitted to its five alternating slots with a quadratic drift (design note: DCO frequency drift after the start), in LSB of its own slope from fine 0 to 63, and the rows take the smaller of the worst seed and the mean less three standard deviations, and the larger of the worst seed and the mean plus three. A slot settles for 0.1 ns after a small code change and 0.2 ns after a weight change of more than two coarse steps.
 
 Every deck but the latched one solves its operating point with the ring nodes held at the reset state (design note: DCO decks that start latched). Each deck runs with a 1.5 ps step limit (design note: Step study of the oscillator decks) and is rerun at 1.0 ps and 0.7 ps only after a "Timestep too small" abort; a deck whose operating point or first time point fails is rerun from the reset state with `uic`. The runs go four at a time, each holding a slot of the machine's pool. `nenfold.dcobench.frequencies(codes, folder)` gives the frequency of any list of (band, coarse, fine) codes from one transient at the current corner. `benches/plot_tuning.py` writes doc/dco_tuning_tt.png, last drawn with the 9-fin coarse unit (`CORNER=tt python3 benches/plot_tuning.py` on the working tree committed as b2e4bae, run folder build/runs/tt/plot_tuning).
 

@@ -81,3 +81,25 @@ the smallest and largest of the 8 seeds, and the bench prints the three-sigma fi
 (fine_carry_mean_minus_3sigma_lsb, fine_carry_mean_plus_3sigma_lsb). Holding the step inside 0 to 1.5 LSB at three
 sigma would need a sigma near 0.25 LSB, or about twice the gate area of the fine legs, which the range at ss does not
 leave room for.
+
+## Rows at three sigma
+
+The rows now follow the plan's rule for mismatch figures: fine_carry_min_lsb is the smaller of the worst seed and the
+mean less three standard deviations, fine_carry_max_lsb the larger of the worst seed and the mean plus three. The
+bench still prints the worst seeds (fine_carry_seed_min_lsb, fine_carry_seed_max_lsb). Both rows fail, as the
+spread above says they must, and both stay in the pending list.
+
+| figure (LSB) | tt | ss | ff |
+|---|---|---|---|
+| fine_carry_min_lsb | -0.131 | -0.012 | -0.272 |
+| fine_carry_max_lsb | 1.76 | 1.81 | 2.10 |
+| worst seeds | 0.163, 1.18 | 0.508, 1.30 | 0.267, 1.41 |
+
+The tt column is the dco bench run on the working tree after fc40b5c with the per-line code buffers (run folder
+build/runs/tt/dco), whose mismatch draws differ from before because the buffers now follow the oscillator in the
+deck. The ss and ff columns are the clean-clone CI run of fc40b5c, on the earlier draws.
+
+The loop model with the step from 31 to 32 set to those figures (`dj_sweep` over fine 30 to 33 as dj_fine_carry_ps
+does, on the blocks of the model bench's design runs after fc40b5c, scratch script not kept) gave 2.6, 10.0 and 2.7
+ps at the low figures and 5.4, 6.3 and 6.1 ps at the high ones, at tt, ss and ff. We did not look further into why
+the step near zero at ss costs the most.
