@@ -44,7 +44,9 @@ JUMP = 64  # fine units, two coarse steps
 CARRY_ORDER = (31, 32, 31, 32, 31)
 CARRY_WINDOW = 0.36e-9
 
-POWER_WINDOW = 0.61e-9  # three edges of t0, two whole periods, just below 5 GHz
+# The power window must hold three rising edges of t0 at any phase of the ring. 0.61 ns did so only above 4.92 GHz,
+# and at ff in the CI run of da5c031 the code below 5 GHz gave two; 0.7 ns holds three down to 4.29 GHz.
+POWER_WINDOW = 0.7e-9
 
 # After a reset that empties the ring supply the frequency settles with a time constant of about 0.35 ns, so the
 # latched start has a deck of its own and is only held to 5 percent.

@@ -37,6 +37,9 @@ COARSE_RATIO = 1.015
 # 1.5 ps (design note: Coarse carry).
 CARRY_SEEDS = tuple(range(1, 9))                 # the oscillator bench's mismatch seeds
 CARRY_SEED_STEPS = (3e-12,) + dcobench.STEPS
+# At ff every seed deck stopped on the time step at 3 ps near its first code change once the code buffers had edges of
+# about 1.5 ps (clean-clone CI run of da5c031), and each rerun at 1.5 ps, so at ff they start there.
+CARRY_SEED_STEPS_FF = dcobench.STEPS
 
 # IMPULSE SENSITIVITY DECK
 KICKS = 20
@@ -205,9 +208,11 @@ def carry_boundaries(coarse):
     return sorted(found)
 
 
-def measure_carry_seed(folder, band, boundaries, f_mid, seed, steps=CARRY_SEED_STEPS):
+def measure_carry_seed(folder, band, boundaries, f_mid, seed, steps=None):
     """Frequencies of the two codes that each boundary's carry joins, (c, 60) and (c + 1, 28), under the mismatch of
     one seed (none for seed 0)."""
+    if steps is None:
+        steps = CARRY_SEED_STEPS_FF if spice.corner_name() == "ff" else CARRY_SEED_STEPS
     vdd = spice.parameters()["vdd"]
     low, high = dco_model.CARRY_CODES
     codes = []
