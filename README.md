@@ -47,37 +47,42 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 Every transistor figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout).
 The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
 schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
-clone of commit d87a85f with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), which ended SIGNOFF
-OPEN: every failing item stands in `signoff/pending`. The oscillator's coarse unit grew from 8 to 9 fins and the
-tracking gear now blends its coarse carries (design note: Coarse carry), so every oscillator and loop figure moved
-from the run of 7fefe90 before it. Power at ss and ff is printed for reference, and the row holds at tt.
+clone of commit 6aac046 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), which ended SIGNOFF
+OPEN: every failing item stands in `signoff/pending`. Since the run of d87a85f before it the code buffers are sized
+per line, the count clock uses the codes of a reference edge from its second edge, and the carry blend is weighted
+by slot length (design notes: Coarse carry; Code line settling at a slot change), so the oscillator's mismatch draws,
+the loop's limit cycle and the carry figures moved. Power at ss and ff is printed for reference, and the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
-| dco_range_low | dco.f_low_ghz | 1.978 | 1.179 | 3.335 | max 4.0 GHz | schematic, dco bench |
-| dco_range_high | dco.f_high_ghz | 8.463 | 5.613 | 12.27 | min 5.0 GHz | schematic, dco bench |
-| band_overlap | dco.band_overlap_pct | 45.1 | 41.7 | 50.7 | min 25 % | schematic, dco bench |
-| phase_spacing | dco.spacing_error_deg | 3.2 | 3.48 | 3.14 | max 4 deg | schematic, dco bench, 8 seeds, six codes each |
+| dco_range_low | dco.f_low_ghz | 1.977 | 1.179 | 3.335 | max 4.0 GHz | schematic, dco bench |
+| dco_range_high | dco.f_high_ghz | 8.462 | 5.613 | 12.27 | min 5.0 GHz | schematic, dco bench |
+| band_overlap | dco.band_overlap_pct | 45 | 41.6 | 50.8 | min 25 % | schematic, dco bench |
+| phase_spacing | dco.spacing_error_deg | 2.7 | 2.55 | 2.5 | max 4 deg | schematic, dco bench, 8 seeds, six codes each |
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
-| fine_carry_min (own) | dco.fine_carry_min_lsb | 0.371 | 0.508 | 0.267 | min 0.2 LSB | schematic, dco bench, 8 seeds |
-| fine_carry_max (own) | dco.fine_carry_max_lsb | 1.37 | 1.3 | 1.41 | max 1.5 LSB | schematic, dco bench, 8 seeds |
+| fine_carry_min (own, pending) | dco.fine_carry_min_lsb | -0.188 | -0.0662 | -0.0828 | min 0.2 LSB | schematic, dco bench, worse of the worst seed and mean less 3 sigma of 8 seeds |
+| fine_carry_max (own, pending) | dco.fine_carry_max_lsb | 1.85 | 1.66 | 1.7 | max 1.5 LSB | schematic, dco bench, worse of the worst seed and mean plus 3 sigma of 8 seeds |
+| (printed) | dco.slot_kick_ps | 0.555 | 0.618 | 0.42 | | schematic, dco bench, largest ck0 delay a slot change, (7, 55) with (8, 23) and fine 31 with 32 through the code buffers |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, 64 acquisition cycles, held over the last 32 of 334 cycles |
 | lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | oscillator edges a reference cycle against N, three transistor runs |
-| lock_correction | loop.wrong_corrections | 0 | 0 | 0 | max 0, 8 reversals needed | 11 reversals pooled over the three transistor runs at each corner |
-| limit_cycle_dj | loop.dj_pp_ps | 1.217 | 1.339 | 1.42 | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more |
-| power | loop.power_mw | 7.915 | (5.435) | (12.67) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
-| model_agreement | loop.model_error_pct | 1.139 | 12.59 | 2.055 | max 20 % | step run against the model from the same state |
+| lock_correction | loop.wrong_corrections | 0 | 0 | 0 | max 0, 8 reversals needed | 12, 15 and 12 reversals pooled over the three transistor runs, each cycle's period taken where its edge's codes reach the ring |
+| limit_cycle_dj | loop.dj_pp_ps | 1.594 | 1.87 | 1.722 | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more (10, 24 and 10 cycles) |
+| power | loop.power_mw | 7.916 | (5.45) | (12.67) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
+| model_agreement | loop.model_error_pct | 2.536 | 6.127 | 1.535 | max 20 % | step run against the model from the same state |
 | cold_start_lock | model.lock_time_us | 2.55 | 2.55 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
-| dj_carry (own) | model.dj_carry_ps | 4.923 | 5.477 | 4.575 | max 8 ps | model, noiseless, first crossing of every coarse boundary both ways, measured table and 8 mismatch seeds |
-| random_jitter | model.rj_ps | (0.4431) | 0.5629 | (0.298) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
-| acquisition_bandwidth | model.acq_bandwidth_mhz | 26.29 | 24.56 | 24.85 | max 31 MHz | model, widest gear before tracking |
-| tracking_bandwidth | model.track_bandwidth_mhz | 21.27 | (17.95) | (27.28) | 16 to 24 MHz at tt | model, linearised tracking gear |
-| (printed) | model.dj_worst_ps | 2.419 | 2.837 | 2.486 | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
-| (printed) | model.dj_carry_hard_ps | 105.6 | 354.1 | 141.8 | | model, as dj_carry on the measured table with the carry blend left out |
-| (printed) | model.carry_tolerance_lsb, dj_carry_tolerance_ps | 6, 6.103 | 7, 6.653 | 6, 5.643 | the plan's 7 ps at ss | model, largest carry error whose first crossing keeps the TIE under 7 ps, and that TIE |
-| (printed) | model.carry_error_seed_min_lsb, max | -3.08, 4.28 | -4.52, 3.12 | -2.99, 4.12 | | model bench, carry error over 15 boundaries and 8 seeds |
+| dj_carry (own, pending) | model.dj_carry_ps | 12.42 | 11.34 | 12.58 | max 8 ps | model, noiseless, first crossing both ways of one boundary of each kind at N = 13 to 16, each kind at its mean plus and minus 3 sigma over 8 seeds, slot kicks included; the worst is the coarse MSB at N = 15 |
+| (printed) | model.dj_carry_n13_ps to n16 | 10.39, 10.25, 12.42, 8.638 | 9.989, 10.44, 11.34, 7.946 | 10.33, 9.92, 12.58, 7.261 | | model, dj_carry at each N |
+| dj_carry_lower_kinds (own) | model.dj_carry_lower_kinds_ps | 6.323 | 7.636 | 6.016 | max 8 ps | model, dj_carry over the 14 boundaries that do not switch the coarse MSB |
+| dj_carry_seeds (own) | model.dj_carry_seeds_n16_ps | 6.288 | 7.139 | 6.792 | max 8 ps | model, N = 16, first crossing of every coarse boundary both ways, measured table and 8 mismatch seeds, slot kicks included |
+| random_jitter | model.rj_ps | (0.4408) | 0.6171 | (0.3047) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
+| acquisition_bandwidth | model.acq_bandwidth_mhz | 22.21 | 22.08 | 22.25 | max 31 MHz | model, widest gear before tracking |
+| tracking_bandwidth | model.track_bandwidth_mhz | 21.22 | (17.39) | (26.6) | 16 to 24 MHz at tt | model, linearised tracking gear |
+| (printed) | model.dj_worst_ps | 2.603 | 3.085 | 2.59 | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
+| (printed) | model.dj_carry_hard_ps | 103.4 | 378.9 | 141.1 | | model, N = 16, every boundary of the measured table with the carry blend left out |
+| (printed) | model.carry_tolerance_lsb | 3 (N = 14) | 3 (N = 15) | 3 (N = 14) | the plan's 7 ps | model, largest carry error whose first crossing keeps the TIE under 7 ps, smallest over N = 13 to 16 |
+| (printed) | model.carry_error_seed_min_lsb, max | -2.86, 5.03 | -3.39, 3.9 | -2.3, 4.67 | | model bench, carry error over 15 boundaries and 8 seeds |
 | logic_bench | logic.failures | 0 | | | max 0 | cocotb bench around the model, no corner |
-| logic_cases | logic.cases | 22 | | | min 10 | cocotb bench |
+| logic_cases | logic.cases | 24 | | | min 10 | cocotb bench |
 | reset_unknown | logic.reset_unknown_outputs | 0 | | | max 0 | Icarus reset test of nenfold_logic |
 
 Figures in parentheses are printed at a corner where the row is not judged.
@@ -105,23 +110,19 @@ ff in the run above).
 
 ### CI time
 
-The clean-clone `.ci/run` of commit d87a85f with an empty HOME took 2,501 s (41 minutes 41 seconds; 18,799 s of user
-CPU) on this 8-core machine and ended SIGNOFF OPEN with exit 0, within the 50 minutes allowed (the aim is 30). The
-benches began 57 s after the start. The loop bench at ff started when the dco bench at tt ended, 4.3 minutes in, and
-the model benches, last in the pool's order, ended last, 40.8 minutes in. The run of b2e4bae before it, with the coarse
-carry but before the settling run was shortened and the ring-noise and priority fixes, took 58 minutes 22 seconds
-(24,288 s of user CPU), and a time point cost more in that run.
+The clean-clone `.ci/run` of commit 6aac046 with an empty HOME took 3,265 s (54 minutes 25 seconds; 24,447 CPU s in
+the benches) on this 8-core machine and ended SIGNOFF OPEN with exit 0. That is over the 50 minutes allowed (the aim
+is 30), and it stands in `signoff/pending` as `ci_time`. The loop bench at ff and the model benches ended last, 53
+minutes in. The run of d87a85f before the carry work took 41 minutes 41 seconds (18,799 CPU s).
 
 | bench | tt CPU s | ss CPU s | ff CPU s | ended (minutes after the benches began), tt, ss, ff |
 |---|---|---|---|---|
-| dco | 1,084 | 1,005 | 1,219 | 4.3, 12.6, 12.1 |
-| model | 1,223 | 1,203 | 1,388 | 40.3, 40.8, 40.4 |
-| loop | 3,354 | 3,285 | 4,929 | 35.5, 26.2, 33.4 |
-| logic | 98 (no corner) | | | 14.0 |
+| dco | 1,498 | 1,396 | 1,783 | 7.0, 16.5, 14.4 |
+| model | 1,703 | 1,546 | 2,001 | 52.6, 51.6, 52.5 |
+| loop | 4,046 | 4,707 | 5,673 | 33.9, 49.6, 53.0 |
+| logic | 94 (no corner) | | | 16.2 |
 
-The table with time points and the loop bench's parts, and the trials behind it, are in the design note on CI run
-time. The time points cost less in this run than in that of b2e4bae, so the margin rests on the machine's speed as
-well.
+The table with time points and the loop bench's parts, and what grew, are in the design note on CI run time.
 
 ### What stays open
 
@@ -132,6 +133,7 @@ Everything not met or not built stands in `signoff/pending` with its reason, and
   model (design note: Coarse carry).
 - fine_carry_min and fine_carry_max at three sigma of the 8 seeds (design note: DCO fine code at the f5 carry).
 - The loop bench's step comparison and count resolution (design review F29 and F31).
+- CI time: the clean-clone run of 6aac046 took 54 minutes, over the 50.
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
 - The every-code sweep over 32 seeds (seed 1 recorded with the 8-fin coarse unit, worst code 1.604 degrees) and the
   crossings, whose dco decks ran before the coarse unit grew to 9 fins, with the model bench at the ss and -40 °C

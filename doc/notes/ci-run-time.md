@@ -549,3 +549,39 @@ The dco bench at tt printed the same 54,032 time points in all three runs and to
 the run of b2e4bae and 1,293 in that of 7fefe90, while the loop bench at ff took 5.7 ms a point here against 5.5 and
 5.1. The cost of a point moves by tens of percent from run to run on this machine, so the 8 minutes under the 50 rest
 on the machine's speed as well. The CPU of the run divided by 8 is 39.2 minutes.
+
+## The clean-clone run of 6aac046
+
+6aac046 carries the carry work of the design note on the coarse carry: per-line code buffers of six stages, a kick
+deck in the dco bench and in the model bench, the registered count-clock crossing and the carry figures at every N.
+Its clean-clone `.ci/run` (empty HOME, this machine) took 54 minutes 25 seconds (3,265 s) and ended SIGNOFF OPEN with
+exit 0, every row met before met again. That is over the 50 minutes, and it stands in the pending list as `ci_time`.
+The benches ran from 14:05 to 14:58 and took 24,447 CPU s, against 18,799 in the run of d87a85f.
+
+| bench | corner | CPU s | time points | ended |
+|---|---|---|---|---|
+| dco | tt | 1,498 | 58,945 | 14:12 |
+| dco | ss | 1,396 | 59,106 | 14:22 |
+| dco | ff | 1,783 | 62,439 | 14:19 |
+| model | tt | 1,703 | 136,086 | 14:58 |
+| model | ss | 1,546 | 132,191 | 14:57 |
+| model | ff | 2,001 | 176,337 | 14:58 |
+| loop | tt | 4,046 | 618,477 | 14:39 |
+| loop | ss | 4,707 | 581,219 | 14:55 |
+| loop | ff | 5,673 | 872,920 | 14:58 |
+| logic | no corner | 94 | | 14:21 |
+
+The loop bench's parts (CPU s): fit 376, 324 and 421; alignment 493, 449 and 790; settling run 448, 399 and 650;
+limit-cycle run 1,044, 1,894 and 1,463; alternation run 763, 788 and 1,102; step run 772, 798 and 1,108, at tt, ss and
+ff. Against d87a85f the growth is:
+
+- the loop bench, 2,858 CPU s: at ss the model's limit cycle is now 24 cycles, so the limit-cycle run lasts 28; each
+  transistor run goes on 1.4 ns past its last reference edge instead of 0.6 ns; the alignment slots grew by a cnt
+  period for the later preset (design note: Transistor-run start on the registered crossing);
+- the model bench, 1,437 CPU s: the kick deck (about 130 s a corner), and the carry seed decks at 1.5 ps at ff;
+- the dco bench, 1,369 CPU s: the kick deck (about 100 to 190 s a corner), and more time points a deck with the
+  six-stage code buffers (58,945 against 54,032 at tt).
+
+The clean-clone run of da5c031 before it, whose dco bench at ff stopped on its power window (design note: DCO power
+window) and whose carry seed decks at ff all stopped on the time step at 3 ps and ran again at 1.5 ps, took 52
+minutes 43 seconds.

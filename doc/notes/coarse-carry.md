@@ -131,16 +131,23 @@ a period. A first-order blend keeps the debt within half the longest slot it dit
 3 to 4 ps. The MSB's mean plus or minus 3 sigma is -5.5 to +9 LSB at the three corners, so no slot blend can hold 8
 ps at N = 13 to 15 on that boundary. The lower kinds spread less (kind 0 about 1 LSB rms, kind 2 about 1.9).
 
-With the kicks, the design runs below (`CORNER=c python3 benches/pll.py model` on the working tree after fc40b5c,
-run folders build/runs/c/model, carry figures recomputed on their blocks.json with the kick in proportion to the
-weight switched) gave:
+With the kicks of the four-stage code buffers (about 1 ps across the MSB), the design runs after fc40b5c
+(`CORNER=c python3 benches/pll.py model`, run folders build/runs/c/model, carry figures recomputed on their
+blocks.json with the kick in proportion to the weight switched) gave 18.3, 21.8 and 13.3 ps for dj_carry and 7.1,
+10.0 and 6.8 ps for kinds 0 to 2 alone at tt, ss and ff. The six-stage buffers halved the kick, and the clean-clone
+CI run of 6aac046 printed:
 
-| figure (ps) | tt | ss | ff |
+| figure | tt | ss | ff |
 |---|---|---|---|
-| dj_carry_ps, every kind at 3 sigma, N = 13 to 16 | 18.3 (kind 3, N = 15) | 21.8 (kind 3, N = 15) | 13.3 |
-| kinds 0 to 2 alone | 7.1 | 10.0 | 6.8 |
-| dj_carry_seeds_n16_ps, every boundary at N = 16, worst seed | 9.4 | 8.4 | 7.5 |
-| carry_tolerance_lsb, smallest over N | 3 | 2 | 4 |
+| MSB carry error at 3 sigma (LSB) | -5.56 to +8.35 | -5.58 to +7.06 | -4.32 to +7.87 |
+| dj_carry_ps, every kind at 3 sigma, N = 13 to 16 | 12.42 (kind 3, N = 15) | 11.34 (kind 3, N = 15) | 12.58 (kind 3, N = 15) |
+| dj_carry_n13_ps to dj_carry_n16_ps | 10.39, 10.25, 12.42, 8.64 | 9.99, 10.44, 11.34, 7.95 | 10.33, 9.92, 12.58, 7.26 |
+| dj_carry_lower_kinds_ps, kinds 0 to 2 | 6.32 | 7.64 | 6.02 |
+| dj_carry_seeds_n16_ps, every boundary at N = 16, worst seed | 6.29 | 7.14 | 6.79 |
+| carry_tolerance_lsb, smallest over N | 3 (N = 14) | 3 (N = 15) | 3 (N = 14) |
+
+The worst case is the MSB at N = 15 at every corner. The lower kinds and the seeds at N = 16 hold under 8 ps, and
+gate as the rows dj_carry_lower_kinds and dj_carry_seeds.
 
 ### Attempts on the MSB at three sigma
 

@@ -91,15 +91,16 @@ spread above says they must, and both stay in the pending list.
 
 | figure (LSB) | tt | ss | ff |
 |---|---|---|---|
-| fine_carry_min_lsb | -0.131 | -0.012 | -0.272 |
-| fine_carry_max_lsb | 1.76 | 1.81 | 2.10 |
-| worst seeds | 0.163, 1.18 | 0.508, 1.30 | 0.267, 1.41 |
+| fine_carry_min_lsb | -0.188 | -0.066 | -0.083 |
+| fine_carry_max_lsb | 1.85 | 1.66 | 1.70 |
+| worst seeds | 0.14, 1.28 | 0.23, 1.16 | 0.17, 1.19 |
 
-The tt column is the dco bench run on the working tree after fc40b5c with the per-line code buffers (run folder
-build/runs/tt/dco), whose mismatch draws differ from before because the buffers now follow the oscillator in the
-deck. The ss and ff columns are the clean-clone CI run of fc40b5c, on the earlier draws.
+These are the clean-clone CI run of 6aac046, with the per-line code buffers, whose mismatch draws differ from the
+earlier ones because the buffers now follow the oscillator in the deck. The smallest seed at tt and ff is below 0.2
+LSB as well.
 
-The loop model with the step from 31 to 32 set to those figures (`dj_sweep` over fine 30 to 33 as dj_fine_carry_ps
-does, on the blocks of the model bench's design runs after fc40b5c, scratch script not kept) gave 2.6, 10.0 and 2.7
-ps at the low figures and 5.4, 6.3 and 6.1 ps at the high ones, at tt, ss and ff. We did not look further into why
+The loop model with the step from 31 to 32 set to the figures of the design runs before (-0.131, -0.012 and -0.272
+LSB low, 1.76, 1.81 and 2.10 LSB high; `dj_sweep` over fine 30 to 33 as dj_fine_carry_ps does, on the blocks of the
+model bench's design runs after fc40b5c, scratch script not kept) gave 2.6, 10.0 and 2.7 ps at the low figures and
+5.4, 6.3 and 6.1 ps at the high ones, at tt, ss and ff. We did not look further into why
 the step near zero at ss costs the most.
