@@ -438,7 +438,7 @@ bench's own measurements and are still open.
        boundary.
      - serious
      - Each coarse and fine line has a six-inverter buffer scaled to its own gate load, so the lines settle together
-       with edges of 2 to 4 ps, which halved the kick. A kick deck in the dco bench alternates (7, 55) with (8, 23) and fine 31 with 32 through the
+       with edges of 1.5 to 3.7 ps, which halved the kick. A kick deck in the dco bench alternates (7, 55) with (8, 23) and fine 31 with 32 through the
        code buffers with 20 ps edges, and the model adds the measured kick at every such slot change (design
        note: Code line settling at a slot change).
      - dco bench ``slot_kick_ps`` at tt, ss and ff; ``tests/test_slot_kick.py``; model bench

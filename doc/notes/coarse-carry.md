@@ -119,8 +119,9 @@ and measured the fourth, and the coarse MSB does not meet the 8 ps row at three 
   +10 LSB, and with the pause the TIE stayed under 19 ps out to ±13 LSB at every N, with 7 LSB of headroom. Past
   the headroom the old code's fine word clips at 0 or 63, which the model carries.
 - Each code line has its own buffer and the model adds the measured kick of every slot change (design note: Code
-  line settling at a slot change). The kick delays the ring in both directions, by about 1 ps across the coarse MSB,
-  so a blend that toggles the coarse code every slot adds a few ps of phase within a reference cycle.
+  line settling at a slot change). The kick delays the ring in both directions, by 0.3 to 0.6 ps across the coarse MSB
+  with the six-stage buffers (about 1 ps with the four-stage ones before them), so a blend that toggles the coarse
+  code every slot adds a few ps of phase within a reference cycle.
 - dj_carry is judged at the larger of each kind's worst seed and its mean plus or minus 3 sigma, at N = 13 to 16.
 
 ### What the three sigma errors cost
