@@ -413,9 +413,10 @@ bench's own measurements and are still open.
        rate is followed more slowly and never runs away (the model's TIE stays bounded to 13 LSB). Each kind is
        judged at the larger of its worst seed and its mean plus or minus 3 sigma, at N = 13 to 16. The MSB kind
        does not hold 8 ps there: the slot dither of a carry error ε costs about ε LSB held for half a slot, and
-       the MSB's 3-sigma error of 8 to 11 LSB takes that past the row at N = 13 to 15. Row ``dj_carry`` stays in
-       the pending list with its best figure after the attempts of the design note (Coarse carry); the other 14
-       boundaries hold (row ``dj_carry_lower_kinds``).
+       the MSB's 3-sigma error of 8 to 11 LSB takes that past 8 ps at N = 13 to 15. The new row ``dj_carry_3sigma``
+       stands in the pending list with its best figure after the attempts of the design note (Coarse carry). Row
+       ``dj_carry`` keeps gating its met figure, every boundary at N = 16 under the seeds, and the other 14
+       boundaries hold at 3 sigma (row ``dj_carry_lower_kinds``).
      - Model bench ``dj_carry_ps`` with its worst kind, seed and N, ``dj_carry_kind0_ps`` to
        ``dj_carry_kind3_ps``, ``carry_tolerance_nN_lsb`` at every N; ``tests/test_model_carry.py`` for the
        3-sigma rule; ``tests/test_model_rtl_filter.py`` with a planted RTL whose ramp never holds.
@@ -458,6 +459,9 @@ bench's own measurements and are still open.
      - The fine-carry rows judged the worst of 8 seeds.
      - medium
      - Both rows take the larger of the worst seed and the mean plus or minus 3 sigma. The fine legs are not
-       mended, so both rows stay in the pending list with their figures and the model's DJ at the 3-sigma steps.
+       mended, so the 3-sigma figures stand as rows of their own (``fine_carry_min_3sigma``, ``fine_carry_max_3sigma``)
+       in the pending list with the model's DJ at the 3-sigma steps. ``fine_carry_max`` keeps gating the worst seed.
+       ``fine_carry_min`` on the worst seed failed at tt and ff once the code buffers moved after the oscillator in
+       the decks and redrew every seed's mismatch (0.14 and 0.174 LSB), and stands in the pending list unmended.
      - dco bench ``fine_carry_min_lsb`` and ``fine_carry_max_lsb`` at tt, ss and ff beside the worst seeds;
        ``tests/test_dcobench.py``.

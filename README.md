@@ -47,7 +47,7 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 Every transistor figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout).
 The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
 schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
-clone of commit 6aac046 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), which ended SIGNOFF
+clone of commit 24ef750 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), which ended SIGNOFF
 OPEN: every failing item stands in `signoff/pending`. Since the run of d87a85f before it the code buffers are sized
 per line, the count clock uses the codes of a reference edge from its second edge, and the carry blend is weighted
 by slot length (design notes: Coarse carry; Code line settling at a slot change), so the oscillator's mismatch draws,
@@ -60,8 +60,10 @@ the loop's limit cycle and the carry figures moved. Power at ss and ff is printe
 | band_overlap | dco.band_overlap_pct | 45 | 41.6 | 50.8 | min 25 % | schematic, dco bench |
 | phase_spacing | dco.spacing_error_deg | 2.7 | 2.55 | 2.5 | max 4 deg | schematic, dco bench, 8 seeds, six codes each |
 | dco_latch_start (own) | dco.latch_start_ok | 1 | 1 | 1 | min 1 | schematic, dco bench |
-| fine_carry_min (own, pending) | dco.fine_carry_min_lsb | -0.188 | -0.0662 | -0.0828 | min 0.2 LSB | schematic, dco bench, worse of the worst seed and mean less 3 sigma of 8 seeds |
-| fine_carry_max (own, pending) | dco.fine_carry_max_lsb | 1.85 | 1.66 | 1.7 | max 1.5 LSB | schematic, dco bench, worse of the worst seed and mean plus 3 sigma of 8 seeds |
+| fine_carry_min (own, pending) | dco.fine_carry_seed_min_lsb | 0.14 | 0.232 | 0.174 | min 0.2 LSB | schematic, dco bench, worst of 8 seeds; met in the run of d87a85f (0.371, 0.508, 0.267) and failing at tt and ff since the code buffers moved after the oscillator in the decks and redrew the seeds |
+| fine_carry_min_3sigma (own, pending) | dco.fine_carry_min_lsb | -0.188 | -0.0662 | -0.0828 | min 0.2 LSB | schematic, dco bench, worse of the worst seed and mean less 3 sigma of 8 seeds |
+| fine_carry_max (own) | dco.fine_carry_seed_max_lsb | 1.28 | 1.16 | 1.19 | max 1.5 LSB | schematic, dco bench, worst of 8 seeds |
+| fine_carry_max_3sigma (own, pending) | dco.fine_carry_max_lsb | 1.85 | 1.66 | 1.7 | max 1.5 LSB | schematic, dco bench, worse of the worst seed and mean plus 3 sigma of 8 seeds |
 | (printed) | dco.slot_kick_ps | 0.555 | 0.618 | 0.42 | | schematic, dco bench, largest ck0 delay a slot change, (7, 55) with (8, 23) and fine 31 with 32 through the code buffers |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, 64 acquisition cycles, held over the last 32 of 334 cycles |
 | lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | oscillator edges a reference cycle against N, three transistor runs |
@@ -70,10 +72,10 @@ the loop's limit cycle and the carry figures moved. Power at ss and ff is printe
 | power | loop.power_mw | 7.916 | (5.45) | (12.67) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
 | model_agreement | loop.model_error_pct | 2.536 | 6.127 | 1.535 | max 20 % | step run against the model from the same state |
 | cold_start_lock | model.lock_time_us | 2.55 | 2.55 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
-| dj_carry (own, pending) | model.dj_carry_ps | 12.42 | 11.34 | 12.58 | max 8 ps | model, noiseless, first crossing both ways of one boundary of each kind at N = 13 to 16, each kind at its mean plus and minus 3 sigma over 8 seeds, slot kicks included; the worst is the coarse MSB at N = 15 |
+| dj_carry (own) | model.dj_carry_seeds_n16_ps | 6.288 | 7.139 | 6.792 | max 8 ps | model, N = 16, first crossing of every coarse boundary both ways, measured table and 8 mismatch seeds, slot kicks included |
+| dj_carry_3sigma (own, pending) | model.dj_carry_ps | 12.42 | 11.34 | 12.58 | max 8 ps | model, noiseless, first crossing both ways of one boundary of each kind at N = 13 to 16, each kind at its mean plus and minus 3 sigma over 8 seeds, slot kicks included; the worst is the coarse MSB at N = 15 |
 | (printed) | model.dj_carry_n13_ps to n16 | 10.39, 10.25, 12.42, 8.638 | 9.989, 10.44, 11.34, 7.946 | 10.33, 9.92, 12.58, 7.261 | | model, dj_carry at each N |
 | dj_carry_lower_kinds (own) | model.dj_carry_lower_kinds_ps | 6.323 | 7.636 | 6.016 | max 8 ps | model, dj_carry over the 14 boundaries that do not switch the coarse MSB |
-| dj_carry_seeds (own) | model.dj_carry_seeds_n16_ps | 6.288 | 7.139 | 6.792 | max 8 ps | model, N = 16, first crossing of every coarse boundary both ways, measured table and 8 mismatch seeds, slot kicks included |
 | random_jitter | model.rj_ps | (0.4408) | 0.6171 | (0.3047) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
 | acquisition_bandwidth | model.acq_bandwidth_mhz | 22.21 | 22.08 | 22.25 | max 31 MHz | model, widest gear before tracking |
 | tracking_bandwidth | model.track_bandwidth_mhz | 21.22 | (17.39) | (26.6) | 16 to 24 MHz at tt | model, linearised tracking gear |
@@ -110,17 +112,18 @@ ff in the run above).
 
 ### CI time
 
-The clean-clone `.ci/run` of commit 6aac046 with an empty HOME took 3,265 s (54 minutes 25 seconds; 24,447 CPU s in
+The clean-clone `.ci/run` of commit 24ef750 with an empty HOME took 3,188 s (53 minutes 8 seconds; 23,682 CPU s in
 the benches) on this 8-core machine and ended SIGNOFF OPEN with exit 0. That is over the 50 minutes allowed (the aim
-is 30), and it stands in `signoff/pending` as `ci_time`. The loop bench at ff and the model benches ended last, 53
-minutes in. The run of d87a85f before the carry work took 41 minutes 41 seconds (18,799 CPU s).
+is 30), and it stands in `signoff/pending` as `ci_time`. The model benches ended last, 51.9 minutes after the benches
+began. The run of 6aac046 before it, with the same benches, took 54 minutes 25 seconds, and that of d87a85f before
+the carry work 41 minutes 41 seconds (18,799 CPU s).
 
 | bench | tt CPU s | ss CPU s | ff CPU s | ended (minutes after the benches began), tt, ss, ff |
 |---|---|---|---|---|
-| dco | 1,498 | 1,396 | 1,783 | 7.0, 16.5, 14.4 |
-| model | 1,703 | 1,546 | 2,001 | 52.6, 51.6, 52.5 |
-| loop | 4,046 | 4,707 | 5,673 | 33.9, 49.6, 53.0 |
-| logic | 94 (no corner) | | | 16.2 |
+| dco | 1,511 | 1,270 | 1,631 | 6.8, 28.5, 15.1 |
+| model | 1,823 | 1,604 | 2,088 | 48.3, 51.9, 51.1 |
+| loop | 3,740 | 4,430 | 5,500 | 32.1, 45.1, 50.2 |
+| logic | 85 (no corner) | | | 16.7 |
 
 The table with time points and the loop bench's parts, and what grew, are in the design note on CI run time.
 
@@ -128,12 +131,14 @@ The table with time points and the loop bench's parts, and what grew, are in the
 
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
-- dj_carry at three sigma of every boundary kind and N = 13 to 16: the coarse MSB's carry error of -5.5 to +9 LSB at
+- dj_carry_3sigma, dj_carry at three sigma of every boundary kind and N = 13 to 16: the coarse MSB's carry error of -5.5 to +9 LSB at
   three sigma, dithered a cnt slot at a time and with the code lines' kick, costs 13 to 22 ps at N = 13 to 15 in the
   model (design note: Coarse carry).
-- fine_carry_min and fine_carry_max at three sigma of the 8 seeds (design note: DCO fine code at the f5 carry).
+- fine_carry_min_3sigma and fine_carry_max_3sigma at three sigma of the 8 seeds, and fine_carry_min on the worst seed,
+  which failed at tt and ff once the code buffers moved after the oscillator in the decks and redrew the seeds (design
+  note: DCO fine code at the f5 carry).
 - The loop bench's step comparison and count resolution (design review F29 and F31).
-- CI time: the clean-clone run of 6aac046 took 54 minutes, over the 50.
+- CI time: the clean-clone run of 24ef750 took 53 minutes, over the 50.
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
 - The every-code sweep over 32 seeds (seed 1 recorded with the 8-fin coarse unit, worst code 1.604 degrees) and the
   crossings, whose dco decks ran before the coarse unit grew to 9 fins, with the model bench at the ss and -40 °C

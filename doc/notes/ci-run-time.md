@@ -585,3 +585,8 @@ ff. Against d87a85f the growth is:
 The clean-clone run of da5c031 before it, whose dco bench at ff stopped on its power window (design note: DCO power
 window) and whose carry seed decks at ff all stopped on the time step at 3 ps and ran again at 1.5 ps, took 52
 minutes 43 seconds.
+
+24ef750 changes only which figure each carry row judges and the pending list. Its clean-clone `.ci/run` took 53
+minutes 8 seconds (3,188 s) and ended SIGNOFF OPEN with exit 0, with the same figures. The benches ran from 15:03 to
+15:55 and took 23,682 CPU s: dco 1,511, 1,270 and 1,631; model 1,823, 1,604 and 2,088; loop 3,740, 4,430 and 5,500,
+at tt, ss and ff; logic 85. The time points of every bench were those of the run of 6aac046.

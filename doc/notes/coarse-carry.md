@@ -122,7 +122,8 @@ and measured the fourth, and the coarse MSB does not meet the 8 ps row at three 
   line settling at a slot change). The kick delays the ring in both directions, by 0.3 to 0.6 ps across the coarse MSB
   with the six-stage buffers (about 1 ps with the four-stage ones before them), so a blend that toggles the coarse
   code every slot adds a few ps of phase within a reference cycle.
-- dj_carry is judged at the larger of each kind's worst seed and its mean plus or minus 3 sigma, at N = 13 to 16.
+- dj_carry_ps takes each kind at the larger of its worst seed and its mean plus or minus 3 sigma, at N = 13 to 16,
+  judged by the row dj_carry_3sigma.
 
 ### What the three sigma errors cost
 
@@ -148,7 +149,8 @@ CI run of 6aac046 printed:
 | carry_tolerance_lsb, smallest over N | 3 (N = 14) | 3 (N = 15) | 3 (N = 14) |
 
 The worst case is the MSB at N = 15 at every corner. The lower kinds and the seeds at N = 16 hold under 8 ps, and
-gate as the rows dj_carry_lower_kinds and dj_carry_seeds.
+gate as the rows dj_carry_lower_kinds and dj_carry, which keeps its earlier definition (every boundary at N = 16
+under the seeds).
 
 ### Attempts on the MSB at three sigma
 
@@ -171,5 +173,5 @@ directions (scratch runs, not kept), before the kick was measured.
 The slot dither scales with the carry error, so the remaining means are a smaller MSB spread or a code change finer
 than a slot. Sizing the coarse legs for a third of the MSB's spread would need about nine times their gate area,
 which the ring's range and power do not carry. A carry error learned in lock does not bound a first crossing. So
-dj_carry stays in the pending list with these figures. The blend still takes every boundary without a runaway, and
+The figure at three sigma stands in the pending list with these figures, as the row dj_carry_3sigma. The blend still takes every boundary without a runaway, and
 the tolerance is printed at every N.

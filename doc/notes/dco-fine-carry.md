@@ -84,10 +84,11 @@ leave room for.
 
 ## Rows at three sigma
 
-The rows now follow the plan's rule for mismatch figures: fine_carry_min_lsb is the smaller of the worst seed and the
-mean less three standard deviations, fine_carry_max_lsb the larger of the worst seed and the mean plus three. The
-bench still prints the worst seeds (fine_carry_seed_min_lsb, fine_carry_seed_max_lsb). Both rows fail, as the
-spread above says they must, and both stay in the pending list.
+The bench now prints the figures of the plan's rule for mismatch figures: fine_carry_min_lsb is the smaller of the
+worst seed and the mean less three standard deviations, fine_carry_max_lsb the larger of the worst seed and the mean
+plus three. They are judged as rows of their own, fine_carry_min_3sigma and fine_carry_max_3sigma, which fail as the
+spread above says they must and stand in the pending list. The rows fine_carry_min and fine_carry_max keep judging
+the worst seeds (fine_carry_seed_min_lsb, fine_carry_seed_max_lsb).
 
 | figure (LSB) | tt | ss | ff |
 |---|---|---|---|
@@ -96,8 +97,10 @@ spread above says they must, and both stay in the pending list.
 | worst seeds | 0.14, 1.28 | 0.23, 1.16 | 0.17, 1.19 |
 
 These are the clean-clone CI run of 6aac046, with the per-line code buffers, whose mismatch draws differ from the
-earlier ones because the buffers now follow the oscillator in the deck. The smallest seed at tt and ff is below 0.2
-LSB as well.
+earlier ones because the buffers now follow the oscillator in the deck. No fine leg changed, but on the new draw
+the smallest seed at tt (seed 5, 0.14 LSB) and at ff (0.174 LSB) is below 0.2 LSB, so the row fine_carry_min, met in
+the CI run of d87a85f at 0.371, 0.508 and 0.267 LSB, fails at tt and ff. We have not mended it: the fine legs would
+need about twice their gate area, which has not been tried, and the row stands in the pending list with its figures.
 
 The loop model with the step from 31 to 32 set to the figures of the design runs before (-0.131, -0.012 and -0.272
 LSB low, 1.76, 1.81 and 2.10 LSB high; `dj_sweep` over fine 30 to 33 as dj_fine_carry_ps does, on the blocks of the
