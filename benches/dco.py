@@ -244,18 +244,9 @@ def carry_figures(carries):
 
 
 def kick_report(figures, vdd):
-    for name, value in dcobench.kick_components(figures).items():
-        report(f"slot_kick_{name}_ps", value * 1e12, 3)
-    report("slot_kick_ps", dcobench.largest_kick(dcobench.kick_components(figures)) * 1e12, 3)
-    report("code_line_spread_coarse_ps", figures["coarse_line_spread"] * 1e12, 3)
-    report("code_line_spread_fine_ps", figures["fine_line_spread"] * 1e12, 3)
-    report("code_buffer_quiescent_uw", vdd * figures["quiescent_a"] * 1e6, 3)
-    report("code_buffer_coarse_change_fj", figures["coarse_energy"] * 1e15, 3)
-    report("code_buffer_fine_change_fj", figures["fine_energy"] * 1e15, 3)
-    report("code_buffer_power_uw", dcobench.code_buffer_power(figures, vdd) * 1e6, 3)
-    changes = [f"{kind} " + " ".join(f"{value * 1e12:+.3f}" for value in values)
-               for kind, values in figures["changes"].items()]
-    print("kick of each change (ps): " + "  ".join(changes))
+    for name, value, digits in dcobench.kick_lines(figures, vdd):
+        report(name, value, digits)
+    print("kick of each change (ps): " + dcobench.kick_changes(figures))
 
 
 # BENCH
@@ -279,7 +270,6 @@ def bench(workers):
     latch = pool.submit(latch_run, folder / "latch", band)
     draws = pool.submit(offsets_differ, folder / "draws")
     seeds = [pool.submit(spacing_run, folder, band, coarse, seed) for seed in SEEDS]
-    kick = pool.submit(dcobench.slot_kick, folder / "kick", band, coarse, dcobench.weight_frequency(*bands[band]))
 
     report("target_band", band)
     report("target_coarse", coarse)
@@ -311,7 +301,7 @@ def bench(workers):
         report(name, value, 3)
     report("fine_carry_error_lsb", max(figure["carry_error"] for figure in found), 2)
     report("weight_monotonic", int(all(figure["monotonic"] for figure in found)))
-    kick_report(kick.result(), target.vdd)
+    # The kick deck is the model bench's (slot_kick_*, code_buffer_*); --slot-kick runs it here alone.
 
     report("dco_transistors", transistor_count(), 5)
     run_costs(folder)

@@ -91,7 +91,12 @@ LIMIT_EXTRA = 4                                 # limit-cycle run: the model's p
 WINDOW_START = 1                                # DJ window from this cycle to the end of the limit-cycle run
 ALTERNATION_CYCLES = 10                         # decisions 0 to 9 all reverse, and 8 are judged
 ALTERNATION_MARGIN = 1e-12                      # over the detector's window, hysteresis and the limit cycle
-STEP = 10e-12                                   # step run: the reference later by this
+# The step run starts with fb early on two decisions, and from STEP_CYCLE on its reference comes earlier by as much
+# as puts fb STEP_PAST late of the threshold from the early side in the model's limit cycle. The decisions turn at
+# once and turn back once the phase has come down past the threshold again. Past it by less than half of 3 ps of
+# hysteresis and by more than the threshold's spread, the step shows such a hysteresis as well as one cycle more of
+# latency, which a step of many picoseconds, deciding one sign for the whole run, cannot.
+STEP_PAST = 1.2e-12
 STEP_CYCLE = 2                                  # from this cycle, after two cycles in lock
 RECOVERY = 8                                    # cycles of the recovery after the step
 STEP_CYCLES = STEP_CYCLE + RECOVERY
@@ -722,8 +727,9 @@ def judge_run(wave, rises, zero, vdd, period, code_delay):
     """Per cycle of a transistor run from cycle 0: reference edges at the SAFF, phase errors, the decision on each
     fb edge (read on the next reference edge), the phase error at the first decision and the decision read on cycle
     0's edge, mean oscillator periods between the points where successive edges' codes reach the ring, the oscillator
-    edges counted in each reference cycle against N, and the cnt
-    edges before cycle 0."""
+    edges counted in each reference cycle against N, the mean frequency over the run's whole cycles against N times
+    the reference (one more count error when it is off by more than loop_measure.FREQUENCY_BOUND), and the cnt edges
+    before cycle 0."""
     t = wave["time"]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     if ref.size != len(rises):
@@ -741,6 +747,7 @@ def judge_run(wave, rises, zero, vdd, period, code_delay):
     # period is taken between the points where successive edges' codes arrive.
     periods = loop_measure.cycle_periods(ring, applied_marks(edges, cnt, code_delay))
     counts = loop_measure.reference_cycle_counts(ring, edges)
+    frequency_error = loop_measure.mean_frequency_error(ring, edges, N, period)
     release = release_time(wave, vdd)
     middle = edges + period / 2
     fine = numpy.interp(middle, t, word_of(wave, "fine", 6, vdd).astype(float))
@@ -748,7 +755,9 @@ def judge_run(wave, rises, zero, vdd, period, code_delay):
     locked = numpy.interp(edges, t, wave["v(locked)"]) > vdd / 2
     return {"edges": edges, "errors": errors, "decisions": decisions, "first_read": 1 if read[0] else -1,
             "first_error": first_error,
-            "periods": periods, "counts": counts, "count_errors": sum(count != N for count in counts),
+            "periods": periods, "counts": counts, "frequency_error": frequency_error,
+            "count_errors": sum(count != N for count in counts) + loop_measure.frequency_count_error(ring, edges, N,
+                                                                                                    period),
             "fine": numpy.round(fine), "coarse": numpy.round(coarse), "locked": locked,
             "cnt_before": int(numpy.count_nonzero((cnt > release) & (cnt < edges[0]))), "ring": ring,
             "release": release}

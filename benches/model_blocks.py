@@ -172,7 +172,7 @@ def target_code(bands):
 
 
 def measure_table(folder, band, coarses, carry, f_mid, name="table"):
-    """Frequency of the fine codes that a coarse carry joins (28 and 60) at each coarse code given, and of fine 31
+    """Frequency of the fine codes that a coarse carry joins (23 and 55) at each coarse code given, and of fine 31
     and 32 at the carry coarse, with the code buffer's delay from its input to its output."""
     vdd = spice.parameters()["vdd"]
     low, high = dco_model.CARRY_CODES
@@ -187,7 +187,7 @@ def measure_table(folder, band, coarses, carry, f_mid, name="table"):
     wave, starts, stop, points = simulate(codes, slots, folder, name, vectors=TAPS + ("sf5", "f5"))
     table = dict(zip(codes, slot_frequencies(wave, starts, stop, vdd, CODE_SETTLE)))
 
-    # f5 switches at every change between fine 28 and 60
+    # f5 rises once at every coarse code, between fine 23 and 55
     source = measure.crossings(wave["time"], wave["sf5"], vdd / 2, "rise")
     buffered = measure.crossings(wave["time"], wave["f5"], vdd / 2, "rise")
     delays = [buffered[buffered > edge][0] - edge for edge in source if numpy.any(buffered > edge)]
@@ -209,7 +209,7 @@ def carry_boundaries(coarse):
 
 
 def measure_carry_seed(folder, band, boundaries, f_mid, seed, steps=None):
-    """Frequencies of the two codes that each boundary's carry joins, (c, 60) and (c + 1, 28), under the mismatch of
+    """Frequencies of the two codes that each boundary's carry joins, (c, 55) and (c + 1, 23), under the mismatch of
     one seed (none for seed 0)."""
     if steps is None:
         steps = CARRY_SEED_STEPS_FF if spice.corner_name() == "ff" else CARRY_SEED_STEPS
@@ -468,7 +468,10 @@ def measure_dco(folder, pool, then=None):
     table.update({(b, 8, 32): f for b, f in bands.items()})
     slot_kick = slot_kick.result()
     points += slot_kick["points"]
+    vdd = spice.parameters()["vdd"]
     return {"target_band": band, "carry_coarse": coarse, "slot_kick": dcobench.kick_components(slot_kick),
+            "slot_kick_lines": dcobench.kick_lines(slot_kick, vdd),
+            "slot_kick_changes": dcobench.kick_changes(slot_kick),
             "table": [[*code, f] for code, f in sorted(table.items())],
             "codebuf_delay": float(numpy.mean(delays)), "carry_seeds": carry_seeds, "isf": sensitivity,
             "ring_noise": ring,

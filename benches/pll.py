@@ -15,22 +15,13 @@ from nenfold import spice  # noqa: E402
 from nenfold.model import dco as dco_model  # noqa: E402
 from nenfold.model import step, study  # noqa: E402
 from nenfold.model.figures import Figures  # noqa: E402
-from nenfold.model.loop import F_REF, Crossing, Gears  # noqa: E402
+from nenfold.model.loop import F_REF  # noqa: E402
 from nenfold.model.noise import phase_noise_dbc, timing_psd  # noqa: E402
-from nenfold.model.pi_filter import Gear  # noqa: E402
 import loop  # noqa: E402
 import model_blocks  # noqa: E402
-
-# GEARS
-# Chosen with the model at tt, ss and ff (doc/model.md, Gears). kp counts quarter LSBs. The acquisition gear and
-# the steps of the shift apply each decision one reference cycle late, which brings their crossover under 31 MHz.
-TRACKING = Gear(kp=1, ki_shift=6, ramp=9)
-ACQUISITION = Gear(kp=48, ki_shift=1, latency=1)
-ACQUISITION_CYCLES = 160
-SHIFT_CYCLES = 16                               # updates in each step of the shift to the tracking gear
-CROSSING = Crossing(first_use=2)                # the RTL's: registered on the first cnt edge, used from the second
-GEARS = Gears(ACQUISITION, TRACKING, ACQUISITION_CYCLES, SHIFT_CYCLES)
-HARD_CARRY = Gears(ACQUISITION, Gear(TRACKING.kp, TRACKING.ki_shift), ACQUISITION_CYCLES, SHIFT_CYCLES)
+import pll_loop  # noqa: E402
+from pll_settings import (ACQUISITION, ACQUISITION_CYCLES, CROSSING, FRACTIONS, GEARS, HARD_CARRY,  # noqa: E402
+                          SHIFT_CYCLES, TRACKING, note, report)
 
 # RUNS
 RATIO = 16                                      # 5 GHz
@@ -38,7 +29,6 @@ RATIOS = (13, 14, 15, 16)
 START_PHASES = (0.0, 0.37, 0.71)                # oscillator phase at its release, in periods
 SEEDS = (1, 2, 3, 4)
 DIVIDER_PHASES = (0, 5, 9, 2)
-FRACTIONS = numpy.arange(64) / 64               # holds the 1/16 grid
 CARRY_LSB = 1.5
 CARRY_CODES = (30, 31, 32)
 CARRY_FRACTIONS = numpy.arange(16) / 16
@@ -47,14 +37,6 @@ STEP_AFTER = 30                                 # and after it, as the loop benc
 STEP_MEASURED = 72                              # cycles after the step for the bench's own step figures
 CARRY_LIMIT = 7e-12                             # the plan's worst DJ with carries, under the 8 ps row
 CARRY_SIZES = numpy.arange(1.0, 10.5, 1.0)      # carry errors tried for the tolerance, LSB
-
-
-def report(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}")
-
-
-def note(text):
-    print(f"# {text}")
 
 
 # BLOCKS
@@ -81,6 +63,13 @@ def block_report(figures, raw):
     for other in range(8):
         report(f"f_band{other}_ghz", dco.frequency(other, 8, 32) / 1e9, 5)
     report("code_delay_ps", figures.code_delay * 1e12, 3)
+    note("slot_kick_*: delay of ck0 at a slot change, measured on the oscillator deck of the model bench, that the "
+         "model adds at every carry slot change and every change between fine 31 and 32, the largest of them "
+         "(slot_kick_ps), the spread of the code lines that change and the code buffers' power with the coarse and "
+         "fine lines changing at every count-clock slot at 5 GHz (code_buffer_power_uw)")
+    for name, value, digits in raw["dco"]["slot_kick_lines"]:
+        report(name, value, digits)
+    note(f"kick of each change (ps): {raw['dco']['slot_kick_changes']}")
     detector = raw["saff"]
     note(f"saff_*: detector in the loop's setup at a {detector['tmax'] * 1e12:g} ps maximum step, the loop decks' own")
     report("saff_flip_from_early_ps", detector["flip_from_early"] * 1e12, 3)
@@ -170,11 +159,6 @@ def coarse_carry_report(figures, source):
     for (boundary_case, error), (kind_case, _, side_case, _) in zip(cases, labels):
         bound = "low" if error <= seeded[:, boundary_case].mean() else "high"
         report(f"carry_error_kind{kind_case}_{bound}_lsb", error, 3)
-    kicks = figures.slot_kick
-    note("slot_kick_*: delay of ck0 at a slot change, measured on the oscillator deck of the model bench, that the "
-         "model adds at every carry slot change and every change between fine 31 and 32")
-    for key, value in kicks.items():
-        report(f"slot_kick_{key}_ps", value * 1e12, 3)
     note(f"dj_carry_ps: model, noiseless, peak-to-peak TIE in lock through a first crossing, up and down, of the "
          f"boundary of each kind that the seeds measured ({', '.join(str(b) for b in boundaries)}), at N = 13 to 16, "
          f"the oscillator drifting {study.CARRY_RATE * 1024:g}/1024 LSB a cycle, carries blended over 2^"
@@ -371,7 +355,6 @@ def main():
     arguments = parser.parse_args()
     bench = arguments.bench
     if bench == "loop":
-        import pll_loop
         return pll_loop.run_bench(arguments.lock, arguments.fit, arguments.tmax or loop.TMAX,
                              tuple(arguments.only or pll_loop.RUNS))
     folder = spice.run_folder("model")

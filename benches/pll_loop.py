@@ -20,7 +20,7 @@ from nenfold.model.figures import Figures
 from nenfold.model.loop import State
 import loop
 import model_blocks
-import pll
+import pll_settings as settings
 
 GRID = study.GRID
 ENTRY_TOLERANCE = 0.3e-12                       # the model's trace counts as in its limit cycle within this
@@ -32,11 +32,11 @@ START_APPLIED = 0
 
 
 def report(name, value, digits=4):
-    pll.report(name, value, digits)
+    settings.report(name, value, digits)
 
 
 def note(text):
-    pll.note(text)
+    settings.note(text)
 
 
 def ps(value):
@@ -58,6 +58,15 @@ def loop_figures(table, alignment, raw, corner, vdd):
     entry = raw["divider"]["16"]
     divider = Divider(16, entry["fb_delay"], entry["cnt_edges"])
     return Figures(table, alignment["code_delay"], raw["saff"], {16: divider}, None, corner, vdd)
+
+
+def fit_table(fit, period, lock):
+    """The comparison model's oscillator: the fit's fine LSB about the loop deck's lock code at this reference
+    period, so that the deck only places the start."""
+    band, coarse, fine = lock
+    whole = int(math.floor(fine))
+    codes = range(max(whole - 8, 0), min(whole + 9, 63) + 1)
+    return LocalTable(band, coarse, {code: loop.N / period + (code - fine) * fit["lsb_hz"] for code in codes})
 
 
 def cnt_after_fb(raw):
@@ -84,11 +93,11 @@ def grid_period(table, lock):
     return period, move, table.lock_code(loop.N / period)
 
 
-def model_run(figures, state, period, cycles, offsets=(), drift=None):
+def model_run(figures, state, period, cycles, offsets=(), drift=None, gears=settings.GEARS):
     """The model from a state that edge 0 finds, on the reference pattern of offsets, with the ring's drift after
     its release where one is given."""
-    entered = study.edge_state(figures, loop.N, pll.GEARS, pll.CROSSING, state, period, drift)
-    return study.run_from(figures, loop.N, pll.GEARS, pll.CROSSING, entered, period, cycles, offsets=offsets,
+    entered = study.edge_state(figures, loop.N, gears, settings.CROSSING, state, period, drift)
+    return study.run_from(figures, loop.N, gears, settings.CROSSING, entered, period, cycles, offsets=offsets,
                           drift=drift)
 
 
@@ -141,7 +150,15 @@ def plans(trace, entry, pattern, threshold, alternation):
             "alternation": {"cycle": widest, "cycles": loop.ALTERNATION_CYCLES,
                             "offsets": [sign * alternation for sign in signs]},
             "step": {"cycle": widest, "cycles": loop.STEP_CYCLES,
-                     "offsets": [loop.STEP if k >= loop.STEP_CYCLE else 0.0 for k in range(loop.STEP_CYCLES + 1)]}}
+                     "offsets": [0.0] * (loop.STEP_CYCLES + 1)}}
+
+
+def place_step(figures, state, period, plan, threshold):
+    """The step plan with its reference step (negative: earlier) from STEP_CYCLE on: as much as puts fb STEP_PAST late
+    of the threshold from the early side on that cycle, in the model from the run's planned state."""
+    held = model_run(figures, state, period, loop.STEP_CYCLE + 1, plan["offsets"][:loop.STEP_CYCLE + 1])
+    step = float(held.phase_errors[loop.STEP_CYCLE] - threshold["from_early"] - loop.STEP_PAST)
+    return dict(plan, offsets=[step if k >= loop.STEP_CYCLE else 0.0 for k in range(plan["cycles"] + 1)])
 
 
 def planned_state(trace, plan):
@@ -231,12 +248,25 @@ def threshold_line(name, run, threshold):
 
 
 def step_figures(run, trace):
-    """Lock point and recovered phase of the transistor run and the model, and model_error_pct."""
+    """Lock point, recovered phase and reversals after the step of the transistor run and the model, and
+    model_error_pct over the whole recovery. The figure is refused unless the transistors' phase passes back through
+    the lock point and their decisions turn back after the step, because a one-sign slew cannot show latency, offset
+    or hysteresis."""
     found = {}
-    for name, errors in (("transistor", run["errors"]), ("model", trace.phase_errors)):
-        found[name] = step.recovery(errors[:loop.STEP_CYCLES + 1], loop.STEP_CYCLE, loop.RECOVERY)
-    found["error_pct"] = step.recovery_error_pct(trace.phase_errors[:loop.STEP_CYCLES + 1],
-                                                 run["errors"][:loop.STEP_CYCLES + 1], loop.STEP_CYCLE, loop.RECOVERY)
+    span = loop.STEP_CYCLES + 1
+    runs = (("transistor", run["errors"][:span], run["decisions"][:loop.STEP_CYCLES]),
+            ("model", trace.phase_errors[:span], fb_decisions(trace)[:loop.STEP_CYCLES]))
+    for name, errors, decisions in runs:
+        found[name] = step.recovery(errors, loop.STEP_CYCLE, loop.RECOVERY)
+        found[name]["passes_back"] = step.passes_back(errors, loop.STEP_CYCLE)
+        found[name]["return_cycle"] = step.return_cycle(decisions, loop.STEP_CYCLE)
+    if not found["transistor"]["passes_back"] or found["transistor"]["return_cycle"] is None:
+        raise ValueError("the transistors' phase does not pass back through the lock point with a decision that "
+                         "turns back after the step")
+    ends = [found[name]["return_cycle"] for name in ("transistor", "model") if found[name]["return_cycle"]]
+    found["end"] = min(min(ends), loop.STEP_CYCLES)
+    found["error_pct"] = step.response_error_pct(trace.phase_errors[:span], run["errors"][:span], loop.STEP_CYCLE,
+                                                 found["end"])
     return found
 
 
@@ -295,16 +325,18 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=Non
     # LOCK CODE
     if saved_lock:
         fit, alignment = pickle.loads(saved_lock.read_bytes())
-        note(f"fit and alignment read from {saved_lock}, not run")
+        settings.design_source = f"fit and alignment read from {saved_lock}"
+        note(f"fit and alignment read from {saved_lock}, not run; no figure of this run is a sign-off figure")
     else:
         if "fit" in attempt:
             fit = attempt["fit"]
             note(f"fit of the first attempt, run {base / 'fit'}")
         elif saved_fit:
             fit = pickle.loads(saved_fit.read_bytes())
-            note(f"fit read from {saved_fit}, not run")
+            settings.design_source = f"fit read from {saved_fit}"
+            note(f"fit read from {saved_fit}, not run; no figure of this run is a sign-off figure")
         else:
-            fit = loop.fit_oscillator(base / "fit", pll.TRACKING)
+            fit = loop.fit_oscillator(base / "fit", settings.TRACKING)
         attempt["fit"] = fit
         (base / "fit.pkl").write_bytes(pickle.dumps(fit))
         alignment = loop.align(base / "align", fit, vdd, step)
@@ -354,8 +386,9 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=Non
     # PERIOD AND THE MODEL'S LIMIT CYCLE
     period, move, run_lock = grid_period(table, lock)
     figures = loop_figures(table, alignment, raw, corner, vdd)
+    comparison = loop_figures(fit_table(fit, period, run_lock), alignment, raw, corner, vdd)
     fraction = run_lock[2] - math.floor(run_lock[2])
-    trace, pattern, entry, exact = study.limit_cycle_states(figures, loop.N, pll.GEARS, pll.CROSSING, period,
+    trace, pattern, entry, exact = study.limit_cycle_states(figures, loop.N, settings.GEARS, settings.CROSSING, period,
                                                             threshold["offset"], ENTRY_TOLERANCE)
     alternation = alternation_amplitude(trace, entry, threshold)
     planned = plans(trace, entry, pattern, threshold, alternation)
@@ -374,13 +407,14 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=Non
     # The step moves the ring's frequency by more than the proportional term, so the runs take the step at which the
     # alignment ran through, even when it had to run again at a smaller one.
     states = {name: planned_state(trace, plan) for name, plan in planned.items()}
+    planned["step"] = place_step(figures, states["step"], period, planned["step"], threshold)
     step_used = alignment["cost"]["tmax_ps"] * 1e-12
     futures = {name: pool.submit(transistor_run, base / name, name, alignment, table, states[name], planned[name],
                                  period, vdd, step_used) for name in only}
 
     # MODEL'S WORST DJ OVER THE FRACTION
     scaled_figures = figures.with_dco(table.scaled(loop.F_TARGET / (loop.N / period)))
-    sweep = study.dj_sweep(scaled_figures, loop.N, pll.GEARS, pll.CROSSING, pll.FRACTIONS, None, loop.PERIOD)
+    sweep = study.dj_sweep(scaled_figures, loop.N, settings.GEARS, settings.CROSSING, settings.FRACTIONS, None, loop.PERIOD)
     worst = int(numpy.argmax(sweep))
     try:
         runs = {name: future.result() for name, future in futures.items()}
@@ -416,8 +450,8 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=Non
         # The ring in the run still carries what remains of its settling after the release, read on the alignment
         # run, so the model from the run's state carries it too.
         drift = loop.drift_from(profile, run["edges"][0] - plan["offsets"][0] - run["release"])
-        models[name] = model_run(figures, measured_state(run, state.band, state.coarse), period, plan["cycles"] + 1,
-                                 plan["offsets"], drift)
+        models[name] = model_run(comparison, measured_state(run, state.band, state.coarse), period,
+                                 plan["cycles"] + 1, plan["offsets"], drift)
         note(f"{name} run: every block on transistors, nenfold_logic co-simulated, {plan['cycles']} cycles from the "
              f"model's limit cycle at its cycle {plan['cycle']}: integral {run['integral'] / 256:.4f}, accumulator "
              f"{state.accumulator} at cycle 0 (preset {run['accumulator']}, {run['planned_count']} cnt edges planned, "
@@ -457,23 +491,28 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=Non
         report("model_window_dj_ps", found["model_dj"] * 1e12, 4)
         report("model_window_drift_ps_per_cycle", found["model_drift"] * 1e12, 4)
         report("model_window_reversals", found["model_reversals"])
-        note(f"model_dj_worst_ps: the model's noiseless DJ over {len(pll.FRACTIONS)} lock-code fractions on the loop "
+        note(f"model_dj_worst_ps: the model's noiseless DJ over {len(settings.FRACTIONS)} lock-code fractions on the loop "
              f"deck's figures. The transistors run at fraction {fraction:.4f}, the nearest point of the 1/16 grid, "
              f"because a reference period moved by at most {loop.MAX_PERIOD_MOVE * 100:.4f} percent shifts the lock "
              f"code by about 1/32 LSB and cannot reach the worst fraction")
-        report("model_dj_run_fraction_ps", study.dj_sweep(scaled_figures, loop.N, pll.GEARS, pll.CROSSING,
+        report("model_dj_run_fraction_ps", study.dj_sweep(scaled_figures, loop.N, settings.GEARS, settings.CROSSING,
                                                           [fraction])[0] * 1e12, 4)
         report("model_dj_worst_ps", sweep[worst] * 1e12, 4)
-        report("model_dj_worst_fraction", float(pll.FRACTIONS[worst]), 4)
+        report("model_dj_worst_fraction", float(settings.FRACTIONS[worst]), 4)
         note(f"power_mw: IP supply over the DJ window of the limit-cycle run, logic excluded")
         report("power_mw", found["power"] * 1e3, 4)
 
     # STEP RESPONSE
     if "step" in runs:
-        note(f"model_error_pct: the reference {loop.STEP * 1e12:.0f} ps later from cycle {loop.STEP_CYCLE} of the step "
-             f"run (run {base / 'step'}), the phase error about the lock point (the mean over cycles 0 to "
-             f"{loop.STEP_CYCLE - 1}), the phase recovered {loop.RECOVERY} cycles after the step, transistors against "
-             f"the model from the same state on the same reference")
+        step_ps = planned["step"]["offsets"][loop.STEP_CYCLE] * 1e12
+        note(f"model_error_pct: the reference {-step_ps:.3f} ps earlier from cycle {loop.STEP_CYCLE} of the "
+             f"step run (run {base / 'step'}), the phase error about the lock point (the mean over cycles 0 to "
+             f"{loop.STEP_CYCLE - 1}) at every cycle from the step to the cycle after the first decision that turns "
+             f"back (the earlier of the two), largest difference of the model from the transistors in percent of the "
+             f"transistors' largest excursion from their lock point over those cycles; the model from the run's "
+             f"measured state on the same "
+             f"reference, with the fit's fine LSB ({fit['lsb_hz'] / 1e6:.3f} MHz, run {base / 'fit'}) about the loop "
+             f"deck's lock code")
         try:
             found = step_figures(runs["step"], models["step"])
         except ValueError as error:
@@ -482,6 +521,11 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=Non
             for name in ("transistor", "model"):
                 report(f"{name}_lock_point_ps", found[name]["lock_point"] * 1e12, 4)
                 report(f"{name}_recovered_ps", found[name]["recovered"] * 1e12, 4)
+                report(f"{name}_passes_back", int(found[name]["passes_back"]))
+                if found[name]["return_cycle"] is not None:
+                    report(f"{name}_return_cycle", found[name]["return_cycle"])
+            report("step_ps", step_ps, 4)
+            report("model_error_end_cycle", found["end"])
             report("model_error_pct", found["error_pct"], 4)
         numpy.savetxt(base / "step_response.txt",
                       numpy.column_stack([runs["step"]["errors"][:loop.STEP_CYCLES + 1] * 1e12,
@@ -490,10 +534,13 @@ def main(saved_lock=None, saved_fit=None, tmax=loop.TMAX, only=RUNS, attempt=Non
 
     # COUNTS AND CORRECTIONS
     note("count_errors: reference cycles of every transistor run whose oscillator edges (t1, the window moved half a "
-         "period off them) differ from N; wrong_corrections: reversals of every run, given only with "
-         f"{loop_measure.MIN_REVERSALS} or more of both signs")
+         "period off them) differ from N, and each run whose mean oscillator frequency over its whole reference "
+         f"cycles is more than {loop_measure.FREQUENCY_BOUND * 100:g} percent off N times the reference; "
+         f"wrong_corrections: reversals of every run, given only with {loop_measure.MIN_REVERSALS} or more of both "
+         "signs")
     for name, run in runs.items():
         judged, wrong, _ = loop_measure.pooled_reversals([(run["decisions"], run["periods"])])
+        report(f"{name}_frequency_error_ppm", run["frequency_error"] * 1e6, 4)
         report(f"{name}_reversals", judged)
         report(f"{name}_count_errors", run["count_errors"])
     report("count_errors", sum(run["count_errors"] for run in runs.values()))

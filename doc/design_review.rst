@@ -385,7 +385,7 @@ Review of the carry blend
 
 The carry blend, the count-clock crossing and the code lines were reviewed against the plan's pi_filter and code
 buffer rows with the loop model at every ratio. F26 to F33 come from that reading. F29 and F31 concern the loop
-bench's own measurements and are still open.
+bench's own measurements.
 
 .. list-table::
    :header-rows: 1
@@ -430,25 +430,35 @@ bench's own measurements and are still open.
      - ``tests/logic/crossing_sta.py`` (Yosys and OpenSTA at the slow library with a 5 percent derate, in
        doc/logic.md), model rows with first_use 2 at tt, ss and ff, loop bench at every corner.
    * - F29
-     - model_error_pct compares a one-sign slew on the loop deck's own gain.
+     - model_error_pct compared a one-sign slew on the loop deck's own gain.
      - serious
-     - Not yet mended.
-     - Open (``model_agreement_step`` in ``signoff/pending``).
+     - The step run moves the reference earlier by as much as puts fb 1.2 ps past the threshold (1.39 to 1.52 ps),
+       so the decisions turn at once and turn back inside the run. model_error_pct is the largest difference of the
+       recovery up to that turn, in percent of the transistors' largest excursion, against a model with the
+       oscillator fit's LSB about the deck's lock code. The model's start drift at tt and ss is read on the
+       alignment run and is its largest error (design note: Step run that the model can fail).
+     - ``tests/test_loop_bench.py`` (one more cycle of latency 60 to 80 percent, 3 ps of hysteresis 80 to 134
+       percent, the unchanged model 0); ``tests/test_model_step.py``; loop bench ``model_error_pct`` at tt, ss and
+       ff.
    * - F30
      - Blend slots switched code lines of very unequal load through equal buffers, and no deck toggled a coarse
        boundary.
      - serious
      - Each coarse and fine line has a six-inverter buffer scaled to its own gate load, so the lines settle together
-       with edges of 1.5 to 3.7 ps, which halved the kick. A kick deck in the dco bench alternates (7, 55) with (8, 23) and fine 31 with 32 through the
-       code buffers with 20 ps edges, and the model adds the measured kick at every such slot change (design
-       note: Code line settling at a slot change).
-     - dco bench ``slot_kick_ps`` at tt, ss and ff; ``tests/test_slot_kick.py``; model bench
-       ``slot_kick_*_ps`` and ``dj_carry_ps`` with the kick.
+       with edges of 1.5 to 3.7 ps, which halved the kick. A kick deck in the model bench alternates (7, 55) with
+       (8, 23) and fine 31 with 32 through the code buffers with 20 ps edges, and the model adds the measured kick
+       at every such slot change (design note: Code line settling at a slot change). The dco bench ran the same deck
+       until the CI time was cut, and runs it alone with ``--slot-kick``.
+     - model bench ``slot_kick_ps`` and ``slot_kick_*_ps`` at tt, ss and ff; ``tests/test_slot_kick.py``;
+       ``dj_carry_ps`` with the kick.
    * - F31
-     - count_errors is blind at the runs' lengths.
+     - count_errors was blind at the runs' lengths.
      - serious
-     - Not yet mended.
-     - Open (``count_errors_resolution`` in ``signoff/pending``).
+     - Each run also counts an error when its oscillator's mean frequency over its whole reference cycles, from its
+       first and last edges inside them, is more than 0.1 percent off N times the reference. A locked run moves by
+       under 0.03 percent over ten cycles (design note: Count errors below one edge).
+     - ``tests/test_loop_measure.py`` (a ring 0.4 percent fast or slow over 10 cycles counts an error, a limit
+       cycle with the step does not); loop bench ``count_errors`` at tt, ss and ff.
    * - F32
      - The oscillator fit accepted lock codes that the tracking gear carries from at once.
      - medium

@@ -404,6 +404,27 @@ def code_buffer_power(figures, vdd, frequency=TARGET):
     return vdd * figures["quiescent_a"] + (figures["coarse_energy"] + figures["fine_energy"]) * slots
 
 
+def kick_lines(figures, vdd):
+    """The kick deck's printed figures as (name, value, significant digits): the kick of each change direction and
+    the largest in ps, the spread of the lines that change in ps, and the code buffers' current and energy."""
+    components = kick_components(figures)
+    lines = [(f"slot_kick_{name}_ps", value * 1e12, 3) for name, value in components.items()]
+    lines += [("slot_kick_ps", largest_kick(components) * 1e12, 3),
+              ("code_line_spread_coarse_ps", figures["coarse_line_spread"] * 1e12, 3),
+              ("code_line_spread_fine_ps", figures["fine_line_spread"] * 1e12, 3),
+              ("code_buffer_quiescent_uw", vdd * figures["quiescent_a"] * 1e6, 3),
+              ("code_buffer_coarse_change_fj", figures["coarse_energy"] * 1e15, 3),
+              ("code_buffer_fine_change_fj", figures["fine_energy"] * 1e15, 3),
+              ("code_buffer_power_uw", code_buffer_power(figures, vdd) * 1e6, 3)]
+    return [(name, float(value), digits) for name, value, digits in lines]
+
+
+def kick_changes(figures):
+    """The kick of each change in the deck, by kind, in ps, as one line."""
+    return "  ".join(f"{kind} " + " ".join(f"{value * 1e12:+.3f}" for value in values)
+                     for kind, values in figures["changes"].items())
+
+
 def slot_kick(folder, band, coarse, frequency, steps=STEPS):
     """The kick deck at the current corner: figures as kick_figures, with the run's time points."""
     codes, slots = kick_plan(band, coarse, frequency)

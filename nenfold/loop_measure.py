@@ -1,5 +1,7 @@
 """Loop measurements: phase error per reference cycle, corrections and supply power."""
 
+import math
+
 import numpy
 
 
@@ -237,6 +239,36 @@ def cycle_count_errors(oscillator_edges, reference_edges, expected):
     if isinstance(expected, bool) or not isinstance(expected, (int, numpy.integer)) or expected < 1:
         raise ValueError(f"expected must be a positive integer, got {expected!r}")
     return sum(count != expected for count in reference_cycle_counts(oscillator_edges, reference_edges))
+
+
+# MEAN FREQUENCY OVER WHOLE CYCLES
+# In lock the oscillator's edges wander against the reference by no more than the limit cycle's swing and a step, a
+# few picoseconds, so over ten reference cycles (32 ns) its mean frequency is within 0.03 percent of N times the
+# reference's. A ring 0.4 percent off drifts by 128 ps over the same cycles yet can keep every cycle's count at N.
+FREQUENCY_BOUND = 1e-3
+
+
+def mean_frequency_error(oscillator_edges, reference_edges, ratio, period):
+    """Relative error of the oscillator's mean frequency against ratio / period, from its first and last edges between
+    the first and the last reference edge (a run of whole reference cycles)."""
+    oscillator = _edges(oscillator_edges, "oscillator_edges")
+    reference = _edges(reference_edges, "reference_edges")
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, numpy.integer)) or ratio < 1:
+        raise ValueError(f"ratio must be a positive integer, got {ratio!r}")
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise ValueError(f"period must be a positive time, got {period!r}")
+    if reference.size < 2:
+        raise ValueError("need two reference edges for a whole cycle")
+    inside = oscillator[(oscillator >= reference[0]) & (oscillator <= reference[-1])]
+    if inside.size < 2 or oscillator[0] > reference[0] or oscillator[-1] < reference[-1]:
+        raise ValueError("the oscillator edges do not cover the reference cycles")
+    mean_period = (inside[-1] - inside[0]) / (inside.size - 1)
+    return float(period / ratio / mean_period - 1)
+
+
+def frequency_count_error(oscillator_edges, reference_edges, ratio, period, bound=FREQUENCY_BOUND):
+    """1 when the mean frequency over the run's whole reference cycles is off by more than bound, else 0."""
+    return int(abs(mean_frequency_error(oscillator_edges, reference_edges, ratio, period)) > bound)
 
 
 # CORRECTIONS POOLED OVER RUNS

@@ -429,7 +429,7 @@ def test_plans_start_every_run_after_two_decisions_of_fb_early():
     assert planned["limit"]["cycles"] == pattern + loop.LIMIT_EXTRA
     assert pll_loop.first_reversal(trace, planned["limit"]["cycle"]) == 2
     assert planned["alternation"]["offsets"][:3] == [-4e-12, 4e-12, -4e-12]
-    assert planned["step"]["offsets"][loop.STEP_CYCLE - 1:loop.STEP_CYCLE + 1] == [0.0, loop.STEP]
+    assert planned["step"]["offsets"] == [0.0] * (loop.STEP_CYCLES + 1)
 
 
 def test_plans_refuse_a_limit_cycle_above_the_threshold():
@@ -616,3 +616,57 @@ def test_a_cycle_without_two_cnt_edges_after_it_fails():
     with pytest.raises(loop.BenchError):
         loop.applied_marks(numpy.array([1.0e-9]), numpy.array([]), 63e-12)
 
+
+
+# STEP RUN AGAINST THE MODEL
+
+def step_responses(**changes):
+    """The step run's reference pattern from the bench's planned state in a synthetic limit cycle, on the bench's
+    gears: the unchanged model, and one with the change (latency or hysteresis)."""
+    import copy
+    import dataclasses
+    import pll_loop
+    import pll_settings
+    from nenfold.model import figures as model_figures
+    from nenfold.model.loop import Gears
+    figures, _ = study.at_fraction(model_figures.synthetic(lsb=0.00055), 16, 0.5625)
+    trace, pattern, entry, _ = study.limit_cycle_states(figures, 16, pll_settings.GEARS, pll_settings.CROSSING,
+                                                        PERIOD, 0.0, 0.3e-12)
+    threshold = pll_loop.detector(flat(0.0))
+    planned = pll_loop.plans(trace, entry, pattern, threshold, 4e-12)["step"]
+    state = pll_loop.planned_state(trace, planned)
+    planned = pll_loop.place_step(figures, state, PERIOD, planned, threshold)
+    gears, other = pll_settings.GEARS, figures
+    if "latency" in changes:
+        tracking = dataclasses.replace(gears.tracking, latency=changes["latency"])
+        gears = Gears(gears.acquisition, tracking, gears.acquisition_cycles, gears.shift_cycles)
+    if "hysteresis" in changes:
+        other = copy.copy(figures)
+        other.saff = dict(figures.saff, hysteresis=changes["hysteresis"])
+    span = loop.STEP_CYCLES + 1
+    base = pll_loop.model_run(figures, state, PERIOD, planned["cycles"] + 1, planned["offsets"])
+    changed = pll_loop.model_run(other, state, PERIOD, planned["cycles"] + 1, planned["offsets"], gears=gears)
+    return base.phase_errors[:span], changed.phase_errors[:span], base, planned["offsets"][loop.STEP_CYCLE]
+
+
+def test_step_run_passes_back_through_the_lock_point_with_reversals():
+    import pll_loop
+    from nenfold.model import step
+    errors, _, trace, size = step_responses()
+    assert size < 0
+    assert errors[loop.STEP_CYCLE] == pytest.approx(loop.STEP_PAST, abs=1e-16)
+    assert step.passes_back(errors, loop.STEP_CYCLE)
+    decisions = pll_loop.fb_decisions(trace)[loop.STEP_CYCLE - 1:loop.STEP_CYCLES]
+    assert numpy.count_nonzero(decisions[1:] != decisions[:-1]) >= 2
+
+
+@pytest.mark.parametrize("change", [{"latency": 1}, {"hysteresis": 3e-12}])
+def test_model_error_sees_one_more_cycle_of_latency_or_hysteresis(change):
+    from nenfold.model import step
+    import pll_loop
+    base, changed, trace, size = step_responses(**change)
+    end = step.return_cycle(pll_loop.fb_decisions(trace)[:loop.STEP_CYCLES], loop.STEP_CYCLE)
+    assert end is not None and end <= loop.STEP_CYCLES
+    assert step.response_error_pct(changed, base, loop.STEP_CYCLE, end) > 20
+    assert step.response_error_pct(base, changed, loop.STEP_CYCLE, end) > 20
+    assert step.response_error_pct(base, base, loop.STEP_CYCLE, end) == 0

@@ -346,3 +346,62 @@ def test_settled_lock_needs_flag_bound_and_both_signs():
 def test_settled_lock_refuses_a_short_record():
     with pytest.raises(ValueError):
         loop_measure.settled_lock([1] * 10, [0.0] * 10, [1, -1] * 5, 8e-12)
+
+
+# MEAN FREQUENCY OVER WHOLE CYCLES
+
+def test_ring_fast_by_0_4_percent_over_ten_cycles_counts_an_error():
+    # The per-cycle count can miss it over ten cycles (the ring gains 0.64 edges); the mean frequency cannot.
+    reference = 5e-9 + numpy.arange(11) * PERIOD
+    for phase in (0.0, 0.3, 0.6, 0.9):
+        fast = ring(16 * 1.004 / PERIOD, 0.0, reference[-1] + 1e-9, phase)
+        assert loop_measure.mean_frequency_error(fast, reference, 16, PERIOD) == pytest.approx(0.004, abs=1e-6)
+        assert loop_measure.frequency_count_error(fast, reference, 16, PERIOD) == 1
+        slow = ring(16 / 1.004 / PERIOD, 0.0, reference[-1] + 1e-9, phase)
+        assert loop_measure.mean_frequency_error(slow, reference, 16, PERIOD) == pytest.approx(-0.004 / 1.004,
+                                                                                                 abs=1e-6)
+        assert loop_measure.frequency_count_error(slow, reference, 16, PERIOD) == 1
+
+
+def locked_edges(reference, excursion):
+    """Ring edges at N times the reference, their phase moved by excursion(time) seconds."""
+    nominal = ring(16 / PERIOD, 0.0, reference[-1] + 1e-9, 0.4)
+    return nominal + numpy.array([excursion(moment) for moment in nominal])
+
+
+def test_limit_cycle_and_step_count_no_frequency_error():
+    # A limit cycle of 1.4 ps peak to peak, then a 1.6 ps step taken up at 0.5 ps a cycle.
+    reference = 5e-9 + numpy.arange(11) * PERIOD
+
+    def excursion(moment):
+        cycle = (moment - reference[0]) / PERIOD
+        swing = 0.7e-12 * (1 - 4 * abs((cycle / 6) % 1 - 0.5))
+        taken = min(max(cycle - 2, 0) * 0.5e-12, 1.6e-12)
+        return swing + taken
+
+    edges = locked_edges(reference, excursion)
+    assert abs(loop_measure.mean_frequency_error(edges, reference, 16, PERIOD)) < 1e-4
+    assert loop_measure.frequency_count_error(edges, reference, 16, PERIOD) == 0
+    assert loop_measure.cycle_count_errors(edges, reference, 16) == 0
+
+
+def test_frequency_error_is_twice_for_twice_the_offset():
+    reference = 5e-9 + numpy.arange(11) * PERIOD
+    one = loop_measure.mean_frequency_error(ring(16 * 1.002 / PERIOD, 0.0, reference[-1] + 1e-9), reference, 16,
+                                            PERIOD)
+    two = loop_measure.mean_frequency_error(ring(16 * 1.004 / PERIOD, 0.0, reference[-1] + 1e-9), reference, 16,
+                                            PERIOD)
+    assert two == pytest.approx(2 * one, rel=1e-3) and one > 0
+
+
+@pytest.mark.parametrize("oscillator, reference, ratio, period", [
+    (numpy.arange(100) * 2e-10, [3e-9], 16, PERIOD),                   # no whole cycle
+    (numpy.arange(100) * 2e-10 + 4e-9, [3e-9, 6e-9], 16, PERIOD),       # edges start after the first cycle
+    (numpy.arange(10) * 2e-10, [1e-9, 4e-9], 16, PERIOD),               # edges end before the last cycle
+    ([1e-9, numpy.nan, 2e-9], [1e-9, 2e-9], 16, PERIOD),                # not a number
+    (numpy.arange(100) * 2e-10, [3e-9, 6e-9], 0, PERIOD),               # no ratio
+    (numpy.arange(100) * 2e-10, [3e-9, 6e-9], 16, -PERIOD),             # no period
+])
+def test_frequency_error_refuses_bad_input(oscillator, reference, ratio, period):
+    with pytest.raises(ValueError):
+        loop_measure.mean_frequency_error(oscillator, reference, ratio, period)

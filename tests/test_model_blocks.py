@@ -113,11 +113,16 @@ def test_band_deck_starts_first_and_four_runs_at_most(tmp_path, monkeypatch):
     monkeypatch.setattr(model_blocks, "measure_carry_seed",
                         lambda folder, band, boundaries, f_mid, seed: deck(f"seed{seed}", 0.01, ([[seed]], 1))())
     kicks = {"coarse_to_new": 1e-12, "coarse_to_old": 2e-12, "fine_up": 3e-13, "fine_down": -1e-13}
-    monkeypatch.setattr(model_blocks.dcobench, "slot_kick", deck("slot_kick", 0.01, {**kicks, "points": 1}))
+    deck_figures = {**kicks, "coarse_line_spread": 3e-12, "fine_line_spread": 7e-12, "quiescent_a": 1e-6,
+                    "coarse_energy": 2e-13, "fine_energy": 5e-14, "changes": {"coarse": [1e-12], "fine": [3e-13]},
+                    "points": 1}
+    monkeypatch.setattr(model_blocks.dcobench, "slot_kick", deck("slot_kick", 0.01, deck_figures))
     found = model_blocks.measure_blocks(tmp_path)
     assert set(started[:4]) == {"bands", "saff", "n13", "n14"}
     assert started.index("table_low") > started.index("n16")
     assert most[0] == model_blocks.WORKERS
     assert sorted(found["divider"]) == ["13", "14", "15", "16"] and found["dco_points"] == 22
     assert found["dco"]["slot_kick"] == kicks
+    lines = {name: value for name, value, _ in found["dco"]["slot_kick_lines"]}
+    assert lines["slot_kick_ps"] == pytest.approx(2.0) and lines["code_line_spread_fine_ps"] == pytest.approx(7.0)
     assert [entry["seed"] for entry in found["dco"]["carry_seeds"]] == list(model_blocks.CARRY_SEEDS)

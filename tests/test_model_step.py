@@ -103,3 +103,61 @@ def test_recovery_away_from_the_lock_point_fails():
 def test_recovery_refuses_bad_input(errors, step_cycle, cycles):
     with pytest.raises(ValueError):
         step.recovery(errors, step_cycle, cycles)
+
+
+# RECOVERY THROUGH THE LOCK POINT
+
+def through(lock, jump=1.6, rate=-0.5, cycles=11, step_cycle=2):
+    """Phase errors at lock until step_cycle, then a jump made up at rate ps a cycle, through the lock point."""
+    return stepped(lock, rate, cycles, step_cycle, jump)
+
+
+def test_response_error_of_a_known_offset():
+    # The reference jumps 1.6 ps and comes back at 0.5 ps a cycle, so its largest excursion is 1.6 ps; 0.16 ps more at
+    # one cycle is 10 percent, whatever the lock points.
+    reference = through(-1.0)
+    model = reference.copy()
+    model[2:] += numpy.array([0.0, 0.05, 0.16, 0.1, 0.0, -0.08, 0.0, 0.0, 0.0]) * PS
+    assert step.response_error_pct(model, reference, 2, 8) == pytest.approx(10.0)
+    assert step.response_error_pct(through(-3.0), through(2.0), 2, 8) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_response_error_is_relative_to_the_reference_in_both_orders():
+    # Differences of 0 to 1.6 ps: 100 percent of the small step's excursion, 50 of the large one's.
+    small, large = through(0.0, jump=1.6), through(0.0, jump=3.2, rate=-1.0)
+    assert step.response_error_pct(large, small, 2, 8) == pytest.approx(100.0)
+    assert step.response_error_pct(small, large, 2, 8) == pytest.approx(50.0)
+
+
+def test_response_error_takes_the_cycles_up_to_end_only():
+    reference = through(0.0)
+    model = reference.copy()
+    model[9:] += 0.38 * PS
+    assert step.response_error_pct(model, reference, 2, 8) == 0.0
+    # Over cycles 2 to 9 the reference reaches 1.9 ps from its lock point, at cycle 9.
+    assert step.response_error_pct(model, reference, 2, 9) == pytest.approx(20.0)
+
+
+def test_return_cycle_follows_the_first_turn_after_the_step():
+    decisions = numpy.array([-1, -1, 1, 1, 1, 1, -1, -1, 1, 1])
+    assert step.return_cycle(decisions, 2) == 7
+    assert step.return_cycle(numpy.array([-1, -1, 1, 1, 1, 1]), 2) is None
+    assert step.return_cycle(numpy.array([1, 1, -1, -1, 1]), 2) == 5
+
+
+def test_passes_back_needs_the_sign_to_turn():
+    assert step.passes_back(through(0.0), 2)
+    assert not step.passes_back(through(0.0, rate=-0.1), 2)
+    assert not step.passes_back(through(0.0, rate=0.5), 2)
+
+
+@pytest.mark.parametrize("model, reference, end", [
+    (through(0.0)[:10], through(0.0), 8),                               # unequal lengths
+    (through(0.0), through(0.0, jump=0.0, rate=0.0), 8),                # a reference that does not move
+    (through(0.0), through(0.0), 3),                                    # window of one cycle
+    (through(0.0), through(0.0), 11),                                   # past the trace
+    (numpy.array([0.0, numpy.nan] * 5 + [0.0]), through(0.0), 8),       # not a number
+])
+def test_response_error_refuses_bad_input(model, reference, end):
+    with pytest.raises(ValueError):
+        step.response_error_pct(model, reference, 2, end)

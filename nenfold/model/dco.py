@@ -20,7 +20,7 @@ class DcoTable:
     """Frequency of every (band, coarse, fine) code, interpolated from the measured codes.
 
     The band near 5 GHz has two fine codes measured at every coarse code, one at or below 31 and one at or above 32
-    (fine 0 and 63, or the codes 28 and 60 that a carry joins), and fine 31 and 32 at one coarse code, which gives
+    (fine 0 and 63, or the codes 23 and 55 that a carry joins), and fine 31 and 32 at one coarse code, which gives
     the step across the fine carry as a share of the mean fine LSB. At every other coarse code the carry takes the
     same share, and the other fine codes lie on two lines of equal slope either side of it, through the measured
     codes. Every other band has only its search code (coarse 8, fine 32) measured, and takes the shape of the
@@ -130,8 +130,8 @@ class DcoTable:
     # COARSE CARRY
 
     def carry_errors(self):
-        """For each boundary from coarse c to c + 1 of the measured band, the frequency step of a carry, from fine 60
-        of c to fine 28 of c + 1, in fine LSBs of c: the coarse step less the 32 LSBs that the carry takes from the
+        """For each boundary from coarse c to c + 1 of the measured band, the frequency step of a carry, from fine 55
+        of c to fine 23 of c + 1, in fine LSBs of c: the coarse step less the 32 LSBs that the carry takes from the
         integral."""
         low, high = CARRY_CODES
         row = self.grid[self.band]
@@ -202,14 +202,14 @@ class LocalTable(DcoTable):
 
 def seed_carry_errors(table, boundaries):
     """Carry error of every boundary under one mismatch seed. boundaries holds, for one boundary of each kind,
-    [c, f(c, 60), f(c + 1, 28)] measured under the seed. Each boundary takes the table's own error plus the seed's
+    [c, f(c, 55), f(c + 1, 23)] measured under the seed. Each boundary takes the table's own error plus the seed's
     departure from the table at the measured boundary of its kind, so the mismatch of the coarse bits that a carry
     changes follows the carry."""
     nominal = table.carry_errors()
     departures = {}
     for entry in boundaries:
         if len(entry) != 3:
-            raise ValueError(f"boundary {entry!r} is not [coarse, f(c, 60), f(c + 1, 28)]")
+            raise ValueError(f"boundary {entry!r} is not [coarse, f(c, 55), f(c + 1, 23)]")
         coarse = integer("boundary", entry[0], 0, COARSE_CODES - 2)
         high, low = (number("frequency", value, positive=True) for value in entry[1:])
         kind = boundary_kind(coarse)

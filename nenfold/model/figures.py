@@ -13,10 +13,11 @@ SAFF_KEYS = ("offset", "hysteresis", "window", "clk_q", "retime_clk_q")
 
 # DETECTOR-SIDE NOISE ESTIMATE
 # Stages of each path, with the measured delay shared evenly among them. fb: divbuf (2), the first cell's modulus
-# path to fb (3) and fbbuf (2). ref: refbuf (3), each about half of ref's measured edge. Delivered clock: tapbuf
-# (1) and the phase buffer (3), each taken as slow as tapbuf.
-FB_STAGES = 7
-REF_STAGES = 3
+# path to fb's rising edge (4) and fbbuf (2). ref: refbuf (2) and the SAFF's input split from d to the pair gates
+# (2), each about half of ref's measured edge. Delivered clock: tapbuf (1) and the phase buffer (3), each taken as
+# slow as tapbuf.
+FB_STAGES = 8
+REF_STAGES = 4
 CLOCK_STAGES = 4
 STAGE_LOAD = 1e-15
 OVERDRIVE = 0.25                                # at 0.7 V, scaled with the supply

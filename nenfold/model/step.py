@@ -97,3 +97,50 @@ def recovery_error_pct(model, reference, step_cycle, cycles):
     ours = recovery(model, step_cycle, cycles)["recovered"]
     theirs = recovery(reference, step_cycle, cycles)["recovered"]
     return 100 * abs(ours - theirs) / abs(theirs)
+
+
+
+def return_cycle(decisions, step_cycle):
+    """The cycle after the first decision past the step's own that turns back (decisions[k] is the decision on the fb
+    edge of cycle k), which is the last cycle whose phase error that turn has not moved yet. None when no decision
+    turns back."""
+    decisions = series("decisions", decisions, 2)
+    if isinstance(step_cycle, bool) or not isinstance(step_cycle, (int, numpy.integer)) or step_cycle < 1:
+        raise ValueError(f"step_cycle must be an integer of 1 or more, got {step_cycle!r}")
+    turns = numpy.flatnonzero(decisions[step_cycle + 1:] != decisions[step_cycle:-1])
+    return None if turns.size == 0 else int(step_cycle + 1 + turns[0] + 1)
+
+
+def passes_back(errors, step_cycle):
+    """Whether the response about the lock point changes sign after the step's cycle, that is whether the phase comes
+    back through the lock point within the trace."""
+    response = recovery_response(errors, step_cycle)
+    signs = numpy.sign(response)
+    return bool(signs[0] != 0 and numpy.any(signs[1:] == -signs[0]))
+
+
+def recovery_response(errors, step_cycle):
+    """The phase error from the step's cycle on, less the lock point (the mean of the cycles before the step)."""
+    errors = series("errors", errors, 3)
+    if isinstance(step_cycle, bool) or not isinstance(step_cycle, (int, numpy.integer)) or \
+            not 1 <= step_cycle <= errors.size - 2:
+        raise ValueError(f"step_cycle must be an integer from 1 to {errors.size - 2}, got {step_cycle!r}")
+    return errors[step_cycle:] - float(numpy.mean(errors[:step_cycle]))
+
+
+def response_error_pct(model, reference, step_cycle, end):
+    """Largest difference of two step responses, each about its own lock point, over the cycles from the step's to
+    end, in percent of the reference's largest excursion from its lock point over those cycles."""
+    model = series("model errors", model, 3)
+    reference = series("reference errors", reference, 3)
+    if model.size != reference.size:
+        raise ValueError(f"{model.size} model cycles against {reference.size} reference cycles")
+    if isinstance(end, bool) or not isinstance(end, (int, numpy.integer)) or not step_cycle + 2 <= end < model.size:
+        raise ValueError(f"end must be a cycle from {step_cycle + 2} to {model.size - 1}, got {end!r}")
+    count = end - step_cycle + 1
+    ours = recovery_response(model, step_cycle)[:count]
+    theirs = recovery_response(reference, step_cycle)[:count]
+    excursion = float(numpy.max(numpy.abs(theirs)))
+    if excursion == 0:
+        raise ValueError("the reference does not move after the step")
+    return float(100 * numpy.max(numpy.abs(ours - theirs)) / excursion)

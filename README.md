@@ -96,9 +96,13 @@ deck's own figures and on the detector measured in the loop's own setup (design 
 lock; Detector threshold in the loop's setup). Cycle 0 of each run waits until the ring's period lies within 100 ppm
 of its settled value after the release. The limit-cycle run lasts the model's pattern and four cycles and gives
 dj_pp_ps and the power, the alternation run moves the reference earlier and later on alternate cycles so that every
-decision reverses, and the step run moves the reference 10 ps later at its cycle 2 and gives model_error_pct from
-the phase recovered 8 cycles after the step, against the model run from the same state. Every run counts the
-oscillator edges in each reference cycle against N, and the runs' reversals are pooled for wrong_corrections. The
+decision reverses, and the step run moves the reference earlier at its cycle 2 by as much as puts fb 1.2 ps past
+the detector's threshold, so that the decisions turn at once and turn back inside the run. model_error_pct is the
+largest difference of that recovery from the model's, run from the same state with the oscillator fit's fine LSB,
+in percent of the transistors' largest excursion (design note: Step run that the model can fail). Every run counts the
+oscillator edges in each reference cycle against N and counts one error more when its mean frequency over its whole
+reference cycles is more than 0.1 percent off N times the reference (design note: Count errors below one edge), and
+the runs' reversals are pooled for wrong_corrections. The
 settling run has a behavioural oscillator and divider on the loop deck's lock code and the transistor front end and
 detector, and starts 16 fine LSBs below lock with fb 150 ps late, outside the lock detector's span. The decks run at
 2.5 ps at tt and ss and at 1.6 ps at ff, where ngspice stops on the time step at larger steps (design note: Loop

@@ -295,15 +295,30 @@ which is what a gain set by the gear's own limit cycle gives, and the cold start
   every reference cycle. The step first crosses zero by cycle 28 and settles by cycle 24 after it at every corner
   and grid fraction (Results), so the transistor run needs 30 cycles after the step, `pll.STEP_AFTER`.
 - `study.dj_grid(figures, ratio, gears)` returns the worst fraction on the 1/16 grid and the DJ at each grid fraction.
-- `nenfold.model.step.model_error_pct(model, reference, period, step)` compares two step responses.
+- `nenfold.model.step.model_error_pct(model, reference, period, step)` compares two step responses by time to zero,
+  settling time and peak to peak. The model bench's own step figures use it.
 
-model_error_pct is the largest of three relative differences, each taken against the reference (transistor) figure,
-with both traces starting at the step's cycle and cut to the shorter:
+The loop bench's step run compares the model with the transistors over the recovery from a small step
+(`benches/pll_loop.py`, `step_figures`). The run starts in the model's limit cycle with fb early on two decisions,
+and from cycle 2 its reference comes earlier by as much as puts fb 1.2 ps late of the threshold from the early side
+(`loop.STEP_PAST`), 1.39 to 1.52 ps at the three corners. The decisions turn at once, and turn back once the phase
+has come down past the threshold again, about six cycles later. The step is kept under half of 3 ps of hysteresis
+past the threshold, so a detector with that much hysteresis would not turn at the step at all. The comparison model
+is run from the transistor run's measured state on the same reference, with the fine LSB of the oscillator fit
+about the loop deck's lock code, so the deck only places the start.
 
-- time to first zero crossing, interpolated linearly between reference cycles;
-- settling time, from the step to the first cycle from which every later phase error lies within a quarter of the
-  step's size from zero (4 ps for a 16 ps step); a trace still outside at its last cycle fails;
-- peak-to-peak phase error over the trace.
+- `step.recovery_response(errors, step_cycle)` is the phase error from the step's cycle on, less the lock point (the
+  mean phase error of the cycles before the step).
+- `step.return_cycle(decisions, step_cycle)` is the cycle after the first decision past the step's own that turns
+  back. Up to that cycle the turn has not yet moved the phase, so the decisions before it are fixed by the step.
+- `step.response_error_pct(model, reference, step_cycle, end)` is the largest difference of the two responses over
+  the cycles from the step to `end`, in percent of the reference's largest excursion from its lock point over the
+  same cycles. The bench takes `end` as the earlier return cycle of the two traces.
+
+The figure is refused unless the transistors' phase passes back through their lock point and a decision turns back
+inside the run. On the synthetic figures of `tests/test_loop_bench.py` one more cycle of latency in the tracking
+gear reads 60 to 80 percent against the unchanged model, in either order, and 3 ps of hysteresis 80 to 134 percent.
+The unchanged model reads 0 against itself.
 
 ## Results
 
