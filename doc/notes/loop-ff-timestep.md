@@ -139,3 +139,60 @@ which fits a Newton iteration that diverges from the last accepted point at a fa
 own last iterate; it does not fit a tolerance or a conditioning problem, since none of those options moved it. The
 cause inside ngspice or the compiled model was not found. The ff decks keep 1.6 ps, which costs the loop bench at ff
 about 1,500 CPU s and 9 minutes of its longest path against 2.5 ps (design note: CI run time).
+
+## Loads at the fast nodes
+
+We looked for a fast node that lacks the capacitance it would have in layout. Every internal node of the SAFF,
+refbuf, fbbuf, cmpbuf and retime flop carries its estimated wire load, and ref_in, ref and fb carry theirs in the
+decks. No device in the project or in the kit's cell netlist has junction areas, and the kit's model cards have no
+junction parameters, so a junction area brings in only BSIM-CMG's default capacitances. The kit's own extraction gives
+a diffusion shared by two stacked devices about 0.5 aF (DFFHQNx1), so stack nodes without a capacitor match the kit.
+Three kinds of net carry no capacitor at all, none of them on the detector path:
+
+- the four inner stages of every code buffer
+- the series nodes of the ring's and the divider's stacks
+- the phase-error detector's decision (phdet_dec), which the loop decks and the detector's decks leave without the
+  logic input and 1 fF of wire that the phase generator's bench gives it
+
+Each trial ran a deck of the clean-clone CI run of 24ef750 at ff (run folder build/signoff/nenfold/spec/loop/ff/loop
+of that clone) through the slot pool, cut to end past its first stop, with the change made in a copy of the cell
+netlist, the header or the deck. The scratch folders are /work/scratch/h3/runs/NAME and are not kept.
+
+| deck as run | stop at 2.5 ps | stop at 2.2 ps |
+|---|---|---|
+| align | 0.86675 ns, cause unrecorded | ran its 11.35 ns |
+| codes (alignment) | 0.86675 ns | |
+| step | 0.86675 ns | 2.3655 ns, cause unrecorded |
+| limit, alternation | 0.86675 ns | 2.3655 ns |
+| detector coarse, early1, early2 | 0.7834 ns, trouble with t1 | 0.8152 ns, xrefdrive.n_m0_d (coarse, early1) |
+| detector late1 | 2.383 ns, trouble with ref | 0.8452 ns, xrefdrive.n_m0_d |
+| detector placement | ran its 3.6 ns | |
+
+| change | decks and step | stop |
+|---|---|---|
+| 0.15 fF on each inner stage of every code buffer | align, 2.5 ps | 0.86675 ns |
+| 1 fF on phdet_dec | align, 2.5 ps | 1.546 ns |
+| junction areas on every device of the five detector cells (nfin × 27 nm by 27 nm, perimeter 2 × (nfin × 27 nm + 27 nm)) | align, step at 2.5 ps | 0.86875 ns in both |
+| the same | coarse, late1 at 2.5 ps | 0.7834 ns, 2.383 ns |
+| the same | step at 2.2 ps | ran 15 ns |
+| wire loads of the five detector cells doubled | align, step, coarse at 2.5 ps | 1.633, 1.378, 0.7834 ns |
+| wire loads of every other cell of the netlist doubled | align, coarse at 2.5 ps | 0.874, 0.426 ns |
+| wirescale 1.2 | align, step at 2.5 ps | 8.13, 1.11 ns |
+| wirescale 2 | align, step, coarse, late1 at 2.5 ps, step at 2.2 ps | none (11.35 ns, 15 ns, both ramps, 3.5 ns) |
+| input limiting of the XSPICE bridges off (convstep and convabsstep 100) | align, coarse at 2.5 ps, step at 2.2 ps | unchanged |
+
+The stop does not sit at a node that lacks a load. At the coarse ramp's stop at 2.2 ps the reference driver's input
+and output had been steady for 15 ps, yet the stop names its nmos drain. What moved there were fb, the SAFF's input
+split, the divider's second cell and the comparator's tail. That deck accepts 815.24 ps. Cut to end at 815.5, 816.3
+and 817.0 ps, it takes those steps (0.26 to 1.76 ps) on the first try. Cut to end at 817.4 ps or later, its 2.16 or
+2.2 ps step fails, and so does every retry down to 2.75e-24 s, though each is far shorter than the steps that went
+through. The alignment deck at 2.5 ps does the same from 866.75 ps, where a 1.75 ps step goes through and a 2 ps
+step fails with every retry after it. ngspice retries a rejected step from the last iterate of the failed Newton
+iteration rather than from the accepted solution, and the compiled BSIM-CMG evaluates there with no limiting, so one
+diverged step cannot be recovered. The circuit only decides where a step of about 2 ps first diverges, and the fast
+edges at ff and -40 °C put such a point within the first few nanoseconds of every deck.
+
+No load is missing on the detector path, and no physical load we could add there took a deck past its stops at
+2.5 ps. Added capacitance moves the stops like any other change. Only doubling every wire load of the deck let the
+decks run at 2.5 ps, and that slows every edge much as a shorter step does, so it is no estimate of layout. The ff
+decks keep 1.6 ps. The unloaded code-buffer stages and phdet_dec are faults of their own at any step.
