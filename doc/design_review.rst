@@ -472,6 +472,9 @@ bench's own measurements.
        mended, so the 3-sigma figures stand as rows of their own (``fine_carry_min_3sigma``, ``fine_carry_max_3sigma``)
        in the pending list with the model's DJ at the 3-sigma steps. ``fine_carry_max`` keeps gating the worst seed.
        ``fine_carry_min`` on the worst seed failed at tt and ff once the code buffers moved after the oscillator in
-       the decks and redrew every seed's mismatch (0.14 and 0.174 LSB), and stands in the pending list unmended.
+       the decks and redrew every seed's mismatch (0.14 and 0.174 LSB). Legs with a low-Vt switch, wider inputs
+       and longer tails meet all four rows in the dco bench at every corner, but raise the fine LSB at the loop's
+       lock code, so they are not in the netlist yet and the rows stay in the pending list (design note: DCO fine
+       code at the f5 carry, Mending the worst seed).
      - dco bench ``fine_carry_min_lsb`` and ``fine_carry_max_lsb`` at tt, ss and ff beside the worst seeds;
        ``tests/test_dcobench.py``.

@@ -64,13 +64,13 @@ the loop's limit cycle and the carry figures moved. Power at ss and ff is printe
 | fine_carry_min_3sigma (own, pending) | dco.fine_carry_min_lsb | -0.188 | -0.0662 | -0.0828 | min 0.2 LSB | schematic, dco bench, worse of the worst seed and mean less 3 sigma of 8 seeds |
 | fine_carry_max (own) | dco.fine_carry_seed_max_lsb | 1.28 | 1.16 | 1.19 | max 1.5 LSB | schematic, dco bench, worst of 8 seeds |
 | fine_carry_max_3sigma (own, pending) | dco.fine_carry_max_lsb | 1.85 | 1.66 | 1.7 | max 1.5 LSB | schematic, dco bench, worse of the worst seed and mean plus 3 sigma of 8 seeds |
-| (printed) | dco.slot_kick_ps | 0.555 | 0.618 | 0.42 | | schematic, dco bench, largest ck0 delay a slot change, (7, 55) with (8, 23) and fine 31 with 32 through the code buffers |
+| (printed) | model.slot_kick_ps | 0.571 | | | | schematic, model bench's kick deck, largest ck0 delay a slot change, (7, 55) with (8, 23) and fine 31 with 32 through the code buffers |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, 64 acquisition cycles, held over the last 32 of 334 cycles |
-| lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | oscillator edges a reference cycle against N, three transistor runs |
+| lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | oscillator edges a reference cycle against N, and each run's mean frequency over its whole cycles within 0.1 percent of N times the reference, three transistor runs |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | max 0, 8 reversals needed | 12, 15 and 12 reversals pooled over the three transistor runs, each cycle's period taken where its edge's codes reach the ring |
 | limit_cycle_dj | loop.dj_pp_ps | 1.594 | 1.87 | 1.722 | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more (10, 24 and 10 cycles) |
 | power | loop.power_mw | 7.916 | (5.45) | (12.67) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
-| model_agreement | loop.model_error_pct | 2.536 | 6.127 | 1.535 | max 20 % | step run against the model from the same state |
+| model_agreement | loop.model_error_pct | 2.536 | 6.127 | 1.535 | max 20 % | step run, reference 1.4 to 1.5 ps earlier, largest difference of the recovery up to the decision that turns back, in percent of the transistors' excursion, against the model from the same state with the fit's LSB |
 | cold_start_lock | model.lock_time_us | 2.55 | 2.55 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
 | dj_carry (own) | model.dj_carry_seeds_n16_ps | 6.288 | 7.139 | 6.792 | max 8 ps | model, N = 16, first crossing of every coarse boundary both ways, measured table and 8 mismatch seeds, slot kicks included |
 | dj_carry_3sigma (own, pending) | model.dj_carry_ps | 12.42 | 11.34 | 12.58 | max 8 ps | model, noiseless, first crossing both ways of one boundary of each kind at N = 13 to 16, each kind at its mean plus and minus 3 sigma over 8 seeds, slot kicks included; the worst is the coarse MSB at N = 15 |

@@ -107,3 +107,116 @@ LSB low, 1.76, 1.81 and 2.10 LSB high; `dj_sweep` over fine 30 to 33 as dj_fine_
 model bench's design runs after fc40b5c, scratch script not kept) gave 2.6, 10.0 and 2.7 ps at the low figures and
 5.4, 6.3 and 6.1 ps at the high ones, at tt, ss and ff. We did not look further into why
 the step near zero at ss costs the most.
+
+## Mending the worst seed
+
+On the new draw the step from 31 to 32 scattered more than the 8 seeds of the CI run showed. The same seed decks
+with the 4-stacks gave 0.171 and 1.465 LSB among seeds 9 to 16, and a sigma of 0.42 LSB over seeds 1 to 16 at tt.
+So the row fine_carry_min could not be mended by a trim of the mean alone, and we went after the spread.
+
+### Where the spread comes from
+
+The seed decks can keep the draws of one group of devices and scale the others to zero, because ngspice draws
+every agauss in the deck's order whatever its factor, so each device keeps its own offset. At tt on seeds 1 to 8
+(band 5, coarse 4, the 4-stacks) the step moved about its nominal 0.797 LSB by:
+
+| draws kept | rms departure (LSB) |
+|---|---|
+| inputs of the fine legs (gates on main and lead) | 0.33 |
+| switches and tails of the fine legs | 0.20 |
+| every other device of the node and the other cells | 0.03 |
+| all | 0.32 |
+
+The three parts add up to the whole within 0.1 LSB on every seed. DC operating points of single legs tell why both
+ends of the stack count. With every gate on, the switch at the output runs saturated and carries most of the
+sensitivity (1.1 to 1.8 per volt of offset in relative current, against 0.2 to 0.6 for the others). While the input's
+gate crosses the middle of the supply, the input carries it (about 5 per volt). Every leg from f1 up has the same
+structure, so each leg's share of the variance follows its units, about half in f5 and a quarter in f4. Area on
+f5 alone cannot narrow the step, and the tail, where area costs the ring nothing, carries under a tenth of it.
+
+### Legs tried
+
+Each candidate below changed every leg from f1 up in the same way (f2 to f5 scaled by their fins) and f0 in its
+own tail, and ran as the bench's target deck and seed decks at band 5, coarse 4 at tt (scratch decks of
+`benches/dco.py` with a copy of the leaves, not kept). A new device count redraws every seed, so each row is a
+draw of its own.
+
+| legs (f1) | fine LSB (%) | coarse step (LSB) | f at coarse 4 (GHz) | nominal step (LSB) | seeds 1 to 8 (LSB) | sigma (LSB) |
+|---|---|---|---|---|---|---|
+| 4-stacks before: lvt switch, 1-fin input, 2 tails | 0.0485 | 31.7 | 4.875 | 0.797 | 0.14 to 1.29 | 0.34 |
+| lvt switch, 2-fin input, 3 tails | 0.0480 | 32.1 | 4.769 | 0.883 | 0.55 to 1.31 | 0.28 |
+| lvt switch, 3-fin input, 4 tails | 0.0477 | 32.5 | 4.651 | 0.611 | 0.32 to 0.91 | 0.20 |
+| slvt switch, 2-fin input, 3 tails | 0.0521 | 29.6 | 4.770 | 0.921 | 0.75 to 1.40 | 0.23 |
+| slvt switch, 2-fin input, 3 nFET and 4 pFET tails | 0.0490 | 31.7 | 4.752 | 0.877 | 0.51 to 1.39 | 0.29 |
+| slvt switch, 3-fin input, 4 tails | 0.0509 | 30.5 | 4.650 | 0.709 | 0.55 to 0.99 | 0.16 |
+| slvt switch, 3-fin input, 4 nFET and 5 pFET tails | 0.0489 | 31.9 | 4.637 | 0.652 | 0.60 to 0.80 | 0.06 |
+
+A wider input alone narrowed the step by less than the DC figures promised, because the lvt switch kept its share.
+A low-Vt switch runs with more overdrive, so the same 25 mV offset moves its current less, and its gate load on the
+code line stays as it was (the code buffers and their table did not change). It also made the legs about 7 percent
+stronger, which would have taken a coarse step down to about 30 fine LSBs. One more tail device puts the LSB back
+(with 2-fin inputs a fourth nFET took off about 10 percent and a fourth pFET about 6, with 3-fin inputs a fifth
+pFET about 4), and the last row keeps the fine LSB within 1 percent of the 4-stacks'. On seeds 9 to 16 that row gave 0.51 to 0.84 LSB (sigma 0.10), so over 16 seeds sigma
+is 0.08 LSB against 0.42 before. The DC operating points predicted a third of the variance, and the ring gave a
+twentieth, so the ring weights the switch's and the input's offsets more than a DC bias does. We did not look into
+that further.
+
+We kept the last row. f0 has the same switch and input with tails of 10 nFETs and 12 pFETs, half of f1 in DC at
+every corner. The rail-side tail nFET of f5 has 17 fins, which moved the nominal step at coarse 4 from 0.652 to
+0.862 LSB (a 17-fin pFET alone gave 0.715, both 0.920). We centred it near 0.85 LSB, the middle of the rows' 0.2 to
+1.5 LSB, rather than at 1 LSB, which would leave less room above. The oscillator has 1,333 transistors (1,053
+before) and a seed deck costs about 10 percent more CPU time. The heavier input loads the ring nodes, which run
+about 5 percent slower.
+
+### Results
+
+`CORNER=c python3 benches/dco.py` at tt, ss and ff on the working tree after commit b3fdb6d, outside CI (run folders
+build/runs/c/dco), against the clean-clone CI run of 24ef750:
+
+| figure | tt | ss | ff | before (tt, ss, ff) |
+|---|---|---|---|---|
+| f_low_ghz (max 4.0) | 1.923 | 1.15 | 3.225 | 1.977, 1.179, 3.335 |
+| f_high_ghz (min 5.0) | 8.068 | 5.351 | 11.69 | 8.462, 5.613, 12.27 |
+| band_overlap_pct (min 25) | 46.2 | 43.1 | 52.4 | 45, 41.6, 50.8 |
+| spacing_error_deg (max 4) | 3.36 | 3.41 | 3.21 | 2.7, 2.55, 2.5 |
+| latch_start_ok | 1 | 1 | 1 | 1, 1, 1 |
+| fine_carry_seed_min_lsb (min 0.2) | 0.685 | 0.544 | 0.861 | 0.14, 0.232, 0.174 |
+| fine_carry_seed_max_lsb (max 1.5) | 0.933 | 0.729 | 1.16 | 1.28, 1.16, 1.19 |
+| fine_carry_min_lsb, 3 sigma (min 0.2) | 0.595 | 0.447 | 0.684 | -0.188, -0.066, -0.083 |
+| fine_carry_max_lsb, 3 sigma (max 1.5) | 1.04 | 0.849 | 1.24 | 1.85, 1.66, 1.70 |
+| fine_carry_step_lsb, no mismatch | 0.751 | 0.591 | 0.896 | |
+| fine_carry_error_lsb | 0.041 | 0.1 | 0.21 | |
+| target band, coarse | 5, 7 | 7, 13 | 2, 7 | |
+| dco_power_mw | 7.68 | 5.22 | 12.2 | |
+| cpu_s, time points | 1,693, 53,106 | 1,614, 53,071 | 2,061, 57,436 | |
+
+Every row of the dco bench holds, and fine_carry_min and both three-sigma rows are met at every corner. The nominal
+step moves from 0.59 to 0.90 LSB over the corners, so the centring at tt leaves ss nearer the lower limit. The
+largest standard error at ff is seed 8's (0.21 LSB on a step of 0.93), and seed 3 at ff ran from the reset state at
+1 ps after its operating point and then its first time point failed, as did seed 1 at ss (its operating point).
+
+The spacing error rose on the new draw, not with the legs. Over seeds 1 to 16 at band 5, coarse 4 at tt the worst
+interval of each seed averaged 1.68 degrees with the 4-stacks and 1.69 with these legs, and the mean plus three
+sigma over the 16 seeds was 3.49 and 3.33 degrees. The CI run's 8 seeds happened to read low.
+
+### Not taken yet
+
+The legs above change the oscillator at the loop's lock code as well. The model bench at tt on them
+(`CORNER=tt python3 benches/pll.py model` on a copy of the tree at b3fdb6d with these legs, run folder
+build/runs/tt/model of /work/scratch/lead/tree2, not kept) locked at band 5, coarse 7, fine 16.9, where the fine LSB
+is 0.0598 percent against 0.0509 percent at the lock code of the CI run of 24ef750 (band 5, coarse 5). The loop
+gain rises with it:
+
+| figure | these legs, tt | CI run of 24ef750, tt | limit |
+|---|---|---|---|
+| track_bandwidth_mhz | 24.0 | 21.2 | 16 to 24 MHz at tt |
+| dj_carry_lower_kinds_ps | 7.89 | 6.32 | max 8 ps |
+| dj_carry_seeds_n16_ps | 6.89 | 6.29 | max 8 ps |
+| dj_carry_ps (three sigma) | 9.66 | 12.42 | max 8 ps |
+| dj_worst_ps | 3.17 | 2.60 | the plan's 7 ps |
+| carry_tolerance_lsb | 2 | 3 | |
+
+The tracking bandwidth sits on its limit and dj_carry_lower_kinds within 0.11 ps of its own, both at tt alone, with
+ss and ff not run. So the legs are not in the netlist yet, and fine_carry_min stays in the pending list with the
+figures of the CI run. What remains is to bring the fine LSB at the loop's lock code back to its earlier size, not
+only at coarse 4, and then to run the model and loop benches at every corner on the legs.
