@@ -47,11 +47,12 @@ co-simulated in ngspice, and the figures are held to the specification by `signo
 Every transistor figure below comes from the schematic (hand-written netlists with estimated wire loads, no layout).
 The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
 schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
-clone of commit 24ef750 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), which ended SIGNOFF
-OPEN: every failing item stands in `signoff/pending`. Since the run of d87a85f before it the code buffers are sized
-per line, the count clock uses the codes of a reference edge from its second edge, and the carry blend is weighted
-by slot length (design notes: Coarse carry; Code line settling at a slot change), so the oscillator's mismatch draws,
-the loop's limit cycle and the carry figures moved. Power at ss and ff is printed for reference, and the row holds at tt.
+clone of commit a844731 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), which ended SIGNOFF
+OPEN: every failing item stands in `signoff/pending`. Since the clean-clone run of 24ef750 the step run and
+model_error_pct are new (design note: Step run that the model can fail), count_errors also judges each run's mean
+frequency (design note: Count errors below one edge), the kick deck runs in the model bench alone, and the detector
+path's noise estimate counts its stages as built. Every other figure is the same as in that run. Power at ss and ff
+is printed for reference, and the row holds at tt.
 
 | row | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|---|
@@ -64,21 +65,21 @@ the loop's limit cycle and the carry figures moved. Power at ss and ff is printe
 | fine_carry_min_3sigma (own, pending) | dco.fine_carry_min_lsb | -0.188 | -0.0662 | -0.0828 | min 0.2 LSB | schematic, dco bench, worse of the worst seed and mean less 3 sigma of 8 seeds |
 | fine_carry_max (own) | dco.fine_carry_seed_max_lsb | 1.28 | 1.16 | 1.19 | max 1.5 LSB | schematic, dco bench, worst of 8 seeds |
 | fine_carry_max_3sigma (own, pending) | dco.fine_carry_max_lsb | 1.85 | 1.66 | 1.7 | max 1.5 LSB | schematic, dco bench, worse of the worst seed and mean plus 3 sigma of 8 seeds |
-| (printed) | model.slot_kick_ps | 0.571 | | | | schematic, model bench's kick deck, largest ck0 delay a slot change, (7, 55) with (8, 23) and fine 31 with 32 through the code buffers |
+| (printed) | model.slot_kick_ps | 0.571 | 0.6 | 0.435 | | schematic, model bench's kick deck, largest ck0 delay a slot change, (7, 55) with (8, 23) and fine 31 with 32 through the code buffers |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | min 1 | settling run from 16 LSB and 150 ps off, 64 acquisition cycles, held over the last 32 of 334 cycles |
 | lock_count | loop.count_errors | 0 | 0 | 0 | max 0 | oscillator edges a reference cycle against N, and each run's mean frequency over its whole cycles within 0.1 percent of N times the reference, three transistor runs |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | max 0, 8 reversals needed | 12, 15 and 12 reversals pooled over the three transistor runs, each cycle's period taken where its edge's codes reach the ring |
 | limit_cycle_dj | loop.dj_pp_ps | 1.594 | 1.87 | 1.722 | max 8 ps | limit-cycle run started in the model's limit cycle, one whole pattern or more (10, 24 and 10 cycles) |
 | power | loop.power_mw | 7.916 | (5.45) | (12.67) | max 30 mW at tt | limit-cycle run, IP supply, logic excluded |
-| model_agreement | loop.model_error_pct | 2.536 | 6.127 | 1.535 | max 20 % | step run, reference 1.4 to 1.5 ps earlier, largest difference of the recovery up to the decision that turns back, in percent of the transistors' excursion, against the model from the same state with the fit's LSB |
+| model_agreement | loop.model_error_pct | 15.64 | 13.09 | 4.271 | max 20 % | step run, reference 1.4 to 1.5 ps earlier, largest difference of the recovery up to the decision that turns back, in percent of the transistors' excursion, against the model from the same state with the fit's LSB |
 | cold_start_lock | model.lock_time_us | 2.55 | 2.55 | 2.768 | max 4.0 us | model, worst of N = 13 to 16, 3 start phases, 4 seeds |
 | dj_carry (own) | model.dj_carry_seeds_n16_ps | 6.288 | 7.139 | 6.792 | max 8 ps | model, N = 16, first crossing of every coarse boundary both ways, measured table and 8 mismatch seeds, slot kicks included |
 | dj_carry_3sigma (own, pending) | model.dj_carry_ps | 12.42 | 11.34 | 12.58 | max 8 ps | model, noiseless, first crossing both ways of one boundary of each kind at N = 13 to 16, each kind at its mean plus and minus 3 sigma over 8 seeds, slot kicks included; the worst is the coarse MSB at N = 15 |
 | (printed) | model.dj_carry_n13_ps to n16 | 10.39, 10.25, 12.42, 8.638 | 9.989, 10.44, 11.34, 7.946 | 10.33, 9.92, 12.58, 7.261 | | model, dj_carry at each N |
 | dj_carry_lower_kinds (own) | model.dj_carry_lower_kinds_ps | 6.323 | 7.636 | 6.016 | max 8 ps | model, dj_carry over the 14 boundaries that do not switch the coarse MSB |
-| random_jitter | model.rj_ps | (0.4408) | 0.6171 | (0.3047) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
-| acquisition_bandwidth | model.acq_bandwidth_mhz | 22.21 | 22.08 | 22.25 | max 31 MHz | model, widest gear before tracking |
-| tracking_bandwidth | model.track_bandwidth_mhz | 21.22 | (17.39) | (26.6) | 16 to 24 MHz at tt | model, linearised tracking gear |
+| random_jitter | model.rj_ps | (0.4447) | 0.6194 | (0.311) | max 5.0 ps at ss (stretch 3.5) | model, estimate from simulated sensitivities and device noise |
+| acquisition_bandwidth | model.acq_bandwidth_mhz | 22.21 | 22.05 | 22.21 | max 31 MHz | model, widest gear before tracking |
+| tracking_bandwidth | model.track_bandwidth_mhz | 21.08 | (16.78) | (26.76) | 16 to 24 MHz at tt | model, linearised tracking gear |
 | (printed) | model.dj_worst_ps | 2.603 | 3.085 | 2.59 | the plan's 7 ps | model, noiseless, worst over 64 lock-code fractions |
 | (printed) | model.dj_carry_hard_ps | 103.4 | 378.9 | 141.1 | | model, N = 16, every boundary of the measured table with the carry blend left out |
 | (printed) | model.carry_tolerance_lsb | 3 (N = 14) | 3 (N = 15) | 3 (N = 14) | the plan's 7 ps | model, largest carry error whose first crossing keeps the TIE under 7 ps, smallest over N = 13 to 16 |
@@ -116,20 +117,26 @@ ff in the run above).
 
 ### CI time
 
-The clean-clone `.ci/run` of commit 24ef750 with an empty HOME took 3,188 s (53 minutes 8 seconds; 23,682 CPU s in
-the benches) on this 8-core machine and ended SIGNOFF OPEN with exit 0. That is over the 50 minutes allowed (the aim
-is 30), and it stands in `signoff/pending` as `ci_time`. The model benches ended last, 51.9 minutes after the benches
-began. The run of 6aac046 before it, with the same benches, took 54 minutes 25 seconds, and that of d87a85f before
-the carry work 41 minutes 41 seconds (18,799 CPU s).
+The clean-clone `.ci/run` of commit a844731 with an empty HOME took 78 minutes 27 seconds on this 8-core machine
+and ended SIGNOFF OPEN with exit 0. In its second half, scratch model studies and oscillator decks of other work ran
+beside it (load average 12.5 over the 15 minutes to 20:41 on 8 cores) until they were stopped at 20:57, 75 minutes
+in. The loop bench's transistor runs that ran in that
+time cost about twice as much CPU a time point as in the run of 24ef750 (limit-cycle run at tt 2,141 CPU s
+for 20,505 points, against 961 s for the same points), while the decks that ran before it cost what they did then.
+The run is therefore no measure of this commit's CI time. With the same decks as 24ef750 less the dco bench's kick
+deck (129 to 157 CPU s a corner), it is estimated near that run's 53 minutes, not measured, which is over the 50 allowed, so
+`ci_time` stays in `signoff/pending`.
 
-| bench | tt CPU s | ss CPU s | ff CPU s | ended (minutes after the benches began), tt, ss, ff |
+| bench | tt CPU s | ss CPU s | ff CPU s | time points, tt, ss, ff |
 |---|---|---|---|---|
-| dco | 1,511 | 1,270 | 1,631 | 6.8, 28.5, 15.1 |
-| model | 1,823 | 1,604 | 2,088 | 48.3, 51.9, 51.1 |
-| loop | 3,740 | 4,430 | 5,500 | 32.1, 45.1, 50.2 |
-| logic | 85 (no corner) | | | 16.7 |
+| dco | 1,423 | 1,291 | 2,000 | 53,106, 53,062, 56,554 |
+| model | 2,047 | 1,812 | 2,260 | 136,086, 132,191, 176,337 |
+| loop | 5,289 | 5,110 | 7,076 | 618,503, 581,191, 872,884 |
+| logic | 98 (no corner) | | | |
 
-The table with time points and the loop bench's parts, and what grew, are in the design note on CI run time.
+The run of 24ef750, with the same decks and the dco bench's kick deck, took 53 minutes 8 seconds and 23,682 CPU s
+(dco 1,511, 1,270 and 1,631; model 1,823, 1,604 and 2,088; loop 3,740, 4,430 and 5,500). The tables with the loop
+bench's parts are in the design note on CI run time.
 
 ### What stays open
 
@@ -139,10 +146,12 @@ Everything not met or not built stands in `signoff/pending` with its reason, and
   three sigma, dithered a cnt slot at a time and with the code lines' kick, costs 13 to 22 ps at N = 13 to 15 in the
   model (design note: Coarse carry).
 - fine_carry_min_3sigma and fine_carry_max_3sigma at three sigma of the 8 seeds, and fine_carry_min on the worst seed,
-  which failed at tt and ff once the code buffers moved after the oscillator in the decks and redrew the seeds (design
-  note: DCO fine code at the f5 carry).
-- The loop bench's step comparison and count resolution (design review F29 and F31).
-- CI time: the clean-clone run of 24ef750 took 53 minutes, over the 50.
+  which failed at tt and ff once the code buffers moved after the oscillator in the decks and redrew the seeds. Fine
+  legs that meet all four in the dco bench raise the fine LSB at the loop's lock code and are not taken yet (design
+  note: DCO fine code at the f5 carry, Mending the worst seed).
+- CI time: the clean-clone run of 24ef750 took 53 minutes, over the 50, and the run of a844731 ran beside other work
+  and took 78 minutes. The 18,000 CPU s that leave room for the phase generator, the flow and the faults are not
+  reached; the ff loop decks keep 1.6 ps (design note: Loop decks at ff stop on the time step).
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
 - The every-code sweep over 32 seeds (seed 1 recorded with the 8-fin coarse unit, worst code 1.604 degrees) and the
   crossings, whose dco decks ran before the coarse unit grew to 9 fins, with the model bench at the ss and -40 °C

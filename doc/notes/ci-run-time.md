@@ -590,3 +590,38 @@ minutes 43 seconds.
 minutes 8 seconds (3,188 s) and ended SIGNOFF OPEN with exit 0, with the same figures. The benches ran from 15:03 to
 15:55 and took 23,682 CPU s: dco 1,511, 1,270 and 1,631; model 1,823, 1,604 and 2,088; loop 3,740, 4,430 and 5,500,
 at tt, ss and ff; logic 85. The time points of every bench were those of the run of 6aac046.
+
+## The clean-clone run of a844731
+
+a844731 moves the kick deck out of the dco bench (the model bench runs the same deck and now prints its figures),
+gives the step run the small step of the design note on the step run (still 10 cycles), and judges each run's mean
+frequency. In the run of 24ef750 the dco bench's kick deck cost 156.5, 128.5 and 133.4 CPU s and 5,839, 6,044 and
+5,885 time points at tt, ss and ff. The ff loop decks stay at 1.6 ps, because no circuit cause of the time-step stops
+was found (design note: Loop decks at ff stop on the time step, Loads at the fast nodes).
+
+Its clean-clone `.ci/run` (empty HOME, this machine) started at 19:42:32, ended at 21:00:59 (78 minutes 27 seconds)
+and ended SIGNOFF OPEN with exit 0, with every row met before met again and model_error_pct at 15.64, 13.09 and 4.271
+percent. From the second half of the run, scratch model studies and oscillator decks of other work ran beside it on
+the same machine (load average 12.5 over the 15 minutes to 20:41), until they were stopped at 20:57. The decks that
+ran in that time cost about twice the CPU of the same decks in the run of 24ef750:
+
+| bench | corner | CPU s | time points | CPU s in the run of 24ef750 |
+|---|---|---|---|---|
+| dco | tt | 1,423 | 53,106 | 1,511 with the kick deck (58,945 points) |
+| dco | ss | 1,291 | 53,062 | 1,270 with the kick deck |
+| dco | ff | 2,000 | 56,554 | 1,631 with the kick deck |
+| model | tt | 2,047 | 136,086 | 1,823 |
+| model | ss | 1,812 | 132,191 | 1,604 |
+| model | ff | 2,260 | 176,337 | 2,088 |
+| loop | tt | 5,289 | 618,503 | 3,740 |
+| loop | ss | 5,110 | 581,191 | 4,430 |
+| loop | ff | 7,076 | 872,884 | 5,500 |
+| logic | no corner | 98 | | 85 |
+
+The loop bench's parts (CPU s, time points): at tt the limit-cycle run 2,141 (20,505), alternation 1,871 (15,325),
+step 1,858 (15,331), against 961, 707 and 708 s for the same points in the run of 24ef750; at ss, whose alternation
+and step runs ended before the other work began, 850 and 850 s against 719 and 725, and the limit-cycle run 3,073
+against 1,825. The run is no measure of this commit's time on a free machine. Its decks are those of 24ef750 less the
+dco bench's kick deck, so we estimate it near 53 minutes there; that is not measured. Either way the 50 minutes and
+the 18,000 CPU s that leave room for the phase generator, the flow and the faults are not met, and ci_time stays in
+the pending list.
