@@ -13,8 +13,10 @@ Nxp1 out cross px vdd pmos_lvt l=20n nfin=80 delvtrand={mismatch*agauss(0, 0.025
 Nxp2 px cross vr vdd pmos_lvt l=20n nfin=80 delvtrand={mismatch*agauss(0, 0.025/sqrt(80), 1)} $ stacked for flicker
 
 * COARSE LEGS
-* A coarse unit of 9 fins, not 8, makes the step from fine 55 of one coarse code to fine 23 of the next about
-* 32 fine LSBs, because the 4-stacks of the fine legs run stronger than these 2-stacks.
+* A carry is blended over the cnt slots, which share their time between fine 55 of one coarse code and fine 23 of
+* the next, so across a carry the frequency moves by no more than the carry error, the step between those two codes
+* less 32 fine LSBs. The 4-stacks of the fine legs run stronger per unit than these 2-stacks, so an 8-fin unit left
+* that error near -3 to -4 LSB without mismatch, and the 9-fin unit leaves it under 2 LSB at every corner.
 * c0
 Nc0mn1 out c0b nc0m vss nmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0, 0.025/sqrt(9), 1)} $ 1 coarse unit of 9 fins
 Nc0mn2 nc0m main vss vss nmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0, 0.025/sqrt(9), 1)} $ 1 coarse unit of 9 fins
