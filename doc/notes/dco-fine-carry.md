@@ -220,3 +220,32 @@ The tracking bandwidth sits on its limit and dj_carry_lower_kinds within 0.11 ps
 ss and ff not run. So the legs are not in the netlist yet, and fine_carry_min stays in the pending list with the
 figures of the CI run. What remains is to bring the fine LSB at the loop's lock code back to its earlier size, not
 only at coarse 4, and then to run the model and loop benches at every corner on the legs.
+
+### Legs without more gate area
+
+The 3-fin legs slow the ring because each input fin is gate load on the ring nodes (256 fins more on each node
+than the 4-stacks, 128 for 2-fin inputs). We tried low-Vt devices on fins as they were, which leave the ring's load
+alone, in the same scratch decks at tt (band 5, coarse 4, f5 untrimmed):
+
+| legs (f1) | gate fins added on a ring node | f at coarse 4 (GHz) | fine LSB (%) | coarse step (LSB) | seeds 1 to 8 (LSB) | sigma (LSB) |
+|---|---|---|---|---|---|---|
+| 4-stacks before | 0 | 4.875 | 0.0485 | 31.7 | 0.14 to 1.29 | 0.34 |
+| slvt switch, lvt input, 3 nFET and 2 pFET tails | 0 | 4.859 | 0.0469 | 33.0 | 0.41 to 1.65 (7 seeds) | 0.48 |
+| slvt switch and input, 3 tails | 0 | 4.856 | 0.0420 | 37.0 | 0.64 to 1.50 | 0.29 |
+| slvt switch and input, 2 tails | 0 | 4.908 | 0.0522 | 29.5 | 0.51 to 1.38 | 0.26 |
+| lvt switch, slvt input, 2 tails | 0 | 4.900 | 0.0466 | 33.1 | 0.31 to 1.29 | 0.29 |
+| slvt switch, 2-fin input, 3 nFET and 4 pFET tails | 128 | 4.752 | 0.0490 | 31.7 | 0.51 to 1.39 | 0.29 |
+| slvt switch, 3-fin input, 4 nFET and 5 pFET tails | 256 | 4.637 | 0.0489 | 31.9 | 0.60 to 0.80 | 0.06 |
+
+The last two rows with 2 tails have as many devices as the 4-stacks, so they draw the same offsets seed for seed.
+On those draws seed 5 still steps 0.50 and 0.66 LSB below its nominal step (0.66 with the 4-stacks), and the rms
+departure falls only from 0.32 to 0.26 and 0.29 LSB. A low-Vt device alone hardly narrows the step, and only gate
+area on the inputs does, about 1 percent of the ring's frequency for each 64 fins it adds on a node.
+
+With the fine legs alone and the coarse unit held at 9 fins we found no legs that meet fine_carry_min with a
+spread that holds at three corners and leave the fine LSB at the loop's lock code where it was. The best figures
+are those of the 3-fin legs in Results, and the netlist keeps the 4-stacks. A mean moved up by a trim of f5 would
+pass the 8 seeds at tt on the present draw (the lvt-switch row above does so at 0.31 to 1.29 LSB), but with the
+spread unchanged it holds the row only on this draw, so we did not take it. The 3-fin legs can be taken once the
+ring runs as fast as before with them, so that 5 GHz falls at coarse 5 of band 5 again. That needs a change outside
+the fine legs, in the main leg or the band banks.
