@@ -195,7 +195,8 @@ once more with a noiseless cycle model. F1 to F10 come from the first reading an
      - The phase-generator bench drives ideal edges, and the trim range clips at ff.
      - serious
      - Drive from the DCO taps or a source with the ring's slew and impedance; size the trim range at ff.
-     - Not built yet: the phasegen bench as a signoff bench (pending ``phasegen_bench``).
+     - Not built yet: the phasegen bench as a signoff bench (pending ``phasegen_bench``). Driven from the ring's own
+       taps the delivered phases' untrimmed duty fails its row (pending ``duty_low``).
    * - F7
      - fb and ref missed loads.
      - serious

@@ -32,7 +32,7 @@ ngspice's d_cosim takes one node list for the inputs and one for the outputs, fi
 
 | dout bits | signal | function |
 |---|---|---|
-| 6:0 | band thermometer | element k on when band > k |
+| 6:0 | band thermometer | bit k high when band > k; it drives band line b(k+1) through the complement output of its code buffer, so element k+1 is switched in while band ≤ k |
 | 10:7 | coarse | |
 | 16:11 | fine | |
 | 17 | dco_reset | high holds the DCO in reset |
@@ -262,7 +262,7 @@ The result holds until the next window ends. Lock asserts on the edge after the 
 
 ## Quadrature calibration
 
-The calibration sets the ck90, ck180 and ck270 trims (7 bits, binary-weighted switched load, 64 at mid-scale, a higher code delays the phase) in the order ck180, ck90, ck270, with the detector's select at 01, 00 and 10. Each trim is searched with chop low and again with chop high, and set to the mean of the two results. Chop swaps the comparator inputs, so the logic inverts dec when chop is high, and the phase is late when dec XOR chop is high. Averaging the chopped one-bit decisions would not cancel the comparator's offset, but the mean of the two results does.
+The calibration sets the ck90, ck180 and ck270 trims (7-bit codes, 64 at mid-scale, a higher code delays the phase; the shipped phase generator has 6-bit banks at mid-scale 32, and the 7-bit trims are not built yet) in the order ck180, ck90, ck270, with the detector's select at 01, 00 and 10. Each trim is searched with chop low and again with chop high, and set to the mean of the two results. Chop swaps the comparator inputs, so the logic inverts dec when chop is high, and the phase is late when dec XOR chop is high. Averaging the chopped one-bit decisions would not cancel the comparator's offset, but the mean of the two results does.
 
 A search is a binary search of the trim's crossing in half codes, h from 0 to 255, which tries each bit from 7 down to 0. A trial at h shows the trim at h >> 1, and the trial bit stays unless the phase is late. The trims only take whole codes, so the last trial makes the half code by lowering a neighbour by one code, which moves the crossing of the trim under search by half a code. The neighbour is ck180 for ck90 and ck270, and ck90 for ck180. A neighbour at code 0 is raised instead, with the trim under search one code higher. The neighbour returns to its code on the edge that reads the decision.
 

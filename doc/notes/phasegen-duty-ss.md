@@ -6,6 +6,6 @@ In phbuf the 4-fin inverter drives the trim node, which carries the trim bank an
 
 ## Fix
 
-The trim-node driver gets a 5-fin pFET over its 4-fin nFET. That alone moved the duty down by about 2 percent at every corner, so the clock driver goes from 10/10 to 9/11 fins (nFET/pFET), which moves it back up evenly. Without mismatch the duty was then 49.67 percent at tt, 50.02 at ss and 49.78 at ff (standalone phasegen bench). With the fix the whole ss bench of eight seeds gave 47.20 and 52.50 percent for duty_min_pct and duty_max_pct. The clock driver keeps its 20 fins, so the load on the trim node and the trim step are nearly unchanged. phbuf also sits in the loop bench, whose runs at every corner carry the fix (see the README's results).
+The trim-node driver gets a 5-fin pFET over its 4-fin nFET. That alone moved the duty down by about 2 percent at every corner, so the clock driver goes from 10/10 to 9/11 fins (nFET/pFET), which moves it back up evenly. Without mismatch the duty was then 49.67 percent at tt, 50.02 at ss and 49.78 at ff (standalone phasegen bench). With the fix the whole ss bench of eight seeds gave 47.20 and 52.50 percent for duty_min_pct and duty_max_pct (tap buffers driven by ideal 50 percent edges; from the ring's own taps the duty is lower, see signoff/pending, duty_low). The clock driver keeps its 20 fins, so the load on the trim node and the trim step are nearly unchanged.
 
 The duty figures come from runs of the phase generator bench (`CORNER=c python3 benches/phasegen.py`). The runs before the fix used the phbuf of commit b6f48df and those after it the phbuf of commit bf85b04, which added this note. Their exact code states and run folders were not recorded.
