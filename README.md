@@ -48,7 +48,8 @@ Every transistor figure below comes from the schematic (hand-written netlists wi
 The model figures come from the edge-by-edge loop model on block figures that the model bench measures on the
 schematic at the same corner. All of them were printed by `signoff run signoff/nenfold.toml` in `.ci/run` on a clean
 clone of commit a844731 with an empty HOME (run folders build/signoff/nenfold/spec/BENCH/CORNER), which ended SIGNOFF
-OPEN: every failing item stands in `signoff/pending`. Since the clean-clone run of 24ef750 the step run and
+OPEN: every failing item stands in `signoff/pending`. The clean-clone run of 9187431, whose netlists and benches are
+those of a844731, printed the same figures. Since the clean-clone run of 24ef750 the step run and
 model_error_pct are new (design note: Step run that the model can fail), count_errors also judges each run's mean
 frequency (design note: Count errors below one edge), the kick deck runs in the model bench alone, and the detector
 path's noise estimate counts its stages as built. Every other figure is the same as in that run. Power at ss and ff
@@ -117,41 +118,39 @@ ff in the run above).
 
 ### CI time
 
-The clean-clone `.ci/run` of commit a844731 with an empty HOME took 78 minutes 27 seconds on this 8-core machine
-and ended SIGNOFF OPEN with exit 0. In its second half, scratch model studies and oscillator decks of other work ran
-beside it (load average 12.5 over the 15 minutes to 20:41 on 8 cores) until they were stopped at 20:57, 75 minutes
-in. The loop bench's transistor runs that ran in that
-time cost about twice as much CPU a time point as in the run of 24ef750 (limit-cycle run at tt 2,141 CPU s
-for 20,505 points, against 961 s for the same points), while the decks that ran before it cost what they did then.
-The run is therefore no measure of this commit's CI time. With the same decks as 24ef750 less the dco bench's kick
-deck (129 to 157 CPU s a corner), it is estimated near that run's 53 minutes, not measured, which is over the 50 allowed, so
-`ci_time` stays in `signoff/pending`.
+The clean-clone `.ci/run` of commit 9187431 with an empty HOME took 73 minutes 5 seconds (08:59:10 to 10:12:15) on
+this 8-core machine with nothing else running, and ended SIGNOFF OPEN with exit 0; the spec group took 4,273 s and the
+benches 31,899 CPU s. Its netlists and benches are those of a844731, whose run (78 minutes 27 seconds) shared the
+machine with other work in its second half. The estimate of about 53 minutes for a free machine that was made after
+that run was wrong: the limit-cycle runs cost about a third more CPU for the same points than in the run of 24ef750
+(1,288 CPU s against 961 at tt, 2,390 against 1,825 at ss), with no other work beside them. The run is over the 50 minutes allowed, so `ci_time`
+stays in `signoff/pending`.
 
 | bench | tt CPU s | ss CPU s | ff CPU s | time points, tt, ss, ff |
 |---|---|---|---|---|
-| dco | 1,423 | 1,291 | 2,000 | 53,106, 53,062, 56,554 |
-| model | 2,047 | 1,812 | 2,260 | 136,086, 132,191, 176,337 |
-| loop | 5,289 | 5,110 | 7,076 | 618,503, 581,191, 872,884 |
-| logic | 98 (no corner) | | | |
+| dco | 1,959 | 1,731 | 2,203 | 53,106, 53,062, 56,554 |
+| model | 2,433 | 2,225 | 2,798 | 136,086, 132,191, 176,337 |
+| loop | 5,147 | 5,979 | 7,325 | 618,503, 581,191, 872,884 |
+| logic | 99 (no corner) | | | |
 
-The run of 24ef750, with the same decks and the dco bench's kick deck, took 53 minutes 8 seconds and 23,682 CPU s
-(dco 1,511, 1,270 and 1,631; model 1,823, 1,604 and 2,088; loop 3,740, 4,430 and 5,500). The tables with the loop
-bench's parts are in the design note on CI run time.
+The run of 24ef750, with the same decks and the dco bench's kick deck but without the step run of a844731, took 53
+minutes 8 seconds and 23,682 CPU s (dco 1,511, 1,270 and 1,631; model 1,823, 1,604 and 2,088; loop 3,740, 4,430 and
+5,500). The tables with the loop bench's parts are in the design note on CI run time.
 
 ### What stays open
 
 Everything not met or not built stands in `signoff/pending` with its reason, and CI prints it. The main open items:
 
-- dj_carry_3sigma, dj_carry at three sigma of every boundary kind and N = 13 to 16: the coarse MSB's carry error of -5.5 to +9 LSB at
-  three sigma, dithered a cnt slot at a time and with the code lines' kick, costs 13 to 22 ps at N = 13 to 15 in the
-  model (design note: Coarse carry).
+- dj_carry_3sigma, dj_carry at three sigma of every boundary kind and N = 13 to 16: the coarse MSB's carry error of
+  -5.6 to +8.4 LSB at three sigma, dithered a cnt slot at a time and with the code lines' kick, costs up to 12.42, 11.34
+  and 12.58 ps at tt, ss and ff, the worst of N = 13 to 15, in the model (clean-clone runs of a844731 and 9187431;
+  design note: Coarse carry).
 - fine_carry_min_3sigma and fine_carry_max_3sigma at three sigma of the 8 seeds, and fine_carry_min on the worst seed,
   which failed at tt and ff once the code buffers moved after the oscillator in the decks and redrew the seeds. Fine
   legs that meet all four in the dco bench raise the fine LSB at the loop's lock code and are not taken yet (design
   note: DCO fine code at the f5 carry, Mending the worst seed).
-- CI time: the clean-clone run of 24ef750 took 53 minutes, over the 50, and the run of a844731 ran beside other work
-  and took 78 minutes. The 18,000 CPU s that leave room for the phase generator, the flow and the faults are not
-  reached; the ff loop decks keep 1.6 ps (design note: Loop decks at ff stop on the time step).
+- CI time: the clean-clone run of 9187431 took 73 minutes on a free machine, over the 50. The 18,000 CPU s that
+  leave room for the phase generator, the flow and the faults are not reached; the ff loop decks keep 1.6 ps (design note: Loop decks at ff stop on the time step).
 - The phase generator's rows, the logic's flow rows, the doubled wire loads, the datasheet and the four faults.
 - The every-code sweep over 32 seeds (seed 1 recorded with the 8-fin coarse unit, worst code 1.604 degrees) and the
   crossings, whose dco decks ran before the coarse unit grew to 9 fins, with the model bench at the ss and -40 °C

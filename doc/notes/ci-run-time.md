@@ -622,6 +622,33 @@ The loop bench's parts (CPU s, time points): at tt the limit-cycle run 2,141 (20
 step 1,858 (15,331), against 961, 707 and 708 s for the same points in the run of 24ef750; at ss, whose alternation
 and step runs ended before the other work began, 850 and 850 s against 719 and 725, and the limit-cycle run 3,073
 against 1,825. The run is no measure of this commit's time on a free machine. Its decks are those of 24ef750 less the
-dco bench's kick deck, so we estimate it near 53 minutes there; that is not measured. Either way the 50 minutes and
+dco bench's kick deck, so it was estimated near 53 minutes there; the run of 9187431 below measured 73 minutes. Either way the 50 minutes and
 the 18,000 CPU s that leave room for the phase generator, the flow and the faults are not met, and ci_time stays in
+the pending list.
+
+## The clean-clone run of 9187431
+
+9187431 changes documents and the pending list only; its netlists and benches are those of a844731. Its clean-clone
+`.ci/run` (empty HOME, this machine, nothing else running: load average 8.1 from its own eight ngspice slots) started
+at 08:59:10, ended at 10:12:15 (73 minutes 5 seconds) and ended SIGNOFF OPEN with exit 0, with the figures of a844731.
+The spec group took 4,273 s and the benches 31,899 CPU s:
+
+| bench | corner | CPU s | time points |
+|---|---|---|---|
+| dco | tt | 1,959 | 53,106 |
+| dco | ss | 1,731 | 53,062 |
+| dco | ff | 2,203 | 56,554 |
+| model | tt | 2,433 | 136,086 |
+| model | ss | 2,225 | 132,191 |
+| model | ff | 2,798 | 176,337 |
+| loop | tt | 5,147 | 618,503 |
+| loop | ss | 5,979 | 581,191 |
+| loop | ff | 7,325 | 872,884 |
+| logic | no corner | 99 | |
+
+The loop bench's parts (CPU s), fit, alignment, settling, limit cycle, alternation and step: tt 498, 601, 575, 1,288,
+963, 963; ss 441, 574, 453, 2,390, 977, 956; ff 537, 985, 787, 1,871, 1,389, 1,431. The limit-cycle runs cost
+1,288 and 2,390 CPU s at tt and ss for the points that took 961 and 1,825 in the run of 24ef750, so a time point cost
+about a third more here than then, with no other work beside them; the cause was not looked for. The estimate of 53 minutes made after the run
+of a844731 was therefore wrong. The run is over the 50 minutes allowed; ci_time stays in
 the pending list.
