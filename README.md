@@ -143,7 +143,7 @@ Everything not met or not built stands in `signoff/pending` with its reason, and
 
 - dj_carry_3sigma, dj_carry at three sigma of every boundary kind and N = 13 to 16: the coarse MSB's carry error of
   -5.6 to +8.4 LSB at three sigma, dithered a cnt slot at a time and with the code lines' kick, costs up to 12.42, 11.34
-  and 12.58 ps at tt, ss and ff, the worst of N = 13 to 15, in the model (clean-clone runs of a844731 and 9187431;
+  and 12.58 ps at tt, ss and ff, the worst over N = 13 to 16 being the coarse MSB at N = 15, in the model (clean-clone runs of a844731 and 9187431;
   design note: Coarse carry).
 - fine_carry_min_3sigma and fine_carry_max_3sigma at three sigma of the 8 seeds, and fine_carry_min on the worst seed,
   which failed at tt and ff once the code buffers moved after the oscillator in the decks and redrew the seeds. Fine

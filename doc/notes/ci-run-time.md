@@ -649,6 +649,6 @@ The spec group took 4,273 s and the benches 31,899 CPU s:
 The loop bench's parts (CPU s), fit, alignment, settling, limit cycle, alternation and step: tt 498, 601, 575, 1,288,
 963, 963; ss 441, 574, 453, 2,390, 977, 956; ff 537, 985, 787, 1,871, 1,389, 1,431. The limit-cycle runs cost
 1,288 and 2,390 CPU s at tt and ss for the points that took 961 and 1,825 in the run of 24ef750, so a time point cost
-about a third more here than then, with no other work beside them; the cause was not looked for. The estimate of 53 minutes made after the run
-of a844731 was therefore wrong. The run is over the 50 minutes allowed; ci_time stays in
+about a third more here than then, with no other work beside them; the cause was not looked for. The estimate of 53
+minutes made after the run of a844731 was therefore wrong. The run is over the 50 minutes allowed; ci_time stays in
 the pending list.
